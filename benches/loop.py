@@ -1,0 +1,383 @@
+#!/usr/bin/env python3
+"""Loop bench: vctrl preset, settling run, then ten reference cycles on transistors."""
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import spicerun as sr  # noqa: E402
+from diasp import waveform as wf  # noqa: E402
+
+LEAVES = ["coil", "vco_core", "vco_varactor", "vco_bank", "ref_buffer", "sspd", "ss_pump", "pulse_gen",
+          "phase_comp", "fll_pfd", "fll_pump", "loop_filter", "vctrl_preset", "div_cml2", "cml2cmos",
+          "div_tspc2", "div_static8", "bias", "peak_det", "level_comp"]
+LEVELS = ["vco", "divider"]
+
+FREF = float(os.environ.get("SIGNOFF_FREF", "100e6"))
+N = 32
+TREF = 1.0 / FREF
+TVCO = TREF / N
+CASE = os.environ.get("LOOP_CASE", "nominal")
+CASES = ("nominal", "ss_en_low", "vctrl_offset")
+
+START_ERROR = 50e-12
+STARTUP = 12e-9
+PRESET_TOL = 50e3
+PRESET_WINDOW = 16e-9
+BAND_FIRST = 7
+PW_CODE = 8
+THR_CODE = 8
+SETTLE_CYCLES = 50
+TEN = 10
+STEPS_PER_CYCLE = 100
+VCTRL_LOW, VCTRL_HIGH = 0.35, 1.35
+BUDGET_S = 1800.0
+
+# sampling instant: the switch gate falls through tank common mode plus threshold
+SAMPLE_GATE = "xpll.samp"
+SWITCH = {"w": 4.0, "l": 0.15}
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "osdi" / "vco_behav.osdi"
+
+
+def log(text):
+    print(f"# {text}")
+    sys.stdout.flush()
+
+
+def bits(code, width=4):
+    return [(code >> k) & 1 for k in range(width)]
+
+
+def behavioural_top():
+    """pll.spice with the oscillator and dividers swapped for their fitted models."""
+    text = (ROOT / "circuits" / "pll.spice").read_text()
+    out = []
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith(".subckt pll "):
+            line = line.replace(".subckt pll ", ".subckt pll_fitted ", 1)
+        elif line.startswith(".ends pll"):
+            line = ".ends pll_fitted"
+        elif words and words[0] == "xvco":
+            line = "Nvco vco_p vco_n vctrl vco_fitted"
+        elif words and words[0] == "xdiv":
+            line = "xdiv vdd vss vco_p vco_n div16 div divider_behav latency={div_latency}"
+        out.append(line)
+    if not any(w.startswith("Nvco") for w in out) or "divider_behav" not in "\n".join(out):
+        raise sr.SpiceError("pll.spice has no xvco or xdiv instance to swap")
+    return "\n".join(out) + "\n"
+
+
+def deck(folder, title, *, band, t_stop, ref_delay, vctrl=None, vctrl_ic=None, ss_en=True,
+         fitted=None, save="full"):
+    """One run of the whole PLL; vctrl forced by a bench source, or held on the filter from vctrl_ic."""
+    vdd = sr.vdd()
+    codes = {f"band{k}": b for k, b in enumerate(bits(band))}
+    codes.update({f"pw{k}": b for k, b in enumerate(bits(PW_CODE))})
+    codes.update({f"thr{k}": b for k, b in enumerate(bits(THR_CODE))})
+    codes.update(en=1, preset=0, fll_en=0, ss_en=int(ss_en), cal=0, sel=0)
+    lines = [f"* {title}", sr.includes(LEAVES, folder, levels=LEVELS)]
+    top = "pll"
+    if fitted:
+        lines.append(f".include {ROOT / 'model' / 'divider_behav.spice'}")
+        lines.append(".model vco_fitted vco_behav " + " ".join(f"{k}={v:.12g}" for k, v in fitted["vco"].items()))
+        lines.append(behavioural_top().replace("{div_latency}", f"{fitted['div_latency']:.4g}"))
+        top = "pll_fitted"
+    else:
+        lines.append(f".include {ROOT / 'circuits' / 'pll.spice'}")
+    rise = 0.3e-9 / 0.8
+    lines += [
+        ".option method=trap",
+        f"Vdd vdd 0 {vdd}",
+        "* reference from 50 ohm, 300 ps edges, 1 pF of pad and wire",
+        f"Vref refsrc 0 PULSE(0 {vdd} {ref_delay:.6g} {rise:.4g} {rise:.4g} {TREF / 2 - rise:.6g} {TREF:.6g})",
+        "Rref refsrc refin 50",
+        "Cpad refin 0 1p",
+        "* codes and enables from the logic",
+    ]
+    lines += [f"V{name} {name} 0 {vdd * value}" for name, value in codes.items()]
+    lines += ["* ADC sampler loads: 100 um of wire and 200 fF each"]
+    for out in ("outp", "outn"):
+        lines += [f"C{out}_near {out} 0 10f", f"R{out}_wire {out} {out}_far 25",
+                  f"C{out}_far {out}_far 0 10f", f"C{out}_load {out}_far 0 200f"]
+    lines += ["* logic inputs on the clocks and flags"]
+    for k, net in enumerate(("ref_clk", "div", "div16", "ring_div", "amp_hi", "phase_ok", "fll_act")):
+        lines.append(f"xlogic{k} vdd {net} logic_load")
+    lines += [f"xpll vdd 0 refin outp outn ref_clk div div16 ring_div band0 band1 band2 band3 pw0 pw1 pw2 pw3 "
+              f"thr0 thr1 thr2 thr3 en preset fll_en ss_en cal sel amp_hi phase_ok fll_act vctrl {top}"]
+    ics = []
+    if vctrl is not None:
+        lines.append(f"Vvctrl vctrl 0 {vctrl:.6f}")
+    else:
+        ics += [f"v(vctrl)={vctrl_ic:.6f}", f"v(xpll.xfilter.zero)={vctrl_ic:.6f}"]
+    if not fitted:
+        ics += ["v(xpll.vco_p)=1.1", "v(xpll.vco_n)=0.5"]
+    if ics:
+        lines.append(".ic " + " ".join(ics))
+    probes = ["v(xpll.vco_p)", "v(xpll.vco_n)", f"v({SAMPLE_GATE})", "v(vctrl)", "v(div)"]
+    if save == "full":
+        probes += ["v(outp)", "v(outn)", "i(Vdd)"]
+    tmax = TVCO / STEPS_PER_CYCLE
+    lines += [logic_load(), ".control"]
+    if fitted:
+        lines.append(f"pre_osdi {OSDI}")
+    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
+              f"wrdata {title}.dat " + " ".join(probes), sr.stats_lines(), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def logic_load():
+    """A minimum inverter and 100 um of wire: the logic flop's clock or data input."""
+    return """.subckt logic_load vdd in
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMN out in 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cwire in 0 15f
+.ends logic_load"""
+
+
+def simulate(folder, name, **kwargs):
+    started = time.process_time()
+    text = sr.run(deck(folder, name, **kwargs), name, folder)
+    data = sr.read_wrdata(folder / f"{name}.dat")
+    data["cpu_s"] = cpu_seconds(text, started)
+    return data
+
+
+def cpu_seconds(text, started):
+    import re
+    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", text)
+    if not found:
+        raise sr.SpiceError("no analysis time in the ngspice log")
+    return float(found[-1])
+
+
+def tank(data):
+    return data["time"], data["v(xpll.vco_p)"] - data["v(xpll.vco_n)"]
+
+
+def switch_threshold(folder, vcm):
+    """Threshold of the sampling switch at this corner, source at the tank common mode."""
+    body = f"""* switch threshold
+{sr.includes([], folder)}
+XM1 d g s 0 sky130_fd_pr__nfet_01v8 W={SWITCH['w']} L={SWITCH['l']} ad={SWITCH['w'] * 0.29:.4g} as={SWITCH['w'] * 0.29:.4g} pd={2 * (SWITCH['w'] + 0.29):.4g} ps={2 * (SWITCH['w'] + 0.29):.4g}
+Vd d 0 {vcm + 0.05:.4f}
+Vs s 0 {vcm:.4f}
+Vg g 0 {vcm + 0.6:.4f}
+.control
+op
+print @m.xm1.msky130_fd_pr__nfet_01v8[vth]
+.endc
+.end
+"""
+    text = sr.run(body, "switch_vth", folder)
+    import re
+    found = re.findall(r"\[vth\]\s*=\s*([-\d.eE+]+)", text)
+    if not found:
+        raise sr.SpiceError("switch threshold was not printed")
+    return float(found[-1])
+
+
+def sampling_instants(data, threshold):
+    t = data["time"]
+    return wf.sampling_instants(t, data[f"v({SAMPLE_GATE})"], threshold, falling=True)
+
+
+def frequency(data):
+    t, v = tank(data)
+    return wf.mean_frequency(t, v, t[-1] - PRESET_WINDOW, t[-1])
+
+
+def preset(folder):
+    """Band and vctrl so that the open-loop oscillator is within PRESET_TOL of N*fref."""
+    target = N * FREF
+    band, history = BAND_FIRST, []
+    vctrl = 0.85 + (0.005 if CASE == "vctrl_offset" else 0.0)
+    t_stop = STARTUP + PRESET_WINDOW + 2e-9
+
+    def measure(band, v):
+        data = simulate(folder, f"preset{len(history)}", band=band, vctrl=v, t_stop=t_stop,
+                        ref_delay=STARTUP, ss_en=False, save="tank")
+        f = frequency(data)
+        history.append((band, v, f, data))
+        log(f"preset run {len(history)}: band {band}, vctrl {v:.5f} V, {f / 1e9:.6f} GHz, "
+            f"{(f - target) / 1e3:+.1f} kHz off, {data['cpu_s']:.1f} CPU s")
+        return f
+
+    f = measure(band, 0.85)
+    for _ in range(4):
+        miss = f - target
+        if abs(miss) < 35e6:
+            break
+        band = int(np.clip(band + round(miss / 40e6), 0, 15))
+        f = measure(band, 0.85)
+    v_prev, f_prev = 0.85, f
+    v = float(np.clip(0.85 - (f - target) / 100e6, VCTRL_LOW, VCTRL_HIGH))
+    for _ in range(8):
+        f = measure(band, v)
+        if abs(f - target) < PRESET_TOL:
+            break
+        slope = (f - f_prev) / (v - v_prev) if v != v_prev else 100e6
+        if not np.isfinite(slope) or slope <= 1e6:
+            raise sr.SpiceError(f"oscillator does not tune at band {band}: slope {slope:.3g} Hz/V")
+        v_prev, f_prev = v, f
+        v = float(np.clip(v - (f - target) / slope, VCTRL_LOW - 0.05, VCTRL_HIGH + 0.05))
+    if abs(f - target) >= PRESET_TOL:
+        raise sr.SpiceError(f"preset missed: {(f - target) / 1e3:.1f} kHz off after {len(history)} runs")
+    if CASE == "vctrl_offset":
+        v += 0.005
+        log("case vctrl_offset: the loop starts 5 mV above the refined preset")
+    same_band = [(hv, hf) for hb, hv, hf, _ in history if hb == band]
+    spread = [(abs(hv - v), hv, hf) for hv, hf in same_band if abs(hv - v) > 0.01]
+    if spread:
+        _, v_far, f_far = max(spread)
+        kvco = (f_far - f) / (v_far - v)
+    else:
+        kvco = 100e6
+    log(f"preset: band {band}, vctrl {v:.5f} V, {(f - target) / 1e3:+.1f} kHz from {target / 1e9:.4f} GHz "
+        f"after {len(history)} runs, local Kvco {kvco / 1e6:.1f} MHz/V")
+    return band, v, f, kvco, history[-1][3]
+
+
+def fit_oscillator(data, f0, v0, kvco):
+    t, v = tank(data)
+    keep = t > t[-1] - PRESET_WINDOW
+    vcm = float(np.mean((data["v(xpll.vco_p)"][keep] + data["v(xpll.vco_n)"][keep]) / 2))
+    amplitude = float((v[keep].max() - v[keep].min()) / 4)
+    return {"f0": f0, "v0": v0, "kvco": kvco, "amplitude": amplitude, "vcm": vcm, "rout": 10.0}
+
+
+def errors_at(data, threshold):
+    t, v = tank(data)
+    instants = sampling_instants(data, threshold)
+    rising = wf.crossings(t, v, 0.0, rising=True)
+    keep = (instants > rising[0] + TVCO) & (instants < rising[-1] - TVCO)
+    return instants[keep], wf.phase_errors(instants[keep], rising)
+
+
+def wrap(dt):
+    return (dt + TVCO / 2) % TVCO - TVCO / 2
+
+
+def settling_run(folder, band, v0, fitted, threshold, transistor):
+    """From the preset with START_ERROR of phase, SETTLE_CYCLES reference cycles."""
+    kind = dict(band=band, vctrl_ic=v0, fitted=None if transistor else fitted)
+    first = STARTUP if transistor else 2e-9
+    probe = simulate(folder, "settle_probe", t_stop=first + 1.5 * TREF, ref_delay=first, ss_en=False,
+                     save="tank", **kind)
+    _, e0 = errors_at(probe, threshold)
+    shift = wrap(START_ERROR - e0[0])
+    if transistor:
+        delay = first - shift
+    else:
+        fitted["vco"]["phase0"] = 2 * np.pi * fitted["vco"]["f0"] * shift
+        delay = first
+    data = simulate(folder, "settle", t_stop=delay + (SETTLE_CYCLES + 0.6) * TREF, ref_delay=delay,
+                    ss_en=CASE != "ss_en_low", save="tank", **kind)
+    instants, errors = errors_at(data, threshold)
+    np.savetxt(folder / "settle_errors.csv", np.column_stack([instants, errors]), delimiter=",",
+               header="t_sample_s,phase_error_s", comments="")
+    log(f"settling run ({'whole transistor deck' if transistor else 'fitted oscillator and dividers'}): "
+        f"{len(errors)} reference cycles, start {errors[0] * 1e12:.1f} ps, end {errors[-1] * 1e12:.2f} ps, "
+        f"{data['cpu_s']:.0f} CPU s")
+    return errors
+
+
+def ten_cycles(folder, band, v0, threshold):
+    """The whole transistor PLL from the preset with START_ERROR of phase, ten reference cycles."""
+    probe = simulate(folder, "ten_probe", band=band, vctrl_ic=v0, t_stop=STARTUP + 1.5 * TREF,
+                     ref_delay=STARTUP, ss_en=False, save="tank")
+    _, e0 = errors_at(probe, threshold)
+    delay = STARTUP - wrap(START_ERROR - e0[0])
+    data = simulate(folder, "ten", band=band, vctrl_ic=v0, t_stop=delay + (TEN + 0.7) * TREF, ref_delay=delay,
+                    ss_en=CASE != "ss_en_low")
+    return data
+
+
+def main():
+    if CASE not in CASES:
+        raise SystemExit(f"unknown LOOP_CASE {CASE}")
+    folder = sr.workdir("loop" if CASE == "nominal" else f"loop_{CASE}")
+    started = time.time()
+    log(f"corner {sr.corner()}, fref {FREF / 1e6:.3f} MHz, case {CASE}")
+
+    band, v0, f0, kvco, last = preset(folder)
+    vcm = float(np.mean((last["v(xpll.vco_p)"] + last["v(xpll.vco_n)"]) / 2))
+    threshold = vcm + switch_threshold(folder, vcm)
+    log(f"sampling instant: {SAMPLE_GATE} falling through {threshold:.3f} V "
+        f"(tank common mode {vcm:.3f} V plus the switch threshold)")
+
+    data = ten_cycles(folder, band, v0, threshold)
+    t, v = tank(data)
+    instants, errors = errors_at(data, threshold)
+    if len(errors) < TEN + 1:
+        raise sr.SpiceError(f"only {len(errors)} sampling instants in the ten-cycle run")
+    instants, errors = instants[:TEN + 1], errors[:TEN + 1]
+    per_cycle = data["cpu_s"] / ((t[-1] - STARTUP) / TREF + STARTUP / TREF)
+    whole_deck = per_cycle * SETTLE_CYCLES
+    log(f"whole transistor deck: {per_cycle:.1f} CPU s per reference cycle, so a {SETTLE_CYCLES}-cycle "
+        f"settling run would take {whole_deck / 60:.1f} CPU minutes against {BUDGET_S / 60:.0f}")
+    transistor_settling = whole_deck < BUDGET_S
+
+    rising = wf.crossings(t, v, 0.0, rising=True)
+    counts = {"tank": wf.window_counts(rising, instants, TVCO / 2)}
+    for out in ("outp", "outn"):
+        edges = wf.full_swing_edges(t, data[f"v({out})"], sr.vdd())
+        counts[out] = wf.window_counts(edges, instants, TVCO / 2)
+    div_edges = wf.crossings(t, data["v(div)"], sr.vdd() / 2, rising=True)
+    div_counts = wf.period_counts(rising, div_edges)
+    power = wf.supply_power(t, data["i(Vdd)"], sr.vdd(), instants[0], instants[-1])
+    np.savetxt(folder / "ten_errors.csv", np.column_stack([instants, errors]), delimiter=",",
+               header="t_sample_s,phase_error_s", comments="")
+    log("ten cycles on transistors: phase error " + " ".join(f"{e * 1e12:.1f}" for e in errors) + " ps")
+    for name, values in counts.items():
+        log(f"cycles a reference period on {name}: " + " ".join(str(int(c)) for c in values))
+    log("oscillator cycles a divider period: " + " ".join(str(int(c)) for c in div_counts))
+
+    if CASE == "ss_en_low":
+        sr.figure("error_ratio", wf.error_ratio(errors))
+        return
+
+    if transistor_settling:
+        log("the whole transistor deck settles within the budget, so the settling run is that deck")
+        fitted = None
+    else:
+        latency = divider_latency(last)
+        fitted = {"vco": fit_oscillator(last, f0, v0, kvco), "div_latency": latency}
+        log("fitted oscillator: " + ", ".join(f"{k} {val:.6g}" for k, val in fitted["vco"].items())
+            + f"; divider latency {latency * 1e12:.0f} ps")
+    settle = settling_run(folder, band, v0, fitted, threshold, transistor_settling)
+
+    sr.figure("settled_ps", wf.settle_metric(settle, last=10) * 1e12)
+    for name in ("tank", "outp", "outn"):
+        for value in counts[name]:
+            sr.figure("count", value)
+    for value in div_counts:
+        sr.figure("div_count", value)
+    sr.figure("error_ratio", wf.error_ratio(errors))
+    sr.figure("power_mw", power * 1e3)
+    sr.figure("start_error_ps", errors[0] * 1e12)
+    sr.figure("preset_offset_khz", (f0 - N * FREF) / 1e3)
+    sr.figure("cpu_s_per_ref_cycle", per_cycle)
+    log(f"loop bench wall time {time.time() - started:.0f} s")
+
+
+def divider_latency(data):
+    """Delay from a tank rising crossing to the next div edge, within one oscillator period plus one."""
+    t, v = tank(data)
+    rising = wf.crossings(t, v, 0.0, rising=True)
+    edges = wf.crossings(t, data["v(div)"], sr.vdd() / 2, rising=True)
+    if len(edges) == 0:
+        raise sr.SpiceError("no div edge in the preset run")
+    before = rising[np.searchsorted(rising, edges[-1]) - 1]
+    return float(edges[-1] - before)
+
+
+if __name__ == "__main__":
+    main()

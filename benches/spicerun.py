@@ -1,0 +1,143 @@
+"""Run plain ngspice decks for the DIASP benches, under signoff or stand-alone."""
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+
+# name: process, vdd, temp, res/cap
+CORNERS = {
+    "tt": ("tt", 1.8, 27, "typical"),
+    "ss": ("ss", 1.71, 125, "high"),
+    "ff": ("ff", 1.89, -40, "low"),
+}
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def vdd():
+    return float(os.environ.get("SIGNOFF_VDD", CORNERS[corner()][1]))
+
+
+def temp():
+    return float(os.environ.get("SIGNOFF_TEMP", CORNERS[corner()][2]))
+
+
+def workdir(name):
+    """Signoff's run folder, or build/bench/NAME/CORNER when run by hand."""
+    if os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        path = ROOT / "build" / "bench" / name / corner()
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def _own_header(folder):
+    process, supply, celsius, rescap = CORNERS[corner()]
+    rc = "res_typical__cap_typical" if rescap == "typical" else f"res_{rescap}__cap_{rescap}"
+    res = "nom" if rescap == "typical" else rescap
+    lines = [f"* {corner()} header written by spicerun",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for part in (f"continuous/parameters_fet_{process}.spice",
+                 f"continuous/parameters_res_{res}.spice",
+                 f"continuous/parameters_cap_{res}.spice",
+                 "continuous/models_global.spice", "continuous/models_fet.spice",
+                 "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+                 "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+                 f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+                 f"rescap/{rc}.spice", f"rescap/{rc}__lin.spice"):
+        lines.append(f".include {PDK_COMBINED / part}")
+    lines += [f".temp {celsius}", f".param vdd={supply}"]
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def header(folder):
+    """The corner's model header: signoff's where it gave one."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"])
+    return _own_header(folder)
+
+
+def cells(names, folder):
+    """The leaf cells: signoff's netlist where it gave one, else circuits/NAME.spice."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return [Path(os.environ["SIGNOFF_NETLIST"])]
+    return [ROOT / "circuits" / f"{name}.spice" for name in names]
+
+
+def includes(names, folder, levels=()):
+    """.include lines for the header, the leaf cells and the level files."""
+    paths = [header(folder)] + cells(names, folder) + [ROOT / "circuits" / f"{lvl}.spice" for lvl in levels]
+    return "\n".join(f".include {p}" for p in paths) + "\n"
+
+
+ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                        r"interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|"
+                        r"^Undefined parameter|Unable to open input file|could not find a valid modelname|"
+                        r"^Too (few|many) parameters for subcircuit|no such vector")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def run(deck, name, folder, timeout=1800):
+    """Run DECK (text) in batch mode; return the log text. Fails on any ngspice error."""
+    folder = Path(folder)
+    path = folder / f"{name}.spice"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    env = dict(os.environ)
+    if not env.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    started = time.time()
+    proc = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder, env=env,
+                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          timeout=timeout)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    text += proc.stdout.decode(errors="replace")
+    bad = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    if proc.returncode != 0 or bad:
+        raise SpiceError(f"{path}: ngspice exit {proc.returncode}: " + "; ".join(bad[:5]))
+    cpu = re.findall(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", text)
+    points = re.findall(r"Transient timepoints\s*=\s*(\d+)", text)
+    print(f"# {name}: cpu_s {cpu[-1] if cpu else 'unknown'}, tran_steps {points[-1] if points else 'unknown'}, "
+          f"wall_s {time.time() - started:.1f}")
+    return text
+
+
+def stats_lines():
+    """Control lines that log the CPU time and step count of the last analysis."""
+    return "rusage time totiter traniter tranpoints\n"
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"{path} was not written")
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SpiceError(f"{path}: {data.shape} does not match {len(names)} columns")
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def figure(name, value, fmt="{:.6g}"):
+    if value is None or not np.isfinite(value):
+        raise SpiceError(f"figure {name} has no finite value")
+    print(f"{name} = " + fmt.format(value))
+    sys.stdout.flush()

@@ -1,0 +1,1 @@
+"""Measurements and loop equations for the DIASP sub-sampling PLL."""
