@@ -8,7 +8,7 @@ OSDI := build/osdi/vco_behav.osdi
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all osdi test lock check signoff pending corners loop-cases plots clean
+.PHONY: all osdi test lock sim check signoff pending corners loop-cases loop-fitted plots clean
 
 all: osdi
 
@@ -53,3 +53,7 @@ plots:
 
 clean:
 	rm -rf build
+
+# settling run on the fitted oscillator and dividers, even where the whole transistor deck fits the budget
+loop-fitted: osdi
+	LOOP_SETTLING=fitted $(PYTHON) benches/loop.py

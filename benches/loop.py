@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop bench: vctrl preset, settling run, then ten reference cycles on transistors."""
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -10,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicerun as sr  # noqa: E402
+from sampler import switch_threshold  # noqa: E402
 from diasp import waveform as wf  # noqa: E402
 
 LEAVES = ["coil", "vco_core", "vco_varactor", "vco_bank", "ref_buffer", "sspd", "ss_pump", "pulse_gen",
@@ -23,6 +25,7 @@ TREF = 1.0 / FREF
 TVCO = TREF / N
 CASE = os.environ.get("LOOP_CASE", "nominal")
 CASES = ("nominal", "ss_en_low", "vctrl_offset")
+SETTLING = os.environ.get("LOOP_SETTLING", "auto")
 
 START_ERROR = 50e-12
 STARTUP = 12e-9
@@ -31,7 +34,7 @@ PRESET_WINDOW = 16e-9
 BAND_FIRST = 7
 PW_CODE = 8
 THR_CODE = 8
-SETTLE_CYCLES = 50
+SETTLE_CYCLES = 30
 TEN = 10
 STEPS_PER_CYCLE = 100
 VCTRL_LOW, VCTRL_HIGH = 0.35, 1.35
@@ -39,7 +42,6 @@ BUDGET_S = 1800.0
 
 # sampling instant: the switch gate falls through tank common mode plus threshold
 SAMPLE_GATE = "xpll.samp"
-SWITCH = {"w": 4.0, "l": 0.15}
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "osdi" / "vco_behav.osdi"
@@ -117,7 +119,8 @@ def deck(folder, title, *, band, t_stop, ref_delay, vctrl=None, vctrl_ic=None, s
     else:
         ics += [f"v(vctrl)={vctrl_ic:.6f}", f"v(xpll.xfilter.zero)={vctrl_ic:.6f}"]
     if not fitted:
-        ics += ["v(xpll.vco_p)=1.1", "v(xpll.vco_n)=0.5"]
+        # A 2 fC kick starts the oscillator the same way at every corner, rather than on solver noise
+        lines.append("Ikick 0 xpll.vco_p PULSE(0 20u 10p 10p 10p 80p 1)")
     if ics:
         lines.append(".ic " + " ".join(ics))
     probes = ["v(xpll.vco_p)", "v(xpll.vco_n)", f"v({SAMPLE_GATE})", "v(vctrl)", "v(div)"]
@@ -151,7 +154,6 @@ def simulate(folder, name, **kwargs):
 
 
 def cpu_seconds(text, started):
-    import re
     found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", text)
     if not found:
         raise sr.SpiceError("no analysis time in the ngspice log")
@@ -160,28 +162,6 @@ def cpu_seconds(text, started):
 
 def tank(data):
     return data["time"], data["v(xpll.vco_p)"] - data["v(xpll.vco_n)"]
-
-
-def switch_threshold(folder, vcm):
-    """Threshold of the sampling switch at this corner, source at the tank common mode."""
-    body = f"""* switch threshold
-{sr.includes([], folder)}
-XM1 d g s 0 sky130_fd_pr__nfet_01v8 W={SWITCH['w']} L={SWITCH['l']} ad={SWITCH['w'] * 0.29:.4g} as={SWITCH['w'] * 0.29:.4g} pd={2 * (SWITCH['w'] + 0.29):.4g} ps={2 * (SWITCH['w'] + 0.29):.4g}
-Vd d 0 {vcm + 0.05:.4f}
-Vs s 0 {vcm:.4f}
-Vg g 0 {vcm + 0.6:.4f}
-.control
-op
-print @m.xm1.msky130_fd_pr__nfet_01v8[vth]
-.endc
-.end
-"""
-    text = sr.run(body, "switch_vth", folder)
-    import re
-    found = re.findall(r"\[vth\]\s*=\s*([-\d.eE+]+)", text)
-    if not found:
-        raise sr.SpiceError("switch threshold was not printed")
-    return float(found[-1])
 
 
 def sampling_instants(data, threshold):
@@ -301,8 +281,8 @@ def ten_cycles(folder, band, v0, threshold):
 
 
 def main():
-    if CASE not in CASES:
-        raise SystemExit(f"unknown LOOP_CASE {CASE}")
+    if CASE not in CASES or SETTLING not in ("auto", "fitted", "transistor"):
+        raise SystemExit(f"unknown LOOP_CASE {CASE} or LOOP_SETTLING {SETTLING}")
     folder = sr.workdir("loop" if CASE == "nominal" else f"loop_{CASE}")
     started = time.time()
     log(f"corner {sr.corner()}, fref {FREF / 1e6:.3f} MHz, case {CASE}")
@@ -323,7 +303,7 @@ def main():
     whole_deck = per_cycle * SETTLE_CYCLES
     log(f"whole transistor deck: {per_cycle:.1f} CPU s per reference cycle, so a {SETTLE_CYCLES}-cycle "
         f"settling run would take {whole_deck / 60:.1f} CPU minutes against {BUDGET_S / 60:.0f}")
-    transistor_settling = whole_deck < BUDGET_S
+    transistor_settling = whole_deck < BUDGET_S if SETTLING == "auto" else SETTLING == "transistor"
 
     rising = wf.crossings(t, v, 0.0, rising=True)
     counts = {"tank": wf.window_counts(rising, instants, TVCO / 2)}
@@ -331,7 +311,7 @@ def main():
         edges = wf.full_swing_edges(t, data[f"v({out})"], sr.vdd())
         counts[out] = wf.window_counts(edges, instants, TVCO / 2)
     div_edges = wf.crossings(t, data["v(div)"], sr.vdd() / 2, rising=True)
-    div_counts = wf.period_counts(rising, div_edges)
+    div_counts = wf.divided_counts(rising, div_edges, TVCO)
     power = wf.supply_power(t, data["i(Vdd)"], sr.vdd(), instants[0], instants[-1])
     np.savetxt(folder / "ten_errors.csv", np.column_stack([instants, errors]), delimiter=",",
                header="t_sample_s,phase_error_s", comments="")
@@ -345,7 +325,8 @@ def main():
         return
 
     if transistor_settling:
-        log("the whole transistor deck settles within the budget, so the settling run is that deck")
+        log("the settling run is the whole transistor deck"
+            + (" because it settles within the budget" if SETTLING == "auto" else ", as LOOP_SETTLING asks"))
         fitted = None
     else:
         latency = divider_latency(last)

@@ -10,8 +10,8 @@ XMPA na ga vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps
 XMNA na ga vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trip point near mid-supply
 XMPB nb gb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy side, same load on in_n as on in_p
 XMNB nb gb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy side, same load on in_n as on in_p
-XRA na ga vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 60 kohm, high-pass corner near 50 MHz with the coupling cap
-XRB nb gb vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 60 kohm, high-pass corner near 50 MHz with the coupling cap
+XRA na ga vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 60 kohm, high-pass corner far below 1.6 GHz with the coupling cap
+XRB nb gb vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 60 kohm, high-pass corner far below 1.6 GHz with the coupling cap
 
 * drivers, four inversions put out in phase with in_p
 XMP2 n2 na vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ light load keeps the first stage fast

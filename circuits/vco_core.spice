@@ -6,13 +6,13 @@
 * PLL in CMOS Technology", Section 4).
 
 * cross-coupled pairs
-XMN1 vco_p vco_n tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 2 mA at 0.2 V overdrive
-XMN2 vco_n vco_p tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 2 mA at 0.2 V overdrive
-XMP1 vco_p vco_n vdd vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 $ matches NMOS gm, sets the common mode
-XMP2 vco_n vco_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 $ matches NMOS gm, sets the common mode
+XMN1 vco_p vco_n tail vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ 2 mA at 0.15 V overdrive, gm for start-up gain 2 at ss
+XMN2 vco_n vco_p tail vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ 2 mA at 0.15 V overdrive, gm for start-up gain 2 at ss
+XMP1 vco_p vco_n vdd vdd sky130_fd_pr__pfet_01v8_lvt W=320 L=0.35 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1 $ half the NMOS gm, sets the tank common mode near 1.15 V
+XMP2 vco_n vco_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=320 L=0.35 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1 $ half the NMOS gm, sets the tank common mode near 1.15 V
 
 * tail, 40 x the local diode
-XMT tail ntail vss vss sky130_fd_pr__nfet_01v8 W=400 L=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ 4 mA, 0.25 V saturation
+XMT tail ntail vss vss sky130_fd_pr__nfet_01v8 W=400 L=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ 4 mA, saturated down to 0.2 V
 XMD ntail ntail vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 100 uA diode
 XCT ntail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF against tail kickback
 

@@ -115,6 +115,23 @@ def period_counts(t_edges, t_div_edges):
     return _count_between(t_edges, t_div_edges)
 
 
+def divided_counts(t_edges, t_div_edges, period):
+    """Edges in each divider period, the divider edges first moved midway between edges.
+
+    A divider edge that lands on an oscillator crossing would swing the count by one on
+    sub-ps noise. A common shift keeps a lost or extra cycle visible.
+    """
+    t_edges = _times(t_edges, "edges", 2)
+    t_div_edges = _times(t_div_edges, "divider edges", 2)
+    if not np.isfinite(period) or period <= 0:
+        raise ValueError("period must be positive")
+    index = np.clip(np.searchsorted(t_edges, t_div_edges) - 1, 0, None)
+    offset = np.mod(t_div_edges - t_edges[index], period)
+    # circular mean, so offsets just either side of a crossing do not average to half a period
+    phase = period / (2 * np.pi) * np.angle(np.mean(np.exp(2j * np.pi * offset / period)))
+    return _count_between(t_edges, t_div_edges + 0.5 * period - phase)
+
+
 def full_swing_edges(t, v, vdd, low=0.2, high=0.8):
     """Rising edges through high*vdd that follow a fall through low*vdd."""
     t, v = _trace(t, v)

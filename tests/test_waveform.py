@@ -262,3 +262,40 @@ def test_error_ratio_rejects_zero_start():
         waveform.error_ratio([0.0, 1e-12])
     with pytest.raises(ValueError):
         waveform.error_ratio([1e-12])
+
+
+# divided_counts
+
+def divided_record(f=F_OSC, stop=40e-9, ratio=32, lost=None):
+    edges = np.arange(1, int(stop * f)) / f
+    div = edges[::ratio].copy()
+    if lost is not None:
+        edges = np.delete(edges, lost)
+    return edges, div
+
+
+def test_divided_counts_of_a_clean_divider():
+    edges, div = divided_record()
+    assert np.all(waveform.divided_counts(edges, div, PERIOD) == 32)
+
+
+def test_divided_counts_survive_an_edge_on_a_crossing():
+    edges, div = divided_record()
+    jitter = np.where(np.arange(div.size) % 2 == 0, 0.1e-12, -0.1e-12)
+    assert np.all(waveform.divided_counts(edges, div + jitter, PERIOD) == 32)
+
+
+def test_divided_counts_show_a_lost_cycle():
+    edges, div = divided_record(lost=40)
+    counts = waveform.divided_counts(edges, div, PERIOD)
+    assert sorted(set(counts.tolist())) == [31, 32]
+
+
+def test_divided_counts_reject_garbled_input():
+    edges, div = divided_record()
+    with pytest.raises(ValueError):
+        waveform.divided_counts(edges, div[:1], PERIOD)
+    with pytest.raises(ValueError):
+        waveform.divided_counts(edges, div, 0.0)
+    with pytest.raises(ValueError):
+        waveform.divided_counts(edges[::-1], div, PERIOD)

@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Draws doc/tuning_curves.png and doc/lock_transient.png from the vco and loop bench runs at tt."""
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "bench"
+
+
+def read_csv(path):
+    if not path.exists():
+        raise SystemExit(f"{path} is missing: run the bench first")
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SystemExit(f"{path} is empty")
+    return {key: np.array([float(row[key]) for row in rows]) for key in rows[0]}
+
+
+def tuning_curves():
+    data = read_csv(RUNS / "vco" / "tt" / "tuning.csv")
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    for code in np.unique(data["code"]):
+        pick = data["code"] == code
+        ax.plot(data["vctrl"][pick], data["f_hz"][pick] / 1e9, lw=1, color=plt.cm.viridis(code / 15))
+    ax.axhspan(3.136, 3.264, color="0.85", zorder=0, label="3.136 to 3.264 GHz")
+    ax.axvspan(0.35, 1.35, color="0.95", zorder=-1)
+    ax.set_xlabel("vctrl (V)")
+    ax.set_ylabel("frequency (GHz)")
+    ax.set_title("Oscillator tuning, codes 0 to 15, tt, schematic (vco bench)")
+    ax.legend(loc="upper left", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "tuning_curves.png")
+
+
+def lock_transient():
+    settle = read_csv(RUNS / "loop" / "tt" / "settle_errors.csv")
+    ten = read_csv(RUNS / "loop" / "tt" / "ten_errors.csv")
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    for data, label, style in ((settle, "settling run", "o-"), (ten, "ten cycles, whole transistor PLL", "s--")):
+        t = (data["t_sample_s"] - data["t_sample_s"][0]) * 1e9
+        ax.plot(t, data["phase_error_s"] * 1e12, style, ms=3, lw=1, label=label)
+    ax.axhspan(-10, 10, color="0.9", zorder=0, label="±10 ps")
+    ax.set_xlabel("time from the first sampling instant (ns)")
+    ax.set_ylabel("phase error (ps)")
+    ax.set_title("Lock from a 50 ps phase error, tt, schematic (loop bench)")
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "lock_transient.png")
+
+
+if __name__ == "__main__":
+    tuning_curves()
+    lock_transient()

@@ -1,0 +1,76 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+loop = load_bench()
+
+
+# phase wrap into one oscillator period
+
+def test_wrap_keeps_small_errors():
+    assert loop.wrap(50e-12) == pytest.approx(50e-12)
+    assert loop.wrap(-50e-12) == pytest.approx(-50e-12)
+
+
+def test_wrap_folds_a_whole_period():
+    assert loop.wrap(loop.TVCO + 20e-12) == pytest.approx(20e-12)
+    assert loop.wrap(-loop.TVCO - 20e-12) == pytest.approx(-20e-12)
+    assert abs(loop.wrap(0.6 * loop.TVCO)) <= loop.TVCO / 2
+
+
+# fitted top level
+
+def test_fitted_top_swaps_only_the_oscillator_and_dividers():
+    text = loop.behavioural_top()
+    assert ".subckt pll_fitted " in text and ".ends pll_fitted" in text
+    assert "Nvco vco_p vco_n vctrl vco_fitted" in text
+    assert "divider_behav" in text
+    assert " vco\n" not in text and " divider\n" not in text
+    original = (ROOT / "circuits" / "pll.spice").read_text()
+    kept = [line for line in original.splitlines() if line.startswith("x") and line.split()[0] not in ("xvco", "xdiv")]
+    for line in kept:
+        assert line in text
+
+
+def test_fitted_top_fails_without_an_oscillator(tmp_path, monkeypatch):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "pll.spice").write_text(".subckt pll a b\nxbias a b bias\n.ends pll\n")
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    with pytest.raises(loop.sr.SpiceError):
+        loop.behavioural_top()
+
+
+# sampling instants and phase errors from a known tank
+
+def tank_record(error, gate_drop=1.0):
+    """A tank whose rising crossing sits `error` before each falling gate edge."""
+    t = np.arange(0, 3 * loop.TREF, loop.TVCO / 200)
+    instants = loop.TREF * (np.arange(3) + 0.5)
+    phase = 2 * np.pi * (t - (instants[0] - error)) / loop.TVCO
+    gate = np.where((t % loop.TREF) < loop.TREF / 2, 1.8, 0.0)
+    return {"time": t, "v(xpll.vco_p)": 0.8 + 0.5 * np.sin(phase), "v(xpll.vco_n)": 0.8 - 0.5 * np.sin(phase),
+            f"v({loop.SAMPLE_GATE})": gate * gate_drop}
+
+
+@pytest.mark.parametrize("error", [30e-12, -30e-12])
+def test_errors_keep_their_sign(error):
+    _, errors = loop.errors_at(tank_record(error), 0.9)
+    assert errors.size >= 2
+    assert np.allclose(errors, error, atol=1e-12)
+
+
+def test_errors_fail_without_gate_edges():
+    with pytest.raises(ValueError):
+        loop.errors_at(tank_record(30e-12, gate_drop=0.0), 0.9)
