@@ -28,7 +28,7 @@ CASES = ("nominal", "ss_en_low", "vctrl_offset")
 SETTLING = os.environ.get("LOOP_SETTLING", "auto")
 
 START_ERROR = 50e-12
-STARTUP = 12e-9
+STARTUP = 40e-9
 PRESET_TOL = 50e3
 PRESET_WINDOW = 16e-9
 BAND_FIRST = 7
@@ -245,18 +245,22 @@ def wrap(dt):
     return (dt + TVCO / 2) % TVCO - TVCO / 2
 
 
+def start_delay(first, measured):
+    """Reference delay that turns the error measured at FIRST into START_ERROR."""
+    return first + wrap(START_ERROR - measured)
+
+
 def settling_run(folder, band, v0, fitted, threshold, transistor):
     """From the preset with START_ERROR of phase, SETTLE_CYCLES reference cycles."""
     kind = dict(band=band, vctrl_ic=v0, fitted=None if transistor else fitted)
     first = STARTUP if transistor else 2e-9
-    probe = simulate(folder, "settle_probe", t_stop=first + 1.5 * TREF, ref_delay=first, ss_en=False,
-                     save="tank", **kind)
+    probe = simulate(folder, "settle_probe", t_stop=first + 0.5 * TREF, ref_delay=first,
+                     ss_en=CASE != "ss_en_low", save="tank", **kind)
     _, e0 = errors_at(probe, threshold)
-    shift = wrap(START_ERROR - e0[0])
     if transistor:
-        delay = first - shift
+        delay = start_delay(first, e0[0])
     else:
-        fitted["vco"]["phase0"] = 2 * np.pi * fitted["vco"]["f0"] * shift
+        fitted["vco"]["phase0"] = 2 * np.pi * fitted["vco"]["f0"] * (start_delay(first, e0[0]) - first)
         delay = first
     data = simulate(folder, "settle", t_stop=delay + (SETTLE_CYCLES + 0.6) * TREF, ref_delay=delay,
                     ss_en=CASE != "ss_en_low", save="tank", **kind)
@@ -271,10 +275,11 @@ def settling_run(folder, band, v0, fitted, threshold, transistor):
 
 def ten_cycles(folder, band, v0, threshold):
     """The whole transistor PLL from the preset with START_ERROR of phase, ten reference cycles."""
-    probe = simulate(folder, "ten_probe", band=band, vctrl_ic=v0, t_stop=STARTUP + 1.5 * TREF,
-                     ref_delay=STARTUP, ss_en=False, save="tank")
+    # the probe matches the run up to the first sampling instant, so it gives that instant's phase
+    probe = simulate(folder, "ten_probe", band=band, vctrl_ic=v0, t_stop=STARTUP + 0.5 * TREF,
+                     ref_delay=STARTUP, ss_en=CASE != "ss_en_low", save="tank")
     _, e0 = errors_at(probe, threshold)
-    delay = STARTUP - wrap(START_ERROR - e0[0])
+    delay = start_delay(STARTUP, e0[0])
     data = simulate(folder, "ten", band=band, vctrl_ic=v0, t_stop=delay + (TEN + 0.7) * TREF, ref_delay=delay,
                     ss_en=CASE != "ss_en_low")
     return data
@@ -308,8 +313,9 @@ def main():
     rising = wf.crossings(t, v, 0.0, rising=True)
     counts = {"tank": wf.window_counts(rising, instants, TVCO / 2)}
     for out in ("outp", "outn"):
+        # the buffers' delay moves their edges, so their windows sit midway between their own edges
         edges = wf.full_swing_edges(t, data[f"v({out})"], sr.vdd())
-        counts[out] = wf.window_counts(edges, instants, TVCO / 2)
+        counts[out] = wf.window_counts(edges, instants, wf.midway_shift(edges, instants, TVCO))
     div_edges = wf.crossings(t, data["v(div)"], sr.vdd() / 2, rising=True)
     div_counts = wf.divided_counts(rising, div_edges, TVCO)
     power = wf.supply_power(t, data["i(Vdd)"], sr.vdd(), instants[0], instants[-1])

@@ -42,7 +42,7 @@ def workdir(name):
 
 
 def _own_header(folder):
-    process, supply, celsius, rescap = CORNERS[corner()]
+    process, _, _, rescap = CORNERS[corner()]
     rc = "res_typical__cap_typical" if rescap == "typical" else f"res_{rescap}__cap_{rescap}"
     res = "nom" if rescap == "typical" else rescap
     lines = [f"* {corner()} header written by spicerun",
@@ -57,7 +57,7 @@ def _own_header(folder):
                  f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
                  f"rescap/{rc}.spice", f"rescap/{rc}__lin.spice"):
         lines.append(f".include {PDK_COMBINED / part}")
-    lines += [f".temp {celsius}", f".param vdd={supply}"]
+    lines += [f".temp {temp():g}", f".param vdd={vdd():g}"]
     path = folder / "header.spice"
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -16,7 +16,9 @@ CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias",
 CODES = range(16)
 WINDOW = (0.35, 1.35)
 RAMP = (0.3, 1.4)
-START = 6e-9
+# The tank common mode rises about 0.14 V as the oscillation grows, and the varactor's coupling
+# nodes follow it back with a 7 ns time constant, so vctrl is held at the bottom until they settle.
+START = 16e-9
 RAMP_TIME = 80e-9
 STEP = 5e-12
 AMPLITUDE_VCTRL = 0.85

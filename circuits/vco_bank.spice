@@ -6,7 +6,7 @@
 * the gate oxide. An on switch has them pulled to vss.
 
 * fixed part of the tank
-XCF vco_p vco_n sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5 $ 0.78 pF, equal range margin at ss and ff
+XCF vco_p vco_n sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3 $ 0.61 pF, equal range margin at ss and ff
 
 * bit 0, 40 MHz step
 XC0P vco_p a0 sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ 110 fF unit

@@ -1,19 +1,21 @@
 * Complementary double cross-coupled core
 .subckt vco_core vdd vss vco_p vco_n nbias en
 
-* Both pairs share one tail current, so the swing is set by the tail and the tank, and the
-* tank common mode sits where the two pairs balance ("The Basic Building Blocks of 1.8 GHz
-* PLL in CMOS Technology", Section 4).
+* Both pairs share one tail current, so the PMOS pair sets the tank common mode. We use a
+* regular pfet at L = 0.25, whose threshold falls with temperature about as fast as the supply
+* does from ff (cold, high) to ss (hot, low), so the common mode holds 0.78 to 0.87 V while
+* oscillating. At rest it sits near 0.7 V with the tail in triode, and the swing lifts it by
+* about 0.12 V, which also brings the tail into saturation.
 
 * cross-coupled pairs
-XMN1 vco_p vco_n tail vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ 2 mA at 0.15 V overdrive, gm for start-up gain 2 at ss
-XMN2 vco_n vco_p tail vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ 2 mA at 0.15 V overdrive, gm for start-up gain 2 at ss
-XMP1 vco_p vco_n vdd vdd sky130_fd_pr__pfet_01v8_lvt W=320 L=0.35 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1 $ half the NMOS gm, sets the tank common mode near 1.15 V
-XMP2 vco_n vco_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=320 L=0.35 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1 $ half the NMOS gm, sets the tank common mode near 1.15 V
+XMN1 vco_p vco_n tail vss sky130_fd_pr__nfet_01v8_lvt W=480 L=0.15 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4 $ wide for a low gate drop that leaves the tail 0.3 V, start-up gain 2.4 at ss
+XMN2 vco_n vco_p tail vss sky130_fd_pr__nfet_01v8_lvt W=480 L=0.15 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4 $ wide for a low gate drop that leaves the tail 0.3 V, start-up gain 2.4 at ss
+XMP1 vco_p vco_n vdd vdd sky130_fd_pr__pfet_01v8 W=155 L=0.25 nf=31 ad=23.2 as=23.2 pd=169.3 ps=169.3 $ Vsg near 1 V at 1.9 mA, sets the tank common mode
+XMP2 vco_n vco_p vdd vdd sky130_fd_pr__pfet_01v8 W=155 L=0.25 nf=31 ad=23.2 as=23.2 pd=169.3 ps=169.3 $ Vsg near 1 V at 1.9 mA, sets the tank common mode
 
-* tail, 40 x the local diode
-XMT tail ntail vss vss sky130_fd_pr__nfet_01v8 W=400 L=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ 4 mA, saturated down to 0.2 V
-XMD ntail ntail vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 100 uA diode
+* tail, 38 x the local diode
+XMT tail ntail vss vss sky130_fd_pr__nfet_01v8 W=760 L=0.5 nf=76 ad=110.2 as=113.1 pd=782 ps=802.6 $ 3.8 mA, saturated down to 0.18 V at ss
+XMD ntail ntail vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 100 uA diode, 38 x down to the tail
 XCT ntail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF against tail kickback
 
 * local mirror from nbias

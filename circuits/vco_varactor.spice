@@ -5,11 +5,12 @@
 * vss so no channel can invert. Each section moves from accumulation to depletion as vctrl
 * passes its tap, so the capacitance falls and the frequency rises with vctrl.
 
-* tap ladder, 100 uA, stiff enough that the varactor current of a vctrl ramp does not move the taps
-XRL4 vdd tap3 vss sky130_fd_pr__res_high_po w=1 l=12.2 $ 0.4 V
-XRL3 tap3 tap2 vss sky130_fd_pr__res_high_po w=1 l=16.8 $ 0.55 V
-XRL2 tap2 tap1 vss sky130_fd_pr__res_high_po w=1 l=15.3 $ 0.5 V
-XRL1 tap1 vss vss sky130_fd_pr__res_high_po w=1 l=10.7 $ 0.35 V
+* tap ladder, 300 uA. The varactors rectify the tank swing into the taps, so a softer ladder
+* lets the taps, and the frequency, drift for over 100 ns after start-up.
+XRL4 vdd tap3 vss sky130_fd_pr__res_high_po w=1 l=3.05 $ 0.41 V
+XRL3 tap3 tap2 vss sky130_fd_pr__res_high_po w=1 l=4.2 $ 0.52 V
+XRL2 tap2 tap1 vss sky130_fd_pr__res_high_po w=1 l=3.83 $ 0.49 V
+XRL1 tap1 vss vss sky130_fd_pr__res_high_po w=1 l=2.67 $ 0.38 V
 XCT3 tap3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds the tap against 2f
 XCT2 tap2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds the tap against 2f
 XCT1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds the tap against 2f

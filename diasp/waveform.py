@@ -115,6 +115,23 @@ def period_counts(t_edges, t_div_edges):
     return _count_between(t_edges, t_div_edges)
 
 
+def _circular_offset(t_edges, t_marks, period):
+    """Mean delay of the edges after the marks, modulo one period."""
+    index = np.clip(np.searchsorted(t_edges, t_marks) - 1, 0, None)
+    offset = np.mod(t_marks - t_edges[index], period)
+    # circular mean, so offsets just either side of an edge do not average to half a period
+    return period / (2 * np.pi) * np.angle(np.mean(np.exp(2j * np.pi * offset / period)))
+
+
+def midway_shift(t_edges, t_sample, period):
+    """Shift from the sampling instants to the point midway between two edges."""
+    t_edges = _times(t_edges, "edges", 2)
+    t_sample = _times(t_sample, "sampling instants", 1)
+    if not np.isfinite(period) or period <= 0:
+        raise ValueError("period must be positive")
+    return np.mod(0.5 * period - _circular_offset(t_edges, t_sample, period), period)
+
+
 def divided_counts(t_edges, t_div_edges, period):
     """Edges in each divider period, the divider edges first moved midway between edges.
 
@@ -125,10 +142,7 @@ def divided_counts(t_edges, t_div_edges, period):
     t_div_edges = _times(t_div_edges, "divider edges", 2)
     if not np.isfinite(period) or period <= 0:
         raise ValueError("period must be positive")
-    index = np.clip(np.searchsorted(t_edges, t_div_edges) - 1, 0, None)
-    offset = np.mod(t_div_edges - t_edges[index], period)
-    # circular mean, so offsets just either side of a crossing do not average to half a period
-    phase = period / (2 * np.pi) * np.angle(np.mean(np.exp(2j * np.pi * offset / period)))
+    phase = _circular_offset(t_edges, t_div_edges, period)
     return _count_between(t_edges, t_div_edges + 0.5 * period - phase)
 
 

@@ -74,3 +74,20 @@ def test_errors_keep_their_sign(error):
 def test_errors_fail_without_gate_edges():
     with pytest.raises(ValueError):
         loop.errors_at(tank_record(30e-12, gate_drop=0.0), 0.9)
+
+
+def test_reference_delay_moves_the_error_the_right_way():
+    """A later sampling instant, with the tank unchanged, reads a larger error."""
+    early = tank_record(10e-12)
+    late = dict(early)
+    late[f"v({loop.SAMPLE_GATE})"] = np.interp(early["time"] - 20e-12, early["time"], early[f"v({loop.SAMPLE_GATE})"])
+    _, before = loop.errors_at(early, 0.9)
+    _, after = loop.errors_at(late, 0.9)
+    assert np.allclose(after - before, 20e-12, atol=1e-12)
+
+
+@pytest.mark.parametrize("measured", [10e-12, -80e-12, 120e-12])
+def test_start_delay_gives_the_start_error(measured):
+    delay = loop.start_delay(40e-9, measured)
+    assert measured + (delay - 40e-9) == pytest.approx(loop.START_ERROR, abs=1e-15)
+    assert abs(delay - 40e-9) <= loop.TVCO / 2

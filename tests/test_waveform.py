@@ -299,3 +299,28 @@ def test_divided_counts_reject_garbled_input():
         waveform.divided_counts(edges, div, 0.0)
     with pytest.raises(ValueError):
         waveform.divided_counts(edges[::-1], div, PERIOD)
+
+
+# midway_shift
+
+@pytest.mark.parametrize("delay", [20e-12, 140e-12, 290e-12])
+def test_midway_shift_puts_the_window_between_edges(delay):
+    instants = np.arange(1, 6) * 10e-9
+    edges = np.arange(0, 60e-9, PERIOD) + delay
+    shift = waveform.midway_shift(edges, instants, PERIOD)
+    gap = np.mod(instants + shift - delay, PERIOD)
+    assert np.allclose(gap, PERIOD / 2, atol=0.01e-12)
+
+
+def test_midway_shift_of_edges_on_the_instants_is_half_a_period():
+    instants = np.arange(1, 6) * 10e-9
+    edges = np.arange(0, 60e-9, PERIOD)
+    jitter = np.where(np.arange(edges.size) % 2 == 0, 0.1e-12, -0.1e-12)
+    assert waveform.midway_shift(edges + jitter, instants, PERIOD) == pytest.approx(PERIOD / 2, abs=0.2e-12)
+
+
+def test_midway_shift_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        waveform.midway_shift(np.array([1e-9]), np.array([1e-9]), PERIOD)
+    with pytest.raises(ValueError):
+        waveform.midway_shift(np.arange(10) * PERIOD, np.array([1e-9]), -PERIOD)
