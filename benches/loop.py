@@ -32,7 +32,9 @@ STARTUP = 40e-9
 PRESET_TOL = 50e3
 PRESET_WINDOW = 16e-9
 BAND_FIRST = 7
-PW_CODE = 8
+# At code 8 the sampler bench gives 2.4 uA/rad, but in the loop the hold pedestal compresses a 50 ps sample
+# and the varactor wells add to C2, so the loop ran at about half that gain. Code 12 restores it.
+PW_CODE = 12
 THR_CODE = 8
 SETTLE_CYCLES = 30
 TEN = 10
@@ -95,7 +97,8 @@ def deck(folder, title, *, band, t_stop, ref_delay, vctrl=None, vctrl_ic=None, s
         lines.append(f".include {ROOT / 'circuits' / 'pll.spice'}")
     rise = 0.3e-9 / 0.8
     lines += [
-        ".option method=trap",
+        # rshunt only helps the operating point: at ff it fails without it
+        ".option method=trap rshunt=1e12",
         f"Vdd vdd 0 {vdd}",
         "* reference from 50 ohm, 300 ps edges, 1 pF of pad and wire",
         f"Vref refsrc 0 PULSE(0 {vdd} {ref_delay:.6g} {rise:.4g} {rise:.4g} {TREF / 2 - rise:.6g} {TREF:.6g})",
@@ -146,14 +149,13 @@ Cwire in 0 15f
 
 
 def simulate(folder, name, **kwargs):
-    started = time.process_time()
     text = sr.run(deck(folder, name, **kwargs), name, folder)
     data = sr.read_wrdata(folder / f"{name}.dat")
-    data["cpu_s"] = cpu_seconds(text, started)
+    data["cpu_s"] = cpu_seconds(text)
     return data
 
 
-def cpu_seconds(text, started):
+def cpu_seconds(text):
     found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", text)
     if not found:
         raise sr.SpiceError("no analysis time in the ngspice log")
@@ -250,39 +252,55 @@ def start_delay(first, measured):
     return first + wrap(START_ERROR - measured)
 
 
-def settling_run(folder, band, v0, fitted, threshold, transistor):
-    """From the preset with START_ERROR of phase, SETTLE_CYCLES reference cycles."""
-    kind = dict(band=band, vctrl_ic=v0, fitted=None if transistor else fitted)
-    first = STARTUP if transistor else 2e-9
-    probe = simulate(folder, "settle_probe", t_stop=first + 0.5 * TREF, ref_delay=first,
-                     ss_en=CASE != "ss_en_low", save="tank", **kind)
-    _, e0 = errors_at(probe, threshold)
-    if transistor:
-        delay = start_delay(first, e0[0])
-    else:
-        fitted["vco"]["phase0"] = 2 * np.pi * fitted["vco"]["f0"] * (start_delay(first, e0[0]) - first)
+def probe_run(folder, band, v0, threshold, fitted=None):
+    """Up to the first sampling instant, exactly as the real run: that instant's phase error."""
+    first = 2e-9 if fitted else STARTUP
+    data = simulate(folder, "probe_fitted" if fitted else "probe", band=band, vctrl_ic=v0, fitted=fitted,
+                    t_stop=first + 0.5 * TREF, ref_delay=first, ss_en=CASE != "ss_en_low", save="tank")
+    _, errors = errors_at(data, threshold)
+    cycles = data["time"][-1] / TREF
+    return first, errors[0], data["cpu_s"] / cycles
+
+
+def locked_run(folder, name, band, v0, threshold, cycles, fitted=None, probe=None):
+    """From the preset with START_ERROR of phase, CYCLES reference cycles."""
+    first, measured, _ = probe or probe_run(folder, band, v0, threshold, fitted)
+    delay = start_delay(first, measured)
+    if fitted:
+        fitted["vco"]["phase0"] = 2 * np.pi * fitted["vco"]["f0"] * (delay - first)
         delay = first
-    data = simulate(folder, "settle", t_stop=delay + (SETTLE_CYCLES + 0.6) * TREF, ref_delay=delay,
-                    ss_en=CASE != "ss_en_low", save="tank", **kind)
+    data = simulate(folder, name, band=band, vctrl_ic=v0, fitted=fitted, t_stop=delay + (cycles + 0.7) * TREF,
+                    ref_delay=delay, ss_en=CASE != "ss_en_low", save="tank" if fitted else "full")
     instants, errors = errors_at(data, threshold)
-    np.savetxt(folder / "settle_errors.csv", np.column_stack([instants, errors]), delimiter=",",
+    if len(errors) < cycles + 1:
+        raise sr.SpiceError(f"{name}: only {len(errors)} sampling instants for {cycles} cycles")
+    np.savetxt(folder / f"{name}_errors.csv", np.column_stack([instants, errors]), delimiter=",",
                header="t_sample_s,phase_error_s", comments="")
-    log(f"settling run ({'whole transistor deck' if transistor else 'fitted oscillator and dividers'}): "
-        f"{len(errors)} reference cycles, start {errors[0] * 1e12:.1f} ps, end {errors[-1] * 1e12:.2f} ps, "
+    log(f"{name} run ({'fitted oscillator and dividers' if fitted else 'whole transistor deck'}): "
+        f"{len(errors)} sampling instants, start {errors[0] * 1e12:.1f} ps, end {errors[-1] * 1e12:.2f} ps, "
         f"{data['cpu_s']:.0f} CPU s")
-    return errors
+    return data, instants, errors
 
 
-def ten_cycles(folder, band, v0, threshold):
-    """The whole transistor PLL from the preset with START_ERROR of phase, ten reference cycles."""
-    # the probe matches the run up to the first sampling instant, so it gives that instant's phase
-    probe = simulate(folder, "ten_probe", band=band, vctrl_ic=v0, t_stop=STARTUP + 0.5 * TREF,
-                     ref_delay=STARTUP, ss_en=CASE != "ss_en_low", save="tank")
-    _, e0 = errors_at(probe, threshold)
-    delay = start_delay(STARTUP, e0[0])
-    data = simulate(folder, "ten", band=band, vctrl_ic=v0, t_stop=delay + (TEN + 0.7) * TREF, ref_delay=delay,
-                    ss_en=CASE != "ss_en_low")
-    return data
+def ten_cycle_figures(data, instants, errors):
+    """Counts, correction and power over the first ten reference cycles on transistors."""
+    t, v = tank(data)
+    instants, errors = instants[:TEN + 1], errors[:TEN + 1]
+    rising = wf.crossings(t, v, 0.0, rising=True)
+    counts = {"tank": wf.window_counts(rising, instants, TVCO / 2)}
+    for out in ("outp", "outn"):
+        # the buffers' delay moves their edges, so their windows sit midway between their own edges
+        edges = wf.full_swing_edges(t, data[f"v({out})"], sr.vdd())
+        counts[out] = wf.window_counts(edges, instants, wf.midway_shift(edges, instants, TVCO))
+    span = (t >= instants[0]) & (t <= instants[-1])
+    div_edges = wf.crossings(t[span], data["v(div)"][span], sr.vdd() / 2, rising=True)
+    div_counts = wf.divided_counts(rising, div_edges, TVCO)
+    power = wf.supply_power(t, data["i(Vdd)"], sr.vdd(), instants[0], instants[-1])
+    log("ten cycles on transistors: phase error " + " ".join(f"{e * 1e12:.1f}" for e in errors) + " ps")
+    for name, values in counts.items():
+        log(f"cycles a reference period on {name}: " + " ".join(str(int(c)) for c in values))
+    log("oscillator cycles a divider period: " + " ".join(str(int(c)) for c in div_counts))
+    return counts, div_counts, wf.error_ratio(errors), power
 
 
 def main():
@@ -298,48 +316,31 @@ def main():
     log(f"sampling instant: {SAMPLE_GATE} falling through {threshold:.3f} V "
         f"(tank common mode {vcm:.3f} V plus the switch threshold)")
 
-    data = ten_cycles(folder, band, v0, threshold)
-    t, v = tank(data)
-    instants, errors = errors_at(data, threshold)
-    if len(errors) < TEN + 1:
-        raise sr.SpiceError(f"only {len(errors)} sampling instants in the ten-cycle run")
-    instants, errors = instants[:TEN + 1], errors[:TEN + 1]
-    per_cycle = data["cpu_s"] / ((t[-1] - STARTUP) / TREF + STARTUP / TREF)
-    whole_deck = per_cycle * SETTLE_CYCLES
+    probe = probe_run(folder, band, v0, threshold)
+    per_cycle = probe[2]
+    whole_deck = per_cycle * (SETTLE_CYCLES + STARTUP / TREF)
     log(f"whole transistor deck: {per_cycle:.1f} CPU s per reference cycle, so a {SETTLE_CYCLES}-cycle "
         f"settling run would take {whole_deck / 60:.1f} CPU minutes against {BUDGET_S / 60:.0f}")
-    transistor_settling = whole_deck < BUDGET_S if SETTLING == "auto" else SETTLING == "transistor"
-
-    rising = wf.crossings(t, v, 0.0, rising=True)
-    counts = {"tank": wf.window_counts(rising, instants, TVCO / 2)}
-    for out in ("outp", "outn"):
-        # the buffers' delay moves their edges, so their windows sit midway between their own edges
-        edges = wf.full_swing_edges(t, data[f"v({out})"], sr.vdd())
-        counts[out] = wf.window_counts(edges, instants, wf.midway_shift(edges, instants, TVCO))
-    div_edges = wf.crossings(t, data["v(div)"], sr.vdd() / 2, rising=True)
-    div_counts = wf.divided_counts(rising, div_edges, TVCO)
-    power = wf.supply_power(t, data["i(Vdd)"], sr.vdd(), instants[0], instants[-1])
-    np.savetxt(folder / "ten_errors.csv", np.column_stack([instants, errors]), delimiter=",",
-               header="t_sample_s,phase_error_s", comments="")
-    log("ten cycles on transistors: phase error " + " ".join(f"{e * 1e12:.1f}" for e in errors) + " ps")
-    for name, values in counts.items():
-        log(f"cycles a reference period on {name}: " + " ".join(str(int(c)) for c in values))
-    log("oscillator cycles a divider period: " + " ".join(str(int(c)) for c in div_counts))
-
+    transistor = whole_deck < BUDGET_S if SETTLING == "auto" else SETTLING == "transistor"
     if CASE == "ss_en_low":
-        sr.figure("error_ratio", wf.error_ratio(errors))
+        data, instants, errors = locked_run(folder, "ten", band, v0, threshold, TEN, probe=probe)
+        sr.figure("error_ratio", ten_cycle_figures(data, instants, errors)[2])
         return
 
-    if transistor_settling:
+    if transistor:
         log("the settling run is the whole transistor deck"
-            + (" because it settles within the budget" if SETTLING == "auto" else ", as LOOP_SETTLING asks"))
-        fitted = None
+            + (" because it settles within the budget" if SETTLING == "auto" else ", as LOOP_SETTLING asks")
+            + ", and its first ten cycles are the ten-cycle run")
+        data, instants, errors = locked_run(folder, "settle", band, v0, threshold, SETTLE_CYCLES, probe=probe)
+        settle = errors
     else:
+        data, instants, errors = locked_run(folder, "ten", band, v0, threshold, TEN, probe=probe)
         latency = divider_latency(last)
         fitted = {"vco": fit_oscillator(last, f0, v0, kvco), "div_latency": latency}
         log("fitted oscillator: " + ", ".join(f"{k} {val:.6g}" for k, val in fitted["vco"].items())
-            + f"; divider latency {latency * 1e12:.0f} ps")
-    settle = settling_run(folder, band, v0, fitted, threshold, transistor_settling)
+            + f"; divider latency modulo one oscillator period {latency * 1e12:.0f} ps")
+        settle = locked_run(folder, "settle", band, v0, threshold, SETTLE_CYCLES, fitted)[2]
+    counts, div_counts, ratio, power = ten_cycle_figures(data, instants, errors)
 
     sr.figure("settled_ps", wf.settle_metric(settle, last=10) * 1e12)
     for name in ("tank", "outp", "outn"):
@@ -347,7 +348,7 @@ def main():
             sr.figure("count", value)
     for value in div_counts:
         sr.figure("div_count", value)
-    sr.figure("error_ratio", wf.error_ratio(errors))
+    sr.figure("error_ratio", ratio)
     sr.figure("power_mw", power * 1e3)
     sr.figure("start_error_ps", errors[0] * 1e12)
     sr.figure("preset_offset_khz", (f0 - N * FREF) / 1e3)

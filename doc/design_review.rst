@@ -71,3 +71,12 @@ reading of the plan.
      - moderate
      - Phase-domain model, one ramp a code, a short settling run, CPU time logged.
      - Every bench logs CPU seconds and steps; the loop bench logs CPU seconds a reference cycle.
+   * - C1
+     - Dead output buffers pass sign-off: every lock row reads the tank or the divider, so buffers that swing only
+       a few hundred millivolts into 200 fF plus wire at ss, 3.264 GHz, would not be seen.
+     - serious
+     - The ten-cycle transistor run also counts cycles on outp and outn, accepting a cycle only where the output
+       crosses 20 % and 80 % of vdd both ways, in windows midway between the output's own edges. Every count is
+       printed under loop.count, so the worst one is judged.
+     - Loop bench at every corner; ``benches/outbuf.py`` checks one buffer alone at 3.264 GHz into the same load
+       (swing_ok 1 at tt, ss and ff).

@@ -8,10 +8,44 @@ Oscillator and loop
 -------------------
 
 Tank common mode too high for the sampling switch
-   The first core balanced its pairs with a PMOS pair three times wider than the NMOS pair, so the tank sat at
-   1.22 V (loop bench, tt, preset runs). With its source there, the lvt NMOS sampling switch carried only 3 µA
-   with its gate at vdd and the switch threshold could not be found. The sampler had been designed for a 0.8 V
-   tank. Fix: see the core entry below.
+   The first core balanced its pairs with an lvt PMOS pair three times wider than the NMOS pair, so the tank sat
+   at 1.22 V (loop bench, tt, preset runs). With its source there, the lvt NMOS sampling switch carried only
+   3 µA with its gate at vdd, and the switch threshold could not be found. The sampler, the CML divider and the
+   peak detector had been designed for a 0.8 V tank. The core now has a regular pfet pair (W=155, L=0.25) that
+   carries 1.9 mA at about 1 V of Vsg and a wider lvt NMOS pair (W=480). The tank sits at 0.81, 0.78 and 0.87 V
+   at tt, ss and ff (vco bench, centre code), and L=0.25 makes the PMOS threshold follow the supply across
+   corners.
+
+Regular-Vt pairs starved the tail
+   With regular-Vt pairs, Vgs of the NMOS plus Vsg of the PMOS used the whole supply and the tail sat at 0.07 V
+   in triode. The NMOS pair is lvt and wide, which leaves the tail 0.25 to 0.30 V while oscillating.
+
+Varactor bias that inverted the channel
+   A pfet varactor with its body at vdd or at its tap either inverted outside the window or had a U-shaped C-V
+   curve. The gate now rests at its tap, the nwell is on vctrl and source and drain are on vss, so each section
+   only moves between accumulation and depletion.
+
+Frequency drift after start-up
+   The varactors rectify the tank swing into their bias taps. With a 20 µA and then a 100 µA tap ladder the taps
+   recovered with a time constant of about 20 ns, so the frequency kept rising by 4 MHz between 20 and 150 ns
+   after start-up (open-loop oscillator run at tt). The preset runs measured it 5 MHz below where it then
+   settled, and the first ten-cycle run drifted 15 ps a cycle. The ladder now draws 300 µA, the drift after
+   40 ns is about 0.1 MHz, and the loop bench lets the oscillator run 40 ns before the first reference edge.
+
+Oscillator start-up kick
+   An ``.ic`` across the tank does not start the oscillator because the coil shorts it at DC, and a forced
+   1.1 V and 0.5 V start stopped ngspice at 46 ps with "Timestep too small". The benches now start it with a
+   small current pulse into one side of the tank.
+
+Kvco below 80 MHz/V at the window ends
+   Kvco at the centre code is 90 to 112 MHz/V at tt but falls to 74 MHz/V at the top of the window at ss and
+   79 MHz/V at the bottom at ff (vco bench). This is the shape of the outer varactor sections and is still open.
+   No locked row bounds Kvco; the gain trim reads it from the per-band table.
+
+Start-error sign in the loop bench
+   The first ten-cycle run started at -36 ps instead of +50 ps, because the reference was moved the wrong way
+   and the probe run had the sampling pump off while the real run had it on. Both are fixed, and a test checks
+   the delay's sign.
 
 Bias and helper loop
 --------------------
@@ -42,8 +76,30 @@ Dead zone drifting with corner
 Comparator at low input
    A single NMOS StrongARM latch decided wrongly at 0.45 V. A PMOS latch now takes the lower half of the ladder.
 
+Helper pump mismatch at ss (open)
+   At ss the up source runs out of headroom near vctrl 1.35 V at 1.71 V, so up and down differ by 26.8 % over
+   the control window (helper PFD bench, static pump runs). It is 7.9 % at tt and 6.7 % at ff.
+
+Step at the dead-zone edge (open)
+   Slow, heavily loaded detector gates swallow pulses under about 100 ps, so the charge jumps from 0 to about
+   15 fC at the zone's edge. A NAND2 gate and a tapered chain shrank the step but did not remove it.
+
+Comparator decision at ff (open)
+   At ff the PMOS latch of level_comp decided once wrongly with 23 mV between input and threshold (peak bench).
+   Offset or kickback is suspected and has not been fixed.
+
+Preset settling (open)
+   vctrl_preset cannot settle vctrl in 0.5 µs: R·C1 alone is 0.6 µs. From 0 V the error is 75 mV at 1.5 µs at
+   tt (preset cell, own run). The cold-start sequence has to assert preset with en, or the filter needs a preset
+   on its zero node. This belongs with the logic and the model.
+
 Sampler and pump
 ----------------
+
+Tracking lag at ss (open)
+   The switch has about 0.27 V of overdrive at ss with a 0.8 V tank, so the lag is 7.3 ps against the 3 ps of the
+   budget (sampler bench, ss). The static phase error still meets its row, and a wider switch, a lower tank or a
+   boosted gate would each help.
 
 Pass-gate capacitor switches in pulse_gen
    NMOS switches only passed up to vdd minus a threshold, so the width code barely moved the width. PMOS switches
