@@ -97,8 +97,8 @@ def deck(folder, title, *, band, t_stop, ref_delay, vctrl=None, vctrl_ic=None, s
         lines.append(f".include {ROOT / 'circuits' / 'pll.spice'}")
     rise = 0.3e-9 / 0.8
     lines += [
-        # rshunt only helps the operating point: at ff it fails without it
-        ".option method=trap rshunt=1e12",
+        # rshunt and the tail nodeset only help the operating point: at ff it fails without them
+        ".option method=trap rshunt=1e10",
         f"Vdd vdd 0 {vdd}",
         "* reference from 50 ohm, 300 ps edges, 1 pF of pad and wire",
         f"Vref refsrc 0 PULSE(0 {vdd} {ref_delay:.6g} {rise:.4g} {rise:.4g} {TREF / 2 - rise:.6g} {TREF:.6g})",
@@ -124,6 +124,7 @@ def deck(folder, title, *, band, t_stop, ref_delay, vctrl=None, vctrl_ic=None, s
     if not fitted:
         # A 2 fC kick starts the oscillator the same way at every corner, rather than on solver noise
         lines.append("Ikick 0 xpll.vco_p PULSE(0 20u 10p 10p 10p 80p 1)")
+        lines.append(".nodeset v(xpll.xvco.xcore.tail)=0.1")
     if ics:
         lines.append(".ic " + " ".join(ics))
     probes = ["v(xpll.vco_p)", "v(xpll.vco_n)", f"v({SAMPLE_GATE})", "v(vctrl)", "v(div)"]

@@ -48,12 +48,13 @@ reading of the plan.
      - Lock needs phase_ok at every edge, count is taken per reference period, and error_ratio bounds the
        correction.
      - ``tests/test_loop_cases.py`` runs the ten transistor cycles with ss_en low and requires error_ratio
-       outside -0.5 to 0.8.
+       outside -0.5 to 0.8. Passes: 1.46 at tt. The model case is not built yet (pending).
    * - R6
      - The sampler's tracking lag was missing from the static phase error budget (11 to 16 ps at 100 fF).
      - serious
      - 25 fF holds, switch RC at most 3 ps at ss, sampling instant at the gate's threshold crossing.
-     - The sampler bench prints lag_ps beside static_error_ps at every corner.
+     - The sampler bench prints lag_ps beside static_error_ps at every corner: 2.5 ps at tt and 7.3 ps at ss,
+       over the 3 ps of the budget (open). static_phase_error is met: 5.7 ps worst of 30 samples.
    * - R7
      - A dead zone wider than the replica error allows puts the lock point outside it, so the helper fights
        the sampling loop.
@@ -64,13 +65,17 @@ reading of the plan.
      - A 0.5 MHz preset offset moves the ten-cycle trajectory by 24 % of the step.
      - moderate
      - The loop bench presets vctrl by secant runs to within 50 kHz and logs the offset.
-     - The loop bench prints preset_offset_khz. ``make loop-cases`` runs the 5 mV case; its check against the
-       model needs the model (pending, case-r8).
+     - The loop bench prints preset_offset_khz: 40 kHz at tt and 46 kHz at ss. ``make loop-cases`` runs the
+       5 mV case; its check against the model needs the model (pending, case-r8). With the pump off the
+       oscillator still drifted 0.8 MHz from the preset, from the varactor wells' start-up charge on vctrl
+       (doc/failures.rst).
    * - R9
      - CI did not close (about 56 minutes on 8 cores).
      - moderate
      - Phase-domain model, one ramp a code, a short settling run, CPU time logged.
-     - Every bench logs CPU seconds and steps; the loop bench logs CPU seconds a reference cycle.
+     - Every bench logs CPU seconds and steps; the loop bench logs CPU seconds a reference cycle (25 at tt).
+       The first whole CI run took 46 minutes of signoff on 8 cores, with the tests beside it. Its ff loop
+       run hung in an operating point and was stopped by hand, so a full run takes longer.
    * - C1
      - Dead output buffers pass sign-off: every lock row reads the tank or the divider, so buffers that swing only
        a few hundred millivolts into 200 fF plus wire at ss, 3.264 GHz, would not be seen.

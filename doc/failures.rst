@@ -42,6 +42,26 @@ Kvco below 80 MHz/V at the window ends
    79 MHz/V at the bottom at ff (vco bench). This is the shape of the outer varactor sections and is still open.
    No locked row bounds Kvco; the gain trim reads it from the per-band table.
 
+Start-up charge on vctrl (open)
+   When the oscillator starts, the varactor wells, whose body is vctrl, push about 40 mV onto C2, which then
+   spreads into C1. With the sampling pump off, the ten-cycle run drifted 2.5 ps a cycle, about 0.8 MHz above
+   the 40 kHz that the open-loop preset runs left (loop bench, ss_en low, tt). The varactor also puts a 2f ripple
+   of about ±13 mV on vctrl. An RC between vctrl and the varactor wells, or holding vctrl until the first
+   reference edge, would remove both.
+
+Loop gain below the sampler bench's
+   At pw code 8 the sampler bench gives 2.4 µA/rad, but in the loop the error decayed as for about 1.2 µA/rad
+   (fitted-oscillator run at tt against the loop equations), and the first ten-cycle run on transistors only
+   reached an error ratio of 0.78. At a 50 ps error the hold pedestal pulls one held side below ground, which
+   compresses the sample, and the varactor wells add about 1.3 pF to C2. The loop bench now runs at pw code 12.
+   The gain trim of the logic will have to take this into account.
+
+Operating point at ff
+   At ff the whole PLL's operating point failed with gmin and source stepping, and the transient operating
+   point had not finished after 15 CPU minutes. Removing the bias, the oscillator, the divider or the peak
+   detector each made it converge. ``.option rshunt=1e12`` makes it converge at once and loads no node by more
+   than 2 pA.
+
 Start-error sign in the loop bench
    The first ten-cycle run started at -36 ps instead of +50 ps, because the reference was moved the wrong way
    and the probe run had the sampling pump off while the real run had it on. Both are fixed, and a test checks

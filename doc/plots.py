@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Draws doc/tuning_curves.png and doc/lock_transient.png from the vco and loop bench runs at tt."""
+"""Draws doc/tuning_curves.png and doc/lock_transient.png from the vco and loop bench runs at tt.
+
+Usage: python3 doc/plots.py [RUNS], where RUNS holds vco/tt and loop/tt (build/bench by default,
+or build/signoff/diasp/spec after a signoff run).
+"""
 import csv
 import sys
 from pathlib import Path
@@ -42,12 +46,17 @@ def tuning_curves():
 
 def lock_transient():
     settle = read_csv(RUNS / "loop" / "tt" / "settle_errors.csv")
-    ten = read_csv(RUNS / "loop" / "tt" / "ten_errors.csv")
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
-    for data, label, style in ((settle, "settling run", "o-"), (ten, "ten cycles, whole transistor PLL", "s--")):
-        t = (data["t_sample_s"] - data["t_sample_s"][0]) * 1e9
-        ax.plot(t, data["phase_error_s"] * 1e12, style, ms=3, lw=1, label=label)
-    ax.axhspan(-10, 10, color="0.9", zorder=0, label="±10 ps")
+    t = (settle["t_sample_s"] - settle["t_sample_s"][0]) * 1e9
+    ax.plot(t, settle["phase_error_s"] * 1e12, "o-", ms=3, lw=1, label="settling run")
+    ten = RUNS / "loop" / "tt" / "ten_errors.csv"
+    if ten.exists():
+        data = read_csv(ten)
+        ax.plot((data["t_sample_s"] - data["t_sample_s"][0]) * 1e9, data["phase_error_s"] * 1e12, "s--", ms=3,
+                lw=1, label="ten cycles, whole transistor PLL")
+    else:
+        ax.axvspan(0, 100, color="0.95", zorder=-1, label="first ten cycles (count, error_ratio)")
+    ax.axhspan(-10, 10, color="0.88", zorder=0, label="±10 ps")
     ax.set_xlabel("time from the first sampling instant (ns)")
     ax.set_ylabel("phase error (ps)")
     ax.set_title("Lock from a 50 ps phase error, tt, schematic (loop bench)")

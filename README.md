@@ -25,7 +25,40 @@ analog block is a hand-written transistor-level SPICE subcircuit on the kit's de
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run -j 8 signoff/diasp.toml` on a clean clone, on the schematic
+(no block is drawn yet), except where a row names another run. Nothing here is from the model, which is not
+built yet.
+
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| vco_low_end | at most 3.136 GHz | 2.89 (tt), 2.80 (ss), 2.97 (ff) GHz | vco bench, every corner | met |
+| vco_high_end | at least 3.264 GHz | 3.49 (tt), 3.42 (ss), 3.56 (ff) GHz | vco bench, every corner | met |
+| vco_band_overlap | at least 1/3 step | 1.71 (tt), 1.57 (ss), 1.67 (ff) steps | vco bench, every corner | met |
+| static_phase_error | at most 10 ps | 5.7 ps worst of 30 mismatch samples | sampler bench, tt | met |
+| power | at most 36 mW | 21.3 mW | loop bench, tt, first ten cycles | met |
+| lock_settled_tt | at most 10 ps | 6.3 ps | loop bench, tt, 30-cycle settling run of the whole transistor PLL | met |
+| lock_count_tt | 32 | 32 in each of the 30 windows (tank, outp, outn) | loop bench, tt, first ten cycles | met |
+| lock_correction_tt | -0.5 to 0.8 | 0.49 (48.3 ps to 23.6 ps) | loop bench, tt, first ten cycles | met |
+| lock_settled | at most 10 ps at every corner | 6.3 (tt), 11.4 (ss) ps, FF_SETTLED | loop bench | not met at ss |
+| lock_count, divider_count | 32 at every corner | 32 at tt and ss, FF_COUNT | loop bench | FF_STATUS |
+| lock_correction | -0.5 to 0.8 at every corner | 0.49 (tt), 0.62 (ss), FF_RATIO | loop bench | FF_STATUS |
+| model_agreement, loop_bandwidth, loop_peaking, cold_start, jitter, reference_spur, bringup, logic and flow rows | | | | not built yet |
+
+Other figures of the same runs, for reference (schematic):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Kvco at the centre code (vco bench) | 90 to 112 MHz/V | 74 to 116 MHz/V | 79 to 103 MHz/V |
+| tank amplitude, differential peak (vco bench) | 1.07 V | 1.03 V | 1.11 V |
+| tank common mode (vco bench) | 0.81 V | 0.78 V | 0.87 V |
+| Kpd at pw code 8 (sampler bench) | 2.37 µA/rad | 3.02 µA/rad | 1.78 µA/rad |
+| tracking lag (sampler bench, no mismatch) | 2.5 ps | 7.3 ps | -0.2 ps |
+| CPU seconds a reference cycle, whole transistor PLL (loop bench) | 25 | 26 | |
+
+The loop bench ran the whole transistor PLL for 30 reference cycles at each corner, because 30 cycles take about
+15 CPU minutes, inside the 30 minutes a corner that would otherwise call for the fitted oscillator. The
+dead-pump case (ss_en held low, tt) gave an error ratio of 1.46 and so fails lock_correction, as it must
+(`tests/test_loop_cases.py`, run by `make test`).
 
 Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
 
@@ -46,7 +79,29 @@ at a corner, for example `SIGNOFF_CORNER=ss python3 benches/outbuf.py`, and `mak
 
 ## Design
 
-BLOCK_TABLE
+Each block is one file in `circuits/`. The levels `vco.spice`, `divider.spice` and `pll.spice` hold only
+instances. Currents are at tt from the block benches, on the schematic.
+
+| Block | Design | Current |
+|---|---|---|
+| coil | pi model, 1.2 nH, Q = 10 at 3.2 GHz, 35 fF to substrate at each end | |
+| vco_core | lvt NMOS pair W=480 and pfet pair W=155 L=0.25 over a 3.8 mA NMOS tail, tank at 0.81 V | 4.0 mA |
+| vco_varactor | three pfet_01v8 sections, body on vctrl, gates AC-coupled and biased from a 300 µA tap ladder | 0.3 mA |
+| vco_bank | 4-bit binary MIM bank, 110 fF units, NMOS switches, off nodes held at vdd/2 | |
+| ref_buffer | inverter chain to a 20 ps sampling edge, ref_clk driver | 0.6 mA |
+| sspd | lvt NMOS switches W=40 onto about 25 fF holds, dummy sampler on sampb | |
+| pulse_gen | constant-current delay line, 0.30 to 1.73 ns over pw 0 to 15, ring and divide-by-16 in cal mode | 0.25 mA with pump |
+| ss_pump | PMOS pair with a 48 kΩ res_high_po degeneration, outputs steered to vctrl or a dump node | |
+| phase_comp | two StrongARM latches against ±0.33 V, clocked 2.9 ns after ref_clk | |
+| fll_pfd | nine-NAND PFD, ramp dead zone of 88 to 113 ps half-width, 27-inverter replica of the divider latency | 0.2 mA |
+| fll_pump | 200 µA up and down, steered, enabled by fll_en | 0.5 mA while enabled |
+| loop_filter | res_high_po 10 kΩ, MIM 60 pF and 3 pF | |
+| vctrl_preset | transmission gate to a gated 0.85 V divider | 0.1 mA in preset |
+| div_cml2 | CML master-slave divider, 1.5 kΩ loads | 1.2 mA |
+| cml2cmos | AC-coupled self-biased inverter chain; divider converter and both output buffers | 2.3 mA as a buffer |
+| div_tspc2, div_static8 | TSPC divide-by-2, three transmission-gate flip-flops | 0.3 mA |
+| bias | beta multiplier, K = 4, res_high_po resistor, nbias and pbias lines | 0.2 mA |
+| peak_det, level_comp | lvt followers onto 1.6 pF; StrongARM latches against a 16-level res_high_po ladder | 0.05 mA |
 
 ### Sampling loop
 
