@@ -23,19 +23,6 @@ OFFSETS = [None, None, 0, 0, 0] + SWEEP_OFFSETS + [None, 0, 0]
 SWEEP = slice(5, 5 + len(SWEEP_OFFSETS))
 CLEAR = 5 + len(SWEEP_OFFSETS)
 
-BENCH_LOGIC = """
-XMBP{0}1 {1}m {1}s vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBN{0}1 {1}m {1}s 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBP{0}2 {1} {1}m vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBN{0}2 {1} {1}m 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-"""
-
-
-def buffered(tag, node):
-    """Two bench inverters from an ideal edge source NODEs to NODE."""
-    return BENCH_LOGIC.format(tag, node)
-
-
 def pwl_clock(rising, supply, width=PERIOD / 2):
     points = [(0.0, 0.0)]
     for t in rising:
@@ -67,7 +54,7 @@ Xbias vdd 0 en nbias pbias bias
 Vref ref_clks 0 {pwl_clock(ref_rise, supply)}
 Vdiv divs 0 {pwl_clock(div_rise, supply)}
 Ven fll_ens 0 {pwl_level(enable, supply)}
-{buffered("R", "ref_clk")}{buffered("D", "div")}{buffered("E", "fll_en")}
+{spicerun.buffered("R", "ref_clk")}{spicerun.buffered("D", "div")}{spicerun.buffered("E", "fll_en")}
 Xpfd vdd 0 ref_clk div fll_en up upb dn dnb fll_act fll_pfd
 Xpump vdd 0 up upb dn dnb fll_en pump_out nbias pbias fll_pump
 Vsense pump_out vctrl 0
@@ -100,7 +87,7 @@ Vupb upbs 0 {supply}
 Vdn dns 0 0
 Vdnb dnbs 0 {supply}
 Ven fll_ens 0 {supply}
-{buffered("U", "up")}{buffered("V", "upb")}{buffered("W", "dn")}{buffered("X", "dnb")}{buffered("E", "fll_en")}
+{spicerun.buffered("U", "up")}{spicerun.buffered("V", "upb")}{spicerun.buffered("W", "dn")}{spicerun.buffered("X", "dnb")}{spicerun.buffered("E", "fll_en")}
 Xpump vdd 0 up upb dn dnb fll_en vctrl nbias pbias fll_pump
 Vctrl vctrl 0 0.85
 
@@ -138,7 +125,7 @@ def passive_deck(folder, supply):
 .option method=trap
 Vsupply vdd 0 {supply}
 Vpreset presets 0 pwl(0 0 10n 0 10.3n {supply})
-{buffered("P", "preset")}
+{spicerun.buffered("P", "preset")}
 Xpreset vdd 0 preset vctrl vctrl_preset
 Xfilter vctrl 0 loop_filter
 Xfilter_ac probe 0 loop_filter

@@ -22,19 +22,6 @@ VCTRL_SEGMENT = 20e-9
 SEED = 7
 MARGIN = 0.015
 
-BENCH_LOGIC = """
-XMBP{0}1 {1}m {1}s vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBN{0}1 {1}m {1}s 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBP{0}2 {1} {1}m vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBN{0}2 {1} {1}m 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-"""
-
-
-def buffered(tag, node):
-    """Two bench inverters from an ideal source NODEs to NODE."""
-    return BENCH_LOGIC.format(tag, node)
-
-
 def pwl_steps(values, step, edge=0.1e-9):
     points = [(0.0, values[0])]
     for k in range(1, len(values)):
@@ -50,7 +37,7 @@ def deck(folder, supply, codes, stop):
     amplitudes = list(AMPLITUDES) + [AMPLITUDES[-1]]
     vctrl = [VCTRL_LEVELS[0]] * int(round(amplitude_phase / VCTRL_SEGMENT)) + list(VCTRL_LEVELS)
     sources = "\n".join(f"Vthr{bit} thr{bit}s 0 {pwl_steps(bits[bit], PERIOD)}" for bit in range(4))
-    logic = "".join(buffered(f"T{bit}", f"thr{bit}") for bit in range(4))
+    logic = "".join(spicerun.buffered(f"T{bit}", f"thr{bit}") for bit in range(4))
     return f"""* peak detector and comparator
 {spicerun.includes(CELLS, folder)}
 .option method=trap
@@ -70,7 +57,7 @@ Vclk clks 0 pulse(0 {supply} {PERIOD / 2 - 0.15e-9} 0.3n 0.3n {PERIOD / 2 - 0.3e
 Vsel sels 0 {pwl_steps(sel, PERIOD, edge=0.2e-9).replace(' 0 ', ' 0 ')}
 Vvctrl vctrl 0 {pwl_steps(vctrl, VCTRL_SEGMENT)}
 {sources}
-{buffered("C", "clk")}{buffered("S", "sel")}{logic}
+{spicerun.buffered("C", "clk")}{spicerun.buffered("S", "sel")}{logic}
 Xcomp vdd 0 amp vctrl sel thr0 thr1 thr2 thr3 clk amp_hi level_comp
 XMLP hi_load amp_hi vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLN hi_load amp_hi 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

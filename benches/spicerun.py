@@ -141,3 +141,17 @@ def figure(name, value, fmt="{:.6g}"):
         raise SpiceError(f"figure {name} has no finite value")
     print(f"{name} = " + fmt.format(value))
     sys.stdout.flush()
+
+
+BENCH_LOGIC = """
+XMBP{0}1 {1}m {1}s vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBN{0}1 {1}m {1}s 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBP{0}2 {1} {1}m vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBN{0}2 {1} {1}m 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+"""
+
+
+def buffered(tag, node):
+    """Two bench inverters from an ideal edge source on NODEs to NODE."""
+    return BENCH_LOGIC.format(tag, node)
+
