@@ -8,9 +8,13 @@ OSDI := build/osdi/vco_behav.osdi
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all osdi test lock sim check signoff pending corners loop-cases loop-fitted plots clean
+.PHONY: all deps osdi test lock sim check signoff pending corners loop-cases loop-fitted plots clean
 
 all: osdi
+
+# pinned Python packages
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 osdi: $(OSDI)
 
@@ -18,11 +22,11 @@ build/osdi/%.osdi: model/%.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-test: osdi
+test: deps osdi
 	$(PYTHON) -m pytest -q
 
 # loop bench at the typical corner, through signoff
-lock: osdi
+lock: deps osdi
 	$(SIGNOFF) sim signoff/diasp.toml loop --corner tt
 
 # one bench at one corner while designing: make sim BENCH=vco CORNER=ss

@@ -70,11 +70,11 @@ do all the set-up and checking:
 
 | Command | What it does |
 |---|---|
-| `make lock` | builds the Verilog-A oscillator and runs the loop bench at tt through `signoff sim` |
-| `make test` | builds the Verilog-A oscillator and runs the Python tests (measurements, loop equations, bench helpers and the dead-pump loop case) |
+| `make lock` | installs the pinned Python packages, builds the Verilog-A oscillator and runs the loop bench at tt through `signoff sim` |
+| `make test` | installs the pinned Python packages, builds the Verilog-A oscillator and runs the Python tests (measurements, loop equations, bench helpers and the dead-pump loop case) |
 
 `make check` runs what CI runs: the tests, then `signoff run -j 8` on every configuration in `signoff/`, then
-prints `signoff/pending`. `.ci/run` installs the Python packages first. Block benches outside signoff run by hand
+prints `signoff/pending`. `.ci/run` also installs `make` and `patch` where they are missing. Block benches outside signoff run by hand
 at a corner, for example `SIGNOFF_CORNER=ss python3 benches/outbuf.py`, and `make corners` runs them all.
 
 ## Design
