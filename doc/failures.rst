@@ -56,11 +56,20 @@ Loop gain below the sampler bench's
    compresses the sample, and the varactor wells add about 1.3 pF to C2. The loop bench now runs at pw code 12.
    The gain trim of the logic will have to take this into account.
 
+Lock at ss and ff (open)
+   With pw code 12 at every corner, the 30-cycle transistor runs settle to 6.8 ps at tt but 11.4 ps at ss and
+   17.7 ps at ff, and ff corrects only to 0.82 of its start in ten cycles (loop bench by hand, final netlists).
+   At ss the error dips to 3.6 ps and climbs back toward a static offset near 11 ps, against 5 ps from the
+   sampler bench alone, so leakage onto vctrl at 125 C is suspected. At ff the pump gain is lower and the loop is
+   slow. This is the first recorded attempt at these rows. The gain trim of the logic is meant to raise the pw
+   code at ff.
+
 Operating point at ff
    At ff the whole PLL's operating point failed with gmin and source stepping, and the transient operating
    point had not finished after 15 CPU minutes. Removing the bias, the oscillator, the divider or the peak
-   detector each made it converge. ``.option rshunt=1e12`` makes it converge at once and loads no node by more
-   than 2 pA.
+   detector each made it converge. ``.option rshunt=1e12`` fixed the first preset run but not a later one at
+   another vctrl. ``rshunt=1e10`` with a nodeset of 0.1 V on the oscillator's tail converges in every run, and
+   loads no node by more than 0.2 nA.
 
 Start-error sign in the loop bench
    The first ten-cycle run started at -36 ps instead of +50 ps, because the reference was moved the wrong way

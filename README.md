@@ -25,9 +25,11 @@ analog block is a hand-written transistor-level SPICE subcircuit on the kit's de
 
 ## Results
 
-Every figure below comes from one `signoff run -j 8 signoff/diasp.toml` on a clean clone, on the schematic
-(no block is drawn yet), except where a row names another run. Nothing here is from the model, which is not
-built yet.
+Every figure below is from the schematic (no block is drawn yet) and none is from the model, which is not built
+yet. The vco and sampler figures come from one `signoff run -j 8 signoff/diasp.toml` on a clean clone. The loop
+figures come from `python3 benches/loop.py` run by hand at each corner on the final netlists, because the ff loop
+run of that signoff run stopped in an operating point that `.option rshunt` and a nodeset now get through. The
+same signoff run gave 6.3 ps, 0.49 and 21.3 mW at tt and the same ss figures.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
@@ -36,12 +38,12 @@ built yet.
 | vco_band_overlap | at least 1/3 step | 1.71 (tt), 1.57 (ss), 1.67 (ff) steps | vco bench, every corner | met |
 | static_phase_error | at most 10 ps | 5.7 ps worst of 30 mismatch samples | sampler bench, tt | met |
 | power | at most 36 mW | 21.3 mW | loop bench, tt, first ten cycles | met |
-| lock_settled_tt | at most 10 ps | 6.3 ps | loop bench, tt, 30-cycle settling run of the whole transistor PLL | met |
+| lock_settled_tt | at most 10 ps | 6.8 ps | loop bench, tt, 30-cycle settling run of the whole transistor PLL | met |
 | lock_count_tt | 32 | 32 in each of the 30 windows (tank, outp, outn) | loop bench, tt, first ten cycles | met |
-| lock_correction_tt | -0.5 to 0.8 | 0.49 (48.3 ps to 23.6 ps) | loop bench, tt, first ten cycles | met |
-| lock_settled | at most 10 ps at every corner | 6.3 (tt), 11.4 (ss) ps, FF_SETTLED | loop bench | not met at ss |
-| lock_count, divider_count | 32 at every corner | 32 at tt and ss, FF_COUNT | loop bench | FF_STATUS |
-| lock_correction | -0.5 to 0.8 at every corner | 0.49 (tt), 0.62 (ss), FF_RATIO | loop bench | FF_STATUS |
+| lock_correction_tt | -0.5 to 0.8 | 0.57 (48.5 ps to 27.4 ps) | loop bench, tt, first ten cycles | met |
+| lock_settled | at most 10 ps at every corner | 6.8 (tt), 11.4 (ss), 17.7 (ff) ps | loop bench, settling run | not met at ss and ff |
+| lock_count, divider_count | 32 at every corner | 32 in every window at tt, ss and ff | loop bench, first ten cycles | met |
+| lock_correction | -0.5 to 0.8 at every corner | 0.57 (tt), 0.62 (ss), 0.82 (ff) | loop bench, first ten cycles | not met at ff |
 | model_agreement, loop_bandwidth, loop_peaking, cold_start, jitter, reference_spur, bringup, logic and flow rows | | | | not built yet |
 
 Other figures of the same runs, for reference (schematic):
@@ -53,10 +55,11 @@ Other figures of the same runs, for reference (schematic):
 | tank common mode (vco bench) | 0.81 V | 0.78 V | 0.87 V |
 | Kpd at pw code 8 (sampler bench) | 2.37 µA/rad | 3.02 µA/rad | 1.78 µA/rad |
 | tracking lag (sampler bench, no mismatch) | 2.5 ps | 7.3 ps | -0.2 ps |
-| CPU seconds a reference cycle, whole transistor PLL (loop bench) | 25 | 26 | |
+| CPU seconds a reference cycle, whole transistor PLL (loop bench) | 22 | 19 | 25 |
+| supply power in lock (loop bench) | 21.3 mW | 19.2 mW | 23.6 mW |
 
-The loop bench ran the whole transistor PLL for 30 reference cycles at each corner, because 30 cycles take about
-15 CPU minutes, inside the 30 minutes a corner that would otherwise call for the fitted oscillator. The
+The loop bench ran the whole transistor PLL for 30 reference cycles at each corner, because 30 cycles take 11 to
+14 CPU minutes, inside the 30 minutes a corner that would otherwise call for the fitted oscillator. The
 dead-pump case (ss_en held low, tt) gave an error ratio of 1.46 and so fails lock_correction, as it must
 (`tests/test_loop_cases.py`, run by `make test`).
 
