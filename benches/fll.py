@@ -148,14 +148,6 @@ tran 1n 6u 0 2n uic
 """
 
 
-def printed(log, name):
-    for line in log.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() == name:
-            return float(parts[1])
-    raise spicerun.SpiceError(f"{name} not printed")
-
-
 def charge_per_cycle(t, current, starts):
     charges = []
     for start in starts:
@@ -262,7 +254,7 @@ def main():
 
     # filter and preset
     log = spicerun.run(passive_deck(folder, supply), "fll_passive", folder)
-    g_hf, c_hf, c_lf = (printed(log, name) for name in ("g_hf", "c_hf", "c_lf"))
+    g_hf, c_hf, c_lf = (spicerun.printed(log, name) for name in ("g_hf", "c_hf", "c_lf"))
     spicerun.figure("filter_r_kohm", 1e-3 / g_hf)
     spicerun.figure("filter_c1_pf", (c_lf - c_hf) * 1e12)
     spicerun.figure("filter_c2_pf", c_hf * 1e12)

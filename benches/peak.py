@@ -95,14 +95,6 @@ print cin
 """
 
 
-def printed(log, name):
-    for line in log.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() == name:
-            return float(parts[1])
-    raise spicerun.SpiceError(f"{name} not printed")
-
-
 def main():
     folder = spicerun.workdir(NAME)
     supply = spicerun.vdd()
@@ -144,7 +136,7 @@ def main():
     log = spicerun.run(cap_deck(folder, supply), "peak_cap", folder)
     spicerun.figure("comparator_ok", 1.0 if comparator_ok else 0.0)
     spicerun.figure("amp_ripple_mv", ripple * 1e3)
-    spicerun.figure("input_cap_ff", printed(log, "cin") * 1e15)
+    spicerun.figure("input_cap_ff", spicerun.printed(log, "cin") * 1e15)
     spicerun.figure("threshold_lsb_mv", np.mean(np.diff(taps)) * 1e3)
     spicerun.figure("threshold_0_v", taps[0])
     spicerun.figure("threshold_15_v", taps[15])

@@ -155,3 +155,12 @@ def buffered(tag, node):
     """Two bench inverters from an ideal edge source on NODEs to NODE."""
     return BENCH_LOGIC.format(tag, node)
 
+
+def printed(log, name):
+    """The value an ngspice `print` wrote for NAME in LOG."""
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() == name:
+            return float(parts[1])
+    raise SpiceError(f"{name} not printed")
+
