@@ -1,20 +1,28 @@
 # DIASP build, benches and checks
-PYTHON ?= python3
+SYSTEM_PYTHON ?= $(firstword $(wildcard /usr/bin/python3) python3)
+VENV := .venv
+PYTHON := $(VENV)/bin/python3
 SIGNOFF ?= signoff
-JOBS ?= 8
-CORNER ?= tt
+JOBS ?= $(shell nproc)
 
 OSDI := build/osdi/vco_behav.osdi
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps osdi test lock sim check signoff pending corners loop-cases loop-fitted plots clean
+# benches started by signoff call python3, so the environment's comes first on PATH
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all deps osdi test lock sim check signoff pending corners loop-case plots clean need-corner
 
 all: osdi
 
-# pinned Python packages
-deps:
+# pinned Python packages, in a virtual environment made from the system Python
+deps: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 osdi: $(OSDI)
 
@@ -29,11 +37,14 @@ test: deps osdi
 lock: deps osdi
 	$(SIGNOFF) sim signoff/diasp.toml loop --corner tt
 
+need-corner:
+	@test -n "$(CORNER)" || { echo "name the corner: CORNER=tt, ss or ff"; exit 2; }
+
 # one bench at one corner while designing: make sim BENCH=vco CORNER=ss
-sim: osdi
+sim: deps osdi need-corner
 	$(SIGNOFF) sim signoff/diasp.toml $(BENCH) --corner $(CORNER)
 
-signoff: osdi
+signoff: deps osdi
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config; done
 
 pending:
@@ -42,22 +53,19 @@ pending:
 
 check: test signoff pending
 
-# block benches at every corner, outside CI; results go to doc/corners.txt
-corners: osdi
-	@set -e; for corner in tt ss ff; do for bench in bias fll peak divider outbuf; do \
-	  echo "== $$bench $$corner"; SIGNOFF_CORNER=$$corner $(PYTHON) benches/$$bench.py; done; done
+# block benches at every corner, outside CI; the record is doc/corners.txt
+corners: deps osdi
+	@set -e; { echo "# written by 'make corners' (benches/*.py at tt, ss and ff, schematic)"; \
+	  for corner in tt ss ff; do for bench in bias fll peak divider outbuf; do \
+	  echo "== $$bench $$corner"; SIGNOFF_CORNER=$$corner $(PYTHON) benches/$$bench.py; done; done; } \
+	  > doc/corners.txt 2>&1 || { tail -20 doc/corners.txt; exit 1; }
 
-# listed loop cases (review findings R5 and R8), outside signoff
-loop-cases: osdi
-	LOOP_CASE=ss_en_low $(PYTHON) benches/loop.py
-	LOOP_CASE=vctrl_offset $(PYTHON) benches/loop.py
+# review finding R8: the loop bench started 5 mV off the refined preset, by hand
+loop-case: deps osdi need-corner
+	LOOP_CASE=vctrl_offset SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py
 
-plots:
+plots: deps
 	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build
-
-# settling run on the fitted oscillator and dividers, even where the whole transistor deck fits the budget
-loop-fitted: osdi
-	LOOP_SETTLING=fitted $(PYTHON) benches/loop.py

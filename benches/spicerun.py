@@ -9,7 +9,18 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK_COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+
+
+def pdk_combined():
+    """The kit's combined model folder; PDK_ROOT must be set."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("PDK_ROOT is not set")
+    path = Path(root) / "sky130A/libs.tech/combined"
+    if not path.is_dir():
+        raise SystemExit(f"no sky130A models under PDK_ROOT ({path})")
+    return path
+
 
 # name: process, vdd, temp, res/cap
 CORNERS = {
@@ -20,7 +31,11 @@ CORNERS = {
 
 
 def corner():
-    return os.environ.get("SIGNOFF_CORNER", "tt")
+    """The corner signoff gave, or the one named by hand; there is no default."""
+    name = os.environ.get("SIGNOFF_CORNER")
+    if name not in CORNERS:
+        raise SystemExit(f"SIGNOFF_CORNER must name a corner ({', '.join(CORNERS)}), got {name!r}")
+    return name
 
 
 def vdd():
@@ -56,7 +71,7 @@ def _own_header(folder):
                  "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
                  f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
                  f"rescap/{rc}.spice", f"rescap/{rc}__lin.spice"):
-        lines.append(f".include {PDK_COMBINED / part}")
+        lines.append(f".include {pdk_combined() / part}")
     lines += [f".temp {temp():g}", f".param vdd={vdd():g}"]
     path = folder / "header.spice"
     path.write_text("\n".join(lines) + "\n")
@@ -93,7 +108,7 @@ class SpiceError(RuntimeError):
     pass
 
 
-def run(deck, name, folder, timeout=1800):
+def run(deck, name, folder):
     """Run DECK (text) in batch mode; return the log text. Fails on any ngspice error."""
     folder = Path(folder)
     path = folder / f"{name}.spice"
@@ -105,7 +120,7 @@ def run(deck, name, folder, timeout=1800):
     started = time.time()
     proc = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder, env=env,
                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          timeout=timeout)
+                          )
     text = log.read_text(errors="replace") if log.exists() else ""
     text += proc.stdout.decode(errors="replace")
     bad = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]

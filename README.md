@@ -38,10 +38,11 @@ same signoff run gave 6.3 ps, 0.49 and 21.3 mW at tt and the same ss figures.
 | vco_band_overlap | at least 1/3 step | 1.71 (tt), 1.57 (ss), 1.67 (ff) steps | vco bench, every corner | met |
 | static_phase_error | at most 10 ps | 5.7 ps worst of 30 mismatch samples | sampler bench, tt | met |
 | power | at most 36 mW | 21.3 mW | loop bench, tt, first ten cycles | met |
-| lock_settled_tt | at most 10 ps | 6.8 ps | loop bench, tt, 30-cycle settling run of the whole transistor PLL | met |
+| lock_settled_tt | at most 10 ps | not built (the row reads the settle bench); 6.8 ps in the loop bench's 30-cycle run, for reference | settle bench | pending |
 | lock_count_tt | 32 | 32 in each of the 30 windows (tank, outp, outn) | loop bench, tt, first ten cycles | met |
 | lock_correction_tt | -0.5 to 0.8 | 0.57 (48.5 ps to 27.4 ps) | loop bench, tt, first ten cycles | met |
-| lock_settled | at most 10 ps at every corner | 6.8 (tt), 11.4 (ss), 17.7 (ff) ps | loop bench, settling run | not met at ss and ff |
+| lock_settled | at most 10 ps at every corner | not built; 6.8 (tt), 11.4 (ss), 17.7 (ff) ps in the loop bench's 30-cycle run, for reference | settle bench | pending |
+| bias_startup | at most 1000 ns at -40 and 125 C, 1.71 and 1.89 V | never starts at -40 C 1.71 V; 129.5 ns at -40 C 1.89 V, 124.7 ns at 125 C 1.71 V, 107.5 ns at 125 C 1.89 V | bias bench, tt, `signoff sim` | not met |
 | lock_count, divider_count | 32 at every corner | 32 in every window at tt, ss and ff | loop bench, first ten cycles | met |
 | lock_correction | -0.5 to 0.8 at every corner | 0.57 (tt), 0.62 (ss), 0.82 (ff) | loop bench, first ten cycles | not met at ff |
 | model_agreement, loop_bandwidth, loop_peaking, cold_start, jitter, reference_spur, bringup, logic and flow rows | | | | not built yet |
@@ -60,8 +61,9 @@ Other figures of the same runs, for reference (schematic):
 
 The loop bench ran the whole transistor PLL for 30 reference cycles at each corner, because 30 cycles take 11 to
 14 CPU minutes, inside the 30 minutes a corner that would otherwise call for the fitted oscillator. The
-dead-pump case (ss_en held low, tt) gave an error ratio of 1.46 and so fails lock_correction, as it must
-(`tests/test_loop_cases.py`, run by `make test`).
+dead-pump case (ss_en held low, tt) gave an error ratio of 1.46 in a run by hand. It is now the planted fault
+ss_en_low (`tests/faults/ss_en_low.patch`), which signoff applies to a copy and which must fail
+lock_correction_tt.
 
 Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
 
@@ -73,12 +75,14 @@ do all the set-up and checking:
 
 | Command | What it does |
 |---|---|
-| `make lock` | installs the pinned Python packages, builds the Verilog-A oscillator and runs the loop bench at tt through `signoff sim` |
-| `make test` | installs the pinned Python packages, builds the Verilog-A oscillator and runs the Python tests (measurements, loop equations, bench helpers and the dead-pump loop case) |
+| `make test` | makes a virtual environment `.venv` from the system Python with the pinned packages, builds the Verilog-A oscillator and runs the Python tests (measurements, loop equations and bench helpers) |
+| `make check` | runs what CI runs: the tests, then `signoff run -j $(nproc)` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`make check` runs what CI runs: the tests, then `signoff run -j 8` on every configuration in `signoff/`, then
-prints `signoff/pending`. `.ci/run` also installs `make` and `patch` where they are missing. Block benches outside signoff run by hand
-at a corner, for example `SIGNOFF_CORNER=ss python3 benches/outbuf.py`, and `make corners` runs them all.
+`make lock` runs the loop bench at tt through `signoff sim`, and `make sim BENCH=vco CORNER=ss` any bench at one
+corner. `.ci/run` also installs make, patch, Icarus and python3-venv where they are missing. Block benches outside
+signoff run by hand at a named corner, for example `SIGNOFF_CORNER=ss .venv/bin/python3 benches/outbuf.py`;
+a bench fails without SIGNOFF_CORNER or PDK_ROOT. `make corners` runs them all at every corner and writes the
+record doc/corners.txt.
 
 ## Design
 
