@@ -47,8 +47,9 @@ reading of the plan.
      - serious
      - Lock needs phase_ok at every edge, count is taken per reference period, and error_ratio bounds the
        correction.
-     - ``tests/test_loop_cases.py`` runs the ten transistor cycles with ss_en low and requires error_ratio
-       outside -0.5 to 0.8. Passes: 1.46 at tt. The model case is not built yet (pending).
+     - The planted fault ss_en_low (``tests/faults/ss_en_low.patch``, ss_en wired low in pll.spice) must fail
+       lock_correction_tt in signoff. A run by hand gave an error ratio of 1.46 at tt. The model case is not
+       built yet (pending).
    * - R6
      - The sampler's tracking lag was missing from the static phase error budget (11 to 16 ps at 100 fF).
      - serious
@@ -65,7 +66,7 @@ reading of the plan.
      - A 0.5 MHz preset offset moves the ten-cycle trajectory by 24 % of the step.
      - moderate
      - The loop bench presets vctrl by secant runs to within 50 kHz and logs the offset.
-     - The loop bench prints preset_offset_khz: 40 kHz at tt and 46 kHz at ss. ``make loop-cases`` runs the
+     - The loop bench prints preset_offset_khz: 40 kHz at tt and 46 kHz at ss. ``make loop-case CORNER=tt`` runs the
        5 mV case; its check against the model needs the model (pending, case-r8). With the pump off the
        oscillator still drifted 0.8 MHz from the preset, from the varactor wells' start-up charge on vctrl
        (doc/failures.rst).
