@@ -21,9 +21,12 @@ XMN4 pbias ncore vss vss sky130_fd_pr__nfet_01v8 W=2.08 L=1 m=8 ad=0.6032 as=0.6
 XMP4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ eight pbias units
 
 * start-up
-XMS1 kick enb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.7 uA pull-up
-XMS2 kick ncore vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA once running, beats the pull-up
-XMS3 pcore kick ncore vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick current from pcore into ncore
+* The kick pulls pcore to vss rather than into ncore. At -40 C and 1.71 V pcore runs
+* 0.36 V below ncore, so a device between them shorts the core gates near 0.6 V, where
+* MS2 cannot beat the pull-up and the kick never lets go.
+XMS1 kick enb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.5 to 0.9 uA pull-up
+XMS2 kick ncore vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a core branch once running, holds kick under 10 mV
+XMS3 pcore kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 25 to 32 uA kick, about a core branch; under 20 pA once running
 XMS4 kick enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ no kick while disabled
 
 * power-down
