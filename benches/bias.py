@@ -1,17 +1,32 @@
 #!/usr/bin/env python3
 """Bias bench: mirror currents from nbias and pbias, and start-up from en."""
+import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spicerun  # noqa: E402
-from diasp.waveform import crossings  # noqa: E402
+from diasp import startup  # noqa: E402
 
 NAME = "bias"
 EN_DELAY = 20e-9
-STOP = 1.0e-6
+STOP = 2.0e-6
+WINDOW = 50e-9
+TOLERANCE = 0.01
+
+# design point: 80 uA a line into eight units
+UNIT_UA = 10.0
+
+# Corners and temperatures put the unit current at 0.66 to 1.6 times its design value,
+# and the stuck first cut at 0.05, so a current outside half to twice is a wrong state.
+RUNNING_LOW = 0.5
+RUNNING_HIGH = 2.0
+
+OFF_LIMIT = 10e-9
+KICK_FRACTION = 0.01
+
+KICK = "@m.xbias.xms3.msky130_fd_pr__nfet_01v8[id]"
+CORE = "@m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]"
 
 
 def deck(folder, supply):
@@ -19,7 +34,8 @@ def deck(folder, supply):
 {spicerun.includes(["bias"], folder)}
 .option method=trap
 Vsupply vdd 0 {supply}
-Ven en 0 pulse(0 {supply} {EN_DELAY} 375p 375p 1 2)
+Ven ens 0 pulse(0 {supply} {EN_DELAY} 375p 375p 1 2)
+{spicerun.buffered("en", "en")}
 Xbias vdd 0 en nbias pbias bias
 
 * unit mirrors at half supply
@@ -41,49 +57,57 @@ Cline2 pbias 0 300f
 .control
 set wr_singlescale
 set wr_vecnames
+save all {KICK} {CORE}
 tran 0.2n {STOP}
 {spicerun.stats_lines()}let in = -i(Vnsense)
 let ip = i(Vpsense)
 let isupply = -i(Vsupply)
-wrdata bias.dat in ip isupply v(en)
+let ikick = {KICK}
+let icore = {CORE}
+wrdata bias.dat in ip isupply ikick icore v(en)
 .endc
 .end
 """
 
 
-def settle_time(t, value, final, tolerance=0.01):
-    """First time after which value stays within tolerance of final."""
-    outside = np.flatnonzero(np.abs(value - final) > tolerance * abs(final))
-    if outside.size == 0:
-        return t[0]
-    if outside[-1] == t.size - 1:
-        raise spicerun.SpiceError("never settles")
-    return t[outside[-1] + 1]
+def cpu_seconds(log):
+    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", log)
+    if not found:
+        raise spicerun.SpiceError("no analysis time in the ngspice log")
+    return float(found[-1])
 
 
 def main():
     folder = spicerun.workdir(NAME)
     supply = spicerun.vdd()
-    spicerun.run(deck(folder, supply), NAME, folder)
+    log = spicerun.run(deck(folder, supply), NAME, folder)
     wave = spicerun.read_wrdata(folder / "bias.dat")
     t = wave["time"]
+    lines = {"in": wave["in"], "ip": wave["ip"]}
 
-    en_edge = crossings(t, wave["v(en)"], supply / 2, rising=True)
-    if en_edge.size != 1:
-        raise spicerun.SpiceError(f"{en_edge.size} en edges")
-    before = t < en_edge[0]
-    if np.max(np.abs(wave["in"][before])) > 1e-8 or np.max(np.abs(wave["ip"][before])) > 1e-8:
-        raise spicerun.SpiceError("mirror current while en is low")
-    tail = t > STOP - 50e-9
-    i_n = np.mean(wave["in"][tail])
-    i_p = np.mean(wave["ip"][tail])
-    t_n = settle_time(t, wave["in"], i_n)
-    t_p = settle_time(t, wave["ip"], i_p)
+    try:
+        edge = startup.enable_edge(t, wave["v(en)"], supply)
+        if edge < EN_DELAY:
+            raise ValueError(f"en rose at {edge:g} s, before its source")
+        off = max(startup.off_current(t, current, EN_DELAY) for current in lines.values())
+        if off > OFF_LIMIT:
+            raise ValueError(f"mirror current of {off:g} A while en is low")
+        finals = {name: startup.final_value(t, current, WINDOW) for name, current in lines.items()}
+        startup.check_running(finals, UNIT_UA * 1e-6, RUNNING_LOW, RUNNING_HIGH)
+        start = startup.startup_time(t, wave["v(en)"], lines, supply, WINDOW, TOLERANCE)
+        kick = startup.final_value(t, wave["ikick"], WINDOW)
+        core = startup.final_value(t, wave["icore"], WINDOW)
+        startup.check_released(kick, core, KICK_FRACTION)
+    except ValueError as error:
+        raise spicerun.SpiceError(str(error)) from error
 
-    spicerun.figure("i_ref_ua", i_n * 1e6)
-    spicerun.figure("i_ref_p_ua", i_p * 1e6)
-    spicerun.figure("i_off_na", max(np.max(np.abs(wave["in"][before])), np.max(np.abs(wave["ip"][before]))) * 1e9)
-    spicerun.figure("startup_ns", (max(t_n, t_p) - en_edge[0]) * 1e9)
+    spicerun.figure("i_ref_ua", finals["in"] * 1e6)
+    spicerun.figure("i_ref_p_ua", finals["ip"] * 1e6)
+    spicerun.figure("i_core_ua", core * 1e6)
+    spicerun.figure("i_kick_na", kick * 1e9)
+    spicerun.figure("i_off_na", off * 1e9)
+    spicerun.figure("startup_ns", start * 1e9)
+    spicerun.figure("cpu_s", cpu_seconds(log))
 
 
 if __name__ == "__main__":
