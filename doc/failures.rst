@@ -122,6 +122,19 @@ Preset settling (open)
    tt (preset cell, own run). The cold-start sequence has to assert preset with en, or the filter needs a preset
    on its zero node. This belongs with the logic and the model.
 
+Bias stuck at -40 C and 1.71 V
+   The start-up device sat between pcore and ncore. Running at -40 C and 1.71 V, pcore is 0.36 V below ncore, so
+   at power-up the device shorted the two core gates at about 0.6 V, where the release sense could not beat its
+   0.7 µA pull-up. The bias held a third stable state with 0.51 µA on nbias, none on pbias and 27 µA from the
+   supply (bias bench, tt, -40 C, 1.71 V). The kick now pulls pcore to vss. It only adds loop current, so no
+   state remains between off and running, and it starts at all twelve corner and range points in 64 to 120 ns
+   (bias bench, ``signoff sim`` at tt, ss and ff).
+
+A bias bench that passed a wrong state
+   The first bias bench judged settling alone, so the stuck bias above, settled at 0.51 µA, would have counted
+   as started. The bench now fails unless both lines settle within 0.5 to 2 times the design current and the
+   kick has let go.
+
 Sampler and pump
 ----------------
 
@@ -168,20 +181,3 @@ Divider latency against tank common mode
 Count glitch on a divided edge
    At ss, 0.9 V and 3.6 GHz a div16 edge landed on a tank crossing and sub-ps noise gave counts of 15 and 17.
    The divided edges are now moved midway between tank crossings before counting (diasp.waveform.divided_counts).
-
-Bias
-----
-
-Bias stuck at -40 C and 1.71 V
-   The start-up device sat between pcore and ncore. Running at -40 C and 1.71 V, pcore is 0.36 V below ncore, so
-   at power-up the device shorted the two core gates at about 0.6 V, where the release sense could not beat its
-   0.7 µA pull-up. The bias held a third stable state with 0.51 µA on nbias, none on pbias and 27 µA from the
-   supply (bias bench, tt, -40 C, 1.71 V). The kick now pulls pcore to vss. It only adds loop current, so no
-   state remains between off and running, and it starts at all twelve corner and range points in 64 to 120 ns
-   (bias bench, ``signoff sim`` at tt, ss and ff).
-
-A bias bench that passed a wrong state
-   The first bias bench judged settling alone, so the stuck bias above, settled at 0.51 µA, would have counted
-   as started. The bench now fails unless both lines settle within 0.5 to 2 times the design current and the
-   kick has let go.
-
