@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench: vctrl preset, settling run, then ten reference cycles on transistors."""
+"""Loop bench: vctrl preset, then ten reference cycles of the transistor PLL from +50 ps and from -50 ps."""
 import os
 import re
 import sys
@@ -24,8 +24,7 @@ N = 32
 TREF = 1.0 / FREF
 TVCO = TREF / N
 CASE = os.environ.get("LOOP_CASE", "nominal")
-CASES = ("nominal", "ss_en_low", "vctrl_offset")
-SETTLING = os.environ.get("LOOP_SETTLING", "auto")
+CASES = ("nominal", "vctrl_offset")
 
 START_ERROR = 50e-12
 STARTUP = 40e-9
@@ -36,11 +35,9 @@ BAND_FIRST = 7
 # and the varactor wells add to C2, so the loop ran at about half that gain. Code 12 restores it.
 PW_CODE = 12
 THR_CODE = 8
-SETTLE_CYCLES = 30
 TEN = 10
 STEPS_PER_CYCLE = 100
 VCTRL_LOW, VCTRL_HIGH = 0.35, 1.35
-BUDGET_S = 1800.0
 
 # sampling instant: the switch gate falls through tank common mode plus threshold
 SAMPLE_GATE = "xpll.samp"
@@ -248,30 +245,30 @@ def wrap(dt):
     return (dt + TVCO / 2) % TVCO - TVCO / 2
 
 
-def start_delay(first, measured):
-    """Reference delay that turns the error measured at FIRST into START_ERROR."""
-    return first + wrap(START_ERROR - measured)
+def start_delay(first, measured, start=START_ERROR):
+    """Reference delay that turns the error measured at FIRST into START."""
+    return first + wrap(start - measured)
 
 
 def probe_run(folder, band, v0, threshold, fitted=None):
     """Up to the first sampling instant, exactly as the real run: that instant's phase error."""
     first = 2e-9 if fitted else STARTUP
     data = simulate(folder, "probe_fitted" if fitted else "probe", band=band, vctrl_ic=v0, fitted=fitted,
-                    t_stop=first + 0.5 * TREF, ref_delay=first, ss_en=CASE != "ss_en_low", save="tank")
+                    t_stop=first + 0.5 * TREF, ref_delay=first, save="tank")
     _, errors = errors_at(data, threshold)
     cycles = data["time"][-1] / TREF
     return first, errors[0], data["cpu_s"] / cycles
 
 
-def locked_run(folder, name, band, v0, threshold, cycles, fitted=None, probe=None):
-    """From the preset with START_ERROR of phase, CYCLES reference cycles."""
+def locked_run(folder, name, band, v0, threshold, cycles, fitted=None, probe=None, start=START_ERROR):
+    """From the preset with START of phase, CYCLES reference cycles."""
     first, measured, _ = probe or probe_run(folder, band, v0, threshold, fitted)
-    delay = start_delay(first, measured)
+    delay = start_delay(first, measured, start)
     if fitted:
         fitted["vco"]["phase0"] = 2 * np.pi * fitted["vco"]["f0"] * (delay - first)
         delay = first
     data = simulate(folder, name, band=band, vctrl_ic=v0, fitted=fitted, t_stop=delay + (cycles + 0.7) * TREF,
-                    ref_delay=delay, ss_en=CASE != "ss_en_low", save="tank" if fitted else "full")
+                    ref_delay=delay, save="tank" if fitted else "full")
     instants, errors = errors_at(data, threshold)
     if len(errors) < cycles + 1:
         raise sr.SpiceError(f"{name}: only {len(errors)} sampling instants for {cycles} cycles")
@@ -305,11 +302,11 @@ def ten_cycle_figures(data, instants, errors):
 
 
 def main():
-    if CASE not in CASES or SETTLING not in ("auto", "fitted", "transistor"):
-        raise SystemExit(f"unknown LOOP_CASE {CASE} or LOOP_SETTLING {SETTLING}")
+    if CASE not in CASES:
+        raise SystemExit(f"unknown LOOP_CASE {CASE}")
     folder = sr.workdir("loop" if CASE == "nominal" else f"loop_{CASE}")
     started = time.time()
-    log(f"corner {sr.corner()}, fref {FREF / 1e6:.3f} MHz, case {CASE}")
+    log(f"corner {sr.corner()}, fref {FREF / 1e6:.3f} MHz, case {CASE}, pw code {PW_CODE}")
 
     band, v0, f0, kvco, last = preset(folder)
     vcm = float(np.mean((last["v(xpll.vco_p)"] + last["v(xpll.vco_n)"]) / 2))
@@ -317,44 +314,30 @@ def main():
     log(f"sampling instant: {SAMPLE_GATE} falling through {threshold:.3f} V "
         f"(tank common mode {vcm:.3f} V plus the switch threshold)")
 
+    # one probe serves both starts: it fixes the error at the first sampling instant
     probe = probe_run(folder, band, v0, threshold)
     per_cycle = probe[2]
-    whole_deck = per_cycle * (SETTLE_CYCLES + STARTUP / TREF)
-    log(f"whole transistor deck: {per_cycle:.1f} CPU s per reference cycle, so a {SETTLE_CYCLES}-cycle "
-        f"settling run would take {whole_deck / 60:.1f} CPU minutes against {BUDGET_S / 60:.0f}")
-    transistor = whole_deck < BUDGET_S if SETTLING == "auto" else SETTLING == "transistor"
-    if CASE == "ss_en_low":
-        data, instants, errors = locked_run(folder, "ten", band, v0, threshold, TEN, probe=probe)
-        sr.figure("error_ratio", ten_cycle_figures(data, instants, errors)[2])
-        return
+    log(f"whole transistor deck: {per_cycle:.1f} CPU s per reference cycle")
 
-    if transistor:
-        log("the settling run is the whole transistor deck"
-            + (" because it settles within the budget" if SETTLING == "auto" else ", as LOOP_SETTLING asks")
-            + ", and its first ten cycles are the ten-cycle run")
-        data, instants, errors = locked_run(folder, "settle", band, v0, threshold, SETTLE_CYCLES, probe=probe)
-        settle = errors
-    else:
-        data, instants, errors = locked_run(folder, "ten", band, v0, threshold, TEN, probe=probe)
-        latency = divider_latency(last)
-        fitted = {"vco": fit_oscillator(last, f0, v0, kvco), "div_latency": latency}
-        log("fitted oscillator: " + ", ".join(f"{k} {val:.6g}" for k, val in fitted["vco"].items())
-            + f"; divider latency modulo one oscillator period {latency * 1e12:.0f} ps")
-        settle = locked_run(folder, "settle", band, v0, threshold, SETTLE_CYCLES, fitted)[2]
-    counts, div_counts, ratio, power = ten_cycle_figures(data, instants, errors)
+    cpu = 0.0
+    for start, name in ((START_ERROR, "plus"), (-START_ERROR, "minus")):
+        data, instants, errors = locked_run(folder, f"ten_{name}", band, v0, threshold, TEN, probe=probe,
+                                            start=start)
+        cpu += data["cpu_s"]
+        counts, div_counts, ratio, power = ten_cycle_figures(data, instants, errors)
+        log(f"start {start * 1e12:+.0f} ps: error ratio {ratio:.3f}, power {power * 1e3:.2f} mW")
+        for out in ("tank", "outp", "outn"):
+            for value in counts[out]:
+                sr.figure("count", value)
+        for value in div_counts:
+            sr.figure("div_count", value)
+        sr.figure("error_ratio", ratio)
+        sr.figure("power_mw", power * 1e3)
+        sr.figure(f"start_error_{name}_ps", errors[0] * 1e12)
 
-    sr.figure("settled_ps", wf.settle_metric(settle, last=10) * 1e12)
-    for name in ("tank", "outp", "outn"):
-        for value in counts[name]:
-            sr.figure("count", value)
-    for value in div_counts:
-        sr.figure("div_count", value)
-    sr.figure("error_ratio", ratio)
-    sr.figure("power_mw", power * 1e3)
-    sr.figure("start_error_ps", errors[0] * 1e12)
     sr.figure("preset_offset_khz", (f0 - N * FREF) / 1e3)
     sr.figure("cpu_s_per_ref_cycle", per_cycle)
-    log(f"loop bench wall time {time.time() - started:.0f} s")
+    log(f"ten-cycle runs {cpu:.0f} CPU s; loop bench wall time {time.time() - started:.0f} s")
 
 
 def divider_latency(data):
