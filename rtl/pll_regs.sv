@@ -117,15 +117,13 @@ module pll_regs (
   // gain of the searched band at the settled vctrl, one byte a vctrl quarter
   logic [31:0] kvco_word;
   assign kvco_word = kvco_table[band];
-  always_comb
-    case (vctrl_code[3:2])
-      2'd0:    kvco = kvco_word[7:0];
-      2'd1:    kvco = kvco_word[15:8];
-      2'd2:    kvco = kvco_word[23:16];
-      default: kvco = kvco_word[31:24];
-    endcase
+  assign kvco = kvco_word[{vctrl_code[3:2], 3'b000} +: 8];
 
   // read data
+  logic [31:0] table_word;
+  logic        table_hit;
+  assign table_word = kvco_table[word[3:0]];
+  assign table_hit  = word[5:4] == 2'b01;
   assign status_word = {18'd0, s_retries, s_state, 2'd0, div_stall, ref_stall,
                         range_sticky, fail_sticky, lol_sticky, lock_s && !ref_stall && !div_stall};
   always_comb
@@ -138,7 +136,7 @@ module pll_regs (
       LOCKCFG: read_word = {8'd0, wdog, 2'd0, retry_limit, amp_floor, vctrl_high, vctrl_low};
       TNOM:    read_word = {16'd0, tnom};
       TCONST:  read_word = {16'd0, kvco_ref, amp_ref};
-      default: read_word = (word[5:4] == 2'b01) ? kvco_table[word[3:0]] : 32'd0;
+      default: read_word = table_hit ? table_word : 32'd0;
     endcase
 
   always_ff @(posedge pclk or negedge rst_p_n)
