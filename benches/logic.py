@@ -18,17 +18,17 @@ class LogicError(RuntimeError):
     pass
 
 
-def sources():
-    files = sorted((ROOT / "rtl").glob("*.sv"))
+def sources(folder=ROOT / "rtl"):
+    files = sorted(Path(folder).glob("*.sv"))
     if not files:
-        raise LogicError("no RTL under rtl/")
+        raise LogicError(f"no RTL under {folder}")
     return files
 
 
-def compile_test(testbench, output, extra=()):
-    """iverilog -g2012 of one testbench with the RTL; a failed compile raises."""
-    command = ["iverilog", "-g2012", *extra, "-o", str(output), str(testbench),
-               *map(str, sources())]
+def compile_test(testbenches, output, rtl=ROOT / "rtl"):
+    """iverilog -g2012 of testbench files with the RTL; a failed compile raises."""
+    command = ["iverilog", "-g2012", "-o", str(output), *map(str, testbenches),
+               *map(str, sources(rtl))]
     try:
         result = subprocess.run(command, capture_output=True, text=True, check=False)
     except FileNotFoundError as error:
@@ -40,9 +40,13 @@ def compile_test(testbench, output, extra=()):
 
 def simulate(image, log):
     """vvp of a compiled testbench; the log must end with $finish."""
+    return simulate_args(image, log, [])
+
+
+def simulate_args(image, log, arguments):
     try:
-        result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                                check=False, cwd=image.parent)
+        result = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True,
+                                text=True, check=False, cwd=image.parent)
     except FileNotFoundError as error:
         raise LogicError("vvp is not installed") from error
     log.write_text(result.stdout + result.stderr)
@@ -62,7 +66,7 @@ def unknown_outputs(text):
 def main():
     folder = spicerun.workdir("logic")
     try:
-        image = compile_test(RESET_TEST, folder / "reset_test")
+        image = compile_test([RESET_TEST], folder / "reset_test")
         count = unknown_outputs(simulate(image, folder / "reset_test.log"))
     except LogicError as error:
         print(f"logic bench: {error}", file=sys.stderr)

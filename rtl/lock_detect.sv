@@ -23,7 +23,7 @@ module lock_detect (
   output logic ref_tog64,
   output logic div_tog64
 );
-  localparam logic [5:0] CHECK_CYCLE = 6'd12;
+  localparam logic [5:0] CHECK_CYCLE = 6'd8;
   localparam logic [6:0] DIV_TIMEOUT = 7'd100;
 
   // div domain
@@ -88,13 +88,15 @@ module lock_detect (
   logic [5:0] window_cycle;
   logic [1:0] phase_low;
   logic [6:0] div_quiet;
-  logic       phase_lost;
+  logic       phase_lost, armed, realign;
 
   sync_bit u_good  (.clk(clk_ref), .rst_n(rst_ref_n), .d(good_tog),  .q(good_s));
   sync_bit u_phase (.clk(clk_ref), .rst_n(rst_ref_n), .d(phase_ok),  .q(phase_s));
   sync_bit u_noref (.clk(clk_ref), .rst_n(rst_ref_n), .d(no_ref),    .q(no_ref_s));
   sync_bit u_stall (.clk(clk_ref), .rst_n(rst_ref_n), .d(stall),     .q(stall_s));
   sync_bit u_divtog(.clk(clk_ref), .rst_n(rst_ref_n), .d(div_tog64), .q(div_tog_s));
+
+  assign realign = armed && phase_s;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -111,14 +113,19 @@ module lock_detect (
       div_tog_d    <= 1'b0;
       div_quiet    <= '0;
       no_div       <= 1'b0;
+      armed        <= 1'b0;
     end else begin
       ref_half <= ~ref_half;
 
-      // windows, restarted by the sequencer at handover
-      if (align || window_cycle == 6'd63) begin
+      // windows restart at the first phase_ok after handover, so the first full one can count
+      if (align)
+        armed <= 1'b1;
+      else if (realign)
+        armed <= 1'b0;
+      if (realign || window_cycle == 6'd63) begin
         ref_tog64    <= ~ref_tog64;
         window_cycle <= '0;
-        phase_window <= phase_all && phase_s && !align;
+        phase_window <= phase_all && phase_s && !realign;
         phase_all    <= 1'b1;
       end else begin
         window_cycle <= window_cycle + 6'd1;
@@ -127,7 +134,7 @@ module lock_detect (
 
       // result of the last window, once the div domain has answered
       window_done <= 1'b0;
-      if (window_cycle == CHECK_CYCLE && !align) begin
+      if (window_cycle == CHECK_CYCLE && !realign) begin
         window_done <= 1'b1;
         window_good <= (good_s != good_seen) && phase_window;
         good_seen   <= good_s;

@@ -33,6 +33,23 @@ module unit_test;
     if (ref_running) clk_ref = ~clk_ref;
   end
 
+  // time spent in each sequencer state since the last start
+  real state_ns [16];
+  real entered_ns;
+  logic [3:0] last_state = 4'd0;
+  always @(dut.state) begin
+    state_ns[last_state] += $realtime - entered_ns;
+    entered_ns = $realtime;
+    last_state = dut.state;
+  end
+
+  function automatic string steps();
+    steps = $sformatf("preset %0.2f, band %0.2f, helper %0.2f, reads %0.2f, trim %0.2f, qualify %0.2f us",
+                      state_ns[1] / 1.0e3, state_ns[2] / 1.0e3, state_ns[3] / 1.0e3,
+                      (state_ns[4] + state_ns[5]) / 1.0e3, state_ns[6] / 1.0e3,
+                      (state_ns[7] + state_ns[8]) / 1.0e3);
+  endfunction
+
   // both pumps never at once
   always @(fll_en or ss_en)
     if (fll_en && ss_en) begin
@@ -93,6 +110,8 @@ module unit_test;
   task automatic start();
     apb_write(CTRL, RUN);
     run_ns = $realtime;
+    for (int index = 0; index < 16; index++) state_ns[index] = 0.0;
+    entered_ns = $realtime;
   endtask
 
   // poll STATUS until its state field reads one of two values or the time is up
@@ -117,7 +136,7 @@ module unit_test;
           $sformatf("STATUS %h, band %0d, pw %0d, cold start %0.2f us", status, band_word[3:0],
                     pw, ($realtime - run_ns) / 1.0e3));
     check({label, ", within the cold-start time"}, ($realtime - run_ns) / 1.0e3 < COLD_START_US,
-          $sformatf("%0.2f us", ($realtime - run_ns) / 1.0e3));
+          $sformatf("%0.2f us to the STATUS read (%s)", ($realtime - run_ns) / 1.0e3, steps()));
   endtask
 
   // a 120 MHz hole in the bank around the target: one retry, then CAL_FAIL
@@ -185,9 +204,9 @@ module unit_test;
       else stub.osc_on = 1'b0;
       do apb_read(STATUS, status);
       while ((status[0] || !status[1]) && $realtime - stop_ns < 3.0e3);
-      check(label, !status[0] && status[1] && irq && $realtime - stop_ns < FLAG_US * 1.0e3,
-            $sformatf("lock %b, lol %b, irq %b read %0.3f us after the stop", status[0],
-                      status[1], irq, ($realtime - stop_ns) / 1.0e3));
+      check(label, !status[0] && status[1] && irq && !lock && $realtime - stop_ns < FLAG_US * 1.0e3,
+            $sformatf("lock %b, lol %b, irq %b read %0.3f us after the stop, lock pin %b",
+                      status[0], status[1], irq, ($realtime - stop_ns) / 1.0e3, lock));
     end
   endtask
 
