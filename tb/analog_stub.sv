@@ -24,6 +24,7 @@ module analog_stub (
   real amplitude_v = 0.95;
   real width_scale = 1.0;
   real band_shift_mhz [16];
+  real search_offset_mhz = 0.0;
   bit  osc_on = 1'b1;
 
   localparam real PRESET_V = 0.85;
@@ -48,10 +49,10 @@ module analog_stub (
     fll_act = 1'b0;
   end
 
-  // 40 MHz a band code, a higher code lower
+  // 40 MHz a band code, a higher code lower; search_offset_mhz moves the band-search counts only
   function automatic real frequency_mhz();
     frequency_mhz = 3200.0 + 40.0 * (8.0 - band) + band_shift_mhz[band]
-                    + kvco_mhz_v * (vctrl - PRESET_V);
+                    + kvco_mhz_v * (vctrl - PRESET_V) + (preset ? search_offset_mhz : 0.0);
   endfunction
 
   function automatic real tap_v(input logic [3:0] code);

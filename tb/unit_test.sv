@@ -97,6 +97,7 @@ module unit_test;
     stub.width_scale = 1.0;
     stub.osc_on = 1'b1;
     stub.vctrl = 0.85;
+    stub.search_offset_mhz = 0.0;
     for (int code = 0; code < 16; code++) stub.band_shift_mhz[code] = 0.0;
     ref_running = 1'b1;
     rst_n = 1'b0;
@@ -137,6 +138,27 @@ module unit_test;
                     pw, ($realtime - run_ns) / 1.0e3));
     check({label, ", within the cold-start time"}, ($realtime - run_ns) / 1.0e3 < COLD_START_US,
           $sformatf("%0.2f us to the STATUS read (%s)", ($realtime - run_ns) / 1.0e3, steps()));
+  endtask
+
+  // the searched band's preset point 35 MHz above the target at 98 MHz; with the lower gain
+  // vctrl settles in an outer bin and one band retry must follow
+  task automatic search_error_case(input real kvco_mhz_v, input int retries);
+    logic [31:0] status, band_word, trim_word;
+    string label;
+    label = $sformatf("target 35 MHz below the searched band, Kvco %0.0f MHz/V", kvco_mhz_v);
+    power_up(98.0);
+    stub.kvco_mhz_v = kvco_mhz_v;
+    for (int code = 0; code < 16; code++) stub.band_shift_mhz[code] = 11.0;
+    stub.search_offset_mhz = -35.0;
+    start();
+    wait_state(LOCKED_STATE, FAIL_STATE, COLD_START_US + 5.0, status);
+    apb_read(BAND, band_word);
+    apb_read(TRIM, trim_word);
+    check(label, status[0] && status[11:8] == LOCKED_STATE && status[13:12] == retries
+          && band_word[3:0] == 4'd9 + retries[3:0] && ($realtime - run_ns) / 1.0e3 < COLD_START_US,
+          $sformatf("STATUS %h, band %0d, vctrl code %0d, %0d retries, %0.2f us (%s)", status,
+                    band_word[3:0], trim_word[15:12], status[13:12], ($realtime - run_ns) / 1.0e3,
+                    steps()));
   endtask
 
   // a 120 MHz hole in the bank around the target: one retry, then CAL_FAIL
@@ -217,6 +239,10 @@ module unit_test;
     if (name == "all" || name == "lock") begin
       lock_case(98.0);
       lock_case(102.0);
+    end
+    if (name == "all" || name == "retry") begin
+      search_error_case(100.0, 0);
+      search_error_case(80.0, 1);
     end
     if (name == "all" || name == "fail") begin
       bank_gap_case();
