@@ -1,0 +1,203 @@
+"""vctrl preset on the oscillator leaves alone, with Kvco and the wells' capacitance on vctrl."""
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import spicerun as sr  # noqa: E402
+from diasp import settle as st  # noqa: E402
+from diasp import waveform as wf  # noqa: E402
+
+CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias", "div_cml2", "cml2cmos",
+         "div_tspc2", "div_static8", "sspd", "peak_det"]
+LEVELS = ["vco", "divider"]
+
+N = 32
+STEPS_PER_CYCLE = 50
+TOLERANCE = 50e3
+BAND_FIRST = 7
+BAND_SEARCH = 35e6
+VCTRL_START = 0.85
+VCTRL_LOW, VCTRL_HIGH = 0.35, 1.35
+# Kvco from vctrl 50 mV either side of the preset point
+KVCO_SPAN = 0.05
+# frequency rises with vctrl: the varactor wells sit on vctrl, as in the vco bench
+KVCO_SIGN = +1
+
+# The tank common mode and the varactor coupling nodes settle with about 7 ns after start-up,
+# and the coupling nodes again after each vctrl step, so each level waits before its window.
+STARTUP = 40e-9
+STEP_SETTLE = 20e-9
+STEP_RAMP = 1e-9
+WINDOW = 16e-9
+MAX_RUNS = 10
+
+
+def log(text):
+    print(f"# {text}")
+    sys.stdout.flush()
+
+
+def staircase(levels):
+    """vctrl levels and their measuring windows: (pwl text, windows, steps)."""
+    points, windows, steps = [(0.0, levels[0])], [], []
+    t = STARTUP
+    windows.append((t, t + WINDOW))
+    t += WINDOW
+    for previous, level in zip(levels[:-1], levels[1:]):
+        points += [(t, previous), (t + STEP_RAMP, level)]
+        steps.append((t, t + STEP_RAMP + STEP_SETTLE + WINDOW, level - previous))
+        t += STEP_RAMP + STEP_SETTLE
+        windows.append((t, t + WINDOW))
+        t += WINDOW
+    points.append((t + 0.1e-9, levels[-1]))
+    pwl = " ".join(f"{time:.6g} {value:.6f}" for time, value in points)
+    return pwl, windows, steps, t + 0.1e-9
+
+
+def deck(folder, title, band, levels, fref):
+    """Oscillator level and its loads in the PLL, vctrl forced through a staircase of LEVELS."""
+    vdd = sr.vdd()
+    pwl, windows, steps, stop = staircase(levels)
+    tmax = 1.0 / (N * fref) / STEPS_PER_CYCLE
+    bits = "".join(f"Vband{k} band{k} 0 {vdd * ((band >> k) & 1)}\n" for k in range(4))
+    text = f"""* {title}: oscillator leaves at band {band}, vctrl forced
+{sr.includes(CELLS, folder, levels=LEVELS)}
+.option method=trap
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+{bits}Vvctrl vctrl 0 PWL({pwl})
+
+Xbias vdd 0 en nbias pbias bias
+Xvco vdd 0 vco_p vco_n vctrl band0 band1 band2 band3 nbias en vco
+
+* loads on the tank in the PLL
+Xdiv vdd 0 vco_p vco_n div16 div nbias divider
+Xoutp vdd 0 vco_p vco_n outp nbias cml2cmos
+Xoutn vdd 0 vco_n vco_p outn nbias cml2cmos
+Xpeak vdd 0 vco_p vco_n amp nbias peak_det
+
+* ADC sampler loads: 100 um of wire and 200 fF each
+Coutp_near outp 0 10f
+Routp_wire outp outp_far 25
+Coutp_far outp_far 0 210f
+Coutn_near outn 0 10f
+Routn_wire outn outn_far 25
+Coutn_far outn_far 0 210f
+
+* logic clock inputs and the comparator input, a minimum gate and 100 um of wire each
+XLDP div_b div vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XLDN div_b div 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+CLD div 0 15f
+XL16P div16_b div16 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XL16N div16_b div16 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+CL16 div16 0 15f
+XMAMP 0 amp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* The sampler tracks (samp high), so its dummy holds; the tank load is the same either way.
+* Its hold nodes carry the pump and comparator input gates.
+Vsamp samp 0 {vdd}
+Vsampb sampb 0 0
+Xsspd vdd 0 vco_p vco_n samp sampb hold_p hold_n sspd
+XMHP 0 hold_p 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHN 0 hold_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up kick, 2 mA across the tank for 0.2 ns
+Ikick vco_n vco_p PULSE(0 2m 0 20p 20p 200p 1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}
+{sr.stats_lines()}let vdiff = v(vco_p) - v(vco_n)
+let vcm = 0.5 * (v(vco_p) + v(vco_n))
+wrdata {title}.dat vdiff vcm v(div) i(Vvctrl)
+.endc
+.end
+"""
+    return text, windows, steps
+
+
+def run_levels(folder, name, band, levels, fref):
+    """Frequencies at each level, with the record and the wells' charge at each step."""
+    text, windows, steps = deck(folder, name, band, levels, fref)
+    log_text = sr.run(text, name, folder)
+    data = sr.read_wrdata(folder / f"{name}.dat")
+    t = data["time"]
+    freqs = [wf.mean_frequency(t, data["vdiff"], start, stop) for start, stop in windows]
+    caps = [st.step_capacitance(t, data["i(Vvctrl)"], data["vdiff"], start, stop, dv) for start, stop, dv in steps]
+    cost = st.run_cost(log_text)
+    return {"levels": list(levels), "freqs": freqs, "caps": caps, "windows": windows, "data": data,
+            "cpu_s": cost["cpu_s"], "steps": cost["steps"]}
+
+
+def preset(folder, fref):
+    """Band and vctrl with the oscillator within TOLERANCE of N*fref, Kvco and C on vctrl there."""
+    target = N * fref
+    runs = []
+
+    def measure(band, levels):
+        run = run_levels(folder, f"preset{len(runs)}", band, levels, fref)
+        runs.append(run)
+        text = ", ".join(f"{v:.5f} V {f / 1e9:.6f} GHz ({(f - target) / 1e3:+.1f} kHz)"
+                         for v, f in zip(run["levels"], run["freqs"]))
+        log(f"preset run {len(runs)}: band {band}: {text}; {run['cpu_s']:.1f} CPU s, {run['steps']} steps")
+        return run
+
+    # band: the code whose frequency at the start vctrl lies within the search step
+    band = BAND_FIRST
+    for _ in range(4):
+        run = measure(band, [VCTRL_START - KVCO_SPAN, VCTRL_START + KVCO_SPAN])
+        f_mid = float(np.mean(run["freqs"]))
+        miss = f_mid - target
+        if abs(miss) < BAND_SEARCH:
+            break
+        step = st.band_step(miss)
+        if not 0 <= band + step <= 15:
+            raise sr.SpiceError(f"no band reaches {target / 1e9:.4f} GHz: band {band} misses by {miss / 1e6:.1f} MHz")
+        band += step
+    else:
+        raise sr.SpiceError(f"band search did not settle: {miss / 1e6:.1f} MHz off at band {band}")
+
+    kvco = st.kvco_from_points(run["levels"][0], run["freqs"][0], run["levels"][1], run["freqs"][1], KVCO_SIGN)
+    v = st.next_vctrl(VCTRL_START, f_mid, target, kvco, VCTRL_LOW, VCTRL_HIGH)
+
+    # vctrl: Newton on the measured slope, a centre point then the points either side
+    while len(runs) < MAX_RUNS:
+        run = measure(band, [v, v - KVCO_SPAN, v + KVCO_SPAN])
+        f0 = run["freqs"][0]
+        kvco = st.kvco_from_points(run["levels"][1], run["freqs"][1], run["levels"][2], run["freqs"][2], KVCO_SIGN)
+        if abs(f0 - target) < TOLERANCE:
+            break
+        v = st.next_vctrl(v, f0, target, kvco, VCTRL_LOW, VCTRL_HIGH)
+    else:
+        raise sr.SpiceError(f"preset missed: {(f0 - target) / 1e3:.1f} kHz off after {len(runs)} runs")
+
+    # wells' capacitance: the charge vctrl's source gives over each step, both steps averaged
+    c_wells = float(np.mean(run["caps"]))
+    shape = st.tank_shape(run["data"]["time"], run["data"]["vdiff"], run["data"]["vcm"], *run["windows"][0])
+    result = {"band": band, "vctrl": v, "f0": f0, "kvco": kvco, "c_wells": c_wells, "runs": runs,
+              "amplitude": shape["amplitude"], "vcm": shape["vcm"],
+              "div_latency": st.divider_latency(run["data"]["time"], run["data"]["vdiff"], run["data"]["v(div)"],
+                                                sr.vdd(), *run["windows"][0]),
+              "cpu_s": sum(r["cpu_s"] for r in runs), "steps": sum(r["steps"] for r in runs)}
+    log(f"preset: band {band}, vctrl {v:.5f} V, {(f0 - target) / 1e3:+.1f} kHz from {target / 1e9:.4f} GHz "
+        f"after {len(runs)} runs, Kvco {kvco / 1e6:.1f} MHz/V over vctrl {v:.3f} +-{KVCO_SPAN:.2f} V, "
+        f"wells {c_wells * 1e12:.3f} pF on vctrl, tank {shape['amplitude']:.3f} V peak differential "
+        f"at {shape['vcm']:.3f} V common mode, divider latency {result['div_latency'] * 1e12:.0f} ps; "
+        f"{result['cpu_s']:.0f} CPU s, {result['steps']} steps")
+    return result
+
+
+def coil_inductance(folder):
+    """Differential inductance of the coil subcircuit in the netlist the run simulates."""
+    for path in sr.cells(["coil"], folder):
+        text = Path(path).read_text()
+        found = re.search(r"^\.subckt\s+coil\b.*?^\.ends", text, re.S | re.M | re.I)
+        if found:
+            return st.inductance(found.group(0))
+    raise sr.SpiceError("no coil subcircuit in the netlist")
