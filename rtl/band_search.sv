@@ -11,6 +11,7 @@ module band_search (
   input  logic        clk_cnt,
   input  logic        rst_cnt_n,
   input  logic        start,
+  input  logic        cancel,
   input  logic        step_up,
   input  logic        step_down,
   output logic [3:0]  band,
@@ -84,7 +85,10 @@ module band_search (
       done        <= 1'b0;
     end else begin
       done <= 1'b0;
-      case (step)
+      if (cancel) begin
+        step <= IDLE;
+        gate <= 1'b0;
+      end else case (step)
         IDLE: begin
           if (start) begin
             result     <= 4'd0;
@@ -135,15 +139,17 @@ module band_search (
               final_pass <= 1'b1;
               step       <= FIRST;
             end else begin
-              bit_mask <= bit_mask >> 1;
-              band     <= kept | (bit_mask >> 1);
-              step     <= GATE;
+              bit_mask  <= bit_mask >> 1;
+              band      <= kept | (bit_mask >> 1);
+              done_seen <= done_s;
+              step      <= GATE;
             end
             gate <= (bit_mask != 4'b0001);
           end else if (band == chosen) begin
             first_count <= measured;
             band        <= neighbour;
             gate        <= 1'b1;
+            done_seen   <= done_s;
             step        <= GATE;
           end else begin
             if (distance(first_count, target) <= distance(measured, target)) begin
@@ -158,8 +164,9 @@ module band_search (
         end
 
         FIRST: begin
-          gate <= 1'b1;
-          step <= GATE;
+          gate      <= 1'b1;
+          done_seen <= done_s;
+          step      <= GATE;
         end
 
         default: step <= IDLE;

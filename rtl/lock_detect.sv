@@ -1,11 +1,12 @@
 // Lock qualification and loss-of-lock detection
 //
 // The reference domain cuts 64-cycle windows and sends each boundary to the div domain as a
-// toggle, where the div edges between synchronised boundaries are counted. A window is good
-// when exactly 64 div edges fell in it and phase_ok was seen at every reference edge. Loss of
-// lock is a bad window, phase_ok low four cycles running, a div-domain watchdog that sees no
-// reference edge for 8 div cycles, a reference-domain watchdog on a div/64 toggle, or a stall
-// flagged by the pclk watchdogs. lock clears asynchronously from the flags of the domains that
+// toggle, where the div edges between synchronised boundaries are counted. A window qualifies
+// when exactly 64 div edges fell in it and phase_ok was seen at every reference edge. Once
+// locked, a window with the wrong count, phase_ok low four cycles running, a div-domain
+// watchdog that sees no reference edge for 8 div cycles, a reference-domain watchdog on a
+// div/64 toggle, or a stall flagged by the pclk watchdogs is a loss of lock, so a single missed
+// phase_ok is tolerated in lock. lock clears asynchronously from the flags of the domains that
 // survive a stopped clock, so it never outlives the clock that set it.
 module lock_detect (
   input  logic clk_ref,
@@ -88,7 +89,7 @@ module lock_detect (
   logic [5:0] window_cycle;
   logic [1:0] phase_low;
   logic [6:0] div_quiet;
-  logic       phase_lost, armed, realign;
+  logic       phase_lost, armed, realign, count_good;
 
   sync_bit u_good  (.clk(clk_ref), .rst_n(rst_ref_n), .d(good_tog),  .q(good_s));
   sync_bit u_phase (.clk(clk_ref), .rst_n(rst_ref_n), .d(phase_ok),  .q(phase_s));
@@ -108,6 +109,7 @@ module lock_detect (
       good_seen    <= 1'b0;
       window_done  <= 1'b0;
       window_good  <= 1'b0;
+      count_good   <= 1'b0;
       phase_low    <= '0;
       phase_lost   <= 1'b0;
       div_tog_d    <= 1'b0;
@@ -137,6 +139,7 @@ module lock_detect (
       if (window_cycle == CHECK_CYCLE && !realign) begin
         window_done <= 1'b1;
         window_good <= (good_s != good_seen) && phase_window;
+        count_good  <= good_s != good_seen;
         good_seen   <= good_s;
       end
 
@@ -162,7 +165,7 @@ module lock_detect (
       end
     end
 
-  assign loss = phase_lost || no_div || no_ref_s || stall_s || (window_done && !window_good);
+  assign loss = phase_lost || no_div || no_ref_s || stall_s || (window_done && !count_good);
 
   // lock, cleared at once by the watchdogs of the surviving domains
   logic lock_clear_n;

@@ -80,13 +80,13 @@ module pll_ctrl (
 
   band_search u_band (
     .clk_ref, .rst_ref_n, .clk_cnt, .rst_cnt_n,
-    .start(band_start), .step_up(band_up), .step_down(band_down),
+    .start(band_start), .cancel(!run_s), .step_up(band_up), .step_down(band_down),
     .band, .done(band_done), .count(band_count)
   );
 
   pw_trim u_trim (
     .clk_ref, .rst_ref_n, .ring_div, .rst_ring_n,
-    .start(trim_start), .tnom, .amp_ref, .kvco_ref, .amp_code, .kvco,
+    .start(trim_start), .cancel(!run_s), .tnom, .amp_ref, .kvco_ref, .amp_code, .kvco,
     .pw, .done(trim_done), .fail(trim_fail), .out_of_range(trim_range),
     .target(trim_target), .width(trim_width)
   );

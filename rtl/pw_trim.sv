@@ -12,6 +12,7 @@ module pw_trim (
   input  logic        ring_div,
   input  logic        rst_ring_n,
   input  logic        start,
+  input  logic        cancel,
   input  logic [15:0] tnom,
   input  logic [7:0]  amp_ref,
   input  logic [7:0]  kvco_ref,
@@ -183,7 +184,9 @@ module pw_trim (
         end
       end
 
-      case (step)
+      if (cancel) begin
+        step <= IDLE;
+      end else case (step)
         IDLE: begin
           if (start) begin
             fail           <= 1'b0;

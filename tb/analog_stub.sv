@@ -26,6 +26,7 @@ module analog_stub (
   real band_shift_mhz [16];
   real search_offset_mhz = 0.0;
   bit  osc_on = 1'b1;
+  int  phase_misses = 0;
 
   localparam real PRESET_V = 0.85;
   localparam real VCTRL_MIN = 0.3;
@@ -88,7 +89,9 @@ module analog_stub (
 
     // clocked comparator, window comparator and helper activity
     amp_hi <= #1 (sel ? vctrl : amplitude_v) > tap_v(thr);
-    phase_ok <= #3 locked || !osc_on;
+    phase_ok <= #3 (locked || !osc_on) && phase_misses == 0;
+    if (phase_misses > 0)
+      phase_misses--;
     if (!fll_en)
       fll_act <= #1 1'b0;
     else if (error_mhz > QUIET_MHZ || error_mhz < -QUIET_MHZ)

@@ -98,6 +98,7 @@ module unit_test;
     stub.osc_on = 1'b1;
     stub.vctrl = 0.85;
     stub.search_offset_mhz = 0.0;
+    stub.phase_misses = 0;
     for (int code = 0; code < 16; code++) stub.band_shift_mhz[code] = 0.0;
     ref_running = 1'b1;
     rst_n = 1'b0;
@@ -232,6 +233,22 @@ module unit_test;
     end
   endtask
 
+  // phase_ok missed for some cycles in lock: three are tolerated, four are a loss of lock
+  task automatic phase_miss_case(input int misses);
+    logic [31:0] status;
+    string label;
+    label = $sformatf("phase_ok low %0d cycles in lock", misses);
+    power_up(100.0);
+    start();
+    wait_state(LOCKED_STATE, FAIL_STATE, COLD_START_US + 5.0, status);
+    @(posedge clk_ref);
+    stub.phase_misses = misses;
+    #3000;
+    wait_state(LOCKED_STATE, FAIL_STATE, 60.0, status);
+    check(label, status[0] && status[1] == (misses >= 4),
+          $sformatf("lock %b, lol %b once settled again", status[0], status[1]));
+  endtask
+
   initial begin
     string name;
     if (!$value$plusargs("case=%s", name)) name = "all";
@@ -255,6 +272,10 @@ module unit_test;
       trim_case(0, 0.97, 0, 1'b0);
       trim_case(15, 1.30, 15, 1'b1);
       trim_case(0, 0.70, 0, 1'b1);
+    end
+    if (name == "all" || name == "phase") begin
+      phase_miss_case(3);
+      phase_miss_case(4);
     end
     if (name == "all" || name == "flags") begin
       flag_case(1'b1);
