@@ -121,10 +121,11 @@ STATUS read shows lock at 19.98 µs. With one band retry it reads lock at 23.16 
 Lock and loss of lock
 ---------------------
 
-A window is good when exactly 64 div edges fall between two synchronised window boundaries and
-phase_ok is high at every reference edge of it. In LOCKED any of these is a loss of lock:
+A window qualifies when exactly 64 div edges fall between two synchronised window boundaries and
+phase_ok is high at every reference edge of it. In LOCKED a single missed phase_ok is tolerated,
+and any of these is a loss of lock:
 
-* a bad window
+* a window whose div count is not 64
 * phase_ok low four cycles running
 * no reference edge for 8 div cycles, seen in the div domain
 * no div/64 toggle for 100 reference cycles, seen in the reference domain
@@ -246,6 +247,7 @@ analog inputs unknown, runs clk_ref and pclk under reset, stops them, then relea
 the oscillator clocks still stopped, and prints ``unknown_outputs``. The logic bench
 (``benches/logic.py``) runs it and prints that figure. The unit testbench covers lock at 98 and 102 MHz, a
 target 35 MHz below the searched band with and without a band retry, a bank gap that ends in
-CAL_FAIL after one retry, an amplitude below its floor, six trim targets, and the reference or the
-oscillator stopped in lock, each read over APB as lock low and lol high within 2 µs. The bench
+CAL_FAIL after one retry, an amplitude below its floor, six trim targets, phase_ok missed for three
+and for four cycles in lock, and the reference or the oscillator stopped in lock, each read over
+APB as lock low and lol high within 2 µs (0.22 and 0.64 µs). The bench
 around the phase-domain model (the logic_bench row) is not built yet.
