@@ -1,22 +1,49 @@
 * Sub-sampling phase detector: track on samp high, hold from its falling edge
 .subckt sspd vdd vss vco_p vco_n samp sampb hold_p hold_n
 
+* The switch gates are boosted to about 1.2 vdd while tracking, so the switches can be half as
+* wide for a lower resistance. Each booster precharges its capacitor to vdd while its switches
+* hold, then samp lifts the bottom plate and the top shares its charge with the switch gates. The
+* falling samp edge pulls the gates down through the same capacitor, so the sampling edge is
+* still set by samp, and the pulldown finishes the job once sampb rises. Nodes above vdd see only
+* thick-oxide devices, and their n-well follows the higher of vdd and the capacitor top.
+
 * main switches, drain on the hold side
-XM1 hold_p samp vco_p vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 115 ohm at ss, RC under 3 ps
-XM2 hold_n samp vco_n vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 115 ohm at ss, RC under 3 ps
+XM1 hold_p boost vco_p vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 100 ohm at ss with 0.75 V of overdrive
+XM2 hold_n boost vco_n vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 100 ohm at ss with 0.75 V of overdrive
 
-* hold capacitors, the switch junction, pump and comparator inputs make up the rest
-XC1 hold_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, about 25 fF in all
-XC2 hold_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, about 25 fF in all
+* main booster
+XCB boost_top samp sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 90 fF against about 75 fF of gates and junctions, 1.2 vdd
+XPP boost_top samp vdd boost_well sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ precharge within 1 ns
+XPS boost sampb boost_top boost_well sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ shares the charge within 200 ps
+XPW1 boost_well boost_top vdd boost_well sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ well to vdd while the top is low
+XPW2 boost_well vdd boost_top boost_well sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ well to the top while it is boosted
+XNF boost vdd samp vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ off while samp is high, empties the gates into samp as it falls
 
-* dummy sampler, tracks while the main one holds
-XM3 dummy_p sampb vco_p vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ copy of the main switch
-XM4 dummy_n sampb vco_n vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ copy of the main switch
-XC3 dummy_p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3.3 $ hold cap plus the pump and comparator inputs
-XC4 dummy_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3.3 $ hold cap plus the pump and comparator inputs
-
+* hold: switch channel and junction, pump and comparator inputs and wire, about 20 fF in all
+XL1 hold_p sampb hold_p vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the hold 0.3 V against the switch's pedestal, 1 fF while tracking
+XL2 hold_n sampb hold_n vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the hold 0.3 V against the switch's pedestal, 1 fF while tracking
 C1 hold_p vss 3f $ wire, 20 um
 C2 hold_n vss 3f $ wire, 20 um
-C3 vco_p vss 6f $ wire, 40 um
-C4 vco_n vss 6f $ wire, 40 um
+
+* dummy sampler and its booster, tracking while the main one holds so the tank load stays constant
+XM3 dummy_p dboost vco_p vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of the main switch
+XM4 dummy_n dboost vco_n vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of the main switch
+XC3 dummy_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, the pump and comparator inputs
+XC4 dummy_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, the pump and comparator inputs
+XDCB dboost_top sampb sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ copy of the main booster
+XDPP dboost_top sampb vdd dboost_well sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XDPS dboost samp dboost_top dboost_well sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XDPW1 dboost_well dboost_top vdd dboost_well sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDPW2 dboost_well vdd dboost_top dboost_well sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDNF dboost vdd sampb vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+XDL1 dummy_p samp dummy_p vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDL2 dummy_n samp dummy_n vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+C3 dummy_p vss 3f $ wire, 20 um
+C4 dummy_n vss 3f $ wire, 20 um
+C5 vco_p vss 6f $ wire, 40 um
+C6 vco_n vss 6f $ wire, 40 um
+C7 boost vss 8f $ wire, 50 um to both switches
+C8 dboost vss 8f $ wire, 50 um to both switches
 .ends sspd

@@ -1,0 +1,165 @@
+"""Sampler bench measurements: charge per cycle, static phase error, Kpd, tracking lag and widths."""
+from pathlib import Path
+
+import numpy as np
+
+
+def _finite(values, name, minimum=1):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < minimum:
+        raise ValueError(f"{name}: need at least {minimum} values, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: values are not all finite")
+    return array
+
+
+def _trace(t, v, name):
+    t = _finite(t, f"{name} time", 2)
+    v = _finite(v, name, 2)
+    if t.size != v.size:
+        raise ValueError(f"{name}: {v.size} values for {t.size} time points")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError(f"{name}: time does not increase")
+    return t, v
+
+
+def wrap(errors, period):
+    """Phase errors folded into [-period/2, period/2)."""
+    return (np.asarray(errors, dtype=float) + period / 2) % period - period / 2
+
+
+def cycle_charges(t, current, instants, lead, tref):
+    """Charge in each window [instant - lead, instant - lead + tref], one window a sampling instant."""
+    t, current = _trace(t, current, "current")
+    instants = _finite(instants, "sampling instants")
+    starts = instants - lead
+    stops = starts + tref
+    if starts[0] < t[0] or stops[-1] > t[-1]:
+        raise ValueError("a charge window runs outside the record")
+    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])
+    return np.interp(stops, t, cumulative) - np.interp(starts, t, cumulative)
+
+
+def static_error(errors, charges, period):
+    """Phase error where the charge per cycle falls through zero, and the slope there (C/s).
+
+    The points are sorted by phase error, the falling zero nearest zero error is bracketed, and a
+    polynomial through up to two points each side gives the root and the slope."""
+    errors = wrap(_finite(errors, "phase errors", 2), period)
+    charges = _finite(charges, "charges", 2)
+    if errors.size != charges.size:
+        raise ValueError(f"{errors.size} phase errors for {charges.size} charges")
+    order = np.argsort(errors)
+    errors, charges = errors[order], charges[order]
+    if np.any(np.diff(errors) <= 0):
+        raise ValueError("two cycles share a phase error")
+    falls = [i for i in range(errors.size - 1) if charges[i] > 0 >= charges[i + 1]]
+    if not falls:
+        raise ValueError("the charge never falls through zero across the phase errors")
+    index = min(falls, key=lambda i: abs(errors[i] + errors[i + 1]))
+    low, high = max(index - 1, 0), min(index + 3, errors.size)
+    x, y = errors[low:high], charges[low:high]
+    scale = period / 8
+    poly = np.polynomial.Polynomial.fit(x, y, min(x.size - 1, 3), domain=[-scale, scale], window=[-1, 1])
+    roots = [r.real for r in poly.roots() if abs(r.imag) < 1e-9 * scale
+             and errors[index] <= r.real <= errors[index + 1]]
+    if len(roots) != 1:
+        raise ValueError(f"{len(roots)} roots of the local fit inside the bracketing pair")
+    slope = float(poly.deriv()(roots[0]))
+    if not slope < 0:
+        raise ValueError(f"the charge does not fall at its zero (slope {slope:.3g} C/s)")
+    return float(roots[0]), slope
+
+
+def kpd(slope, tref, period):
+    """Detector and pump gain in A/rad from the charge slope per cycle (C/s of phase error)."""
+    if not (np.isfinite(slope) and tref > 0 and period > 0):
+        raise ValueError("slope, reference period and oscillator period must be finite and positive")
+    return -slope / tref * period / (2 * np.pi)
+
+
+def tracking_lag(t, tank, held, instants, span, guard):
+    """Delay of the held value behind the tank while tracking, fitted over [instant - guard - span, instant - guard].
+
+    held(t) = tank(t - lag) is taken to first order, held = tank - lag * dtank/dt, and lag is its
+    least-squares solution over the window, which ends before the switch gate starts to fall."""
+    t, tank = _trace(t, tank, "tank")
+    _, held = _trace(t, held, "held")
+    lags = []
+    for instant in _finite(instants, "sampling instants"):
+        grid = np.linspace(instant - guard - span, instant - guard, 301)
+        if grid[0] < t[0] or grid[-1] > t[-1]:
+            raise ValueError(f"the tracking window before {instant:.4e} s lies outside the record")
+        x, y = np.interp(grid, t, tank), np.interp(grid, t, held)
+        slope = np.gradient(x, grid)
+        if np.sum(slope ** 2) * (grid[1] - grid[0]) ** 2 < 1e-12 * np.sum(x ** 2 + 1e-30):
+            raise ValueError(f"the tank does not move before {instant:.4e} s")
+        lags.append(-np.sum((y - x) * slope) / np.sum(slope ** 2))
+    return np.array(lags)
+
+
+def pulse_widths(t, gate, level):
+    """Width of each whole high pulse of GATE through LEVEL."""
+    t, gate = _trace(t, gate, "gate")
+    above = gate > level
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+
+    def at(i):
+        return t[i] + (level - gate[i]) * (t[i + 1] - t[i]) / (gate[i + 1] - gate[i])
+
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(at(later[0]) - at(rise))
+    if not widths:
+        raise ValueError("no whole gate pulse in the record")
+    return np.array(widths)
+
+
+def kpd_table(gain, widths, code):
+    """Kpd of every code from the gain measured at CODE, scaled by each code's pulse width."""
+    widths = _finite(widths, "pulse widths", 2)
+    if not 0 <= code < widths.size or np.any(widths <= 0):
+        raise ValueError("the measured code has no positive width")
+    return gain * widths / widths[code]
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = _finite(values, "values")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def held_low_at(errors, lows, period, at):
+    """Lower held side at a phase error of +AT and -AT, the smaller of the two (linear between cycles)."""
+    errors = wrap(_finite(errors, "phase errors", 2), period)
+    lows = _finite(lows, "held lows", 2)
+    if errors.size != lows.size:
+        raise ValueError(f"{errors.size} phase errors for {lows.size} held values")
+    order = np.argsort(errors)
+    errors, lows = errors[order], lows[order]
+    if not (errors[0] <= -at and at <= errors[-1]):
+        raise ValueError(f"the phase errors do not reach {at:.3g} s on both sides")
+    return float(min(np.interp(-at, errors, lows), np.interp(at, errors, lows)))
+
+
+CYCLE_COLUMNS = ["error_s", "charge_c", "held_low_v", "lag_s"]
+
+
+def read_cycles(path):
+    """A cycle table written by the sampler bench: one row a reference cycle."""
+    lines = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
+    if len(lines) < 3:
+        raise ValueError(f"{path}: no cycle rows")
+    header = [name.strip() for name in lines[0].split(",")]
+    if header != CYCLE_COLUMNS:
+        raise ValueError(f"{path}: columns {header}, expected {CYCLE_COLUMNS}")
+    try:
+        rows = np.array([[float(value) for value in line.split(",")] for line in lines[1:]])
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != len(CYCLE_COLUMNS) or not np.all(np.isfinite(rows)):
+        raise ValueError(f"{path}: rows are not {len(CYCLE_COLUMNS)} finite numbers each")
+    return {name: rows[:, i] for i, name in enumerate(CYCLE_COLUMNS)}

@@ -1,0 +1,136 @@
+import numpy as np
+import pytest
+from pathlib import Path
+
+from diasp import sampler
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 1 / 3.2e9
+TREF = 10e-9
+
+
+def sweep(static=4e-12, peak=20e-15, start=-150e-12, count=8):
+    """Charge per cycle of an ideal detector and pump, phase stepped by an eighth of a period."""
+    errors = start + np.arange(count) * PERIOD / count
+    charges = -peak * np.sin(2 * np.pi * (errors - static) / PERIOD)
+    return errors, charges
+
+
+def test_static_error_and_kpd_known_answer():
+    errors, charges = sweep()
+    static, slope = sampler.static_error(errors, charges, PERIOD)
+    assert static == pytest.approx(4e-12, abs=0.2e-12)
+    # peak charge over the reference period is the gain per radian
+    assert sampler.kpd(slope, TREF, PERIOD) == pytest.approx(2e-6, rel=0.02)
+
+
+def test_static_error_negative_and_shuffled():
+    errors, charges = sweep(static=-6e-12, start=-130e-12)
+    order = np.random.default_rng(3).permutation(errors.size)
+    static, _ = sampler.static_error(errors[order], charges[order], PERIOD)
+    assert static == pytest.approx(-6e-12, abs=0.2e-12)
+
+
+def test_double_charge_doubles_kpd_only():
+    errors, charges = sweep()
+    static, slope = sampler.static_error(errors, 2 * charges, PERIOD)
+    assert static == pytest.approx(4e-12, abs=0.2e-12)
+    assert sampler.kpd(slope, TREF, PERIOD) == pytest.approx(4e-6, rel=0.02)
+
+
+def test_swapped_sign_raises():
+    # a pump of the wrong sign only falls through zero half a period out, which no bracket holds
+    errors, charges = sweep(start=-0.4375 * PERIOD)
+    with pytest.raises(ValueError):
+        sampler.static_error(errors, -charges, PERIOD)
+
+
+def test_errors_wrap_into_one_period():
+    errors, charges = sweep()
+    static, _ = sampler.static_error(errors + 3 * PERIOD, charges, PERIOD)
+    assert static == pytest.approx(4e-12, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "flat", "repeat"])
+def test_static_error_garbled_input_raises(change):
+    errors, charges = sweep()
+    if change == "nan":
+        charges[3] = np.nan
+    elif change == "short":
+        charges = charges[:-1]
+    elif change == "flat":
+        charges = np.abs(charges) + 1e-15
+    else:
+        errors[2] = errors[1]
+    with pytest.raises(ValueError):
+        sampler.static_error(errors, charges, PERIOD)
+
+
+def test_cycle_charges():
+    t = np.linspace(0, 40e-9, 4001)
+    current = np.where((t % TREF) < 1e-9, 2e-6, 0.0)
+    charges = sampler.cycle_charges(t, current, np.array([5e-9, 15e-9]), 0.5e-9, TREF)
+    assert charges == pytest.approx([2e-15, 2e-15], rel=0.01)
+    with pytest.raises(ValueError):
+        sampler.cycle_charges(t, current, np.array([35e-9]), 0.5e-9, TREF)
+
+
+def test_tracking_lag_known_delay():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    tank = np.sin(2 * np.pi * t / PERIOD)
+    instants = [3 * PERIOD, 3.3 * PERIOD]
+    late = np.sin(2 * np.pi * (t - 3e-12) / PERIOD)
+    assert sampler.tracking_lag(t, tank, late, instants, 150e-12, 40e-12) == pytest.approx([3e-12] * 2, abs=0.05e-12)
+    early = np.sin(2 * np.pi * (t + 2e-12) / PERIOD)
+    assert sampler.tracking_lag(t, tank, early, instants, 150e-12, 40e-12) == pytest.approx([-2e-12] * 2, abs=0.05e-12)
+
+
+def test_tracking_lag_bad_window_raises():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    tank = np.sin(2 * np.pi * t / PERIOD)
+    with pytest.raises(ValueError):
+        sampler.tracking_lag(t, tank, tank, [100e-12], 150e-12, 40e-12)
+    with pytest.raises(ValueError):
+        sampler.tracking_lag(t, np.zeros_like(t), tank, [3 * PERIOD], 150e-12, 40e-12)
+
+
+def test_pulse_widths_and_table():
+    t = np.arange(0, 30e-9, 1e-12)
+    gate = np.where(((t > 2e-9) & (t < 2.5e-9)) | ((t > 12e-9) & (t < 13.5e-9)), 1.8, 0.0)
+    widths = sampler.pulse_widths(t, gate, 0.9)
+    assert widths == pytest.approx([0.5e-9, 1.5e-9], abs=2e-12)
+    assert sampler.kpd_table(2e-6, widths, 1) == pytest.approx([2e-6 / 3, 2e-6], rel=0.01)
+    with pytest.raises(ValueError):
+        sampler.pulse_widths(t, np.zeros_like(t), 0.9)
+
+
+@pytest.mark.parametrize("values", [[3.0, -5.0, 1.0], [1.0, -5.0, 3.0], [-5.0, 3.0]])
+def test_worst_in_any_order(values):
+    assert sampler.worst(values) == -5.0
+
+
+def test_worst_empty_raises():
+    with pytest.raises(ValueError):
+        sampler.worst([])
+
+
+def test_held_low_at():
+    errors = np.array([-80e-12, -40e-12, 0.0, 40e-12, 80e-12])
+    lows = np.array([0.2, 0.4, 0.6, 0.5, 0.3])
+    assert sampler.held_low_at(errors, lows, PERIOD, 60e-12) == pytest.approx(0.3)
+    assert sampler.held_low_at(errors[::-1], lows[::-1], PERIOD, 60e-12) == pytest.approx(0.3)
+    with pytest.raises(ValueError):
+        sampler.held_low_at(errors, lows, PERIOD, 100e-12)
+
+
+def test_recorded_cycles_read_back():
+    record = sampler.read_cycles(CASES / "sampler_cycles.csv")
+    static, slope = sampler.static_error(record["error_s"], record["charge_c"], PERIOD)
+    assert static == pytest.approx(4e-12, abs=0.2e-12)
+    assert sampler.kpd(slope, TREF, PERIOD) == pytest.approx(2e-6, rel=0.02)
+
+
+@pytest.mark.parametrize("name", ["sampler_garbled.csv", "sampler_missing.csv"])
+def test_garbled_records_raise(name):
+    with pytest.raises(ValueError):
+        sampler.read_cycles(CASES / name)
