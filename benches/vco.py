@@ -1,35 +1,57 @@
 #!/usr/bin/env python3
-"""Oscillator bench: every bank code with vctrl ramped across the control window, on real loads."""
+"""Oscillator bench: every bank code at both ends of the control window and ramped across it, on real loads."""
 import csv
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spicerun  # noqa: E402
-from diasp import tuning, waveform  # noqa: E402
+from diasp import tuning  # noqa: E402
 
 NAME = "vco"
 CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias",
          "div_cml2", "cml2cmos", "sspd", "peak_det"]
 CODES = range(16)
 WINDOW = (0.35, 1.35)
-RAMP = (0.3, 1.4)
-# The tank common mode rises about 0.14 V as the oscillation grows, and the varactor's coupling
-# nodes follow it back with a 7 ns time constant, so vctrl is held at the bottom until they settle.
-START = 16e-9
-RAMP_TIME = 80e-9
-STEP = 5e-12
-AMPLITUDE_VCTRL = 0.85
-BIN = 0.05
 F_CENTRE = 3.2e9
 
+# Every run starts from its own operating point with vctrl at one end of the window, because
+# a code switched in a running oscillator takes over 100 ns to settle (the off nodes of the
+# bank move through 50 kohm) and a step of vctrl kicks the varactor gates by about a quarter
+# of it. After the start the gates still settle with a time constant near 10 ns, so the
+# settled ends read about 3 MHz low at tt, alike in every code.
+STEP = 5e-12
+SETTLE = 21e-9
+RAMP_TIME = 5e-9
+CYCLES = 10
+MIN_STEPS = 50
 
-def deck(folder, code, supply, ramp_time=RAMP_TIME):
-    bits = "".join(f"Vband{i} band{i} 0 {supply if code >> i & 1 else 0}\n" for i in range(4))
-    stop = START + ramp_time
-    return f"""* vco bench, code {code}
+START = {"up": WINDOW[0], "down": WINDOW[1]}
+
+
+def code_bits(code, supply):
+    return [supply if code >> bit & 1 else 0.0 for bit in range(4)]
+
+
+def deck(folder, supply, direction, codes=CODES):
+    begin = START[direction]
+    end = WINDOW[1] if direction == "up" else WINDOW[0]
+    stop = SETTLE + RAMP_TIME
+    runs = []
+    for code in codes:
+        alters = "".join(f"alter vband{bit} dc = {value:g}\n" for bit, value in enumerate(code_bits(code, supply)))
+        runs.append(f"""{alters}tran {STEP} {stop} 0 {STEP}
+let vdiff = v(vco_p) - v(vco_n)
+let vcm = 0.5 * (v(vco_p) + v(vco_n))
+let iosc = -i(Vosc)
+wrdata {direction}{code}.dat vdiff vcm v(vctrl) iosc
+destroy all
+""")
+    return f"""* vco bench, every code from vctrl = {begin} V
 {spicerun.includes(CELLS, folder, levels=["vco"])}
 .option method=trap
 
@@ -37,9 +59,13 @@ def deck(folder, code, supply, ramp_time=RAMP_TIME):
 Vosc vdd_osc 0 {supply}
 Vload vdd 0 {supply}
 Ven en 0 {supply}
-{bits}
-* control ramp
-Vctrl vctrl 0 pwl(0 {RAMP[0]} {START} {RAMP[0]} {stop} {RAMP[1]})
+Vband0 band0 0 0
+Vband1 band1 0 0
+Vband2 band2 0 0
+Vband3 band3 0 0
+
+* control held at one end, then ramped to the other
+Vctrl vctrl 0 pwl(0 {begin} {SETTLE} {begin} {stop} {end})
 
 Xbias vdd 0 en nbias pbias bias
 Xvco vdd_osc 0 vco_p vco_n vctrl band0 band1 band2 band3 nbias en vco
@@ -72,95 +98,79 @@ XMAMP 0 amp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.5
 * start-up kick, 2 mA across the tank for 0.2 ns
 Ikick vco_n vco_p pulse(0 2m 0 20p 20p 200p 1)
 
+.save v(vco_p) v(vco_n) v(vctrl) i(Vosc)
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran {STEP} {stop} 0 {STEP}
-{spicerun.stats_lines()}let vdiff = v(vco_p) - v(vco_n)
-let iosc = -i(Vosc)
-let vcm = 0.5 * (v(vco_p) + v(vco_n))
-wrdata code{code}.dat vdiff vcm v(vctrl) iosc
-.endc
+{"".join(runs)}{spicerun.stats_lines()}.endc
 .end
 """
 
 
-def tuning_curve(folder, code, supply, ramp_time=RAMP_TIME):
-    spicerun.run(deck(folder, code, supply, ramp_time), f"code{code}", folder)
-    data = spicerun.read_wrdata(folder / f"code{code}.dat")
-    t = data["time"]
-    t_mid, freq = waveform.frequency_track(t, data["vdiff"])
-    ramping = t_mid > START
-    t_mid, freq = t_mid[ramping], freq[ramping]
-    vctrl = np.interp(t_mid, t, data["v(vctrl)"])
-    return data, vctrl, freq
-
-
-def binned(vctrl, freq):
-    """Mean frequency in vctrl bins, so the gain is not taken from cycle-to-cycle ripple."""
-    edges = np.arange(RAMP[0], RAMP[1] + BIN / 2, BIN)
-    index = np.digitize(vctrl, edges)
-    centres, means = [], []
-    for i in np.unique(index):
-        inside = index == i
-        if np.count_nonzero(inside) >= 3:
-            centres.append(vctrl[inside].mean())
-            means.append(freq[inside].mean())
-    return np.array(centres), np.array(means)
+def simulate(folder, text, direction):
+    spicerun.run(text, direction, folder)
+    return {code: spicerun.read_wrdata(folder / f"{direction}{code}.dat") for code in CODES}
 
 
 def main():
     folder = spicerun.workdir(NAME)
     supply = spicerun.vdd()
-    f_min, f_max, curves = [], [], {}
-    rows = []
+
+    # Both decks are written before either run starts, since each rewrites the model header
+    decks = {direction: deck(folder, supply, direction) for direction in START}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {direction: pool.submit(simulate, folder, decks[direction], direction) for direction in START}
+        records = {direction: job.result() for direction, job in jobs.items()}
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    bands, runs, rows, steps = [], [], [], 0
     for code in CODES:
-        data, vctrl, freq = tuning_curve(folder, code, supply)
-        low, high = tuning.band_edges(vctrl, freq, *WINDOW)
-        f_min.append(low)
-        f_max.append(high)
-        curves[code] = (data, vctrl, freq)
-        rows += [(code, f"{v:.5f}", f"{f:.6e}") for v, f in zip(vctrl, freq)]
-        print(f"# code {code}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
+        up, down = (tuning.end_run(records[direction][code], SETTLE, CYCLES, MIN_STEPS) for direction in START)
+        band = tuning.code_band(up, down, *WINDOW)
+        bands.append(band)
+        runs.append((up, down))
+        steps += sum(records[direction][code]["time"].size for direction in START)
+        rows += [(code, WINDOW[0], band.f_start)]
+        rows += [(code, v, f) for run in (up, down) for v, f in zip(run.ramp_vctrl, run.ramp_freq)]
+        rows += [(code, WINDOW[1], band.f_end)]
+        print(f"# code {code}: {band.f_min / 1e9:.5f} to {band.f_max / 1e9:.5f} GHz, "
+              f"held {band.f_start / 1e9:.5f} and {band.f_end / 1e9:.5f} GHz rising "
+              f"{up.drift / 1e6:.2f} and {down.drift / 1e6:.2f} MHz over the last {CYCLES} cycles, "
+              f"at least {min(up.steps_per_cycle, down.steps_per_cycle)} steps a cycle")
 
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "vctrl", "f_hz"])
-        writer.writerows(rows)
+        writer.writerows((code, f"{v:.5f}", f"{f:.6e}") for code, v, f in rows)
 
-    f_min, f_max = np.array(f_min), np.array(f_max)
-    centre = 0.5 * (f_min + f_max)
-    steps = np.diff(np.sort(centre))
+    f_min = np.array([band.f_min for band in bands])
+    f_max = np.array([band.f_max for band in bands])
+    low, high = tuning.tuning_range(f_min, f_max)
+    steps_mhz = tuning.band_steps(f_min, f_max) / 1e6
 
-    # The centre code is the one whose band centre lies nearest 3.2 GHz at this corner
-    centre_code = int(np.argmin(np.abs(centre - F_CENTRE)))
-    data, vctrl, freq = curves[centre_code]
-    v_bins, f_bins = binned(vctrl, freq)
-    v_gain, gain = tuning.kvco(v_bins, f_bins)
-    inside = (v_gain >= WINDOW[0]) & (v_gain <= WINDOW[1])
-    if np.count_nonzero(inside) < 5:
-        raise spicerun.SpiceError("too few gain points inside the control window")
+    # Amplitude, common mode and current at the centre code, averaged over its two held windows
+    centre = tuning.centre_code(f_min, f_max, F_CENTRE)
+    held = [(records[direction][centre], run) for direction, run in zip(START, runs[centre])]
+    amplitude = np.mean([tuning.window_peak(r["time"], r["vdiff"], *run.window) for r, run in held])
+    tank_cm = np.mean([tuning.window_mean(r["time"], r["vcm"], *run.window) for r, run in held])
+    i_osc = np.mean([tuning.window_mean(r["time"], r["iosc"], *run.window) for r, run in held])
+    kvco = (bands[centre].f_end - bands[centre].f_start) / (WINDOW[1] - WINDOW[0])
 
-    # Differential peak and tank common mode over the cycles around vctrl = 0.85 V
-    t = data["time"]
-    t_amp = waveform.crossings(t, data["v(vctrl)"] - AMPLITUDE_VCTRL)[0]
-    near = np.abs(t - t_amp) < 2e-9
-    amplitude = 0.5 * (data["vdiff"][near].max() - data["vdiff"][near].min())
-    tank_cm = np.trapezoid(data["vcm"][near], t[near]) / (t[near][-1] - t[near][0])
-    ramping = t > START
-    i_osc = np.trapezoid(data["iosc"][ramping], t[ramping]) / (t[ramping][-1] - t[ramping][0])
-
-    print(f"# centre code {centre_code}")
-    spicerun.figure("f_low_ghz", f_min.min() / 1e9)
-    spicerun.figure("f_high_ghz", f_max.max() / 1e9)
+    cpu_s = cpu.ru_utime + cpu.ru_stime
+    print(f"# {2 * len(CODES)} runs of {(SETTLE + RAMP_TIME) * 1e9:g} ns, {steps} time steps, "
+          f"{cpu_s:.1f} CPU s in ngspice and its children, centre code {centre}")
+    spicerun.figure("f_low_ghz", low / 1e9)
+    spicerun.figure("f_high_ghz", high / 1e9)
     spicerun.figure("overlap_steps", tuning.overlap_steps(f_min, f_max))
-    spicerun.figure("kvco_min_mhz_v", gain[inside].min() / 1e6)
-    spicerun.figure("kvco_max_mhz_v", gain[inside].max() / 1e6)
+    spicerun.figure("kvco_mean_mhz_v", kvco / 1e6)
     spicerun.figure("amplitude_v", amplitude)
     spicerun.figure("tank_cm_v", tank_cm)
-    spicerun.figure("step_mhz_min", steps.min() / 1e6)
-    spicerun.figure("step_mhz_max", steps.max() / 1e6)
+    spicerun.figure("step_mhz_min", steps_mhz.min())
+    spicerun.figure("step_mhz_max", steps_mhz.max())
     spicerun.figure("i_vco_ma", i_osc * 1e3)
+    spicerun.figure("cpu_s", cpu_s)
+    spicerun.figure("tran_steps", steps)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,11 @@
 """Band edges, overlap, gain and coverage of the oscillator's tuning curves."""
 
+from dataclasses import dataclass
+
 import numpy as np
 from scipy.signal import savgol_filter
+
+from diasp import waveform
 
 SPAN_TOLERANCE = 2e-3
 
@@ -95,3 +99,179 @@ def coverage(f_min_all, f_max_all, f_lo=3.136e9, f_hi=3.264e9):
         if reach >= f_hi:
             return True
     return False
+
+
+
+# Frequency from zero crossings
+
+def rising_edges(t, v):
+    """Rising zero crossings of v, interpolated linearly between samples."""
+    return waveform.crossings(t, v)
+
+
+def cycle_frequencies(edges):
+    """Frequency of each period between rising crossings, at the period's midpoint."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise ValueError("need at least 2 rising crossings")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("crossings must be finite and strictly increasing")
+    return 0.5 * (edges[:-1] + edges[1:]), 1.0 / np.diff(edges)
+
+
+def held_frequency(edges, t_stop, cycles):
+    """Mean frequency over the last whole cycles before t_stop, and its rise from the cycles before.
+
+    Returns the frequency, the drift (this window minus the one before) and the window.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if cycles < 1:
+        raise ValueError("need at least one cycle")
+    held = edges[edges <= t_stop]
+    if held.size < 2 * cycles + 1:
+        raise ValueError(f"only {held.size} rising crossings before {t_stop:.4g} s, need {2 * cycles + 1}")
+    window = held[-cycles - 1:]
+    before = held[-2 * cycles - 1:-cycles]
+    freq = cycles / (window[-1] - window[0])
+    return freq, freq - cycles / (before[-1] - before[0]), (float(window[0]), float(window[-1]))
+
+
+def steps_per_cycle(t, edges):
+    """Fewest time points inside any one period."""
+    t = np.asarray(t, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise ValueError("need at least 2 rising crossings")
+    return int(np.min(np.diff(np.searchsorted(t, edges))))
+
+
+def _trace(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("time and values must be one-dimensional, of equal length and at least 2 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise strictly and values must be finite")
+    return t, v
+
+
+def window_mean(t, v, t_start, t_stop):
+    """Time average of v over [t_start, t_stop]."""
+    t, v = _trace(t, v)
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise ValueError("window must lie inside the record with t_stop after t_start")
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate([[t_start], t[inside], [t_stop]])
+    return float(np.trapezoid(np.interp(times, t, v), times) / (t_stop - t_start))
+
+
+def window_peak(t, v, t_start, t_stop):
+    """Half the peak-to-peak swing of v over [t_start, t_stop]."""
+    t, v = _trace(t, v)
+    inside = (t >= t_start) & (t <= t_stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("fewer than 2 samples in the window")
+    return 0.5 * float(np.ptp(v[inside]))
+
+
+# One code at both ends of the control window
+
+def _column(record, name):
+    if name not in record:
+        raise ValueError(f"record has no {name} column")
+    return np.asarray(record[name], dtype=float)
+
+
+@dataclass
+class EndRun:
+    """A run held at one end of the control window, then ramped across it."""
+    f_settled: float
+    drift: float
+    vctrl_held: float
+    window: tuple
+    steps_per_cycle: int
+    ramp_vctrl: np.ndarray
+    ramp_freq: np.ndarray
+
+
+def end_run(record, settle, cycles, min_steps=50):
+    """Settled frequency before the ramp starts at settle, and every whole cycle of the ramp."""
+    t = _column(record, "time")
+    vdiff = _column(record, "vdiff")
+    vctrl = _column(record, "v(vctrl)")
+    if not 0 < settle < t[-1]:
+        raise ValueError(f"settling time {settle:.4g} s lies outside the record")
+    edges = rising_edges(t, vdiff)
+    f_settled, drift, window = held_frequency(edges, settle, cycles)
+
+    inside = (t >= window[0]) & (t <= window[1])
+    if np.ptp(vctrl[inside]) > 1e-3:
+        raise ValueError(f"vctrl moves {np.ptp(vctrl[inside]) * 1e3:.2f} mV inside the settled window")
+
+    steps = steps_per_cycle(t, edges)
+    if steps < min_steps:
+        raise ValueError(f"{steps} time steps in a cycle, fewer than {min_steps}")
+
+    ramp = edges[edges >= settle]
+    if ramp.size < 2:
+        raise ValueError("no whole cycle after the hold")
+    t_mid, freq = cycle_frequencies(ramp)
+    return EndRun(f_settled, drift, float(vctrl[inside].mean()), window, steps,
+                  np.interp(t_mid, t, vctrl), freq)
+
+
+@dataclass
+class Band:
+    f_start: float
+    f_end: float
+    f_min: float
+    f_max: float
+
+
+def code_band(low_run, high_run, lo=0.35, hi=1.35, tolerance=SPAN_TOLERANCE):
+    """Band of one code from a run settled at lo and one settled at hi, with their ramps.
+
+    The varactor gates lag a ramped control a little, so every ramp cycle is a point of the
+    curve inside the window, and it widens the band when it lies beyond a settled end.
+    """
+    if abs(low_run.vctrl_held - lo) > tolerance or abs(high_run.vctrl_held - hi) > tolerance:
+        raise ValueError(f"runs held at {low_run.vctrl_held:.4f} and {high_run.vctrl_held:.4f} V, "
+                         f"not {lo} and {hi} V")
+    f_start, f_end = low_run.f_settled, high_run.f_settled
+    if not (np.isfinite(f_start) and np.isfinite(f_end) and 0 < f_start < f_end):
+        raise ValueError(f"frequency {f_start:.6g} Hz at {lo} V is not below {f_end:.6g} Hz at {hi} V")
+
+    vctrl = np.concatenate([low_run.ramp_vctrl, high_run.ramp_vctrl])
+    freq = np.concatenate([low_run.ramp_freq, high_run.ramp_freq])
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(freq))):
+        raise ValueError("ramp holds NaN or inf")
+    inside = (vctrl >= lo) & (vctrl <= hi)
+    if not inside.any():
+        raise ValueError("no ramp cycle inside the window")
+    return Band(f_start, f_end, min(f_start, float(freq[inside].min())), max(f_end, float(freq[inside].max())))
+
+
+# Over every code
+
+def tuning_range(f_min, f_max):
+    """Lowest and highest frequency over every code."""
+    f_min, f_max = _bands(f_min, f_max)
+    if f_min.size < 1:
+        raise ValueError("need at least one code")
+    return float(f_min.min()), float(f_max.max())
+
+
+def band_steps(f_min, f_max):
+    """Spacing of adjacent band centres, in order of frequency."""
+    f_min, f_max = _bands(f_min, f_max)
+    if f_min.size < 2:
+        raise ValueError("need at least 2 codes")
+    return np.diff(np.sort(0.5 * (f_min + f_max)))
+
+
+def centre_code(f_min, f_max, f_centre):
+    """The code whose band centre lies nearest f_centre."""
+    f_min, f_max = _bands(f_min, f_max)
+    if f_min.size < 1 or not np.isfinite(f_centre):
+        raise ValueError("need at least one code and a finite centre")
+    return int(np.argmin(np.abs(0.5 * (f_min + f_max) - f_centre)))
