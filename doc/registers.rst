@@ -249,5 +249,6 @@ the oscillator clocks still stopped, and prints ``unknown_outputs``. The logic b
 target 35 MHz below the searched band with and without a band retry, a bank gap that ends in
 CAL_FAIL after one retry, an amplitude below its floor, six trim targets, phase_ok missed for three
 and for four cycles in lock, and the reference or the oscillator stopped in lock, each read over
-APB as lock low and lol high within 2 µs (0.22 and 0.64 µs). The bench
+APB as lock low and lol high within 2 µs (0.22 and 0.64 µs) and locked again 6 µs after the clock
+is restored. The bench
 around the phase-domain model (the logic_bench row) is not built yet.

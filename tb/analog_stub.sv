@@ -94,7 +94,7 @@ module analog_stub (
       phase_misses--;
     if (!fll_en)
       fll_act <= #1 1'b0;
-    else if (error_mhz > QUIET_MHZ || error_mhz < -QUIET_MHZ)
+    else if (error_mhz > QUIET_MHZ || error_mhz < -QUIET_MHZ || !osc_on || !en)
       fll_act <= #1 1'b1;
   end
 

@@ -230,6 +230,17 @@ module unit_test;
       check(label, !status[0] && status[1] && irq && !lock && $realtime - stop_ns < FLAG_US * 1.0e3,
             $sformatf("lock %b, lol %b, irq %b read %0.3f us after the stop, lock pin %b",
                       status[0], status[1], irq, ($realtime - stop_ns) / 1.0e3, lock));
+
+      // restored after 3 us, the sequence restarts at the helper and locks again
+      #3000;
+      ref_running = 1'b1;
+      stub.osc_on = 1'b1;
+      run_ns = $realtime;
+      #1000;
+      wait_state(LOCKED_STATE, FAIL_STATE, COLD_START_US, status);
+      check({label, ", then restored"}, status[0] && status[11:8] == LOCKED_STATE && lock,
+            $sformatf("STATUS %h %0.2f us after the restore", status,
+                      ($realtime - run_ns) / 1.0e3));
     end
   endtask
 

@@ -10,7 +10,7 @@ from benches import logic
 
 ROOT = Path(__file__).resolve().parent.parent
 UNIT = [ROOT / "tb" / "unit_test.sv", ROOT / "tb" / "analog_stub.sv"]
-UNIT_CHECKS = 18
+UNIT_CHECKS = 20
 
 
 def tool(name):
