@@ -1,55 +1,82 @@
-* Gated sampling charge pump: degenerated transconductor steered onto vctrl during the gate pulse
+* Gated sampling charge pump: degenerated transconductor whose output node is steered between vctrl and a dump that follows it
 .subckt ss_pump vdd vss hold_p hold_n gate gateb ss_en vctrl nbias pbias
 
-* enable
-XMEP ss_enb ss_en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
-XMEN ss_enb ss_en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
-XMES tail ss_enb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA at 10 mV
+* tails on their own low-overdrive line, no switch in series, so they stay saturated at a 0.9 V hold
+* common mode and 1.71 V; pbias itself has about 0.3 V of overdrive at ss
+XTB1 ptb ptb vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 10 uA at about 0.12 V overdrive
+XTB2 ptb nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one nbias unit, 10 uA
+XMT1 src_p ptb vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 20 uA
+XMT2 src_n ptb vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 20 uA
 
-* transconductor, Gm set by the res_high_po degeneration so gm times the filter R holds over corners
-XMT1 src_p pbias tail vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ two pbias units, 20 uA
-XMT2 src_n pbias tail vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ two pbias units, 20 uA
-XM1 dio_p hold_p src_p src_p sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own well, 5 fF on the hold node
-XM2 dio_n hold_n src_n src_n sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own well, 5 fF on the hold node
-XRD src_p src_n vss sky130_fd_pr__res_high_po w=1 l=135 $ 48 kohm, Gm about 34 uA/V
+* input pair, Gm = 2/(R + 2/gm) with R much larger than 2/gm
+XM1 d_p hold_p src_p src_p sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for tail headroom, own well
+XM2 d_n hold_n src_n src_n sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for tail headroom, own well
+XRD src_p src_n vss sky130_fd_pr__res_high_po w=2 l=325 $ 53 kohm, plus 2/gm gives Gm 29 uA/V at tt; same width as the filter R so gm times R tracks it
 
-* mirrors, L=0.5 so they settle within the pulse delay
-XMD1 dio_p dio_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 20 uA at 0.14 V overdrive
-XMD2 dio_n dio_n vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 20 uA at 0.14 V overdrive
-XMC pdio dio_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ copy of the hold_p branch
-XMPD pdio pdio vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 0.15 V overdrive
+* cascode bias lines: a half-size copy of each cascode device over a triode device, so the mirror
+* devices sit about 0.2 V from the rail at every corner
+XBN1 vbn vbn nbm vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half of XNA1 at half its current
+XBN2 nbm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=1.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, about 0.2 V at 10 uA
+XBN3 vbn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one pbias unit, 10 uA
+XBP1 vbp vbp pbm vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of XPA4 at half its current
+XBP2 pbm vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode, about 0.2 V at 10 uA
+XBP3 vbp nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one nbias unit, 10 uA
 
-* output pair, saturated over vctrl 0.35 to 1.35 V
-XMNO drain_n dio_n vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ sinks the hold_n branch
-XMPO drain_p pdio vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ sources the hold_p branch
+* pair loads, wide-swing cascode diodes
+XNA1 d_p vbn c_p vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNB1 c_p d_p vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.1 V overdrive, short for speed
+XNA2 d_n vbn c_n vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNB2 c_n d_n vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.1 V overdrive, short for speed
 
-* steering: onto vctrl during the gate, onto the buffered copy of vctrl otherwise
-XSN1 drain_n gate vctrl vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 40 mV at 20 uA
-XSN2 drain_n gateb dump vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSP1 drain_p gateb vctrl vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 mV at 20 uA
-XSP2 drain_p gate dump vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold_p branch turned around through a PMOS cascode diode
+XNA3 pd vbn c_3 vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNB3 c_3 d_p vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XNB1
+XPA4 pd vbp c_4 vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XPB4 c_4 pd vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 0.15 V overdrive
 
-* off: mirrors shut so the steered current is zero
-XMK1 dio_p ss_enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMK2 dio_n ss_enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMK3 pdio ss_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* output: hold_p branch sourced, hold_n branch sunk, both cascode drains on one node
+XPB5 c_5 pd vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XPB4
+XPA5 out vbp c_5 vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ saturated up to vctrl 1.35 V at 1.71 V
+XNB6 c_6 d_n vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XNB2
+XNA6 out vbn c_6 vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ saturated down to vctrl 0.35 V
 
-* dump buffer, NMOS and PMOS followers in parallel to cover vctrl 0.35 to 1.35 V
-XBTN ntail nbias nen vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one nbias unit, 10 uA
-XBEN nen ss_en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBN1 nmir vctrl ntail vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBN2 dump dump ntail vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBP1 nmir nmir vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBP2 dump nmir vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBTP ptail pbias pen vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one pbias unit, 10 uA
-XBEP pen ss_enb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBP3 pmir vctrl ptail vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBP4 dump dump ptail vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBN3 pmir pmir vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBN4 dump pmir vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* steering pulse, gated by ss_en; steer_b lags steer by one stage on both edges, so the two
+* transmission gates overlap and never leave the output node open
+XEP ss_enb ss_en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
+XEN ss_enb ss_en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
+XSP1 sp1 gateb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR of gateb and ss_enb
+XSP2 steer ss_enb sp1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN1 steer gateb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSN2 steer ss_enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSP3 steer_b gate vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND of gate and ss_en
+XSP4 steer_b ss_en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN3 steer_b gate sn3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN4 sn3 ss_en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* transmission gates; only the net current of the two branches flows through them
+XTN1 out steer vctrl vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 40 mV at 20 uA net
+XTP1 out steer_b vctrl vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overlap charge near that of XTN1
+XTN2 out steer_b dump vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTP2 out steer dump vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* dump follower, NMOS-input and PMOS-input unity-gain stages in parallel over vctrl 0.35 to 1.35 V;
+* long devices, because the follower's error reaches the output node as charge at each steering edge
+XDTN ntail nbias vss vss sky130_fd_pr__nfet_01v8 W=6 L=1 nf=3 ad=0.87 as=1.16 pd=6.58 ps=8.76 $ three nbias units, 30 uA
+XDN1 nmir vctrl ntail vss sky130_fd_pr__nfet_01v8 W=8 L=1.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 0.1 V overdrive
+XDN2 dump dump ntail vss sky130_fd_pr__nfet_01v8 W=8 L=1.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XDP1 nmir nmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ lvt keeps XDN1 saturated at vctrl 1.35 V
+XDP2 dump nmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XDTP ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=15 L=1 nf=3 ad=2.175 as=2.9 pd=15.58 ps=20.77 $ three pbias units, 30 uA
+XDP3 pmir vctrl ptail vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ lvt keeps the tail alive up to 1 V
+XDP4 dump dump ptail vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XDN3 pmir pmir vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low Vgs keeps XDP3 saturated at vctrl 0.35 V
+XDN4 dump pmir vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF holds dump through each steering edge
 
-C1 vctrl vss 5f $ wire, 30 um
-C2 gate vss 3f $ wire, 20 um
-C3 gateb vss 3f $ wire, 20 um
+C1 out vss 2f $ wire, 15 um
+C2 vctrl vss 5f $ wire, 30 um
+C3 gate vss 3f $ wire, 20 um
+C4 gateb vss 3f $ wire, 20 um
+C5 src_p vss 3f $ wire to the resistor, 20 um
+C6 src_n vss 3f $ wire to the resistor, 20 um
 .ends ss_pump
