@@ -113,31 +113,32 @@ module analog_stub (
       clk_cnt <= #(DIV_DELAY_NS + 3.0 * quarter_ns) 1'b0;
     end
 
-  // out of lock they run free, and a stopped reference unlocks the loop
+  // a stopped reference unlocks the loop
   initial forever begin
+    #(2.0e3 / fref_mhz);
     if (locked && $realtime - last_ref_ns > 1.5e3 / fref_mhz)
       locked = 1'b0;
+  end
+
+  // out of lock the divided clocks run free
+  initial forever begin
+    wait (en && osc_on && !locked);
+    #(8.0e3 / frequency_mhz());
     if (en && osc_on && !locked) begin
-      #(8.0e3 / frequency_mhz());
-      if (en && osc_on && !locked) begin
-        clk_cnt = ~clk_cnt;
-        if (clk_cnt)
-          clk_div = ~clk_div;
-      end
-    end else begin
-      #0.5;
+      clk_cnt = ~clk_cnt;
+      if (clk_cnt)
+        clk_div = ~clk_div;
     end
   end
 
   // pulse ring divided by 16
   initial forever begin
-    if (cal) begin
+    wait (cal);
+    while (cal) begin
       #(16.0 * width_ns(pw));
       if (cal)
         ring_div = ~ring_div;
-    end else begin
-      ring_div = 1'b0;
-      #0.5;
     end
+    ring_div = 1'b0;
   end
 endmodule
