@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // Band search by counting div16 against the reference
 //
 // A 4-bit binary search counts div16 over 128 reference cycles for each trial code, then the

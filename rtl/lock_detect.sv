@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // Lock qualification and loss-of-lock detection
 //
 // The reference domain cuts 64-cycle windows and sends each boundary to the div domain as a

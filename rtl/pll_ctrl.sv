@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // DIASP control logic
 //
 // Five clocks meet here: clk_ref, clk_cnt (div16), clk_div, ring_div and the APB pclk. Each

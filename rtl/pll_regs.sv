@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // APB register block on its own clock
 //
 // Configuration registers feed the reference domain as static values and can be written only

@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // Start-up sequencer
 //
 // Reset holds the oscillator enabled with vctrl preset. A synchronised run starts the

@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // Pump pulse-width trim against the ring-measured width of each code
 //
 // The target width is T = Tnom*A0*Kvco0/(A*K) in units of Tref/4096. In cal mode pulse_gen

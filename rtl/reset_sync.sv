@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // Reset for one clock domain: asserts at once, releases on the second clock edge
 module reset_sync (
   input  logic clk,

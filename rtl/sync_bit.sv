@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // Two-flop synchroniser with asynchronous reset
 module sync_bit #(
   parameter bit RESET_VALUE = 1'b0

@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // Synchroniser whose first stage samples on the falling edge
 //
 // In lock the divided clock rises within a few hundred ps of the reference, so a signal
