@@ -1,12 +1,14 @@
 """Run plain ngspice decks for the DIASP benches, under signoff or stand-alone."""
 import os
-import re
 import subprocess
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from diasp import spicelog  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -98,10 +100,7 @@ def includes(names, folder, levels=()):
     return "\n".join(f".include {p}" for p in paths) + "\n"
 
 
-ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                        r"interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|"
-                        r"^Undefined parameter|Unable to open input file|could not find a valid modelname|"
-                        r"^Too (few|many) parameters for subcircuit|no such vector")
+ERROR_LINE = spicelog.ERROR_LINE
 
 
 class SpiceError(RuntimeError):
@@ -123,14 +122,19 @@ def run(deck, name, folder):
                           )
     text = log.read_text(errors="replace") if log.exists() else ""
     text += proc.stdout.decode(errors="replace")
-    bad = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    bad = spicelog.errors(text)
     if proc.returncode != 0 or bad:
         raise SpiceError(f"{path}: ngspice exit {proc.returncode}: " + "; ".join(bad[:5]))
-    cpu = re.findall(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", text)
-    points = re.findall(r"Transient timepoints\s*=\s*(\d+)", text)
-    print(f"# {name}: cpu_s {cpu[-1] if cpu else 'unknown'}, tran_steps {points[-1] if points else 'unknown'}, "
+    print(f"# {name}: cpu_s {_stat(spicelog.cpu_seconds, text)}, tran_steps {_stat(spicelog.time_points, text)}, "
           f"wall_s {time.time() - started:.1f}")
     return text
+
+
+def _stat(reader, text):
+    try:
+        return reader(text)
+    except ValueError:
+        return "unknown"
 
 
 def stats_lines():

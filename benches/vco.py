@@ -23,10 +23,10 @@ F_CENTRE = 3.2e9
 # a code switched in a running oscillator takes over 100 ns to settle (the off nodes of the
 # bank move through 50 kohm) and a step of vctrl kicks the varactor gates by about a quarter
 # of it. After the start the gates still settle with a time constant near 10 ns, so the
-# settled ends read about 3 MHz low at tt, alike in every code.
+# held ends read 2 to 5 MHz low at tt, alike at both ends of a code.
 STEP = 5e-12
-SETTLE = 21e-9
-RAMP_TIME = 5e-9
+SETTLE = 18e-9
+RAMP_TIME = 4e-9
 CYCLES = 10
 MIN_STEPS = 50
 

@@ -124,3 +124,143 @@ def test_coverage_rejects_garbled_bands():
         tuning.coverage([3.1e9, np.nan], [3.2e9, 3.3e9])
     with pytest.raises(ValueError):
         tuning.coverage([], [])
+
+
+# frequency from zero crossings
+
+F_KNOWN = 3.2071e9
+
+
+def sine_record(stop=26e-9, step=5e-12, freq=F_KNOWN, settle=21e-9, lo=0.35, hi=1.35, gain=100 * MHZ):
+    """A tank held at lo until settle, then ramped to hi, with frequency following vctrl."""
+    t = np.arange(0.0, stop + step / 2, step)
+    vctrl = np.where(t < settle, lo, lo + (hi - lo) * (t - settle) / (stop - settle))
+    inst = freq + gain * (vctrl - lo)
+    phase = 2 * np.pi * np.cumsum(inst) * step + 0.3
+    return {"time": t, "vdiff": 0.5 * np.sin(phase), "v(vctrl)": vctrl,
+            "vcm": 0.8 + 0.01 * np.cos(phase), "iosc": np.full(t.size, 4e-3)}
+
+
+def test_held_frequency_of_a_known_tone():
+    record = sine_record()
+    run = tuning.end_run(record, 21e-9, 10)
+    assert run.f_settled == pytest.approx(F_KNOWN, rel=2e-5)
+    assert abs(run.drift) < 1e-4 * F_KNOWN
+    assert run.vctrl_held == pytest.approx(0.35)
+    # the ramp ends at 3.3071 GHz, 60.5 steps a cycle
+    assert run.steps_per_cycle in (60, 61)
+
+
+def test_held_frequency_catches_a_factor_of_two():
+    run = tuning.end_run(sine_record(freq=F_KNOWN / 2, step=10e-12), 21e-9, 10)
+    assert run.f_settled == pytest.approx(F_KNOWN / 2, rel=2e-5)
+
+
+def test_held_frequency_reports_the_drift_of_the_last_cycles():
+    edges = np.cumsum(np.r_[0, np.full(10, 1 / 3.0e9), np.full(10, 1 / 3.1e9), np.full(5, 1 / 3.5e9)])
+    freq, drift, window = tuning.held_frequency(edges, edges[20] + 1e-12, 10)
+    assert freq == pytest.approx(3.1e9, rel=1e-12)
+    assert drift == pytest.approx(0.1e9, rel=1e-9)
+    assert window == (edges[10], edges[20])
+    with pytest.raises(ValueError):
+        tuning.held_frequency(edges, edges[19], 10)
+
+
+def test_ramp_cycles_follow_vctrl():
+    run = tuning.end_run(sine_record(), 21e-9, 10)
+    assert run.ramp_vctrl.min() > 0.35 and run.ramp_vctrl.max() < 1.35
+    expected = F_KNOWN + 100 * MHZ * (run.ramp_vctrl - 0.35)
+    assert np.allclose(run.ramp_freq, expected, rtol=2e-4)
+
+
+def test_too_few_steps_a_cycle_fail():
+    with pytest.raises(ValueError):
+        tuning.end_run(sine_record(step=8e-12), 21e-9, 10, min_steps=50)
+
+
+@pytest.mark.parametrize("change", ["no_vdiff", "no_vctrl", "nan", "dead", "short", "moving"])
+def test_garbled_run_raises(change):
+    record = sine_record()
+    if change == "no_vdiff":
+        del record["vdiff"]
+    elif change == "no_vctrl":
+        del record["v(vctrl)"]
+    elif change == "nan":
+        record["vdiff"][100] = np.nan
+    elif change == "dead":
+        record["vdiff"] = np.full(record["time"].size, 1e-3)
+    elif change == "short":
+        record = {key: value[:1000] for key, value in record.items()}
+    elif change == "moving":
+        record["v(vctrl)"] = record["v(vctrl)"] + 0.01 * record["time"] / 26e-9
+    with pytest.raises(ValueError):
+        tuning.end_run(record, 21e-9, 10)
+
+
+# one code at both ends
+
+def runs_of(f_lo, f_hi, lo=0.35, hi=1.35):
+    gain = (f_hi - f_lo) / (hi - lo)
+    up = tuning.end_run(sine_record(freq=f_lo, gain=gain), 21e-9, 10)
+    down = tuning.end_run(sine_record(freq=f_hi, lo=hi, hi=lo, gain=gain), 21e-9, 10)
+    return up, down
+
+
+def test_code_band_of_a_known_curve():
+    band = tuning.code_band(*runs_of(3.15e9, 3.25e9))
+    assert band.f_start == pytest.approx(3.15e9, rel=2e-5)
+    assert band.f_end == pytest.approx(3.25e9, rel=2e-5)
+    assert band.f_min == pytest.approx(3.15e9, rel=2e-5)
+    assert band.f_max == pytest.approx(3.25e9, rel=2e-5)
+
+
+def test_code_band_widens_for_a_ramp_beyond_the_ends():
+    up, down = runs_of(3.15e9, 3.25e9)
+    down.ramp_freq[3] = 3.27e9
+    up.ramp_freq[5] = 3.13e9
+    band = tuning.code_band(up, down)
+    assert (band.f_min, band.f_max) == (3.13e9, 3.27e9)
+
+
+def test_code_band_catches_swapped_ends():
+    up, down = runs_of(3.15e9, 3.25e9)
+    with pytest.raises(ValueError):
+        tuning.code_band(down, up)
+    up.f_settled, down.f_settled = down.f_settled, up.f_settled
+    with pytest.raises(ValueError):
+        tuning.code_band(up, down)
+
+
+def test_code_band_catches_a_run_held_off_the_window():
+    up, down = runs_of(3.15e9, 3.25e9)
+    up.vctrl_held = 0.30
+    with pytest.raises(ValueError):
+        tuning.code_band(up, down)
+
+
+# over every code
+
+def test_tuning_range_and_steps():
+    f_min = np.array([3.30, 3.10, 3.20]) * 1e9
+    f_max = np.array([3.40, 3.22, 3.31]) * 1e9
+    assert tuning.tuning_range(f_min, f_max) == (3.10e9, 3.40e9)
+    assert np.allclose(tuning.band_steps(f_min, f_max), [0.095e9, 0.095e9])
+    assert tuning.centre_code(f_min, f_max, 3.2e9) == 1
+    assert tuning.centre_code(f_min, f_max, 3.26e9) == 2
+
+
+@pytest.mark.parametrize("f_min, f_max", [([], []), ([3.2e9], [3.1e9]), ([np.nan], [3.3e9])])
+def test_tuning_range_rejects_garbled_bands(f_min, f_max):
+    with pytest.raises(ValueError):
+        tuning.tuning_range(f_min, f_max)
+
+
+def test_window_mean_and_peak():
+    t = np.linspace(0, 10e-9, 2001)
+    v = 0.8 + 0.5 * np.sin(2 * np.pi * 1e9 * t)
+    assert tuning.window_mean(t, v, 1e-9, 9e-9) == pytest.approx(0.8, abs=1e-6)
+    assert tuning.window_peak(t, v, 1e-9, 9e-9) == pytest.approx(0.5, rel=1e-4)
+    with pytest.raises(ValueError):
+        tuning.window_mean(t, v, 9e-9, 11e-9)
+    with pytest.raises(ValueError):
+        tuning.window_peak(t, v * np.nan, 1e-9, 9e-9)
