@@ -181,3 +181,17 @@ Divider latency against tank common mode
 Count glitch on a divided edge
    At ss, 0.9 V and 3.6 GHz a div16 edge landed on a tank crossing and sub-ps noise gave counts of 15 and 17.
    The divided edges are now moved midway between tank crossings before counting (diasp.waveform.divided_counts).
+
+Logic
+-----
+
+Lock qualification too slow
+   The lock windows restarted at the handover, before the synchronised phase_ok could rise, so the first window
+   always failed and qualification took 3.4 µs (unit bench, behavioural stand-in). The windows now restart at the
+   first phase_ok after the handover, and the check delay is 8 reference cycles instead of 12, which gives 2.67
+   to 2.78 µs.
+
+Lock pin outliving a stopped reference
+   A planted slip that removed the asynchronous clear of the lock flop still passed when lock was read over APB,
+   because the pclk stall watchdog reads lock low within 0.94 µs, while the lock pin itself stayed high. The unit
+   bench now checks the pin as well, and catches the slip.
