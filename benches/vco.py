@@ -113,27 +113,37 @@ def simulate(folder, text, direction):
     return {code: spicerun.read_wrdata(folder / f"{direction}{code}.dat") for code in CODES}
 
 
+def run_folder(folder, direction):
+    path = folder / direction
+    path.mkdir(exist_ok=True)
+    return path
+
+
 def main():
     folder = spicerun.workdir(NAME)
     supply = spicerun.vdd()
 
-    # Both decks are written before either run starts, since each rewrites the model header
-    decks = {direction: deck(folder, supply, direction) for direction in START}
+    # The two decks run side by side, each in its own folder with its own header and init file
+    folders = {direction: run_folder(folder, direction) for direction in START}
+    decks = {direction: deck(folders[direction], supply, direction) for direction in START}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {direction: pool.submit(simulate, folder, decks[direction], direction) for direction in START}
+        jobs = {direction: pool.submit(simulate, folders[direction], decks[direction], direction)
+                for direction in START}
         records = {direction: job.result() for direction, job in jobs.items()}
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    bands, runs, rows, steps = [], [], [], 0
+    bands, runs, rows, steps, drift = [], [], [], 0, -np.inf
     for code in CODES:
         up, down = (tuning.end_run(records[direction][code], SETTLE, CYCLES, MIN_STEPS) for direction in START)
         band = tuning.code_band(up, down, *WINDOW)
         bands.append(band)
         runs.append((up, down))
         steps += sum(records[direction][code]["time"].size for direction in START)
-        rows += [(code, WINDOW[0], band.f_start)]
-        rows += [(code, v, f) for run in (up, down) for v, f in zip(run.ramp_vctrl, run.ramp_freq)]
-        rows += [(code, WINDOW[1], band.f_end)]
+        drift = max(drift, up.drift, down.drift)
+        rows += [(code, WINDOW[0], band.f_start, 0)]
+        rows += [(code, v, f, 1) for v, f in zip(up.ramp_vctrl, up.ramp_freq)]
+        rows += [(code, WINDOW[1], band.f_end, 0)]
+        rows += [(code, v, f, -1) for v, f in zip(down.ramp_vctrl, down.ramp_freq)]
         print(f"# code {code}: {band.f_min / 1e9:.5f} to {band.f_max / 1e9:.5f} GHz, "
               f"held {band.f_start / 1e9:.5f} and {band.f_end / 1e9:.5f} GHz rising "
               f"{up.drift / 1e6:.2f} and {down.drift / 1e6:.2f} MHz over the last {CYCLES} cycles, "
@@ -141,8 +151,8 @@ def main():
 
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["code", "vctrl", "f_hz"])
-        writer.writerows((code, f"{v:.5f}", f"{f:.6e}") for code, v, f in rows)
+        writer.writerow(["code", "vctrl", "f_hz", "ramp"])
+        writer.writerows((code, f"{v:.5f}", f"{f:.6e}", ramp) for code, v, f, ramp in rows)
 
     f_min = np.array([band.f_min for band in bands])
     f_max = np.array([band.f_max for band in bands])
@@ -169,6 +179,7 @@ def main():
     spicerun.figure("step_mhz_min", steps_mhz.min())
     spicerun.figure("step_mhz_max", steps_mhz.max())
     spicerun.figure("i_vco_ma", i_osc * 1e3)
+    spicerun.figure("drift_mhz_max", drift / 1e6)
     spicerun.figure("cpu_s", cpu_s)
     spicerun.figure("tran_steps", steps)
 
