@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Sampling detector and pump against a sine through the tank impedance: static phase error and gain."""
+"""Sampler bench: detector, pump and pulse generator on the oscillator leaves, phase stepped each reference cycle."""
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,38 +11,59 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicerun  # noqa: E402
 from spicerun import SpiceError  # noqa: E402
-from diasp import waveform  # noqa: E402
+from diasp import sampler, waveform  # noqa: E402
 
 NAME = "sampler"
-CELLS = ["coil", "bias", "ref_buffer", "sspd", "ss_pump", "pulse_gen", "phase_comp", "loop_filter"]
+CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias", "ref_buffer", "sspd", "ss_pump",
+         "pulse_gen", "phase_comp", "loop_filter"]
+LEVELS = ["vco"]
 
+N = 32
 FREF = 100e6
-FOSC = 32 * FREF
 TREF = 1 / FREF
-REF_DELAY = 2e-9
-CYCLES = 3
-AVERAGED = 1
-NOMINAL_CODE = 8
-VCTRL = 0.85
+BAND = 7
+PW_CODE = 12
+VCTRLS = (0.45, 0.85, 1.25)
+SAMPLE_VCTRL = 0.85
+STEP_S = 6e-12
 
-# Tank drive: each side from 0.8 V plus a sine through 200 ohm, with 2.02 pF across the coil so
-# that the coil, its pads and the sampler load resonate at 3.2 GHz. The source amplitude gives
-# about 1 V differential peak at the tank.
-TANK_CM = 0.8
-TANK_SOURCE_OHM = 200
-TANK_SOURCE_AMPLITUDE = 2.7
-TANK_CAP = "2.02p"
+# The oscillator starts from a kick with vctrl held by the bench switch, while two reference
+# edges charge the boosters. The run then pauses after each cycle, measures the oscillator period
+# over the last few nanoseconds and places the next reference edge so that its sampling instant
+# lands on the next phase target (fractions of an oscillator period). The targets sit close
+# around zero for the static error and the gain, then reach out across the period.
+FIRST_EDGE = 1e-9
+START_PERIOD = 6e-9
+START_HIGH = 2.6e-9
+RELEASE = 10.5e-9
+STOP = 11e-9
+PERIOD_WINDOW = 2.6e-9
+TARGETS = (-1 / 32, 1 / 32, -3 / 32, 3 / 32, -0.205, 0.205, -0.4, 0.4)
+THRESHOLD_GUESS_CM = 0.8
+CHARGE_LEAD = 0.2e-9
+HELD_SETTLE = 0.15e-9
+LAG_SPAN = 150e-12
+LAG_GUARD = 40e-12
+LOW_AT = 60e-12
+
+SWITCH = "sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74"
 
 
-def code_bits(code):
+def bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def reference_source(node, vdd, delay):
-    full_ramp = 300e-12 / 0.8
-    return (f"VREF refsrc 0 PULSE(0 {vdd} {delay} {full_ramp} {full_ramp} {TREF / 2 - full_ramp} {TREF})\n"
-            f"RREF refsrc {node} 50\n"
-            f"CPAD {node} 0 1p\n")
+def leaf_includes(folder):
+    """Header, the bench's netlist, and any oscillator leaf that netlist lacks from circuits/."""
+    text = spicerun.includes(CELLS, folder, levels=LEVELS)
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text()))
+        for cell in CELLS:
+            if cell.lower() not in {name.lower() for name in defined}:
+                print(f"# {cell} is not in the bench's netlist, so circuits/{cell}.spice is included")
+                text += f".include {spicerun.ROOT / 'circuits' / f'{cell}.spice'}\n"
+    return text
 
 
 def logic_load(node, tag):
@@ -49,103 +72,139 @@ def logic_load(node, tag):
             f"CW{tag} {node} 0 15f\n")
 
 
-def main_deck(folder, sine_delay, code=NOMINAL_CODE, ss_en=True):
-    """Tank, reference, detector, pump and comparator for CYCLES reference periods."""
+def reference(vdd, delay, period, high=TREF / 2):
+    rise = 300e-12 / 0.8
+    return (f"VREF refsrc 0 PULSE(0 {vdd} {delay:.6g} {rise:.4g} {rise:.4g} {high - rise:.6g} {period:.6g})\n"
+            "RREF refsrc refin 50\n"
+            "CPAD refin 0 1p\n")
+
+
+def cycle_control(target, aim, vdd):
+    """Control lines that place the next reference edge so its instant lands on TARGET."""
+    rise = 300e-12 / 0.8
+    return f"""let vd = v(vco_p) - v(vco_n)
+meas tran tz when vd=0 rise=last
+let tfrom = tz - {PERIOD_WINDOW:.4g}
+meas tran ta when vd=0 rise=1 from=$&tfrom
+let tosc = (tz - ta) / floor((tz - ta) / tosc + 0.5)
+let ahead = ceil(({aim} + delay - tz) / tosc)
+let next = tz + ahead * tosc + {target:.6f} * tosc - delay
+alter @vref[pulse] = [ 0 {vdd} $&next {rise:.4g} {rise:.4g} {TREF / 2 - rise:.6g} 1 ]
+print tosc next
+let edge = next
+let pause = next + {TREF / 2 + 0.6e-9:.4g}
+delete all
+stop when time > $&pause
+resume
+"""
+
+
+def main_deck(folder, vctrl, threshold_offset):
+    """The oscillator leaves, sampler, pump and filter; one run stepping the phase every cycle."""
     vdd = spicerun.vdd()
-    bits = code_bits(code)
-    amplitude = TANK_SOURCE_AMPLITUDE / 2
-    stop = REF_DELAY + CYCLES * TREF
-    deck = f"* {NAME} bench, sine delay {sine_delay * 1e12:.3f} ps\n"
-    deck += spicerun.includes(CELLS, folder)
-    deck += f"""
+    codes = "".join(f"VB{k} band{k} 0 {vdd * b}\n" for k, b in enumerate(bits(BAND)))
+    codes += "".join(f"VPW{k} pw{k} 0 {vdd * b}\n" for k, b in enumerate(bits(PW_CODE)))
+    last_edge = FIRST_EDGE + START_PERIOD
+    cycles = cycle_control(TARGETS[0], f"{STOP + 1e-9:.6g}", vdd)
+    cycles += "".join(cycle_control(target, f"edge + {TREF:.6g}", vdd) for target in TARGETS[1:])
+    stop = STOP + 1.5e-9 + len(TARGETS) * (TREF + 0.35e-9)
+    return f"""* {NAME} bench, vctrl {vctrl} V
+{leaf_includes(folder)}
+.option method=trap rshunt=1e10
 VDD vdd 0 {vdd}
-VDDS vdds 0 {vdd}
 VEN en 0 {vdd}
-VSSEN ss_en 0 {vdd if ss_en else 0}
+VSSEN ss_en 0 {vdd}
 VCAL cal 0 0
-""" + "".join(f"VPW{i} pw{i} 0 {vdd * b}\n" for i, b in enumerate(bits)) + f"""
+{codes}
 XBIAS vdd 0 en nbias pbias bias
+XVCO vdd 0 vco_p vco_n vctrl band0 band1 band2 band3 nbias en vco
+* a 2 fC kick starts the oscillator the same way at every corner
+IKICK 0 vco_p PULSE(0 20u 10p 10p 10p 80p 1)
+.nodeset v(xvco.xcore.tail)=0.1
 
-* tank
-VTP tank_src_p 0 SIN({TANK_CM} {amplitude} {FOSC} {sine_delay} 0 0)
-VTN tank_src_n 0 SIN({TANK_CM} {-amplitude} {FOSC} {sine_delay} 0 0)
-RTP tank_src_p vco_p {TANK_SOURCE_OHM}
-RTN tank_src_n vco_n {TANK_SOURCE_OHM}
-XCOIL vco_p vco_n 0 coil
-CTANK vco_p vco_n {TANK_CAP}
-
-* reference
-{reference_source("refin", vdd, REF_DELAY)}
-XREF vdds 0 refin samp sampb ref_clk ref_buffer
+* reference, two start-up edges, then placed cycle by cycle
+{reference(vdd, FIRST_EDGE, START_PERIOD, START_HIGH)}
+XREF vdd 0 refin samp sampb ref_clk ref_buffer
 {logic_load("ref_clk", "lref")}
-XSSPD vdds 0 vco_p vco_n samp sampb hold_p hold_n sspd
-XPULSE vdds 0 ref_clk pw0 pw1 pw2 pw3 cal gate gateb ring_div pulse_gen
+XSSPD vdd 0 vco_p vco_n samp sampb hold_p hold_n sspd
+XPULSE vdd 0 ref_clk pw0 pw1 pw2 pw3 cal gate gateb ring_div pulse_gen
 {logic_load("ring_div", "lring")}
-XPUMP vdds 0 hold_p hold_n gate gateb ss_en vctrl nbias pbias ss_pump
-XCOMP vdds 0 hold_p hold_n ref_clk phase_ok phase_comp
+XPUMP vdd 0 hold_p hold_n gate gateb ss_en pump_out nbias pbias ss_pump
+VPROBE pump_out vctrl 0
+XCOMP vdd 0 hold_p hold_n ref_clk phase_ok phase_comp
 {logic_load("phase_ok", "lok")}
-VCTRL vctrl 0 {VCTRL}
+XFILTER vctrl 0 loop_filter
 
+* vctrl held while the oscillator starts, then left on the filter
+VHOLD vhold 0 {vctrl}
+VHN holdg 0 PWL(0 {vdd} {RELEASE:.6g} {vdd} {RELEASE + 100e-12:.6g} 0)
+VHP holdgb 0 PWL(0 0 {RELEASE:.6g} 0 {RELEASE + 100e-12:.6g} {vdd})
+XHN vctrl holdg vhold 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHP vctrl holdgb vhold vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ic v(vctrl)={vctrl} v(xfilter.zero)={vctrl}
+
+.control
+set wr_singlescale
+set wr_vecnames
+stop when time > {STOP:.6g}
+tran {STEP_S:.4g} {stop:.6g} 0 {STEP_S:.4g}
+let vd = v(vco_p) - v(vco_n)
+let vcm = 0.5 * (v(vco_p) + v(vco_n))
+meas tran cm avg vcm from={STOP - PERIOD_WINDOW:.6g} to={STOP:.6g}
+meas tran ta when vd=0 rise=1 from={STOP - PERIOD_WINDOW:.6g}
+meas tran tz when vd=0 rise=last
+let tosc = (tz - ta) / floor((tz - ta) / {1 / 3.2e9:.6g} + 0.5)
+let level = cm + {threshold_offset:.6f}
+meas tran ts when v(xsspd.boost)=$&level fall=last
+let delay = ts - {last_edge:.6g}
+print tosc delay
+{cycles}delete all
+resume
+{spicerun.stats_lines()}
+wrdata main.txt v(vco_p) v(vco_n) v(xsspd.boost) v(hold_p) v(hold_n) i(vprobe) v(gate) v(vctrl)
+.endc
+.end
+"""
+
+
+def pulse_deck(folder):
+    """Reference buffer and pulse generator stepping the code every reference cycle."""
+    vdd = spicerun.vdd()
+    start = FIRST_EDGE
+    lines = []
+    for k in range(4):
+        points = ["0", f"{vdd * bits(0)[k]}"]
+        for code in range(1, 16):
+            at = start + (code - 0.5) * TREF
+            points += [f"{at:.6g}", f"{vdd * bits(code - 1)[k]}", f"{at + 100e-12:.6g}", f"{vdd * bits(code)[k]}"]
+        lines.append(f"VPW{k} pw{k} 0 PWL({' '.join(points)})")
+    stop = start + 15.5 * TREF
+    return f"""* {NAME} pulse widths, one code a reference cycle
+{leaf_includes(folder)}
+VDD vdd 0 {vdd}
+VCAL cal 0 0
+{chr(10).join(lines)}
+{reference(vdd, FIRST_EDGE, TREF)}
+XREF vdd 0 refin samp sampb ref_clk ref_buffer
+{logic_load("ref_clk", "lref")}
+XSSPD vdd 0 vco_p vco_n samp sampb hold_p hold_n sspd
+VTP vco_p 0 0.8
+VTN vco_n 0 0.8
+XPULSE vdd 0 ref_clk pw0 pw1 pw2 pw3 cal gate gateb ring_div pulse_gen
+{logic_load("ring_div", "lring")}
+* pump switch gates and their wire, as in ss_pump
+CG gate 0 10f
+CGB gateb 0 10f
 .option method=trap
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop:.6e} 0 1.5p
+tran 5p {stop:.6e} 0 5p
 {spicerun.stats_lines()}
-wrdata main.txt v(vco_p) v(vco_n) v(samp) v(hold_p) v(hold_n) v(gate) v(phase_ok) i(vctrl) i(vdds)
+wrdata pulse.txt v(gate)
 .endc
 .end
 """
-    return deck
-
-
-def run_main(folder, sine_delay, tag, **options):
-    spicerun.run(main_deck(folder, sine_delay, **options), f"main_{tag}", folder)
-    data = spicerun.read_wrdata(folder / "main.txt")
-    (folder / "main.txt").rename(folder / f"main_{tag}.txt")
-    return data
-
-
-def analyse(data, threshold):
-    """Phase error, pump charge per cycle, lag and held difference over the last cycles."""
-    t = data["time"]
-    diff = data["v(vco_p)"] - data["v(vco_n)"]
-    common = 0.5 * (data["v(vco_p)"] + data["v(vco_n)"])
-    held = data["v(hold_p)"] - data["v(hold_n)"]
-
-    instants = waveform.sampling_instants(t, data["v(samp)"], threshold, falling=True)
-    instants = instants[instants > REF_DELAY + (CYCLES - AVERAGED) * TREF - 0.5e-9]
-    if instants.size != AVERAGED:
-        raise SpiceError(f"expected {AVERAGED} sampling instants, found {instants.size}")
-    rising = waveform.crossings(t, diff)
-    errors = waveform.phase_errors(instants, rising)
-
-    # Charge per reference cycle, integrated from each sampling instant to the next
-    current = data["i(vctrl)"]
-    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])
-    starts = instants - 0.2e-9
-    charges = np.diff(np.interp(np.append(starts, starts[-1] + TREF), t, cumulative))
-
-    # Lag: how long before the sampling instant the tank held the value that the sampler holds
-    lags = []
-    for instant in instants:
-        value = np.interp(instant + 0.15e-9, t, held)
-        window = (t > instant - 40e-12) & (t < instant + 40e-12)
-        tw, dw = t[window], diff[window]
-        order = np.argsort(dw)
-        if not (dw.min() < value < dw.max()):
-            raise SpiceError(f"held value {value:.4f} V lies outside the tank swing near {instant:.4e} s")
-        lags.append(instant - np.interp(value, dw[order], tw[order]))
-
-    span = (t > REF_DELAY + (CYCLES - AVERAGED) * TREF) & (t < REF_DELAY + CYCLES * TREF)
-    amplitude = 0.5 * (diff[span].max() - diff[span].min())
-    supply = waveform.supply_power(t, data["i(vdds)"], 1.0, REF_DELAY + (CYCLES - AVERAGED) * TREF,
-                                   REF_DELAY + CYCLES * TREF)
-    return {"error": float(np.mean(errors)), "charge": float(np.mean(charges)),
-            "lag": float(np.mean(lags)), "amplitude": float(amplitude),
-            "common": float(np.mean(common[span])), "supply_a": float(supply),
-            "phase_ok": float(data["v(phase_ok)"][-1] > 0.5 * spicerun.vdd()),
-            "hold_common": float(np.mean(0.5 * (data["v(hold_p)"] + data["v(hold_n)"])[span]))}
 
 
 def switch_threshold(folder, common):
@@ -154,7 +213,7 @@ def switch_threshold(folder, common):
 VG g 0 0
 VS s 0 {common}
 VD d 0 {common + 0.05}
-XM d g s 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XM d g s 0 {SWITCH}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -166,133 +225,109 @@ wrdata threshold.txt i(vd)
     spicerun.run(deck, "threshold", folder)
     data = spicerun.read_wrdata(folder / "threshold.txt")
     # Constant-current threshold, 100 nA per square, above the source
-    level = 100e-9 * 40 / 0.15
-    sweep = data["v-sweep"]
-    gate = waveform.crossings(sweep, -data["i(vd)"], level)
+    level = 100e-9 * 24 / 0.15
+    gate = waveform.crossings(data["v-sweep"], -data["i(vd)"], level)
     if gate.size != 1:
         raise SpiceError("switch threshold not found")
     return float(gate[0]) - common
 
 
-def pulse_deck(folder, ring):
-    """Gate pulses at codes 0 and 15, or the same codes as rings in cal mode."""
-    vdd = spicerun.vdd()
-    mode = "high" if ring else "low"
-    stop = REF_DELAY + (8 if ring else 1.5) * TREF
-    deck = f"* {NAME} pulse {'ring' if ring else 'widths'}\n" + spicerun.includes(CELLS, folder) + f"""
-VDD vdd 0 {vdd}
-{reference_source("refin", vdd, REF_DELAY)}
-XREF vdd 0 refin samp sampb ref_clk ref_buffer
-{logic_load("ref_clk", "lref")}
-CSAMP samp 0 150f
-CSAMPB sampb 0 150f
-VLOW low 0 0
-VHIGH high 0 {vdd}
-XSHORT vdd 0 ref_clk low low low low {mode} gate0 gateb0 div0 pulse_gen
-XLONG vdd 0 ref_clk high high high high {mode} gate15 gateb15 div15 pulse_gen
-{logic_load("div0", "ld0")}
-{logic_load("div15", "ld15")}
-CG0 gate0 0 10f
-CGB0 gateb0 0 10f
-CG15 gate15 0 10f
-CGB15 gateb15 0 10f
-.option method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-tran 1.5p {stop:.6e} 0 {4 if ring else 1.5}p
-{spicerun.stats_lines()}
-wrdata pulse.txt v(gate0) v(gate15) v(div0) v(div15)
-.endc
-.end
-"""
-    return deck
+def cpu_seconds(log):
+    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", log)
+    if not found:
+        raise SpiceError("no analysis time in the ngspice log")
+    return float(found[-1])
 
 
-def pulse_widths(data, vdd):
+def printed(log, name):
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    if not found:
+        raise SpiceError(f"{name} was not printed")
+    return float(found[-1])
+
+
+def run_vctrl(folder, vctrl, offset):
+    tag = f"v{vctrl:.2f}"
+    log = spicerun.run(main_deck(folder, vctrl, offset), f"main_{tag}", folder)
+    (folder / "main.txt").rename(folder / f"main_{tag}.txt")
+    data = spicerun.read_wrdata(folder / f"main_{tag}.txt")
     t = data["time"]
-    widths = []
-    for node in ("v(gate0)", "v(gate15)"):
-        rises = waveform.crossings(t, data[node], vdd / 2, rising=True)
-        falls = waveform.crossings(t, data[node], vdd / 2, rising=False)
-        rises = rises[rises > REF_DELAY]
-        if rises.size < 1:
-            raise SpiceError(f"no gate pulse on {node}")
-        falls = falls[falls > rises[0]]
-        if falls.size < 1:
-            raise SpiceError(f"gate pulse on {node} never ends")
-        widths.append(falls[0] - rises[0])
-    return widths
+    tank = data["v(vco_p)"] - data["v(vco_n)"]
+    measured = t > STOP
+    common = float(np.mean(0.5 * (data["v(vco_p)"] + data["v(vco_n)"])[measured]))
+    threshold = common + switch_threshold(folder, common)
 
+    instants = waveform.sampling_instants(t, data["v(xsspd.boost)"], threshold, falling=True)
+    instants = instants[instants > STOP]
+    if instants.size != len(TARGETS):
+        raise SpiceError(f"{tag}: {instants.size} sampling instants after the start, expected {len(TARGETS)}")
+    rising = waveform.crossings(t, tank, 0.0, rising=True)
+    period = float(np.median(np.diff(rising[rising > STOP])))
+    tref = float(np.mean(np.diff(instants)))
+    errors = waveform.phase_errors(instants, rising)
+    charges = sampler.cycle_charges(t, data["i(vprobe)"], instants, CHARGE_LEAD, TREF)
+    held = data["v(hold_p)"] - data["v(hold_n)"]
+    lows = np.minimum(np.interp(instants + HELD_SETTLE, t, data["v(hold_p)"]),
+                      np.interp(instants + HELD_SETTLE, t, data["v(hold_n)"]))
+    lags = sampler.tracking_lag(t, tank, held, instants, LAG_SPAN, LAG_GUARD)
+    widths = sampler.pulse_widths(t[measured], data["v(gate)"][measured], spicerun.vdd() / 2)
+    rows = "".join(",".join(f"{value:.6e}" for value in row) + "\n"
+                   for row in zip(errors, charges, lows, lags))
+    (folder / f"cycles_{tag}.csv").write_text(
+        f"# written by benches/sampler.py, corner {spicerun.corner()}, vctrl {vctrl} V, code {PW_CODE}\n"
+        + ",".join(sampler.CYCLE_COLUMNS) + "\n" + rows)
 
-def ring_frequencies(data, vdd):
-    t = data["time"]
-    rings = []
-    for node in ("v(div0)", "v(div15)"):
-        rises = waveform.crossings(t, data[node], vdd / 2, rising=True)
-        rises = rises[rises > REF_DELAY]
-        if rises.size < 2:
-            raise SpiceError(f"ring divider {node} rises fewer than 2 times")
-        rings.append((rises.size - 1) / (rises[-1] - rises[0]))
-    return rings
+    static, slope = sampler.static_error(errors, charges, period)
+    gain = sampler.kpd(slope, tref, period)
+    cpu = cpu_seconds(log)
+    for error, charge, low, lag in zip(errors, charges, lows, lags):
+        print(f"# {tag}: phase error {error * 1e12:7.1f} ps, charge {charge * 1e15:8.3f} fC, "
+              f"lower held side {low:.3f} V, tracking lag {lag * 1e12:.2f} ps")
+    print(f"# {tag}: tank common mode {common:.3f} V, switch gate threshold {threshold:.3f} V, "
+          f"oscillator {1 / period / 1e9:.5f} GHz, reference {1 / tref / 1e6:.4f} MHz, "
+          f"vctrl at the end {data['v(vctrl)'][-1]:.4f} V, gate pulse {np.mean(widths) * 1e9:.3f} ns")
+    print(f"# {tag}: static error {static * 1e12:+.2f} ps (signed), Kpd {gain * 1e6:.3f} uA/rad at code {PW_CODE}, "
+          f"{cpu:.1f} CPU s, {cpu / (t[-1] / TREF):.1f} CPU s a reference cycle")
+    return {"static": static, "gain": gain, "lag": float(np.mean(lags)), "cpu": cpu,
+            "low": sampler.held_low_at(errors, lows, period, LOW_AT), "width": float(np.mean(widths))}
 
 
 def main():
     folder = spicerun.workdir(NAME)
-    vdd = spicerun.vdd()
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    # A mismatch sample feeds only the static error row, so it runs the middle of the control range alone
+    vctrls = (SAMPLE_VCTRL,) if seed else VCTRLS
+    print(f"# corner {spicerun.corner()}, " + (f"mismatch sample, seed {seed}" if seed else "no mismatch")
+          + ", vctrl " + ", ".join(f"{v} V" for v in vctrls))
 
-    spicerun.run(pulse_deck(folder, ring=False), "width", folder)
-    widths = pulse_widths(spicerun.read_wrdata(folder / "pulse.txt"), vdd)
-    spicerun.run(pulse_deck(folder, ring=True), "ring", folder)
-    rings = ring_frequencies(spicerun.read_wrdata(folder / "pulse.txt"), vdd)
+    offset = switch_threshold(folder, THRESHOLD_GUESS_CM)
+    results = {v: run_vctrl(folder, v, offset) for v in vctrls}
+    cpu = sum(r["cpu"] for r in results.values())
 
-    # First guess puts a rising crossing near the sampling edge, about 0.15 ns after the reference
-    period = 1 / FOSC
-    delay = (REF_DELAY + 0.15e-9) % period
-    data = run_main(folder, delay, "0")
-    common = float(np.mean(0.5 * (data["v(vco_p)"] + data["v(vco_n)"])[data["time"] > REF_DELAY]))
-    threshold = common + switch_threshold(folder, common)
-    print(f"# tank common {common:.3f} V, switch gate threshold {threshold:.3f} V")
+    for vctrl, result in results.items():
+        spicerun.figure("static_error_ps", abs(result["static"]) * 1e12)
+    for vctrl, result in results.items():
+        tag = f"{vctrl:.2f}".replace(".", "p")
+        spicerun.figure(f"lag_ps_{tag}", result["lag"] * 1e12)
+        spicerun.figure(f"kpd_ua_rad_{tag}", result["gain"] * 1e6)
+        spicerun.figure(f"held_low_v_{tag}", result["low"])
 
-    # Centre the crossing on the sampling instant, then secant on the sine delay; a later sine
-    # delay lowers the phase error by the same amount
-    delay += analyse(data, threshold)["error"]
-    points = []
-    for index in range(1, 6):
-        result = analyse(run_main(folder, delay, str(index)), threshold)
-        points.append(result)
-        print(f"# run {index}: delay {delay * 1e12:.2f} ps, error {result['error'] * 1e12:.3f} ps, "
-              f"charge {result['charge'] * 1e15:.4f} fC, lag {result['lag'] * 1e12:.3f} ps, "
-              f"amplitude {result['amplitude']:.3f} V, hold common {result['hold_common']:.3f} V")
-        if len(points) == 1:
-            delay += 4e-12
-            continue
-        a, b = points[-2], points[-1]
-        if abs(b["charge"]) < 0.02e-15:
-            break
-        slope = (b["charge"] - a["charge"]) / (b["error"] - a["error"])
-        delay += b["charge"] / slope
-        if len(points) >= 3 and abs(b["charge"] / slope) < 0.05e-12:
-            break
-
-    if len(points) < 2:
-        raise SpiceError("secant needs two runs")
-    a, b = sorted(points, key=lambda p: abs(p["charge"]))[:2]
-    slope = (b["charge"] - a["charge"]) / (b["error"] - a["error"])
-    static = a["error"] - a["charge"] / slope
-    gain = -slope / TREF / (2 * np.pi * FOSC)
-
-    spicerun.figure("static_error_ps", abs(static) * 1e12)
-    spicerun.figure("static_error_signed_ps", static * 1e12)
-    spicerun.figure("lag_ps", a["lag"] * 1e12)
-    spicerun.figure("kpd_ua_rad", gain * 1e6)
-    spicerun.figure("amplitude_v", a["amplitude"])
-    spicerun.figure("phase_ok_locked", a["phase_ok"])
-    spicerun.figure("pulse_ns_min", widths[0] * 1e9)
-    spicerun.figure("pulse_ns_max", widths[1] * 1e9)
-    spicerun.figure("ring_div_mhz_code0", rings[0] / 1e6)
-    spicerun.figure("ring_div_mhz_code15", rings[1] / 1e6)
-    spicerun.figure("i_sampler_ma", a["supply_a"] * 1e3)
+    if not seed:
+        log = spicerun.run(pulse_deck(folder), "widths", folder)
+        cpu += cpu_seconds(log)
+        data = spicerun.read_wrdata(folder / "pulse.txt")
+        widths = sampler.pulse_widths(data["time"], data["v(gate)"], spicerun.vdd() / 2)
+        if widths.size != 16:
+            raise SpiceError(f"{widths.size} gate pulses for 16 codes")
+        middle = results[SAMPLE_VCTRL]
+        table = sampler.kpd_table(middle["gain"], widths, PW_CODE)
+        print(f"# Kpd at vctrl {SAMPLE_VCTRL} V, scaled from code {PW_CODE} by each code's gate pulse")
+        for code, (width, gain) in enumerate(zip(widths, table)):
+            print(f"# code {code:2d}: pulse {width * 1e9:.3f} ns, Kpd {gain * 1e6:.3f} uA/rad")
+        spicerun.figure("pulse_ns_min", widths.min() * 1e9)
+        spicerun.figure("pulse_ns_max", widths.max() * 1e9)
+    print(f"# CPU {cpu:.1f} s in all")
+    spicerun.figure("cpu_s", cpu)
 
 
 if __name__ == "__main__":

@@ -13,12 +13,16 @@ XM1 hold_p boost vco_p vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 
 XM2 hold_n boost vco_n vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 100 ohm at ss with 0.75 V of overdrive
 
 * main booster
-XCB boost_top samp sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 90 fF against about 75 fF of gates and junctions, 1.2 vdd
-XPP boost_top samp vdd boost_well sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ precharge within 1 ns
+XCB boost_top sampd sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 90 fF against about 75 fF of gates and junctions, 1.2 vdd
+XPP boost_top sampd vdd boost_well sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ precharge within 1 ns
 XPS boost sampb boost_top boost_well sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ shares the charge within 200 ps
 XPW1 boost_well boost_top vdd boost_well sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ well to vdd while the top is low
 XPW2 boost_well vdd boost_top boost_well sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ well to the top while it is boosted
-XNF boost vdd samp vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ off while samp is high, empties the gates into samp as it falls
+XNF boost vdd sampd vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ off while sampd is high, empties the gates into it as it falls
+XIP1 samp_n samp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ fast rise into the driver
+XIN1 samp_n samp vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XIP2 sampd samp_n vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ track start, not timed
+XIN2 sampd samp_n vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=33.16 ps=41.45 $ sinks the capacitor and the gates within 20 ps
 
 * hold: switch channel and junction, pump and comparator inputs and wire, about 20 fF in all
 XL1 hold_p sampb hold_p vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the hold 0.3 V against the switch's pedestal, 1 fF while tracking
@@ -31,12 +35,16 @@ XM3 dummy_p dboost vco_p vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.4
 XM4 dummy_n dboost vco_n vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of the main switch
 XC3 dummy_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, the pump and comparator inputs
 XC4 dummy_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, the pump and comparator inputs
-XDCB dboost_top sampb sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ copy of the main booster
-XDPP dboost_top sampb vdd dboost_well sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XDCB dboost_top sampbd sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ copy of the main booster
+XDPP dboost_top sampbd vdd dboost_well sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XDPS dboost samp dboost_top dboost_well sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XDPW1 dboost_well dboost_top vdd dboost_well sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDPW2 dboost_well vdd dboost_top dboost_well sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XDNF dboost vdd sampb vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XDNF dboost vdd sampbd vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XDIP1 sampb_n sampb vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XDIN1 sampb_n sampb vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XDIP2 sampbd sampb_n vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XDIN2 sampbd sampb_n vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=33.16 ps=41.45
 
 XDL1 dummy_p samp dummy_p vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDL2 dummy_n samp dummy_n vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -28,12 +28,14 @@ def wrap(errors, period):
     return (np.asarray(errors, dtype=float) + period / 2) % period - period / 2
 
 
-def cycle_charges(t, current, instants, lead, tref):
-    """Charge in each window [instant - lead, instant - lead + tref], one window a sampling instant."""
+def cycle_charges(t, current, instants, lead, tail):
+    """Charge from LEAD before each sampling instant to LEAD before the next, the last window TAIL long."""
     t, current = _trace(t, current, "current")
     instants = _finite(instants, "sampling instants")
+    if np.any(np.diff(instants) <= 0):
+        raise ValueError("sampling instants do not increase")
     starts = instants - lead
-    stops = starts + tref
+    stops = np.append(starts[1:], starts[-1] + tail)
     if starts[0] < t[0] or stops[-1] > t[-1]:
         raise ValueError("a charge window runs outside the record")
     cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])
