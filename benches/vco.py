@@ -165,7 +165,7 @@ def main():
     amplitude = np.mean([tuning.window_peak(r["time"], r["vdiff"], *run.window) for r, run in held])
     tank_cm = np.mean([tuning.window_mean(r["time"], r["vcm"], *run.window) for r, run in held])
     i_osc = np.mean([tuning.window_mean(r["time"], r["iosc"], *run.window) for r, run in held])
-    kvco = (bands[centre].f_end - bands[centre].f_start) / (WINDOW[1] - WINDOW[0])
+    kvco = tuning.secant_gain(bands[centre], *WINDOW)
 
     cpu_s = cpu.ru_utime + cpu.ru_stime
     print(f"# {2 * len(CODES)} runs of {(SETTLE + RAMP_TIME) * 1e9:g} ns, {steps} time steps, "

@@ -101,7 +101,6 @@ def coverage(f_min_all, f_max_all, f_lo=3.136e9, f_hi=3.264e9):
     return False
 
 
-
 # Frequency from zero crossings
 
 def rising_edges(t, v):
@@ -109,13 +108,18 @@ def rising_edges(t, v):
     return waveform.crossings(t, v)
 
 
-def cycle_frequencies(edges):
-    """Frequency of each period between rising crossings, at the period's midpoint."""
+def _edges(edges):
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or edges.size < 2:
         raise ValueError("need at least 2 rising crossings")
     if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
         raise ValueError("crossings must be finite and strictly increasing")
+    return edges
+
+
+def cycle_frequencies(edges):
+    """Frequency of each period between rising crossings, at the period's midpoint."""
+    edges = _edges(edges)
     return 0.5 * (edges[:-1] + edges[1:]), 1.0 / np.diff(edges)
 
 
@@ -124,7 +128,7 @@ def held_frequency(edges, t_stop, cycles):
 
     Returns the frequency, the drift (this window minus the one before) and the window.
     """
-    edges = np.asarray(edges, dtype=float)
+    edges = _edges(edges)
     if cycles < 1:
         raise ValueError("need at least one cycle")
     held = edges[edges <= t_stop]
@@ -139,9 +143,7 @@ def held_frequency(edges, t_stop, cycles):
 def steps_per_cycle(t, edges):
     """Fewest time points inside any one period."""
     t = np.asarray(t, dtype=float)
-    edges = np.asarray(edges, dtype=float)
-    if edges.size < 2:
-        raise ValueError("need at least 2 rising crossings")
+    edges = _edges(edges)
     return int(np.min(np.diff(np.searchsorted(t, edges))))
 
 
@@ -249,6 +251,13 @@ def code_band(low_run, high_run, lo=0.35, hi=1.35, tolerance=SPAN_TOLERANCE):
     if not inside.any():
         raise ValueError("no ramp cycle inside the window")
     return Band(f_start, f_end, min(f_start, float(freq[inside].min())), max(f_end, float(freq[inside].max())))
+
+
+def secant_gain(band, lo=0.35, hi=1.35):
+    """Mean tuning gain of one code between its held ends."""
+    if not lo < hi:
+        raise ValueError("window needs lo below hi")
+    return (band.f_end - band.f_start) / (hi - lo)
 
 
 # Over every code

@@ -214,6 +214,14 @@ def test_code_band_of_a_known_curve():
     assert band.f_max == pytest.approx(3.25e9, rel=2e-5)
 
 
+def test_secant_gain_keeps_its_sign_and_scale():
+    band = tuning.code_band(*runs_of(3.15e9, 3.25e9))
+    assert tuning.secant_gain(band) == pytest.approx(100 * MHZ, rel=1e-3)
+    assert tuning.secant_gain(band, 0.35, 0.85) == pytest.approx(200 * MHZ, rel=1e-3)
+    with pytest.raises(ValueError):
+        tuning.secant_gain(band, 1.35, 0.35)
+
+
 def test_code_band_widens_for_a_ramp_beyond_the_ends():
     up, down = runs_of(3.15e9, 3.25e9)
     down.ramp_freq[3] = 3.27e9
@@ -264,3 +272,11 @@ def test_window_mean_and_peak():
         tuning.window_mean(t, v, 9e-9, 11e-9)
     with pytest.raises(ValueError):
         tuning.window_peak(t, v * np.nan, 1e-9, 9e-9)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9], [1e-9, np.nan, 2e-9], [1e-9, 3e-9, 2e-9]])
+def test_garbled_crossings_raise(edges):
+    with pytest.raises(ValueError):
+        tuning.cycle_frequencies(edges)
+    with pytest.raises(ValueError):
+        tuning.held_frequency(edges, 5e-9, 1)
