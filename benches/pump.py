@@ -69,10 +69,10 @@ def tran_deck(folder, schedule, vctrl, name):
     # which ngspice reports as a time step too small.
     stop = (round((REF_DELAY + cycles * TREF + LEAD + 0.5e-9) / PRINT_STEP) + 0.5) * PRINT_STEP
     changes = [REF_DELAY + k * TREF - 0.5 * TREF for k in range(1, cycles)]
-    codes = [code for code, _, _ in schedule]
-    hold_p = [HOLD_CM + 0.5 * diff for _, diff, _ in schedule]
-    hold_n = [HOLD_CM - 0.5 * diff for _, diff, _ in schedule]
-    enable = [supply * on for _, _, on in schedule]
+    codes = [code for code, _, _, _ in schedule]
+    hold_p = [HOLD_CM + 0.5 * diff for _, diff, _, _ in schedule]
+    hold_n = [HOLD_CM - 0.5 * diff for _, diff, _, _ in schedule]
+    enable = [supply * on for _, _, on, _ in schedule]
     pw = "".join(f"VPW{bit} pw{bit}s 0 {pwl_steps([supply * bits(c)[bit] for c in codes], changes)}\n"
                  for bit in range(4))
     full_ramp = 300e-12 / 0.8
@@ -158,22 +158,37 @@ print g_hf
 
 
 def main_schedule():
-    """Each held difference twice in a row: the first cycle of a pair is measured, because a
-    change of the held difference moves dump, and the dump follower's input capacitance then
-    carries a little charge onto vctrl that returns when the difference does."""
-    schedule = [(NOMINAL_CODE, 0.0, 1)] * SETTLE
-    for code in CODES:
-        schedule += [(code, STEP, 1)] * 2 + [(code, -STEP, 1)] * 2
-    schedule += [(ZERO_CODES[0], 0.0, 1)] + [(code, 0.0, 1) for code in ZERO_CODES] + [(ZERO_CODES[-1], 0.0, 1)]
-    schedule += [(CODES[-1], STEP, 0)] * 2
+    """Cycles of (code, held difference, ss_en, role). The held difference changes only a few
+    times, each followed by settling cycles: a change moves dump, and the dump follower's input
+    capacitance carries some charge onto vctrl over the next 10 ns, which returns when the
+    difference does. A measured cycle has the difference of its neighbours; codes step freely."""
+    schedule = [(NOMINAL_CODE, 0.0, 1, None)] * SETTLE
+    schedule += [(code, 0.0, 1, "zero") for code in ZERO_CODES] + [(ZERO_CODES[-1], 0.0, 1, None)]
+    for sign, role in ((1, "plus"), (-1, "minus")):
+        schedule += [(CODES[0], sign * STEP, 1, None)] * SETTLE
+        schedule += [(code, sign * STEP, 1, role) for code in CODES] + [(CODES[-1], sign * STEP, 1, None)]
+    schedule += [(CODES[-1], STEP, 0, None), (CODES[-1], STEP, 0, "off"), (CODES[-1], STEP, 0, None)]
     return schedule
 
 
 def side_schedule():
-    schedule = [(NOMINAL_CODE, 0.0, 1)] * SETTLE
-    schedule += [(code, 0.0, 1) for code in ZERO_CODES] + [(ZERO_CODES[-1], 0.0, 1)]
-    schedule += [(NOMINAL_CODE, STEP, 1)] * 2 + [(NOMINAL_CODE, -STEP, 1)] * 2
+    schedule = [(NOMINAL_CODE, 0.0, 1, None)] * SETTLE
+    schedule += [(code, 0.0, 1, "zero") for code in ZERO_CODES] + [(ZERO_CODES[-1], 0.0, 1, None)]
+    for sign, role in ((1, "plus"), (-1, "minus")):
+        schedule += [(NOMINAL_CODE, sign * STEP, 1, None)] * SETTLE
+        schedule += [(NOMINAL_CODE, sign * STEP, 1, role), (NOMINAL_CODE, sign * STEP, 1, None)]
     return schedule
+
+
+def check_quiet(schedule):
+    """Every measured cycle has the held difference and ss_en of both neighbours."""
+    for k, (_, diff, on, role) in enumerate(schedule):
+        if role is None:
+            continue
+        if k == 0 or k == len(schedule) - 1:
+            raise ValueError(f"measured cycle {k} at an end of the run")
+        if any(schedule[j][1:3] != (diff, on) for j in (k - 1, k + 1)):
+            raise ValueError(f"measured cycle {k} next to a change of the held difference")
 
 
 def measure(folder, name, schedule):
@@ -211,36 +226,38 @@ def main():
     # transient runs, two at a time
     runs = [("pump_main", main_schedule(), VCTRL_MAIN)]
     runs += [(f"pump_vctrl_{v:.2f}".replace(".", "p"), side_schedule(), v) for v in VCTRL_SIDE]
+    for _, schedule, _ in runs:
+        check_quiet(schedule)
     with ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(lambda run: spicerun.run(tran_deck(folder, run[1], run[2], run[0]), run[0], folder), runs))
 
     zero = []
     for name, schedule, vctrl in runs:
-        charges, widths, trace = measure(folder, name, schedule)
-        for k, (code, diff, on) in enumerate(schedule):
-            quiet = all(schedule[j][1] == 0 and schedule[j][2] for j in (k - 1, k, k + 1) if j < len(schedule))
-            if k >= SETTLE and quiet:
-                zero.append(charges[k])
-                print(f"# vctrl {vctrl:.2f} V, code {code}: zero-input charge {charges[k] * 1e15:+.4f} fC")
+        charges, widths, _ = measure(folder, name, schedule)
+        picked = {}
+        for k, (code, _, _, role) in enumerate(schedule):
+            if role:
+                picked.setdefault(role, []).append((code, charges[k], widths[k]))
+        for code, charge, _ in picked["zero"]:
+            zero.append(charge)
+            print(f"# vctrl {vctrl:.2f} V, code {code}: zero-input charge {charge * 1e15:+.4f} fC")
+        plus = np.array([charge for _, charge, _ in picked["plus"]])
+        minus = np.array([charge for _, charge, _ in picked["minus"]])
+        per_volt = pump.transconductance(plus, minus, STEP)
         if name == "pump_main":
-            main_charges, main_widths = charges, widths
-            off = [charges[k] for k, (_, _, on) in enumerate(schedule) if not on]
-            drift = trace[-1] - trace[0]
+            main_per_volt = per_volt
+            gate = np.array([width for _, _, width in picked["plus"]])
+            off = [charge for _, charge, _ in picked["off"]]
         else:
-            k = SETTLE + len(ZERO_CODES) + 1
-            per_volt = pump.transconductance([charges[k]], [charges[k + 2]], STEP)[0]
-            print(f"# vctrl {vctrl:.2f} V, code {NOMINAL_CODE}: {per_volt * 1e15:.3f} fC/V")
+            print(f"# vctrl {vctrl:.2f} V, code {NOMINAL_CODE}: {per_volt[0] * 1e15:.3f} fC/V")
 
     # gain per code at vctrl 0.85 V
-    start, stop = SETTLE, SETTLE + 4 * len(CODES)
-    plus = main_charges[start:stop:4]
-    minus = main_charges[start + 2:stop:4]
-    per_volt = pump.transconductance(plus, minus, STEP)
-    gate = main_widths[start:stop:4]
+    per_volt = main_per_volt
+    if per_volt.size != len(CODES):
+        raise spicerun.SpiceError(f"{per_volt.size} codes measured, {len(CODES)} expected")
     for code in CODES:
         print(f"# code {code:2d}: gate {gate[code] * 1e9:.3f} ns, {per_volt[code] * 1e15:.3f} fC/V, "
               f"effective width {per_volt[code] / centre * 1e9:.3f} ns")
-    print(f"# vctrl moved {drift * 1e3:.3f} mV over the main run")
 
     worst, _ = pump.worst_magnitude(zero)
     spicerun.figure("charge_zero_fc", abs(worst) * 1e15)
