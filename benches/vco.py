@@ -6,8 +6,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spicerun  # noqa: E402
 from diasp import tuning  # noqa: E402
@@ -132,54 +130,21 @@ def main():
         records = {direction: job.result() for direction, job in jobs.items()}
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    bands, runs, rows, steps, drift = [], [], [], 0, -np.inf
-    for code in CODES:
-        up, down = (tuning.end_run(records[direction][code], SETTLE, CYCLES, MIN_STEPS) for direction in START)
-        band = tuning.code_band(up, down, *WINDOW)
-        bands.append(band)
-        runs.append((up, down))
-        steps += sum(records[direction][code]["time"].size for direction in START)
-        drift = max(drift, up.drift, down.drift)
-        rows += [(code, WINDOW[0], band.f_start, 0)]
-        rows += [(code, v, f, 1) for v, f in zip(up.ramp_vctrl, up.ramp_freq)]
-        rows += [(code, WINDOW[1], band.f_end, 0)]
-        rows += [(code, v, f, -1) for v, f in zip(down.ramp_vctrl, down.ramp_freq)]
-        print(f"# code {code}: {band.f_min / 1e9:.5f} to {band.f_max / 1e9:.5f} GHz, "
-              f"held {band.f_start / 1e9:.5f} and {band.f_end / 1e9:.5f} GHz rising "
-              f"{up.drift / 1e6:.2f} and {down.drift / 1e6:.2f} MHz over the last {CYCLES} cycles, "
-              f"at least {min(up.steps_per_cycle, down.steps_per_cycle)} steps a cycle")
+    result = tuning.bench_figures(records["up"], records["down"], SETTLE, CYCLES, MIN_STEPS, *WINDOW, F_CENTRE)
+    for line in result.lines:
+        print(f"# {line}")
 
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "vctrl", "f_hz", "ramp"])
-        writer.writerows((code, f"{v:.5f}", f"{f:.6e}", ramp) for code, v, f, ramp in rows)
-
-    f_min = np.array([band.f_min for band in bands])
-    f_max = np.array([band.f_max for band in bands])
-    low, high = tuning.tuning_range(f_min, f_max)
-    steps_mhz = tuning.band_steps(f_min, f_max) / 1e6
-
-    # Amplitude, common mode and current at the centre code, averaged over its two held windows
-    centre = tuning.centre_code(f_min, f_max, F_CENTRE)
-    held = [(records[direction][centre], run) for direction, run in zip(START, runs[centre])]
-    amplitude = np.mean([tuning.window_peak(r["time"], r["vdiff"], *run.window) for r, run in held])
-    tank_cm = np.mean([tuning.window_mean(r["time"], r["vcm"], *run.window) for r, run in held])
-    i_osc = np.mean([tuning.window_mean(r["time"], r["iosc"], *run.window) for r, run in held])
-    kvco = tuning.secant_gain(bands[centre], *WINDOW)
+        writer.writerows((code, f"{v:.5f}", f"{f:.6e}", ramp) for code, v, f, ramp in result.rows)
 
     cpu_s = cpu.ru_utime + cpu.ru_stime
+    steps = sum(record["time"].size for runs in records.values() for record in runs.values())
     print(f"# {2 * len(CODES)} runs of {(SETTLE + RAMP_TIME) * 1e9:g} ns, {steps} time steps, "
-          f"{cpu_s:.1f} CPU s in ngspice and its children, centre code {centre}")
-    spicerun.figure("f_low_ghz", low / 1e9)
-    spicerun.figure("f_high_ghz", high / 1e9)
-    spicerun.figure("overlap_steps", tuning.overlap_steps(f_min, f_max))
-    spicerun.figure("kvco_mean_mhz_v", kvco / 1e6)
-    spicerun.figure("amplitude_v", amplitude)
-    spicerun.figure("tank_cm_v", tank_cm)
-    spicerun.figure("step_mhz_min", steps_mhz.min())
-    spicerun.figure("step_mhz_max", steps_mhz.max())
-    spicerun.figure("i_vco_ma", i_osc * 1e3)
-    spicerun.figure("drift_mhz_max", drift / 1e6)
+          f"{cpu_s:.1f} CPU s in ngspice and its children")
+    for name, value in result.figures.items():
+        spicerun.figure(name, value)
     spicerun.figure("cpu_s", cpu_s)
     spicerun.figure("tran_steps", steps)
 

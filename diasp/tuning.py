@@ -284,3 +284,67 @@ def centre_code(f_min, f_max, f_centre):
     if f_min.size < 1 or not np.isfinite(f_centre):
         raise ValueError("need at least one code and a finite centre")
     return int(np.argmin(np.abs(0.5 * (f_min + f_max) - f_centre)))
+
+
+# The vco bench's figures
+
+@dataclass
+class BenchResult:
+    figures: dict
+    bands: list
+    rows: list
+    lines: list
+
+
+def bench_figures(low_records, high_records, settle, cycles, min_steps=50, lo=0.35, hi=1.35, f_centre=3.2e9):
+    """Figures of the vco bench from each code's run held at lo and its run held at hi.
+
+    Each records argument maps a code to its columns (time, vdiff, vcm, v(vctrl), iosc).
+    Frequencies are in GHz and MHz, the supply current in mA, as the bench prints them.
+    """
+    codes = sorted(low_records)
+    if len(codes) < 2 or sorted(high_records) != codes:
+        raise ValueError("need the same codes, at least 2, held at both ends")
+
+    bands, runs, rows, lines = [], [], [], []
+    for code in codes:
+        low_run = end_run(low_records[code], settle, cycles, min_steps)
+        high_run = end_run(high_records[code], settle, cycles, min_steps)
+        band = code_band(low_run, high_run, lo, hi)
+        bands.append(band)
+        runs.append((low_run, high_run))
+        rows += [(code, lo, band.f_start, 0)]
+        rows += [(code, v, f, 1) for v, f in zip(low_run.ramp_vctrl, low_run.ramp_freq)]
+        rows += [(code, hi, band.f_end, 0)]
+        rows += [(code, v, f, -1) for v, f in zip(high_run.ramp_vctrl, high_run.ramp_freq)]
+        lines.append(f"code {code}: {band.f_min / 1e9:.5f} to {band.f_max / 1e9:.5f} GHz, "
+                     f"held {band.f_start / 1e9:.5f} and {band.f_end / 1e9:.5f} GHz rising "
+                     f"{low_run.drift / 1e6:.2f} and {high_run.drift / 1e6:.2f} MHz over the last {cycles} cycles, "
+                     f"at least {min(low_run.steps_per_cycle, high_run.steps_per_cycle)} steps a cycle")
+
+    f_min = np.array([band.f_min for band in bands])
+    f_max = np.array([band.f_max for band in bands])
+    low, high = tuning_range(f_min, f_max)
+    steps = band_steps(f_min, f_max)
+
+    # Amplitude, common mode and current at the centre code, averaged over its two held windows
+    centre = centre_code(f_min, f_max, f_centre)
+    held = list(zip((low_records[codes[centre]], high_records[codes[centre]]), runs[centre]))
+
+    def held_mean(measure, name):
+        return float(np.mean([measure(_column(r, "time"), _column(r, name), *run.window) for r, run in held]))
+
+    lines.append(f"centre code {codes[centre]}")
+    figures = {
+        "f_low_ghz": low / 1e9,
+        "f_high_ghz": high / 1e9,
+        "overlap_steps": overlap_steps(f_min, f_max),
+        "kvco_mean_mhz_v": float(secant_gain(bands[centre], lo, hi)) / 1e6,
+        "amplitude_v": held_mean(window_peak, "vdiff"),
+        "tank_cm_v": held_mean(window_mean, "vcm"),
+        "step_mhz_min": float(steps.min()) / 1e6,
+        "step_mhz_max": float(steps.max()) / 1e6,
+        "i_vco_ma": held_mean(window_mean, "iosc") * 1e3,
+        "drift_mhz_max": float(max(run.drift for pair in runs for run in pair)) / 1e6,
+    }
+    return BenchResult(figures, bands, rows, lines)

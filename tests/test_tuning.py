@@ -280,3 +280,55 @@ def test_garbled_crossings_raise(edges):
         tuning.cycle_frequencies(edges)
     with pytest.raises(ValueError):
         tuning.held_frequency(edges, 5e-9, 1)
+
+
+# the vco bench's figures
+
+LOW_ENDS = np.array([3.30, 3.26, 3.21, 3.17]) * 1e9
+
+
+def bench_records(low_ends, span=100 * MHZ):
+    low = {code: sine_record(freq=f, gain=span) for code, f in enumerate(low_ends)}
+    high = {code: sine_record(freq=f + span, lo=1.35, hi=0.35, gain=span) for code, f in enumerate(low_ends)}
+    return low, high
+
+
+@pytest.mark.parametrize("low_ends", [LOW_ENDS, LOW_ENDS[::-1]])
+def test_bench_figures_of_known_bands(low_ends):
+    # Overlaps of 60, 50 and 60 MHz over steps of 40, 50 and 40 MHz
+    result = tuning.bench_figures(*bench_records(low_ends), 21e-9, 10)
+    figures = result.figures
+    assert figures["f_low_ghz"] == pytest.approx(3.17, rel=2e-5)
+    assert figures["f_high_ghz"] == pytest.approx(3.40, rel=2e-5)
+    assert figures["overlap_steps"] == pytest.approx(1.0, abs=2e-3)
+    assert figures["step_mhz_min"] == pytest.approx(40, abs=0.1)
+    assert figures["step_mhz_max"] == pytest.approx(50, abs=0.1)
+    assert figures["kvco_mean_mhz_v"] == pytest.approx(100, rel=1e-3)
+    assert figures["amplitude_v"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["tank_cm_v"] == pytest.approx(0.8, abs=1e-3)
+    assert figures["i_vco_ma"] == pytest.approx(4.0, rel=1e-9)
+    assert abs(figures["drift_mhz_max"]) < 0.1
+    centre = int(np.argmin(np.abs(low_ends + 50 * MHZ - 3.2e9)))
+    assert result.lines[-1] == f"centre code {centre}"
+    assert len(result.bands) == 4
+
+
+def test_bench_figures_need_both_ends_of_every_code():
+    low, high = bench_records(LOW_ENDS)
+    del high[2]
+    with pytest.raises(ValueError):
+        tuning.bench_figures(low, high, 21e-9, 10)
+
+
+def test_bench_figures_catch_a_code_whose_ends_are_swapped():
+    low, high = bench_records(LOW_ENDS)
+    low[1], high[1] = high[1], low[1]
+    with pytest.raises(ValueError):
+        tuning.bench_figures(low, high, 21e-9, 10)
+
+
+def test_bench_figures_catch_a_dead_code():
+    low, high = bench_records(LOW_ENDS)
+    high[3] = dict(high[3], vdiff=np.full(high[3]["time"].size, -0.2))
+    with pytest.raises(ValueError):
+        tuning.bench_figures(low, high, 21e-9, 10)
