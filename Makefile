@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 
-OSDI := build/osdi/vco_behav.osdi
+OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

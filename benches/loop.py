@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import preset as pr  # noqa: E402
 import spicerun as sr  # noqa: E402
 from sampler import switch_threshold  # noqa: E402
 from diasp import waveform as wf  # noqa: E402
@@ -28,22 +29,18 @@ CASES = ("nominal", "vctrl_offset")
 
 START_ERROR = 50e-12
 STARTUP = 40e-9
-PRESET_TOL = 50e3
-PRESET_WINDOW = 16e-9
-BAND_FIRST = 7
+HOLD_RELEASE = 5e-9
 # At code 8 the sampler bench gives 2.4 uA/rad, but in the loop the hold pedestal compresses a 50 ps sample
 # and the varactor wells add to C2, so the loop ran at about half that gain. Code 12 restores it.
 PW_CODE = 12
 THR_CODE = 8
 TEN = 10
 STEPS_PER_CYCLE = 100
-VCTRL_LOW, VCTRL_HIGH = 0.35, 1.35
 
 # sampling instant: the switch gate falls through tank common mode plus threshold
 SAMPLE_GATE = "xpll.samp"
 
 ROOT = Path(__file__).resolve().parent.parent
-OSDI = ROOT / "build" / "osdi" / "vco_behav.osdi"
 
 
 def log(text):
@@ -55,43 +52,15 @@ def bits(code, width=4):
     return [(code >> k) & 1 for k in range(width)]
 
 
-def behavioural_top():
-    """pll.spice with the oscillator and dividers swapped for their fitted models."""
-    text = (ROOT / "circuits" / "pll.spice").read_text()
-    out = []
-    for line in text.splitlines():
-        words = line.split()
-        if line.startswith(".subckt pll "):
-            line = line.replace(".subckt pll ", ".subckt pll_fitted ", 1)
-        elif line.startswith(".ends pll"):
-            line = ".ends pll_fitted"
-        elif words and words[0] == "xvco":
-            line = "Nvco vco_p vco_n vctrl vco_fitted"
-        elif words and words[0] == "xdiv":
-            line = "xdiv vdd vss vco_p vco_n div16 div divider_behav latency={div_latency}"
-        out.append(line)
-    if not any(w.startswith("Nvco") for w in out) or "divider_behav" not in "\n".join(out):
-        raise sr.SpiceError("pll.spice has no xvco or xdiv instance to swap")
-    return "\n".join(out) + "\n"
-
-
-def deck(folder, title, *, band, t_stop, ref_delay, vctrl=None, vctrl_ic=None, ss_en=True,
-         fitted=None, save="full"):
-    """One run of the whole PLL; vctrl forced by a bench source, or held on the filter from vctrl_ic."""
+def deck(folder, title, *, band, t_stop, ref_delay, vctrl_ic, save="full"):
+    """One run of the whole PLL with vctrl on the filter from vctrl_ic."""
     vdd = sr.vdd()
     codes = {f"band{k}": b for k, b in enumerate(bits(band))}
     codes.update({f"pw{k}": b for k, b in enumerate(bits(PW_CODE))})
     codes.update({f"thr{k}": b for k, b in enumerate(bits(THR_CODE))})
-    codes.update(en=1, preset=0, fll_en=0, ss_en=int(ss_en), cal=0, sel=0)
+    codes.update(en=1, preset=0, fll_en=0, ss_en=1, cal=0, sel=0)
     lines = [f"* {title}", sr.includes(LEAVES, folder, levels=LEVELS)]
-    top = "pll"
-    if fitted:
-        lines.append(f".include {ROOT / 'model' / 'divider_behav.spice'}")
-        lines.append(".model vco_fitted vco_behav " + " ".join(f"{k}={v:.12g}" for k, v in fitted["vco"].items()))
-        lines.append(behavioural_top().replace("{div_latency}", f"{fitted['div_latency']:.4g}"))
-        top = "pll_fitted"
-    else:
-        lines.append(f".include {ROOT / 'circuits' / 'pll.spice'}")
+    lines.append(f".include {ROOT / 'circuits' / 'pll.spice'}")
     rise = 0.3e-9 / 0.8
     lines += [
         # rshunt and the tail nodeset only help the operating point: at ff it fails without them
@@ -112,26 +81,28 @@ def deck(folder, title, *, band, t_stop, ref_delay, vctrl=None, vctrl_ic=None, s
     for k, net in enumerate(("ref_clk", "div", "div16", "ring_div", "amp_hi", "phase_ok", "fll_act")):
         lines.append(f"xlogic{k} vdd {net} logic_load")
     lines += [f"xpll vdd 0 refin outp outn ref_clk div div16 ring_div band0 band1 band2 band3 pw0 pw1 pw2 pw3 "
-              f"thr0 thr1 thr2 thr3 en preset fll_en ss_en cal sel amp_hi phase_ok fll_act vctrl {top}"]
-    ics = []
-    if vctrl is not None:
-        lines.append(f"Vvctrl vctrl 0 {vctrl:.6f}")
-    else:
-        ics += [f"v(vctrl)={vctrl_ic:.6f}", f"v(xpll.xfilter.zero)={vctrl_ic:.6f}"]
-    if not fitted:
-        # A 2 fC kick starts the oscillator the same way at every corner, rather than on solver noise
-        lines.append("Ikick 0 xpll.vco_p PULSE(0 20u 10p 10p 10p 80p 1)")
-        lines.append(".nodeset v(xpll.xvco.xcore.tail)=0.1")
-    if ics:
-        lines.append(".ic " + " ".join(ics))
+              f"thr0 thr1 thr2 thr3 en preset fll_en ss_en cal sel amp_hi phase_ok fll_act vctrl pll"]
+    # A 2 fC kick starts the oscillator the same way at every corner, rather than on solver noise
+    lines.append("Ikick 0 xpll.vco_p PULSE(0 20u 10p 10p 10p 80p 1)")
+    lines.append(".nodeset v(xpll.xvco.xcore.tail)=0.1")
+    lines.append(f".ic v(vctrl)={vctrl_ic:.6f} v(xpll.xfilter.zero)={vctrl_ic:.6f}")
+    # The wells push charge onto vctrl while the oscillator starts. In the product vctrl_preset holds vctrl
+    # then, at its own 0.85 V, so here a gate of the same kind holds it at the preset value until
+    # HOLD_RELEASE before the first reference edge.
+    release = STARTUP - HOLD_RELEASE
+    lines += [
+        f"Vhold hold_source 0 {vctrl_ic:.6f}",
+        "Rhold hold_source hold_tap 400",
+        f"Vholdn hold_n 0 PULSE({vdd} 0 {release:.6g} 100p 100p 1 2)",
+        f"Vholdp hold_p 0 PULSE(0 {vdd} {release:.6g} 100p 100p 1 2)",
+        "XMHN vctrl hold_n hold_tap 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "XMHP vctrl hold_p hold_tap vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+    ]
     probes = ["v(xpll.vco_p)", "v(xpll.vco_n)", f"v({SAMPLE_GATE})", "v(vctrl)", "v(div)"]
     if save == "full":
         probes += ["v(outp)", "v(outn)", "i(Vdd)"]
     tmax = TVCO / STEPS_PER_CYCLE
-    lines += [logic_load(), ".control"]
-    if fitted:
-        lines.append(f"pre_osdi {OSDI}")
-    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+    lines += [logic_load(), ".control","set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
               f"wrdata {title}.dat " + " ".join(probes), sr.stats_lines(), ".endc", ".end", ""]
     return "\n".join(lines)
@@ -169,70 +140,6 @@ def sampling_instants(data, threshold):
     return wf.sampling_instants(t, data[f"v({SAMPLE_GATE})"], threshold, falling=True)
 
 
-def frequency(data):
-    t, v = tank(data)
-    return wf.mean_frequency(t, v, t[-1] - PRESET_WINDOW, t[-1])
-
-
-def preset(folder):
-    """Band and vctrl so that the open-loop oscillator is within PRESET_TOL of N*fref."""
-    target = N * FREF
-    band, history = BAND_FIRST, []
-    vctrl = 0.85 + (0.005 if CASE == "vctrl_offset" else 0.0)
-    t_stop = STARTUP + PRESET_WINDOW + 2e-9
-
-    def measure(band, v):
-        data = simulate(folder, f"preset{len(history)}", band=band, vctrl=v, t_stop=t_stop,
-                        ref_delay=STARTUP, ss_en=False, save="tank")
-        f = frequency(data)
-        history.append((band, v, f, data))
-        log(f"preset run {len(history)}: band {band}, vctrl {v:.5f} V, {f / 1e9:.6f} GHz, "
-            f"{(f - target) / 1e3:+.1f} kHz off, {data['cpu_s']:.1f} CPU s")
-        return f
-
-    f = measure(band, 0.85)
-    for _ in range(4):
-        miss = f - target
-        if abs(miss) < 35e6:
-            break
-        band = int(np.clip(band + round(miss / 40e6), 0, 15))
-        f = measure(band, 0.85)
-    v_prev, f_prev = 0.85, f
-    v = float(np.clip(0.85 - (f - target) / 100e6, VCTRL_LOW, VCTRL_HIGH))
-    for _ in range(8):
-        f = measure(band, v)
-        if abs(f - target) < PRESET_TOL:
-            break
-        slope = (f - f_prev) / (v - v_prev) if v != v_prev else 100e6
-        if not np.isfinite(slope) or slope <= 1e6:
-            raise sr.SpiceError(f"oscillator does not tune at band {band}: slope {slope:.3g} Hz/V")
-        v_prev, f_prev = v, f
-        v = float(np.clip(v - (f - target) / slope, VCTRL_LOW - 0.05, VCTRL_HIGH + 0.05))
-    if abs(f - target) >= PRESET_TOL:
-        raise sr.SpiceError(f"preset missed: {(f - target) / 1e3:.1f} kHz off after {len(history)} runs")
-    if CASE == "vctrl_offset":
-        v += 0.005
-        log("case vctrl_offset: the loop starts 5 mV above the refined preset")
-    same_band = [(hv, hf) for hb, hv, hf, _ in history if hb == band]
-    spread = [(abs(hv - v), hv, hf) for hv, hf in same_band if abs(hv - v) > 0.01]
-    if spread:
-        _, v_far, f_far = max(spread)
-        kvco = (f_far - f) / (v_far - v)
-    else:
-        kvco = 100e6
-    log(f"preset: band {band}, vctrl {v:.5f} V, {(f - target) / 1e3:+.1f} kHz from {target / 1e9:.4f} GHz "
-        f"after {len(history)} runs, local Kvco {kvco / 1e6:.1f} MHz/V")
-    return band, v, f, kvco, history[-1][3]
-
-
-def fit_oscillator(data, f0, v0, kvco):
-    t, v = tank(data)
-    keep = t > t[-1] - PRESET_WINDOW
-    vcm = float(np.mean((data["v(xpll.vco_p)"][keep] + data["v(xpll.vco_n)"][keep]) / 2))
-    amplitude = float((v[keep].max() - v[keep].min()) / 4)
-    return {"f0": f0, "v0": v0, "kvco": kvco, "amplitude": amplitude, "vcm": vcm, "rout": 10.0}
-
-
 def errors_at(data, threshold):
     t, v = tank(data)
     instants = sampling_instants(data, threshold)
@@ -250,31 +157,27 @@ def start_delay(first, measured, start=START_ERROR):
     return first + wrap(start - measured)
 
 
-def probe_run(folder, band, v0, threshold, fitted=None):
+def probe_run(folder, band, v0, threshold):
     """Up to the first sampling instant, exactly as the real run: that instant's phase error."""
-    first = 2e-9 if fitted else STARTUP
-    data = simulate(folder, "probe_fitted" if fitted else "probe", band=band, vctrl_ic=v0, fitted=fitted,
-                    t_stop=first + 0.5 * TREF, ref_delay=first, save="tank")
+    first = STARTUP
+    data = simulate(folder, "probe", band=band, vctrl_ic=v0, t_stop=first + 0.5 * TREF, ref_delay=first,
+                    save="tank")
     _, errors = errors_at(data, threshold)
     cycles = data["time"][-1] / TREF
     return first, errors[0], data["cpu_s"] / cycles
 
 
-def locked_run(folder, name, band, v0, threshold, cycles, fitted=None, probe=None, start=START_ERROR):
+def locked_run(folder, name, band, v0, threshold, cycles, probe, start):
     """From the preset with START of phase, CYCLES reference cycles."""
-    first, measured, _ = probe or probe_run(folder, band, v0, threshold, fitted)
+    first, measured, _ = probe
     delay = start_delay(first, measured, start)
-    if fitted:
-        fitted["vco"]["phase0"] = 2 * np.pi * fitted["vco"]["f0"] * (delay - first)
-        delay = first
-    data = simulate(folder, name, band=band, vctrl_ic=v0, fitted=fitted, t_stop=delay + (cycles + 0.7) * TREF,
-                    ref_delay=delay, save="tank" if fitted else "full")
+    data = simulate(folder, name, band=band, vctrl_ic=v0, t_stop=delay + (cycles + 0.7) * TREF, ref_delay=delay)
     instants, errors = errors_at(data, threshold)
     if len(errors) < cycles + 1:
         raise sr.SpiceError(f"{name}: only {len(errors)} sampling instants for {cycles} cycles")
     np.savetxt(folder / f"{name}_errors.csv", np.column_stack([instants, errors]), delimiter=",",
                header="t_sample_s,phase_error_s", comments="")
-    log(f"{name} run ({'fitted oscillator and dividers' if fitted else 'whole transistor deck'}): "
+    log(f"{name} run (whole transistor deck): "
         f"{len(errors)} sampling instants, start {errors[0] * 1e12:.1f} ps, end {errors[-1] * 1e12:.2f} ps, "
         f"{data['cpu_s']:.0f} CPU s")
     return data, instants, errors
@@ -308,8 +211,11 @@ def main():
     started = time.time()
     log(f"corner {sr.corner()}, fref {FREF / 1e6:.3f} MHz, case {CASE}, pw code {PW_CODE}")
 
-    band, v0, f0, kvco, last = preset(folder)
-    vcm = float(np.mean((last["v(xpll.vco_p)"] + last["v(xpll.vco_n)"]) / 2))
+    result = pr.preset(folder, FREF)
+    band, v0, f0, vcm = result["band"], result["vctrl"], result["f0"], result["vcm"]
+    if CASE == "vctrl_offset":
+        v0 += 0.005
+        log("case vctrl_offset: the loop starts 5 mV above the refined preset")
     threshold = vcm + switch_threshold(folder, vcm)
     log(f"sampling instant: {SAMPLE_GATE} falling through {threshold:.3f} V "
         f"(tank common mode {vcm:.3f} V plus the switch threshold)")
@@ -338,17 +244,6 @@ def main():
     sr.figure("preset_offset_khz", (f0 - N * FREF) / 1e3)
     sr.figure("cpu_s_per_ref_cycle", per_cycle)
     log(f"ten-cycle runs {cpu:.0f} CPU s; loop bench wall time {time.time() - started:.0f} s")
-
-
-def divider_latency(data):
-    """Delay from a tank rising crossing to the next div edge, within one oscillator period plus one."""
-    t, v = tank(data)
-    rising = wf.crossings(t, v, 0.0, rising=True)
-    edges = wf.crossings(t, data["v(div)"], sr.vdd() / 2, rising=True)
-    if len(edges) == 0:
-        raise sr.SpiceError("no div edge in the preset run")
-    before = rising[np.searchsorted(rising, edges[-1]) - 1]
-    return float(edges[-1] - before)
 
 
 if __name__ == "__main__":

@@ -30,28 +30,6 @@ def test_wrap_folds_a_whole_period():
     assert abs(loop.wrap(0.6 * loop.TVCO)) <= loop.TVCO / 2
 
 
-# fitted top level
-
-def test_fitted_top_swaps_only_the_oscillator_and_dividers():
-    text = loop.behavioural_top()
-    assert ".subckt pll_fitted " in text and ".ends pll_fitted" in text
-    assert "Nvco vco_p vco_n vctrl vco_fitted" in text
-    assert "divider_behav" in text
-    assert " vco\n" not in text and " divider\n" not in text
-    original = (ROOT / "circuits" / "pll.spice").read_text()
-    kept = [line for line in original.splitlines() if line.startswith("x") and line.split()[0] not in ("xvco", "xdiv")]
-    for line in kept:
-        assert line in text
-
-
-def test_fitted_top_fails_without_an_oscillator(tmp_path, monkeypatch):
-    (tmp_path / "circuits").mkdir()
-    (tmp_path / "circuits" / "pll.spice").write_text(".subckt pll a b\nxbias a b bias\n.ends pll\n")
-    monkeypatch.setattr(loop, "ROOT", tmp_path)
-    with pytest.raises(loop.sr.SpiceError):
-        loop.behavioural_top()
-
-
 # sampling instants and phase errors from a known tank
 
 def tank_record(error, gate_drop=1.0):
