@@ -17,11 +17,12 @@ CODES = range(16)
 WINDOW = (0.35, 1.35)
 F_CENTRE = 3.2e9
 
-# Every run starts from its own operating point with vctrl at one end of the window, because
-# a code switched in a running oscillator takes over 100 ns to settle (the off nodes of the
-# bank move through 50 kohm) and a step of vctrl kicks the varactor gates by about a quarter
-# of it. After the start the gates still settle with a time constant near 10 ns, so the
-# held ends read 2 to 5 MHz low at tt, alike at both ends of a code.
+# Every run starts from its own operating point with vctrl at one end of the window. A code
+# switched in a running oscillator settles slowly, because the off nodes of the bank move
+# through 50 kohm: at tt, code 0 switched to 8 was still 12 MHz off 37 ns later. After the
+# start the varactor gates settle with a time constant near 10 ns. Against 60 ns holds at tt,
+# the 18 ns held ends of codes 0, 7 and 15 read 5.1, 3.0 and 1.8 MHz low, about twice the
+# drift the bench logs, and alike within 0.3 MHz at both ends of a code.
 STEP = 5e-12
 SETTLE = 18e-9
 RAMP_TIME = 4e-9
@@ -128,8 +129,6 @@ def main():
         jobs = {direction: pool.submit(simulate, folders[direction], decks[direction], direction)
                 for direction in START}
         records = {direction: job.result() for direction, job in jobs.items()}
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-
     result = tuning.bench_figures(records["up"], records["down"], SETTLE, CYCLES, MIN_STEPS, *WINDOW, F_CENTRE)
     for line in result.lines:
         print(f"# {line}")
@@ -139,10 +138,11 @@ def main():
         writer.writerow(["code", "vctrl", "f_hz", "ramp"])
         writer.writerows((code, f"{v:.5f}", f"{f:.6e}", ramp) for code, v, f, ramp in result.rows)
 
-    cpu_s = cpu.ru_utime + cpu.ru_stime
+    cpu_s = sum(usage.ru_utime + usage.ru_stime
+                for usage in map(resource.getrusage, (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)))
     steps = sum(record["time"].size for runs in records.values() for record in runs.values())
     print(f"# {2 * len(CODES)} runs of {(SETTLE + RAMP_TIME) * 1e9:g} ns, {steps} time steps, "
-          f"{cpu_s:.1f} CPU s in ngspice and its children")
+          f"{cpu_s:.1f} CPU s in this bench and its ngspice runs")
     for name, value in result.figures.items():
         spicerun.figure(name, value)
     spicerun.figure("cpu_s", cpu_s)
