@@ -11,11 +11,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spicerun  # noqa: E402
-from diasp import varactor, waveform  # noqa: E402
+from diasp import loopcalc, varactor, waveform  # noqa: E402
 
 NAME = "varactor"
 CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias",
          "div_cml2", "cml2cmos", "sspd", "peak_det"]
+REST = ["bias", "ss_pump", "fll_pump", "vctrl_preset", "level_comp"]
+F_AC = 1e6
+F_FILTER = (1e3, 1e4, 1e5, 3e5, 1e6, 3e6, 1e7, 1e8)
 TABLE = (0.35, 0.6, 0.85, 1.1, 1.35)
 GRID = np.round(np.arange(0.35, 1.35 + 1e-9, 0.05), 3)
 HALF_WIDTH = 0.02
@@ -29,6 +32,9 @@ RAIL = (0.05, 1.65)
 SLOPE = 10e6
 START = 40e-9
 STEP = 6.25e-12
+
+# The band is the loop preset's, although the capacitance on vctrl hardly depends on it (ss, codes 5
+# and 7 within 0.1%).
 BAND_FIRST = 7
 F_TARGET = 3.2e9
 BAND_STEP = 40e6
@@ -126,13 +132,83 @@ wrdata code{code}.dat vdiff v(vctrl) ictrl iwell
 """
 
 
-def run(folder, code, supply):
-    text = spicerun.run(deck(folder, code, supply), f"code{code}", folder)
-    data = spicerun.read_wrdata(folder / f"code{code}.dat")
+def rest_deck(folder, supply):
+    """Small-signal capacitance of the other blocks on vctrl, in lock: pump gate off, helper and preset off."""
+    points = "".join(f"alter Vctrl dc={v:.3f}\nac lin 1 {F_AC:g} {F_AC:g}\n"
+                     f"let crest{i} = imag(-i(Vctrl)) / (2 * pi * {F_AC:g})\nprint crest{i}\n"
+                     for i, v in enumerate(GRID))
+    return f"""* varactor bench, the rest of vctrl
+{spicerun.includes(REST, folder)}
+Vdd vdd 0 {supply}
+Ven en 0 {supply}
+Vctrl vctrl 0 dc 0.85 ac 1
+Xbias vdd 0 en nbias pbias bias
+
+* sampling pump between pulses, holds at the tank common mode
+Vhold_p hold_p 0 0.8
+Vhold_n hold_n 0 0.8
+Vgate gate 0 0
+Vgateb gateb 0 {supply}
+Vss_en ss_en 0 {supply}
+Xpump vdd 0 hold_p hold_n gate gateb ss_en vctrl nbias pbias ss_pump
+
+* helper pump and preset off
+Vup up 0 0
+Vupb upb 0 {supply}
+Vdn dn 0 0
+Vdnb dnb 0 {supply}
+Vfll_en fll_en 0 0
+Xfll vdd 0 up upb dn dnb fll_en vctrl nbias pbias fll_pump
+Vpreset preset 0 0
+Xpreset vdd 0 preset vctrl vctrl_preset
+
+* comparator reading vctrl, the heavier of its two inputs
+Vamp amp 0 0.5
+Vsel sel 0 {supply}
+Vclk clk 0 0
+Xcomp vdd 0 amp vctrl sel 0 0 0 0 clk amp_hi level_comp
+
+.control
+{points}{spicerun.stats_lines()}.endc
+.end
+"""
+
+
+def filter_deck(folder):
+    points = "".join(f"ac lin 1 {f:g} {f:g}\nlet yre{i} = real(-i(Vctrl))\nlet yim{i} = imag(-i(Vctrl))\n"
+                     f"print yre{i}\nprint yim{i}\n" for i, f in enumerate(F_FILTER))
+    return f"""* varactor bench, the loop filter alone
+{spicerun.includes(["loop_filter"], folder)}
+Vctrl vctrl 0 dc 0.85 ac 1
+Xfilter vctrl 0 loop_filter
+.control
+{points}{spicerun.stats_lines()}.endc
+.end
+"""
+
+
+def filter_admittance(folder):
+    text = spicerun.run(filter_deck(folder), "filter", folder)
+    y = np.array([complex(spicerun.printed(text, f"yre{i}"), spicerun.printed(text, f"yim{i}"))
+                  for i in range(len(F_FILTER))])
+    return y, cpu_seconds(text, "filter")
+
+
+def cpu_seconds(text, name):
     cpu = re.findall(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", text)
     if not cpu:
-        raise spicerun.SpiceError(f"code {code}: no CPU time in the log")
-    return data, float(cpu[-1])
+        raise spicerun.SpiceError(f"{name}: no CPU time in the log")
+    return float(cpu[-1])
+
+
+def rest(folder, supply):
+    text = spicerun.run(rest_deck(folder, supply), "rest", folder)
+    return np.array([spicerun.printed(text, f"crest{i}") for i in range(GRID.size)]), cpu_seconds(text, "rest")
+
+
+def run(folder, code, supply):
+    text = spicerun.run(deck(folder, code, supply), f"code{code}", folder)
+    return spicerun.read_wrdata(folder / f"code{code}.dat"), cpu_seconds(text, f"code{code}")
 
 
 def frequency_at(data, level):
@@ -169,23 +245,40 @@ def main():
     else:
         raise spicerun.SpiceError(f"no band within {BAND_TOLERANCE / 1e6:.0f} MHz after {BAND_RUNS} runs")
 
+    c_rest, cpu = rest(folder, supply)
+    cpu_total += cpu
+    if not np.all(np.isfinite(c_rest)) or np.any(c_rest <= 0):
+        raise spicerun.SpiceError("the rest of vctrl reads no positive capacitance")
+
+    y_filter, cpu = filter_admittance(folder)
+    cpu_total += cpu
+    r, c1, c2 = loopcalc.filter_from_admittance(F_FILTER, y_filter)
+    with open(folder / "c_filter.csv", "w", newline="") as handle:
+        handle.write(f"# written by benches/varactor.py at {spicerun.corner()}, loop_filter at vctrl 0.85 V, schematic\n")
+        writer = csv.writer(handle)
+        writer.writerow(["f_hz", "y_real_s", "y_imag_s"])
+        writer.writerows([f"{f:g}", f"{y.real:.9e}", f"{y.imag:.9e}"] for f, y in zip(F_FILTER, y_filter))
+
     t = data["time"]
     total = varactor.ramp_capacitance(t, data["ictrl"], data["v(vctrl)"], data["vdiff"], GRID, HALF_WIDTH)
     well = varactor.ramp_capacitance(t, data["iwell"], data["v(vctrl)"], data["vdiff"], GRID, HALF_WIDTH)
 
     with open(folder / "c_vctrl.csv", "w", newline="") as handle:
+        handle.write(f"# written by benches/varactor.py at {spicerun.corner()}, band code {code}, schematic\n")
         writer = csv.writer(handle)
-        writer.writerow(["vctrl", "c_f", "c_well_f", "c_rising_f", "c_falling_f", "cycles_up", "cycles_down"])
-        for row, junction in zip(total, well):
+        writer.writerow(["vctrl", "c_f", "c_well_f", "c_rising_f", "c_falling_f", "cycles_up", "cycles_down",
+                         "c_rest_f"])
+        for row, junction, other in zip(total, well, c_rest):
             writer.writerow([f"{row.level:.3f}", f"{row.capacitance:.6e}", f"{junction.capacitance:.6e}",
-                             f"{row.rising:.6e}", f"{row.falling:.6e}", row.cycles_up, row.cycles_down])
+                             f"{row.rising:.6e}", f"{row.falling:.6e}", row.cycles_up, row.cycles_down,
+                             f"{other:.6e}"])
 
     print(f"# corner {spicerun.corner()}, band code {code}")
-    print("# vctrl V   C on vctrl pF   of it nwell junction pF   rising and falling passes alone pF")
-    for row, junction in zip(total, well):
+    print("# vctrl V   oscillator pF   of it nwell junction pF   rising and falling passes alone pF   rest pF")
+    for row, junction, other in zip(total, well, c_rest):
         if np.any(np.isclose(row.level, TABLE)):
             print(f"# {row.level:6.3f}   {row.capacitance * 1e12:8.4f}   {junction.capacitance * 1e12:8.4f}"
-                  f"   {row.rising * 1e12:8.4f} {row.falling * 1e12:8.4f}")
+                  f"   {row.rising * 1e12:8.4f} {row.falling * 1e12:8.4f}   {other * 1e12:8.4f}")
 
     c_min, c_max = varactor.extremes(total, TABLE[0], TABLE[-1])
     print(f"# grid of {GRID.size} points every 50 mV from 0.35 to 1.35 V, windows +-{HALF_WIDTH * 1e3:.0f} mV")
@@ -193,7 +286,12 @@ def main():
           f"{steps} time points")
     spicerun.figure("c_vctrl_min_pf", c_min * 1e12)
     spicerun.figure("c_vctrl_max_pf", c_max * 1e12)
+    spicerun.figure("c_rest_min_pf", c_rest.min() * 1e12)
+    spicerun.figure("c_rest_max_pf", c_rest.max() * 1e12)
     spicerun.figure("c_vctrl_085_pf", total[int(np.argmin(np.abs(GRID - 0.85)))].capacitance * 1e12)
+    spicerun.figure("filter_r_kohm", r / 1e3)
+    spicerun.figure("filter_c1_pf", c1 * 1e12)
+    spicerun.figure("filter_c2_pf", c2 * 1e12)
     spicerun.figure("f_preset_ghz", f_preset / 1e9)
     spicerun.figure("cpu_s", cpu_total)
 

@@ -102,3 +102,58 @@ def extremes(points, low, high):
     if not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise ValueError("capacitances must be finite and positive")
     return float(values.min()), float(values.max())
+
+
+COLUMNS = ("vctrl", "c_f", "c_rest_f")
+
+
+def read_table(path):
+    """Levels, oscillator capacitance and the rest of vctrl from a varactor bench table."""
+    with open(path) as handle:
+        lines = [line for line in handle if line.strip() and not line.startswith("#")]
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no rows")
+    names = lines[0].strip().split(",")
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise ValueError(f"{path}: missing columns {', '.join(missing)}")
+    try:
+        rows = np.array([[float(field) for field in line.strip().split(",")] for line in lines[1:]])
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise ValueError(f"{path}: rows do not match the {len(names)} columns")
+    table = {name: rows[:, names.index(name)] for name in COLUMNS}
+    if not all(np.all(np.isfinite(values)) for values in table.values()):
+        raise ValueError(f"{path}: holds NaN or inf")
+    if np.any(np.diff(table["vctrl"]) <= 0):
+        raise ValueError(f"{path}: vctrl is not increasing")
+    if np.any(table["c_f"] <= 0) or np.any(table["c_rest_f"] <= 0):
+        raise ValueError(f"{path}: capacitances must be positive")
+    return table
+
+
+def on_vctrl(table, low=0.35, high=1.35):
+    """Smallest and largest of oscillator plus rest over the control window."""
+    inside = (table["vctrl"] >= low - 1e-9) & (table["vctrl"] <= high + 1e-9)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than 2 rows between {low} and {high} V")
+    total = table["c_f"][inside] + table["c_rest_f"][inside]
+    return float(total.min()), float(total.max())
+
+
+def read_admittance(path):
+    """Frequencies and complex admittance from a varactor bench filter table."""
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip() and not line.startswith("#")]
+    if not lines or lines[0].split(",") != ["f_hz", "y_real_s", "y_imag_s"]:
+        raise ValueError(f"{path}: not a filter admittance table")
+    try:
+        rows = np.array([[float(field) for field in line.split(",")] for line in lines[1:]])
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[0] < 3 or rows.shape[1] != 3:
+        raise ValueError(f"{path}: needs at least three rows of three columns")
+    if not np.all(np.isfinite(rows)):
+        raise ValueError(f"{path}: holds NaN or inf")
+    return rows[:, 0], rows[:, 1] + 1j * rows[:, 2]

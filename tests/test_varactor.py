@@ -154,3 +154,72 @@ def test_mismatched_lengths_fail():
     t, current, v, tank = record()
     with pytest.raises(ValueError):
         measure(t, current[:-1], v, tank)
+
+
+# bench tables
+
+HEADER = "# written by hand for the reader tests\nvctrl,c_f,c_well_f,c_rest_f\n"
+
+
+def write(tmp_path, body, header=HEADER):
+    path = tmp_path / "table.csv"
+    path.write_text(header + body)
+    return path
+
+
+def test_table_sums_oscillator_and_rest(tmp_path):
+    path = write(tmp_path, "0.30,2.0e-12,1e-13,1.0e-13\n0.35,1.8e-12,1e-13,1.2e-13\n"
+                           "0.85,1.3e-12,1e-13,1.4e-13\n1.35,0.8e-12,1e-13,1.1e-13\n")
+    table = varactor.read_table(path)
+    assert varactor.on_vctrl(table) == pytest.approx((0.91e-12, 1.92e-12), rel=1e-12)
+
+
+def test_table_largest_may_sit_anywhere(tmp_path):
+    rising = write(tmp_path, "0.35,0.8e-12,0,1e-13\n0.85,1.3e-12,0,1e-13\n1.35,1.8e-12,0,1e-13\n")
+    assert varactor.on_vctrl(varactor.read_table(rising)) == pytest.approx((0.9e-12, 1.9e-12), rel=1e-12)
+
+
+@pytest.mark.parametrize("body", [
+    "",
+    "0.35,1.8e-12,0\n0.85,1.3e-12,0\n",
+    "0.35,1.8e-12,0,nan\n0.85,1.3e-12,0,1e-13\n",
+    "0.35,1.8e-12,0,1e-13\n0.85,-1.3e-12,0,1e-13\n",
+    "0.85,1.3e-12,0,1e-13\n0.35,1.8e-12,0,1e-13\n",
+    "0.35,1.8e-12,0,1e-13\n0.85,1.3e-12,0,pF\n",
+])
+def test_garbled_tables_fail(tmp_path, body):
+    with pytest.raises(ValueError):
+        varactor.read_table(write(tmp_path, body))
+
+
+def test_table_without_rest_column_fails(tmp_path):
+    path = write(tmp_path, "0.35,1.8e-12,0\n0.85,1.3e-12,0\n", header="vctrl,c_f,c_well_f\n")
+    with pytest.raises(ValueError):
+        varactor.read_table(path)
+
+
+def test_table_outside_the_window_fails(tmp_path):
+    path = write(tmp_path, "0.10,1.8e-12,0,1e-13\n0.20,1.7e-12,0,1e-13\n")
+    with pytest.raises(ValueError):
+        varactor.on_vctrl(varactor.read_table(path))
+
+
+def test_admittance_table(tmp_path):
+    path = tmp_path / "filter.csv"
+    path.write_text("# by hand\nf_hz,y_real_s,y_imag_s\n1e3,1e-9,4e-7\n1e6,8e-5,3e-5\n1e8,8e-5,1.5e-3\n")
+    f, y = varactor.read_admittance(path)
+    assert list(f) == [1e3, 1e6, 1e8]
+    assert y[1] == 8e-5 + 3e-5j
+
+
+@pytest.mark.parametrize("text", [
+    "f_hz,y_real_s\n1e3,1e-9\n1e6,8e-5\n1e8,8e-5\n",
+    "f_hz,y_real_s,y_imag_s\n1e3,1e-9,4e-7\n1e6,8e-5,3e-5\n",
+    "f_hz,y_real_s,y_imag_s\n1e3,1e-9,4e-7\n1e6,8e-5,inf\n1e8,8e-5,1.5e-3\n",
+    "f_hz,y_real_s,y_imag_s\n1e3,1e-9,4e-7\n1e6,8e-5\n1e8,8e-5,1.5e-3\n",
+])
+def test_garbled_admittance_tables_fail(tmp_path, text):
+    path = tmp_path / "filter.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        varactor.read_admittance(path)
