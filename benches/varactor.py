@@ -232,7 +232,7 @@ def main():
 
     # preset band: the code whose 0.85 V point lies within 35 MHz of 3.2 GHz, as the loop's preset
     code = BAND_FIRST
-    for attempt in range(BAND_RUNS):
+    for _ in range(BAND_RUNS):
         data, cpu = run(folder, code, supply)
         cpu_total += cpu
         steps += data["time"].size
@@ -281,6 +281,8 @@ def main():
                   f"   {row.rising * 1e12:8.4f} {row.falling * 1e12:8.4f}   {other * 1e12:8.4f}")
 
     c_min, c_max = varactor.extremes(total, TABLE[0], TABLE[-1])
+    both = dict(vctrl=GRID, c_f=np.array([row.capacitance for row in total]), c_rest_f=c_rest)
+    on_min, on_max = varactor.on_vctrl(both, TABLE[0], TABLE[-1])
     print(f"# grid of {GRID.size} points every 50 mV from 0.35 to 1.35 V, windows +-{HALF_WIDTH * 1e3:.0f} mV")
     print(f"# cpu_s {cpu_total:.1f} in ngspice, {time.process_time() - started:.1f} in python, "
           f"{steps} time points")
@@ -288,6 +290,8 @@ def main():
     spicerun.figure("c_vctrl_max_pf", c_max * 1e12)
     spicerun.figure("c_rest_min_pf", c_rest.min() * 1e12)
     spicerun.figure("c_rest_max_pf", c_rest.max() * 1e12)
+    spicerun.figure("c_on_vctrl_min_pf", on_min * 1e12)
+    spicerun.figure("c_on_vctrl_max_pf", on_max * 1e12)
     spicerun.figure("c_vctrl_085_pf", total[int(np.argmin(np.abs(GRID - 0.85)))].capacitance * 1e12)
     spicerun.figure("filter_r_kohm", r / 1e3)
     spicerun.figure("filter_c1_pf", c1 * 1e12)
