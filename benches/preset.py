@@ -19,7 +19,6 @@ N = 32
 STEPS_PER_CYCLE = 50
 TOLERANCE = 50e3
 BAND_FIRST = 7
-BAND_SEARCH = 35e6
 VCTRL_START = 0.85
 VCTRL_LOW, VCTRL_HIGH = 0.35, 1.35
 # Kvco from vctrl 50 mV either side of the preset point
@@ -148,42 +147,43 @@ def preset(folder, fref):
         log(f"preset run {len(runs)}: band {band}: {text}; {run['cpu_s']:.1f} CPU s, {run['steps']} steps")
         return run
 
-    # band: the code whose frequency at the start vctrl lies within the search step
+    # band: walk to the code whose frequency at the start vctrl lies nearest the target, as the
+    # band search keeps the nearer of its code and the neighbour
     band = BAND_FIRST
-    for _ in range(4):
-        run = measure(band, [VCTRL_START - KVCO_SPAN, VCTRL_START + KVCO_SPAN])
-        f_mid = float(np.mean(run["freqs"]))
-        miss = f_mid - target
-        if abs(miss) < BAND_SEARCH:
+    run = measure(band, [VCTRL_START - KVCO_SPAN, VCTRL_START + KVCO_SPAN])
+    for _ in range(15):
+        miss = float(np.mean(run["freqs"])) - target
+        neighbour = band + st.band_step(miss)
+        if abs(miss) <= st.BAND_STEP_HZ / 2 or not 0 <= neighbour <= 15:
             break
-        step = st.band_step(miss)
-        if not 0 <= band + step <= 15:
-            raise sr.SpiceError(f"no band reaches {target / 1e9:.4f} GHz: band {band} misses by {miss / 1e6:.1f} MHz")
-        band += step
-    else:
-        raise sr.SpiceError(f"band search did not settle: {miss / 1e6:.1f} MHz off at band {band}")
-
+        other = measure(neighbour, [VCTRL_START - KVCO_SPAN, VCTRL_START + KVCO_SPAN])
+        if abs(float(np.mean(other["freqs"])) - target) >= abs(miss):
+            break
+        band, run = neighbour, other
+    f_start = float(np.mean(run["freqs"]))
     kvco = st.kvco_from_points(run["levels"][0], run["freqs"][0], run["levels"][1], run["freqs"][1], KVCO_SIGN)
-    v = st.next_vctrl(VCTRL_START, f_mid, target, kvco, VCTRL_LOW, VCTRL_HIGH)
+    v = st.next_vctrl(VCTRL_START, f_start, target, kvco, VCTRL_LOW, VCTRL_HIGH)
 
-    # vctrl: Newton on the measured slope, a centre point then the points either side
-    while len(runs) < MAX_RUNS:
-        run = measure(band, [v, v - KVCO_SPAN, v + KVCO_SPAN])
-        f0 = run["freqs"][0]
-        kvco = st.kvco_from_points(run["levels"][1], run["freqs"][1], run["levels"][2], run["freqs"][2], KVCO_SIGN)
+    # vctrl: Newton steps on the slope measured at the start vctrl
+    f0 = f_start
+    while True:
+        if len(runs) >= MAX_RUNS:
+            raise sr.SpiceError(f"preset missed: {(f0 - target) / 1e3:.1f} kHz off after {len(runs)} runs")
+        centre = measure(band, [v])
+        f0 = centre["freqs"][0]
         if abs(f0 - target) < TOLERANCE:
             break
         v = st.next_vctrl(v, f0, target, kvco, VCTRL_LOW, VCTRL_HIGH)
-    else:
-        raise sr.SpiceError(f"preset missed: {(f0 - target) / 1e3:.1f} kHz off after {len(runs)} runs")
 
-    # wells' capacitance: the charge vctrl's source gives over each step, both steps averaged
-    c_wells = float(np.mean(run["caps"]))
-    shape = st.tank_shape(run["data"]["time"], run["data"]["vdiff"], run["data"]["vcm"], *run["windows"][0])
+    # Kvco and the wells' capacitance on vctrl from two forced points either side
+    run = measure(band, [v - KVCO_SPAN, v + KVCO_SPAN])
+    kvco = st.kvco_from_points(run["levels"][0], run["freqs"][0], run["levels"][1], run["freqs"][1], KVCO_SIGN)
+    c_wells = float(run["caps"][0])
+    data, window = centre["data"], centre["windows"][0]
+    shape = st.tank_shape(data["time"], data["vdiff"], data["vcm"], *window)
     result = {"band": band, "vctrl": v, "f0": f0, "kvco": kvco, "c_wells": c_wells, "runs": runs,
               "amplitude": shape["amplitude"], "vcm": shape["vcm"],
-              "div_latency": st.divider_latency(run["data"]["time"], run["data"]["vdiff"], run["data"]["v(div)"],
-                                                sr.vdd(), *run["windows"][0]),
+              "div_latency": st.divider_latency(data["time"], data["vdiff"], data["v(div)"], sr.vdd(), *window),
               "cpu_s": sum(r["cpu_s"] for r in runs), "steps": sum(r["steps"] for r in runs)}
     log(f"preset: band {band}, vctrl {v:.5f} V, {(f0 - target) / 1e3:+.1f} kHz from {target / 1e9:.4f} GHz "
         f"after {len(runs)} runs, Kvco {kvco / 1e6:.1f} MHz/V over vctrl {v:.3f} +-{KVCO_SPAN:.2f} V, "

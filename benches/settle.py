@@ -40,11 +40,10 @@ THR_CODE = 8
 # common mode and the solver steps by up to TMAX_REST.
 WINDOW_PERIODS = 1.5
 WINDOW_RAMP_PERIODS = 0.25
-STEPS_OPEN = 30
+STEPS_OPEN = 20
 TMAX_REST = 200e-12
 DIVIDER_EDGE = 50e-12
 SAMPLE_GATE = "xpll.samp"
-SOLVER_OPTIONS = ""
 
 
 def log(text):
@@ -99,7 +98,7 @@ def fitted_top():
             line = "xdiv vdd vss excess div16 div divider_fitted"
             swapped.add(name)
         elif name in ("xoutp", "xoutn"):
-            # their loads sit on the ADC side, and the fitted tank's rout stands for the tank
+            # the output buffers drive only the ADC side, and the fitted tank barely feels their inputs
             line = "* " + line
             swapped.add(name)
         out.append(line)
@@ -126,7 +125,7 @@ def deck(folder, name, fit, *, t_stop, window):
              f"latency={fit['div_latency']:.6g} edge={DIVIDER_EDGE:g}",
              ".ends divider_fitted",
              fitted_top(),
-             f".option method=trap rshunt=1e10 {SOLVER_OPTIONS}",
+             ".option method=trap rshunt=1e10",
              f"Vdd vdd 0 {vdd}",
              "* reference from 50 ohm, 300 ps edges, 1 pF of pad and wire",
              f"Vref refsrc 0 PULSE(0 {vdd} {FIRST_EDGE:.6g} {rise:.4g} {rise:.4g} {TREF / 2 - rise:.6g} {TREF:.6g})",

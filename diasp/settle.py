@@ -6,7 +6,7 @@ import numpy as np
 
 from diasp import waveform as wf
 
-# bank step used only to choose the next code in the band search
+# bank step, only to choose the next code and to end the band walk within half a step
 BAND_STEP_HZ = 40e6
 # a slope below this is taken as a flat record
 KVCO_FLOOR = 10e6
