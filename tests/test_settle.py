@@ -184,3 +184,40 @@ def test_settled_needs_ten_finite_errors():
         settle.settled(np.zeros(9))
     with pytest.raises(ValueError):
         settle.settled(np.array([np.nan] + [0.0] * 10))
+
+
+# tank fit and divider latency
+
+def test_tank_shape_known_answer():
+    t = np.linspace(0, 10e-9, 20001)
+    vdiff = 1.1 * np.sin(2 * np.pi * F0 * t)
+    vcm = np.full_like(t, 0.81)
+    shape = settle.tank_shape(t, vdiff, vcm, 2e-9, 8e-9)
+    assert shape["amplitude"] == pytest.approx(1.1, rel=1e-3)
+    assert shape["vcm"] == pytest.approx(0.81)
+    with pytest.raises(ValueError):
+        settle.tank_shape(t, np.zeros_like(t), vcm, 2e-9, 8e-9)
+    with pytest.raises(ValueError):
+        settle.tank_shape(t, vdiff[:-1], vcm, 2e-9, 8e-9)
+
+
+def test_divider_latency_known_answer():
+    t = np.linspace(0, 40e-9, 160001)
+    vdiff = np.sin(2 * np.pi * F0 * t)
+    for latency in (100e-12, 250e-12):
+        # div rises LATENCY after every 32nd rising crossing, with 20 ps edges
+        phase = np.mod(t - latency, 32 * PERIOD) / (32 * PERIOD)
+        div = 1.8 * (phase < 0.5)
+        found = settle.divider_latency(t, vdiff, div, 1.8, 5e-9, 35e-9)
+        assert found == pytest.approx(latency, abs=0.5e-12)
+    with pytest.raises(ValueError):
+        settle.divider_latency(t, vdiff, np.zeros_like(t), 1.8, 5e-9, 35e-9)
+
+
+def test_spice_numbers():
+    assert settle.spice_number("1.2n") == pytest.approx(1.2e-9)
+    assert settle.spice_number("3meg") == pytest.approx(3e6)
+    assert settle.spice_number("10k") == pytest.approx(1e4)
+    assert settle.spice_number("35fF") == pytest.approx(35e-15)
+    with pytest.raises(ValueError):
+        settle.spice_number("{lcoil}")
