@@ -76,6 +76,13 @@ Start-error sign in the loop bench
    and the probe run had the sampling pump off while the real run had it on. Both are fixed, and a test checks
    the delay's sign.
 
+vco bench over its time in CI
+   The first vco bench ran one ngspice process a code with a 96 ns ramp, about 19 CPU s a code on an idle
+   machine and 85 on a loaded one, so a clean-clone CI timed it out. Its readings were also low by the start-up
+   drift and the ramp's lag. Each code now starts afresh at each end of the control window, is read after
+   18 ns of settling, then ramps to the other end in 4 ns, all sixteen codes in one deck for each end. That is
+   141,440 steps and 143 to 174 CPU s a corner (vco bench, ``signoff sim`` at tt, ss and ff).
+
 Bias and helper loop
 --------------------
 
