@@ -7,7 +7,7 @@
 * capacitance swinging on vctrl.
 XR1 vctrl zero vss sky130_fd_pr__res_high_po w=2 l=60.4 $ 10 kohm, sets the loop gain through gm times R
 XC1 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=39 $ 70.9 pF in 39 tiles of 1.82 pF, zero at 0.22 MHz
-XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pF, 3.1 to 4.25 pF with the rest of vctrl, pole at 4.0 to 5.3 MHz
+XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pF, 3.05 to 4.3 pF with the rest of vctrl, pole at 4.0 to 5.2 MHz at tt
 C3 zero vss 35f $ wire, 230 um across the C1 array
 C4 vctrl vss 15f $ wire, 100 um
 .ends loop_filter
