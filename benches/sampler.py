@@ -25,28 +25,35 @@ BAND = 7
 PW_CODE = 12
 VCTRLS = (0.45, 0.85, 1.25)
 SAMPLE_VCTRL = 0.85
-STEP_S = 6e-12
+# At 6 ps steps the static error read 1.6 ps lower, and at 8 ps 4.2 ps lower, than at 4 and 5 ps,
+# which agree within 0.01 ps (tt, vctrl 0.85 V), so the hold edge needs 5 ps.
+STEP_S = 5e-12
 
 # The oscillator starts from a kick with vctrl held by the bench switch, while two reference
 # edges charge the boosters. The run then pauses after each cycle, measures the oscillator period
 # over the last few nanoseconds and places the next reference edge so that its sampling instant
-# lands on the next phase target (fractions of an oscillator period). The targets sit close
-# around zero for the static error and the gain, then reach out across the period.
+# lands on the next phase target (fractions of an oscillator period). The targets cover the
+# whole period, and the four nearest zero set the static error and the gain. The ends of the control range run the four targets nearest zero alone to hold the corner's CPU
+# budget. A mismatch sample feeds the static error row alone, so it runs those four at the middle
+# of the range.
 FIRST_EDGE = 1e-9
 START_PERIOD = 6e-9
 START_HIGH = 2.6e-9
 RELEASE = 10.5e-9
 STOP = 11e-9
 PERIOD_WINDOW = 2.6e-9
-TARGETS = (-1 / 32, 1 / 32, -3 / 32, 3 / 32, -0.205, 0.205, -0.4, 0.4)
+TARGETS = (0.4, -0.4, 0.205, -0.205, 3 / 32, -3 / 32, 1 / 32, -1 / 32)
+NEAR_TARGETS = (3 / 32, -3 / 32, 1 / 32, -1 / 32)
 THRESHOLD_GUESS_CM = 0.8
 CHARGE_LEAD = 0.2e-9
-HELD_SETTLE = 0.15e-9
+HELD_SPAN = 1e-9
 LAG_SPAN = 150e-12
 LAG_GUARD = 40e-12
 LOW_AT = 60e-12
 
-SWITCH = "sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74"
+# the main switch of sspd, kept in step with its schematic
+SWITCH_W, SWITCH_L = 24, 0.15
+SWITCH = f"sky130_fd_pr__nfet_01v8_lvt W={SWITCH_W} L={SWITCH_L} nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74"
 
 
 def bits(code):
@@ -99,15 +106,15 @@ resume
 """
 
 
-def main_deck(folder, vctrl, threshold_offset):
+def main_deck(folder, vctrl, threshold_offset, targets):
     """The oscillator leaves, sampler, pump and filter; one run stepping the phase every cycle."""
     vdd = spicerun.vdd()
     codes = "".join(f"VB{k} band{k} 0 {vdd * b}\n" for k, b in enumerate(bits(BAND)))
     codes += "".join(f"VPW{k} pw{k} 0 {vdd * b}\n" for k, b in enumerate(bits(PW_CODE)))
     last_edge = FIRST_EDGE + START_PERIOD
-    cycles = cycle_control(TARGETS[0], f"{STOP + 1e-9:.6g}", vdd)
-    cycles += "".join(cycle_control(target, f"edge + {TREF:.6g}", vdd) for target in TARGETS[1:])
-    stop = STOP + 1.5e-9 + len(TARGETS) * (TREF + 0.35e-9)
+    cycles = cycle_control(targets[0], f"{STOP + 1e-9:.6g}", vdd)
+    cycles += "".join(cycle_control(target, f"edge + {TREF:.6g}", vdd) for target in targets[1:])
+    stop = STOP + 1.5e-9 + len(targets) * (TREF + 0.35e-9)
     return f"""* {NAME} bench, vctrl {vctrl} V
 {leaf_includes(folder)}
 .option method=trap rshunt=1e10
@@ -187,6 +194,7 @@ VCAL cal 0 0
 {reference(vdd, FIRST_EDGE, TREF)}
 XREF vdd 0 refin samp sampb ref_clk ref_buffer
 {logic_load("ref_clk", "lref")}
+* the sampler loads samp and sampb, its tank side parked at the common mode
 XSSPD vdd 0 vco_p vco_n samp sampb hold_p hold_n sspd
 VTP vco_p 0 0.8
 VTN vco_n 0 0.8
@@ -199,7 +207,7 @@ CGB gateb 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p {stop:.6e} 0 5p
+tran 20p {stop:.6e} 0 20p
 {spicerun.stats_lines()}
 wrdata pulse.txt v(gate)
 .endc
@@ -225,7 +233,7 @@ wrdata threshold.txt i(vd)
     spicerun.run(deck, "threshold", folder)
     data = spicerun.read_wrdata(folder / "threshold.txt")
     # Constant-current threshold, 100 nA per square, above the source
-    level = 100e-9 * 24 / 0.15
+    level = 100e-9 * SWITCH_W / SWITCH_L
     gate = waveform.crossings(data["v-sweep"], -data["i(vd)"], level)
     if gate.size != 1:
         raise SpiceError("switch threshold not found")
@@ -246,9 +254,10 @@ def printed(log, name):
     return float(found[-1])
 
 
-def run_vctrl(folder, vctrl, offset):
+def run_vctrl(folder, vctrl, offset, targets):
+    """One stepped run: per-cycle phase error, charge, lowest held side and lag; static error and Kpd."""
     tag = f"v{vctrl:.2f}"
-    log = spicerun.run(main_deck(folder, vctrl, offset), f"main_{tag}", folder)
+    log = spicerun.run(main_deck(folder, vctrl, offset, targets), f"main_{tag}", folder)
     (folder / "main.txt").rename(folder / f"main_{tag}.txt")
     data = spicerun.read_wrdata(folder / f"main_{tag}.txt")
     t = data["time"]
@@ -259,17 +268,15 @@ def run_vctrl(folder, vctrl, offset):
 
     instants = waveform.sampling_instants(t, data["v(xsspd.boost)"], threshold, falling=True)
     instants = instants[instants > STOP]
-    if instants.size != len(TARGETS):
-        raise SpiceError(f"{tag}: {instants.size} sampling instants after the start, expected {len(TARGETS)}")
+    if instants.size != len(targets):
+        raise SpiceError(f"{tag}: {instants.size} sampling instants after the start, expected {len(targets)}")
     rising = waveform.crossings(t, tank, 0.0, rising=True)
     period = float(np.median(np.diff(rising[rising > STOP])))
     tref = float(np.mean(np.diff(instants)))
     errors = waveform.phase_errors(instants, rising)
     charges = sampler.cycle_charges(t, data["i(vprobe)"], instants, CHARGE_LEAD, TREF)
-    held = data["v(hold_p)"] - data["v(hold_n)"]
-    lows = np.minimum(np.interp(instants + HELD_SETTLE, t, data["v(hold_p)"]),
-                      np.interp(instants + HELD_SETTLE, t, data["v(hold_n)"]))
-    lags = sampler.tracking_lag(t, tank, held, instants, LAG_SPAN, LAG_GUARD)
+    lows = sampler.held_lows(t, data["v(hold_p)"], data["v(hold_n)"], instants, HELD_SPAN)
+    lags = sampler.tracking_lag(t, tank, data["v(hold_p)"] - data["v(hold_n)"], instants, LAG_SPAN, LAG_GUARD)
     widths = sampler.pulse_widths(t[measured], data["v(gate)"][measured], spicerun.vdd() / 2)
     rows = "".join(",".join(f"{value:.6e}" for value in row) + "\n"
                    for row in zip(errors, charges, lows, lags))
@@ -282,35 +289,39 @@ def run_vctrl(folder, vctrl, offset):
     cpu = cpu_seconds(log)
     for error, charge, low, lag in zip(errors, charges, lows, lags):
         print(f"# {tag}: phase error {error * 1e12:7.1f} ps, charge {charge * 1e15:8.3f} fC, "
-              f"lower held side {low:.3f} V, tracking lag {lag * 1e12:.2f} ps")
+              f"lowest held side {low:.3f} V, tracking lag {lag * 1e12:.2f} ps")
     print(f"# {tag}: tank common mode {common:.3f} V, switch gate threshold {threshold:.3f} V, "
           f"oscillator {1 / period / 1e9:.5f} GHz, reference {1 / tref / 1e6:.4f} MHz, "
           f"vctrl at the end {data['v(vctrl)'][-1]:.4f} V, gate pulse {np.mean(widths) * 1e9:.3f} ns")
     print(f"# {tag}: static error {static * 1e12:+.2f} ps (signed), Kpd {gain * 1e6:.3f} uA/rad at code {PW_CODE}, "
-          f"{cpu:.1f} CPU s, {cpu / (t[-1] / TREF):.1f} CPU s a reference cycle")
-    return {"static": static, "gain": gain, "lag": float(np.mean(lags)), "cpu": cpu,
-            "low": sampler.held_low_at(errors, lows, period, LOW_AT), "width": float(np.mean(widths))}
+          f"{cpu:.1f} CPU s, {cpu / (t[-1] / TREF):.1f} CPU s a reference cycle, {t.size} time points")
+    result = {"static": static, "gain": gain, "lag": float(np.mean(lags)), "cpu": cpu}
+    if max(map(abs, targets)) * TREF / N > LOW_AT:
+        result["low"] = sampler.held_low_at(errors, lows, period, LOW_AT)
+    return result
 
 
 def main():
     folder = spicerun.workdir(NAME)
     seed = os.environ.get("SIGNOFF_SEED", "")
-    # A mismatch sample feeds only the static error row, so it runs the middle of the control range alone
     vctrls = (SAMPLE_VCTRL,) if seed else VCTRLS
     print(f"# corner {spicerun.corner()}, " + (f"mismatch sample, seed {seed}" if seed else "no mismatch")
           + ", vctrl " + ", ".join(f"{v} V" for v in vctrls))
 
     offset = switch_threshold(folder, THRESHOLD_GUESS_CM)
-    results = {v: run_vctrl(folder, v, offset) for v in vctrls}
+    results = {v: run_vctrl(folder, v, offset, TARGETS if v == SAMPLE_VCTRL and not seed else NEAR_TARGETS)
+               for v in vctrls}
     cpu = sum(r["cpu"] for r in results.values())
 
     for vctrl, result in results.items():
         spicerun.figure("static_error_ps", abs(result["static"]) * 1e12)
     for vctrl, result in results.items():
+        print(f"# vctrl {vctrl} V: static error {result['static'] * 1e12:+.2f} ps (signed)")
         tag = f"{vctrl:.2f}".replace(".", "p")
         spicerun.figure(f"lag_ps_{tag}", result["lag"] * 1e12)
         spicerun.figure(f"kpd_ua_rad_{tag}", result["gain"] * 1e6)
-        spicerun.figure(f"held_low_v_{tag}", result["low"])
+        if "low" in result:
+            spicerun.figure(f"held_low_v_{tag}", result["low"])
 
     if not seed:
         log = spicerun.run(pulse_deck(folder), "widths", folder)

@@ -1,40 +1,43 @@
 * Sub-sampling phase detector: track on samp high, hold from its falling edge
 .subckt sspd vdd vss vco_p vco_n samp sampb hold_p hold_n
 
-* The switch gates are boosted to about 1.2 vdd while tracking, so the switches can be half as
-* wide for a lower resistance. Each booster precharges its capacitor to vdd while its switches
-* hold, then samp lifts the bottom plate and the top shares its charge with the switch gates. The
-* falling samp edge pulls the gates down through the same capacitor, so the sampling edge is
-* still set by samp, and the pulldown finishes the job once sampb rises. Nodes above vdd see only
-* thick-oxide devices, and their n-well follows the higher of vdd and the capacitor top.
+* The switch gates are boosted to about 1.25 vdd while tracking, so narrower switches track
+* with less resistance. Each booster precharges its capacitor to vdd while its switches hold,
+* then the buffered samp edge lifts the bottom plate and the top shares its charge with the switch
+* gates. As the buffered edge falls it empties the gates through XNF, about 70 mV/ps through the
+* threshold. Devices whose gate oxide would see more than vdd are thick-oxide, and their n-well
+* follows the higher of vdd and the capacitor top. The switches see at most 1.93 V from gate to
+* tank side (ff), and XNF keeps its gate at vdd.
 
 * main switches, drain on the hold side
-XM1 hold_p boost vco_p vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 100 ohm at ss with 0.75 V of overdrive
-XM2 hold_n boost vco_n vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 100 ohm at ss with 0.75 V of overdrive
+XM1 hold_p boost vco_p vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 70 ohm at ss, 2.9 ps of tracking lag on about 40 fF
+XM2 hold_n boost vco_n vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 70 ohm at ss, 2.9 ps of tracking lag on about 40 fF
 
 * main booster
-XCB boost_top sampd sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 90 fF against about 75 fF of gates and junctions, 1.2 vdd
+XCB boost_top sampd sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 90 fF against about 75 fF of gates and junctions
 XPP boost_top sampd vdd boost_well sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ precharge within 1 ns
 XPS boost sampb boost_top boost_well sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ shares the charge within 200 ps
 XPW1 boost_well boost_top vdd boost_well sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ well to vdd while the top is low
 XPW2 boost_well vdd boost_top boost_well sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ well to the top while it is boosted
 XNF boost vdd sampd vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ off while sampd is high, empties the gates into it as it falls
+
+* local buffer, so the booster and the falling gates load samp with one inverter
 XIP1 samp_n samp vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ fast rise into the driver
 XIN1 samp_n samp vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XIP2 sampd samp_n vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ track start, not timed
 XIN2 sampd samp_n vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=33.16 ps=41.45 $ sinks the capacitor and the gates within 20 ps
 
-* hold: switch channel and junction, pump and comparator inputs and wire, about 20 fF in all
-XL1 hold_p sampb hold_p vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the hold 0.3 V against the switch's pedestal, 1 fF while tracking
-XL2 hold_n sampb hold_n vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the hold 0.3 V against the switch's pedestal, 1 fF while tracking
+* hold: switch channel, overlap and junction about 26 fF, pump and comparator inputs 8, lift and wire 6
+XL1 hold_p sampb hold_p vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the hold back after the switch's pedestal, 2 fF while tracking
+XL2 hold_n sampb hold_n vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the hold back after the switch's pedestal, 2 fF while tracking
 C1 hold_p vss 3f $ wire, 20 um
 C2 hold_n vss 3f $ wire, 20 um
 
 * dummy sampler and its booster, tracking while the main one holds so the tank load stays constant
 XM3 dummy_p dboost vco_p vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of the main switch
 XM4 dummy_n dboost vco_n vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of the main switch
-XC3 dummy_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, the pump and comparator inputs
-XC4 dummy_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, the pump and comparator inputs
+XC3 dummy_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF for the pump and comparator inputs
+XC4 dummy_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF for the pump and comparator inputs
 XDCB dboost_top sampbd sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ copy of the main booster
 XDPP dboost_top sampbd vdd dboost_well sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XDPS dboost samp dboost_top dboost_well sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -46,12 +49,18 @@ XDIN1 sampb_n sampb vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2
 XDIP2 sampbd sampb_n vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XDIN2 sampbd sampb_n vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=33.16 ps=41.45
 
-XDL1 dummy_p samp dummy_p vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDL2 dummy_n samp dummy_n vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDL1 dummy_p samp dummy_p vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDL2 dummy_n samp dummy_n vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 C3 dummy_p vss 3f $ wire, 20 um
 C4 dummy_n vss 3f $ wire, 20 um
 C5 vco_p vss 6f $ wire, 40 um
 C6 vco_n vss 6f $ wire, 40 um
 C7 boost vss 8f $ wire, 50 um to both switches
 C8 dboost vss 8f $ wire, 50 um to both switches
+C9 sampd vss 5f $ wire, 30 um
+C10 sampbd vss 5f $ wire, 30 um
+C11 boost_top vss 3f $ wire, 20 um
+C12 dboost_top vss 3f $ wire, 20 um
+C13 samp_n vss 2f $ wire, 10 um
+C14 sampb_n vss 2f $ wire, 10 um
 .ends sspd

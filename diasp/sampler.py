@@ -100,6 +100,19 @@ def tracking_lag(t, tank, held, instants, span, guard):
     return np.array(lags)
 
 
+def held_lows(t, hold_p, hold_n, instants, span):
+    """Lowest voltage of either held side over SPAN after each sampling instant."""
+    t, hold_p = _trace(t, hold_p, "hold_p")
+    _, hold_n = _trace(t, hold_n, "hold_n")
+    lows = []
+    for instant in _finite(instants, "sampling instants"):
+        inside = (t >= instant) & (t <= instant + span)
+        if instant + span > t[-1] or np.count_nonzero(inside) < 2:
+            raise ValueError(f"the hold after {instant:.4e} s lies outside the record")
+        lows.append(min(hold_p[inside].min(), hold_n[inside].min()))
+    return np.array(lows)
+
+
 def pulse_widths(t, gate, level):
     """Width of each whole high pulse of GATE through LEVEL."""
     t, gate = _trace(t, gate, "gate")

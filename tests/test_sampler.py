@@ -94,6 +94,16 @@ def test_tracking_lag_bad_window_raises():
         sampler.tracking_lag(t, np.zeros_like(t), tank, [3 * PERIOD], 150e-12, 40e-12)
 
 
+def test_held_lows_either_side():
+    t = np.arange(0, 4e-9, 1e-12)
+    hold_p = np.where((t > 1.2e-9) & (t < 1.3e-9), 0.1, 0.5)
+    hold_n = np.where((t > 2.5e-9) & (t < 2.6e-9), -0.05, 0.4)
+    assert sampler.held_lows(t, hold_p, hold_n, [1e-9, 2e-9], 1e-9) == pytest.approx([0.1, -0.05])
+    assert sampler.held_lows(t, hold_n, hold_p, [1e-9, 2e-9], 1e-9) == pytest.approx([0.1, -0.05])
+    with pytest.raises(ValueError):
+        sampler.held_lows(t, hold_p, hold_n, [3.5e-9], 1e-9)
+
+
 def test_pulse_widths_and_table():
     t = np.arange(0, 30e-9, 1e-12)
     gate = np.where(((t > 2e-9) & (t < 2.5e-9)) | ((t > 12e-9) & (t < 13.5e-9)), 1.8, 0.0)
