@@ -16,7 +16,7 @@ XRD src_p src_n vss sky130_fd_pr__res_high_po w=2 l=325 $ 53 kohm, with 2/gm abo
 * cascode bias lines: a half-size copy of each cascode device over a triode device, so the mirror
 * devices sit about 0.2 V from the rail at every corner
 XBN1 vbn vbn nbm vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of XNA1 at half its current
-XBN2 nbm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=1.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, about 0.2 V at 10 uA
+XBN2 nbm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, 0.15 to 0.25 V at 10 uA
 XBN3 vbn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one pbias unit, 10 uA
 XBP1 vbp vbp pbm vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of XPA4 at half its current
 XBP2 pbm vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode, about 0.2 V at 10 uA
@@ -53,11 +53,12 @@ XSP4 steer_b ss_en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd
 XSN3 steer_b gate sn3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN4 sn3 ss_en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* transmission gates; only the net current of the two branches flows through them
-XTN1 out steer vctrl vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 40 mV at 20 uA net
-XTP1 out steer_b vctrl vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overlap charge near that of XTN1
-XTN2 out steer_b dump vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTP2 out steer dump vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* transmission gates, smallest width: only the net current of the two branches flows through
+* them, and their channel charge, split unevenly at each edge, is most of the zero-input charge
+XTN1 out steer vctrl vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.1 V at 20 uA net
+XTP1 out steer_b vctrl vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ carries it above vctrl 1 V
+XTN2 out steer_b dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTP2 out steer dump vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * dump follower, NMOS-input and PMOS-input unity-gain stages in parallel over vctrl 0.35 to 1.35 V;
 * long devices, because the follower's error reaches the output node as charge at each steering edge
