@@ -27,7 +27,8 @@ HALF_WIDTH = 0.02
 # varactor gate nodes (5 kohm into the coupling MIM, about 7 ns), so both ends lie 0.3 V, four time
 # constants, outside the control window, and the cycle-averaged current is then the low-frequency
 # capacitance times the slope. The gate nodes lag by about 70 mV, which the two passes cancel to
-# first order, as does any leakage. At tt a run at 7.5 mV/ns read within 0.5% of this one.
+# first order, as does any leakage. At tt a run at 7.5 mV/ns read within 0.5% of this one, and a
+# 4 MHz sine of 50 mV about 0.85 V read 0.8% lower, with 1.3 uS of loss (a zero near 100 MHz).
 RAIL = (0.05, 1.65)
 SLOPE = 10e6
 START = 40e-9
