@@ -83,6 +83,22 @@ vco bench over its time in CI
    18 ns of settling, then ramps to the other end in 4 ns, all sixteen codes in one deck for each end. That is
    141,440 steps and 143 to 174 CPU s a corner (vco bench, ``signoff sim`` at tt, ss and ff).
 
+First-cut filter against the varactor's capacitance
+   With the capacitance on vctrl measured at every corner (0.76 to 1.91 pF from the oscillator, plus 0.12 to
+   0.15 pF from the other blocks; varactor bench at tt, ss and ff), C1 60 pF and C2 3 pF give 1.44, 1.77 and
+   1.65 dB of peaking at tt, ss and ff for gain ±20 %, past the 1.5 dB row (diasp.loopcalc). With C1 at 60 pF
+   no C2 between 0.6 and 3 pF gives both at most 1.36 dB and at least 2.36 MHz. A grid search over R, C1 and C2
+   chose C1 70.9 pF and C2 2.2 pF with R 10 kΩ: 2.98 MHz and 0.90 dB at nominal, and 2.34 to 3.59 MHz with at
+   most 1.37 dB over gain ±20 %, RC 0.75 to 1.3 and the whole capacitance range (open: the budget's 2.36 to
+   3.57 MHz and 1.36 dB are missed by about 0.7 %, since the gain and RC spread alone fill that box; the locked
+   rows' 2.25 to 3.75 MHz and 1.5 dB hold).
+
+Varactor well junction outside the schematic (open)
+   The pfet model carries the varactors' source and drain junctions but not the nwell to substrate junction,
+   about 0.08 to 0.13 pF on vctrl. The kit's combined model library does not hold the ps2nw diode, so the
+   varactor bench adds it from the kit's parasitic diode model for an estimated 540 µm² well with 157 µm of
+   edge, and the schematic does not carry it yet.
+
 Bias and helper loop
 --------------------
 
