@@ -17,6 +17,7 @@ NAME = "sampler"
 CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias", "ref_buffer", "sspd", "ss_pump",
          "pulse_gen", "phase_comp", "loop_filter"]
 LEVELS = ["vco"]
+MISSING = set()
 
 N = 32
 FREF = 100e6
@@ -65,10 +66,12 @@ def leaf_includes(folder):
     text = spicerun.includes(CELLS, folder, levels=LEVELS)
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist:
-        defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text()))
+        defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
         for cell in CELLS:
-            if cell.lower() not in {name.lower() for name in defined}:
-                print(f"# {cell} is not in the bench's netlist, so circuits/{cell}.spice is included")
+            if cell.lower() not in defined:
+                if cell not in MISSING:
+                    print(f"# {cell} is not in the bench's netlist, so circuits/{cell}.spice is included")
+                    MISSING.add(cell)
                 text += f".include {spicerun.ROOT / 'circuits' / f'{cell}.spice'}\n"
     return text
 

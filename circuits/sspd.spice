@@ -27,9 +27,12 @@ XIN1 samp_n samp vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32
 XIP2 sampd samp_n vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ track start, not timed
 XIN2 sampd samp_n vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=33.16 ps=41.45 $ sinks the capacitor and the gates within 20 ps
 
+XIP3 lift sampd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lift drive, just after the gates fall
+XIN3 lift sampd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * hold: switch channel, overlap and junction about 26 fF, pump and comparator inputs 8, lift and wire 6
-XL1 hold_p sampb hold_p vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the hold back after the switch's pedestal, 2 fF while tracking
-XL2 hold_n sampb hold_n vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the hold back after the switch's pedestal, 2 fF while tracking
+XL1 hold_p lift hold_p vss sky130_fd_pr__nfet_01v8 W=2 L=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts the hold against the switch's pedestal once the switch is open, 2 fF while tracking
+XL2 hold_n lift hold_n vss sky130_fd_pr__nfet_01v8 W=2 L=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts the hold against the switch's pedestal once the switch is open, 2 fF while tracking
 C1 hold_p vss 3f $ wire, 20 um
 C2 hold_n vss 3f $ wire, 20 um
 
@@ -49,8 +52,10 @@ XDIN1 sampb_n sampb vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2
 XDIP2 sampbd sampb_n vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XDIN2 sampbd sampb_n vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=33.16 ps=41.45
 
-XDL1 dummy_p samp dummy_p vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XDL2 dummy_n samp dummy_n vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDIP3 dlift sampbd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDIN3 dlift sampbd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDL1 dummy_p dlift dummy_p vss sky130_fd_pr__nfet_01v8 W=2 L=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDL2 dummy_n dlift dummy_n vss sky130_fd_pr__nfet_01v8 W=2 L=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
 C3 dummy_p vss 3f $ wire, 20 um
 C4 dummy_n vss 3f $ wire, 20 um
 C5 vco_p vss 6f $ wire, 40 um
