@@ -25,7 +25,7 @@ TREF = 1 / FREF
 BAND = 7
 PW_CODE = 12
 VCTRLS = (0.45, 0.85, 1.25)
-SAMPLE_VCTRL = 0.85
+MIDDLE_VCTRL = 0.85
 # At 6 ps steps the static error read 1.6 ps lower, and at 8 ps 4.2 ps lower, than at 4 and 5 ps,
 # which agree within 0.01 ps (tt, vctrl 0.85 V), so the hold edge needs 5 ps.
 STEP_S = 5e-12
@@ -250,13 +250,6 @@ def cpu_seconds(log):
     return float(found[-1])
 
 
-def printed(log, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    if not found:
-        raise SpiceError(f"{name} was not printed")
-    return float(found[-1])
-
-
 def run_vctrl(folder, vctrl, offset, targets):
     """One stepped run: per-cycle phase error, charge, lowest held side and lag; static error and Kpd."""
     tag = f"v{vctrl:.2f}"
@@ -307,12 +300,12 @@ def run_vctrl(folder, vctrl, offset, targets):
 def main():
     folder = spicerun.workdir(NAME)
     seed = os.environ.get("SIGNOFF_SEED", "")
-    vctrls = (SAMPLE_VCTRL,) if seed else VCTRLS
+    vctrls = (MIDDLE_VCTRL,) if seed else VCTRLS
     print(f"# corner {spicerun.corner()}, " + (f"mismatch sample, seed {seed}" if seed else "no mismatch")
           + ", vctrl " + ", ".join(f"{v} V" for v in vctrls))
 
     offset = switch_threshold(folder, THRESHOLD_GUESS_CM)
-    results = {v: run_vctrl(folder, v, offset, TARGETS if v == SAMPLE_VCTRL and not seed else NEAR_TARGETS)
+    results = {v: run_vctrl(folder, v, offset, TARGETS if v == MIDDLE_VCTRL and not seed else NEAR_TARGETS)
                for v in vctrls}
     cpu = sum(r["cpu"] for r in results.values())
 
@@ -333,9 +326,9 @@ def main():
         widths = sampler.pulse_widths(data["time"], data["v(gate)"], spicerun.vdd() / 2)
         if widths.size != 16:
             raise SpiceError(f"{widths.size} gate pulses for 16 codes")
-        middle = results[SAMPLE_VCTRL]
+        middle = results[MIDDLE_VCTRL]
         table = sampler.kpd_table(middle["gain"], widths, PW_CODE)
-        print(f"# Kpd at vctrl {SAMPLE_VCTRL} V, scaled from code {PW_CODE} by each code's gate pulse")
+        print(f"# Kpd at vctrl {MIDDLE_VCTRL} V, scaled from code {PW_CODE} by each code's gate pulse")
         for code, (width, gain) in enumerate(zip(widths, table)):
             print(f"# code {code:2d}: pulse {width * 1e9:.3f} ns, Kpd {gain * 1e6:.3f} uA/rad")
         spicerun.figure("pulse_ns_min", widths.min() * 1e9)
