@@ -151,20 +151,21 @@ def preset(folder, fref):
     # band search keeps the nearer of its code and the neighbour
     band = BAND_FIRST
     run = measure(band, [VCTRL_START - KVCO_SPAN, VCTRL_START + KVCO_SPAN])
+    # Newton runs on this first slope: the final Kvco is measured again at the preset point
+    kvco = st.kvco_from_points(run["levels"][0], run["freqs"][0], run["levels"][1], run["freqs"][1], KVCO_SIGN)
     for _ in range(15):
         miss = float(np.mean(run["freqs"])) - target
         neighbour = band + st.band_step(miss)
         if abs(miss) <= st.BAND_STEP_HZ / 2 or not 0 <= neighbour <= 15:
             break
-        other = measure(neighbour, [VCTRL_START - KVCO_SPAN, VCTRL_START + KVCO_SPAN])
+        other = measure(neighbour, [VCTRL_START])
         if abs(float(np.mean(other["freqs"])) - target) >= abs(miss):
             break
         band, run = neighbour, other
     f_start = float(np.mean(run["freqs"]))
-    kvco = st.kvco_from_points(run["levels"][0], run["freqs"][0], run["levels"][1], run["freqs"][1], KVCO_SIGN)
     v = st.next_vctrl(VCTRL_START, f_start, target, kvco, VCTRL_LOW, VCTRL_HIGH)
 
-    # vctrl: Newton steps on the slope measured at the start vctrl
+    # vctrl: Newton steps
     f0 = f_start
     while True:
         if len(runs) >= MAX_RUNS:

@@ -38,7 +38,7 @@ THR_CODE = 8
 # The switch tracks with a few ps, so the tank is driven exactly only for WINDOW_PERIODS
 # either side of each sampling instant, at STEPS_OPEN a period; elsewhere it rests at its
 # common mode and the solver steps by up to TMAX_REST.
-WINDOW_PERIODS = 1.5
+WINDOW_PERIODS = 1.0
 WINDOW_RAMP_PERIODS = 0.25
 STEPS_OPEN = 20
 TMAX_REST = 200e-12
