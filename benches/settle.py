@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Settle bench: preset on the oscillator leaves, then 3 R*C1 of the loop on the fitted tank and dividers."""
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -43,7 +44,6 @@ WINDOW_RAMP_PERIODS = 0.25
 STEPS_OPEN = 20
 TMAX_REST = 200e-12
 DIVIDER_EDGE = 50e-12
-SAMPLE_GATE = "xpll.samp"
 
 
 def log(text):
@@ -152,10 +152,30 @@ Cwire in 0 15f
 .ends logic_load""",
               ".control", f"pre_osdi {OSDI}", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               f"tran {TMAX_REST:.4g} {t_stop:.6g} 0 {TMAX_REST:.4g}",
-              f"wrdata {name}.dat v(xpll.vco_p) v(xpll.vco_n) v({SAMPLE_GATE}) v(vctrl) v(window) "
+              f"wrdata {name}.dat v(xpll.vco_p) v(xpll.vco_n) v({fit['gate']}) v(vctrl) v(window) "
               "v(xpll.excess) v(div)",
               sr.stats_lines(), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def sampling_gate(folder):
+    """The node that drives the sampling switch gates, as seen from the bench."""
+    cell = None
+    for path in sr.cells(["sspd"], folder):
+        try:
+            cell = st.subckt(Path(path).read_text(), "sspd")
+            break
+        except ValueError:
+            continue
+    if cell is None:
+        raise sr.SpiceError("no sspd subcircuit in the netlist")
+    gate = st.switch_gate(cell)
+    top = re.sub(r"\n\+", " ", (ROOT / "circuits" / "pll.spice").read_text())
+    instances = [line for line in top.splitlines() if line.split() and line.split()[-1] == "sspd"]
+    if len(instances) != 1:
+        raise sr.SpiceError("pll.spice needs exactly one sspd instance")
+    net = st.instance_net(cell, instances[0], gate)
+    return f"xpll.{net}" if net else f"xpll.{instances[0].split()[0]}.{gate}"
 
 
 def simulate(folder, name, fit, **kwargs):
@@ -165,11 +185,11 @@ def simulate(folder, name, fit, **kwargs):
     return data
 
 
-def errors_of(data, threshold, period):
+def errors_of(data, fit, threshold):
     t = data["time"]
-    instants = st.sampling_instants(t, data[f"v({SAMPLE_GATE})"], threshold)
+    instants = st.sampling_instants(t, data[f"v({fit['gate']})"], threshold)
     rising = st.windowed_rising(t, data["v(xpll.vco_p)"] - data["v(xpll.vco_n)"], data["v(window)"])
-    return instants, st.phase_errors(instants, rising, period)
+    return instants, st.phase_errors(instants, rising, 1.0 / fit["f0"])
 
 
 def main():
@@ -179,6 +199,7 @@ def main():
     if not OSDI.exists() or OSDI.stat().st_mtime < (ROOT / "model" / "vco_window.va").stat().st_mtime:
         raise sr.SpiceError(f"{OSDI} is missing or older than its source: run make osdi")
 
+    gate = sampling_gate(folder)
     rc = filter_rc(folder)
     cycles = st.settle_cycles(rc, FREF, RC_MULTIPLE)
     log(f"loop filter R*C1 {rc * 1e9:.1f} ns at this corner, so the run lasts {cycles} reference cycles")
@@ -188,17 +209,17 @@ def main():
     coil = pr.coil_inductance(folder)
     fit = {"band": preset["band"], "f0": preset["f0"], "v0": preset["vctrl"], "kvco": preset["kvco"],
            "amplitude": preset["amplitude"], "vcm": preset["vcm"], "cwells": preset["c_wells"],
-           "div_latency": preset["div_latency"], "phase0": 0.0,
+           "div_latency": preset["div_latency"], "phase0": 0.0, "gate": gate,
            # each side sees half the coil's reactance at f0
            "rout": np.pi * preset["f0"] * coil}
     threshold = fit["vcm"] + switch_threshold(folder, fit["vcm"])
     log("fitted tank: " + ", ".join(f"{k} {fit[k]:.6g}" for k in ("f0", "v0", "kvco", "amplitude", "vcm",
                                                                      "rout", "cwells", "div_latency")))
-    log(f"sampling instant: {SAMPLE_GATE} falling through {threshold:.3f} V")
+    log(f"sampling instant: {fit['gate']} falling through {threshold:.3f} V")
 
     # probe: the tank driven throughout up to the first sampling instant
     probe = simulate(folder, "probe", fit, t_stop=FIRST_EDGE + 0.5 * TREF, window=None)
-    instants, errors = errors_of(probe, threshold, period)
+    instants, errors = errors_of(probe, fit, threshold)
     first = instants[0]
     fit["phase0"] = st.start_phase(errors[0], START_ERROR, period)
     log(f"probe: first sampling instant {first * 1e9:.4f} ns, error {errors[0] * 1e12:.2f} ps with the tank "
@@ -209,7 +230,7 @@ def main():
     window = (first - half - ramp, 2 * half, ramp)
     t_stop = first + (cycles + 0.5) * TREF
     data = simulate(folder, "settle", fit, t_stop=t_stop, window=window)
-    instants, errors = errors_of(data, threshold, period)
+    instants, errors = errors_of(data, fit, threshold)
     if instants.size < cycles:
         raise sr.SpiceError(f"only {instants.size} sampling instants for {cycles} cycles")
     st.check_windows(instants, window, TREF)

@@ -223,3 +223,34 @@ def check_windows(instants, window, period):
     if np.any(outside):
         bad = np.flatnonzero(outside)[0]
         raise ValueError(f"sampling instant {instants[bad]:.6g} s lies outside its window")
+
+
+def subckt(text, name):
+    """The text of subcircuit NAME in a netlist, with continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", joined, re.S | re.M | re.I)
+    if not found:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    return found.group(0)
+
+
+def switch_gate(text, tank="vco_p", hold="hold_p"):
+    """Gate node of the one MOS switch between TANK and HOLD in a subcircuit's text."""
+    gates = []
+    for line in text.splitlines()[1:]:
+        words = line.split("$")[0].split()
+        if len(words) >= 6 and words[0][0] in "xXmM" and {words[1], words[3]} == {tank, hold}:
+            gates.append(words[2])
+    if len(gates) != 1:
+        raise ValueError(f"{len(gates)} switches between {tank} and {hold}, need exactly one")
+    return gates[0]
+
+
+def instance_net(subckt_text, instance_line, node):
+    """The net that NODE of a subcircuit reaches through INSTANCE_LINE, or None if NODE is internal."""
+    ports = subckt_text.splitlines()[0].split()[2:]
+    ports = [p for p in ports if "=" not in p and p.lower() != "params:"]
+    nets = instance_line.split()[1:1 + len(ports)]
+    if len(nets) != len(ports):
+        raise ValueError("instance and subcircuit port counts differ")
+    return nets[ports.index(node)] if node in ports else None

@@ -221,3 +221,36 @@ def test_spice_numbers():
     assert settle.spice_number("35fF") == pytest.approx(35e-15)
     with pytest.raises(ValueError):
         settle.spice_number("{lcoil}")
+
+
+# sampling switch gate from the netlist
+
+SSPD = """* sampler
+.subckt sspd vdd vss vco_p vco_n samp sampb hold_p hold_n
+XM1 hold_p boost vco_p vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 $ main switch
+XM2 hold_n boost vco_n vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15
+XM3 dummy_p dboost vco_p vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15
+.ends sspd
+.subckt other a b
+.ends other
+"""
+
+
+def test_switch_gate_internal_and_port():
+    cell = settle.subckt(SSPD, "sspd")
+    assert settle.switch_gate(cell) == "boost"
+    line = "xsspd vdd vss vco_p vco_n samp sampb hold_p hold_n sspd"
+    assert settle.instance_net(cell, line, "boost") is None
+    ported = cell.replace("XM1 hold_p boost", "XM1 hold_p samp")
+    assert settle.switch_gate(ported) == "samp"
+    assert settle.instance_net(ported, line.replace(" samp ", " samp_top "), "samp") == "samp_top"
+
+
+def test_switch_gate_ambiguous_or_missing_fails():
+    cell = settle.subckt(SSPD, "sspd")
+    with pytest.raises(ValueError):
+        settle.switch_gate(cell.replace("XM3 dummy_p", "XM3 hold_p"))
+    with pytest.raises(ValueError):
+        settle.switch_gate(cell.replace("XM1 hold_p", "XM1 held_p"))
+    with pytest.raises(ValueError):
+        settle.subckt(SSPD, "nosuch")
