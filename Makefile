@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # benches started by signoff call python3, so the environment's comes first on PATH
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps osdi test lock sim check signoff pending corners loop-case plots clean need-corner
+.PHONY: all deps osdi test lock sim check signoff pending corners crossings loop-case plots clean need-corner
 
 all: osdi
 
@@ -54,11 +54,54 @@ pending:
 check: test signoff pending
 
 # block benches at every corner, outside CI; the record is doc/corners.txt
+# Each bench runs in its own folder under build/corners, and a failing bench is recorded
+# and the rest still run, so the target exits non-zero only after the whole record is written.
 corners: deps osdi
-	@set -e; { echo "# written by 'make corners' (benches/*.py at tt, ss and ff, schematic)"; \
+	@failed=""; \
+	{ echo "# written by 'make corners' (benches/{bias,fll,peak,divider,outbuf}.py at tt, ss and ff, schematic)"; \
+	  changes=$$(git status --short circuits/ | tr '\n' ' '); \
+	  echo "# commit $$(git log -1 --format=%h); circuits/ against it: $${changes:-unchanged}"; \
+	  echo "# each run ends with 'completed' (exit 0, figures above it) or 'FAILED' and the bench's last line"; \
 	  for corner in tt ss ff; do for bench in bias fll peak divider outbuf; do \
-	  echo "== $$bench $$corner"; SIGNOFF_CORNER=$$corner $(PYTHON) benches/$$bench.py; done; done; } \
-	  > doc/corners.txt 2>&1 || { tail -20 doc/corners.txt; exit 1; }
+	    folder=$(CURDIR)/build/corners/$$corner/$$bench; mkdir -p $$folder; \
+	    echo "== $$bench $$corner"; \
+	    env -u SIGNOFF_VDD -u SIGNOFF_TEMP -u SIGNOFF_HEADER -u SIGNOFF_NETLIST \
+	      SIGNOFF_CORNER=$$corner SIGNOFF_DIR=$$folder $(PYTHON) benches/$$bench.py > $$folder/bench.out 2>&1; \
+	    status=$$?; cat $$folder/bench.out; \
+	    if [ $$status -eq 0 ]; then echo "-- $$bench $$corner: completed"; \
+	    else echo "-- $$bench $$corner: FAILED, exit $$status: $$(grep -v '^ *$$' $$folder/bench.out | tail -1)"; \
+	      failed="$$failed $$bench/$$corner"; fi; \
+	  done; done; \
+	  if [ -n "$$failed" ]; then echo "# failed:$$failed"; else echo "# every run completed"; fi; \
+	} > doc/corners.txt; \
+	grep -e '^-- ' -e '^# failed' doc/corners.txt; test -z "$$failed"
+
+# block benches at the crossings of the operating range that the corners leave out; the
+# record is doc/crossings.txt, written and judged the same way as doc/corners.txt
+crossings: deps osdi
+	@failed=""; \
+	{ echo "# written by 'make crossings' (benches/{bias,fll,peak,divider,outbuf,vco}.py at ss -40 C 1.71 V, ff 125 C 1.71 V, tt -40 C 1.71 V and tt 125 C 1.89 V, schematic)"; \
+	  changes=$$(git status --short circuits/ | tr '\n' ' '); \
+	  echo "# commit $$(git log -1 --format=%h); circuits/ against it: $${changes:-unchanged}"; \
+	  echo "# each run ends with 'completed' (exit 0, figures above it) or 'FAILED' and the bench's last line"; \
+	  for point in ss,-40,1.71 ff,125,1.71 tt,-40,1.71 tt,125,1.89; do \
+	    set -- $$(echo $$point | tr , ' '); corner=$$1; temp=$$2; supply=$$3; \
+	    for bench in bias fll peak divider outbuf vco; do \
+	      folder=$(CURDIR)/build/crossings/$$corner$$temp-$$supply/$$bench; mkdir -p $$folder; \
+	      echo "== $$bench $$corner $$temp C $$supply V"; \
+	      env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST SIGNOFF_CORNER=$$corner SIGNOFF_TEMP=$$temp SIGNOFF_VDD=$$supply \
+	        SIGNOFF_DIR=$$folder $(PYTHON) benches/$$bench.py > $$folder/bench.out 2>&1; \
+	      status=$$?; cat $$folder/bench.out; \
+	      if [ $$status -eq 0 ]; then echo "-- $$bench $$corner $$temp C $$supply V: completed"; \
+	      else echo "-- $$bench $$corner $$temp C $$supply V: FAILED, exit $$status: $$(grep -v '^ *$$' $$folder/bench.out | tail -1)"; \
+	        failed="$$failed $$bench/$$corner/$${temp}C/$${supply}V"; fi; \
+	    done; \
+	  done; \
+	  changes=$$(git status --short circuits/ | tr '\n' ' '); \
+	  echo "# at the end, commit $$(git log -1 --format=%h); circuits/ against it: $${changes:-unchanged}"; \
+	  if [ -n "$$failed" ]; then echo "# failed:$$failed"; else echo "# every run completed"; fi; \
+	} > doc/crossings.txt; \
+	grep -e '^-- ' -e '^# failed' doc/crossings.txt; test -z "$$failed"
 
 # review finding R8: the loop bench started 5 mV off the refined preset, by hand
 loop-case: deps osdi need-corner
