@@ -133,7 +133,7 @@ def deck(folder, name, fit, *, t_stop, window):
              "Cpad refin 0 1p",
              "* sampling window of the fitted tank, locked to the reference"]
     if window is None:
-        lines.append("Vwindow window 0 1")
+        lines.append("Vwindow window 0 0")
     else:
         start, width, ramp = window
         lines.append(f"Vwindow window 0 PULSE(0 1 {start:.6g} {ramp:.4g} {ramp:.4g} {width:.6g} {TREF:.6g})")
@@ -185,9 +185,11 @@ def simulate(folder, name, fit, **kwargs):
     return data
 
 
-def errors_of(data, fit, threshold):
+def errors_of(data, fit, threshold, start):
+    """Sampling instants after START and their phase errors."""
     t = data["time"]
     instants = st.sampling_instants(t, data[f"v({fit['gate']})"], threshold)
+    instants = instants[instants > start]
     rising = st.windowed_rising(t, data["v(xpll.vco_p)"] - data["v(xpll.vco_n)"], data["v(window)"])
     return instants, st.phase_errors(instants, rising, 1.0 / fit["f0"])
 
@@ -217,20 +219,20 @@ def main():
                                                                      "rout", "cwells", "div_latency")))
     log(f"sampling instant: {fit['gate']} falling through {threshold:.3f} V")
 
-    # probe: the tank driven throughout up to the first sampling instant
-    probe = simulate(folder, "probe", fit, t_stop=FIRST_EDGE + 0.5 * TREF, window=None)
-    instants, errors = errors_of(probe, fit, threshold)
-    first = instants[0]
-    fit["phase0"] = st.start_phase(errors[0], START_ERROR, period)
-    log(f"probe: first sampling instant {first * 1e9:.4f} ns, error {errors[0] * 1e12:.2f} ps with the tank "
-        f"at phase zero; {probe['cpu_s']:.1f} CPU s, {probe['steps']} steps")
+    # Probe with the tank at rest: the sampling instants follow the reference, and the booster
+    # of the switch gates may need one reference cycle, so the window is anchored on the last one.
+    probe = simulate(folder, "probe", fit, t_stop=FIRST_EDGE + 1.5 * TREF, window=None)
+    anchor = st.sampling_instants(probe["time"], probe[f"v({gate})"], threshold)[-1]
+    fit["phase0"] = st.start_phase(st.tank_error(anchor, fit["f0"], 0.0), START_ERROR, period)
+    log(f"probe: sampling instant {anchor * 1e9:.4f} ns anchors the window; {probe['cpu_s']:.1f} CPU s, "
+        f"{probe['steps']} steps")
 
     half = WINDOW_PERIODS * period
     ramp = WINDOW_RAMP_PERIODS * period
-    window = (first - half - ramp, 2 * half, ramp)
-    t_stop = first + (cycles + 0.5) * TREF
+    window = (anchor - half - ramp, 2 * half, ramp)
+    t_stop = anchor + (cycles + 0.5) * TREF
     data = simulate(folder, "settle", fit, t_stop=t_stop, window=window)
-    instants, errors = errors_of(data, fit, threshold)
+    instants, errors = errors_of(data, fit, threshold, anchor - 0.5 * TREF)
     if instants.size < cycles:
         raise sr.SpiceError(f"only {instants.size} sampling instants for {cycles} cycles")
     st.check_windows(instants, window, TREF)

@@ -208,6 +208,15 @@ def start_phase(measured, wanted, period):
     return float((shift + 0.5) % 1.0 - 0.5)
 
 
+def tank_error(t_instant, f0, phase0):
+    """Phase error at an instant of a tank whose rising crossings fall where f0*t + phase0 is whole."""
+    _finite(t_instant, f0, phase0)
+    if f0 <= 0:
+        raise ValueError("f0 must be positive")
+    cycles = f0 * t_instant + phase0
+    return float(((cycles + 0.5) % 1.0 - 0.5) / f0)
+
+
 def sampling_instants(t, v_gate, threshold):
     """Times where the sampling switch gate falls through THRESHOLD: the switch opens."""
     return wf.sampling_instants(t, v_gate, threshold, falling=True)

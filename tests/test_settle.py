@@ -254,3 +254,14 @@ def test_switch_gate_ambiguous_or_missing_fails():
         settle.switch_gate(cell.replace("XM1 hold_p", "XM1 held_p"))
     with pytest.raises(ValueError):
         settle.subckt(SSPD, "nosuch")
+
+
+def test_tank_error_and_start_phase_together():
+    instant = 12.4137e-9
+    for wanted in (50e-12, -50e-12):
+        shift = settle.start_phase(settle.tank_error(instant, F0, 0.0), wanted, PERIOD)
+        assert settle.tank_error(instant, F0, shift) == pytest.approx(wanted, abs=1e-15)
+    # a crossing 30 ps before the instant: the oscillator leads
+    assert settle.tank_error(1e-9 + 30e-12, F0, -F0 * 1e-9) == pytest.approx(30e-12, abs=1e-15)
+    with pytest.raises(ValueError):
+        settle.tank_error(1e-9, 0.0, 0.0)
