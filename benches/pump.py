@@ -5,6 +5,8 @@ The charge per cycle is the integral, over each reference period, of the current
 sense source between the pump's vctrl port and the loop filter. Every current the pump puts on
 vctrl is counted (steering switches, their edges and the dump follower's inputs), and the filter
 still sets vctrl, whereas its change over a few cycles would have to be split between C2 and R1-C1.
+The held difference stands for the whole cycle here, while in the loop the hold lasts half a cycle
+and the pump follows the tank in the other half, so the dump follower carries more load here.
 """
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -231,7 +233,7 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(lambda run: spicerun.run(tran_deck(folder, run[1], run[2], run[0]), run[0], folder), runs))
 
-    zero = []
+    zero, nominal = [], []
     for name, schedule, vctrl in runs:
         charges, widths, _ = measure(folder, name, schedule)
         picked = {}
@@ -244,12 +246,13 @@ def main():
         plus = np.array([charge for _, charge, _ in picked["plus"]])
         minus = np.array([charge for _, charge, _ in picked["minus"]])
         per_volt = pump.transconductance(plus, minus, STEP)
+        codes = [code for code, _, _ in picked["plus"]]
+        nominal.append(per_volt[codes.index(NOMINAL_CODE)])
+        print(f"# vctrl {vctrl:.2f} V, code {NOMINAL_CODE}: {nominal[-1] * 1e15:.3f} fC/V")
         if name == "pump_main":
             main_per_volt = per_volt
             gate = np.array([width for _, _, width in picked["plus"]])
             off = [charge for _, charge, _ in picked["off"]]
-        else:
-            print(f"# vctrl {vctrl:.2f} V, code {NOMINAL_CODE}: {per_volt[0] * 1e15:.3f} fC/V")
 
     # gain per code at vctrl 0.85 V
     per_volt = main_per_volt
@@ -265,6 +268,7 @@ def main():
     spicerun.figure("charge_off_fc", abs(pump.worst_magnitude(off)[0]) * 1e15)
     spicerun.figure("gm_ua_per_v", centre * 1e6)
     spicerun.figure("gm_spread_pct", pump.spread_pct(table))
+    spicerun.figure("kpd_vctrl_spread_pct", pump.spread_pct(nominal))
     spicerun.figure("filter_r_kohm", resistance * 1e-3)
     spicerun.figure("gm_r", centre * resistance)
     spicerun.figure("i_pump_ua", spicerun.printed(log, "ipump_supply") * 1e6)
