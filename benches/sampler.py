@@ -117,7 +117,9 @@ def main_deck(folder, vctrl, threshold_offset, targets):
     last_edge = FIRST_EDGE + START_PERIOD
     cycles = cycle_control(targets[0], f"{STOP + 1e-9:.6g}", vdd)
     cycles += "".join(cycle_control(target, f"edge + {TREF:.6g}", vdd) for target in targets[1:])
-    stop = STOP + 1.5e-9 + len(targets) * (TREF + 0.35e-9)
+    # The run ends at a pause after the last cycle, well short of the analysis' own stop time: a
+    # mismatch sample once failed with a 1e-23 s step while landing on that stop time.
+    stop = STOP + 5e-9 + len(targets) * (TREF + 0.35e-9)
     return f"""* {NAME} bench, vctrl {vctrl} V
 {leaf_includes(folder)}
 .option method=trap rshunt=1e10
@@ -168,7 +170,9 @@ let level = cm + {threshold_offset:.6f}
 meas tran ts when v(xsspd.boost)=$&level fall=last
 let delay = ts - {last_edge:.6g}
 print tosc delay
-{cycles}delete all
+{cycles}let finish = edge + delay + {TREF + 0.1e-9:.6g}
+delete all
+stop when time > $&finish
 resume
 {spicerun.stats_lines()}
 wrdata main.txt v(vco_p) v(vco_n) v(xsspd.boost) v(hold_p) v(hold_n) i(vprobe) v(gate) v(vctrl)
