@@ -1,14 +1,15 @@
 * Sub-sampling phase detector: track on samp high, hold from its falling edge
 .subckt sspd vdd vss vco_p vco_n samp sampb hold_p hold_n
 
-* The switch gates are boosted to about 1.25 vdd while tracking, so narrower switches track
+* The switch gates are boosted to 1.17 to 1.26 vdd while tracking, so narrower switches track
 * with less resistance. Each booster precharges its capacitor to vdd while its switches hold,
-* then the buffered samp edge lifts the bottom plate and the top shares its charge with the switch
-* gates. As the buffered edge falls it empties the gates through XNF, about 70 mV/ps through the
-* threshold. Devices whose gate oxide would see more than vdd are thick-oxide, and their n-well
-* follows the higher of vdd and the capacitor top. The switches see at most 1.93 V from gate to
-* tank side (ff), and XNF keeps its gate at vdd. The switches' pedestal pulls both held sides
-* down about 0.4 V, and the lift devices, driven just after the gates fall, bring them back up.
+* then the buffered samp edge lifts the bottom plate and the top shares its charge with the
+* switch gates. As the buffered edge falls it empties the gates through XNF, 50 to 100 mV/ps
+* through the threshold from ss to ff. Devices whose gate oxide would see more than vdd are
+* thick-oxide, and their n-well follows the higher of vdd and the capacitor top. The switches
+* see at most 1.89 V from gate to tank side, and XNF keeps its gate at vdd. The switches'
+* pedestal pulls both held sides down about 0.4 V, and the lift devices, driven just after the
+* gates fall, bring them back up.
 
 * main switches, drain on the hold side
 XM1 hold_p boost vco_p vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 70 ohm at ss, 2.9 ps of tracking lag on about 40 fF
