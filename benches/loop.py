@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import preset as pr  # noqa: E402
 import spicerun as sr  # noqa: E402
 from sampler import switch_threshold  # noqa: E402
+from settle import sampling_gate  # noqa: E402
 from diasp import waveform as wf  # noqa: E402
 
 LEAVES = ["coil", "vco_core", "vco_varactor", "vco_bank", "ref_buffer", "sspd", "ss_pump", "pulse_gen",
@@ -37,8 +38,6 @@ THR_CODE = 8
 TEN = 10
 STEPS_PER_CYCLE = 100
 
-# sampling instant: the switch gate falls through tank common mode plus threshold
-SAMPLE_GATE = "xpll.samp"
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -52,7 +51,7 @@ def bits(code, width=4):
     return [(code >> k) & 1 for k in range(width)]
 
 
-def deck(folder, title, *, band, t_stop, ref_delay, vctrl_ic, save="full"):
+def deck(folder, title, *, band, t_stop, ref_delay, vctrl_ic, gate, save="full"):
     """One run of the whole PLL with vctrl on the filter from vctrl_ic."""
     vdd = sr.vdd()
     codes = {f"band{k}": b for k, b in enumerate(bits(band))}
@@ -98,7 +97,7 @@ def deck(folder, title, *, band, t_stop, ref_delay, vctrl_ic, save="full"):
         "XMHN vctrl hold_n hold_tap 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "XMHP vctrl hold_p hold_tap vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58",
     ]
-    probes = ["v(xpll.vco_p)", "v(xpll.vco_n)", f"v({SAMPLE_GATE})", "v(vctrl)", "v(div)"]
+    probes = ["v(xpll.vco_p)", "v(xpll.vco_n)", f"v({gate})", "v(vctrl)", "v(div)"]
     if save == "full":
         probes += ["v(outp)", "v(outn)", "i(Vdd)"]
     tmax = TVCO / STEPS_PER_CYCLE
@@ -135,14 +134,15 @@ def tank(data):
     return data["time"], data["v(xpll.vco_p)"] - data["v(xpll.vco_n)"]
 
 
-def sampling_instants(data, threshold):
+def sampling_instants(data, threshold, gate):
+    """The switch gate falling through the tank common mode plus the switch threshold."""
     t = data["time"]
-    return wf.sampling_instants(t, data[f"v({SAMPLE_GATE})"], threshold, falling=True)
+    return wf.sampling_instants(t, data[f"v({gate})"], threshold, falling=True)
 
 
-def errors_at(data, threshold):
+def errors_at(data, threshold, gate):
     t, v = tank(data)
-    instants = sampling_instants(data, threshold)
+    instants = sampling_instants(data, threshold, gate)
     rising = wf.crossings(t, v, 0.0, rising=True)
     keep = (instants > rising[0] + TVCO) & (instants < rising[-1] - TVCO)
     return instants[keep], wf.phase_errors(instants[keep], rising)
@@ -157,22 +157,23 @@ def start_delay(first, measured, start=START_ERROR):
     return first + wrap(start - measured)
 
 
-def probe_run(folder, band, v0, threshold):
+def probe_run(folder, band, v0, threshold, gate):
     """Up to the first sampling instant, exactly as the real run: that instant's phase error."""
     first = STARTUP
     data = simulate(folder, "probe", band=band, vctrl_ic=v0, t_stop=first + 0.5 * TREF, ref_delay=first,
-                    save="tank")
-    _, errors = errors_at(data, threshold)
+                    gate=gate, save="tank")
+    _, errors = errors_at(data, threshold, gate)
     cycles = data["time"][-1] / TREF
     return first, errors[0], data["cpu_s"] / cycles
 
 
-def locked_run(folder, name, band, v0, threshold, cycles, probe, start):
+def locked_run(folder, name, band, v0, threshold, gate, cycles, probe, start):
     """From the preset with START of phase, CYCLES reference cycles."""
     first, measured, _ = probe
     delay = start_delay(first, measured, start)
-    data = simulate(folder, name, band=band, vctrl_ic=v0, t_stop=delay + (cycles + 0.7) * TREF, ref_delay=delay)
-    instants, errors = errors_at(data, threshold)
+    data = simulate(folder, name, band=band, vctrl_ic=v0, t_stop=delay + (cycles + 0.7) * TREF, ref_delay=delay,
+                    gate=gate)
+    instants, errors = errors_at(data, threshold, gate)
     if len(errors) < cycles + 1:
         raise sr.SpiceError(f"{name}: only {len(errors)} sampling instants for {cycles} cycles")
     np.savetxt(folder / f"{name}_errors.csv", np.column_stack([instants, errors]), delimiter=",",
@@ -217,17 +218,18 @@ def main():
         v0 += 0.005
         log("case vctrl_offset: the loop starts 5 mV above the refined preset")
     threshold = vcm + switch_threshold(folder, vcm)
-    log(f"sampling instant: {SAMPLE_GATE} falling through {threshold:.3f} V "
+    gate = sampling_gate(folder)
+    log(f"sampling instant: {gate} falling through {threshold:.3f} V "
         f"(tank common mode {vcm:.3f} V plus the switch threshold)")
 
     # one probe serves both starts: it fixes the error at the first sampling instant
-    probe = probe_run(folder, band, v0, threshold)
+    probe = probe_run(folder, band, v0, threshold, gate)
     per_cycle = probe[2]
     log(f"whole transistor deck: {per_cycle:.1f} CPU s per reference cycle")
 
     cpu = 0.0
     for start, name in ((START_ERROR, "plus"), (-START_ERROR, "minus")):
-        data, instants, errors = locked_run(folder, f"ten_{name}", band, v0, threshold, TEN, probe=probe,
+        data, instants, errors = locked_run(folder, f"ten_{name}", band, v0, threshold, gate, TEN, probe=probe,
                                             start=start)
         cpu += data["cpu_s"]
         counts, div_counts, ratio, power = ten_cycle_figures(data, instants, errors)

@@ -15,6 +15,7 @@ def load_bench():
 
 
 loop = load_bench()
+GATE = "xpll.xsspd.boost"
 
 
 # phase wrap into one oscillator period
@@ -39,28 +40,28 @@ def tank_record(error, gate_drop=1.0):
     phase = 2 * np.pi * (t - (instants[0] - error)) / loop.TVCO
     gate = np.where((t % loop.TREF) < loop.TREF / 2, 1.8, 0.0)
     return {"time": t, "v(xpll.vco_p)": 0.8 + 0.5 * np.sin(phase), "v(xpll.vco_n)": 0.8 - 0.5 * np.sin(phase),
-            f"v({loop.SAMPLE_GATE})": gate * gate_drop}
+            f"v({GATE})": gate * gate_drop}
 
 
 @pytest.mark.parametrize("error", [30e-12, -30e-12])
 def test_errors_keep_their_sign(error):
-    _, errors = loop.errors_at(tank_record(error), 0.9)
+    _, errors = loop.errors_at(tank_record(error), 0.9, GATE)
     assert errors.size >= 2
     assert np.allclose(errors, error, atol=1e-12)
 
 
 def test_errors_fail_without_gate_edges():
     with pytest.raises(ValueError):
-        loop.errors_at(tank_record(30e-12, gate_drop=0.0), 0.9)
+        loop.errors_at(tank_record(30e-12, gate_drop=0.0), 0.9, GATE)
 
 
 def test_reference_delay_moves_the_error_the_right_way():
     """A later sampling instant, with the tank unchanged, reads a larger error."""
     early = tank_record(10e-12)
     late = dict(early)
-    late[f"v({loop.SAMPLE_GATE})"] = np.interp(early["time"] - 20e-12, early["time"], early[f"v({loop.SAMPLE_GATE})"])
-    _, before = loop.errors_at(early, 0.9)
-    _, after = loop.errors_at(late, 0.9)
+    late[f"v({GATE})"] = np.interp(early["time"] - 20e-12, early["time"], early[f"v({GATE})"])
+    _, before = loop.errors_at(early, 0.9, GATE)
+    _, after = loop.errors_at(late, 0.9, GATE)
     assert np.allclose(after - before, 20e-12, atol=1e-12)
 
 
