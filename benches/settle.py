@@ -43,6 +43,10 @@ WINDOW_PERIODS = 1.0
 WINDOW_RAMP_PERIODS = 0.25
 STEPS_OPEN = 20
 TMAX_REST = 200e-12
+# The switch gates fall through their threshold in 30 to 40 ps, so steps of STEP_FINE within
+# FINE_SPAN of each instant time the opening (and the charge it injects) within a fraction of a ps.
+STEP_FINE = 2e-12
+FINE_SPAN = 60e-12
 DIVIDER_EDGE = 50e-12
 
 
@@ -115,7 +119,8 @@ def deck(folder, name, fit, *, t_stop, window):
     codes.update({f"thr{k}": b for k, b in enumerate(bits(THR_CODE))})
     codes.update(en=1, preset=0, fll_en=0, ss_en=1, cal=0, sel=0)
     tank = {k: fit[k] for k in ("f0", "v0", "kvco", "amplitude", "vcm", "rout", "phase0", "cwells")}
-    tank["step_open"] = 1.0 / fit["f0"] / STEPS_OPEN
+    tank.update(step_open=1.0 / fit["f0"] / STEPS_OPEN, step_fine=STEP_FINE, t_ref=TREF,
+                t_sample=fit.get("t_sample", 0.0), fine_span=FINE_SPAN if "t_sample" in fit else 0.0)
     rise = 0.3e-9 / 0.8
     lines = [f"* {name}: loop on the fitted tank and dividers", sr.includes(SAMPLE_CELLS, folder),
              f".include {DIVIDER}",
@@ -221,11 +226,15 @@ def main():
 
     # Probe with the tank at rest: the sampling instants follow the reference, and the booster
     # of the switch gates may need one reference cycle, so the window is anchored on the last one.
-    probe = simulate(folder, "probe", fit, t_stop=FIRST_EDGE + 1.5 * TREF, window=None)
-    anchor = st.sampling_instants(probe["time"], probe[f"v({gate})"], threshold)[-1]
+    # A second probe with fine steps around that instant times it exactly.
+    probe_cpu = 0.0
+    for name in ("probe_coarse", "probe"):
+        probe = simulate(folder, name, fit, t_stop=FIRST_EDGE + 1.5 * TREF, window=None)
+        fit["t_sample"] = st.sampling_instants(probe["time"], probe[f"v({gate})"], threshold)[-1]
+        probe_cpu += probe["cpu_s"]
+    anchor = fit["t_sample"]
     fit["phase0"] = st.start_phase(st.tank_error(anchor, fit["f0"], 0.0), START_ERROR, period)
-    log(f"probe: sampling instant {anchor * 1e9:.4f} ns anchors the window; {probe['cpu_s']:.1f} CPU s, "
-        f"{probe['steps']} steps")
+    log(f"probe: sampling instant {anchor * 1e9:.4f} ns anchors the window; {probe_cpu:.1f} CPU s")
 
     half = WINDOW_PERIODS * period
     ramp = WINDOW_RAMP_PERIODS * period
@@ -243,8 +252,8 @@ def main():
     run_cycles = data["time"][-1] / TREF
     log(f"settling run: {instants.size} sampling instants, {data['cpu_s']:.0f} CPU s, {data['steps']} steps, "
         f"{data['cpu_s'] / run_cycles:.2f} CPU s and {data['steps'] / run_cycles:.0f} steps a reference cycle")
-    total = preset["cpu_s"] + probe["cpu_s"] + data["cpu_s"]
-    log(f"bench: {total:.0f} CPU s in ngspice ({preset['cpu_s']:.0f} preset, {probe['cpu_s']:.0f} probe, "
+    total = preset["cpu_s"] + probe_cpu + data["cpu_s"]
+    log(f"bench: {total:.0f} CPU s in ngspice ({preset['cpu_s']:.0f} preset, {probe_cpu:.0f} probe, "
         f"{data['cpu_s']:.0f} settling), {time.process_time() - started:.0f} CPU s in Python")
 
     sr.figure("settled_ps", st.settled(errors, LAST) * 1e12)

@@ -20,19 +20,28 @@ module vco_window(vco_p, vco_n, vctrl, window, excess);
     parameter real phase0 = 0.0;
     // varactor wells on vctrl
     parameter real cwells = 0.0 from [0:inf);
-    // largest time step while the window is open
+    // largest time step while the window is open, and near each sampling instant
     parameter real step_open = 5e-12 from (0:inf);
+    parameter real step_fine = 1e-12 from (0:inf);
+    parameter real fine_span = 0.0 from [0:inf);
+    parameter real t_sample = 0.0;
+    parameter real t_ref = 10e-9 from (0:inf);
 
-    real cycles, open;
+    real cycles, open, offset;
 
     analog begin
         // excess phase in cycles, so the node stays small and f0 * t stays exact
         V(excess) <+ idt(kvco * (V(vctrl) - v0), 0.0);
         cycles = f0 * $abstime + V(excess) + phase0;
 
-        // Outside the window the tank rests at vcm and the solver may take long steps.
+        // Outside the window the tank rests at vcm and the solver may take long steps. The
+        // switch gates fall within a few tens of ps, so the steps are finer around each instant.
         open = V(window);
-        if (open > 1e-3)
+        offset = $abstime - t_sample;
+        offset = offset - t_ref * floor(offset / t_ref + 0.5);
+        if (abs(offset) < fine_span)
+            $bound_step(step_fine);
+        else if (open > 1e-3)
             $bound_step(step_open);
         V(core_p) <+ vcm + 0.5 * amplitude * open * sin(`M_TWO_PI * cycles);
         V(core_n) <+ vcm - 0.5 * amplitude * open * sin(`M_TWO_PI * cycles);
