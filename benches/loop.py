@@ -31,6 +31,8 @@ CASES = ("nominal", "vctrl_offset")
 START_ERROR = 50e-12
 STARTUP = 40e-9
 HOLD_RELEASE = 5e-9
+# The sspd booster charges its capacitor in the first hold, so the first reference cycle is not timed
+PRECHARGE = 1
 # At code 8 the sampler bench gives 2.4 uA/rad, but in the loop the hold pedestal compresses a 50 ps sample
 # and the varactor wells add to C2, so the loop ran at about half that gain. Code 12 restores it.
 PW_CODE = 12
@@ -140,11 +142,11 @@ def sampling_instants(data, threshold, gate):
     return wf.sampling_instants(t, data[f"v({gate})"], threshold, falling=True)
 
 
-def errors_at(data, threshold, gate):
+def errors_at(data, threshold, gate, after=0.0):
     t, v = tank(data)
     instants = sampling_instants(data, threshold, gate)
     rising = wf.crossings(t, v, 0.0, rising=True)
-    keep = (instants > rising[0] + TVCO) & (instants < rising[-1] - TVCO)
+    keep = (instants > max(rising[0] + TVCO, after)) & (instants < rising[-1] - TVCO)
     return instants[keep], wf.phase_errors(instants[keep], rising)
 
 
@@ -160,9 +162,9 @@ def start_delay(first, measured, start=START_ERROR):
 def probe_run(folder, band, v0, threshold, gate):
     """Up to the first sampling instant, exactly as the real run: that instant's phase error."""
     first = STARTUP
-    data = simulate(folder, "probe", band=band, vctrl_ic=v0, t_stop=first + 0.5 * TREF, ref_delay=first,
-                    gate=gate, save="tank")
-    _, errors = errors_at(data, threshold, gate)
+    data = simulate(folder, "probe", band=band, vctrl_ic=v0, t_stop=first + (PRECHARGE + 0.5) * TREF,
+                    ref_delay=first, gate=gate, save="tank")
+    _, errors = errors_at(data, threshold, gate, after=first + (PRECHARGE - 0.5) * TREF)
     cycles = data["time"][-1] / TREF
     return first, errors[0], data["cpu_s"] / cycles
 
@@ -171,9 +173,9 @@ def locked_run(folder, name, band, v0, threshold, gate, cycles, probe, start):
     """From the preset with START of phase, CYCLES reference cycles."""
     first, measured, _ = probe
     delay = start_delay(first, measured, start)
-    data = simulate(folder, name, band=band, vctrl_ic=v0, t_stop=delay + (cycles + 0.7) * TREF, ref_delay=delay,
-                    gate=gate)
-    instants, errors = errors_at(data, threshold, gate)
+    data = simulate(folder, name, band=band, vctrl_ic=v0, t_stop=delay + (PRECHARGE + cycles + 0.7) * TREF,
+                    ref_delay=delay, gate=gate)
+    instants, errors = errors_at(data, threshold, gate, after=delay + (PRECHARGE - 0.5) * TREF)
     if len(errors) < cycles + 1:
         raise sr.SpiceError(f"{name}: only {len(errors)} sampling instants for {cycles} cycles")
     np.savetxt(folder / f"{name}_errors.csv", np.column_stack([instants, errors]), delimiter=",",
