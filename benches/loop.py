@@ -33,9 +33,9 @@ STARTUP = 40e-9
 HOLD_RELEASE = 5e-9
 # The sspd booster charges its capacitor in the first hold, so the first reference cycle is not timed
 PRECHARGE = 1
-# At code 8 the sampler bench gives 2.4 uA/rad, but in the loop the hold pedestal compresses a 50 ps sample
-# and the varactor wells add to C2, so the loop ran at about half that gain. Code 12 restores it.
-PW_CODE = 12
+# The middle code gives the design's Kpd*Kvco of about 210 uA/rad*MHz/V at every corner (pump bench:
+# 2.07, 2.24 and 1.91 uA/V per volt held at code 8). The trim's own choice is not computed here yet.
+PW_CODE = 8
 THR_CODE = 8
 TEN = 10
 STEPS_PER_CYCLE = 100
