@@ -33,8 +33,8 @@ STARTUP = 40e-9
 HOLD_RELEASE = 5e-9
 # The sspd booster charges its capacitor in the first hold, so the first reference cycle is not timed
 PRECHARGE = 1
-# The middle code gives the design's Kpd*Kvco of about 210 uA/rad*MHz/V at every corner (pump bench:
-# 2.07, 2.24 and 1.91 uA/V per volt held at code 8). The trim's own choice is not computed here yet.
+# The middle code gives about the design's Kpd*Kvco of 210 uA/rad*MHz/V at every corner (pump bench at
+# code 8: 2.07, 2.24 and 1.91 uA per volt held at tt, ss and ff). The trim's own choice is not computed here yet.
 PW_CODE = 8
 THR_CODE = 8
 TEN = 10

@@ -166,6 +166,34 @@ Tracking lag at ss (open)
    budget (sampler bench, ss). The static phase error still meets its row, and a wider switch, a lower tank or a
    boosted gate would each help.
 
+Sampling pump tails out of headroom at ss
+   pbias has about 0.3 V of overdrive at ss and 125 C, so tails copied from it could not stay saturated with
+   their sources at 1.40 V on a 1.71 V supply, and Gm followed the hold common mode. The tails now mirror their
+   own wide diode fed by an nbias unit, with no enable switch in series. Gm·R now moves 4.7 % over corners and
+   Gm at most 6.2 % over hold common mode 0.7 to 0.9 V and vctrl 0.35 to 1.35 V (pump bench, tt, ss and ff).
+
+Dump follower off at the ends of the control range
+   The first dump follower had regular-Vt loads, which drove its input into triode at vctrl 1.35 V at ss, so
+   dump sat 29 to 37 mV from vctrl, worth up to 0.6 fC a cycle. With lvt loads and longer devices it follows
+   within ±9 mV.
+
+Starved pump cascodes at ff
+   Cascode bias from plain diodes left the mirror devices at 0.09 V of Vds at ff, the output resistance fell to
+   about 0.9 MΩ and the zero-input current reached ±0.6 µA. A half-size copy of the cascode over a triode device
+   now biases them at every corner, and the smallest transmission gates cut the edge charge (0.27 fC worst at
+   tt, pump bench).
+
+Zero-input pump charge at ss, code 15 (open)
+   At ss and code 15 the charge per cycle at zero input is +0.55 fC at vctrl 0.35 V and −0.47 fC at 1.35 V,
+   against 0.5 fC (pump bench, ss). About 0.16 µA flows while the gate is open because the NMOS cascode is near
+   its edge at 0.35 V, and about 0.2 fC comes from the dump follower's offset times the output node's
+   capacitance. Up to code 12 it stays under 0.5 fC, and ss needs codes 5 to 9. Longer follower devices saved
+   only 0.05 fC and added capacitance on vctrl.
+
+Pulse steps not geometric (open)
+   pulse_gen's code steps run from 4 % to 21 % at tt instead of 12 %, and at ss codes 7 and 8 are within 2 %
+   of each other (pump bench, pulse widths). A 21 % step alone gives up to ±10 % of gain error after the trim.
+
 Pass-gate capacitor switches in pulse_gen
    NMOS switches only passed up to vdd minus a threshold, so the width code barely moved the width. PMOS switches
    with inverted bits fixed it.
