@@ -54,23 +54,26 @@ pending:
 check: test signoff pending
 
 # block benches at every corner, outside CI; the record is doc/corners.txt
-# Each bench runs in its own folder under build/corners, and a failing bench is recorded
-# and the rest still run, so the target exits non-zero only after the whole record is written.
+# Each bench runs in its own folder under build/corners (SIGNOFF_DIR), away from runs by hand.
+# A bench that exits non-zero or prints an _ok flag of 0 is recorded as failed and the rest
+# still run, so the target exits non-zero only after the whole record is written.
 corners: deps osdi
 	@failed=""; \
 	{ echo "# written by 'make corners' (benches/{bias,fll,peak,divider,outbuf}.py at tt, ss and ff, schematic)"; \
 	  changes=$$(git status --short circuits/ | tr '\n' ' '); \
 	  echo "# commit $$(git log -1 --format=%h); circuits/ against it: $${changes:-unchanged}"; \
-	  echo "# each run ends with 'completed' (exit 0, figures above it) or 'FAILED' and the bench's last line"; \
+	  echo "# a run is completed (exit 0 and every _ok flag 1) or FAILED with its last line or flags; figures are not judged against limits here"; \
 	  for corner in tt ss ff; do for bench in bias fll peak divider outbuf; do \
 	    folder=$(CURDIR)/build/corners/$$corner/$$bench; mkdir -p $$folder; \
 	    echo "== $$bench $$corner"; \
 	    env -u SIGNOFF_VDD -u SIGNOFF_TEMP -u SIGNOFF_HEADER -u SIGNOFF_NETLIST \
 	      SIGNOFF_CORNER=$$corner SIGNOFF_DIR=$$folder $(PYTHON) benches/$$bench.py > $$folder/bench.out 2>&1; \
 	    status=$$?; cat $$folder/bench.out; \
-	    if [ $$status -eq 0 ]; then echo "-- $$bench $$corner: completed"; \
-	    else echo "-- $$bench $$corner: FAILED, exit $$status: $$(grep -v '^ *$$' $$folder/bench.out | tail -1)"; \
-	      failed="$$failed $$bench/$$corner"; fi; \
+	    flags=$$(grep -E '^[a-z0-9_]+_ok = 0$$' $$folder/bench.out | tr '\n' ' '); \
+	    if [ $$status -ne 0 ]; then echo "-- $$bench $$corner: FAILED, exit $$status: $$(grep -v '^ *$$' $$folder/bench.out | tail -1)"; \
+	      failed="$$failed $$bench/$$corner"; \
+	    elif [ -n "$$flags" ]; then echo "-- $$bench $$corner: FAILED, $$flags"; failed="$$failed $$bench/$$corner"; \
+	    else echo "-- $$bench $$corner: completed"; fi; \
 	  done; done; \
 	  if [ -n "$$failed" ]; then echo "# failed:$$failed"; else echo "# every run completed"; fi; \
 	} > doc/corners.txt; \
@@ -83,7 +86,7 @@ crossings: deps osdi
 	{ echo "# written by 'make crossings' (benches/{bias,fll,peak,divider,outbuf,vco}.py at ss -40 C 1.71 V, ff 125 C 1.71 V, tt -40 C 1.71 V and tt 125 C 1.89 V, schematic)"; \
 	  changes=$$(git status --short circuits/ | tr '\n' ' '); \
 	  echo "# commit $$(git log -1 --format=%h); circuits/ against it: $${changes:-unchanged}"; \
-	  echo "# each run ends with 'completed' (exit 0, figures above it) or 'FAILED' and the bench's last line"; \
+	  echo "# a run is completed (exit 0 and every _ok flag 1) or FAILED with its last line or flags; figures are not judged against limits here"; \
 	  for point in ss,-40,1.71 ff,125,1.71 tt,-40,1.71 tt,125,1.89; do \
 	    set -- $$(echo $$point | tr , ' '); corner=$$1; temp=$$2; supply=$$3; \
 	    for bench in bias fll peak divider outbuf vco; do \
@@ -91,10 +94,12 @@ crossings: deps osdi
 	      echo "== $$bench $$corner $$temp C $$supply V"; \
 	      env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST SIGNOFF_CORNER=$$corner SIGNOFF_TEMP=$$temp SIGNOFF_VDD=$$supply \
 	        SIGNOFF_DIR=$$folder $(PYTHON) benches/$$bench.py > $$folder/bench.out 2>&1; \
-	      status=$$?; cat $$folder/bench.out; \
-	      if [ $$status -eq 0 ]; then echo "-- $$bench $$corner $$temp C $$supply V: completed"; \
-	      else echo "-- $$bench $$corner $$temp C $$supply V: FAILED, exit $$status: $$(grep -v '^ *$$' $$folder/bench.out | tail -1)"; \
-	        failed="$$failed $$bench/$$corner/$${temp}C/$${supply}V"; fi; \
+	      status=$$?; cat $$folder/bench.out; point="$$corner $$temp C $$supply V"; \
+	      flags=$$(grep -E '^[a-z0-9_]+_ok = 0$$' $$folder/bench.out | tr '\n' ' '); \
+	      if [ $$status -ne 0 ]; then echo "-- $$bench $$point: FAILED, exit $$status: $$(grep -v '^ *$$' $$folder/bench.out | tail -1)"; \
+	        failed="$$failed $$bench/$$corner/$${temp}C/$${supply}V"; \
+	      elif [ -n "$$flags" ]; then echo "-- $$bench $$point: FAILED, $$flags"; failed="$$failed $$bench/$$corner/$${temp}C/$${supply}V"; \
+	      else echo "-- $$bench $$point: completed"; fi; \
 	    done; \
 	  done; \
 	  changes=$$(git status --short circuits/ | tr '\n' ' '); \
