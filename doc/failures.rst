@@ -161,10 +161,34 @@ A bias bench that passed a wrong state
 Sampler and pump
 ----------------
 
-Tracking lag at ss (open)
-   The switch has about 0.27 V of overdrive at ss with a 0.8 V tank, so the lag is 7.3 ps against the 3 ps of the
-   budget (sampler bench, ss). The static phase error still meets its row, and a wider switch, a lower tank or a
-   boosted gate would each help.
+Tracking lag at ss
+   The first sampler's hold node was about 43 fF at ss, not the 25 fF of its comments, and its switches had
+   about 0.27 V of overdrive with a 0.8 V tank, so it lagged 7.3 ps with the aperture (sampler bench, ss). The
+   switch gates are now boosted to 1.17 to 1.26 vdd while tracking by a 90 fF capacitor precharged while the
+   switches hold, the switches are narrower (W=24) and the hold MIM is gone (about 40 fF in all). The lag is
+   1.9 to 2.0 ps at tt, 2.8 to 2.9 ps at ss and 1.5 to 1.7 ps at ff, and the static error at most 5.7 ps at
+   every corner and vctrl (sampler bench, ``signoff sim`` at tt, ss and ff).
+
+Slow boosted gate fall
+   A thick-oxide pulldown driven from sampb let the boosted gates fall 200 ps late at 35 mV/ps, so the switches
+   lagged 8 to 33 ps, and a cascode in its place loaded the boosted node so the gates stalled at 1.35 V. The
+   gates are now emptied through an nfet with its gate at vdd into the buffered falling edge itself.
+
+Aperture with the gates driven from samp
+   Falling at about 55 mV/ps straight from samp, the gates froze the held value 8 to 10 ps before the threshold
+   crossing (+10.7 ps of static error at tt, 0.45 V). A local two-inverter buffer now drives the booster.
+
+Held side below ground
+   The boosted swing on the smaller hold pulled the lower held side to −0.07 V at a 60 ps error at ss. Lift
+   devices driven one inverter after the buffered edge now pull both sides back up once the switches are open,
+   and the lowest side stays at +0.04 to +0.10 V (sampler bench, every corner).
+
+Sampler bench time step and reference period
+   The static error read 1.6 ps low at 6 ps steps and 4.2 ps low at 8 ps (tt), so the bench steps at 5 ps, where
+   4 and 5 ps agree within 0.01 ps. With a fixed reference period the still-settling oscillator turned 39 ps
+   phase steps into 53 ps, so the bench now pauses after each cycle, measures the period and places the next
+   reference edge on its phase target. One mismatch sample stopped with "Timestep too small" exactly at the
+   analysis stop time, so runs now end at a pause short of it.
 
 Sampling pump tails out of headroom at ss
    pbias has about 0.3 V of overdrive at ss and 125 C, so tails copied from it could not stay saturated with
