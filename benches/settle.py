@@ -125,7 +125,7 @@ def deck(folder, name, fit, *, t_stop, window):
     lines = [f"* {name}: loop on the fitted tank and dividers", sr.includes(SAMPLE_CELLS, folder),
              f".include {DIVIDER}",
              ".model tank_fitted vco_window " + " ".join(f"{k}={v:.12g}" for k, v in tank.items()),
-             f".subckt divider_fitted vdd vss excess div16 div",
+             ".subckt divider_fitted vdd vss excess div16 div",
              f"xphase vdd vss excess div16 div divider_phase f0={fit['f0']:.12g} phase0={fit['phase0']:.12g} "
              f"latency={fit['div_latency']:.6g} edge={DIVIDER_EDGE:g}",
              ".ends divider_fitted",
