@@ -270,3 +270,24 @@ Lock pin outliving a stopped reference
    A planted slip that removed the asynchronous clear of the lock flop still passed when lock was read over APB,
    because the pclk stall watchdog reads lock low within 0.94 µs, while the lock pin itself stayed high. The unit
    bench now checks the pin as well, and catches the slip.
+
+Range crossings
+---------------
+
+Oscillator dead at ss, -40 C and 1.71 V (open)
+   With the bias repaired, the block benches at the crossings of the operating range (``make crossings``,
+   doc/crossings.txt) show that at ss, -40 C and 1.71 V the tank never oscillates: 0.5 mV of amplitude, 0.616 V
+   common mode and 0.76 mA, with the tail node at 7 mV in triode. The PMOS pair's Vsg at cold and the NMOS
+   pair's Vgs leave the tail no headroom at 1.71 V. At tt, -40 C and 1.71 V it starts only marginally (0.63 V
+   common mode, 3.7 mA).
+
+Helper PFD at the crossings (open)
+   At ss, -40 C and 1.71 V the helper PFD's internal reference does not start and up and dn never rise. Its ramp
+   dead zone also moves with temperature: 16 to 23 ps of half-width at ff, 125 C and 1.71 V and 166 to 171 ps at
+   tt, -40 C and 1.71 V, against 80 to 120 ps, while the three corners stay within it.
+
+Output buffer and comparator at the crossings (open)
+   The output buffer bench swings only -0.03 to 0.57 V at ss, -40 C and 1.71 V (it feeds a 0.8 V common-mode
+   sine while the real tank there would be lower still), and level_comp decided once wrongly with 21 to 24 mV
+   of overdrive at tt, 125 C, 1.89 V and at ff (peak bench).
+
