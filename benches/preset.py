@@ -12,7 +12,7 @@ from diasp import settle as st  # noqa: E402
 from diasp import waveform as wf  # noqa: E402
 
 CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias", "div_cml2", "cml2cmos",
-         "div_tspc2", "div_static8", "sspd", "peak_det"]
+         "div_tspc2", "div_static8", "ref_buffer", "sspd", "peak_det"]
 LEVELS = ["vco", "divider"]
 
 N = 32
@@ -31,8 +31,11 @@ KVCO_SIGN = +1
 STARTUP = 40e-9
 STEP_SETTLE = 20e-9
 STEP_RAMP = 1e-9
-WINDOW = 16e-9
+# two reference periods, so the sampler's load on the tank averages out of each reading
+WINDOW = 20e-9
 MAX_RUNS = 10
+# 300 ps from 10 to 90 %, the reference source of every bench
+REF_EDGE = 0.3e-9 / 0.8
 
 
 def log(text):
@@ -96,10 +99,15 @@ XL16N div16_b div16 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 
 CL16 div16 0 15f
 XMAMP 0 amp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* The sampler tracks (samp high), so its dummy holds; the tank load is the same either way.
-* Its hold nodes carry the pump and comparator input gates.
-Vsamp samp 0 {vdd}
-Vsampb sampb 0 0
+* The boosted sampler loads the tank differently while it tracks and holds, so it is clocked by the
+* reference through its receiver as in the PLL. Its hold nodes carry the pump and comparator input gates.
+Vref refsrc 0 PULSE(0 {vdd} 1n {REF_EDGE:.4g} {REF_EDGE:.4g} {0.5 / fref - REF_EDGE:.6g} {1.0 / fref:.6g})
+Rref refsrc refin 50
+Cpad refin 0 1p
+Xref vdd 0 refin samp sampb ref_clk ref_buffer
+XLRP ref_clk_b ref_clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XLRN ref_clk_b ref_clk 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+CLR ref_clk 0 15f
 Xsspd vdd 0 vco_p vco_n samp sampb hold_p hold_n sspd
 XMHP 0 hold_p 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMHN 0 hold_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
