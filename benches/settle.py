@@ -33,7 +33,7 @@ FIRST_EDGE = 2e-9
 LAST = 10
 RC_MULTIPLE = 3.0
 # The trim arithmetic is not built yet, so the loop runs at the code the loop bench uses.
-PW_CODE = 12
+PW_CODE = 8
 THR_CODE = 8
 
 # The switch tracks with a few ps, so the tank is driven exactly only for WINDOW_PERIODS
