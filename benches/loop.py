@@ -33,6 +33,7 @@ STARTUP = 40e-9
 HOLD_RELEASE = 5e-9
 # The sspd booster charges its capacitor in the first hold, so the first reference cycle is not timed
 PRECHARGE = 1
+DRIFT_CYCLES = 4
 # The middle code gives about the design's Kpd*Kvco of 210 uA/rad*MHz/V at every corner (pump bench at
 # code 8: 2.07, 2.24 and 1.91 uA per volt held at tt, ss and ff). The trim's own choice is not computed here yet.
 PW_CODE = 8
@@ -53,13 +54,13 @@ def bits(code, width=4):
     return [(code >> k) & 1 for k in range(width)]
 
 
-def deck(folder, title, *, band, t_stop, ref_delay, vctrl_ic, gate, save="full"):
+def deck(folder, title, *, band, t_stop, ref_delay, vctrl_ic, gate, ss_en=1, save="full"):
     """One run of the whole PLL with vctrl on the filter from vctrl_ic."""
     vdd = sr.vdd()
     codes = {f"band{k}": b for k, b in enumerate(bits(band))}
     codes.update({f"pw{k}": b for k, b in enumerate(bits(PW_CODE))})
     codes.update({f"thr{k}": b for k, b in enumerate(bits(THR_CODE))})
-    codes.update(en=1, preset=0, fll_en=0, ss_en=1, cal=0, sel=0)
+    codes.update(en=1, preset=0, fll_en=0, ss_en=ss_en, cal=0, sel=0)
     lines = [f"* {title}", sr.includes(LEAVES, folder, levels=LEVELS)]
     lines.append(f".include {ROOT / 'circuits' / 'pll.spice'}")
     rise = 0.3e-9 / 0.8
@@ -88,16 +89,16 @@ def deck(folder, title, *, band, t_stop, ref_delay, vctrl_ic, gate, save="full")
     lines.append(".nodeset v(xpll.xvco.xcore.tail)=0.1")
     lines.append(f".ic v(vctrl)={vctrl_ic:.6f} v(xpll.xfilter.zero)={vctrl_ic:.6f}")
     # The wells push charge onto vctrl while the oscillator starts. In the product vctrl_preset holds vctrl
-    # then, at its own 0.85 V, so here a gate of the same kind holds it at the preset value until
-    # HOLD_RELEASE before the first reference edge.
+    # then, at its own 0.85 V, so here a small gate holds it at the preset value until HOLD_RELEASE before
+    # the first reference edge. Small and slow, so that its release puts under 1 fC onto vctrl.
     release = STARTUP - HOLD_RELEASE
     lines += [
         f"Vhold hold_source 0 {vctrl_ic:.6f}",
         "Rhold hold_source hold_tap 400",
-        f"Vholdn hold_n 0 PULSE({vdd} 0 {release:.6g} 100p 100p 1 2)",
-        f"Vholdp hold_p 0 PULSE(0 {vdd} {release:.6g} 100p 100p 1 2)",
-        "XMHN vctrl hold_n hold_tap 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "XMHP vctrl hold_p hold_tap vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        f"Vholdn hold_n 0 PULSE({vdd} 0 {release:.6g} 1n 1n 1 2)",
+        f"Vholdp hold_p 0 PULSE(0 {vdd} {release:.6g} 1n 1n 1 2)",
+        "XMHN vctrl hold_n hold_tap 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "XMHP vctrl hold_p hold_tap vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
     ]
     probes = ["v(xpll.vco_p)", "v(xpll.vco_n)", f"v({gate})", "v(vctrl)", "v(div)"]
     if save == "full":
@@ -157,6 +158,14 @@ def wrap(dt):
 def start_delay(first, measured, start=START_ERROR):
     """Reference delay that turns the error measured at FIRST into START."""
     return first + wrap(start - measured)
+
+
+def frequency_run(folder, band, v0, threshold, gate):
+    """The whole PLL with the sampling pump off: the oscillator's offset from N*fref with the sampler's load."""
+    data = simulate(folder, "frequency", band=band, vctrl_ic=v0, t_stop=STARTUP + (PRECHARGE + DRIFT_CYCLES + 0.5) * TREF,
+                    ref_delay=STARTUP, gate=gate, ss_en=0, save="tank")
+    _, errors = errors_at(data, threshold, gate, after=STARTUP + (PRECHARGE - 0.5) * TREF)
+    return wf.frequency_offset(errors, TREF, N * FREF), data["cpu_s"]
 
 
 def probe_run(folder, band, v0, threshold, gate):
@@ -223,6 +232,13 @@ def main():
     gate = sampling_gate(folder)
     log(f"sampling instant: {gate} falling through {threshold:.3f} V "
         f"(tank common mode {vcm:.3f} V plus the switch threshold)")
+
+    # The sampler's load moves the tank with the reference's phase, which the leaves alone cannot show,
+    # so the oscillator's offset in the PLL is read with the pump off and vctrl moved by Kvco.
+    offset, cpu = frequency_run(folder, band, v0, threshold, gate)
+    v0 -= offset / result["kvco"]
+    log(f"with the sampler clocked in lock the oscillator sits {offset / 1e3:+.0f} kHz off, so vctrl moves to "
+        f"{v0:.5f} V ({cpu:.0f} CPU s)")
 
     # one probe serves both starts: it fixes the error at the first sampling instant
     probe = probe_run(folder, band, v0, threshold, gate)

@@ -211,3 +211,23 @@ def error_ratio(errors):
     if errors[0] == 0:
         raise ValueError("first error is zero")
     return float(errors[-1] / errors[0])
+
+
+def frequency_offset(errors, tref, f_target):
+    """Oscillator offset from f_target, from the drift of phase errors taken once a reference period.
+
+    An oscillator fast by df moves its crossings earlier by tref*df/f each period, so the errors
+    (sampling instant minus crossing) grow by that much. Errors wrapped by one oscillator period are
+    unwrapped first.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 3:
+        raise ValueError("need at least 3 errors")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("errors hold NaN or inf")
+    if not (tref > 0 and f_target > 0):
+        raise ValueError("tref and f_target must be positive")
+    period = 1.0 / f_target
+    unwrapped = np.unwrap(errors * 2 * np.pi / period) * period / (2 * np.pi)
+    slope = np.polyfit(np.arange(errors.size), unwrapped, 1)[0]
+    return float(f_target * slope / (tref - slope))

@@ -324,3 +324,32 @@ def test_midway_shift_rejects_garbled_input():
         waveform.midway_shift(np.array([1e-9]), np.array([1e-9]), PERIOD)
     with pytest.raises(ValueError):
         waveform.midway_shift(np.arange(10) * PERIOD, np.array([1e-9]), -PERIOD)
+
+
+# oscillator offset from the drift of the phase errors
+
+def drifting_errors(offset, start=20e-12, cycles=5, fref=100e6, n=32):
+    f = n * fref + offset
+    tref = 1 / fref
+    step = tref - n / f
+    errors = start + step * np.arange(cycles)
+    period = 1 / f
+    return (errors + period / 2) % period - period / 2
+
+
+@pytest.mark.parametrize("offset", [2e6, -2e6, 5e6, -7.5e6])
+def test_frequency_offset_from_drift(offset):
+    found = waveform.frequency_offset(drifting_errors(offset), 10e-9, 3.2e9)
+    assert found == pytest.approx(offset, rel=0.01)
+
+
+def test_frequency_offset_unwraps_a_period():
+    errors = drifting_errors(6e6, start=140e-12)
+    assert np.any(np.diff(errors) < 0)
+    assert waveform.frequency_offset(errors, 10e-9, 3.2e9) == pytest.approx(6e6, rel=0.01)
+
+
+@pytest.mark.parametrize("errors", [[1e-12, 2e-12], [1e-12, np.nan, 3e-12], [[1e-12, 2e-12, 3e-12]]])
+def test_frequency_offset_rejects_bad_records(errors):
+    with pytest.raises(ValueError):
+        waveform.frequency_offset(errors, 10e-9, 3.2e9)
