@@ -99,6 +99,38 @@ Varactor well junction outside the schematic (open)
    varactor bench adds it from the kit's parasitic diode model for an estimated 540 µm² well with 157 µm of
    edge, and the schematic does not carry it yet.
 
+Settling run too slow on the fitted deck
+   The first fitted deck cost about 3,200 steps a reference cycle, as much a step as the transistor deck. The
+   settle bench now drives the tank exactly only within one oscillator period of each sampling instant (a
+   windowed Verilog-A tank anchored where f0 was measured), with 2 ps steps within ±60 ps of the instant and up
+   to 200 ps outside, and dividers as B-sources from the tank phase: 242 to 287 steps a cycle. It still takes
+   726 to 880 CPU s a corner against 480 (settle bench at tt, ss and ff), because each step carries the booster
+   sspd and the idle helper PFD and comparator on transistors (open).
+
+Sampling instant on the wrong node
+   With the boosted sspd the switches are gated by the booster's node, not samp, and timing the instant on samp
+   read a lock at −56 ps at tt. The settle and loop benches now find the gate of the one switch between vco_p
+   and hold_p in the sspd netlist. The booster charges in the first hold, so the first reference cycle is left
+   untimed.
+
+Static offset in the settling run (open, attempt 1)
+   The first settling runs, at pw code 12, end on a steady offset of 11.98 ps at tt, 11.74 ps at ss and 13.59 ps
+   at ff against 10 ps (settle bench; ss by hand, since its signoff run reached the bench's 15 minutes), while
+   the sampler bench puts the static error at 1.9 to 5.7 ps. The cause is not found yet. The settle bench now
+   runs at the loop bench's code 8.
+
+Preset with the sampler static
+   The preset on the oscillator leaves held samp high. With the boosted sspd that leaves the main switch gates
+   near vdd minus a threshold and the dummy off, and the PLL's oscillator then ran about 3 MHz from the preset.
+   Clocking the sampler through the reference receiver in the preset moved its reading 7.6 MHz at tt, but the
+   sampler's load then depends on where the free-running reference samples the tank, so the ten-cycle run
+   drifted 15 ps a cycle the other way. The loop bench now reads the offset in the whole PLL with the pump off
+   over four reference cycles and moves vctrl by the preset's Kvco before its ten-cycle runs.
+
+Hold gate kick
+   The bench gate that holds vctrl while the oscillator starts (W=4 and 8, L=0.5, 100 ps edges) put about
+   14 mV onto vctrl when it let go. A minimum gate with 1 ns edges holds as well and puts under 1 fC there.
+
 Bias and helper loop
 --------------------
 
