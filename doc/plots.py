@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Draws doc/tuning_curves.png and doc/lock_transient.png from the vco and loop bench runs at tt.
+"""Draws doc/tuning_curves.png and doc/lock_transient.png from the vco, loop and settle bench runs at tt.
 
-Usage: python3 doc/plots.py [RUNS], where RUNS holds vco/tt and loop/tt (build/bench by default,
-or build/signoff/diasp/spec after a signoff run).
+Usage: python3 doc/plots.py [RUNS], where RUNS holds vco/tt, loop/tt and settle/tt (build/bench by
+default, or build/signoff/diasp/spec after a signoff run).
 """
 import csv
 import sys
@@ -32,8 +32,11 @@ def tuning_curves():
     data = read_csv(RUNS / "vco" / "tt" / "tuning.csv")
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     for code in np.unique(data["code"]):
-        pick = data["code"] == code
-        ax.plot(data["vctrl"][pick], data["f_hz"][pick] / 1e9, lw=1, color=plt.cm.viridis(code / 15))
+        # the upward ramp between the two settled ends; the downward one lags the other way
+        pick = (data["code"] == code) & (data["ramp"] >= 0)
+        order = np.argsort(data["vctrl"][pick])
+        ax.plot(data["vctrl"][pick][order], data["f_hz"][pick][order] / 1e9, lw=1,
+                color=plt.cm.viridis(code / 15))
     ax.axhspan(3.136, 3.264, color="0.85", zorder=0, label="3.136 to 3.264 GHz")
     ax.axvspan(0.35, 1.35, color="0.95", zorder=-1)
     ax.set_xlabel("vctrl (V)")
@@ -45,22 +48,19 @@ def tuning_curves():
 
 
 def lock_transient():
-    settle = read_csv(RUNS / "loop" / "tt" / "settle_errors.csv")
+    settle = read_csv(RUNS / "settle" / "tt" / "settle_errors.csv")
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     t = (settle["t_sample_s"] - settle["t_sample_s"][0]) * 1e9
-    ax.plot(t, settle["phase_error_s"] * 1e12, "o-", ms=3, lw=1, label="settling run")
-    ten = RUNS / "loop" / "tt" / "ten_errors.csv"
-    if ten.exists():
-        data = read_csv(ten)
-        ax.plot((data["t_sample_s"] - data["t_sample_s"][0]) * 1e9, data["phase_error_s"] * 1e12, "s--", ms=3,
-                lw=1, label="ten cycles, whole transistor PLL")
-    else:
-        ax.axvspan(0, 100, color="0.95", zorder=-1, label="first ten cycles (count, error_ratio)")
+    ax.plot(t, settle["phase_error_s"] * 1e12, "-", lw=1, label="settling run, fitted oscillator (settle bench)")
+    for name, mark in (("plus", "s--"), ("minus", "v--")):
+        data = read_csv(RUNS / "loop" / "tt" / f"ten_{name}_errors.csv")
+        ax.plot((data["t_sample_s"] - data["t_sample_s"][0]) * 1e9, data["phase_error_s"] * 1e12, mark, ms=3,
+                lw=1, label=f"ten cycles from {'+' if name == 'plus' else '-'}50 ps, transistors (loop bench)")
     ax.axhspan(-10, 10, color="0.88", zorder=0, label="±10 ps")
-    ax.set_xlabel("time from the first sampling instant (ns)")
+    ax.set_xlabel("time from the first timed sampling instant (ns)")
     ax.set_ylabel("phase error (ps)")
-    ax.set_title("Lock from a 50 ps phase error, tt, schematic (loop bench)")
-    ax.legend(fontsize=8)
+    ax.set_title("Lock from ±50 ps, tt, schematic")
+    ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(ROOT / "doc" / "lock_transient.png")
 

@@ -19,7 +19,7 @@ analog block is a hand-written transistor-level SPICE subcircuit on the kit's de
                   │           │div16                  [peak_det]◄────────────────┤
                   ▼           ▼              amp_hi◄─[level_comp]◄─sel, thr[3:0] │
          ┌───────────────────────────┐       (amplitude or vctrl)               │
-         │ pll_ctrl (not built yet)  │   outp/outn◄─[cml2cmos ×2]◄──────────────┘
+         │ pll_ctrl (SystemVerilog)  │   outp/outn◄─[cml2cmos ×2]◄──────────────┘
          └───────────────────────────┘   [bias] feeds every analog block
 ```
 
@@ -96,31 +96,34 @@ instances. Currents are at tt from the block benches, on the schematic.
 | vco_varactor | three pfet_01v8 sections, body on vctrl, gates AC-coupled and biased from a 300 µA tap ladder | 0.3 mA |
 | vco_bank | 4-bit binary MIM bank, 110 fF units, NMOS switches, off nodes held at vdd/2 | |
 | ref_buffer | inverter chain to a 20 ps sampling edge, ref_clk driver | 0.6 mA |
-| sspd | lvt NMOS switches W=40 onto about 25 fF holds, dummy sampler on sampb | |
+| sspd | lvt NMOS switches W=24 with gates boosted to about 1.2 vdd by a 90 fF bootstrap, about 40 fF on each hold counted whole, lift devices against the pedestal, dummy sampler with its own booster | |
 | pulse_gen | constant-current delay line, 0.30 to 1.73 ns over pw 0 to 15, ring and divide-by-16 in cal mode | 0.25 mA with pump |
-| ss_pump | PMOS pair with a 48 kΩ res_high_po degeneration, outputs steered to vctrl or a dump node | |
+| ss_pump | lvt PMOS pair with a 53 kΩ res_high_po degeneration (Gm 28.6 µA/V at tt), wide-swing cascode mirrors into one node, steered by overlapping transmission gates to vctrl or a dump follower | 0.15 mA |
 | phase_comp | two StrongARM latches against ±0.33 V, clocked 2.9 ns after ref_clk | |
 | fll_pfd | nine-NAND PFD, ramp dead zone of 88 to 113 ps half-width, 27-inverter replica of the divider latency | 0.2 mA |
 | fll_pump | 200 µA up and down, steered, enabled by fll_en | 0.5 mA while enabled |
-| loop_filter | res_high_po 10 kΩ, MIM 60 pF and 3 pF | |
+| loop_filter | res_high_po 10 kΩ, MIM C1 70.9 pF and C2 2.2 pF, with 0.9 to 2.0 pF more on vctrl from the varactor wells and the other blocks | |
 | vctrl_preset | transmission gate to a gated 0.85 V divider | 0.1 mA in preset |
 | div_cml2 | CML master-slave divider, 1.5 kΩ loads | 1.2 mA |
 | cml2cmos | AC-coupled self-biased inverter chain; divider converter and both output buffers | 2.3 mA as a buffer |
 | div_tspc2, div_static8 | TSPC divide-by-2, three transmission-gate flip-flops | 0.3 mA |
-| bias | beta multiplier, K = 4, res_high_po resistor, nbias and pbias lines | 0.2 mA |
+| bias | beta multiplier, K = 4, res_high_po resistor, nbias and pbias lines, start-up kick from pcore to vss | 0.2 mA |
 | peak_det, level_comp | lvt followers onto 1.6 pF; StrongARM latches against a 16-level res_high_po ladder | 0.05 mA |
 
 ### Sampling loop
 
-In lock the sampler's switches open at the reference's rising edge and hold the tank voltage on about 25 fF.
-A pulse of 0.3 to 1.7 ns (pw code 0 to 15) then gates a degenerated transconductor onto vctrl, so the charge per
-cycle is proportional to the held differential voltage. The loop locks the rising zero crossing of
-vco_p − vco_n onto the sampling instant. The pump's resistor is a res_high_po, like the filter's, and the bias is
-a beta multiplier on the same resistor, so gm·R stays constant over corners.
+In lock the sampler's switches open at the reference's rising edge. Their gates are boosted to about 1.2 vdd
+while they track, so narrow switches follow the tank with 2 to 3 ps of lag into about 40 fF a side. A pulse of
+0.3 to 1.7 ns (pw code 0 to 15 at tt) then gates a degenerated transconductor onto vctrl, so the charge per cycle
+is proportional to the held differential voltage. The loop locks the rising zero crossing of vco_p − vco_n onto
+the sampling instant. The pump's resistor is a res_high_po, like the filter's, and the bias is a beta multiplier
+on the same resistor, so gm·R holds within 5 % over corners (pump bench).
 
-The filter is R 10 kΩ in series with C1 60 pF, plus C2 3 pF. With Kpd 2.1 µA/rad and Kvco 100 MHz/V the loop
-crosses over at 1.9 MHz with 63° of margin and the closed loop is 3.0 MHz wide with 1.0 dB of peaking
-(`diasp/loopcalc.py`, equations only).
+The filter is R 10 kΩ in series with C1 70.9 pF, plus C2 2.2 pF. The varactor wells sit on vctrl and add 0.76 to
+1.91 pF there (varactor bench, every corner), so C2 was chosen with them. With Kpd·Kvco 210 µA/rad·MHz/V the loop
+crosses over at 1.86 MHz with 61° of margin and the closed loop is 2.98 MHz wide with 0.90 dB of peaking at tt,
+and 2.34 to 3.59 MHz with at most 1.37 dB over gain ±20 %, RC 0.75 to 1.3 and the whole capacitance range
+(`diasp/loopcalc.py`, equations with the measured capacitance).
 
 ### Measurements
 
@@ -132,28 +135,34 @@ oscillator period after the sampling instant. It is taken on the tank and on eac
 counts only when it crosses 20 % and 80 % of vdd both ways, and every value is printed. div_count is the number
 of oscillator cycles in each divider period.
 
-### Loop bench
+### Loop and settle benches
 
-The loop bench runs the whole PLL on transistors at one corner:
+Both benches start from the same preset (`benches/preset.py`): runs of the oscillator leaves with their loads in
+the PLL, the sampler clocked by the reference, at 50 steps an oscillator cycle, pick the band and set vctrl by
+Newton steps until the oscillator is within 50 kHz of 32·fref, with Kvco from vctrl ±50 mV in that band. A slope
+that is not finite, below 10 MHz/V or of the wrong sign fails the run.
 
-1. Open-loop runs with vctrl forced by the bench pick the band and refine vctrl by secant steps until the
-   oscillator is within 50 kHz of 32·fref. The offset is printed as preset_offset_khz.
-2. Ten reference cycles of the whole transistor PLL start from that vctrl, with the reference delayed so that the
-   first sampling instant sees +50 ps of phase error. The oscillator and bias start during the first 40 ns, before
-   the first reference edge. count, div_count, error_ratio and power_mw come from this run.
-3. The settling run starts from the same state and runs 30 reference cycles. settled_ps is the largest phase error
-   over its last ten. The bench logs the CPU seconds a reference cycle of the whole transistor deck. When 30 cycles
-   of that deck fit in 30 minutes, the settling run is that deck and the log says so. Otherwise it uses the
-   Verilog-A oscillator (`model/vco_behav.va`, integrating frequency with idt) and the XSPICE dividers
-   (`model/divider_behav.spice`), fitted to the open-loop runs at that corner.
+The loop bench runs the whole PLL on transistors. The sampler's load on the tank depends on where the reference
+samples it, so one run with the pump off reads the oscillator's offset in the PLL over four reference cycles and
+vctrl moves by Kvco. The oscillator then starts with vctrl held at that value by a small bench gate, as
+vctrl_preset holds it in the product, and two runs of ten reference cycles start from +50 ps and from −50 ps of
+phase error. count, div_count, error_ratio and power_mw are printed for both. The pw code is fixed at 8 until the
+trim's arithmetic runs in the bench.
+
+The settle bench runs at least 3·R·C1 at that corner (R·C1 measured by one .ac point) with a Verilog-A tank
+(`model/vco_window.va`) that is exact only within one oscillator period of each sampling instant and rests at
+its common mode elsewhere, anchored where f0 was measured and carrying the wells' capacitance, and dividers
+driven from its phase (`model/divider_phase.spice`). Every other block is on transistors. settled_ps is the
+largest phase error over the last ten cycles.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one leaf block a file, and the levels vco.spice, divider.spice and pll.spice (instances only) |
-| benches/ | the signoff benches (vco, sampler, loop) and block benches run by hand |
-| model/ | Verilog-A oscillator and behavioural dividers |
+| benches/ | the signoff benches (vco, sampler, loop, settle, bias, logic), the shared preset and block benches run by hand (pump, varactor, fll, peak, divider, outbuf) |
+| model/ | windowed Verilog-A tank and phase-driven dividers of the settle bench |
+| rtl/, tb/ | pll_ctrl in SystemVerilog, its unit bench and the Icarus reset test |
 | diasp/ | measurements and loop equations, in Python |
 | signoff/ | the signoff configuration, its locked limits and the pending list |
 | tests/ | pytest tests, and planted faults in tests/faults/ |
