@@ -1,21 +1,27 @@
 * Complementary double cross-coupled core
 .subckt vco_core vdd vss vco_p vco_n nbias en
 
-* Both pairs share one tail current, so the PMOS pair sets the tank common mode. We use a
-* regular pfet at L = 0.25, whose threshold falls with temperature about as fast as the supply
-* does from ff (cold, high) to ss (hot, low), so the common mode holds 0.78 to 0.87 V while
-* oscillating. At rest it sits near 0.7 V with the tail in triode, and the swing lifts it by
-* about 0.12 V, which also brings the tail into saturation.
+* Both pairs share one tail current, so the PMOS pair and the resistor above it set the tank
+* common mode. A regular pfet at L = 0.25 has a threshold near 1.05 V at ss and -40 C, which with
+* the NMOS gate drop left the tail nothing at 1.71 V, so the pair is at L = 0.15 for a lower
+* threshold and the resistor takes the common mode back to about 0.82 V at tt. Where the stack
+* runs short of headroom the tail current falls, and the drop across the resistor falls with it.
+* On the vco bench (schematic) the oscillating common mode is 0.74 to 0.93 V over the three
+* corners and 0.66 V at ss, -40 C and 1.71 V, where the core still draws 3.3 mA.
 
 * cross-coupled pairs
-XMN1 vco_p vco_n tail vss sky130_fd_pr__nfet_01v8_lvt W=480 L=0.15 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4 $ wide for a low gate drop that leaves the tail 0.3 V, start-up gain 2.4 at ss
-XMN2 vco_n vco_p tail vss sky130_fd_pr__nfet_01v8_lvt W=480 L=0.15 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4 $ wide for a low gate drop that leaves the tail 0.3 V, start-up gain 2.4 at ss
-XMP1 vco_p vco_n vdd vdd sky130_fd_pr__pfet_01v8 W=155 L=0.25 nf=31 ad=23.2 as=23.2 pd=169.3 ps=169.3 $ Vsg near 1 V at 1.9 mA, sets the tank common mode
-XMP2 vco_n vco_p vdd vdd sky130_fd_pr__pfet_01v8 W=155 L=0.25 nf=31 ad=23.2 as=23.2 pd=169.3 ps=169.3 $ Vsg near 1 V at 1.9 mA, sets the tank common mode
+XMN1 vco_p vco_n tail vss sky130_fd_pr__nfet_01v8_lvt W=480 L=0.15 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4 $ wide for a low gate drop, the tail headroom at ss and -40 C
+XMN2 vco_n vco_p tail vss sky130_fd_pr__nfet_01v8_lvt W=480 L=0.15 nf=96 ad=69.6 as=71.05 pd=507.8 ps=518.4 $ wide for a low gate drop, the tail headroom at ss and -40 C
+XMP1 vco_p vco_n top top sky130_fd_pr__pfet_01v8 W=155 L=0.15 nf=31 ad=23.2 as=23.2 pd=169.3 ps=169.3 $ short for a low threshold, own nwell on the sources, Vsg near 0.8 V at 2.3 mA
+XMP2 vco_n vco_p top top sky130_fd_pr__pfet_01v8 W=155 L=0.15 nf=31 ad=23.2 as=23.2 pd=169.3 ps=169.3 $ short for a low threshold, own nwell on the sources, Vsg near 0.8 V at 2.3 mA
 
-* tail, 38 x the local diode
-XMT tail ntail vss vss sky130_fd_pr__nfet_01v8 W=760 L=0.5 nf=76 ad=110.2 as=113.1 pd=782 ps=802.6 $ 3.8 mA, saturated down to 0.18 V at ss
-XMD ntail ntail vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 100 uA diode, 38 x down to the tail
+* common-mode drop
+XRT vdd top sky130_fd_pr__res_generic_po w=20 l=16 $ 39 ohm, 0.18 V at tt, wide for 4.6 mA
+XCP top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds the PMOS sources against the second harmonic
+
+* tail, 40 x the local diode
+XMT tail ntail vss vss sky130_fd_pr__nfet_01v8 W=800 L=0.5 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ 4 mA, the extra 5% makes up the swing lost under the resistor
+XMD ntail ntail vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 100 uA diode, 40 x down to the tail
 XCT ntail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF against tail kickback
 
 * local mirror from nbias
@@ -34,4 +40,5 @@ XMON ntail enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 C1 vco_p vss 15f $ wire, 100 um
 C2 vco_n vss 15f $ wire, 100 um
 C3 tail vss 8f $ wire, 50 um
+C4 top vss 8f $ wire, 50 um
 .ends vco_core
