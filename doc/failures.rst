@@ -306,12 +306,25 @@ Lock pin outliving a stopped reference
 Range crossings
 ---------------
 
-Oscillator dead at ss, -40 C and 1.71 V (open)
+Oscillator dead at ss, -40 C and 1.71 V
    With the bias repaired, the block benches at the crossings of the operating range (``make crossings``,
-   doc/crossings.txt) show that at ss, -40 C and 1.71 V the tank never oscillates: 0.5 mV of amplitude, 0.616 V
-   common mode and 0.76 mA, with the tail node at 7 mV in triode. The PMOS pair's Vsg at cold and the NMOS
-   pair's Vgs leave the tail no headroom at 1.71 V. At tt, -40 C and 1.71 V it starts only marginally (0.63 V
-   common mode, 3.7 mA).
+   doc/crossings.txt) showed that at ss, -40 C and 1.71 V the tank never oscillated: 0.5 mV of amplitude, 0.616 V
+   common mode and 0.76 mA, with the tail node at 7 mV. The PMOS pair's threshold there is about 1.05 V, which
+   with the NMOS pair's 0.61 V of gate drop is more than the supply. Attempts, each a run at code 8 with vctrl at
+   0.35 V at tt and at the failing crossing:
+
+   1. An lvt PMOS pair at L=0.35: the tank rested at 1.075 V common mode at tt.
+   2. The same with a 67 Ω resistor above it: it started at the crossing, but the lvt pair went into triode over
+      most of the swing and the amplitude at tt fell to 0.86 to 0.89 V.
+   3. A regular PMOS pair at L=0.15 alone: it started, but the common mode at tt was 0.99 V.
+   4. L=0.18 or 0.20 with a smaller resistor: the threshold rose too fast with length and it barely started
+      (0.26 V of amplitude) or not at all.
+   5. L=0.15 under 38 Ω with a 1.8 pF top capacitor and a tail of 40 units: 1.03 V of amplitude and 0.82 V
+      common mode at tt, kept.
+
+   The resistor drops less as the current falls, which gives the cold corner its headroom. The vco bench meets
+   its rows at tt, ss and ff and runs at all four crossings, 0.87 V of amplitude at ss, -40 C and 1.71 V (vco
+   bench, ``signoff sim`` and by hand). The common mode now spans 0.74 to 0.93 V over the corners.
 
 Helper PFD at the crossings (open)
    At ss, -40 C and 1.71 V the helper PFD's internal reference does not start and up and dn never rise. Its ramp
