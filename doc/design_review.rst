@@ -54,8 +54,9 @@ reading of the plan.
      - The sampler's tracking lag was missing from the static phase error budget (11 to 16 ps at 100 fF).
      - serious
      - 25 fF holds, switch RC at most 3 ps at ss, sampling instant at the gate's threshold crossing.
-     - The sampler bench prints lag_ps beside static_error_ps at every corner: 2.5 ps at tt and 7.3 ps at ss,
-       over the 3 ps of the budget (open). static_phase_error is met: 5.7 ps worst of 30 samples.
+     - The sampler bench logs the tracking lag at every corner and vctrl: 1.9 to 2.0 ps at tt and 2.8 to 2.9 ps
+       at ss after the boosted switch gate (A1), with the instant on the boosted gate. static_phase_error: 5.87 ps
+       worst of 30 samples (``signoff sim``).
    * - R7
      - A dead zone wider than the replica error allows puts the lock point outside it, so the helper fights
        the sampling loop.
@@ -86,3 +87,172 @@ reading of the plan.
        printed under loop.count, so the worst one is judged.
      - Loop bench at every corner; ``benches/outbuf.py`` checks one buffer alone at 3.264 GHz into the same load
        (swing_ok 1 at tt, ss and ff).
+
+Review of the first transistor loop and of the revised plan
+-----------------------------------------------------------
+
+A second review read the netlists, benches and CI after the loop first closed (A for the circuits, V for
+verification, P for the plan) and a third read the revised plan (B). The failing cases are given in full in
+the review itself; each row below gives the case in short, the fix and the test or run that covers it now,
+with its status in this tree. All figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - A1
+     - The hold node is 43 fF at ss, not 25 fF, so the held value lags the tank by about 6 ps (7.3 ps in the
+       sampler bench with the aperture).
+     - serious
+     - Tracking lag at most 3 ps at ss by a boosted switch gate or a lower hold capacitance; comments
+       corrected.
+     - Sampler bench at every corner and vctrl (``signoff sim``): lag 1.9 to 2.0 ps at tt, 2.8 to 2.9 ps at ss,
+       1.5 to 1.7 ps at ff by boosted switch gates; static error at most 5.7 ps; lowest held side +0.04 to
+       +0.10 V at 60 ps. Met on the schematic. The boosted gate puts up to 1.89 V across a switch's gate oxide,
+       above the 1.8 V nominal.
+   * - A2
+     - ss_pump pulls a fixed charge from vctrl every cycle (-0.8 to -2.7 fC over vctrl at ss), its tails leave
+       saturation and Gm follows the hold common mode, not the resistor.
+     - serious
+     - Steering without a gap, both drains held at the dump node, tail headroom, Gm set by the degeneration
+       within 10%.
+     - ss_pump rebuilt (pump bench at tt, ss, ff): Gm·R within 4.7 % over corners, Gm within 6.2 % over hold
+       common mode 0.7 to 0.9 V and vctrl; steering by overlapping transmission gates onto vctrl or a dump
+       follower within ±9 mV. Zero-input charge at most 0.27, 0.56 and 0.24 fC; open at ss, code 15, vctrl ends
+       (0.55 fC). The sampler bench prints static_error_ps at 0.45, 0.85 and 1.25 V at every corner. The pump
+       bench's common-mode range must follow the boosted sampler's 0.35 to 0.45 V (pending).
+   * - A3
+     - The varactor wells add 0.64 to 1.57 pF on vctrl to C2's 3 pF, so peaking reaches 1.8 dB at the spread,
+       and the wells push 14.5 mV onto vctrl at start-up.
+     - serious
+     - The varactor's capacitance is designed into C2 per corner, and vctrl is held by vctrl_preset while the
+       oscillator starts.
+     - benches/varactor.py measures 0.76 to 1.91 pF from the oscillator on vctrl at tt, ss and ff; C1 70.9 pF
+       and C2 2.2 pF keep diasp.loopcalc within 2.34 to 3.59 MHz and 1.37 dB over gain, RC and capacitance
+       spread. vctrl held while the oscillator starts in the loop and sampler benches. Model .ac rows not built
+       (pending).
+   * - A4
+     - A 30-cycle settling run cannot show settling, because R·C1 is 0.6 µs.
+     - serious
+     - A settling run of at least 3·R·C1 on the fitted oscillator and dividers, in a bench of its own.
+     - settle bench (its own [[bench]]): a run of 3·R·C1 at each corner's measured R·C1 (213 cycles at tt, 287
+       at ss, 157 at ff) on the windowed fitted tank. First runs at pw code 12: 11.98 (tt), 11.74 (ss, by hand)
+       and 13.59 ps (ff), a steady offset; lock_settled pending.
+   * - A5
+     - The bias never starts at -40 C and 1.71 V, at tt and ss.
+     - serious
+     - A start-up that injects until the core conducts at every supply and temperature, then lets go.
+     - Bias repaired: bias_startup met at all twelve points, 64 to 120 ns (``signoff sim`` bias at tt, ss, ff).
+       ``make crossings`` then showed the oscillator itself dead at ss, -40 C, 1.71 V (open, pending
+       crossings).
+   * - V1
+     - Ten mutations of the analysis code left all tests passing.
+     - serious
+     - The analysis moves into diasp/ functions with known-answer tests.
+     - Analysis moved into diasp.startup, diasp.sampler, diasp.pump, diasp.tuning, diasp.spicelog,
+       diasp.varactor and diasp.settle with known-answer tests (362 tests). The loop bench's ten-cycle figures
+       use diasp.waveform. Not all ten listed mutations were rerun one by one.
+   * - V2
+     - lock_correction started only from +50 ps, and a pytest judged a figure that signoff judges.
+     - serious
+     - Ten cycles from +50 ps and from -50 ps; the dead pump becomes a planted fault.
+     - The loop bench runs ten transistor cycles from +50 ps and from −50 ps and prints error_ratio, count and
+       div_count for both; at tt (old core) +50 ps gave 0.528. The dead pump is the fault ss_en_low, which must fail
+       lock_correction_tt; tests/test_loop_cases.py is gone.
+   * - V3
+     - Kvco fell back to 100 MHz/V and the fitted oscillator had a typed-in output resistance.
+     - moderate
+     - Kvco from two forced points; a flat, garbled or wrong-signed slope fails the run.
+     - benches/preset.py takes Kvco from vctrl ±50 mV in the chosen band and fails a flat, garbled or wrong-
+       signed slope (tests in tests/test_settle.py); the typed-in fallbacks of the loop bench are gone.
+   * - V4
+     - README figures came from runs by hand, make corners wrote no record, datasheet not pending.
+     - moderate
+     - Figures quoted from named runs, make corners writes doc/corners.txt, datasheet listed as pending.
+     - ``make corners`` writes doc/corners.txt and ``make crossings`` doc/crossings.txt, each naming its
+       command and commit; datasheet listed in signoff/pending. README figures name their runs.
+   * - V5
+     - make installed into the system Python, and a missing corner or PDK_ROOT fell back silently.
+     - moderate
+     - A .venv from the system Python; SIGNOFF_CORNER and PDK_ROOT required.
+     - The Makefile makes .venv from /usr/bin/python3; benches fail without SIGNOFF_CORNER or PDK_ROOT
+       (benches/spicerun.py).
+   * - V6
+     - Each ngspice run had a 1800 s wall-time limit, and the loop bench chose its method by measured time.
+     - moderate
+     - Runs bounded by count only; the method fixed.
+     - No wall-time limit on ngspice runs; each bench runs one way whatever its measured time.
+   * - V7
+     - The fitted oscillator took f0 at the start vctrl, not where f0 was measured.
+     - serious
+     - Anchor the fit at the measured point; compare fitted and transistor decks over the same ten cycles.
+     - The settle bench's tank is anchored at the (vctrl, f0) point the preset measured. The fitted and
+       transistor decks are not yet compared over the same ten cycles (pending fitted-compare).
+   * - P1
+     - The in-loop gain was 19 to 38% of the sampler bench's, so no code gave the design gain at ff.
+     - serious
+     - Remove the compression, raise the pump gain, run the loop at the trim's code.
+     - Pump bench: the design gain sits at codes 4.8 to 10.0 over corners and Kvco 80 to 120 MHz/V. The loop
+       runs at a fixed code 8, not yet the trim's choice (pending pump-gain-codes).
+   * - P2
+     - CI could not approach 30 minutes (2 h 07 min on a loaded machine, time-outs).
+     - serious
+     - A CPU budget a bench, preset on the oscillator leaves, mismatch samples cut to what the row needs.
+     - vco bench 143 to 174 CPU s a corner (was over 20 minutes); sampler mismatch samples one deck of 29 to 46
+       CPU s; loop bench about 20 CPU minutes a corner (two ten-cycle starts, a pump-off frequency run and a probe at
+       22 to 49 CPU s a reference cycle), over its 7.5; settle 12 to 15 CPU minutes, over its 8 (open). CI's
+       duration is in the README.
+   * - P3
+     - The model's bridge edges are late by up to a time step, as wide as the dead zone.
+     - serious
+     - Helper modelled in the phase domain from the fll_pfd bench's charge against skew.
+     - Model not built (pending).
+   * - P4
+     - With the reference stopped, a register block on clk_ref never shows lol.
+     - serious
+     - Register block on its own pclk, with watchdogs and asynchronous reset in every domain.
+     - pll_regs on its own pclk with sticky lol, watchdogs and asynchronous reset in every domain; the Icarus
+       reset test reads 0 unknown outputs (logic_reset met) and the unit bench reads lol within 0.22 µs of the
+       reference stopping. bringup_loss_of_lock pending.
+   * - P5
+     - A forward count of all 16 pulse codes takes about 14 µs.
+     - serious on the retry path
+     - Binary search with reciprocal counting of at least 350 ns a code.
+     - pw_trim: binary search with reciprocal counting of at least 350 ns a code, 2.01 to 2.12 µs in the unit
+       bench. Model cold start pending.
+   * - B1
+     - Feeding the varactor gates through resistors puts 2.4 to 5.9 pF and a pole on vctrl.
+     - serious
+     - The wells stay on vctrl and the varactor's capacitance is designed into C2.
+     - The wells stay on vctrl and their measured capacitance is designed into C2 (A3).
+   * - B2
+     - A flipped Kvco sign would break the slope check, the band retry and the pump polarity.
+     - gone with B1's fix
+     - Kvco keeps its sign; the slope check is finite, nonzero and of the vco bench's sign.
+     - Kvco keeps its sign; benches/preset.py requires the vco bench's sign (KVCO_SIGN) and a finite nonzero
+       slope.
+   * - B3
+     - With the reference or the oscillator stopped, lock kept its last value.
+     - serious for the flags
+     - lock clears asynchronously from any loss-of-lock source; each clock watched from a surviving domain.
+     - lock clears asynchronously from every loss-of-lock source; unit bench: reference stopped, lol in 0.22
+       µs; oscillator stopped with the reference running, 0.64 µs; lock pin and APB both read low. The model-
+       based logic bench is pending.
+   * - B4
+     - A four-step search returns an end code untimed.
+     - moderate
+     - Five measurements, the nearer bracketing code, a sticky trim-range bit.
+     - Five measurements, the nearer bracketing code and a sticky trim-range bit; unit bench sets it 30 %
+       beyond each end and clears it 3 % inside.
+   * - B5
+     - The loop bench could not hold its budget with the settling run inside it.
+     - serious for the 30-minute aim
+     - The settling run is its own bench with fewer steps a cycle.
+     - settle is its own bench; 242 to 287 steps a reference cycle against about 3,200, but 726 to 880 CPU s a
+       corner against 480 (pending).
+
