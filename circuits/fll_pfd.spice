@@ -116,7 +116,7 @@ XMNRSd rstd_s3 ld vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725
 * A pulse passes once its ramp crosses the detector threshold. The ramp current comes from the
 * local constant-gm reference and the detector chain matches the zero-skew pulse in gates, so the
 * half-width holds over corners. The down ramp is faster because the down side is otherwise 30 ps wider.
-XMPUR ramp_u pref vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 80 uA ramp, pbias units
+XMPUR ramp_u pref vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ eight pbias units, about 145 uA at tt
 XMNUR ramp_u upq_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp low between pulses
 XMNUE ramp_u enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp low while fll_en is low
 XMPUX rlow_u ramp_u vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ramp detector, light load on the ramp
@@ -133,7 +133,7 @@ XMPUY rhigh_u rdel3_u vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58
 XMNUY rhigh_u rdel3_u vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ramp detector buffer
 XMPUN upulse upq_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulse buffer
 XMNUN upulse upq_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulse buffer
-XMPDR ramp_d pref vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 120 uA ramp, pbias units
+XMPDR ramp_d pref vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twelve pbias units, about 220 uA at tt
 XMNDR ramp_d dnq_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp low between pulses
 XMNDE ramp_d enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp low while fll_en is low
 XMPDX rlow_d ramp_d vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ramp detector, light load on the ramp
@@ -193,16 +193,21 @@ XMNA2b act_b_s fll_en vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0
 XMPAO fll_act act_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ flag buffer
 XMNAO fll_act act_b vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ flag buffer
 
-* local constant-gm reference, 10 uA a branch
+* local constant-gm reference, about 18 uA a branch at tt
 * Always on, because a restart after fll_en would take about 100 ns.
 XMPB1 ncore pref vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pbias unit
 XMPB2 pref pref vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pbias unit
 XMNB1 ncore ncore vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nbias unit
 XMNB2 pref ncore src vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ K = 4
-XR1 src vss vss sky130_fd_pr__res_high_po w=2 l=37.6 $ sets 10 uA
+* An n-diffusion resistor sets the current, because its +1.4e-3/K and 10% corner spread offset part of
+* the mobility drift of a constant-gm current. With the poly resistor the up ramp took 84 ps at
+* ff 125 C and 272 ps at ss -40 C, and the dead zone followed it.
+XR1 src vss vss sky130_fd_pr__res_generic_nd w=1 l=52.6 $ 6.3 kohm, sets the dead zone through the ramp current
 XMPB3 kick vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.7 uA pull-up
-XMNB3 kick ncore vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA once running, beats the pull-up
-XMNB4 pref kick ncore vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up kick
+XMNB3 kick ncore vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a branch once running, beats the pull-up
+* The kick pulls pref to vss rather than into ncore. At ss -40 C and 1.71 V a device between
+* pref and ncore held both near 0.6 V, where XMNB3 could not beat the pull-up and the kick never let go.
+XMNB4 pref kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 35 to 45 uA kick, about two branches; under 20 pA once running
 C1 pref vss 6f $ wire, 40 um
 C2 divn vss 2f $ wire, 15 um
 C3 refn vss 2f $ wire, 15 um
