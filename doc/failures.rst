@@ -326,10 +326,28 @@ Oscillator dead at ss, -40 C and 1.71 V
    its rows at tt, ss and ff and runs at all four crossings, 0.87 V of amplitude at ss, -40 C and 1.71 V (vco
    bench, ``signoff sim`` and by hand). The common mode now spans 0.74 to 0.93 V over the corners.
 
-Helper PFD at the crossings (open)
-   At ss, -40 C and 1.71 V the helper PFD's internal reference does not start and up and dn never rise. Its ramp
-   dead zone also moves with temperature: 16 to 23 ps of half-width at ff, 125 C and 1.71 V and 166 to 171 ps at
-   tt, -40 C and 1.71 V, against 80 to 120 ps, while the three corners stay within it.
+Helper PFD reference stuck at ss, -40 C and 1.71 V
+   The helper PFD's internal reference had the same start-up fault as the bias: its kick device ran between two
+   core nodes and held both near 0.6 V, so the release sense stayed high and the block drew 7.6 µA instead of
+   about 400 µA. The kick now pulls pref to vss and lets go once running, and supply ramps of 10 ns and 1 µs start
+   it at every corner and crossing (fll bench by hand).
+
+Helper dead zone over temperature (open)
+   The dead zone's spread over the crossings is almost all in the up ramp time set by the poly-resistor reference
+   (84 ps at ff, 125 C against 272 ps at ss, -40 C). Attempts, all with the fll bench at the three corners and four
+   crossings:
+
+   1. The start-up kick alone: the reference ran at ss, -40 C, but the dead zone there was about 300 ps wide and
+      the bench's fit stopped.
+   2. An n-diffusion reference resistor (l=51), whose temperature coefficient cancels part of the drift: every
+      run completed, but the ss corner fell to 68/78 ps, under 80.
+   3. The same at l=52.6, 6 % less ramp current: 101/101 (tt), 83/95 (ss), 115/105 ps (ff) at the corners and
+      84/83 ps at tt, 125 C, 1.89 V, kept. Still outside 80 to 120 ps: 165/173 ps at ss, -40 C, 1.71 V, 55/50 ps
+      at ff, 125 C, 1.71 V and 130/142 ps at tt, -40 C, 1.71 V.
+
+   A ramp current referred to a threshold or a delay, rather than to a resistor, is the next step. The replica of
+   the divider latency is still 68 ps off at ss, -40 C (limit 40 ps), which plain inverter stages cannot fix at
+   both ends.
 
 Output buffer and comparator at the crossings (open)
    The output buffer bench swings only -0.03 to 0.57 V at ss, -40 C and 1.71 V (it feeds a 0.8 V common-mode
