@@ -116,8 +116,14 @@ Sampling instant on the wrong node
 Static offset in the settling run (open, attempt 1)
    The first settling runs, at pw code 12, end on a steady offset of 11.98 ps at tt, 11.74 ps at ss and 13.59 ps
    at ff against 10 ps (settle bench; ss by hand, since its signoff run reached the bench's 15 minutes), while
-   the sampler bench puts the static error at 1.9 to 5.7 ps. The cause is not found yet. The settle bench now
-   runs at the loop bench's code 8.
+   the sampler bench puts the static error at 1.9 to 5.7 ps. The cause is not found yet.
+
+Static offset in the settling run (open, attempt 2)
+   At the loop bench's code 8, with the repaired oscillator core and helper PFD, the settling runs end at
+   10.08 ps at tt, 12.53 ps at ss and 15.77 ps at ff (settle bench, ``signoff sim`` at each corner). The offset
+   grows where the loop gain is lowest (ff), which points at a charge per cycle that the pump must cancel rather
+   than at the sampler's own lag; the pump's zero-input charge at the boosted sampler's hold common mode (0.35 to
+   0.45 V, below the pump bench's range) is the next suspect.
 
 Preset with the sampler static
    The preset on the oscillator leaves held samp high. With the boosted sspd that leaves the main switch gates
