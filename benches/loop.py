@@ -65,9 +65,10 @@ def deck(folder, title, *, band, t_stop, ref_delay, vctrl_ic, gate, ss_en=1, sav
     lines.append(f".include {ROOT / 'circuits' / 'pll.spice'}")
     rise = 0.3e-9 / 0.8
     lines += [
-        # rshunt and the tail nodeset only help the operating point, which fails at ff without them. 100 Mohm
-        # a node draws under 10 nA from vctrl, against about 2 uA of pump current a radian.
-        ".option method=trap rshunt=1e8",
+        # rshunt and the tail nodeset only help the operating point, which fails at ff without them. 10 Mohm
+        # a node draws under 0.1 uA from vctrl; the pump-off frequency run has the same shunts, so the preset
+        # takes their pull out.
+        ".option method=trap rshunt=1e7",
         f"Vdd vdd 0 {vdd}",
         "* reference from 50 ohm, 300 ps edges, 1 pF of pad and wire",
         f"Vref refsrc 0 PULSE(0 {vdd} {ref_delay:.6g} {rise:.4g} {rise:.4g} {TREF / 2 - rise:.6g} {TREF:.6g})",
