@@ -133,6 +133,14 @@ Preset with the sampler static
    drifted 15 ps a cycle the other way. The loop bench now reads the offset in the whole PLL with the pump off
    over four reference cycles and moves vctrl by the preset's Kvco before its ten-cycle runs.
 
+Operating point of the whole PLL at ff
+   With the boosted sampler and the rebuilt pump, ngspice found no operating point for the whole PLL at ff:
+   gmin and source stepping failed and the pseudo-transient start ran for over 30 minutes, with the pump off and
+   on, and with the old and the new oscillator core alike (runs of the loop bench's decks, op only). Nodesets on
+   the tank at its common mode helped one deck and not the other. A 100 MΩ rshunt got the pump-off deck through
+   and a 10 MΩ rshunt both. The loop bench uses 10 MΩ, which draws under 0.1 µA from vctrl, and its pump-off
+   frequency run, which carries the same shunts, takes their pull out of the preset.
+
 Hold gate kick
    The bench gate that holds vctrl while the oscillator starts (W=4 and 8, L=0.5, 100 ps edges) put about
    14 mV onto vctrl when it let go. A minimum gate with 1 ns edges holds as well and puts under 1 fC there.
