@@ -34,6 +34,9 @@ HOLD_RELEASE = 5e-9
 # The sspd booster charges its capacitor in the first hold, so the first reference cycle is not timed
 PRECHARGE = 1
 DRIFT_CYCLES = 4
+# The whole PLL's operating point with the pump on can fail to converge at ff, so the pump-off run's
+# operating point seeds the later decks as nodesets.
+SEED = "operating_point.ic"
 # The middle code gives about the design's Kpd*Kvco of 210 uA/rad*MHz/V at every corner (pump bench at
 # code 8: 2.07, 2.24 and 1.91 uA per volt held at tt, ss and ff). The trim's own choice is not computed here yet.
 PW_CODE = 8
@@ -54,7 +57,8 @@ def bits(code, width=4):
     return [(code >> k) & 1 for k in range(width)]
 
 
-def deck(folder, title, *, band, t_stop, ref_delay, vctrl_ic, gate, ss_en=1, save="full"):
+def deck(folder, title, *, band, t_stop, ref_delay, vctrl_ic, gate, ss_en=1, save="full", seed=None,
+         write_seed=None):
     """One run of the whole PLL with vctrl on the filter from vctrl_ic."""
     vdd = sr.vdd()
     codes = {f"band{k}": b for k, b in enumerate(bits(band))}
@@ -88,7 +92,10 @@ def deck(folder, title, *, band, t_stop, ref_delay, vctrl_ic, gate, ss_en=1, sav
               f"thr0 thr1 thr2 thr3 en preset fll_en ss_en cal sel amp_hi phase_ok fll_act vctrl pll"]
     # A 2 fC kick starts the oscillator the same way at every corner, rather than on solver noise
     lines.append("Ikick 0 xpll.vco_p PULSE(0 20u 10p 10p 10p 80p 1)")
-    lines.append(".nodeset v(xpll.xvco.xcore.tail)=0.1")
+    if seed is None:
+        lines.append(".nodeset v(xpll.xvco.xcore.tail)=0.1")
+    else:
+        lines += seed_nodesets(seed)
     lines.append(f".ic v(vctrl)={vctrl_ic:.6f} v(xpll.xfilter.zero)={vctrl_ic:.6f}")
     # The wells push charge onto vctrl while the oscillator starts. In the product vctrl_preset holds vctrl
     # then, at its own 0.85 V, so here a small gate holds it at the preset value until HOLD_RELEASE before
@@ -106,10 +113,22 @@ def deck(folder, title, *, band, t_stop, ref_delay, vctrl_ic, gate, ss_en=1, sav
     if save == "full":
         probes += ["v(outp)", "v(outn)", "i(Vdd)"]
     tmax = TVCO / STEPS_PER_CYCLE
-    lines += [logic_load(), ".control","set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
+    lines += [logic_load(), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    if write_seed is not None:
+        # the first 2 ps give the operating point, which seeds the later decks
+        lines += ["tran 1p 2p", f"wrnodev {write_seed}"]
+    lines += [f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
               f"wrdata {title}.dat " + " ".join(probes), sr.stats_lines(), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def seed_nodesets(path):
+    """A pump-off operating point written by wrnodev, as nodesets for a deck with the pump on."""
+    lines = [line.replace(".ic ", ".nodeset ", 1) for line in Path(path).read_text().splitlines()
+             if line.startswith(".ic ")]
+    if len(lines) < 10:
+        raise sr.SpiceError(f"{path} holds {len(lines)} node voltages")
+    return lines
 
 
 def logic_load():
@@ -165,7 +184,7 @@ def start_delay(first, measured, start=START_ERROR):
 def frequency_run(folder, band, v0, threshold, gate):
     """The whole PLL with the sampling pump off: the oscillator's offset from N*fref with the sampler's load."""
     data = simulate(folder, "frequency", band=band, vctrl_ic=v0, t_stop=STARTUP + (PRECHARGE + DRIFT_CYCLES + 0.5) * TREF,
-                    ref_delay=STARTUP, gate=gate, ss_en=0, save="tank")
+                    ref_delay=STARTUP, gate=gate, ss_en=0, save="tank", write_seed=folder / SEED)
     _, errors = errors_at(data, threshold, gate, after=STARTUP + (PRECHARGE - 0.5) * TREF)
     return wf.frequency_offset(errors, TREF, N * FREF), data["cpu_s"]
 
@@ -174,7 +193,7 @@ def probe_run(folder, band, v0, threshold, gate):
     """Up to the first sampling instant, exactly as the real run: that instant's phase error."""
     first = STARTUP
     data = simulate(folder, "probe", band=band, vctrl_ic=v0, t_stop=first + (PRECHARGE + 0.5) * TREF,
-                    ref_delay=first, gate=gate, save="tank")
+                    ref_delay=first, gate=gate, save="tank", seed=folder / SEED)
     _, errors = errors_at(data, threshold, gate, after=first + (PRECHARGE - 0.5) * TREF)
     cycles = data["time"][-1] / TREF
     return first, errors[0], data["cpu_s"] / cycles
@@ -185,7 +204,7 @@ def locked_run(folder, name, band, v0, threshold, gate, cycles, probe, start):
     first, measured, _ = probe
     delay = start_delay(first, measured, start)
     data = simulate(folder, name, band=band, vctrl_ic=v0, t_stop=delay + (PRECHARGE + cycles + 0.7) * TREF,
-                    ref_delay=delay, gate=gate)
+                    ref_delay=delay, gate=gate, seed=folder / SEED)
     instants, errors = errors_at(data, threshold, gate, after=delay + (PRECHARGE - 0.5) * TREF)
     if len(errors) < cycles + 1:
         raise sr.SpiceError(f"{name}: only {len(errors)} sampling instants for {cycles} cycles")

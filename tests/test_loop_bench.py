@@ -70,3 +70,28 @@ def test_start_delay_gives_the_start_error(measured):
     delay = loop.start_delay(40e-9, measured)
     assert measured + (delay - 40e-9) == pytest.approx(loop.START_ERROR, abs=1e-15)
     assert abs(delay - 40e-9) <= loop.TVCO / 2
+
+
+# operating-point seed from wrnodev
+
+def test_seed_turns_initial_conditions_into_nodesets(tmp_path):
+    path = tmp_path / "seed.ic"
+    lines = ["* Intermediate Transient Solution", "* Circuit: * frequency"]
+    lines += [f".ic v(n{k}) = {0.1 * k:g}" for k in range(12)]
+    path.write_text("\n".join(lines) + "\n")
+    found = loop.seed_nodesets(path)
+    assert len(found) == 12
+    assert all(line.startswith(".nodeset v(") for line in found)
+    assert found[3] == ".nodeset v(n3) = 0.3"
+
+
+def test_seed_fails_when_nearly_empty(tmp_path):
+    path = tmp_path / "seed.ic"
+    path.write_text("* nothing solved\n.ic v(a) = 1\n")
+    with pytest.raises(loop.sr.SpiceError):
+        loop.seed_nodesets(path)
+
+
+def test_seed_fails_when_missing(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        loop.seed_nodesets(tmp_path / "absent.ic")
