@@ -141,6 +141,14 @@ Operating point of the whole PLL at ff
    and a 10 MΩ rshunt both. The loop bench uses 10 MΩ, which draws under 0.1 µA from vctrl, and its pump-off
    frequency run, which carries the same shunts, takes their pull out of the preset.
 
+Static error under mismatch after the rebuild (open)
+   In the clean-clone CI run at 293cc19, one of the 30 mismatch samples of the sampler bench at tt (sample 18)
+   reads +12.49 ps of static error and another 8.10 ps, against 10 ps, while the same bench without mismatch
+   gives 1.7 to 6.4 ps at every corner and vctrl. An earlier 30-sample run with the first oscillator core gave
+   5.87 ps worst. In sample 18 the pump's charge is −13 fC at +28.9 ps and +34 fC at −28.4 ps, so a charge of about
+   10 fC a cycle at zero input has to be cancelled, which points at the offset of the rebuilt pump's small lvt
+   input pair (W=4, L=0.35) rather than at the sampler. Not repaired yet.
+
 Hold gate kick
    The bench gate that holds vctrl while the oscillator starts (W=4 and 8, L=0.5, 100 ps edges) put about
    14 mV onto vctrl when it let go. A minimum gate with 1 ns edges holds as well and puts under 1 fC there.

@@ -26,44 +26,47 @@ analog block is a hand-written transistor-level SPICE subcircuit on the kit's de
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and none is from the model, which is not built
-yet. The vco and sampler figures come from one `signoff run -j 8 signoff/diasp.toml` on a clean clone. The loop
-figures come from `python3 benches/loop.py` run by hand at each corner on the final netlists, because the ff loop
-run of that signoff run stopped in an operating point that `.option rshunt` and a nodeset now get through. The
-same signoff run gave 6.3 ps, 0.49 and 21.3 mW at tt and the same ss figures.
+yet. Unless a row says otherwise, figures come from the clean-clone CI run at commit 293cc19 (`.ci/run`, which
+calls `signoff run -j 8 signoff/diasp.toml`), read from each bench's log under build/signoff/diasp/spec. That run
+did not finish green, for two reasons given below the table, so no report.json verdict is quoted.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| vco_low_end | at most 3.136 GHz | 2.89 (tt), 2.80 (ss), 2.97 (ff) GHz | vco bench, every corner | met |
-| vco_high_end | at least 3.264 GHz | 3.49 (tt), 3.42 (ss), 3.56 (ff) GHz | vco bench, every corner | met |
-| vco_band_overlap | at least 1/3 step | 1.71 (tt), 1.57 (ss), 1.67 (ff) steps | vco bench, every corner | met |
-| static_phase_error | at most 10 ps | 5.7 ps worst of 30 mismatch samples | sampler bench, tt | met |
-| power | at most 36 mW | 21.3 mW | loop bench, tt, first ten cycles | met |
-| lock_settled_tt | at most 10 ps | not built (the row reads the settle bench); 6.8 ps in the loop bench's 30-cycle run, for reference | settle bench | pending |
-| lock_count_tt | 32 | 32 in each of the 30 windows (tank, outp, outn) | loop bench, tt, first ten cycles | met |
-| lock_correction_tt | -0.5 to 0.8 | 0.57 (48.5 ps to 27.4 ps) | loop bench, tt, first ten cycles | met |
-| lock_settled | at most 10 ps at every corner | not built; 6.8 (tt), 11.4 (ss), 17.7 (ff) ps in the loop bench's 30-cycle run, for reference | settle bench | pending |
-| bias_startup | at most 1000 ns at -40 and 125 C, 1.71 and 1.89 V | never starts at -40 C 1.71 V; 129.5 ns at -40 C 1.89 V, 124.7 ns at 125 C 1.71 V, 107.5 ns at 125 C 1.89 V | bias bench, tt, `signoff sim` | not met |
-| lock_count, divider_count | 32 at every corner | 32 in every window at tt, ss and ff | loop bench, first ten cycles | met |
-| lock_correction | -0.5 to 0.8 at every corner | 0.57 (tt), 0.62 (ss), 0.82 (ff) | loop bench, first ten cycles | not met at ff |
-| model_agreement, loop_bandwidth, loop_peaking, cold_start, jitter, reference_spur, bringup, logic and flow rows | | | | not built yet |
+| vco_low_end | at most 3.136 GHz | 2.936 (tt), 2.848 (ss), 3.027 (ff) GHz | vco bench, CI | met |
+| vco_high_end | at least 3.264 GHz | 3.549 (tt), 3.480 (ss), 3.621 (ff) GHz | vco bench, CI | met |
+| vco_band_overlap | at least 1/3 step | 1.66 (tt), 1.52 (ss), 1.59 (ff) steps | vco bench, CI | met |
+| static_phase_error_corners | at most 10 ps | 2.68, 1.89, 2.11 (tt), 6.37, 6.15, 5.04 (ss), 1.66, 3.55, 3.33 ps (ff) at vctrl 0.45, 0.85, 1.25 V | sampler bench, CI | met |
+| static_phase_error | at most 10 ps, 30 mismatch samples | 12.49 ps worst (sample 18), 8.10 next; 5.87 worst in an earlier `signoff sim` with the first oscillator core | sampler bench, CI | not met (regressed) |
+| bias_startup | at most 1000 ns | 64 to 120 ns at every corner, -40 and 125 C, 1.71 and 1.89 V | bias bench, CI | met |
+| logic_reset | 0 | 0 unknown outputs | logic bench (Icarus), CI | met |
+| power | at most 36 mW | 22.97 mW (tt) | loop bench, CI | met |
+| lock_count_tt, lock_count, divider_count | 32 | 32 in every window at tt and ss (CI); ff not reached | loop bench | met at tt and ss |
+| lock_correction_tt, lock_correction | -0.5 to 0.8 | +50 ps start: 0.269 (tt), 0.178 (ss); −50 ps start: 0.498 (tt), 0.440 (ss) | loop bench | met at tt and ss; ff not reached |
+| lock_settled_tt, lock_settled | at most 10 ps | 10.08 (tt), 12.53 (ss), 15.77 (ff) ps | settle bench, CI | not met (pending) |
+| model, spur, bring-up and flow rows | | | | not built (pending) |
 
-Other figures of the same runs, for reference (schematic):
+The CI run failed in two ways. At ff the loop bench's first run with the pump on found no operating point and its
+pseudo-transient start ran past the bench's 60 minutes, so lock_count, divider_count and lock_correction were
+not measured at ff. The commit after it (33bc78a) seeds the pump-on decks with the pump-off run's operating point,
+which converged at ff in op runs of the same decks, but no whole loop run at ff has passed through it yet. And one
+of the 30 mismatch samples of the sampler bench reads 12.49 ps of static error, so static_phase_error, met before
+the oscillator core and pump were rebuilt, is now missed. The pump's charge under mismatch (−13 and +34 fC at
+±28 ps in that sample) points at the input pair's offset. Both are open in doc/failures.rst.
+
+Other figures of the same CI run (schematic):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Kvco at the centre code (vco bench) | 90 to 112 MHz/V | 74 to 116 MHz/V | 79 to 103 MHz/V |
-| tank amplitude, differential peak (vco bench) | 1.07 V | 1.03 V | 1.11 V |
-| tank common mode (vco bench) | 0.81 V | 0.78 V | 0.87 V |
-| Kpd at pw code 8 (sampler bench) | 2.37 µA/rad | 3.02 µA/rad | 1.78 µA/rad |
-| tracking lag (sampler bench, no mismatch) | 2.5 ps | 7.3 ps | -0.2 ps |
-| CPU seconds a reference cycle, whole transistor PLL (loop bench) | 22 | 19 | 25 |
-| supply power in lock (loop bench) | 21.3 mW | 19.2 mW | 23.6 mW |
+| oscillator offset in the PLL against the preset, pump off (loop bench) | +558 kHz | +298 kHz | +1891 kHz |
+| CPU seconds a reference cycle, whole transistor PLL (loop bench) | 32.4 | 29.1 | |
+| CPU seconds a reference cycle, fitted settling deck (settle bench) | 1.96 | 1.81 | 3.32 |
+| settle bench CPU seconds | 544 | 646 | 689 |
+| vco bench CPU seconds | 143 | 140 | 169 |
+| sampler bench CPU seconds (corner run) | 106 | 109 | 113 |
 
-The loop bench ran the whole transistor PLL for 30 reference cycles at each corner, because 30 cycles take 11 to
-14 CPU minutes, inside the 30 minutes a corner that would otherwise call for the fitted oscillator. The
-dead-pump case (ss_en held low, tt) gave an error ratio of 1.46 in a run by hand. It is now the planted fault
-ss_en_low (`tests/faults/ss_en_low.patch`), which signoff applies to a copy and which must fail
-lock_correction_tt.
+Measured CPU minutes a run against the budget: bias 0.02 (0.1), vco 2.3 to 2.8 (4), sampler 1.8 to 1.9 a corner
+(2) and 0.5 to 0.8 a mismatch sample (1), loop about 22 at tt and ss (7.5), settle 9 to 11.5 (8), logic under
+0.01 (5). Loop and settle are over budget and pending.
 
 Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
 
