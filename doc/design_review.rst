@@ -162,8 +162,9 @@ with its status in this tree. All figures are from the schematic.
      - serious
      - Ten cycles from +50 ps and from -50 ps; the dead pump becomes a planted fault.
      - The loop bench runs ten transistor cycles from +50 ps and from −50 ps and prints error_ratio, count and
-       div_count for both; at tt (old core) +50 ps gave 0.528. The dead pump is the fault ss_en_low, which must fail
-       lock_correction_tt; tests/test_loop_cases.py is gone.
+       div_count for both: 0.269 and 0.498 at tt, 0.178 and 0.440 at ss (CI at 293cc19); ff did not get past its
+       operating point in that run. The dead pump is the fault ss_en_low, which must fail lock_correction_tt;
+       tests/test_loop_cases.py is gone.
    * - V3
      - Kvco fell back to 100 MHz/V and the fitted oscillator had a typed-in output resistance.
      - moderate
@@ -205,8 +206,10 @@ with its status in this tree. All figures are from the schematic.
      - A CPU budget a bench, preset on the oscillator leaves, mismatch samples cut to what the row needs.
      - vco bench 143 to 174 CPU s a corner (was over 20 minutes); sampler mismatch samples one deck of 29 to 46
        CPU s; loop bench about 20 CPU minutes a corner (two ten-cycle starts, a pump-off frequency run and a probe at
-       22 to 49 CPU s a reference cycle), over its 7.5; settle 12 to 15 CPU minutes, over its 8 (open). CI's
-       duration is in the README.
+       22 to 49 CPU s a reference cycle), over its 7.5; settle 9 to 11.5 CPU minutes, over its 8 (open). The
+       clean-clone CI at 293cc19 did not finish green: the ff loop run hung in its operating point past 60
+       minutes (seeded from the pump-off run since 33bc78a, not yet run whole), and static_phase_error missed
+       under mismatch (12.49 ps).
    * - P3
      - The model's bridge edges are late by up to a time step, as wide as the dead zone.
      - serious
