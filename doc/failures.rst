@@ -138,8 +138,12 @@ Operating point of the whole PLL at ff
    gmin and source stepping failed and the pseudo-transient start ran for over 30 minutes, with the pump off and
    on, and with the old and the new oscillator core alike (runs of the loop bench's decks, op only). Nodesets on
    the tank at its common mode helped one deck and not the other. A 100 MΩ rshunt got the pump-off deck through
-   and a 10 MΩ rshunt both. The loop bench uses 10 MΩ, which draws under 0.1 µA from vctrl, and its pump-off
-   frequency run, which carries the same shunts, takes their pull out of the preset.
+   and a 10 MΩ rshunt both at the preset's vctrl, but in the clean-clone CI run the pump-on probe at ff, at a
+   vctrl 22 mV lower, failed again and ran past the bench's minutes. The loop bench now writes the pump-off run's
+   operating point (wrnodev after 2 ps) and gives it to the pump-on decks as nodesets. With it the ff probe
+   converged at once and ran in 196 CPU s (loop bench functions by hand at ff); a whole loop run at ff through it
+   has not been made yet. The 10 MΩ shunt draws under 0.1 µA from vctrl, and the pump-off frequency run, which
+   carries the same shunts, takes their pull out of the preset.
 
 Static error under mismatch after the rebuild (open)
    In the clean-clone CI run at 293cc19, one of the 30 mismatch samples of the sampler bench at tt (sample 18)

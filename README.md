@@ -47,8 +47,8 @@ did not finish green, for two reasons given below the table, so no report.json v
 
 The CI run failed in two ways. At ff the loop bench's first run with the pump on found no operating point and its
 pseudo-transient start ran past the bench's 60 minutes, so lock_count, divider_count and lock_correction were
-not measured at ff. The commit after it (33bc78a) seeds the pump-on decks with the pump-off run's operating point,
-which converged at ff in op runs of the same decks, but no whole loop run at ff has passed through it yet. And one
+not measured at ff. Since 33bc78a the pump-on decks are seeded with the pump-off run's operating point; the ff probe
+then converged at once and ran in 196 CPU s (by hand), but no whole loop run at ff has passed through it yet. And one
 of the 30 mismatch samples of the sampler bench reads 12.49 ps of static error, so static_phase_error, met before
 the oscillator core and pump were rebuilt, is now missed. The pump's charge under mismatch (−13 and +34 fC at
 ±28 ps in that sample) points at the input pair's offset. Both are open in doc/failures.rst.
