@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Bias bench: mirror currents from nbias and pbias, and start-up from en."""
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spicerun  # noqa: E402
 from diasp import startup  # noqa: E402
+from diasp import spicelog  # noqa: E402
 
 NAME = "bias"
 EN_DELAY = 20e-9
@@ -70,13 +70,6 @@ wrdata bias.dat in ip isupply ikick icore v(en)
 """
 
 
-def cpu_seconds(log):
-    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", log)
-    if not found:
-        raise spicerun.SpiceError("no analysis time in the ngspice log")
-    return float(found[-1])
-
-
 def main():
     folder = spicerun.workdir(NAME)
     supply = spicerun.vdd()
@@ -107,7 +100,7 @@ def main():
     spicerun.figure("i_kick_na", kick * 1e9)
     spicerun.figure("i_off_na", off * 1e9)
     spicerun.figure("startup_ns", start * 1e9)
-    spicerun.figure("cpu_s", cpu_seconds(log))
+    spicerun.figure("cpu_s", spicelog.cpu_seconds(log))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Loop bench: vctrl preset, then ten reference cycles of the transistor PLL from +50 ps and from -50 ps."""
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -15,6 +14,7 @@ import spicerun as sr  # noqa: E402
 from sampler import switch_threshold  # noqa: E402
 from settle import sampling_gate  # noqa: E402
 from diasp import waveform as wf  # noqa: E402
+from diasp import spicelog  # noqa: E402
 
 LEAVES = ["coil", "vco_core", "vco_varactor", "vco_bank", "ref_buffer", "sspd", "ss_pump", "pulse_gen",
           "phase_comp", "fll_pfd", "fll_pump", "loop_filter", "vctrl_preset", "div_cml2", "cml2cmos",
@@ -143,15 +143,8 @@ Cwire in 0 15f
 def simulate(folder, name, **kwargs):
     text = sr.run(deck(folder, name, **kwargs), name, folder)
     data = sr.read_wrdata(folder / f"{name}.dat")
-    data["cpu_s"] = cpu_seconds(text)
+    data["cpu_s"] = spicelog.cpu_seconds(text)
     return data
-
-
-def cpu_seconds(text):
-    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", text)
-    if not found:
-        raise sr.SpiceError("no analysis time in the ngspice log")
-    return float(found[-1])
 
 
 def tank(data):

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicerun  # noqa: E402
 from spicerun import SpiceError  # noqa: E402
 from diasp import sampler, waveform  # noqa: E402
+from diasp import spicelog  # noqa: E402
 
 NAME = "sampler"
 CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias", "ref_buffer", "sspd", "ss_pump",
@@ -247,13 +248,6 @@ wrdata threshold.txt i(vd)
     return float(gate[0]) - common
 
 
-def cpu_seconds(log):
-    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", log)
-    if not found:
-        raise SpiceError("no analysis time in the ngspice log")
-    return float(found[-1])
-
-
 def run_vctrl(folder, vctrl, offset, targets):
     """One stepped run: per-cycle phase error, charge, lowest held side and lag; static error and Kpd."""
     tag = f"v{vctrl:.2f}"
@@ -286,7 +280,7 @@ def run_vctrl(folder, vctrl, offset, targets):
 
     static, slope = sampler.static_error(errors, charges, period)
     gain = sampler.kpd(slope, tref, period)
-    cpu = cpu_seconds(log)
+    cpu = spicelog.cpu_seconds(log)
     for error, charge, low, lag in zip(errors, charges, lows, lags):
         print(f"# {tag}: phase error {error * 1e12:7.1f} ps, charge {charge * 1e15:8.3f} fC, "
               f"lowest held side {low:.3f} V, tracking lag {lag * 1e12:.2f} ps")
@@ -325,7 +319,7 @@ def main():
 
     if not seed:
         log = spicerun.run(pulse_deck(folder), "widths", folder)
-        cpu += cpu_seconds(log)
+        cpu += spicelog.cpu_seconds(log)
         data = spicerun.read_wrdata(folder / "pulse.txt")
         widths = sampler.pulse_widths(data["time"], data["v(gate)"], spicerun.vdd() / 2)
         if widths.size != 16:
