@@ -53,60 +53,19 @@ pending:
 
 check: test signoff pending
 
-# block benches at every corner, outside CI; the record is doc/corners.txt
-# Each bench runs in its own folder under build/corners (SIGNOFF_DIR), away from runs by hand.
-# A bench that exits non-zero or prints an _ok flag of 0 is recorded as failed and the rest
-# still run, so the target exits non-zero only after the whole record is written.
+# block benches at every corner, outside CI; the record is doc/corners.txt. Each bench runs in
+# its own folder under build/corners. A bench that exits non-zero or prints an _ok flag of 0 is
+# recorded as failed and the rest still run, so the target fails only after the record is written.
 corners: deps osdi
-	@failed=""; \
-	{ echo "# written by 'make corners' (benches/{bias,fll,peak,divider,outbuf}.py at tt, ss and ff, schematic)"; \
-	  changes=$$(git status --short circuits/ | tr '\n' ' '); \
-	  echo "# commit $$(git log -1 --format=%h); circuits/ against it: $${changes:-unchanged}"; \
-	  echo "# a run is completed (exit 0 and every _ok flag 1) or FAILED with its last line or flags; figures are not judged against limits here"; \
-	  for corner in tt ss ff; do for bench in bias fll peak divider outbuf; do \
-	    folder=$(CURDIR)/build/corners/$$corner/$$bench; mkdir -p $$folder; \
-	    echo "== $$bench $$corner"; \
-	    env -u SIGNOFF_VDD -u SIGNOFF_TEMP -u SIGNOFF_HEADER -u SIGNOFF_NETLIST \
-	      SIGNOFF_CORNER=$$corner SIGNOFF_DIR=$$folder $(PYTHON) benches/$$bench.py > $$folder/bench.out 2>&1; \
-	    status=$$?; cat $$folder/bench.out; \
-	    flags=$$(grep -E '^[a-z0-9_]+_ok = 0$$' $$folder/bench.out | tr '\n' ' '); \
-	    if [ $$status -ne 0 ]; then echo "-- $$bench $$corner: FAILED, exit $$status: $$(grep -v '^ *$$' $$folder/bench.out | tail -1)"; \
-	      failed="$$failed $$bench/$$corner"; \
-	    elif [ -n "$$flags" ]; then echo "-- $$bench $$corner: FAILED, $$flags"; failed="$$failed $$bench/$$corner"; \
-	    else echo "-- $$bench $$corner: completed"; fi; \
-	  done; done; \
-	  if [ -n "$$failed" ]; then echo "# failed:$$failed"; else echo "# every run completed"; fi; \
-	} > doc/corners.txt; \
-	grep -e '^-- ' -e '^# failed' doc/corners.txt; test -z "$$failed"
+	$(PYTHON) benches/record.py doc/corners.txt --target corners \
+	  --point tt --point ss --point ff \
+	  --bench bias --bench fll --bench peak --bench divider --bench outbuf
 
-# block benches at the crossings of the operating range that the corners leave out; the
-# record is doc/crossings.txt, written and judged the same way as doc/corners.txt
+# the crossings of the operating range that the corners leave out; doc/crossings.txt
 crossings: deps osdi
-	@failed=""; \
-	{ echo "# written by 'make crossings' (benches/{bias,fll,peak,divider,outbuf,vco}.py at ss -40 C 1.71 V, ff 125 C 1.71 V, tt -40 C 1.71 V and tt 125 C 1.89 V, schematic)"; \
-	  changes=$$(git status --short circuits/ | tr '\n' ' '); \
-	  echo "# commit $$(git log -1 --format=%h); circuits/ against it: $${changes:-unchanged}"; \
-	  echo "# a run is completed (exit 0 and every _ok flag 1) or FAILED with its last line or flags; figures are not judged against limits here"; \
-	  for point in ss,-40,1.71 ff,125,1.71 tt,-40,1.71 tt,125,1.89; do \
-	    set -- $$(echo $$point | tr , ' '); corner=$$1; temp=$$2; supply=$$3; \
-	    for bench in bias fll peak divider outbuf vco; do \
-	      folder=$(CURDIR)/build/crossings/$$corner$$temp-$$supply/$$bench; mkdir -p $$folder; \
-	      echo "== $$bench $$corner $$temp C $$supply V"; \
-	      env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST SIGNOFF_CORNER=$$corner SIGNOFF_TEMP=$$temp SIGNOFF_VDD=$$supply \
-	        SIGNOFF_DIR=$$folder $(PYTHON) benches/$$bench.py > $$folder/bench.out 2>&1; \
-	      status=$$?; cat $$folder/bench.out; point="$$corner $$temp C $$supply V"; \
-	      flags=$$(grep -E '^[a-z0-9_]+_ok = 0$$' $$folder/bench.out | tr '\n' ' '); \
-	      if [ $$status -ne 0 ]; then echo "-- $$bench $$point: FAILED, exit $$status: $$(grep -v '^ *$$' $$folder/bench.out | tail -1)"; \
-	        failed="$$failed $$bench/$$corner/$${temp}C/$${supply}V"; \
-	      elif [ -n "$$flags" ]; then echo "-- $$bench $$point: FAILED, $$flags"; failed="$$failed $$bench/$$corner/$${temp}C/$${supply}V"; \
-	      else echo "-- $$bench $$point: completed"; fi; \
-	    done; \
-	  done; \
-	  changes=$$(git status --short circuits/ | tr '\n' ' '); \
-	  echo "# at the end, commit $$(git log -1 --format=%h); circuits/ against it: $${changes:-unchanged}"; \
-	  if [ -n "$$failed" ]; then echo "# failed:$$failed"; else echo "# every run completed"; fi; \
-	} > doc/crossings.txt; \
-	grep -e '^-- ' -e '^# failed' doc/crossings.txt; test -z "$$failed"
+	$(PYTHON) benches/record.py doc/crossings.txt --target crossings \
+	  --point ss,-40,1.71 --point ff,125,1.71 --point tt,-40,1.71 --point tt,125,1.89 \
+	  --bench bias --bench fll --bench peak --bench divider --bench outbuf --bench vco
 
 # review finding R8: the loop bench started 5 mV off the refined preset, by hand
 loop-case: deps osdi need-corner
