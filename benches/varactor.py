@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spicerun  # noqa: E402
-from diasp import loopcalc, varactor, waveform  # noqa: E402
+from diasp import loopcalc, spicelog, varactor, waveform  # noqa: E402
 
 NAME = "varactor"
 CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias",
@@ -192,24 +192,17 @@ def filter_admittance(folder):
     text = spicerun.run(filter_deck(folder), "filter", folder)
     y = np.array([complex(spicerun.printed(text, f"yre{i}"), spicerun.printed(text, f"yim{i}"))
                   for i in range(len(F_FILTER))])
-    return y, cpu_seconds(text, "filter")
-
-
-def cpu_seconds(text, name):
-    cpu = re.findall(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", text)
-    if not cpu:
-        raise spicerun.SpiceError(f"{name}: no CPU time in the log")
-    return float(cpu[-1])
+    return y, spicelog.cpu_seconds(text)
 
 
 def rest(folder, supply):
     text = spicerun.run(rest_deck(folder, supply), "rest", folder)
-    return np.array([spicerun.printed(text, f"crest{i}") for i in range(GRID.size)]), cpu_seconds(text, "rest")
+    return np.array([spicerun.printed(text, f"crest{i}") for i in range(GRID.size)]), spicelog.cpu_seconds(text)
 
 
 def run(folder, code, supply):
     text = spicerun.run(deck(folder, code, supply), f"code{code}", folder)
-    return spicerun.read_wrdata(folder / f"code{code}.dat"), cpu_seconds(text, f"code{code}")
+    return spicerun.read_wrdata(folder / f"code{code}.dat"), spicelog.cpu_seconds(text)
 
 
 def frequency_at(data, level):
