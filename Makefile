@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # benches started by signoff call python3, so the environment's comes first on PATH
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps osdi test lock sim check signoff pending corners crossings loop-case plots clean need-corner
+.PHONY: all deps osdi test lock sim check signoff pending corners crossings loop-case plots clean need-corner cosim
 
 all: osdi
 
@@ -29,6 +29,12 @@ osdi: $(OSDI)
 build/osdi/%.osdi: model/%.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# pll_ctrl and its APB master as a d_cosim library (ngspice's vlnggen script, Verilator)
+cosim: build/cosim/phase_top.so
+
+build/cosim/phase_top.so: tb/phase_top.sv $(wildcard rtl/*.sv) benches/phase_run.py
+	$(PYTHON) -c "from benches import phase_run; phase_run.build_library()"
 
 test: deps osdi
 	$(PYTHON) -m pytest -q

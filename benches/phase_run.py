@@ -1,0 +1,245 @@
+"""Phase-domain transient of the DIASP loop with pll_ctrl co-simulated in d_cosim."""
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import spicerun  # noqa: E402
+from diasp import coldstart  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY_DIR = ROOT / "build" / "cosim"
+LIBRARY = LIBRARY_DIR / "phase_top.so"
+TOP = ROOT / "tb" / "phase_top.sv"
+
+PRESET_V = 0.85
+LADDER_UNITS = 25.7
+MAX_STEP = 2e-9
+EDGE = 20e-12
+PCLK_PERIOD = 20e-9
+RESET_RELEASE = 100e-9
+SLIP_TAU = 0.2e-9
+FLAG_TAU = 0.1e-9
+BAND_CODES = 16
+
+INPUT_PINS = ["clk_ref", "clk_cnt", "clk_div", "ring_div", "amp_hi", "phase_ok", "fll_act", "pclk", "rst_n"]
+STATUS_PINS = ["lock", "lol", "irq", "running", "read_retries1", "read_retries0", "read_state3",
+               "read_state2", "read_state1", "read_state0", "read_range", "read_fail", "read_lol",
+               "read_lock"]
+CONTROL_PINS = ["band3", "band2", "band1", "band0", "pw3", "pw2", "pw1", "pw0", "thr3", "thr2", "thr1",
+                "thr0", "en", "preset", "fll_en", "ss_en", "cal", "sel"]
+OUTPUT_HEADER = ["VL_DATA(16,status,13,0)", "VL_DATA(,controls,17,0)"]
+
+REQUIRED = ["fref", "band_f0", "band_kvco", "vctrl_range", "filter", "preset", "kpd", "ring_period",
+            "fll", "divider_latency", "amplitude", "phase_window", "vdd", "stop"]
+
+
+class PhaseRunError(RuntimeError):
+    pass
+
+
+def _sources():
+    return [TOP, *sorted((ROOT / "rtl").glob("*.sv"))]
+
+
+def build_library(library=LIBRARY):
+    """pll_ctrl and its APB master through vlnggen, rebuilt when a source is newer."""
+    library = Path(library)
+    sources = _sources()
+    if library.exists() and library.stat().st_mtime > max(path.stat().st_mtime for path in sources):
+        return library
+    # a folder of its own, because two benches can build at once
+    library.parent.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix="vlnggen_", dir=library.parent))
+    result = subprocess.run(["ngspice", "vlnggen", *map(str, sources)], cwd=work, capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL)
+    (work / "vlnggen.log").write_text(result.stdout + result.stderr)
+
+    # vlnggen names the library after the first .v file, and the sources are all .sv
+    built = work / ".so"
+    if result.returncode != 0 or not built.exists():
+        raise PhaseRunError(f"vlnggen failed, see {work / 'vlnggen.log'}")
+    header = (work / "_obj_dir" / "outputs.h").read_text().split()
+    if [line for line in header if line.startswith("VL_DATA")] != OUTPUT_HEADER:
+        raise PhaseRunError(f"Verilated outputs are not in the order the deck lists: {header}")
+    os.replace(built, library)
+    shutil.rmtree(work)
+    return library
+
+
+def _check(params):
+    missing = [key for key in REQUIRED if key not in params]
+    if missing:
+        raise PhaseRunError(f"parameters missing: {', '.join(missing)}")
+    for key in ("band_f0", "band_kvco", "kpd", "ring_period"):
+        values = params[key]
+        if len(values) != BAND_CODES or not all(math.isfinite(value) for value in values):
+            raise PhaseRunError(f"{key} needs {BAND_CODES} finite values")
+    if not all(value > 0 for value in params["ring_period"]):
+        raise PhaseRunError("ring periods must be positive")
+    if not all(value >= 0 for value in params["kpd"]):
+        raise PhaseRunError("Kpd must not be negative")
+    low, high = params["vctrl_range"]
+    if not 0 < low < PRESET_V < high:
+        raise PhaseRunError(f"vctrl range {low} to {high} V must hold the preset point")
+    fll = params["fll"]
+    if not fll["zone"][0] < fll["zone"][1]:
+        raise PhaseRunError("the helper's dead zone is empty")
+    for key in ("r", "c1", "c2", "varactor"):
+        if not params["filter"][key] > 0:
+            raise PhaseRunError(f"filter {key} must be positive")
+
+
+def _select(code, values):
+    """A B-source expression picking values[code] from an analog code node."""
+    text = f"{values[-1]:.9g}"
+    for index in range(len(values) - 2, -1, -1):
+        text = f"({code} < {index + 0.5}) ? {values[index]:.9g} : ({text})"
+    return f"({text})"
+
+
+def _writes_hex(registers):
+    lines = []
+    for address, data in registers:
+        if not 0 < address < 0xff or address % 4:
+            raise PhaseRunError(f"APB address {address:#x} is not a register other than CTRL")
+        lines.append(f"{address:02x}{data & 0xffffffff:08x}")
+    lines.append("ff00000000")
+    return "\n".join(lines) + "\n"
+
+
+def deck(params, library, events):
+    """The model deck for one run; EVENTS is the file the digital record goes to."""
+    _check(params)
+    fref = params["fref"]
+    tref = 1.0 / fref
+    low, high = params["vctrl_range"]
+    flt = params["filter"]
+    fll = params["fll"]
+    zone_low, zone_high = fll["zone"]
+    charge_up, charge_down = fll["charge_min"]
+    current_up, current_down = fll["current"]
+    latency = params["divider_latency"]
+    reference_stop = params.get("reference_stop", 1.0)
+    oscillator_stop = params.get("oscillator_stop", 1.0)
+    search_offset = params.get("search_offset", 0.0)
+    area = tref / 2
+
+    band = "(8*v(band3) + 4*v(band2) + 2*v(band1) + v(band0))"
+    pw = "(8*v(pw3) + 4*v(pw2) + 2*v(pw1) + v(pw0))"
+    thr = "(8*v(thr3) + 4*v(thr2) + 2*v(thr1) + v(thr0))"
+    on = f"(v(en) * ((time < {oscillator_stop:.9g}) ? 1 : 0))"
+    vc = f"min(max(v(vctrl), {low:.6g}), {high:.6g})"
+    frequency = (f"({_select(band, params['band_f0'])} + {_select(band, params['band_kvco'])}"
+                 f" * ({vc} - {PRESET_V}) + {search_offset:.9g} * v(preset))")
+    rate = f"({on} * {frequency} - {32 * fref:.12g})"
+    since_edge = f"(time - {tref:.12g} * floor(time / {tref:.12g}))"
+    sampled = f"(v(phase) - {rate} * {since_edge})"
+    skew = f"({latency:.6g} - ({sampled} / 32 - nint(v(slip))) * {tref:.12g})"
+    skew_ref = f"(({latency / tref:.9g}) - v(phase) / 32 + nint(v(slip)))"
+    fired = f"((v(skew) > {zone_high:.6g} || v(skew) < {zone_low:.6g}) ? 1 : 0)"
+    charge = (f"((v(skew) > {zone_high:.6g}) ? ({charge_up:.6g} + {current_up:.6g} * (v(skew) - {zone_high:.6g}))"
+              f" : ((v(skew) < {zone_low:.6g}) ? -({charge_down:.6g} + {current_down:.6g}"
+              f" * ({zone_low:.6g} - v(skew))) : 0))")
+    divided = f"({fref:.12g} * (time - {latency:.6g}) + v(phase) / 32)"
+    window = math.sin(2 * math.pi * 32 * fref * params["phase_window"])
+
+    lines = [
+        "* DIASP phase-domain cold start with pll_ctrl in d_cosim",
+        f".model ctrl d_cosim simulation=\"{library}\"",
+        f".model adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p",
+        f".model nand d_nand rise_delay={PCLK_PERIOD / 2:g} fall_delay={PCLK_PERIOD / 2:g}",
+        f".model dac dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise={EDGE:g} t_fall={EDGE:g}",
+        "",
+        "* reference, pump gate, APB clock and reset",
+        f"vrefp refp 0 pulse(0 1 {tref:.12g} {EDGE:g} {EDGE:g} {tref / 2 - EDGE:.12g} {tref:.12g})",
+        f"bref ref 0 v = v(refp) * ((time < {reference_stop:.9g}) ? 1 : 0)",
+        f"vrst rst 0 pwl(0 1 1n 1 {1e-9 + EDGE:g} 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + EDGE:g} 1)",
+        "",
+        "* oscillator excess phase, in cycles",
+        f"bphase 0 phase i = {rate}",
+        "cphase phase 0 1",
+        "",
+        "* helper skew at the PFD inputs and its slip memory",
+        f"bskew skew 0 v = {skew}",
+        f"bslip 0 slip i = 1e-12 * ((u(-1 - {skew_ref}) - u({skew_ref} - 1)) * {2 / SLIP_TAU:.6g}"
+        f" + (nint(v(slip)) - v(slip)) / {SLIP_TAU:g})",
+        "cslip slip 0 1e-12",
+        "",
+        "* loop filter and preset",
+        f"rfilter vctrl zero {flt['r']:.6g}",
+        f"cfilter1 zero 0 {flt['c1']:.6g}",
+        f"cfilter2 vctrl 0 {flt['c2'] + flt['varactor']:.6g}",
+        f"bpreset 0 vctrl i = v(preset) * ({params['preset']['v']:.6g} - v(vctrl)) / {params['preset']['r']:.6g}",
+        "",
+        "* sampling pump and helper pump, charge per reference cycle",
+        f"bsampling 0 vctrl i = -v(ss_en) * {on} * {_select(pw, params['kpd'])}"
+        f" * sin(2 * pi * {sampled}) * {tref / area:.9g} * v(ref)",
+        f"bhelper 0 vctrl i = v(fll_en) * {charge} / {area:.6g} * v(ref)",
+        f"bactive 0 active i = 1e-12 * (v(ref) * v(fll_en) * {fired} * (1 - v(active))"
+        f" - (1 - v(fll_en)) * v(active)) / {FLAG_TAU:g}",
+        "cactive active 0 1e-12",
+        "",
+        "* dividers and the pulse ring as counters of phase",
+        f"bdiv div 0 v = (({divided}) - floor({divided})) < 0.5 ? 1 : 0",
+        f"bdiv16 div16 0 v = ((2 * {divided}) - floor(2 * {divided})) < 0.5 ? 1 : 0",
+        f"bring 0 ring i = v(cal) / {_select(pw, params['ring_period'])}",
+        "cring ring 0 1",
+        "bringdiv ringdiv 0 v = (v(cal) > 0.5 && (v(ring) - floor(v(ring))) < 0.5) ? 1 : 0",
+        "",
+        "* comparators",
+        f"bamp amphi 0 v = (((v(sel) > 0.5) ? v(vctrl) : {params['amplitude']:.6g})"
+        f" > {params['vdd']:.6g} * (5 + {thr}) / {LADDER_UNITS}) ? 1 : 0",
+        f"bphaseok phaseok 0 v = ({on} * abs(sin(2 * pi * v(phase))) < {window:.6g}) ? 1 : 0",
+        "",
+        "* logic",
+        "apclk [d_rst_n d_pclk] d_pclk nand",
+        "abridge [ref div16 div ringdiv amphi phaseok active rst]"
+        " [d_" + " d_".join(pin for pin in INPUT_PINS if pin != "pclk") + "] adc",
+        "actrl [d_" + " d_".join(INPUT_PINS) + "] [d_" + " d_".join(STATUS_PINS + CONTROL_PINS) + "] ctrl",
+        "aback [d_" + " d_".join(CONTROL_PINS) + " d_read_lock] [" + " ".join(CONTROL_PINS) + " lockread] dac",
+        "",
+        ".control",
+        "set num_threads=1",
+        *(["stop when v(lockread) > 0.5"] if params.get("stop_on_lock") else []),
+        f"tran 0.1n {params['stop']:.9g} 0 {MAX_STEP:g} uic",
+        "rusage time totiter traniter tranpoints",
+        f"print v(vctrl)[length(v(vctrl)) - 1] v(phase)[length(v(phase)) - 1]",
+        f"eprvcd d_" + " d_".join(STATUS_PINS + CONTROL_PINS + ["fll_act", "phase_ok"]) + f" > {events}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(params, folder, name="phase_run"):
+    """One model run: lock time in us and the time of each cold-start step, from the record."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    library = build_library()
+    (folder / "apb_writes.hex").write_text(_writes_hex(params.get("registers", [])))
+    events = folder / f"{name}.vcd"
+    if events.exists():
+        events.unlink()
+    log = spicerun.run(deck(params, library, events.name), name, folder)
+    if not events.exists():
+        raise PhaseRunError(f"{events} was not written")
+    record = {name.removeprefix("d_"): changes
+              for name, changes in coldstart.read_vcd(events.read_text()).items()}
+    return {"record": record, "cpu_s": spicerun.spicelog.cpu_seconds(log), "log": log}
+
+
+def cold_start(params, folder, name="cold_start"):
+    """Cold start to the first lock read: lock_time_us, the steps in us and the CPU seconds."""
+    result = run({**params, "stop_on_lock": True}, folder, name)
+    record = result["record"]
+    lock = coldstart.lock_time(record)
+    steps = {step: seconds * 1e6 for step, seconds in coldstart.steps(record, lock).items()}
+    print(f"# {name}: fref {params['fref'] / 1e6:g} MHz, lock read {lock * 1e6:.2f} us after the start; "
+          + ", ".join(f"{step} {value:.2f}" for step, value in steps.items()) + " us; "
+          f"band {coldstart.bus(record, 'band', 4)[-1][1]}, pw {coldstart.bus(record, 'pw', 4)[-1][1]}")
+    return {"lock_time_us": lock * 1e6, "steps_us": steps, "cpu_s": result["cpu_s"]}

@@ -1,0 +1,76 @@
+import copy
+import re
+
+import pytest
+
+from benches import phase_run
+
+DESIGN = {
+    "fref": 100e6,
+    "band_f0": [3.2e9 + 40e6 * (8 - code) for code in range(16)],
+    "band_kvco": [100e6] * 16,
+    "vctrl_range": (0.35, 1.35),
+    "filter": {"r": 10e3, "c1": 60e-12, "c2": 2.2e-12, "varactor": 1.06e-12},
+    "preset": {"r": 4.9e3, "v": 0.85},
+    "kpd": [2.1e-6] * 16,
+    "ring_period": [8e-9] * 16,
+    "fll": {"zone": (0.4e-9, 0.6e-9), "charge_min": (4e-15, 4e-15), "current": (200e-6, 200e-6)},
+    "divider_latency": 0.5e-9,
+    "amplitude": 0.95,
+    "phase_window": 17e-12,
+    "vdd": 1.8,
+    "stop": 30e-6,
+}
+
+
+def evaluate(expression, code):
+    """Value of a nested (code < k) ? value : (rest) selection."""
+    text = expression
+    while True:
+        text = text.strip()
+        match = re.fullmatch(r"\(\(code < ([\d.]+)\) \? ([-\d.e+]+) : \((.*)\)\)", text)
+        if not match:
+            return float(text.strip("()"))
+        if code < float(match.group(1)):
+            return float(match.group(2))
+        text = f"({match.group(3)})"
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0, 3.0, 4.0], [4.0, 3.0, 2.0, 1.0]])
+def test_select_picks_the_code_entry(values):
+    expression = phase_run._select("code", values)
+    for code, value in enumerate(values):
+        assert evaluate(expression, code) == value
+
+
+def test_writes_end_with_the_marker():
+    assert phase_run._writes_hex([(0x18, 0x1234), (0x40, 0xffffffff)]) == "1800001234\n40ffffffff\nff00000000\n"
+
+
+@pytest.mark.parametrize("address", [0x00, 0x02, 0xff, 0x100])
+def test_writes_refuse_ctrl_and_odd_addresses(address):
+    with pytest.raises(phase_run.PhaseRunError):
+        phase_run._writes_hex([(address, 1)])
+
+
+def test_deck_carries_the_parameters():
+    text = phase_run.deck(DESIGN, "/nowhere/phase_top.so", "events.vcd")
+    assert "rfilter vctrl zero 10000" in text
+    assert "cfilter2 vctrl 0 3.26e-12" in text
+    assert "3.2e+09" in text and "eprvcd" in text
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.pop("kpd"),
+    lambda p: p["band_f0"].pop(),
+    lambda p: p["ring_period"].__setitem__(3, 0.0),
+    lambda p: p["band_kvco"].__setitem__(0, float("nan")),
+    lambda p: p.__setitem__("vctrl_range", (0.9, 1.35)),
+    lambda p: p["fll"].__setitem__("zone", (0.6e-9, 0.4e-9)),
+    lambda p: p["filter"].__setitem__("c1", 0.0),
+])
+def test_missing_or_wrong_parameters_fail(change):
+    params = copy.deepcopy(DESIGN)
+    change(params)
+    with pytest.raises(phase_run.PhaseRunError):
+        phase_run.deck(params, "/nowhere/phase_top.so", "events.vcd")
