@@ -1,0 +1,481 @@
+#!/usr/bin/env python3
+"""Model bench: block fits at the corner, the gain trim, and the sampling loop's .ac form in ngspice."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import preset as pr  # noqa: E402
+import sampler as sb  # noqa: E402
+import spicerun as sr  # noqa: E402
+import varactor as vb  # noqa: E402
+from diasp import loopcalc  # noqa: E402
+from diasp import model as md  # noqa: E402
+from diasp import sampler  # noqa: E402
+from diasp import settle as st  # noqa: E402
+from diasp import spicelog  # noqa: E402
+from diasp import waveform as wf  # noqa: E402
+
+NAME = "model"
+ROOT = Path(__file__).resolve().parent.parent
+LOOP_MODEL = ROOT / "model" / "loop_ac.spice"
+N = 32
+
+# oscillator leaves: the band search keeps the band nearest the target at the preset vctrl
+VCTRL_PRESET = pr.VCTRL_START
+KVCO_SPAN = pr.KVCO_SPAN
+VCTRL_LOW, VCTRL_HIGH = pr.VCTRL_LOW, pr.VCTRL_HIGH
+OSCILLATOR_RUNS = 3
+# After the first pair, three levels 0.1 V apart cover the lock point, so Kvco and the capacitance
+# come from the two levels either side of it. A lock point more than LOCK_REACH past the levels
+# gets a run of its own.
+LEVEL_SPAN = 0.1
+LOCK_REACH = 0.05
+
+# ring run: each code for one segment, timed over its last part
+RING_SEGMENT = 12e-9
+RING_SETTLE = 4e-9
+RING_STEP = 20e-12
+CODE_EDGE = 50e-12
+
+# rest of vctrl in lock: pump gate off, helper and preset off, comparator reading the amplitude
+# loop budget, Kpd*Kvco after trim in A/rad*Hz/V (210 uA/rad*MHz/V), for the log alone
+DESIGN_GAIN = 210.0
+AC_POINTS = 50
+AC_START, AC_STOP = 1e4, 1e8
+FILTER_POINTS = (1e3, 1e4, 1e5, 3e5, 1e6, 3e6, 1e7, 1e8)
+ADDED_AT = 1e6
+# The closed form leaves out the conductance of the blocks beside the filter, which is why the two
+# may part by this much.
+AGREE_BANDWIDTH = 0.03
+AGREE_PEAKING_DB = 0.15
+
+
+def log(text):
+    print(f"# {text}")
+    sys.stdout.flush()
+
+
+def reference_frequency():
+    value = os.environ.get("SIGNOFF_FREF")
+    if not value:
+        raise SystemExit("SIGNOFF_FREF must give the reference frequency (98e6 to 102e6)")
+    fref = float(value)
+    if not 90e6 <= fref <= 110e6:
+        raise SystemExit(f"SIGNOFF_FREF {value} is not a reference frequency of this PLL")
+    return fref
+
+
+def bits(code):
+    return [(code >> k) & 1 for k in range(4)]
+
+
+# oscillator leaves
+
+def oscillator_run(folder, name, band, levels, fref):
+    """The preset bench's deck, with the peak detector's output written too."""
+    text, windows, steps = pr.deck(folder, name, band, levels, fref)
+    written = "v(div) i(Vvctrl)"
+    if text.count(written) != 1:
+        raise sr.SpiceError("the preset deck no longer writes v(div) i(Vvctrl) once")
+    text = text.replace(written, written + " v(amp)")
+    cost = st.run_cost(sr.run(text, name, folder))
+    data = sr.read_wrdata(folder / f"{name}.dat")
+    t = data["time"]
+    freqs = [wf.mean_frequency(t, data["vdiff"], start, stop) for start, stop in windows]
+    caps = [st.step_capacitance(t, data["i(Vvctrl)"], data["vdiff"], start, stop, dv) for start, stop, dv in steps]
+    shapes = [st.tank_shape(t, data["vdiff"], data["vcm"], start, stop) for start, stop in windows]
+    amps = [float(np.mean(data["v(amp)"][(t >= start) & (t <= stop)])) for start, stop in windows]
+    start, stop = windows[-1]
+    latency = st.divider_latency(t, data["vdiff"], data["v(div)"], sr.vdd(), start, stop)
+    log(f"{name}: band {band}: " + ", ".join(f"{v:.4f} V {f / 1e9:.5f} GHz" for v, f in zip(levels, freqs))
+        + f"; {cost['cpu_s']:.1f} CPU s, {cost['steps']} steps")
+    return {"band": band, "levels": list(levels), "freqs": freqs, "caps": caps, "v_amp": float(np.mean(amps)),
+            "amplitude": float(np.mean([s["amplitude"] for s in shapes])),
+            "vcm": float(np.mean([s["vcm"] for s in shapes])), "div_latency": latency, "cpu_s": cost["cpu_s"]}
+
+
+def tuning_run(folder, name, band, levels, fref):
+    """An oscillator run with the slope between each pair of neighbouring levels."""
+    if levels[0] < VCTRL_LOW or levels[-1] > VCTRL_HIGH:
+        raise sr.SpiceError(f"levels {levels[0]:.3f} to {levels[-1]:.3f} V leave the control window")
+    run = oscillator_run(folder, name, band, levels, fref)
+    run["slopes"] = [st.kvco_from_points(va, fa, vb, fb, pr.KVCO_SIGN) for va, vb, fa, fb
+                     in zip(levels[:-1], levels[1:], run["freqs"][:-1], run["freqs"][1:])]
+    return run
+
+
+def at_vctrl(run, vctrl):
+    """Frequency of a run's band at vctrl, on the slope of the nearest pair of levels."""
+    centres = 0.5 * (np.array(run["levels"][:-1]) + np.array(run["levels"][1:]))
+    index = int(np.argmin(np.abs(centres - vctrl)))
+    return run["freqs"][index] + run["slopes"][index] * (vctrl - run["levels"][index])
+
+
+def spread_levels(centre):
+    """Three levels LEVEL_SPAN apart around centre, moved inside the control window."""
+    centre = float(np.clip(centre, VCTRL_LOW + LEVEL_SPAN, VCTRL_HIGH - LEVEL_SPAN))
+    return [centre - LEVEL_SPAN, centre, centre + LEVEL_SPAN]
+
+
+def oscillator_fit(folder, fref):
+    """Band, lock vctrl, Kvco, the oscillator's capacitance on vctrl and the amplitude, near lock."""
+    target = N * fref
+    first = tuning_run(folder, "oscillator0", pr.BAND_FIRST, [VCTRL_PRESET - KVCO_SPAN, VCTRL_PRESET + KVCO_SPAN],
+                       fref)
+    f_first = at_vctrl(first, VCTRL_PRESET)
+    runs = [first]
+
+    # band walk on the nominal bank step, then checked on the measured one
+    band, run = first["band"], first
+    while not md.band_is_nearest(f_first, first["band"], at_vctrl(run, VCTRL_PRESET), band, target,
+                                 step=st.BAND_STEP_HZ):
+        if len(runs) >= OSCILLATOR_RUNS:
+            raise sr.SpiceError(f"no band within half a step of {target / 1e9:.4f} GHz after {len(runs)} runs")
+        band = band + st.band_step(at_vctrl(run, VCTRL_PRESET) - target)
+        if not 0 <= band <= 15:
+            raise sr.SpiceError(f"the band walk leaves the bank at code {band}")
+        guess = VCTRL_PRESET + (target - f_first + (band - first["band"]) * st.BAND_STEP_HZ) / first["slopes"][0]
+        run = tuning_run(folder, f"oscillator{len(runs)}", band, spread_levels(guess), fref)
+        runs.append(run)
+
+    # lock point, with a run of its own when the levels do not reach it
+    try:
+        vctrl, index = md.lock_point(run["levels"], run["freqs"], target, LOCK_REACH)
+    except ValueError:
+        if len(runs) >= OSCILLATOR_RUNS:
+            raise
+        guess = run["levels"][0] + (target - run["freqs"][0]) / run["slopes"][0]
+        run = tuning_run(folder, f"oscillator{len(runs)}", band, spread_levels(guess), fref)
+        runs.append(run)
+        vctrl, index = md.lock_point(run["levels"], run["freqs"], target, LOCK_REACH)
+    if not VCTRL_LOW <= vctrl <= VCTRL_HIGH:
+        raise sr.SpiceError(f"lock needs vctrl {vctrl:.3f} V, outside the control window")
+
+    fit = {"band": band, "vctrl": vctrl, "kvco": run["slopes"][index], "f0": at_vctrl(run, VCTRL_PRESET),
+           "c_oscillator": run["caps"][index], "amplitude": run["amplitude"], "vcm": run["vcm"],
+           "v_amp": run["v_amp"], "div_latency": run["div_latency"], "cpu_s": sum(r["cpu_s"] for r in runs)}
+    span = f"{run['levels'][index]:.3f} to {run['levels'][index + 1]:.3f} V"
+    log(f"oscillator: band {band}, lock at vctrl {vctrl:.4f} V for {target / 1e9:.4f} GHz, Kvco "
+        f"{fit['kvco'] / 1e6:.1f} MHz/V and {fit['c_oscillator'] * 1e12:.3f} pF on vctrl over {span}, "
+        f"{fit['f0'] / 1e9:.4f} GHz at {VCTRL_PRESET} V, tank {fit['amplitude']:.3f} V peak differential at "
+        f"{fit['vcm']:.3f} V, peak detector {fit['v_amp']:.3f} V, divider latency {fit['div_latency'] * 1e12:.0f} ps; "
+        f"{len(runs)} runs, {fit['cpu_s']:.1f} CPU s")
+    return fit
+
+
+# comparator ladder and pulse ring
+
+def ladder_taps(folder):
+    """The level_comp ladder's 16 taps at this corner, from the operating point."""
+    vdd = sr.vdd()
+    deck = f"""* {NAME} bench, comparator ladder
+{sr.includes(["level_comp"], folder)}
+VDD vdd 0 {vdd}
+VAMP amp 0 {0.5 * vdd}
+VCTRL vctrl 0 0.85
+VSEL sel 0 0
+VCLK clk 0 0
+{"".join(f"VTHR{k} thr{k} 0 0{chr(10)}" for k in range(4))}XCOMP vdd 0 amp vctrl sel thr0 thr1 thr2 thr3 clk amp_hi level_comp
+CHI amp_hi 0 15f
+.control
+op
+{"".join(f"print v(xcomp.tap{k}){chr(10)}" for k in range(md.CODES))}{sr.stats_lines()}.endc
+.end
+"""
+    text = sr.run(deck, "ladder", folder)
+    return np.array([sr.printed(text, f"v(xcomp.tap{k})") for k in range(md.CODES)])
+
+
+def ring_widths(folder, fref):
+    """pulse_gen in cal mode, one code a segment: ring period and the trim's width units for each code."""
+    vdd = sr.vdd()
+    changes = [RING_SEGMENT * code for code in range(1, md.CODES)]
+
+    def steps(levels):
+        points = [f"0 {levels[0]}"]
+        for at, before, after in zip(changes, levels[:-1], levels[1:]):
+            points += [f"{at:.6g} {before}", f"{at + CODE_EDGE:.6g} {after}"]
+        return "PWL(" + " ".join(points) + ")"
+
+    codes = "".join(f"VPW{k} pw{k}s 0 {steps([vdd * bits(code)[k] for code in range(md.CODES)])}\n"
+                    for k in range(4))
+    stop = RING_SEGMENT * md.CODES
+    deck = f"""* {NAME} bench, pulse ring in cal mode
+{sr.includes(["pulse_gen"], folder)}
+.option method=trap
+VDD vdd 0 {vdd}
+VCAL cal 0 {vdd}
+* cal holds the line's start input low, so the reference clock input is left quiet
+VREFCLK ref_clk 0 0
+{codes}{"".join(sr.buffered(f"P{k}", f"pw{k}") for k in range(4))}
+XPULSE vdd 0 ref_clk pw0 pw1 pw2 pw3 cal gate gateb ring_div pulse_gen
+{sb.logic_load("ring_div", "lring")}
+* pump switch gates
+CG gate 0 10f
+CGB gateb 0 10f
+.control
+set wr_singlescale
+set wr_vecnames
+tran {RING_STEP:.3g} {stop:.6g} 0 {RING_STEP:.3g}
+{sr.stats_lines()}wrdata ring.dat v(xpulse.ring0) v(ring_div)
+.endc
+.end
+"""
+    cost = st.run_cost(sr.run(deck, "ring", folder))
+    data = sr.read_wrdata(folder / "ring.dat")
+    t = data["time"]
+    windows = [(code * RING_SEGMENT + RING_SETTLE, (code + 1) * RING_SEGMENT) for code in range(md.CODES)]
+    periods = md.mean_periods(t, data["v(xpulse.ring0)"], 0.5 * vdd, windows)
+
+    # the divider inside the block must give one ring_div period for every 16 ring periods
+    ring = wf.crossings(t, data["v(xpulse.ring0)"], 0.5 * vdd)
+    divided = wf.crossings(t, data["v(ring_div)"], 0.5 * vdd)
+    if abs(divided.size - ring.size / md.RING_DIVIDE) > 1.5:
+        raise sr.SpiceError(f"ring_div rose {divided.size} times for {ring.size} ring periods")
+
+    widths = np.array([md.width_units(period, 1 / fref) for period in periods])
+    log(f"ring: periods {periods.min() * 1e9:.3f} to {periods.max() * 1e9:.3f} ns, widths "
+        + " ".join(f"{w:.1f}" for w in widths) + f" (Tref/4096); {cost['cpu_s']:.1f} CPU s, {cost['steps']} steps")
+    return periods, widths, cost["cpu_s"]
+
+
+# detector gain
+
+def detector_gain(folder, fit, code, fref):
+    """One sampler run at the band, lock vctrl, trimmed code and reference period, phase stepped each cycle."""
+    # The sampler bench's deck reads its band, code and reference period from these module settings.
+    sb.BAND, sb.PW_CODE, sb.TREF = fit["band"], code, 1 / fref
+    offset = sb.switch_threshold(folder, fit["vcm"])
+    vctrl = round(fit["vctrl"], 4)
+    result = sb.run_vctrl(folder, vctrl, offset, sb.NEAR_TARGETS)
+
+    # The run places each edge on a phase target, so its reference periods are not 1/fref. The
+    # charge a cycle is what holds, and the loop sees it fref times a second.
+    tag = f"v{vctrl:.2f}"
+    cycles = sampler.read_cycles(folder / f"cycles_{tag}.csv")
+    data = sr.read_wrdata(folder / f"main_{tag}.txt")
+    t = data["time"]
+    rising = wf.crossings(t, data["v(vco_p)"] - data["v(vco_n)"], 0.0)
+    period = float(np.median(np.diff(rising[rising > sb.STOP])))
+    static, slope = sampler.static_error(cycles["error_s"], cycles["charge_c"], period)
+    kpd = sampler.kpd(slope, 1 / fref, period)
+
+    hold = 0.5 * (data["v(hold_p)"] + data["v(hold_n)"])
+    hold_cm = float(np.mean(hold[t > t[-1] - 0.5 / fref]))
+    log(f"detector: Kpd {kpd * 1e6:.3f} uA/rad at code {code} and {fref / 1e6:.3f} MHz, static error "
+        f"{static * 1e12:+.2f} ps, hold common mode {hold_cm:.3f} V; {result['cpu']:.1f} CPU s")
+    return {"kpd": kpd, "hold_cm": hold_cm, "cpu_s": result["cpu"]}
+
+
+# loop .ac
+
+def vctrl_loads(node, tag, fit, gain, code_amp):
+    """Everything on vctrl beside the pump's gain and the oscillator, as the blocks sit in lock."""
+    vdd = sr.vdd()
+    thr = "".join(f"V{tag}thr{k} {tag}thr{k} 0 {vdd * bits(code_amp)[k]}\n" for k in range(4))
+    return f"""X{tag}filter {node} 0 loop_filter
+X{tag}bias vdd 0 en {tag}nbias {tag}pbias bias
+V{tag}hp {tag}hold_p 0 {gain['hold_cm']:.4f}
+V{tag}hn {tag}hold_n 0 {gain['hold_cm']:.4f}
+X{tag}pump vdd 0 {tag}hold_p {tag}hold_n gate_off gateb_off ss_en {node} {tag}nbias {tag}pbias ss_pump
+X{tag}fll vdd 0 gate_off gateb_off gate_off gateb_off gate_off {node} {tag}nbias {tag}pbias fll_pump
+X{tag}preset vdd 0 gate_off {node} vctrl_preset
+V{tag}amp {tag}amp 0 {fit['v_amp']:.4f}
+{thr}X{tag}comp vdd 0 {tag}amp {node} gate_off {tag}thr0 {tag}thr1 {tag}thr2 {tag}thr3 gate_off {tag}amp_hi level_comp
+C{tag}hi {tag}amp_hi 0 15f
+V{tag}well {node} {tag}well 0
+D{tag}well 0 {tag}well sky130_fd_pr__model__parasitic__diode_ps2nw area={vb.WELL_AREA_UM2} pj={vb.WELL_EDGE_UM}
+"""
+
+
+def ac_deck(folder, fit, gain, code_amp):
+    vdd = sr.vdd()
+    oscillator = f"kvco={fit['kvco']:.6e} vlock={fit['vctrl']:.6f} cvar={fit['c_oscillator']:.6e}"
+    probes = "".join(f"ac lin 1 {f:g} {f:g}\nprint real(-i(Vyfilter)) imag(-i(Vyfilter))\n"
+                     for f in FILTER_POINTS)
+    return f"""* {NAME} bench, sampling loop in the phase domain
+{sr.includes(["loop_filter", "bias", "ss_pump", "fll_pump", "vctrl_preset", "level_comp"], folder)}{vb.well_lines()}
+.include {LOOP_MODEL}
+VDD vdd 0 {vdd}
+VEN en 0 {vdd}
+VSSEN ss_en 0 {vdd}
+VOFF gate_off 0 0
+VON gateb_off 0 {vdd}
+
+* closed loop
+VPHI phi_ref 0 dc 0 ac 1
+XPD phi_ref phi_out vctrl sampling_detector kpd={gain['kpd']:.6e}
+XVCO vctrl phi_out phase_oscillator {oscillator}
+{vctrl_loads("vctrl", "l", fit, gain, code_amp)}
+* the same loads and the oscillator's capacitance, driven alone
+VYALL yall 0 dc {fit['vctrl']:.6f} ac 1
+XYVCO yall phi_spare phase_oscillator {oscillator}
+{vctrl_loads("yall", "y", fit, gain, code_amp)}
+* the filter alone
+VYFILTER yfilter 0 dc {fit['vctrl']:.6f} ac 1
+XFILTERONLY yfilter 0 loop_filter
+.nodeset v(vctrl)={fit['vctrl']:.6f}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+op
+print v(vctrl)
+ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}
+let h_re = real(v(phi_out))
+let h_im = imag(v(phi_out))
+let all_re = real(-i(Vyall))
+let all_im = imag(-i(Vyall))
+let filter_re = real(-i(Vyfilter))
+let filter_im = imag(-i(Vyfilter))
+wrdata loop_ac.dat h_re h_im all_re all_im filter_re filter_im
+{probes}{sr.stats_lines()}.endc
+.end
+"""
+
+
+def loop_response(folder, fit, gain, code_amp):
+    text = sr.run(ac_deck(folder, fit, gain, code_amp), "loop_ac", folder)
+    data = sr.read_wrdata(folder / "loop_ac.dat")
+    f = data["frequency"]
+    if f.size != AC_POINTS * round(np.log10(AC_STOP / AC_START)) + 1:
+        raise sr.SpiceError(f"the .ac record holds {f.size} frequencies")
+    vctrl = sr.printed(text, "v(vctrl)")
+    if abs(vctrl - fit["vctrl"]) > 1e-3:
+        raise sr.SpiceError(f"the loop's operating point has vctrl at {vctrl:.4f} V, not {fit['vctrl']:.4f} V")
+    filter_y = filter_points(text)
+    return {"f": f, "h": data["h_re"] + 1j * data["h_im"], "y_all": data["all_re"] + 1j * data["all_im"],
+            "y_filter": data["filter_re"] + 1j * data["filter_im"], "filter_points": filter_y}
+
+
+def filter_points(text):
+    """Admittance of the filter alone at FILTER_POINTS, in the order the deck printed them."""
+    real, imag = [], []
+    for line in text.splitlines():
+        words = line.split("=")
+        if len(words) != 2:
+            continue
+        name = words[0].strip().lower()
+        if name == "real(-i(vyfilter))":
+            real.append(float(words[1]))
+        elif name == "imag(-i(vyfilter))":
+            imag.append(float(words[1]))
+    if len(real) != len(FILTER_POINTS) or len(imag) != len(FILTER_POINTS):
+        raise sr.SpiceError(f"{len(real)} and {len(imag)} filter admittance values for {len(FILTER_POINTS)} points")
+    return np.array(real) + 1j * np.array(imag)
+
+
+# cold start and jitter
+
+def cold_start_params(fits):
+    """The cold-start model's parameters that this bench fits; the others are left out."""
+    return {"fref": fits["fref"], "kpd": list(fits["kpd_codes"]),
+            "ring_period": list(md.RING_DIVIDE * fits["ring_periods"]),
+            "filter": {"r": fits["r"], "c1": fits["c1"], "c2": fits["c2"], "varactor": fits["c_vctrl"]},
+            "divider_latency": fits["div_latency"], "amplitude": fits["v_amp"], "vdd": sr.vdd()}
+
+
+def other_rows(folder, fits):
+    """lock_time_us and jitter_ps come from the transient model and the noise budget, each in its own
+    module. They are called here when the module is there and has what it needs, and otherwise their
+    rows stay unprinted."""
+    # cold start: benches/phase_run.py
+    try:
+        import phase_run
+    except ModuleNotFoundError as error:
+        if error.name != "phase_run":
+            raise
+        log("benches/phase_run.py is not there, so lock_time_us is not printed")
+    else:
+        params = cold_start_params(fits)
+        missing = [key for key in phase_run.REQUIRED if key not in params]
+        if missing:
+            log(f"cold start not run, so lock_time_us is not printed: this bench does not fit "
+                f"{', '.join(missing)} yet")
+        else:
+            result = phase_run.cold_start(params, folder / "cold_start")
+            sr.figure("lock_time_us", result["lock_time_us"])
+
+    # jitter at the slow corner: benches/noise.py
+    if sr.corner() != "ss":
+        return
+    try:
+        import noise
+    except ModuleNotFoundError as error:
+        if error.name != "noise":
+            raise
+        log("benches/noise.py is not there, so jitter_ps is not printed")
+    else:
+        # by hand there is no signoff netlist, and the noise decks then take every cell from circuits/
+        netlist = os.environ.get("SIGNOFF_NETLIST") or str(ROOT / "circuits" / "coil.spice")
+        loop = {key: fits[key] for key in ("kpd", "kvco", "r", "c1", "c2", "fref", "band", "vctrl")}
+        loop["cvar"] = fits["c_vctrl"]
+        result = noise.noise_budget(folder / "noise", sr.header(folder), netlist, sr.corner(), loop)
+        noise.report(result)
+        sr.figure("jitter_ps", result["total_ps"])
+
+
+def main():
+    fref = reference_frequency()
+    folder = sr.workdir(NAME)
+    log(f"corner {sr.corner()}, fref {fref / 1e6:.3f} MHz, schematic")
+
+    fit = oscillator_fit(folder, fref)
+
+    taps = ladder_taps(folder)
+    code_amp = md.ladder_code(fit["v_amp"], taps)
+    periods, widths, ring_cpu = ring_widths(folder, fref)
+    target = md.trim_target(code_amp)
+    code, out_of_range = md.trim_code(widths, target)
+    log(f"trim: peak detector {fit['v_amp']:.3f} V between taps {taps[code_amp]:.3f} and "
+        f"{taps[min(code_amp + 1, md.CODES - 1)]:.3f} V, amplitude code {code_amp}, target {target} "
+        f"(Tref/4096), code {code} at {widths[code]:.1f}" + (", beyond the codes' range" if out_of_range else ""))
+
+    gain = detector_gain(folder, fit, code, fref)
+    scaled = gain["kpd"] * widths / widths[code] * fit["kvco"]
+    log(f"Kpd*Kvco {scaled[code]:.0f} uA/rad*MHz/V at code {code}; the loop budget's {DESIGN_GAIN:.0f} lies nearest "
+        f"code {int(np.argmin(np.abs(scaled - DESIGN_GAIN)))}, with Kpd scaled by each code's ring width")
+
+    response = loop_response(folder, fit, gain, code_amp)
+    bandwidth, peaking = md.response_figures(response["f"], response["h"])
+
+    # closed form of the same loop
+    r, c1, c2 = loopcalc.filter_from_admittance(FILTER_POINTS, response["filter_points"])
+    added = md.added_capacitance(response["f"], response["y_all"], response["y_filter"], ADDED_AT)
+    loop = dict(kpd=gain["kpd"], r=r, c1=c1, c2=c2 + added, kvco=fit["kvco"])
+    expected_bandwidth = loopcalc.bandwidth_hz(**loop)
+    expected_peaking = loopcalc.peaking_db(**loop)
+    log(f"loop: R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF and {added * 1e12:.3f} pF "
+        f"beside it, Kpd {gain['kpd'] * 1e6:.3f} uA/rad, Kvco {fit['kvco'] / 1e6:.1f} MHz/V, Kpd*Kvco "
+        f"{gain['kpd'] * fit['kvco']:.1f} uA/rad*MHz/V; closed form {expected_bandwidth / 1e6:.3f} MHz, "
+        f"{expected_peaking:.3f} dB, phase margin {loopcalc.phase_margin_deg(**loop):.1f} deg")
+    md.agree("bandwidth", bandwidth / expected_bandwidth, 1.0, AGREE_BANDWIDTH)
+    md.agree("peaking", peaking, expected_peaking, AGREE_PEAKING_DB)
+
+    cpu = fit["cpu_s"] + ring_cpu + gain["cpu_s"]
+    log(f"CPU {fit['cpu_s']:.1f} s oscillator, {ring_cpu:.1f} s ring, {gain['cpu_s']:.1f} s sampler, "
+        f"{cpu:.1f} s in the transient fits")
+    sr.figure("bandwidth_mhz", bandwidth / 1e6)
+    sr.figure("peaking_db", peaking)
+    sr.figure("kvco_mhz_v", fit["kvco"] / 1e6)
+    sr.figure("c_vctrl_pf", (c2 + added) * 1e12)
+    sr.figure("kpd_ua_rad", gain["kpd"] * 1e6)
+    sr.figure("pw_code", code, "{:d}")
+    sr.figure("amp_code", code_amp, "{:d}")
+
+    fits = {"fref": fref, "band": fit["band"], "vctrl": fit["vctrl"], "f0": fit["f0"], "kvco": fit["kvco"],
+            "r": r, "c1": c1, "c2": c2, "c_vctrl": added, "kpd": gain["kpd"], "pw_code": code,
+            "kpd_codes": gain["kpd"] * widths / widths[code], "ring_periods": periods,
+            "div_latency": fit["div_latency"], "amplitude": fit["amplitude"], "v_amp": fit["v_amp"],
+            "amp_code": code_amp}
+    other_rows(folder, fits)
+    sr.figure("cpu_s", cpu)
+
+
+if __name__ == "__main__":
+    main()

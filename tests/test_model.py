@@ -1,0 +1,201 @@
+import numpy as np
+import pytest
+
+from diasp import loopcalc
+from diasp import model as md
+
+MHZ = 1e6
+LOOP = dict(kpd=2.1e-6, r=10e3, c1=70.9e-12, c2=3.5e-12, kvco=100 * MHZ)
+GRID = np.logspace(4, 8, 201)
+
+
+def second_order(f, natural, damping):
+    s = 2j * np.pi * f
+    wn = 2 * np.pi * natural
+    return (2 * damping * wn * s + wn**2) / (s**2 + 2 * damping * wn * s + wn**2)
+
+
+# closed-loop figures
+
+@pytest.mark.parametrize("damping", [0.5, 0.707, 1.0])
+def test_second_order_loop_gives_its_bandwidth_and_peaking(damping):
+    natural = 1.5 * MHZ
+    bandwidth, peaking = md.response_figures(GRID, second_order(GRID, natural, damping))
+    spread = 1 + 2 * damping**2
+    expected = natural * np.sqrt(spread + np.sqrt(spread**2 + 1))
+    peak = np.sqrt(8 * damping**4 / (8 * damping**4 - 4 * damping**2 - 1 + np.sqrt(1 + 8 * damping**2)))
+    assert bandwidth == pytest.approx(expected, rel=2e-3)
+    assert peaking == pytest.approx(20 * np.log10(peak), abs=0.01)
+
+
+def test_figures_match_the_loop_equations():
+    bandwidth, peaking = md.response_figures(GRID, loopcalc.closed_loop(GRID, **LOOP))
+    assert bandwidth == pytest.approx(loopcalc.bandwidth_hz(**LOOP), rel=2e-3)
+    assert peaking == pytest.approx(loopcalc.peaking_db(**LOOP), abs=0.01)
+
+
+def test_twice_the_detector_gain_moves_the_bandwidth():
+    single = md.response_figures(GRID, loopcalc.closed_loop(GRID, **LOOP))[0]
+    double = md.response_figures(GRID, loopcalc.closed_loop(GRID, **dict(LOOP, kpd=2 * LOOP["kpd"])))[0]
+    assert double / single > 1.4
+
+
+def test_figures_are_taken_against_the_low_frequency_level():
+    h = loopcalc.closed_loop(GRID, **LOOP)
+    plain = md.response_figures(GRID, h)
+    scaled = md.response_figures(GRID, 0.5 * h)
+    assert scaled[0] == pytest.approx(plain[0], rel=1e-9)
+    assert scaled[1] == pytest.approx(plain[1], abs=1e-9)
+
+
+def test_response_without_a_fall_or_garbled_fails():
+    h = loopcalc.closed_loop(GRID, **LOOP)
+    with pytest.raises(ValueError):
+        md.response_figures(GRID, np.ones(GRID.size))
+    with pytest.raises(ValueError):
+        md.response_figures(GRID[::-1], h)
+    with pytest.raises(ValueError):
+        md.response_figures(GRID, h[:-1])
+    with pytest.raises(ValueError):
+        md.response_figures(GRID, np.where(GRID > 1e6, np.nan, h))
+    # a record that starts on the loop's skirt has no low-frequency level
+    with pytest.raises(ValueError):
+        md.response_figures(GRID[120:], h[120:])
+
+
+# trim arithmetic
+
+def test_trim_target_follows_the_register_arithmetic():
+    # amplitude code 8 is the reference amplitude, so the target is Tnom
+    assert md.trim_target(8) == 256
+    assert md.trim_target(0) == 256 * 27 * 100 // (11 * 100)
+    assert md.trim_target(15) == 256 * 27 * 100 // (41 * 100)
+    assert md.trim_target(8, kvco=50) == 512
+    assert md.trim_target(8, kvco=0) == 65535
+    assert md.trim_target(0, kvco=1, tnom=65535) == 65535
+    with pytest.raises(ValueError):
+        md.trim_target(16)
+    with pytest.raises(ValueError):
+        md.trim_target(2.5)
+
+
+def test_trim_picks_the_nearest_width():
+    widths = 128 * 1.12 ** np.arange(16)
+    code, outside = md.trim_code(widths, 256)
+    assert code == 6 and not outside
+    assert md.trim_code(widths, widths[11] * 1.05)[0] == 11
+    assert md.trim_code(widths, widths[11] * 1.07)[0] == 12
+
+
+def test_trim_flags_a_target_beyond_the_ends():
+    widths = 128 * 1.12 ** np.arange(16)
+    assert md.trim_code(widths, widths[0] * 0.95) == (0, False)
+    assert md.trim_code(widths, widths[0] * 0.9) == (0, True)
+    assert md.trim_code(widths, widths[-1] * 1.05) == (15, False)
+    assert md.trim_code(widths, widths[-1] * 1.1) == (15, True)
+
+
+def test_trim_refuses_widths_out_of_order_or_missing():
+    widths = 128 * 1.12 ** np.arange(16)
+    with pytest.raises(ValueError):
+        md.trim_code(widths[::-1], 256)
+    with pytest.raises(ValueError):
+        md.trim_code(widths[:15], 256)
+    with pytest.raises(ValueError):
+        md.trim_code(np.where(np.arange(16) == 3, np.nan, widths), 256)
+    with pytest.raises(ValueError):
+        md.trim_code(widths, -1)
+
+
+def test_width_units_count_tref_over_4096():
+    # a ring_div period of 32 widths: a width of Tref/16 is 256 units
+    tref = 10e-9
+    ring = 2 * tref / 16
+    assert md.width_units(ring, tref) == pytest.approx(256)
+    assert md.width_units(ring, 2 * tref) == pytest.approx(128)
+    with pytest.raises(ValueError):
+        md.width_units(0, tref)
+
+
+def test_ladder_code_is_the_highest_tap_below():
+    taps = 1.8 * (5 + np.arange(16)) / 25.7
+    assert md.ladder_code(0.95, taps) == 8
+    assert md.ladder_code(taps[3] + 1e-3, taps) == 3
+    assert md.ladder_code(taps[3] - 1e-3, taps) == 2
+    assert md.ladder_code(0.1, taps) == 0
+    assert md.ladder_code(1.7, taps) == 15
+    with pytest.raises(ValueError):
+        md.ladder_code(0.9, taps[::-1])
+    with pytest.raises(ValueError):
+        md.ladder_code(0.9, taps[:8])
+    with pytest.raises(ValueError):
+        md.ladder_code(np.nan, taps)
+
+
+# block fits
+
+def test_mean_periods_in_each_window():
+    t = np.linspace(0, 40e-9, 40001)
+    period = np.where(t < 20e-9, 1e-9, 2e-9)
+    phase = np.cumsum(np.concatenate([[0], np.diff(t) / period[1:]]))
+    v = np.sin(2 * np.pi * phase)
+    found = md.mean_periods(t, v, 0.0, [(5e-9, 19e-9), (25e-9, 39e-9)])
+    assert found == pytest.approx([1e-9, 2e-9], rel=1e-3)
+    found = md.mean_periods(t, v, 0.0, [(25e-9, 39e-9), (5e-9, 19e-9)])
+    assert found == pytest.approx([2e-9, 1e-9], rel=1e-3)
+    with pytest.raises(ValueError):
+        md.mean_periods(t, v, 0.0, [(25e-9, 27e-9)])
+    with pytest.raises(ValueError):
+        md.mean_periods(t, np.zeros(t.size), 0.0, [(5e-9, 19e-9)])
+
+
+def test_lock_point_on_the_tuning_curve():
+    levels = [0.6, 0.7, 0.8]
+    freqs = [3.10e9, 3.11e9, 3.12e9 + 5e6]
+    assert md.lock_point(levels, freqs, 3.105e9, 0.05) == (pytest.approx(0.65), 0)
+    assert md.lock_point(levels, freqs, 3.12e9, 0.05) == (pytest.approx(0.7 + 0.1 * 10 / 15), 1)
+    # carried past the ends on the nearer pair
+    assert md.lock_point(levels, freqs, 3.0985e9, 0.05) == (pytest.approx(0.585), 0)
+    assert md.lock_point(levels, freqs, 3.128e9, 0.05) == (pytest.approx(0.82), 1)
+    with pytest.raises(ValueError):
+        md.lock_point(levels, freqs, 3.09e9, 0.05)
+    with pytest.raises(ValueError):
+        md.lock_point(levels, freqs[::-1], 3.105e9, 0.05)
+    with pytest.raises(ValueError):
+        md.lock_point(levels[:2], freqs, 3.105e9, 0.05)
+    with pytest.raises(ValueError):
+        md.lock_point(levels, [3.1e9, 3.1e9, 3.1e9], 3.105e9, 0.05)
+
+
+def test_band_check_uses_the_measured_step():
+    target = 3.136e9
+    assert md.band_is_nearest(3.196e9, 7, 3.150e9, 8, target)
+    assert not md.band_is_nearest(3.196e9, 7, 3.170e9, 8, target)
+    assert md.band_is_nearest(3.140e9, 7, 3.140e9, 7, target, step=40e6)
+    with pytest.raises(ValueError):
+        md.band_is_nearest(3.150e9, 7, 3.196e9, 8, target)
+    with pytest.raises(ValueError):
+        md.band_is_nearest(3.140e9, 7, 3.140e9, 7, target)
+
+
+def test_added_capacitance_from_two_admittances():
+    f = np.array([1e5, 1e6, 1e7])
+    y_filter = loopcalc.filter_admittance(f, 10e3, 70e-12, 2.2e-12)
+    y_all = y_filter + 2j * np.pi * f * 1.3e-12
+    assert md.added_capacitance(f, y_all, y_filter, 1e6) == pytest.approx(1.3e-12)
+    with pytest.raises(ValueError):
+        md.added_capacitance(f, y_filter, y_all, 1e6)
+    with pytest.raises(ValueError):
+        md.added_capacitance(f, y_all[:2], y_filter, 1e6)
+    with pytest.raises(ValueError):
+        md.added_capacitance(f, y_all, y_filter, 1e9)
+
+
+def test_agreement_check():
+    md.agree("bandwidth", 1.02, 1.0, 0.03)
+    with pytest.raises(ValueError):
+        md.agree("bandwidth", 1.05, 1.0, 0.03)
+    with pytest.raises(ValueError):
+        md.agree("bandwidth", 0.95, 1.0, 0.03)
+    with pytest.raises(ValueError):
+        md.agree("peaking", float("nan"), 1.0, 0.1)
