@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""Logic bench: the Icarus reset test of pll_ctrl with the oscillator clocks stopped."""
+"""Logic bench: pll_ctrl around the phase-domain model, and its Icarus reset test."""
 import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import spicerun  # noqa: E402
+from benches import phase_run, spicerun  # noqa: E402
+from diasp import coldstart  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RESET_TEST = ROOT / "tb" / "reset_test.sv"
@@ -63,15 +65,110 @@ def unknown_outputs(text):
     return int(found[0])
 
 
+# Stimulus: the architecture's design values, not a measurement. The bank steps 40 MHz a code
+# (a higher code is lower) around 3.2 GHz at 0.85 V, Kvco is 100 MHz/V, the pump gives
+# 2.1 uA/rad at code 8 and 12% more a code, and ring_div runs 32 pulse widths of 0.25 to 1.5 ns.
+# The filter is 10 kohm, 60 pF and 2.2 pF plus 1.06 pF of varactor. The helper's dead zone is
+# 100 ps either side of a 0.5 ns divider latency, and its 200 uA pump fires at least 20 ps (4 fC).
+DESIGN = {
+    "band_f0": [3.2e9 + 40e6 * (8 - code) for code in range(16)],
+    "band_kvco": [100e6] * 16,
+    "vctrl_range": (0.35, 1.35),
+    "filter": {"r": 10e3, "c1": 60e-12, "c2": 2.2e-12, "varactor": 1.06e-12},
+    "preset": {"r": 4.9e3, "v": 0.85},
+    "kpd": [2.1e-6 * 1.124 ** (code - 8) for code in range(16)],
+    "ring_period": [32 * 0.25e-9 * 6.0 ** (code / 15) for code in range(16)],
+    "fll": {"zone": (0.4e-9, 0.6e-9), "charge_min": (4e-15, 4e-15), "current": (200e-6, 200e-6)},
+    "divider_latency": 0.5e-9,
+    "amplitude": 0.95,
+    "phase_window": 17e-12,
+    "vdd": 1.8,
+}
+COLD_START = 30e-6
+FLAG_TIME = 2e-6
+STOP_AT = 23e-6
+TNOM = 0x18
+
+
+def trim_units(code, fref):
+    """Ring-measured width of a pulse code in the trim's units of Tref/4096."""
+    return 4096 * DESIGN["ring_period"][code] / 32 * fref
+
+
+# name: parameters over DESIGN, and the judge of the record
+CASES = {
+    "lock at 98 MHz": ({"fref": 98e6, "stop": 32e-6, "stop_on": ("lock",)},
+                       lambda record: coldstart.judge_lock(record, COLD_START)),
+    "lock at 102 MHz": ({"fref": 102e6, "stop": 32e-6, "stop_on": ("lock",)},
+                        lambda record: coldstart.judge_lock(record, COLD_START)),
+
+    # a 120 MHz hole in the bank around the target
+    "calibration that cannot succeed ends in CAL_FAIL": (
+        {"fref": 100e6, "stop": 40e-6, "stop_on": ("lock", "fail"),
+         "band_f0": [3.2e9 + 40e6 * (8 - code) + (60e6 if code < 8 else -60e6) for code in range(16)]},
+        coldstart.judge_cal_fail),
+
+    # the band search sees the oscillator 35 MHz slow, so the band it keeps sits 35 MHz above
+    # the target once the preset lets go; at 80 MHz/V vctrl settles in the lowest bin
+    "target 35 MHz below the searched band locks on the retry path": (
+        {"fref": 98e6, "stop": 32e-6, "stop_on": ("lock",), "band_kvco": [80e6] * 16,
+         "band_f0": [3.2e9 + 40e6 * (8 - code) + 11e6 for code in range(16)], "search_offset": -35e6},
+        lambda record: coldstart.judge_lock(record, COLD_START, retries=1)),
+
+    "trim target 30% beyond the longest width": (
+        {"fref": 100e6, "stop": 32e-6, "stop_on": ("lock",),
+         "registers": [(TNOM, round(1.3 * trim_units(15, 100e6)))]},
+        lambda record: coldstart.judge_trim(record, COLD_START, 15)),
+    "trim target 30% below the shortest width": (
+        {"fref": 100e6, "stop": 32e-6, "stop_on": ("lock",),
+         "registers": [(TNOM, round(0.7 * trim_units(0, 100e6)))]},
+        lambda record: coldstart.judge_trim(record, COLD_START, 0)),
+
+    "reference stopped in lock": (
+        {"fref": 100e6, "stop": STOP_AT + 2.5e-6, "reference_stop": STOP_AT},
+        lambda record: coldstart.judge_flags(record, STOP_AT, FLAG_TIME)),
+    "oscillator stopped, reference running": (
+        {"fref": 100e6, "stop": STOP_AT + 2.5e-6, "oscillator_stop": STOP_AT},
+        lambda record: coldstart.judge_flags(record, STOP_AT, FLAG_TIME)),
+}
+
+
+def run_case(folder, index, name):
+    """One model run and its verdict; a run that cannot finish is a failed case."""
+    changes, judge = CASES[name]
+    try:
+        result = phase_run.run({**DESIGN, **changes}, folder / f"case{index}", "logic_model")
+        ok, detail = judge(result["record"])
+        return ok, detail, result["record"]
+    except (phase_run.PhaseRunError, spicerun.SpiceError, coldstart.RecordError) as error:
+        return False, f"run failed: {error}", None
+
+
 def main():
     folder = spicerun.workdir("logic")
     try:
         image = compile_test([RESET_TEST], folder / "reset_test")
         count = unknown_outputs(simulate(image, folder / "reset_test.log"))
-    except LogicError as error:
+        phase_run.build_library()
+    except (LogicError, phase_run.PhaseRunError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         sys.exit(1)
+
+    # two model runs at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        verdicts = list(pool.map(lambda item: run_case(folder, *item), enumerate(CASES)))
+
+    failures = 0
+    for name, (ok, detail, record) in zip(CASES, verdicts):
+        failures += not ok
+        print(f"# {'ok  ' if ok else 'FAIL'} {name}: {detail}")
+        if record is not None and coldstart.first_read(record, 0.0, lambda fields: fields["lock"] == 1)[0]:
+            steps = coldstart.steps(record, coldstart.lock_time(record))
+            print("#      steps to lock: " + ", ".join(f"{step} {seconds * 1e6:.2f}"
+                                                   for step, seconds in steps.items()) + " us")
+
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spicerun.figure("failures", failures, "{:d}")
     spicerun.figure("unknown_outputs", count, "{:d}")
     spicerun.figure("cpu_s", usage.ru_utime + usage.ru_stime, "{:.3f}")
 

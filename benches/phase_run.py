@@ -115,6 +115,8 @@ def _writes_hex(registers):
 def deck(params, library, events):
     """The model deck for one run; EVENTS is the file the digital record goes to."""
     _check(params)
+    if not set(params.get("stop_on", ())) <= {"lock", "fail"}:
+        raise PhaseRunError(f"a run stops on lock or fail reads, not {params['stop_on']}")
     fref = params["fref"]
     tref = 1.0 / fref
     low, high = params["vctrl_range"]
@@ -201,11 +203,11 @@ def deck(params, library, events):
         "abridge [ref div16 div ringdiv amphi phaseok active rst]"
         " [d_" + " d_".join(pin for pin in INPUT_PINS if pin != "pclk") + "] adc",
         "actrl [d_" + " d_".join(INPUT_PINS) + "] [d_" + " d_".join(STATUS_PINS + CONTROL_PINS) + "] ctrl",
-        "aback [d_" + " d_".join(CONTROL_PINS) + " d_read_lock] [" + " ".join(CONTROL_PINS) + " lockread] dac",
+        "aback [d_" + " d_".join(CONTROL_PINS) + " d_read_lock d_read_fail] [" + " ".join(CONTROL_PINS) + " lockread failread] dac",
         "",
         ".control",
         "set num_threads=1",
-        *(["stop when v(lockread) > 0.5"] if params.get("stop_on_lock") else []),
+        *[f"stop when v({flag}read) > 0.5" for flag in params.get("stop_on", ())],
         f"tran 0.1n {params['stop']:.9g} 0 {MAX_STEP:g} uic",
         "rusage time totiter traniter tranpoints",
         f"print v(vctrl)[length(v(vctrl)) - 1] v(phase)[length(v(phase)) - 1]",
@@ -235,7 +237,7 @@ def run(params, folder, name="phase_run"):
 
 def cold_start(params, folder, name="cold_start"):
     """Cold start to the first lock read: lock_time_us, the steps in us and the CPU seconds."""
-    result = run({**params, "stop_on_lock": True}, folder, name)
+    result = run({**params, "stop_on": ("lock",)}, folder, name)
     record = result["record"]
     lock = coldstart.lock_time(record)
     steps = {step: seconds * 1e6 for step, seconds in coldstart.steps(record, lock).items()}

@@ -142,3 +142,68 @@ def first_read(record, after, wanted):
         if wanted(fields):
             return max(moment, after), fields
     return None, None
+
+
+def _lock_read(record):
+    try:
+        return start_time(record) + lock_time(record)
+    except RecordError:
+        return None
+
+
+def judge_lock(record, limit, retries=0):
+    """Lock read within LIMIT seconds of the start, after exactly RETRIES band retries."""
+    locked = _lock_read(record)
+    if locked is None:
+        return False, "lock never read"
+    fields = dict(zip(FIELDS, reads_at(record, locked)))
+    elapsed = locked - start_time(record)
+    ok = elapsed < limit and fields["retries"] == retries and fields["fail"] == 0 and fields["lol"] == 0
+    return ok, (f"lock read {elapsed * 1e6:.2f} us after the start, {fields['retries']} retries, "
+                f"cal_fail {fields['fail']}, lol {fields['lol']}")
+
+
+def judge_cal_fail(record):
+    """CAL_FAIL read with its sticky bit, and lock never read."""
+    start = start_time(record)
+    moment, _ = first_read(record, start, lambda fields: fields["state"] == FAIL and fields["fail"] == 1)
+    locked = _lock_read(record)
+    if moment is None:
+        return False, "CAL_FAIL never read" + ("" if locked is None else ", lock read instead")
+    return locked is None, f"CAL_FAIL read {(moment - start) * 1e6:.2f} us after the start" + (
+        "" if locked is None else f", but lock read at {(locked - start) * 1e6:.2f} us")
+
+
+def judge_trim(record, limit, code):
+    """Lock within LIMIT with the trim-range bit read and the pulse code at CODE."""
+    ok, detail = judge_lock(record, limit)
+    locked = _lock_read(record)
+    if locked is None:
+        return False, detail
+    fields = dict(zip(FIELDS, reads_at(record, locked)))
+    pulse = value_at(bus(record, "pw", 4), locked)
+    return (ok and fields["range"] == 1 and pulse == code,
+            f"{detail}, trim-range {fields['range']}, pw {pulse} (expected {code})")
+
+
+def judge_flags(record, stop, limit):
+    """Lock read before STOP, then lock low and lol high read within LIMIT of it."""
+    locked = _lock_read(record)
+    if locked is None or locked > stop:
+        return False, "lock not read before the stop"
+    moment, _ = first_read(record, stop, lambda fields: fields["lock"] == 0 and fields["lol"] == 1)
+    if moment is None:
+        return False, "lock low and lol high never read after the stop"
+    return moment - stop <= limit, f"lock low and lol high read {(moment - stop) * 1e6:.3f} us after the stop"
+
+
+def reads_at(record, time):
+    """STATUS fields in effect at TIME: state, lock, lol, cal_fail, trim range, retries."""
+    current = None
+    for moment, *values in reads(record):
+        if moment > time:
+            break
+        current = values
+    if current is None:
+        raise RecordError("no STATUS read by then")
+    return current

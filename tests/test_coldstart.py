@@ -69,3 +69,34 @@ def test_a_missing_signal_fails():
     del data["read_lol"]
     with pytest.raises(coldstart.RecordError):
         coldstart.reads(data)
+
+
+def test_lock_judge_checks_time_and_retries():
+    assert coldstart.judge_lock(record(), 30e-6)[0]
+    assert not coldstart.judge_lock(record(), 19e-6)[0]
+    assert not coldstart.judge_lock(record(), 30e-6, retries=1)[0]
+
+
+def test_flag_judge_times_the_read_after_the_stop():
+    ok, detail = coldstart.judge_flags(record(), 29e-6, 2e-6)
+    assert ok and "1.000 us" in detail
+    assert not coldstart.judge_flags(record(), 27e-6, 2e-6)[0]
+    assert not coldstart.judge_flags(record(), 19e-6, 20e-6)[0]
+
+
+def test_trim_judge_needs_the_range_bit_and_code():
+    data = record()
+    assert not coldstart.judge_trim(data, 30e-6, 6)[0]
+    data["read_range"] = [(0.0, 0), (19e-6, 1)]
+    assert coldstart.judge_trim(data, 30e-6, 6)[0]
+    assert not coldstart.judge_trim(data, 30e-6, 7)[0]
+
+
+def test_cal_fail_judge_refuses_a_lock():
+    assert not coldstart.judge_cal_fail(record())[0]
+    data = record()
+    data["read_lock"] = [(0.0, 0)]
+    data["read_fail"] = [(0.0, 0), (21e-6, 1)]
+    data["read_state2"] = data["read_state2"] + [(21e-6, 1)]
+    data["read_state1"] = data["read_state1"] + [(21e-6, 1)]
+    assert coldstart.judge_cal_fail(data)[0]
