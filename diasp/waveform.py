@@ -143,7 +143,14 @@ def divided_counts(t_edges, t_div_edges, period):
     if not np.isfinite(period) or period <= 0:
         raise ValueError("period must be positive")
     phase = _circular_offset(t_edges, t_div_edges, period)
-    return _count_between(t_edges, t_div_edges + 0.5 * period - phase)
+    bounds = t_div_edges + 0.5 * period - phase
+
+    # Only periods with oscillator edges on both sides count; a divider period that runs past
+    # the record's last edge would read short
+    inside = np.flatnonzero((bounds >= t_edges[0]) & (bounds <= t_edges[-1]))
+    if inside.size < 2:
+        raise ValueError("no whole divider period inside the oscillator's edges")
+    return _count_between(t_edges, bounds[inside[0]:inside[-1] + 1])
 
 
 def full_swing_edges(t, v, vdd, low=0.2, high=0.8):

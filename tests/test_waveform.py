@@ -291,6 +291,20 @@ def test_divided_counts_show_a_lost_cycle():
     assert sorted(set(counts.tolist())) == [31, 32]
 
 
+def test_divided_counts_skip_a_period_past_the_last_edge():
+    edges, div = divided_record()
+    late = np.append(div, [div[-1] + 32 / F_OSC, div[-1] + 64 / F_OSC])
+    assert late[-1] > edges[-1]
+    counts = waveform.divided_counts(edges, late, PERIOD)
+    assert counts.size == div.size - 1 and np.all(counts == 32)
+
+
+def test_divided_counts_need_a_whole_period():
+    edges, div = divided_record()
+    with pytest.raises(ValueError):
+        waveform.divided_counts(edges[:20], div[:2], PERIOD)
+
+
 def test_divided_counts_reject_garbled_input():
     edges, div = divided_record()
     with pytest.raises(ValueError):
