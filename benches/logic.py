@@ -124,6 +124,11 @@ CASES = {
          "registers": [(TNOM, round(0.7 * trim_units(0, 100e6)))]},
         lambda record: coldstart.judge_trim(record, COLD_START, 0)),
 
+    # with a dead sampling pump the helper alone must never qualify lock
+    "dead sampling pump never locks": (
+        {"fref": 100e6, "stop": 30e-6, "stop_on": ("lock",), "kpd": [0.0] * 16},
+        coldstart.judge_no_lock),
+
     "reference stopped in lock": (
         {"fref": 100e6, "stop": STOP_AT + 2.5e-6, "reference_stop": STOP_AT},
         lambda record: coldstart.judge_flags(record, STOP_AT, FLAG_TIME)),
@@ -162,6 +167,9 @@ def main():
     for name, (ok, detail, record) in zip(CASES, verdicts):
         failures += not ok
         print(f"# {'ok  ' if ok else 'FAIL'} {name}: {detail}")
+        if record is not None and coldstart.both_pumps(record):
+            failures += 1
+            print(f"# FAIL {name}: fll_en and ss_en both high at {coldstart.both_pumps(record)[0] * 1e6:.3f} us")
         if record is not None and coldstart.first_read(record, 0.0, lambda fields: fields["lock"] == 1)[0]:
             steps = coldstart.steps(record, coldstart.lock_time(record))
             print("#      steps to lock: " + ", ".join(f"{step} {seconds * 1e6:.2f}"

@@ -219,7 +219,27 @@ def deck(params, library, events):
 
 
 def run(params, folder, name="phase_run"):
-    """One model run: lock time in us and the time of each cold-start step, from the record."""
+    """One model run; returns the digital record (name -> changes) and the CPU seconds.
+
+    PARAMS, in SI units:
+      fref                       reference frequency
+      band_f0, band_kvco         16 oscillator frequencies at 0.85 V and gains, by band code
+      vctrl_range                (low, high) control window, the frequency is flat outside it
+      filter                     r, c1, c2 and varactor, the varactor's capacitance on vctrl
+      preset                     r and v, the Thevenin resistance and voltage of vctrl_preset
+      kpd                        16 sampling gains in A/rad, by pulse code
+      ring_period                16 ring_div periods, by pulse code
+      fll                        zone (low, high) of the skew (div edge after ref edge at the
+                                 fll_pfd inputs) with no charge, charge_min (up, down) at its
+                                 edges and current (up, down) beyond them
+      divider_latency            oscillator phase to div edge
+      amplitude                  peak detector output as level_comp sees it
+      phase_window               half-width of the phase_ok window
+      vdd                        supply of the comparator ladder
+      stop                       simulated time
+    Optional: registers [(address, data)] written before the start, stop_on ("lock", "fail"),
+    reference_stop and oscillator_stop times, search_offset (a frequency offset while preset is
+    high)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     library = build_library()

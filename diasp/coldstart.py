@@ -207,3 +207,19 @@ def reads_at(record, time):
     if current is None:
         raise RecordError("no STATUS read by then")
     return current
+
+
+def judge_no_lock(record):
+    """Lock never read, as with a dead sampling pump."""
+    locked = _lock_read(record)
+    if locked is None:
+        return True, "lock never read"
+    return False, f"lock read {(locked - start_time(record)) * 1e6:.2f} us after the start"
+
+
+def both_pumps(record):
+    """Times at which fll_en and ss_en are both high."""
+    helper, sampling = signal(record, "fll_en"), signal(record, "ss_en")
+    moments = sorted({moment for moment, _ in helper} | {moment for moment, _ in sampling})
+    return [moment for moment in moments
+            if value_at(helper, moment) == 1 and value_at(sampling, moment) == 1]

@@ -100,3 +100,18 @@ def test_cal_fail_judge_refuses_a_lock():
     data["read_state2"] = data["read_state2"] + [(21e-6, 1)]
     data["read_state1"] = data["read_state1"] + [(21e-6, 1)]
     assert coldstart.judge_cal_fail(data)[0]
+
+
+def test_no_lock_judge():
+    assert not coldstart.judge_no_lock(record())[0]
+    assert coldstart.judge_no_lock({**record(), "read_lock": [(0.0, 0)]})[0]
+
+
+def test_both_pumps_found_in_either_order():
+    helper = [(0.0, 0), (1e-6, 1), (3e-6, 0)]
+    sampling = [(0.0, 0), (2e-6, 1)]
+    assert coldstart.both_pumps({"fll_en": helper, "ss_en": sampling}) == [2e-6]
+    assert coldstart.both_pumps({"fll_en": sampling, "ss_en": helper}) == [2e-6]
+    assert coldstart.both_pumps({"fll_en": helper, "ss_en": [(0.0, 0), (3e-6, 1)]}) == []
+    with pytest.raises(coldstart.RecordError):
+        coldstart.both_pumps({"fll_en": helper})
