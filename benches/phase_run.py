@@ -12,8 +12,7 @@ from benches import spicerun  # noqa: E402
 from diasp import coldstart  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY_DIR = ROOT / "build" / "cosim"
-LIBRARY = LIBRARY_DIR / "phase_top.so"
+LIBRARY = ROOT / "build" / "cosim" / "phase_top.so"
 TOP = ROOT / "tb" / "phase_top.sv"
 
 PRESET_V = 0.85
@@ -89,6 +88,8 @@ def _check(params):
     fll = params["fll"]
     if not fll["zone"][0] < fll["zone"][1]:
         raise PhaseRunError("the helper's dead zone is empty")
+    if not all(value >= 0 for value in (*fll["charge_min"], *fll["current"])):
+        raise PhaseRunError("helper charges and currents are magnitudes, never negative")
     for key in ("r", "c1", "c2", "varactor"):
         if not params["filter"][key] > 0:
             raise PhaseRunError(f"filter {key} must be positive")
@@ -100,6 +101,11 @@ def _select(code, values):
     for index in range(len(values) - 2, -1, -1):
         text = f"({code} < {index + 0.5}) ? {values[index]:.9g} : ({text})"
     return f"({text})"
+
+
+def _until(moment):
+    """1 until MOMENT, then 0; always 1 without one."""
+    return "1" if moment is None else f"((time < {moment:.9g}) ? 1 : 0)"
 
 
 def _writes_hex(registers):
@@ -126,48 +132,53 @@ def deck(params, library, events):
     charge_up, charge_down = fll["charge_min"]
     current_up, current_down = fll["current"]
     latency = params["divider_latency"]
-    reference_stop = params.get("reference_stop", 1.0)
-    oscillator_stop = params.get("oscillator_stop", 1.0)
     search_offset = params.get("search_offset", 0.0)
     area = tref / 2
 
-    band = "(8*v(band3) + 4*v(band2) + 2*v(band1) + v(band0))"
-    pw = "(8*v(pw3) + 4*v(pw2) + 2*v(pw1) + v(pw0))"
-    thr = "(8*v(thr3) + 4*v(thr2) + 2*v(thr1) + v(thr0))"
-    on = f"(v(en) * ((time < {oscillator_stop:.9g}) ? 1 : 0))"
+    on = f"v(en) * {_until(params.get('oscillator_stop'))}"
     vc = f"min(max(v(vctrl), {low:.6g}), {high:.6g})"
-    frequency = (f"({_select(band, params['band_f0'])} + {_select(band, params['band_kvco'])}"
-                 f" * ({vc} - {PRESET_V}) + {search_offset:.9g} * v(preset))")
-    rate = f"({on} * {frequency} - {32 * fref:.12g})"
     since_edge = f"(time - {tref:.12g} * floor(time / {tref:.12g}))"
-    sampled = f"(v(phase) - {rate} * {since_edge})"
-    skew = f"({latency:.6g} - ({sampled} / 32 - nint(v(slip))) * {tref:.12g})"
-    skew_ref = f"(({latency / tref:.9g}) - v(phase) / 32 + nint(v(slip)))"
+    skew_ref = f"({latency / tref:.9g} - v(phase) / 32 + nint(v(slip)))"
     fired = f"((v(skew) > {zone_high:.6g} || v(skew) < {zone_low:.6g}) ? 1 : 0)"
-    charge = (f"((v(skew) > {zone_high:.6g}) ? ({charge_up:.6g} + {current_up:.6g} * (v(skew) - {zone_high:.6g}))"
-              f" : ((v(skew) < {zone_low:.6g}) ? -({charge_down:.6g} + {current_down:.6g}"
-              f" * ({zone_low:.6g} - v(skew))) : 0))")
+    charge = (f"(v(skew) > {zone_high:.6g}) ? ({charge_up * 1e15:.6g} + {current_up * 1e15:.6g}"
+              f" * (v(skew) - {zone_high:.6g})) : ((v(skew) < {zone_low:.6g}) ? -({charge_down * 1e15:.6g}"
+              f" + {current_down * 1e15:.6g} * ({zone_low:.6g} - v(skew))) : 0)")
     divided = f"({fref:.12g} * (time - {latency:.6g}) + v(phase) / 32)"
     window = math.sin(2 * math.pi * 32 * fref * params["phase_window"])
 
     lines = [
         "* DIASP phase-domain cold start with pll_ctrl in d_cosim",
         f".model ctrl d_cosim simulation=\"{library}\"",
-        f".model adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p",
+        ".model adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p",
         f".model nand d_nand rise_delay={PCLK_PERIOD / 2:g} fall_delay={PCLK_PERIOD / 2:g}",
         f".model dac dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise={EDGE:g} t_fall={EDGE:g}",
         "",
-        "* reference, pump gate, APB clock and reset",
+        "* reference and reset",
         f"vrefp refp 0 pulse(0 1 {tref:.12g} {EDGE:g} {EDGE:g} {tref / 2 - EDGE:.12g} {tref:.12g})",
-        f"bref ref 0 v = v(refp) * ((time < {reference_stop:.9g}) ? 1 : 0)",
+        f"bref ref 0 v = v(refp) * {_until(params.get('reference_stop'))}",
         f"vrst rst 0 pwl(0 1 1n 1 {1e-9 + EDGE:g} 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + EDGE:g} 1)",
         "",
-        "* oscillator excess phase, in cycles",
-        f"bphase 0 phase i = {rate}",
+        "* codes from the logic",
+        "bband band 0 v = 8 * v(band3) + 4 * v(band2) + 2 * v(band1) + v(band0)",
+        "bpw pw 0 v = 8 * v(pw3) + 4 * v(pw2) + 2 * v(pw1) + v(pw0)",
+        "bthr thr 0 v = 8 * v(thr3) + 4 * v(thr2) + 2 * v(thr1) + v(thr0)",
+        f"bon on 0 v = {on}",
+        "",
+        "* oscillator frequency error and excess phase, in cycles",
+        f"berror error 0 v = {_select('v(band)', [value - 32 * fref for value in params['band_f0']])}",
+        f"bkvco kvco 0 v = {_select('v(band)', params['band_kvco'])}",
+        f"brate rate 0 v = v(on) * (v(error) + {32 * fref:.12g} + v(kvco) * ({vc} - {PRESET_V})"
+        f" + {search_offset:.9g} * v(preset)) - {32 * fref:.12g}",
+        "bphase 0 phase i = v(rate)",
         "cphase phase 0 1",
         "",
-        "* helper skew at the PFD inputs and its slip memory",
-        f"bskew skew 0 v = {skew}",
+        "* phase at the last reference edge, along the present frequency error",
+        f"bsampled sampled 0 v = v(phase) - v(rate) * {since_edge}",
+        "",
+        "* helper skew at the PFD inputs",
+        "* The skew steps back by a reference period when the PFD slips a cycle. The count of slips",
+        "* is held on a node pulled to the nearest integer, so the helper keeps its frequency detection.",
+        f"bskew skew 0 v = {latency:.6g} - (v(sampled) / 32 - nint(v(slip))) * {tref:.12g}",
         f"bslip 0 slip i = 1e-12 * ((u(-1 - {skew_ref}) - u({skew_ref} - 1)) * {2 / SLIP_TAU:.6g}"
         f" + (nint(v(slip)) - v(slip)) / {SLIP_TAU:g})",
         "cslip slip 0 1e-12",
@@ -178,10 +189,12 @@ def deck(params, library, events):
         f"cfilter2 vctrl 0 {flt['c2'] + flt['varactor']:.6g}",
         f"bpreset 0 vctrl i = v(preset) * ({params['preset']['v']:.6g} - v(vctrl)) / {params['preset']['r']:.6g}",
         "",
-        "* sampling pump and helper pump, charge per reference cycle",
-        f"bsampling 0 vctrl i = -v(ss_en) * {on} * {_select(pw, params['kpd'])}"
-        f" * sin(2 * pi * {sampled}) * {tref / area:.9g} * v(ref)",
-        f"bhelper 0 vctrl i = v(fll_en) * {charge} / {area:.6g} * v(ref)",
+        "* sampling pump and helper pump, charge per reference cycle over the half period after the edge",
+        f"bkpd kpd 0 v = {_select('v(pw)', [value * 1e6 for value in params['kpd']])}",
+        f"bsampling 0 vctrl i = -v(ss_en) * v(on) * v(kpd) * 1e-6 * sin(2 * pi * v(sampled))"
+        f" * {tref / area:.9g} * v(ref)",
+        f"bcharge charge 0 v = {charge}",
+        f"bhelper 0 vctrl i = v(fll_en) * v(charge) / {area * 1e15:.9g} * v(ref)",
         f"bactive 0 active i = 1e-12 * (v(ref) * v(fll_en) * {fired} * (1 - v(active))"
         f" - (1 - v(fll_en)) * v(active)) / {FLAG_TAU:g}",
         "cactive active 0 1e-12",
@@ -189,16 +202,18 @@ def deck(params, library, events):
         "* dividers and the pulse ring as counters of phase",
         f"bdiv div 0 v = (({divided}) - floor({divided})) < 0.5 ? 1 : 0",
         f"bdiv16 div16 0 v = ((2 * {divided}) - floor(2 * {divided})) < 0.5 ? 1 : 0",
-        f"bring 0 ring i = v(cal) / {_select(pw, params['ring_period'])}",
+        f"bperiod period 0 v = {_select('v(pw)', [value * 1e9 for value in params['ring_period']])}",
+        "bring 0 ring i = v(cal) / (v(period) * 1e-9)",
         "cring ring 0 1",
         "bringdiv ringdiv 0 v = (v(cal) > 0.5 && (v(ring) - floor(v(ring))) < 0.5) ? 1 : 0",
         "",
         "* comparators",
         f"bamp amphi 0 v = (((v(sel) > 0.5) ? v(vctrl) : {params['amplitude']:.6g})"
-        f" > {params['vdd']:.6g} * (5 + {thr}) / {LADDER_UNITS}) ? 1 : 0",
-        f"bphaseok phaseok 0 v = ({on} * abs(sin(2 * pi * v(phase))) < {window:.6g}) ? 1 : 0",
+        f" > {params['vdd']:.6g} * (5 + v(thr)) / {LADDER_UNITS}) ? 1 : 0",
+        f"bphaseok phaseok 0 v = (v(on) * abs(sin(2 * pi * v(phase))) < {window:.6g}) ? 1 : 0",
         "",
         "* logic",
+        "* pclk is a NAND ring of two 10 ns delays, started by reset",
         "apclk [d_rst_n d_pclk] d_pclk nand",
         "abridge [ref div16 div ringdiv amphi phaseok active rst]"
         " [d_" + " d_".join(pin for pin in INPUT_PINS if pin != "pclk") + "] adc",
@@ -210,8 +225,8 @@ def deck(params, library, events):
         *[f"stop when v({flag}read) > 0.5" for flag in params.get("stop_on", ())],
         f"tran 0.1n {params['stop']:.9g} 0 {MAX_STEP:g} uic",
         "rusage time totiter traniter tranpoints",
-        f"print v(vctrl)[length(v(vctrl)) - 1] v(phase)[length(v(phase)) - 1]",
-        f"eprvcd d_" + " d_".join(STATUS_PINS + CONTROL_PINS + ["fll_act", "phase_ok"]) + f" > {events}",
+        "print v(vctrl)[length(v(vctrl)) - 1] v(phase)[length(v(phase)) - 1]",
+        "eprvcd d_" + " d_".join(STATUS_PINS + CONTROL_PINS + ["fll_act", "phase_ok"]) + f" > {events}",
         ".endc",
         ".end",
     ]

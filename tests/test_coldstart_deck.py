@@ -57,7 +57,11 @@ def test_deck_carries_the_parameters():
     text = phase_run.deck(DESIGN, "/nowhere/phase_top.so", "events.vcd")
     assert "rfilter vctrl zero 10000" in text
     assert "cfilter2 vctrl 0 3.26e-12" in text
-    assert "3.2e+09" in text and "eprvcd" in text
+    assert "3200000000 + v(kvco)" in text and "eprvcd" in text
+
+    # band 9 sits 40 MHz below the target, pulse code 8 gives 2.1 uA/rad
+    assert "(v(band) < 9.5) ? -40000000 :" in text
+    assert "(v(pw) < 8.5) ? 2.1 :" in text
 
 
 @pytest.mark.parametrize("change", [
