@@ -16,7 +16,6 @@ from diasp import loopcalc  # noqa: E402
 from diasp import model as md  # noqa: E402
 from diasp import sampler  # noqa: E402
 from diasp import settle as st  # noqa: E402
-from diasp import spicelog  # noqa: E402
 from diasp import waveform as wf  # noqa: E402
 
 NAME = "model"
@@ -39,11 +38,14 @@ LOCK_REACH = 0.05
 RING_SEGMENT = 12e-9
 RING_SETTLE = 4e-9
 RING_STEP = 20e-12
-CODE_EDGE = 50e-12
+# The code bits switch line capacitors while the ring runs. With 50 ps edges at the sources the
+# run at ss stopped on a time step too small where pw0 falls as pw1 rises, so they ramp over 200 ps.
+CODE_EDGE = 200e-12
 
-# rest of vctrl in lock: pump gate off, helper and preset off, comparator reading the amplitude
 # loop budget, Kpd*Kvco after trim in A/rad*Hz/V (210 uA/rad*MHz/V), for the log alone
 DESIGN_GAIN = 210.0
+
+# loop .ac
 AC_POINTS = 50
 AC_START, AC_STOP = 1e4, 1e8
 FILTER_POINTS = (1e3, 1e4, 1e5, 3e5, 1e6, 3e6, 1e7, 1e8)
@@ -103,7 +105,7 @@ def tuning_run(folder, name, band, levels, fref):
     if levels[0] < VCTRL_LOW or levels[-1] > VCTRL_HIGH:
         raise sr.SpiceError(f"levels {levels[0]:.3f} to {levels[-1]:.3f} V leave the control window")
     run = oscillator_run(folder, name, band, levels, fref)
-    run["slopes"] = [st.kvco_from_points(va, fa, vb, fb, pr.KVCO_SIGN) for va, vb, fa, fb
+    run["slopes"] = [st.kvco_from_points(v_low, f_low, v_high, f_high, pr.KVCO_SIGN) for v_low, v_high, f_low, f_high
                      in zip(levels[:-1], levels[1:], run["freqs"][:-1], run["freqs"][1:])]
     return run
 
@@ -438,8 +440,7 @@ def main():
 
     gain = detector_gain(folder, fit, code, fref)
     scaled = gain["kpd"] * widths / widths[code] * fit["kvco"]
-    log(f"Kpd*Kvco {scaled[code]:.0f} uA/rad*MHz/V at code {code}; the loop budget's {DESIGN_GAIN:.0f} lies nearest "
-        f"code {int(np.argmin(np.abs(scaled - DESIGN_GAIN)))}, with Kpd scaled by each code's ring width")
+    log(f"Kpd*Kvco {scaled[code]:.0f} uA/rad*MHz/V at code {code}")
 
     response = loop_response(folder, fit, gain, code_amp)
     bandwidth, peaking = md.response_figures(response["f"], response["h"])
@@ -454,6 +455,10 @@ def main():
         f"beside it, Kpd {gain['kpd'] * 1e6:.3f} uA/rad, Kvco {fit['kvco'] / 1e6:.1f} MHz/V, Kpd*Kvco "
         f"{gain['kpd'] * fit['kvco']:.1f} uA/rad*MHz/V; closed form {expected_bandwidth / 1e6:.3f} MHz, "
         f"{expected_peaking:.3f} dB, phase margin {loopcalc.phase_margin_deg(**loop):.1f} deg")
+    nearest = int(np.argmin(np.abs(scaled - DESIGN_GAIN)))
+    other = dict(loop, kpd=gain["kpd"] * widths[nearest] / widths[code])
+    log(f"for comparison, code {nearest} would give {loopcalc.bandwidth_hz(**other) / 1e6:.3f} MHz and "
+        f"{loopcalc.peaking_db(**other):.3f} dB in the closed form, with Kpd scaled by ring width")
     md.agree("bandwidth", bandwidth / expected_bandwidth, 1.0, AGREE_BANDWIDTH)
     md.agree("peaking", peaking, expected_peaking, AGREE_PEAKING_DB)
 
