@@ -1,0 +1,453 @@
+"""Jitter estimate at a corner: oscillator impulse sensitivity, block noise at bias points, loop shaping."""
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import spicerun as sr  # noqa: E402
+from diasp import noise as nz  # noqa: E402
+from diasp import settle as st  # noqa: E402
+from diasp import spicelog  # noqa: E402
+
+CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias", "div_cml2", "cml2cmos", "peak_det",
+         "ref_buffer", "sspd", "ss_pump"]
+N = 32
+BAND_LOW, BAND_HIGH = 10e3, 50e6
+
+# kick transient
+# At ss, band 7 and vctrl 0.85 V, 200 steps a cycle and 32 kicks eight cycles apart gave an rms
+# sensitivity 2% above this setting's, and 50 steps a cycle 0.3% above it, so 100 steps a cycle
+# holds the run near 16 CPU s.
+STEPS_PER_CYCLE = 100
+SETTLE = 6e-9
+FIT_START = 4e-9
+KICKS = 24
+KICK_CYCLES = 6
+KICK_CHARGE = 20e-15
+KICK_WIDTH = 10e-12
+# Fits skip 0.6 ns after each kick, while the amplitude recovers, and 50 ps before the next.
+# Gaps of 0.4 and 0.8 ns moved the rms sensitivity by 1%.
+GAP = 0.6e-9
+GUARD = 50e-12
+HARMONICS = 5
+BIAS_POINTS = 8
+
+# noise sweeps
+SWEEP = "dec 5 1k 20g"
+HOLD_BIAS_OHMS = 10e6
+
+REF_EDGE = 0.3e-9 / 0.8
+# The samp edge passes three inverters. Each stage's own noise at its output, over its slope
+# there, is its share of the edge's jitter; the source resistor counts with the first stage.
+REF_STAGES = (("v(xref.ref1b)", "ref1.raw", r"xref\.xm[pn]1\b|^rref$"),
+              ("v(xref.ref2)", "ref2.raw", r"xref\.xm[pn]2\b"),
+              ("v(samp)", "ref3.raw", r"xref\.xm[pn]3\b"))
+
+BIAS_DEVICES = "xbias"
+
+
+def log(text):
+    print(f"# {text}")
+    sys.stdout.flush()
+
+
+def _setting(corner, key, index):
+    if corner not in sr.CORNERS:
+        raise ValueError(f"unknown corner {corner!r}")
+    value = os.environ.get(f"SIGNOFF_{key}")
+    return float(value) if value else float(sr.CORNERS[corner][index])
+
+
+def includes(header_path, netlist_path):
+    """Header, the netlist, and from circuits/ any cell the netlist lacks, with the oscillator level."""
+    header_path, netlist_path = Path(header_path), Path(netlist_path)
+    for path in (header_path, netlist_path):
+        if not path.exists():
+            raise sr.SpiceError(f"{path} does not exist")
+    lines = [f".include {header_path}", f".include {netlist_path}"]
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_path.read_text())}
+    for cell in CELLS:
+        if cell.lower() not in defined:
+            log(f"{cell} is not in the netlist, so circuits/{cell}.spice is included")
+            lines.append(f".include {sr.ROOT / 'circuits' / f'{cell}.spice'}")
+    lines.append(f".include {sr.ROOT / 'circuits' / 'vco.spice'}")
+    return "\n".join(lines) + "\n"
+
+
+def band_sources(band, vdd):
+    if not 0 <= int(band) <= 15:
+        raise ValueError("band must be a 4-bit code")
+    return "".join(f"Vband{k} band{k} 0 {vdd * ((int(band) >> k) & 1)}\n" for k in range(4))
+
+
+def kick_schedule(f_nominal):
+    """Kick centres: KICK_CYCLES periods apart plus 5/32 of one, so the phases spread over the cycle."""
+    period = 1 / f_nominal
+    spacing = (KICK_CYCLES + 5 / KICKS) * period
+    return SETTLE + spacing * np.arange(KICKS), spacing
+
+
+def kick_pwl(times):
+    """Triangular current kicks of KICK_CHARGE, alternating in sign."""
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points = ["0 0"]
+    for k, centre in enumerate(times):
+        sign = 1 if k % 2 == 0 else -1
+        points += [f"{centre - KICK_WIDTH / 2:.6e} 0", f"{centre:.6e} {sign * peak:.6e}",
+                   f"{centre + KICK_WIDTH / 2:.6e} 0"]
+    return " ".join(points)
+
+
+def tank_loads(vdd):
+    """The tank's next stages as in the PLL; the sampler held static with both switches open."""
+    return f"""Xcml vdd 0 vco_p vco_n half_p half_n nbias div_cml2
+Xconv vdd 0 half_p half_n half nbias cml2cmos
+XLHP half_b half vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XLHN half_b half 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xoutp vdd 0 vco_p vco_n outp nbias cml2cmos
+Xoutn vdd 0 vco_n vco_p outn nbias cml2cmos
+Coutp_near outp 0 10f
+Routp_wire outp outp_far 25
+Coutp_far outp_far 0 210f
+Coutn_near outn 0 10f
+Routn_wire outn outn_far 25
+Coutn_far outn_far 0 210f
+Xpeak vdd 0 vco_p vco_n amp nbias peak_det
+XMAMP 0 amp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vsamp samp 0 0
+Vsampb sampb 0 0
+Xsspd vdd 0 vco_p vco_n samp sampb hold_p hold_n sspd
+XMHP 0 hold_p 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHN 0 hold_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+"""
+
+
+def kick_deck(inc, vdd, band, vctrl, f_nominal):
+    times, spacing = kick_schedule(f_nominal)
+    stop = times[-1] + spacing
+    tmax = 1 / f_nominal / STEPS_PER_CYCLE
+    text = f"""* isf: oscillator leaves with {KICKS} charge kicks
+{inc}.option method=trap
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+{band_sources(band, vdd)}Vvctrl vctrl 0 {vctrl:.6f}
+Xbias vdd 0 en nbias pbias bias
+Xvco vdd 0 vco_p vco_n vctrl band0 band1 band2 band3 nbias en vco
+{tank_loads(vdd)}
+* start-up kick, then the measuring kicks through a 1 Mohm source
+Istart vco_n vco_p PULSE(0 2m 0 20p 20p 200p 1)
+Ikick vco_n vco_p PWL({kick_pwl(times)})
+Rkick vco_n vco_p 1meg
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}
+{sr.stats_lines()}let vdiff = v(vco_p) - v(vco_n)
+wrdata isf.dat vdiff v(vco_p) v(vco_n)
+.endc
+.end
+"""
+    return text, times
+
+
+def tank_noise_deck(inc, vdd, band, vctrl, points):
+    """The oscillator level and its bias with both tank nodes forced at each bias point; the
+    short-circuit currents go to CCVS outputs so that .noise can read them."""
+    runs = []
+    for k, (vp, vn) in enumerate(points):
+        runs.append(f"alter Vp dc = {vp:.6f}\nalter Vn dc = {vn:.6f}\nnoise v(isp,isn) Vp {SWEEP} 1\n"
+                    f"setplot previous\nwrite tank{k}.raw\n")
+    return f"""* tank noise at the cycle's bias points
+{inc}.options sparse
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+{band_sources(band, vdd)}Vvctrl vctrl 0 {vctrl:.6f}
+Xbias vdd 0 en nbias pbias bias
+Xvco vdd 0 vco_p vco_n vctrl band0 band1 band2 band3 nbias en vco
+Vp vco_p 0 DC {points[0][0]:.6f} AC 1
+Vn vco_n 0 {points[0][1]:.6f}
+Hp isp 0 Vp 1
+Hn isn 0 Vn 1
+
+.control
+set filetype=ascii
+{"".join(runs)}{sr.stats_lines()}.endc
+.end
+"""
+
+
+def loop_noise_deck(inc, vdd, vctrl, vcm):
+    """Pump output current into vctrl and the hold nodes' noise at their bias points."""
+    return f"""* sampler and pump noise at their bias points
+{inc}.options sparse
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Xbias vdd 0 en nbias pbias bias
+
+* pump steering into vctrl, holds forced at the tank common mode, both samplers open
+Vtank vco 0 {vcm:.6f}
+Vzero zero 0 0
+Vone one 0 {vdd}
+Xsspd1 vdd 0 vco vco zero zero hold1_p hold1_n sspd
+Vhp hold1_p 0 DC {vcm:.6f} AC 1
+Vhn hold1_n 0 {vcm:.6f}
+Xpump1 vdd 0 hold1_p hold1_n one zero one vctrl1 nbias pbias ss_pump
+Vvctrl vctrl1 0 {vctrl:.6f}
+Hpump ipump 0 Vvctrl 1
+
+* held sample: the holds on {HOLD_BIAS_OHMS:.0e} ohm from the common mode, whose noise on the hold
+* capacitance integrates to kT/C whatever the resistance
+Xsspd2 vdd 0 vco vco zero zero hold2_p hold2_n sspd
+Rhp hold2_p vco {HOLD_BIAS_OHMS:.0e}
+Rhn hold2_n vco {HOLD_BIAS_OHMS:.0e}
+Xpump2 vdd 0 hold2_p hold2_n zero one one vctrl2 nbias pbias ss_pump
+Vvctrl2 vctrl2 0 DC {vctrl:.6f} AC 1
+
+.control
+set filetype=ascii
+noise v(ipump) Vhp {SWEEP} 1
+setplot previous
+write pump.raw
+noise v(hold2_p,hold2_n) Vvctrl2 {SWEEP} 1
+setplot previous
+write hold.raw
+{sr.stats_lines()}.endc
+.end
+"""
+
+
+def ref_noise_deck(inc, vdd, vcm):
+    """Reference receiver from the 50 ohm source into the sampler and a logic input: one rising
+    edge for the slope at refin, then its noise with refin at the trip point of samp."""
+    return f"""* reference receiver noise at its trip point
+{inc}.options sparse
+Vdd vdd 0 {vdd}
+Vtank vco 0 {vcm:.6f}
+Vref refsrc 0 DC 0 AC 1 PULSE(0 {vdd} 1n {REF_EDGE:.4g} {REF_EDGE:.4g} 2n 5n)
+Rref refsrc refin 50
+Cpad refin 0 1p
+Xref vdd 0 refin samp sampb ref_clk ref_buffer
+Xsspd vdd 0 vco vco samp sampb hold_p hold_n sspd
+XMHP 0 hold_p 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHN 0 hold_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLRP ref_clk_b ref_clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XLRN ref_clk_b ref_clk 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+CLR ref_clk 0 15f
+
+.control
+set filetype=ascii
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran 1p 3n 0 1p
+wrdata edge.dat v(refin) v(xref.ref1b) v(xref.ref2) v(samp)
+dc Vref 0 {vdd} 10m
+meas dc coarse find v(refsrc) when v(samp)={vdd / 2:.6f}
+let low = coarse - 0.01
+let high = coarse + 0.01
+dc Vref $&low $&high 0.1m
+meas dc trip find v(refsrc) when v(samp)={vdd / 2:.6f}
+print trip
+alter Vref dc = $&trip
+op
+print v(xref.ref1b) v(xref.ref2) v(samp)
+noise v(xref.ref1b) Vref {SWEEP} 1
+setplot previous
+write ref1.raw
+noise v(xref.ref2) Vref {SWEEP} 1
+setplot previous
+write ref2.raw
+noise v(samp) Vref {SWEEP} 1
+setplot previous
+write ref3.raw
+{sr.stats_lines()}.endc
+.end
+"""
+
+
+def _signs():
+    return np.where(np.arange(KICKS) % 2 == 0, 1.0, -1.0)
+
+
+def run_kicks(folder, inc, vdd, band, vctrl, f_nominal):
+    """Sensitivity fit, the steady cycle before the first kick, and the run's cost."""
+    text, times = kick_deck(inc, vdd, band, vctrl, f_nominal)
+    log_text = sr.run(text, "isf", folder)
+    data = sr.read_wrdata(folder / "isf.dat")
+    t, vdiff = data["time"], data["vdiff"]
+    phases, steps, period = nz.kick_steps(t, vdiff, times, FIT_START, GAP, GUARD)
+    fit = nz.isf_fit(phases, steps / (KICK_CHARGE * _signs()), HARMONICS)
+    cycle = nz.cycle_points(t, vdiff, data["v(vco_p)"], data["v(vco_n)"], times[0] - KICK_WIDTH, BIAS_POINTS)
+    return {"fit": fit, "phases": phases, "steps": steps, "period": period, "cycle": cycle,
+            "cpu_s": spicelog.cpu_seconds(log_text)}
+
+
+def tank_psd(folder, fit, cycle, f0, offsets):
+    """Free-running phase PSD of the oscillator, from the tank's own devices and from the bias line."""
+    g = nz.isf_value(fit, cycle["phases"])
+    groups = {"oscillator": ([], []), "bias": ([], [])}
+    for k in range(BIAS_POINTS):
+        plot = nz.read_raw(folder / f"tank{k}.raw")[0]
+        parts = nz.contributions(plot)
+        f = plot["frequency"]
+        bias = {d: v for d, v in parts.items() if re.search(BIAS_DEVICES, d)}
+        tank = {d: v for d, v in parts.items() if not re.search(BIAS_DEVICES, d)}
+        if not bias or not tank:
+            raise sr.SpiceError("the tank noise run lacks the bias or the tank devices")
+        for name, devices in (("oscillator", tank), ("bias", bias)):
+            flicker, other = nz.group_sum(devices, ".")
+            # the CCVS outputs give i_p - i_n, twice the differential-mode current
+            groups[name][0].append(float(nz.log_interp([f0], f, other / 4)[0]))
+            groups[name][1].append(nz.log_interp(offsets, f, np.maximum(flicker, 1e-60) / 4))
+    return {name: nz.oscillator_psd(offsets, g, np.array(white), np.array(flicker))
+            for name, (white, flicker) in groups.items()}
+
+
+def loop_psds(folder, log_text, loop, cycle, offsets):
+    """Input-referred phase PSDs of the pump, the held sample, the bias into the pump and the
+    reference receiver, in radians of oscillator phase."""
+    fref, kpd = loop["fref"], loop["kpd"]
+    amplitude = cycle["amplitude"]
+    f0 = N * fref
+    out = {}
+
+    # pump: gain from the hold input, duty from kpd = Gm A D
+    plot = nz.read_raw(folder / "pump.raw")[0]
+    f = plot["frequency"]
+    low = (f >= 1e4) & (f <= 1e6)
+    if low.sum() < 2:
+        raise sr.SpiceError("the pump sweep has no points between 10 kHz and 1 MHz")
+    gm = float(np.median(plot["onoise_spectrum"][low] / plot["inoise_spectrum"][low]))
+    duty = kpd / (gm * amplitude)
+    if not 0 < duty < 0.5:
+        raise sr.SpiceError(f"pump duty {duty:.3g} from Kpd {kpd:.3g} A/rad, Gm {gm:.3g} A/V and "
+                            f"amplitude {amplitude:.3g} V is not a pulse")
+    width = duty / fref
+    parts = nz.contributions(plot)
+    bias = {d: v for d, v in parts.items() if re.search(BIAS_DEVICES, d)}
+    pump = {d: v for d, v in parts.items() if not re.search(BIAS_DEVICES, d)}
+    for name, devices in (("pump", pump), ("bias_pump", bias)):
+        flicker, other = nz.group_sum(devices, ".")
+        current = nz.gated_white(f, other, fref, width) + duty**2 * nz.log_interp(offsets, f, np.maximum(flicker, 1e-60))
+        out[name] = current / kpd**2
+
+    # held sample, differential
+    plot = nz.read_raw(folder / "hold.raw")[0]
+    variance = nz.total_variance(plot["frequency"], plot["onoise_spectrum"] ** 2)
+    out["sampler"] = np.full(offsets.size, nz.sampled_psd(variance / amplitude**2, fref))
+
+    # reference receiver, stage by stage
+    edge = sr.read_wrdata(folder / "edge.dat")
+    white, timing, slopes = 0.0, np.zeros(offsets.size), []
+    for node, raw, devices in REF_STAGES:
+        level = sr.printed(log_text, node)
+        slope = nz.edge_slope(edge["time"], edge[node], level, 0.0)
+        plot = nz.read_raw(folder / raw)[0]
+        flicker, other = nz.group_sum(nz.contributions(plot), devices)
+        white += nz.total_variance(plot["frequency"], other) / slope**2
+        timing += nz.log_interp(offsets, plot["frequency"], np.maximum(flicker, 1e-60)) / slope**2
+        slopes.append(slope)
+    timing += nz.sampled_psd(white, fref)
+    out["reference"] = (2 * np.pi * f0) ** 2 * timing
+    return out, {"gm": gm, "duty": duty, "hold_sigma_v": float(np.sqrt(variance)), "ref_slopes": slopes,
+                 "ref_sigma_fs": float(np.sqrt(white) * 1e15)}
+
+
+LOOP_KEYS = ("kpd", "kvco", "r", "c1", "c2", "cvar", "fref", "band", "vctrl")
+
+
+def noise_budget(workdir, header_path, netlist_path, corner, loop):
+    """Jitter estimate at one corner for the loop the model fitted there.
+
+    loop holds kpd (A/rad of oscillator phase), kvco (Hz/V), r, c1, c2 (the filter), cvar (the
+    capacitance the varactor and its neighbours add on vctrl), fref, and band and vctrl (the
+    oscillator's operating point). Returns the jitter of each source and the total in ps rms over
+    10 kHz to 50 MHz, and the output phase PSD of each source on the offsets.
+    """
+    missing = [key for key in LOOP_KEYS if key not in loop]
+    if missing:
+        raise ValueError(f"loop lacks {', '.join(missing)}")
+    folder = Path(workdir)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = _setting(corner, "VDD", 1)
+    temp_c = _setting(corner, "TEMP", 2)
+    inc = includes(header_path, netlist_path)
+    f0 = N * loop["fref"]
+    offsets = np.logspace(np.log10(BAND_LOW) - 0.5, np.log10(BAND_HIGH) + 0.5, 301)
+
+    # oscillator sensitivity, then the noise runs at its bias points, two at a time
+    kicks = run_kicks(folder, inc, vdd, loop["band"], loop["vctrl"], f0)
+    cycle = kicks["cycle"]
+    points = list(zip(cycle["v_p"], cycle["v_n"]))
+    decks = {"tank": tank_noise_deck(inc, vdd, loop["band"], loop["vctrl"], points),
+             "pumpnoise": loop_noise_deck(inc, vdd, loop["vctrl"], cycle["vcm"]),
+             "refnoise": ref_noise_deck(inc, vdd, cycle["vcm"])}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(sr.run, text, name, folder) for name, text in decks.items()}
+        logs = {name: job.result() for name, job in jobs.items()}
+
+    free = tank_psd(folder, kicks["fit"], cycle, f0, offsets)
+    inputs, details = loop_psds(folder, logs["refnoise"], loop, cycle, offsets)
+    shape = nz.transfers(offsets, loop)
+    psd = {"oscillator": free["oscillator"] * shape["oscillator"],
+           "sspd_pump": (inputs["pump"] + inputs["sampler"]) * shape["input"],
+           "reference": inputs["reference"] * shape["input"],
+           "filter_r": nz.thermal_voltage_psd(loop["r"], temp_c) * shape["resistor"],
+           "bias": free["bias"] * shape["oscillator"] + inputs["bias_pump"] * shape["input"]}
+    jitter = {name: nz.jitter_ps(offsets, value, f0, BAND_LOW, BAND_HIGH) for name, value in psd.items()}
+    total = nz.jitter_ps(offsets, sum(psd.values()), f0, BAND_LOW, BAND_HIGH)
+
+    gamma_norm = cycle["amplitude"] / ((2 * np.pi / cycle["period"]) ** 2 * tank_inductance(netlist_path))
+    cpu = kicks["cpu_s"] + sum(spicelog.cpu_seconds(text) for text in logs.values())
+    return {"jitter_ps": jitter, "total_ps": total, "offsets": offsets, "psd": psd,
+            "free_running": free, "f0": f0, "corner": corner,
+            "isf": {"rms": kicks["fit"]["rms"], "dc": kicks["fit"]["dc"],
+                    "gamma_rms": kicks["fit"]["rms"] * gamma_norm, "gamma_dc": kicks["fit"]["dc"] * gamma_norm},
+            "amplitude": cycle["amplitude"], "vcm": cycle["vcm"], "period": cycle["period"],
+            "details": details, "cpu_s": cpu}
+
+
+def tank_inductance(netlist_path):
+    """Differential inductance of the coil the run simulates."""
+    for path in (Path(netlist_path), sr.ROOT / "circuits" / "coil.spice"):
+        found = re.search(r"^\.subckt\s+coil\b.*?^\.ends", Path(path).read_text(), re.S | re.M | re.I)
+        if found:
+            return st.inductance(found.group(0))
+    raise sr.SpiceError("no coil subcircuit")
+
+
+def report(result):
+    """Logged lines and the jitter figure. Every line says it is an estimate."""
+    log("jitter is an estimate from simulated sensitivities (oscillator kicks) and device noise "
+        "(.noise at bias points), shaped by the loop's transfer functions; ngspice's transient is noiseless")
+    isf = result["isf"]
+    log(f"oscillator at {result['f0'] / 1e9:.4f} GHz target, {1e-9 / result['period']:.4f} GHz free-running, "
+        f"{result['amplitude']:.3f} V peak differential, {result['vcm']:.3f} V common mode; "
+        f"ISF Gamma_rms {isf['gamma_rms']:.3f}, Gamma_dc {isf['gamma_dc']:+.4f}")
+    d = result["details"]
+    log(f"pump Gm {d['gm'] * 1e6:.1f} uA/V, duty {d['duty']:.4f}; held sample {d['hold_sigma_v'] * 1e3:.3f} mV rms; "
+        f"reference stages at " + ", ".join(f"{x * 1e-9:.1f}" for x in d["ref_slopes"])
+        + f" mV/ps, {d['ref_sigma_fs']:.1f} fs of white jitter an edge")
+    offsets = result["offsets"]
+    at_1m = float(np.interp(6.0, np.log10(offsets), np.log10(result["free_running"]["oscillator"] / 2)))
+    log(f"free-running oscillator estimate {10 * at_1m:.1f} dBc/Hz at 1 MHz")
+    for name, value in result["jitter_ps"].items():
+        log(f"estimate {name}: {value:.4f} ps rms, 10 kHz to 50 MHz")
+    log(f"estimate total: {result['total_ps']:.4f} ps rms at {result['corner']}; noise runs {result['cpu_s']:.1f} CPU s")
+
+
+def write_psd(result, path):
+    """The output phase noise of each source in dBc/Hz, as a table for the plot."""
+    names = list(result["psd"])
+    columns = [result["offsets"]] + [10 * np.log10(result["psd"][n] / 2) for n in names]
+    header = (f"estimate from simulated sensitivities and device noise, corner {result['corner']}, "
+              f"{result['total_ps']:.4f} ps rms 10 kHz to 50 MHz\noffset_hz " + " ".join(names))
+    np.savetxt(path, np.column_stack(columns), header=header, fmt="%.6e")

@@ -1,0 +1,258 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from diasp import loopcalc
+from diasp import noise
+
+CASES = Path(__file__).parent / "cases"
+KT_300 = noise.BOLTZMANN * 300.15
+F0 = 3.2e9
+FREF = 100e6
+LOOP = dict(kpd=2.1e-6, kvco=100e6, r=10e3, c1=70e-12, c2=2.2e-12, cvar=1.0e-12, fref=FREF)
+
+
+# integration
+
+def test_white_floor_integrates_to_its_width():
+    f = np.logspace(3, 9, 61)
+    assert noise.integrate(f, np.full(f.size, 1e-14), 1e4, 5e7) == pytest.approx(1e-14 * (5e7 - 1e4), rel=1e-4)
+    assert noise.integrate(f, np.full(f.size, 2e-14), 1e4, 5e7) == pytest.approx(2e-14 * (5e7 - 1e4), rel=1e-4)
+
+
+def test_inverse_square_psd_integrates_to_its_closed_form():
+    f = np.logspace(3, 9, 61)
+    value = noise.integrate(f, 1e-4 / f**2, 1e4, 5e7)
+    assert value == pytest.approx(1e-4 * (1 / 1e4 - 1 / 5e7), rel=1e-4)
+
+
+def test_jitter_of_a_known_phase_variance():
+    # 1e-6 rad^2 of white phase over 10 kHz to 50 MHz at 3.2 GHz
+    f = np.logspace(3, 9, 61)
+    floor = 1e-6 / (5e7 - 1e4)
+    expected = 1e-3 / (2 * np.pi * F0) * 1e12
+    assert noise.jitter_ps(f, np.full(f.size, floor), F0, 1e4, 5e7) == pytest.approx(expected, rel=1e-4)
+    assert noise.jitter_ps(f, np.full(f.size, 4 * floor), F0, 1e4, 5e7) == pytest.approx(2 * expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("f, psd", [
+    (np.logspace(3, 9, 7), np.array([1, 1, 1, -1, 1, 1, 1]) * 1e-14),   # negative
+    (np.logspace(3, 9, 7), np.array([1, 1, np.nan, 1, 1, 1, 1]) * 1e-14),  # garbled
+    (np.logspace(9, 3, 7), np.full(7, 1e-14)),                         # decreasing
+    (np.logspace(3, 9, 7), np.full(6, 1e-14)),                         # short
+])
+def test_bad_spectrum_fails(f, psd):
+    with pytest.raises(ValueError):
+        noise.integrate(f, psd, 1e4, 5e7)
+
+
+def test_band_outside_the_spectrum_fails():
+    f = np.logspace(5, 9, 41)
+    with pytest.raises(ValueError):
+        noise.integrate(f, np.full(f.size, 1e-14), 1e4, 5e7)
+
+
+def test_rss_either_order():
+    assert noise.rss([0.3, 0.4]) == pytest.approx(0.5)
+    assert noise.rss([0.4, 0.3]) == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        noise.rss([0.3, -0.4])
+
+
+# sampled and gated noise
+
+def test_gated_white_noise_scales_with_duty():
+    f = np.logspace(3, 11.5, 400)
+    white = np.full(f.size, 1e-24)
+    assert noise.gated_white(f, white, FREF, 1e-9) == pytest.approx(1e-24 * 0.1, rel=0.01)
+    assert noise.gated_white(f, white, FREF, 2e-9) == pytest.approx(1e-24 * 0.2, rel=0.01)
+
+
+def test_gated_window_longer_than_a_period_fails():
+    f = np.logspace(3, 11, 100)
+    with pytest.raises(ValueError):
+        noise.gated_white(f, np.full(f.size, 1e-24), FREF, 1.2e-8)
+
+
+def test_sampled_white_sequence():
+    assert noise.sampled_psd(1e-8, FREF) == pytest.approx(2e-16)
+    with pytest.raises(ValueError):
+        noise.sampled_psd(-1e-8, FREF)
+
+
+def test_total_variance_of_an_rc_is_kt_over_c():
+    r, c = 10e6, 40e-15
+    f = np.logspace(3, 11, 200)
+    psd = 4 * KT_300 * r / (1 + (2 * np.pi * f * r * c) ** 2)
+    assert noise.total_variance(f, psd) == pytest.approx(KT_300 / c, rel=0.01)
+
+
+def test_thermal_noise_of_a_resistor():
+    assert noise.thermal_voltage_psd(1e3, 27) == pytest.approx(4 * KT_300 * 1e3)
+    with pytest.raises(ValueError):
+        noise.thermal_voltage_psd(0.0, 27)
+
+
+# loop shaping
+
+def test_transfers_pass_input_noise_in_band_and_oscillator_noise_out_of_band():
+    f = np.array([1e3, 1e9])
+    shape = noise.transfers(f, LOOP)
+    assert shape["input"][0] == pytest.approx(1, rel=1e-3)
+    assert shape["input"][1] < 1e-4
+    assert shape["oscillator"][0] < 1e-4
+    assert shape["oscillator"][1] == pytest.approx(1, rel=1e-3)
+
+
+def test_transfers_use_the_varactor_capacitance():
+    f = np.logspace(5, 8, 50)
+    shape = noise.transfers(f, LOOP)
+    closed = loopcalc.closed_loop(f, LOOP["kpd"], LOOP["r"], LOOP["c1"], LOOP["c2"] + LOOP["cvar"], LOOP["kvco"])
+    assert np.allclose(shape["input"], np.abs(closed) ** 2)
+    s = 2j * np.pi * f
+    expected = np.abs(closed * s * LOOP["c1"] / (1 + s * LOOP["r"] * LOOP["c1"]) / LOOP["kpd"]) ** 2
+    assert np.allclose(shape["resistor"], expected)
+
+
+def test_transfers_refuse_a_bad_loop():
+    with pytest.raises(ValueError):
+        noise.transfers([1e6], dict(LOOP, kpd=-1e-6))
+    with pytest.raises(KeyError):
+        noise.transfers([1e6], {k: v for k, v in LOOP.items() if k != "cvar"})
+
+
+# oscillator impulse sensitivity
+
+def synthetic_tank(kicks, steps, drift=2e-3, f0=F0):
+    """A sine whose phase jumps by steps[k] at kicks[k], with a slow frequency drift."""
+    t = np.arange(0, kicks[-1] + 3e-9, 1 / f0 / 100)
+    phase = 2 * np.pi * f0 * t * (1 + drift * t / t[-1])
+    for kick, step in zip(kicks, steps):
+        phase = phase + step * (t > kick)
+    return t, np.sin(phase)
+
+
+def test_kick_steps_recover_known_jumps_and_phases():
+    period = 1 / F0
+    kicks = 6e-9 + (6 + 5 / 24) * period * np.arange(24)
+    steps = 0.01 * np.cos(np.arange(24)) * np.where(np.arange(24) % 2 == 0, 1, -1)
+    t, v = synthetic_tank(kicks, steps)
+    phases, found, measured = noise.kick_steps(t, v, kicks, 4e-9, 0.3e-9, 50e-12)
+    assert np.allclose(found, steps, atol=2e-5)
+    assert measured == pytest.approx(period, rel=5e-3)
+
+    # phase of each kick after the last rising crossing, unkicked
+    total = np.concatenate(([0.0], np.cumsum(steps)[:-1]))
+    t_end = t[-1]
+    expected = np.mod(2 * np.pi * F0 * kicks * (1 + 2e-3 * kicks / t_end) + total, 2 * np.pi)
+    error = np.angle(np.exp(1j * (phases - expected)))
+    assert np.max(np.abs(error)) < 0.02
+
+
+def test_kick_steps_sign_is_an_advance():
+    period = 1 / F0
+    kicks = 6e-9 + 6 * period * np.arange(3)
+    t, v = synthetic_tank(kicks, [0.02, -0.02, 0.05], drift=0)
+    _, found, _ = noise.kick_steps(t, v, kicks, 4e-9, 0.3e-9, 50e-12)
+    assert found == pytest.approx([0.02, -0.02, 0.05], abs=1e-5)
+
+
+def test_kicks_too_close_fail():
+    period = 1 / F0
+    kicks = 6e-9 + 2 * period * np.arange(4)
+    t, v = synthetic_tank(kicks, np.zeros(4))
+    with pytest.raises(ValueError):
+        noise.kick_steps(t, v, kicks, 4e-9, 0.3e-9, 50e-12)
+
+
+def test_isf_fit_of_a_known_series():
+    phases = np.mod(0.3 + 2 * np.pi * np.arange(24) * (1 + 5 / 24) / 1, 2 * np.pi)
+    g = 1e9 + 4e11 * np.cos(phases) - 1e11 * np.sin(2 * phases)
+    fit = noise.isf_fit(phases, g, harmonics=3)
+    assert fit["dc"] == pytest.approx(1e9, rel=1e-6)
+    assert fit["rms"] == pytest.approx(np.sqrt(1e18 + 0.5 * (16e22 + 1e22)), rel=1e-9)
+    assert noise.isf_value(fit, [0.0])[0] == pytest.approx(1e9 + 4e11)
+
+
+def test_isf_fit_needs_the_whole_cycle():
+    phases = np.linspace(0, np.pi, 24)
+    with pytest.raises(ValueError):
+        noise.isf_fit(phases, np.ones(24), harmonics=3)
+
+
+def test_oscillator_psd_of_stationary_white_noise():
+    f = np.array([1e5, 1e6])
+    g = np.full(8, 4e11)
+    psd = noise.oscillator_psd(f, g, np.full(8, 1e-22), np.zeros((8, 2)))
+    assert psd == pytest.approx(16e22 * 1e-22 / (2 * np.pi * f) ** 2)
+    doubled = noise.oscillator_psd(f, g, np.full(8, 2e-22), np.zeros((8, 2)))
+    assert doubled == pytest.approx(2 * psd)
+
+
+def test_flicker_through_an_odd_sensitivity_cancels():
+    f = np.array([1e5])
+    phases = 2 * np.pi * np.arange(8) / 8
+    g = 4e11 * np.sin(phases)
+    psd = noise.oscillator_psd(f, g, np.zeros(8), np.full((8, 1), 1e-20))
+    assert psd[0] == pytest.approx(0, abs=1e-30)
+
+
+def test_cycle_points_of_a_sine():
+    t = np.arange(0, 3e-9, 1 / F0 / 200)
+    vdiff = 0.9 * np.sin(2 * np.pi * F0 * t)
+    v_p, v_n = 0.75 + vdiff / 2, 0.75 - vdiff / 2
+    cycle = noise.cycle_points(t, vdiff, v_p, v_n, 2e-9, 4)
+    assert cycle["amplitude"] == pytest.approx(0.9, rel=1e-3)
+    assert cycle["vcm"] == pytest.approx(0.75)
+    assert cycle["period"] == pytest.approx(1 / F0, rel=1e-6)
+    assert cycle["v_p"] - cycle["v_n"] == pytest.approx([0, 0.9, 0, -0.9], abs=2e-3)
+
+
+def test_edge_slope_either_way():
+    t = np.linspace(0, 1e-9, 1001)
+    rising = np.clip((t - 0.2e-9) * 4e9, 0, 1.8)
+    assert noise.edge_slope(t, rising, 0.9, 0) == pytest.approx(4e9)
+    assert noise.edge_slope(t, 1.8 - rising, 0.9, 0) == pytest.approx(4e9)
+    with pytest.raises(ValueError):
+        noise.edge_slope(t, rising, 2.0, 0)
+
+
+# ngspice noise files
+
+def test_divider_noise_splits_by_resistor():
+    plot = noise.read_raw(CASES / "noise_rc.raw")[0]
+    parts = noise.contributions(plot)
+    assert set(parts) == {"r1", "r2"}
+    low = plot["frequency"] < 1e5
+    assert parts["r1"][1][low] == pytest.approx(4 * KT_300 * 1e3 * 0.75**2, rel=1e-3)
+    assert parts["r2"][1][low] == pytest.approx(4 * KT_300 * 3e3 * 0.25**2, rel=1e-3)
+    assert not np.any(parts["r1"][0])
+    flicker, other = noise.group_sum(parts, "^r")
+    assert other[low] == pytest.approx(4 * KT_300 * 750, rel=1e-3)
+
+
+def test_contributions_must_add_up():
+    plot = noise.read_raw(CASES / "noise_rc.raw")[0]
+    plot = {name: value for name, value in plot.items() if name != "onoise_r2_thermal"}
+    with pytest.raises(ValueError):
+        noise.contributions(plot)
+
+
+def test_missing_or_garbled_raw_fails(tmp_path):
+    with pytest.raises(ValueError):
+        noise.read_raw(tmp_path / "none.raw")
+    text = (CASES / "noise_rc.raw").read_text().splitlines()
+    garbled = tmp_path / "short.raw"
+    garbled.write_text("\n".join(text[:-12]) + "\n")
+    with pytest.raises(ValueError):
+        noise.read_raw(garbled)
+    with pytest.raises(ValueError):
+        noise.contributions({"frequency": np.ones(3)})
+
+
+def test_log_interp_stays_inside_the_sweep():
+    f = np.logspace(3, 6, 4)
+    assert noise.log_interp([1e4, 3.1623e4], f, 1 / f)[1] == pytest.approx(1 / 3.1623e4, rel=1e-6)
+    with pytest.raises(ValueError):
+        noise.log_interp([1e7], f, 1 / f)
