@@ -69,7 +69,10 @@ def unknown_outputs(text):
 # (a higher code is lower) around 3.2 GHz at 0.85 V, Kvco is 100 MHz/V, the pump gives
 # 2.1 uA/rad at code 8 and 12% more a code, and ring_div runs 32 pulse widths of 0.25 to 1.5 ns.
 # The filter is 10 kohm, 60 pF and 2.2 pF plus 1.06 pF of varactor. The helper's dead zone is
-# 100 ps either side of a 0.5 ns divider latency, and its 200 uA pump fires at least 20 ps (4 fC).
+# 100 ps either side of a 0.5 ns divider latency, and its charge rises from zero at the zone's
+# edges at 200 uA, with no minimum pulse, as the fll bench shows at tt. A step of 4 fC or more at
+# the edges makes the helper fire sporadically at the edge after a 40 MHz residual, which the
+# retry case does not survive. Both pumps need 0.2 V from either rail.
 DESIGN = {
     "band_f0": [3.2e9 + 40e6 * (8 - code) for code in range(16)],
     "band_kvco": [100e6] * 16,
@@ -78,11 +81,12 @@ DESIGN = {
     "preset": {"r": 4.9e3, "v": 0.85},
     "kpd": [2.1e-6 * 1.124 ** (code - 8) for code in range(16)],
     "ring_period": [32 * 0.25e-9 * 6.0 ** (code / 15) for code in range(16)],
-    "fll": {"zone": (0.4e-9, 0.6e-9), "charge_min": (4e-15, 4e-15), "current": (200e-6, 200e-6)},
+    "fll": {"zone": (0.4e-9, 0.6e-9), "charge_min": (0.0, 0.0), "current": (200e-6, 200e-6)},
     "divider_latency": 0.5e-9,
     "amplitude": 0.95,
     "phase_window": 17e-12,
     "vdd": 1.8,
+    "pump_headroom": 0.2,
 }
 COLD_START = 30e-6
 FLAG_TIME = 2e-6

@@ -34,7 +34,7 @@ CONTROL_PINS = ["band3", "band2", "band1", "band0", "pw3", "pw2", "pw1", "pw0", 
 OUTPUT_HEADER = ["VL_DATA(16,status,13,0)", "VL_DATA(,controls,17,0)"]
 
 REQUIRED = ["fref", "band_f0", "band_kvco", "vctrl_range", "filter", "preset", "kpd", "ring_period",
-            "fll", "divider_latency", "amplitude", "phase_window", "vdd", "stop"]
+            "fll", "divider_latency", "amplitude", "phase_window", "vdd", "pump_headroom", "stop"]
 
 
 class PhaseRunError(RuntimeError):
@@ -90,6 +90,8 @@ def _check(params):
         raise PhaseRunError("the helper's dead zone is empty")
     if not all(value >= 0 for value in (*fll["charge_min"], *fll["current"])):
         raise PhaseRunError("helper charges and currents are magnitudes, never negative")
+    if not 0 < params["pump_headroom"] < params["vdd"] / 2:
+        raise PhaseRunError("the pumps' headroom must be positive and under half the supply")
     for key in ("r", "c1", "c2", "varactor"):
         if not params["filter"][key] > 0:
             raise PhaseRunError(f"filter {key} must be positive")
@@ -134,6 +136,8 @@ def deck(params, library, events):
     latency = params["divider_latency"]
     search_offset = params.get("search_offset", 0.0)
     area = tref / 2
+    vdd = params["vdd"]
+    headroom = params["pump_headroom"]
 
     on = f"v(en) * {_until(params.get('oscillator_stop'))}"
     vc = f"min(max(v(vctrl), {low:.6g}), {high:.6g})"
@@ -170,7 +174,7 @@ def deck(params, library, events):
         f"brate rate 0 v = v(on) * (v(error) + {32 * fref:.12g} + v(kvco) * ({vc} - {PRESET_V})"
         f" + {search_offset:.9g} * v(preset)) - {32 * fref:.12g}",
         "bphase 0 phase i = v(rate)",
-        "cphase phase 0 1",
+        f"cphase phase 0 1 ic={params.get('initial_phase', 0.0):.9g}",
         "",
         "* phase at the last reference edge, along the present frequency error",
         f"bsampled sampled 0 v = v(phase) - v(rate) * {since_edge}",
@@ -190,11 +194,16 @@ def deck(params, library, events):
         f"bpreset 0 vctrl i = v(preset) * ({params['preset']['v']:.6g} - v(vctrl)) / {params['preset']['r']:.6g}",
         "",
         "* sampling pump and helper pump, charge per reference cycle over the half period after the edge",
+        "* Either pump's current falls to zero over its headroom at the supply or at ground.",
+        f"bup up 0 v = min(max(({vdd:.6g} - v(vctrl)) / {headroom:.6g}, 0), 1)",
+        f"bdown down 0 v = min(max(v(vctrl) / {headroom:.6g}, 0), 1)",
         f"bkpd kpd 0 v = {_select('v(pw)', [value * 1e6 for value in params['kpd']])}",
-        f"bsampling 0 vctrl i = -v(ss_en) * v(on) * v(kpd) * 1e-6 * sin(2 * pi * v(sampled))"
-        f" * {tref / area:.9g} * v(ref)",
+        f"bsample sample 0 v = -v(on) * v(kpd) * sin(2 * pi * v(sampled))",
+        f"bsampling 0 vctrl i = v(ss_en) * (max(v(sample), 0) * v(up) + min(v(sample), 0) * v(down))"
+        f" * {1e-6 * tref / area:.9g} * v(ref)",
         f"bcharge charge 0 v = {charge}",
-        f"bhelper 0 vctrl i = v(fll_en) * v(charge) / {area * 1e15:.9g} * v(ref)",
+        f"bhelper 0 vctrl i = v(fll_en) * (max(v(charge), 0) * v(up) + min(v(charge), 0) * v(down))"
+        f" / {area * 1e15:.9g} * v(ref)",
         f"bactive 0 active i = 1e-12 * (v(ref) * v(fll_en) * {fired} * (1 - v(active))"
         f" - (1 - v(fll_en)) * v(active)) / {FLAG_TAU:g}",
         "cactive active 0 1e-12",
@@ -250,11 +259,12 @@ def run(params, folder, name="phase_run"):
       divider_latency            oscillator phase to div edge
       amplitude                  peak detector output as level_comp sees it
       phase_window               half-width of the phase_ok window
-      vdd                        supply of the comparator ladder
+      vdd                        supply of the comparator ladder and the pumps
+      pump_headroom              voltage over which a pump's current falls to zero at either rail
       stop                       simulated time
     Optional: registers [(address, data)] written before the start, stop_on ("lock", "fail"),
     reference_stop and oscillator_stop times, search_offset (a frequency offset while preset is
-    high)."""
+    high), initial_phase (oscillator cycles ahead of 32 times the reference at the start)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     library = build_library()

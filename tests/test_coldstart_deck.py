@@ -19,6 +19,7 @@ DESIGN = {
     "amplitude": 0.95,
     "phase_window": 17e-12,
     "vdd": 1.8,
+    "pump_headroom": 0.2,
     "stop": 30e-6,
 }
 
