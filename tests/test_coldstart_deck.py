@@ -64,6 +64,10 @@ def test_deck_carries_the_parameters():
     assert "(v(band) < 9.5) ? -40000000 :" in text
     assert "(v(pw) < 8.5) ? 2.1 :" in text
 
+    # pumps lose their current within 0.2 V of either rail
+    assert "bup up 0 v = min(max((1.8 - v(vctrl)) / 0.2, 0), 1)" in text
+    assert "bdown down 0 v = min(max(v(vctrl) / 0.2, 0), 1)" in text
+
 
 @pytest.mark.parametrize("change", [
     lambda p: p.pop("kpd"),
@@ -73,6 +77,9 @@ def test_deck_carries_the_parameters():
     lambda p: p.__setitem__("vctrl_range", (0.9, 1.35)),
     lambda p: p["fll"].__setitem__("zone", (0.6e-9, 0.4e-9)),
     lambda p: p["filter"].__setitem__("c1", 0.0),
+    lambda p: p["fll"].__setitem__("current", (200e-6, -200e-6)),
+    lambda p: p.__setitem__("pump_headroom", 1.0),
+    lambda p: p.__setitem__("stop_on", ("settled",)),
 ])
 def test_missing_or_wrong_parameters_fail(change):
     params = copy.deepcopy(DESIGN)
