@@ -50,6 +50,10 @@ REF_STAGES = (("v(xref.ref1b)", "ref1.raw", r"xref\.xm[pn]1\b|^rref$"),
               ("v(samp)", "ref3.raw", r"xref\.xm[pn]3\b"))
 
 BIAS_DEVICES = "xbias"
+# A device on one tank node drives the tank the same way whatever the phase. The tail, its
+# mirror, the common-mode resistor and the bias line reach it through whichever side conducts,
+# so their slow noise changes sign with the swing.
+ONE_SIDE_DEVICES = r"xvco\.xcore\.xm[np][12]\.|xvco\.x(varactor|bank|coil)\."
 
 
 def log(text):
@@ -293,22 +297,27 @@ def run_kicks(folder, inc, vdd, band, vctrl, f_nominal):
 def tank_psd(folder, fit, cycle, f0, offsets):
     """Free-running phase PSD of the oscillator, from the tank's own devices and from the bias line."""
     g = nz.isf_value(fit, cycle["phases"])
-    groups = {"oscillator": ([], []), "bias": ([], [])}
+    swing = np.sign(cycle["v_p"] - cycle["v_n"])
+    white = {"oscillator": np.zeros(BIAS_POINTS), "bias": np.zeros(BIAS_POINTS)}
+    flicker = {}
     for k in range(BIAS_POINTS):
         plot = nz.read_raw(folder / f"tank{k}.raw")[0]
-        parts = nz.contributions(plot)
         f = plot["frequency"]
-        bias = {d: v for d, v in parts.items() if re.search(BIAS_DEVICES, d)}
-        tank = {d: v for d, v in parts.items() if not re.search(BIAS_DEVICES, d)}
-        if not bias or not tank:
-            raise sr.SpiceError("the tank noise run lacks the bias or the tank devices")
-        for name, devices in (("oscillator", tank), ("bias", bias)):
-            flicker, other = nz.group_sum(devices, ".")
+        for device, (slow, other) in nz.contributions(plot).items():
+            group = "bias" if re.search(BIAS_DEVICES, device) else "oscillator"
             # the CCVS outputs give i_p - i_n, twice the differential-mode current
-            groups[name][0].append(float(nz.log_interp([f0], f, other / 4)[0]))
-            groups[name][1].append(nz.log_interp(offsets, f, np.maximum(flicker, 1e-60) / 4))
-    return {name: nz.oscillator_psd(offsets, g, np.array(white), np.array(flicker))
-            for name, (white, flicker) in groups.items()}
+            white[group][k] += nz.log_interp([f0], f, np.maximum(other, 1e-60) / 4)[0]
+            amplitude = np.sqrt(nz.log_interp(offsets, f, np.maximum(slow, 1e-60) / 4))
+            if not re.search(ONE_SIDE_DEVICES, device):
+                amplitude *= swing[k]
+            flicker.setdefault((group, device), np.zeros((BIAS_POINTS, offsets.size)))[k] = amplitude
+    result = {}
+    for group in white:
+        rows = [value for (name, _), value in flicker.items() if name == group]
+        if not rows:
+            raise sr.SpiceError(f"the tank noise run has no {group} devices")
+        result[group] = nz.oscillator_psd(offsets, g, white[group], np.array(rows))
+    return result
 
 
 def loop_psds(folder, log_text, loop, cycle, offsets):

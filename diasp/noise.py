@@ -284,10 +284,11 @@ def isf_value(fit, phases):
 def oscillator_psd(f, sensitivity, white, flicker):
     """Free-running phase PSD (rad^2/Hz, single-sided) from cyclostationary tank noise.
 
-    sensitivity holds g at K equally spaced phases of one cycle (rad/C), white the current
-    PSD into the tank at each of them (A^2/Hz, K values) and flicker a K by len(f) array of
-    the flicker PSD at each offset. White noise reaches the phase through the rms of g times
-    the noise's own modulation, flicker through their mean.
+    sensitivity holds g at K equally spaced phases of one cycle (rad/C) and white the current
+    PSD into the tank at each of them (A^2/Hz). flicker holds, for each independent device, a
+    K by len(f) array of its flicker amplitude density (A/sqrt(Hz)) signed by the direction in
+    which it drives the tank at that phase. White noise reaches the phase through the rms of g
+    times its modulation, each device's flicker through their mean.
     """
     f = _array(f, "offsets")
     if np.any(f <= 0):
@@ -295,12 +296,14 @@ def oscillator_psd(f, sensitivity, white, flicker):
     g = _array(sensitivity, "sensitivity", 2)
     white = _array(white, "white noise", g.size)
     flicker = np.asarray(flicker, dtype=float)
-    if white.size != g.size or flicker.shape != (g.size, f.size):
-        raise ValueError("one white value and one flicker row per phase")
-    if np.any(white < 0) or not np.all(np.isfinite(flicker)) or np.any(flicker < 0):
-        raise ValueError("noise densities must be finite and not negative")
+    if flicker.ndim == 2:
+        flicker = flicker[None]
+    if white.size != g.size or flicker.ndim != 3 or flicker.shape[1:] != (g.size, f.size):
+        raise ValueError("one white value and, for each device, one flicker row per phase")
+    if np.any(white < 0) or not np.all(np.isfinite(flicker)):
+        raise ValueError("noise densities must be finite and white noise not negative")
     diffusion = np.mean(g**2 * white)
-    coherent = np.mean(g[:, None] * np.sqrt(flicker), axis=0) ** 2
+    coherent = np.sum(np.mean(g[None, :, None] * flicker, axis=1) ** 2, axis=0)
     return (diffusion + coherent) / (2 * np.pi * f) ** 2
 
 

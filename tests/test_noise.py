@@ -190,12 +190,21 @@ def test_oscillator_psd_of_stationary_white_noise():
     assert doubled == pytest.approx(2 * psd)
 
 
-def test_flicker_through_an_odd_sensitivity_cancels():
+def test_flicker_through_an_odd_sensitivity():
     f = np.array([1e5])
     phases = 2 * np.pi * np.arange(8) / 8
     g = 4e11 * np.sin(phases)
-    psd = noise.oscillator_psd(f, g, np.zeros(8), np.full((8, 1), 1e-20))
-    assert psd[0] == pytest.approx(0, abs=1e-30)
+
+    # a source on one side keeps its sign and cancels, one that follows the swing does not
+    steady = noise.oscillator_psd(f, g, np.zeros(8), np.full((8, 1), 1e-10))
+    assert steady[0] == pytest.approx(0, abs=1e-30)
+    following = np.sign(np.sin(phases))[:, None] * 1e-10
+    expected = (np.mean(np.abs(g)) * 1e-10) ** 2 / (2 * np.pi * f) ** 2
+    assert noise.oscillator_psd(f, g, np.zeros(8), following) == pytest.approx(expected)
+
+    # independent devices add in power
+    both = noise.oscillator_psd(f, g, np.zeros(8), np.stack([following, following]))
+    assert both == pytest.approx(2 * expected)
 
 
 def test_cycle_points_of_a_sine():
