@@ -101,14 +101,28 @@ XMPB3L0 m2_0 thr3 vth vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=
 XMNB3H0 m2_1 thr3 vth vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ thr3 = 1
 XMPB3H0 m2_1 thr3b vth vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ thr3 = 1
 
+* input sample and hold
+* Both inputs are held on matched nodes while the latches fire. Without the hold, the tail's kick
+* recovered fast on vin and slowly on the ladder's vth, which gave 37 mV of offset at ff.
+XMNSI vin clkb vin_s vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tracks while clk is low
+XMPSI vin clk vin_s vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tracks while clk is low
+XMNST vth clkb vth_s vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the vin switch
+XMPST vth clk vth_s vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the vin switch
+
+* tail clocks, two and three inversions after clk, so the tails fire after the hold
+XMPKD clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the nfet tail and the next inverter
+XMNKD clkd clkb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the nfet tail and the next inverter
+XMPKE clkdb clkd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the W=8 pfet tail
+XMNKE clkdb clkd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the W=8 pfet tail
+
 * StrongARM latches, both evaluate while clk is high
 * The nfet-input latch decides thresholds from tap 8 up and the pfet-input latch those below,
 * so vin from 0.35 to 1.4 V always meets a pair with headroom.
-XMPK clkb clk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet latch tail
-XMNK clkb clk vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfet latch tail
-XMNTL tail clk vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch
-XMNI1 dip vin tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, L=0.3 for offset
-XMNI2 din vth tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, L=0.3 for offset
+XMPK clkb clk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock inverter
+XMNK clkb clk vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clock inverter
+XMNTL tail clkd vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch
+XMNI1 dip vin_s tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, L=0.3 for offset
+XMNI2 din vth_s tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, L=0.3 for offset
 XMNL1 outn outp dip vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch
 XMNL2 outp outn din vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch
 XMPL1 outn outp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch
@@ -117,9 +131,9 @@ XMPRoutp outp clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=
 XMPRoutn outn clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset while clk is low
 XMPRdip dip clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset while clk is low
 XMPRdin din clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset while clk is low
-XMPTL ptail clkb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail switch, pfet twice the nfet
-XMPI1 pdp vin ptail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair, shortest lvt pfet
-XMPI2 pdn vth ptail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair, shortest lvt pfet
+XMPTL ptail clkdb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail switch, pfet twice the nfet
+XMPI1 pdp vin_s ptail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair, shortest lvt pfet
+XMPI2 pdn vth_s ptail vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair, shortest lvt pfet
 XMPM1 poutn poutp pdp vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch
 XMPM2 poutp poutn pdn vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch
 XMNM1 poutn poutp vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch
@@ -156,4 +170,6 @@ XMPO amp_hi qb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.5
 XMNO amp_hi qb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output buffer
 C1 vin vss 4f $ wire, 25 um
 C2 vth vss 4f $ wire, 25 um
+C3 vin_s vss 2f $ wire, 10 um
+C4 vth_s vss 2f $ wire, 10 um
 .ends level_comp
