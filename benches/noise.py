@@ -416,12 +416,14 @@ def noise_budget(workdir, header_path, netlist_path, corner, loop):
 
     gamma_norm = cycle["amplitude"] / ((2 * np.pi / cycle["period"]) ** 2 * tank_inductance(netlist_path))
     cpu = kicks["cpu_s"] + sum(spicelog.cpu_seconds(text) for text in logs.values())
-    return {"jitter_ps": jitter, "total_ps": total, "offsets": offsets, "psd": psd,
+    result = {"jitter_ps": jitter, "total_ps": total, "offsets": offsets, "psd": psd,
             "free_running": free, "f0": f0, "corner": corner,
             "isf": {"rms": kicks["fit"]["rms"], "dc": kicks["fit"]["dc"],
                     "gamma_rms": kicks["fit"]["rms"] * gamma_norm, "gamma_dc": kicks["fit"]["dc"] * gamma_norm},
             "amplitude": cycle["amplitude"], "vcm": cycle["vcm"], "period": cycle["period"],
-            "details": details, "cpu_s": cpu}
+            "details": details, "cpu_s": cpu, "loop": dict(loop)}
+    write_psd(result, folder / "noise_psd.txt")
+    return result
 
 
 def tank_inductance(netlist_path):
@@ -454,9 +456,15 @@ def report(result):
 
 
 def write_psd(result, path):
-    """The output phase noise of each source in dBc/Hz, as a table for the plot."""
+    """The output phase noise of each source in dBc/Hz, as a table for doc/phase_noise.py."""
     names = list(result["psd"])
+    loop = result["loop"]
     columns = [result["offsets"]] + [10 * np.log10(result["psd"][n] / 2) for n in names]
-    header = (f"estimate from simulated sensitivities and device noise, corner {result['corner']}, "
-              f"{result['total_ps']:.4f} ps rms 10 kHz to 50 MHz\noffset_hz " + " ".join(names))
+    run = "signoff" if os.environ.get("SIGNOFF_NETLIST") else "by_hand"
+    header = (f"estimate from simulated sensitivities and device noise, written by benches/noise.py\n"
+              f"run {run} corner {result['corner']} fref {loop['fref']:.6g} total_ps {result['total_ps']:.6g} "
+              f"kpd {loop['kpd']:.6g} kvco {loop['kvco']:.6g} r {loop['r']:.6g} c1 {loop['c1']:.6g} "
+              f"c2 {loop['c2']:.6g} cvar {loop['cvar']:.6g} band {loop['band']} vctrl {loop['vctrl']:.6g}\n"
+              "jitter_ps " + " ".join(f"{n} {result['jitter_ps'][n]:.6g}" for n in names) + "\n"
+              "offset_hz " + " ".join(names))
     np.savetxt(path, np.column_stack(columns), header=header, fmt="%.6e")
