@@ -1,10 +1,8 @@
 `timescale 1ns / 1ps
-// pll_ctrl and an APB master, co-simulated in the phase-domain model through d_cosim
+// pll_ctrl and its APB master for the phase-domain model in d_cosim
 //
-// The master writes the (address, data) pairs of apb_writes.hex after reset, starts the
-// sequencer with a CTRL write and then reads STATUS back to back for the rest of the run. The
-// ports are one input and two output vectors, because vlnggen lists the ports of a Verilated
-// top in its own order.
+// The ports are one input and two output vectors because vlnggen lists a Verilated top's ports
+// in its own order, and the model deck names each bit.
 module phase_top (
   input  logic [8:0]  pins,
   output logic [17:0] controls,
@@ -16,11 +14,9 @@ module phase_top (
   logic        psel, penable, pwrite;
   logic [7:0]  paddr;
   logic [31:0] pwdata;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [31:0] prdata;
-  /* verilator lint_on UNUSEDSIGNAL */
   logic        pready;
   /* verilator lint_off UNUSEDSIGNAL */
+  logic [31:0] prdata;
   logic        pslverr;
   /* verilator lint_on UNUSEDSIGNAL */
   logic [3:0]  band, pw, thr;
@@ -50,7 +46,7 @@ module phase_top (
   logic        running, reading, starting;
   logic [9:0]  word;
 
-  // one transfer every three pclk cycles: the list, the start, then STATUS
+  // the write list, the start, then STATUS back to back, three pclk cycles a transfer
   always_ff @(posedge pclk or negedge rst_n)
     if (!rst_n) begin
       phase   <= SETUP;

@@ -1,5 +1,7 @@
 import copy
 import re
+import shutil
+import subprocess
 
 import pytest
 
@@ -86,3 +88,12 @@ def test_missing_or_wrong_parameters_fail(change):
     change(params)
     with pytest.raises(phase_run.PhaseRunError):
         phase_run.deck(params, "/nowhere/phase_top.so", "events.vcd")
+
+
+def test_cosim_top_lints_clean():
+    tool = shutil.which("verilator")
+    assert tool, "verilator is not installed"
+    result = subprocess.run([tool, "--lint-only", "-Wall", "--top-module", "phase_top",
+                             str(phase_run.TOP), *map(str, sorted((phase_run.ROOT / "rtl").glob("*.sv")))],
+                            capture_output=True, text=True)
+    assert result.returncode == 0 and "%Warning" not in result.stderr, result.stderr
