@@ -1,7 +1,6 @@
 """Jitter estimate at a corner: oscillator impulse sensitivity, block noise at bias points, loop shaping."""
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -43,11 +42,18 @@ SWEEP = "dec 5 1k 20g"
 HOLD_BIAS_OHMS = 10e6
 
 REF_EDGE = 0.3e-9 / 0.8
-# The samp edge passes three inverters. Each stage's own noise at its output, over its slope
-# there, is its share of the edge's jitter; the source resistor counts with the first stage.
-REF_STAGES = (("v(xref.ref1b)", "ref1.raw", r"xref\.xm[pn]1\b|^rref$"),
-              ("v(xref.ref2)", "ref2.raw", r"xref\.xm[pn]2\b"),
-              ("v(samp)", "ref3.raw", r"xref\.xm[pn]3\b"))
+# The sampling edge passes three inverters in the receiver and two in the sampler's own buffer.
+# Each stage's own noise at its output, with refin set so that this output sits at mid-supply,
+# over its slope there, is its share of the edge's jitter. The source resistor counts with the
+# first stage. The stage's noise is integrated over its whole band, which a fast edge does not
+# leave it time to build up, so this share is an upper estimate.
+# The sampler's buffer follows too much gain to be set from refin, so a second sampler, driven
+# from a DC source at samp, serves for its noise; the slopes come from the first.
+REF_STAGES = (("xref.ref1b", "xref.ref1b", "Vref", r"xref\.xm[pn]1\b|^rref$"),
+              ("xref.ref2", "xref.ref2", "Vref", r"xref\.xm[pn]2\b"),
+              ("samp", "samp", "Vref", r"xref\.xm[pn]3\b"),
+              ("xsspd2.samp_n", "xsspd.samp_n", "Vsamp2", r"xsspd2\.xi[pn]1\b"),
+              ("xsspd2.sampd", "xsspd.sampd", "Vsamp2", r"xsspd2\.xi[pn]2\b"))
 
 BIAS_DEVICES = "xbias"
 # A device on one tank node drives the tank the same way whatever the phase. The tail, its
@@ -91,7 +97,7 @@ def band_sources(band, vdd):
 
 
 def kick_schedule(f_nominal):
-    """Kick centres: KICK_CYCLES periods apart plus 5/32 of one, so the phases spread over the cycle."""
+    """Kick centres KICK_CYCLES periods apart plus 5/KICKS of one, so their phases spread over the cycle."""
     period = 1 / f_nominal
     spacing = (KICK_CYCLES + 5 / KICKS) * period
     return SETTLE + spacing * np.arange(KICKS), spacing
@@ -109,7 +115,8 @@ def kick_pwl(times):
 
 
 def tank_loads(vdd):
-    """The tank's next stages as in the PLL; the sampler held static with both switches open."""
+    """The tank's next stages as in the PLL. The sampler is held with both switches open, so that
+    no reference edge moves the phase between kicks."""
     return f"""Xcml vdd 0 vco_p vco_n half_p half_n nbias div_cml2
 Xconv vdd 0 half_p half_n half nbias cml2cmos
 XLHP half_b half vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -228,10 +235,33 @@ write hold.raw
 """
 
 
+SWEPT = {"Vref": "v(refsrc)", "Vsamp2": "v(samp2)"}
+
+
 def ref_noise_deck(inc, vdd, vcm):
     """Reference receiver from the 50 ohm source into the sampler and a logic input: one rising
-    edge for the slope at refin, then its noise with refin at the trip point of samp."""
-    return f"""* reference receiver noise at its trip point
+    edge for the slopes, then each stage's noise with refin where that stage's output is at mid-supply."""
+    half = vdd / 2
+    nodes = " ".join(f"v({edge})" for _, edge, _, _ in REF_STAGES)
+    stages = ""
+    for source in ("Vref", "Vsamp2"):
+        stages += f"dc {source} 0 {vdd} 10m\n"
+        stages += "".join(f"meas dc coarse{k} find {SWEPT[source]} when v({node})={half:.6f}\n"
+                          f"set coarse{k} = $&coarse{k}\n"
+                          for k, (node, _, driver, _) in enumerate(REF_STAGES) if driver == source)
+    for k, (node, _, source, _) in enumerate(REF_STAGES):
+        stages += f"""let low = $coarse{k} - 0.01
+let high = $coarse{k} + 0.01
+dc {source} $&low $&high 0.1m
+meas dc trip{k} find {SWEPT[source]} when v({node})={half:.6f}
+alter {source} dc = $&trip{k}
+op
+print v({node})
+noise v({node}) {source} {SWEEP} 1
+setplot previous
+write ref{k}.raw
+"""
+    return f"""* reference receiver noise at its stages' trip points
 {inc}.options sparse
 Vdd vdd 0 {vdd}
 Vtank vco 0 {vcm:.6f}
@@ -245,6 +275,11 @@ XMHN 0 hold_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 XLRP ref_clk_b ref_clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XLRN ref_clk_b ref_clk 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 CLR ref_clk 0 15f
+Vsamp2 samp2 0 DC 0 AC 1
+Vsampb2 sampb2 0 0
+Xsspd2 vdd 0 vco vco samp2 sampb2 hold2_p hold2_n sspd
+XMHP2 0 hold2_p 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHN2 0 hold2_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set filetype=ascii
@@ -252,27 +287,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 tran 1p 3n 0 1p
-wrdata edge.dat v(refin) v(xref.ref1b) v(xref.ref2) v(samp)
+wrdata edge.dat {nodes}
 dc Vref 0 {vdd} 10m
-meas dc coarse find v(refsrc) when v(samp)={vdd / 2:.6f}
-let low = coarse - 0.01
-let high = coarse + 0.01
-dc Vref $&low $&high 0.1m
-meas dc trip find v(refsrc) when v(samp)={vdd / 2:.6f}
-print trip
-alter Vref dc = $&trip
-op
-print v(xref.ref1b) v(xref.ref2) v(samp)
-noise v(xref.ref1b) Vref {SWEEP} 1
-setplot previous
-write ref1.raw
-noise v(xref.ref2) Vref {SWEEP} 1
-setplot previous
-write ref2.raw
-noise v(samp) Vref {SWEEP} 1
-setplot previous
-write ref3.raw
-{sr.stats_lines()}.endc
+{stages}{sr.stats_lines()}.endc
 .end
 """
 
@@ -320,7 +337,7 @@ def tank_psd(folder, fit, cycle, f0, offsets):
     return result
 
 
-def loop_psds(folder, log_text, loop, cycle, offsets):
+def loop_psds(folder, log_text, loop, cycle, offsets, vdd):
     """Input-referred phase PSDs of the pump, the held sample, the bias into the pump and the
     reference receiver, in radians of oscillator phase."""
     fref, kpd = loop["fref"], loop["kpd"]
@@ -356,10 +373,12 @@ def loop_psds(folder, log_text, loop, cycle, offsets):
     # reference receiver, stage by stage
     edge = sr.read_wrdata(folder / "edge.dat")
     white, timing, slopes = 0.0, np.zeros(offsets.size), []
-    for node, raw, devices in REF_STAGES:
-        level = sr.printed(log_text, node)
-        slope = nz.edge_slope(edge["time"], edge[node], level, 0.0)
-        plot = nz.read_raw(folder / raw)[0]
+    for k, (node, slope_node, _, devices) in enumerate(REF_STAGES):
+        level = sr.printed(log_text, f"v({node})")
+        if abs(level / vdd - 0.5) > 0.1:
+            raise sr.SpiceError(f"{node} sits at {level:.3f} V at its trip point, not near mid-supply")
+        slope = nz.edge_slope(edge["time"], edge[f"v({slope_node})"], level, 0.0)
+        plot = nz.read_raw(folder / f"ref{k}.raw")[0]
         flicker, other = nz.group_sum(nz.contributions(plot), devices)
         white += nz.total_variance(plot["frequency"], other) / slope**2
         timing += nz.log_interp(offsets, plot["frequency"], np.maximum(flicker, 1e-60)) / slope**2
@@ -404,7 +423,7 @@ def noise_budget(workdir, header_path, netlist_path, corner, loop):
         logs = {name: job.result() for name, job in jobs.items()}
 
     free = tank_psd(folder, kicks["fit"], cycle, f0, offsets)
-    inputs, details = loop_psds(folder, logs["refnoise"], loop, cycle, offsets)
+    inputs, details = loop_psds(folder, logs["refnoise"], loop, cycle, offsets, vdd)
     shape = nz.transfers(offsets, loop)
     psd = {"oscillator": free["oscillator"] * shape["oscillator"],
            "sspd_pump": (inputs["pump"] + inputs["sampler"]) * shape["input"],
