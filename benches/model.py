@@ -131,16 +131,20 @@ def oscillator_fit(folder, fref):
     f_first = at_vctrl(first, VCTRL_PRESET)
     runs = [first]
 
-    # band walk on the nominal bank step, then checked on the measured one
+    # band walk on the nominal bank step, then on the step measured between the bands run
     band, run = first["band"], first
-    while not md.band_is_nearest(f_first, first["band"], at_vctrl(run, VCTRL_PRESET), band, target,
-                                 step=st.BAND_STEP_HZ):
+    step = st.BAND_STEP_HZ
+    while not md.band_is_nearest(f_first, first["band"], at_vctrl(run, VCTRL_PRESET), band, target, step=step):
         if len(runs) >= OSCILLATOR_RUNS:
             raise sr.SpiceError(f"no band within half a step of {target / 1e9:.4f} GHz after {len(runs)} runs")
-        band = band + st.band_step(at_vctrl(run, VCTRL_PRESET) - target)
+        if band != first["band"]:
+            step = (f_first - at_vctrl(run, VCTRL_PRESET)) / (band - first["band"])
+        f_preset = at_vctrl(run, VCTRL_PRESET)
+        moved = st.band_step((f_preset - target) * st.BAND_STEP_HZ / step)
+        band += moved
         if not 0 <= band <= 15:
             raise sr.SpiceError(f"the band walk leaves the bank at code {band}")
-        guess = VCTRL_PRESET + (target - f_first + (band - first["band"]) * st.BAND_STEP_HZ) / first["slopes"][0]
+        guess = VCTRL_PRESET + (target - f_preset + moved * step) / run["slopes"][0]
         run = tuning_run(folder, f"oscillator{len(runs)}", band, spread_levels(guess), fref)
         runs.append(run)
 
@@ -385,7 +389,9 @@ def cold_start_params(fits):
 def other_rows(folder, fits):
     """lock_time_us and jitter_ps come from the transient model and the noise budget, each in its own
     module. They are called here when the module is there and has what it needs, and otherwise their
-    rows stay unprinted."""
+    rows stay unprinted. Returns their CPU seconds."""
+    cpu = 0.0
+
     # cold start: benches/phase_run.py
     try:
         import phase_run
@@ -402,24 +408,27 @@ def other_rows(folder, fits):
         else:
             result = phase_run.cold_start(params, folder / "cold_start")
             sr.figure("lock_time_us", result["lock_time_us"])
+            cpu += result["cpu_s"]
 
     # jitter at the slow corner: benches/noise.py
     if sr.corner() != "ss":
-        return
+        return cpu
     try:
         import noise
     except ModuleNotFoundError as error:
         if error.name != "noise":
             raise
         log("benches/noise.py is not there, so jitter_ps is not printed")
-    else:
-        # by hand there is no signoff netlist, and the noise decks then take every cell from circuits/
-        netlist = os.environ.get("SIGNOFF_NETLIST") or str(ROOT / "circuits" / "coil.spice")
-        loop = {key: fits[key] for key in ("kpd", "kvco", "r", "c1", "c2", "fref", "band", "vctrl")}
-        loop["cvar"] = fits["c_vctrl"]
-        result = noise.noise_budget(folder / "noise", sr.header(folder), netlist, sr.corner(), loop)
-        noise.report(result)
-        sr.figure("jitter_ps", result["total_ps"])
+        return cpu
+
+    # by hand there is no signoff netlist, and the noise decks then take every cell from circuits/
+    netlist = os.environ.get("SIGNOFF_NETLIST") or str(ROOT / "circuits" / "coil.spice")
+    loop = {key: fits[key] for key in ("kpd", "kvco", "r", "c1", "c2", "fref", "band", "vctrl")}
+    loop["cvar"] = fits["c_vctrl"]
+    result = noise.noise_budget(folder / "noise", sr.header(folder), netlist, sr.corner(), loop)
+    noise.report(result)
+    sr.figure("jitter_ps", result["total_ps"])
+    return cpu + result["cpu_s"]
 
 
 def main():
@@ -478,7 +487,7 @@ def main():
             "kpd_codes": gain["kpd"] * widths / widths[code], "ring_periods": periods,
             "div_latency": fit["div_latency"], "amplitude": fit["amplitude"], "v_amp": fit["v_amp"],
             "amp_code": code_amp}
-    other_rows(folder, fits)
+    cpu += other_rows(folder, fits)
     sr.figure("cpu_s", cpu)
 
 
