@@ -13,6 +13,7 @@ import spicerun as sr  # noqa: E402
 from diasp import noise as nz  # noqa: E402
 from diasp import settle as st  # noqa: E402
 from diasp import spicelog  # noqa: E402
+from diasp import waveform as wf  # noqa: E402
 
 CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias", "div_cml2", "cml2cmos", "peak_det",
          "ref_buffer", "sspd", "ss_pump"]
@@ -37,6 +38,13 @@ GUARD = 50e-12
 HARMONICS = 5
 BIAS_POINTS = 8
 
+# pushing: the oscillator's frequency against its tail current, from two runs with nbias moved by
+# a small current either way; 50 steps a cycle serve for a frequency
+PUSH_CURRENT = 1e-6
+PUSH_STEPS_PER_CYCLE = 50
+PUSH_STOP = 20e-9
+PUSH_WINDOW = (10e-9, 20e-9)
+
 # noise sweeps
 SWEEP = "dec 5 1k 20g"
 HOLD_BIAS_OHMS = 10e6
@@ -56,9 +64,7 @@ REF_STAGES = (("xref.ref1b", "xref.ref1b", "Vref", r"xref\.xm[pn]1\b|^rref$"),
               ("xsspd2.sampd", "xsspd.sampd", "Vsamp2", r"xsspd2\.xi[pn]2\b"))
 
 BIAS_DEVICES = "xbias"
-# A device on one tank node drives the tank the same way whatever the phase. The tail, its
-# mirror, the common-mode resistor and the bias line reach it through whichever side conducts,
-# so their slow noise changes sign with the swing.
+# devices on one tank node, whose slow noise drives the tank the same way at every phase
 ONE_SIDE_DEVICES = r"xvco\.xcore\.xm[np][12]\.|xvco\.x(varactor|bank|coil)\."
 
 
@@ -139,11 +145,17 @@ XMHN 0 hold_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 """
 
 
-def kick_deck(inc, vdd, band, vctrl, f_nominal):
+def kick_deck(inc, vdd, band, vctrl, f_nominal, push=None):
+    """The oscillator leaves with KICKS charge kicks, or with none and PUSH amperes into nbias."""
     times, spacing = kick_schedule(f_nominal)
-    stop = times[-1] + spacing
-    tmax = 1 / f_nominal / STEPS_PER_CYCLE
-    text = f"""* isf: oscillator leaves with {KICKS} charge kicks
+    if push is None:
+        title, name, stop, steps = f"isf: oscillator leaves with {KICKS} charge kicks", "isf", times[-1] + spacing, STEPS_PER_CYCLE
+        kicks = f"Ikick vco_n vco_p PWL({kick_pwl(times)})"
+    else:
+        title, name, stop, steps = f"push: oscillator leaves, {push:+.3g} A into nbias", f"push{push:+.0e}", PUSH_STOP, PUSH_STEPS_PER_CYCLE
+        kicks = f"Inb 0 nbias DC {push:.6g}"
+    tmax = 1 / f_nominal / steps
+    text = f"""* {title}
 {inc}.option method=trap
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -151,9 +163,9 @@ Ven en 0 {vdd}
 Xbias vdd 0 en nbias pbias bias
 Xvco vdd 0 vco_p vco_n vctrl band0 band1 band2 band3 nbias en vco
 {tank_loads(vdd)}
-* start-up kick, then the measuring kicks through a 1 Mohm source
+* start-up kick, then the measuring kicks through a 1 Mohm source or the push
 Istart vco_n vco_p PULSE(0 2m 0 20p 20p 200p 1)
-Ikick vco_n vco_p PWL({kick_pwl(times)})
+{kicks}
 Rkick vco_n vco_p 1meg
 
 .control
@@ -162,7 +174,7 @@ set wr_vecnames
 option numdgt=12
 tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}
 {sr.stats_lines()}let vdiff = v(vco_p) - v(vco_n)
-wrdata isf.dat vdiff v(vco_p) v(vco_n)
+wrdata {name}.dat vdiff v(vco_p) v(vco_n)
 .endc
 .end
 """
@@ -176,6 +188,12 @@ def tank_noise_deck(inc, vdd, band, vctrl, points):
     for k, (vp, vn) in enumerate(points):
         runs.append(f"alter Vp dc = {vp:.6f}\nalter Vn dc = {vn:.6f}\nnoise v(isp,isn) Vp {SWEEP} 1\n"
                     f"setplot previous\nwrite tank{k}.raw\n")
+    # common-mode current at the balanced point, for the pushing path
+    balanced = 0.5 * (points[0][0] + points[0][1])
+    runs.append(f"alter Vp dc = {balanced:.6f}\nalter Vn dc = {balanced:.6f}\n")
+    for k, push in enumerate((-PUSH_CURRENT, PUSH_CURRENT)):
+        runs.append(f"alter Inb dc = {push:.6g}\nop\nlet icm{k} = i(Vp) + i(Vn)\nprint icm{k}\n")
+    runs.append(f"alter Inb dc = 0\nnoise v(icm) Vp {SWEEP} 1\nsetplot previous\nwrite tankcm.raw\n")
     return f"""* tank noise at the cycle's bias points
 {inc}.options sparse
 Vdd vdd 0 {vdd}
@@ -183,10 +201,13 @@ Ven en 0 {vdd}
 {band_sources(band, vdd)}Vvctrl vctrl 0 {vctrl:.6f}
 Xbias vdd 0 en nbias pbias bias
 Xvco vdd 0 vco_p vco_n vctrl band0 band1 band2 band3 nbias en vco
+Inb 0 nbias DC 0
 Vp vco_p 0 DC {points[0][0]:.6f} AC 1
 Vn vco_n 0 {points[0][1]:.6f}
 Hp isp 0 Vp 1
 Hn isn 0 Vn 1
+Hpc icm icm_n Vp 1
+Hnc icm_n 0 Vn 1
 
 .control
 set filetype=ascii
@@ -311,10 +332,25 @@ def run_kicks(folder, inc, vdd, band, vctrl, f_nominal):
             "cpu_s": spicelog.cpu_seconds(log_text)}
 
 
-def tank_psd(folder, fit, cycle, f0, offsets):
-    """Free-running phase PSD of the oscillator, from the tank's own devices and from the bias line."""
+def run_push(folder, inc, vdd, band, vctrl, f_nominal, push):
+    """Mean frequency with PUSH amperes into nbias."""
+    text, _ = kick_deck(inc, vdd, band, vctrl, f_nominal, push)
+    name = f"push{push:+.0e}"
+    log_text = sr.run(text, name, folder)
+    data = sr.read_wrdata(folder / f"{name}.dat")
+    return {"frequency": wf.mean_frequency(data["time"], data["vdiff"], *PUSH_WINDOW),
+            "cpu_s": spicelog.cpu_seconds(log_text)}
+
+
+def tank_psd(folder, fit, cycle, push, log_text, f0, offsets):
+    """Free-running phase PSD of the oscillator, from the tank's own devices and from the bias line.
+
+    White noise of every device and the slow noise of the devices on one tank node reach the phase
+    through the impulse sensitivity. Slow noise that moves the tail current, whichever device it
+    comes from, moves the frequency as the pushing runs do, through the common mode and the
+    amplitude, which differential kicks do not see.
+    """
     g = nz.isf_value(fit, cycle["phases"])
-    swing = np.sign(cycle["v_p"] - cycle["v_n"])
     white = {"oscillator": np.zeros(BIAS_POINTS), "bias": np.zeros(BIAS_POINTS)}
     flicker = {}
     for k in range(BIAS_POINTS):
@@ -324,17 +360,25 @@ def tank_psd(folder, fit, cycle, f0, offsets):
             group = "bias" if re.search(BIAS_DEVICES, device) else "oscillator"
             # the CCVS outputs give i_p - i_n, twice the differential-mode current
             white[group][k] += nz.log_interp([f0], f, np.maximum(other, 1e-60) / 4)[0]
-            amplitude = np.sqrt(nz.log_interp(offsets, f, np.maximum(slow, 1e-60) / 4))
-            if not re.search(ONE_SIDE_DEVICES, device):
-                amplitude *= swing[k]
-            flicker.setdefault((group, device), np.zeros((BIAS_POINTS, offsets.size)))[k] = amplitude
+            if re.search(ONE_SIDE_DEVICES, device):
+                amplitude = np.sqrt(nz.log_interp(offsets, f, np.maximum(slow, 1e-60) / 4))
+                flicker.setdefault(device, np.zeros((BIAS_POINTS, offsets.size)))[k] = amplitude
+    if not flicker:
+        raise sr.SpiceError("the tank noise run has no devices on the tank nodes")
+
+    gain = nz.pushing_gain(push[0]["frequency"], push[1]["frequency"],
+                           sr.printed(log_text, "icm0"), sr.printed(log_text, "icm1"))
+    plot = nz.read_raw(folder / "tankcm.raw")[0]
+    f = plot["frequency"]
+    parts = nz.contributions(plot)
     result = {}
     for group in white:
-        rows = [value for (name, _), value in flicker.items() if name == group]
-        if not rows:
-            raise sr.SpiceError(f"the tank noise run has no {group} devices")
-        result[group] = nz.oscillator_psd(offsets, g, white[group], np.array(rows))
-    return result
+        chosen = (lambda d: re.search(BIAS_DEVICES, d)) if group == "bias" else (lambda d: not re.search(BIAS_DEVICES, d))
+        slow, other = nz.group_sum({d: v for d, v in parts.items() if chosen(d)}, ".")
+        common = nz.pushing_psd(offsets, gain, nz.log_interp(offsets, f, np.maximum(slow + other, 1e-60)))
+        rows = np.array(list(flicker.values())) if group == "oscillator" else np.zeros((1, BIAS_POINTS, offsets.size))
+        result[group] = nz.oscillator_psd(offsets, g, white[group], rows) + common
+    return result, gain
 
 
 def loop_psds(folder, log_text, loop, cycle, offsets, vdd):
@@ -411,18 +455,22 @@ def noise_budget(workdir, header_path, netlist_path, corner, loop):
     f0 = N * loop["fref"]
     offsets = np.logspace(np.log10(BAND_LOW) - 0.5, np.log10(BAND_HIGH) + 0.5, 301)
 
-    # oscillator sensitivity, then the noise runs at its bias points, two at a time
-    kicks = run_kicks(folder, inc, vdd, loop["band"], loop["vctrl"], f0)
-    cycle = kicks["cycle"]
-    points = list(zip(cycle["v_p"], cycle["v_n"]))
-    decks = {"tank": tank_noise_deck(inc, vdd, loop["band"], loop["vctrl"], points),
-             "pumpnoise": loop_noise_deck(inc, vdd, loop["vctrl"], cycle["vcm"]),
-             "refnoise": ref_noise_deck(inc, vdd, cycle["vcm"])}
+    # oscillator sensitivity and pushing, then the noise runs at its bias points, two at a time
+    operating = (folder, inc, vdd, loop["band"], loop["vctrl"], f0)
     with ThreadPoolExecutor(max_workers=2) as pool:
+        kick_job = pool.submit(run_kicks, *operating)
+        push_jobs = [pool.submit(run_push, *operating, sign * PUSH_CURRENT) for sign in (-1, 1)]
+        kicks = kick_job.result()
+        cycle = kicks["cycle"]
+        points = list(zip(cycle["v_p"], cycle["v_n"]))
+        decks = {"tank": tank_noise_deck(inc, vdd, loop["band"], loop["vctrl"], points),
+                 "pumpnoise": loop_noise_deck(inc, vdd, loop["vctrl"], cycle["vcm"]),
+                 "refnoise": ref_noise_deck(inc, vdd, cycle["vcm"])}
         jobs = {name: pool.submit(sr.run, text, name, folder) for name, text in decks.items()}
+        push = [job.result() for job in push_jobs]
         logs = {name: job.result() for name, job in jobs.items()}
 
-    free = tank_psd(folder, kicks["fit"], cycle, f0, offsets)
+    free, pushing = tank_psd(folder, kicks["fit"], cycle, push, logs["tank"], f0, offsets)
     inputs, details = loop_psds(folder, logs["refnoise"], loop, cycle, offsets, vdd)
     shape = nz.transfers(offsets, loop)
     psd = {"oscillator": free["oscillator"] * shape["oscillator"],
@@ -434,13 +482,13 @@ def noise_budget(workdir, header_path, netlist_path, corner, loop):
     total = nz.jitter_ps(offsets, sum(psd.values()), f0, BAND_LOW, BAND_HIGH)
 
     gamma_norm = cycle["amplitude"] / ((2 * np.pi / cycle["period"]) ** 2 * tank_inductance(netlist_path))
-    cpu = kicks["cpu_s"] + sum(spicelog.cpu_seconds(text) for text in logs.values())
+    cpu = kicks["cpu_s"] + sum(run["cpu_s"] for run in push) + sum(spicelog.cpu_seconds(text) for text in logs.values())
     result = {"jitter_ps": jitter, "total_ps": total, "offsets": offsets, "psd": psd,
             "free_running": free, "f0": f0, "corner": corner,
             "isf": {"rms": kicks["fit"]["rms"], "dc": kicks["fit"]["dc"],
                     "gamma_rms": kicks["fit"]["rms"] * gamma_norm, "gamma_dc": kicks["fit"]["dc"] * gamma_norm},
             "amplitude": cycle["amplitude"], "vcm": cycle["vcm"], "period": cycle["period"],
-            "details": details, "cpu_s": cpu, "loop": dict(loop)}
+            "details": dict(details, pushing_hz_per_a=pushing), "cpu_s": cpu, "loop": dict(loop)}
     write_psd(result, folder / "noise_psd.txt")
     return result
 
@@ -468,7 +516,8 @@ def report(result):
         + f" mV/ps, {d['ref_sigma_fs']:.1f} fs of white jitter an edge")
     offsets = result["offsets"]
     at_1m = float(np.interp(6.0, np.log10(offsets), np.log10(result["free_running"]["oscillator"] / 2)))
-    log(f"free-running oscillator estimate {10 * at_1m:.1f} dBc/Hz at 1 MHz")
+    log(f"free-running oscillator estimate {10 * at_1m:.1f} dBc/Hz at 1 MHz; pushing "
+        f"{d['pushing_hz_per_a'] / 1e9:+.2f} MHz/mA of tail common-mode current")
     for name, value in result["jitter_ps"].items():
         log(f"estimate {name}: {value:.4f} ps rms, 10 kHz to 50 MHz")
     log(f"estimate total: {result['total_ps']:.4f} ps rms at {result['corner']}; noise runs {result['cpu_s']:.1f} CPU s")

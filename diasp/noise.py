@@ -307,6 +307,25 @@ def oscillator_psd(f, sensitivity, white, flicker):
     return (diffusion + coherent) / (2 * np.pi * f) ** 2
 
 
+def pushing_gain(f_a, f_b, i_a, i_b):
+    """Oscillator frequency change per ampere of tail current, from two runs (Hz/A)."""
+    values = np.array([f_a, f_b, i_a, i_b], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("pushing runs must give finite frequencies and currents")
+    if abs(i_b - i_a) <= 1e-9 * max(abs(i_a), abs(i_b)) or i_a == i_b:
+        raise ValueError("the two pushing runs carry the same current")
+    return float((f_b - f_a) / (i_b - i_a))
+
+
+def pushing_psd(f, gain, current_psd):
+    """Phase PSD (rad^2/Hz) of an oscillator whose frequency follows a noisy current:
+    gain^2 S_i / f^2 with gain in Hz/A."""
+    f, current_psd = _spectrum(f, current_psd, "current psd")
+    if not np.isfinite(gain):
+        raise ValueError("pushing gain must be finite")
+    return gain**2 * current_psd / f**2
+
+
 # sampled and gated noise
 
 def gated_white(f, psd, fref, width):

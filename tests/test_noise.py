@@ -265,3 +265,27 @@ def test_log_interp_stays_inside_the_sweep():
     assert noise.log_interp([1e4, 3.1623e4], f, 1 / f)[1] == pytest.approx(1 / 3.1623e4, rel=1e-6)
     with pytest.raises(ValueError):
         noise.log_interp([1e7], f, 1 / f)
+
+
+# pushing
+
+def test_pushing_gain_either_order():
+    assert noise.pushing_gain(3.150e9, 3.152e9, 1e-3, 1.1e-3) == pytest.approx(20e9)
+    assert noise.pushing_gain(3.152e9, 3.150e9, 1.1e-3, 1e-3) == pytest.approx(20e9)
+    assert noise.pushing_gain(3.152e9, 3.150e9, 1e-3, 1.1e-3) == pytest.approx(-20e9)
+
+
+@pytest.mark.parametrize("runs", [(3.15e9, 3.16e9, 1e-3, 1e-3), (3.15e9, float("nan"), 1e-3, 2e-3)])
+def test_pushing_gain_needs_two_currents(runs):
+    with pytest.raises(ValueError):
+        noise.pushing_gain(*runs)
+
+
+def test_pushing_psd_of_a_noisy_current():
+    # 1 nA/sqrt(Hz) at 10 MHz/mA is 10 Hz/sqrt(Hz) of frequency noise, (10/f)^2 of phase
+    f = np.array([1e4, 1e5])
+    psd = noise.pushing_psd(f, 10e9, np.full(2, 1e-18))
+    assert psd == pytest.approx((10 / f) ** 2)
+    assert noise.pushing_psd(f, 10e9, np.full(2, 2e-18)) == pytest.approx(2 * psd)
+    with pytest.raises(ValueError):
+        noise.pushing_psd(f, 10e9, np.array([1e-18, -1e-18]))
