@@ -18,6 +18,7 @@ TOP = ROOT / "tb" / "phase_top.sv"
 PRESET_V = 0.85
 LADDER_UNITS = 25.7
 MAX_STEP = 2e-9
+COSIM_DELAY = 2.5e-9
 EDGE = 20e-12
 PCLK_PERIOD = 20e-9
 RESET_RELEASE = 100e-9
@@ -152,7 +153,9 @@ def deck(params, library, events):
 
     lines = [
         "* DIASP phase-domain cold start with pll_ctrl in d_cosim",
-        f".model ctrl d_cosim simulation=\"{library}\"",
+        "* The logic's outputs are delayed by more than the longest time step. A change that lands",
+        "* sooner makes d_cosim cut the step short, and changes made then can be lost.",
+        f".model ctrl d_cosim simulation=\"{library}\" delay={COSIM_DELAY:g}",
         ".model adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p",
         f".model nand d_nand rise_delay={PCLK_PERIOD / 2:g} fall_delay={PCLK_PERIOD / 2:g}",
         f".model dac dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise={EDGE:g} t_fall={EDGE:g}",
