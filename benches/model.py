@@ -481,6 +481,7 @@ def main():
     sr.figure("kpd_ua_rad", gain["kpd"] * 1e6)
     sr.figure("pw_code", code, "{:d}")
     sr.figure("amp_code", code_amp, "{:d}")
+    sr.figure("trim_out_of_range", int(out_of_range), "{:d}")
 
     fits = {"fref": fref, "band": fit["band"], "vctrl": fit["vctrl"], "f0": fit["f0"], "kvco": fit["kvco"],
             "r": r, "c1": c1, "c2": c2, "c_vctrl": added, "kpd": gain["kpd"], "pw_code": code,
