@@ -39,7 +39,8 @@ HARMONICS = 5
 BIAS_POINTS = 8
 
 # pushing: the oscillator's frequency against its tail current, from two runs with nbias moved by
-# a small current either way; 50 steps a cycle serve for a frequency
+# a small current either way; 50 steps a cycle serve for a frequency. The loads share nbias, but
+# with their own bias copy the pushing changed by under 1% (ss, band 7, vctrl 0.77 V).
 PUSH_CURRENT = 1e-6
 PUSH_STEPS_PER_CYCLE = 50
 PUSH_STOP = 20e-9
