@@ -333,6 +333,12 @@ def run_kicks(folder, inc, vdd, band, vctrl, f_nominal):
             "cpu_s": spicelog.cpu_seconds(log_text)}
 
 
+def split_bias(parts):
+    """The bias line's devices and the others."""
+    bias = {d: v for d, v in parts.items() if re.search(BIAS_DEVICES, d)}
+    return bias, {d: v for d, v in parts.items() if d not in bias}
+
+
 def run_push(folder, inc, vdd, band, vctrl, f_nominal, push):
     """Mean frequency with PUSH amperes into nbias."""
     text, _ = kick_deck(inc, vdd, band, vctrl, f_nominal, push)
@@ -360,9 +366,9 @@ def tank_psd(folder, fit, cycle, push, log_text, f0, offsets):
         for device, (slow, other) in nz.contributions(plot).items():
             group = "bias" if re.search(BIAS_DEVICES, device) else "oscillator"
             # the CCVS outputs give i_p - i_n, twice the differential-mode current
-            white[group][k] += nz.log_interp([f0], f, np.maximum(other, 1e-60) / 4)[0]
+            white[group][k] += nz.log_interp([f0], f, other / 4)[0]
             if re.search(ONE_SIDE_DEVICES, device):
-                amplitude = np.sqrt(nz.log_interp(offsets, f, np.maximum(slow, 1e-60) / 4))
+                amplitude = np.sqrt(nz.log_interp(offsets, f, slow / 4))
                 flicker.setdefault(device, np.zeros((BIAS_POINTS, offsets.size)))[k] = amplitude
     if not flicker:
         raise sr.SpiceError("the tank noise run has no devices on the tank nodes")
@@ -371,12 +377,10 @@ def tank_psd(folder, fit, cycle, push, log_text, f0, offsets):
                            sr.printed(log_text, "icm0"), sr.printed(log_text, "icm1"))
     plot = nz.read_raw(folder / "tankcm.raw")[0]
     f = plot["frequency"]
-    parts = nz.contributions(plot)
     result = {}
-    for group in white:
-        chosen = (lambda d: re.search(BIAS_DEVICES, d)) if group == "bias" else (lambda d: not re.search(BIAS_DEVICES, d))
-        slow, other = nz.group_sum({d: v for d, v in parts.items() if chosen(d)}, ".")
-        common = nz.pushing_psd(offsets, gain, nz.log_interp(offsets, f, np.maximum(slow + other, 1e-60)))
+    for group, devices in zip(("bias", "oscillator"), split_bias(nz.contributions(plot))):
+        slow, other = nz.group_sum(devices, ".")
+        common = nz.pushing_psd(offsets, gain, nz.log_interp(offsets, f, slow + other))
         rows = np.array(list(flicker.values())) if group == "oscillator" else np.zeros((1, BIAS_POINTS, offsets.size))
         result[group] = nz.oscillator_psd(offsets, g, white[group], rows) + common
     return result, gain
@@ -402,12 +406,9 @@ def loop_psds(folder, log_text, loop, cycle, offsets, vdd):
         raise sr.SpiceError(f"pump duty {duty:.3g} from Kpd {kpd:.3g} A/rad, Gm {gm:.3g} A/V and "
                             f"amplitude {amplitude:.3g} V is not a pulse")
     width = duty / fref
-    parts = nz.contributions(plot)
-    bias = {d: v for d, v in parts.items() if re.search(BIAS_DEVICES, d)}
-    pump = {d: v for d, v in parts.items() if not re.search(BIAS_DEVICES, d)}
-    for name, devices in (("pump", pump), ("bias_pump", bias)):
+    for name, devices in zip(("bias_pump", "pump"), split_bias(nz.contributions(plot))):
         flicker, other = nz.group_sum(devices, ".")
-        current = nz.gated_white(f, other, fref, width) + duty**2 * nz.log_interp(offsets, f, np.maximum(flicker, 1e-60))
+        current = nz.gated_white(f, other, fref, width) + duty**2 * nz.log_interp(offsets, f, flicker)
         out[name] = current / kpd**2
 
     # held sample, differential
@@ -426,7 +427,7 @@ def loop_psds(folder, log_text, loop, cycle, offsets, vdd):
         plot = nz.read_raw(folder / f"ref{k}.raw")[0]
         flicker, other = nz.group_sum(nz.contributions(plot), devices)
         white += nz.total_variance(plot["frequency"], other) / slope**2
-        timing += nz.log_interp(offsets, plot["frequency"], np.maximum(flicker, 1e-60)) / slope**2
+        timing += nz.log_interp(offsets, plot["frequency"], flicker) / slope**2
         slopes.append(slope)
     timing += nz.sampled_psd(white, fref)
     out["reference"] = (2 * np.pi * f0) ** 2 * timing

@@ -394,10 +394,3 @@ def jitter_ps(f, psd, f0, f_low, f_high):
     f0 = _positive(f0, "f0")
     return np.sqrt(integrate(f, psd, f_low, f_high)) / (2 * np.pi * f0) * 1e12
 
-
-def rss(values):
-    """Root sum of squares of the per-source jitters."""
-    values = _array(values, "jitters")
-    if np.any(values < 0):
-        raise ValueError("jitters must not be negative")
-    return float(np.sqrt(np.sum(values**2)))

@@ -53,13 +53,6 @@ def test_band_outside_the_spectrum_fails():
         noise.integrate(f, np.full(f.size, 1e-14), 1e4, 5e7)
 
 
-def test_rss_either_order():
-    assert noise.rss([0.3, 0.4]) == pytest.approx(0.5)
-    assert noise.rss([0.4, 0.3]) == pytest.approx(0.5)
-    with pytest.raises(ValueError):
-        noise.rss([0.3, -0.4])
-
-
 # sampled and gated noise
 
 def test_gated_white_noise_scales_with_duty():
