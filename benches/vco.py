@@ -23,7 +23,8 @@ F_CENTRE = 3.2e9
 # start the varactor gates settle with a time constant near 10 ns. Against 60 ns holds at tt,
 # the 18 ns held ends of codes 0, 7 and 15 read 5.1, 3.0 and 1.8 MHz low, about twice the
 # drift the bench logs, and alike within 0.3 MHz at both ends of a code.
-STEP = 5e-12
+# 4.5 ps keeps 50 steps a cycle up to 4.4 GHz, clear of the fastest code (3.58 GHz at tt -40 C 1.71 V).
+STEP = 4.5e-12
 SETTLE = 18e-9
 RAMP_TIME = 4e-9
 CYCLES = 10
