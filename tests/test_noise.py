@@ -282,3 +282,33 @@ def test_pushing_psd_of_a_noisy_current():
     assert noise.pushing_psd(f, 10e9, np.full(2, 2e-18)) == pytest.approx(2 * psd)
     with pytest.raises(ValueError):
         noise.pushing_psd(f, 10e9, np.array([1e-18, -1e-18]))
+
+
+# the bench's kicks
+
+def load_bench():
+    import importlib.util
+    root = Path(__file__).resolve().parent.parent
+    spec = importlib.util.spec_from_file_location("noise_bench", root / "benches" / "noise.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_each_kick_carries_its_charge_with_alternating_sign():
+    bench = load_bench()
+    times, spacing = bench.kick_schedule(F0)
+    values = np.array([float(x) for x in bench.kick_pwl(times).split()]).reshape(-1, 2)
+    t, current = values[:, 0], values[:, 1]
+    for k, centre in enumerate(times):
+        inside = (t >= centre - spacing / 2) & (t <= centre + spacing / 2)
+        charge = np.trapezoid(current[inside], t[inside])
+        assert charge == pytest.approx(bench.KICK_CHARGE * (-1) ** k, rel=1e-6)
+    assert bench._signs()[:3] == pytest.approx([1, -1, 1])
+
+
+def test_kick_phases_cover_the_cycle():
+    bench = load_bench()
+    times, _ = bench.kick_schedule(F0)
+    phases = np.sort(np.mod(times * F0, 1))
+    assert np.max(np.diff(np.concatenate((phases, [phases[0] + 1])))) < 0.25
