@@ -27,12 +27,12 @@ FLAG_TAU = 0.1e-9
 BAND_CODES = 16
 
 INPUT_PINS = ["clk_ref", "clk_cnt", "clk_div", "ring_div", "amp_hi", "phase_ok", "fll_act", "pclk", "rst_n"]
-STATUS_PINS = ["lock", "lol", "irq", "running", "read_retries1", "read_retries0", "read_state3",
+STATUS_PINS = ["state3", "state2", "state1", "state0", "lock", "lol", "irq", "running", "read_retries1", "read_retries0", "read_state3",
                "read_state2", "read_state1", "read_state0", "read_range", "read_fail", "read_lol",
                "read_lock"]
+OUTPUT_HEADER = ["VL_DATA(,controls,17,0)", "VL_DATA(,status,17,0)"]
 CONTROL_PINS = ["band3", "band2", "band1", "band0", "pw3", "pw2", "pw1", "pw0", "thr3", "thr2", "thr1",
                 "thr0", "en", "preset", "fll_en", "ss_en", "cal", "sel"]
-OUTPUT_HEADER = ["VL_DATA(16,status,13,0)", "VL_DATA(,controls,17,0)"]
 
 REQUIRED = ["fref", "band_f0", "band_kvco", "vctrl_range", "filter", "preset", "kpd", "ring_period",
             "fll", "divider_latency", "amplitude", "phase_window", "vdd", "pump_headroom", "stop"]
@@ -157,12 +157,12 @@ def deck(params, library, events):
         "* sooner makes d_cosim cut the step short, and changes made then can be lost.",
         f".model ctrl d_cosim simulation=\"{library}\" delay={COSIM_DELAY:g}",
         ".model adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p",
-        f".model nand d_nand rise_delay={PCLK_PERIOD / 2:g} fall_delay={PCLK_PERIOD / 2:g}",
         f".model dac dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise={EDGE:g} t_fall={EDGE:g}",
         "",
-        "* reference and reset",
+        "* reference, APB clock and reset",
         f"vrefp refp 0 pulse(0 1 {tref:.12g} {EDGE:g} {EDGE:g} {tref / 2 - EDGE:.12g} {tref:.12g})",
         f"bref ref 0 v = v(refp) * {_until(params.get('reference_stop'))}",
+        f"vpclk pclk 0 pulse(0 1 {PCLK_PERIOD / 4:g} {EDGE:g} {EDGE:g} {PCLK_PERIOD / 2 - EDGE:g} {PCLK_PERIOD:g})",
         f"vrst rst 0 pwl(0 1 1n 1 {1e-9 + EDGE:g} 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + EDGE:g} 1)",
         "",
         "* codes from the logic",
@@ -225,11 +225,12 @@ def deck(params, library, events):
         f"bphaseok phaseok 0 v = (v(on) * abs(sin(2 * pi * v(phase))) < {window:.6g}) ? 1 : 0",
         "",
         "* logic",
-        "* pclk is a NAND ring of two 10 ns delays, started by reset",
-        "apclk [d_rst_n d_pclk] d_pclk nand",
-        "abridge [ref div16 div ringdiv amphi phaseok active rst]"
-        " [d_" + " d_".join(pin for pin in INPUT_PINS if pin != "pclk") + "] adc",
-        "actrl [d_" + " d_".join(INPUT_PINS) + "] [d_" + " d_".join(STATUS_PINS + CONTROL_PINS) + "] ctrl",
+        "* Every input of the logic passes a bridge at an analog time point. An input between time",
+        "* points, as from a digital clock, makes d_cosim evaluate twice in one call, and the output",
+        "* changes of the first evaluation are dropped.",
+        "abridge [ref div16 div ringdiv amphi phaseok active pclk rst]"
+        " [d_" + " d_".join(INPUT_PINS) + "] adc",
+        "actrl [d_" + " d_".join(INPUT_PINS) + "] [d_" + " d_".join(CONTROL_PINS + STATUS_PINS) + "] ctrl",
         "aback [d_" + " d_".join(CONTROL_PINS) + " d_read_lock d_read_fail] [" + " ".join(CONTROL_PINS) + " lockread failread] dac",
         "",
         ".control",
@@ -280,6 +281,8 @@ def run(params, folder, name="phase_run"):
         raise PhaseRunError(f"{events} was not written")
     record = {name.removeprefix("d_"): changes
               for name, changes in coldstart.read_vcd(events.read_text()).items()}
+    if not coldstart.reads_follow_states(record):
+        raise PhaseRunError(f"{events}: STATUS reads do not follow the sequencer, so the co-simulation lost an output")
     return {"record": record, "cpu_s": spicerun.spicelog.cpu_seconds(log), "log": log}
 
 

@@ -223,3 +223,12 @@ def both_pumps(record):
     moments = sorted({moment for moment, _ in helper} | {moment for moment, _ in sampling})
     return [moment for moment in moments
             if value_at(helper, moment) == 1 and value_at(sampling, moment) == 1]
+
+
+def reads_follow_states(record):
+    """Whether every state read over APB is one the sequencer passed through, in order.
+
+    Reads can skip a state that lasts only a few cycles but never show one out of turn, so a
+    read that does shows an output change lost on its way out of the co-simulation."""
+    passed = iter([value for _, value in bus(record, "state", 4)])
+    return all(value in passed for _, value in bus(record, "read_state", 4))

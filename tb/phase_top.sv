@@ -6,7 +6,7 @@
 module phase_top (
   input  logic [8:0]  pins,
   output logic [17:0] controls,
-  output logic [13:0] status
+  output logic [17:0] status
 );
   logic clk_ref, clk_cnt, clk_div, ring_div, amp_hi, phase_ok, fll_act, pclk, rst_n;
   assign {clk_ref, clk_cnt, clk_div, ring_div, amp_hi, phase_ok, fll_act, pclk, rst_n} = pins;
@@ -104,7 +104,8 @@ module phase_top (
       endcase
     end
 
-  // STATUS fields as read: retries, state, trim range, cal_fail, lol, lock
+  // the sequencer's state as it is, then the STATUS fields as read: retries, state, trim
+  // range, cal_fail, lol, lock
   assign controls = {band, pw, thr, en, preset, fll_en, ss_en, cal, sel};
-  assign status = {lock, lol, irq, running, word};
+  assign status = {dut.state, lock, lol, irq, running, word};
 endmodule

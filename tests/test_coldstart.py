@@ -115,3 +115,16 @@ def test_both_pumps_found_in_either_order():
     assert coldstart.both_pumps({"fll_en": helper, "ss_en": [(0.0, 0), (3e-6, 1)]}) == []
     with pytest.raises(coldstart.RecordError):
         coldstart.both_pumps({"fll_en": helper})
+
+
+def test_reads_must_follow_the_sequencer():
+    data = record()
+    state = [(0.0, 0), (0.3e-6, 1), (1.9e-6, 2), (11.9e-6, 3), (14.9e-6, 4), (15.1e-6, 5), (15.3e-6, 6),
+             (17.4e-6, 7), (17.41e-6, 8), (19.9e-6, 9)]
+    for index in range(4):
+        data[f"state{index}"] = [(moment, (value >> index) & 1) for moment, value in state]
+    assert coldstart.reads_follow_states(data)
+
+    # a read of 2 after 3, as a lost bit gives
+    data["read_state0"] = [(0.0, 0), (460e-9, 1), (2e-6, 0)]
+    assert not coldstart.reads_follow_states(data)
