@@ -448,8 +448,6 @@ def main():
         f"(Tref/4096), code {code} at {widths[code]:.1f}" + (", beyond the codes' range" if out_of_range else ""))
 
     gain = detector_gain(folder, fit, code, fref)
-    scaled = gain["kpd"] * widths / widths[code] * fit["kvco"]
-    log(f"Kpd*Kvco {scaled[code]:.0f} uA/rad*MHz/V at code {code}")
 
     response = loop_response(folder, fit, gain, code_amp)
     bandwidth, peaking = md.response_figures(response["f"], response["h"])
@@ -464,6 +462,8 @@ def main():
         f"beside it, Kpd {gain['kpd'] * 1e6:.3f} uA/rad, Kvco {fit['kvco'] / 1e6:.1f} MHz/V, Kpd*Kvco "
         f"{gain['kpd'] * fit['kvco']:.1f} uA/rad*MHz/V; closed form {expected_bandwidth / 1e6:.3f} MHz, "
         f"{expected_peaking:.3f} dB, phase margin {loopcalc.phase_margin_deg(**loop):.1f} deg")
+    # the code whose gain lies nearest the loop budget, for the log
+    scaled = gain["kpd"] * widths / widths[code] * fit["kvco"]
     nearest = int(np.argmin(np.abs(scaled - DESIGN_GAIN)))
     other = dict(loop, kpd=gain["kpd"] * widths[nearest] / widths[code])
     log(f"for comparison, code {nearest} would give {loopcalc.bandwidth_hz(**other) / 1e6:.3f} MHz and "
