@@ -486,11 +486,11 @@ def noise_budget(workdir, header_path, netlist_path, corner, loop):
     gamma_norm = cycle["amplitude"] / ((2 * np.pi / cycle["period"]) ** 2 * tank_inductance(netlist_path))
     cpu = kicks["cpu_s"] + sum(run["cpu_s"] for run in push) + sum(spicelog.cpu_seconds(text) for text in logs.values())
     result = {"jitter_ps": jitter, "total_ps": total, "offsets": offsets, "psd": psd,
-            "free_running": free, "f0": f0, "corner": corner,
-            "isf": {"rms": kicks["fit"]["rms"], "dc": kicks["fit"]["dc"],
-                    "gamma_rms": kicks["fit"]["rms"] * gamma_norm, "gamma_dc": kicks["fit"]["dc"] * gamma_norm},
-            "amplitude": cycle["amplitude"], "vcm": cycle["vcm"], "period": cycle["period"],
-            "details": dict(details, pushing_hz_per_a=pushing), "cpu_s": cpu, "loop": dict(loop)}
+              "free_running": free, "f0": f0, "corner": corner,
+              "isf": {"rms": kicks["fit"]["rms"], "dc": kicks["fit"]["dc"],
+                      "gamma_rms": kicks["fit"]["rms"] * gamma_norm, "gamma_dc": kicks["fit"]["dc"] * gamma_norm},
+              "amplitude": cycle["amplitude"], "vcm": cycle["vcm"], "period": cycle["period"],
+              "details": dict(details, pushing_hz_per_a=pushing), "cpu_s": cpu, "loop": dict(loop)}
     write_psd(result, folder / "noise_psd.txt")
     return result
 
@@ -505,9 +505,11 @@ def tank_inductance(netlist_path):
 
 
 def report(result):
-    """Logged lines and the jitter figure. Every line says it is an estimate."""
-    log("jitter is an estimate from simulated sensitivities (oscillator kicks) and device noise "
+    """Logged lines of the estimate, for the bench that prints jitter_ps."""
+    log("jitter is an estimate from simulated sensitivities (oscillator kicks and pushing) and device noise "
         "(.noise at bias points), shaped by the loop's transfer functions; ngspice's transient is noiseless")
+    log("not counted: the noise of the tank's loads, the booster device after the sampler's buffer, "
+        "the helper loop (silent in lock) and the reference source's own phase noise")
     isf = result["isf"]
     log(f"oscillator at {result['f0'] / 1e9:.4f} GHz target, {1e-9 / result['period']:.4f} GHz free-running, "
         f"{result['amplitude']:.3f} V peak differential, {result['vcm']:.3f} V common mode; "
@@ -517,9 +519,11 @@ def report(result):
         f"reference stages at " + ", ".join(f"{x * 1e-9:.1f}" for x in d["ref_slopes"])
         + f" mV/ps, {d['ref_sigma_fs']:.1f} fs of white jitter an edge")
     offsets = result["offsets"]
-    at_1m = float(np.interp(6.0, np.log10(offsets), np.log10(result["free_running"]["oscillator"] / 2)))
-    log(f"free-running oscillator estimate {10 * at_1m:.1f} dBc/Hz at 1 MHz; pushing "
-        f"{d['pushing_hz_per_a'] / 1e9:+.2f} MHz/mA of tail common-mode current")
+    at_1m = {name: 10 * float(np.interp(6.0, np.log10(offsets), np.log10(value / 2)))
+             for name, value in result["free_running"].items()}
+    log(f"free-running oscillator estimate at 1 MHz: {at_1m['oscillator']:.1f} dBc/Hz from its own devices, "
+        f"{at_1m['bias']:.1f} dBc/Hz from the bias line; pushing {d['pushing_hz_per_a'] / 1e9:+.2f} MHz/mA "
+        f"of the tank's common-mode current")
     for name, value in result["jitter_ps"].items():
         log(f"estimate {name}: {value:.4f} ps rms, 10 kHz to 50 MHz")
     log(f"estimate total: {result['total_ps']:.4f} ps rms at {result['corner']}; noise runs {result['cpu_s']:.1f} CPU s")
