@@ -70,9 +70,9 @@ def unknown_outputs(text):
 # 2.1 uA/rad at code 8 and 12% more a code, and ring_div runs 32 pulse widths of 0.25 to 1.5 ns.
 # The filter is 10 kohm, 60 pF and 2.2 pF plus 1.06 pF of varactor. The helper's dead zone is
 # 100 ps either side of a 0.5 ns divider latency, and its charge rises from zero at the zone's
-# edges at 200 uA, with no minimum pulse, as the fll bench shows at tt. A step of 4 fC or more at
-# the edges makes the helper fire sporadically at the edge after a 40 MHz residual, which the
-# retry case does not survive. Both pumps need 0.2 V from either rail.
+# edges at 200 uA, with no minimum pulse, as the fll bench shows at tt. The retry case is
+# sensitive to that edge: with a 4 fC step there, its second helper pass keeps firing at the
+# edge past the 5 us timeout and the part ends in CAL_FAIL. Both pumps need 0.2 V from either rail.
 DESIGN = {
     "band_f0": [3.2e9 + 40e6 * (8 - code) for code in range(16)],
     "band_kvco": [100e6] * 16,
