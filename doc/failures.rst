@@ -380,3 +380,13 @@ Output buffer and comparator at the crossings (open)
    sine while the real tank there would be lower still), and level_comp decided once wrongly with 21 to 24 mV
    of overdrive at tt, 125 C, 1.89 V and at ff (peak bench).
 
+
+Jitter from slow noise on the oscillator's tail (open)
+   The first noise budget (benches/noise.py, model bench run by hand at ss, 98 and 102 MHz, schematic) estimates
+   2.85 and 2.74 ps of integrated jitter against 1.5 ps. The oscillator moves 64 to 69 MHz per mA of tail
+   current through its amplitude and common mode, and the beta multiplier (mostly its xmn1) and the 40x tail
+   mirror of vco_core put 2.7 nA/√Hz at 100 kHz onto that current, filtered only by 0.8 pF behind the diode's
+   1/gm (a pole near 200 MHz). The bias line gives 2.6 ps and the mirror about 1.1 ps; the sampler and pump
+   0.13 ps, the reference path 0.17 ps and the filter resistor 0.05 ps. The plan's budget had assumed 0.1 ps
+   for the oscillator and 0.2 ps for the bias. The fix taken is a low-pass between the tail diode and the tail
+   gate with a fast-settle bypass timed from en.
