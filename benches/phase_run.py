@@ -27,12 +27,12 @@ FLAG_TAU = 0.1e-9
 BAND_CODES = 16
 
 INPUT_PINS = ["clk_ref", "clk_cnt", "clk_div", "ring_div", "amp_hi", "phase_ok", "fll_act", "pclk", "rst_n"]
-STATUS_PINS = ["state3", "state2", "state1", "state0", "lock", "lol", "irq", "running", "read_retries1", "read_retries0", "read_state3",
-               "read_state2", "read_state1", "read_state0", "read_range", "read_fail", "read_lol",
-               "read_lock"]
-OUTPUT_HEADER = ["VL_DATA(,controls,17,0)", "VL_DATA(,status,17,0)"]
 CONTROL_PINS = ["band3", "band2", "band1", "band0", "pw3", "pw2", "pw1", "pw0", "thr3", "thr2", "thr1",
                 "thr0", "en", "preset", "fll_en", "ss_en", "cal", "sel"]
+STATUS_PINS = ["state3", "state2", "state1", "state0", "lock", "lol", "irq", "running",
+               "read_retries1", "read_retries0", "read_state3", "read_state2", "read_state1",
+               "read_state0", "read_range", "read_fail", "read_lol", "read_lock"]
+OUTPUT_HEADER = ["VL_DATA(,controls,17,0)", "VL_DATA(,status,17,0)"]
 
 REQUIRED = ["fref", "band_f0", "band_kvco", "vctrl_range", "filter", "preset", "kpd", "ring_period",
             "fll", "divider_latency", "amplitude", "phase_window", "vdd", "pump_headroom", "stop"]
@@ -52,6 +52,7 @@ def build_library(library=LIBRARY):
     sources = _sources()
     if library.exists() and library.stat().st_mtime > max(path.stat().st_mtime for path in sources):
         return library
+
     # a folder of its own, because two benches can build at once
     library.parent.mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix="vlnggen_", dir=library.parent))
