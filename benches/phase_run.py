@@ -154,8 +154,8 @@ def deck(params, library, events):
 
     lines = [
         "* DIASP phase-domain cold start with pll_ctrl in d_cosim",
-        "* The logic's outputs are delayed by more than the longest time step. A change that lands",
-        "* sooner makes d_cosim cut the step short, and changes made then can be lost.",
+        "* The logic's outputs are delayed by more than the longest time step, so d_cosim never has",
+        "* to cut a step short to deliver one.",
         f".model ctrl d_cosim simulation=\"{library}\" delay={COSIM_DELAY:g}",
         ".model adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p",
         f".model dac dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise={EDGE:g} t_fall={EDGE:g}",
