@@ -291,8 +291,11 @@ def cold_start(params, folder, name="cold_start"):
     """Cold start to the first lock read: lock_time_us, the steps in us and the CPU seconds."""
     result = run({**params, "stop_on": ("lock",)}, folder, name)
     record = result["record"]
-    lock = coldstart.lock_time(record)
-    steps = {step: seconds * 1e6 for step, seconds in coldstart.steps(record, lock).items()}
+    try:
+        lock = coldstart.lock_time(record)
+        steps = {step: seconds * 1e6 for step, seconds in coldstart.steps(record, lock).items()}
+    except coldstart.RecordError as error:
+        raise PhaseRunError(f"{name}: no cold-start time within {params['stop'] * 1e6:g} us ({error})") from error
     print(f"# {name}: fref {params['fref'] / 1e6:g} MHz, lock read {lock * 1e6:.2f} us after the start; "
           + ", ".join(f"{step} {value:.2f}" for step, value in steps.items()) + " us; "
           f"band {coldstart.bus(record, 'band', 4)[-1][1]}, pw {coldstart.bus(record, 'pw', 4)[-1][1]}")
