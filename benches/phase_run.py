@@ -35,7 +35,8 @@ STATUS_PINS = ["state3", "state2", "state1", "state0", "lock", "lol", "irq", "ru
 OUTPUT_HEADER = ["VL_DATA(,controls,17,0)", "VL_DATA(,status,17,0)"]
 
 REQUIRED = ["fref", "band_f0", "band_kvco", "vctrl_range", "filter", "preset", "kpd", "ring_period",
-            "fll", "divider_latency", "amplitude", "phase_window", "vdd", "pump_headroom", "stop"]
+            "fll", "divider_latency", "amplitude", "phase_window", "vdd", "pump_headroom"]
+COLD_START_STOP = 40e-6
 
 
 class PhaseRunError(RuntimeError):
@@ -125,6 +126,8 @@ def _writes_hex(registers):
 def deck(params, library, events):
     """The model deck for one run; EVENTS is the file the digital record goes to."""
     _check(params)
+    if not params.get("stop", 0) > 0:
+        raise PhaseRunError("a run needs its simulated time, stop")
     if not set(params.get("stop_on", ())) <= {"lock", "fail"}:
         raise PhaseRunError(f"a run stops on lock or fail reads, not {params['stop_on']}")
     fref = params["fref"]
@@ -266,7 +269,7 @@ def run(params, folder, name="phase_run"):
       phase_window               half-width of the phase_ok window
       vdd                        supply of the comparator ladder and the pumps
       pump_headroom              voltage over which a pump's current falls to zero at either rail
-      stop                       simulated time
+      stop                       simulated time (cold_start runs 40 us unless given)
     Optional: registers [(address, data)] written before the start, stop_on ("lock", "fail"),
     reference_stop and oscillator_stop times, search_offset (a frequency offset while preset is
     high), initial_phase (oscillator cycles ahead of 32 times the reference at the start)."""
@@ -288,14 +291,16 @@ def run(params, folder, name="phase_run"):
 
 
 def cold_start(params, folder, name="cold_start"):
-    """Cold start to the first lock read: lock_time_us, the steps in us and the CPU seconds."""
-    result = run({**params, "stop_on": ("lock",)}, folder, name)
+    """Cold start to the first lock read: lock_time_us, the steps in us and the CPU seconds.
+
+    The run stops at that read, or at 40 us without one, which fails."""
+    result = run({"stop": COLD_START_STOP, **params, "stop_on": ("lock",)}, folder, name)
     record = result["record"]
     try:
         lock = coldstart.lock_time(record)
         steps = {step: seconds * 1e6 for step, seconds in coldstart.steps(record, lock).items()}
     except coldstart.RecordError as error:
-        raise PhaseRunError(f"{name}: no cold-start time within {params['stop'] * 1e6:g} us ({error})") from error
+        raise PhaseRunError(f"{name}: lock not read within the run ({error})") from error
     print(f"# {name}: fref {params['fref'] / 1e6:g} MHz, lock read {lock * 1e6:.2f} us after the start; "
           + ", ".join(f"{step} {value:.2f}" for step, value in steps.items()) + " us; "
           f"band {coldstart.bus(record, 'band', 4)[-1][1]}, pw {coldstart.bus(record, 'pw', 4)[-1][1]}")

@@ -82,6 +82,7 @@ def test_deck_carries_the_parameters():
     lambda p: p["fll"].__setitem__("current", (200e-6, -200e-6)),
     lambda p: p.__setitem__("pump_headroom", 1.0),
     lambda p: p.__setitem__("stop_on", ("settled",)),
+    lambda p: p.pop("stop"),
 ])
 def test_missing_or_wrong_parameters_fail(change):
     params = copy.deepcopy(DESIGN)
