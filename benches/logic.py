@@ -113,7 +113,8 @@ CASES = {
         coldstart.judge_cal_fail),
 
     # the band search sees the oscillator 35 MHz slow, so the band it keeps sits 35 MHz above
-    # the target once the preset lets go; at 80 MHz/V vctrl settles in the lowest bin
+    # the target once the preset lets go; at 80 MHz/V the helper is still pumping at its timeout
+    # with vctrl in the lowest bin, and one band retry follows
     "target 35 MHz below the searched band locks on the retry path": (
         {"fref": 98e6, "stop": 32e-6, "stop_on": ("lock",), "band_kvco": [80e6] * 16,
          "band_f0": [3.2e9 + 40e6 * (8 - code) + 11e6 for code in range(16)], "search_offset": -35e6},
