@@ -33,7 +33,7 @@ build/osdi/%.osdi: model/%.va
 # pll_ctrl and its APB master as a d_cosim library (ngspice's vlnggen script, Verilator)
 cosim: build/cosim/phase_top.so
 
-build/cosim/phase_top.so: tb/phase_top.sv $(wildcard rtl/*.sv) benches/phase_run.py
+build/cosim/phase_top.so: tb/phase_top.sv $(wildcard rtl/*.sv)
 	$(PYTHON) -c "from benches import phase_run; phase_run.build_library()"
 
 test: deps osdi
