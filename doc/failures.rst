@@ -380,6 +380,42 @@ Output buffer and comparator at the crossings (open)
    sine while the real tank there would be lower still), and level_comp decided once wrongly with 21 to 24 mV
    of overdrive at tt, 125 C, 1.89 V and at ff (peak bench).
 
+Model
+-----
+
+Co-simulation losing the logic's outputs
+   In the first phase-domain runs with pll_ctrl in d_cosim, STATUS read state 2 while the sequencer was in its
+   helper state (3). pclk came from an XSPICE NAND ring, so its edges fell between analog time points, and
+   d_cosim then evaluated the Verilated model twice in one call and dropped the first evaluation's output
+   changes. pclk now comes from a pulse source through the adc_bridge like every other logic input, the d_cosim
+   output delay is set to 2.5 ns, above the 2 ns longest step, and any run whose STATUS reads leave the
+   sequencer's order fails (logic bench, six cold starts with 1 ns and 2.5 ns delays).
+
+vctrl wound below ground in the model
+   With ideal pump currents, a helper pass that began 5.9 ns out drove the model's vctrl to -2.4 V and recovery
+   took microseconds. Both pump currents now fall to zero within the pump's headroom of either rail.
+
+Retry path close to the helper's time-out (open)
+   After a 30 to 50 MHz residual the helper dithers at the dead-zone edge and goes quiet only after 4.3 to 5.04 µs
+   against its 5 µs budget (model, forced residuals at 100 MHz). With a 4 fC charge step at the zone edges the
+   second helper pass of the retry case outlasts its 500-cycle time-out and the part ends in CAL_FAIL; with a
+   20 fC step, no step, or the fll bench's curve at tt (zone 552 to 922 ps, 8.8 fC at the edge) it locks in
+   25.6, 28.2 and 26.9 µs. The logic bench uses no step, as the fll bench shows at tt. The measured curve must
+   still be judged at every corner.
+
+Trim on the reset constants (open)
+   The first model-bench runs trimmed with pll_regs' reset constants (Tnom 256, A0 27, Kvco0 100, a flat Kvco
+   table). The peak detector reads the tank peak less an lvt Vgs, 0.35 to 0.72 V at lock, so the amplitude code
+   was 0 to 4 (0 at ss, under the reset amp_floor of 2) where A0 stood for code 8. Every target fell beyond code
+   15 and the loop ran at 1.9 to 2.9 times the design gain: 4.7 to 7.2 MHz and up to 3.8 dB (model bench, every
+   corner and both fref). The closed form puts the code nearest the design gain anywhere from 0 to 7, because a
+   flat table cannot follow Kvco across bands and vctrl. The ring widths also span only 2.8:1 over the 16 codes,
+   against the planned 6:1.
+
+Ring run stopping at ss
+   The model bench's ring run of pulse_gen at ss stopped on "time step too small" where pw0 fell as pw1 rose.
+   The code bits now ramp over 200 ps.
+
 
 Jitter from slow noise on the oscillator's tail (open)
    The first noise budget (benches/noise.py, model bench run by hand at ss, 98 and 102 MHz, schematic) estimates
