@@ -14,7 +14,9 @@ CELLS = ["bias", "peak_det", "level_comp"]
 FREQUENCY = 3.2e9
 COMMON_MODE = 0.8
 SOURCE_OHMS = 120
-AMPLITUDES = (0.6, 1.0, 1.4)
+# peak differential amplitude and common mode a segment; the lock amplitude is 0.98 to 1.19 V
+# over corners, at a common mode of 0.75 (ss) to 0.93 V (ff)
+SEGMENTS = ((0.9, COMMON_MODE), (1.1, COMMON_MODE), (1.3, COMMON_MODE), (1.1, 0.7), (1.1, 0.9))
 SEGMENT = 60e-9
 PERIOD = 10e-9
 VCTRL_LEVELS = (0.45, 0.75, 1.05, 1.3)
@@ -32,9 +34,10 @@ def pwl_steps(values, step, edge=0.1e-9):
 def deck(folder, supply, codes, stop):
     cycles = len(codes)
     bits = [[supply * ((code >> bit) & 1) for code in codes] for bit in range(4)]
-    amplitude_phase = len(AMPLITUDES) * SEGMENT
+    amplitude_phase = len(SEGMENTS) * SEGMENT
     sel = [0.0 if (k + 0.5) * PERIOD < amplitude_phase else supply for k in range(cycles)]
-    amplitudes = list(AMPLITUDES) + [AMPLITUDES[-1]]
+    amplitudes = [a for a, _ in SEGMENTS] + [SEGMENTS[-1][0]]
+    common_modes = [c for _, c in SEGMENTS] + [SEGMENTS[-1][1]]
     vctrl = [VCTRL_LEVELS[0]] * int(round(amplitude_phase / VCTRL_SEGMENT)) + list(VCTRL_LEVELS)
     sources = "\n".join(f"Vthr{bit} thr{bit}s 0 {pwl_steps(bits[bit], PERIOD)}" for bit in range(4))
     logic = "".join(spicerun.buffered(f"T{bit}", f"thr{bit}") for bit in range(4))
@@ -44,10 +47,11 @@ def deck(folder, supply, codes, stop):
 Vsupply vdd 0 {supply}
 Xbias vdd 0 vdd nbias pbias bias
 
-* tank stand-in, amplitude stepped a segment at a time
+* tank stand-in, amplitude and common mode stepped a segment at a time
 Vamp amp_set 0 {pwl_steps(amplitudes, SEGMENT)}
-Bp src_p 0 V = {COMMON_MODE} + 0.5 * v(amp_set) * sin(2 * pi * {FREQUENCY} * time)
-Bn src_n 0 V = {COMMON_MODE} - 0.5 * v(amp_set) * sin(2 * pi * {FREQUENCY} * time)
+Vcm cm_set 0 {pwl_steps(common_modes, SEGMENT)}
+Bp src_p 0 V = v(cm_set) + 0.5 * v(amp_set) * sin(2 * pi * {FREQUENCY} * time)
+Bn src_n 0 V = v(cm_set) - 0.5 * v(amp_set) * sin(2 * pi * {FREQUENCY} * time)
 Rp src_p vco_p {SOURCE_OHMS}
 Rn src_n vco_n {SOURCE_OHMS}
 Xpeak vdd 0 vco_p vco_n amp nbias peak_det
@@ -98,7 +102,7 @@ print cin
 def main():
     folder = spicerun.workdir(NAME)
     supply = spicerun.vdd()
-    cycles = int(round((len(AMPLITUDES) * SEGMENT + len(VCTRL_LEVELS) * VCTRL_SEGMENT) / PERIOD))
+    cycles = int(round((len(SEGMENTS) * SEGMENT + len(VCTRL_LEVELS) * VCTRL_SEGMENT) / PERIOD))
     codes = np.random.default_rng(SEED).integers(0, 16, cycles).tolist()
     stop = cycles * PERIOD
 
@@ -107,12 +111,17 @@ def main():
     t = wave["time"]
 
     # settled detector output, last 5 ns of each segment
-    for k, amplitude in enumerate(AMPLITUDES):
+    settled = []
+    for k in range(len(SEGMENTS)):
         end = (k + 1) * SEGMENT
         window = (t > end - 5e-9) & (t < end - 0.5e-9)
         if not window.any():
             raise spicerun.SpiceError(f"no samples at the end of segment {k}")
-        spicerun.figure(f"amp_v_{amplitude:.1f}".replace(".", "p"), np.mean(wave["v(amp)"][window]))
+        settled.append(np.mean(wave["v(amp)"][window]))
+    for (amplitude, _), level in zip(SEGMENTS[:3], settled[:3]):
+        spicerun.figure(f"amp_v_{amplitude:.1f}".replace(".", "p"), level)
+    spicerun.figure("amp_gain", (settled[2] - settled[0]) / (SEGMENTS[2][0] - SEGMENTS[0][0]))
+    spicerun.figure("amp_cm_mv", (settled[4] - settled[3]) * 1e3)
     ripple = np.ptp(wave["v(amp)"][(t > SEGMENT - 5e-9) & (t < SEGMENT - 0.5e-9)])
 
     # every decision against the sampled input and threshold
