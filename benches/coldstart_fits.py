@@ -1,0 +1,302 @@
+"""Block fits at the corner for the phase-domain cold start, beside the model bench's own."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import fll  # noqa: E402
+import preset as pr  # noqa: E402
+import spicerun as sr  # noqa: E402
+from diasp import coldfit  # noqa: E402
+from diasp import settle as st  # noqa: E402
+from diasp import spicelog  # noqa: E402
+from diasp import waveform as wf  # noqa: E402
+
+N = 32
+KEYS = ("band_f0", "band_kvco", "vctrl_range", "preset", "fll", "phase_window", "pump_headroom")
+
+# the far band's levels: both ends of the control window and the preset point
+WINDOW_LEVELS = (pr.VCTRL_LOW, pr.VCTRL_START, pr.VCTRL_HIGH)
+
+# preset source against forced vctrl
+PRESET_SWEEP = (0.75, 0.95, 0.05)
+
+# helper sweep, div offsets in ps from the divider latency; the first two cycles hold fll_en low
+HELPER_OFFSETS = [None, -400, -340, -280, -220, -180, -150, -125, -100, 0,
+                  100, 125, 150, 180, 220, 280, 340, 400, None]
+# the cycle's charge is read from 1 ns before its ref edge, as in the fll bench
+CHARGE_LEAD = 1e-9
+# the fll bench's own step; at 20 ps the charge near the zone's edges moved by 4 to 13 fC
+HELPER_STEP = 10e-12
+
+# phase_comp staircase of held differences, one a reference cycle
+HOLD_STEPS = np.round(np.arange(-1.2, 1.2001, 0.04), 4)
+HOLD_SOURCE_R = 1e3
+LEVEL_CHANGE = 0.7
+LEVEL_EDGE = 0.2e-9
+# phase_ok is read 4.5 ns after the edge that evaluated the level, before the next level
+READ_AFTER = 1.45
+
+# pumps driven to full current while vctrl is swept across the supply
+HEADROOM_POINTS = 37
+HOLD_DRIVE = 0.2
+
+
+def log(text):
+    print(f"# {text}")
+    sys.stdout.flush()
+
+
+def cpu(text):
+    return spicelog.cpu_seconds(text)
+
+
+def column(data, name):
+    found = [key for key in data if key.lower() == name]
+    if len(found) != 1:
+        raise sr.SpiceError(f"no single {name} column in the record")
+    return data[found[0]]
+
+
+# bank and control window
+
+def far_band(band):
+    """The code across the bank from the model bench's band, for the bank step."""
+    return 15 if band < 8 else 0
+
+
+def window_run(folder, fits):
+    """The far band at both ends of the control window and the preset point."""
+    band = far_band(fits["band"])
+    name = "far_band"
+    text, windows, _ = pr.deck(folder, name, band, list(WINDOW_LEVELS), fits["fref"])
+    cost = st.run_cost(sr.run(text, name, folder))
+    data = sr.read_wrdata(folder / f"{name}.dat")
+    t = data["time"]
+    freqs = [wf.mean_frequency(t, data["vdiff"], start, stop) for start, stop in windows]
+    shape = st.tank_shape(t, data["vdiff"], data["vcm"], *windows[1])
+    return {"band": band, "freqs": freqs, "vcm": shape["vcm"], "cpu_s": cost["cpu_s"]}
+
+
+# preset
+
+def preset_deck(folder):
+    vdd = sr.vdd()
+    low, high, step = PRESET_SWEEP
+    return f"""* vctrl_preset against forced vctrl
+{sr.includes(["vctrl_preset"], folder)}
+VDD vdd 0 {vdd}
+VPRESET presets 0 {vdd}
+{sr.buffered("P", "preset")}
+XPRESET vdd 0 preset vctrl vctrl_preset
+VCTRL vctrl 0 0.85
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc VCTRL {low} {high} {step}
+wrdata preset_source.dat i(VCTRL)
+rusage time
+.endc
+.end
+"""
+
+
+def preset_fit(folder):
+    text = sr.run(preset_deck(folder), "preset_source", folder)
+    data = sr.read_wrdata(folder / "preset_source.dat")
+    # the current the preset drives into vctrl flows on into the forcing source
+    voltage, resistance = coldfit.thevenin(data["v-sweep"], column(data, "i(vctrl)"))
+    return {"v": voltage, "r": resistance}, cpu(text)
+
+
+# helper
+
+def helper_fit(folder, latency):
+    """fll_pfd and fll_pump into the filter, one cycle a skew about the divider latency."""
+    supply = sr.vdd()
+    title = "helper sweep"
+    deck = fll.pfd_deck(folder, supply, HELPER_OFFSETS, latency, title, "ipump v(ref_clk) v(div)")
+    transient = " 0 10p\n"
+    if deck.count(transient) != 1:
+        raise sr.SpiceError("the fll bench's sweep deck no longer ends its tran line with a 10p step")
+    text = sr.run(deck.replace(transient, f" 0 {HELPER_STEP:g}\n"), "helper_sweep", folder)
+    data = sr.read_wrdata(folder / "helper_sweep.dat")
+    t = data["time"]
+    ref = wf.crossings(t, data["v(ref_clk)"], supply / 2, rising=True)
+    div = wf.crossings(t, data["v(div)"], supply / 2, rising=True)
+    if ref.size != len(HELPER_OFFSETS) or div.size != len(HELPER_OFFSETS):
+        raise sr.SpiceError(f"{ref.size} ref and {div.size} div edges, {len(HELPER_OFFSETS)} expected")
+    swept = [k for k, offset in enumerate(HELPER_OFFSETS) if offset is not None]
+    skew = (div - ref)[swept]
+    charge = coldfit.cycle_charges(t, data["ipump"], ref[swept], fll.PERIOD, CHARGE_LEAD)
+    log("helper: " + ", ".join(f"{s * 1e12:.0f} ps {q * 1e15:.1f} fC" for s, q in zip(skew, charge)))
+    return coldfit.helper_curve(skew, charge), cpu(text)
+
+
+# phase window
+
+def window_deck(folder, vcm, fref):
+    vdd = sr.vdd()
+    period = 1 / fref
+    edge = pr.REF_EDGE
+    pwl_p, pwl_n = [f"0 {vcm + HOLD_STEPS[0] / 2:.4f}"], [f"0 {vcm - HOLD_STEPS[0] / 2:.4f}"]
+    for k, (before, after) in enumerate(zip(HOLD_STEPS[:-1], HOLD_STEPS[1:])):
+        # each level settles 3 ns before the reference edge that evaluates it
+        at = (k + LEVEL_CHANGE) * period
+        pwl_p += [f"{at:.6g} {vcm + before / 2:.4f}", f"{at + LEVEL_EDGE:.6g} {vcm + after / 2:.4f}"]
+        pwl_n += [f"{at:.6g} {vcm - before / 2:.4f}", f"{at + LEVEL_EDGE:.6g} {vcm - after / 2:.4f}"]
+    stop = (len(HOLD_STEPS) + 0.5) * period
+    return f"""* phase_comp window against a staircase of held differences
+{sr.includes(["phase_comp"], folder)}
+VDD vdd 0 {vdd}
+VREF ref_clks 0 PULSE(0 {vdd} {period:.6g} {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} {period:.6g})
+{sr.buffered("R", "ref_clk")}
+VHP hold_ps 0 PWL({" ".join(pwl_p)})
+VHN hold_ns 0 PWL({" ".join(pwl_n)})
+RHP hold_ps hold_p {HOLD_SOURCE_R:g}
+RHN hold_ns hold_n {HOLD_SOURCE_R:g}
+XCOMP vdd 0 hold_p hold_n ref_clk phase_ok phase_comp
+XLP ok_in phase_ok vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLN ok_in phase_ok 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+CW phase_ok 0 15f
+
+.control
+set wr_singlescale
+set wr_vecnames
+option method=trap
+tran 20p {stop:.6g} 0 100p
+rusage time
+wrdata phase_window.dat v(phase_ok) v(ref_clk)
+.endc
+.end
+"""
+
+
+def window_fit(folder, vcm, amplitude, fref):
+    text = sr.run(window_deck(folder, vcm, fref), "phase_window", folder)
+    data = sr.read_wrdata(folder / "phase_window.dat")
+    t = data["time"]
+    period = 1 / fref
+
+    # phase_ok after each evaluation, read just before the level changes
+    reads = (np.arange(len(HOLD_STEPS)) + READ_AFTER) * period
+    inside = np.interp(reads, t, data["v(phase_ok)"]) > 0.5 * sr.vdd()
+    edges = coldfit.window_edges(HOLD_STEPS, inside)
+    half = coldfit.phase_window(edges, amplitude, N * fref)
+    log(f"phase window: held difference {edges[0]:.3f} to {edges[1]:.3f} V at {vcm:.3f} V common mode, "
+        f"{half * 1e12:.1f} ps against a {amplitude:.3f} V tank")
+    return half, cpu(text)
+
+
+# pump headroom
+
+def headroom_deck(folder, vcm):
+    vdd = sr.vdd()
+    sweep = f"dc VCTRL 0 {vdd:.4g} {vdd / (HEADROOM_POINTS - 1):.6g}"
+    return f"""* helper and sampling pumps at full current against vctrl across the supply
+{sr.includes(["bias", "fll_pump", "ss_pump"], folder)}
+VDD vdd 0 {vdd}
+VEN en 0 {vdd}
+XBIAS vdd 0 en nbias pbias bias
+
+* helper pump, up or down held on
+VUP ups 0 {vdd}
+VUPB upbs 0 0
+VDN dns 0 0
+VDNB dnbs 0 {vdd}
+VFEN fll_ens 0 {vdd}
+{sr.buffered("U", "up")}{sr.buffered("V", "upb")}{sr.buffered("W", "dn")}{sr.buffered("X", "dnb")}{sr.buffered("E", "fll_en")}
+XFLL vdd 0 up upb dn dnb fll_en fll_out nbias pbias fll_pump
+VFLL fll_out vctrl 0
+
+* sampling pump, gate held open with a large held difference
+VHP hold_p 0 {vcm + HOLD_DRIVE / 2:.4f}
+VHN hold_n 0 {vcm - HOLD_DRIVE / 2:.4f}
+VG gates 0 {vdd}
+VGB gatebs 0 0
+VSSEN ss_ens 0 {vdd}
+{sr.buffered("G", "gate")}{sr.buffered("H", "gateb")}{sr.buffered("S", "ss_en")}
+XSS vdd 0 hold_p hold_n gate gateb ss_en ss_out nbias pbias ss_pump
+VSS ss_out vctrl 0
+VCTRL vctrl 0 0.85
+
+.control
+set wr_singlescale
+set wr_vecnames
+{sweep}
+wrdata headroom_a.dat i(VFLL) i(VSS)
+alter VUP dc=0
+alter VUPB dc={vdd}
+alter VDN dc={vdd}
+alter VDNB dc=0
+alter VHP dc={vcm - HOLD_DRIVE / 2:.4f}
+alter VHN dc={vcm + HOLD_DRIVE / 2:.4f}
+{sweep}
+wrdata headroom_b.dat i(VFLL) i(VSS)
+rusage time
+.endc
+.end
+"""
+
+
+def headroom_fit(folder, vcm):
+    text = sr.run(headroom_deck(folder, vcm), "headroom", folder)
+    vdd = sr.vdd()
+    values = {}
+    for case in ("a", "b"):
+        data = sr.read_wrdata(folder / f"headroom_{case}.dat")
+        for pump, name in (("helper", "i(vfll)"), ("sampling", "i(vss)")):
+            # the sense source's current runs from the pump into vctrl
+            current = column(data, name)
+            side = "up" if np.interp(0.5 * vdd, data["v-sweep"], current) > 0 else "down"
+            values[f"{pump} {side}"] = coldfit.headroom(data["v-sweep"], current, vdd)
+    if len(values) != 4:
+        raise sr.SpiceError(f"both pumps must source in one sweep and sink in the other, got {sorted(values)}")
+    log("pump headroom: " + ", ".join(f"{name} {value:.3f} V" for name, value in values.items()))
+    return coldfit.worst_headroom(list(values.values())), cpu(text)
+
+
+def extra_fits(folder, fits):
+    """band_f0, band_kvco, vctrl_range, preset, fll, phase_window and pump_headroom at the corner.
+
+    FITS are the model bench's: fref, band, f0 (at the preset point), kvco (at lock), div_latency
+    and amplitude (tank peak differential). Returns those parameters and the CPU seconds spent."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    fref = fits["fref"]
+    spent = {}
+
+    # bank from the model bench's band and one across the bank, Kvco by f^3 from the lock point
+    far = window_run(folder, fits)
+    spent["bank"] = far["cpu_s"]
+    f_far = far["freqs"][1]
+    band_f0 = coldfit.bank_frequencies(fits["band"], fits["f0"], far["band"], f_far)
+    band_kvco = coldfit.band_gains(fits["kvco"], fits["band"], band_f0)
+    vctrl_range = coldfit.equivalent_window(WINDOW_LEVELS, far["freqs"], pr.VCTRL_START, band_kvco[far["band"]])
+    log(f"bank: code {fits['band']} {fits['f0'] / 1e9:.4f} GHz, code {far['band']} {f_far / 1e9:.4f} GHz, "
+        f"mean step {(band_f0[0] - band_f0[-1]) / 15 / 1e6:.1f} MHz; Kvco {band_kvco.min() / 1e6:.1f} to "
+        f"{band_kvco.max() / 1e6:.1f} MHz/V; code {far['band']} "
+        + ", ".join(f"{v:.2f} V {f / 1e9:.4f} GHz" for v, f in zip(WINDOW_LEVELS, far["freqs"]))
+        + f", so the linear window is {vctrl_range[0]:.3f} to {vctrl_range[1]:.3f} V")
+
+    preset, spent["preset"] = preset_fit(folder)
+    log(f"preset: {preset['v']:.4f} V through {preset['r'] / 1e3:.2f} kohm")
+
+    helper, spent["helper"] = helper_fit(folder, fits["div_latency"])
+    log(f"helper: zone {helper['zone'][0] * 1e12:.0f} to {helper['zone'][1] * 1e12:.0f} ps "
+        f"(divider latency {fits['div_latency'] * 1e12:.0f} ps), step {helper['charge_min'][0] * 1e15:.2f} "
+        f"and {helper['charge_min'][1] * 1e15:.2f} fC, {helper['current'][0] * 1e6:.0f} uA up and "
+        f"{helper['current'][1] * 1e6:.0f} uA down")
+
+    window, spent["window"] = window_fit(folder, far["vcm"], fits["amplitude"], fref)
+    headroom, spent["headroom"] = headroom_fit(folder, far["vcm"])
+
+    log("cold-start fits CPU " + ", ".join(f"{name} {value:.1f} s" for name, value in spent.items())
+        + f", {sum(spent.values()):.1f} s in all")
+    params = {"band_f0": [float(f) for f in band_f0], "band_kvco": [float(k) for k in band_kvco],
+              "vctrl_range": vctrl_range, "preset": preset, "fll": helper, "phase_window": window,
+              "pump_headroom": headroom}
+    return params, sum(spent.values())

@@ -1,0 +1,219 @@
+"""Fits at the corner for the phase-domain cold start: bank, preset, helper curve, window and headroom."""
+
+import numpy as np
+
+from diasp import waveform as wf
+
+CODES = 16
+# charge a cycle above which the helper counts as pumping, in C
+PUMP_THRESHOLD = 2e-15
+# a pump slope below this is taken as a flat fit, in A
+CURRENT_FLOOR = 20e-6
+
+
+class FitError(ValueError):
+    pass
+
+
+def _finite(values, name, minimum=1):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < minimum:
+        raise FitError(f"{name} needs at least {minimum} values")
+    if not np.all(np.isfinite(values)):
+        raise FitError(f"{name} holds NaN or inf")
+    return values
+
+
+# oscillator bank
+
+def bank_frequencies(band_a, f_a, band_b, f_b, codes=CODES):
+    """Frequency of every code at the preset point, from two codes.
+
+    Each code adds bank capacitance, so 1/f^2 is taken as linear in the code. A higher code
+    must be slower."""
+    f_a, f_b = _finite([f_a, f_b], "frequencies", 2)
+    if band_a == band_b or not (0 <= band_a < codes and 0 <= band_b < codes):
+        raise FitError(f"codes {band_a} and {band_b} cannot give a bank step")
+    if min(f_a, f_b) <= 0:
+        raise FitError("frequencies must be positive")
+    if (f_b - f_a) * (band_b - band_a) >= 0:
+        raise FitError(f"code {band_b} at {f_b / 1e9:.4f} GHz against code {band_a} at {f_a / 1e9:.4f} GHz: "
+                       "a higher code must be slower")
+    slope = (f_b ** -2 - f_a ** -2) / (band_b - band_a)
+    return (f_a ** -2 + slope * (np.arange(codes) - band_a)) ** -0.5
+
+
+def band_gains(kvco, band, freqs):
+    """Kvco of every code from one code's, with the varactor alone moving: df/dV goes as f^3."""
+    freqs = _finite(freqs, "frequencies", 2)
+    if not np.isfinite(kvco) or kvco <= 0:
+        raise FitError(f"Kvco {kvco!r} must be positive")
+    if np.any(freqs <= 0):
+        raise FitError("frequencies must be positive")
+    return kvco * (freqs / freqs[band]) ** 3
+
+
+def equivalent_window(levels, freqs, preset, kvco):
+    """vctrl limits at which a line of slope kvco through the preset point reaches the
+    frequencies measured at the lowest and highest levels."""
+    levels = _finite(levels, "levels", 3)
+    freqs = _finite(freqs, "frequencies", 3)
+    if levels.size != freqs.size or np.any(np.diff(levels) <= 0):
+        raise FitError("levels must rise, one frequency each")
+    if np.any(np.diff(freqs) <= 0):
+        raise FitError("frequency must rise with vctrl at every level")
+    if not levels[0] < preset < levels[-1]:
+        raise FitError(f"the levels must hold the preset point {preset} V")
+    if not np.isfinite(kvco) or kvco <= 0:
+        raise FitError(f"Kvco {kvco!r} must be positive")
+    f_preset = np.interp(preset, levels, freqs)
+    return (float(preset - (f_preset - freqs[0]) / kvco), float(preset + (freqs[-1] - f_preset) / kvco))
+
+
+# preset
+
+def thevenin(vctrl, current):
+    """Open-circuit voltage and resistance of a source from the current it drives into forced levels."""
+    vctrl = _finite(vctrl, "vctrl", 2)
+    current = _finite(current, "current", 2)
+    if vctrl.size != current.size:
+        raise FitError("one current for each vctrl")
+    slope, offset = np.polyfit(vctrl, current, 1)
+    if not slope < 0:
+        raise FitError(f"the current rises with vctrl ({slope:.3g} A/V), so no source drives it")
+    return float(-offset / slope), float(-1 / slope)
+
+
+# helper charge against skew
+
+def cycle_charges(t, current, starts, period, lead):
+    """Charge of the current in each cycle, from lead before each start to lead before the next."""
+    t, current = wf._trace(t, current)
+    starts = _finite(starts, "cycle starts")
+    if not period > 0 or not 0 <= lead < period:
+        raise FitError("the period must be positive and hold the lead")
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])
+    begin, end = starts - lead, starts - lead + period
+    if begin[0] < t[0] or end[-1] > t[-1]:
+        raise FitError("a cycle runs outside the record")
+    return np.interp(end, t, charge) - np.interp(begin, t, charge)
+
+
+def _side(skew, charge, sign):
+    """Edge, step at the edge and slope on one side; sign +1 for the late side."""
+    order = np.argsort(sign * skew)
+    s, q = sign * skew[order], sign * charge[order]
+    pumping = q > PUMP_THRESHOLD
+    if np.any(q < -PUMP_THRESHOLD):
+        side = "late" if sign > 0 else "early"
+        raise FitError(f"the {side} side pumps the wrong way")
+    if not pumping.any() or pumping[0]:
+        raise FitError("each side needs a quiet cycle followed by pumping ones")
+    first = int(np.argmax(pumping))
+    if not pumping[first:].all():
+        raise FitError("a quiet cycle sits among pumping ones beyond the zone")
+
+    # slope from the cycles well past the edge, because runt pulses at the edge fall below it
+    far = pumping & (q > 0.2 * q.max())
+    if np.count_nonzero(far) < 3:
+        raise FitError(f"{np.count_nonzero(far)} cycles pump well past the edge, 3 needed for the slope")
+    current = np.polyfit(s[far], q[far], 1)[0]
+    if not current > CURRENT_FLOOR:
+        raise FitError(f"pump slope {current * 1e6:.1f} uA is flat")
+
+    # The edge is put midway between the last quiet cycle and the first pumping one, and the step
+    # there meets the first pumping cycle. An edge that would need a negative step moves out instead.
+    quiet, onset, reached = s[first - 1], s[first], q[first]
+    edge = max(0.5 * (quiet + onset), onset - reached / current)
+    return sign * edge, reached - current * (onset - edge), current
+
+
+def helper_curve(skew, charge):
+    """Dead zone (low, high) in skew, charge at its edges and pump slope beyond them, (up, down).
+
+    skew is the div edge after the ref edge at the fll_pfd inputs, charge the helper's charge into
+    vctrl that cycle."""
+    skew = _finite(skew, "skew", 7)
+    charge = _finite(charge, "charge", 7)
+    if skew.size != charge.size:
+        raise FitError("one charge for each skew")
+    quiet = np.abs(charge) <= PUMP_THRESHOLD
+    if not quiet.any():
+        raise FitError("no cycle falls in the dead zone")
+    centre = float(np.median(skew[quiet]))
+    late, early = skew > centre, skew < centre
+    high, step_up, current_up = _side(skew[late], charge[late], +1)
+    low, step_down, current_down = _side(skew[early], charge[early], -1)
+    if not low < high:
+        raise FitError("the dead zone is empty")
+    return {"zone": (low, high), "charge_min": (step_up, step_down), "current": (current_up, current_down)}
+
+
+# phase window
+
+def window_edges(levels, inside):
+    """Lower and upper edges of a window comparator's range from a staircase of levels, each
+    midway between the last level inside and the first outside."""
+    levels = _finite(levels, "levels", 3)
+    inside = np.asarray(inside, dtype=bool)
+    if inside.shape != levels.shape or np.any(np.diff(levels) <= 0):
+        raise FitError("levels must rise, one reading each")
+    if inside[0] or inside[-1] or not inside.any():
+        raise FitError("the staircase must start and end outside the window and pass through it")
+    first = int(np.argmax(inside))
+    last = levels.size - 1 - int(np.argmax(inside[::-1]))
+    if not inside[first:last + 1].all():
+        raise FitError("the window reads outside between two inside levels")
+    return 0.5 * (levels[first - 1] + levels[first]), 0.5 * (levels[last] + levels[last + 1])
+
+
+def phase_window(edges, amplitude, frequency):
+    """Half-width in time of the narrower side of a window on the held sample A*sin(2*pi*f*t)."""
+    low, high = edges
+    if not low < 0 < high:
+        raise FitError(f"window {low:.3f} to {high:.3f} V does not hold zero")
+    if not amplitude > 0 or not frequency > 0:
+        raise FitError("amplitude and frequency must be positive")
+    half = min(-low, high)
+    if half >= amplitude:
+        raise FitError(f"window half-width {half:.3f} V reaches the amplitude {amplitude:.3f} V")
+    return float(np.arcsin(half / amplitude) / (2 * np.pi * frequency))
+
+
+# pump headroom
+
+def headroom(vctrl, current, supply):
+    """Voltage from the rail over which a pump's current falls to zero, taken as twice the distance at
+    which it falls to half its value at mid supply. The current's sign picks the rail: a sourcing
+    pump runs out at the supply, a sinking one at ground."""
+    vctrl = _finite(vctrl, "vctrl", 5)
+    current = _finite(current, "current", 5)
+    if vctrl.size != current.size or np.any(np.diff(vctrl) <= 0):
+        raise FitError("vctrl must rise, one current each")
+    if not vctrl[0] <= 0.5 * supply <= vctrl[-1]:
+        raise FitError("the sweep must hold mid supply")
+    middle = np.interp(0.5 * supply, vctrl, current)
+    if middle == 0:
+        raise FitError("no current at mid supply")
+    sourcing = middle > 0
+    ratio = current / middle
+    if sourcing:
+        half = np.flatnonzero((vctrl > 0.5 * supply) & (ratio < 0.5))
+        if half.size == 0:
+            raise FitError("the sourced current never falls to half toward the supply")
+        k = half[0]
+        crossing = np.interp(0.5, [ratio[k], ratio[k - 1]], [vctrl[k], vctrl[k - 1]])
+        return float(2 * (supply - crossing))
+    half = np.flatnonzero((vctrl < 0.5 * supply) & (ratio < 0.5))
+    if half.size == 0:
+        raise FitError("the sunk current never falls to half toward ground")
+    k = half[-1]
+    crossing = np.interp(0.5, [ratio[k], ratio[k + 1]], [vctrl[k], vctrl[k + 1]])
+    return float(2 * crossing)
+
+
+def worst_headroom(values):
+    values = _finite(values, "headroom")
+    if np.any(values <= 0):
+        raise FitError("headroom must be positive")
+    return float(values.max())

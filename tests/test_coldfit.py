@@ -1,0 +1,192 @@
+import numpy as np
+import pytest
+
+from diasp import coldfit as cf
+
+PS, FC, UA = 1e-12, 1e-15, 1e-6
+
+
+# bank
+
+def bank(code):
+    return (3.0e9 ** -2 + 2.6e-21 * np.asarray(code, dtype=float)) ** -0.5
+
+
+@pytest.mark.parametrize("pair", [(8, 15), (15, 8), (0, 3)])
+def test_bank_from_two_codes_follows_the_capacitance(pair):
+    a, b = pair
+    freqs = cf.bank_frequencies(a, bank(a), b, bank(b))
+    assert freqs == pytest.approx(bank(np.arange(16)), rel=1e-9)
+
+
+def test_bank_that_speeds_up_with_code_fails():
+    with pytest.raises(cf.FitError):
+        cf.bank_frequencies(8, bank(15), 15, bank(8))
+
+
+@pytest.mark.parametrize("args", [(7, 3.1e9, 7, 3.0e9), (7, np.nan, 15, 3.0e9), (7, 3.1e9, 16, 3.0e9)])
+def test_bank_needs_two_codes_and_finite_frequencies(args):
+    with pytest.raises(cf.FitError):
+        cf.bank_frequencies(*args)
+
+
+def test_gain_goes_as_the_cube_of_frequency():
+    freqs = np.array([3.2e9, 1.6e9, 6.4e9])
+    assert cf.band_gains(100e6, 0, freqs) == pytest.approx([100e6, 12.5e6, 800e6])
+    assert cf.band_gains(100e6, 1, freqs) == pytest.approx([800e6, 100e6, 6400e6])
+
+
+@pytest.mark.parametrize("kvco", [-100e6, 0.0, np.nan])
+def test_gain_must_be_positive(kvco):
+    with pytest.raises(cf.FitError):
+        cf.band_gains(kvco, 0, [3.2e9, 3.1e9])
+
+
+# control window
+
+def test_window_of_a_straight_line_is_its_levels():
+    levels = [0.35, 0.85, 1.35]
+    freqs = [3.2e9 + 100e6 * (v - 0.85) for v in levels]
+    assert cf.equivalent_window(levels, freqs, 0.85, 100e6) == pytest.approx((0.35, 1.35))
+
+
+def test_window_of_a_flattening_curve_is_narrower_on_the_flat_side():
+    low, high = cf.equivalent_window([0.35, 0.85, 1.35], [3.15e9, 3.2e9, 3.22e9], 0.85, 100e6)
+    assert low == pytest.approx(0.35)
+    assert high == pytest.approx(1.05)
+
+
+@pytest.mark.parametrize("levels, freqs", [([0.35, 0.85, 1.35], [3.25e9, 3.2e9, 3.15e9]),
+                                           ([0.9, 1.1, 1.35], [3.1e9, 3.2e9, 3.3e9]),
+                                           ([0.35, 0.85], [3.1e9, 3.2e9])])
+def test_window_needs_rising_frequency_about_the_preset(levels, freqs):
+    with pytest.raises(cf.FitError):
+        cf.equivalent_window(levels, freqs, 0.85, 100e6)
+
+
+# preset
+
+def test_thevenin_of_a_divider():
+    vctrl = np.linspace(0.75, 0.95, 5)
+    voltage, resistance = cf.thevenin(vctrl, (0.86 - vctrl) / 7.9e3)
+    assert voltage == pytest.approx(0.86)
+    assert resistance == pytest.approx(7.9e3)
+
+
+@pytest.mark.parametrize("current", [lambda v: (v - 0.86) / 7.9e3, lambda v: np.full(v.size, np.nan),
+                                     lambda v: ((0.86 - v) / 7.9e3)[:-1]])
+def test_thevenin_of_a_sink_or_a_garbled_sweep_fails(current):
+    vctrl = np.linspace(0.75, 0.95, 5)
+    with pytest.raises(cf.FitError):
+        cf.thevenin(vctrl, current(vctrl))
+
+
+# helper charge
+
+def test_cycle_charge_of_known_pulses():
+    t = np.linspace(0, 40e-9, 40001)
+    current = np.where((t % 10e-9 > 2e-9) & (t % 10e-9 < 2.1e-9), 200 * UA, 0.0)
+    current -= np.where((t % 10e-9 > 3e-9) & (t % 10e-9 < 3.05e-9), 100 * UA, 0.0)
+    charges = cf.cycle_charges(t, current, [2e-9, 12e-9, 22e-9], 10e-9, 1e-9)
+    assert charges == pytest.approx([15 * FC] * 3, rel=1e-2)
+
+
+def test_cycle_outside_the_record_fails():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(cf.FitError):
+        cf.cycle_charges(t, np.zeros_like(t), [2e-9, 12e-9], 10e-9, 1e-9)
+
+
+ZONE = (600 * PS, 880 * PS)
+STEP = (9 * FC, 4 * FC)
+CURRENT = (220 * UA, 180 * UA)
+
+
+def curve(skew, zone=ZONE, step=STEP, current=CURRENT):
+    low, high = zone
+    late = np.where(skew >= high, step[0] + current[0] * (skew - high), 0.0)
+    early = np.where(skew <= low, step[1] + current[1] * (low - skew), 0.0)
+    return late - early
+
+
+# the cycles nearest the zone's edges sit 15 ps either side of them
+SKEWS = np.array([300, 380, 450, 520, 560, 585, 615, 700, 800, 865, 895, 950, 1030, 1100, 1200]) * PS
+
+
+def test_helper_curve_gives_zone_step_and_slope_each_side():
+    fit = cf.helper_curve(SKEWS, curve(SKEWS))
+    assert fit["zone"] == pytest.approx(ZONE, abs=0.1 * PS)
+    assert fit["charge_min"] == pytest.approx(STEP, abs=0.05 * FC)
+    assert fit["current"] == pytest.approx(CURRENT, rel=1e-6)
+
+
+def test_helper_curve_keeps_its_sides_apart():
+    swapped = curve(SKEWS, step=STEP[::-1], current=CURRENT[::-1])
+    fit = cf.helper_curve(SKEWS, swapped)
+    assert fit["charge_min"] == pytest.approx(STEP[::-1], abs=0.05 * FC)
+    assert fit["current"] == pytest.approx(CURRENT[::-1], rel=1e-6)
+
+
+def test_helper_curve_without_a_step_puts_the_edge_on_the_line():
+    fit = cf.helper_curve(SKEWS, curve(SKEWS, step=(0.0, 0.0)))
+    assert fit["zone"] == pytest.approx(ZONE, abs=0.1 * PS)
+    assert fit["charge_min"] == pytest.approx((0.0, 0.0), abs=1e-3 * FC)
+
+
+@pytest.mark.parametrize("charge", [lambda s: -curve(s), lambda s: curve(s, current=(5 * UA, 5 * UA), step=(0, 0)),
+                                    lambda s: curve(s) + 3 * FC, lambda s: np.where(s > 0, np.nan, 0.0),
+                                    lambda s: curve(s)[:-1]])
+def test_helper_curve_of_a_wrong_sign_flat_or_garbled_sweep_fails(charge):
+    with pytest.raises(cf.FitError):
+        cf.helper_curve(SKEWS, charge(SKEWS))
+
+
+# phase window
+
+def test_window_edges_lie_midway_between_readings():
+    levels = np.round(np.arange(-1.0, 1.001, 0.1), 3)
+    inside = (levels > -0.45) & (levels < 0.62)
+    assert cf.window_edges(levels, inside) == pytest.approx((-0.45, 0.65))
+
+
+@pytest.mark.parametrize("inside", [[0, 0, 0, 0, 0], [1, 1, 1, 0, 0], [0, 0, 1, 1, 1], [0, 1, 0, 1, 0]])
+def test_window_that_never_opens_closes_or_has_a_gap_fails(inside):
+    with pytest.raises(cf.FitError):
+        cf.window_edges([-0.4, -0.2, 0.0, 0.2, 0.4], inside)
+
+
+@pytest.mark.parametrize("edges", [(-0.5, 0.6), (-0.6, 0.5)])
+def test_phase_window_takes_the_narrower_side(edges):
+    assert cf.phase_window(edges, 1.0, 3.2e9) == pytest.approx(1 / (12 * 3.2e9))
+
+
+@pytest.mark.parametrize("edges", [(0.1, 0.6), (-1.2, 1.1), (-0.6, -0.1)])
+def test_phase_window_must_hold_zero_inside_the_swing(edges):
+    with pytest.raises(cf.FitError):
+        cf.phase_window(edges, 1.0, 3.2e9)
+
+
+# pump headroom
+
+VDD = 1.8
+VCTRL = np.linspace(0, VDD, 37)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_headroom_of_a_linear_fall_at_the_rail_it_drives(sign):
+    room = 0.3
+    if sign > 0:
+        current = 200 * UA * np.clip((VDD - VCTRL) / room, 0, 1)
+    else:
+        current = -200 * UA * np.clip(VCTRL / room, 0, 1)
+    assert cf.headroom(VCTRL, current, VDD) == pytest.approx(room, abs=1e-9)
+
+
+def test_headroom_of_a_pump_that_never_fails_fails():
+    with pytest.raises(cf.FitError):
+        cf.headroom(VCTRL, np.full(VCTRL.size, 200 * UA), VDD)
+
+
+@pytest.mark.parametrize("values", [[0.22, 0.34, 0.27], [0.34, 0.27, 0.22]])
+def test_worst_headroom_is_the_largest(values):
+    assert cf.worst_headroom(values) == pytest.approx(0.34)
