@@ -23,13 +23,14 @@ WINDOW_LEVELS = (pr.VCTRL_LOW, pr.VCTRL_START, pr.VCTRL_HIGH)
 # preset source against forced vctrl
 PRESET_SWEEP = (0.75, 0.95, 0.05)
 
-# helper sweep, div offsets in ps from the divider latency; the first two cycles hold fll_en low
+# helper sweep, div offsets in ps from the replica delay; the first and last cycles hold fll_en low
 HELPER_OFFSETS = [None, -400, -340, -280, -220, -180, -150, -125, -100, 0,
                   100, 125, 150, 180, 220, 280, 340, 400, None]
 # the cycle's charge is read from 1 ns before its ref edge, as in the fll bench
 CHARGE_LEAD = 1e-9
 # the fll bench's own step; at 20 ps the charge near the zone's edges moved by 4 to 13 fC
 HELPER_STEP = 10e-12
+CHECK_SPAN = 20e-12
 
 # phase_comp staircase of held differences, one a reference cycle
 HOLD_STEPS = np.round(np.arange(-1.2, 1.2001, 0.04), 4)
@@ -114,11 +115,23 @@ def preset_fit(folder):
 
 # helper
 
-def helper_fit(folder, latency):
-    """fll_pfd and fll_pump into the filter, one cycle a skew about the divider latency."""
+def replica_fit(folder):
+    """Delay of fll_pfd's replica: ref_clk to the core against div to the core, fll_en low."""
+    supply = sr.vdd()
+    text = sr.run(fll.pfd_deck(folder, supply, [None, None], 0.0, "helper replica",
+                               "v(ref_clk) v(div) v(xpfd.refn) v(xpfd.divn)"), "helper_replica", folder)
+    data = sr.read_wrdata(folder / "helper_replica.dat")
+    t = data["time"]
+    edges = [wf.crossings(t, data[name], supply / 2, rising=rising) for name, rising in
+             (("v(ref_clk)", True), ("v(xpfd.refn)", False), ("v(div)", True), ("v(xpfd.divn)", False))]
+    return coldfit.replica_delay(*edges), cpu(text)
+
+
+def helper_fit(folder, replica):
+    """fll_pfd and fll_pump into the filter, one cycle a skew about the replica delay."""
     supply = sr.vdd()
     title = "helper sweep"
-    deck = fll.pfd_deck(folder, supply, HELPER_OFFSETS, latency, title, "ipump v(ref_clk) v(div)")
+    deck = fll.pfd_deck(folder, supply, HELPER_OFFSETS, replica, title, "ipump v(ref_clk) v(div)")
     transient = " 0 10p\n"
     if deck.count(transient) != 1:
         raise sr.SpiceError("the fll bench's sweep deck no longer ends its tran line with a 10p step")
@@ -285,9 +298,10 @@ def extra_fits(folder, fits):
     preset, spent["preset"] = preset_fit(folder)
     log(f"preset: {preset['v']:.4f} V through {preset['r'] / 1e3:.2f} kohm")
 
-    helper, spent["helper"] = helper_fit(folder, fits["div_latency"])
-    log(f"helper: zone {helper['zone'][0] * 1e12:.0f} to {helper['zone'][1] * 1e12:.0f} ps "
-        f"(divider latency {fits['div_latency'] * 1e12:.0f} ps), step {helper['charge_min'][0] * 1e15:.2f} "
+    replica, spent["replica"] = replica_fit(folder)
+    helper, spent["helper"] = helper_fit(folder, replica)
+    log(f"helper: zone {helper['zone'][0] * 1e12:.0f} to {helper['zone'][1] * 1e12:.0f} ps about a "
+        f"{replica * 1e12:.0f} ps replica, step {helper['charge_min'][0] * 1e15:.2f} "
         f"and {helper['charge_min'][1] * 1e15:.2f} fC, {helper['current'][0] * 1e6:.0f} uA up and "
         f"{helper['current'][1] * 1e6:.0f} uA down")
 
@@ -300,3 +314,44 @@ def extra_fits(folder, fits):
               "vctrl_range": vctrl_range, "preset": preset, "fll": helper, "phase_window": window,
               "pump_headroom": headroom}
     return params, sum(spent.values())
+
+
+# checks of the model's helper against the transistors
+
+def helper_check(folder, helper):
+    """The model's helper charge against fll_pfd and fll_pump at 20 ps either side of each zone edge.
+
+    Returns the skews, the charges of both and the CPU seconds."""
+    supply = sr.vdd()
+    low, high = helper["zone"]
+    targets = [low - CHECK_SPAN, low + CHECK_SPAN, high - CHECK_SPAN, high + CHECK_SPAN]
+    # the sweep deck places div at its delay plus the offset in ps, so a zero delay gives the skews
+    offsets = [None] + [round(target * 1e12) for target in targets] + [None]
+    deck = fll.pfd_deck(folder, supply, offsets, 0.0, "helper check", "ipump v(ref_clk) v(div)")
+    transient = " 0 10p\n"
+    if deck.count(transient) != 1:
+        raise sr.SpiceError("the fll bench's sweep deck no longer ends its tran line with a 10p step")
+    text = sr.run(deck.replace(transient, f" 0 {HELPER_STEP:g}\n"), "helper_check", folder)
+    data = sr.read_wrdata(folder / "helper_check.dat")
+    t = data["time"]
+    ref = wf.crossings(t, data["v(ref_clk)"], supply / 2, rising=True)
+    div = wf.crossings(t, data["v(div)"], supply / 2, rising=True)
+    if ref.size != len(offsets) or div.size != len(offsets):
+        raise sr.SpiceError(f"{ref.size} ref and {div.size} div edges, {len(offsets)} expected")
+    skew = (div - ref)[1:-1]
+    measured = coldfit.cycle_charges(t, data["ipump"], ref[1:-1], fll.PERIOD, CHARGE_LEAD)
+    model = coldfit.helper_charge(skew, helper)
+    log("helper check: " + ", ".join(f"{s * 1e12:.0f} ps {q * 1e15:.1f} fC against {m * 1e15:.1f} fC in the model"
+                                      for s, q, m in zip(skew, measured, model)))
+    return {"skew": skew, "measured": measured, "model": model, "cpu_s": cpu(text)}
+
+
+def handover_check(params):
+    """Lock skews after a handover at each end of the dead zone, and their margin inside it."""
+    period = 1 / (N * params["fref"])
+    zone = params["fll"]["zone"]
+    locks = coldfit.handover_locks(zone, params["divider_latency"], period)
+    margin = coldfit.handover_margin(zone, locks)
+    log("handover: " + ", ".join(f"from {end * 1e12:.0f} ps to {lock * 1e12:.0f} ps" for end, lock in locks)
+        + f" with the zone {zone[0] * 1e12:.0f} to {zone[1] * 1e12:.0f} ps, margin {margin * 1e12:.0f} ps")
+    return margin

@@ -99,6 +99,20 @@ def cycle_charges(t, current, starts, period, lead):
     return np.interp(end, t, charge) - np.interp(begin, t, charge)
 
 
+def replica_delay(ref, ref_core, div, div_core):
+    """Mean of (ref to its core input) less (div to its core input) over matching edges."""
+    edges = [_finite(values, name, 1) for values, name in
+             ((ref, "ref edges"), (ref_core, "ref core edges"), (div, "div edges"), (div_core, "div core edges"))]
+    count = min(values.size for values in edges)
+    if any(values.size != count for values in edges):
+        raise FitError("each input needs as many core edges as edges")
+    ref, ref_core, div, div_core = edges
+    delays = np.concatenate([ref_core - ref, div_core - div])
+    if np.any(delays <= 0):
+        raise FitError("a core edge comes before its input edge")
+    return float(np.mean((ref_core - ref) - (div_core - div)))
+
+
 def _side(skew, charge, sign):
     """Edge, step at the edge and slope on one side; sign +1 for the late side."""
     order = np.argsort(sign * skew)
@@ -217,3 +231,35 @@ def worst_headroom(values):
     if np.any(values <= 0):
         raise FitError("headroom must be positive")
     return float(values.max())
+
+
+def helper_charge(skew, helper):
+    """The phase-domain model's helper charge a cycle at each skew: zero inside the zone, then the
+    step at the edge and the pump slope beyond it."""
+    skew = _finite(np.atleast_1d(skew), "skew")
+    low, high = helper["zone"]
+    step_up, step_down = helper["charge_min"]
+    current_up, current_down = helper["current"]
+    late = np.where(skew > high, step_up + current_up * (skew - high), 0.0)
+    early = np.where(skew < low, step_down + current_down * (low - skew), 0.0)
+    return late - early
+
+
+# handover
+
+def handover_locks(zone, latency, period):
+    """Where the sampling loop takes the skew from a handover at each end of the dead zone.
+
+    The skew at a lock point is the divider latency plus whole oscillator periods, and the loop
+    pulls to the nearest one. Returns (end, lock skew) for the low and high ends."""
+    low, high = zone
+    values = _finite([low, high, latency, period], "zone, latency and period", 4)
+    if not low < high or not period > 0:
+        raise FitError("the zone must have width and the period must be positive")
+    return [(end, float(latency + period * np.round((end - latency) / period))) for end in values[:2]]
+
+
+def handover_margin(zone, locks):
+    """Smallest distance from a lock skew to the zone's edges, negative when one lies outside."""
+    low, high = zone
+    return float(min(min(lock - low, high - lock) for _, lock in locks))

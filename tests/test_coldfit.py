@@ -97,6 +97,19 @@ def test_cycle_outside_the_record_fails():
         cf.cycle_charges(t, np.zeros_like(t), [2e-9, 12e-9], 10e-9, 1e-9)
 
 
+def test_replica_is_the_extra_delay_of_the_ref_path():
+    ref, div = np.array([2e-9, 12e-9]), np.array([2.1e-9, 12.1e-9])
+    assert cf.replica_delay(ref, ref + 800 * PS, div, div + 60 * PS) == pytest.approx(740 * PS)
+    assert cf.replica_delay(ref, ref + 60 * PS, div, div + 800 * PS) == pytest.approx(-740 * PS)
+
+
+@pytest.mark.parametrize("core", [np.array([2.7e-9]), np.array([1.9e-9, 11.9e-9])])
+def test_replica_with_a_missing_or_early_core_edge_fails(core):
+    ref = np.array([2e-9, 12e-9])
+    with pytest.raises(cf.FitError):
+        cf.replica_delay(ref, core, ref, ref + 60 * PS)
+
+
 ZONE = (600 * PS, 880 * PS)
 STEP = (9 * FC, 4 * FC)
 CURRENT = (220 * UA, 180 * UA)
@@ -190,3 +203,32 @@ def test_headroom_of_a_pump_that_never_fails_fails():
 @pytest.mark.parametrize("values", [[0.22, 0.34, 0.27], [0.34, 0.27, 0.22]])
 def test_worst_headroom_is_the_largest(values):
     assert cf.worst_headroom(values) == pytest.approx(0.34)
+
+
+# model charge and handover
+
+def test_model_charge_matches_the_fitted_curve():
+    helper = {"zone": ZONE, "charge_min": STEP, "current": CURRENT}
+    assert cf.helper_charge(SKEWS, helper) == pytest.approx(curve(SKEWS), abs=1e-3 * FC)
+    assert cf.helper_charge([ZONE[1] + 20 * PS], helper)[0] == pytest.approx(STEP[0] + CURRENT[0] * 20 * PS)
+    assert cf.helper_charge([ZONE[0] - 20 * PS], helper)[0] == pytest.approx(-STEP[1] - CURRENT[1] * 20 * PS)
+
+
+def test_handover_from_either_end_reaches_the_nearest_lock_point():
+    locks = cf.handover_locks((570 * PS, 885 * PS), 79 * PS, 319 * PS)
+    assert [lock for _, lock in locks] == pytest.approx([717 * PS, 1036 * PS])
+    assert cf.handover_margin((570 * PS, 885 * PS), locks) == pytest.approx(-151 * PS)
+
+
+def test_handover_inside_a_centred_zone_keeps_one_lock_point():
+    zone = (600 * PS, 840 * PS)
+    locks = cf.handover_locks(zone, 79 * PS, 319 * PS)
+    assert [lock for _, lock in locks] == pytest.approx([717 * PS, 717 * PS])
+    assert cf.handover_margin(zone, locks) == pytest.approx(117 * PS)
+
+
+@pytest.mark.parametrize("zone, period", [((885 * PS, 570 * PS), 319 * PS), ((570 * PS, 885 * PS), 0.0),
+                                          ((np.nan, 885 * PS), 319 * PS)])
+def test_handover_of_an_empty_zone_or_no_period_fails(zone, period):
+    with pytest.raises(cf.FitError):
+        cf.handover_locks(zone, 79 * PS, period)
