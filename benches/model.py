@@ -42,9 +42,6 @@ RING_STEP = 20e-12
 # run at ss stopped on a time step too small where pw0 falls as pw1 rises, so they ramp over 200 ps.
 CODE_EDGE = 200e-12
 
-# loop budget, Kpd*Kvco after trim in A/rad*Hz/V (210 uA/rad*MHz/V), for the log alone
-DESIGN_GAIN = 210.0
-
 # loop .ac
 AC_POINTS = 50
 AC_START, AC_STOP = 1e4, 1e8
@@ -441,11 +438,14 @@ def main():
     taps = ladder_taps(folder)
     code_amp = md.ladder_code(fit["v_amp"], taps)
     periods, widths, ring_cpu = ring_widths(folder, fref)
-    target = md.trim_target(code_amp)
+    code_vctrl = md.ladder_code(fit["vctrl"], taps)
+    kvco_entry = md.kvco_entry(fit["band"], code_vctrl)
+    target = md.trim_target(code_amp, kvco_entry)
     code, out_of_range = md.trim_code(widths, target)
     log(f"trim: peak detector {fit['v_amp']:.3f} V between taps {taps[code_amp]:.3f} and "
-        f"{taps[min(code_amp + 1, md.CODES - 1)]:.3f} V, amplitude code {code_amp}, target {target} "
-        f"(Tref/4096), code {code} at {widths[code]:.1f}" + (", beyond the codes' range" if out_of_range else ""))
+        f"{taps[min(code_amp + 1, md.CODES - 1)]:.3f} V, amplitude code {code_amp} (floor {md.AMP_FLOOR}), "
+        f"vctrl code {code_vctrl}, table Kvco {kvco_entry} MHz/V, target {target} (Tref/4096), code {code} at "
+        f"{widths[code]:.1f}" + (", beyond the codes' range" if out_of_range else ""))
 
     gain = detector_gain(folder, fit, code, fref)
 
@@ -464,7 +464,7 @@ def main():
         f"{expected_peaking:.3f} dB, phase margin {loopcalc.phase_margin_deg(**loop):.1f} deg")
     # the code whose gain lies nearest the loop budget, for the log
     scaled = gain["kpd"] * widths / widths[code] * fit["kvco"]
-    nearest = int(np.argmin(np.abs(scaled - DESIGN_GAIN)))
+    nearest = int(np.argmin(np.abs(scaled - md.DESIGN_GAIN)))
     other = dict(loop, kpd=gain["kpd"] * widths[nearest] / widths[code])
     log(f"for comparison, code {nearest} would give {loopcalc.bandwidth_hz(**other) / 1e6:.3f} MHz and "
         f"{loopcalc.peaking_db(**other):.3f} dB in the closed form, with Kpd scaled by ring width")
@@ -481,6 +481,7 @@ def main():
     sr.figure("kpd_ua_rad", gain["kpd"] * 1e6)
     sr.figure("pw_code", code, "{:d}")
     sr.figure("amp_code", code_amp, "{:d}")
+    sr.figure("amp_over_floor", code_amp - md.AMP_FLOOR, "{:d}")
     sr.figure("trim_out_of_range", int(out_of_range), "{:d}")
 
     fits = {"fref": fref, "band": fit["band"], "vctrl": fit["vctrl"], "f0": fit["f0"], "kvco": fit["kvco"],

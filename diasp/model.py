@@ -1,19 +1,79 @@
 """Block fits of the model bench, the gain trim's arithmetic and the closed loop's figures."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 from diasp import waveform
-
-# trim registers at reset (TNOM, TCONST and the Kvco table)
-TNOM = 256
-AMP_REF = 27
-KVCO_REF = 100
-KVCO_TABLE = 100
 
 # ring_div is the line's ring divided by 16, and W = 128 * n_ref / n_ring
 RING_DIVIDE = 16
 WIDTH_COUNT = 128
 CODES = 16
+BANDS = 16
+QUARTERS = 4
+
+# Kpd*Kvco the trim aims at, in uA/rad*MHz/V
+DESIGN_GAIN = 210.0
+
+TRIM_DEFAULTS = Path(__file__).resolve().parent.parent / "rtl" / "trim_defaults.svh"
+_SCALARS = {"tnom": ("TNOM_RESET", 16), "amp_ref": ("AMP_REF_RESET", 8), "kvco_ref": ("KVCO_REF_RESET", 8),
+            "amp_floor": ("AMP_FLOOR_RESET", 4)}
+
+
+def kvco_word(row):
+    """A table register from four Kvco bytes, the lowest vctrl quarter in the low byte."""
+    if len(row) != QUARTERS or not all(isinstance(v, (int, np.integer)) and 0 <= v <= 255 for v in row):
+        raise ValueError(f"a Kvco table row is four bytes, got {row!r}")
+    return sum(int(value) << (8 * quarter) for quarter, value in enumerate(row))
+
+
+def read_trim_defaults(path=TRIM_DEFAULTS):
+    """Reset values of the trim registers from the generated include file.
+
+    Returns tnom, amp_ref, kvco_ref, amp_floor and kvco_table (16 bands of four quarters)."""
+    text = Path(path).read_text()
+    values = {}
+    for key, (name, bits) in _SCALARS.items():
+        found = re.findall(rf"localparam logic \[{bits - 1}:0\] {name} = {bits}'d(\d+);", text)
+        if len(found) != 1:
+            raise ValueError(f"{path}: {name} is not given once as a {bits}-bit decimal")
+        values[key] = int(found[0])
+        if values[key] >= 1 << bits:
+            raise ValueError(f"{path}: {name} = {values[key]} does not fit {bits} bits")
+    block = re.findall(r"localparam logic \[511:0\] KVCO_TABLE_RESET = \{([^}]*)\};", text)
+    if len(block) != 1:
+        raise ValueError(f"{path}: KVCO_TABLE_RESET is not given once")
+    words = re.findall(r"^\s*32'h([0-9a-fA-F]{8})(,?)\s*//\s*band (\d+)\s*$", block[0], re.MULTILINE)
+    if [int(band) for _, _, band in words] != list(reversed(range(BANDS))):
+        raise ValueError(f"{path}: KVCO_TABLE_RESET must list bands 15 down to 0, one word a line")
+    if [comma for _, comma, _ in words] != [","] * (BANDS - 1) + [""]:
+        raise ValueError(f"{path}: KVCO_TABLE_RESET needs a comma after every word but the last")
+    words = [(word, band) for word, _, band in words]
+    table = [None] * BANDS
+    for word, band in words:
+        table[int(band)] = [(int(word, 16) >> (8 * quarter)) & 0xFF for quarter in range(QUARTERS)]
+    if any(entry == 0 for row in table for entry in row) or values["amp_ref"] == 0 or values["tnom"] == 0:
+        raise ValueError(f"{path}: a zero trim constant")
+    values["kvco_table"] = table
+    return values
+
+
+DEFAULTS = read_trim_defaults()
+TNOM = DEFAULTS["tnom"]
+AMP_REF = DEFAULTS["amp_ref"]
+KVCO_REF = DEFAULTS["kvco_ref"]
+AMP_FLOOR = DEFAULTS["amp_floor"]
+KVCO_TABLE = DEFAULTS["kvco_table"]
+
+
+def kvco_entry(band, vctrl_code, table=None):
+    """The table's Kvco for a band and the vctrl code level_comp read, as the register block picks it."""
+    table = KVCO_TABLE if table is None else table
+    if not (0 <= band < BANDS and 0 <= vctrl_code < CODES):
+        raise ValueError(f"band {band} and vctrl code {vctrl_code} must be four-bit codes")
+    return table[band][vctrl_code >> 2]
 
 
 def _positive(*values):
@@ -63,7 +123,7 @@ def ladder_code(v_amp, taps):
     return int(below[-1]) if below.size else 0
 
 
-def trim_target(amp_code, kvco=KVCO_TABLE, tnom=TNOM, amp_ref=AMP_REF, kvco_ref=KVCO_REF):
+def trim_target(amp_code, kvco, tnom=TNOM, amp_ref=AMP_REF, kvco_ref=KVCO_REF):
     """Target width in Tref/4096 units, T = Tnom*A0*Kvco0 // (A*K) saturating at 16 bits.
 
     A is the amplitude code's bin middle in half ladder units (2*code + 11)."""

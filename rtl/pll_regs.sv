@@ -190,14 +190,30 @@ module pll_regs (
       irq_range    <= 1'b1;
       vctrl_low    <= 4'd2;
       vctrl_high   <= 4'd13;
-      amp_floor    <= 4'd2;
       retry_limit  <= 2'd1;
       wdog         <= 8'd50;
-      tnom         <= 16'd256;
-      amp_ref      <= 8'd27;
+      // trim constants, written by benches/trim_constants.py
+      amp_floor    <= 4'd3;
+      tnom         <= 16'd156;
+      amp_ref      <= 8'd22;
       kvco_ref     <= 8'd100;
-      for (int index = 0; index < 16; index++)
-        kvco_table[index] <= 32'h6464_6464;
+      kvco_table[0] <= 32'h65757570;
+      kvco_table[1] <= 32'h6372736e;
+      kvco_table[2] <= 32'h6171706c;
+      kvco_table[3] <= 32'h5f6f6d6a;
+      kvco_table[4] <= 32'h5d6d6a67;
+      kvco_table[5] <= 32'h5b6a6766;
+      kvco_table[6] <= 32'h5a686564;
+      kvco_table[7] <= 32'h59666362;
+      kvco_table[8] <= 32'h5764605f;
+      kvco_table[9] <= 32'h55625d5d;
+      kvco_table[10] <= 32'h53605b5c;
+      kvco_table[11] <= 32'h525d595a;
+      kvco_table[12] <= 32'h505b5858;
+      kvco_table[13] <= 32'h50595556;
+      kvco_table[14] <= 32'h4e585454;
+      kvco_table[15] <= 32'h4d565253;
+      // end of trim constants
       lol_sticky   <= 1'b0;
       fail_sticky  <= 1'b0;
       fail_prev    <= 1'b0;

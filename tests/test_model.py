@@ -1,9 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from diasp import loopcalc
 from diasp import model as md
 
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 MHZ = 1e6
 LOOP = dict(kpd=2.1e-6, r=10e3, c1=70.9e-12, c2=3.5e-12, kvco=100 * MHZ)
 GRID = np.logspace(4, 8, 201)
@@ -66,17 +70,51 @@ def test_response_without_a_fall_or_garbled_fails():
 # trim arithmetic
 
 def test_trim_target_follows_the_register_arithmetic():
-    # amplitude code 8 is the reference amplitude, so the target is Tnom
-    assert md.trim_target(8) == 256
-    assert md.trim_target(0) == 256 * 27 * 100 // (11 * 100)
-    assert md.trim_target(15) == 256 * 27 * 100 // (41 * 100)
-    assert md.trim_target(8, kvco=50) == 512
-    assert md.trim_target(8, kvco=0) == 65535
-    assert md.trim_target(0, kvco=1, tnom=65535) == 65535
+    # amplitude code 8 is 27 half ladder units, so with A0 = 27 and Kvco0 = K the target is Tnom
+    constants = dict(tnom=256, amp_ref=27, kvco_ref=100)
+    assert md.trim_target(8, 100, **constants) == 256
+    assert md.trim_target(0, 100, **constants) == 256 * 27 * 100 // (11 * 100)
+    assert md.trim_target(15, 100, **constants) == 256 * 27 * 100 // (41 * 100)
+    assert md.trim_target(8, 50, **constants) == 512
+    assert md.trim_target(8, 0, **constants) == 65535
+    assert md.trim_target(0, 1, tnom=65535) == 65535
     with pytest.raises(ValueError):
-        md.trim_target(16)
+        md.trim_target(16, 100)
     with pytest.raises(ValueError):
-        md.trim_target(2.5)
+        md.trim_target(2.5, 100)
+
+
+def test_trim_defaults_read_from_the_generated_file():
+    values = md.read_trim_defaults(CASES / "trim_defaults.svh")
+    assert (values["tnom"], values["amp_ref"], values["kvco_ref"], values["amp_floor"]) == (300, 25, 100, 4)
+    assert values["kvco_table"][0] == [60, 70, 80, 90]
+    assert values["kvco_table"][15] == [75, 85, 95, 105]
+    assert md.kvco_entry(3, 0, values["kvco_table"]) == 63
+    assert md.kvco_entry(3, 7, values["kvco_table"]) == 73
+    assert md.kvco_entry(12, 15, values["kvco_table"]) == 102
+    with pytest.raises(ValueError):
+        md.kvco_entry(16, 0, values["kvco_table"])
+    # the word a row packs into, lowest quarter in the low byte
+    assert md.kvco_word([60, 70, 80, 90]) == 0x5A50463C
+    with pytest.raises(ValueError):
+        md.kvco_word([60, 70, 80, 256])
+
+
+@pytest.mark.parametrize("name", ["trim_defaults_short.svh", "trim_defaults_garbled.svh", "trim_defaults_comma.svh",
+                                  "no_such_file.svh"])
+def test_trim_defaults_fail_on_a_broken_file(name):
+    with pytest.raises((ValueError, OSError)):
+        md.read_trim_defaults(CASES / name)
+
+
+def test_the_model_uses_the_rtl_reset_values():
+    registers = (ROOT / "rtl" / "pll_regs.sv").read_text()
+    assert f"tnom         <= 16'd{md.TNOM};" in registers
+    assert f"amp_ref      <= 8'd{md.AMP_REF};" in registers
+    assert f"kvco_ref     <= 8'd{md.KVCO_REF};" in registers
+    assert f"amp_floor    <= 4'd{md.AMP_FLOOR};" in registers
+    for band, row in enumerate(md.KVCO_TABLE):
+        assert f"kvco_table[{band}] <= 32'h{md.kvco_word(row):08x};" in registers
 
 
 def test_trim_picks_the_nearest_width():

@@ -37,9 +37,29 @@ def reset_figure(folder, rtl=ROOT / "rtl"):
     return logic.unknown_outputs(logic.simulate(image, Path(folder) / "reset.log"))
 
 
-def unit_run(folder, case="all", rtl=ROOT / "rtl"):
+def neutral_trim(rtl):
+    """The unit bench's trim cases take the target for Tnom, so A0 and every Kvco entry must equal the
+    stub's amplitude code (27 half units) and Kvco0. This sets those reset values in a copy."""
+    path = Path(rtl) / "pll_regs.sv"
+    begin, end = "      // trim constants, written by benches/trim_constants.py\n", "      // end of trim constants\n"
+    text = path.read_text()
+    assert text.count(begin) == 1 and text.count(end) == 1
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    block = ("      amp_floor    <= 4'd2;\n      tnom         <= 16'd256;\n      amp_ref      <= 8'd27;\n"
+             "      kvco_ref     <= 8'd100;\n"
+             + "".join(f"      kvco_table[{band}] <= 32'h64646464;\n" for band in range(16)))
+    path.write_text(head + begin + block + end + tail)
+    return rtl
+
+
+def unit_run(folder, case="all", rtl=None):
     tool("iverilog")
     tool("vvp")
+    if rtl is None:
+        rtl = Path(folder) / "rtl"
+        shutil.copytree(ROOT / "rtl", rtl)
+    neutral_trim(rtl)
     image = logic.compile_test(UNIT, Path(folder) / "unit_test", rtl)
     text = logic.simulate_args(image, Path(folder) / "unit.log", [f"+case={case}"])
     checks = re.findall(r"^checks = (\d+)$", text, re.MULTILINE)
