@@ -7,9 +7,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import fll  # noqa: E402
+import phase_run  # noqa: E402
 import preset as pr  # noqa: E402
 import spicerun as sr  # noqa: E402
 from diasp import coldfit  # noqa: E402
+from diasp import coldstart  # noqa: E402
 from diasp import settle as st  # noqa: E402
 from diasp import spicelog  # noqa: E402
 from diasp import waveform as wf  # noqa: E402
@@ -31,6 +33,7 @@ CHARGE_LEAD = 1e-9
 # the fll bench's own step; at 20 ps the charge near the zone's edges moved by 4 to 13 fC
 HELPER_STEP = 10e-12
 CHECK_SPAN = 20e-12
+HANDOVER_CYCLES = 200
 
 # phase_comp staircase of held differences, one a reference cycle
 HOLD_STEPS = np.round(np.arange(-1.2, 1.2001, 0.04), 4)
@@ -355,3 +358,43 @@ def handover_check(params):
     log("handover: " + ", ".join(f"from {end * 1e12:.0f} ps to {lock * 1e12:.0f} ps" for end, lock in locks)
         + f" with the zone {zone[0] * 1e12:.0f} to {zone[1] * 1e12:.0f} ps, margin {margin * 1e12:.0f} ps")
     return margin
+
+
+def handover_run(params, folder, end):
+    """A cold start that hands over at one end of the dead zone, run on past lock.
+
+    The bank is moved so the helper closes from that end's side. Returns the skews at handover and
+    at lock, and the cycles of the HANDOVER_CYCLES after lock in which the helper would fire and in
+    which it delivers charge."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = N * params["fref"]
+    offset = coldfit.bank_offset(params["band_f0"], target, end)
+    run = {**params, "band_f0": [f + offset for f in params["band_f0"]], "stop": phase_run.COLD_START_STOP,
+           "stop_on": ()}
+    name = f"handover_{end}"
+    (folder / "apb_writes.hex").write_text(phase_run._writes_hex([]))
+    text = phase_run.deck(run, phase_run.build_library(), f"{name}.vcd")
+    if text.count(".endc") != 1:
+        raise sr.SpiceError("the phase-domain deck no longer has one control block")
+    text = text.replace(".endc", f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.dat v(charge) v(fll_en) "
+                                 "v(ref) v(skew)\n.endc")
+    log_text = sr.run(text, name, folder)
+    record = {key.removeprefix("d_"): changes
+              for key, changes in coldstart.read_vcd((folder / f"{name}.vcd").read_text()).items()}
+    if not coldstart.reads_follow_states(record):
+        raise sr.SpiceError(f"{name}: STATUS reads do not follow the sequencer")
+    lock = coldstart.lock_time(record)
+    handover = max(moment for moment, level in coldstart.signal(record, "fll_en") if level == 0 and moment < lock)
+
+    data = sr.read_wrdata(folder / f"{name}.dat")
+    t = data["time"]
+    fired, delivered = coldfit.helper_after(t, data["v(charge)"], data["v(fll_en)"], data["v(ref)"], lock,
+                                            HANDOVER_CYCLES)
+    skews = [float(np.interp(moment, t, data["v(skew)"])) for moment in (handover, lock)]
+    log(f"handover at the {end} end: bank moved {offset / 1e6:+.1f} MHz, skew {skews[0] * 1e12:.0f} ps at "
+        f"handover ({handover * 1e6:.2f} us) and {skews[1] * 1e12:.0f} ps at the lock read ({lock * 1e6:.2f} us), "
+        f"zone {params['fll']['zone'][0] * 1e12:.0f} to {params['fll']['zone'][1] * 1e12:.0f} ps; over "
+        f"{HANDOVER_CYCLES} cycles the helper would fire in {fired} and delivers in {delivered}")
+    return {"skew_handover": skews[0], "skew_lock": skews[1], "fired": fired, "delivered": delivered,
+            "cpu_s": cpu(log_text)}

@@ -263,3 +263,31 @@ def handover_margin(zone, locks):
     """Smallest distance from a lock skew to the zone's edges, negative when one lies outside."""
     low, high = zone
     return float(min(min(lock - low, high - lock) for _, lock in locks))
+
+
+def bank_offset(freqs, target, end):
+    """Shift of the whole bank that leaves the nearest code a quarter step slow ("high") or fast
+    ("low") of the target, so the helper closes from that side and hands over at that end."""
+    freqs = _finite(freqs, "frequencies", 2)
+    if end not in ("low", "high"):
+        raise FitError(f"end {end!r} is neither low nor high")
+    nearest = int(np.argmin(np.abs(freqs - target)))
+    step = float(np.mean(np.abs(np.diff(freqs))))
+    return target + (0.25 if end == "low" else -0.25) * step - freqs[nearest]
+
+
+def helper_after(t, charge, enable, ref, start, cycles):
+    """Cycles with helper charge over CYCLES reference cycles from START: (would fire, delivered).
+
+    The model's charge holds through the high half of ref, so each cycle is read in its middle."""
+    t, charge = wf._trace(t, charge)
+    _, enable = wf._trace(t, enable)
+    _, ref = wf._trace(t, ref)
+    rising = wf.crossings(t, ref, 0.5)
+    rising = rising[rising >= start]
+    if rising.size < cycles + 1:
+        raise FitError(f"{rising.size} reference cycles after the start, {cycles} needed")
+    middle = rising[:cycles] + 0.25 * np.diff(rising[:cycles + 1])
+    fired = np.abs(np.interp(middle, t, charge)) > 0
+    delivered = fired & (np.interp(middle, t, enable) > 0.5)
+    return int(fired.sum()), int(delivered.sum())

@@ -232,3 +232,34 @@ def test_handover_inside_a_centred_zone_keeps_one_lock_point():
 def test_handover_of_an_empty_zone_or_no_period_fails(zone, period):
     with pytest.raises(cf.FitError):
         cf.handover_locks(zone, 79 * PS, period)
+
+
+@pytest.mark.parametrize("end, sign", [("low", 1), ("high", -1)])
+def test_bank_offset_puts_the_target_a_quarter_step_from_the_nearest_code(end, sign):
+    freqs = 3.2e9 - 40e6 * (np.arange(16) - 8)
+    shifted = freqs + cf.bank_offset(freqs, 3.21e9, end)
+    nearest = int(np.argmin(np.abs(shifted - 3.21e9)))
+    assert shifted[nearest] - 3.21e9 == pytest.approx(sign * 10e6)
+
+
+def test_bank_offset_needs_a_named_end():
+    with pytest.raises(cf.FitError):
+        cf.bank_offset([3.2e9, 3.16e9], 3.18e9, "middle")
+
+
+def test_helper_after_counts_firing_and_delivered_cycles():
+    tref = 10e-9
+    t = np.arange(0, 30 * tref, 0.05e-9)
+    ref = ((t % tref) < tref / 2).astype(float)
+    cycle = np.floor(t / tref)
+    charge = np.where(np.isin(cycle, [12, 13, 20]) & (ref > 0), 5.0, 0.0)
+    enable = np.where(cycle < 13, 1.0, 0.0)
+    assert cf.helper_after(t, charge, enable, ref, 10.5 * tref, 15) == (3, 1)
+    assert cf.helper_after(t, charge, enable, ref, 20.5 * tref, 5) == (0, 0)
+
+
+def test_helper_after_a_short_record_fails():
+    t = np.arange(0, 100e-9, 0.05e-9)
+    ref = ((t % 10e-9) < 5e-9).astype(float)
+    with pytest.raises(cf.FitError):
+        cf.helper_after(t, np.zeros_like(t), np.zeros_like(t), ref, 0.0, 200)
