@@ -325,6 +325,8 @@ def helper_check(folder, helper):
     """The model's helper charge against fll_pfd and fll_pump at 20 ps either side of each zone edge.
 
     Returns the skews, the charges of both and the CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     supply = sr.vdd()
     low, high = helper["zone"]
     targets = [low - CHECK_SPAN, low + CHECK_SPAN, high - CHECK_SPAN, high + CHECK_SPAN]
@@ -360,19 +362,19 @@ def handover_check(params):
     return margin
 
 
-def handover_run(params, folder, end):
-    """A cold start that hands over at one end of the dead zone, run on past lock.
+def handover_run(params, folder, side):
+    """A cold start run on past lock, with the bank moved a quarter step "slow" or "fast" of the target.
 
-    The bank is moved so the helper closes from that end's side. Returns the skews at handover and
-    at lock, and the cycles of the HANDOVER_CYCLES after lock in which the helper would fire and in
-    which it delivers charge."""
+    Where the helper hands over is left to the loop, so the skew at handover is reported with the skew at
+    the lock read and the cycles of the HANDOVER_CYCLES after lock in which the helper would fire and in
+    which it delivers charge. The zone's ends are covered by handover_check."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = N * params["fref"]
-    offset = coldfit.bank_offset(params["band_f0"], target, end)
+    offset = coldfit.bank_offset(params["band_f0"], target, side)
     run = {**params, "band_f0": [f + offset for f in params["band_f0"]], "stop": phase_run.COLD_START_STOP,
            "stop_on": ()}
-    name = f"handover_{end}"
+    name = f"handover_{side}"
     (folder / "apb_writes.hex").write_text(phase_run._writes_hex([]))
     text = phase_run.deck(run, phase_run.build_library(), f"{name}.vcd")
     if text.count(".endc") != 1:
@@ -392,7 +394,7 @@ def handover_run(params, folder, end):
     fired, delivered = coldfit.helper_after(t, data["v(charge)"], data["v(fll_en)"], data["v(ref)"], lock,
                                             HANDOVER_CYCLES)
     skews = [float(np.interp(moment, t, data["v(skew)"])) for moment in (handover, lock)]
-    log(f"handover at the {end} end: bank moved {offset / 1e6:+.1f} MHz, skew {skews[0] * 1e12:.0f} ps at "
+    log(f"handover from a {side} bank ({offset / 1e6:+.1f} MHz): skew {skews[0] * 1e12:.0f} ps at "
         f"handover ({handover * 1e6:.2f} us) and {skews[1] * 1e12:.0f} ps at the lock read ({lock * 1e6:.2f} us), "
         f"zone {params['fll']['zone'][0] * 1e12:.0f} to {params['fll']['zone'][1] * 1e12:.0f} ps; over "
         f"{HANDOVER_CYCLES} cycles the helper would fire in {fired} and delivers in {delivered}")

@@ -265,15 +265,14 @@ def handover_margin(zone, locks):
     return float(min(min(lock - low, high - lock) for _, lock in locks))
 
 
-def bank_offset(freqs, target, end):
-    """Shift of the whole bank that leaves the nearest code a quarter step slow ("high") or fast
-    ("low") of the target, so the helper closes from that side and hands over at that end."""
+def bank_offset(freqs, target, side):
+    """Shift of the whole bank that leaves the nearest code a quarter step "slow" or "fast" of the target."""
     freqs = _finite(freqs, "frequencies", 2)
-    if end not in ("low", "high"):
-        raise FitError(f"end {end!r} is neither low nor high")
+    if side not in ("slow", "fast"):
+        raise FitError(f"side {side!r} is neither slow nor fast")
     nearest = int(np.argmin(np.abs(freqs - target)))
     step = float(np.mean(np.abs(np.diff(freqs))))
-    return target + (0.25 if end == "low" else -0.25) * step - freqs[nearest]
+    return target + (0.25 if side == "fast" else -0.25) * step - freqs[nearest]
 
 
 def helper_after(t, charge, enable, ref, start, cycles):

@@ -234,17 +234,17 @@ def test_handover_of_an_empty_zone_or_no_period_fails(zone, period):
         cf.handover_locks(zone, 79 * PS, period)
 
 
-@pytest.mark.parametrize("end, sign", [("low", 1), ("high", -1)])
-def test_bank_offset_puts_the_target_a_quarter_step_from_the_nearest_code(end, sign):
+@pytest.mark.parametrize("side, sign", [("fast", 1), ("slow", -1)])
+def test_bank_offset_puts_the_target_a_quarter_step_from_the_nearest_code(side, sign):
     freqs = 3.2e9 - 40e6 * (np.arange(16) - 8)
-    shifted = freqs + cf.bank_offset(freqs, 3.21e9, end)
+    shifted = freqs + cf.bank_offset(freqs, 3.21e9, side)
     nearest = int(np.argmin(np.abs(shifted - 3.21e9)))
     assert shifted[nearest] - 3.21e9 == pytest.approx(sign * 10e6)
 
 
-def test_bank_offset_needs_a_named_end():
+def test_bank_offset_needs_a_named_side():
     with pytest.raises(cf.FitError):
-        cf.bank_offset([3.2e9, 3.16e9], 3.18e9, "middle")
+        cf.bank_offset([3.2e9, 3.16e9], 3.18e9, "high")
 
 
 def test_helper_after_counts_firing_and_delivered_cycles():
