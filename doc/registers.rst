@@ -146,8 +146,8 @@ The target width is
 
 in units of Tref/4096 (2.44 ps at 100 MHz). A is the amplitude code as 2·code + 11, the middle of
 its comparator bin in half ladder steps from ground (about 35 mV each at 1.8 V). K is the KVCO
-entry of the locked band for the quarter of the vctrl range that holds the vctrl code. With the
-reset values, an amplitude code of 8 and a table entry of 100, T equals Tnom.
+entry of the locked band for the quarter of the vctrl range that holds the vctrl code. T equals
+Tnom when A equals A0 and K equals Kvco0.
 
 Each width is timed by reciprocal counting. ring_div is divided by 2 into a toggle that changes
 every two ring_div periods. The reference cycles between two observed toggle edges at least 36
@@ -207,24 +207,87 @@ values are the values read once the first copy has arrived. The configuration re
      - LOCKCFG
      - [3:0] lowest accepted vctrl code, [7:4] highest accepted vctrl code, [11:8] amplitude
        floor code, [13:12] band retries allowed, [23:16] WDOG stall limit in pclk cycles
-     - 0x0032_12D2
+     - 0x0032_13D2
      - read/write
    * - 0x18
      - TNOM
      - [15:0] Tnom in Tref/4096
-     - 0x0000_0100
+     - 0x0000_009C
      - read/write
    * - 0x1C
      - TCONST
      - [7:0] A0, [15:8] Kvco0 in MHz/V
-     - 0x0000_641B
+     - 0x0000_6416
      - read/write
    * - 0x40 + 4·b
      - KVCO\ *b*
      - Kvco of band *b* in MHz/V for vctrl codes 0 to 3 [7:0], 4 to 7 [15:8], 8 to 11 [23:16] and
        12 to 15 [31:24]
-     - 0x6464_6464
+     - per band, below
      - read/write
+
+The reset values of TNOM, TCONST, the amplitude floor and the KVCO table are the design's trim
+constants. benches/trim_constants.py measures them at tt on the oscillator leaves and the sampler
+in the loop's own surroundings and writes them into the register block. Kvco0 is 100, so every
+table entry is in MHz/V. A0 is the tt lock amplitude in half ladder steps, Tnom gives a trimmed
+Kpd·Kvco of 210 µA/rad·MHz/V at tt, and the floor sits three amplitude codes under the tt lock
+amplitude.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 40
+
+   * - Band
+     - KVCO reset
+     - Kvco for vctrl codes 0-3, 4-7, 8-11, 12-15 (MHz/V)
+   * - 0
+     - 0x6575_7570
+     - 112, 117, 117, 101
+   * - 1
+     - 0x6372_736E
+     - 110, 115, 114, 99
+   * - 2
+     - 0x6171_706C
+     - 108, 112, 113, 97
+   * - 3
+     - 0x5F6F_6D6A
+     - 106, 109, 111, 95
+   * - 4
+     - 0x5D6D_6A67
+     - 103, 106, 109, 93
+   * - 5
+     - 0x5B6A_6766
+     - 102, 103, 106, 91
+   * - 6
+     - 0x5A68_6564
+     - 100, 101, 104, 90
+   * - 7
+     - 0x5966_6362
+     - 98, 99, 102, 89
+   * - 8
+     - 0x5764_605F
+     - 95, 96, 100, 87
+   * - 9
+     - 0x5562_5D5D
+     - 93, 93, 98, 85
+   * - 10
+     - 0x5360_5B5C
+     - 92, 91, 96, 83
+   * - 11
+     - 0x525D_595A
+     - 90, 89, 93, 82
+   * - 12
+     - 0x505B_5858
+     - 88, 88, 91, 80
+   * - 13
+     - 0x5059_5556
+     - 86, 85, 89, 80
+   * - 14
+     - 0x4E58_5454
+     - 84, 84, 88, 78
+   * - 15
+     - 0x4D56_5253
+     - 83, 82, 86, 77
 
 irq is high while lol, cal_fail or trim-range is set with its enable. The lol output is the
 STATUS lol bit. PREADY is always high and PSLVERR always low.
