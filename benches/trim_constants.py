@@ -131,11 +131,11 @@ def main():
     if code != FIRST_CODE:
         kpd, more = gain_at(folder, fit, code)
         cpu += more
-    width = md.DESIGN_GAIN / (kpd / widths[code] * fit["kvco"])
+    width = md.design_width(kpd, widths[code], fit["kvco"])
 
     # A0 is the tt amplitude in half ladder units, and Tnom gives that width through the trim's arithmetic
-    amp_ref = int(round(2 * fit["v_amp"] / unit))
-    tnom = int(round(width * (2 * amp_code + 11) * kvco / (amp_ref * KVCO_REF)))
+    amp_ref = md.amplitude_reference(fit["v_amp"], unit)
+    tnom = md.nominal_width(width, amp_code, kvco, amp_ref, KVCO_REF)
     amp_floor = max(amp_code - FLOOR_CODES, 1)
     defaults = {"tnom": tnom, "amp_ref": amp_ref, "kvco_ref": KVCO_REF, "amp_floor": amp_floor, "kvco_table": table}
     check = md.trim_target(amp_code, kvco, tnom=tnom, amp_ref=amp_ref, kvco_ref=KVCO_REF)

@@ -138,6 +138,26 @@ def trim_target(amp_code, kvco, tnom=TNOM, amp_ref=AMP_REF, kvco_ref=KVCO_REF):
     return min(65535, tnom * amp_ref * kvco_ref // denominator)
 
 
+def design_width(kpd, width, kvco, gain=DESIGN_GAIN):
+    """Width in Tref/4096 that gives Kpd*Kvco = gain (A/rad*Hz/V), from Kpd measured at WIDTH units."""
+    _positive(kpd, width, kvco, gain)
+    return gain / (kpd / width * kvco)
+
+
+def amplitude_reference(v_amp, unit):
+    """A0: the peak detector's output in half ladder steps from ground."""
+    _positive(v_amp, unit)
+    return int(round(2 * v_amp / unit))
+
+
+def nominal_width(width, amp_code, kvco, amp_ref, kvco_ref):
+    """Tnom that makes the trim's target WIDTH at this amplitude code and table entry."""
+    _positive(width, kvco, amp_ref, kvco_ref)
+    if not 0 <= amp_code < CODES:
+        raise ValueError(f"amplitude code {amp_code} is not four bits")
+    return int(round(width * (2 * amp_code + 11) * kvco / (amp_ref * kvco_ref)))
+
+
 def trim_code(widths, target):
     """The code whose width is nearest the target, and whether the target lies over half a step outside."""
     widths = _vector(widths, "code widths", 2)

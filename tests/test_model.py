@@ -84,6 +84,27 @@ def test_trim_target_follows_the_register_arithmetic():
         md.trim_target(2.5, 100)
 
 
+def test_trim_constants_give_the_design_gain():
+    # Kpd 2.1 uA/rad at 150 units and 100 MHz/V is the design gain, so half the Kpd needs twice the width
+    assert md.design_width(2.1e-6, 150, 100e6) == pytest.approx(150)
+    assert md.design_width(1.05e-6, 150, 100e6) == pytest.approx(300)
+    assert md.design_width(2.1e-6, 150, 50e6) == pytest.approx(300)
+    # 0.8 V on 73 mV steps is 21.9 half steps
+    assert md.amplitude_reference(0.8, 0.073) == 22
+    assert md.amplitude_reference(0.4, 0.073) == 11
+    # code 6 is 23 half steps: Tnom = 150 * 23 * 99 / (22 * 100), and the trim gives the width back
+    tnom = md.nominal_width(150, 6, 99, 22, 100)
+    assert tnom == 155
+    assert md.trim_target(6, 99, tnom=tnom, amp_ref=22, kvco_ref=100) == 149
+    assert md.nominal_width(150, 6, 99, 22, 100) != md.nominal_width(150, 6, 22, 99, 100)
+    with pytest.raises(ValueError):
+        md.design_width(float("nan"), 150, 100e6)
+    with pytest.raises(ValueError):
+        md.amplitude_reference(-0.1, 0.073)
+    with pytest.raises(ValueError):
+        md.nominal_width(150, 16, 99, 22, 100)
+
+
 def test_trim_defaults_read_from_the_generated_file():
     values = md.read_trim_defaults(CASES / "trim_defaults.svh")
     assert (values["tnom"], values["amp_ref"], values["kvco_ref"], values["amp_floor"]) == (300, 25, 100, 4)
