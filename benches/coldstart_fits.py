@@ -400,3 +400,16 @@ def handover_run(params, folder, side):
         f"{HANDOVER_CYCLES} cycles the helper would fire in {fired} and delivers in {delivered}")
     return {"skew_handover": skews[0], "skew_lock": skews[1], "fired": fired, "delivered": delivered,
             "cpu_s": cpu(log_text)}
+
+
+def review_checks(folder, params):
+    """The helper check at the zone edges, the handover lock points and a handover run from either
+    side of the target. Returns the figures and the CPU seconds."""
+    folder = Path(folder)
+    check = helper_check(folder / "helper_check", params["fll"])
+    runs = [handover_run(params, folder / "handover", side) for side in ("slow", "fast")]
+    figures = {"helper_check_fc": float(np.max(np.abs(check["measured"] - check["model"]))) * 1e15,
+               "handover_margin_ps": handover_check(params) * 1e12,
+               "handover_fired": max(run["fired"] for run in runs),
+               "handover_delivered": max(run["delivered"] for run in runs)}
+    return figures, check["cpu_s"] + sum(run["cpu_s"] for run in runs)
