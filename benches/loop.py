@@ -14,6 +14,7 @@ import spicerun as sr  # noqa: E402
 from sampler import switch_threshold  # noqa: E402
 from settle import sampling_gate  # noqa: E402
 from diasp import waveform as wf  # noqa: E402
+from diasp import settle as st  # noqa: E402
 from diasp import spicelog  # noqa: E402
 
 LEAVES = ["coil", "vco_core", "vco_varactor", "vco_bank", "ref_buffer", "sspd", "ss_pump", "pulse_gen",
@@ -37,12 +38,17 @@ DRIFT_CYCLES = 4
 # The whole PLL's operating point with the pump on can fail to converge at ff, so the pump-off run's
 # operating point seeds the later decks as nodesets.
 SEED = "operating_point.ic"
-# The middle code gives about the design's Kpd*Kvco of 210 uA/rad*MHz/V at every corner (pump bench at
-# code 8: 2.07, 2.24 and 1.91 uA per volt held at tt, ss and ff). The trim's own choice is not computed here yet.
-PW_CODE = 8
 THR_CODE = 8
+# pw_trim holds its preset code until the trim runs, so the pump-off run uses it
+PRESET_CODE = 8
 TEN = 10
-STEPS_PER_CYCLE = 100
+STEPS_PER_CYCLE = 50
+# The two starts go on from the probe's whole state (ngspice snapshot), saved before the earliest first
+# reference edge (STARTUP less half an oscillator period) and after the hold on vctrl has let go. The
+# snapshot keeps the analysis, so the probe's analysis runs up to the end of the longest branch.
+RESTART = STARTUP - 0.5e-9
+SNAPSHOT = "startup.snap"
+BRANCH_STOP = STARTUP + TVCO / 2 + (PRECHARGE + TEN + 0.7) * TREF
 
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,12 +63,11 @@ def bits(code, width=4):
     return [(code >> k) & 1 for k in range(width)]
 
 
-def deck(folder, title, *, band, t_stop, ref_delay, vctrl_ic, gate, ss_en=1, save="full", seed=None,
-         write_seed=None):
-    """One run of the whole PLL with vctrl on the filter from vctrl_ic."""
+def netlist(folder, title, *, band, pw_code, ref_delay, vctrl_ic, ss_en=1, seed=None):
+    """The whole PLL with vctrl on the filter from vctrl_ic, and no analysis."""
     vdd = sr.vdd()
     codes = {f"band{k}": b for k, b in enumerate(bits(band))}
-    codes.update({f"pw{k}": b for k, b in enumerate(bits(PW_CODE))})
+    codes.update({f"pw{k}": b for k, b in enumerate(bits(pw_code))})
     codes.update({f"thr{k}": b for k, b in enumerate(bits(THR_CODE))})
     codes.update(en=1, preset=0, fll_en=0, ss_en=ss_en, cal=0, sel=0)
     lines = [f"* {title}", sr.includes(LEAVES, folder, levels=LEVELS)]
@@ -71,8 +76,8 @@ def deck(folder, title, *, band, t_stop, ref_delay, vctrl_ic, gate, ss_en=1, sav
     lines += [
         # rshunt and the tail nodeset only help the operating point, which fails at ff without them. 10 Mohm
         # a node draws under 0.1 uA from vctrl; the pump-off frequency run has the same shunts, so the preset
-        # takes their pull out.
-        ".option method=trap rshunt=1e7",
+        # takes their pull out. KLU gives the same waveforms as the default solver in three quarters of the time.
+        ".option method=trap rshunt=1e7 klu",
         f"Vdd vdd 0 {vdd}",
         "* reference from 50 ohm, 300 ps edges, 1 pF of pad and wire",
         f"Vref refsrc 0 PULSE(0 {vdd} {ref_delay:.6g} {rise:.4g} {rise:.4g} {TREF / 2 - rise:.6g} {TREF:.6g})",
@@ -108,18 +113,46 @@ def deck(folder, title, *, band, t_stop, ref_delay, vctrl_ic, gate, ss_en=1, sav
         f"Vholdp hold_p 0 PULSE(0 {vdd} {release:.6g} 1n 1n 1 2)",
         "XMHN vctrl hold_n hold_tap 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "XMHP vctrl hold_p hold_tap vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        logic_load(),
     ]
-    probes = ["v(xpll.vco_p)", "v(xpll.vco_n)", f"v({gate})", "v(vctrl)", "v(div)"]
+    return lines
+
+
+def probes(gate, save):
+    names = ["v(xpll.vco_p)", "v(xpll.vco_n)", f"v({gate})", "v(vctrl)", "v(div)"]
     if save == "full":
-        probes += ["v(outp)", "v(outn)", "i(Vdd)"]
+        names += ["v(outp)", "v(outn)", "i(Vdd)"]
+    return names
+
+
+def deck(folder, title, *, t_stop, gate, save="full", write_seed=None, snapshot=None, **circuit):
+    """One run of the whole PLL. With SNAPSHOT the run pauses at RESTART to save its whole state there,
+    and its analysis lasts up to the end of the longest branch, though this run stops at T_STOP."""
     tmax = TVCO / STEPS_PER_CYCLE
-    lines += [logic_load(), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    saved = probes(gate, save)
+    lines = netlist(folder, title, **circuit)
+    lines += [".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     if write_seed is not None:
         # the first 2 ps give the operating point, which seeds the later decks
         lines += ["tran 1p 2p", f"wrnodev {write_seed}"]
-    lines += [f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
-              f"wrdata {title}.dat " + " ".join(probes), sr.stats_lines(), ".endc", ".end", ""]
+    if snapshot is None:
+        lines.append(f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}")
+    else:
+        lines += [f"stop when time > {RESTART:.6g}", f"tran {tmax:.4g} {BRANCH_STOP:.6g} 0 {tmax:.4g}",
+                  sr.stats_lines().strip(), f"snsave {snapshot}", "delete all", f"stop when time > {t_stop:.6g}",
+                  "resume"]
+    lines += [f"wrdata {title}.dat " + " ".join(saved), sr.stats_lines(), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def branch(folder, title, *, gate, snapshot, **circuit):
+    """The circuit file and the script that load SNAPSHOT into it and run on to BRANCH_STOP."""
+    saved = probes(gate, "full")
+    circuit_text = "\n".join(netlist(folder, title, **circuit) + [".save " + " ".join(saved), ".end", ""])
+    script = ["*ng_script", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              f"snload {title}.cir {snapshot}", "resume", f"wrdata {title}.dat " + " ".join(saved),
+              sr.stats_lines().strip(), "quit", ".endc", ""]
+    return circuit_text, "\n".join(script)
 
 
 def seed_nodesets(path):
@@ -140,11 +173,24 @@ Cwire in 0 15f
 .ends logic_load"""
 
 
-def simulate(folder, name, **kwargs):
-    text = sr.run(deck(folder, name, **kwargs), name, folder)
+def read_run(folder, name, text, since=0.0):
+    """The saved waveforms of a run, with its own CPU seconds (ngspice counts on from a loaded snapshot)."""
     data = sr.read_wrdata(folder / f"{name}.dat")
-    data["cpu_s"] = spicelog.cpu_seconds(text)
+    data["cpu_s"] = spicelog.cpu_seconds(text) - since
+    data["log"] = text
+    span = (data["time"][-1] - data["time"][0]) / TREF
+    log(f"{name}: {data['cpu_s'] / span:.1f} CPU s a reference cycle over {span:.2f} cycles")
     return data
+
+
+def simulate(folder, name, **kwargs):
+    return read_run(folder, name, sr.run(deck(folder, name, **kwargs), name, folder))
+
+
+def simulate_branch(folder, name, since, **kwargs):
+    circuit, script = branch(folder, name, **kwargs)
+    (folder / f"{name}.cir").write_text(circuit)
+    return read_run(folder, name, sr.run(script, name, folder, interactive=True), since)
 
 
 def tank(data):
@@ -176,28 +222,30 @@ def start_delay(first, measured, start=START_ERROR):
 
 def frequency_run(folder, band, v0, threshold, gate):
     """The whole PLL with the sampling pump off: the oscillator's offset from N*fref with the sampler's load."""
-    data = simulate(folder, "frequency", band=band, vctrl_ic=v0, t_stop=STARTUP + (PRECHARGE + DRIFT_CYCLES + 0.5) * TREF,
-                    ref_delay=STARTUP, gate=gate, ss_en=0, save="tank", write_seed=folder / SEED)
+    data = simulate(folder, "frequency", band=band, pw_code=PRESET_CODE, vctrl_ic=v0,
+                    t_stop=STARTUP + (PRECHARGE + DRIFT_CYCLES + 0.5) * TREF, ref_delay=STARTUP, gate=gate,
+                    ss_en=0, save="tank", write_seed=folder / SEED)
     _, errors = errors_at(data, threshold, gate, after=STARTUP + (PRECHARGE - 0.5) * TREF)
     return wf.frequency_offset(errors, TREF, N * FREF), data["cpu_s"]
 
 
-def probe_run(folder, band, v0, threshold, gate):
-    """Up to the first sampling instant, exactly as the real run: that instant's phase error."""
+def probe_run(folder, band, pw_code, v0, threshold, gate):
+    """Up to the first timed sampling instant, exactly as the real run: that instant's phase error. The run
+    saves its state before the first reference edge, from which both starts go on."""
     first = STARTUP
-    data = simulate(folder, "probe", band=band, vctrl_ic=v0, t_stop=first + (PRECHARGE + 0.5) * TREF,
-                    ref_delay=first, gate=gate, save="tank", seed=folder / SEED)
+    data = simulate(folder, "probe", band=band, pw_code=pw_code, vctrl_ic=v0, t_stop=first + (PRECHARGE + 0.5) * TREF,
+                    ref_delay=first, gate=gate, save="tank", seed=folder / SEED, snapshot=folder / SNAPSHOT)
     _, errors = errors_at(data, threshold, gate, after=first + (PRECHARGE - 0.5) * TREF)
-    cycles = data["time"][-1] / TREF
-    return first, errors[0], data["cpu_s"] / cycles
+    paused = spicelog.analysis_times(data["log"])[0]
+    return first, errors[0], paused, data["cpu_s"]
 
 
-def locked_run(folder, name, band, v0, threshold, gate, cycles, probe, start):
+def locked_run(folder, name, band, pw_code, v0, threshold, gate, cycles, probe, start):
     """From the preset with START of phase, CYCLES reference cycles."""
-    first, measured, _ = probe
+    first, measured, paused, _ = probe
     delay = start_delay(first, measured, start)
-    data = simulate(folder, name, band=band, vctrl_ic=v0, t_stop=delay + (PRECHARGE + cycles + 0.7) * TREF,
-                    ref_delay=delay, gate=gate, seed=folder / SEED)
+    data = simulate_branch(folder, name, paused, band=band, pw_code=pw_code, vctrl_ic=v0, ref_delay=delay, gate=gate,
+                           seed=folder / SEED, snapshot=folder / SNAPSHOT)
     instants, errors = errors_at(data, threshold, gate, after=delay + (PRECHARGE - 0.5) * TREF)
     if len(errors) < cycles + 1:
         raise sr.SpiceError(f"{name}: only {len(errors)} sampling instants for {cycles} cycles")
@@ -235,10 +283,11 @@ def main():
         raise SystemExit(f"unknown LOOP_CASE {CASE}")
     folder = sr.workdir("loop" if CASE == "nominal" else f"loop_{CASE}")
     started = time.time()
-    log(f"corner {sr.corner()}, fref {FREF / 1e6:.3f} MHz, case {CASE}, pw code {PW_CODE}")
+    log(f"corner {sr.corner()}, fref {FREF / 1e6:.3f} MHz, case {CASE}")
 
     result = pr.preset(folder, FREF)
     band, v0, f0, vcm = result["band"], result["vctrl"], result["f0"], result["vcm"]
+    cost = {"preset": result["cpu_s"]}
     if CASE == "vctrl_offset":
         v0 += 0.005
         log("case vctrl_offset: the loop starts 5 mV above the refined preset")
@@ -249,21 +298,25 @@ def main():
 
     # The sampler's load moves the tank with the reference's phase, which the leaves alone cannot show,
     # so the oscillator's offset in the PLL is read with the pump off and vctrl moved by Kvco.
-    offset, cpu = frequency_run(folder, band, v0, threshold, gate)
+    offset, cost["frequency"] = frequency_run(folder, band, v0, threshold, gate)
     v0 -= offset / result["kvco"]
     log(f"with the sampler clocked in lock the oscillator sits {offset / 1e3:+.0f} kHz off, so vctrl moves to "
-        f"{v0:.5f} V ({cpu:.0f} CPU s)")
+        f"{v0:.5f} V")
+
+    trim = pr.trim(folder, result, FREF)
+    pw_code = trim["pw_code"]
+    cost["ring"] = trim["cpu_s"]
 
     # one probe serves both starts: it fixes the error at the first sampling instant
-    probe = probe_run(folder, band, v0, threshold, gate)
-    per_cycle = probe[2]
-    log(f"whole transistor deck: {per_cycle:.1f} CPU s per reference cycle")
+    probe = probe_run(folder, band, pw_code, v0, threshold, gate)
+    cost["probe"] = probe[3]
 
-    cpu = 0.0
+    per_cycle = []
     for start, name in ((START_ERROR, "plus"), (-START_ERROR, "minus")):
-        data, instants, errors = locked_run(folder, f"ten_{name}", band, v0, threshold, gate, TEN, probe=probe,
-                                            start=start)
-        cpu += data["cpu_s"]
+        data, instants, errors = locked_run(folder, f"ten_{name}", band, pw_code, v0, threshold, gate, TEN,
+                                            probe=probe, start=start)
+        cost[f"ten_{name}"] = data["cpu_s"]
+        per_cycle.append(data["cpu_s"] * TREF / (data["time"][-1] - data["time"][0]))
         counts, div_counts, ratio, power = ten_cycle_figures(data, instants, errors)
         log(f"start {start * 1e12:+.0f} ps: error ratio {ratio:.3f}, power {power * 1e3:.2f} mW")
         for out in ("tank", "outp", "outn"):
@@ -276,8 +329,13 @@ def main():
         sr.figure(f"start_error_{name}_ps", errors[0] * 1e12)
 
     sr.figure("preset_offset_khz", (f0 - N * FREF) / 1e3)
-    sr.figure("cpu_s_per_ref_cycle", per_cycle)
-    log(f"ten-cycle runs {cpu:.0f} CPU s; loop bench wall time {time.time() - started:.0f} s")
+    sr.figure("pw_code", pw_code)
+    sr.figure("trim_target", trim["target"])
+    sr.figure("amp_code", trim["amp_code"])
+    sr.figure("cpu_s_per_ref_cycle", max(per_cycle))
+    sr.figure("cpu_s_total", sum(cost.values()))
+    log("CPU s: " + ", ".join(f"{name} {value:.0f}" for name, value in cost.items())
+        + f"; wall time {time.time() - started:.0f} s")
 
 
 if __name__ == "__main__":

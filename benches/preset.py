@@ -9,6 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicerun as sr  # noqa: E402
 from diasp import settle as st  # noqa: E402
+from diasp import spicelog  # noqa: E402
+from diasp import tuning  # noqa: E402
 from diasp import waveform as wf  # noqa: E402
 
 CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias", "div_cml2", "cml2cmos",
@@ -36,6 +38,12 @@ WINDOW = 20e-9
 MAX_RUNS = 10
 # 300 ps from 10 to 90 %, the reference source of every bench
 REF_EDGE = 0.3e-9 / 0.8
+
+# Ring widths: the pw code stepped every RING_SLOT with cal high, the ring timed at the divider's input
+RING_START = 2e-9
+RING_SLOT = 20e-9
+RING_NODE = "xpulse.ring0"
+RING_DIVIDE = 16
 
 
 def log(text):
@@ -68,7 +76,7 @@ def deck(folder, title, band, levels, fref):
     bits = "".join(f"Vband{k} band{k} 0 {vdd * ((band >> k) & 1)}\n" for k in range(4))
     text = f"""* {title}: oscillator leaves at band {band}, vctrl forced
 {sr.includes(CELLS, folder, levels=LEVELS)}
-.option method=trap
+.option method=trap klu
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 {bits}Vvctrl vctrl 0 PWL({pwl})
@@ -122,7 +130,7 @@ option numdgt=12
 tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}
 {sr.stats_lines()}let vdiff = v(vco_p) - v(vco_n)
 let vcm = 0.5 * (v(vco_p) + v(vco_n))
-wrdata {title}.dat vdiff vcm v(div) i(Vvctrl)
+wrdata {title}.dat vdiff vcm v(div) i(Vvctrl) v(amp)
 .endc
 .end
 """
@@ -192,6 +200,7 @@ def preset(folder, fref):
     shape = st.tank_shape(data["time"], data["vdiff"], data["vcm"], *window)
     result = {"band": band, "vctrl": v, "f0": f0, "kvco": kvco, "c_wells": c_wells, "runs": runs,
               "amplitude": shape["amplitude"], "vcm": shape["vcm"],
+              "peak_level": tuning.window_mean(data["time"], data["v(amp)"], *window),
               "div_latency": st.divider_latency(data["time"], data["vdiff"], data["v(div)"], sr.vdd(), *window),
               "cpu_s": sum(r["cpu_s"] for r in runs), "steps": sum(r["steps"] for r in runs)}
     log(f"preset: band {band}, vctrl {v:.5f} V, {(f0 - target) / 1e3:+.1f} kHz from {target / 1e9:.4f} GHz "
@@ -210,3 +219,79 @@ def coil_inductance(folder):
         if found:
             return st.inductance(found.group(0))
     raise sr.SpiceError("no coil subcircuit in the netlist")
+
+
+def ring_deck(folder, fref):
+    """pulse_gen in ring mode and the comparator's ladder, with their loads in the PLL."""
+    vdd = sr.vdd()
+    lines = ["* ring widths and ladder taps", sr.includes(["ref_buffer", "pulse_gen", "level_comp"], folder),
+             ".option method=trap klu", f"Vdd vdd 0 {vdd}",
+             "* cal rises after the operating point, so the ring starts from a known state",
+             f"Vcal cal 0 PULSE(0 {vdd} 1n 100p 100p 1 2)"]
+    for k in range(4):
+        points = ["0", "0"]
+        for code in range(1, 16):
+            at = RING_START + code * RING_SLOT
+            points += [f"{at:.6g}", f"{vdd * ((code - 1) >> k & 1)}", f"{at + 100e-12:.6g}", f"{vdd * (code >> k & 1)}"]
+        lines.append(f"Vpw{k} pw{k} 0 PWL({' '.join(points)})")
+    lines += [
+        "* reference from 50 ohm, 300 ps edges, 1 pF of pad and wire",
+        f"Vref refsrc 0 PULSE(0 {vdd} 1n {REF_EDGE:.4g} {REF_EDGE:.4g} {0.5 / fref - REF_EDGE:.6g} {1.0 / fref:.6g})",
+        "Rref refsrc refin 50",
+        "Cpad refin 0 1p",
+        "Xref vdd 0 refin samp sampb ref_clk ref_buffer",
+        "* the sampler's booster inputs with their wire",
+        "Csamp samp 0 20f",
+        "Csampb sampb 0 20f",
+        "Xpulse vdd 0 ref_clk pw0 pw1 pw2 pw3 cal gate gateb ring_div pulse_gen",
+        "* pump switch gates and their wire, as in ss_pump",
+        "Cgate gate 0 10f",
+        "Cgateb gateb 0 10f",
+        "* comparator reading a mid-scale level, its ladder is what the trim needs",
+        f"Vamp amp 0 {vdd / 2}",
+        "Vsel sel 0 0",
+        "Xcomp vdd 0 amp amp sel 0 0 0 0 ref_clk amp_hi level_comp",
+        "* logic inputs, a minimum gate and 100 um of wire each",
+    ]
+    for k, net in enumerate(("ref_clk", "ring_div", "amp_hi")):
+        lines += [f"XL{k}P {net}_b {net} vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26",
+                  f"XL{k}N {net}_b {net} 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42",
+                  f"CL{k} {net} 0 15f"]
+    taps = [f"v(xcomp.tap{k})" for k in range(16)]
+    lines += [".save v(" + RING_NODE + ") " + " ".join(taps),
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              f"tran 10p {RING_START + 16 * RING_SLOT:.6g} 0 20p",
+              f"wrdata ring.dat v({RING_NODE}) " + " ".join(taps), sr.stats_lines(), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def trim(folder, result, fref):
+    """The pw code that pw_trim picks at this corner, from the ring widths, the ladder and the preset."""
+    text = sr.run(ring_deck(folder, fref), "ring", folder)
+    data = sr.read_wrdata(folder / "ring.dat")
+    t = data["time"]
+    edges = wf.crossings(t, data[f"v({RING_NODE})"], sr.vdd() / 2, rising=True)
+    widths, halves = [], []
+    for code in range(16):
+        begin = RING_START + code * RING_SLOT
+        inside = edges[(edges > begin) & (edges < begin + RING_SLOT)]
+        # the first whole period after the change belongs to the new code
+        if inside.size < 4:
+            raise sr.SpiceError(f"ring: {inside.size} edges at code {code}")
+        period = float(np.mean(np.diff(inside[1:])))
+        halves.append(period / 2)
+        widths.append(tuning.ring_width(RING_DIVIDE * period, 1.0 / fref))
+    taps = [float(data[f"v(xcomp.tap{k})"][-1]) for k in range(16)]
+
+    constants = tuning.register_resets((sr.ROOT / "rtl" / "pll_regs.sv").read_text())
+    amp_code = tuning.ladder_code(result["peak_level"], taps)
+    kvco_code = tuning.kvco_code(result["kvco"])
+    target = tuning.trim_target(constants["tnom"], constants["amp_ref"], constants["kvco_ref"], amp_code, kvco_code)
+    code, width, out_of_range = tuning.trim_search(widths, target)
+    cpu = spicelog.cpu_seconds(text)
+    log("ring half periods " + " ".join(f"{h * 1e12:.0f}" for h in halves) + " ps, W " + " ".join(map(str, widths)))
+    log(f"trim: peak detector {result['peak_level']:.3f} V is amplitude code {amp_code} (taps {taps[0]:.3f} to "
+        f"{taps[-1]:.3f} V), Kvco code {kvco_code}, target {target}, pw code {code} at W {width}"
+        + (", out of range" if out_of_range else "") + f"; {cpu:.1f} CPU s")
+    return {"pw_code": code, "width": width, "target": target, "amp_code": amp_code, "kvco_code": kvco_code,
+            "out_of_range": out_of_range, "cpu_s": cpu}

@@ -32,8 +32,6 @@ START_ERROR = 50e-12
 FIRST_EDGE = 2e-9
 LAST = 10
 RC_MULTIPLE = 3.0
-# The trim arithmetic is not built yet, so the loop runs at the code the loop bench uses.
-PW_CODE = 8
 THR_CODE = 8
 
 # The switch tracks with a few ps, so the tank is driven exactly only for WINDOW_PERIODS
@@ -115,7 +113,7 @@ def deck(folder, name, fit, *, t_stop, window):
     """The PLL with the fitted tank and dividers, vctrl and the filter starting at the preset."""
     vdd = sr.vdd()
     codes = {f"band{k}": b for k, b in enumerate(bits(fit["band"]))}
-    codes.update({f"pw{k}": b for k, b in enumerate(bits(PW_CODE))})
+    codes.update({f"pw{k}": b for k, b in enumerate(bits(fit["pw_code"]))})
     codes.update({f"thr{k}": b for k, b in enumerate(bits(THR_CODE))})
     codes.update(en=1, preset=0, fll_en=0, ss_en=1, cal=0, sel=0)
     tank = {k: fit[k] for k in ("f0", "v0", "kvco", "amplitude", "vcm", "rout", "phase0", "cwells")}
@@ -202,7 +200,7 @@ def errors_of(data, fit, threshold, start):
 def main():
     folder = sr.workdir("settle")
     started = time.process_time()
-    log(f"corner {sr.corner()}, fref {FREF / 1e6:.3f} MHz, pulse width code {PW_CODE}")
+    log(f"corner {sr.corner()}, fref {FREF / 1e6:.3f} MHz")
     if not OSDI.exists() or OSDI.stat().st_mtime < (ROOT / "model" / "vco_window.va").stat().st_mtime:
         raise sr.SpiceError(f"{OSDI} is missing or older than its source: run make osdi")
 
@@ -214,9 +212,11 @@ def main():
     preset = pr.preset(folder, FREF)
     period = 1.0 / preset["f0"]
     coil = pr.coil_inductance(folder)
+    trim = pr.trim(folder, preset, FREF)
     fit = {"band": preset["band"], "f0": preset["f0"], "v0": preset["vctrl"], "kvco": preset["kvco"],
            "amplitude": preset["amplitude"], "vcm": preset["vcm"], "cwells": preset["c_wells"],
            "div_latency": preset["div_latency"], "phase0": 0.0, "gate": gate,
+           "pw_code": trim["pw_code"],
            # each side sees half the coil's reactance at f0
            "rout": np.pi * preset["f0"] * coil}
     threshold = fit["vcm"] + switch_threshold(folder, fit["vcm"])
@@ -252,13 +252,14 @@ def main():
     run_cycles = data["time"][-1] / TREF
     log(f"settling run: {instants.size} sampling instants, {data['cpu_s']:.0f} CPU s, {data['steps']} steps, "
         f"{data['cpu_s'] / run_cycles:.2f} CPU s and {data['steps'] / run_cycles:.0f} steps a reference cycle")
-    total = preset["cpu_s"] + probe_cpu + data["cpu_s"]
-    log(f"bench: {total:.0f} CPU s in ngspice ({preset['cpu_s']:.0f} preset, {probe_cpu:.0f} probe, "
-        f"{data['cpu_s']:.0f} settling), {time.process_time() - started:.0f} CPU s in Python")
+    total = preset["cpu_s"] + trim["cpu_s"] + probe_cpu + data["cpu_s"]
+    log(f"bench: {total:.0f} CPU s in ngspice ({preset['cpu_s']:.0f} preset, {trim['cpu_s']:.0f} ring, "
+        f"{probe_cpu:.0f} probe, {data['cpu_s']:.0f} settling), {time.process_time() - started:.0f} CPU s in Python")
 
     sr.figure("settled_ps", st.settled(errors, LAST) * 1e12)
     sr.figure("start_error_ps", errors[0] * 1e12)
     sr.figure("settle_cycles", cycles)
+    sr.figure("pw_code", trim["pw_code"])
     sr.figure("rc1_ns", rc * 1e9)
     sr.figure("preset_offset_khz", (preset["f0"] - N * FREF) / 1e3)
     sr.figure("kvco_mhz_v", preset["kvco"] / 1e6)

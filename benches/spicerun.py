@@ -107,8 +107,12 @@ class SpiceError(RuntimeError):
     pass
 
 
-def run(deck, name, folder):
-    """Run DECK (text) in batch mode; return the log text. Fails on any ngspice error."""
+def run(deck, name, folder, interactive=False):
+    """Run DECK (text) in batch mode; return the log text. Fails on any ngspice error.
+
+    A control script that loads its own circuit (snload) runs in interactive mode with no input, because
+    batch mode reports a script without a netlist as an error.
+    """
     folder = Path(folder)
     path = folder / f"{name}.spice"
     log = folder / f"{name}.log"
@@ -117,7 +121,7 @@ def run(deck, name, folder):
     if not env.get("SPICE_USERINIT_DIR"):
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
     started = time.time()
-    proc = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder, env=env,
+    proc = subprocess.run(["ngspice", "-i" if interactive else "-b", "-o", str(log), str(path)], cwd=folder, env=env,
                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           )
     text = log.read_text(errors="replace") if log.exists() else ""

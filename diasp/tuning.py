@@ -1,5 +1,6 @@
 """Band edges, overlap, gain and coverage of the oscillator's tuning curves."""
 
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -348,3 +349,101 @@ def bench_figures(low_records, high_records, settle, cycles, min_steps=50, lo=0.
         "drift_mhz_max": float(max(run.drift for pair in runs for run in pair)) / 1e6,
     }
     return BenchResult(figures, bands, rows, lines)
+
+
+# Gain trim, in the logic's own integer arithmetic
+
+TRIM_REGISTERS = ("tnom", "amp_ref", "kvco_ref")
+MIN_CYCLES = 36
+WIDTH_MAX = 0xFFFF
+
+
+def register_resets(text, names=TRIM_REGISTERS):
+    """Reset values of the trim constants in the register block's source."""
+    values = {}
+    for name in names:
+        found = re.search(rf"\b{name}\s*<=\s*\d+'d(\d+)\s*;", text)
+        if not found:
+            raise ValueError(f"no reset value of {name}")
+        values[name] = int(found.group(1))
+    return values
+
+
+def ladder_code(level, taps):
+    """Code the sequencer's search settles on: the highest tap that LEVEL is above, else 0."""
+    taps = np.asarray(taps, dtype=float)
+    if taps.shape != (16,) or not np.all(np.isfinite(taps)) or np.any(np.diff(taps) <= 0):
+        raise ValueError("the ladder needs 16 rising finite taps")
+    if not np.isfinite(level):
+        raise ValueError("level must be finite")
+    return max(int(np.count_nonzero(level > taps)) - 1, 0)
+
+
+def kvco_code(kvco):
+    """Kvco table entry, a byte in MHz/V."""
+    code = int(round(kvco / 1e6))
+    if not 1 <= code <= 255:
+        raise ValueError(f"Kvco {kvco / 1e6:.1f} MHz/V does not fit the table")
+    return code
+
+
+def trim_target(tnom, amp_ref, kvco_ref, amp_code, kvco):
+    """T = Tnom*A0*Kvco0 / (A*K) in Tref/4096, A in half ladder units from ground at the middle of its bin."""
+    if not (0 <= amp_code <= 15 and 1 <= kvco <= 255):
+        raise ValueError(f"amplitude code {amp_code} or Kvco code {kvco} out of range")
+    weight = 2 * amp_code + 11
+    return min(WIDTH_MAX, (tnom * amp_ref * kvco_ref) // (weight * kvco))
+
+
+def ring_width(period, tref, min_cycles=MIN_CYCLES):
+    """W = floor(128*n_ref/n_ring) for a ring_div PERIOD counted against the reference.
+
+    The gate runs between edges of a toggle at half the ring_div rate, so n_ring is even and the
+    gate closes on the first edge at least MIN_CYCLES reference cycles after it opened. We take
+    the reference edge half a cycle from the ring edge, where the count is rounded.
+    """
+    if not (period > 0 and tref > 0 and np.isfinite(period) and np.isfinite(tref)):
+        raise ValueError("period and tref must be positive")
+    cycles = period / tref
+    edges = 1
+    while round(2 * edges * cycles) < min_cycles:
+        edges += 1
+    n_ref, n_ring = round(2 * edges * cycles), 2 * edges
+    if n_ref > 255 or n_ring > 254:
+        raise ValueError(f"a ring_div period of {cycles:.2f} reference cycles overflows the counters")
+    return min(WIDTH_MAX, (128 * n_ref) // n_ring)
+
+
+def trim_search(widths, target):
+    """Code, width and range flag that pw_trim reaches on the measured width of each code."""
+    widths = [int(w) for w in widths]
+    if len(widths) != 16 or min(widths) < 0 or max(widths) > WIDTH_MAX:
+        raise ValueError("the search needs 16 widths in 16 bits")
+    if not 0 <= target <= WIDTH_MAX:
+        raise ValueError(f"target {target} out of 16 bits")
+    low = high = None
+    previous_low = previous_high = 0
+    low_width = high_width = 0
+    result, mask, probe, fifth = 0, 8, 8, False
+    while True:
+        short = widths[probe] <= target
+        if short:
+            previous_low, low_width, low = low_width, widths[probe], probe
+        else:
+            previous_high, high_width, high = high_width, widths[probe], probe
+        if not fifth and mask != 1:
+            result = probe if short else result
+            mask >>= 1
+            probe = result | mask
+        elif not fifth and not short and result == 0 and low is None:
+            fifth, probe = True, 0
+        else:
+            break
+    bits19 = (1 << 19) - 1
+    if low is None:
+        return 0, high_width, 2 * target < ((3 * high_width - previous_high) & bits19)
+    if high is None:
+        return 15, low_width, 2 * target > ((3 * low_width - previous_low) & bits19)
+    if target - low_width <= high_width - target:
+        return low, low_width, False
+    return high, high_width, False
