@@ -27,7 +27,8 @@ N = 32
 TREF = 1.0 / FREF
 TVCO = TREF / N
 CASE = os.environ.get("LOOP_CASE", "nominal")
-CASES = ("nominal", "vctrl_offset")
+# preset_code holds pw_trim's preset code, for comparison with runs made before the trim was modelled
+CASES = ("nominal", "vctrl_offset", "preset_code")
 
 START_ERROR = 50e-12
 STARTUP = 40e-9
@@ -43,12 +44,6 @@ THR_CODE = 8
 PRESET_CODE = 8
 TEN = 10
 STEPS_PER_CYCLE = 50
-# The two starts go on from the probe's whole state (ngspice snapshot), saved before the earliest first
-# reference edge (STARTUP less half an oscillator period) and after the hold on vctrl has let go. The
-# snapshot keeps the analysis, so the probe's analysis runs up to the end of the longest branch.
-RESTART = STARTUP - 0.5e-9
-SNAPSHOT = "startup.snap"
-BRANCH_STOP = STARTUP + TVCO / 2 + (PRECHARGE + TEN + 0.7) * TREF
 
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -118,41 +113,20 @@ def netlist(folder, title, *, band, pw_code, ref_delay, vctrl_ic, ss_en=1, seed=
     return lines
 
 
-def probes(gate, save):
-    names = ["v(xpll.vco_p)", "v(xpll.vco_n)", f"v({gate})", "v(vctrl)", "v(div)"]
-    if save == "full":
-        names += ["v(outp)", "v(outn)", "i(Vdd)"]
-    return names
-
-
-def deck(folder, title, *, t_stop, gate, save="full", write_seed=None, snapshot=None, **circuit):
-    """One run of the whole PLL. With SNAPSHOT the run pauses at RESTART to save its whole state there,
-    and its analysis lasts up to the end of the longest branch, though this run stops at T_STOP."""
+def deck(folder, title, *, t_stop, gate, save="full", write_seed=None, **circuit):
+    """One run of the whole PLL with vctrl on the filter from vctrl_ic."""
     tmax = TVCO / STEPS_PER_CYCLE
-    saved = probes(gate, save)
+    saved = ["v(xpll.vco_p)", "v(xpll.vco_n)", f"v({gate})", "v(vctrl)", "v(div)"]
+    if save == "full":
+        saved += ["v(outp)", "v(outn)", "i(Vdd)"]
     lines = netlist(folder, title, **circuit)
     lines += [".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     if write_seed is not None:
         # the first 2 ps give the operating point, which seeds the later decks
         lines += ["tran 1p 2p", f"wrnodev {write_seed}"]
-    if snapshot is None:
-        lines.append(f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}")
-    else:
-        lines += [f"stop when time > {RESTART:.6g}", f"tran {tmax:.4g} {BRANCH_STOP:.6g} 0 {tmax:.4g}",
-                  sr.stats_lines().strip(), f"snsave {snapshot}", "delete all", f"stop when time > {t_stop:.6g}",
-                  "resume"]
-    lines += [f"wrdata {title}.dat " + " ".join(saved), sr.stats_lines(), ".endc", ".end", ""]
+    lines += [f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}", f"wrdata {title}.dat " + " ".join(saved),
+              sr.stats_lines(), ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def branch(folder, title, *, gate, snapshot, **circuit):
-    """The circuit file and the script that load SNAPSHOT into it and run on to BRANCH_STOP."""
-    saved = probes(gate, "full")
-    circuit_text = "\n".join(netlist(folder, title, **circuit) + [".save " + " ".join(saved), ".end", ""])
-    script = ["*ng_script", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              f"snload {title}.cir {snapshot}", "resume", f"wrdata {title}.dat " + " ".join(saved),
-              sr.stats_lines().strip(), "quit", ".endc", ""]
-    return circuit_text, "\n".join(script)
 
 
 def seed_nodesets(path):
@@ -173,24 +147,13 @@ Cwire in 0 15f
 .ends logic_load"""
 
 
-def read_run(folder, name, text, since=0.0):
-    """The saved waveforms of a run, with its own CPU seconds (ngspice counts on from a loaded snapshot)."""
-    data = sr.read_wrdata(folder / f"{name}.dat")
-    data["cpu_s"] = spicelog.cpu_seconds(text) - since
-    data["log"] = text
-    span = (data["time"][-1] - data["time"][0]) / TREF
-    log(f"{name}: {data['cpu_s'] / span:.1f} CPU s a reference cycle over {span:.2f} cycles")
-    return data
-
-
 def simulate(folder, name, **kwargs):
-    return read_run(folder, name, sr.run(deck(folder, name, **kwargs), name, folder))
-
-
-def simulate_branch(folder, name, since, **kwargs):
-    circuit, script = branch(folder, name, **kwargs)
-    (folder / f"{name}.cir").write_text(circuit)
-    return read_run(folder, name, sr.run(script, name, folder, interactive=True), since)
+    text = sr.run(deck(folder, name, **kwargs), name, folder)
+    data = sr.read_wrdata(folder / f"{name}.dat")
+    data["cpu_s"] = spicelog.cpu_seconds(text)
+    cycles = data["time"][-1] / TREF
+    log(f"{name}: {data['cpu_s'] / cycles:.1f} CPU s a reference cycle over {cycles:.2f} cycles")
+    return data
 
 
 def tank(data):
@@ -230,22 +193,20 @@ def frequency_run(folder, band, v0, threshold, gate):
 
 
 def probe_run(folder, band, pw_code, v0, threshold, gate):
-    """Up to the first timed sampling instant, exactly as the real run: that instant's phase error. The run
-    saves its state before the first reference edge, from which both starts go on."""
+    """Up to the first timed sampling instant, exactly as the real run: that instant's phase error."""
     first = STARTUP
     data = simulate(folder, "probe", band=band, pw_code=pw_code, vctrl_ic=v0, t_stop=first + (PRECHARGE + 0.5) * TREF,
-                    ref_delay=first, gate=gate, save="tank", seed=folder / SEED, snapshot=folder / SNAPSHOT)
+                    ref_delay=first, gate=gate, save="tank", seed=folder / SEED)
     _, errors = errors_at(data, threshold, gate, after=first + (PRECHARGE - 0.5) * TREF)
-    paused = spicelog.analysis_times(data["log"])[0]
-    return first, errors[0], paused, data["cpu_s"]
+    return first, errors[0], data["cpu_s"]
 
 
 def locked_run(folder, name, band, pw_code, v0, threshold, gate, cycles, probe, start):
     """From the preset with START of phase, CYCLES reference cycles."""
-    first, measured, paused, _ = probe
+    first, measured, _ = probe
     delay = start_delay(first, measured, start)
-    data = simulate_branch(folder, name, paused, band=band, pw_code=pw_code, vctrl_ic=v0, ref_delay=delay, gate=gate,
-                           seed=folder / SEED, snapshot=folder / SNAPSHOT)
+    data = simulate(folder, name, band=band, pw_code=pw_code, vctrl_ic=v0,
+                    t_stop=delay + (PRECHARGE + cycles + 0.7) * TREF, ref_delay=delay, gate=gate, seed=folder / SEED)
     instants, errors = errors_at(data, threshold, gate, after=delay + (PRECHARGE - 0.5) * TREF)
     if len(errors) < cycles + 1:
         raise sr.SpiceError(f"{name}: only {len(errors)} sampling instants for {cycles} cycles")
@@ -305,18 +266,21 @@ def main():
 
     trim = pr.trim(folder, result, FREF)
     pw_code = trim["pw_code"]
+    if CASE == "preset_code":
+        pw_code = PRESET_CODE
+        log(f"case preset_code: the loop runs at code {pw_code}")
     cost["ring"] = trim["cpu_s"]
 
     # one probe serves both starts: it fixes the error at the first sampling instant
     probe = probe_run(folder, band, pw_code, v0, threshold, gate)
-    cost["probe"] = probe[3]
+    cost["probe"] = probe[2]
 
     per_cycle = []
     for start, name in ((START_ERROR, "plus"), (-START_ERROR, "minus")):
         data, instants, errors = locked_run(folder, f"ten_{name}", band, pw_code, v0, threshold, gate, TEN,
                                             probe=probe, start=start)
         cost[f"ten_{name}"] = data["cpu_s"]
-        per_cycle.append(data["cpu_s"] * TREF / (data["time"][-1] - data["time"][0]))
+        per_cycle.append(data["cpu_s"] * TREF / data["time"][-1])
         counts, div_counts, ratio, power = ten_cycle_figures(data, instants, errors)
         log(f"start {start * 1e12:+.0f} ps: error ratio {ratio:.3f}, power {power * 1e3:.2f} mW")
         for out in ("tank", "outp", "outn"):

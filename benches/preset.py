@@ -41,7 +41,8 @@ REF_EDGE = 0.3e-9 / 0.8
 
 # Ring widths: the pw code stepped every RING_SLOT with cal high, the ring timed at the divider's input
 RING_START = 2e-9
-RING_SLOT = 20e-9
+# four ring periods of the longest code at ss fit a slot
+RING_SLOT = 10e-9
 RING_NODE = "xpulse.ring0"
 RING_DIVIDE = 16
 

@@ -107,12 +107,8 @@ class SpiceError(RuntimeError):
     pass
 
 
-def run(deck, name, folder, interactive=False):
-    """Run DECK (text) in batch mode; return the log text. Fails on any ngspice error.
-
-    A control script that loads its own circuit (snload) runs in interactive mode with no input, because
-    batch mode reports a script without a netlist as an error.
-    """
+def run(deck, name, folder):
+    """Run DECK (text) in batch mode; return the log text. Fails on any ngspice error."""
     folder = Path(folder)
     path = folder / f"{name}.spice"
     log = folder / f"{name}.log"
@@ -121,7 +117,7 @@ def run(deck, name, folder, interactive=False):
     if not env.get("SPICE_USERINIT_DIR"):
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
     started = time.time()
-    proc = subprocess.run(["ngspice", "-i" if interactive else "-b", "-o", str(log), str(path)], cwd=folder, env=env,
+    proc = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder, env=env,
                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           )
     text = log.read_text(errors="replace") if log.exists() else ""

@@ -42,13 +42,3 @@ def cpu_seconds(log):
 def time_points(log):
     """Transient time points of the last report in LOG, over every run of the process."""
     return int(_last(POINTS_LINE, log, "transient time points"))
-
-
-def analysis_times(log):
-    """Every analysis time reported in LOG, in order; a paused run reports once at the pause."""
-    values = [float(value) for value in CPU_LINE.findall(_text(log))]
-    if not values:
-        raise ValueError("log has no analysis time")
-    if any(not value >= 0 for value in values):
-        raise ValueError("an analysis time is negative")
-    return values

@@ -4,7 +4,6 @@ import re
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.signal import savgol_filter
 
 from diasp import waveform
 
@@ -75,6 +74,9 @@ def overlap_steps(f_min, f_max):
 
 def kvco(vctrl, freq):
     """Tuning gain df/dv by central differences over a lightly smoothed curve."""
+    # The benches run under the system Python, which has no SciPy, and only this fit needs it
+    from scipy.signal import savgol_filter
+
     vctrl, freq = _curve(vctrl, freq)
 
     # Quadratic Savitzky-Golay keeps a curved tuning law while taking out measurement ripple

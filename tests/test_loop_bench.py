@@ -97,42 +97,20 @@ def test_seed_fails_when_missing(tmp_path):
         loop.seed_nodesets(tmp_path / "absent.ic")
 
 
-# starts that go on from the probe's snapshot
+# decks
 
-def no_includes(monkeypatch):
+def test_deck_carries_the_code_and_the_solver(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setattr(loop.sr, "includes", lambda *args, **kwargs: "")
-
-
-def test_probe_pauses_to_save_its_state(tmp_path, monkeypatch):
-    no_includes(monkeypatch)
-    text = loop.deck(tmp_path, "probe", band=8, pw_code=5, t_stop=55e-9, ref_delay=40e-9, vctrl_ic=0.95, gate=GATE,
-                     save="tank", snapshot=tmp_path / "startup.snap")
+    text = loop.deck(tmp_path, "ten_plus", band=8, pw_code=5, t_stop=157e-9, ref_delay=40.1e-9, vctrl_ic=0.95,
+                     gate=GATE)
     lines = text.splitlines()
-    order = [next(k for k, line in enumerate(lines) if line.startswith(word))
-             for word in ("stop when time > 3.95e-08", "tran ", "snsave ", "delete all", "stop when time > 5.5e-08",
-                          "resume", "wrdata ")]
-    assert order == sorted(order)
-    tran = next(line for line in lines if line.startswith("tran "))
-    assert float(tran.split()[2]) == pytest.approx(loop.BRANCH_STOP)
     assert "Vpw0 pw0 0 1.8" in lines and "Vpw1 pw1 0 0.0" in lines and "Vpw2 pw2 0 1.8" in lines
-
-
-def test_branch_loads_the_snapshot_into_its_own_circuit(tmp_path, monkeypatch):
-    no_includes(monkeypatch)
-    circuit, script = loop.branch(tmp_path, "ten_plus", band=8, pw_code=5, ref_delay=40.1e-9, vctrl_ic=0.95,
-                                  gate=GATE, snapshot=tmp_path / "startup.snap")
-    assert ".control" not in circuit and circuit.rstrip().endswith(".end")
-    vref = next(line for line in circuit.splitlines() if line.startswith("Vref "))
-    assert float(vref.split("PULSE(")[1].split()[2]) == pytest.approx(40.1e-9)
-    lines = script.splitlines()
-    assert lines[0] == "*ng_script"
-    assert f"snload ten_plus.cir {tmp_path / 'startup.snap'}" in lines
-    assert lines.index("resume") < next(k for k, line in enumerate(lines) if line.startswith("wrdata ten_plus.dat"))
-    assert "quit" in lines
-
-
-def test_snapshot_sits_before_the_first_edge_and_the_branches_fit():
-    assert loop.STARTUP - loop.HOLD_RELEASE + 1e-9 < loop.RESTART < loop.STARTUP - loop.TVCO / 2
-    latest = loop.start_delay(loop.STARTUP, 0.0, loop.START_ERROR + loop.TVCO / 2 - 1e-15)
-    assert loop.BRANCH_STOP >= latest + (loop.PRECHARGE + loop.TEN + 0.7) * loop.TREF - 1e-15
+    assert "Vband3 band3 0 1.8" in lines and "Vband0 band0 0 0.0" in lines
+    assert any(line.startswith(".option") and line.split()[-1] == "klu" for line in lines)
+    tran = next(line for line in lines if line.startswith("tran "))
+    assert float(tran.split()[1]) == pytest.approx(loop.TVCO / loop.STEPS_PER_CYCLE)
+    assert float(tran.split()[2]) == pytest.approx(157e-9)
+    saved = next(line for line in lines if line.startswith(".save ")).split()[1:]
+    written = next(line for line in lines if line.startswith("wrdata ")).split()[2:]
+    assert saved == written and "i(Vdd)" in saved

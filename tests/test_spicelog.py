@@ -91,14 +91,3 @@ def test_non_text_raises(reader):
 ])
 def test_each_pattern_alone(line):
     assert spicelog.errors("Note: run started\n" + line + "\n") == [line]
-
-
-def test_analysis_times_keep_the_pause_and_the_end():
-    log = "Total analysis time (seconds) = 12.5\nnoise\nTotal analysis time (seconds) = 40.25\n"
-    assert spicelog.analysis_times(log) == [12.5, 40.25]
-    assert spicelog.cpu_seconds(log) == 40.25
-
-
-def test_analysis_times_fail_without_a_report():
-    with pytest.raises(ValueError):
-        spicelog.analysis_times("Transient timepoints = 12\n")
