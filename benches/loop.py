@@ -14,7 +14,6 @@ import spicerun as sr  # noqa: E402
 from sampler import switch_threshold  # noqa: E402
 from settle import sampling_gate  # noqa: E402
 from diasp import waveform as wf  # noqa: E402
-from diasp import settle as st  # noqa: E402
 from diasp import spicelog  # noqa: E402
 
 LEAVES = ["coil", "vco_core", "vco_varactor", "vco_bank", "ref_buffer", "sspd", "ss_pump", "pulse_gen",
@@ -43,6 +42,8 @@ THR_CODE = 8
 # pw_trim holds its preset code until the trim runs, so the pump-off run uses it
 PRESET_CODE = 8
 TEN = 10
+# Trap at 50 steps an oscillator cycle runs the tank about 3 MHz slower than at 100. The pump-off run takes
+# that out with vctrl like any other offset, and at code 8 the starts' error ratios moved by under 0.05 at tt.
 STEPS_PER_CYCLE = 50
 
 
@@ -296,6 +297,7 @@ def main():
     sr.figure("pw_code", pw_code)
     sr.figure("trim_target", trim["target"])
     sr.figure("amp_code", trim["amp_code"])
+    sr.figure("trim_out_of_range", int(trim["out_of_range"]))
     sr.figure("cpu_s_per_ref_cycle", max(per_cycle))
     sr.figure("cpu_s_total", sum(cost.values()))
     log("CPU s: " + ", ".join(f"{name} {value:.0f}" for name, value in cost.items())
