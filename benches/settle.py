@@ -132,7 +132,7 @@ def deck(folder, name, fit, *, t_stop, window):
              f"latency={fit['div_latency']:.6g} edge={DIVIDER_EDGE:g}",
              ".ends divider_fitted",
              fitted_top(),
-             # KLU gives the same phase errors as the default solver within 0.02 ps, in 30% less time
+             # KLU gives the default solver's phase errors within 0.02 ps, in about 70% of the time
              ".option method=trap rshunt=1e10 klu",
              f"Vdd vdd 0 {vdd}",
              "* reference from 50 ohm, 300 ps edges, 1 pF of pad and wire",
@@ -219,6 +219,7 @@ def main():
     preset = pr.preset(folder, FREF)
     period = 1.0 / preset["f0"]
     coil = pr.coil_inductance(folder)
+    # the loop runs at the code the trim picks, as in the loop bench
     trim = pr.trim(folder, preset, FREF)
     fit = {"band": preset["band"], "f0": preset["f0"], "v0": preset["vctrl"], "kvco": preset["kvco"],
            "amplitude": preset["amplitude"], "vcm": preset["vcm"], "cwells": preset["c_wells"],

@@ -1,4 +1,4 @@
-"""Band edges, overlap, gain and coverage of the oscillator's tuning curves."""
+"""Band edges, overlap, gain and coverage of the oscillator's tuning curves, and the gain trim's arithmetic."""
 
 import re
 from dataclasses import dataclass
