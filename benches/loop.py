@@ -26,7 +26,8 @@ N = 32
 TREF = 1.0 / FREF
 TVCO = TREF / N
 CASE = os.environ.get("LOOP_CASE", "nominal")
-CASES = ("nominal", "vctrl_offset")
+# preset_code holds pw_trim's preset code, for comparison with runs made before the trim was modelled
+CASES = ("nominal", "vctrl_offset", "preset_code")
 
 START_ERROR = 50e-12
 STARTUP = 40e-9
@@ -37,12 +38,13 @@ DRIFT_CYCLES = 4
 # The whole PLL's operating point with the pump on can fail to converge at ff, so the pump-off run's
 # operating point seeds the later decks as nodesets.
 SEED = "operating_point.ic"
-# The middle code gives about the design's Kpd*Kvco of 210 uA/rad*MHz/V at every corner (pump bench at
-# code 8: 2.07, 2.24 and 1.91 uA per volt held at tt, ss and ff). The trim's own choice is not computed here yet.
-PW_CODE = 8
 THR_CODE = 8
+# pw_trim holds its preset code until the trim runs, so the pump-off run uses it
+PRESET_CODE = 8
 TEN = 10
-STEPS_PER_CYCLE = 100
+# Trap at 50 steps an oscillator cycle runs the tank about 3 MHz slower than at 100. The pump-off run takes
+# that out with vctrl like any other offset, and at code 8 the starts' error ratios moved by under 0.05 at tt.
+STEPS_PER_CYCLE = 50
 
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,12 +59,11 @@ def bits(code, width=4):
     return [(code >> k) & 1 for k in range(width)]
 
 
-def deck(folder, title, *, band, t_stop, ref_delay, vctrl_ic, gate, ss_en=1, save="full", seed=None,
-         write_seed=None):
-    """One run of the whole PLL with vctrl on the filter from vctrl_ic."""
+def netlist(folder, title, *, band, pw_code, ref_delay, vctrl_ic, ss_en=1, seed=None):
+    """The whole PLL with vctrl on the filter from vctrl_ic, and no analysis."""
     vdd = sr.vdd()
     codes = {f"band{k}": b for k, b in enumerate(bits(band))}
-    codes.update({f"pw{k}": b for k, b in enumerate(bits(PW_CODE))})
+    codes.update({f"pw{k}": b for k, b in enumerate(bits(pw_code))})
     codes.update({f"thr{k}": b for k, b in enumerate(bits(THR_CODE))})
     codes.update(en=1, preset=0, fll_en=0, ss_en=ss_en, cal=0, sel=0)
     lines = [f"* {title}", sr.includes(LEAVES, folder, levels=LEVELS)]
@@ -71,8 +72,8 @@ def deck(folder, title, *, band, t_stop, ref_delay, vctrl_ic, gate, ss_en=1, sav
     lines += [
         # rshunt and the tail nodeset only help the operating point, which fails at ff without them. 10 Mohm
         # a node draws under 0.1 uA from vctrl; the pump-off frequency run has the same shunts, so the preset
-        # takes their pull out.
-        ".option method=trap rshunt=1e7",
+        # takes their pull out. KLU gives the same waveforms as the default solver in three quarters of the time.
+        ".option method=trap rshunt=1e7 klu",
         f"Vdd vdd 0 {vdd}",
         "* reference from 50 ohm, 300 ps edges, 1 pF of pad and wire",
         f"Vref refsrc 0 PULSE(0 {vdd} {ref_delay:.6g} {rise:.4g} {rise:.4g} {TREF / 2 - rise:.6g} {TREF:.6g})",
@@ -108,17 +109,24 @@ def deck(folder, title, *, band, t_stop, ref_delay, vctrl_ic, gate, ss_en=1, sav
         f"Vholdp hold_p 0 PULSE(0 {vdd} {release:.6g} 1n 1n 1 2)",
         "XMHN vctrl hold_n hold_tap 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "XMHP vctrl hold_p hold_tap vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        logic_load(),
     ]
-    probes = ["v(xpll.vco_p)", "v(xpll.vco_n)", f"v({gate})", "v(vctrl)", "v(div)"]
-    if save == "full":
-        probes += ["v(outp)", "v(outn)", "i(Vdd)"]
+    return lines
+
+
+def deck(folder, title, *, t_stop, gate, save="full", write_seed=None, **circuit):
+    """One run of the whole PLL with vctrl on the filter from vctrl_ic."""
     tmax = TVCO / STEPS_PER_CYCLE
-    lines += [logic_load(), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    saved = ["v(xpll.vco_p)", "v(xpll.vco_n)", f"v({gate})", "v(vctrl)", "v(div)"]
+    if save == "full":
+        saved += ["v(outp)", "v(outn)", "i(Vdd)"]
+    lines = netlist(folder, title, **circuit)
+    lines += [".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     if write_seed is not None:
         # the first 2 ps give the operating point, which seeds the later decks
         lines += ["tran 1p 2p", f"wrnodev {write_seed}"]
-    lines += [f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
-              f"wrdata {title}.dat " + " ".join(probes), sr.stats_lines(), ".endc", ".end", ""]
+    lines += [f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}", f"wrdata {title}.dat " + " ".join(saved),
+              sr.stats_lines(), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -144,6 +152,8 @@ def simulate(folder, name, **kwargs):
     text = sr.run(deck(folder, name, **kwargs), name, folder)
     data = sr.read_wrdata(folder / f"{name}.dat")
     data["cpu_s"] = spicelog.cpu_seconds(text)
+    cycles = data["time"][-1] / TREF
+    log(f"{name}: {data['cpu_s'] / cycles:.1f} CPU s a reference cycle over {cycles:.2f} cycles")
     return data
 
 
@@ -176,28 +186,28 @@ def start_delay(first, measured, start=START_ERROR):
 
 def frequency_run(folder, band, v0, threshold, gate):
     """The whole PLL with the sampling pump off: the oscillator's offset from N*fref with the sampler's load."""
-    data = simulate(folder, "frequency", band=band, vctrl_ic=v0, t_stop=STARTUP + (PRECHARGE + DRIFT_CYCLES + 0.5) * TREF,
-                    ref_delay=STARTUP, gate=gate, ss_en=0, save="tank", write_seed=folder / SEED)
+    data = simulate(folder, "frequency", band=band, pw_code=PRESET_CODE, vctrl_ic=v0,
+                    t_stop=STARTUP + (PRECHARGE + DRIFT_CYCLES + 0.5) * TREF, ref_delay=STARTUP, gate=gate,
+                    ss_en=0, save="tank", write_seed=folder / SEED)
     _, errors = errors_at(data, threshold, gate, after=STARTUP + (PRECHARGE - 0.5) * TREF)
     return wf.frequency_offset(errors, TREF, N * FREF), data["cpu_s"]
 
 
-def probe_run(folder, band, v0, threshold, gate):
-    """Up to the first sampling instant, exactly as the real run: that instant's phase error."""
+def probe_run(folder, band, pw_code, v0, threshold, gate):
+    """Up to the first timed sampling instant, exactly as the real run: that instant's phase error."""
     first = STARTUP
-    data = simulate(folder, "probe", band=band, vctrl_ic=v0, t_stop=first + (PRECHARGE + 0.5) * TREF,
+    data = simulate(folder, "probe", band=band, pw_code=pw_code, vctrl_ic=v0, t_stop=first + (PRECHARGE + 0.5) * TREF,
                     ref_delay=first, gate=gate, save="tank", seed=folder / SEED)
     _, errors = errors_at(data, threshold, gate, after=first + (PRECHARGE - 0.5) * TREF)
-    cycles = data["time"][-1] / TREF
-    return first, errors[0], data["cpu_s"] / cycles
+    return first, errors[0], data["cpu_s"]
 
 
-def locked_run(folder, name, band, v0, threshold, gate, cycles, probe, start):
+def locked_run(folder, name, band, pw_code, v0, threshold, gate, cycles, probe, start):
     """From the preset with START of phase, CYCLES reference cycles."""
     first, measured, _ = probe
     delay = start_delay(first, measured, start)
-    data = simulate(folder, name, band=band, vctrl_ic=v0, t_stop=delay + (PRECHARGE + cycles + 0.7) * TREF,
-                    ref_delay=delay, gate=gate, seed=folder / SEED)
+    data = simulate(folder, name, band=band, pw_code=pw_code, vctrl_ic=v0,
+                    t_stop=delay + (PRECHARGE + cycles + 0.7) * TREF, ref_delay=delay, gate=gate, seed=folder / SEED)
     instants, errors = errors_at(data, threshold, gate, after=delay + (PRECHARGE - 0.5) * TREF)
     if len(errors) < cycles + 1:
         raise sr.SpiceError(f"{name}: only {len(errors)} sampling instants for {cycles} cycles")
@@ -235,10 +245,11 @@ def main():
         raise SystemExit(f"unknown LOOP_CASE {CASE}")
     folder = sr.workdir("loop" if CASE == "nominal" else f"loop_{CASE}")
     started = time.time()
-    log(f"corner {sr.corner()}, fref {FREF / 1e6:.3f} MHz, case {CASE}, pw code {PW_CODE}")
+    log(f"corner {sr.corner()}, fref {FREF / 1e6:.3f} MHz, case {CASE}")
 
     result = pr.preset(folder, FREF)
     band, v0, f0, vcm = result["band"], result["vctrl"], result["f0"], result["vcm"]
+    cost = {"preset": result["cpu_s"]}
     if CASE == "vctrl_offset":
         v0 += 0.005
         log("case vctrl_offset: the loop starts 5 mV above the refined preset")
@@ -249,21 +260,28 @@ def main():
 
     # The sampler's load moves the tank with the reference's phase, which the leaves alone cannot show,
     # so the oscillator's offset in the PLL is read with the pump off and vctrl moved by Kvco.
-    offset, cpu = frequency_run(folder, band, v0, threshold, gate)
+    offset, cost["frequency"] = frequency_run(folder, band, v0, threshold, gate)
     v0 -= offset / result["kvco"]
     log(f"with the sampler clocked in lock the oscillator sits {offset / 1e3:+.0f} kHz off, so vctrl moves to "
-        f"{v0:.5f} V ({cpu:.0f} CPU s)")
+        f"{v0:.5f} V")
+
+    trim = pr.trim(folder, result, FREF)
+    pw_code = trim["pw_code"]
+    if CASE == "preset_code":
+        pw_code = PRESET_CODE
+        log(f"case preset_code: the loop runs at code {pw_code}")
+    cost["ring"] = trim["cpu_s"]
 
     # one probe serves both starts: it fixes the error at the first sampling instant
-    probe = probe_run(folder, band, v0, threshold, gate)
-    per_cycle = probe[2]
-    log(f"whole transistor deck: {per_cycle:.1f} CPU s per reference cycle")
+    probe = probe_run(folder, band, pw_code, v0, threshold, gate)
+    cost["probe"] = probe[2]
 
-    cpu = 0.0
+    per_cycle = []
     for start, name in ((START_ERROR, "plus"), (-START_ERROR, "minus")):
-        data, instants, errors = locked_run(folder, f"ten_{name}", band, v0, threshold, gate, TEN, probe=probe,
-                                            start=start)
-        cpu += data["cpu_s"]
+        data, instants, errors = locked_run(folder, f"ten_{name}", band, pw_code, v0, threshold, gate, TEN,
+                                            probe=probe, start=start)
+        cost[f"ten_{name}"] = data["cpu_s"]
+        per_cycle.append(data["cpu_s"] * TREF / data["time"][-1])
         counts, div_counts, ratio, power = ten_cycle_figures(data, instants, errors)
         log(f"start {start * 1e12:+.0f} ps: error ratio {ratio:.3f}, power {power * 1e3:.2f} mW")
         for out in ("tank", "outp", "outn"):
@@ -276,8 +294,14 @@ def main():
         sr.figure(f"start_error_{name}_ps", errors[0] * 1e12)
 
     sr.figure("preset_offset_khz", (f0 - N * FREF) / 1e3)
-    sr.figure("cpu_s_per_ref_cycle", per_cycle)
-    log(f"ten-cycle runs {cpu:.0f} CPU s; loop bench wall time {time.time() - started:.0f} s")
+    sr.figure("pw_code", pw_code)
+    sr.figure("trim_target", trim["target"])
+    sr.figure("amp_code", trim["amp_code"])
+    sr.figure("trim_out_of_range", int(trim["out_of_range"]))
+    sr.figure("cpu_s_per_ref_cycle", max(per_cycle))
+    sr.figure("cpu_s_total", sum(cost.values()))
+    log("CPU s: " + ", ".join(f"{name} {value:.0f}" for name, value in cost.items())
+        + f"; wall time {time.time() - started:.0f} s")
 
 
 if __name__ == "__main__":

@@ -95,3 +95,22 @@ def test_seed_fails_when_nearly_empty(tmp_path):
 def test_seed_fails_when_missing(tmp_path):
     with pytest.raises(FileNotFoundError):
         loop.seed_nodesets(tmp_path / "absent.ic")
+
+
+# decks
+
+def test_deck_carries_the_code_and_the_solver(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(loop.sr, "includes", lambda *args, **kwargs: "")
+    text = loop.deck(tmp_path, "ten_plus", band=8, pw_code=5, t_stop=157e-9, ref_delay=40.1e-9, vctrl_ic=0.95,
+                     gate=GATE)
+    lines = text.splitlines()
+    assert "Vpw0 pw0 0 1.8" in lines and "Vpw1 pw1 0 0.0" in lines and "Vpw2 pw2 0 1.8" in lines
+    assert "Vband3 band3 0 1.8" in lines and "Vband0 band0 0 0.0" in lines
+    assert any(line.startswith(".option") and line.split()[-1] == "klu" for line in lines)
+    tran = next(line for line in lines if line.startswith("tran "))
+    assert float(tran.split()[1]) == pytest.approx(loop.TVCO / loop.STEPS_PER_CYCLE)
+    assert float(tran.split()[2]) == pytest.approx(157e-9)
+    saved = next(line for line in lines if line.startswith(".save ")).split()[1:]
+    written = next(line for line in lines if line.startswith("wrdata ")).split()[2:]
+    assert saved == written and "i(Vdd)" in saved
