@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicerun as sr  # noqa: E402
 from diasp import settle as st  # noqa: E402
 from diasp import spicelog  # noqa: E402
-from diasp import tuning  # noqa: E402
+from diasp import model, tuning  # noqa: E402
 from diasp import waveform as wf  # noqa: E402
 
 CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias", "div_cml2", "cml2cmos",
@@ -284,15 +284,16 @@ def trim(folder, result, fref):
         widths.append(tuning.ring_width(RING_DIVIDE * period, 1.0 / fref))
     taps = [float(data[f"v(xcomp.tap{k})"][-1]) for k in range(16)]
 
-    constants = tuning.register_resets((sr.ROOT / "rtl" / "pll_regs.sv").read_text())
-    amp_code = tuning.ladder_code(result["peak_level"], taps)
-    kvco_code = tuning.kvco_code(result["kvco"])
-    target = tuning.trim_target(constants["tnom"], constants["amp_ref"], constants["kvco_ref"], amp_code, kvco_code)
+    # the register block's arithmetic: amplitude and vctrl codes from the ladder, Kvco from its table
+    amp_code = model.ladder_code(result["peak_level"], taps)
+    vctrl_code = model.ladder_code(result["vctrl"], taps)
+    kvco_code = model.kvco_entry(result["band"], vctrl_code)
+    target = model.trim_target(amp_code, kvco_code)
     code, width, out_of_range = tuning.trim_search(widths, target)
     cpu = spicelog.cpu_seconds(text)
     log("ring half periods " + " ".join(f"{h * 1e12:.0f}" for h in halves) + " ps, W " + " ".join(map(str, widths)))
     log(f"trim: peak detector {result['peak_level']:.3f} V is amplitude code {amp_code} (taps {taps[0]:.3f} to "
-        f"{taps[-1]:.3f} V), Kvco code {kvco_code}, target {target}, pw code {code} at W {width}"
+        f"{taps[-1]:.3f} V), vctrl code {vctrl_code}, Kvco table entry {kvco_code}, target {target}, pw code {code} at W {width}"
         + (", out of range" if out_of_range else "") + f"; {cpu:.1f} CPU s")
     return {"pw_code": code, "width": width, "target": target, "amp_code": amp_code, "kvco_code": kvco_code,
             "out_of_range": out_of_range, "cpu_s": cpu}

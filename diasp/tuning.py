@@ -355,46 +355,8 @@ def bench_figures(low_records, high_records, settle, cycles, min_steps=50, lo=0.
 
 # Gain trim, in the logic's own integer arithmetic
 
-TRIM_REGISTERS = ("tnom", "amp_ref", "kvco_ref")
 MIN_CYCLES = 36
 WIDTH_MAX = 0xFFFF
-
-
-def register_resets(text, names=TRIM_REGISTERS):
-    """Reset values of the trim constants in the register block's source."""
-    values = {}
-    for name in names:
-        found = re.search(rf"\b{name}\s*<=\s*\d+'d(\d+)\s*;", text)
-        if not found:
-            raise ValueError(f"no reset value of {name}")
-        values[name] = int(found.group(1))
-    return values
-
-
-def ladder_code(level, taps):
-    """Code the sequencer's search settles on: the highest tap that LEVEL is above, else 0."""
-    taps = np.asarray(taps, dtype=float)
-    if taps.shape != (16,) or not np.all(np.isfinite(taps)) or np.any(np.diff(taps) <= 0):
-        raise ValueError("the ladder needs 16 rising finite taps")
-    if not np.isfinite(level):
-        raise ValueError("level must be finite")
-    return max(int(np.count_nonzero(level > taps)) - 1, 0)
-
-
-def kvco_code(kvco):
-    """Kvco table entry, a byte in MHz/V."""
-    code = int(round(kvco / 1e6))
-    if not 1 <= code <= 255:
-        raise ValueError(f"Kvco {kvco / 1e6:.1f} MHz/V does not fit the table")
-    return code
-
-
-def trim_target(tnom, amp_ref, kvco_ref, amp_code, kvco):
-    """T = Tnom*A0*Kvco0 / (A*K) in Tref/4096, A in half ladder units from ground at the middle of its bin."""
-    if not (0 <= amp_code <= 15 and 1 <= kvco <= 255):
-        raise ValueError(f"amplitude code {amp_code} or Kvco code {kvco} out of range")
-    weight = 2 * amp_code + 11
-    return min(WIDTH_MAX, (tnom * amp_ref * kvco_ref) // (weight * kvco))
 
 
 def ring_width(period, tref, min_cycles=MIN_CYCLES):

@@ -336,57 +336,8 @@ def test_bench_figures_catch_a_dead_code():
 
 # gain trim arithmetic
 
-REGS = """
-      tnom         <= 16'd256;
-      amp_ref      <= 8'd27;
-      kvco_ref     <= 8'd100;
-"""
-TAPS = 0.35 + 0.07 * np.arange(16)
 # code k is 100 + 20 k wide, so each target has one nearest code
 WIDTHS = [100 + 20 * k for k in range(16)]
-
-
-def test_register_resets_read_the_reset_block():
-    assert tuning.register_resets(REGS) == {"tnom": 256, "amp_ref": 27, "kvco_ref": 100}
-
-
-def test_register_resets_fail_on_a_missing_constant():
-    with pytest.raises(ValueError):
-        tuning.register_resets(REGS.replace("kvco_ref", "kvco_nom"))
-
-
-@pytest.mark.parametrize("level, code", [(0.30, 0), (0.36, 0), (0.43, 1), (0.97, 8), (1.5, 15)])
-def test_ladder_code_is_the_highest_tap_below(level, code):
-    assert tuning.ladder_code(level, TAPS) == code
-
-
-def test_ladder_code_fails_on_a_garbled_ladder():
-    with pytest.raises(ValueError):
-        tuning.ladder_code(0.9, TAPS[::-1])
-    with pytest.raises(ValueError):
-        tuning.ladder_code(0.9, TAPS[:8])
-
-
-def test_target_at_the_reference_point_is_tnom():
-    assert tuning.trim_target(256, 27, 100, 8, 100) == 256
-
-
-def test_target_falls_with_amplitude_and_kvco():
-    # 256*27*100 / (29*100) = 238.3, and / (27*200) = 128
-    assert tuning.trim_target(256, 27, 100, 9, 100) == 238
-    assert tuning.trim_target(256, 27, 100, 8, 200) == 128
-
-
-def test_target_saturates_and_refuses_a_zero_kvco():
-    assert tuning.trim_target(65535, 255, 255, 0, 1) == 0xFFFF
-    with pytest.raises(ValueError):
-        tuning.trim_target(256, 27, 100, 8, 0)
-
-
-def test_kvco_code_rounds_to_mhz_per_volt():
-    assert tuning.kvco_code(100.9e6) == 101
-    with pytest.raises(ValueError):
-        tuning.kvco_code(300e6)
 
 
 @pytest.mark.parametrize("width", [0.3e-9, 0.625e-9, 1.7e-9])
