@@ -1,4 +1,4 @@
-"""Fits at the corner for the phase-domain cold start: bank, preset, helper curve, window and headroom."""
+"""Fits at the corner for the phase-domain cold start, and its handover check."""
 
 import numpy as np
 
