@@ -112,68 +112,88 @@ XMNRSb rstd_s1 ru rstd_s2 vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0
 XMNRSc rstd_s2 rd rstd_s3 vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ reset, four stacked nfets
 XMNRSd rstd_s3 ld vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ reset, four stacked nfets
 
-* dead-zone discriminators
-* A pulse passes once its ramp crosses the detector threshold. The ramp current comes from the
-* local constant-gm reference and the detector chain matches the zero-skew pulse in gates, so the
-* half-width holds over corners. The down ramp is faster because the down side is otherwise 30 ps wider.
-XMPUR ramp_u pref vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ eight pbias units, about 145 uA at tt
-XMNUR ramp_u upq_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp low between pulses
+* dead-zone filters
+* xu is high from the leading edge of UP until DN, taken from dnq_b through five inverters, so it lasts the
+* skew plus about the delay of the filter's own gates, and the reset delay drops out. A pump pulse
+* passes once the ramp started by xu crosses the detector threshold. The ramp is charged through a
+* res_high_po resistor, which is slower when hot and at ss, and by constant-gm units, which are faster
+* there, so the two spreads cancel. The units stay on and flow into the hold device between pulses,
+* because a switched unit starts late and loses its tracking. The down side has the shorter resistor,
+* because its zone is otherwise about 20 ps wider.
+XMPUL0 dlate0_u dnq_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delays the opposite edge, matching the filter's own gates
+XMNUL0 dlate0_u dnq_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delays the opposite edge, matching the filter's own gates
+XMPUL1 dlate1_u dlate0_u vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delays the opposite edge, matching the filter's own gates
+XMNUL1 dlate1_u dlate0_u vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delays the opposite edge, matching the filter's own gates
+XMPUL2 dlate2_u dlate1_u vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delays the opposite edge, matching the filter's own gates
+XMNUL2 dlate2_u dlate1_u vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delays the opposite edge, matching the filter's own gates
+XMPUL3 dlate3_u dlate2_u vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delays the opposite edge, matching the filter's own gates
+XMNUL3 dlate3_u dlate2_u vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delays the opposite edge, matching the filter's own gates
+XMPUL4 dlate_u dlate3_u vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delays the opposite edge, matching the filter's own gates
+XMNUL4 dlate_u dlate3_u vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delays the opposite edge, matching the filter's own gates
+XMPUXa xu_p upq_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR, series pfets
+XMPUXb xu dlate_u xu_p vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR, series pfets
+XMNUXa xu upq_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR
+XMNUXb xu dlate_u vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR
+XMPUV xub xu vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the ramp switches
+XMNUV xub xu vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the ramp switches
+XMPUS sw_u xub vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ resistor path switch
+XRU sw_u ramp_u vss sky130_fd_pr__res_high_po w=1 l=12 $ resistor path, slower when hot and at ss
+XMPUR ramp_u pref vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 m=7 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ current path, seven pbias units, faster when hot and at ss
+XMCU vdd ramp_u vdd vdd sky130_fd_pr__pfet_01v8 W=5.25 L=1 ad=1.522 as=1.522 pd=11.08 ps=11.08 $ ramp capacitor, inverted over the whole ramp
+XMNUH ramp_u xub vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp low between pulses
 XMNUE ramp_u enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp low while fll_en is low
-XMPUX rlow_u ramp_u vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ramp detector, light load on the ramp
-XMNUX rlow_u ramp_u vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ramp detector, light load on the ramp
-XMPUY0 rdel0_u rlow_u vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the reset path, so gate delays cancel over corners
-XMNUY0 rdel0_u rlow_u vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches the reset path, so gate delays cancel over corners
-XMPUY1 rdel1_u rdel0_u vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the reset path, so gate delays cancel over corners
-XMNUY1 rdel1_u rdel0_u vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches the reset path, so gate delays cancel over corners
-XMPUY2 rdel2_u rdel1_u vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the reset path, so gate delays cancel over corners
-XMNUY2 rdel2_u rdel1_u vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches the reset path, so gate delays cancel over corners
-XMPUY3 rdel3_u rdel2_u vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the reset path, so gate delays cancel over corners
-XMNUY3 rdel3_u rdel2_u vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches the reset path, so gate delays cancel over corners
-XMPUY rhigh_u rdel3_u vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ramp detector buffer
-XMNUY rhigh_u rdel3_u vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ramp detector buffer
-XMPUN upulse upq_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulse buffer
-XMNUN upulse upq_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulse buffer
-XMPDR ramp_d pref vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twelve pbias units, about 220 uA at tt
-XMNDR ramp_d dnq_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp low between pulses
-XMNDE ramp_d enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp low while fll_en is low
-XMPDX rlow_d ramp_d vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ramp detector, light load on the ramp
-XMNDX rlow_d ramp_d vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ramp detector, light load on the ramp
-XMPDY0 rdel0_d rlow_d vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the reset path, so gate delays cancel over corners
-XMNDY0 rdel0_d rlow_d vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches the reset path, so gate delays cancel over corners
-XMPDY1 rdel1_d rdel0_d vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the reset path, so gate delays cancel over corners
-XMNDY1 rdel1_d rdel0_d vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches the reset path, so gate delays cancel over corners
-XMPDY2 rdel2_d rdel1_d vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the reset path, so gate delays cancel over corners
-XMNDY2 rdel2_d rdel1_d vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches the reset path, so gate delays cancel over corners
-XMPDY3 rdel3_d rdel2_d vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the reset path, so gate delays cancel over corners
-XMNDY3 rdel3_d rdel2_d vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches the reset path, so gate delays cancel over corners
-XMPDY rhigh_d rdel3_d vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ramp detector buffer
-XMNDY rhigh_d rdel3_d vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ramp detector buffer
-XMPDN dpulse dnq_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulse buffer
-XMNDN dpulse dnq_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulse buffer
-
-* output gating
-XMPUGa ug upulse vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulse and ramp both high
-XMPUGb ug rhigh_u vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulse and ramp both high
-XMNUGa ug upulse ug_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulse and ramp both high
-XMNUGb ug_s rhigh_u vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulse and ramp both high
-XMPU1 ug1 ug vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper, so short pulses reach the pump
-XMNU1 ug1 ug vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper, so short pulses reach the pump
+XMPUD det_u ramp_u vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ramp detector, light load on the ramp
+XMNUD det_u ramp_u vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ramp detector, light load on the ramp
+XMPUF hit_u det_u vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ramp detector buffer
+XMNUF hit_u det_u vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ramp detector buffer
+XMPUGa ugb hit_u vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND, skew pulse and ramp both high
+XMPUGb ugb xu vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND
+XMNUGa ugb hit_u ugb_s vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND
+XMNUGb ugb_s xu vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND
+XMPU1 ug1 ugb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
+XMNU1 ug1 ugb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper
 XMPU2 ug2 ug1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper
 XMNU2 ug2 ug1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
 XMPU3 up ug2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the pump switches and their inverter
 XMNU3 up ug2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the pump switches and their inverter
-XMPUB upb up vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives a W=4 pump switch
-XMNUB upb up vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives a W=4 pump switch
-XMPDGa dg dpulse vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulse and ramp both high
-XMPDGb dg rhigh_d vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulse and ramp both high
-XMNDGa dg dpulse dg_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulse and ramp both high
-XMNDGb dg_s rhigh_d vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulse and ramp both high
-XMPD1 dg1 dg vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper, so short pulses reach the pump
-XMND1 dg1 dg vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper, so short pulses reach the pump
+XMPDL0 ulate0_d upq_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delays the opposite edge, matching the filter's own gates
+XMNDL0 ulate0_d upq_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delays the opposite edge, matching the filter's own gates
+XMPDL1 ulate1_d ulate0_d vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delays the opposite edge, matching the filter's own gates
+XMNDL1 ulate1_d ulate0_d vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delays the opposite edge, matching the filter's own gates
+XMPDL2 ulate2_d ulate1_d vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delays the opposite edge, matching the filter's own gates
+XMNDL2 ulate2_d ulate1_d vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delays the opposite edge, matching the filter's own gates
+XMPDL3 ulate3_d ulate2_d vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delays the opposite edge, matching the filter's own gates
+XMNDL3 ulate3_d ulate2_d vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delays the opposite edge, matching the filter's own gates
+XMPDL4 ulate_d ulate3_d vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delays the opposite edge, matching the filter's own gates
+XMNDL4 ulate_d ulate3_d vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delays the opposite edge, matching the filter's own gates
+XMPDXa xd_p dnq_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR, series pfets
+XMPDXb xd ulate_d xd_p vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR, series pfets
+XMNDXa xd dnq_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR
+XMNDXb xd ulate_d vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR
+XMPDV xdb xd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the ramp switches
+XMNDV xdb xd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the ramp switches
+XMPDS sw_d xdb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ resistor path switch
+XRD sw_d ramp_d vss sky130_fd_pr__res_high_po w=1 l=6.5 $ resistor path, slower when hot and at ss
+XMPDR ramp_d pref vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 m=7 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ current path, seven pbias units, faster when hot and at ss
+XMCD vdd ramp_d vdd vdd sky130_fd_pr__pfet_01v8 W=5.25 L=1 ad=1.522 as=1.522 pd=11.08 ps=11.08 $ ramp capacitor, inverted over the whole ramp
+XMNDH ramp_d xdb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp low between pulses
+XMNDE ramp_d enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp low while fll_en is low
+XMPDD det_d ramp_d vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ramp detector, light load on the ramp
+XMNDD det_d ramp_d vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ramp detector, light load on the ramp
+XMPDF hit_d det_d vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ramp detector buffer
+XMNDF hit_d det_d vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ramp detector buffer
+XMPDGa dgb hit_d vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND, skew pulse and ramp both high
+XMPDGb dgb xd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND
+XMNDGa dgb hit_d dgb_s vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND
+XMNDGb dgb_s xd vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND
+XMPD1 dg1 dgb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
+XMND1 dg1 dgb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper
 XMPD2 dg2 dg1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper
 XMND2 dg2 dg1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
 XMPD3 dn dg2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the pump switches and their inverter
 XMND3 dn dg2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the pump switches and their inverter
+XMPUB upb up vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives a W=4 pump switch
+XMNUB upb up vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives a W=4 pump switch
 XMPDB dnb dn vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives a W=2 pump switch
 XMNDB dnb dn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives a W=2 pump switch
 
@@ -211,4 +231,8 @@ XMNB4 pref kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 p
 C1 pref vss 6f $ wire, 40 um
 C2 divn vss 2f $ wire, 15 um
 C3 refn vss 2f $ wire, 15 um
+C4 ramp_u vss 2f $ wire, 12 um
+C5 ramp_d vss 2f $ wire, 12 um
+C6 xu vss 2f $ wire, 12 um
+C7 xd vss 2f $ wire, 12 um
 .ends fll_pfd
