@@ -417,6 +417,45 @@ Ring run stopping at ss
    The code bits now ramp over 200 ps.
 
 
+Cold start at ss ending in CAL_FAIL (open)
+   With the blocks fitted at ss (model bench fits and benches/coldstart_fits.py, 98 and 102 MHz), the helper
+   pulls the frequency in within about 1.5 µs, then holds vctrl at the high edge of its dead zone with a pulse
+   every few cycles while C1 catches up. The filter's R·C1 is 0.96 µs at ss (12.0 kΩ, 79.6 pF) against 0.6 µs
+   designed, so the helper is never quiet for 64 cycles before its 5 µs time-out, the band retry times out the
+   same way, and the run reads CAL_FAIL at 22.3 and 23.2 µs. tt and ff lock in 20.2 to 22.5 µs. At 102 MHz it
+   still fails with no edge steps, with tt's helper curve, with a 0.85 V preset and with equal 220 µA currents,
+   and locks at 21.3 µs only with R at 10 kΩ.
+
+Helper dead zone wider than an oscillator period (open)
+   fll_pfd swallows pulses below a minimum width, so the helper's charge jumps from zero to 7 to 24 fC at the
+   zone edges, and the span with no charge is 330 to 337 ps at every corner, more than one 312 ps oscillator
+   period (helper sweep at 10 ps steps, benches/coldstart_fits.py). The fll bench's line-root half-widths of
+   about 100 ps understate it. A handover at the high end can then lock one oscillator cycle over, outside the
+   zone: the worst margins are -148 ps (tt), -106 ps (ss) and -110 ps (ff). Two full-loop model runs at tt
+   handed over at 885 and 888 ps and locked at 1036 ps, where the helper would fire in every one of 200 cycles
+   had fll_en been high.
+
+phase_comp window wider than designed (open)
+   The window on the held difference is -0.94 to +0.86 V at tt, -0.70 to +0.66 V at ss and -1.14 to +1.02 V at
+   ff, against about ±0.33 V intended (33 to 59 ps against ±17 ps). The paired inputs compare the hold nodes
+   with references at 0.38 and 0.71 V, so the trip point follows the hold common mode (0.73 to 0.94 V) rather
+   than refp - refn.
+
+Preset voltage off 0.85 V (open)
+   vctrl_preset's Thevenin voltage is 0.816 V at ss and 0.896 V at ff, and at ss its 12.8 kΩ into about 82 pF
+   gives a time constant near 1 µs against the 1.5 µs preset step.
+
+Loop and settle benches over their CPU budgets (open)
+   The whole-PLL decks ran on ngspice's default Sparse solver at the 100-steps-a-cycle maximum step, and every
+   deck re-ran the oscillator's 40 ns start-up. KLU gave the same tank crossings in 71 to 77 % of the time, and
+   50 steps a cycle halves the steps, which moves the tt error ratios from 0.269/0.498 to 0.312/0.471 (the tank
+   runs about 3.4 MHz slower under trap at 50 steps). The loop bench went from about 1320 to 743 to 813 CPU s a
+   corner against 450, the settle bench from 544 to 780 to 481 to 751 against 480. Tried and dropped:
+   ``option bypass=1`` (23 % faster, but tank crossings moved by about 100 ps in 6 ns), a restart from wrnodev
+   with uic (0.15 ps a cycle of drift, because inner body nodes are not saved), snsave and snload (exit -11 on
+   the whole PLL), trtol=20 (0.66 ps on the settle errors).
+
+
 Jitter from slow noise on the oscillator's tail (open)
    The first noise budget (benches/noise.py, model bench run by hand at ss, 98 and 102 MHz, schematic) estimates
    2.85 and 2.74 ps of integrated jitter against 1.5 ps. The oscillator moves 64 to 69 MHz per mA of tail
