@@ -20,9 +20,25 @@ XRT vdd top sky130_fd_pr__res_generic_po w=20 l=16 $ 39 ohm, 0.18 V at tt, wide 
 XCP top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds the PMOS sources against the second harmonic
 
 * tail, 40 x the local diode
-XMT tail ntail vss vss sky130_fd_pr__nfet_01v8 W=800 L=0.5 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ 4 mA, the extra 5% makes up the swing lost under the resistor
+XMT tail ngate vss vss sky130_fd_pr__nfet_01v8 W=800 L=0.5 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ 4 mA, the extra 5% makes up the swing lost under the resistor
 XMD ntail ntail vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 100 uA diode, 40 x down to the tail
 XCT ntail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF against tail kickback
+
+* tail gate filter
+* The slow noise of the bias line and the local mirror, 40 times larger at the tail, pushes the
+* tank frequency, so the tail gate sits behind a pole near 10 kHz. That pole would take tens of
+* microseconds to charge, so the bypass shorts the resistor from power-down until the timer
+* opens it, about 1 us after en rises.
+XRF ntail ngate vss sky130_fd_pr__res_high_po w=0.35 l=800 $ 0.8 Mohm, with XCF a 10 kHz pole
+XCF ngate vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, kT/C under 20 uV on the tail gate
+XMB ntail bypass ngate vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, on at 0.9 V source and 1.71 V; 25 ns settling with XCF
+
+* bypass timer
+XRD en delay vss sky130_fd_pr__res_high_po w=0.35 l=700 $ 0.7 Mohm, with XCD 1.4 us to the inverter
+XCD delay vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
+XMR delay enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast reset on power-down
+XMBP bypass delay vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
+XMBN bypass delay vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
 
 * local mirror from nbias
 XMF pfeed nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four nbias units, 40 uA
@@ -41,4 +57,7 @@ C1 vco_p vss 15f $ wire, 100 um
 C2 vco_n vss 15f $ wire, 100 um
 C3 tail vss 8f $ wire, 50 um
 C4 top vss 8f $ wire, 50 um
+C5 ngate vss 15f $ wire, 100 um
+C6 bypass vss 3f $ wire, 20 um
+C7 delay vss 3f $ wire, 20 um
 .ends vco_core
