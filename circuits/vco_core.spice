@@ -28,13 +28,17 @@ XCT ntail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF against tail kickbac
 * The slow noise of the bias line and the local mirror, 40 times larger at the tail, pushes the
 * tank frequency, so the tail gate sits behind a pole near 10 kHz. That pole would take tens of
 * microseconds to charge, so the bypass shorts the resistor from power-down until the timer
-* opens it, about 1 us after en rises.
+* opens it, 0.9 to 1.1 us after en rises.
+* XMT's gate takes up about 60 fC when the oscillation starts and its drain moves. From en rising
+* the bypass absorbs it, but an oscillator kicked from its operating point with en high keeps the
+* tail gate 3 mV high (4.5 mV at ss, -40 C and 1.71 V) and the tail current 4 to 7% high for tens
+* of microseconds.
 XRF ntail ngate vss sky130_fd_pr__res_high_po w=0.35 l=800 $ 0.8 Mohm, with XCF a 10 kHz pole
 XCF ngate vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, kT/C under 20 uV on the tail gate
-XMB ntail bypass ngate vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, on at 0.9 V source and 1.71 V; 25 ns settling with XCF
+XMB ntail bypass ngate vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, on with its source near 0.78 V at 1.71 V; 25 ns settling with XCF
 
 * bypass timer
-XRD en delay vss sky130_fd_pr__res_high_po w=0.35 l=700 $ 0.7 Mohm, with XCD 1.4 us to the inverter
+XRD en delay vss sky130_fd_pr__res_high_po w=0.35 l=700 $ 0.7 Mohm, 1.4 us with XCD
 XCD delay vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
 XMR delay enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast reset on power-down
 XMBP bypass delay vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
