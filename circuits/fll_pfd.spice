@@ -139,7 +139,7 @@ XMNUV xub xu vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 
 XMPUS sw_u xub vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ resistor path switch
 XRU sw_u ramp_u vss sky130_fd_pr__res_high_po w=1 l=12 $ resistor path, slower when hot and at ss
 XMPUR ramp_u pref vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 m=7 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ current path, seven pbias units, faster when hot and at ss
-XMCU vdd ramp_u vdd vdd sky130_fd_pr__pfet_01v8 W=5.25 L=1 ad=1.522 as=1.522 pd=11.08 ps=11.08 $ ramp capacitor, inverted over the whole ramp
+XMCU vdd ramp_u vdd vdd sky130_fd_pr__pfet_01v8 W=4.75 L=1 ad=1.378 as=1.378 pd=10.08 ps=10.08 $ ramp capacitor, inverted over the whole ramp
 XMNUH ramp_u xub vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp low between pulses
 XMNUE ramp_u enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp low while fll_en is low
 XMPUD det_u ramp_u vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ramp detector, light load on the ramp
@@ -175,7 +175,7 @@ XMNDV xdb xd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 
 XMPDS sw_d xdb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ resistor path switch
 XRD sw_d ramp_d vss sky130_fd_pr__res_high_po w=1 l=6.5 $ resistor path, slower when hot and at ss
 XMPDR ramp_d pref vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 m=7 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ current path, seven pbias units, faster when hot and at ss
-XMCD vdd ramp_d vdd vdd sky130_fd_pr__pfet_01v8 W=5.25 L=1 ad=1.522 as=1.522 pd=11.08 ps=11.08 $ ramp capacitor, inverted over the whole ramp
+XMCD vdd ramp_d vdd vdd sky130_fd_pr__pfet_01v8 W=4.75 L=1 ad=1.378 as=1.378 pd=10.08 ps=10.08 $ ramp capacitor, inverted over the whole ramp
 XMNDH ramp_d xdb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp low between pulses
 XMNDE ramp_d enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp low while fll_en is low
 XMPDD det_d ramp_d vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ramp detector, light load on the ramp
