@@ -397,14 +397,24 @@ def other_rows(folder, fits):
             raise
         log("benches/phase_run.py is not there, so lock_time_us is not printed")
     else:
+        import coldstart_fits
         params = cold_start_params(fits)
+        extra, extra_cpu = coldstart_fits.extra_fits(folder / "coldfit", fits)
+        params.update(extra)
+        cpu += extra_cpu
         missing = [key for key in phase_run.REQUIRED if key not in params]
         if missing:
-            log(f"cold start not run, so lock_time_us is not printed: this bench does not fit "
-                f"{', '.join(missing)} yet")
-        else:
+            raise sr.SpiceError(f"cold start parameters missing: {', '.join(missing)}")
+
+        # a part that never reads lock has no lock time: the row then fails for want of a value
+        try:
             result = phase_run.cold_start(params, folder / "cold_start")
+        except phase_run.PhaseRunError as error:
+            log(f"cold start did not lock, so lock_time_us is not printed: {error}")
+            sr.figure("cold_start_locked", 0, "{:d}")
+        else:
             sr.figure("lock_time_us", result["lock_time_us"])
+            sr.figure("cold_start_locked", 1, "{:d}")
             cpu += result["cpu_s"]
 
     # jitter at the slow corner: benches/noise.py
