@@ -1,44 +1,42 @@
-* Gated sampling charge pump: degenerated transconductor whose output node is steered between vctrl and a dump that follows it
+* Gated sampling charge pump: degenerated PMOS pair folded into NMOS sinks, the output steered between vctrl and a dump that follows it
 .subckt ss_pump vdd vss hold_p hold_n gate gateb ss_en vctrl nbias pbias
 
-* tails on their own low-overdrive line, no switch in series, so they stay saturated at a 0.9 V hold
-* common mode and 1.71 V; pbias itself has about 0.3 V of overdrive at ss
-XTB1 ptb ptb vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 10 uA, wide for a low overdrive
+* tails on their own line; long, because a tail mismatch reaches the output whole
+XTB1 ptb ptb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of a tail at its current
 XTB2 ptb nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one nbias unit, 10 uA
-XMT1 src_p ptb vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 20 uA
-XMT2 src_n ptb vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 20 uA
+XMT1 src_p ptb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 10 uA at 0.3 V overdrive
+XMT2 src_n ptb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 10 uA at 0.3 V overdrive
 
-* input pair, Gm = 2/(R + 2/gm) with R much larger than 2/gm
-XM1 d_p hold_p src_p src_p sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for tail headroom, own well
-XM2 d_n hold_n src_n src_n sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for tail headroom, own well
-XRD src_p src_n vss sky130_fd_pr__res_high_po w=2 l=325 $ 53 kohm, with 2/gm about 70 kohm, Gm 29 uA/V at tt; same width as the filter R so gm times R tracks it
+* input pair, Gm = 2/(R + 2/gm) with R much larger than 2/gm; its drains sit on the folding
+* nodes near 0.25 V, so it stays saturated with a gate near ground
+XM1 f_p hold_p src_p src_p sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ lvt keeps the tail saturated at a 0.7 V hold; 3 um2 for its offset, own well
+XM2 f_n hold_n src_n src_n sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ lvt keeps the tail saturated at a 0.7 V hold; 3 um2 for its offset, own well
+XRD src_p src_n vss sky130_fd_pr__res_high_po w=2 l=300 $ 50 kohm; same width as the filter R so Gm times R tracks it
 
-* cascode bias lines: a half-size copy of each cascode device over a triode device, so the mirror
-* devices sit about 0.2 V from the rail at every corner
-XBN1 vbn vbn nbm vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of XNA1 at half its current
-XBN2 nbm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, 0.15 to 0.25 V at 10 uA
+* folding sinks, 20 uA each, long and wide because their mismatch reaches the output whole
+XSB1 vsn vsn vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ half a sink at half its current
+XSB2 vsn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one pbias unit, 10 uA
+XS1 f_p vsn vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 0.15 V overdrive at tt
+XS2 f_n vsn vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 0.15 V overdrive at tt
+
+* cascode bias lines: a copy of each cascode device over a triode device, so the folding nodes
+* and the PMOS mirror sit about 0.25 V from their rails at every corner
+XBN1 vbn vbn nbm vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of XNC1 at its current
+XBN2 nbm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, about 0.25 V at 10 uA
 XBN3 vbn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one pbias unit, 10 uA
-XBP1 vbp vbp pbm vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of XPA4 at half its current
+XBP1 vbp vbp pbm vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of XPA4 at its current
 XBP2 pbm vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode, about 0.2 V at 10 uA
 XBP3 vbp nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one nbias unit, 10 uA
 
-* pair loads, wide-swing cascode diodes
-XNA1 d_p vbn c_p vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XNB1 c_p d_p vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short for speed
-XNA2 d_n vbn c_n vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XNB2 c_n d_n vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short for speed
+* folding cascodes, 10 uA each at zero input; the hold_p side sinks from the output directly
+XNC1 out vbn f_p vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low overdrive, saturated down to vctrl 0.35 V
+XNC2 pd vbn f_n vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* hold_p branch turned around through a PMOS cascode diode
-XNA3 pd vbn c_3 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XNB3 c_3 d_p vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XNB1
-XPA4 pd vbp c_4 vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XPB4 c_4 pd vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ wide for headroom, short for speed
-
-* output: hold_p branch sourced, hold_n branch sunk, both cascode drains on one node
-XPB5 c_5 pd vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XPB4
-XPA5 out vbp c_5 vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ saturated up to vctrl 1.35 V at 1.71 V
-XNB6 c_6 d_n vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XNB2
-XNA6 out vbn c_6 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ saturated down to vctrl 0.35 V
+* hold_n side turned around through a wide-swing PMOS mirror onto the output
+XPA4 pd vbp c_4 vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XPB4 c_4 pd vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ short for speed, the one mirror in the signal path
+XPB5 c_5 pd vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of XPB4
+XPA5 out vbp c_5 vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ saturated up to vctrl 1.35 V at 1.71 V
 
 * steering pulse, gated by ss_en; steer_b lags steer by one stage on both edges, so the two
 * transmission gates overlap and never leave the output node open
@@ -84,4 +82,6 @@ C7 dump vss 3f $ wire, 20 um
 C8 steer vss 1.5f $ wire, 10 um
 C9 steer_b vss 1.5f $ wire, 10 um
 C10 pd vss 3f $ wire across the mirrors, 20 um
+C11 f_p vss 3f $ wire from the sink, 20 um
+C12 f_n vss 3f $ wire from the sink, 20 um
 .ends ss_pump
