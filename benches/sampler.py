@@ -52,6 +52,8 @@ HELD_SPAN = 1e-9
 LAG_SPAN = 150e-12
 LAG_GUARD = 40e-12
 LOW_AT = 60e-12
+HOLD_CM_DELAY = 0.3e-9
+HOLD_CM_SPAN = 1e-9
 
 # the main switch of sspd, kept in step with its schematic
 SWITCH_W, SWITCH_L = 24, 0.15
@@ -271,6 +273,7 @@ def run_vctrl(folder, vctrl, offset, targets):
     charges = sampler.cycle_charges(t, data["i(vprobe)"], instants, CHARGE_LEAD, TREF)
     lows = sampler.held_lows(t, data["v(hold_p)"], data["v(hold_n)"], instants, HELD_SPAN)
     lags = sampler.tracking_lag(t, tank, data["v(hold_p)"] - data["v(hold_n)"], instants, LAG_SPAN, LAG_GUARD)
+    commons = sampler.held_common_modes(t, data["v(hold_p)"], data["v(hold_n)"], instants, HOLD_CM_DELAY, HOLD_CM_SPAN)
     widths = sampler.pulse_widths(t[measured], data["v(gate)"][measured], spicerun.vdd() / 2)
     rows = "".join(",".join(f"{value:.6e}" for value in row) + "\n"
                    for row in zip(errors, charges, lows, lags))
@@ -286,10 +289,12 @@ def run_vctrl(folder, vctrl, offset, targets):
               f"lowest held side {low:.3f} V, tracking lag {lag * 1e12:.2f} ps")
     print(f"# {tag}: tank common mode {common:.3f} V, switch gate threshold {threshold:.3f} V, "
           f"oscillator {1 / period / 1e9:.5f} GHz, reference {1 / tref / 1e6:.4f} MHz, "
-          f"vctrl at the end {data['v(vctrl)'][-1]:.4f} V, gate pulse {np.mean(widths) * 1e9:.3f} ns")
+          f"vctrl at the end {data['v(vctrl)'][-1]:.4f} V, gate pulse {np.mean(widths) * 1e9:.3f} ns, "
+          f"hold common mode {commons.min():.3f} to {commons.max():.3f} V")
     print(f"# {tag}: static error {static * 1e12:+.2f} ps (signed), Kpd {gain * 1e6:.3f} uA/rad at code {PW_CODE}, "
           f"{cpu:.1f} CPU s, {cpu / (t[-1] / TREF):.1f} CPU s a reference cycle, {t.size} time points")
-    result = {"static": static, "gain": gain, "lag": float(np.mean(lags)), "cpu": cpu}
+    result = {"static": static, "gain": gain, "lag": float(np.mean(lags)), "cpu": cpu,
+              "common": (float(commons.min()), float(commons.max()))}
     if max(map(abs, targets)) * TREF / N > LOW_AT:
         result["low"] = sampler.held_low_at(errors, lows, period, LOW_AT)
     return result
@@ -309,6 +314,8 @@ def main():
 
     for vctrl, result in results.items():
         spicerun.figure("static_error_ps", abs(result["static"]) * 1e12)
+    spicerun.figure("hold_cm_min_v", min(r["common"][0] for r in results.values()))
+    spicerun.figure("hold_cm_max_v", max(r["common"][1] for r in results.values()))
     for vctrl, result in results.items():
         print(f"# vctrl {vctrl} V: static error {result['static'] * 1e12:+.2f} ps (signed)")
         tag = f"{vctrl:.2f}".replace(".", "p")

@@ -2,41 +2,41 @@
 .subckt ss_pump vdd vss hold_p hold_n gate gateb ss_en vctrl nbias pbias
 
 * tails on their own line; long, because a tail mismatch reaches the output whole
-XTB1 ptb ptb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of a tail at its current
+XTB1 ptb ptb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ half a tail at half its current
 XTB2 ptb nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one nbias unit, 10 uA
-XMT1 src_p ptb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 10 uA at 0.3 V overdrive
-XMT2 src_n ptb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 10 uA at 0.3 V overdrive
+XMT1 src_p ptb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 20 uA at 0.3 V overdrive
+XMT2 src_n ptb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 20 uA at 0.3 V overdrive
 
 * input pair, Gm = 2/(R + 2/gm) with R much larger than 2/gm; its drains sit on the folding
 * nodes near 0.25 V, so it stays saturated with a gate near ground
-XM1 f_p hold_p src_p src_p sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ lvt keeps the tail saturated at a 0.7 V hold; 3 um2 for its offset, own well
-XM2 f_n hold_n src_n src_n sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ lvt keeps the tail saturated at a 0.7 V hold; 3 um2 for its offset, own well
+XM1 f_p hold_p src_p src_p sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ small gate on the hold node; lvt keeps the tail saturated at a 0.75 V hold
+XM2 f_n hold_n src_n src_n sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ small gate on the hold node; lvt keeps the tail saturated at a 0.75 V hold
 XRD src_p src_n vss sky130_fd_pr__res_high_po w=2 l=300 $ 50 kohm; same width as the filter R so Gm times R tracks it
 
-* folding sinks, 20 uA each, long and wide because their mismatch reaches the output whole
-XSB1 vsn vsn vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ half a sink at half its current
+* folding sinks, long and wide because their mismatch reaches the output whole
+XSB1 vsn vsn vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ a quarter of a sink at a quarter of its current
 XSB2 vsn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one pbias unit, 10 uA
-XS1 f_p vsn vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 0.15 V overdrive at tt
-XS2 f_n vsn vss vss sky130_fd_pr__nfet_01v8 W=20 L=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 0.15 V overdrive at tt
+XS1 f_p vsn vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 40 uA at about 0.15 V overdrive
+XS2 f_n vsn vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 40 uA at about 0.15 V overdrive
 
-* cascode bias lines: a copy of each cascode device over a triode device, so the folding nodes
-* and the PMOS mirror sit about 0.25 V from their rails at every corner
-XBN1 vbn vbn nbm vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of XNC1 at its current
+* cascode bias lines: a half-size copy of each cascode device over a triode device, so the folding
+* nodes and the PMOS mirror sit about 0.25 V from their rails at every corner
+XBN1 vbn vbn nbm vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ half of XNC1 at half its current
 XBN2 nbm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, about 0.25 V at 10 uA
 XBN3 vbn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one pbias unit, 10 uA
-XBP1 vbp vbp pbm vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of XPA4 at its current
+XBP1 vbp vbp pbm vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ half of XPA4 at half its current
 XBP2 pbm vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode, about 0.2 V at 10 uA
 XBP3 vbp nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one nbias unit, 10 uA
 
-* folding cascodes, 10 uA each at zero input; the hold_p side sinks from the output directly
-XNC1 out vbn f_p vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low overdrive, saturated down to vctrl 0.35 V
-XNC2 pd vbn f_n vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* folding cascodes, 20 uA each at zero input; the hold_p side sinks from the output directly
+XNC1 out vbn f_p vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ low overdrive, saturated down to vctrl 0.35 V
+XNC2 pd vbn f_n vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * hold_n side turned around through a wide-swing PMOS mirror onto the output
-XPA4 pd vbp c_4 vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XPB4 c_4 pd vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ short for speed, the one mirror in the signal path
-XPB5 c_5 pd vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of XPB4
-XPA5 out vbp c_5 vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ saturated up to vctrl 1.35 V at 1.71 V
+XPA4 pd vbp c_4 vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XPB4 c_4 pd vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ short for speed, the one mirror in the signal path
+XPB5 c_5 pd vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of XPB4
+XPA5 out vbp c_5 vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ saturated up to vctrl 1.35 V at 1.71 V
 
 * steering pulse, gated by ss_en; steer_b lags steer by one stage on both edges, so the two
 * transmission gates overlap and never leave the output node open

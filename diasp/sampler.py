@@ -113,6 +113,22 @@ def held_lows(t, hold_p, hold_n, instants, span):
     return np.array(lows)
 
 
+def held_common_modes(t, hold_p, hold_n, instants, delay, span):
+    """Mean of (hold_p + hold_n) / 2 over [instant + delay, instant + delay + span] after each sampling instant."""
+    t, hold_p = _trace(t, hold_p, "hold_p")
+    _, hold_n = _trace(t, hold_n, "hold_n")
+    if not (np.isfinite(delay) and delay >= 0 and np.isfinite(span) and span > 0):
+        raise ValueError("delay must not be negative and span must be positive")
+    means = []
+    for instant in _finite(instants, "sampling instants"):
+        start = instant + delay
+        if start < t[0] or start + span > t[-1]:
+            raise ValueError(f"the hold after {instant:.4e} s lies outside the record")
+        grid = np.linspace(start, start + span, 201)
+        means.append(float(np.mean(0.5 * (np.interp(grid, t, hold_p) + np.interp(grid, t, hold_n)))))
+    return np.array(means)
+
+
 def pulse_widths(t, gate, level):
     """Width of each whole high pulse of GATE through LEVEL."""
     t, gate = _trace(t, gate, "gate")

@@ -104,6 +104,23 @@ def test_held_lows_either_side():
         sampler.held_lows(t, hold_p, hold_n, [3.5e-9], 1e-9)
 
 
+def test_held_common_modes_known_answer():
+    t = np.arange(0, 4e-9, 1e-12)
+    hold_p = np.where(t < 1.1e-9, 0.9, 0.7)
+    hold_n = np.where(t < 2.1e-9, 0.1, 0.5)
+    means = sampler.held_common_modes(t, hold_p, hold_n, [1e-9, 2e-9], 0.2e-9, 0.5e-9)
+    assert means == pytest.approx([0.4, 0.6], abs=1e-3)
+    assert sampler.held_common_modes(t, hold_n, hold_p, [2e-9, 1e-9], 0.2e-9, 0.5e-9) == pytest.approx([0.6, 0.4], abs=1e-3)
+
+
+@pytest.mark.parametrize("instants, delay, span", [([3.5e-9], 0.2e-9, 0.5e-9), ([1e-9], -0.1e-9, 0.5e-9),
+                                                   ([1e-9], 0.2e-9, 0.0), ([np.nan], 0.2e-9, 0.5e-9)])
+def test_held_common_modes_bad_window_raises(instants, delay, span):
+    t = np.arange(0, 4e-9, 1e-12)
+    with pytest.raises(ValueError):
+        sampler.held_common_modes(t, np.ones_like(t), np.zeros_like(t), instants, delay, span)
+
+
 def test_pulse_widths_and_table():
     t = np.arange(0, 30e-9, 1e-12)
     gate = np.where(((t > 2e-9) & (t < 2.5e-9)) | ((t > 12e-9) & (t < 13.5e-9)), 1.8, 0.0)
