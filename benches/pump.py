@@ -31,8 +31,11 @@ STEP = 0.1
 CODES = range(16)
 ZERO_CODES = (0, 8, 15)
 NOMINAL_CODE = 8
-HOLD_CM = 0.8
-DC_CM = (0.7, 0.8, 0.9)
+# Hold common modes while the gate is open: the sampler bench gives 0.45 to 0.55 V at ss, 0.51 to
+# 0.62 V at tt and 0.58 to 0.72 V at ff (hold_cm_min_v and hold_cm_max_v). Gm is checked from 0.2 V,
+# because the lower side nears ground at large errors, to a little above the sampler's highest.
+HOLD_CM = {"tt": 0.55, "ss": 0.5, "ff": 0.6}
+DC_CM = {"tt": (0.2, 0.4, 0.55, 0.7), "ss": (0.2, 0.35, 0.5, 0.6), "ff": (0.2, 0.4, 0.6, 0.8)}
 DC_VCTRL = (0.35, 0.6, 0.85, 1.1, 1.35)
 DC_STEP = 0.02
 VCTRL_MAIN = 0.85
@@ -72,8 +75,8 @@ def tran_deck(folder, schedule, vctrl, name):
     stop = (round((REF_DELAY + cycles * TREF + LEAD + 0.5e-9) / PRINT_STEP) + 0.5) * PRINT_STEP
     changes = [REF_DELAY + k * TREF - 0.5 * TREF for k in range(1, cycles)]
     codes = [code for code, _, _, _ in schedule]
-    hold_p = [HOLD_CM + 0.5 * diff for _, diff, _, _ in schedule]
-    hold_n = [HOLD_CM - 0.5 * diff for _, diff, _, _ in schedule]
+    hold_p = [HOLD_CM[spicerun.corner()] + 0.5 * diff for _, diff, _, _ in schedule]
+    hold_n = [HOLD_CM[spicerun.corner()] - 0.5 * diff for _, diff, _, _ in schedule]
     enable = [supply * on for _, _, on, _ in schedule]
     pw = "".join(f"VPW{bit} pw{bit}s 0 {pwl_steps([supply * bits(c)[bit] for c in codes], changes)}\n"
                  for bit in range(4))
@@ -123,7 +126,7 @@ def dc_deck(folder):
     """Gm with the gate held open against a forced vctrl, at each hold common mode; filter R."""
     supply = spicerun.vdd()
     sweeps = []
-    for cm in DC_CM:
+    for cm in DC_CM[spicerun.corner()]:
         for sign, tag in ((1, "plus"), (-1, "minus")):
             sweeps.append(f"alter VHP dc={cm + sign * DC_STEP / 2}\nalter VHN dc={cm - sign * DC_STEP / 2}\n"
                           f"dc VCTRL {DC_VCTRL[0]} {DC_VCTRL[-1]} {DC_VCTRL[1] - DC_VCTRL[0]}\n"
@@ -134,8 +137,8 @@ VDD vdd 0 {supply}
 VDDP vddp 0 {supply}
 VEN en 0 {supply}
 XBIAS vdd 0 en nbias pbias bias
-VHP hold_p 0 {HOLD_CM}
-VHN hold_n 0 {HOLD_CM}
+VHP hold_p 0 {HOLD_CM[spicerun.corner()]}
+VHN hold_n 0 {HOLD_CM[spicerun.corner()]}
 VG gates 0 {supply}
 VGB gatebs 0 0
 VSSEN ss_ens 0 {supply}
@@ -214,7 +217,7 @@ def main():
     log = spicerun.run(dc_deck(folder), "pump_dc", folder)
     resistance = 1 / spicerun.printed(log, "g_hf")
     gm = {}
-    for cm in DC_CM:
+    for cm in DC_CM[spicerun.corner()]:
         plus = spicerun.read_wrdata(folder / f"dc_{cm:.2f}_plus.dat")
         minus = spicerun.read_wrdata(folder / f"dc_{cm:.2f}_minus.dat")
         if plus["v-sweep"].size != len(DC_VCTRL):
@@ -223,7 +226,7 @@ def main():
         print(f"# Gm at hold common mode {cm:.2f} V, vctrl " + ", ".join(f"{v:g}" for v in DC_VCTRL) + ": "
               + " ".join(f"{g * 1e6:.2f}" for g in gm[cm]) + " uA/V")
     table = np.concatenate(list(gm.values()))
-    centre = gm[HOLD_CM][DC_VCTRL.index(VCTRL_MAIN)]
+    centre = gm[HOLD_CM[spicerun.corner()]][DC_VCTRL.index(VCTRL_MAIN)]
 
     # transient runs, two at a time
     runs = [("pump_main", main_schedule(), VCTRL_MAIN)]

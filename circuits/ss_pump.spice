@@ -15,14 +15,14 @@ XRD src_p src_n vss sky130_fd_pr__res_high_po w=2 l=300 $ 50 kohm; same width as
 
 * folding sinks, long and wide because their mismatch reaches the output whole
 XSB1 vsn vsn vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ a quarter of a sink at a quarter of its current
-XSB2 vsn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one pbias unit, 10 uA
+XSB2 vsn ptb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of XTB1, so the folded current is a ratio of matched devices
 XS1 f_p vsn vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 40 uA at about 0.15 V overdrive
 XS2 f_n vsn vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 40 uA at about 0.15 V overdrive
 
-* cascode bias lines: a half-size copy of each cascode device over a triode device, so the folding
-* nodes and the PMOS mirror sit about 0.25 V from their rails at every corner
+* cascode bias lines: a half-size copy of each cascode device over a triode device, which sets the
+* folding nodes and the PMOS mirror 0.15 to 0.25 V from their rails at every corner
 XBN1 vbn vbn nbm vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ half of XNC1 at half its current
-XBN2 nbm vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, about 0.25 V at 10 uA
+XBN2 nbm vbn vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=1.5 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ triode, 0.15 to 0.22 V at 10 uA, so XNC1 stays saturated at vctrl 0.35 V
 XBN3 vbn pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one pbias unit, 10 uA
 XBP1 vbp vbp pbm vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ half of XPA4 at half its current
 XBP2 pbm vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode, about 0.2 V at 10 uA
@@ -51,12 +51,12 @@ XSP4 steer_b ss_en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd
 XSN3 steer_b gate sn3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN4 sn3 ss_en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* transmission gates, smallest width: only the net current of the two branches flows through
-* them, and their channel charge, split unevenly at each edge, is most of the zero-input charge
-XTN1 out steer vctrl vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.1 V at 20 uA net
-XTP1 out steer_b vctrl vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ carries it above vctrl 1 V
-XTN2 out steer_b dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTP2 out steer dump vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* transmission gates, three times the smallest width: the pump's current through them moves the
+* output node away from vctrl, and that offset comes onto vctrl as charge at each steering edge
+XTN1 out steer vctrl vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ a third of the smallest gate's drop
+XTP1 out steer_b vctrl vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ carries it above vctrl 1 V
+XTN2 out steer_b dump vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XTP2 out steer dump vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * dump follower, NMOS-input and PMOS-input unity-gain stages in parallel over vctrl 0.35 to 1.35 V;
 * long devices, because the follower's error reaches the output node as charge at each steering edge
