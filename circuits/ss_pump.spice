@@ -8,7 +8,7 @@ XMT1 src_p ptb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=4 nf=4 ad=4.64 as=6.96 pd=
 XMT2 src_n ptb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 20 uA at 0.3 V overdrive
 
 * input pair, Gm = 2/(R + 2/gm) with R much larger than 2/gm; its drains sit on the folding
-* nodes near 0.25 V, so it stays saturated with a gate near ground
+* nodes at 0.15 to 0.22 V, so it stays saturated with a gate near ground
 XM1 f_p hold_p src_p src_p sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ small gate on the hold node; lvt keeps the tail saturated at a 0.75 V hold
 XM2 f_n hold_n src_n src_n sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ small gate on the hold node; lvt keeps the tail saturated at a 0.75 V hold
 XRD src_p src_n vss sky130_fd_pr__res_high_po w=2 l=300 $ 50 kohm; same width as the filter R so Gm times R tracks it
@@ -30,10 +30,10 @@ XBP3 vbp nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 p
 
 * folding cascodes, 20 uA each at zero input; the hold_p side sinks from the output directly
 XNC1 out vbn f_p vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ low overdrive, saturated down to vctrl 0.35 V
-XNC2 pd vbn f_n vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XNC2 pd vbn f_n vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of XNC1
 
 * hold_n side turned around through a wide-swing PMOS mirror onto the output
-XPA4 pd vbp c_4 vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XPA4 pd vbp c_4 vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ twice XBP1 at twice its current
 XPB4 c_4 pd vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ short for speed, the one mirror in the signal path
 XPB5 c_5 pd vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of XPB4
 XPA5 out vbp c_5 vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ saturated up to vctrl 1.35 V at 1.71 V
@@ -51,12 +51,12 @@ XSP4 steer_b ss_en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd
 XSN3 steer_b gate sn3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN4 sn3 ss_en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* transmission gates, three times the smallest width: the pump's current through them moves the
-* output node away from vctrl, and that offset comes onto vctrl as charge at each steering edge
-XTN1 out steer vctrl vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ a third of the smallest gate's drop
-XTP1 out steer_b vctrl vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ carries it above vctrl 1 V
+* transmission gates; the pump's current through them moves the output node away from vctrl,
+* and that offset comes onto vctrl as charge at each steering edge
+XTN1 out steer vctrl vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times the smallest, a third of its drop
+XTP1 out steer_b vctrl vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small: it conducts well above vctrl 1 V, where its channel charge would dominate
 XTN2 out steer_b dump vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XTP2 out steer dump vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XTP2 out steer dump vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * dump follower, NMOS-input and PMOS-input unity-gain stages in parallel over vctrl 0.35 to 1.35 V;
 * long devices, because the follower's error reaches the output node as charge at each steering edge
