@@ -54,7 +54,7 @@ XSN4 sn3 ss_en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 * transmission gates; the pump's current through them moves the output node away from vctrl,
 * and that offset comes onto vctrl as charge at each steering edge
 XTN1 out steer vctrl vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three times the smallest, a third of its drop
-XTP1 out steer_b vctrl vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small: it conducts well above vctrl 1 V, where its channel charge would dominate
+XTP1 out steer_b vctrl vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ smallest, because above vctrl 1 V it carries the current and its channel charge would dominate
 XTN2 out steer_b dump vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XTP2 out steer dump vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
