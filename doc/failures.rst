@@ -145,13 +145,32 @@ Operating point of the whole PLL at ff
    has not been made yet. The 10 MΩ shunt draws under 0.1 µA from vctrl, and the pump-off frequency run, which
    carries the same shunts, takes their pull out of the preset.
 
-Static error under mismatch after the rebuild (open)
+Static error under mismatch after the rebuild
    In the clean-clone CI run at 293cc19, one of the 30 mismatch samples of the sampler bench at tt (sample 18)
-   reads +12.49 ps of static error and another 8.10 ps, against 10 ps, while the same bench without mismatch
-   gives 1.7 to 6.4 ps at every corner and vctrl. An earlier 30-sample run with the first oscillator core gave
-   5.87 ps worst. In sample 18 the pump's charge is −13 fC at +28.9 ps and +34 fC at −28.4 ps, so a charge of about
-   10 fC a cycle at zero input has to be cancelled, which points at the offset of the rebuilt pump's small lvt
-   input pair (W=4, L=0.35) rather than at the sampler. Not repaired yet.
+   read +12.49 ps of static error and another 8.10 ps, against 10 ps, while the same bench without mismatch
+   gave 1.7 to 6.4 ps at every corner and vctrl. In sample 18 about 10 fC a cycle at zero input had to be
+   cancelled. The cause was mismatch in the pump's own current mirrors, not headroom and not the sampler: the
+   pump alone (DC, 30 seeds, bias included) had a zero-input current spread of 2.17 µA (worst 6.34 µA), the same
+   at a hold common mode of 0.2, 0.3, 0.4 and 0.7 V, while the sspd's held difference spread only 1.3 mV (0.1 to
+   0.2 ps). With Gm near 28 µA/V, 1 µA of offset reads about 2 ps, and the offset also pushed the output node
+   0.2 V off the dump through the smallest steering gates. Removing one block's mismatch at a time on sample 4
+   gave 6.82 ps with everything, 4.60 without the pump's and 3.61 without the bias's (through the pump's
+   sink-to-tail ratio). Attempts, each with the sampler bench at the corners and the 30 samples or sample 4:
+
+   1. A folded pump at 10 µA branches: offset spread 0.26 µA, but Kpd fell to 1.26 to 1.70 µA/rad and tt read
+      -5.92 ps, from a 270 MHz mirror pole.
+   2. Mirror W=8 L=0.5, sinks L=2: offset spread 0.42 µA, static error within 5.7 ps at the corners, but Kpd
+      28 % low at tt and a 3.01 ps lag at ss.
+   3. A lower degeneration (36 kΩ): only 4 % more Kpd, because the source node's time constant limits it.
+   4. 20 µA branches and a 2 µm² pair: Kpd restored, offset spread 0.59 µA, 30 samples 6.82 ps worst.
+   5. The sink line from a copy of the tail device and NMOS steering gates three times wider: sample 4 at
+      4.96 ps; a triode bias device at W=1.7 keeps the folding cascode saturated at vctrl 0.35 V at ss.
+   6. The PMOS steering gates back at the smallest width for vctrl 1.35 V: the 30 samples read 0.18 to 5.78 ps
+      (``signoff sim`` sampler at tt with 30 samples), kept. The corners read 1.1 to 2.7 ps (tt), 4.7 to 5.8 ps
+      (ss) and 0.9 to 2.0 ps (ff) by hand, and the pump alone now spreads 0.56 µA (worst 1.14 µA).
+
+   The zero-input charge at ss, vctrl 1.35 V and code 15 is 0.69 fC against 0.5 fC (open), and the 30 samples
+   average +2.9 ps against +1.1 ps nominal, which is not explained yet.
 
 Hold gate kick
    The bench gate that holds vctrl while the oscillator starts (W=4 and 8, L=0.5, 100 ps edges) put about
