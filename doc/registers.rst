@@ -212,7 +212,7 @@ values are the values read once the first copy has arrived. The configuration re
    * - 0x18
      - TNOM
      - [15:0] Tnom in Tref/4096
-     - 0x0000_009C
+     - 0x0000_009F
      - read/write
    * - 0x1C
      - TCONST
@@ -241,53 +241,53 @@ amplitude.
      - KVCO reset
      - Kvco for vctrl codes 0-3, 4-7, 8-11, 12-15 (MHz/V)
    * - 0
-     - 0x6575_7570
-     - 112, 117, 117, 101
+     - 0x6674_746E
+     - 110, 116, 116, 102
    * - 1
-     - 0x6372_736E
-     - 110, 115, 114, 99
+     - 0x6372_726C
+     - 108, 114, 114, 99
    * - 2
-     - 0x6171_706C
-     - 108, 112, 113, 97
+     - 0x6170_6F6A
+     - 106, 111, 112, 97
    * - 3
-     - 0x5F6F_6D6A
-     - 106, 109, 111, 95
+     - 0x5F6E_6C68
+     - 104, 108, 110, 95
    * - 4
-     - 0x5D6D_6A67
-     - 103, 106, 109, 93
+     - 0x5E6B_6966
+     - 102, 105, 107, 94
    * - 5
-     - 0x5B6A_6766
-     - 102, 103, 106, 91
+     - 0x5B69_6664
+     - 100, 102, 105, 91
    * - 6
-     - 0x5A68_6564
-     - 100, 101, 104, 90
+     - 0x5966_6462
+     - 98, 100, 102, 89
    * - 7
-     - 0x5966_6362
-     - 98, 99, 102, 89
+     - 0x5864_6260
+     - 96, 98, 100, 88
    * - 8
-     - 0x5764_605F
-     - 95, 96, 100, 87
+     - 0x5662_5F5D
+     - 93, 95, 98, 86
    * - 9
-     - 0x5562_5D5D
-     - 93, 93, 98, 85
+     - 0x5460_5C5B
+     - 91, 92, 96, 84
    * - 10
-     - 0x5360_5B5C
-     - 92, 91, 96, 83
+     - 0x515E_5A5A
+     - 90, 90, 94, 81
    * - 11
-     - 0x525D_595A
-     - 90, 89, 93, 82
+     - 0x515C_5858
+     - 88, 88, 92, 81
    * - 12
-     - 0x505B_5858
-     - 88, 88, 91, 80
+     - 0x4F5A_5656
+     - 86, 86, 90, 79
    * - 13
-     - 0x5059_5556
-     - 86, 85, 89, 80
+     - 0x4D59_5454
+     - 84, 84, 89, 77
    * - 14
-     - 0x4E58_5454
-     - 84, 84, 88, 78
-   * - 15
      - 0x4D56_5253
      - 83, 82, 86, 77
+   * - 15
+     - 0x4C55_5051
+     - 81, 80, 85, 76
 
 irq is high while lol, cal_fail or trim-range is set with its enable. The lol output is the
 STATUS lol bit. PREADY is always high and PSLVERR always low.
