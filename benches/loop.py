@@ -49,6 +49,7 @@ STEPS_PER_CYCLE = 50
 
 ROOT = Path(__file__).resolve().parent.parent
 
+TAIL_TIMER = "xpll.xvco.xcore.delay"
 
 def log(text):
     print(f"# {text}")
@@ -98,6 +99,9 @@ def netlist(folder, title, *, band, pw_code, ref_delay, vctrl_ic, ss_en=1, seed=
     else:
         lines += seed_nodesets(seed)
     lines.append(f".ic v(vctrl)={vctrl_ic:.6f} v(xpll.xfilter.zero)={vctrl_ic:.6f}")
+    # The tail filter is bypassed for the first microsecond after en rises, which also keeps rshunt
+    # off the 0.8 Mohm tail-gate node
+    lines.append(f".ic v({TAIL_TIMER})=0")
     # The wells push charge onto vctrl while the oscillator starts. In the product vctrl_preset holds vctrl
     # then, at its own 0.85 V, so here a small gate holds it at the preset value until HOLD_RELEASE before
     # the first reference edge. Small and slow, so that its release puts under 1 fC onto vctrl.
@@ -133,7 +137,7 @@ def deck(folder, title, *, t_stop, gate, save="full", write_seed=None, **circuit
 def seed_nodesets(path):
     """A pump-off operating point written by wrnodev, as nodesets for a deck with the pump on."""
     lines = [line.replace(".ic ", ".nodeset ", 1) for line in Path(path).read_text().splitlines()
-             if line.startswith(".ic ")]
+             if line.startswith(".ic ") and TAIL_TIMER not in line]
     if len(lines) < 10:
         raise sr.SpiceError(f"{path} holds {len(lines)} node voltages")
     return lines

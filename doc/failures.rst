@@ -394,10 +394,38 @@ Helper dead zone over temperature (open)
    the divider latency is still 68 ps off at ss, -40 C (limit 40 ps), which plain inverter stages cannot fix at
    both ends.
 
-Output buffer and comparator at the crossings (open)
-   The output buffer bench swings only -0.03 to 0.57 V at ss, -40 C and 1.71 V (it feeds a 0.8 V common-mode
-   sine while the real tank there would be lower still), and level_comp decided once wrongly with 21 to 24 mV
-   of overdrive at tt, 125 C, 1.89 V and at ff (peak bench).
+Output buffer stuck low at ss, -40 C and 1.71 V
+   The output buffer's self-biased first stage (4/2) had too little gain at 3.26 GHz there, and the three
+   DC-coupled stages after it piled up duty-cycle error until the load swung only -0.03 to 0.57 V. The first
+   stage is now 6/3 and the output pfet 42 µm instead of 36, and the buffer swings fully at the three corners and
+   four crossings (``make corners``, ``make crossings``). Its input capacitance rises from 7 to 10.3 fF at tt,
+   for both output buffers and the divider's converter.
+
+Comparator decision at ff
+   When clk rose, level_comp's latch tails kicked vin up by 130 to 143 mV and vth by 250 mV. vin, fed from vctrl
+   through one switch, recovered faster than vth behind four tree switches, which left 37 mV of offset in the
+   pfet latch. Track-and-hold switches now put both inputs on matched nodes while the latches fire, two and
+   three inversions after clk. The pfet latch's offset at ff is -1.7 to +4.3 mV, and the comparator makes no
+   wrong decision out of 38 at any corner or crossing (peak bench).
+
+Helper dead zone over the operating range (open, attempt 4)
+   The old zone was a ramp plus a five-inverter detector chain minus the zero-skew pulse width, and those parts
+   did not cancel: at ss, -40 C the chain grew from 212 to 305 ps while the pulse grew from about 150 to 180 ps.
+   The detector now filters a skew pulse (UP until DN) by a ramp charged both through a res_high_po resistor,
+   slower when hot and at ss, and by always-on constant-gm units, faster there. The half-width is 88 to 119 ps at
+   the corners and 99 to 102 ps at both tt crossings, and the replica is within 40 ps at all seven points, but
+   it is 125/157 ps at ss, -40 C, 1.71 V and 77.5/84.6 ps at ff, 125 C, 1.71 V (``make crossings``). The balance
+   rests on the slow rise of the skew-pulse NOR, whose series pfets are narrow; adding the 2 fF wire loads moved
+   ss, -40 C from 101/106 to 125/157 ps, and wider pfets collapsed the zone at ff, 125 C. The ramp units draw
+   about 0.25 mA against the 0.1 mA budget.
+
+Tail filter against the benches' shunt conductance
+   With the oscillator's tail gate behind 0.8 MΩ, the loop bench's ``rshunt=1e7`` (10 MΩ from every node, which
+   its operating point at ff needs) pulled the tail gate 100 mV below the diode, and the whole PLL oscillated at
+   0.16 V instead of 1.1 V, 35 to 39 MHz off the leaves' preset at tt and ss (loop bench, ``signoff sim``). The
+   benches now start with the tail filter's timer at zero, as the product does for the first microsecond after
+   en rises, so the bypass shorts the filter while they run.
+
 
 Model
 -----
