@@ -503,6 +503,16 @@ Loop and settle benches over their CPU budgets (open)
    the whole PLL), trtol=20 (0.66 ps on the settle errors).
 
 
+Ten-cycle correction at tt after the pump rebuild (open)
+   With the rebuilt pump and the regenerated trim constants the loop bench at tt runs at pw code 4 and corrects
+   the -50 ps start to -27.8 ps (ratio 0.56) but the +50 ps start only to +42.8 ps (0.87, against 0.8); at ss the
+   ratios are 0.77 and 0.56 (``signoff sim`` loop, schematic). A probed rerun of the +50 ps deck shows the pump
+   delivering the expected 21 fC a cycle at a held difference of +0.50 V, with vctrl 21 to 23 mV below the C1 node,
+   which should slow the oscillator by about 2 MHz; instead the phase error settles at +43 ps within about 40 ns,
+   as if the oscillator ran about 2 MHz faster with the pump on than in the pump-off frequency run that set the
+   start. The cause is not found yet. At code 8 with the first pump the same bench gave 0.31 and 0.47.
+
+
 Jitter from slow noise on the oscillator's tail (open)
    The first noise budget (benches/noise.py, model bench run by hand at ss, 98 and 102 MHz, schematic) estimates
    2.85 and 2.74 ps of integrated jitter against 1.5 ps. The oscillator moves 64 to 69 MHz per mA of tail
