@@ -20,36 +20,44 @@ reading of the plan.
        (Kpd 6 µA/rad, 5 kΩ, 40 pF, 2.5 pF, 100 MHz/V), so no gain passes both loop rows.
      - serious
      - Crossover 2 MHz: R 10 kΩ, C1 60 pF, C2 3 pF, Kpd 2.1 µA/rad.
-     - ``tests/test_loopcalc.py`` reproduces 4.31 MHz and 1.67 dB for the first values and holds 2.37 to
-       3.58 MHz and at most 1.36 dB for gain ±20 % and RC 0.75 to 1.3 with gm·R constant. Passes. The model's
-       .ac rows are not built yet (pending).
+     - ``tests/test_loopcalc.py`` reproduces 4.31 MHz and 1.67 dB for the first values and holds 2.37 to 3.58 MHz
+       and at most 1.36 dB for gain ±20 % and RC 0.75 to 1.3 with gm·R constant. Passes. The model bench's .ac form
+       after the trim (``signoff sim`` model, schematic) gives 2.38 to 3.44 MHz and at most 1.25 dB at every corner
+       and both fref; loop_bandwidth and loop_peaking met.
    * - R2
      - A 20 µA helper pump crosses over below the filter zero (10 to 16° of margin) and the cold start takes
        35 to 69 µs.
      - serious
      - Helper pump 200 µA and a sticky fll_act flag.
-     - ``tests/test_loopcalc.py``: 60 to 65° at 60 to 150 MHz/V for 200 µA, and 10 to 16° for 20 µA on the
-       first filter. Passes. Model cold starts are not built yet (pending).
+     - ``tests/test_loopcalc.py``: 60 to 65° at 60 to 150 MHz/V for 200 µA, and 10 to 16° for 20 µA on the first
+       filter. Passes. Model cold starts with the blocks fitted at the corner lock in 20.2 to 28.7 µs at tt and ff,
+       with the helper quiet in 2.6 to 4.9 µs; at ss the helper is not quiet before its 5 µs time-out and the part
+       ends in CAL_FAIL (cold_start pending).
    * - R3
      - One div16 count over 128 cycles is 12.5 MHz, so band search can end 53 MHz off and the part neither locks
        nor flags.
      - serious
      - Final 256-cycle comparison of two codes, band retry and CAL_FAIL.
-     - Logic not built yet (pending, case-r3).
+     - Logic bench around the phase-domain model with pll_ctrl in d_cosim: a target 35 MHz below the searched
+       band's preset point locks on the retry path in 27.5 to 28.2 µs over eight initial phases (logic_bench met,
+       failures 0).
    * - R4
      - The trim table cannot see Kvco at the lock point, so gain spreads 2.5:1.
      - serious
      - Read vctrl after the helper settles, Kvco table per band, ring-calibrated pulse widths, staggered
        varactor.
-     - Logic and model not built yet (pending). The varactor sections and the ring mode of pulse_gen are built.
+     - Kvco table per band and vctrl quarter, measured at tt by benches/trim_constants.py into the register reset
+       values; vctrl read by level_comp; ring-timed pulse widths. The model bench trims with them at every corner
+       and fref and meets loop_bandwidth and loop_peaking. The ring widths span 2.8:1 over the codes, and ss runs
+       at code 0 with no spare code (pending pump-gain-codes).
    * - R5
      - The helper alone keeps every 64-cycle window at 64 counts, so lock can assert with a dead sampling pump.
      - serious
      - Lock needs phase_ok at every edge, count is taken per reference period, and error_ratio bounds the
        correction.
      - The planted fault ss_en_low (``tests/faults/ss_en_low.patch``, ss_en wired low in pll.spice) must fail
-       lock_correction_tt in signoff. A run by hand gave an error ratio of 1.46 at tt. The model case is not
-       built yet (pending).
+       lock_correction_tt in signoff. The logic bench's dead-pump case (Kpd 0 in the model) never reads lock. The
+       phase_ok window is 33 to 59 ps over corners against ±17 ps designed (pending phase-window).
    * - R6
      - The sampler's tracking lag was missing from the static phase error budget (11 to 16 ps at 100 fF).
      - serious
@@ -62,7 +70,10 @@ reading of the plan.
        the sampling loop.
      - moderate
      - Half-width 80 to 120 ps, replica within 40 ps.
-     - ``benches/fll.py`` prints the half-widths per corner. The handover run needs the model (pending, case-r7).
+     - The helper's quiet span is 330 to 337 ps at every corner (benches/coldstart_fits.py, 10 ps sweep of fll_pfd
+       and fll_pump), more than an oscillator period, so a handover at the high end can lock one cycle over; two
+       model runs at tt locked at 1036 ps, where the helper would fire every cycle with fll_en high. fll_en stays
+       low whenever ss_en is high, so the helper delivers no charge in lock. Not met (pending case-r7).
    * - R8
      - A 0.5 MHz preset offset moves the ten-cycle trajectory by 24 % of the step.
      - moderate
@@ -121,21 +132,19 @@ with its status in this tree. All figures are from the schematic.
      - serious
      - Steering without a gap, both drains held at the dump node, tail headroom, Gm set by the degeneration
        within 10%.
-     - ss_pump rebuilt (pump bench at tt, ss, ff): Gm·R within 4.7 % over corners, Gm within 6.2 % over hold
-       common mode 0.7 to 0.9 V and vctrl; steering by overlapping transmission gates onto vctrl or a dump
-       follower within ±9 mV. Zero-input charge at most 0.27, 0.56 and 0.24 fC; open at ss, code 15, vctrl ends
-       (0.55 fC). The sampler bench prints static_error_ps at 0.45, 0.85 and 1.25 V at every corner. The pump
-       bench's common-mode range must follow the boosted sampler's 0.35 to 0.45 V (pending).
+     - ss_pump rebuilt as a degenerated PMOS pair folded into long NMOS sinks (pump bench at tt, ss, ff): Gm·R
+       within 2.1 % over corners, Gm within 5.3 % over hold common mode 0.2 V to each corner's sampler maximum and
+       vctrl; zero-input charge 0.45, 0.69 and 0.38 fC worst, open at ss, vctrl 1.35 V, code 15 (pending
+       pump-zero-charge). static_phase_error 5.78 ps worst of 30 samples.
    * - A3
      - The varactor wells add 0.64 to 1.57 pF on vctrl to C2's 3 pF, so peaking reaches 1.8 dB at the spread,
        and the wells push 14.5 mV onto vctrl at start-up.
      - serious
      - The varactor's capacitance is designed into C2 per corner, and vctrl is held by vctrl_preset while the
        oscillator starts.
-     - benches/varactor.py measures 0.76 to 1.91 pF from the oscillator on vctrl at tt, ss and ff; C1 70.9 pF
-       and C2 2.2 pF keep diasp.loopcalc within 2.34 to 3.59 MHz and 1.37 dB over gain, RC and capacitance
-       spread. vctrl held while the oscillator starts in the loop and sampler benches. Model .ac rows not built
-       (pending).
+     - benches/varactor.py measures 0.76 to 1.91 pF from the oscillator on vctrl at tt, ss and ff; C1 70.9 pF and
+       C2 2.2 pF. The model bench measures the capacitance beside C2 at each corner's lock point and carries it
+       into its .ac form; loop_peaking met. vctrl held while the oscillator starts in the loop and sampler benches.
    * - A4
      - A 30-cycle settling run cannot show settling, because R·C1 is 0.6 µs.
      - serious
@@ -198,8 +207,9 @@ with its status in this tree. All figures are from the schematic.
      - The in-loop gain was 19 to 38% of the sampler bench's, so no code gave the design gain at ff.
      - serious
      - Remove the compression, raise the pump gain, run the loop at the trim's code.
-     - Pump bench: the design gain sits at codes 4.8 to 10.0 over corners and Kvco 80 to 120 MHz/V. The loop
-       runs at a fixed code 8, not yet the trim's choice (pending pump-gain-codes).
+     - The loop, settle and model benches run at the code pw_trim picks, with its own arithmetic and the register
+       constants from the tt characterisation (Tnom 159, A0 22, Kvco table per band). Codes 2 to 4 at tt, 0 at ss,
+       7 to 8 at ff, so no spare code at the ss end (pending pump-gain-codes).
    * - P2
      - CI could not approach 30 minutes (2 h 07 min on a loaded machine, time-outs).
      - serious
@@ -214,20 +224,23 @@ with its status in this tree. All figures are from the schematic.
      - The model's bridge edges are late by up to a time step, as wide as the dead zone.
      - serious
      - Helper modelled in the phase domain from the fll_pfd bench's charge against skew.
-     - Model not built (pending).
+     - The model's helper works in the phase domain from a 17-point fll_pfd and fll_pump sweep at the corner; its
+       charge matches the transistors within 3.0, 1.9 and 0.9 fC at the zone edges ±20 ps (tt, ss, ff). Bridge
+       edges only count, and every bridge and d_cosim delay is set.
    * - P4
      - With the reference stopped, a register block on clk_ref never shows lol.
      - serious
      - Register block on its own pclk, with watchdogs and asynchronous reset in every domain.
-     - pll_regs on its own pclk with sticky lol, watchdogs and asynchronous reset in every domain; the Icarus
-       reset test reads 0 unknown outputs (logic_reset met) and the unit bench reads lol within 0.22 µs of the
-       reference stopping. bringup_loss_of_lock pending.
+     - pll_regs on its own pclk with sticky lol, watchdogs and asynchronous reset in every domain; the Icarus reset
+       test reads 0 unknown outputs (logic_reset met). The logic bench around the model reads lock low and lol high
+       over APB 0.19 µs after the reference stops and 0.49 µs after the oscillator stops. bringup_loss_of_lock
+       pending.
    * - P5
      - A forward count of all 16 pulse codes takes about 14 µs.
      - serious on the retry path
      - Binary search with reciprocal counting of at least 350 ns a code.
-     - pw_trim: binary search with reciprocal counting of at least 350 ns a code, 2.01 to 2.12 µs in the unit
-       bench. Model cold start pending.
+     - pw_trim: binary search with reciprocal counting of at least 350 ns a code; the trim takes 1.9 to 2.4 µs in
+       the model cold starts.
    * - B1
      - Feeding the varactor gates through resistors puts 2.4 to 5.9 pF and a pole on vctrl.
      - serious
@@ -243,19 +256,20 @@ with its status in this tree. All figures are from the schematic.
      - With the reference or the oscillator stopped, lock kept its last value.
      - serious for the flags
      - lock clears asynchronously from any loss-of-lock source; each clock watched from a surviving domain.
-     - lock clears asynchronously from every loss-of-lock source; unit bench: reference stopped, lol in 0.22
-       µs; oscillator stopped with the reference running, 0.64 µs; lock pin and APB both read low. The model-
-       based logic bench is pending.
+     - lock clears asynchronously from every loss-of-lock source; logic bench around the model: reference stopped,
+       lock low and lol high over APB in 0.19 µs; oscillator stopped with the reference running, 0.49 µs
+       (logic_bench met).
    * - B4
      - A four-step search returns an end code untimed.
      - moderate
      - Five measurements, the nearer bracketing code, a sticky trim-range bit.
-     - Five measurements, the nearer bracketing code and a sticky trim-range bit; unit bench sets it 30 %
-       beyond each end and clears it 3 % inside.
+     - Five measurements, the nearer bracketing code and a sticky trim-range bit; unit bench sets it 30 % beyond
+       each end and clears it 3 % inside, and the logic bench's trim targets 30 % beyond each end lock at code 15
+       and 0 with the bit set.
    * - B5
      - The loop bench could not hold its budget with the settling run inside it.
      - serious for the 30-minute aim
      - The settling run is its own bench with fewer steps a cycle.
-     - settle is its own bench; 242 to 287 steps a reference cycle against about 3,200, but 726 to 880 CPU s a
-       corner against 480 (pending).
+     - settle is its own bench with KLU, 246 to 299 steps a reference cycle and 1.6 to 3.1 CPU s a cycle; 481 to
+       751 CPU s a corner against 480 (pending loop-budget).
 
