@@ -30,7 +30,7 @@ reading of the plan.
      - serious
      - Helper pump 200 µA and a sticky fll_act flag.
      - ``tests/test_loopcalc.py``: 60 to 65° at 60 to 150 MHz/V for 200 µA, and 10 to 16° for 20 µA on the first
-       filter. Passes. Model cold starts with the blocks fitted at the corner lock in 20.2 to 28.7 µs at tt and ff,
+       filter. Passes. Model cold starts with the blocks fitted at the corner lock in 19.6 to 28.7 µs at tt and ff,
        with the helper quiet in 2.6 to 4.9 µs; at ss the helper is not quiet before its 5 µs time-out and the part
        ends in CAL_FAIL (cold_start pending).
    * - R3
@@ -209,7 +209,7 @@ with its status in this tree. All figures are from the schematic.
      - Remove the compression, raise the pump gain, run the loop at the trim's code.
      - The loop, settle and model benches run at the code pw_trim picks, with its own arithmetic and the register
        constants from the tt characterisation (Tnom 159, A0 22, Kvco table per band). Codes 2 to 4 at tt, 0 at ss,
-       7 to 8 at ff, so no spare code at the ss end (pending pump-gain-codes).
+       8 to 9 at ff, so no spare code at the ss end (pending pump-gain-codes).
    * - P2
      - CI could not approach 30 minutes (2 h 07 min on a loaded machine, time-outs).
      - serious
