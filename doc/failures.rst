@@ -510,7 +510,12 @@ Ten-cycle correction at tt after the pump rebuild (open)
    delivering the expected 21 fC a cycle at a held difference of +0.50 V, with vctrl 21 to 23 mV below the C1 node,
    which should slow the oscillator by about 2 MHz; instead the phase error settles at +43 ps within about 40 ns,
    as if the oscillator ran about 2 MHz faster with the pump on than in the pump-off frequency run that set the
-   start. The cause is not found yet. At code 8 with the first pump the same bench gave 0.31 and 0.47.
+   start. At code 8 with the first pump the same bench gave 0.31 and 0.47. The tank's zero crossings in that run
+   show the oscillator rising from 3.19889 to 3.20000 GHz over the ten cycles while vctrl falls from 0.6735 to
+   0.6573 V, a drift of about +1.1 MHz, decelerating, that the loop cancels by pulling vctrl down. The likely
+   source is the new tail filter: when the oscillation starts, the tail device's drain kicks its gate, and the
+   gate recovers through the bypass and the tail diode's 1/gm into 20 pF with a time constant of tens of
+   nanoseconds, which the benches' 40 ns of start-up do not cover. Not yet confirmed by a run.
 
 
 Jitter from slow noise on the oscillator's tail (open)
