@@ -71,10 +71,11 @@ def netlist(folder, title, *, band, pw_code, ref_delay, vctrl_ic, ss_en=1, seed=
     lines.append(f".include {ROOT / 'circuits' / 'pll.spice'}")
     rise = 0.3e-9 / 0.8
     lines += [
-        # rshunt and the tail nodeset only help the operating point, which fails at ff without them. 10 Mohm
-        # a node draws under 0.1 uA from vctrl; the pump-off frequency run has the same shunts, so the preset
-        # takes their pull out. KLU gives the same waveforms as the default solver in three quarters of the time.
-        ".option method=trap rshunt=1e7 klu",
+        # rshunt and the tail nodeset only help the operating point, which fails at ff without them. With the
+        # tail filter's timer held at zero, 1 Gohm is enough at every corner (10 Mohm then failed at ff), and the
+        # pump-off frequency run has the same shunts, so the preset takes their pull out. KLU gives the same
+        # waveforms as the default solver in three quarters of the time.
+        ".option method=trap rshunt=1e9 klu",
         f"Vdd vdd 0 {vdd}",
         "* reference from 50 ohm, 300 ps edges, 1 pF of pad and wire",
         f"Vref refsrc 0 PULSE(0 {vdd} {ref_delay:.6g} {rise:.4g} {rise:.4g} {TREF / 2 - rise:.6g} {TREF:.6g})",
@@ -99,8 +100,8 @@ def netlist(folder, title, *, band, pw_code, ref_delay, vctrl_ic, ss_en=1, seed=
     else:
         lines += seed_nodesets(seed)
     lines.append(f".ic v(vctrl)={vctrl_ic:.6f} v(xpll.xfilter.zero)={vctrl_ic:.6f}")
-    # The tail filter is bypassed for the first microsecond after en rises, which also keeps rshunt
-    # off the 0.8 Mohm tail-gate node
+    # The tail filter is bypassed for the first microsecond after en rises, which also keeps the
+    # shunts off the 0.8 Mohm tail-gate node
     lines.append(f".ic v({TAIL_TIMER})=0")
     # The wells push charge onto vctrl while the oscillator starts. In the product vctrl_preset holds vctrl
     # then, at its own 0.85 V, so here a small gate holds it at the preset value until HOLD_RELEASE before

@@ -171,9 +171,9 @@ with its status in this tree. All figures are from the schematic.
      - serious
      - Ten cycles from +50 ps and from -50 ps; the dead pump becomes a planted fault.
      - The loop bench runs ten transistor cycles from +50 ps and from −50 ps and prints error_ratio, count and
-       div_count for both: 0.269 and 0.498 at tt, 0.178 and 0.440 at ss (CI at 293cc19); ff did not get past its
-       operating point in that run. The dead pump is the fault ss_en_low, which must fail lock_correction_tt;
-       tests/test_loop_cases.py is gone.
+       div_count for both: 0.873 and 0.556 at tt, 0.768 and 0.574 at ss (CI at 5b1a486), so lock_correction_tt is
+       missed at tt after the pump rebuild (doc/failures.rst). The dead pump is the fault ss_en_low, which must
+       fail lock_correction_tt; tests/test_loop_cases.py is gone.
    * - V3
      - Kvco fell back to 100 MHz/V and the fitted oscillator had a typed-in output resistance.
      - moderate
@@ -214,12 +214,10 @@ with its status in this tree. All figures are from the schematic.
      - CI could not approach 30 minutes (2 h 07 min on a loaded machine, time-outs).
      - serious
      - A CPU budget a bench, preset on the oscillator leaves, mismatch samples cut to what the row needs.
-     - vco bench 143 to 174 CPU s a corner (was over 20 minutes); sampler mismatch samples one deck of 29 to 46
-       CPU s; loop bench about 20 CPU minutes a corner (two ten-cycle starts, a pump-off frequency run and a probe at
-       22 to 49 CPU s a reference cycle), over its 7.5; settle 9 to 11.5 CPU minutes, over its 8 (open). The
-       clean-clone CI at 293cc19 did not finish green: the ff loop run hung in its operating point past 60
-       minutes (seeded from the pump-off run since 33bc78a, not yet run whole), and static_phase_error missed
-       under mismatch (12.49 ps).
+     - Clean-clone CI at 5b1a486: vco 186 to 228 CPU s a corner, sampler 102 to 118 a corner and 26 to 34 a
+       mismatch sample, loop 693 to 759 at tt and ss (KLU, 50 steps a cycle; was about 1320) against 450, settle
+       543 to 630 against 480, model 223 to 326 a run against 120 (open, pending loop-budget). That run's ff loop
+       found no operating point with the tail filter's timer held and 10 MΩ shunts; the shunts are 1 GΩ since.
    * - P3
      - The model's bridge edges are late by up to a time step, as wide as the dead zone.
      - serious

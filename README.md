@@ -25,48 +25,57 @@ analog block is a hand-written transistor-level SPICE subcircuit on the kit's de
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and none is from the model, which is not built
-yet. Unless a row says otherwise, figures come from the clean-clone CI run at commit 293cc19 (`.ci/run`, which
-calls `signoff run -j 8 signoff/diasp.toml`), read from each bench's log under build/signoff/diasp/spec. That run
-did not finish green, for two reasons given below the table, so no report.json verdict is quoted.
+Every figure below is from the schematic (no block is drawn yet). The model rows come from the phase-domain model
+bench with its blocks fitted on transistors at each corner, and jitter is an estimate from simulated
+sensitivities and device noise. Unless a row says otherwise, figures come from the clean-clone CI run at commit
+5b1a486 (`.ci/run`, which calls `signoff run -j 8 signoff/diasp.toml`), read from each bench's log under
+build/signoff/diasp/spec. That run did not finish green, for the two reasons given below the table, so no
+report.json verdict is quoted.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| vco_low_end | at most 3.136 GHz | 2.936 (tt), 2.848 (ss), 3.027 (ff) GHz | vco bench, CI | met |
-| vco_high_end | at least 3.264 GHz | 3.549 (tt), 3.480 (ss), 3.621 (ff) GHz | vco bench, CI | met |
+| vco_low_end | at most 3.136 GHz | 2.933 (tt), 2.848 (ss), 3.023 (ff) GHz | vco bench, CI | met |
+| vco_high_end | at least 3.264 GHz | 3.540 (tt), 3.474 (ss), 3.612 (ff) GHz | vco bench, CI | met |
 | vco_band_overlap | at least 1/3 step | 1.66 (tt), 1.52 (ss), 1.59 (ff) steps | vco bench, CI | met |
-| static_phase_error_corners | at most 10 ps | 2.68, 1.89, 2.11 (tt), 6.37, 6.15, 5.04 (ss), 1.66, 3.55, 3.33 ps (ff) at vctrl 0.45, 0.85, 1.25 V | sampler bench, CI | met |
-| static_phase_error | at most 10 ps, 30 mismatch samples | 12.49 ps worst (sample 18), 8.10 next; 5.87 worst in an earlier `signoff sim` with the first oscillator core | sampler bench, CI | not met (regressed) |
+| static_phase_error_corners | at most 10 ps | 1.48, 1.31, 2.63 (tt), 4.82, 5.81, 4.49 (ss), 2.09, 2.13, 0.23 ps (ff) at vctrl 0.45, 0.85, 1.25 V | sampler bench, CI | met |
+| static_phase_error | at most 10 ps, 30 mismatch samples | 5.74 ps worst (sample 18, which read 12.49 ps before the pump was rebuilt) | sampler bench, CI | met |
 | bias_startup | at most 1000 ns | 64 to 120 ns at every corner, -40 and 125 C, 1.71 and 1.89 V | bias bench, CI | met |
+| loop_bandwidth | 2.25 to 3.75 MHz | 3.12, 3.06 (tt), 2.57, 3.06 (ss), 3.19, 3.39 MHz (ff) at 98, 102 MHz | model bench, CI | met |
+| loop_peaking | at most 1.5 dB | 0.89, 0.87 (tt), 0.80, 0.79 (ss), 1.06, 1.02 dB (ff) | model bench, CI | met |
+| jitter | at most 1.5 ps (1.2 stretch) at ss | 0.33 and 0.31 ps at 98 and 102 MHz (estimate) | model bench, CI | met |
+| cold_start | at most 30 µs | 22.74, 22.32 (tt), 25.32, 19.62 µs (ff); CAL_FAIL at ss | model bench, CI | not met at ss (pending) |
+| logic_bench | 0 | 0 failures | logic bench around the model, CI | met |
 | logic_reset | 0 | 0 unknown outputs | logic bench (Icarus), CI | met |
-| power | at most 36 mW | 22.97 mW (tt) | loop bench, CI | met |
-| lock_count_tt, lock_count, divider_count | 32 | 32 in every window at tt and ss (CI); ff not reached | loop bench | met at tt and ss |
-| lock_correction_tt, lock_correction | -0.5 to 0.8 | +50 ps start: 0.269 (tt), 0.178 (ss); −50 ps start: 0.498 (tt), 0.440 (ss) | loop bench | met at tt and ss; ff not reached |
-| lock_settled_tt, lock_settled | at most 10 ps | 10.08 (tt), 12.53 (ss), 15.77 (ff) ps | settle bench, CI | not met (pending) |
-| model, spur, bring-up and flow rows | | | | not built (pending) |
+| power | at most 36 mW | 23.47 mW (tt) | loop bench, CI | met |
+| lock_count_tt, lock_count, divider_count | 32 | 32 in every window at tt and ss; ff not reached | loop bench, CI | met at tt and ss |
+| lock_correction_tt, lock_correction | -0.5 to 0.8 | +50 ps start: 0.873 (tt), 0.768 (ss); −50 ps start: 0.556 (tt), 0.574 (ss) | loop bench, CI | not met at tt; ff not reached |
+| lock_settled_tt, lock_settled | at most 10 ps | 8.92 (tt), 12.84 (ss), 4.32 (ff) ps | settle bench, CI | met at tt and ff, not at ss (pending) |
+| model_agreement, spur, bring-up and flow rows | | | | not built (pending) |
 
-The CI run failed in two ways. At ff the loop bench's first run with the pump on found no operating point and its
-pseudo-transient start ran past the bench's 60 minutes, so lock_count, divider_count and lock_correction were
-not measured at ff. Since 33bc78a the pump-on decks are seeded with the pump-off run's operating point; the ff probe
-then converged at once and ran in 196 CPU s (by hand), but no whole loop run at ff has passed through it yet. And one
-of the 30 mismatch samples of the sampler bench reads 12.49 ps of static error, so static_phase_error, met before
-the oscillator core and pump were rebuilt, is now missed. The pump's charge under mismatch (−13 and +34 fC at
-±28 ps in that sample) points at the input pair's offset. Both are open in doc/failures.rst.
+The CI run failed in two ways. At tt the loop bench's +50 ps start ends at +42.8 ps (ratio 0.873 against 0.8): a
+probed rerun shows the oscillator drifting about 1.1 MHz upward over the ten cycles while the loop pulls vctrl
+down, most likely the new tail filter's gate settling after the oscillation starts (doc/failures.rst). And at ff
+the loop bench's pump-off run found no operating point (gmin and source stepping failed) with the tail filter's
+timer held at zero and 10 MΩ shunts, and its pseudo-transient start ran on past the bench's minutes, so no loop
+figure was measured at ff. After that run the loop bench's shunts went to 1 GΩ, with which the operating point
+converges at tt, ss and ff by hand; the whole ff loop run with it is recorded in doc/failures.rst.
 
 Other figures of the same CI run (schematic):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| oscillator offset in the PLL against the preset, pump off (loop bench) | +558 kHz | +298 kHz | +1891 kHz |
-| CPU seconds a reference cycle, whole transistor PLL (loop bench) | 32.4 | 29.1 | |
-| CPU seconds a reference cycle, fitted settling deck (settle bench) | 1.96 | 1.81 | 3.32 |
-| settle bench CPU seconds | 544 | 646 | 689 |
-| vco bench CPU seconds | 143 | 140 | 169 |
-| sampler bench CPU seconds (corner run) | 106 | 109 | 113 |
+| pw code the trim picks (loop bench) | 4 | 0, out of range | |
+| CPU seconds a reference cycle, whole transistor PLL (loop bench) | 13.4 | 12.5 | |
+| CPU seconds a reference cycle, fitted settling deck (settle bench) | 1.80 | 1.54 | 2.85 |
+| loop bench CPU seconds | 759 | 693 | |
+| settle bench CPU seconds | 543 | 592 | 630 |
+| model bench CPU seconds a run (98, 102 MHz) | 261, 254 | 223, 276 | 326, 234 |
+| vco bench CPU seconds | 193 | 186 | 228 |
+| sampler bench CPU seconds (corner run) | 105 | 102 | 118 |
 
-Measured CPU minutes a run against the budget: bias 0.02 (0.1), vco 2.3 to 2.8 (4), sampler 1.8 to 1.9 a corner
-(2) and 0.5 to 0.8 a mismatch sample (1), loop about 22 at tt and ss (7.5), settle 9 to 11.5 (8), logic under
-0.01 (5). Loop and settle are over budget and pending.
+Measured CPU minutes a run against the budget: bias under 0.05 (0.1), vco 3.1 to 3.8 (4), sampler 1.7 to 2.0 a
+corner (2) and 0.4 to 0.6 a mismatch sample (1), loop 11.6 to 12.7 at tt and ss (7.5), settle 9.0 to 10.5 (8),
+model 3.7 to 5.4 (2), logic 0.8 (5). Loop, settle and model are over budget and pending (loop-budget).
 
 Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
 
@@ -95,23 +104,23 @@ instances. Currents are at tt from the block benches, on the schematic.
 | Block | Design | Current |
 |---|---|---|
 | coil | pi model, 1.2 nH, Q = 10 at 3.2 GHz, 35 fF to substrate at each end | |
-| vco_core | lvt NMOS pair W=480 and pfet pair W=155 L=0.25 over a 3.8 mA NMOS tail, tank at 0.81 V | 4.0 mA |
+| vco_core | lvt NMOS pair W=480 and pfet pair W=155 L=0.15 under a 39 Ω common-mode resistor, over an NMOS tail whose gate sits behind a 0.8 MΩ res_high_po and 20 pF MIM low-pass (about 10 kHz), bypassed for about 1 µs after en rises | 4.0 mA |
 | vco_varactor | three pfet_01v8 sections, body on vctrl, gates AC-coupled and biased from a 300 µA tap ladder | 0.3 mA |
 | vco_bank | 4-bit binary MIM bank, 110 fF units, NMOS switches, off nodes held at vdd/2 | |
 | ref_buffer | inverter chain to a 20 ps sampling edge, ref_clk driver | 0.6 mA |
 | sspd | lvt NMOS switches W=24 with gates boosted to about 1.2 vdd by a 90 fF bootstrap, about 40 fF on each hold counted whole, lift devices against the pedestal, dummy sampler with its own booster | |
 | pulse_gen | constant-current delay line, 0.30 to 1.73 ns over pw 0 to 15, ring and divide-by-16 in cal mode | 0.25 mA with pump |
-| ss_pump | lvt PMOS pair with a 53 kΩ res_high_po degeneration (Gm 28.6 µA/V at tt), wide-swing cascode mirrors into one node, steered by overlapping transmission gates to vctrl or a dump follower | 0.15 mA |
+| ss_pump | lvt PMOS pair with a 50 kΩ res_high_po degeneration (Gm 28.5 µA/V at tt) on long 20 µA tails, folded into long NMOS sinks fed from a copy of the tail, one PMOS mirror in the signal path, steered by overlapping transmission gates to vctrl or a dump follower | 0.17 mA |
 | phase_comp | two StrongARM latches against ±0.33 V, clocked 2.9 ns after ref_clk | |
-| fll_pfd | nine-NAND PFD, ramp dead zone of 88 to 113 ps half-width, 27-inverter replica of the divider latency | 0.2 mA |
+| fll_pfd | PFD whose dead zone filters a skew pulse by a ramp charged through a res_high_po and constant-gm units (88 to 119 ps half-width at the corners), replica of the divider latency within 40 ps | 0.25 mA in its ramps |
 | fll_pump | 200 µA up and down, steered, enabled by fll_en | 0.5 mA while enabled |
 | loop_filter | res_high_po 10 kΩ, MIM C1 70.9 pF and C2 2.2 pF, with 0.9 to 2.0 pF more on vctrl from the varactor wells and the other blocks | |
 | vctrl_preset | transmission gate to a gated 0.85 V divider | 0.1 mA in preset |
 | div_cml2 | CML master-slave divider, 1.5 kΩ loads | 1.2 mA |
-| cml2cmos | AC-coupled self-biased inverter chain; divider converter and both output buffers | 2.3 mA as a buffer |
+| cml2cmos | AC-coupled self-biased inverter chain with a 6/3 first stage; divider converter and both output buffers | 2.4 mA as a buffer |
 | div_tspc2, div_static8 | TSPC divide-by-2, three transmission-gate flip-flops | 0.3 mA |
 | bias | beta multiplier, K = 4, res_high_po resistor, nbias and pbias lines, start-up kick from pcore to vss | 0.2 mA |
-| peak_det, level_comp | lvt followers onto 1.6 pF; StrongARM latches against a 16-level res_high_po ladder | 0.05 mA |
+| peak_det, level_comp | lvt followers onto a hold node, read against a follower of the tank common mode as a current into a res_high_po; StrongARM latches with tracked and held inputs against a 16-level res_high_po ladder | 0.05 mA |
 
 ### Sampling loop
 
@@ -149,8 +158,10 @@ The loop bench runs the whole PLL on transistors. The sampler's load on the tank
 samples it, so one run with the pump off reads the oscillator's offset in the PLL over four reference cycles and
 vctrl moves by Kvco. The oscillator then starts with vctrl held at that value by a small bench gate, as
 vctrl_preset holds it in the product, and two runs of ten reference cycles start from +50 ps and from −50 ps of
-phase error. count, div_count, error_ratio and power_mw are printed for both. The pw code is fixed at 8 until the
-trim's arithmetic runs in the bench.
+phase error. count, div_count, error_ratio and power_mw are printed for both. The pw code is the one pw_trim
+picks at that corner, from the ring widths, the ladder, the peak detector and the register constants, with the
+logic's own arithmetic. Every transient bench starts with the tail filter's timer at zero, as in the product just
+after en rises.
 
 The settle bench runs at least 3·R·C1 at that corner (R·C1 measured by one .ac point) with a Verilog-A tank
 (`model/vco_window.va`) that is exact only within one oscillator period of each sampling instant and rests at
@@ -158,14 +169,32 @@ its common mode elsewhere, anchored where f0 was measured and carrying the wells
 driven from its phase (`model/divider_phase.spice`). Every other block is on transistors. settled_ps is the
 largest phase error over the last ten cycles.
 
+### Model and logic benches
+
+The model bench fits the blocks at its corner and reference frequency: oscillator runs near the preset band for
+Kvco, f0 and the capacitance on vctrl, the ladder, the ring widths of every pw code, one sampler run for Kpd at
+the code the trim picks, and the extra fits of the cold start (the bank, the control window, vctrl_preset, the
+helper's charge against skew, the phase window and the pump headroom). Its .ac form (`model/loop_ac.spice`) uses
+the kit's loop filter and gives bandwidth_mhz and peaking_db, checked against the closed form. The cold start
+runs the phase-domain deck of `benches/phase_run.py`, with pll_ctrl in ngspice's d_cosim through Verilator, from
+the CTRL write to the first STATUS read with lock set. At ss the noise budget (`benches/noise.py`) estimates the
+integrated jitter from the oscillator's impulse sensitivity and .noise of each block, shaped by the loop; it is
+an estimate from simulated sensitivities and device noise.
+
+The logic bench closes pll_ctrl around the same phase-domain deck with the architecture's design values as its
+stimulus, and checks lock at 98 and 102 MHz, a calibration that must end in CAL_FAIL, a target 35 MHz below the
+searched band, trim targets beyond each end of the codes, and lock and lol read over APB after the reference or
+the oscillator stops. The trim constants in the register block's reset values come from one tt run of
+`benches/trim_constants.py`.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one leaf block a file, and the levels vco.spice, divider.spice and pll.spice (instances only) |
-| benches/ | the signoff benches (vco, sampler, loop, settle, bias, logic), the shared preset and block benches run by hand (pump, varactor, fll, peak, divider, outbuf) |
-| model/ | windowed Verilog-A tank and phase-driven dividers of the settle bench |
-| rtl/, tb/ | pll_ctrl in SystemVerilog, its unit bench and the Icarus reset test |
+| benches/ | the signoff benches (vco, sampler, loop, settle, bias, model, logic), the shared preset, the phase-domain runs (phase_run, coldstart_fits, noise), the trim-constant generator, and block benches run by hand (pump, varactor, fll, peak, divider, outbuf, record for make corners and make crossings) |
+| model/ | windowed Verilog-A tank and phase-driven dividers of the settle bench, and the .ac loop of the model bench |
+| rtl/, tb/ | pll_ctrl in SystemVerilog with its generated trim constants (rtl/trim_defaults.svh), its unit bench, the Icarus reset test and the d_cosim top with its APB master |
 | diasp/ | measurements and loop equations, in Python |
 | signoff/ | the signoff configuration, its locked limits and the pending list |
 | tests/ | pytest tests, and planted faults in tests/faults/ |
