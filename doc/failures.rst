@@ -517,6 +517,15 @@ Ten-cycle correction at tt after the pump rebuild (open)
    gate recovers through the bypass and the tail diode's 1/gm into 20 pF with a time constant of tens of
    nanoseconds, which the benches' 40 ns of start-up do not cover. Not yet confirmed by a run.
 
+   In the clean-clone CI at 5b1a486 the loop bench at ff found no operating point with the timer held at zero and
+   10 MΩ shunts (gmin and source stepping failed, and the pseudo-transient start ran past the bench's minutes).
+   With 1 GΩ shunts the operating point converges at every corner (ngspice op by hand on the CI's decks), and the
+   whole loop bench then runs at ff, but the loop does not hold: from +50 ps and -50 ps the errors end at -97.4
+   and +125.7 ps (ratios -1.99 and -2.51) and one reference period counts 33 (``signoff sim`` loop at ff, pw code
+   8). At tt the same shunts give 62.9 ps from +50 ps (ratio 1.29) and -6.7 ps from -50 ps (0.13). The ten-cycle
+   behaviour therefore depends on the shunts and on the tail's settling after start-up, and the loop bench needs
+   a start that leaves the oscillator settled before the first reference edge. Open.
+
 
 Jitter from slow noise on the oscillator's tail (open)
    The first noise budget (benches/noise.py, model bench run by hand at ss, 98 and 102 MHz, schematic) estimates

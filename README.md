@@ -58,7 +58,9 @@ down, most likely the new tail filter's gate settling after the oscillation star
 the loop bench's pump-off run found no operating point (gmin and source stepping failed) with the tail filter's
 timer held at zero and 10 MΩ shunts, and its pseudo-transient start ran on past the bench's minutes, so no loop
 figure was measured at ff. After that run the loop bench's shunts went to 1 GΩ, with which the operating point
-converges at tt, ss and ff by hand; the whole ff loop run with it is recorded in doc/failures.rst.
+converges at tt, ss and ff; a whole loop run by hand with them (``signoff sim``, not CI) then reaches ff, but the
+loop slips there (error ratios -1.99 and -2.51, a count of 33) and the tt ratios become 1.29 and 0.13, so the
+ten-cycle correction on transistors is open at tt and ff (doc/failures.rst).
 
 Other figures of the same CI run (schematic):
 
