@@ -527,6 +527,14 @@ Ten-cycle correction at tt after the pump rebuild (open)
    a start that leaves the oscillator settled before the first reference edge. Open.
 
 
+Pump gain not set by its degeneration (open)
+   The planted fault with ss_pump's pair and degeneration resistor at half width moved Kpd by only 15 to 30 % in
+   the model bench's sampler runs, and every bandwidth stayed inside 2.25 to 3.75 MHz (2.25 to 3.03 MHz, clean-clone
+   CI at 5b1a486), so the fault was not caught. The pump's charge per cycle is limited by the source node's time
+   constant (capacitance over the pair's gm) within the short pulses of the low codes, as the 36 kΩ attempt
+   (4 % more Kpd) had shown, so gm·R no longer sets the gain as the plan intends.
+
+
 Jitter from slow noise on the oscillator's tail (open)
    The first noise budget (benches/noise.py, model bench run by hand at ss, 98 and 102 MHz, schematic) estimates
    2.85 and 2.74 ps of integrated jitter against 1.5 ps. The oscillator moves 64 to 69 MHz per mA of tail

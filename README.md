@@ -62,6 +62,11 @@ converges at tt, ss and ff; a whole loop run by hand with them (``signoff sim``,
 loop slips there (error ratios -1.99 and -2.51, a count of 33) and the tt ratios become 1.29 and 0.13, so the
 ten-cycle correction on transistors is open at tt and ff (doc/failures.rst).
 
+Of the planted faults, the inverted band-search comparison failed logic_bench as it must. The dead sampling pump
+(ss_en_low) could not be judged, because lock_correction_tt already fails without it, and the transconductor at
+half width moved Kpd by only 15 to 30 %, so loop_bandwidth stayed inside its limits (2.25 to 3.03 MHz); both are
+listed in signoff/pending. The whole CI run took 4759 s on 8 cores, of which signoff's spec checks took 3983 s.
+
 Other figures of the same CI run (schematic):
 
 | Figure | tt | ss | ff |
