@@ -130,26 +130,31 @@ def replica_fit(folder):
     return coldfit.replica_delay(*edges), cpu(text)
 
 
-def helper_fit(folder, replica):
-    """fll_pfd and fll_pump into the filter, one cycle a skew about the replica delay."""
+def helper_run(folder, offsets, delay, title, name):
+    """The fll bench's sweep deck at the helper step: its time, pump current and ref and div edges."""
     supply = sr.vdd()
-    title = "helper sweep"
-    deck = fll.pfd_deck(folder, supply, HELPER_OFFSETS, replica, title, "ipump v(ref_clk) v(div)")
+    deck = fll.pfd_deck(folder, supply, offsets, delay, title, "ipump v(ref_clk) v(div)")
     transient = " 0 10p\n"
     if deck.count(transient) != 1:
         raise sr.SpiceError("the fll bench's sweep deck no longer ends its tran line with a 10p step")
-    text = sr.run(deck.replace(transient, f" 0 {HELPER_STEP:g}\n"), "helper_sweep", folder)
-    data = sr.read_wrdata(folder / "helper_sweep.dat")
+    text = sr.run(deck.replace(transient, f" 0 {HELPER_STEP:g}\n"), name, folder)
+    data = sr.read_wrdata(folder / f"{name}.dat")
     t = data["time"]
     ref = wf.crossings(t, data["v(ref_clk)"], supply / 2, rising=True)
     div = wf.crossings(t, data["v(div)"], supply / 2, rising=True)
-    if ref.size != len(HELPER_OFFSETS) or div.size != len(HELPER_OFFSETS):
-        raise sr.SpiceError(f"{ref.size} ref and {div.size} div edges, {len(HELPER_OFFSETS)} expected")
+    if ref.size != len(offsets) or div.size != len(offsets):
+        raise sr.SpiceError(f"{ref.size} ref and {div.size} div edges, {len(offsets)} expected")
+    return t, data["ipump"], ref, div, cpu(text)
+
+
+def helper_fit(folder, replica):
+    """fll_pfd and fll_pump into the filter, one cycle a skew about the replica delay."""
+    t, ipump, ref, div, spent = helper_run(folder, HELPER_OFFSETS, replica, "helper sweep", "helper_sweep")
     swept = [k for k, offset in enumerate(HELPER_OFFSETS) if offset is not None]
     skew = (div - ref)[swept]
-    charge = coldfit.cycle_charges(t, data["ipump"], ref[swept], fll.PERIOD, CHARGE_LEAD)
+    charge = coldfit.cycle_charges(t, ipump, ref[swept], fll.PERIOD, CHARGE_LEAD)
     log("helper: " + ", ".join(f"{s * 1e12:.0f} ps {q * 1e15:.1f} fC" for s, q in zip(skew, charge)))
-    return coldfit.helper_curve(skew, charge), cpu(text)
+    return coldfit.helper_curve(skew, charge), spent
 
 
 # phase window
@@ -327,28 +332,17 @@ def helper_check(folder, helper):
     Returns the skews, the charges of both and the CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    supply = sr.vdd()
     low, high = helper["zone"]
     targets = [low - CHECK_SPAN, low + CHECK_SPAN, high - CHECK_SPAN, high + CHECK_SPAN]
     # the sweep deck places div at its delay plus the offset in ps, so a zero delay gives the skews
     offsets = [None] + [round(target * 1e12) for target in targets] + [None]
-    deck = fll.pfd_deck(folder, supply, offsets, 0.0, "helper check", "ipump v(ref_clk) v(div)")
-    transient = " 0 10p\n"
-    if deck.count(transient) != 1:
-        raise sr.SpiceError("the fll bench's sweep deck no longer ends its tran line with a 10p step")
-    text = sr.run(deck.replace(transient, f" 0 {HELPER_STEP:g}\n"), "helper_check", folder)
-    data = sr.read_wrdata(folder / "helper_check.dat")
-    t = data["time"]
-    ref = wf.crossings(t, data["v(ref_clk)"], supply / 2, rising=True)
-    div = wf.crossings(t, data["v(div)"], supply / 2, rising=True)
-    if ref.size != len(offsets) or div.size != len(offsets):
-        raise sr.SpiceError(f"{ref.size} ref and {div.size} div edges, {len(offsets)} expected")
+    t, ipump, ref, div, spent = helper_run(folder, offsets, 0.0, "helper check", "helper_check")
     skew = (div - ref)[1:-1]
-    measured = coldfit.cycle_charges(t, data["ipump"], ref[1:-1], fll.PERIOD, CHARGE_LEAD)
+    measured = coldfit.cycle_charges(t, ipump, ref[1:-1], fll.PERIOD, CHARGE_LEAD)
     model = coldfit.helper_charge(skew, helper)
     log("helper check: " + ", ".join(f"{s * 1e12:.0f} ps {q * 1e15:.1f} fC against {m * 1e15:.1f} fC in the model"
                                       for s, q, m in zip(skew, measured, model)))
-    return {"skew": skew, "measured": measured, "model": model, "cpu_s": cpu(text)}
+    return {"skew": skew, "measured": measured, "model": model, "cpu_s": spent}
 
 
 def handover_check(params):
