@@ -101,8 +101,9 @@ def netlist(folder, title, *, band, pw_code, ref_delay, vctrl_ic, ss_en=1, seed=
         lines += seed_nodesets(seed)
     lines.append(f".ic v(vctrl)={vctrl_ic:.6f} v(xpll.xfilter.zero)={vctrl_ic:.6f}")
     # The tail filter is bypassed for the first microsecond after en rises, which also keeps the
-    # shunts off the 0.8 Mohm tail-gate node
-    lines.append(f".ic v({TAIL_TIMER})=0")
+    # shunts off the tail-gate filter. An .ic on the timer was lost at ff (-40 C), where the pump-off
+    # run's operating point falls back to ngspice's transient start, and the bypass then sat open.
+    lines.append(sr.tail_timer_reset(TAIL_TIMER, vdd).rstrip("\n"))
     # The wells push charge onto vctrl while the oscillator starts. In the product vctrl_preset holds vctrl
     # then, at its own 0.85 V, so here a small gate holds it at the preset value until HOLD_RELEASE before
     # the first reference edge. Small and slow, so that its release puts under 1 fC onto vctrl.

@@ -168,7 +168,8 @@ Xvco vdd 0 vco_p vco_n vctrl band0 band1 band2 band3 nbias en vco
 Istart vco_n vco_p PULSE(0 2m 0 20p 20p 200p 1)
 {kicks}
 Rkick vco_n vco_p 1meg
-
+* the tail filter's timer at zero, as after en rises: the bypass takes up the start-up charge
+{sr.tail_timer_reset('xvco.xcore.delay', vdd)}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -124,8 +124,7 @@ XMHN 0 hold_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 * start-up kick, 2 mA across the tank for 0.2 ns
 Ikick vco_n vco_p PULSE(0 2m 0 20p 20p 200p 1)
 * tail filter bypassed at the start, as for the first microsecond after en rises in the product
-.ic v(xvco.xcore.delay)=0
-
+{sr.tail_timer_reset('xvco.xcore.delay', vdd)}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -137,8 +137,7 @@ XVCO vdd 0 vco_p vco_n vctrl band0 band1 band2 band3 nbias en vco
 IKICK 0 vco_p PULSE(0 20u 10p 10p 10p 80p 1)
 .nodeset v(xvco.xcore.tail)=0.1
 * tail filter bypassed at the start, as for the first microsecond after en rises in the product
-.ic v(xvco.xcore.delay)=0
-
+{spicerun.tail_timer_reset('xvco.xcore.delay', vdd)}
 * reference, two start-up edges, then placed cycle by cycle
 {reference(vdd, FIRST_EDGE, START_PERIOD, START_HIGH)}
 XREF vdd 0 refin samp sampb ref_clk ref_buffer

@@ -137,6 +137,17 @@ def _stat(reader, text):
         return "unknown"
 
 
+def tail_timer_reset(node, supply):
+    """vco_core's tail-filter timer held at zero through the operating point and let go at 1 ns.
+
+    As just after en rises, the filter's bypass is closed and takes up the charge the tail gate
+    gets when the oscillation starts. A bench switch rather than an .ic, because ngspice drops an
+    .ic where the operating point falls back to its transient start (whole PLL and sampler at ff).
+    """
+    return (f"XMTIMER {node} timer_gate 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+            f"Vtimer timer_gate 0 PULSE({supply} 0 1n 100p 100p 1 2)\n")
+
+
 def stats_lines():
     """Control lines that log the CPU time and step count of the last analysis."""
     return "rusage time totiter traniter tranpoints\n"

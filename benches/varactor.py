@@ -119,7 +119,8 @@ XMAMP 0 amp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.5
 
 * start-up kick, 2 mA across the tank for 0.2 ns
 Ikick vco_n vco_p pulse(0 2m 0 20p 20p 200p 1)
-
+* the tail filter's timer at zero, as after en rises: the bypass takes up the start-up charge
+{spicerun.tail_timer_reset('xvco.xcore.delay', supply)}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -98,8 +98,7 @@ XMAMP 0 amp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.5
 * start-up kick, 2 mA across the tank for 0.2 ns
 Ikick vco_n vco_p pulse(0 2m 0 20p 20p 200p 1)
 * tail filter bypassed at the start, as for the first microsecond after en rises in the product
-.ic v(xvco.xcore.delay)=0
-
+{spicerun.tail_timer_reset('xvco.xcore.delay', supply)}
 .save v(vco_p) v(vco_n) v(vctrl) i(Vosc)
 
 .control

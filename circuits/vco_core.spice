@@ -26,16 +26,22 @@ XCT ntail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF against tail kickbac
 
 * tail gate filter
 * The slow noise of the bias line and the local mirror, 40 times larger at the tail, pushes the
-* tank frequency, so the tail gate sits behind a pole near 10 kHz. That pole would take tens of
+* tank frequency, so the tail gate sits behind a pole near 5 kHz. That pole would take tens of
 * microseconds to charge, so the bypass shorts the resistor from power-down until the timer
 * opens it, 0.9 to 1.1 us after en rises.
-* XMT's gate takes up about 60 fC when the oscillation starts and its drain moves. From en rising
-* the bypass absorbs it, but an oscillator kicked from its operating point with en high keeps the
-* tail gate 3 mV high (4.5 mV at ss, -40 C and 1.71 V) and the tail current 4 to 7% high for tens
-* of microseconds.
-XRF ntail ngate vss sky130_fd_pr__res_high_po w=0.35 l=800 $ 0.8 Mohm, with XCF a 10 kHz pole
-XCF ngate vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, kT/C under 20 uV on the tail gate
-XMB ntail bypass ngate vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, on with its source near 0.78 V at 1.71 V; 25 ns settling with XCF
+* XMT's gate takes up about 50 fC through its Cgd when the oscillation starts and the tail moves.
+* With the bypass closed it settles through the bypass and the diode's 1/gm, so the pole's
+* capacitor is kept small and its resistor large: with 20 pF and 0.8 Mohm the tail current, and
+* the tank with it, settled over 30 ns and moved the frequency 2.4 MHz after a start (loop bench,
+* tt, doc/failures.rst); with 2 pF beside XMT's own 2.3 pF of Cgs and a wide bypass it settles
+* with a time constant under 10 ns at tt and ss (frequency decks run by hand).
+* The pole, 8 Mohm on 4.3 pF, sits near 5 kHz. Above it the resistor's noise on the gate is
+* sqrt(4kT/R)/(2 pi f C), about 0.5 nV/rtHz at 3 MHz, near XMT's own thermal noise; kT/C,
+* about 30 uV rms, lies below the pole where the loop removes it. When the bypass opens, its
+* channel charge moves the gate by about 0.4 mV, which settles over 34 us during band search.
+XRF ntail ngate vss sky130_fd_pr__res_xhigh_po w=0.35 l=1085 $ 8 Mohm, with XCF and XMT's Cgs a 5 kHz pole
+XCF ngate vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, small so the start-up charge settles through the bypass in ns
+XMB ntail bypass ngate vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ low threshold for its source near 0.75 V; at W=2 its body-raised threshold left it the larger part of the settling at ss
 
 * bypass timer
 XRD en delay vss sky130_fd_pr__res_high_po w=0.35 l=700 $ 0.7 Mohm, 1.4 us with XCD

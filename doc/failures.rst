@@ -503,7 +503,7 @@ Loop and settle benches over their CPU budgets (open)
    the whole PLL), trtol=20 (0.66 ps on the settle errors).
 
 
-Ten-cycle correction at tt after the pump rebuild (open)
+Ten-cycle correction at tt after the pump rebuild
    With the rebuilt pump and the regenerated trim constants the loop bench at tt runs at pw code 4 and corrects
    the -50 ps start to -27.8 ps (ratio 0.56) but the +50 ps start only to +42.8 ps (0.87, against 0.8); at ss the
    ratios are 0.77 and 0.56 (``signoff sim`` loop, schematic). A probed rerun of the +50 ps deck shows the pump
@@ -524,7 +524,29 @@ Ten-cycle correction at tt after the pump rebuild (open)
    and +125.7 ps (ratios -1.99 and -2.51) and one reference period counts 33 (``signoff sim`` loop at ff, pw code
    8). At tt the same shunts give 62.9 ps from +50 ps (ratio 1.29) and -6.7 ps from -50 ps (0.13). The ten-cycle
    behaviour therefore depends on the shunts and on the tail's settling after start-up, and the loop bench needs
-   a start that leaves the oscillator settled before the first reference edge. Open.
+   a start that leaves the oscillator settled before the first reference edge.
+
+   Confirmed by a run and mended. The CI's pump-off deck at tt, run by hand for 300 ns with the reference stopped
+   and vctrl held, shows the tank's frequency rising 2.4 MHz from 46 ns to 180 ns, with the tail diode node
+   falling 0.47 mV on the same 30 ns time constant (about 4 MHz per mV): when the oscillation starts, the tail
+   drain kicks about 50 fC onto XMT's gate, and with the bypass closed it settles through the diode's 1/gm into
+   the 20 pF of the filter. With the reference running the same drift moved the pump-off frequency run's reading
+   by about 1.9 MHz, so the loop also started off frequency. vco_core's filter is now 8 MΩ (res_xhigh_po) on 2 pF:
+   a pole near 5 kHz (9 kHz before), settling in about 8 ns with the bypass closed. The same deck with the new filter
+   settles within 0.25 MHz by the first timed sample. Loop bench after the change (``signoff sim`` loop,
+   schematic): tt 0.792 and 0.610, ff 0.650 and 0.656, 32 in every window at both. The oscillator transient
+   benches that kick from an operating point (vco, preset, sampler, loop, varactor, the noise kicks) all start
+   with the timer at zero, since with 2 pF an open bypass would leave the tail gate about 25 mV off.
+
+Ten-cycle correction limited by the pump's current (open)
+   In lock the pump's small-signal gain is what the trim sets, but from ±50 ps the held difference is about
+   0.55 V and the folded transconductor runs into its 20 µA tails: at code 4 (a 450 ps gate pulse at tt) the
+   loop bench's +50 ps run puts 5.5 to 5.7 fC a cycle into C1 (read from the C1 node's slope, ``signoff sim``
+   loop deck rerun by hand with the filter nodes saved), where the small-signal Kpd of 2.17 µA/rad would give
+   about 20 fC. The detector's charge against error at code 4 (trim characterisation, tt) is 6.4 fC at -9.6 ps
+   and only 8.8 fC at -27.5 ps. So the ten cycles correct about 15 ps at tt instead of the 40 ps the small-signal
+   loop predicts, and the +50 ps start at tt ends at ratio 0.792 against 0.8 with little margin. A larger pump
+   current at the same degeneration, or wider pulses at a lower Gm, would restore it; not yet tried.
 
 
 Pump gain not set by its degeneration (open)

@@ -111,7 +111,7 @@ instances. Currents are at tt from the block benches, on the schematic.
 | Block | Design | Current |
 |---|---|---|
 | coil | pi model, 1.2 nH, Q = 10 at 3.2 GHz, 35 fF to substrate at each end | |
-| vco_core | lvt NMOS pair W=480 and pfet pair W=155 L=0.15 under a 39 Ω common-mode resistor, over an NMOS tail whose gate sits behind a 0.8 MΩ res_high_po and 20 pF MIM low-pass (about 10 kHz), bypassed for about 1 µs after en rises | 4.0 mA |
+| vco_core | lvt NMOS pair W=480 and pfet pair W=155 L=0.15 under a 39 Ω common-mode resistor, over an NMOS tail whose gate sits behind an 8 MΩ res_xhigh_po and 2 pF MIM low-pass (about 5 kHz with the tail's own gate capacitance), bypassed for about 1 µs after en rises so that the start-up charge settles in nanoseconds | 4.0 mA |
 | vco_varactor | three pfet_01v8 sections, body on vctrl, gates AC-coupled and biased from a 300 µA tap ladder | 0.3 mA |
 | vco_bank | 4-bit binary MIM bank, 110 fF units, NMOS switches, off nodes held at vdd/2 | |
 | ref_buffer | inverter chain to a 20 ps sampling edge, ref_clk driver | 0.6 mA |
