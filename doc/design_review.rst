@@ -171,9 +171,10 @@ with its status in this tree. All figures are from the schematic.
      - serious
      - Ten cycles from +50 ps and from -50 ps; the dead pump becomes a planted fault.
      - The loop bench runs ten transistor cycles from +50 ps and from −50 ps and prints error_ratio, count and
-       div_count for both: 0.873 and 0.556 at tt, 0.768 and 0.574 at ss (CI at 5b1a486), so lock_correction_tt is
-       missed at tt after the pump rebuild (doc/failures.rst). The dead pump is the fault ss_en_low, which must
-       fail lock_correction_tt; tests/test_loop_cases.py is gone.
+       div_count for both. After the oscillator's tail filter was made to settle within nanoseconds of the start
+       (doc/failures.rst): 0.716 and 0.689 at tt, 0.682 and 0.752 at ss, 32 in every window (``signoff sim``
+       loop). The dead pump is the fault ss_en_low: with it the same bench reads 0.967 and 0.997 at tt, so it
+       fails lock_correction_tt (``signoff sim`` loop on a patched copy); tests/test_loop_cases.py is gone.
    * - V3
      - Kvco fell back to 100 MHz/V and the fitted oscillator had a typed-in output resistance.
      - moderate
@@ -209,7 +210,10 @@ with its status in this tree. All figures are from the schematic.
      - Remove the compression, raise the pump gain, run the loop at the trim's code.
      - The loop, settle and model benches run at the code pw_trim picks, with its own arithmetic and the register
        constants from the tt characterisation (Tnom 159, A0 22, Kvco table per band). Codes 2 to 4 at tt, 0 at ss,
-       8 to 9 at ff, so no spare code at the ss end (pending pump-gain-codes).
+       8 to 9 at ff, so no spare code at the ss end (pending pump-gain-codes). The compression is not removed for
+       large errors: the folded pump runs into its 20 µA tails above about ±16 ps, so from ±50 ps at code 4 (tt)
+       the loop gets 5.5 fC a cycle where the small-signal Kpd gives about 20 fC, and ten cycles correct about
+       15 ps (doc/failures.rst, open).
    * - P2
      - CI could not approach 30 minutes (2 h 07 min on a loaded machine, time-outs).
      - serious

@@ -538,6 +538,15 @@ Ten-cycle correction at tt after the pump rebuild
    benches that kick from an operating point (vco, preset, sampler, loop, varactor, the noise kicks) all start
    with the timer at zero, since with 2 pF an open bypass would leave the tail gate about 25 mV off.
 
+Tail-filter timer lost at ff
+   With the tail filter on 2 pF, the first ff loop run after the change slipped (a count of 33): its pump-off
+   run's operating point failed gmin and source stepping at ff (-40 C, 1.89 V) and fell back to ngspice's
+   transient start, which drops every .ic, so the timer sat at vdd and the bypass open. The tail gate then
+   held the start-up charge 7 mV above the diode and the oscillator read 16.4 MHz slow with the sampler clocked,
+   which moved vctrl 0.2 V off lock. The sampler bench's decks at ff take the same fallback. The benches now
+   hold the timer at zero with a small bench switch through the operating point and let it go at 1 ns, as just
+   after en rises, whichever way the operating point is found.
+
 Ten-cycle correction limited by the pump's current (open)
    In lock the pump's small-signal gain is what the trim sets, but from ±50 ps the held difference is about
    0.55 V and the folded transconductor runs into its 20 µA tails: at code 4 (a 450 ps gate pulse at tt) the
