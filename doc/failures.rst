@@ -565,6 +565,12 @@ Pump gain not set by its degeneration (open)
    constant (capacitance over the pair's gm) within the short pulses of the low codes, as the 36 kΩ attempt
    (4 % more Kpd) had shown, so gm·R no longer sets the gain as the plan intends.
 
+   After the tail-filter change the nominal bandwidths sit lower (2.64 and 2.89 MHz at tt, 2.69 and 3.11 at ss,
+   2.94 and 3.04 at ff, model bench by ``signoff sim``), and the same fault, run by ``signoff sim`` on a patched
+   copy, moves Kpd by 5 to 14 % (2.02 to 1.79 µA/rad at tt and 98 MHz, 1.36 to 1.18 at ss) and the bandwidth to
+   2.34 (tt), 2.11 (ss) and 2.48 MHz (ff) at 98 MHz, so it is caught at ss alone. The pump's gain is still not set
+   by its degeneration (open, pending pump-degeneration).
+
 
 Jitter from slow noise on the oscillator's tail (open)
    The first noise budget (benches/noise.py, model bench run by hand at ss, 98 and 102 MHz, schematic) estimates

@@ -27,62 +27,62 @@ analog block is a hand-written transistor-level SPICE subcircuit on the kit's de
 
 Every figure below is from the schematic (no block is drawn yet). The model rows come from the phase-domain model
 bench with its blocks fitted on transistors at each corner, and jitter is an estimate from simulated
-sensitivities and device noise. Unless a row says otherwise, figures come from the clean-clone CI run at commit
-5b1a486 (`.ci/run`, which calls `signoff run -j 8 signoff/diasp.toml`), read from each bench's log under
-build/signoff/diasp/spec. That run did not finish green, for the two reasons given below the table, so no
-report.json verdict is quoted.
+sensitivities and device noise. Figures come from the clean-clone CI run at commit 72ec908 (`.ci/run`, which
+calls `signoff run -j 8 signoff/diasp.toml`): its report.json (build/signoff/diasp/report.json) gives the
+verdict SIGNOFF OPEN, every failure on the pending list, and the worst figures; the per-corner figures are read
+from spec/values.csv and each bench's log of the same run. The run took 1980 s on 8 cores, of which signoff's
+spec checks took 1210 s and the three planted faults 749 s.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| vco_low_end | at most 3.136 GHz | 2.933 (tt), 2.848 (ss), 3.023 (ff) GHz | vco bench, CI | met |
-| vco_high_end | at least 3.264 GHz | 3.540 (tt), 3.474 (ss), 3.612 (ff) GHz | vco bench, CI | met |
-| vco_band_overlap | at least 1/3 step | 1.66 (tt), 1.52 (ss), 1.59 (ff) steps | vco bench, CI | met |
-| static_phase_error_corners | at most 10 ps | 1.48, 1.31, 2.63 (tt), 4.82, 5.81, 4.49 (ss), 2.09, 2.13, 0.23 ps (ff) at vctrl 0.45, 0.85, 1.25 V | sampler bench, CI | met |
-| static_phase_error | at most 10 ps, 30 mismatch samples | 5.74 ps worst (sample 18, which read 12.49 ps before the pump was rebuilt) | sampler bench, CI | met |
+| vco_low_end | at most 3.136 GHz | 2.934 (tt), 2.846 (ss), 3.025 (ff) GHz | vco bench, CI | met |
+| vco_high_end | at least 3.264 GHz | 3.544 (tt), 3.475 (ss), 3.618 (ff) GHz | vco bench, CI | met |
+| vco_band_overlap | at least 1/3 step | 1.67 (tt), 1.52 (ss), 1.59 (ff) steps | vco bench, CI | met |
+| static_phase_error_corners | at most 10 ps | 1.84, 1.07, 2.84 (tt), 4.89, 5.78, 4.82 (ss), 1.35, 1.78, 2.64 ps (ff) at vctrl 0.45, 0.85, 1.25 V | sampler bench, CI | met |
+| static_phase_error | at most 10 ps, 30 mismatch samples | 5.66 ps worst (tt, sample 8) | sampler bench, CI | met |
 | bias_startup | at most 1000 ns | 64 to 120 ns at every corner, -40 and 125 C, 1.71 and 1.89 V | bias bench, CI | met |
-| loop_bandwidth | 2.25 to 3.75 MHz | 3.12, 3.06 (tt), 2.57, 3.06 (ss), 3.19, 3.39 MHz (ff) at 98, 102 MHz | model bench, CI | met |
-| loop_peaking | at most 1.5 dB | 0.89, 0.87 (tt), 0.80, 0.79 (ss), 1.06, 1.02 dB (ff) | model bench, CI | met |
-| jitter | at most 1.5 ps (1.2 stretch) at ss | 0.33 and 0.31 ps at 98 and 102 MHz (estimate) | model bench, CI | met |
-| cold_start | at most 30 µs | 22.74, 22.32 (tt), 25.32, 19.62 µs (ff); CAL_FAIL at ss | model bench, CI | not met at ss (pending) |
+| loop_bandwidth | 2.25 to 3.75 MHz | 2.64, 2.89 (tt), 2.44, 2.95 (ss), 2.94, 3.04 MHz (ff) at 98, 102 MHz | model bench, CI | met |
+| loop_peaking | at most 1.5 dB | 0.96, 0.90 (tt), 0.82, 0.78 (ss), 1.12, 1.08 dB (ff) | model bench, CI | met |
+| jitter | at most 1.5 ps (1.2 stretch) at ss | 0.29 and 0.27 ps at 98 and 102 MHz (estimate) | model bench, CI | met |
+| cold_start | at most 30 µs | 21.42, 22.32 (tt), 18.66 at 102 MHz (ss), 22.20, 20.04 µs (ff); at ss and 98 MHz lock is never read within the run | model bench, CI | not met at ss, 98 MHz (pending) |
 | logic_bench | 0 | 0 failures | logic bench around the model, CI | met |
 | logic_reset | 0 | 0 unknown outputs | logic bench (Icarus), CI | met |
-| power | at most 36 mW | 23.47 mW (tt) | loop bench, CI | met |
-| lock_count_tt, lock_count, divider_count | 32 | 32 in every window at tt and ss; ff not reached | loop bench, CI | met at tt and ss |
-| lock_correction_tt, lock_correction | -0.5 to 0.8 | +50 ps start: 0.873 (tt), 0.768 (ss); −50 ps start: 0.556 (tt), 0.574 (ss) | loop bench, CI | not met at tt; ff not reached |
-| lock_settled_tt, lock_settled | at most 10 ps | 8.92 (tt), 12.84 (ss), 4.32 (ff) ps | settle bench, CI | met at tt and ff, not at ss (pending) |
+| power | at most 36 mW | 22.66 mW (tt) | loop bench, CI | met |
+| lock_count_tt, lock_count, divider_count | 32 | 32 in every window at tt, ss and ff | loop bench, CI | met |
+| lock_correction_tt, lock_correction | -0.5 to 0.8 | +50 ps start: 0.716 (tt), 0.689 (ss), 0.617 (ff); −50 ps start: 0.689 (tt), 0.741 (ss), 0.690 (ff) | loop bench, CI | met |
+| lock_settled_tt, lock_settled | at most 10 ps | 8.75 (tt), 42.03 (ss), 3.95 (ff) ps | settle bench, CI | met at tt and ff, not at ss (pending) |
 | model_agreement, spur, bring-up and flow rows | | | | not built (pending) |
 
-The CI run failed in two ways. At tt the loop bench's +50 ps start ends at +42.8 ps (ratio 0.873 against 0.8): a
-probed rerun shows the oscillator drifting about 1.1 MHz upward over the ten cycles while the loop pulls vctrl
-down, most likely the new tail filter's gate settling after the oscillation starts (doc/failures.rst). And at ff
-the loop bench's pump-off run found no operating point (gmin and source stepping failed) with the tail filter's
-timer held at zero and 10 MΩ shunts, and its pseudo-transient start ran on past the bench's minutes, so no loop
-figure was measured at ff. After that run the loop bench's shunts went to 1 GΩ, with which the operating point
-converges at tt, ss and ff; a whole loop run by hand with them (``signoff sim``, not CI) then reaches ff, but the
-loop slips there (error ratios -1.99 and -2.51, a count of 33) and the tt ratios become 1.29 and 0.13, so the
-ten-cycle correction on transistors is open at tt and ff (doc/failures.rst).
+The ten-cycle correction from ±50 ps meets its rows at every corner since the oscillator's tail filter was made
+to settle within nanoseconds of the start (doc/failures.rst): before, the tail gate's start-up charge moved
+the tank by about 2.4 MHz over the ten cycles. The correction is limited by the pump's current at large errors
+(about 15 ps in ten cycles at tt, where the small-signal loop predicts about 40), which leaves 0.06 to 0.18 of
+margin (doc/failures.rst, open). At ss the trim runs at pw code 0, out of range, and the settling run ends at
+42 ps (pending lock_settled, pump-gain-codes).
 
-Of the planted faults, the inverted band-search comparison failed logic_bench as it must. The dead sampling pump
-(ss_en_low) could not be judged, because lock_correction_tt already fails without it, and the transconductor at
-half width moved Kpd by only 15 to 30 %, so loop_bandwidth stayed inside its limits (2.25 to 3.03 MHz); both are
-listed in signoff/pending. The whole CI run took 4759 s on 8 cores, of which signoff's spec checks took 3983 s.
+All three planted faults are caught in that run: the inverted band-search comparison fails logic_bench, the
+dead sampling pump (ss_en_low) fails lock_correction_tt, and the transconductor at half width fails
+loop_bandwidth at ss and 98 MHz (the bandwidth stays inside its limits at tt and ff, pending
+pump-degeneration).
 
 Other figures of the same CI run (schematic):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| pw code the trim picks (loop bench) | 4 | 0, out of range | |
-| CPU seconds a reference cycle, whole transistor PLL (loop bench) | 13.4 | 12.5 | |
-| CPU seconds a reference cycle, fitted settling deck (settle bench) | 1.80 | 1.54 | 2.85 |
-| loop bench CPU seconds | 759 | 693 | |
-| settle bench CPU seconds | 543 | 592 | 630 |
-| model bench CPU seconds a run (98, 102 MHz) | 261, 254 | 223, 276 | 326, 234 |
-| vco bench CPU seconds | 193 | 186 | 228 |
-| sampler bench CPU seconds (corner run) | 105 | 102 | 118 |
+| pw code the trim picks (loop bench) | 4 | 0, out of range | 8 |
+| pw code the trim picks (model bench, 98 and 102 MHz) | 5, 2 | 0, 0 | 9, 8 |
+| CPU seconds a reference cycle, whole transistor PLL (loop bench) | 13.3 | 11.4 | 13.3 |
+| CPU seconds a reference cycle, fitted settling deck (settle bench) | 1.63 | 1.75 | 2.99 |
+| loop bench CPU seconds | 730 | 700 | 818 |
+| settle bench CPU seconds | 510 | 669 | 665 |
+| model bench CPU seconds a run (98, 102 MHz) | 255, 240 | 231, 282 | 311, 230 |
+| vco bench CPU seconds | 192 | 189 | 221 |
+| sampler bench CPU seconds (corner run) | 121 | 115 | 135 |
 
-Measured CPU minutes a run against the budget: bias under 0.05 (0.1), vco 3.1 to 3.8 (4), sampler 1.7 to 2.0 a
-corner (2) and 0.4 to 0.6 a mismatch sample (1), loop 11.6 to 12.7 at tt and ss (7.5), settle 9.0 to 10.5 (8),
-model 3.7 to 5.4 (2), logic 0.8 (5). Loop, settle and model are over budget and pending (loop-budget).
+Measured CPU minutes a run against the budget: bias under 0.03 (0.1), vco 3.2 to 3.7 (4), sampler 1.9 to 2.3 a
+corner (2) and 0.4 to 0.6 a mismatch sample (1), loop 11.7 to 13.6 (7.5), settle 8.5 to 11.2 (8), model 3.8 to
+5.2 (2), logic 0.8 (5). Loop, settle and model are over budget and pending (loop-budget), and the sampler bench at
+ff is over its 2 minutes (pending sampler-codes).
 
 Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
 
@@ -167,8 +167,9 @@ vctrl moves by Kvco. The oscillator then starts with vctrl held at that value by
 vctrl_preset holds it in the product, and two runs of ten reference cycles start from +50 ps and from −50 ps of
 phase error. count, div_count, error_ratio and power_mw are printed for both. The pw code is the one pw_trim
 picks at that corner, from the ring widths, the ladder, the peak detector and the register constants, with the
-logic's own arithmetic. Every transient bench starts with the tail filter's timer at zero, as in the product just
-after en rises.
+logic's own arithmetic. Every transient bench of the oscillator starts with the tail filter's timer at zero, as in
+the product just after en rises, held there through the operating point by a small bench switch that lets go at
+1 ns (an .ic is dropped where ngspice falls back to its transient start, as the whole PLL does at ff).
 
 The settle bench runs at least 3·R·C1 at that corner (R·C1 measured by one .ac point) with a Verilog-A tank
 (`model/vco_window.va`) that is exact only within one oscillator period of each sampling instant and rests at
