@@ -55,8 +55,8 @@ reading of the plan.
      - serious
      - Lock needs phase_ok at every edge, count is taken per reference period, and error_ratio bounds the
        correction.
-     - The planted fault ss_en_low (``tests/faults/ss_en_low.patch``, ss_en wired low in pll.spice) must fail
-       lock_correction_tt in signoff. The logic bench's dead-pump case (Kpd 0 in the model) never reads lock. The
+     - The planted fault ss_en_low (``tests/faults/ss_en_low.patch``, ss_en wired low in pll.spice) fails
+       lock_correction_tt in signoff (caught in the clean-clone CI at 72ec908). The logic bench's dead-pump case (Kpd 0 in the model) never reads lock. The
        phase_ok window is 33 to 59 ps over corners against ±17 ps designed (pending phase-window).
    * - R6
      - The sampler's tracking lag was missing from the static phase error budget (11 to 16 ps at 100 fF).
@@ -172,9 +172,10 @@ with its status in this tree. All figures are from the schematic.
      - Ten cycles from +50 ps and from -50 ps; the dead pump becomes a planted fault.
      - The loop bench runs ten transistor cycles from +50 ps and from −50 ps and prints error_ratio, count and
        div_count for both. After the oscillator's tail filter was made to settle within nanoseconds of the start
-       (doc/failures.rst): 0.716 and 0.689 at tt, 0.682 and 0.752 at ss, 32 in every window (``signoff sim``
-       loop). The dead pump is the fault ss_en_low: with it the same bench reads 0.967 and 0.997 at tt, so it
-       fails lock_correction_tt (``signoff sim`` loop on a patched copy); tests/test_loop_cases.py is gone.
+       (doc/failures.rst): 0.716 and 0.689 at tt, 0.689 and 0.741 at ss, 0.617 and 0.690 at ff, 32 in every window
+       (clean-clone CI at 72ec908). The dead pump is the fault ss_en_low: with it the same bench reads 0.967 and
+       0.997 at tt (``signoff sim`` loop on a patched copy), and the CI's fault check catches it;
+       tests/test_loop_cases.py is gone.
    * - V3
      - Kvco fell back to 100 MHz/V and the fitted oscillator had a typed-in output resistance.
      - moderate
@@ -218,10 +219,10 @@ with its status in this tree. All figures are from the schematic.
      - CI could not approach 30 minutes (2 h 07 min on a loaded machine, time-outs).
      - serious
      - A CPU budget a bench, preset on the oscillator leaves, mismatch samples cut to what the row needs.
-     - Clean-clone CI at 5b1a486: vco 186 to 228 CPU s a corner, sampler 102 to 118 a corner and 26 to 34 a
-       mismatch sample, loop 693 to 759 at tt and ss (KLU, 50 steps a cycle; was about 1320) against 450, settle
-       543 to 630 against 480, model 223 to 326 a run against 120 (open, pending loop-budget). That run's ff loop
-       found no operating point with the tail filter's timer held and 10 MΩ shunts; the shunts are 1 GΩ since.
+     - Clean-clone CI at 72ec908: 1980 s on 8 cores in all (spec checks 1210 s, faults 749 s); vco 189 to 221 CPU s
+       a corner, sampler 115 to 135 a corner and 26 to 33 a mismatch sample, loop 700 to 818 (KLU, 50 steps a
+       cycle; was about 1320) against 450, settle 510 to 669 against 480, model 230 to 311 a run against 120 (open,
+       pending loop-budget).
    * - P3
      - The model's bridge edges are late by up to a time step, as wide as the dead zone.
      - serious
