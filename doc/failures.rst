@@ -473,8 +473,9 @@ Cold start at ss ending in CAL_FAIL (open)
    still fails with no edge steps, with tt's helper curve, with a 0.85 V preset and with equal 220 µA currents,
    and locks at 21.3 µs only with R at 10 kΩ.
    After the oscillator's tail filter was changed, the clean-clone CI at 72ec908 locks at ss and 102 MHz in
-   18.66 µs (helper quiet 1.07 µs after it starts), while at 98 MHz the helper fires about 150 times in each of
-   its two 5.1 µs passes (states read from the run's d_cosim record) and the run ends in CAL_FAIL at 23.2 µs.
+   18.66 µs (helper quiet 1.07 µs after it starts), while at 98 MHz the helper fires about 150 times over
+   its two 5.1 µs passes (fll_act and the states read from the run's d_cosim record) and the run ends in CAL_FAIL
+   at 23.2 µs.
 
 Helper dead zone wider than an oscillator period (open)
    fll_pfd swallows pulses below a minimum width, so the helper's charge jumps from zero to 7 to 24 fC at the
