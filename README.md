@@ -31,7 +31,8 @@ sensitivities and device noise. Figures come from the clean-clone CI run at comm
 calls `signoff run -j 8 signoff/diasp.toml`): its report.json (build/signoff/diasp/report.json) gives the
 verdict SIGNOFF OPEN, every failure on the pending list, and the worst figures; the per-corner figures are read
 from spec/values.csv and each bench's log of the same run. The run took 1980 s on 8 cores, of which signoff's
-spec checks took 1210 s and the three planted faults 749 s.
+spec checks took 1210 s and the three planted faults 749 s. A second clean-clone CI at 47a15be (documentation
+and plots changed since) gave the same verdict and an identical spec/values.csv in 2409 s.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
