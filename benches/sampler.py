@@ -271,7 +271,7 @@ def run_vctrl(folder, vctrl, offset, targets):
     period = float(np.median(np.diff(rising[rising > STOP])))
     tref = float(np.mean(np.diff(instants)))
     errors = waveform.phase_errors(instants, rising)
-    charges = sampler.cycle_charges(t, data["i(vprobe)"], instants, CHARGE_LEAD, TREF)
+    charges = sampler.cycle_charges(t, data["i(vprobe)"], instants, CHARGE_LEAD, TREF, rising)
     lows = sampler.held_lows(t, data["v(hold_p)"], data["v(hold_n)"], instants, HELD_SPAN)
     lags = sampler.tracking_lag(t, tank, data["v(hold_p)"] - data["v(hold_n)"], instants, LAG_SPAN, LAG_GUARD)
     commons = sampler.held_common_modes(t, data["v(hold_p)"], data["v(hold_n)"], instants, HOLD_CM_DELAY, HOLD_CM_SPAN)

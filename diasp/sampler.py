@@ -28,18 +28,31 @@ def wrap(errors, period):
     return (np.asarray(errors, dtype=float) + period / 2) % period - period / 2
 
 
-def cycle_charges(t, current, instants, lead, tail):
-    """Charge from LEAD before each sampling instant to LEAD before the next, the last window TAIL long."""
+def cycle_charges(t, current, instants, lead, tail, marks):
+    """Charge from LEAD before each sampling instant to LEAD before the next, the last window TAIL long.
+
+    Each window edge moves to the nearest of MARKS, the tank's rising zero crossings, so every window
+    spans whole oscillator periods. The tank's ripple on vctrl drives a displacement current of about
+    100 uA peak through the pump's input capacitance at the tank's frequency; over whole periods it
+    integrates to nothing, where over a window cut at an arbitrary tank phase it left several fC."""
     t, current = _trace(t, current, "current")
     instants = _finite(instants, "sampling instants")
+    marks = _finite(marks, "tank crossings", 2)
     if np.any(np.diff(instants) <= 0):
         raise ValueError("sampling instants do not increase")
+    if np.any(np.diff(marks) <= 0):
+        raise ValueError("tank crossings do not increase")
     starts = instants - lead
     stops = np.append(starts[1:], starts[-1] + tail)
-    if starts[0] < t[0] or stops[-1] > t[-1]:
+    edges = np.append(starts, stops[-1])
+    nearest = marks[np.abs(marks[None, :] - edges[:, None]).argmin(axis=1)]
+    spacing = float(np.median(np.diff(marks)))
+    if np.any(np.abs(nearest - edges) > 0.6 * spacing):
+        raise ValueError("a charge window edge has no tank crossing within half a period")
+    if nearest[0] < t[0] or nearest[-1] > t[-1]:
         raise ValueError("a charge window runs outside the record")
     cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])
-    return np.interp(stops, t, cumulative) - np.interp(starts, t, cumulative)
+    return np.diff(np.interp(nearest, t, cumulative))
 
 
 def static_error(errors, charges, period):

@@ -69,10 +69,37 @@ def test_static_error_garbled_input_raises(change):
 def test_cycle_charges():
     t = np.linspace(0, 40e-9, 4001)
     current = np.where((t % TREF) < 1e-9, 2e-6, 0.0)
-    charges = sampler.cycle_charges(t, current, np.array([5e-9, 15e-9]), 0.5e-9, TREF)
+    marks = np.arange(0.0, 40e-9, PERIOD)
+    charges = sampler.cycle_charges(t, current, np.array([5e-9, 15e-9]), 0.5e-9, TREF, marks)
     assert charges == pytest.approx([2e-15, 2e-15], rel=0.01)
     with pytest.raises(ValueError):
-        sampler.cycle_charges(t, current, np.array([35e-9]), 0.5e-9, TREF)
+        sampler.cycle_charges(t, current, np.array([35e-9]), 0.5e-9, TREF, marks)
+
+
+def test_cycle_charges_cancel_tank_ripple():
+    # 2 fC a cycle in 0.5 ns pulses, under a 100 uA displacement current at the tank frequency;
+    # the instants sit at different tank phases, as in a stepped run
+    t = np.arange(0, 60e-9, 1e-12)
+    pulses = np.where(((t - 1e-9) % TREF) < 0.5e-9, 4e-6, 0.0)
+    ripple = 100e-6 * np.cos(2 * np.pi * t / PERIOD + 0.3)
+    instants = np.array([1.1e-9, 11.17e-9, 21.05e-9, 31.23e-9, 41.11e-9])
+    marks = np.arange(0.02e-9, 60e-9, PERIOD)
+    charges = sampler.cycle_charges(t, pulses + ripple, instants, 0.2e-9, TREF, marks)
+    assert charges == pytest.approx([2e-15] * 5, abs=0.05e-15)
+    # windows cut at the bare instants pick up the ripple's charge, several fC
+    cut = sampler.cycle_charges(t, pulses + ripple, instants, 0.2e-9, TREF, t[::1])
+    assert np.max(np.abs(cut - 2e-15)) > 1e-15
+
+
+def test_cycle_charges_need_tank_crossings():
+    t = np.linspace(0, 40e-9, 4001)
+    current = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        sampler.cycle_charges(t, current, np.array([5e-9, 15e-9]), 0.5e-9, TREF, np.array([1e-9, 2e-9]))
+    with pytest.raises(ValueError):
+        sampler.cycle_charges(t, current, np.array([5e-9, 15e-9]), 0.5e-9, TREF, np.array([1e-9]))
+    with pytest.raises(ValueError):
+        sampler.cycle_charges(t, current, np.array([5e-9, 15e-9]), 0.5e-9, TREF, np.array([np.nan, 1e-9, 2e-9]))
 
 
 def test_tracking_lag_known_delay():
