@@ -7,13 +7,15 @@ XMCN calb cal vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=
 XMWP pw3b pw3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWN pw3b pw3 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* start delay, lets the hold and the pump mirrors settle before the gate opens
+* start delay, lets the hold and the pump mirrors settle before the gate opens: the held sides
+* step about 0.3 V in common mode as the switches close, and the pump's mirrored half follows
+* within about 0.5 ns, so a gate opened sooner delivered little charge and an offset
 XMA1P start1 ref_clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 fF on ref_clk
 XMA1N start1 ref_clk vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCA1 start1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, 70 ps a stage
+XCA1 start1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF, about 0.25 ns a stage
 XMA2P start2 start1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMA2N start2 start1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCA2 start2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, 70 ps a stage
+XCA2 start2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF, about 0.25 ns a stage
 XMA3P ma3 start2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMA4P startb cal ma3 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMA3N startb start2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
