@@ -315,6 +315,29 @@ Time step at a reference breakpoint
    ngspice stopped with "Timestep too small" at the reference's falling breakpoint with a 2 ps maximum step. A
    maximum step of 1.5 ps or 3 ps runs.
 
+Charge per cycle read across the tank's ripple
+   The tank's ripple on vctrl drives about 100 µA peak of displacement current through the pump's input (the dump
+   follower's gates and the steering junctions) at the tank's frequency. The sampler bench and the model bench's
+   detector run integrated the pump's current over windows cut at arbitrary tank phases, which left up to about
+   ±3 fC a cycle: a stepped run at tt, code 2, read 5.2 fC at −10.8 ps but 4.4 fC at −27 ps. Kpd came out about
+   twice the loop's (1.85 against 0.45 µA/rad in that run), so the trim constants put the codes too low and the
+   in-loop gain at tt was about 40 % of design, which is the review's finding P1. Each charge window now starts
+   and ends on a rising tank crossing, so the ripple's charge cancels.
+
+Pump gate opened before the held sides settled
+   With the windows over whole periods, the charge at 29 ps was 3.4, 7.3 and 14.1 fC at codes 4, 8 and 12 (gate
+   pulses of 0.43, 0.72 and 1.16 ns), a dead time of about 0.23 ns, and halving the degeneration resistor moved
+   Kpd at code 8 by −1 % (stepped sampler runs by hand, tt, vctrl 0.85 V, band 7). A probed cycle showed why. The
+   held sides step about 0.3 V in common mode as the switches close and the lift devices act, the pump's mirrored
+   half and its source nodes settle over 0.3 to 0.5 ns, and the gate opened about 0.3 ns after the sampling
+   instant. The transient also left most of the static error (+8.5 ps at ss, code 8). pulse_gen's start delay now
+   has 35 fF a stage instead of 9 fF, so the gate opens about 0.45 ns later. Kpd at code 8 rose from 1.43 to
+   1.78 µA/rad at tt and from 1.49 to 1.92 at ss, and the static error fell from 3.2 to 2.3 ps (tt) and from 8.5
+   to 5.3 ps (ss). Doubling the pump's currents with half the resistor gave 2.8 µA/rad at code 8 but 6.4 ps of
+   static error at ss, so it was not taken. The sampler bench now reads 1.89 to 2.84 ps at tt (30 mismatch
+   samples up to 5.52 ps, ``signoff sim`` sampler), 3.94 to 4.61 ps at ss and −0.81 to 2.36 ps at ff (the bench
+   run by hand), all at code 12.
+
 Divider and output buffers
 --------------------------
 
