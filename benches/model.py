@@ -271,7 +271,8 @@ def detector_gain(folder, fit, code, fref):
     hold_cm = float(np.mean(hold[t > t[-1] - 0.5 / fref]))
     log(f"detector: Kpd {kpd * 1e6:.3f} uA/rad at code {code} and {fref / 1e6:.3f} MHz, static error "
         f"{static * 1e12:+.2f} ps, hold common mode {hold_cm:.3f} V; {result['cpu']:.1f} CPU s")
-    return {"kpd": kpd, "hold_cm": hold_cm, "cpu_s": result["cpu"]}
+    return {"kpd": kpd, "hold_cm": hold_cm, "static": static, "pulse_delay": result["pulse_delay"],
+            "pulse_width": result["pulse_width"], "cpu_s": result["cpu"]}
 
 
 # loop .ac

@@ -276,6 +276,7 @@ def run_vctrl(folder, vctrl, offset, targets):
     lags = sampler.tracking_lag(t, tank, data["v(hold_p)"] - data["v(hold_n)"], instants, LAG_SPAN, LAG_GUARD)
     commons = sampler.held_common_modes(t, data["v(hold_p)"], data["v(hold_n)"], instants, HOLD_CM_DELAY, HOLD_CM_SPAN)
     widths = sampler.pulse_widths(t[measured], data["v(gate)"][measured], spicerun.vdd() / 2)
+    delays, pulses = sampler.pulse_timing(t, data["v(gate)"], spicerun.vdd() / 2, instants, TREF / 2)
     rows = "".join(",".join(f"{value:.6e}" for value in row) + "\n"
                    for row in zip(errors, charges, lows, lags))
     (folder / f"cycles_{tag}.csv").write_text(
@@ -290,12 +291,14 @@ def run_vctrl(folder, vctrl, offset, targets):
               f"lowest held side {low:.3f} V, tracking lag {lag * 1e12:.2f} ps")
     print(f"# {tag}: tank common mode {common:.3f} V, switch gate threshold {threshold:.3f} V, "
           f"oscillator {1 / period / 1e9:.5f} GHz, reference {1 / tref / 1e6:.4f} MHz, "
-          f"vctrl at the end {data['v(vctrl)'][-1]:.4f} V, gate pulse {np.mean(widths) * 1e9:.3f} ns, "
+          f"vctrl at the end {data['v(vctrl)'][-1]:.4f} V, gate pulse {np.mean(widths) * 1e9:.3f} ns "
+          f"from {np.mean(delays) * 1e9:.3f} ns after the instant, "
           f"hold common mode {commons.min():.3f} to {commons.max():.3f} V")
     print(f"# {tag}: static error {static * 1e12:+.2f} ps (signed), Kpd {gain * 1e6:.3f} uA/rad at code {PW_CODE}, "
           f"{cpu:.1f} CPU s, {cpu / (t[-1] / TREF):.1f} CPU s a reference cycle, {t.size} time points")
     result = {"static": static, "gain": gain, "lag": float(np.mean(lags)), "cpu": cpu,
-              "common": (float(commons.min()), float(commons.max()))}
+              "common": (float(commons.min()), float(commons.max())),
+              "pulse_delay": float(np.mean(delays)), "pulse_width": float(np.mean(pulses))}
     if max(map(abs, targets)) * TREF / N > LOW_AT:
         result["low"] = sampler.held_low_at(errors, lows, period, LOW_AT)
     return result

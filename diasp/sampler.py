@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+from diasp import waveform
+
 
 def _finite(values, name, minimum=1):
     array = np.asarray(values, dtype=float)
@@ -160,6 +162,29 @@ def pulse_widths(t, gate, level):
     if not widths:
         raise ValueError("no whole gate pulse in the record")
     return np.array(widths)
+
+
+def pulse_timing(t, gate, level, instants, within):
+    """Delay from each sampling instant to the next rise of GATE through LEVEL, and that pulse's width.
+
+    The rise must come within WITHIN of its instant, so a missing pulse never borrows the next cycle's."""
+    t, gate = _trace(t, gate, "gate")
+    instants = _finite(instants, "sampling instants")
+    if not (np.isfinite(within) and within > 0):
+        raise ValueError("within must be positive")
+    rises = waveform.crossings(t, gate, level, rising=True)
+    falls = waveform.crossings(t, gate, level, rising=False)
+    delays, widths = [], []
+    for instant in instants:
+        after = rises[rises > instant]
+        if after.size == 0 or after[0] - instant > within:
+            raise ValueError(f"no gate pulse within {within:.3g} s of the instant at {instant:.6g} s")
+        ends = falls[falls > after[0]]
+        if ends.size == 0:
+            raise ValueError(f"the gate pulse at {after[0]:.6g} s never ends")
+        delays.append(after[0] - instant)
+        widths.append(ends[0] - after[0])
+    return np.array(delays), np.array(widths)
 
 
 def kpd_table(gain, widths, code):

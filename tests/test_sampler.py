@@ -158,6 +158,35 @@ def test_pulse_widths_and_table():
         sampler.pulse_widths(t, np.zeros_like(t), 0.9)
 
 
+def gate_pulses(starts, widths):
+    t = np.arange(0, 30e-9, 1e-12)
+    gate = np.zeros_like(t)
+    for start, width in zip(starts, widths):
+        gate[(t > start) & (t < start + width)] = 1.8
+    return t, gate
+
+
+def test_pulse_timing_after_each_instant():
+    t, gate = gate_pulses([2.47e-9, 12.47e-9, 22.5e-9], [0.4e-9, 0.5e-9, 0.5e-9])
+    delays, widths = sampler.pulse_timing(t, gate, 0.9, [2e-9, 12e-9], 5e-9)
+    assert delays == pytest.approx([0.47e-9, 0.47e-9], abs=2e-12)
+    assert widths == pytest.approx([0.4e-9, 0.5e-9], abs=2e-12)
+
+
+@pytest.mark.parametrize("instants", [[2e-9, 12e-9, 25e-9], [2e-9, 7e-9]])
+def test_pulse_timing_missing_pulse_raises(instants):
+    # no pulse after 25 ns; at 7 ns the next pulse is 5.47 ns away, the next cycle's
+    t, gate = gate_pulses([2.47e-9, 12.47e-9], [0.4e-9, 0.5e-9])
+    with pytest.raises(ValueError):
+        sampler.pulse_timing(t, gate, 0.9, instants, 5e-9)
+
+
+def test_pulse_timing_unended_pulse_raises():
+    t, gate = gate_pulses([2.47e-9], [40e-9])
+    with pytest.raises(ValueError):
+        sampler.pulse_timing(t, gate, 0.9, [2e-9], 5e-9)
+
+
 @pytest.mark.parametrize("values", [[3.0, -5.0, 1.0], [1.0, -5.0, 3.0], [-5.0, 3.0]])
 def test_worst_in_any_order(values):
     assert sampler.worst(values) == -5.0
