@@ -30,6 +30,9 @@ CASE = os.environ.get("LOOP_CASE", "nominal")
 CASES = ("nominal", "vctrl_offset", "preset_code")
 
 START_ERROR = 50e-12
+# The offset case moves the transistor runs' vctrl after the pump-off frequency run, which would
+# otherwise read the offset and take it out again. The model starts from the refined preset.
+VCTRL_OFFSET = 0.005
 STARTUP = 40e-9
 HOLD_RELEASE = 5e-9
 # The sspd booster charges its capacitor in the first hold, so the first reference cycle is not timed
@@ -256,9 +259,6 @@ def main():
     result = pr.preset(folder, FREF)
     band, v0, f0, vcm = result["band"], result["vctrl"], result["f0"], result["vcm"]
     cost = {"preset": result["cpu_s"]}
-    if CASE == "vctrl_offset":
-        v0 += 0.005
-        log("case vctrl_offset: the loop starts 5 mV above the refined preset")
     threshold = vcm + switch_threshold(folder, vcm)
     gate = sampling_gate(folder)
     log(f"sampling instant: {gate} falling through {threshold:.3f} V "
@@ -270,6 +270,11 @@ def main():
     v0 -= offset / result["kvco"]
     log(f"with the sampler clocked in lock the oscillator sits {offset / 1e3:+.0f} kHz off, so vctrl moves to "
         f"{v0:.5f} V")
+    v_start = v0
+    if CASE == "vctrl_offset":
+        v_start = v0 + VCTRL_OFFSET
+        log(f"case vctrl_offset: the transistor runs start {VCTRL_OFFSET * 1e3:.0f} mV above the refined preset, "
+            f"at {v_start:.5f} V, and the model at the preset")
 
     trim = pr.trim(folder, result, FREF)
     pw_code = trim["pw_code"]
@@ -279,12 +284,12 @@ def main():
     cost["ring"] = trim["cpu_s"]
 
     # one probe serves both starts: it fixes the error at the first sampling instant
-    probe = probe_run(folder, band, pw_code, v0, threshold, gate)
+    probe = probe_run(folder, band, pw_code, v_start, threshold, gate)
     cost["probe"] = probe[2]
 
     per_cycle = []
     for start, name in ((START_ERROR, "plus"), (-START_ERROR, "minus")):
-        data, instants, errors = locked_run(folder, f"ten_{name}", band, pw_code, v0, threshold, gate, TEN,
+        data, instants, errors = locked_run(folder, f"ten_{name}", band, pw_code, v_start, threshold, gate, TEN,
                                             probe=probe, start=start)
         cost[f"ten_{name}"] = data["cpu_s"]
         per_cycle.append(data["cpu_s"] * TREF / data["time"][-1])
