@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench: vctrl preset, then ten reference cycles of the transistor PLL from +50 ps and from -50 ps."""
+"""Loop bench: vctrl preset, ten reference cycles of the transistor PLL from +50 ps and from -50 ps, and the model over them."""
 import os
 import sys
 import time
@@ -9,12 +9,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import model as model_bench  # noqa: E402
 import preset as pr  # noqa: E402
 import spicerun as sr  # noqa: E402
+import step_model  # noqa: E402
 from sampler import switch_threshold  # noqa: E402
 from settle import sampling_gate  # noqa: E402
 from diasp import waveform as wf  # noqa: E402
 from diasp import spicelog  # noqa: E402
+from diasp import step  # noqa: E402
 
 LEAVES = ["coil", "vco_core", "vco_varactor", "vco_bank", "ref_buffer", "sspd", "ss_pump", "pulse_gen",
           "phase_comp", "fll_pfd", "fll_pump", "loop_filter", "vctrl_preset", "div_cml2", "cml2cmos",
@@ -249,6 +252,32 @@ def ten_cycle_figures(data, instants, errors):
     return counts, div_counts, wf.error_ratio(errors), power
 
 
+def model_agreement(folder, result, band, pw_code, v0, vcm, transistor):
+    """The model over the same cycles from each start: step_error_pct of the worst start, and the CPU seconds."""
+    gain = model_bench.detector_gain(folder, {"band": band, "vctrl": v0, "vcm": vcm}, pw_code, FREF)
+    loop = {"fref": FREF, "kvco": result["kvco"], "c_wells": result["c_wells"], "kpd": gain["kpd"],
+            "pulse_delay": gain["pulse_delay"], "pulse_width": gain["pulse_width"],
+            **step_model.filter_values(folder, v0)}
+    log(f"model: Kvco {loop['kvco'] / 1e6:.1f} MHz/V, wells {loop['c_wells'] * 1e12:.3f} pF, R {loop['r'] / 1e3:.2f} kohm, "
+        f"C1 {loop['c1'] * 1e12:.2f} pF, C2 {loop['c2'] * 1e12:.3f} pF, Kpd {loop['kpd'] * 1e6:.3f} uA/rad at code "
+        f"{pw_code} (static error {gain['static'] * 1e12:+.2f} ps, left out), gate pulse "
+        f"{loop['pulse_width'] * 1e9:.3f} ns from {loop['pulse_delay'] * 1e9:.3f} ns after the instant, "
+        f"from vctrl {v0:.5f} V")
+
+    pairs, cpu = [], 0.0
+    for name, errors in transistor.items():
+        modelled, seconds = step_model.run(folder, f"model_{name}", loop, {"vctrl": v0, "error": float(errors[0])}, TEN)
+        cpu += seconds
+        pairs.append((modelled, errors))
+        log(f"start {name}, transistors: " + " ".join(f"{e * 1e12:.2f}" for e in errors) + " ps")
+        log(f"start {name}, model:       " + " ".join(f"{e * 1e12:.2f}" for e in modelled) + " ps")
+        log(f"start {name}, difference:  " + " ".join(f"{e * 1e12:+.2f}" for e in modelled - errors)
+            + f" ps; step error {step.step_error_pct(modelled, errors):.2f} %")
+    index, worst = step.worst_start(pairs)
+    log(f"model against transistors: {worst:.2f} % of the start, worst from the {list(transistor)[index]} start")
+    return worst, gain["cpu_s"], cpu
+
+
 def main():
     if CASE not in CASES:
         raise SystemExit(f"unknown LOOP_CASE {CASE}")
@@ -288,9 +317,11 @@ def main():
     cost["probe"] = probe[2]
 
     per_cycle = []
+    transistor = {}
     for start, name in ((START_ERROR, "plus"), (-START_ERROR, "minus")):
         data, instants, errors = locked_run(folder, f"ten_{name}", band, pw_code, v_start, threshold, gate, TEN,
                                             probe=probe, start=start)
+        transistor[name] = errors[:TEN + 1]
         cost[f"ten_{name}"] = data["cpu_s"]
         per_cycle.append(data["cpu_s"] * TREF / data["time"][-1])
         counts, div_counts, ratio, power = ten_cycle_figures(data, instants, errors)
@@ -303,6 +334,9 @@ def main():
         sr.figure("error_ratio", ratio)
         sr.figure("power_mw", power * 1e3)
         sr.figure(f"start_error_{name}_ps", errors[0] * 1e12)
+
+    worst, cost["detector"], cost["model"] = model_agreement(folder, result, band, pw_code, v0, vcm, transistor)
+    sr.figure("step_error_pct", worst)
 
     sr.figure("preset_offset_khz", (f0 - N * FREF) / 1e3)
     sr.figure("pw_code", pw_code)
