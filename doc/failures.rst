@@ -125,6 +125,18 @@ Static offset in the settling run (open, attempt 2)
    than at the sampler's own lag; the pump's zero-input charge at the boosted sampler's hold common mode (0.35 to
    0.45 V, below the pump bench's range) is the next suspect.
 
+Static offset in the settling run at ss (open, attempt 3)
+   After the tail-filter change the ss settling run ended at 42.03 ps at pw code 0 (clean-clone CI at 72ec908).
+   With the charge read over whole tank periods, the regenerated trim constants and the later gate it runs at
+   code 5 and ends at −18.51 ps, still falling by about 0.06 ps a cycle after 288 cycles, while tt and ff end at
+   −2.27 and −3.33 ps (settle bench, ``signoff sim`` at each corner). The sampler deck at the same band (6), vctrl
+   (1.047 V) and code reads +6.10 ps of static error at ss, so about 12 ps come from the settling deck itself
+   (the two benches count the error with opposite signs; at tt, band 6 and code 13 they agree within 0.4 ps).
+   The blocks beside the pump on vctrl (helper pump, preset, level comparator, filter) draw 0.3 nA at 125 C, so
+   leakage is not the cause. The fitted tank rests at its common mode outside a one-period window around each
+   sampling instant, so the sampler tracks a still tank and the pump starts each hold from a different state
+   than on the transistor oscillator; that is the next suspect.
+
 Preset with the sampler static
    The preset on the oscillator leaves held samp high. With the boosted sspd that leaves the main switch gates
    near vdd minus a threshold and the dummy off, and the PLL's oscillator then ran about 3 MHz from the preset.
@@ -574,7 +586,7 @@ Tail-filter timer lost at ff
    hold the timer at zero with a small bench switch through the operating point and let it go at 1 ns, as just
    after en rises, whichever way the operating point is found.
 
-Ten-cycle correction limited by the pump's current (open)
+Ten-cycle correction limited by the pump's gain
    In lock the pump's small-signal gain is what the trim sets, but from ±50 ps the held difference is about
    0.55 V and the folded transconductor runs into its 20 µA tails: at code 4 (a 450 ps gate pulse at tt) the
    loop bench's +50 ps run puts 5.5 to 5.7 fC a cycle into C1 (read from the C1 node's slope, ``signoff sim``
@@ -583,6 +595,12 @@ Ten-cycle correction limited by the pump's current (open)
    and only 8.8 fC at -27.5 ps. So the ten cycles correct about 15 ps at tt instead of the 40 ps the small-signal
    loop predicts, and the +50 ps start at tt ends at ratio 0.792 against 0.8 with little margin. A larger pump
    current at the same degeneration, or wider pulses at a lower Gm, would restore it; not yet tried.
+
+   The 20 fC were a misreading, not the pump's saturation: the small-signal Kpd came from charge windows cut across
+   the tank's ripple (see "Charge per cycle read across the tank's ripple"), and read over whole tank periods the
+   detector gives about 5 fC a cycle from 50 ps at code 4, as the loop did. With the trim constants regenerated
+   from the corrected Kpd and the later gate, the loop bench runs at codes 9, 5 and 13 and corrects to 0.341 and
+   0.306 (tt), 0.387 and 0.367 (ss) and 0.275 and 0.226 (ff) in ten cycles (``signoff sim`` loop, schematic).
 
 
 Pump gain not set by its degeneration (open)
@@ -597,6 +615,10 @@ Pump gain not set by its degeneration (open)
    copy, moves Kpd by 5 to 14 % (2.02 to 1.79 µA/rad at tt and 98 MHz, 1.36 to 1.18 at ss) and the bandwidth to
    2.34 (tt), 2.11 (ss) and 2.48 MHz (ff) at 98 MHz, so it is caught at ss alone. The pump's gain is still not set
    by its degeneration (open, pending pump-degeneration).
+
+   With the later gate, the fault's pair and resistor at half width lower Kpd at code 8 by 32 % (tt, 1.78 to
+   1.20 µA/rad), 34 % (ss, 1.92 to 1.28) and 34 % (ff, 1.69 to 1.11), against 50 % if the degeneration set the
+   gain alone (stepped sampler runs by hand, vctrl 0.85 V, band 7).
 
 
 Jitter from slow noise on the oscillator's tail (open)
