@@ -72,7 +72,8 @@ sequence, and clearing it returns the sequencer to IDLE. The state number reads 
    * - 3
      - HELPER
      - Helper loop on. It is quiet once fll_act stays low for 64 cycles after a clear (fll_en low
-       for one cycle), and late if not quiet within 500 cycles.
+       for one cycle). After 500 cycles the vctrl read follows whether or not it is quiet, so only a
+       vctrl outside the window steps the band.
      - en, fll_en
    * - 4
      - VCHECK

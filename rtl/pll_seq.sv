@@ -64,7 +64,7 @@ module pll_seq (
   logic        amp_s, act_s, run_d;
   logic [10:0] timer;
   logic [6:0]  quiet;
-  logic        fll_clear, helper_late;
+  logic        fll_clear;
   logic [3:0]  sar, sar_bit;
   logic [2:0]  compare;
   logic [2:0]  good_windows;
@@ -74,7 +74,7 @@ module pll_seq (
   sync_bit u_amp (.clk(clk_ref), .rst_n(rst_ref_n), .d(amp_hi),  .q(amp_s));
   sync_bit u_act (.clk(clk_ref), .rst_n(rst_ref_n), .d(fll_act), .q(act_s));
 
-  assign vctrl_out = helper_late || vctrl_code < vctrl_low || vctrl_code > vctrl_high;
+  assign vctrl_out = vctrl_code < vctrl_low || vctrl_code > vctrl_high;
 
   // state and step counters
   always_ff @(posedge clk_ref or negedge rst_ref_n)
@@ -84,7 +84,6 @@ module pll_seq (
       timer        <= '0;
       quiet        <= '0;
       fll_clear    <= 1'b0;
-      helper_late  <= 1'b0;
       sar          <= '0;
       sar_bit      <= '0;
       compare      <= '0;
@@ -133,7 +132,6 @@ module pll_seq (
             if (band_done) begin
               timer       <= '0;
               quiet       <= '0;
-              helper_late <= 1'b0;
               state       <= HELPER;
             end
           end
@@ -148,8 +146,10 @@ module pll_seq (
             end else begin
               quiet <= quiet + 7'd1;
             end
+            // A time-out goes on to the vctrl read like a quiet helper. By then the helper holds
+            // the frequency and only fires at its zone edge while C1 settles, so a band step
+            // would move a good lock point away.
             if (quiet == QUIET_CYCLES || timer == HELPER_TIMEOUT) begin
-              helper_late <= quiet != QUIET_CYCLES;
               sar         <= '0;
               sar_bit     <= 4'b1000;
               thr         <= 4'b1000;
@@ -193,7 +193,6 @@ module pll_seq (
                 band_up     <= vctrl_code < 4'd8;
                 timer       <= '0;
                 quiet       <= '0;
-                helper_late <= 1'b0;
                 state       <= HELPER;
               end
             end
@@ -239,7 +238,6 @@ module pll_seq (
           RELOCK: begin
             timer       <= '0;
             quiet       <= '0;
-            helper_late <= 1'b0;
             retries     <= '0;
             state       <= HELPER;
           end
