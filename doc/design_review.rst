@@ -30,9 +30,10 @@ reading of the plan.
      - serious
      - Helper pump 200 µA and a sticky fll_act flag.
      - ``tests/test_loopcalc.py``: 60 to 65° at 60 to 150 MHz/V for 200 µA, and 10 to 16° for 20 µA on the first
-       filter. Passes. Model cold starts with the blocks fitted at the corner lock in 19.6 to 28.7 µs at tt and ff,
-       with the helper quiet in 2.6 to 4.9 µs; at ss the helper is not quiet before its 5 µs time-out and the part
-       ends in CAL_FAIL (cold_start pending).
+       filter. Passes. Model cold starts lock in 18.24 to 23.52 µs at every corner and both fref (``signoff sim``
+       model, schematic). The helper is not quiet within 5 µs at ss (5.04 µs at 98 MHz): after pull-in it holds the
+       frequency but fires at its zone edge while C1 settles at R·C1, 0.96 µs at ss, so a time-out now goes on to
+       the vctrl read instead of stepping the band (doc/failures.rst, cold start at ss).
    * - R3
      - One div16 count over 128 cycles is 12.5 MHz, so band search can end 53 MHz off and the part neither locks
        nor flags.
@@ -40,7 +41,10 @@ reading of the plan.
      - Final 256-cycle comparison of two codes, band retry and CAL_FAIL.
      - Logic bench around the phase-domain model with pll_ctrl in d_cosim: a target 35 MHz below the searched
        band's preset point locks on the retry path in 27.5 to 28.2 µs over eight initial phases (logic_bench met,
-       failures 0).
+       failures 0). The retry is taken on a vctrl read outside the window; a helper that is late but holds vctrl
+       inside it goes on to the trim, because a band step there moved a good lock point away and ended the ss
+       cold start in CAL_FAIL. The CI's model decks with that change lock at eight initial phases at every corner
+       and both fref, and the retry case locks in 26.64 to 29.28 µs at ss.
    * - R4
      - The trim table cannot see Kvco at the lock point, so gain spreads 2.5:1.
      - serious
@@ -209,12 +213,12 @@ with its status in this tree. All figures are from the schematic.
      - The in-loop gain was 19 to 38% of the sampler bench's, so no code gave the design gain at ff.
      - serious
      - Remove the compression, raise the pump gain, run the loop at the trim's code.
-     - The loop, settle and model benches run at the code pw_trim picks, with its own arithmetic and the register
-       constants from the tt characterisation (Tnom 159, A0 22, Kvco table per band). Codes 2 to 4 at tt, 0 at ss,
-       8 to 9 at ff, so no spare code at the ss end (pending pump-gain-codes). The compression is not removed for
-       large errors: the folded pump runs into its 20 µA tails above about ±16 ps, so from ±50 ps at code 4 (tt)
-       the loop gets 5.5 fC a cycle where the small-signal Kpd gives about 20 fC, and ten cycles correct about
-       15 ps (doc/failures.rst, open).
+     - The gap was in the measurement: the detector's charge was integrated across the tank's ripple on vctrl, which
+       inflated Kpd about twofold, and the pump's gate opened before its mirrored half had settled. Charge windows now
+       span whole tank periods, the gate opens about 0.45 ns later, and the trim constants come from the corrected
+       Kpd (Tnom 240). The loop bench runs at codes 9, 5 and 13 (tt, ss, ff), corrects to 0.31 to 0.39 of the start
+       in ten cycles, and the model over the same cycles differs by 2.27, 8.40 and 4.40 % of the step
+       (``signoff sim`` loop, schematic). ff at 98 MHz needs code 14, one spare code (pending pump-gain-codes).
    * - P2
      - CI could not approach 30 minutes (2 h 07 min on a loaded machine, time-outs).
      - serious

@@ -499,7 +499,7 @@ Ring run stopping at ss
    The code bits now ramp over 200 ps.
 
 
-Cold start at ss ending in CAL_FAIL (open)
+Cold start at ss ending in CAL_FAIL
    With the blocks fitted at ss (model bench fits and benches/coldstart_fits.py, 98 and 102 MHz), the helper
    pulls the frequency in within about 1.5 µs, then holds vctrl at the high edge of its dead zone with a pulse
    every few cycles while C1 catches up. The filter's R·C1 is 0.96 µs at ss (12.0 kΩ, 79.6 pF) against 0.6 µs
@@ -511,6 +511,22 @@ Cold start at ss ending in CAL_FAIL (open)
    18.66 µs (helper quiet 1.07 µs after it starts), while at 98 MHz the helper fires about 150 times over
    its two 5.1 µs passes (fll_act and the states read from the run's d_cosim record) and the run ends in CAL_FAIL
    at 23.2 µs.
+
+   The CI's cold start deck at ss and 98 MHz, rerun with its analog nodes written out, shows the mechanism. Pulling
+   in the helper's initial skew of about 1.9 ns drives vctrl down to about 0.54 V and leaves C1 37 mV past the
+   lock point (0.7675 V in band 7). From then on the skew sits at the zone edge and the mean frequency error is
+   within 0.03 MHz, but the helper must carry C1's offset through R, so it fires at its 9.6 fC edge step while C1
+   closes in at R·C1 (37.5 to 0.36 mV in 4.25 µs, a time constant of 0.92 µs). It can be quiet for 64 cycles only
+   once C1 is within about 0.2 mV, which takes about 6.6 µs at ss. At the 5 µs time-out vctrl read code 6, inside
+   the window, yet the time-out stepped the band to 8, whose lock point is 1.127 V, and the retry timed out the
+   same way. Over eight initial divider phases the unchanged logic locks at ss in 1 of 8 at each fref (the CI's
+   18.66 µs at 102 MHz was one of them); larger edge steps (up to 130 fC), R at 10 kΩ and the preset at the lock
+   point lock in at most 6 of 8. pll_seq now goes on to the vctrl read after a time-out, and only a vctrl outside
+   the window steps the band. With that change the CI's decks lock at all eight phases at every corner and fref
+   (18.66 to 23.94 µs), the retry case of a target 35 MHz below the searched band locks in 26.64 to 29.28 µs at ss
+   and 28.86 µs at tt, and the logic bench passes. The model bench then locks in 21.48 and 22.32 µs (tt), 23.52
+   and 18.24 µs (ss) and 22.26 and 20.10 µs (ff) at 98 and 102 MHz (``signoff sim`` model). The helper itself is
+   still not quiet within the planned 5 µs at ss (5.04 µs at 98 MHz), which the R·C1 tail sets.
 
 Helper dead zone wider than an oscillator period (open)
    fll_pfd swallows pulses below a minimum width, so the helper's charge jumps from zero to 7 to 24 fC at the
