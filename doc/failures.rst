@@ -133,9 +133,14 @@ Static offset in the settling run at ss (open, attempt 3)
    (1.047 V) and code reads +6.10 ps of static error at ss, so about 12 ps come from the settling deck itself
    (the two benches count the error with opposite signs; at tt, band 6 and code 13 they agree within 0.4 ps).
    The blocks beside the pump on vctrl (helper pump, preset, level comparator, filter) draw 0.3 nA at 125 C, so
-   leakage is not the cause. The fitted tank rests at its common mode outside a one-period window around each
-   sampling instant, so the sampler tracks a still tank and the pump starts each hold from a different state
-   than on the transistor oscillator; that is the next suspect.
+   leakage is not the cause. The same deck with the fitted tank's window open for the whole run (the sampler
+   tracking the full tank between samples) ends at −17.23 ps, so the window is not the cause either. A 26-cycle
+   run of the deck with an ammeter in each block's vctrl branch shows the pump alone carrying the charge that
+   holds the offset (the helper pump, preset and level comparator 0.03 fC a cycle together). The transistor loop
+   bench's ten cycles at ss (+49.8 to +18.3 ps and −48.4 to −18.7 ps) are symmetric within 0.4 ps, which points at
+   a small static error on the whole transistor PLL, so the fitted deck's pump conditions at ss differ from the
+   transistor oscillator's in a way not found yet (the fitted and transistor decks are still to be compared over
+   the same cycles, pending fitted-compare).
 
 Preset with the sampler static
    The preset on the oscillator leaves held samp high. With the boosted sspd that leaves the main switch gates
