@@ -82,7 +82,7 @@ reading of the plan.
      - A 0.5 MHz preset offset moves the ten-cycle trajectory by 24 % of the step.
      - moderate
      - The loop bench presets vctrl by secant runs to within 50 kHz and logs the offset.
-     - The loop bench prints preset_offset_khz: 40 kHz at tt and 46 kHz at ss. ``make loop-case CORNER=tt`` runs the
+     - The loop bench prints preset_offset_khz: +8.3 kHz at tt, −14.2 at ss and +2.3 at ff. ``make loop-case CORNER=tt`` runs the
        5 mV case, with the transistor runs 5 mV above the refined preset and the model at the preset: step_error_pct
        26.93 % (+50 ps start) and 26.01 % (−50 ps), above 20 % as the finding predicts, against 2.27 % for the
        nominal bench at tt (loop bench by hand and by ``signoff sim``, schematic). With the pump off the
