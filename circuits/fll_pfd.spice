@@ -120,6 +120,9 @@ XMNRSd rstd_s3 ld vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725
 * there, so the two spreads cancel. The units stay on and flow into the hold device between pulses,
 * because a switched unit starts late and loses its tracking. The down side has the shorter resistor,
 * because its zone is otherwise about 20 ps wider.
+* The output NANDs also take fll_en. At ss and 125 C a long skew pulse pulls the ramp over its hold
+* device, and dn pulsed every cycle with fll_en low, which pumped charge off vctrl through the helper's
+* steering switches.
 XMPUL0 dlate0_u dnq_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delays the opposite edge, matching the filter's own gates
 XMNUL0 dlate0_u dnq_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delays the opposite edge, matching the filter's own gates
 XMPUL1 dlate1_u dlate0_u vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delays the opposite edge, matching the filter's own gates
@@ -149,7 +152,9 @@ XMNUF hit_u det_u vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=
 XMPUGa ugb hit_u vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND, skew pulse and ramp both high
 XMPUGb ugb xu vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND
 XMNUGa ugb hit_u ugb_s vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND
-XMNUGb ugb_s xu vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND
+XMNUGb ugb_s xu ugb_e vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND
+XMPUGc ugb fll_en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND, no pulse while fll_en is low
+XMNUGc ugb_e fll_en vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND
 XMPU1 ug1 ugb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
 XMNU1 ug1 ugb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper
 XMPU2 ug2 ug1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper
@@ -185,7 +190,9 @@ XMNDF hit_d det_d vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=
 XMPDGa dgb hit_d vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND, skew pulse and ramp both high
 XMPDGb dgb xd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND
 XMNDGa dgb hit_d dgb_s vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND
-XMNDGb dgb_s xd vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND
+XMNDGb dgb_s xd dgb_e vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND
+XMPDGc dgb fll_en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND, no pulse while fll_en is low
+XMNDGc dgb_e fll_en vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND
 XMPD1 dg1 dgb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
 XMND1 dg1 dgb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper
 XMPD2 dg2 dg1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper

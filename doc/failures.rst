@@ -417,6 +417,21 @@ Helper PFD reference stuck at ss, -40 C and 1.71 V
    about 400 µA. The kick now pulls pref to vss and lets go once running, and supply ramps of 10 ns and 1 µs start
    it at every corner and crossing (fll bench by hand).
 
+Helper pulses with fll_en low at ss
+   The ss settling run's offset (attempt 3 under lock_settled) came from the helper. Removing fll_pfd and
+   fll_pump from the settling deck moved the error at cycle 55 from −22.6 ps to −0.02 ps, while removing the
+   peak detector, the preset or the level comparator moved it by at most 1.3 ps (decks of the settle bench at ss
+   rerun by hand for 60 cycles). With fll_en low, dn pulsed in every cycle, about two thirds of each period: at
+   ss and 125 C a long skew pulse pulls the down ramp over its hold device (W=1, gated by fll_en's inverse)
+   through the resistor path, so the ramp still crosses the detector. Each dn pulse connected vctrl through XMD2
+   to the helper's floating down source, which the idle steering returns to the park node (0.79 V) every cycle,
+   so charge went from vctrl (1.04 V) to the park node each cycle and the sampling pump balanced it about 24 ps
+   off. The skew was long in that deck because its fitted divider's latency is measured from the tank crossing
+   just before each div edge, so it lacks the divider's three whole tank periods at ss (28 ps against about
+   964 ps), but the same happens in the product whenever the helper is off with a large skew, as during a
+   relock. fll_pfd's output NANDs now take fll_en as a third input, so neither pump switch moves while the
+   helper is off. The 60-cycle ss deck with the change ends at −0.30 ps at cycle 55, as without the helper.
+
 Helper dead zone over temperature (open)
    The dead zone's spread over the crossings is almost all in the up ramp time set by the poly-resistor reference
    (84 ps at ff, 125 C against 272 ps at ss, -40 C). Attempts, all with the fll bench at the three corners and four
