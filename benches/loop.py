@@ -256,11 +256,12 @@ def model_agreement(folder, result, band, pw_code, v0, vcm, transistor):
     """The model over the same cycles from each start: step_error_pct of the worst start, and the CPU seconds."""
     gain = model_bench.detector_gain(folder, {"band": band, "vctrl": v0, "vcm": vcm}, pw_code, FREF)
     loop = {"fref": FREF, "kvco": result["kvco"], "c_wells": result["c_wells"], "kpd": gain["kpd"],
+            "static": gain["static"],
             "pulse_delay": gain["pulse_delay"], "pulse_width": gain["pulse_width"],
             **step_model.filter_values(folder, v0)}
     log(f"model: Kvco {loop['kvco'] / 1e6:.1f} MHz/V, wells {loop['c_wells'] * 1e12:.3f} pF, R {loop['r'] / 1e3:.2f} kohm, "
         f"C1 {loop['c1'] * 1e12:.2f} pF, C2 {loop['c2'] * 1e12:.3f} pF, Kpd {loop['kpd'] * 1e6:.3f} uA/rad at code "
-        f"{pw_code} (static error {gain['static'] * 1e12:+.2f} ps, left out), gate pulse "
+        f"{pw_code}, static error {gain['static'] * 1e12:+.2f} ps, gate pulse "
         f"{loop['pulse_width'] * 1e9:.3f} ns from {loop['pulse_delay'] * 1e9:.3f} ns after the instant, "
         f"from vctrl {v0:.5f} V")
 

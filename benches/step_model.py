@@ -45,7 +45,8 @@ def check(loop, start, cycles):
     tref = 1 / loop["fref"]
     limits = {"fref": (50e6, 200e6), "kvco": (10e6, 1e9), "kpd": (0.05e-6, 50e-6), "r": (1e3, 100e3),
               "c1": (5e-12, 500e-12), "c2": (0.1e-12, 50e-12), "c_wells": (0.1e-12, 10e-12),
-              "pulse_delay": (0, tref / 4), "pulse_width": (20e-12, tref / 4)}
+              "pulse_delay": (0, tref / 4), "pulse_width": (20e-12, tref / 4),
+              "static": (-0.25 / (N * loop.get("fref", 100e6)), 0.25 / (N * loop.get("fref", 100e6)))}
     for key, (low, high) in limits.items():
         value = loop.get(key)
         if value is None or not (math.isfinite(value) and low <= value <= high):
@@ -95,9 +96,10 @@ Vtrack track 0 PULSE(0 1 {lead - TRACK_STEPS * step_s:.12g} {step_s:.6g} {step_s
 Bhold 0 held I = v(track) * (v(error) - v(held)) / {step_s:.6g}
 Chold held 0 1
 
-* detector and pump: -Kpd Tref sin(2 pi fosc e) a cycle, in the gate pulse after each instant
+* detector and pump: -Kpd Tref sin(2 pi fosc (e - e0)) a cycle, in the gate pulse after each instant,
+* where e0 is the detector's static error
 Vgate gate 0 PULSE(0 1 {lead + rise_steps * step_s:.12g} {step_s:.6g} {step_s:.6g} {(width_steps - 1) * step_s:.12g} {tref:.12g})
-Bpump 0 vctrl I = {-charge / gate_area:.9g} * sin({2 * math.pi * fosc * 1e-12:.9g} * v(held)) * v(gate)
+Bpump 0 vctrl I = {-charge / gate_area:.9g} * sin({2 * math.pi * fosc * 1e-12:.9g} * (v(held) - {loop['static'] * 1e12:.6g})) * v(gate)
 
 .ic v(vctrl)={start['vctrl']:.9g} v(zero)={start['vctrl']:.9g} v(error)={start['error'] * 1e12:.9g} v(held)={start['error'] * 1e12:.9g}
 .control
@@ -115,5 +117,5 @@ def run(folder, name, loop, start, cycles):
     expected = (LEAD_STEPS + cycles * STEPS_PER_CYCLE) + 2
     if points < expected:
         raise sr.SpiceError(f"{name}: {points} time points, fewer than the {expected} steps of the deck")
-    step.check_correction(errors)
+    step.check_correction(errors, loop["static"])
     return errors, spicelog.cpu_seconds(text)

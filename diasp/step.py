@@ -39,17 +39,20 @@ def worst_start(starts):
     return index, figures[index]
 
 
-def check_correction(errors):
-    """The model starts on frequency, so its first cycle must move the error toward zero.
+def check_correction(errors, settle=0.0):
+    """The model starts on frequency, so its first cycle must move the error toward SETTLE, the
+    detector's static error.
 
     A first cycle that moves it away, or not at all, is a detector or oscillator of the wrong sign
     (or a dead pump in the model), never a result."""
-    errors = _trace(errors, "model errors")
+    errors = _trace(errors, "model errors") - settle
+    if not np.isfinite(settle):
+        raise ValueError("the settling point is not finite")
     if errors[0] == 0:
-        raise ValueError("the model starts with no phase error")
+        raise ValueError("the model starts on its settling point")
     if not abs(errors[1]) < abs(errors[0]) or np.sign(errors[1] - errors[0]) == np.sign(errors[0]):
-        raise ValueError(f"the model's first cycle moves the error from {errors[0]:.4g} to {errors[1]:.4g} s, "
-                         "away from zero")
+        raise ValueError(f"the model's first cycle moves the error from {errors[0] + settle:.4g} to "
+                         f"{errors[1] + settle:.4g} s, away from {settle:.4g} s")
 
 
 def read_errors(log, name, count):

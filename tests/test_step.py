@@ -101,7 +101,7 @@ def test_read_errors_short_raises():
 # the model deck against the filter's own equations
 
 LOOP = {"fref": 100e6, "kvco": 95e6, "kpd": 1.0e-6, "r": 10e3, "c1": 70e-12, "c2": 2.2e-12, "c_wells": 1.4e-12,
-        "pulse_delay": 0.475e-9, "pulse_width": 0.5e-9}
+        "pulse_delay": 0.475e-9, "pulse_width": 0.5e-9, "static": 0.0}
 
 
 def expected_errors(loop, error, cycles):
@@ -121,7 +121,7 @@ def expected_errors(loop, error, cycles):
 
     x, errors = np.array([0.0, 0.0, error]), [error]
     for _ in range(cycles):
-        current = -loop["kpd"] * tref * np.sin(2 * np.pi * fosc * x[2]) / loop["pulse_width"]
+        current = -loop["kpd"] * tref * np.sin(2 * np.pi * fosc * (x[2] - loop["static"])) / loop["pulse_width"]
         x = advance(x, loop["pulse_delay"], 0.0)
         x = advance(x, loop["pulse_width"], current)
         x = advance(x, tref - loop["pulse_delay"] - loop["pulse_width"], 0.0)
@@ -140,8 +140,29 @@ def test_model_deck_follows_its_equations(tmp_path, monkeypatch, error):
     assert np.max(np.abs(modelled - expected)) < 0.02e-12
 
 
+def test_model_deck_settles_toward_the_static_error(tmp_path, monkeypatch):
+    # the pump delivers nothing at the detector's static error, so from 20 ps the error moves toward
+    # +6 ps; the offset taken with the wrong sign leaves the trace about a picosecond away by cycle 5
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    loop = dict(LOOP, static=6e-12)
+    modelled, _ = step_model.run(tmp_path, "model", loop, {"vctrl": 0.65, "error": 20e-12}, 5)
+    assert modelled == pytest.approx(expected_errors(loop, 20e-12, 5), abs=0.02e-12)
+    flipped = expected_errors(dict(loop, static=-6e-12), 20e-12, 5)
+    assert np.max(np.abs(modelled - flipped)) > 0.5e-12
+
+
+def test_correction_toward_the_static_error():
+    step.check_correction(np.array([20e-12, 15e-12]), 6e-12)
+    step.check_correction(np.array([2e-12, 4e-12]), 6e-12)
+    with pytest.raises(ValueError):
+        step.check_correction(np.array([2e-12, 1e-12]), 6e-12)
+    with pytest.raises(ValueError):
+        step.check_correction(np.array([6e-12, 6e-12]), 6e-12)
+
+
 @pytest.mark.parametrize("key, value", [("kpd", -1e-6), ("kvco", float("nan")), ("pulse_width", 0.0),
-                                        ("c_wells", None), ("r", 1e9)])
+                                        ("c_wells", None), ("r", 1e9), ("static", 100e-12), ("static", None)])
 def test_model_deck_refuses_a_bad_input(monkeypatch, key, value):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     loop = dict(LOOP)
