@@ -113,19 +113,19 @@ Sampling instant on the wrong node
    and hold_p in the sspd netlist. The booster charges in the first hold, so the first reference cycle is left
    untimed.
 
-Static offset in the settling run (open, attempt 1)
+Static offset in the settling run (attempt 1)
    The first settling runs, at pw code 12, end on a steady offset of 11.98 ps at tt, 11.74 ps at ss and 13.59 ps
    at ff against 10 ps (settle bench; ss by hand, since its signoff run reached the bench's 15 minutes), while
    the sampler bench puts the static error at 1.9 to 5.7 ps. The cause is not found yet.
 
-Static offset in the settling run (open, attempt 2)
+Static offset in the settling run (attempt 2)
    At the loop bench's code 8, with the repaired oscillator core and helper PFD, the settling runs end at
    10.08 ps at tt, 12.53 ps at ss and 15.77 ps at ff (settle bench, ``signoff sim`` at each corner). The offset
    grows where the loop gain is lowest (ff), which points at a charge per cycle that the pump must cancel rather
    than at the sampler's own lag; the pump's zero-input charge at the boosted sampler's hold common mode (0.35 to
    0.45 V, below the pump bench's range) is the next suspect.
 
-Static offset in the settling run at ss (open, attempt 3)
+Static offset in the settling run at ss (attempt 3)
    After the tail-filter change the ss settling run ended at 42.03 ps at pw code 0 (clean-clone CI at 72ec908).
    With the charge read over whole tank periods, the regenerated trim constants and the later gate it runs at
    code 5 and ends at −18.51 ps, still falling by about 0.06 ps a cycle after 288 cycles, while tt and ff end at
@@ -141,6 +141,9 @@ Static offset in the settling run at ss (open, attempt 3)
    a small static error on the whole transistor PLL, so the fitted deck's pump conditions at ss differ from the
    transistor oscillator's in a way not found yet (the fitted and transistor decks are still to be compared over
    the same cycles, pending fitted-compare).
+   The cause was then found in the helper (see "Helper pulses with fll_en low at ss"). With fll_pfd's outputs
+   gated by fll_en the settling runs end at 2.01 ps (tt), 2.95 ps (ss) and 3.45 ps (ff) (settle bench,
+   ``signoff sim`` at each corner, schematic).
 
 Preset with the sampler static
    The preset on the oscillator leaves held samp high. With the boosted sspd that leaves the main switch gates
