@@ -52,8 +52,9 @@ reading of the plan.
        varactor.
      - Kvco table per band and vctrl quarter, measured at tt by benches/trim_constants.py into the register reset
        values; vctrl read by level_comp; ring-timed pulse widths. The model bench trims with them at every corner
-       and fref and meets loop_bandwidth and loop_peaking. The ring widths span 2.8:1 over the codes, and ss runs
-       at code 0 with no spare code (pending pump-gain-codes).
+       and fref and meets loop_bandwidth and loop_peaking. With the constants from the corrected Kpd the trim picks
+       codes 8 to 10 (tt), 4 to 8 (ss) and 12 to 14 (ff) over both fref, so ff at 98 MHz keeps one spare code at the
+       top (pending pump-gain-codes).
    * - R5
      - The helper alone keeps every 64-cycle window at 64 counts, so lock can assert with a dead sampling pump.
      - serious
@@ -157,7 +158,9 @@ with its status in this tree. All figures are from the schematic.
      - A settling run of at least 3·R·C1 on the fitted oscillator and dividers, in a bench of its own.
      - settle bench (its own [[bench]]): a run of 3·R·C1 at each corner's measured R·C1 (213 cycles at tt, 287
        at ss, 157 at ff) on the windowed fitted tank. First runs at pw code 12: 11.98 (tt), 11.74 (ss, by hand)
-       and 13.59 ps (ff), a steady offset; lock_settled pending.
+       and 13.59 ps (ff), a steady offset. The offset at ss was traced to helper pulses passing with fll_en low;
+       with fll_pfd's outputs gated by fll_en the runs end at 2.01 (tt), 2.95 (ss) and 3.45 ps (ff), lock_settled
+       met (``signoff sim`` settle, schematic).
    * - A5
      - The bias never starts at -40 C and 1.71 V, at tt and ss.
      - serious
