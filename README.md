@@ -120,7 +120,7 @@ instances. Currents are at tt from the block benches, on the schematic.
 | pulse_gen | constant-current delay line, 0.30 to 1.73 ns over pw 0 to 15, ring and divide-by-16 in cal mode | 0.25 mA with pump |
 | ss_pump | lvt PMOS pair with a 50 kΩ res_high_po degeneration (Gm 28.5 µA/V at tt) on long 20 µA tails, folded into long NMOS sinks fed from a copy of the tail, one PMOS mirror in the signal path, steered by overlapping transmission gates to vctrl or a dump follower | 0.17 mA |
 | phase_comp | two StrongARM latches against ±0.33 V, clocked 2.9 ns after ref_clk | |
-| fll_pfd | PFD whose dead zone filters a skew pulse by a ramp charged through a res_high_po and constant-gm units (88 to 119 ps half-width at the corners), replica of the divider latency within 40 ps | 0.25 mA in its ramps |
+| fll_pfd | PFD whose dead zone filters a skew pulse by a ramp charged through a res_high_po and constant-gm units (88 to 119 ps half-width at the corners), replica of the divider latency within 40 ps, outputs gated by fll_en | 0.25 mA in its ramps |
 | fll_pump | 200 µA up and down, steered, enabled by fll_en | 0.5 mA while enabled |
 | loop_filter | res_high_po 10 kΩ, MIM C1 70.9 pF and C2 2.2 pF, with 0.9 to 2.0 pF more on vctrl from the varactor wells and the other blocks | |
 | vctrl_preset | transmission gate to a gated 0.85 V divider | 0.1 mA in preset |
@@ -135,7 +135,9 @@ instances. Currents are at tt from the block benches, on the schematic.
 In lock the sampler's switches open at the reference's rising edge. Their gates are boosted to about 1.2 vdd
 while they track, so narrow switches follow the tank with 2 to 3 ps of lag into about 40 fF a side. A pulse of
 0.3 to 1.7 ns (pw code 0 to 15 at tt) then gates a degenerated transconductor onto vctrl, so the charge per cycle
-is proportional to the held differential voltage. The loop locks the rising zero crossing of vco_p − vco_n onto
+is proportional to the held differential voltage. The pulse opens about 0.6 ns after the sampling instant,
+because the held sides step about 0.3 V in common mode as the switches close and the pump's mirrored half needs
+that long to settle. The loop locks the rising zero crossing of vco_p − vco_n onto
 the sampling instant. The pump's resistor is a res_high_po, like the filter's, and the bias is a beta multiplier
 on the same resistor, so gm·R holds within 5 % over corners (pump bench).
 
@@ -155,6 +157,12 @@ oscillator period after the sampling instant. It is taken on the tank and on eac
 counts only when it crosses 20 % and 80 % of vdd both ways, and every value is printed. div_count is the number
 of oscillator cycles in each divider period.
 
+The detector's charge per cycle is the pump's output current integrated from just before one sampling instant to
+just before the next, with both window edges on rising tank crossings. The tank's ripple on vctrl drives about
+100 µA peak through the pump's input capacitance, and over whole tank periods that current integrates to nothing.
+Kpd is the slope of that charge against phase error where it falls through zero, and the static error is the
+zero itself.
+
 ### Loop and settle benches
 
 Both benches start from the same preset (`benches/preset.py`): runs of the oscillator leaves with their loads in
@@ -171,6 +179,14 @@ picks at that corner, from the ring widths, the ladder, the peak detector and th
 logic's own arithmetic. Every transient bench of the oscillator starts with the tail filter's timer at zero, as in
 the product just after en rises, held there through the operating point by a small bench switch that lets go at
 1 ns (an .ic is dropped where ngspice falls back to its transient start, as the whole PLL does at ff).
+
+After the two runs, one sampler run at the loop's band, vctrl and code gives Kpd, the static error and the gate
+pulse's timing. The phase-domain model of `benches/step_model.py` then runs the same ten cycles from the same
+start: the oscillator from Kvco, the filter's R, C1 and C2 from its admittance plus the wells, and the detector as
+Kpd·sin(2π·f·(e − e0)) over the gate pulse, where e0 is the static error. step_error_pct is the largest
+difference between the model's and the transistors' errors over the first transistor error, the worse of the two
+starts. `make loop-case CORNER=tt` runs the same bench with the transistors 5 mV above the refined preset and the
+model at the preset, a case that must read above 20 %.
 
 The settle bench runs at least 3·R·C1 at that corner (R·C1 measured by one .ac point) with a Verilog-A tank
 (`model/vco_window.va`) that is exact only within one oscillator period of each sampling instant and rests at
