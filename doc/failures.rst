@@ -434,6 +434,10 @@ Helper pulses with fll_en low at ss
    964 ps), but the same happens in the product whenever the helper is off with a large skew, as during a
    relock. fll_pfd's output NANDs now take fll_en as a third input, so neither pump switch moves while the
    helper is off. The 60-cycle ss deck with the change ends at −0.30 ps at cycle 55, as without the helper.
+   The third device in each NAND's stack first widened the dead zone at ss to 115 and 159 ps (fll bench by
+   ``make corners``). With the NAND's signal devices at W=3.6 and the enable device at W=8 the half-widths are
+   92.8 and 111.2 ps (tt), 111.8 and 118.5 ps (ss) and 79.6 and 87.0 ps (ff), against 97.7 and 112.9, 113.7 and
+   119.1, and 87.7 and 92.2 ps before (fll bench by hand at each corner).
 
 Helper dead zone over temperature (open)
    The dead zone's spread over the crossings is almost all in the up ramp time set by the poly-resistor reference
