@@ -662,6 +662,8 @@ Pump gain not set by its degeneration (open)
    With the later gate, the fault's pair and resistor at half width lower Kpd at code 8 by 32 % (tt, 1.78 to
    1.20 µA/rad), 34 % (ss, 1.92 to 1.28) and 34 % (ff, 1.69 to 1.11), against 50 % if the degeneration set the
    gain alone (stepped sampler runs by hand, vctrl 0.85 V, band 7).
+   In the clean-clone CI at fc852bc the fault lowers Kpd by 25 to 37 % in the model bench's runs and is caught in
+   5 of 6 (loop_bandwidth 1.60 to 2.26 MHz against at least 2.25).
 
 
 Jitter from slow noise on the oscillator's tail (open)
