@@ -221,17 +221,16 @@ with its status in this tree. All figures are from the schematic.
      - The gap was in the measurement: the detector's charge was integrated across the tank's ripple on vctrl, which
        inflated Kpd about twofold, and the pump's gate opened before its mirrored half had settled. Charge windows now
        span whole tank periods, the gate opens about 0.45 ns later, and the trim constants come from the corrected
-       Kpd (Tnom 240). The loop bench runs at codes 9, 5 and 13 (tt, ss, ff), corrects to 0.31 to 0.39 of the start
-       in ten cycles, and the model over the same cycles differs by 2.27, 8.40 and 4.40 % of the step
-       (``signoff sim`` loop, schematic). ff at 98 MHz needs code 14, one spare code (pending pump-gain-codes).
+       Kpd (Tnom 240). The loop bench runs at codes 9, 5 and 13 (tt, ss, ff), corrects to 0.22 to 0.47 of the start
+       in ten cycles, and the model over the same cycles, with the detector's static error, differs by 1.97,
+       12.08 and 6.24 % of the step (clean-clone CI at fc852bc, schematic). ff at 98 MHz needs code 14, one spare code (pending pump-gain-codes).
    * - P2
      - CI could not approach 30 minutes (2 h 07 min on a loaded machine, time-outs).
      - serious
      - A CPU budget a bench, preset on the oscillator leaves, mismatch samples cut to what the row needs.
-     - Clean-clone CI at 72ec908: 1980 s on 8 cores in all (spec checks 1210 s, faults 749 s); vco 189 to 221 CPU s
-       a corner, sampler 115 to 135 a corner and 26 to 33 a mismatch sample, loop 700 to 818 (KLU, 50 steps a
-       cycle; was about 1320) against 450, settle 510 to 669 against 480, model 230 to 311 a run against 120 (open,
-       pending loop-budget).
+     - Clean-clone CI at fc852bc: 1889 s on 8 cores in all (spec checks 1226 s, faults 643 s); vco 177 to 214 CPU s
+       a corner, sampler 133 to 154 a corner, loop 689 to 795 (KLU, 50 steps a cycle; was about 1320) against
+       450, settle 475 to 631 against 480, model 249 to 352 a run against 120 (open, pending loop-budget).
    * - P3
      - The model's bridge edges are late by up to a time step, as wide as the dead zone.
      - serious

@@ -27,63 +27,67 @@ analog block is a hand-written transistor-level SPICE subcircuit on the kit's de
 
 Every figure below is from the schematic (no block is drawn yet). The model rows come from the phase-domain model
 bench with its blocks fitted on transistors at each corner, and jitter is an estimate from simulated
-sensitivities and device noise. Figures come from the clean-clone CI run at commit 72ec908 (`.ci/run`, which
+sensitivities and device noise. Figures come from the clean-clone CI run at commit fc852bc (`.ci/run`, which
 calls `signoff run -j 8 signoff/diasp.toml`): its report.json (build/signoff/diasp/report.json) gives the
 verdict SIGNOFF OPEN, every failure on the pending list, and the worst figures; the per-corner figures are read
-from spec/values.csv and each bench's log of the same run. The run took 1980 s on 8 cores, of which signoff's
-spec checks took 1210 s and the three planted faults 749 s. A second clean-clone CI at 47a15be (documentation
-and plots changed since) gave the same verdict and an identical spec/values.csv in 2409 s.
+from spec/values.csv and each bench's log of the same run. The run took 1889 s on 8 cores, of which signoff's
+spec checks took 1226 s and the three planted faults 643 s.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | vco_low_end | at most 3.136 GHz | 2.934 (tt), 2.846 (ss), 3.025 (ff) GHz | vco bench, CI | met |
 | vco_high_end | at least 3.264 GHz | 3.544 (tt), 3.475 (ss), 3.618 (ff) GHz | vco bench, CI | met |
 | vco_band_overlap | at least 1/3 step | 1.67 (tt), 1.52 (ss), 1.59 (ff) steps | vco bench, CI | met |
-| static_phase_error_corners | at most 10 ps | 1.84, 1.07, 2.84 (tt), 4.89, 5.78, 4.82 (ss), 1.35, 1.78, 2.64 ps (ff) at vctrl 0.45, 0.85, 1.25 V | sampler bench, CI | met |
-| static_phase_error | at most 10 ps, 30 mismatch samples | 5.66 ps worst (tt, sample 8) | sampler bench, CI | met |
+| static_phase_error_corners | at most 10 ps | 1.89, 2.11, 2.84 (tt), 3.96, 4.61, 3.94 (ss), −0.81, 0.06, 2.36 ps (ff) at vctrl 0.45, 0.85, 1.25 V | sampler bench, CI | met |
+| static_phase_error | at most 10 ps, 30 mismatch samples | 5.52 ps worst (tt) | sampler bench, CI | met |
 | bias_startup | at most 1000 ns | 64 to 120 ns at every corner, -40 and 125 C, 1.71 and 1.89 V | bias bench, CI | met |
-| loop_bandwidth | 2.25 to 3.75 MHz | 2.64, 2.89 (tt), 2.44, 2.95 (ss), 2.94, 3.04 MHz (ff) at 98, 102 MHz | model bench, CI | met |
-| loop_peaking | at most 1.5 dB | 0.96, 0.90 (tt), 0.82, 0.78 (ss), 1.12, 1.08 dB (ff) | model bench, CI | met |
-| jitter | at most 1.5 ps (1.2 stretch) at ss | 0.29 and 0.27 ps at 98 and 102 MHz (estimate) | model bench, CI | met |
-| cold_start | at most 30 µs | 21.42, 22.32 (tt), 18.66 at 102 MHz (ss), 22.20, 20.04 µs (ff); at ss and 98 MHz lock is never read within the run | model bench, CI | not met at ss, 98 MHz (pending) |
+| loop_bandwidth | 2.25 to 3.75 MHz | 2.77, 2.49 (tt), 3.42, 2.49 (ss), 2.90, 2.67 MHz (ff) at 98, 102 MHz | model bench, CI | met |
+| loop_peaking | at most 1.5 dB | 0.94, 0.98 (tt), 0.93, 0.81 (ss), 1.13, 1.17 dB (ff) | model bench, CI | met |
+| jitter | at most 1.5 ps (1.2 stretch) at ss | 0.27 and 0.29 ps at 98 and 102 MHz (estimate) | model bench, CI | met |
+| cold_start | at most 30 µs | 21.48, 22.32 (tt), 22.98, 18.24 (ss), 22.32, 21.30 µs (ff) at 98, 102 MHz | model bench, CI | met |
 | logic_bench | 0 | 0 failures | logic bench around the model, CI | met |
 | logic_reset | 0 | 0 unknown outputs | logic bench (Icarus), CI | met |
-| power | at most 36 mW | 22.66 mW (tt) | loop bench, CI | met |
+| power | at most 36 mW | 22.68 mW (tt) | loop bench, CI | met |
 | lock_count_tt, lock_count, divider_count | 32 | 32 in every window at tt, ss and ff | loop bench, CI | met |
-| lock_correction_tt, lock_correction | -0.5 to 0.8 | +50 ps start: 0.716 (tt), 0.689 (ss), 0.617 (ff); −50 ps start: 0.689 (tt), 0.741 (ss), 0.690 (ff) | loop bench, CI | met |
-| lock_settled_tt, lock_settled | at most 10 ps | 8.75 (tt), 42.03 (ss), 3.95 (ff) ps | settle bench, CI | met at tt and ff, not at ss (pending) |
-| model_agreement, spur, bring-up and flow rows | | | | not built (pending) |
+| lock_correction_tt, lock_correction | -0.5 to 0.8 | +50 ps start: 0.341 (tt), 0.470 (ss), 0.224 (ff); −50 ps start: 0.306 (tt), 0.273 (ss), 0.277 (ff) | loop bench, CI | met |
+| lock_settled_tt, lock_settled | at most 10 ps | 1.89 (tt), 3.03 (ss), 3.42 (ff) ps | settle bench, CI | met |
+| model_agreement | at most 20 % | 1.97 (tt), 12.08 (ss), 6.24 % (ff) | loop bench (model over its ten cycles), CI | met |
+| spur, bring-up and flow rows | | | | not built (pending) |
 
-The ten-cycle correction from ±50 ps meets its rows at every corner since the oscillator's tail filter was made
-to settle within nanoseconds of the start (doc/failures.rst): before, the tail gate's start-up charge moved
-the tank by about 2.4 MHz over the ten cycles. The correction is limited by the pump's current at large errors
-(about 15 ps in ten cycles at tt, where the small-signal loop predicts about 40), which leaves 0.06 to 0.18 of
-margin (doc/failures.rst, open). At ss the trim runs at pw code 0, out of range, and the settling run ends at
-42 ps (pending lock_settled, pump-gain-codes).
+Three changes since the previous CI brought the lock rows in. The detector's charge per cycle had been read over
+windows cut across the tank's ripple on vctrl, which inflated Kpd about twofold, so the trim ran the loop at about
+40 % of its design gain; the windows now span whole tank periods and the trim constants come from the corrected
+Kpd. The pump's gate now opens about 0.6 ns after the sampling instant, once the held sides have settled, which
+raised Kpd at code 8 by about 25 % and cut the static error at ss from 8.5 to 5.3 ps. fll_pfd let helper pulses
+through with fll_en low at ss and 125 C, which pumped charge off vctrl and held the ss settling run 18.5 ps off;
+its outputs are now gated by fll_en. A helper time-out now goes on to the vctrl read, so the ss cold start at
+98 MHz no longer ends in CAL_FAIL (doc/failures.rst has each of them).
 
-All three planted faults are caught in that run: the inverted band-search comparison fails logic_bench, the
-dead sampling pump (ss_en_low) fails lock_correction_tt, and the transconductor at half width fails
-loop_bandwidth at ss and 98 MHz (the bandwidth stays inside its limits at tt and ff, pending
-pump-degeneration).
+All three planted faults are caught in that run: the inverted band-search comparison fails logic_bench (8
+failures), the dead sampling pump (ss_en_low) fails lock_correction_tt (0.967 and 0.997), and the transconductor
+at half width fails loop_bandwidth in 5 of 6 runs (1.60 to 2.26 MHz).
+
+`make loop-case CORNER=tt` (by hand, not in CI) starts the transistor runs 5 mV above the refined preset and the
+model at the preset: step_error_pct reads 26.93 %, above 20 % as it must (before the static error entered the
+model; the nominal figure then was 2.27 %).
 
 Other figures of the same CI run (schematic):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| pw code the trim picks (loop bench) | 4 | 0, out of range | 8 |
-| pw code the trim picks (model bench, 98 and 102 MHz) | 5, 2 | 0, 0 | 9, 8 |
-| CPU seconds a reference cycle, whole transistor PLL (loop bench) | 13.3 | 11.4 | 13.3 |
-| CPU seconds a reference cycle, fitted settling deck (settle bench) | 1.63 | 1.75 | 2.99 |
-| loop bench CPU seconds | 730 | 700 | 818 |
-| settle bench CPU seconds | 510 | 669 | 665 |
-| model bench CPU seconds a run (98, 102 MHz) | 255, 240 | 231, 282 | 311, 230 |
-| vco bench CPU seconds | 192 | 189 | 221 |
-| sampler bench CPU seconds (corner run) | 121 | 115 | 135 |
+| pw code the trim picks (loop bench) | 9 | 5 | 13 |
+| pw code the trim picks (model bench, 98 and 102 MHz) | 10, 8 | 8, 4 | 14, 12 |
+| CPU seconds a reference cycle, whole transistor PLL (loop bench, pump-off run) | 11.1 | 13.8 | 15.7 |
+| CPU seconds a reference cycle, fitted settling deck (settle bench) | 1.45 | 1.45 | 2.84 |
+| loop bench CPU seconds | 689 | 696 | 795 |
+| settle bench CPU seconds | 475 | 596 | 631 |
+| model bench CPU seconds a run (98, 102 MHz) | 274, 273 | 249, 299 | 352, 265 |
+| vco bench CPU seconds | 185 | 177 | 214 |
+| sampler bench CPU seconds (corner run) | 133 | 135 | 154 |
 
-Measured CPU minutes a run against the budget: bias under 0.03 (0.1), vco 3.2 to 3.7 (4), sampler 1.9 to 2.3 a
-corner (2) and 0.4 to 0.6 a mismatch sample (1), loop 11.7 to 13.6 (7.5), settle 8.5 to 11.2 (8), model 3.8 to
-5.2 (2), logic 0.8 (5). Loop, settle and model are over budget and pending (loop-budget), and the sampler bench at
-ff is over its 2 minutes (pending sampler-codes).
+Measured CPU minutes a run against the budget: bias under 0.04 (0.1), vco 3.0 to 3.6 (4), sampler 2.2 to 2.6 a
+corner (2), loop 11.5 to 13.3 (7.5), settle 7.9 to 10.5 (8), model 4.2 to 5.9 (2), logic 0.8 (5). Loop, settle,
+model and the sampler's corner runs are over budget and pending (loop-budget, sampler-codes).
 
 Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
 
