@@ -46,7 +46,7 @@ def check(loop, start, cycles):
     limits = {"fref": (50e6, 200e6), "kvco": (10e6, 1e9), "kpd": (0.05e-6, 50e-6), "r": (1e3, 100e3),
               "c1": (5e-12, 500e-12), "c2": (0.1e-12, 50e-12), "c_wells": (0.1e-12, 10e-12),
               "pulse_delay": (0, tref / 4), "pulse_width": (20e-12, tref / 4),
-              "static": (-0.25 / (N * loop.get("fref", 100e6)), 0.25 / (N * loop.get("fref", 100e6)))}
+              "static": (-tref / (4 * N), tref / (4 * N))}
     for key, (low, high) in limits.items():
         value = loop.get(key)
         if value is None or not (math.isfinite(value) and low <= value <= high):

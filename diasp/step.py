@@ -45,9 +45,9 @@ def check_correction(errors, settle=0.0):
 
     A first cycle that moves it away, or not at all, is a detector or oscillator of the wrong sign
     (or a dead pump in the model), never a result."""
-    errors = _trace(errors, "model errors") - settle
     if not np.isfinite(settle):
         raise ValueError("the settling point is not finite")
+    errors = _trace(errors, "model errors") - settle
     if errors[0] == 0:
         raise ValueError("the model starts on its settling point")
     if not abs(errors[1]) < abs(errors[0]) or np.sign(errors[1] - errors[0]) == np.sign(errors[0]):
