@@ -12,9 +12,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # benches started by signoff call python3, so the environment's comes first on PATH
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps osdi test lock sim check signoff pending corners crossings loop-case plots clean need-corner cosim
+.PHONY: all deps osdi layout test lock sim check signoff pending corners crossings loop-case plots layout-plot clean need-corner cosim
 
-all: osdi
+all: osdi layout
 
 # pinned Python packages, in a virtual environment made from the system Python
 deps: $(VENV)/.installed
@@ -29,6 +29,12 @@ osdi: $(OSDI)
 build/osdi/%.osdi: model/%.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# the drawn sampler pair; GDS stays in build/
+layout: deps build/gds/sspd.gds
+
+build/gds/sspd.gds: layout/sampler.py circuits/sspd.spice circuits/ss_pump.spice
+	$(PYTHON) layout/sampler.py build/gds
 
 # pll_ctrl and its APB master as a d_cosim library (ngspice's vlnggen script, Verilator)
 cosim: build/cosim/phase_top.so
@@ -50,7 +56,7 @@ need-corner:
 sim: deps osdi need-corner
 	$(SIGNOFF) sim signoff/diasp.toml $(BENCH) --corner $(CORNER)
 
-signoff: deps osdi
+signoff: deps osdi layout
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config; done
 
 pending:
@@ -79,6 +85,10 @@ loop-case: deps osdi need-corner
 
 plots: deps
 	$(PYTHON) doc/plots.py
+
+# doc/sampler_layout.png from the GDS that layout/sampler.py writes
+layout-plot: layout
+	$(PYTHON) doc/layout_plot.py build/gds doc/sampler_layout.png
 
 clean:
 	rm -rf build

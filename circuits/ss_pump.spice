@@ -72,16 +72,5 @@ XDN3 pmir pmir vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8
 XDN4 dump pmir vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF holds dump through each steering edge
 
-C1 out vss 3f $ wire, 20 um
-C2 vctrl vss 5f $ wire, 30 um
-C3 gate vss 3f $ wire, 20 um
-C4 gateb vss 3f $ wire, 20 um
-C5 src_p vss 3f $ wire to the resistor, 20 um
-C6 src_n vss 3f $ wire to the resistor, 20 um
-C7 dump vss 3f $ wire, 20 um
-C8 steer vss 1.5f $ wire, 10 um
-C9 steer_b vss 1.5f $ wire, 10 um
-C10 pd vss 3f $ wire across the mirrors, 20 um
-C11 f_p vss 3f $ wire from the sink, 20 um
-C12 f_n vss 3f $ wire from the sink, 20 um
+* wire loads come from the extraction of the drawn cell (layout/sampler.py)
 .ends ss_pump

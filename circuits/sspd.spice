@@ -16,7 +16,7 @@ XM1 hold_p boost vco_p vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 
 XM2 hold_n boost vco_n vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 70 ohm at ss, 2.9 ps of tracking lag on about 40 fF
 
 * main booster
-XCB boost_top sampd sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 90 fF against about 75 fF of gates and junctions
+XCB boost_top sampd sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ 110 fF against about 70 fF of gates, junctions and drawn wiring
 XPP boost_top sampd vdd boost_well sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ precharge within 1 ns
 XPS boost sampb boost_top boost_well sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ shares the charge within 200 ps
 XPW1 boost_well boost_top vdd boost_well sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ well to vdd while the top is low
@@ -32,18 +32,17 @@ XIN2 sampd samp_n vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.
 XIP3 lift sampd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lift drive, just after the gates fall
 XIN3 lift sampd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* hold: switch channel, overlap and junction about 26 fF, pump and comparator inputs 8, lift and wire 6
+* hold: switch channel, overlap and junction about 26 fF, pump and comparator inputs 8, lift 2, and
+* about 9 fF of drawn wiring (layout/sampler.py), which the benches take from the extraction
 XL1 hold_p lift hold_p vss sky130_fd_pr__nfet_01v8 W=2 L=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts the hold against the switch's pedestal once the switch is open, 2 fF while tracking
 XL2 hold_n lift hold_n vss sky130_fd_pr__nfet_01v8 W=2 L=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts the hold against the switch's pedestal once the switch is open, 2 fF while tracking
-C1 hold_p vss 3f $ wire, 20 um
-C2 hold_n vss 3f $ wire, 20 um
 
 * dummy sampler and its booster, tracking while the main one holds so the tank load stays constant
 XM3 dummy_p dboost vco_p vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of the main switch
 XM4 dummy_n dboost vco_n vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of the main switch
 XC3 dummy_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF for the pump and comparator inputs
 XC4 dummy_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF for the pump and comparator inputs
-XDCB dboost_top sampbd sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ copy of the main booster
+XDCB dboost_top sampbd sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ copy of the main booster
 XDPP dboost_top sampbd vdd dboost_well sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XDPS dboost samp dboost_top dboost_well sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XDPW1 dboost_well dboost_top vdd dboost_well sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -58,16 +57,4 @@ XDIP3 dlift sampbd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd
 XDIN3 dlift sampbd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDL1 dummy_p dlift dummy_p vss sky130_fd_pr__nfet_01v8 W=2 L=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDL2 dummy_n dlift dummy_n vss sky130_fd_pr__nfet_01v8 W=2 L=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
-C3 dummy_p vss 3f $ wire, 20 um
-C4 dummy_n vss 3f $ wire, 20 um
-C5 vco_p vss 6f $ wire, 40 um
-C6 vco_n vss 6f $ wire, 40 um
-C7 boost vss 8f $ wire, 50 um to both switches
-C8 dboost vss 8f $ wire, 50 um to both switches
-C9 sampd vss 5f $ wire, 30 um
-C10 sampbd vss 5f $ wire, 30 um
-C11 boost_top vss 3f $ wire, 20 um
-C12 dboost_top vss 3f $ wire, 20 um
-C13 samp_n vss 2f $ wire, 10 um
-C14 sampb_n vss 2f $ wire, 10 um
 .ends sspd
