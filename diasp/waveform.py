@@ -177,6 +177,29 @@ def full_swing_edges(t, v, vdd, low=0.2, high=0.8):
     return np.array(edges)
 
 
+def transition_times(t, v, low, high, rising=True):
+    """Time of each whole transition from LOW to HIGH (rising) or from HIGH to LOW (falling).
+
+    A runt that turns back across its starting level before it reaches the far one is skipped."""
+    t, v = _trace(t, v)
+    if not (np.isfinite(low) and np.isfinite(high) and low < high):
+        raise ValueError("need finite levels with low below high")
+    start, end = (low, high) if rising else (high, low)
+    starts = crossings(t, v, start, rising)
+    ends = crossings(t, v, end, rising)
+    returns = crossings(t, v, start, not rising)
+
+    durations = []
+    for begin in starts:
+        finish = ends[ends > begin]
+        back = returns[returns > begin]
+        if finish.size and (back.size == 0 or finish[0] < back[0]):
+            durations.append(finish[0] - begin)
+    if not durations:
+        raise ValueError("no whole transition between the levels")
+    return np.array(durations)
+
+
 def supply_power(t, i_supply, vdd, t_start, t_stop):
     """Average power drawn from a vdd source over [t_start, t_stop]."""
     t, i_supply = _trace(t, i_supply)

@@ -367,3 +367,46 @@ def test_frequency_offset_unwraps_a_period():
 def test_frequency_offset_rejects_bad_records(errors):
     with pytest.raises(ValueError):
         waveform.frequency_offset(errors, 10e-9, 3.2e9)
+
+
+# transition times
+
+def trapezoid(rise=40e-12, fall=20e-12, high=1.8, period=1e-9, count=3, points=20001):
+    """Pulses from 0 to HIGH with linear edges, high for half a period."""
+    t = np.linspace(0, count * period, points)
+    phase = t % period
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - period / 2) / fall, 0, 1)
+    return t, high * (up - down)
+
+
+def test_transition_times_of_linear_edges():
+    t, v = trapezoid()
+    rises = waveform.transition_times(t, v, 0.18, 1.62)
+    falls = waveform.transition_times(t, v, 0.18, 1.62, rising=False)
+    assert rises.size == 3 and falls.size == 3
+    assert np.allclose(rises, 32e-12, atol=0.1e-12)
+    assert np.allclose(falls, 16e-12, atol=0.1e-12)
+
+
+def test_transition_times_skip_a_runt():
+    t, v = trapezoid(count=2)
+    v = np.where((t > 0.7e-9) & (t < 0.8e-9), 0.9, v)
+    rises = waveform.transition_times(t, v, 0.18, 1.62)
+    assert rises.size == 2
+    assert np.allclose(rises, 32e-12, atol=0.1e-12)
+
+
+@pytest.mark.parametrize("levels", [(1.62, 0.18), (0.9, 0.9), (np.nan, 1.62)])
+def test_transition_times_reject_bad_levels(levels):
+    t, v = trapezoid()
+    with pytest.raises(ValueError):
+        waveform.transition_times(t, v, *levels)
+
+
+def test_transition_times_need_a_whole_transition():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(ValueError):
+        waveform.transition_times(t, np.full(t.size, 0.5), 0.18, 1.62)
+    with pytest.raises(ValueError):
+        waveform.transition_times(t[:1], np.zeros(1), 0.18, 1.62)
