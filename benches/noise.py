@@ -57,12 +57,13 @@ REF_EDGE = 0.3e-9 / 0.8
 # first stage. The stage's noise is integrated over its whole band, which a fast edge does not
 # leave it time to build up, so this share is an upper estimate.
 # The sampler's buffer follows too much gain to be set from refin, so a second sampler, driven
-# from a DC source at samp, serves for its noise; the slopes come from the first.
+# from a DC source at samp, serves for its noise; the slopes come from the first. Its stages are
+# found by their gate and output nodes, since the drawn sampler's devices are renumbered.
 REF_STAGES = (("xref.ref1b", "xref.ref1b", "Vref", r"xref\.xm[pn]1\b|^rref$"),
               ("xref.ref2", "xref.ref2", "Vref", r"xref\.xm[pn]2\b"),
               ("samp", "samp", "Vref", r"xref\.xm[pn]3\b"),
-              ("xsspd2.samp_n", "xsspd.samp_n", "Vsamp2", r"xsspd2\.xi[pn]1\b"),
-              ("xsspd2.sampd", "xsspd.sampd", "Vsamp2", r"xsspd2\.xi[pn]2\b"))
+              ("xsspd2.samp_n", "xsspd.samp_n", "Vsamp2", ("samp", "samp_n")),
+              ("xsspd2.sampd", "xsspd.sampd", "Vsamp2", ("samp_n", "sampd")))
 
 BIAS_DEVICES = "xbias"
 # devices on one tank node, whose slow noise drives the tank the same way at every phase
@@ -387,7 +388,7 @@ def tank_psd(folder, fit, cycle, push, log_text, f0, offsets):
     return result, gain
 
 
-def loop_psds(folder, log_text, loop, cycle, offsets, vdd):
+def loop_psds(folder, log_text, loop, cycle, offsets, vdd, netlist_text):
     """Input-referred phase PSDs of the pump, the held sample, the bias into the pump and the
     reference receiver, in radians of oscillator phase."""
     fref, kpd = loop["fref"], loop["kpd"]
@@ -426,6 +427,8 @@ def loop_psds(folder, log_text, loop, cycle, offsets, vdd):
             raise sr.SpiceError(f"{node} sits at {level:.3f} V at its trip point, not near mid-supply")
         slope = nz.edge_slope(edge["time"], edge[f"v({slope_node})"], level, 0.0)
         plot = nz.read_raw(folder / f"ref{k}.raw")[0]
+        if isinstance(devices, tuple):
+            devices = nz.device_pattern("xsspd2", nz.stage_devices(netlist_text, "sspd", *devices))
         flicker, other = nz.group_sum(nz.contributions(plot), devices)
         white += nz.total_variance(plot["frequency"], other) / slope**2
         timing += nz.log_interp(offsets, plot["frequency"], flicker) / slope**2
@@ -474,7 +477,10 @@ def noise_budget(workdir, header_path, netlist_path, corner, loop):
         logs = {name: job.result() for name, job in jobs.items()}
 
     free, pushing = tank_psd(folder, kicks["fit"], cycle, push, logs["tank"], f0, offsets)
-    inputs, details = loop_psds(folder, logs["refnoise"], loop, cycle, offsets, vdd)
+    netlist_text = Path(netlist_path).read_text()
+    if not re.search(r"(?im)^\.subckt\s+sspd\s", netlist_text):
+        netlist_text = (sr.ROOT / "circuits" / "sspd.spice").read_text()
+    inputs, details = loop_psds(folder, logs["refnoise"], loop, cycle, offsets, vdd, netlist_text)
     shape = nz.transfers(offsets, loop)
     psd = {"oscillator": free["oscillator"] * shape["oscillator"],
            "sspd_pump": (inputs["pump"] + inputs["sampler"]) * shape["input"],

@@ -132,6 +132,36 @@ def contributions(plot, prefix="onoise"):
     return {device: (flicker, other) for device, (flicker, other) in devices.items()}
 
 
+def stage_devices(netlist, cell, gate, output):
+    """Names of the MOSFETs of a subcircuit whose gate is gate and whose source or drain is output.
+
+    Devices are found by their nodes, so the same stage is found in the schematic and in an extracted
+    netlist, where devices are renumbered.
+    """
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?$(.*?)^\.ends", netlist)
+    if not body:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    names = []
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "xXmM":
+            continue
+        model = words[5].lower()
+        if "fet" not in model:
+            continue
+        drain, node, source = (word.lower() for word in words[1:4])
+        if node == gate.lower() and output.lower() in (drain, source):
+            names.append(words[0].lower())
+    if not names:
+        raise ValueError(f"no device of {cell} has its gate on {gate} and a channel on {output}")
+    return names
+
+
+def device_pattern(instance, names):
+    """Regular expression for the noise parts of the named devices inside an instance."""
+    return rf"{re.escape(instance.lower())}\.({'|'.join(re.escape(name) for name in names)})\."
+
+
 def group_sum(parts, pattern):
     """Flicker and other densities summed over the devices whose name matches pattern."""
     found = [value for device, value in parts.items() if re.search(pattern, device)]

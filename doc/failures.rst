@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix. Figures name the run that showed them.
-All runs so far are of the schematic.
+Runs before the sampler pair was drawn are of the schematic; the entries under Layout and later say which runs
+simulate the extraction.
 
 Oscillator and loop
 -------------------
@@ -675,3 +676,41 @@ Jitter from slow noise on the oscillator's tail (open)
    0.13 ps, the reference path 0.17 ps and the filter resistor 0.05 ps. The plan's budget had assumed 0.1 ps
    for the oscillator and 0.2 ps for the bias. The fix taken is a low-pass between the tail diode and the tail
    gate with a fast-settle bypass timed from en.
+
+
+Layout
+------
+
+First drawing of the sampler pair against the rules
+   The first GDS from layout/sampler.py failed 31 rule items (``signoff run signoff/sampler.toml --only drc,lvs``
+   on a scratch copy). Each device carried its own n+ or p+ implant, 0.24 µm from its neighbour's against
+   0.38 µm; the guard rings' cuts overlapped at the corners; the thick-oxide wells enclosed their taps by 0.2 µm
+   against 0.33 µm and stood 1.9 µm apart against 2.0 µm; the MIM bottom plates were 1.0 µm apart against 1.2 µm;
+   single-pin met3 tracks were under the 0.24 µm² area. Each guarded group now has one implant inside its ring,
+   the ring's cuts run on its straight sides only, thick-oxide wells enclose their taps by 0.35 µm with 3 µm
+   between rings, MIM plates are 1.5 µm apart and a track is at least 0.8 µm long. Both cells then passed drc and
+   lvs.
+
+Wiring carried to the cell's edge
+   The first wiring joined every net that used more than one channel through a met4 riser in a column at the
+   cell's right edge, so each such track ran the width of the cell. The extraction gave 38 fF on each held side,
+   47 fF on the boosted gate and 59 fF on the dummy's held side, against 3, 8 and 3 fF estimated in the schematic.
+   Risers now sit near the middle of their net's pins (9.6 fF on hold_p, 21 fF on boost).
+
+Two tracks of one net in one channel
+   A net reaching a channel both from the row below and from the row above got two tracks there, and only nets
+   spread over several channels got a riser, so the boosted gate's track under the switches was not joined to
+   the booster's and lvs found boost split. Every net with more than one track now gets a riser.
+
+Boost level and tracking lag lost to the drawn wiring
+   With the drawn wiring the boosted gate reached 2.03 V at tt and 2.00 V at ss against 2.18 and 2.14 V on the
+   schematic, and the tracking lag rose from 2.2 to 3.7 ps at tt and from 2.9 to 4.9 ps at ss (sampler bench,
+   ``signoff sim`` at tt and ss with the extraction, vctrl 0.85 V). The booster, the n-side devices that touch
+   the boosted gate and the lift devices now sit in the row next to the switches, flipped so that boost stays in
+   one channel (16.3 fF of wiring), and the booster capacitors are 110 fF (7.2 µm) instead of 90 fF. The boost
+   is back to 2.15 V at tt and 2.11 V at ss, and the lag is 2.9 to 3.0 ps at tt and 4.0 ps at ss, still over the
+   3 ps aimed at ss (open, pending sampler-lag). Part of it is the extraction's: Magic gives a device whose source and drain
+   are one node the whole node's diffusion, so each lift device (XL1, XL2, XDL1, XDL2) carries 5.2 µm² that the
+   switches' own 4 µm² repeat. The ss run at vctrl 0.85 V repeated by hand with those four set to their own
+   1.24 µm² lags 3.5 ps instead of 4.0 ps.
+

@@ -312,3 +312,40 @@ def test_kick_phases_cover_the_cycle():
     times, _ = bench.kick_schedule(F0)
     phases = np.sort(np.mod(times * F0, 1))
     assert np.max(np.diff(np.concatenate((phases, [phases[0] + 1])))) < 0.25
+
+
+SAMPLER_TEXT = """* two stages, as drawn and renumbered
+.subckt sspd vdd vss samp samp_n sampd
+X0 sampd samp_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+X1 vdd samp samp_n vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
+X2 samp_n samp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X3 sampd samp_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X4 hold samp_n hold vss sky130_fd_pr__nfet_01v8 w=2 l=0.75
+X5 top sampd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+.ends
+.subckt other vdd samp samp_n
+X9 samp_n samp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+"""
+
+
+def test_stage_devices_found_by_nodes():
+    assert noise.stage_devices(SAMPLER_TEXT, "sspd", "samp", "samp_n") == ["x1", "x2"]
+    # source and drain either way round, and a device whose output is on the gate side is not the stage
+    assert noise.stage_devices(SAMPLER_TEXT, "sspd", "samp_n", "sampd") == ["x0", "x3"]
+
+
+def test_stage_devices_missing():
+    with pytest.raises(ValueError):
+        noise.stage_devices(SAMPLER_TEXT, "sspd", "sampd", "samp_n")
+    with pytest.raises(ValueError):
+        noise.stage_devices(SAMPLER_TEXT, "nokit_cell", "samp", "samp_n")
+    with pytest.raises(ValueError):
+        noise.stage_devices("garbled", "sspd", "samp", "samp_n")
+
+
+def test_device_pattern_selects_named_devices_only():
+    parts = {"m.xsspd2.x1.msky130_fd_pr__pfet_01v8": (1.0, 2.0), "m.xsspd2.x2.msky130_fd_pr__nfet_01v8": (3.0, 4.0),
+             "m.xsspd2.x12.msky130_fd_pr__nfet_01v8": (100.0, 100.0), "m.xsspd.x1.msky130_fd_pr__pfet_01v8": (50.0, 50.0)}
+    flicker, other = noise.group_sum(parts, noise.device_pattern("xsspd2", ["x1", "x2"]))
+    assert flicker == pytest.approx(4.0) and other == pytest.approx(6.0)
