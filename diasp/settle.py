@@ -244,15 +244,16 @@ def subckt(text, name):
 
 
 def switch_gate(text, tank="vco_p", hold="hold_p"):
-    """Gate node of the one MOS switch between TANK and HOLD in a subcircuit's text."""
-    gates = []
+    """Gate node of the MOS switch between TANK and HOLD in a subcircuit's text; an extracted switch
+    comes as parallel fingers, which must share that gate."""
+    gates = set()
     for line in text.splitlines()[1:]:
         words = line.split("$")[0].split()
         if len(words) >= 6 and words[0][0] in "xXmM" and {words[1], words[3]} == {tank, hold}:
-            gates.append(words[2])
+            gates.add(words[2])
     if len(gates) != 1:
-        raise ValueError(f"{len(gates)} switches between {tank} and {hold}, need exactly one")
-    return gates[0]
+        raise ValueError(f"{len(gates)} switch gates between {tank} and {hold}, need exactly one")
+    return gates.pop()
 
 
 def instance_net(subckt_text, instance_line, node):

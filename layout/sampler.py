@@ -32,6 +32,8 @@ RING = 0.41              # tap width of a guard ring
 RING_GAP = 0.45          # device li or diffusion to the ring's inner edge
 GROUP_GAP = 3.0          # between guard rings, above the 2.0 um thick-oxide well spacing
 DEVICE_GAP = 0.6
+# differential nets whose tracks are drawn to the same length, side by side
+PAIRS = (("hold_p", "hold_n"), ("vco_p", "vco_n"), ("dummy_p", "dummy_n"), ("src_p", "src_n"), ("f_p", "f_n"))
 
 
 def snap(value):
@@ -387,6 +389,11 @@ class Layout:
                 if hi - lo < 0.4:
                     lo, hi = (lo + hi) / 2 - 0.2, (lo + hi) / 2 + 0.2
                 spans[(net, group)] = (lo, hi)
+            for a, b in PAIRS:
+                for group in ("low", "high"):
+                    if (a, group) in spans and (b, group) in spans:
+                        both = spans[(a, group)] + spans[(b, group)]
+                        spans[(a, group)] = spans[(b, group)] = (min(both), max(both))
             tracks = {"low": [], "high": []}
             for (net, group), (lo, hi) in sorted(spans.items(), key=lambda s: s[1][0]):
                 lane = tracks[group]

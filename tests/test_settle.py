@@ -246,6 +246,15 @@ def test_switch_gate_internal_and_port():
     assert settle.instance_net(ported, line.replace(" samp ", " samp_top "), "samp") == "samp_top"
 
 
+def test_switch_gate_extracted_fingers():
+    cell = settle.subckt(SSPD, "sspd")
+    fingers = "\n".join(f"X{k} vco_p boost hold_p vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15" for k in range(4))
+    drawn = cell.replace("XM1 hold_p boost vco_p", fingers.replace("\n", "\n", 1) + "\nXM9 hold_p boost vco_p", 1)
+    assert settle.switch_gate(drawn) == "boost"
+    with pytest.raises(ValueError):
+        settle.switch_gate(drawn.replace("X2 vco_p boost hold_p", "X2 vco_p samp hold_p"))
+
+
 def test_switch_gate_ambiguous_or_missing_fails():
     cell = settle.subckt(SSPD, "sspd")
     with pytest.raises(ValueError):
