@@ -27,7 +27,7 @@ N = 32
 VCTRL_PRESET = pr.VCTRL_START
 KVCO_SPAN = pr.KVCO_SPAN
 VCTRL_LOW, VCTRL_HIGH = pr.VCTRL_LOW, pr.VCTRL_HIGH
-OSCILLATOR_RUNS = 3
+OSCILLATOR_RUNS = 4
 # After the first pair, three levels 0.1 V apart cover the lock point, so Kvco and the capacitance
 # come from the two levels either side of it. A lock point more than LOCK_REACH past the levels
 # gets a run of its own.
@@ -132,6 +132,13 @@ def oscillator_fit(folder, fref):
     band, run = first["band"], first
     step = st.BAND_STEP_HZ
     while not md.band_is_nearest(f_first, first["band"], at_vctrl(run, VCTRL_PRESET), band, target, step=step):
+        # with the target between two neighbouring bands, each can miss half of an uneven step; the nearer serves
+        beside = [r for r in runs[:-1] if abs(r["band"] - band) == 1
+                  and (at_vctrl(r, VCTRL_PRESET) - target) * (at_vctrl(run, VCTRL_PRESET) - target) < 0]
+        if beside:
+            run = min([run, beside[-1]], key=lambda r: abs(at_vctrl(r, VCTRL_PRESET) - target))
+            band = run["band"]
+            break
         if len(runs) >= OSCILLATOR_RUNS:
             raise sr.SpiceError(f"no band within half a step of {target / 1e9:.4f} GHz after {len(runs)} runs")
         if band != first["band"]:

@@ -284,3 +284,64 @@ with its status in this tree. All figures are from the schematic.
      - settle is its own bench with KLU, 246 to 299 steps a reference cycle and 1.6 to 3.1 CPU s a cycle; 481 to
        751 CPU s a corner against 480 (pending loop-budget).
 
+
+Review of the drawn sampler pair
+--------------------------------
+
+Drawing sspd and ss_pump and simulating their extraction in every bench that includes them found the cases
+below. Figures name their runs; "extraction" means Magic's capacitance-only netlist of the GDS that
+layout/sampler.py draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - L1
+     - The schematic's estimated wire loads were too small for the drawn pair. The first extraction gave 16 fF
+       on the boosted gate and 7.5 fF on each held side against 8 and 3 fF, so the boost fell from 2.18 to
+       2.03 V at tt and the tracking lag rose from 2.2 to 3.7 ps at tt and 2.9 to 4.9 ps at ss (sampler bench,
+       ``signoff sim`` at tt and ss).
+     - serious
+     - Booster, the devices on the boosted gate and the lift devices placed next to the switches so that boost
+       stays in one channel; booster capacitors 110 fF instead of 90 fF.
+     - Boost 2.15 V at tt and 2.11 V at ss; lag 2.9 to 3.0 ps at tt and 4.0 ps at ss against the 3 ps aimed at
+       in A1 (open, pending sampler-lag). The static error on the extraction stays within 10 ps at every corner
+       and vctrl (sampler and pair benches).
+   * - L2
+     - Magic gives a device whose source and drain are one node the whole node's diffusion, so the four lift
+       devices repeat the switches' drain area on each held side (5.2 µm² for their own 1.24 µm²).
+     - moderate, pessimistic
+     - Kept as extracted; the lag above includes it.
+     - The ss run at vctrl 0.85 V repeated by hand with those four devices set to their own area lags 3.5 ps
+       instead of 4.0 ps.
+   * - L3
+     - The noise budget named the sampler buffer's devices by their schematic names, which the extraction
+       renumbers, so the model bench would fail on the drawn pair.
+     - serious for the jitter row
+     - The buffer stages are found by their gate and output nodes (``diasp.noise.stage_devices``).
+     - Known-answer tests in tests/test_noise.py; the model bench's jitter estimate runs on the extraction.
+   * - L4
+     - The settle and loop benches found the sampling switch as the one device between vco_p and hold_p, but the
+       extraction gives it as parallel fingers.
+     - serious for the lock rows
+     - The switch is the set of devices between those nodes, which must share one gate.
+     - tests/test_settle.py (fingers on one gate pass, fingers on two gates fail).
+   * - L5
+     - The planted half-width transconductor patched only the schematic; with the layout keys set, the benches
+       would simulate the unchanged drawing and the fault would no longer reach the loop.
+     - serious for the fault
+     - layout/sampler.py draws each device from the schematic's sizes, and the fault's build step draws the
+       copy's GDS again.
+     - pump_half_width in signoff/diasp.toml with ``build = "python3 layout/sampler.py build/gds"``.
+   * - L6
+     - The model bench's band walk stopped after three runs at ss and 102 MHz, with the target midway between
+       bands 3 and 4 (20 MHz from each against half steps of 18.6 and 18.9 MHz), after the drawn tank load
+       moved the bands.
+     - serious for the model rows
+     - With the target between two neighbouring bands, the nearer serves; four oscillator runs at most.
+     - Model bench at ss, 102 MHz, on the extraction.

@@ -120,9 +120,9 @@ instances. Currents are at tt from the block benches, on the schematic.
 | vco_varactor | three pfet_01v8 sections, body on vctrl, gates AC-coupled and biased from a 300 µA tap ladder | 0.3 mA |
 | vco_bank | 4-bit binary MIM bank, 110 fF units, NMOS switches, off nodes held at vdd/2 | |
 | ref_buffer | inverter chain to a 20 ps sampling edge, ref_clk driver | 0.6 mA |
-| sspd | lvt NMOS switches W=24 with gates boosted to about 1.2 vdd by a 90 fF bootstrap, about 40 fF on each hold counted whole, lift devices against the pedestal, dummy sampler with its own booster | |
+| sspd | lvt NMOS switches W=24 with gates boosted to about 1.2 vdd by a 110 fF bootstrap, about 45 fF on each hold counted whole with the drawn wiring, lift devices against the pedestal, dummy sampler with its own booster; drawn | |
 | pulse_gen | constant-current delay line, 0.30 to 1.73 ns over pw 0 to 15, ring and divide-by-16 in cal mode | 0.25 mA with pump |
-| ss_pump | lvt PMOS pair with a 50 kΩ res_high_po degeneration (Gm 28.5 µA/V at tt) on long 20 µA tails, folded into long NMOS sinks fed from a copy of the tail, one PMOS mirror in the signal path, steered by overlapping transmission gates to vctrl or a dump follower | 0.17 mA |
+| ss_pump | lvt PMOS pair with a 50 kΩ res_high_po degeneration (Gm 28.5 µA/V at tt) on long 20 µA tails, folded into long NMOS sinks fed from a copy of the tail, one PMOS mirror in the signal path, steered by overlapping transmission gates to vctrl or a dump follower; drawn | 0.17 mA |
 | phase_comp | two StrongARM latches against ±0.33 V, clocked 2.9 ns after ref_clk | |
 | fll_pfd | PFD whose dead zone filters a skew pulse by a ramp charged through a res_high_po and constant-gm units (88 to 119 ps half-width at the corners), replica of the divider latency within 40 ps, outputs gated by fll_en | 0.25 mA in its ramps |
 | fll_pump | 200 µA up and down, steered, enabled by fll_en | 0.5 mA while enabled |
@@ -150,6 +150,26 @@ The filter is R 10 kΩ in series with C1 70.9 pF, plus C2 2.2 pF. The varactor w
 crosses over at 1.86 MHz with 61° of margin and the closed loop is 2.98 MHz wide with 0.90 dB of peaking at tt,
 and 2.34 to 3.59 MHz with at most 1.37 dB over gain ±20 %, RC 0.75 to 1.3 and the whole capacitance range
 (`diasp/loopcalc.py`, equations with the measured capacitance).
+
+### Layout of the sampler pair
+
+sspd and ss_pump are drawn by `layout/sampler.py` (gdstk), which reads each device's kind and size from the
+schematic and places it by hand-written rows, so the drawing follows the schematic and lvs compares the two.
+`make layout` writes build/gds/sspd.gds and build/gds/ss_pump.gds, and `make layout-plot` draws
+doc/sampler_layout.png from them. Every device has vertical fingers with its sources strapped below and its
+drains and gate above, and each group of devices sits in its own guard ring (p+ in the substrate, n+ in each
+n-well; the thick-oxide boosters and the pump's input devices each in a well of their own). Matched devices are
+split in two and placed ABBA with a dummy at each end of the array: the switches and the dummy switches, the
+pump's tails, sinks, cascodes and mirrors. Under each row runs a channel of met3 tracks, one for each net, that
+met2 stubs from the pins reach through vias; a net with more than one track is joined by a met4 riser near the
+middle of its pins, and the differential nets (hold, tank, dummy hold, the pump's sources and folding nodes) get
+tracks of equal length side by side. The pump's 50 kΩ resistor is ten 30 µm segments in series through met1.
+Each port is labelled on its track or riser in the top cell.
+
+The benches of `signoff/diasp.toml` that include the pair simulate its extraction (capacitance only), and
+`signoff/sampler.toml` checks the pair alone: drc with KLayout's and Magic's decks, lvs with netgen, and the
+pair bench (both cells from sources with real edges, a tank of the coil's R, L and C, the filter and
+phase_comp as loads), whose static error is judged by pair_static_error. A planted missing via must fail lvs.
 
 ### Measurements
 
@@ -221,10 +241,11 @@ the oscillator stops. The trim constants in the register block's reset values co
 | Folder | Contents |
 |---|---|
 | circuits/ | one leaf block a file, and the levels vco.spice, divider.spice and pll.spice (instances only) |
-| benches/ | the signoff benches (vco, sampler, loop, settle, bias, model, logic), the shared preset, the phase-domain runs (phase_run, coldstart_fits, noise), the trim-constant generator, and block benches run by hand (pump, varactor, fll, peak, divider, outbuf, record for make corners and make crossings) |
+| benches/ | the signoff benches (vco, sampler, loop, settle, bias, model, logic, pair, spur), the shared preset, the phase-domain runs (phase_run, coldstart_fits, noise), the trim-constant generator, and block benches run by hand (pump, varactor, fll, peak, divider, outbuf, record for make corners and make crossings) |
+| layout/ | the gdstk script that draws sspd and ss_pump (GDS goes to build/gds, never into git) |
 | model/ | windowed Verilog-A tank and phase-driven dividers of the settle bench, and the .ac loop of the model bench |
 | rtl/, tb/ | pll_ctrl in SystemVerilog with its generated trim constants (rtl/trim_defaults.svh), its unit bench, the Icarus reset test and the d_cosim top with its APB master |
 | diasp/ | measurements and loop equations, in Python |
-| signoff/ | the signoff configuration, its locked limits and the pending list |
+| signoff/ | the signoff configurations (diasp.toml for the PLL, sampler.toml for the drawn pair), their locked limits and the pending list |
 | tests/ | pytest tests, and planted faults in tests/faults/ |
-| doc/ | design review, design failures, plots and the script that draws them |
+| doc/ | design review, design failures, plots and the scripts that draw them (doc/plots.py, doc/phase_noise.py, doc/layout_plot.py) |
