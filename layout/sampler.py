@@ -33,7 +33,7 @@ RING_GAP = 0.45          # device li or diffusion to the ring's inner edge
 GROUP_GAP = 3.0          # between guard rings, above the 2.0 um thick-oxide well spacing
 DEVICE_GAP = 0.6
 # differential nets whose tracks are drawn to the same length, side by side
-PAIRS = (("hold_p", "hold_n"), ("vco_p", "vco_n"), ("dummy_p", "dummy_n"), ("src_p", "src_n"), ("f_p", "f_n"))
+PAIRS = (("hold_p", "hold_n"), ("vco_p", "vco_n"), ("dummy_p", "dummy_n"))
 
 
 def snap(value):
@@ -104,8 +104,9 @@ class Pin:
 
 
 def mos(cell, x0, model, width, length, fingers, drain, gate, source):
-    """One transistor with vertical gate fingers from y = 0, sources strapped below and drains and
-    gates above. Returns its pins and its outline (x1, bottom, top)."""
+    """One transistor with vertical gate fingers from y = 0, its drains strapped above, its sources
+    below and its gate below those, so that no gate strap runs beside the drain strap. Returns its
+    pins and its outline (x1, bottom, top)."""
     pitch = length + CONTACT + 2 * GATE_GAP
     first = x0 + DIFF_END + CONTACT / 2
     columns = [first + k * pitch for k in range(fingers + 1)]
@@ -115,14 +116,14 @@ def mos(cell, x0, model, width, length, fingers, drain, gate, source):
     implant = PSDM if "pfet" in model else NSDM
     rect(cell, implant, x0 - 0.125, -0.125, diff_x1 + 0.125, width + 0.125)
 
-    source_y, drain_y, gate_y = -0.465, width + 0.465, width + 0.965
+    source_y, drain_y, gate_y = -0.465, width + 0.465, -0.965
     right = max(diff_x1, x0 + 1.4)
     for k, x in enumerate(columns):
         cuts(cell, LICON, CONTACT, x, 0, x, width, CONTACT, 0.065)
         rect(cell, LI, x - 0.085, -0.015 if k % 2 else source_y, x + 0.085, drain_y if k % 2 else width + 0.015)
     for k in range(fingers):
         gx = columns[k] + CONTACT / 2 + GATE_GAP
-        rect(cell, POLY, gx, -ENDCAP, gx + length, gate_y + 0.165)
+        rect(cell, POLY, gx, gate_y - 0.165, gx + length, width + ENDCAP)
     poly_x0 = columns[0] + CONTACT / 2 + GATE_GAP
     poly_x1 = columns[-1] - CONTACT / 2 - GATE_GAP
     rect(cell, POLY, poly_x0, gate_y - 0.165, max(poly_x1, poly_x0 + 0.33), gate_y + 0.165)
@@ -140,12 +141,12 @@ def mos(cell, x0, model, width, length, fingers, drain, gate, source):
     if "lvt" in model:
         rect(cell, LVTN, x0 - 0.18, -ENDCAP - 0.18, diff_x1 + 0.18, width + 0.18)
     right = max(right, bars["g"][2])
-    pins = [Pin(source, (x0 + right) / 2, source_y, M1, False), Pin(gate, right - 0.2, gate_y, M1, True)]
+    pins = [Pin(source, (x0 + right) / 2, source_y, M1, False), Pin(gate, right - 0.2, gate_y, M1, False)]
     if drain == source:
         rect(cell, LI, right - 0.17, source_y, right, drain_y)
     else:
         pins.append(Pin(drain, x0 + 0.2, drain_y, M1, True))
-    return pins, (right, source_y - 0.145, gate_y + 0.185), thick
+    return pins, (right, gate_y - 0.185, drain_y + 0.145), thick
 
 
 def mim(cell, x0, side_w, side_l, top, bottom):
@@ -455,11 +456,12 @@ def sspd():
     ports, devices = read_devices("sspd")
     lay = Layout("sspd", ports, devices)
     m1, m2, m3, m4 = (halves(n, 4) for n in ("XM1", "XM2", "XM3", "XM4"))
+    lay.row(("n", "vss", ["XNF", "XDNF"]),
+            ("hv", "boost_well", ["XPS", "XPP", "XPW1", "XPW2"]),
+            ("hv", "dboost_well", ["XDPS", "XDPP", "XDPW1", "XDPW2"]))
     lay.row(("n", "vss", ["dummy:XM1", m1[0], m2[0], m2[1], m1[1], m3[0], m4[0], m4[1], m3[1], "dummy:XM1"]))
-    lay.row(("n", "vss", ["dummy:XL1", "XL1", "XL2", "XNF~", "XDNF~", "XDL1", "XDL2", "dummy:XL1"]),
-            ("hv", "boost_well", ["XPS~", "XPP", "XPW1", "XPW2"]),
-            ("hv", "dboost_well", ["XDPS~", "XDPP", "XDPW1", "XDPW2"]))
-    lay.row(("n", "vss", ["XIN1", "XIN2", "XIN3", "XDIN1", "XDIN2", "XDIN3"]),
+    lay.row(("n", "vss", ["dummy:XL1", "XL1", "XL2", "XDL1", "XDL2", "dummy:XL1",
+                          "XIN1", "XIN2", "XIN3", "XDIN1", "XDIN2", "XDIN3"]),
             ("p", "vdd", ["XIP1", "XIP2", "XIP3", "XDIP1", "XDIP2", "XDIP3"]))
     lay.row(("sub", "vss", ["XCB", "XDCB", "XC3", "XC4"]))
     return lay.build(), lay.subcells
@@ -470,20 +472,24 @@ def ss_pump():
     lay = Layout("ss_pump", ports, devices)
     s1, s2 = halves("XS1", 4), halves("XS2", 4)
     c1, c2 = halves("XNC1", 2), halves("XNC2", 2)
-    lay.row(("n", "vss", ["dummy:XS1", s1[0], s2[0], s2[1], s1[1], "dummy:XS1", "XSB1",
-                          "dummy:XNC1", c1[0], c2[0], c2[1], c1[1], "dummy:XNC1", "XBN1", "XBN2"]))
-    lay.row(("n", "vss", ["XDTN", "XDN1", "XDN2", "XDN3", "XDN4", "XTB2", "XBP3",
-                          "XTN1", "XTN2", "XSN1", "XSN2", "XSN3", "XSN4", "XEN"]))
-    t1, t2 = halves("XMT1", 4), halves("XMT2", 4)
+    t1, t2 = halves("XMT1~", 4), halves("XMT2~", 4)
     b4, b5 = halves("XPB4", 2), halves("XPB5", 2)
-    a4, a5 = halves("XPA4", 2), halves("XPA5", 2)
-    lay.row(("p", "vdd", ["dummy:XMT1", t1[0], t2[0], t2[1], t1[1], "dummy:XMT1", "XTB1", "XSB2",
-                          "XBN3", "XBP1", "XBP2"]),
-            ("p", "vdd", ["dummy:XPB4", b4[0], b5[0], b5[1], b4[1], a4[0], a5[0], a5[1], a4[1], "dummy:XPA4"]))
-    lay.row(("p", "src_p", ["XM1"]), ("p", "src_n", ["XM2"]),
-            ("p", "vdd", ["XDP1", "XDP2", "XDTP", "XDP3", "XDP4", "XEP", "XSP1", "XSP2", "XSP3", "XSP4",
-                          "XTP1", "XTP2"]))
-    lay.row(("sub", "vss", [("XRD", 10, None)]), ("sub", "vss", ["XCD"]))
+    a4, a5 = halves("XPA4~", 2), halves("XPA5~", 2)
+    # the steering gates sit one row under the transmission gates, so steer, steer_b, out and pd
+    # all stay in the channel between them
+    lay.row(("n", "vss", ["dummy:XS1", s1[0], s2[0], s2[1], s1[1], "dummy:XS1", "XSB1~"]))
+    lay.row(("p", "vdd", ["XSP1~", "XSP2", "XSP3", "XSP4", "XEP~"]),
+            ("n", "vss", ["XSN1", "XSN2", "XSN3", "XSN4~", "XEN~", "dummy:XNC1", c1[0], c2[0], c2[1], c1[1],
+                          "dummy:XNC1", "XBN1", "XBN2"]),
+            ("p", "src_p", ["XM1~"]), ("p", "src_n", ["XM2~"]))
+    lay.row(("p", "vdd", ["XTP1~", "XTP2~"]), ("n", "vss", ["XTN1~", "XTN2~"]),
+            ("p", "vdd", ["dummy:XPB4", b4[0], b5[0], b5[1], b4[1], a4[0], a5[0], a5[1], a4[1], "dummy:XPA4"]),
+            ("p", "vdd", ["dummy:XMT1", t1[0], t2[0], t2[1], t1[1], "dummy:XMT1", "XTB1", "XSB2", "XBN3", "XBP1",
+                          "XBP2"]),
+            ("sub", "vss", [("XRD", 10, None)]))
+    lay.row(("n", "vss", ["XDTN", "XDN1", "XDN2", "XDN3", "XDN4", "XTB2", "XBP3"]),
+            ("p", "vdd", ["XDP1", "XDP2", "XDTP", "XDP3", "XDP4"]),
+            ("sub", "vss", ["XCD"]))
     return lay.build(), lay.subcells
 
 
