@@ -714,3 +714,15 @@ Boost level and tracking lag lost to the drawn wiring
    switches' own 4 µm² repeat. The ss run at vctrl 0.85 V repeated by hand with those four set to their own
    1.24 µm² lags 3.5 ps instead of 4.0 ps.
 
+
+Pump gain lost at short pulses on the extraction
+   With the first drawn ss_pump the model bench at ss and 102 MHz read Kpd 0.39 µA/rad at pw code 4 against
+   1.32 on the schematic, so loop_bandwidth fell to 0.78 MHz and loop_peaking rose to 1.74 dB, and at 98 MHz
+   the bandwidth fell to 1.98 MHz (``signoff sim`` model bench at ss with the extraction). Rerunning the bench's
+   detector deck by hand with the pump's extracted capacitors removed group by group put the loss on the
+   steering lines: steer and steer_b carried 46 to 52 fF of wiring against 1.5 fF estimated, driven by a NOR
+   and a NAND of 0.5 to 2 µm devices, so the transmission gates barely switched within a 0.57 ns pulse. The
+   layout also ran every gate strap 0.21 µm beside its drain strap, which added 4 to 12 fF from gate to drain
+   on the pump's cascodes, mirrors and tails. Gate straps now lie below the sources, the steering gates sit one
+   row under the transmission gates (steer and steer_b 12 fF), and the NOR and NAND are twice as wide. The same
+   detector deck then reads Kpd 1.32 µA/rad at code 4.
