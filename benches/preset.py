@@ -152,23 +152,24 @@ def run_levels(folder, name, band, levels, fref):
             "cpu_s": cost["cpu_s"], "steps": cost["steps"]}
 
 
-def preset(folder, fref):
-    """Band and vctrl with the oscillator within TOLERANCE of N*fref, Kvco and C on vctrl there."""
+def measure(folder, runs, band, levels, fref):
+    """One staircase run at BAND, logged against N*fref and kept in RUNS."""
     target = N * fref
-    runs = []
+    run = run_levels(folder, f"preset{len(runs)}", band, levels, fref)
+    runs.append(run)
+    text = ", ".join(f"{v:.5f} V {f / 1e9:.6f} GHz ({(f - target) / 1e3:+.1f} kHz)"
+                     for v, f in zip(run["levels"], run["freqs"]))
+    log(f"preset run {len(runs)}: band {band}: {text}; {run['cpu_s']:.1f} CPU s, {run['steps']} steps")
+    return run
 
-    def measure(band, levels):
-        run = run_levels(folder, f"preset{len(runs)}", band, levels, fref)
-        runs.append(run)
-        text = ", ".join(f"{v:.5f} V {f / 1e9:.6f} GHz ({(f - target) / 1e3:+.1f} kHz)"
-                         for v, f in zip(run["levels"], run["freqs"]))
-        log(f"preset run {len(runs)}: band {band}: {text}; {run['cpu_s']:.1f} CPU s, {run['steps']} steps")
-        return run
 
-    # band: walk to the code whose frequency at the start vctrl lies nearest the target, as the
+def find_band(folder, fref, runs):
+    """Band whose frequency at the start vctrl lies nearest N*fref, that frequency and a first Kvco."""
+    target = N * fref
+    # walk to the code whose frequency at the start vctrl lies nearest the target, as the
     # band search keeps the nearer of its code and the neighbour
     band = BAND_FIRST
-    run = measure(band, [VCTRL_START - KVCO_SPAN, VCTRL_START + KVCO_SPAN])
+    run = measure(folder, runs, band, [VCTRL_START - KVCO_SPAN, VCTRL_START + KVCO_SPAN], fref)
     # Newton runs on this first slope: the final Kvco is measured again at the preset point
     kvco = st.kvco_from_points(run["levels"][0], run["freqs"][0], run["levels"][1], run["freqs"][1], KVCO_SIGN)
     for _ in range(15):
@@ -176,11 +177,22 @@ def preset(folder, fref):
         neighbour = band + st.band_step(miss)
         if abs(miss) <= st.BAND_STEP_HZ / 2 or not 0 <= neighbour <= 15:
             break
-        other = measure(neighbour, [VCTRL_START])
+        other = measure(folder, runs, neighbour, [VCTRL_START], fref)
         if abs(float(np.mean(other["freqs"])) - target) >= abs(miss):
             break
         band, run = neighbour, other
-    f_start = float(np.mean(run["freqs"]))
+    return band, float(np.mean(run["freqs"])), kvco
+
+
+def preset(folder, fref):
+    """Band and vctrl with the oscillator within TOLERANCE of N*fref, Kvco and C on vctrl there."""
+    target = N * fref
+    runs = []
+
+    def measure_here(band, levels):
+        return measure(folder, runs, band, levels, fref)
+
+    band, f_start, kvco = find_band(folder, fref, runs)
     v = st.next_vctrl(VCTRL_START, f_start, target, kvco, VCTRL_LOW, VCTRL_HIGH)
 
     # vctrl: Newton steps
@@ -188,14 +200,14 @@ def preset(folder, fref):
     while True:
         if len(runs) >= MAX_RUNS:
             raise sr.SpiceError(f"preset missed: {(f0 - target) / 1e3:.1f} kHz off after {len(runs)} runs")
-        centre = measure(band, [v])
+        centre = measure_here(band, [v])
         f0 = centre["freqs"][0]
         if abs(f0 - target) < TOLERANCE:
             break
         v = st.next_vctrl(v, f0, target, kvco, VCTRL_LOW, VCTRL_HIGH)
 
     # Kvco and the wells' capacitance on vctrl from two forced points either side
-    run = measure(band, [v - KVCO_SPAN, v + KVCO_SPAN])
+    run = measure_here(band, [v - KVCO_SPAN, v + KVCO_SPAN])
     kvco = st.kvco_from_points(run["levels"][0], run["freqs"][0], run["levels"][1], run["freqs"][1], KVCO_SIGN)
     c_wells = float(run["caps"][0])
     data, window = centre["data"], centre["windows"][0]

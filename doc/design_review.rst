@@ -345,3 +345,13 @@ layout/sampler.py draws.
      - serious for the model rows
      - With the target between two neighbouring bands, the nearer serves; four oscillator runs at most.
      - Model bench at ss, 102 MHz, on the extraction.
+   * - L7
+     - On the first drawn pump, Kpd at the short pw codes collapsed (0.39 against 1.32 µA/rad at code 4, ss,
+       102 MHz), so loop_bandwidth fell to 0.78 MHz there. The steering lines carried 46 to 52 fF of wiring
+       behind a NOR and a NAND of 0.5 to 2 µm devices, and every gate strap ran beside its drain strap.
+     - serious
+     - Gate straps below the sources, the steering gates one row under the transmission gates, the NOR and
+       NAND twice as wide.
+     - Model bench at ss on the extraction: Kpd 1.62 and 1.30 µA/rad at 98 and 102 MHz, bandwidth 2.81 and
+       2.58 MHz, peaking 0.79 and 0.83 dB (``signoff sim``, met).
+

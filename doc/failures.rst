@@ -359,6 +359,21 @@ Pump gate opened before the held sides settled
    samples up to 5.52 ps, ``signoff sim`` sampler), 3.94 to 4.61 ps at ss and −0.81 to 2.36 ps at ff (the bench
    run by hand), all at code 12.
 
+Spur bench held off its static error
+   The spur bench places each reference edge so that the held phase sits where the pump's charge per cycle is
+   zero. Its first control script read that charge from the sampling instant to mid-cycle and from the first
+   tank crossing after the instant's lead, so it missed the 0.4 to 1.1 fC that moves when the sampler starts to
+   track (4 to 7 ns after the instant) and cut into the hold edge's own spike. The held cycles then sat 2.6 ps
+   below the static error with +1.2 fC a cycle, and that charge alone put about 100 µV of ripple at fref, which
+   doubled the fundamental (171 against 50 µV, tt, code 9). The script now reads each cycle up to 1.2 ns before
+   the next instant and from the tank crossing nearest the instant's lead, as the Python analysis does, and each
+   held cycle with the pump on moves the next by its own charge. The instant still lands up to 0.4 ps either
+   side of where its edge was aimed (the solver at 5 ps steps), so the held cycles carry under 0.1 fC on average
+   and the bench accepts 0.5 fC a cycle and 1 ps from cycle to cycle. At ss (code 5) the charge bends between
+   the stepped pair, −0.33 fC at +10.8 ps and +4.80 fC at −8.9 ps, so their line crosses zero at +9.6 ps while
+   the held cycles settle at +5.0 ps, and the first version failed its check against that line. The static error
+   is now read from the held cycles, and the pair gives only the slope and its sign.
+
 Divider and output buffers
 --------------------------
 
