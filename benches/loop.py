@@ -48,6 +48,10 @@ THR_CODE = 8
 # pw_trim holds its preset code until the trim runs, so the pump-off run uses it
 PRESET_CODE = 8
 TEN = 10
+# The transistor runs start 50 ps out, where the pump's input pair runs short of headroom, so the
+# model's detector is the measured charge against error from about -60 to +60 ps, not a sine fitted
+# at the middle (fractions of an oscillator period).
+DETECTOR_TARGETS = (0.19, -0.19, 3 / 32, -3 / 32, 1 / 32, -1 / 32)
 # Trap at 50 steps an oscillator cycle runs the tank about 3 MHz slower than at 100. The pump-off run takes
 # that out with vctrl like any other offset, and at code 8 the starts' error ratios moved by under 0.05 at tt.
 STEPS_PER_CYCLE = 50
@@ -254,9 +258,12 @@ def ten_cycle_figures(data, instants, errors):
 
 def model_agreement(folder, result, band, pw_code, v0, vcm, transistor):
     """The model over the same cycles from each start: step_error_pct of the worst start, and the CPU seconds."""
-    gain = model_bench.detector_gain(folder, {"band": band, "vctrl": v0, "vcm": vcm}, pw_code, FREF)
+    gain = model_bench.detector_gain(folder, {"band": band, "vctrl": v0, "vcm": vcm}, pw_code, FREF,
+                                     targets=DETECTOR_TARGETS)
+    table = step.charge_table(gain["errors"], gain["charges"], gain["period"])
+    log("detector table: " + ", ".join(f"{e * 1e12:+.1f} ps {q * 1e15:+.2f} fC" for e, q in zip(*table)))
     loop = {"fref": FREF, "kvco": result["kvco"], "c_wells": result["c_wells"], "kpd": gain["kpd"],
-            "static": gain["static"],
+            "static": gain["static"], "table": table,
             "pulse_delay": gain["pulse_delay"], "pulse_width": gain["pulse_width"],
             **step_model.filter_values(folder, v0)}
     log(f"model: Kvco {loop['kvco'] / 1e6:.1f} MHz/V, wells {loop['c_wells'] * 1e12:.3f} pF, R {loop['r'] / 1e3:.2f} kohm, "

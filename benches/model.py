@@ -255,13 +255,13 @@ tran {RING_STEP:.3g} {stop:.6g} 0 {RING_STEP:.3g}
 
 # detector gain
 
-def detector_gain(folder, fit, code, fref):
+def detector_gain(folder, fit, code, fref, targets=None):
     """One sampler run at the band, lock vctrl, trimmed code and reference period, phase stepped each cycle."""
     # The sampler bench's deck reads its band, code and reference period from these module settings.
     sb.BAND, sb.PW_CODE, sb.TREF = fit["band"], code, 1 / fref
     offset = sb.switch_threshold(folder, fit["vcm"])
     vctrl = round(fit["vctrl"], 4)
-    result = sb.run_vctrl(folder, vctrl, offset, sb.NEAR_TARGETS)
+    result = sb.run_vctrl(folder, vctrl, offset, sb.NEAR_TARGETS if targets is None else targets)
 
     # The run places each edge on a phase target, so its reference periods are not 1/fref. The
     # charge a cycle is what holds, and the loop sees it fref times a second.
@@ -279,7 +279,8 @@ def detector_gain(folder, fit, code, fref):
     log(f"detector: Kpd {kpd * 1e6:.3f} uA/rad at code {code} and {fref / 1e6:.3f} MHz, static error "
         f"{static * 1e12:+.2f} ps, hold common mode {hold_cm:.3f} V; {result['cpu']:.1f} CPU s")
     return {"kpd": kpd, "hold_cm": hold_cm, "static": static, "pulse_delay": result["pulse_delay"],
-            "pulse_width": result["pulse_width"], "cpu_s": result["cpu"]}
+            "pulse_width": result["pulse_width"], "cpu_s": result["cpu"], "period": period,
+            "errors": np.asarray(cycles["error_s"]), "charges": np.asarray(cycles["charge_c"])}
 
 
 # loop .ac

@@ -76,6 +76,21 @@ def deck(title, loop, start, cycles):
     gate_area = width_steps * step_s
     charge = loop["kpd"] * tref
 
+    if "table" in loop:
+        # detector and pump: the measured charge a cycle against the held error, held flat past its ends
+        # ngspice's pwl() runs on along its end slopes, so a point a period out at each end holds it flat
+        errors, charges = loop["table"]
+        period = 1 / fosc
+        errors = [errors[0] - period, *errors, errors[-1] + period]
+        charges = [charges[0], *charges, charges[-1]]
+        points = ", ".join(f"{e * 1e12:.4f}, {q / gate_area:.9g}" for e, q in zip(errors, charges))
+        detector = "* detector and pump: the charge a cycle measured against phase error, in the gate pulse\n"
+        pump = f"pwl(v(held), {points})"
+    else:
+        detector = ("* detector and pump: -Kpd Tref sin(2 pi fosc (e - e0)) a cycle, in the gate pulse after each\n"
+                    "* instant, where e0 is the detector's static error\n")
+        pump = (f"{-charge / gate_area:.9g} * sin({2 * math.pi * fosc * 1e-12:.9g} * "
+                f"(v(held) - {loop['static'] * 1e12:.6g}))")
     measures = "".join(f"meas tran {PRINTED}_{k} find v(error) at={at:.12g}\n" for k, at in enumerate(instants))
     return f"""* {title}
 * error and held in ps, vctrl and zero in volts
@@ -96,10 +111,8 @@ Vtrack track 0 PULSE(0 1 {lead - TRACK_STEPS * step_s:.12g} {step_s:.6g} {step_s
 Bhold 0 held I = v(track) * (v(error) - v(held)) / {step_s:.6g}
 Chold held 0 1
 
-* detector and pump: -Kpd Tref sin(2 pi fosc (e - e0)) a cycle, in the gate pulse after each instant,
-* where e0 is the detector's static error
-Vgate gate 0 PULSE(0 1 {lead + rise_steps * step_s:.12g} {step_s:.6g} {step_s:.6g} {(width_steps - 1) * step_s:.12g} {tref:.12g})
-Bpump 0 vctrl I = {-charge / gate_area:.9g} * sin({2 * math.pi * fosc * 1e-12:.9g} * (v(held) - {loop['static'] * 1e12:.6g})) * v(gate)
+{detector}Vgate gate 0 PULSE(0 1 {lead + rise_steps * step_s:.12g} {step_s:.6g} {step_s:.6g} {(width_steps - 1) * step_s:.12g} {tref:.12g})
+Bpump 0 vctrl I = {pump} * v(gate)
 
 .ic v(vctrl)={start['vctrl']:.9g} v(zero)={start['vctrl']:.9g} v(error)={start['error'] * 1e12:.9g} v(held)={start['error'] * 1e12:.9g}
 .control

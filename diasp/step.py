@@ -17,6 +17,28 @@ def _trace(values, name):
     return values
 
 
+def charge_table(errors, charges, period):
+    """Detector charge a cycle against phase error, sorted by error and folded into one oscillator
+    period, for the model's piecewise-linear detector.
+
+    The table must hold at least three distinct errors, and its ends must have opposite signs with
+    the charge falling, as a detector of the loop's sign does."""
+    errors = _trace(errors, "table errors")
+    charges = _trace(charges, "table charges")
+    if errors.size != charges.size:
+        raise ValueError(f"{charges.size} charges for {errors.size} errors")
+    if not (np.isfinite(period) and period > 0):
+        raise ValueError("the oscillator period is not positive")
+    errors = (errors + period / 2) % period - period / 2
+    order = np.argsort(errors)
+    errors, charges = errors[order], charges[order]
+    if errors.size < 3 or np.any(np.diff(errors) <= 0):
+        raise ValueError("the table needs at least three distinct phase errors")
+    if not (charges[0] > 0 > charges[-1]):
+        raise ValueError("the table's charge does not fall from positive to negative across its errors")
+    return errors, charges
+
+
 def step_error_pct(model, transistor):
     """Largest model-minus-transistor error over the instants, in percent of the first transistor error."""
     model = _trace(model, "model errors")

@@ -180,3 +180,27 @@ def test_model_deck_refuses_a_bad_start(monkeypatch, start):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     with pytest.raises(step_model.sr.SpiceError):
         step_model.deck("model", LOOP, start, 5)
+
+
+def test_charge_table_sorted_and_folded():
+    period = 312.5e-12
+    errors, charges = step.charge_table([30e-12, -12e-12, 300e-12, 5e-12], [-24e-15, 5e-15, 8e-15, -6e-15], period)
+    # 300 ps folds to -12.5 ps, and the rows come out in error order whatever order they came in
+    assert list(np.round(errors * 1e12, 3)) == [-12.5, -12.0, 5.0, 30.0]
+    assert list(np.round(charges * 1e15, 3)) == [8.0, 5.0, -6.0, -24.0]
+    again = step.charge_table([5e-12, 300e-12, -12e-12, 30e-12], [-6e-15, 8e-15, 5e-15, -24e-15], period)
+    assert np.allclose(again[1], charges)
+
+
+def test_charge_table_refuses_bad_input():
+    period = 312.5e-12
+    with pytest.raises(ValueError):
+        step.charge_table([-10e-12, 10e-12], [1e-15, -1e-15], period)
+    with pytest.raises(ValueError):
+        step.charge_table([-10e-12, 0, 10e-12], [-1e-15, 0, 1e-15], period)
+    with pytest.raises(ValueError):
+        step.charge_table([-10e-12, -10e-12, 10e-12], [1e-15, 1e-15, -1e-15], period)
+    with pytest.raises(ValueError):
+        step.charge_table([-10e-12, float("nan"), 10e-12], [1e-15, 0, -1e-15], period)
+    with pytest.raises(ValueError):
+        step.charge_table([-10e-12, 0, 10e-12], [1e-15, 0], period)
