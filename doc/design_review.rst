@@ -309,9 +309,10 @@ layout/sampler.py draws.
      - serious
      - Booster, the devices on the boosted gate and the lift devices placed next to the switches so that boost
        stays in one channel; booster capacitors 110 fF instead of 90 fF.
-     - Boost 2.15 V at tt and 2.11 V at ss; lag 2.9 to 3.0 ps at tt and 4.0 ps at ss against the 3 ps aimed at
-       in A1 (open, pending sampler-lag). The static error on the extraction stays within 10 ps at every corner
-       and vctrl (sampler and pair benches).
+     - Boost 2.15 V at tt and 2.11 V at ss (``signoff sim``). With the gate straps later moved below the sources
+       (L7), the clean-clone CI at 52feabc reads a lag of 3.2 to 3.4 ps at tt, 4.3 to 4.4 ps at ss and 2.7 ps at
+       ff against the 3 ps aimed at in A1 (open, pending sampler-lag). The static error on the extraction stays
+       within 6.9 ps at every corner and vctrl (sampler bench) and 4.7 ps in the pair bench.
    * - L2
      - Magic gives a device whose source and drain are one node the whole node's diffusion, so the four lift
        devices repeat the switches' drain area on each held side (5.2 µm² for their own 1.24 µm²).

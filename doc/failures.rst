@@ -724,7 +724,9 @@ Boost level and tracking lag lost to the drawn wiring
    the boosted gate and the lift devices now sit in the row next to the switches, flipped so that boost stays in
    one channel (16.3 fF of wiring), and the booster capacitors are 110 fF (7.2 µm) instead of 90 fF. The boost
    is back to 2.15 V at tt and 2.11 V at ss, and the lag is 2.9 to 3.0 ps at tt and 4.0 ps at ss, still over the
-   3 ps aimed at ss (open, pending sampler-lag). Part of it is the extraction's: Magic gives a device whose source and drain
+   3 ps aimed at ss (open, pending sampler-lag). With the gate straps later moved below the sources, beside the
+   switches' tank-side straps, the clean-clone CI at 52feabc reads 3.2 to 3.4 ps at tt, 4.3 to 4.4 ps at ss and
+   2.7 ps at ff. Part of it is the extraction's: Magic gives a device whose source and drain
    are one node the whole node's diffusion, so each lift device (XL1, XL2, XDL1, XDL2) carries 5.2 µm² that the
    switches' own 4 µm² repeat. The ss run at vctrl 0.85 V repeated by hand with those four set to their own
    1.24 µm² lags 3.5 ps instead of 4.0 ps.

@@ -25,34 +25,52 @@ analog block is a hand-written transistor-level SPICE subcircuit on the kit's de
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). The model rows come from the phase-domain model
-bench with its blocks fitted on transistors at each corner, and jitter is an estimate from simulated
-sensitivities and device noise. Figures come from the clean-clone CI run at commit fc852bc (`.ci/run`, which
-calls `signoff run -j 8 signoff/diasp.toml`): its report.json (build/signoff/diasp/report.json) gives the
-verdict SIGNOFF OPEN, every failure on the pending list, and the worst figures; the per-corner figures are read
-from spec/values.csv and each bench's log of the same run. The run took 1889 s on 8 cores, of which signoff's
-spec checks took 1226 s and the three planted faults 643 s.
+The sampler pair (sspd and ss_pump) is drawn, and every bench that includes it simulates its extraction
+(Magic, capacitance only); every other block is simulated from its schematic. The model rows come from the
+phase-domain model bench with its blocks fitted on transistors at each corner, and jitter is an estimate from
+simulated sensitivities and device noise. Figures come from the clean-clone CI runs at commits 52feabc and
+@CI2@ (`.ci/run`, which calls `signoff run -j 8` on signoff/diasp.toml and signoff/sampler.toml); each report.json
+(build/signoff/diasp/report.json, build/signoff/sampler/report.json) gives the verdict and the worst figures,
+and the per-corner figures are read from spec/values.csv and each bench's log of the same run. The second run
+changed only the loop bench's step model (model_agreement); every other bench ran the same code on the same
+netlists in both. @CIRUN@
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| vco_low_end | at most 3.136 GHz | 2.934 (tt), 2.846 (ss), 3.025 (ff) GHz | vco bench, CI | met |
-| vco_high_end | at least 3.264 GHz | 3.544 (tt), 3.475 (ss), 3.618 (ff) GHz | vco bench, CI | met |
+| vco_low_end | at most 3.136 GHz | 2.930 (tt), 2.841 (ss), 3.021 (ff) GHz | vco bench, CI | met |
+| vco_high_end | at least 3.264 GHz | 3.537 (tt), 3.467 (ss), 3.610 (ff) GHz | vco bench, CI | met |
 | vco_band_overlap | at least 1/3 step | 1.67 (tt), 1.52 (ss), 1.59 (ff) steps | vco bench, CI | met |
-| static_phase_error_corners | at most 10 ps | 1.89, 2.11, 2.84 (tt), 3.96, 4.61, 3.94 (ss), −0.81, 0.06, 2.36 ps (ff) at vctrl 0.45, 0.85, 1.25 V | sampler bench, CI | met |
-| static_phase_error | at most 10 ps, 30 mismatch samples | 5.52 ps worst (tt) | sampler bench, CI | met |
+| static_phase_error_corners | at most 10 ps | 0.30, 0.93, 0.53 (tt), 5.28, 4.76, 4.67 (ss), 5.95, 5.40, 6.82 ps (ff) at vctrl 0.45, 0.85, 1.25 V (magnitudes) | sampler bench, CI, extraction | met |
+| static_phase_error | at most 10 ps, 30 mismatch samples | 4.60 ps worst (tt) | sampler bench, CI, extraction | met |
+| pair_static_error | at most 10 ps | @PAIR@ | pair bench (signoff/sampler.toml), CI, extraction | met |
+| reference_spur | at most −40 dBc (−45 stretch) | −77.2 (tt), −78.0 (ss), −77.7 dBc (ff), the first harmonic of fref | spur bench, CI, extraction | met, stretch met |
 | bias_startup | at most 1000 ns | 64 to 120 ns at every corner, -40 and 125 C, 1.71 and 1.89 V | bias bench, CI | met |
-| loop_bandwidth | 2.25 to 3.75 MHz | 2.77, 2.49 (tt), 3.42, 2.49 (ss), 2.90, 2.67 MHz (ff) at 98, 102 MHz | model bench, CI | met |
-| loop_peaking | at most 1.5 dB | 0.94, 0.98 (tt), 0.93, 0.81 (ss), 1.13, 1.17 dB (ff) | model bench, CI | met |
-| jitter | at most 1.5 ps (1.2 stretch) at ss | 0.27 and 0.29 ps at 98 and 102 MHz (estimate) | model bench, CI | met |
-| cold_start | at most 30 µs | 21.48, 22.32 (tt), 22.98, 18.24 (ss), 22.32, 21.30 µs (ff) at 98, 102 MHz | model bench, CI | met |
+| loop_bandwidth | 2.25 to 3.75 MHz | 2.98, 2.87 (tt), 2.81, 2.58 (ss), 2.72, 3.05 MHz (ff) at 98, 102 MHz | model bench, CI, extraction | met |
+| loop_peaking | at most 1.5 dB | 0.89, 0.93 (tt), 0.79, 0.83 (ss), 1.15, 1.11 dB (ff) | model bench, CI, extraction | met |
+| jitter | at most 1.5 ps (1.2 stretch) at ss | 0.28 and 0.29 ps at 98 and 102 MHz (estimate) | model bench, CI, extraction | met |
+| cold_start | at most 30 µs | 23.52, 20.16 (tt), 22.98, 22.14 (ss), 20.46, 19.50 µs (ff) at 98, 102 MHz | model bench, CI, extraction | met |
 | logic_bench | 0 | 0 failures | logic bench around the model, CI | met |
 | logic_reset | 0 | 0 unknown outputs | logic bench (Icarus), CI | met |
-| power | at most 36 mW | 22.68 mW (tt) | loop bench, CI | met |
-| lock_count_tt, lock_count, divider_count | 32 | 32 in every window at tt, ss and ff | loop bench, CI | met |
-| lock_correction_tt, lock_correction | -0.5 to 0.8 | +50 ps start: 0.341 (tt), 0.470 (ss), 0.224 (ff); −50 ps start: 0.306 (tt), 0.273 (ss), 0.277 (ff) | loop bench, CI | met |
-| lock_settled_tt, lock_settled | at most 10 ps | 1.89 (tt), 3.03 (ss), 3.42 (ff) ps | settle bench, CI | met |
-| model_agreement | at most 20 % | 1.97 (tt), 12.08 (ss), 6.24 % (ff) | loop bench (model over its ten cycles), CI | met |
-| spur, bring-up and flow rows | | | | not built (pending) |
+| power | at most 36 mW | 22.80 mW (tt) | loop bench, CI, extraction | met |
+| lock_count_tt, lock_count, divider_count | 32 | 32 in every window at tt, ss and ff | loop bench, CI, extraction | met |
+| lock_correction_tt, lock_correction | -0.5 to 0.8 | +50 ps start: 0.349 (tt), 0.283 (ss), 0.105 (ff); −50 ps start: 0.381 (tt), 0.533 (ss), 0.464 (ff) | loop bench, CI, extraction | met |
+| lock_settled_tt, lock_settled | at most 10 ps | 0.85 (tt), 3.40 (ss), 2.87 (ff) ps | settle bench, CI, extraction | met |
+| model_agreement | at most 20 % | @MA@ | loop bench (model over its ten cycles), CI, extraction | @MASTAT@ |
+| bring-up and flow rows | | | | not built (pending) |
+
+The static error of the drawn pair, beside its schematic's from the clean-clone CI at fc852bc (sampler bench at
+pw code 12; signed values in the bench logs, magnitudes here):
+
+| vctrl | tt schematic | tt extraction | ss schematic | ss extraction | ff schematic | ff extraction |
+|---|---|---|---|---|---|---|
+| 0.45 V | 1.89 | 0.30 | 3.96 | 5.28 | 0.81 | 5.95 |
+| 0.85 V | 2.11 | 0.93 | 4.61 | 4.76 | 0.06 | 5.40 |
+| 1.25 V | 2.84 | 0.53 | 3.94 | 4.67 | 2.36 | 6.82 |
+
+With the extraction the tracking lag is 3.2 to 3.4 ps at tt, 4.3 to 4.4 ps at ss and 2.7 ps at ff (sampler bench,
+same CI), against 2.2, 2.9 and 1.9 ps on the schematic and the 3 ps aimed at ss (pending sampler-lag). The spur
+is the sampler's kickback: with the pump held off (ss_en low) the ripple alone gives −78.6 (tt), −78.3 (ss) and
+−80.4 dBc (ff), and the pump's own charge −92.2, −105.6 and −89.0 dBc (spur bench, same CI).
 
 Three changes since the previous CI brought the lock rows in. The detector's charge per cycle had been read over
 windows cut across the tank's ripple on vctrl, which inflated Kpd about twofold, so the trim ran the loop at about
@@ -137,7 +155,8 @@ instances. Currents are at tt from the block benches, on the schematic.
 ### Sampling loop
 
 In lock the sampler's switches open at the reference's rising edge. Their gates are boosted to about 1.2 vdd
-while they track, so narrow switches follow the tank with 2 to 3 ps of lag into about 40 fF a side. A pulse of
+while they track, so narrow switches follow the tank with 2.7 to 4.4 ps of lag into about 45 fF a side
+(extraction, every corner). A pulse of
 0.3 to 1.7 ns (pw code 0 to 15 at tt) then gates a degenerated transconductor onto vctrl, so the charge per cycle
 is proportional to the held differential voltage. The pulse opens about 0.6 ns after the sampling instant,
 because the held sides step about 0.3 V in common mode as the switches close and the pump's mirrored half needs
@@ -154,17 +173,18 @@ and 2.34 to 3.59 MHz with at most 1.37 dB over gain ±20 %, RC 0.75 to 1.3 and t
 ### Layout of the sampler pair
 
 sspd and ss_pump are drawn by `layout/sampler.py` (gdstk), which reads each device's kind and size from the
-schematic and places it by hand-written rows, so the drawing follows the schematic and lvs compares the two.
-`make layout` writes build/gds/sspd.gds and build/gds/ss_pump.gds, and `make layout-plot` draws
-doc/sampler_layout.png from them. Every device has vertical fingers with its sources strapped below and its
-drains and gate above, and each group of devices sits in its own guard ring (p+ in the substrate, n+ in each
-n-well; the thick-oxide boosters and the pump's input devices each in a well of their own). Matched devices are
-split in two and placed ABBA with a dummy at each end of the array: the switches and the dummy switches, the
-pump's tails, sinks, cascodes and mirrors. Under each row runs a channel of met3 tracks, one for each net, that
-met2 stubs from the pins reach through vias; a net with more than one track is joined by a met4 riser near the
-middle of its pins, and the differential nets (hold, tank, dummy hold, the pump's sources and folding nodes) get
-tracks of equal length side by side. The pump's 50 kΩ resistor is ten 30 µm segments in series through met1.
-Each port is labelled on its track or riser in the top cell.
+schematic and places it by hand-written rows, so the drawing follows the schematic and lvs compares the two. `make
+layout` writes build/gds/sspd.gds and build/gds/ss_pump.gds, and `make layout-plot` draws doc/sampler_layout.png
+from them. Every device has vertical fingers with its drains strapped above and its sources below, and its gate
+strapped below those so that no gate strap runs beside a drain strap. Each group of devices sits in its own guard
+ring (p+ in the substrate, n+ in each n-well; the thick-oxide boosters and the pump's input devices each in a well
+of their own). Matched devices are split in two and placed ABBA with a dummy at each end of the array: the
+switches and the dummy switches, the pump's tails, sinks, cascodes and mirrors. Under each row runs a channel of
+met3 tracks, one for each net, that met2 stubs from the pins reach through vias; a net with more than one track is
+joined by a met4 riser near the middle of its pins, and the differential nets of the detector (hold, tank, dummy
+hold) get tracks of equal length side by side. The pump's steering gates sit one row under its transmission gates,
+so the steering lines stay short. The pump's 50 kΩ resistor is ten 30 µm segments in series through met1. Each
+port is labelled on its track or riser in the top cell.
 
 The benches of `signoff/diasp.toml` that include the pair simulate its extraction (capacitance only), and
 `signoff/sampler.toml` checks the pair alone: drc with KLayout's and Magic's decks, lvs with netgen, and the
@@ -204,10 +224,13 @@ logic's own arithmetic. Every transient bench of the oscillator starts with the 
 the product just after en rises, held there through the operating point by a small bench switch that lets go at
 1 ns (an .ic is dropped where ngspice falls back to its transient start, as the whole PLL does at ff).
 
-After the two runs, one sampler run at the loop's band, vctrl and code gives Kpd, the static error and the gate
-pulse's timing. The phase-domain model of `benches/step_model.py` then runs the same ten cycles from the same
-start: the oscillator from Kvco, the filter's R, C1 and C2 from its admittance plus the wells, and the detector as
-Kpd·sin(2π·f·(e − e0)) over the gate pulse, where e0 is the static error. step_error_pct is the largest
+After the two runs, one sampler run at the loop's band, vctrl and code steps the phase over about −60 to +60 ps
+and gives the detector's charge a cycle against phase error, Kpd, the static error and the gate pulse's timing.
+The phase-domain model of `benches/step_model.py` then runs the same ten cycles from the same start: the
+oscillator from Kvco, the filter's R, C1 and C2 from its admittance plus the wells, and the detector as that
+measured charge against the held error (piecewise linear, flat past its ends) over the gate pulse. The runs
+start 50 ps out, where the drawn pump's input pair runs short of headroom at ff, so a sine fitted at the middle
+(Kpd·sin(2π·f·(e − e0)), which the model bench's .ac form still uses) would overstate the gain there. step_error_pct is the largest
 difference between the model's and the transistors' errors over the first transistor error, the worse of the two
 starts. `make loop-case CORNER=tt` runs the same bench with the transistors 5 mV above the refined preset and the
 model at the preset, a case that must read above 20 %.
