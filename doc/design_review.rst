@@ -355,4 +355,11 @@ layout/sampler.py draws.
        NAND twice as wide.
      - Model bench at ss on the extraction: Kpd 1.62 and 1.30 µA/rad at 98 and 102 MHz, bandwidth 2.81 and
        2.58 MHz, peaking 0.79 and 0.83 dB (``signoff sim``, met).
+   * - L8
+     - On the extraction the loop bench's model fell 23.3 % off the transistors at ff from the −50 ps start,
+       because its sine detector, fitted within ±30 ps, overstated the charge where the pump's input pair runs
+       short of headroom.
+     - serious for model_agreement
+     - The model's detector is the measured charge against error over about −60 to +60 ps.
+     - @L8@
 

@@ -743,3 +743,13 @@ Pump gain lost at short pulses on the extraction
    on the pump's cascodes, mirrors and tails. Gate straps now lie below the sources, the steering gates sit one
    row under the transmission gates (steer and steer_b 12 fF), and the NOR and NAND are twice as wide. The same
    detector deck then reads Kpd 1.32 µA/rad at code 4.
+
+Step model off the drawn pump at ff
+   On the extraction the loop bench's model_agreement read 23.3 % at ff against 20 % (clean-clone CI at 52feabc;
+   9.5 % at tt, 17.3 % at ss). The transistors from +50 ps matched the model within 1.6 %, but from −50 ps they
+   closed only to −23.2 ps in ten cycles where the model reached −11.5 ps. The model's detector was
+   Kpd·sin(2π·f·(e − e0)) with Kpd from four phase steps within ±30 ps, while at −50 ps and ff the pump's input
+   pair runs short of headroom on its high side (the held sides reach about 1.3 V against a 1.89 V tail), so
+   the transistor detector delivers about half the sine's charge there. The detector run now steps the phase
+   over about −60 to +60 ps, and the model uses the measured charge against error, piecewise linear and flat past
+   its ends. @MAFIX@

@@ -42,7 +42,7 @@ netlists in both. @CIRUN@
 | vco_band_overlap | at least 1/3 step | 1.67 (tt), 1.52 (ss), 1.59 (ff) steps | vco bench, CI | met |
 | static_phase_error_corners | at most 10 ps | 0.30, 0.93, 0.53 (tt), 5.28, 4.76, 4.67 (ss), 5.95, 5.40, 6.82 ps (ff) at vctrl 0.45, 0.85, 1.25 V (magnitudes) | sampler bench, CI, extraction | met |
 | static_phase_error | at most 10 ps, 30 mismatch samples | 4.60 ps worst (tt) | sampler bench, CI, extraction | met |
-| pair_static_error | at most 10 ps | @PAIR@ | pair bench (signoff/sampler.toml), CI, extraction | met |
+| pair_static_error | at most 10 ps | 1.35, 3.80, 3.92 (tt), 1.75, 0.05, 0.68 (ss), 1.84, 2.61, 4.67 ps (ff) at vctrl 0.45, 0.85, 1.25 V | pair bench (signoff/sampler.toml), CI, extraction | met |
 | reference_spur | at most −40 dBc (−45 stretch) | −77.2 (tt), −78.0 (ss), −77.7 dBc (ff), the first harmonic of fref | spur bench, CI, extraction | met, stretch met |
 | bias_startup | at most 1000 ns | 64 to 120 ns at every corner, -40 and 125 C, 1.71 and 1.89 V | bias bench, CI | met |
 | loop_bandwidth | 2.25 to 3.75 MHz | 2.98, 2.87 (tt), 2.81, 2.58 (ss), 2.72, 3.05 MHz (ff) at 98, 102 MHz | model bench, CI, extraction | met |
@@ -72,40 +72,41 @@ same CI), against 2.2, 2.9 and 1.9 ps on the schematic and the 3 ps aimed at ss 
 is the sampler's kickback: with the pump held off (ss_en low) the ripple alone gives −78.6 (tt), −78.3 (ss) and
 −80.4 dBc (ff), and the pump's own charge −92.2, −105.6 and −89.0 dBc (spur bench, same CI).
 
-Three changes since the previous CI brought the lock rows in. The detector's charge per cycle had been read over
-windows cut across the tank's ripple on vctrl, which inflated Kpd about twofold, so the trim ran the loop at about
-40 % of its design gain; the windows now span whole tank periods and the trim constants come from the corrected
-Kpd. The pump's gate now opens about 0.6 ns after the sampling instant, once the held sides have settled, which
-raised Kpd at code 8 by about 25 % and cut the static error at ss from 8.5 to 5.3 ps. fll_pfd let helper pulses
-through with fll_en low at ss and 125 C, which pumped charge off vctrl and held the ss settling run 18.5 ps off;
-its outputs are now gated by fll_en. A helper time-out now goes on to the vctrl read, so the ss cold start at
-98 MHz no longer ends in CAL_FAIL (doc/failures.rst has each of them).
+Drawing the pair moved three things that had to be repaired (doc/failures.rst, section Layout, and
+doc/design_review.rst, L1 to L8). The drawn wiring on the boosted gate lowered the boost, so the booster
+capacitors grew from 90 to 110 fF. The pump's steering lines carried about 50 fF behind a minimum NOR and NAND,
+so Kpd at the short pw codes collapsed (0.38 against 1.32 µA/rad at code 4, ss, 102 MHz) until the steering
+gates moved next to the transmission gates and doubled in width. And the loop bench's step model, a sine fitted
+within ±30 ps, fell 23.3 % off the transistors at ff from the −50 ps start, where the drawn pump's input pair runs
+short of headroom; it now uses the detector's measured charge over about ±60 ps.
 
-All three planted faults are caught in that run: the inverted band-search comparison fails logic_bench (8
-failures), the dead sampling pump (ss_en_low) fails lock_correction_tt (0.967 and 0.997), and the transconductor
-at half width fails loop_bandwidth in 5 of 6 runs (1.60 to 2.26 MHz).
+All four planted faults are caught in the CI at 52feabc: the inverted band-search comparison fails logic_bench
+(8 failures), the dead sampling pump (ss_en_low) fails lock_correction_tt (0.936 and 1.088), the transconductor at
+half width, drawn again from the patched schematic, fails loop_bandwidth in 1 of 6 runs (2.2476 MHz at ss,
+102 MHz; pending pump-degeneration), and the missing via in the sampler layout fails lvs.
 
-`make loop-case CORNER=tt` (by hand, not in CI) starts the transistor runs 5 mV above the refined preset and the
-model at the preset: step_error_pct reads 26.93 %, above 20 % as it must (before the static error entered the
-model; the nominal figure then was 2.27 %).
+`make loop-case CORNER=tt` (by hand, not in CI) starts the transistor runs 5 mV above the refined preset; its
+step_error_pct read 26.93 %, above 20 % as it must, with the earlier sine detector and the schematic, and it has
+not been rerun with the measured detector or the extraction.
 
-Other figures of the same CI run (schematic):
+Other figures of the CI at 52feabc (extraction where the pair is included):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | pw code the trim picks (loop bench) | 9 | 5 | 13 |
-| pw code the trim picks (model bench, 98 and 102 MHz) | 10, 8 | 8, 4 | 14, 12 |
-| CPU seconds a reference cycle, whole transistor PLL (loop bench, pump-off run) | 11.1 | 13.8 | 15.7 |
-| CPU seconds a reference cycle, fitted settling deck (settle bench) | 1.45 | 1.45 | 2.84 |
-| loop bench CPU seconds | 689 | 696 | 795 |
-| settle bench CPU seconds | 475 | 596 | 631 |
-| model bench CPU seconds a run (98, 102 MHz) | 274, 273 | 249, 299 | 352, 265 |
-| vco bench CPU seconds | 185 | 177 | 214 |
-| sampler bench CPU seconds (corner run) | 133 | 135 | 154 |
+| pw code the trim picks (model bench, 98 and 102 MHz) | 10, 8 | 7, 4 | 14, 12 |
+| loop bench CPU seconds | 1171 | 1203 | 1277 |
+| settle bench CPU seconds | 807 | 974 | 918 |
+| model bench CPU seconds a run (98, 102 MHz) | 520, 613 | 519, 687 | 630, 472 |
+| vco bench CPU seconds | 356 | 340 | 410 |
+| sampler bench CPU seconds (corner run) | 250 | 227 | 259 |
+| spur bench CPU seconds | 338 | 377 | 344 |
+| pair bench CPU seconds | 135 | 130 | 134 |
 
-Measured CPU minutes a run against the budget: bias under 0.04 (0.1), vco 3.0 to 3.6 (4), sampler 2.2 to 2.6 a
-corner (2), loop 11.5 to 13.3 (7.5), settle 7.9 to 10.5 (8), model 4.2 to 5.9 (2), logic 0.8 (5). Loop, settle,
-model and the sampler's corner runs are over budget and pending (loop-budget, sampler-codes).
+These CPU figures are from a run of eight jobs on eight cores, where each ngspice run shares the machine;
+against the budgets (vco 4, sampler 2, loop 7.5, settle 8, model 2, spur 3, pair 2 CPU minutes) the loop,
+settle, model, spur, vco, sampler and pair benches are over and pending (loop-budget, sampler-codes). The whole CI
+took @CITIME@.
 
 Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
 
@@ -120,11 +121,12 @@ do all the set-up and checking:
 | `make test` | makes a virtual environment `.venv` from the system Python with the pinned packages, builds the Verilog-A oscillator and runs the Python tests (measurements, loop equations and bench helpers) |
 | `make check` | runs what CI runs: the tests, then `signoff run -j $(nproc)` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`make lock` runs the loop bench at tt through `signoff sim`, and `make sim BENCH=vco CORNER=ss` any bench at one
-corner. `.ci/run` also installs make, patch, Icarus and python3-venv where they are missing. Block benches outside
-signoff run by hand at a named corner, for example `SIGNOFF_CORNER=ss .venv/bin/python3 benches/outbuf.py`;
-a bench fails without SIGNOFF_CORNER or PDK_ROOT. `make corners` runs them all at every corner and writes the
-record doc/corners.txt.
+`make layout` draws the sampler pair's GDS into build/gds, which `make check` and CI do before signoff. `make
+lock` runs the loop bench at tt through `signoff sim`, and `make sim BENCH=vco CORNER=ss` any bench at one corner.
+`.ci/run` also installs make, patch, Icarus and python3-venv where they are missing. Block benches outside signoff
+run by hand at a named corner, for example `SIGNOFF_CORNER=ss .venv/bin/python3 benches/outbuf.py`; a bench fails
+without SIGNOFF_CORNER or PDK_ROOT. `make corners` runs them all at every corner and writes the record
+doc/corners.txt.
 
 ## Design
 
