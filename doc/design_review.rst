@@ -361,5 +361,5 @@ layout/sampler.py draws.
        short of headroom.
      - serious for model_agreement
      - The model's detector is the measured charge against error over about −60 to +60 ps.
-     - @L8@
+     - Loop bench in the clean-clone CI at e4dbc3f: 16.57 % (tt), 12.40 % (ss), 2.25 % (ff), met.
 

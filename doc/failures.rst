@@ -752,4 +752,5 @@ Step model off the drawn pump at ff
    pair runs short of headroom on its high side (the held sides reach about 1.3 V against a 1.89 V tail), so
    the transistor detector delivers about half the sine's charge there. The detector run now steps the phase
    over about −60 to +60 ps, and the model uses the measured charge against error, piecewise linear and flat past
-   its ends. @MAFIX@
+   its ends. The clean-clone CI at e4dbc3f then reads 16.57 % at tt,
+   12.40 % at ss and 2.25 % at ff.

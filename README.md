@@ -28,12 +28,12 @@ analog block is a hand-written transistor-level SPICE subcircuit on the kit's de
 The sampler pair (sspd and ss_pump) is drawn, and every bench that includes it simulates its extraction
 (Magic, capacitance only); every other block is simulated from its schematic. The model rows come from the
 phase-domain model bench with its blocks fitted on transistors at each corner, and jitter is an estimate from
-simulated sensitivities and device noise. Figures come from the clean-clone CI runs at commits 52feabc and
-@CI2@ (`.ci/run`, which calls `signoff run -j 8` on signoff/diasp.toml and signoff/sampler.toml); each report.json
-(build/signoff/diasp/report.json, build/signoff/sampler/report.json) gives the verdict and the worst figures,
-and the per-corner figures are read from spec/values.csv and each bench's log of the same run. The second run
-changed only the loop bench's step model (model_agreement); every other bench ran the same code on the same
-netlists in both. @CIRUN@
+simulated sensitivities and device noise. Figures come from the clean-clone CI run at commit e4dbc3f (`.ci/run`,
+which calls `signoff run -j 8` on signoff/diasp.toml and signoff/sampler.toml): each report.json
+(build/signoff/diasp/report.json, build/signoff/sampler/report.json) gives the verdict and the worst figures, and
+the per-corner figures are read from spec/values.csv and each bench's log of the same run. Its verdicts are SIGNOFF OPEN for diasp, with every failure on
+the pending list, and SIGNOFF PASS for sampler. The run took 3397 s on 8 cores, of which signoff's spec checks
+for diasp took 2250 s and its three planted faults 1012 s.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ netlists in both. @CIRUN@
 | lock_count_tt, lock_count, divider_count | 32 | 32 in every window at tt, ss and ff | loop bench, CI, extraction | met |
 | lock_correction_tt, lock_correction | -0.5 to 0.8 | +50 ps start: 0.349 (tt), 0.283 (ss), 0.105 (ff); −50 ps start: 0.381 (tt), 0.533 (ss), 0.464 (ff) | loop bench, CI, extraction | met |
 | lock_settled_tt, lock_settled | at most 10 ps | 0.85 (tt), 3.40 (ss), 2.87 (ff) ps | settle bench, CI, extraction | met |
-| model_agreement | at most 20 % | @MA@ | loop bench (model over its ten cycles), CI, extraction | @MASTAT@ |
+| model_agreement | at most 20 % | 16.57 (tt), 12.40 (ss), 2.25 % (ff) | loop bench (model over its ten cycles), CI, extraction | met |
 | bring-up and flow rows | | | | not built (pending) |
 
 The static error of the drawn pair, beside its schematic's from the clean-clone CI at fc852bc (sampler bench at
@@ -80,7 +80,7 @@ gates moved next to the transmission gates and doubled in width. And the loop be
 within ±30 ps, fell 23.3 % off the transistors at ff from the −50 ps start, where the drawn pump's input pair runs
 short of headroom; it now uses the detector's measured charge over about ±60 ps.
 
-All four planted faults are caught in the CI at 52feabc: the inverted band-search comparison fails logic_bench
+All four planted faults are caught in the CI at e4dbc3f: the inverted band-search comparison fails logic_bench
 (8 failures), the dead sampling pump (ss_en_low) fails lock_correction_tt (0.936 and 1.088), the transconductor at
 half width, drawn again from the patched schematic, fails loop_bandwidth in 1 of 6 runs (2.2476 MHz at ss,
 102 MHz; pending pump-degeneration), and the missing via in the sampler layout fails lvs.
@@ -89,24 +89,24 @@ half width, drawn again from the patched schematic, fails loop_bandwidth in 1 of
 step_error_pct read 26.93 %, above 20 % as it must, with the earlier sine detector and the schematic, and it has
 not been rerun with the measured detector or the extraction.
 
-Other figures of the CI at 52feabc (extraction where the pair is included):
+Other figures of the CI at e4dbc3f (extraction where the pair is included):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | pw code the trim picks (loop bench) | 9 | 5 | 13 |
 | pw code the trim picks (model bench, 98 and 102 MHz) | 10, 8 | 7, 4 | 14, 12 |
-| loop bench CPU seconds | 1171 | 1203 | 1277 |
-| settle bench CPU seconds | 807 | 974 | 918 |
-| model bench CPU seconds a run (98, 102 MHz) | 520, 613 | 519, 687 | 630, 472 |
-| vco bench CPU seconds | 356 | 340 | 410 |
-| sampler bench CPU seconds (corner run) | 250 | 227 | 259 |
-| spur bench CPU seconds | 338 | 377 | 344 |
-| pair bench CPU seconds | 135 | 130 | 134 |
+| loop bench CPU seconds | 1052 | 1076 | 1195 |
+| settle bench CPU seconds | 678 | 842 | 866 |
+| model bench CPU seconds a run (98, 102 MHz) | 586, 664 | 557, 788 | 714, 459 |
+| vco bench CPU seconds | 409 | 392 | 457 |
+| sampler bench CPU seconds (corner run) | 203 | 196 | 229 |
+| spur bench CPU seconds | 282 | 298 | 318 |
+| pair bench CPU seconds | 92 | 86 | 94 |
 
 These CPU figures are from a run of eight jobs on eight cores, where each ngspice run shares the machine;
 against the budgets (vco 4, sampler 2, loop 7.5, settle 8, model 2, spur 3, pair 2 CPU minutes) the loop,
-settle, model, spur, vco, sampler and pair benches are over and pending (loop-budget, sampler-codes). The whole CI
-took @CITIME@.
+settle, model, spur, vco and sampler benches are over and pending (loop-budget, sampler-codes). The whole CI
+took 3397 s (57 minutes) on 8 cores against the 30 minutes aimed at.
 
 Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
 
