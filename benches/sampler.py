@@ -18,7 +18,6 @@ NAME = "sampler"
 CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias", "ref_buffer", "sspd", "ss_pump",
          "pulse_gen", "phase_comp", "loop_filter"]
 LEVELS = ["vco"]
-MISSING = set()
 
 N = 32
 FREF = 100e6
@@ -65,18 +64,7 @@ def bits(code):
 
 
 def leaf_includes(folder):
-    """Header, the bench's netlist, and any oscillator leaf that netlist lacks from circuits/."""
-    text = spicerun.includes(CELLS, folder, levels=LEVELS)
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist:
-        defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
-        for cell in CELLS:
-            if cell.lower() not in defined:
-                if cell not in MISSING:
-                    print(f"# {cell} is not in the bench's netlist, so circuits/{cell}.spice is included")
-                    MISSING.add(cell)
-                text += f".include {spicerun.ROOT / 'circuits' / f'{cell}.spice'}\n"
-    return text
+    return spicerun.leaf_includes(CELLS, folder, levels=LEVELS)
 
 
 def logic_load(node, tag):

@@ -1,5 +1,6 @@
 """Run plain ngspice decks for the DIASP benches, under signoff or stand-alone."""
 import os
+import re
 import subprocess
 import sys
 import time
@@ -98,6 +99,26 @@ def includes(names, folder, levels=()):
     """.include lines for the header, the leaf cells and the level files."""
     paths = [header(folder)] + cells(names, folder) + [ROOT / "circuits" / f"{lvl}.spice" for lvl in levels]
     return "\n".join(f".include {p}" for p in paths) + "\n"
+
+
+# cells already reported as taken from circuits/, so each is reported once a run
+_FROM_CIRCUITS = set()
+
+
+def leaf_includes(names, folder, levels=()):
+    """Header, the bench's netlist, and from circuits/ any of NAMES that the netlist lacks."""
+    text = includes(names, folder, levels=levels)
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+        for cell in names:
+            if cell.lower() not in defined:
+                if cell not in _FROM_CIRCUITS:
+                    print(f"# {cell} is not in the bench's netlist, so circuits/{cell}.spice is included")
+                    sys.stdout.flush()
+                    _FROM_CIRCUITS.add(cell)
+                text += f".include {ROOT / 'circuits' / f'{cell}.spice'}\n"
+    return text
 
 
 ERROR_LINE = spicelog.ERROR_LINE

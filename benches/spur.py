@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Spur bench: Kvco on the oscillator leaves, then the ripple on vctrl with the detector and pump held at their static error."""
-import os
 import re
 import resource
 import sys
@@ -22,7 +21,6 @@ NAME = "spur"
 CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias", "ref_buffer", "sspd", "ss_pump",
          "pulse_gen", "phase_comp", "loop_filter", "fll_pump", "vctrl_preset"]
 LEVELS = ["vco"]
-MISSING = set()
 
 N = 32
 FREF = 100e6
@@ -63,23 +61,8 @@ def log(text):
     sys.stdout.flush()
 
 
-def bits(code):
-    return [(code >> bit) & 1 for bit in range(4)]
-
-
 def leaf_includes(folder):
-    """Header, the bench's netlist, and any leaf that netlist lacks from circuits/."""
-    text = sr.includes(CELLS, folder, levels=LEVELS)
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist:
-        defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
-        for cell in CELLS:
-            if cell.lower() not in defined:
-                if cell not in MISSING:
-                    log(f"{cell} is not in the bench's netlist, so circuits/{cell}.spice is included")
-                    MISSING.add(cell)
-                text += f".include {sr.ROOT / 'circuits' / f'{cell}.spice'}\n"
-    return text
+    return sr.leaf_includes(CELLS, folder, levels=LEVELS)
 
 
 def switch_gate():
@@ -170,8 +153,8 @@ def circuit(folder, lock, pw_code, shunt=True):
     and the preset switch on vctrl as in the PLL, each block's vctrl pin through its own ammeter."""
     vdd = sr.vdd()
     vctrl = lock["vctrl"]
-    codes = "".join(f"VB{k} band{k} 0 {vdd * b}\n" for k, b in enumerate(bits(lock["band"])))
-    codes += "".join(f"VPW{k} pw{k} 0 {vdd * b}\n" for k, b in enumerate(bits(pw_code)))
+    codes = "".join(f"VB{k} band{k} 0 {vdd * b}\n" for k, b in enumerate(sampler_bench.bits(lock["band"])))
+    codes += "".join(f"VPW{k} pw{k} 0 {vdd * b}\n" for k, b in enumerate(sampler_bench.bits(pw_code)))
     option = ".option method=trap rshunt=1e10" if shunt else ".option method=trap"
     return f"""* {NAME} bench, band {lock['band']}, vctrl {vctrl:.5f} V, pw code {pw_code}
 {leaf_includes(folder)}
