@@ -110,7 +110,6 @@ def mos(cell, x0, model, width, length, fingers, drain, gate, source):
     pitch = length + CONTACT + 2 * GATE_GAP
     first = x0 + DIFF_END + CONTACT / 2
     columns = [first + k * pitch for k in range(fingers + 1)]
-    thick = "g5v0d10v5" in model
     diff_x1 = columns[-1] + CONTACT / 2 + DIFF_END
     rect(cell, DIFF, x0, 0, diff_x1, width)
     implant = PSDM if "pfet" in model else NSDM
@@ -146,7 +145,7 @@ def mos(cell, x0, model, width, length, fingers, drain, gate, source):
         rect(cell, LI, right - 0.17, source_y, right, drain_y)
     else:
         pins.append(Pin(drain, x0 + 0.2, drain_y, M1, True))
-    return pins, (right, gate_y - 0.185, drain_y + 0.145), thick
+    return pins, (right, gate_y - 0.185, drain_y + 0.145)
 
 
 def mim(cell, x0, side_w, side_l, top, bottom):
@@ -247,9 +246,7 @@ class Layout:
                 if ":" in name:
                     model = self.devices[name.split(":")[1]]["model"]
                     ref = self.devices[name.split(":")[1]]["sizes"]
-                    fingers = int(ref.get("nf", 1))
-                    width, length = ref["w"] / fingers, ref["l"]
-                    fingers = 1
+                    width, length = ref["w"] / int(ref.get("nf", 1)), ref["l"]
                 nodes = [body, body, body]
             elif self.devices[name]["model"].startswith("sky130_fd_pr__cap_mim"):
                 sizes = self.devices[name]["sizes"]
@@ -281,7 +278,7 @@ class Layout:
                     raise SystemExit(f"{name}: body {bulk} in a group tied to {body}")
                 nodes = [source, gate, drain] if flipped else [drain, gate, source]
             sub = gdstk.Cell(f"{self.cell.name}_{name.replace(':', '_')}_{len(outlines)}")
-            new, outline, _ = mos(sub, 0, model, width, length, fingers, *nodes)
+            new, outline = mos(sub, 0, model, width, length, fingers, *nodes)
             self._place(sub, left, y, new, pins, outlines, outline)
             if "lvt" in model:
                 if lvt_end is not None and lvt_end[0] == len(outlines) - 1:
@@ -342,7 +339,6 @@ class Layout:
 
     def _wire(self, rows, heights, dry):
         """Tracks in each channel: channel k lies below row k (k = len(rows) is above the last)."""
-        right = max(r[3] for r in rows) + 2.0
         channels = [[] for _ in range(len(rows) + 1)]
         for k, (pins, bottom, top, _) in enumerate(rows):
             for pin in pins:
