@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from diasp import loopcalc
+from diasp import settle
 from diasp import waveform
 
 BOLTZMANN = 1.380649e-23
@@ -138,11 +139,8 @@ def stage_devices(netlist, cell, gate, output):
     Devices are found by their nodes, so the same stage is found in the schematic and in an extracted
     netlist, where devices are renumbered.
     """
-    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?$(.*?)^\.ends", netlist)
-    if not body:
-        raise ValueError(f"no subcircuit {cell} in the netlist")
     names = []
-    for line in body.group(1).splitlines():
+    for line in settle.subckt(netlist, cell).splitlines()[1:]:
         words = line.split()
         if len(words) < 6 or words[0][0] not in "xXmM":
             continue
