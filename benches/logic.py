@@ -71,8 +71,7 @@ def unknown_outputs(text):
 # The filter is 10 kohm, 60 pF and 2.2 pF plus 1.06 pF of varactor. The helper's dead zone is
 # 100 ps either side of a 0.5 ns divider latency, and its charge rises from zero at the zone's
 # edges at 200 uA, with no minimum pulse, as the fll bench shows at tt. The retry case is
-# sensitive to that edge: with a 4 fC step there, its second helper pass keeps firing at the
-# edge past the 5 us timeout and the part ends in CAL_FAIL. Both pumps need 0.2 V from either rail.
+# sensitive to that edge, so it also runs with a 4 fC step there. Both pumps need 0.2 V from either rail.
 DESIGN = {
     "band_f0": [3.2e9 + 40e6 * (8 - code) for code in range(16)],
     "band_kvco": [100e6] * 16,
@@ -118,6 +117,14 @@ CASES = {
     "target 35 MHz below the searched band locks on the retry path": (
         {"fref": 98e6, "stop": 32e-6, "stop_on": ("lock",), "band_kvco": [80e6] * 16,
          "band_f0": [3.2e9 + 40e6 * (8 - code) + 11e6 for code in range(16)], "search_offset": -35e6},
+        lambda record: coldstart.judge_lock(record, COLD_START, retries=1)),
+
+    # the same retry with a 4 fC charge step at the helper's zone edges, where the second helper
+    # pass dithers close to its time-out
+    "retry path with a 4 fC step at the helper's zone edges": (
+        {"fref": 98e6, "stop": 32e-6, "stop_on": ("lock", "fail"), "band_kvco": [80e6] * 16,
+         "band_f0": [3.2e9 + 40e6 * (8 - code) + 11e6 for code in range(16)], "search_offset": -35e6,
+         "fll": {**DESIGN["fll"], "charge_min": (4e-15, 4e-15)}},
         lambda record: coldstart.judge_lock(record, COLD_START, retries=1)),
 
     "trim target 30% beyond the longest width": (

@@ -57,13 +57,15 @@ Loop gain below the sampler bench's
    compresses the sample, and the varactor wells add about 1.3 pF to C2. The loop bench now runs at pw code 12.
    The gain trim of the logic will have to take this into account.
 
-Lock at ss and ff (open)
+Lock at ss and ff (closed)
    With pw code 12 at every corner, the 30-cycle transistor runs settle to 6.8 ps at tt but 11.4 ps at ss and
    17.7 ps at ff, and ff corrects only to 0.82 of its start in ten cycles (loop bench by hand, final netlists).
    At ss the error dips to 3.6 ps and climbs back toward a static offset near 11 ps, against 5 ps from the
    sampler bench alone, so leakage onto vctrl at 125 C is suspected. At ff the pump gain is lower and the loop is
    slow. This is the first recorded attempt at these rows. The gain trim of the logic is meant to raise the pw
-   code at ff.
+   code at ff. Closed by the trim and the later pump and sampler repairs: lock_settled reads 0.85 (tt), 3.40
+   (ss) and 2.87 ps (ff) on the settle bench and lock_correction is met from both starts at every corner (loop
+   bench), in the clean-clone CI at e4dbc3f with the extraction.
 
 Operating point at ff
    At ff the whole PLL's operating point failed with gmin and source stepping, and the transient operating
@@ -528,6 +530,11 @@ Retry path close to the helper's time-out (open)
    25.6, 28.2 and 26.9 µs. The logic bench uses no step, as the fll bench shows at tt. The measured curve must
    still be judged at every corner.
 
+   On the present logic the retry case with the 4 fC step locks after one retry in 28.44 µs, against 28.20 µs
+   without it (logic bench, ``signoff sim signoff/diasp.toml logic``), so the case is now in the logic bench.
+   Its margin to the 30 µs row is 1.56 µs. The retry case on the measured helper curve at each corner is not
+   run yet (pending retry-corners).
+
 Trim on the reset constants (open)
    The first model-bench runs trimmed with pll_regs' reset constants (Tnom 256, A0 27, Kvco0 100, a flat Kvco
    table). The peak detector reads the tank peak less an lvt Vgs, 0.35 to 0.72 V at lock, so the amplitude code
@@ -682,7 +689,7 @@ Pump gain not set by its degeneration (open)
    5 of 6 (loop_bandwidth 1.60 to 2.26 MHz against at least 2.25).
 
 
-Jitter from slow noise on the oscillator's tail (open)
+Jitter from slow noise on the oscillator's tail (closed)
    The first noise budget (benches/noise.py, model bench run by hand at ss, 98 and 102 MHz, schematic) estimates
    2.85 and 2.74 ps of integrated jitter against 1.5 ps. The oscillator moves 64 to 69 MHz per mA of tail
    current through its amplitude and common mode, and the beta multiplier (mostly its xmn1) and the 40x tail
@@ -690,7 +697,9 @@ Jitter from slow noise on the oscillator's tail (open)
    1/gm (a pole near 200 MHz). The bias line gives 2.6 ps and the mirror about 1.1 ps; the sampler and pump
    0.13 ps, the reference path 0.17 ps and the filter resistor 0.05 ps. The plan's budget had assumed 0.1 ps
    for the oscillator and 0.2 ps for the bias. The fix taken is a low-pass between the tail diode and the tail
-   gate with a fast-settle bypass timed from en.
+   gate with a fast-settle bypass timed from en. Closed by that filter (8 MΩ and 2 pF with XMT's gate, about
+   5 kHz): the estimate is 0.28 and 0.29 ps at 98 and 102 MHz (model bench at ss, clean-clone CI at e4dbc3f,
+   with the extraction).
 
 
 Layout
