@@ -104,9 +104,17 @@ LOOP = {"fref": 100e6, "kvco": 95e6, "kpd": 1.0e-6, "r": 10e3, "c1": 70e-12, "c2
         "pulse_delay": 0.475e-9, "pulse_width": 0.5e-9, "static": 0.0}
 
 
-def expected_errors(loop, error, cycles):
-    """The same loop stepped exactly: the pump a rectangle of the held error's charge in each gate pulse."""
+def sine_charge(loop):
+    """The sine branch's detector: charge a cycle against the held error."""
     tref, fosc = 1 / loop["fref"], 32 * loop["fref"]
+    return lambda error: -loop["kpd"] * tref * np.sin(2 * np.pi * fosc * (error - loop["static"]))
+
+
+def expected_errors(loop, error, cycles, detector=None):
+    """The same loop stepped exactly: the pump a rectangle of the held error's charge in each gate pulse.
+    DETECTOR gives that charge from the held error, the sine branch's unless given."""
+    tref, fosc = 1 / loop["fref"], 32 * loop["fref"]
+    detector = detector or sine_charge(loop)
     c2 = loop["c2"] + loop["c_wells"]
     # state: vctrl and zero about the start, and the error
     a = np.array([[-1 / (loop["r"] * c2), 1 / (loop["r"] * c2), 0],
@@ -121,7 +129,7 @@ def expected_errors(loop, error, cycles):
 
     x, errors = np.array([0.0, 0.0, error]), [error]
     for _ in range(cycles):
-        current = -loop["kpd"] * tref * np.sin(2 * np.pi * fosc * (x[2] - loop["static"])) / loop["pulse_width"]
+        current = detector(x[2]) / loop["pulse_width"]
         x = advance(x, loop["pulse_delay"], 0.0)
         x = advance(x, loop["pulse_width"], current)
         x = advance(x, tref - loop["pulse_delay"] - loop["pulse_width"], 0.0)
@@ -150,6 +158,84 @@ def test_model_deck_settles_toward_the_static_error(tmp_path, monkeypatch):
     assert modelled == pytest.approx(expected_errors(loop, 20e-12, 5), abs=0.02e-12)
     flipped = expected_errors(dict(loop, static=-6e-12), 20e-12, 5)
     assert np.max(np.abs(modelled - flipped)) > 0.5e-12
+
+
+# the model deck's measured-table detector, which the loop bench runs
+
+# The gate pulse lies off the 10 ps step grid (46 steps for 455 ps), so the pump current must be the
+# table's charge over the drawn gate area. Over the pulse width it would deliver 1.1 % more.
+TABLE_LOOP = dict(LOOP, pulse_width=0.455e-9)
+PERIOD = 1 / (32 * LOOP["fref"])
+TABLE_ERRORS = np.linspace(-60e-12, 60e-12, 13)
+# a bent table whose ends hold -0.6 and +0.8 fC; run on along its end slopes it would give -1.7 fC at 20 ps
+BENT = step.charge_table(np.array([-6.0, -1.0, 0.0, 1.0, 6.0]) * PS, np.array([0.8, 0.3, 0.0, -0.2, -0.6]) * 1e-15,
+                         PERIOD)
+CYCLES = 10
+
+
+@pytest.fixture
+def corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+
+
+def linear_table(scale=1.0):
+    """Charges on the sine branch's slope at small errors, times SCALE."""
+    slope = TABLE_LOOP["kpd"] / TABLE_LOOP["fref"] * 2 * np.pi * 32 * TABLE_LOOP["fref"]
+    return TABLE_ERRORS, -scale * slope * TABLE_ERRORS
+
+
+def read_table(table):
+    """The table branch's detector as the model should read it: piecewise linear, flat past its ends."""
+    return lambda error: np.interp(error, *table)
+
+
+def table_run(folder, table, error):
+    """The model deck's errors with TABLE as its detector, without the run's check of the first cycle."""
+    deck = step_model.deck("table", dict(TABLE_LOOP, table=table), {"vctrl": 0.65, "error": error}, CYCLES)
+    return step.read_errors(step_model.sr.run(deck, "table", folder), step_model.PRINTED, CYCLES + 1) * 1e-12
+
+
+@pytest.mark.parametrize("error", [2e-12, -2e-12])
+def test_linear_table_follows_the_sine_branch(tmp_path, corner, error):
+    # At 2 ps the sine falls 3e-4 short of its slope, about 0.2 fs over ten cycles. A table read at twice
+    # its charge lands 600 fs away, and one read over the pulse width in place of the gate area 8 fs.
+    start = {"vctrl": 0.65, "error": error}
+    table = step.charge_table(*linear_table(), PERIOD)
+    sine, _ = step_model.run(tmp_path, "sine", TABLE_LOOP, start, CYCLES)
+    modelled, _ = step_model.run(tmp_path, "table", dict(TABLE_LOOP, table=table), start, CYCLES)
+    assert np.max(np.abs(modelled - sine)) < 0.5e-15
+    assert np.max(np.abs(modelled - expected_errors(TABLE_LOOP, error, CYCLES, read_table(table)))) < 0.5e-15
+
+
+def test_doubled_table_doubles_the_correction(tmp_path, corner):
+    table = step.charge_table(*linear_table(2.0), PERIOD)
+    modelled, _ = step_model.run(tmp_path, "doubled", dict(TABLE_LOOP, table=table), {"vctrl": 0.65, "error": 2e-12},
+                                 CYCLES)
+    assert np.max(np.abs(modelled - expected_errors(TABLE_LOOP, 2e-12, CYCLES, read_table(table)))) < 0.5e-15
+    single = expected_errors(TABLE_LOOP, 2e-12, CYCLES, read_table(linear_table()))
+    assert np.max(np.abs(modelled - single)) > 0.4e-12
+
+
+def test_flipped_table_drives_the_error_away(tmp_path, corner):
+    errors, charges = linear_table()
+    flipped = (errors, -charges)
+    with pytest.raises(ValueError, match="does not fall"):
+        step.charge_table(errors, -charges, PERIOD)
+    with pytest.raises(ValueError, match="away from"):
+        step_model.run(tmp_path, "flipped", dict(TABLE_LOOP, table=flipped), {"vctrl": 0.65, "error": 2e-12}, CYCLES)
+    modelled = table_run(tmp_path, flipped, 2e-12)
+    assert np.max(np.abs(modelled - expected_errors(TABLE_LOOP, 2e-12, CYCLES, read_table(flipped)))) < 1e-15
+    assert np.all(np.diff(modelled) > 0)
+    assert modelled[-1] > 2.5e-12
+
+
+@pytest.mark.parametrize("error", [20e-12, -20e-12, 4e-12])
+def test_table_is_flat_past_its_ends(tmp_path, corner, error):
+    modelled, _ = step_model.run(tmp_path, "bent", dict(TABLE_LOOP, table=BENT), {"vctrl": 0.65, "error": error},
+                                 CYCLES)
+    expected = expected_errors(TABLE_LOOP, error, CYCLES, read_table(BENT))
+    assert np.max(np.abs(modelled - expected)) < 1e-15
 
 
 def test_correction_toward_the_static_error():
