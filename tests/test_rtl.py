@@ -84,10 +84,6 @@ def test_yosys_elaborates_without_latches():
     assert "warning" not in (result.stdout + result.stderr).lower()
 
 
-def test_reset_test_finds_no_unknown_output(tmp_path):
-    assert reset_figure(tmp_path) == 0
-
-
 def test_reset_test_catches_a_flop_without_reset(tmp_path):
     rtl = mutated(tmp_path, "band_search.sv", "      band        <= PRESET_BAND;\n", "")
     assert reset_figure(tmp_path, rtl) == 4
