@@ -1,11 +1,8 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from diasp import startup
 
-CASES = Path(__file__).parent / "cases"
 SUPPLY = 1.8
 EDGE = 20e-9
 WINDOW = 50e-9
@@ -23,15 +20,6 @@ def charging(t, final, tau, start=EDGE):
 @pytest.fixture
 def t():
     return np.linspace(0, 1e-6, 5001)
-
-
-def load(name):
-    path = CASES / name
-    with open(path) as handle:
-        handle.readline()
-        names = handle.readline().lstrip("# ").split()
-    data = np.loadtxt(path)
-    return {n: data[:, i] for i, n in enumerate(names)}
 
 
 # settle time
@@ -196,24 +184,61 @@ def test_released_kick_passes_and_live_kick_raises():
         startup.check_released(np.nan, 20e-6, 0.01)
 
 
-# recorded bench runs at tt, -40 C and 1.71 V
+# synthetic bias bench records: en from 20 ns at 1.71 V, the bench's 0.2 ns steps to 2 us
 
-def finals(wave):
-    return {name: startup.final_value(wave["time"], wave[name], WINDOW) for name in ("in", "ip")}
+BENCH_SUPPLY = 1.71
+EN_DELAY = 20e-9
+EN_RISE = 375e-12
+# en crosses half supply halfway up its ramp
+EN_EDGE = EN_DELAY + EN_RISE / 2
+LEAKAGE = 0.86e-9
+DESIGN = 10e-6
+# (final, delay after the en edge, time constant) of each line of a bias cell that starts
+STARTS = {"in": (7.85e-6, 40e-9, 10e-9), "ip": (7.74e-6, 30e-9, 15e-9)}
 
 
-def test_stuck_first_cut_fails():
-    wave = load("bias_stuck.dat")
-    with pytest.raises(ValueError, match="did not start"):
-        startup.check_running(finals(wave), 10e-6, 0.5, 2.0)
+def bias_record(lines):
+    """The bench's record of en and the mirror lines. Each line (name: (final, delay, tau)) carries
+    LEAKAGE until its delay after the en edge and then rises to its final value with tau, and a line
+    given as None never rises."""
+    t = np.arange(0, 2e-6 + 1e-13, 0.2e-9)
+    wave = {"time": t, "v(en)": BENCH_SUPPLY * np.clip((t - EN_DELAY) / EN_RISE, 0, 1)}
+    for name, line in lines.items():
+        if line is None:
+            wave[name] = np.full_like(t, LEAKAGE)
+        else:
+            final, delay, tau = line
+            wave[name] = LEAKAGE + charging(t, final - LEAKAGE, tau, EN_EDGE + delay)
+    return wave
 
 
-def test_repaired_start_passes():
-    wave = load("bias_start.dat")
-    values = finals(wave)
-    startup.check_running(values, 10e-6, 0.5, 2.0)
-    assert values["in"] == pytest.approx(7.85e-6, rel=0.01)
-    assert values["ip"] == pytest.approx(7.74e-6, rel=0.01)
-    lines = {name: wave[name] for name in ("in", "ip")}
-    start = startup.startup_time(wave["time"], wave["v(en)"], lines, 1.71, WINDOW)
-    assert 90e-9 < start < 110e-9
+def bench_figures(wave, names):
+    """Off current, finals and start-up as the bias bench takes them, over the lines in NAMES order."""
+    t = wave["time"]
+    lines = {name: wave[name] for name in names}
+    off = max(startup.off_current(t, current, EN_DELAY) for current in lines.values())
+    finals = {name: startup.final_value(t, current, WINDOW) for name, current in lines.items()}
+    startup.check_running(finals, DESIGN, 0.5, 2.0)
+    return off, finals, startup.startup_time(t, wave["v(en)"], lines, BENCH_SUPPLY, WINDOW)
+
+
+@pytest.mark.parametrize("names", [("in", "ip"), ("ip", "in")])
+def test_started_record_gives_its_later_line(names):
+    # in settles 40 + 10 ln 100 = 86.1 ns after the en edge and ip 30 + 15 ln 100 = 99.1 ns
+    wave = bias_record(STARTS)
+    assert startup.enable_edge(wave["time"], wave["v(en)"], BENCH_SUPPLY) == pytest.approx(EN_EDGE, abs=1e-12)
+    off, finals, start = bench_figures(wave, names)
+    assert off == pytest.approx(LEAKAGE, rel=1e-9)
+    assert finals == {"in": pytest.approx(7.85e-6, rel=1e-6), "ip": pytest.approx(7.74e-6, rel=1e-6)}
+    assert start == pytest.approx(30e-9 + 15e-9 * np.log(100), rel=1e-3)
+
+
+@pytest.mark.parametrize("stuck", [("in", "ip"), ("ip",), ("in",)])
+def test_stuck_record_fails(stuck):
+    # a line that never rises settles at its leakage, far below half the design current
+    wave = bias_record({name: None if name in stuck else STARTS[name] for name in ("in", "ip")})
+    with pytest.raises(ValueError, match=f"did not start: {stuck[0]} settles at 8.6e-10"):
+        bench_figures(wave, ("in", "ip"))
+    with pytest.raises(ValueError, match=f"{stuck[0]} had settled before en rose"):
+        startup.startup_time(wave["time"], wave["v(en)"], {name: wave[name] for name in ("in", "ip")}, BENCH_SUPPLY,
+                             WINDOW)
