@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -222,8 +224,23 @@ def test_edge_slope_either_way():
 
 # ngspice noise files
 
-def test_divider_noise_splits_by_resistor():
-    plot = noise.read_raw(CASES / "noise_rc.raw")[0]
+@pytest.fixture(scope="module")
+def rc_raw(tmp_path_factory):
+    """noise_rc.raw, written by ngspice from the divider deck in a scratch folder."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not installed")
+    folder = tmp_path_factory.mktemp("noise_rc")
+    shutil.copy(CASES / "noise_rc.cir", folder)
+    result = subprocess.run([ngspice, "-b", "noise_rc.cir"], cwd=folder, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        pytest.fail(f"ngspice exit {result.returncode}: {result.stdout}{result.stderr}")
+    return folder / "noise_rc.raw"
+
+
+def test_divider_noise_splits_by_resistor(rc_raw):
+    plot = noise.read_raw(rc_raw)[0]
     parts = noise.contributions(plot)
     assert set(parts) == {"r1", "r2"}
     low = plot["frequency"] < 1e5
@@ -234,17 +251,17 @@ def test_divider_noise_splits_by_resistor():
     assert other[low] == pytest.approx(4 * KT_300 * 750, rel=1e-3)
 
 
-def test_contributions_must_add_up():
-    plot = noise.read_raw(CASES / "noise_rc.raw")[0]
+def test_contributions_must_add_up(rc_raw):
+    plot = noise.read_raw(rc_raw)[0]
     plot = {name: value for name, value in plot.items() if name != "onoise_r2_thermal"}
     with pytest.raises(ValueError):
         noise.contributions(plot)
 
 
-def test_missing_or_garbled_raw_fails(tmp_path):
+def test_missing_or_garbled_raw_fails(tmp_path, rc_raw):
     with pytest.raises(ValueError):
         noise.read_raw(tmp_path / "none.raw")
-    text = (CASES / "noise_rc.raw").read_text().splitlines()
+    text = rc_raw.read_text().splitlines()
     garbled = tmp_path / "short.raw"
     garbled.write_text("\n".join(text[:-12]) + "\n")
     with pytest.raises(ValueError):
