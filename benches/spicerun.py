@@ -169,6 +169,23 @@ def tail_timer_reset(node, supply):
             f"Vtimer timer_gate 0 PULSE({supply} 0 1n 100p 100p 1 2)\n")
 
 
+KICK_EDGE = 10e-12
+KICK_WIDTH = 40e-12
+
+
+def tank_kick(node_p, node_n, charge):
+    """A start-up stimulus: a 60 ps current pulse from NODE_N to NODE_P that carries CHARGE across the tank.
+
+    The pulse is short against a quarter of the oscillator period, so the tank swings at about
+    CHARGE over its capacitance at once instead of growing from noise.
+    """
+    if not (np.isfinite(charge) and charge > 0):
+        raise SpiceError(f"kick charge {charge!r} must be positive")
+    current = charge / (KICK_WIDTH + KICK_EDGE)
+    return (f"Ikick {node_n} {node_p} PULSE(0 {current:.6g} 0 {KICK_EDGE:.3g} {KICK_EDGE:.3g} "
+            f"{KICK_WIDTH:.3g} 1)\n")
+
+
 def stats_lines():
     """Control lines that log the CPU time and step count of the last analysis."""
     return "rusage time totiter traniter tranpoints\n"
