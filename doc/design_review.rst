@@ -363,3 +363,108 @@ layout/sampler.py draws.
      - The model's detector is the measured charge against error over about −60 to +60 ps.
      - Loop bench in the clean-clone CI at e4dbc3f: 16.57 % (tt), 12.40 % (ss), 2.25 % (ff), met.
 
+
+
+Review of the corners, the model and the drawn pair
+---------------------------------------------------
+
+A review of the tree that closed the corners and drew the sampler pair read the netlists, benches, logic and
+model, and its clean-clone CI on 8 cores (3,635 s, 308 CPU minutes). The findings and their state follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - K1
+     - pll_seq holds ``en`` high in reset and in every state, so under a power-on reset the tail timer of
+       vco_core never sees an edge and the tail gate charges through 8 MΩ (about 50 µs to threshold). Every
+       bench raises ``en`` at t = 0 and holds the timer with a bench switch.
+     - serious
+     - ``en`` low in reset and IDLE, raised by the CTRL start, with PRESET covering the bypass; benches raise
+       ``en`` with a real edge.
+     - Open, with the flow and bring-up work (pending en-in-reset).
+   * - K2
+     - phase_comp's thresholds are a vdd divider centred at 0.548 V while the held common mode is 0.45 to
+       0.72 V, so the window is ±33 to ±59 ps and phase_ok is true at 42 to 76 % of phases, on the falling
+       crossing too.
+     - serious
+     - Thresholds referred to the held common mode, ±17 ps at every corner, and the falling crossing
+       rejected.
+     - Open (pending phase-window).
+   * - K3
+     - The extraction's nominal static error at ff is 6.82 ps (1.25 V) against 2.36 ps on the schematic; with
+       the 1.74 ps σ of the mismatch samples at tt that is about 12 ps at 3σ.
+     - serious
+     - Remove the layout asymmetry; a make target runs the mismatch samples at the worst nominal corner.
+     - Open (pending mismatch-ff).
+   * - K4
+     - The pump's Kpd goes as Gm to the 0.24 to 0.33, not as the degeneration sets it, so the planted
+       half-width transconductor moves Kpd only 13 to 18 % and Kpd spreads ±12.7 % (σ) over mismatch at tt.
+     - serious
+     - Degeneration dominant within the gate pulse, matched devices sized for Kpd; the fault replaced by a
+       slip that moves a model row clearly.
+     - Open (pending pump-degeneration, kpd-spread).
+   * - K5
+     - The pair bench drives the drawn pair from typed-in numbers of a schematic run of older circuits.
+     - serious
+     - ref_buffer and pulse_gen from their schematics at the trim's code, the tank a stated stimulus.
+     - Open (pending pair-stimulus).
+   * - K6
+     - The model is B-sources throughout, and its detector is one sine slope a corner scaled by pulse width.
+     - serious
+     - Verilog-A oscillator and filter, XSPICE dividers, pll_ctrl in d_cosim, the helper in the phase
+       domain, and the sampler's charge against phase as tables at two or three codes.
+     - Open (pending model).
+   * - K7
+     - QUALIFY gives up after 16 windows and goes to RELOCK, which clears the retry count, so a loop that never
+       qualifies laps for ever and never reads FAIL.
+     - serious for bring-up
+     - Count failed qualifications since the last lock and go to FAIL after the retry limit.
+     - Open, with the flow and bring-up work (pending qualify-fail).
+   * - K8
+     - pw_trim computes the product, a 25-bit compare and the decision in one clk_ref cycle, about 13.1 ns of
+       logic on the ss library against 9.80 ns.
+     - serious for the flow rows
+     - Accumulate at each ring edge, or register the product.
+     - Open, with the flow work (pending trim-timing).
+   * - K9
+     - The logic bench's retry case ran with no charge step at the helper's zone edge, and four open notes in
+       doc/failures.rst had no pending row.
+     - serious
+     - The 4 fC case in the logic bench; the retry case on the measured helper curve at each corner; a
+       pending row for every open note.
+     - Logic bench at tt (``signoff sim``): the 4 fC case locks in 28.44 µs after one retry, a gating case.
+       The retry case on the measured curve at each corner is open (pending retry-corners). Every open note
+       has its row.
+   * - K10
+     - No test covered the model's measured-table branch, and a pytest asserted the logic_reset row.
+     - serious
+     - Known-answer tests of the table branch; the duplicate row test removed.
+     - tests/test_step.py (a linear table equal to the sine's slope, a doubled and a flipped table, a bent
+       table held past its ends); the row test removed, its mutant half kept. Closed.
+   * - K11
+     - tests/cases held two 45 kB bias transients of superseded circuits and a recorded noise run.
+     - moderate
+     - Synthetic records made by the tests, the noise record made at test time from its deck.
+     - tests/test_startup.py and tests/test_noise.py. Closed.
+   * - K12
+     - doc/registers.rst disagrees with pll_regs.sv on reset values and the AMP row.
+     - moderate
+     - The table generated from the RTL's defaults.
+     - Open, with the bring-up work (pending register-table).
+   * - K13
+     - The README called the loop bench's vctrl gate what vctrl_preset does in the product.
+     - minor
+     - Call it a start-in-lock stimulus.
+     - README and the loop bench's comment. Closed.
+   * - K14
+     - The clean-clone CI took 308 CPU minutes, which a 2-core machine cannot finish within 120 minutes.
+     - serious
+     - Tank started near its amplitude by a kick, shared transients, fits cut to what the model reads, the
+       settle deck's steps cut.
+     - Open (pending loop-budget).
