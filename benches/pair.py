@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pair bench: sspd and ss_pump alone, driven from sources, phase stepped each reference cycle."""
+"""Pair bench: sspd and ss_pump driven by ref_buffer and pulse_gen, phase stepped each reference cycle."""
 import os
 import re
 import sys
@@ -9,14 +9,17 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import preset  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import SpiceError  # noqa: E402
 from sampler import switch_threshold  # noqa: E402
-from diasp import sampler, settle, spicelog, waveform  # noqa: E402
+from diasp import sampler, settle, spicelog, trim, tuning, waveform  # noqa: E402
 
 NAME = "pair"
 PAIR = ["sspd", "ss_pump"]
-NEIGHBOURS = ["bias", "phase_comp", "loop_filter"]
+DRIVERS = ["bias", "ref_buffer", "pulse_gen", "phase_comp", "loop_filter"]
+RING_CELLS = ["ref_buffer", "pulse_gen", "level_comp"]
+PEAK_CELLS = ["bias", "peak_det"]
 
 N = 32
 FREF = 100e6
@@ -25,10 +28,14 @@ F_OSC = N * FREF
 T_OSC = 1 / F_OSC
 VCTRLS = (0.45, 0.85, 1.25)
 STEP_S = 5e-12
+REF_EDGE = 300e-12 / 0.8
 
-# Tank peak differential swing and common mode at 3.2 GHz, from the loop bench's preset runs of
-# the oscillator leaves with the sampler on them (clean-clone CI at fc852bc).
-TANK = {"tt": (1.081, 0.831), "ss": (1.018, 0.748), "ff": (1.146, 0.930)}
+# The tank is a stimulus, the same at every corner: the low end of the amplitude range at a low
+# common mode and the high end at a high one. The crossing record (make crossings at fc852bc, vco
+# bench, schematic) puts the oscillator's amplitude at 0.90 to 1.20 V peak differential over the
+# four crossings, with its common mode at 0.66 to 0.90 V and rising with the amplitude, so the pair
+# must hold its static error over that whole span at each corner.
+TANK_ENDS = ((0.90, 0.70), (1.20, 0.90))
 
 # Each side is a sine current into its half of the tank. The coil's Q of 10 at 3.2 GHz puts
 # Q*w*L = 241 ohm across the tank, so 120 ohm a side, beside half the 1.2 nH coil and the capacitance
@@ -41,58 +48,72 @@ TANK_SIDE_H = 0.6e-9
 SAMPLER_SIDE_F = 66e-15
 TANK_SIDE_F = 1 / ((2 * np.pi * F_OSC) ** 2 * TANK_SIDE_H) - SAMPLER_SIDE_F
 
-# Varactor wells on vctrl, from the same preset runs
-WELLS_F = {"tt": 1.412e-12, "ss": 0.882e-12, "ff": 1.310e-12}
-
-# Clock lines as ref_buffer and pulse_gen drive them into sspd, ss_pump and phase_comp, printed by
-# benches/pair_clocks.py at each corner with pulse_gen at the code the trim picks there. Each
-# transition is its 50 % crossing after samp falls, its 10 to 90 % time (both in ps) and the level
-# it goes to.
-CLOCKS = {
-    "tt": {"samp": ((0, 32, 0), (5027, 37, 1)),
-           "sampb": ((87, 35, 1), (5111, 34, 0)),
-           "ref_clk": ((102, 61, 1), (5128, 51, 0)),
-           "gateb": ((837, 69, 0), (1688, 96, 1)),
-           "gate": ((889, 71, 1), (1737, 52, 0))},
-    "ss": {"samp": ((0, 40, 0), (5011, 48, 1)),
-           "sampb": ((108, 45, 1), (5117, 42, 0)),
-           "ref_clk": ((125, 77, 1), (5139, 65, 0)),
-           "gateb": ((1211, 100, 0), (1897, 120, 1)),
-           "gate": ((1276, 87, 1), (1967, 73, 0))},
-    "ff": {"samp": ((0, 26, 0), (5040, 30, 1)),
-           "sampb": ((74, 30, 1), (5101, 27, 0)),
-           "ref_clk": ((87, 50, 1), (5116, 40, 0)),
-           "gateb": ((604, 51, 0), (1670, 83, 1)),
-           "gate": ((647, 62, 1), (1707, 41, 0))},
-}
-# Sampling instant after samp's 50 % crossing in the same runs, used only to aim the targets
-INSTANT_DELAY = {"tt": 55e-12, "ss": 71e-12, "ff": 40e-12}
-
-# Driver on-resistance: ref_buffer's W=24/48 samp and sampb inverters, its W=8/16 ref_clk
-# inverter and pulse_gen's W=1/2 gate and gateb inverters
-SOURCE_OHM = {"samp": 50, "sampb": 50, "ref_clk": 100, "gate": 1000, "gateb": 1000}
-
-# Two cycles charge the boosters and settle the holds and the dump with vctrl held, then the
-# measured cycles step the phase (fractions of an oscillator period) around zero.
-WARMUP = 2
-TARGETS = (3 / 32, -3 / 32, 1 / 32, -1 / 32)
-FIRST_INSTANT = 7 * T_OSC
+# A short first reference pulse precharges the boosters, and a whole cycle from the second edge
+# settles the holds and the pump with vctrl held and times the sampling instant after the edge.
+# Each tank point then runs its own code with the phase stepped to the targets (fractions of an
+# oscillator period) around zero. Each cycle's charge runs to the next instant, through the
+# tracking that precedes it, so the last target gets a whole reference period too.
+WARM_EDGE = 1e-9
+WARM_HIGH = 1.5e-9
+SECOND_EDGE = 3.5e-9
+FIRST_INSTANT = 45 * T_OSC
+TARGETS = (2 / 32, -2 / 32)
 RELEASE_BEFORE = 1.5e-9
+PAUSE_AFTER_FALL = 0.6e-9
 CHARGE_LEAD = 0.2e-9
 HOLD_CM_DELAY = 0.3e-9
 HOLD_CM_SPAN = 1e-9
+LAG_SPAN = 150e-12
+LAG_GUARD = 40e-12
+
+# Peak detector on the tank alone, each point held until the output settles
+PEAK_SEGMENT = 40e-9
+PEAK_WINDOW = 5e-9
+PEAK_SETTLED_V = 2e-3
+PEAK_RAMP = 1e-9
+
+LINES = ("samp", "sampb", "ref_clk", "gate", "gateb")
 
 
-def pair_includes(folder):
-    """Header, the pair from signoff's netlist (or circuits/), and its neighbours from circuits/."""
+def pwl_steps(values, switches, ramp):
+    """PWL from values[0], stepping to each next value over RAMP at each switch time."""
+    points = [(0.0, values[0])]
+    for at, before, after in zip(switches, values[:-1], values[1:]):
+        points += [(at, before), (at + ramp, after)]
+    return "PWL(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+
+
+def tank(points, switches, sampler_stand_in):
+    """The tank stimulus: sine currents whose amplitude and common mode step at the switch times."""
+    amplitudes = [amplitude for amplitude, _ in points]
+    commons = [common for _, common in points]
+    drive = f"v(envelope) / {2 * TANK_SIDE_OHM} * sin({2 * np.pi * F_OSC:.10g} * time)"
+    text = f"""VENV envelope 0 {pwl_steps(amplitudes, switches, PEAK_RAMP)}
+VCM tank_cm 0 {pwl_steps(commons, switches, PEAK_RAMP)}
+BTP tank_cm vco_p I = {drive}
+BTN tank_cm vco_n I = -{drive}
+RTP vco_p tank_cm {TANK_SIDE_OHM}
+RTN vco_n tank_cm {TANK_SIDE_OHM}
+LTP vco_p tank_cm {TANK_SIDE_H:.6g}
+LTN vco_n tank_cm {TANK_SIDE_H:.6g}
+CTP vco_p tank_cm {TANK_SIDE_F:.6g}
+CTN vco_n tank_cm {TANK_SIDE_F:.6g}
+"""
+    if sampler_stand_in:
+        text += (f"CSP vco_p tank_cm {SAMPLER_SIDE_F:.6g}\n"
+                 f"CSN vco_n tank_cm {SAMPLER_SIDE_F:.6g}\n")
+    return text
+
+
+def pair_includes(folder, others):
+    """Header, the pair from signoff's netlist (or circuits/), and OTHERS from circuits/ where the netlist lacks them."""
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist:
         defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
         missing = [cell for cell in PAIR if cell not in defined]
         if missing:
             raise SpiceError(f"{netlist} does not define {', '.join(missing)}")
-    text = spicerun.includes(PAIR, folder)
-    return text + "".join(f".include {spicerun.ROOT / 'circuits' / f'{cell}.spice'}\n" for cell in NEIGHBOURS)
+    return spicerun.leaf_includes(PAIR + others, folder)
 
 
 def logic_load(node, tag):
@@ -101,66 +122,125 @@ def logic_load(node, tag):
             f"CW{tag} {node} 0 15f\n")
 
 
-def clock_pwl(transitions, falls, supply):
-    """PWL points of one clock line: the cycle's transitions repeated after each fall of samp."""
-    level = 1 - transitions[0][2]
-    points = [(0.0, supply * level)]
-    for fall in falls:
-        for offset_ps, edge_ps, level in transitions:
-            # a linear ramp spends 80 % of its length between 10 and 90 %
-            middle, ramp = fall + offset_ps * 1e-12, edge_ps * 1e-12 / 0.8
-            points += [(middle - ramp / 2, points[-1][1]), (middle + ramp / 2, supply * level)]
-    times = [time for time, _ in points]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise ValueError("clock transitions overlap")
-    return "PWL(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
+# Trim
+
+def ring_run(folder):
+    """Ring widths of every pw code and the ladder taps, from preset's ring deck."""
+    text = preset.ring_deck(folder, FREF)
+    own = spicerun.includes(RING_CELLS, folder)
+    if text.count(own) != 1:
+        raise SpiceError("the ring deck's include lines are not where expected")
+    text = text.replace(own, spicerun.leaf_includes(RING_CELLS, folder))
+    log = spicerun.run(text, "ring", folder)
+    data = spicerun.read_wrdata(folder / "ring.dat")
+    t = data["time"]
+    edges = waveform.crossings(t, data[f"v({preset.RING_NODE})"], spicerun.vdd() / 2, rising=True)
+    starts = [preset.RING_START + code * preset.RING_SLOT for code in range(16)]
+    try:
+        widths = trim.ring_widths(edges, starts, preset.RING_SLOT, TREF)
+    except ValueError as error:
+        raise SpiceError(f"ring: {error}") from None
+    taps = [float(data[f"v(xcomp.tap{k})"][-1]) for k in range(16)]
+    return widths, taps, spicelog.cpu_seconds(log)
 
 
-def schedule():
-    """Wanted sampling instants, each on a whole reference period plus its phase target."""
-    targets = (0.0,) * WARMUP + TARGETS
-    return np.array([FIRST_INSTANT + k * TREF + target * T_OSC for k, target in enumerate(targets)])
-
-
-def deck(folder, vctrl):
+def peak_deck(folder, points):
     supply = spicerun.vdd()
-    corner = spicerun.corner()
-    amplitude, common = TANK[corner]
-    instants = schedule()
-    falls = instants - INSTANT_DELAY[corner]
-    release = instants[WARMUP] - RELEASE_BEFORE
-    stop = instants[-1] + TREF + 0.5e-9
-    clocks = "".join(f"V{line.upper()} {line}_src 0 {clock_pwl(transitions, falls, supply)}\n"
-                     f"R{line.upper()} {line}_src {line} {SOURCE_OHM[line]}\n"
-                     for line, transitions in CLOCKS[corner].items())
-    return f"""* {NAME} bench, vctrl {vctrl} V
-{pair_includes(folder)}
+    switches = [PEAK_SEGMENT * (k + 1) for k in range(len(points) - 1)]
+    stop = PEAK_SEGMENT * len(points) + PEAK_RAMP
+    return f"""* {NAME} bench, peak detector on the tank stimulus
+{spicerun.leaf_includes(PEAK_CELLS, folder)}
+.option method=trap
+VDD vdd 0 {supply}
+VEN en 0 {supply}
+XBIAS vdd 0 en nbias pbias bias
+
+* tank, the sampler's own capacitance standing in for it
+{tank(points, switches, True)}
+XPEAK vdd 0 vco_p vco_n amp nbias peak_det
+* a gate standing in for level_comp's input
+XMAMP 0 amp 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran {STEP_S:.4g} {stop:.6g} 0 {STEP_S:.4g}
+{spicerun.stats_lines()}wrdata peak.txt v(amp)
+.endc
+.end
+"""
+
+
+def peak_run(folder, points):
+    """The peak detector's settled level at each tank point."""
+    log = spicerun.run(peak_deck(folder, points), "peak", folder)
+    data = spicerun.read_wrdata(folder / "peak.txt")
+    t, amp = data["time"], data["v(amp)"]
+    levels = []
+    for k in range(len(points)):
+        end = PEAK_SEGMENT * (k + 1)
+        last = tuning.window_mean(t, amp, end - PEAK_WINDOW, end)
+        before = tuning.window_mean(t, amp, end - 2 * PEAK_WINDOW, end - PEAK_WINDOW)
+        if abs(last - before) > PEAK_SETTLED_V:
+            raise SpiceError(f"peak detector still moving {(last - before) * 1e3:.1f} mV at tank point {k}")
+        levels.append(last)
+    return levels, spicelog.cpu_seconds(log)
+
+
+# Stepped run
+
+def nominal_instants():
+    return FIRST_INSTANT + TREF * np.arange(len(TARGETS))
+
+
+def cycle_control(nominal, target, level, supply):
+    """Control lines that time the last instant and place the next reference edge on NOMINAL plus TARGET."""
+    return f"""let vd = v(vco_p) - v(vco_n)
+meas tran ts when v(xsspd.boost)={level:.6f} fall=last
+let delay = ts - edge
+meas tran tz when vd=0 rise=last
+let next = tz + floor(({nominal:.6e} - tz) / {T_OSC:.6e} + 0.5) * {T_OSC:.6e} + {target:.6f} * {T_OSC:.6e} - delay
+alter @vref[pulse] = [ 0 {supply} $&next {REF_EDGE:.4g} {REF_EDGE:.4g} {TREF / 2 - REF_EDGE:.6g} 1 ]
+print delay next
+let edge = next
+let pause = next + {TREF / 2 + PAUSE_AFTER_FALL:.4g}
+delete all
+stop when time > $&pause
+resume
+"""
+
+
+def deck(folder, vctrl, point, code, level):
+    supply = spicerun.vdd()
+    nominal = nominal_instants()
+    release = nominal[0] - RELEASE_BEFORE
+    control = "".join(cycle_control(instant, target, level, supply) for instant, target in zip(nominal, TARGETS))
+    codes = "".join(f"VPW{bit} pw{bit} 0 {supply * ((code >> bit) & 1)}\n" for bit in range(4))
+    stop_max = nominal[-1] + 2 * TREF
+    return f"""* {NAME} bench, vctrl {vctrl} V, tank {point[0]:.3f} V at {point[1]:.3f} V, pw code {code}
+{pair_includes(folder, DRIVERS)}
 * at the default reltol, the end of a samp edge at ff and vctrl 0.45 V stopped the run on a time step too small
 .option method=trap rshunt=1e10 reltol=1e-4
 VDD vdd 0 {supply}
 VEN en 0 {supply}
 VSSEN ss_en 0 {supply}
-XBIAS vdd 0 en nbias pbias bias
+VCAL cal 0 0
+{codes}XBIAS vdd 0 en nbias pbias bias
 
 * tank
-VCM tank_cm 0 {common}
-ITP tank_cm vco_p SIN(0 {amplitude / 2 / TANK_SIDE_OHM:.6g} {F_OSC:.6g} 0 0 0)
-ITN tank_cm vco_n SIN(0 {amplitude / 2 / TANK_SIDE_OHM:.6g} {F_OSC:.6g} 0 0 180)
-RTP vco_p tank_cm {TANK_SIDE_OHM}
-RTN vco_n tank_cm {TANK_SIDE_OHM}
-LTP vco_p tank_cm {TANK_SIDE_H:.6g}
-LTN vco_n tank_cm {TANK_SIDE_H:.6g}
-CTP vco_p tank_cm {TANK_SIDE_F:.6g}
-CTN vco_n tank_cm {TANK_SIDE_F:.6g}
-
-* clock lines
-{clocks}
+{tank([point], [], False)}
+* reference, 50 ohm source with 300 ps edges into the 1 pF pad, placed edge by edge
+VREF refsrc 0 PULSE(0 {supply} {WARM_EDGE:.6g} {REF_EDGE:.4g} {REF_EDGE:.4g} {WARM_HIGH - REF_EDGE:.6g} 1)
+RREF refsrc refin 50
+CPAD refin 0 1p
+XREF vdd 0 refin samp sampb ref_clk ref_buffer
+{logic_load("ref_clk", "lref")}XPULSE vdd 0 ref_clk pw0 pw1 pw2 pw3 cal gate gateb ring_div pulse_gen
+{logic_load("ring_div", "lring")}
 XSSPD vdd 0 vco_p vco_n samp sampb hold_p hold_n sspd
 XPUMP vdd 0 hold_p hold_n gate gateb ss_en pump_out nbias pbias ss_pump
 VPROBE pump_out vctrl 0
 XCOMP vdd 0 hold_p hold_n ref_clk phase_ok phase_comp
-{logic_load("ref_clk", "lref")}{logic_load("phase_ok", "lok")}XFILTER vctrl 0 loop_filter
-CWELLS vctrl 0 {WELLS_F[corner]:.4g}
+{logic_load("phase_ok", "lok")}XFILTER vctrl 0 loop_filter
 
 * vctrl held through the warm-up cycles, then left on the filter
 VHOLD vhold 0 {vctrl}
@@ -173,8 +253,18 @@ XHP vctrl holdgb vhold vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=
 .control
 set wr_singlescale
 set wr_vecnames
-tran {STEP_S:.4g} {stop:.6g} 0 {STEP_S:.4g}
-{spicerun.stats_lines()}wrdata pair.txt v(vco_p) v(vco_n) v(xsspd.boost) v(hold_p) v(hold_n) i(vprobe) v(vctrl) v(samp) v(sampb) v(ref_clk) v(gate) v(gateb)
+stop when time > {WARM_EDGE + WARM_HIGH + PAUSE_AFTER_FALL:.6g}
+tran {STEP_S:.4g} {stop_max:.6g} 0 {STEP_S:.4g}
+alter @vref[pulse] = [ 0 {supply} {SECOND_EDGE:.6g} {REF_EDGE:.4g} {REF_EDGE:.4g} {TREF / 2 - REF_EDGE:.6g} 1 ]
+let edge = {SECOND_EDGE:.6g}
+delete all
+stop when time > {SECOND_EDGE + TREF / 2 + PAUSE_AFTER_FALL:.6g}
+resume
+{control}let finish = edge + delay + {TREF + 0.1e-9:.4g}
+delete all
+stop when time > $&finish
+resume
+{spicerun.stats_lines()}wrdata pair.txt v(vco_p) v(vco_n) v(xsspd.boost) v(hold_p) v(hold_n) i(vprobe) v(vctrl) {' '.join(f'v({line})' for line in LINES)}
 .endc
 .end
 """
@@ -184,7 +274,7 @@ def edges(t, data, supply, start):
     """Mean 10 to 90 % rise and fall of each clock line at its pin, after START."""
     later = t > start
     result = {}
-    for line in SOURCE_OHM:
+    for line in LINES:
         trace = data[f"v({line})"][later]
         result[line] = tuple(float(np.mean(waveform.transition_times(t[later], trace, 0.1 * supply, 0.9 * supply,
                                                                       rising=rising)))
@@ -192,66 +282,99 @@ def edges(t, data, supply, start):
     return result
 
 
-def run_vctrl(folder, vctrl):
-    """One stepped run: phase error and charge each cycle, then the static error and Kpd."""
-    tag = f"v{vctrl:.2f}"
+def boost_falls(t, boost, instants, span):
+    """10 to 90 % fall of the boosted switch gate through each sampling instant, from its level SPAN before."""
+    falls = []
+    for instant in instants:
+        high = float(np.interp(instant - span, t, boost))
+        near = (t > instant - span) & (t < instant + span)
+        falls.append(float(waveform.transition_times(t[near], boost[near], 0.1 * high, 0.9 * high, rising=False)[0]))
+    return np.array(falls)
+
+
+def run_point(folder, vctrl, index, point, entry, aim):
+    """One stepped run at one tank point and its code: phase error and charge each cycle, static error and Kpd."""
+    tag = f"v{vctrl:.2f}_{index}"
     supply = spicerun.vdd()
-    log = spicerun.run(deck(folder, vctrl), f"pair_{tag}", folder)
+    log = spicerun.run(deck(folder, vctrl, point, entry["code"], aim), f"pair_{tag}", folder)
     path = folder / f"pair_{tag}.txt"
     (folder / "pair.txt").rename(path)
     data = spicerun.read_wrdata(path)
     t = data["time"]
-    tank = data["v(vco_p)"] - data["v(vco_n)"]
-
-    start = schedule()[WARMUP] - TREF / 2
-    shape = settle.tank_shape(t, tank, 0.5 * (data["v(vco_p)"] + data["v(vco_n)"]), start, t[-1])
+    tank_diff = data["v(vco_p)"] - data["v(vco_n)"]
+    start = FIRST_INSTANT - 2e-9
+    shape = settle.tank_shape(t, tank_diff, 0.5 * (data["v(vco_p)"] + data["v(vco_n)"]), start, t[-1])
     threshold = shape["vcm"] + switch_threshold(folder, shape["vcm"])
     instants = waveform.sampling_instants(t, data["v(xsspd.boost)"], threshold, falling=True)
     instants = instants[instants > start]
     if instants.size != len(TARGETS):
         raise SpiceError(f"{tag}: {instants.size} sampling instants after the warm-up, expected {len(TARGETS)}")
-    rising = waveform.crossings(t, tank, 0.0, rising=True)
+    rising = waveform.crossings(t, tank_diff, 0.0, rising=True)
     period = float(np.median(np.diff(rising[rising > start])))
-    tref = float(np.mean(np.diff(instants)))
 
     errors = waveform.phase_errors(instants, rising)
     charges = sampler.cycle_charges(t, data["i(vprobe)"], instants, CHARGE_LEAD, TREF, rising)
     static, slope = sampler.static_error(errors, charges, period)
-    gain = sampler.kpd(slope, tref, period)
+    gain = sampler.kpd(slope, TREF, period)
+    lags = sampler.tracking_lag(t, tank_diff, data["v(hold_p)"] - data["v(hold_n)"], instants, LAG_SPAN, LAG_GUARD)
     delays, widths = sampler.pulse_timing(t, data["v(gate)"], supply / 2, instants, TREF / 2)
     commons = sampler.held_common_modes(t, data["v(hold_p)"], data["v(hold_n)"], instants, HOLD_CM_DELAY, HOLD_CM_SPAN)
+    falls = boost_falls(t, data["v(xsspd.boost)"], instants, 100e-12)
     cpu = spicelog.cpu_seconds(log)
 
-    for error, charge in zip(errors, charges):
-        print(f"# {tag}: phase error {error * 1e12:7.2f} ps, charge {charge * 1e15:8.3f} fC")
-    print(f"# {tag}: tank at the pins {shape['amplitude']:.3f} V peak differential at {shape['vcm']:.3f} V, "
-          f"{1 / period / 1e9:.5f} GHz; switch gate threshold {threshold:.3f} V; gate pulse "
-          f"{np.mean(widths) * 1e9:.3f} ns from {np.mean(delays) * 1e9:.3f} ns after the instant; "
-          f"hold common mode {commons.min():.3f} to {commons.max():.3f} V; vctrl at the end {data['v(vctrl)'][-1]:.4f} V")
+    for error, charge, lag in zip(errors, charges, lags):
+        print(f"# {tag}: phase error {error * 1e12:7.2f} ps, charge {charge * 1e15:8.3f} fC, tracking lag {lag * 1e12:.2f} ps")
+    print(f"# {tag}: tank {point[0]:.3f} V at {point[1]:.3f} V asked, {shape['amplitude']:.3f} V peak differential at "
+          f"{shape['vcm']:.3f} V at the pins; pw code {entry['code']} (band {entry['band']}, amplitude code "
+          f"{entry['amp_code']}, vctrl code {entry['vctrl_code']}, Kvco {entry['kvco']}, target {entry['target']}, "
+          f"W {entry['width']}{', out of range' if entry['out_of_range'] else ''})")
+    print(f"# {tag}: switch gate threshold {threshold:.3f} V, boosted gate falls in {np.mean(falls) * 1e12:.1f} ps "
+          f"(10 to 90 %); gate pulse {np.mean(widths) * 1e9:.3f} ns from {np.mean(delays) * 1e9:.3f} ns after the "
+          f"instant; hold common mode {commons.min():.3f} to {commons.max():.3f} V; vctrl at the end "
+          f"{data['v(vctrl)'][-1]:.4f} V")
     print(f"# {tag}: 10 to 90 % rise and fall at the pins, " + ", ".join(
         f"{line} {rise * 1e12:.0f}/{fall * 1e12:.0f} ps" for line, (rise, fall) in edges(t, data, supply, start).items()))
     print(f"# {tag}: static error {static * 1e12:+.2f} ps (signed), charge slope {slope * 1e3:.4f} fC/ps, "
-          f"Kpd {gain * 1e6:.3f} uA/rad, {cpu:.1f} CPU s, {t.size} time points")
-    return {"static": static, "gain": gain, "cpu": cpu}
+          f"Kpd {gain * 1e6:.3f} uA/rad, tracking lag {np.mean(lags) * 1e12:.2f} ps, {cpu:.1f} CPU s, "
+          f"{t.size} time points")
+    return {"static": static, "gain": gain, "lag": float(np.mean(lags)), "cpu": cpu}
 
 
 def main():
     folder = spicerun.workdir(NAME)
     corner = spicerun.corner()
-    amplitude, common = TANK[corner]
-    print(f"# corner {corner}, pair from {os.environ.get('SIGNOFF_NETLIST') or 'circuits/'}, tank driven to "
-          f"{amplitude} V peak differential at {common} V, {TANK_SIDE_OHM} ohm, {TANK_SIDE_H * 1e9:.2f} nH and "
-          f"{TANK_SIDE_F * 1e12:.3f} pF a side")
+    points = list(TANK_ENDS)
+    print(f"# corner {corner}, pair from {os.environ.get('SIGNOFF_NETLIST') or 'circuits/'}, tank stimulus "
+          + " and ".join(f"{amplitude:.3f} V peak differential at {common:.3f} V" for amplitude, common in points)
+          + f", {TANK_SIDE_OHM} ohm, {TANK_SIDE_H * 1e9:.2f} nH and {TANK_SIDE_F * 1e12:.3f} pF a side")
 
-    results = {vctrl: run_vctrl(folder, vctrl) for vctrl in VCTRLS}
-    cpu = sum(result["cpu"] for result in results.values())
+    widths, taps, cpu_ring = ring_run(folder)
+    levels, cpu_peak = peak_run(folder, points)
+    print("# ring widths W " + " ".join(map(str, widths)) + "; ladder taps " + " ".join(f"{tap:.3f}" for tap in taps)
+          + " V; peak detector " + " and ".join(f"{level:.3f} V" for level in levels))
 
-    for result in results.values():
-        spicerun.figure("static_error_ps", abs(result["static"]) * 1e12)
-    for vctrl, result in results.items():
-        spicerun.figure(f"kpd_ua_rad_{vctrl:.2f}".replace(".", "p"), result["gain"] * 1e6)
-    worst = sampler.worst([result["static"] for result in results.values()])
-    print(f"# worst static error {worst * 1e12:+.2f} ps (signed), CPU {cpu:.1f} s in all")
+    # the low end of the range with the longest code it can get, the high end with the shortest
+    results = {}
+    for vctrl in VCTRLS:
+        try:
+            picks = trim.reach(widths, taps, levels, vctrl)
+        except ValueError as error:
+            raise SpiceError(f"trim at vctrl {vctrl} V: {error}") from None
+        results[vctrl] = [run_point(folder, vctrl, index, point, entry, point[1] + switch_threshold(folder, point[1]))
+                          for index, (point, entry) in enumerate(zip(points, picks))]
+    cpu = cpu_ring + cpu_peak + sum(part["cpu"] for parts in results.values() for part in parts)
+
+    for parts in results.values():
+        for part in parts:
+            spicerun.figure("static_error_ps", abs(part["static"]) * 1e12)
+    for vctrl, parts in results.items():
+        tag = f"{vctrl:.2f}".replace(".", "p")
+        for part in parts:
+            spicerun.figure(f"kpd_ua_rad_{tag}", part["gain"] * 1e6)
+            spicerun.figure(f"lag_ps_{tag}", part["lag"] * 1e12)
+    worst = sampler.worst([part["static"] for parts in results.values() for part in parts])
+    print(f"# worst static error {worst * 1e12:+.2f} ps (signed); CPU {cpu_ring:.1f} s ring, {cpu_peak:.1f} s peak "
+          f"detector, {cpu:.1f} s in all")
     spicerun.figure("cpu_s", cpu)
 
 
