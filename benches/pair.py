@@ -13,7 +13,7 @@ import preset  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import SpiceError  # noqa: E402
 from sampler import switch_threshold  # noqa: E402
-from diasp import sampler, settle, spicelog, trim, tuning, waveform  # noqa: E402
+from diasp import sampler, settle, spicelog, trim, waveform  # noqa: E402
 
 NAME = "pair"
 PAIR = ["sspd", "ss_pump"]
@@ -50,14 +50,19 @@ TANK_SIDE_F = 1 / ((2 * np.pi * F_OSC) ** 2 * TANK_SIDE_H) - SAMPLER_SIDE_F
 
 # A short first reference pulse precharges the boosters, and a whole cycle from the second edge
 # settles the holds and the pump with vctrl held and times the sampling instant after the edge.
-# Each tank point then runs its own code with the phase stepped to the targets (fractions of an
-# oscillator period) around zero. Each cycle's charge runs to the next instant, through the
-# tracking that precedes it, so the last target gets a whole reference period too.
+# The low end of the tank's range then runs at its code with the phase stepped to the targets
+# (fractions of an oscillator period) around zero, and the high end follows in the same run: the
+# tank and the code step once the last gate pulse of the low end is over, and the tank settles
+# (about 1 ns at a Q of 10) well before the next instant. Each cycle's charge runs to the next
+# instant, through the tracking that precedes it, so the last target gets a whole reference period.
 WARM_EDGE = 1e-9
 WARM_HIGH = 1.5e-9
 SECOND_EDGE = 3.5e-9
 FIRST_INSTANT = 45 * T_OSC
 TARGETS = (2 / 32, -2 / 32)
+STEP_AFTER = 4e-9
+STEP_SETTLE = 3e-9
+CODE_RAMP = 200e-12
 RELEASE_BEFORE = 1.5e-9
 PAUSE_AFTER_FALL = 0.6e-9
 CHARGE_LEAD = 0.2e-9
@@ -72,7 +77,6 @@ PEAK_WINDOW = 5e-9
 PEAK_SETTLED_V = 2e-3
 PEAK_RAMP = 1e-9
 
-LINES = ("samp", "sampb", "ref_clk", "gate", "gateb")
 
 
 def pwl_steps(values, switches, ramp):
@@ -176,21 +180,22 @@ def peak_run(folder, points):
     log = spicerun.run(peak_deck(folder, points), "peak", folder)
     data = spicerun.read_wrdata(folder / "peak.txt")
     t, amp = data["time"], data["v(amp)"]
-    levels = []
-    for k in range(len(points)):
-        end = PEAK_SEGMENT * (k + 1)
-        last = tuning.window_mean(t, amp, end - PEAK_WINDOW, end)
-        before = tuning.window_mean(t, amp, end - 2 * PEAK_WINDOW, end - PEAK_WINDOW)
-        if abs(last - before) > PEAK_SETTLED_V:
-            raise SpiceError(f"peak detector still moving {(last - before) * 1e3:.1f} mV at tank point {k}")
-        levels.append(last)
+    ends = [PEAK_SEGMENT * (k + 1) for k in range(len(points))]
+    try:
+        levels = trim.settled_levels(t, amp, ends, PEAK_WINDOW, PEAK_SETTLED_V)
+    except ValueError as error:
+        raise SpiceError(f"peak detector: {error}") from None
     return levels, spicelog.cpu_seconds(log)
 
 
 # Stepped run
 
-def nominal_instants():
-    return FIRST_INSTANT + TREF * np.arange(len(TARGETS))
+def nominal_instants(points):
+    return FIRST_INSTANT + TREF * np.arange(points * len(TARGETS))
+
+
+def step_time():
+    return nominal_instants(1)[-1] + STEP_AFTER
 
 
 def cycle_control(nominal, target, level, supply):
@@ -210,14 +215,21 @@ resume
 """
 
 
-def deck(folder, vctrl, point, code, level):
+def deck(folder, vctrl, points, codes, levels):
     supply = spicerun.vdd()
-    nominal = nominal_instants()
+    nominal = nominal_instants(len(points))
     release = nominal[0] - RELEASE_BEFORE
-    control = "".join(cycle_control(instant, target, level, supply) for instant, target in zip(nominal, TARGETS))
-    codes = "".join(f"VPW{bit} pw{bit} 0 {supply * ((code >> bit) & 1)}\n" for bit in range(4))
+    switch = step_time()
+    # each cycle's control times the instant before it, so it takes that instant's tank end
+    before = [levels[0]] + list(np.repeat(levels, len(TARGETS)))[:-1]
+    control = "".join(cycle_control(instant, target, level, supply)
+                      for instant, target, level in zip(nominal, TARGETS * len(points), before))
+    bits = "".join(f"VPW{bit} pw{bit} 0 {pwl_steps([supply * ((code >> bit) & 1) for code in codes], [switch], CODE_RAMP)}\n"
+                   for bit in range(4))
     stop_max = nominal[-1] + 2 * TREF
-    return f"""* {NAME} bench, vctrl {vctrl} V, tank {point[0]:.3f} V at {point[1]:.3f} V, pw code {code}
+    ends = " then ".join(f"tank {amplitude:.3f} V at {common:.3f} V, pw code {code}"
+                         for (amplitude, common), code in zip(points, codes))
+    return f"""* {NAME} bench, vctrl {vctrl} V, {ends}
 {pair_includes(folder, DRIVERS)}
 * at the default reltol, the end of a samp edge at ff and vctrl 0.45 V stopped the run on a time step too small
 .option method=trap rshunt=1e10 reltol=1e-4
@@ -225,10 +237,10 @@ VDD vdd 0 {supply}
 VEN en 0 {supply}
 VSSEN ss_en 0 {supply}
 VCAL cal 0 0
-{codes}XBIAS vdd 0 en nbias pbias bias
+{bits}XBIAS vdd 0 en nbias pbias bias
 
 * tank
-{tank([point], [], False)}
+{tank(points, [switch], False)}
 * reference, 50 ohm source with 300 ps edges into the 1 pF pad, placed edge by edge
 VREF refsrc 0 PULSE(0 {supply} {WARM_EDGE:.6g} {REF_EDGE:.4g} {REF_EDGE:.4g} {WARM_HIGH - REF_EDGE:.6g} 1)
 RREF refsrc refin 50
@@ -264,80 +276,66 @@ resume
 delete all
 stop when time > $&finish
 resume
-{spicerun.stats_lines()}wrdata pair.txt v(vco_p) v(vco_n) v(xsspd.boost) v(hold_p) v(hold_n) i(vprobe) v(vctrl) {' '.join(f'v({line})' for line in LINES)}
+{spicerun.stats_lines()}wrdata pair.txt v(vco_p) v(vco_n) v(xsspd.boost) v(hold_p) v(hold_n) i(vprobe) v(vctrl) v(gate)
 .endc
 .end
 """
 
 
-def edges(t, data, supply, start):
-    """Mean 10 to 90 % rise and fall of each clock line at its pin, after START."""
-    later = t > start
-    result = {}
-    for line in LINES:
-        trace = data[f"v({line})"][later]
-        result[line] = tuple(float(np.mean(waveform.transition_times(t[later], trace, 0.1 * supply, 0.9 * supply,
-                                                                      rising=rising)))
-                             for rising in (True, False))
-    return result
-
-
-def boost_falls(t, boost, instants, span):
-    """10 to 90 % fall of the boosted switch gate through each sampling instant, from its level SPAN before."""
-    falls = []
-    for instant in instants:
-        high = float(np.interp(instant - span, t, boost))
-        near = (t > instant - span) & (t < instant + span)
-        falls.append(float(waveform.transition_times(t[near], boost[near], 0.1 * high, 0.9 * high, rising=False)[0]))
-    return np.array(falls)
-
-
-def run_point(folder, vctrl, index, point, entry, aim):
-    """One stepped run at one tank point and its code: phase error and charge each cycle, static error and Kpd."""
-    tag = f"v{vctrl:.2f}_{index}"
+def run_vctrl(folder, vctrl, points, picks):
+    """One stepped run over both tank ends, each at its code: static error, Kpd and lag for each end."""
+    tag = f"v{vctrl:.2f}"
     supply = spicerun.vdd()
-    log = spicerun.run(deck(folder, vctrl, point, entry["code"], aim), f"pair_{tag}", folder)
+    levels = [common + switch_threshold(folder, common) for _, common in points]
+    log = spicerun.run(deck(folder, vctrl, points, [entry["code"] for entry in picks], levels), f"pair_{tag}", folder)
     path = folder / f"pair_{tag}.txt"
     (folder / "pair.txt").rename(path)
     data = spicerun.read_wrdata(path)
     t = data["time"]
     tank_diff = data["v(vco_p)"] - data["v(vco_n)"]
-    start = FIRST_INSTANT - 2e-9
-    shape = settle.tank_shape(t, tank_diff, 0.5 * (data["v(vco_p)"] + data["v(vco_n)"]), start, t[-1])
-    threshold = shape["vcm"] + switch_threshold(folder, shape["vcm"])
-    instants = waveform.sampling_instants(t, data["v(xsspd.boost)"], threshold, falling=True)
-    instants = instants[instants > start]
-    if instants.size != len(TARGETS):
-        raise SpiceError(f"{tag}: {instants.size} sampling instants after the warm-up, expected {len(TARGETS)}")
+    tank_cm = 0.5 * (data["v(vco_p)"] + data["v(vco_n)"])
     rising = waveform.crossings(t, tank_diff, 0.0, rising=True)
-    period = float(np.median(np.diff(rising[rising > start])))
-
-    errors = waveform.phase_errors(instants, rising)
-    charges = sampler.cycle_charges(t, data["i(vprobe)"], instants, CHARGE_LEAD, TREF, rising)
-    static, slope = sampler.static_error(errors, charges, period)
-    gain = sampler.kpd(slope, TREF, period)
-    lags = sampler.tracking_lag(t, tank_diff, data["v(hold_p)"] - data["v(hold_n)"], instants, LAG_SPAN, LAG_GUARD)
-    delays, widths = sampler.pulse_timing(t, data["v(gate)"], supply / 2, instants, TREF / 2)
-    commons = sampler.held_common_modes(t, data["v(hold_p)"], data["v(hold_n)"], instants, HOLD_CM_DELAY, HOLD_CM_SPAN)
-    falls = boost_falls(t, data["v(xsspd.boost)"], instants, 100e-12)
+    switch = step_time()
+    spans = [(FIRST_INSTANT - 2e-9, switch), (switch + STEP_SETTLE, t[-1])]
     cpu = spicelog.cpu_seconds(log)
+    print(f"# {tag}: {cpu:.1f} CPU s, {t.size} time points")
 
-    for error, charge, lag in zip(errors, charges, lags):
-        print(f"# {tag}: phase error {error * 1e12:7.2f} ps, charge {charge * 1e15:8.3f} fC, tracking lag {lag * 1e12:.2f} ps")
-    print(f"# {tag}: tank {point[0]:.3f} V at {point[1]:.3f} V asked, {shape['amplitude']:.3f} V peak differential at "
-          f"{shape['vcm']:.3f} V at the pins; pw code {entry['code']} (band {entry['band']}, amplitude code "
-          f"{entry['amp_code']}, vctrl code {entry['vctrl_code']}, Kvco {entry['kvco']}, target {entry['target']}, "
-          f"W {entry['width']}{', out of range' if entry['out_of_range'] else ''})")
-    print(f"# {tag}: switch gate threshold {threshold:.3f} V, boosted gate falls in {np.mean(falls) * 1e12:.1f} ps "
-          f"(10 to 90 %); gate pulse {np.mean(widths) * 1e9:.3f} ns from {np.mean(delays) * 1e9:.3f} ns after the "
-          f"instant; hold common mode {commons.min():.3f} to {commons.max():.3f} V; vctrl at the end "
-          f"{data['v(vctrl)'][-1]:.4f} V")
-    print(f"# {tag}: 10 to 90 % rise and fall at the pins, " + ", ".join(
-        f"{line} {rise * 1e12:.0f}/{fall * 1e12:.0f} ps" for line, (rise, fall) in edges(t, data, supply, start).items()))
-    print(f"# {tag}: static error {static * 1e12:+.2f} ps (signed), charge slope {slope * 1e3:.4f} fC/ps, "
-          f"Kpd {gain * 1e6:.3f} uA/rad, tracking lag {np.mean(lags) * 1e12:.2f} ps, {cpu:.1f} CPU s, "
-          f"{t.size} time points")
-    return {"static": static, "gain": gain, "lag": float(np.mean(lags)), "cpu": cpu}
+    results = []
+    for index, ((start, stop), point, entry) in enumerate(zip(spans, points, picks)):
+        shape = settle.tank_shape(t, tank_diff, tank_cm, start, stop)
+        threshold = shape["vcm"] + switch_threshold(folder, shape["vcm"])
+        instants = waveform.sampling_instants(t, data["v(xsspd.boost)"], threshold, falling=True)
+        instants = instants[(instants > start) & (instants < stop)]
+        if instants.size != len(TARGETS):
+            raise SpiceError(f"{tag}, tank end {index}: {instants.size} sampling instants, expected {len(TARGETS)}")
+        later = rising[rising > start]
+        period = float(np.median(np.diff(later[later < stop])))
+
+        errors = waveform.phase_errors(instants, rising)
+        charges = sampler.cycle_charges(t, data["i(vprobe)"], instants, CHARGE_LEAD, TREF, rising)
+        static, slope = sampler.static_error(errors, charges, period)
+        gain = sampler.kpd(slope, TREF, period)
+        lags = sampler.tracking_lag(t, tank_diff, data["v(hold_p)"] - data["v(hold_n)"], instants, LAG_SPAN, LAG_GUARD)
+        delays, widths = sampler.pulse_timing(t, data["v(gate)"], supply / 2, instants, TREF / 2)
+        commons = sampler.held_common_modes(t, data["v(hold_p)"], data["v(hold_n)"], instants, HOLD_CM_DELAY,
+                                            HOLD_CM_SPAN)
+
+        name = f"{tag}_{index}"
+        for error, charge, lag in zip(errors, charges, lags):
+            print(f"# {name}: phase error {error * 1e12:7.2f} ps, charge {charge * 1e15:8.3f} fC, "
+                  f"tracking lag {lag * 1e12:.2f} ps")
+        print(f"# {name}: tank {point[0]:.3f} V at {point[1]:.3f} V asked, {shape['amplitude']:.3f} V peak "
+              f"differential at {shape['vcm']:.3f} V at the pins; pw code {entry['code']} (band {entry['band']}, "
+              f"amplitude code {entry['amp_code']}, vctrl code {entry['vctrl_code']}, Kvco {entry['kvco']}, "
+              f"target {entry['target']}, W {entry['width']}{', out of range' if entry['out_of_range'] else ''})")
+        print(f"# {name}: switch gate threshold {threshold:.3f} V; gate pulse {np.mean(widths) * 1e9:.3f} ns from "
+              f"{np.mean(delays) * 1e9:.3f} ns after the instant; hold common mode {commons.min():.3f} to "
+              f"{commons.max():.3f} V")
+        print(f"# {name}: static error {static * 1e12:+.2f} ps (signed), charge slope {slope * 1e3:.4f} fC/ps, "
+              f"Kpd {gain * 1e6:.3f} uA/rad, tracking lag {np.mean(lags) * 1e12:.2f} ps")
+        results.append({"static": static, "gain": gain, "lag": float(np.mean(lags))})
+    print(f"# {tag}: vctrl at the end {data['v(vctrl)'][-1]:.4f} V")
+    return results, cpu
 
 
 def main():
@@ -354,15 +352,15 @@ def main():
           + " V; peak detector " + " and ".join(f"{level:.3f} V" for level in levels))
 
     # the low end of the range with the longest code it can get, the high end with the shortest
-    results = {}
+    results, cpu_runs = {}, 0.0
     for vctrl in VCTRLS:
         try:
             picks = trim.reach(widths, taps, levels, vctrl)
         except ValueError as error:
             raise SpiceError(f"trim at vctrl {vctrl} V: {error}") from None
-        results[vctrl] = [run_point(folder, vctrl, index, point, entry, point[1] + switch_threshold(folder, point[1]))
-                          for index, (point, entry) in enumerate(zip(points, picks))]
-    cpu = cpu_ring + cpu_peak + sum(part["cpu"] for parts in results.values() for part in parts)
+        results[vctrl], cpu_run = run_vctrl(folder, vctrl, points, picks)
+        cpu_runs += cpu_run
+    cpu = cpu_ring + cpu_peak + cpu_runs
 
     for parts in results.values():
         for part in parts:

@@ -47,3 +47,18 @@ def reach(widths, taps, peak_levels, vctrl, table=None):
     low = [pick(widths, taps, float(levels.min()), vctrl, band, table) for band in range(model.BANDS)]
     high = [pick(widths, taps, float(levels.max()), vctrl, band, table) for band in range(model.BANDS)]
     return max(low, key=lambda entry: entry["code"]), min(high, key=lambda entry: entry["code"])
+
+
+def settled_levels(t, v, ends, window, tolerance):
+    """Mean of V over the last WINDOW before each of ENDS, which must differ by at most TOLERANCE
+    from the mean over the window before it."""
+    if not (window > 0 and tolerance > 0):
+        raise ValueError("the window and the tolerance must be positive")
+    levels = []
+    for end in ends:
+        last = tuning.window_mean(t, v, end - window, end)
+        before = tuning.window_mean(t, v, end - 2 * window, end - window)
+        if not abs(last - before) <= tolerance:
+            raise ValueError(f"still moving {(last - before) * 1e3:.1f} mV before {end * 1e9:.1f} ns")
+        levels.append(last)
+    return levels

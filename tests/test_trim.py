@@ -70,3 +70,17 @@ def test_reach_fails_on_garbled_input():
         trim.reach(WIDTHS, TAPS[::-1], [0.45, 0.75], 0.86, TABLE)
     with pytest.raises(ValueError):
         trim.reach(WIDTHS[:8], TAPS, [0.45, 0.75], 0.86, TABLE)
+
+
+def test_settled_levels_read_each_segment_and_refuse_a_ramp():
+    t = np.linspace(0, 80e-9, 8001)
+    v = np.where(t < 40e-9, 0.62, 0.84) + 0.01 * np.sin(2 * np.pi * 3.2e9 * t)
+    levels = trim.settled_levels(t, v, [40e-9, 80e-9], 5e-9, 2e-3)
+    assert levels == pytest.approx([0.62, 0.84], abs=1e-3)
+    ramp = 0.5 + 1e6 * t
+    with pytest.raises(ValueError):
+        trim.settled_levels(t, ramp, [40e-9], 5e-9, 2e-3)
+    with pytest.raises(ValueError):
+        trim.settled_levels(t, np.full(t.size, np.nan), [40e-9], 5e-9, 2e-3)
+    with pytest.raises(ValueError):
+        trim.settled_levels(t, v, [90e-9], 5e-9, 2e-3)
