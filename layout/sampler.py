@@ -32,8 +32,13 @@ RING = 0.41              # tap width of a guard ring
 RING_GAP = 0.45          # device li or diffusion to the ring's inner edge
 GROUP_GAP = 3.0          # between guard rings, above the 2.0 um thick-oxide well spacing
 DEVICE_GAP = 0.6
-# differential nets whose tracks are drawn to the same length, side by side
-PAIRS = (("hold_p", "hold_n"), ("vco_p", "vco_n"), ("dummy_p", "dummy_n"))
+# differential nets whose tracks are drawn to the same length, with their risers side by side
+PAIRS = (("hold_p", "hold_n"), ("vco_p", "vco_n"), ("dummy_p", "dummy_n"), ("src_p", "src_n"), ("f_p", "f_n"))
+# nets whose tracks lie between ground shields; out couples to steer and steer_b, which swing in
+# opposite directions at each steering edge, so any difference between the two lands on vctrl as charge
+SHIELDED = PAIRS + (("out",),)
+SHIELD = "vss"
+SHIELD_LANE = "vss shield"
 
 
 def snap(value):
@@ -358,20 +363,30 @@ class Layout:
         risers, used = {}, []
         multi = [net for net in spread if len(spread[net]) > 1]
         spread = {net: {k for k, _ in places} for net, places in spread.items()}
+        partner = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
         for net in sorted(multi, key=lambda n: (-len(spread[n]), n)):
-            xs = sorted(p.x for ch in channels for p, _ in ch if p.net == net)
-            y0, y1 = floors[min(spread[net])], ceilings[max(spread[net])]
+            if net in risers:
+                continue
+            twin = partner.get(net) if partner.get(net) in multi else None
+            names = [net] if twin is None else sorted((net, twin))
+            xs = sorted(p.x for ch in channels for p, _ in ch if p.net in names)
+            places = spread[net] | (spread[twin] if twin else set())
+            y0, y1 = floors[min(places)], ceilings[max(places)]
             middle = xs[len(xs) // 2]
             for step in range(400):
                 x = snap(middle + (step + 1) // 2 * RISER_PITCH * (1 if step % 2 else -1))
-                clear = all(abs(x - ux) >= RISER_PITCH or y1 < uy0 or y0 > uy1 for ux, uy0, uy1 in used)
-                clear = clear and all(not (bx0 - 0.3 < x < bx1 + 0.3) or y1 < by for bx0, bx1, by in self.blocked)
+                spots = [snap(x + k * RISER_PITCH) for k in range(len(names))]
+                clear = all(abs(spot - ux) >= RISER_PITCH or y1 < uy0 or y0 > uy1
+                            for spot in spots for ux, uy0, uy1 in used)
+                clear = clear and all(not (bx0 - 0.3 < spot < bx1 + 0.3) or y1 < by
+                                      for spot in spots for bx0, bx1, by in self.blocked)
                 if clear and x > 0:
                     break
             else:
                 raise SystemExit(f"{self.cell.name}: no room for the riser of {net}")
-            risers[net] = x
-            used.append((x, y0, y1))
+            for name, spot in zip(names, spots):
+                risers[name] = spot
+                used.append((spot, y0, y1))
 
         needed = []
         plan = []
@@ -391,10 +406,29 @@ class Layout:
                     if (a, group) in spans and (b, group) in spans:
                         both = spans[(a, group)] + spans[(b, group)]
                         spans[(a, group)] = spans[(b, group)] = (min(both), max(both))
+            # each set of SHIELDED nets gets lanes of its own with a shield on each side of every
+            # track, so that both sides of a pair see the same neighbours; the shields reach the
+            # ground riser
             tracks = {"low": [], "high": []}
+            for group in ("low", "high"):
+                for nets in SHIELDED:
+                    if any((net, group) not in spans for net in nets):
+                        continue
+                    if SHIELD not in risers:
+                        raise SystemExit(f"{self.cell.name}: {', '.join(nets)} has no {SHIELD} riser for its shields")
+                    ends = [spans.pop((net, group)) for net in nets]
+                    lo, hi = min(end[0] for end in ends), max(end[1] for end in ends)
+                    shield = (min(lo, risers[SHIELD]) - 0.5, max(hi, risers[SHIELD]) + 0.5, SHIELD_LANE)
+                    if not tracks[group]:
+                        tracks[group].append([shield])
+                    for net, (start, stop) in zip(nets, ends):
+                        tracks[group] += [[(start, stop, net)], [shield]]
+            shared = {group: len(lanes) for group, lanes in tracks.items()}
             for (net, group), (lo, hi) in sorted(spans.items(), key=lambda s: s[1][0]):
                 lane = tracks[group]
                 for index, ends in enumerate(lane):
+                    if index < shared[group]:
+                        continue
                     if all(lo > e[1] + 0.8 or hi < e[0] - 0.8 for e in ends):
                         ends.append((lo, hi, net))
                         break
@@ -416,7 +450,10 @@ class Layout:
                 group = "low" if index < len(tracks["low"]) else "high"
                 for lo, hi, net in lane:
                     rect(cell, M3, lo - 0.2, yy - TRACK / 2, hi + 0.2, yy + TRACK / 2)
-                    track_y[(k, net, group)] = yy
+                    if net == SHIELD_LANE:
+                        track_y[(k, SHIELD, f"{group} shield {index}")] = yy
+                    else:
+                        track_y[(k, net, group)] = yy
         for k, channel in enumerate(channels):
             for pin, group in channel:
                 yy = track_y[(k, pin.net, group)]
