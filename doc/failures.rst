@@ -763,3 +763,35 @@ Step model off the drawn pump at ff
    over about −60 to +60 ps, and the model uses the measured charge against error, piecewise linear and flat past
    its ends. The clean-clone CI at e4dbc3f then reads 16.57 % at tt,
    12.40 % at ss and 2.25 % at ff.
+
+Pair bench on the edges of an older schematic run
+   The pair bench drove sspd and ss_pump from sources whose edges, tank amplitude, common mode, wells and pw
+   codes were typed in from a schematic run at an older commit, so its figures belonged to clocks that the
+   booster and the steering gates had since changed. ref_buffer and pulse_gen now drive the pair from their
+   schematics, with phase_comp and the filter as loads. The pw codes come from the register block's arithmetic
+   (diasp/trim.py on the ring widths and ladder taps of pulse_gen's ring run, and on the peak detector's level
+   for the tank). The tank is a stimulus at both ends of the oscillator's range in the crossing record, 0.90 V
+   peak differential at 0.70 V and 1.20 V at 0.90 V, the low end at the longest code that the trim reaches
+   there over every band and the high end at the shortest. The first runs on the drawn pair were worst at the
+   high end: 9.20 ps at tt (vctrl 0.85 V, pw code 7) and 11.89 ps at ff (vctrl 1.25 V, pw code 10), pair bench at
+   20a2f95 through ``signoff sim signoff/sampler.toml pair``, extraction. With both ends in one run a vctrl
+   (a9fb914) ff reads 12.14 ps (see the next entry).
+
+Static error of the drawn pump at ff
+   At a9fb914 the pair bench read −4.50 to −5.11 ps at the low end of the tank range and −10.76 to −12.14 ps at
+   the high end at ff, extraction (``signoff sim signoff/sampler.toml pair --corner ff``). The same deck at
+   vctrl 1.25 V, pw codes 15 and 10, run by hand gave −0.08 and +1.02 ps on the schematic. With every extracted
+   capacitor made equal across the _p and _n nets (held sides, dummy holds, tank, the pump's sources and folding
+   nodes) it gave −6.56 and −13.32 ps, so the differential wiring was not the cause. The extracted sspd with the
+   schematic pump gave +3.39 and +1.92 ps, the schematic sspd with the extracted pump −5.21 and −8.18 ps.
+   Taking the extracted pump's capacitors on out, pd, c_4 and c_5 away gave +1.28 and +2.54 ps, and those on the
+   steering lines +2.11 and +3.17 ps. The pump's output node out coupled 3.60 fF to steer_b and 1.84 fF to
+   steer, which swing in opposite directions at every steering edge, so about 3 fC reached vctrl each cycle
+   against a charge slope of 0.24 fC/ps at the high end. The output track and every differential pair now run
+   between ground shields, each pair at one length with its risers side by side: out couples 1.98 fF to
+   steer_b and 1.63 fF to steer. The pair bench at dfa2f4e then reads 4.71 ps worst at ff (−0.18 to −0.33 ps at
+   the low end, −4.30 to −4.71 ps at the high end) and 3.74 ps worst at tt. The shields cost about 1.0 fF more
+   on each held side in sspd and 1.3 to 1.6 fF in the pump, so the lag at ff went from 1.62 to 1.68 ps and from
+   2.64 to 2.72 ps. The pump's source nodes carry 46.4 and 47.3 fF against 30.8 and 33.0 fF before, because
+   both source tracks now run to the degeneration resistor's far end and between shields, and Kpd at ff rose by
+   5 to 10 %, which matters to the pump's degeneration (pending pump-degeneration).
