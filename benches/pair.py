@@ -78,7 +78,6 @@ PEAK_SETTLED_V = 2e-3
 PEAK_RAMP = 1e-9
 
 
-
 def pwl_steps(values, switches, ramp):
     """PWL from values[0], stepping to each next value over RAMP at each switch time."""
     points = [(0.0, values[0])]
