@@ -796,11 +796,11 @@ Static error of the drawn pump at ff
    both source tracks now run to the degeneration resistor's far end and between shields, and Kpd at ff rose by
    5 to 10 %, which matters to the pump's degeneration (pending pump-degeneration).
 
-   At ss the same change moved the pair bench from −6.47 to +3.14 ps (earlier drawing, same bench) to +3.80 to
-   +6.89 ps, because the steering coupling had been cancelling part of the tracking lag, which the static error
-   contains: the lag there is 4.19 ps at the low end and 5.80 ps at the high end. By hand at ss, vctrl 1.25 V and
-   pw codes 11 and 4, the schematic pair gives +1.28 and +3.39 ps, the extracted sspd with the schematic pump
-   +7.24 and +7.15 ps, and the schematic sspd with the extracted pump +4.38 and +5.02 ps, unchanged (+4.28 and
-   +5.70 ps) with the pump's output capacitors taken away. With the 1.74 ps σ of the mismatch samples at tt,
-   a nominal of 6.89 ps does not leave 3σ under 10 ps at ss; that margin now rests on the sampler's lag (pending
-   sampler-lag).
+   At ss the same change moved the pair bench from −6.47 to +3.14 ps (the drawing before the change, same bench)
+   to +3.80 to +6.89 ps, because the steering coupling had been cancelling part of the tracking lag, which the
+   static error contains: the lag there is 4.19 ps at the low end and 5.80 ps at the high end. By hand at ss and
+   vctrl 1.25 V, the schematic pair gives +1.28 and +3.39 ps (pw codes 11 and 3), and at codes 11 and 4 the
+   extracted sspd with the schematic pump +7.24 and +7.15 ps, and the schematic sspd with the extracted pump +4.38
+   and +5.02 ps, unchanged (+4.28 and +5.70 ps) with the pump's output capacitors taken away. With the 1.74 ps σ
+   of the mismatch samples at tt, a nominal of 6.89 ps does not leave 3σ under 10 ps at ss; that margin now rests
+   on the sampler's lag (pending sampler-lag).
