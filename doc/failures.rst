@@ -779,22 +779,24 @@ Pair bench on the edges of an older schematic run
 
 Static error of the drawn pump at ff
    At a9fb914 the pair bench read −4.50 to −5.11 ps at the low end of the tank range and −10.76 to −12.14 ps at
-   the high end at ff, extraction (``signoff sim signoff/sampler.toml pair --corner ff``). The same deck at
-   vctrl 1.25 V, pw codes 15 and 10, run by hand gave −0.08 and +1.02 ps on the schematic. With every extracted
+   the high end at ff, extraction (``signoff sim signoff/sampler.toml pair --corner ff``). The same deck at vctrl
+   1.25 V, pw codes 15 and 10, run by hand gave −0.08 and +1.02 ps on the schematic. With every extracted
    capacitor made equal across the _p and _n nets (held sides, dummy holds, tank, the pump's sources and folding
    nodes) it gave −6.56 and −13.32 ps, so the differential wiring was not the cause. The extracted sspd with the
-   schematic pump gave +3.39 and +1.92 ps, the schematic sspd with the extracted pump −5.21 and −8.18 ps.
-   Taking the extracted pump's capacitors on out, pd, c_4 and c_5 away gave +1.28 and +2.54 ps, and those on the
-   steering lines +2.11 and +3.17 ps. The pump's output node out coupled 3.60 fF to steer_b and 1.84 fF to
-   steer, which swing in opposite directions at every steering edge, so about 3 fC reached vctrl each cycle
-   against a charge slope of 0.24 fC/ps at the high end. The output track and every differential pair now run
-   between ground shields, each pair at one length with its risers side by side: out couples 1.98 fF to
-   steer_b and 1.63 fF to steer. The pair bench at dfa2f4e then reads 4.71 ps worst at ff (−0.18 to −0.33 ps at
-   the low end, −4.30 to −4.71 ps at the high end) and 3.74 ps worst at tt. The shields cost about 1.0 fF more
-   on each held side in sspd and 1.3 to 1.6 fF in the pump, so the lag at ff went from 1.62 to 1.68 ps and from
-   2.64 to 2.72 ps. The pump's source nodes carry 46.4 and 47.3 fF against 30.8 and 33.0 fF before, because
-   both source tracks now run to the degeneration resistor's far end and between shields, and Kpd at ff rose by
-   5 to 10 %, which matters to the pump's degeneration (pending pump-degeneration).
+   schematic pump gave +3.39 and +1.92 ps, the schematic sspd with the extracted pump −5.21 and −8.18 ps. Taking
+   the extracted pump's capacitors on out, pd, c_4 and c_5 away gave +1.28 and +2.54 ps, and those on the steering
+   lines +2.11 and +3.17 ps. The pump's output node out coupled 3.60 fF to steer_b and 1.84 fF to steer, which
+   swing in opposite directions at every steering edge, so about 3 fC reached vctrl each cycle against a charge
+   slope of 0.24 fC/ps at the high end. The output track and every differential pair now run between ground
+   shields, each pair at one length with its risers side by side: out couples 1.98 fF to steer_b and 1.63 fF to
+   steer. The pair bench at dfa2f4e then reads 4.71 ps worst at ff (−0.18 to −0.33 ps at the low end, −4.30 to
+   −4.71 ps at the high end) and 3.74 ps worst at tt. The sampler bench at ff (``signoff sim signoff/diasp.toml
+   sampler --corner ff --samples 0``, pw code 12, the drawings before and after on the tree of dfa2f4e) goes from
+   −5.95, −5.40 and −6.82 ps to −1.13, −1.77 and −2.88 ps at vctrl 0.45, 0.85 and 1.25 V. The shields cost about
+   1.0 fF more on each held side in sspd and 1.3 to 1.6 fF in the pump, so the lag at ff went from 1.62 to 1.68 ps
+   and from 2.64 to 2.72 ps. The pump's source nodes carry 46.4 and 47.3 fF against 30.8 and 33.0 fF before,
+   because both source tracks now run to the degeneration resistor's far end and between shields, and Kpd at ff
+   rose by 5 to 10 %, which matters to the pump's degeneration (pending pump-degeneration).
 
    At ss the same change moved the pair bench from −6.47 to +3.14 ps (the drawing before the change, same bench)
    to +3.80 to +6.89 ps, because the steering coupling had been cancelling part of the tracking lag, which the
