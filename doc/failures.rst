@@ -803,6 +803,8 @@ Static error of the drawn pump at ff
    static error contains: the lag there is 4.19 ps at the low end and 5.80 ps at the high end. By hand at ss and
    vctrl 1.25 V, the schematic pair gives +1.28 and +3.39 ps (pw codes 11 and 3), and at codes 11 and 4 the
    extracted sspd with the schematic pump +7.24 and +7.15 ps, and the schematic sspd with the extracted pump +4.38
-   and +5.02 ps, unchanged (+4.28 and +5.70 ps) with the pump's output capacitors taken away. With the 1.74 ps σ
-   of the mismatch samples at tt, a nominal of 6.89 ps does not leave 3σ under 10 ps at ss; that margin now rests
-   on the sampler's lag (pending sampler-lag).
+   and +5.02 ps, unchanged (+4.28 and +5.70 ps) with the pump's output capacitors taken away. The sampler bench at
+   ss (the same command at ss, same tree) goes from +5.28, +4.76 and +4.67 ps to +8.48, +7.81 and +7.20 ps, so its
+   worst over the corners rises from 6.82 ps (ff) to 8.48 ps (ss), while the pair bench's falls from 12.14 ps (ff)
+   to 6.89 ps (ss). With the 1.74 ps σ of the mismatch samples at tt, neither leaves 3σ under 10 ps at ss; that
+   margin rests on the sampler's lag (pending sampler-lag), which the drawn wiring's coupling had partly hidden.
