@@ -808,3 +808,5 @@ Static error of the drawn pump at ff
    worst over the corners rises from 6.82 ps (ff) to 8.48 ps (ss), while the pair bench's falls from 12.14 ps (ff)
    to 6.89 ps (ss). With the 1.74 ps σ of the mismatch samples at tt, neither leaves 3σ under 10 ps at ss; that
    margin rests on the sampler's lag (pending sampler-lag), which the drawn wiring's coupling had partly hidden.
+   At tt the sampler bench reads +3.52, +2.98 and +2.54 ps after the change, against magnitudes of 0.30, 0.93 and
+   0.53 ps in the clean-clone CI at e4dbc3f; the 30 mismatch samples at tt were not rerun.
