@@ -2,6 +2,8 @@
 import sys
 from pathlib import Path
 
+import re
+
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -12,8 +14,10 @@ import preset as pr  # noqa: E402
 import spicerun as sr  # noqa: E402
 from diasp import coldfit  # noqa: E402
 from diasp import coldstart  # noqa: E402
+from diasp import model as md  # noqa: E402
 from diasp import settle as st  # noqa: E402
 from diasp import spicelog  # noqa: E402
+from diasp import tankstart  # noqa: E402
 from diasp import waveform as wf  # noqa: E402
 
 N = 32
@@ -64,6 +68,82 @@ def column(data, name):
     return data[found[0]]
 
 
+# oscillator runs
+
+# The kick starts the tank near its amplitude within a few ns, but the tail bias, the tank common
+# mode and the peak detector settle for about 30 ns more (tt, bands 7 and 9), so the first window
+# opens at 35 ns. Off lock the sampler's beat moves the readings by about 0.3 MHz and 4 mV, so a
+# run fails only when its first window drifts by more than these limits.
+STARTUP = 35e-9
+KICK_AMPLITUDE = 1.0
+DRIFT_HZ = 1e6
+DRIFT_LEVEL = 10e-3
+
+
+def staircase(levels):
+    """vctrl levels after the start: (pwl text, windows, steps, stop), with the preset bench's timing."""
+    points, windows, steps = [(0.0, levels[0])], [], []
+    t = STARTUP
+    windows.append((t, t + pr.WINDOW))
+    t += pr.WINDOW
+    for previous, level in zip(levels[:-1], levels[1:]):
+        points += [(t, previous), (t + pr.STEP_RAMP, level)]
+        steps.append((t, t + pr.STEP_RAMP + pr.STEP_SETTLE + pr.WINDOW, level - previous))
+        t += pr.STEP_RAMP + pr.STEP_SETTLE
+        windows.append((t, t + pr.WINDOW))
+        t += pr.WINDOW
+    points.append((t + 0.1e-9, levels[-1]))
+    return " ".join(f"{time:.6g} {value:.6f}" for time, value in points), windows, steps, t + 0.1e-9
+
+
+def _replace_line(text, pattern, line):
+    found = re.findall(pattern, text, flags=re.M)
+    if len(found) != 1:
+        raise sr.SpiceError(f"the preset deck has {len(found)} lines matching {pattern!r}, one expected")
+    return re.sub(pattern, lambda _: line, text, flags=re.M)
+
+
+def oscillator_deck(folder, name, band, levels, fref):
+    """The preset bench's oscillator deck, kicked near its amplitude and measured from STARTUP."""
+    text, _, _ = pr.deck(folder, name, band, levels, fref)
+    pwl, windows, steps, stop = staircase(levels)
+    charge = tankstart.kick_charge(pr.coil_inductance(folder), N * fref, KICK_AMPLITUDE)
+    text = _replace_line(text, r"^Vvctrl vctrl 0 PWL\(.*\)$", f"Vvctrl vctrl 0 PWL({pwl})")
+    text = _replace_line(text, r"^Ikick .*$", sr.tank_kick("vco_p", "vco_n", charge).strip())
+    tran = re.search(r"^tran (\S+) \S+ 0 (\S+)$", text, flags=re.M)
+    if tran is None:
+        raise sr.SpiceError("the preset deck has no tran line with a maximum step")
+    text = _replace_line(text, r"^tran .*$", f"tran {tran.group(1)} {stop:.6g} 0 {tran.group(2)}")
+    written = re.search(r"^wrdata .*$", text, flags=re.M)
+    if written is None or " v(amp)" not in written.group(0):
+        raise sr.SpiceError("the preset deck no longer writes v(amp)")
+    return text, windows, steps
+
+
+def oscillator_run(folder, name, band, levels, fref):
+    """Frequency, capacitance step, tank shape and peak detector level at each level of vctrl."""
+    text, windows, steps = oscillator_deck(folder, name, band, levels, fref)
+    cost = st.run_cost(sr.run(text, name, folder))
+    data = sr.read_wrdata(folder / f"{name}.dat")
+    t = data["time"]
+    drift, moved = md.start_drift(t, data["vdiff"], data["v(amp)"], *windows[0], 1 / fref)
+    if abs(drift) > DRIFT_HZ or abs(moved) > DRIFT_LEVEL:
+        raise sr.SpiceError(f"{name}: the oscillator is still settling in its first window (frequency "
+                            f"{drift / 1e6:+.2f} MHz, peak detector {moved * 1e3:+.1f} mV across it)")
+    freqs = [wf.mean_frequency(t, data["vdiff"], start, stop) for start, stop in windows]
+    caps = [st.step_capacitance(t, data["i(Vvctrl)"], data["vdiff"], start, stop, dv) for start, stop, dv in steps]
+    shapes = [st.tank_shape(t, data["vdiff"], data["vcm"], start, stop) for start, stop in windows]
+    amps = [float(np.mean(data["v(amp)"][(t >= start) & (t <= stop)])) for start, stop in windows]
+    latency = st.divider_latency(t, data["vdiff"], data["v(div)"], sr.vdd(), *windows[-1])
+    log(f"{name}: band {band}: " + ", ".join(f"{v:.4f} V {f / 1e9:.5f} GHz" for v, f in zip(levels, freqs))
+        + f"; first window drifts {drift / 1e6:+.2f} MHz and {moved * 1e3:+.1f} mV; {cost['cpu_s']:.1f} CPU s, "
+        f"{cost['steps']} steps")
+    return {"band": band, "levels": list(levels), "freqs": freqs, "caps": caps, "v_amp": float(np.mean(amps)),
+            "amplitude": float(np.mean([s["amplitude"] for s in shapes])),
+            "vcm": float(np.mean([s["vcm"] for s in shapes])), "vcms": [s["vcm"] for s in shapes],
+            "div_latency": latency, "cpu_s": cost["cpu_s"]}
+
+
 # bank and control window
 
 def far_band(band):
@@ -71,17 +151,11 @@ def far_band(band):
     return 15 if band < 8 else 0
 
 
-def window_run(folder, fits):
-    """The far band at both ends of the control window and the preset point."""
-    band = far_band(fits["band"])
-    name = "far_band"
-    text, windows, _ = pr.deck(folder, name, band, list(WINDOW_LEVELS), fits["fref"])
-    cost = st.run_cost(sr.run(text, name, folder))
-    data = sr.read_wrdata(folder / f"{name}.dat")
-    t = data["time"]
-    freqs = [wf.mean_frequency(t, data["vdiff"], start, stop) for start, stop in windows]
-    shape = st.tank_shape(t, data["vdiff"], data["vcm"], *windows[1])
-    return {"band": band, "freqs": freqs, "vcm": shape["vcm"], "cpu_s": cost["cpu_s"]}
+def window_run(folder, band, fref):
+    """A far band at both ends of the control window and the preset point, with the common mode at the
+    preset point."""
+    run = oscillator_run(folder, "far_band", band, list(WINDOW_LEVELS), fref)
+    return {**run, "vcm": run["vcms"][1]}
 
 
 # preset
@@ -283,16 +357,18 @@ def headroom_fit(folder, vcm):
 def extra_fits(folder, fits):
     """band_f0, band_kvco, vctrl_range, preset, fll, phase_window and pump_headroom at the corner.
 
-    FITS are the model bench's: fref, band, f0 (at the preset point), kvco (at lock), div_latency
-    and amplitude (tank peak differential). Returns those parameters and the CPU seconds spent."""
+    FITS are the model bench's: fref, band, f0 (at the preset point), kvco (at lock), div_latency,
+    amplitude (tank peak differential) and far, its run of a far band at WINDOW_LEVELS. Returns those
+    parameters and the CPU seconds spent."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     fref = fits["fref"]
     spent = {}
 
-    # bank from the model bench's band and one across the bank, Kvco by f^3 from the lock point
-    far = window_run(folder, fits)
-    spent["bank"] = far["cpu_s"]
+    # bank from the model bench's band and the far band it ran, Kvco by f^3 from the lock point
+    far = fits["far"]
+    if far["band"] != far_band(fits["band"]):
+        log(f"the far band run is at code {far['band']}, on the same side of the bank as code {fits['band']}")
     f_far = far["freqs"][1]
     band_f0 = coldfit.bank_frequencies(fits["band"], fits["f0"], far["band"], f_far)
     band_kvco = coldfit.band_gains(fits["kvco"], fits["band"], band_f0)

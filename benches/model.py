@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block fits at the corner, the gain trim, and the sampling loop's .ac form in ngspice."""
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -8,10 +9,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import coldstart_fits as cf  # noqa: E402
 import preset as pr  # noqa: E402
 import sampler as sb  # noqa: E402
 import spicerun as sr  # noqa: E402
 import varactor as vb  # noqa: E402
+from diasp import coldfit  # noqa: E402
 from diasp import loopcalc  # noqa: E402
 from diasp import model as md  # noqa: E402
 from diasp import sampler  # noqa: E402
@@ -27,10 +30,9 @@ N = 32
 VCTRL_PRESET = pr.VCTRL_START
 KVCO_SPAN = pr.KVCO_SPAN
 VCTRL_LOW, VCTRL_HIGH = pr.VCTRL_LOW, pr.VCTRL_HIGH
-OSCILLATOR_RUNS = 4
-# After the first pair, three levels 0.1 V apart cover the lock point, so Kvco and the capacitance
-# come from the two levels either side of it. A lock point more than LOCK_REACH past the levels
-# gets a run of its own.
+OSCILLATOR_RUNS = 5
+# Two levels 0.1 V apart about the expected lock point give Kvco and the capacitance. A lock point
+# more than LOCK_REACH past them gets a run of its own.
 LEVEL_SPAN = 0.1
 LOCK_REACH = 0.05
 
@@ -58,6 +60,13 @@ def log(text):
     sys.stdout.flush()
 
 
+def bench_cpu():
+    """User and system seconds of this bench and every ngspice run it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def reference_frequency():
     value = os.environ.get("SIGNOFF_FREF")
     if not value:
@@ -74,34 +83,11 @@ def bits(code):
 
 # oscillator leaves
 
-def oscillator_run(folder, name, band, levels, fref):
-    """The preset bench's deck, with the peak detector's output written too."""
-    text, windows, steps = pr.deck(folder, name, band, levels, fref)
-    written = "v(div) i(Vvctrl)"
-    if text.count(written) != 1:
-        raise sr.SpiceError("the preset deck no longer writes v(div) i(Vvctrl) once")
-    text = text.replace(written, written + " v(amp)")
-    cost = st.run_cost(sr.run(text, name, folder))
-    data = sr.read_wrdata(folder / f"{name}.dat")
-    t = data["time"]
-    freqs = [wf.mean_frequency(t, data["vdiff"], start, stop) for start, stop in windows]
-    caps = [st.step_capacitance(t, data["i(Vvctrl)"], data["vdiff"], start, stop, dv) for start, stop, dv in steps]
-    shapes = [st.tank_shape(t, data["vdiff"], data["vcm"], start, stop) for start, stop in windows]
-    amps = [float(np.mean(data["v(amp)"][(t >= start) & (t <= stop)])) for start, stop in windows]
-    start, stop = windows[-1]
-    latency = st.divider_latency(t, data["vdiff"], data["v(div)"], sr.vdd(), start, stop)
-    log(f"{name}: band {band}: " + ", ".join(f"{v:.4f} V {f / 1e9:.5f} GHz" for v, f in zip(levels, freqs))
-        + f"; {cost['cpu_s']:.1f} CPU s, {cost['steps']} steps")
-    return {"band": band, "levels": list(levels), "freqs": freqs, "caps": caps, "v_amp": float(np.mean(amps)),
-            "amplitude": float(np.mean([s["amplitude"] for s in shapes])),
-            "vcm": float(np.mean([s["vcm"] for s in shapes])), "div_latency": latency, "cpu_s": cost["cpu_s"]}
-
-
 def tuning_run(folder, name, band, levels, fref):
     """An oscillator run with the slope between each pair of neighbouring levels."""
     if levels[0] < VCTRL_LOW or levels[-1] > VCTRL_HIGH:
         raise sr.SpiceError(f"levels {levels[0]:.3f} to {levels[-1]:.3f} V leave the control window")
-    run = oscillator_run(folder, name, band, levels, fref)
+    run = cf.oscillator_run(folder, name, band, levels, fref)
     run["slopes"] = [st.kvco_from_points(v_low, f_low, v_high, f_high, pr.KVCO_SIGN) for v_low, v_high, f_low, f_high
                      in zip(levels[:-1], levels[1:], run["freqs"][:-1], run["freqs"][1:])]
     return run
@@ -114,66 +100,67 @@ def at_vctrl(run, vctrl):
     return run["freqs"][index] + run["slopes"][index] * (vctrl - run["levels"][index])
 
 
-def spread_levels(centre):
-    """Three levels LEVEL_SPAN apart around centre, moved inside the control window."""
-    centre = float(np.clip(centre, VCTRL_LOW + LEVEL_SPAN, VCTRL_HIGH - LEVEL_SPAN))
-    return [centre - LEVEL_SPAN, centre, centre + LEVEL_SPAN]
+def pair_levels(centre):
+    """Two levels LEVEL_SPAN apart about centre, moved inside the control window."""
+    centre = float(np.clip(centre, VCTRL_LOW + LEVEL_SPAN / 2, VCTRL_HIGH - LEVEL_SPAN / 2))
+    return [centre - LEVEL_SPAN / 2, centre + LEVEL_SPAN / 2]
 
 
 def oscillator_fit(folder, fref):
-    """Band, lock vctrl, Kvco, the oscillator's capacitance on vctrl and the amplitude, near lock."""
+    """Band, lock vctrl, Kvco, the oscillator's capacitance on vctrl and the amplitude, near lock, and
+    the far band's run for the cold start's bank and control window."""
     target = N * fref
-    first = tuning_run(folder, "oscillator0", pr.BAND_FIRST, [VCTRL_PRESET - KVCO_SPAN, VCTRL_PRESET + KVCO_SPAN],
-                       fref)
-    f_first = at_vctrl(first, VCTRL_PRESET)
-    runs = [first]
+    probe = cf.oscillator_run(folder, "probe", pr.BAND_FIRST, [VCTRL_PRESET], fref)
+    f_probe = probe["freqs"][0]
 
-    # band walk on the nominal bank step, then on the step measured between the bands run
-    band, run = first["band"], first
-    step = st.BAND_STEP_HZ
-    while not md.band_is_nearest(f_first, first["band"], at_vctrl(run, VCTRL_PRESET), band, target, step=step):
-        # with the target between two neighbouring bands, each can miss half of an uneven step; the nearer serves
-        beside = [r for r in runs[:-1] if abs(r["band"] - band) == 1
-                  and (at_vctrl(r, VCTRL_PRESET) - target) * (at_vctrl(run, VCTRL_PRESET) - target) < 0]
-        if beside:
-            run = min([run, beside[-1]], key=lambda r: abs(at_vctrl(r, VCTRL_PRESET) - target))
-            band = run["band"]
-            break
+    # The far band lies across the bank from the band the nominal step points to. With the probe's
+    # code and the far code, the bank's law and the far band's slope give the band and its lock point.
+    miss = f_probe - target
+    guess = pr.BAND_FIRST if abs(miss) <= st.BAND_STEP_HZ / 2 else pr.BAND_FIRST + st.band_step(miss)
+    far = tuning_run(folder, "far_band", cf.far_band(guess), list(cf.WINDOW_LEVELS), fref)
+    bank = coldfit.bank_frequencies(pr.BAND_FIRST, f_probe, far["band"], at_vctrl(far, VCTRL_PRESET))
+    band = int(np.argmin(np.abs(bank - target)))
+    slope = far["slopes"][int(np.argmin(np.abs(np.array(far["levels"][1:]) - VCTRL_PRESET)))]
+    kvco = slope * (bank[band] / bank[far["band"]]) ** 3
+    runs = [probe, far]
+
+    # lock band, with a run of its own where the lock point or the nearest band moves
+    while True:
         if len(runs) >= OSCILLATOR_RUNS:
             raise sr.SpiceError(f"no band within half a step of {target / 1e9:.4f} GHz after {len(runs)} runs")
-        if band != first["band"]:
-            step = (f_first - at_vctrl(run, VCTRL_PRESET)) / (band - first["band"])
-        f_preset = at_vctrl(run, VCTRL_PRESET)
-        moved = st.band_step((f_preset - target) * st.BAND_STEP_HZ / step)
-        band += moved
-        if not 0 <= band <= 15:
-            raise sr.SpiceError(f"the band walk leaves the bank at code {band}")
-        guess = VCTRL_PRESET + (target - f_preset + moved * step) / run["slopes"][0]
-        run = tuning_run(folder, f"oscillator{len(runs)}", band, spread_levels(guess), fref)
+        centre = VCTRL_PRESET + (target - bank[band]) / kvco
+        run = tuning_run(folder, f"oscillator{len(runs) - 1}", band, pair_levels(centre), fref)
         runs.append(run)
-
-    # lock point, with a run of its own when the levels do not reach it
-    try:
-        vctrl, index = md.lock_point(run["levels"], run["freqs"], target, LOCK_REACH)
-    except ValueError:
-        if len(runs) >= OSCILLATOR_RUNS:
-            raise
-        guess = run["levels"][0] + (target - run["freqs"][0]) / run["slopes"][0]
-        run = tuning_run(folder, f"oscillator{len(runs)}", band, spread_levels(guess), fref)
-        runs.append(run)
-        vctrl, index = md.lock_point(run["levels"], run["freqs"], target, LOCK_REACH)
+        f_band = at_vctrl(run, VCTRL_PRESET)
+        step = (bank[0] - bank[-1]) / (len(bank) - 1) if band == pr.BAND_FIRST else None
+        if not md.band_is_nearest(f_probe, pr.BAND_FIRST, f_band, band, target, step=step):
+            # a higher code is slower, so the neighbour on the target's side is nearer
+            band += 1 if f_band > target else -1
+            if not 0 <= band <= 15:
+                raise sr.SpiceError(f"the band walk leaves the bank at code {band}")
+            bank = coldfit.bank_frequencies(run["band"], f_band, far["band"], at_vctrl(far, VCTRL_PRESET))
+            kvco = run["slopes"][0] * (bank[band] / bank[run["band"]]) ** 3
+            continue
+        try:
+            vctrl, index = md.lock_point(run["levels"], run["freqs"], target, LOCK_REACH)
+        except ValueError:
+            bank[band] = f_band
+            kvco = run["slopes"][0]
+            continue
+        break
     if not VCTRL_LOW <= vctrl <= VCTRL_HIGH:
         raise sr.SpiceError(f"lock needs vctrl {vctrl:.3f} V, outside the control window")
 
-    fit = {"band": band, "vctrl": vctrl, "kvco": run["slopes"][index], "f0": at_vctrl(run, VCTRL_PRESET),
+    fit = {"band": band, "vctrl": vctrl, "kvco": run["slopes"][index], "f0": f_band,
            "c_oscillator": run["caps"][index], "amplitude": run["amplitude"], "vcm": run["vcm"],
-           "v_amp": run["v_amp"], "div_latency": run["div_latency"], "cpu_s": sum(r["cpu_s"] for r in runs)}
+           "v_amp": run["v_amp"], "div_latency": run["div_latency"], "far": far,
+           "cpu_s": sum(r["cpu_s"] for r in runs)}
     span = f"{run['levels'][index]:.3f} to {run['levels'][index + 1]:.3f} V"
     log(f"oscillator: band {band}, lock at vctrl {vctrl:.4f} V for {target / 1e9:.4f} GHz, Kvco "
         f"{fit['kvco'] / 1e6:.1f} MHz/V and {fit['c_oscillator'] * 1e12:.3f} pF on vctrl over {span}, "
         f"{fit['f0'] / 1e9:.4f} GHz at {VCTRL_PRESET} V, tank {fit['amplitude']:.3f} V peak differential at "
         f"{fit['vcm']:.3f} V, peak detector {fit['v_amp']:.3f} V, divider latency {fit['div_latency'] * 1e12:.0f} ps; "
-        f"{len(runs)} runs, {fit['cpu_s']:.1f} CPU s")
+        f"{len(runs)} runs (code {pr.BAND_FIRST} probe, far code {far['band']}), {fit['cpu_s']:.1f} CPU s")
     return fit
 
 
@@ -507,9 +494,10 @@ def main():
             "r": r, "c1": c1, "c2": c2, "c_vctrl": added, "kpd": gain["kpd"], "pw_code": code,
             "kpd_codes": gain["kpd"] * widths / widths[code], "ring_periods": periods,
             "div_latency": fit["div_latency"], "amplitude": fit["amplitude"], "v_amp": fit["v_amp"],
-            "amp_code": code_amp}
+            "amp_code": code_amp, "far": fit["far"]}
     cpu += other_rows(folder, fits)
-    sr.figure("cpu_s", cpu)
+    log(f"CPU {cpu:.1f} s in the fits and the cold start")
+    sr.figure("cpu_s", bench_cpu())
 
 
 if __name__ == "__main__":

@@ -262,3 +262,33 @@ def agree(name, value, expected, tolerance):
         raise ValueError(f"{name}: {value} against {expected}")
     if abs(value - expected) > tolerance:
         raise ValueError(f"{name}: the ngspice loop gives {value:.4g}, its closed form {expected:.4g}")
+
+
+def start_drift(t, vdiff, level, start, stop, period):
+    """How far the oscillator still moves across a window after its start.
+
+    Returns the mean frequency over the window's last PERIOD less that over its first PERIOD, and the
+    same difference of the mean of LEVEL (a slow node such as the peak detector's output). PERIOD is
+    the reference period, so the sampler's ripple at that period averages out of both. The spans run
+    from the first rising crossing in the window and up to the last, and the cycles at their other
+    ends are counted with their fractions between crossings."""
+    if not all(np.isfinite(value) for value in (start, stop, period)) or not 0 < period <= stop - start:
+        raise ValueError(f"window {start!r} to {stop!r} s cannot hold a period of {period!r} s")
+    t, level = waveform._trace(t, level)
+    if t[0] > start or t[-1] < stop:
+        raise ValueError(f"the record does not cover {start:.4g} to {stop:.4g} s")
+    edges = waveform.crossings(t, vdiff, 0.0, rising=True)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2 or edges[-1] - edges[0] < period:
+        raise ValueError(f"the tank does not swing over a period of {period:.4g} s within {start:.4g} "
+                         f"to {stop:.4g} s")
+    cycles = np.arange(edges.size)
+    accumulated = np.concatenate([[0.0], np.cumsum(0.5 * (level[1:] + level[:-1]) * np.diff(t))])
+
+    def means(begin):
+        end = begin + period
+        frequency = (np.interp(end, edges, cycles) - np.interp(begin, edges, cycles)) / period
+        return frequency, (np.interp(end, t, accumulated) - np.interp(begin, t, accumulated)) / period
+
+    first, last = means(edges[0]), means(edges[-1] - period)
+    return float(last[0] - first[0]), float(last[1] - first[1])

@@ -258,3 +258,58 @@ def test_agreement_check():
         md.agree("bandwidth", 0.95, 1.0, 0.03)
     with pytest.raises(ValueError):
         md.agree("peaking", float("nan"), 1.0, 0.1)
+
+
+# oscillator start
+
+REFERENCE = 10e-9
+
+
+def start_record(f_start, f_end, tau, level_start, level_end, stop=30e-9, ripple=0.0):
+    # a ripple at the reference period moves the frequency by 1 % and the level by RIPPLE
+    t = np.linspace(0, stop, 60001)
+    wobble = np.sin(2 * np.pi * t / REFERENCE)
+    frequency = (f_end + (f_start - f_end) * np.exp(-t / tau)) * (1 + 0.01 * (ripple > 0) * wobble)
+    phase = np.cumsum(frequency) * (t[1] - t[0])
+    level = level_end + (level_start - level_end) * np.exp(-t / tau) + ripple * wobble
+    return t, np.sin(2 * np.pi * phase), level
+
+
+def settling_mean(step, tau, begin, span):
+    return step * tau / span * np.exp(-begin / tau) * (1 - np.exp(-span / tau))
+
+
+def test_start_drift_of_a_settled_tank_is_nil_under_the_reference_ripple():
+    # 27 ns is no whole number of reference periods, so halves of the window would see the ripple
+    t, tank, level = start_record(3.2e9, 3.2e9, 5e-9, 0.78, 0.78, ripple=0.01)
+    drift, moved = md.start_drift(t, tank, level, 2e-9, 29e-9, REFERENCE)
+    assert abs(drift) < 0.05e6
+    assert abs(moved) < 1e-4
+
+
+@pytest.mark.parametrize("f_start, sign", [(3.1e9, 1), (3.3e9, -1)])
+def test_start_drift_follows_a_settling_frequency_and_level(f_start, sign):
+    # 100 MHz and 120 mV settling with a 5 ns time constant, read over the first and last 10 ns of 5 to 29 ns
+    t, tank, level = start_record(f_start, 3.2e9, 5e-9, 0.9, 0.78)
+    drift, moved = md.start_drift(t, tank, level, 5e-9, 29e-9, REFERENCE)
+    spread = settling_mean(1.0, 5e-9, 5e-9, REFERENCE) - settling_mean(1.0, 5e-9, 19e-9, REFERENCE)
+    assert sign * drift == pytest.approx(100e6 * spread, rel=0.05)
+    assert moved == pytest.approx(-0.12 * spread, rel=0.05)
+
+
+def test_start_drift_refuses_a_short_window_or_garbled_input():
+    t, tank, level = start_record(3.2e9, 3.2e9, 5e-9, 0.78, 0.78)
+    with pytest.raises(ValueError):
+        md.start_drift(t, tank, level, 5e-9, 12e-9, REFERENCE)
+    with pytest.raises(ValueError):
+        md.start_drift(t, tank, level, 20e-9, 10e-9, REFERENCE)
+    with pytest.raises(ValueError):
+        md.start_drift(t, tank, level, 25e-9, 40e-9, REFERENCE)
+    with pytest.raises(ValueError):
+        md.start_drift(t, tank, level[:-5], 5e-9, 30e-9, REFERENCE)
+    with pytest.raises(ValueError):
+        md.start_drift(t, 0 * tank, level, 5e-9, 30e-9, REFERENCE)
+    garbled = level.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        md.start_drift(t, tank, garbled, 5e-9, 30e-9, REFERENCE)
