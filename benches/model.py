@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import coldstart_fits as cf  # noqa: E402
+import phase_run  # noqa: E402
 import preset as pr  # noqa: E402
 import sampler as sb  # noqa: E402
 import spicerun as sr  # noqa: E402
@@ -272,12 +273,13 @@ def detector_gain(folder, fit, code, fref, targets=None):
 
 # loop .ac
 
-def vctrl_loads(node, tag, fit, gain, code_amp):
-    """Everything on vctrl beside the pump's gain and the oscillator, as the blocks sit in lock."""
+def vctrl_loads(node, tag, fit, gain, code_amp, kit_filter=True):
+    """Everything on vctrl beside the pump's gain and the oscillator, as the blocks sit in lock, with the
+    kit's loop filter unless the caller puts the model's in its place."""
     vdd = sr.vdd()
     thr = "".join(f"V{tag}thr{k} {tag}thr{k} 0 {vdd * bits(code_amp)[k]}\n" for k in range(4))
-    return f"""X{tag}filter {node} 0 loop_filter
-X{tag}bias vdd 0 en {tag}nbias {tag}pbias bias
+    kit = f"X{tag}filter {node} 0 loop_filter\n" if kit_filter else ""
+    return f"""{kit}X{tag}bias vdd 0 en {tag}nbias {tag}pbias bias
 V{tag}hp {tag}hold_p 0 {gain['hold_cm']:.4f}
 V{tag}hn {tag}hold_n 0 {gain['hold_cm']:.4f}
 X{tag}pump vdd 0 {tag}hold_p {tag}hold_n gate_off gateb_off ss_en {node} {tag}nbias {tag}pbias ss_pump
@@ -291,14 +293,34 @@ D{tag}well 0 {tag}well sky130_fd_pr__model__parasitic__diode_ps2nw area={vb.WELL
 """
 
 
-def ac_deck(folder, fit, gain, code_amp):
-    vdd = sr.vdd()
-    oscillator = f"kvco={fit['kvco']:.6e} vlock={fit['vctrl']:.6f} cvar={fit['c_oscillator']:.6e}"
+def filter_deck(folder, vctrl):
+    """The kit's loop filter alone, its admittance printed at FILTER_POINTS."""
     probes = "".join(f"ac lin 1 {f:g} {f:g}\nprint real(-i(Vyfilter)) imag(-i(Vyfilter))\n"
                      for f in FILTER_POINTS)
+    return f"""* {NAME} bench, the kit's loop filter alone
+{sr.includes(["loop_filter"], folder)}
+VYFILTER yfilter 0 dc {vctrl:.6f} ac 1
+XFILTERONLY yfilter 0 loop_filter
+
+.control
+option numdgt=12
+op
+{probes}{sr.stats_lines()}.endc
+.end
+"""
+
+
+def ac_deck(folder, fit, gain, code_amp, elements):
+    """The closed loop with the model's filter (the kit filter's R, C1 and C2, and the oscillator's
+    capacitance on vctrl) among the blocks' transistor loads, and the admittances that give the
+    capacitance beside the filter."""
+    vdd = sr.vdd()
+    r, c1, c2 = elements
+    oscillator = f"kvco={fit['kvco']:.6e} vlock={fit['vctrl']:.6f}"
     return f"""* {NAME} bench, sampling loop in the phase domain
 {sr.includes(["loop_filter", "bias", "ss_pump", "fll_pump", "vctrl_preset", "level_comp"], folder)}{vb.well_lines()}
 .include {LOOP_MODEL}
+.model loop_filter_fitted loop_filter_model r={r:.9g} c1={c1:.9g} c2={c2:.9g} cvctrl={fit['c_oscillator']:.9g}
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VSSEN ss_en 0 {vdd}
@@ -308,18 +330,20 @@ VON gateb_off 0 {vdd}
 * closed loop
 VPHI phi_ref 0 dc 0 ac 1
 XPD phi_ref phi_out vctrl sampling_detector kpd={gain['kpd']:.6e}
-XVCO vctrl phi_out phase_oscillator {oscillator}
-{vctrl_loads("vctrl", "l", fit, gain, code_amp)}
-* the same loads and the oscillator's capacitance, driven alone
+XVCO vctrl phi_out phase_oscillator {oscillator} cvar=0
+NFILTER vctrl loop_filter_fitted
+{vctrl_loads("vctrl", "l", fit, gain, code_amp, kit_filter=False)}
+* the kit filter with the same loads and the oscillator's capacitance, driven alone
 VYALL yall 0 dc {fit['vctrl']:.6f} ac 1
-XYVCO yall phi_spare phase_oscillator {oscillator}
+XYVCO yall phi_spare phase_oscillator {oscillator} cvar={fit['c_oscillator']:.6e}
 {vctrl_loads("yall", "y", fit, gain, code_amp)}
-* the filter alone
+* the kit filter alone
 VYFILTER yfilter 0 dc {fit['vctrl']:.6f} ac 1
 XFILTERONLY yfilter 0 loop_filter
 .nodeset v(vctrl)={fit['vctrl']:.6f}
 
 .control
+pre_osdi {phase_run.build_filter()}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -333,13 +357,15 @@ let all_im = imag(-i(Vyall))
 let filter_re = real(-i(Vyfilter))
 let filter_im = imag(-i(Vyfilter))
 wrdata loop_ac.dat h_re h_im all_re all_im filter_re filter_im
-{probes}{sr.stats_lines()}.endc
+{sr.stats_lines()}.endc
 .end
 """
 
 
 def loop_response(folder, fit, gain, code_amp):
-    text = sr.run(ac_deck(folder, fit, gain, code_amp), "loop_ac", folder)
+    elements = loopcalc.filter_from_admittance(FILTER_POINTS, filter_points(
+        sr.run(filter_deck(folder, fit["vctrl"]), "filter_ac", folder)))
+    text = sr.run(ac_deck(folder, fit, gain, code_amp, elements), "loop_ac", folder)
     data = sr.read_wrdata(folder / "loop_ac.dat")
     f = data["frequency"]
     if f.size != AC_POINTS * round(np.log10(AC_STOP / AC_START)) + 1:
@@ -347,9 +373,8 @@ def loop_response(folder, fit, gain, code_amp):
     vctrl = sr.printed(text, "v(vctrl)")
     if abs(vctrl - fit["vctrl"]) > 1e-3:
         raise sr.SpiceError(f"the loop's operating point has vctrl at {vctrl:.4f} V, not {fit['vctrl']:.4f} V")
-    filter_y = filter_points(text)
     return {"f": f, "h": data["h_re"] + 1j * data["h_im"], "y_all": data["all_re"] + 1j * data["all_im"],
-            "y_filter": data["filter_re"] + 1j * data["filter_im"], "filter_points": filter_y}
+            "y_filter": data["filter_re"] + 1j * data["filter_im"], "elements": elements}
 
 
 def filter_points(text):
@@ -380,38 +405,29 @@ def cold_start_params(fits):
 
 
 def other_rows(folder, fits):
-    """lock_time_us and jitter_ps come from the transient model and the noise budget, each in its own
-    module. They are called here when the module is there and has what it needs, and otherwise their
-    rows stay unprinted. Returns their CPU seconds."""
+    """lock_time_us from the phase-domain cold start, and jitter_ps at ss from the noise budget.
+    Returns their CPU seconds."""
     cpu = 0.0
 
-    # cold start: benches/phase_run.py
-    try:
-        import phase_run
-    except ModuleNotFoundError as error:
-        if error.name != "phase_run":
-            raise
-        log("benches/phase_run.py is not there, so lock_time_us is not printed")
-    else:
-        import coldstart_fits
-        params = cold_start_params(fits)
-        extra, extra_cpu = coldstart_fits.extra_fits(folder / "coldfit", fits)
-        params.update(extra)
-        cpu += extra_cpu
-        missing = [key for key in phase_run.REQUIRED if key not in params]
-        if missing:
-            raise sr.SpiceError(f"cold start parameters missing: {', '.join(missing)}")
+    # cold start
+    params = cold_start_params(fits)
+    extra, extra_cpu = cf.extra_fits(folder / "coldfit", fits)
+    params.update(extra)
+    cpu += extra_cpu
+    missing = [key for key in phase_run.REQUIRED if key not in params]
+    if missing:
+        raise sr.SpiceError(f"cold start parameters missing: {', '.join(missing)}")
 
-        # a part that never reads lock has no lock time: the row then fails for want of a value
-        try:
-            result = phase_run.cold_start(params, folder / "cold_start")
-        except phase_run.PhaseRunError as error:
-            log(f"cold start did not lock, so lock_time_us is not printed: {error}")
-            sr.figure("cold_start_locked", 0, "{:d}")
-        else:
-            sr.figure("lock_time_us", result["lock_time_us"])
-            sr.figure("cold_start_locked", 1, "{:d}")
-            cpu += result["cpu_s"]
+    # a part that never reads lock has no lock time: the row then fails for want of a value
+    try:
+        result = phase_run.cold_start(params, folder / "cold_start")
+    except phase_run.PhaseRunError as error:
+        log(f"cold start did not lock, so lock_time_us is not printed: {error}")
+        sr.figure("cold_start_locked", 0, "{:d}")
+    else:
+        sr.figure("lock_time_us", result["lock_time_us"])
+        sr.figure("cold_start_locked", 1, "{:d}")
+        cpu += result["cpu_s"]
 
     # jitter at the slow corner: benches/noise.py
     if sr.corner() != "ss":
@@ -459,7 +475,7 @@ def main():
     bandwidth, peaking = md.response_figures(response["f"], response["h"])
 
     # closed form of the same loop
-    r, c1, c2 = loopcalc.filter_from_admittance(FILTER_POINTS, response["filter_points"])
+    r, c1, c2 = response["elements"]
     added = md.added_capacitance(response["f"], response["y_all"], response["y_filter"], ADDED_AT)
     loop = dict(kpd=gain["kpd"], r=r, c1=c1, c2=c2 + added, kvco=fit["kvco"])
     expected_bandwidth = loopcalc.bandwidth_hz(**loop)

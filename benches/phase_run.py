@@ -14,6 +14,8 @@ from diasp import coldstart  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build" / "cosim" / "phase_top.so"
 TOP = ROOT / "tb" / "phase_top.sv"
+FILTER_SOURCE = ROOT / "model" / "loop_filter.va"
+FILTER_LIBRARY = ROOT / "build" / "osdi" / "loop_filter.osdi"
 
 PRESET_V = 0.85
 LADDER_UNITS = 25.7
@@ -73,6 +75,22 @@ def build_library(library=LIBRARY):
     return library
 
 
+def build_filter(library=FILTER_LIBRARY, source=FILTER_SOURCE):
+    """The model's loop filter compiled by OpenVAF, as make osdi does, rebuilt when its source is newer."""
+    library, source = Path(library), Path(source)
+    if library.exists() and library.stat().st_mtime > source.stat().st_mtime:
+        return library
+    library.parent.mkdir(parents=True, exist_ok=True)
+    # a name of its own, because two benches can build at once
+    built = library.with_name(f"{library.stem}.{os.getpid()}.osdi")
+    result = subprocess.run(["openvaf", str(source), "-o", str(built)], capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    if result.returncode != 0 or not built.exists():
+        raise PhaseRunError(f"openvaf failed on {source}: {(result.stdout + result.stderr).strip()[-500:]}")
+    os.replace(built, library)
+    return library
+
+
 def _check(params):
     missing = [key for key in REQUIRED if key not in params]
     if missing:
@@ -123,7 +141,7 @@ def _writes_hex(registers):
     return "\n".join(lines) + "\n"
 
 
-def deck(params, library, events):
+def deck(params, library, events, filter_library=FILTER_LIBRARY):
     """The model deck for one run; EVENTS is the file the digital record goes to."""
     _check(params)
     if not params.get("stop", 0) > 0:
@@ -195,9 +213,9 @@ def deck(params, library, events):
         "cslip slip 0 1e-12",
         "",
         "* loop filter and preset",
-        f"rfilter vctrl zero {flt['r']:.6g}",
-        f"cfilter1 zero 0 {flt['c1']:.6g}",
-        f"cfilter2 vctrl 0 {flt['c2'] + flt['varactor']:.6g}",
+        f".model loop_filter loop_filter_model r={flt['r']:.6g} c1={flt['c1']:.6g} c2={flt['c2']:.6g}"
+        f" cvctrl={flt['varactor']:.6g}",
+        "nfilter vctrl loop_filter",
         f"bpreset 0 vctrl i = v(preset) * ({params['preset']['v']:.6g} - v(vctrl)) / {params['preset']['r']:.6g}",
         "",
         "* sampling pump and helper pump, charge per reference cycle over the half period after the edge",
@@ -238,6 +256,7 @@ def deck(params, library, events):
         "aback [d_" + " d_".join(CONTROL_PINS) + " d_read_lock d_read_fail] [" + " ".join(CONTROL_PINS) + " lockread failread] dac",
         "",
         ".control",
+        f"pre_osdi {filter_library}",
         "set num_threads=1",
         *[f"stop when v({flag}read) > 0.5" for flag in params.get("stop_on", ())],
         f"tran 0.1n {params['stop']:.9g} 0 {MAX_STEP:g} uic",
@@ -257,7 +276,8 @@ def run(params, folder, name="phase_run"):
       fref                       reference frequency
       band_f0, band_kvco         16 oscillator frequencies at 0.85 V and gains, by band code
       vctrl_range                (low, high) control window, the frequency is flat outside it
-      filter                     r, c1, c2 and varactor, the varactor's capacitance on vctrl
+      filter                     r, c1, c2 and varactor, the capacitance measured on vctrl beside
+                                 the filter, for the Verilog-A filter of model/loop_filter.va
       preset                     r and v, the Thevenin resistance and voltage of vctrl_preset
       kpd                        16 sampling gains in A/rad, by pulse code
       ring_period                16 ring_div periods, by pulse code
@@ -280,7 +300,7 @@ def run(params, folder, name="phase_run"):
     events = folder / f"{name}.vcd"
     if events.exists():
         events.unlink()
-    log = spicerun.run(deck(params, library, events.name), name, folder)
+    log = spicerun.run(deck(params, library, events.name, build_filter()), name, folder)
     if not events.exists():
         raise PhaseRunError(f"{events} was not written")
     record = {name.removeprefix("d_"): changes

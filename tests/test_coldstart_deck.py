@@ -58,8 +58,9 @@ def test_writes_refuse_ctrl_and_odd_addresses(address):
 
 def test_deck_carries_the_parameters():
     text = phase_run.deck(DESIGN, "/nowhere/phase_top.so", "events.vcd")
-    assert "rfilter vctrl zero 10000" in text
-    assert "cfilter2 vctrl 0 3.26e-12" in text
+    assert ".model loop_filter loop_filter_model r=10000 c1=6e-11 c2=2.2e-12 cvctrl=1.06e-12" in text
+    assert "nfilter vctrl loop_filter" in text
+    assert f"pre_osdi {phase_run.FILTER_LIBRARY}" in text
     assert "3200000000 + v(kvco)" in text and "eprvcd" in text
 
     # band 9 sits 40 MHz below the target, pulse code 8 gives 2.1 uA/rad
