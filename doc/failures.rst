@@ -689,12 +689,14 @@ Pump gain not set by its degeneration (open)
    5 of 6 (loop_bandwidth 1.60 to 2.26 MHz against at least 2.25).
 
    Because the half-width pair did not test what its comments claimed (it cuts Gm by 45 % but Kpd by only 13 to
-   18 % on the drawn pump), the fault is replaced by C1 of the loop filter drawn with 10 of its 39 tiles. R·C1 falls
-   to about a quarter, the zero moves up close to the crossover, and the peaking rises. The closed form, fitted to
-   the README's CI figures at e4dbc3f at each corner and fref, puts the peaking at 2.9 to 4.3 dB against at most
-   1.5 dB, with the bandwidth moving by at most 0.25 MHz. The model bench on the patched copy at ccbbbcc
-   (``signoff sim`` model, tt, 98 MHz, schematic) reads 3.448 against 0.921 dB, with the bandwidth at 2.970 against
-   2.887 MHz and lock_time_us at 22.02 against 23.52, so the fault fails loop_peaking.
+   18 % on the drawn pump), the fault is replaced by C1 of the loop filter drawn with 10 of its 39 tiles. R·C1
+   falls to about a quarter, the zero moves from 0.22 to about 0.87 MHz, closer to the crossover, and the peaking
+   rises. The closed form, with its gain and C2 fitted to the bandwidth and peaking of the clean-clone CI at
+   e4dbc3f at each corner and fref (R and C1 as measured at tt, 12.0 kΩ and 79.6 pF or 11 kΩ and 75 pF at ss, 8.5
+   to 10 kΩ and 64 to 71 pF at ff), puts the peaking at 2.9 to 4.3 dB against at most 1.5 dB, with the bandwidth
+   moving by at most 0.25 MHz. The model bench on the patched copy at ccbbbcc (``signoff sim`` model, tt, 98 MHz,
+   drawn pair extracted) reads 3.448 against 0.921 dB, with the bandwidth at 2.970 against 2.887 MHz and
+   lock_time_us at 22.02 against 23.52, so the fault fails loop_peaking.
 
 
 Jitter from slow noise on the oscillator's tail (closed)
@@ -712,10 +714,10 @@ Jitter from slow noise on the oscillator's tail (closed)
 
 Model bench over its CPU budget (open)
    At 9fc3ff3 the model bench took 327.8 CPU s in its transient fits and cold start, and 4.8 s more in the loop's
-   .ac, at tt and 98 MHz on the schematic (``signoff sim`` model, seven other jobs on the eight cores). The
-   oscillator runs took 197 s of it (a code 7 pair of levels for the band walk, three levels at the lock band and
-   three at the far band, each after 40 ns of start), the sampler run 54.7 s, the helper sweep 44.9 s and the ring
-   run 9.4 s. The budget is 180 s a run.
+   .ac, at tt and 98 MHz with the drawn pair extracted (``signoff sim`` model, seven other jobs on the eight
+   cores). The oscillator runs took 197 s of it (a code 7 pair of levels for the band walk, three levels at the
+   lock band and three at the far band, each after 40 ns of start), the sampler run 54.7 s, the helper sweep 44.9 s
+   and the ring run 9.4 s. The budget is 180 s a run.
 
    We first tried to shorten each oscillator start with a kick near the tank's amplitude. It gave no shorter start:
    the old 0.4 pC kick already brings the tank to its amplitude within 2 ns, and what takes the time is the tail
@@ -723,15 +725,17 @@ Model bench over its CPU budget (open)
    and 9). The first window now opens at 35 ns, and a run whose frequency or peak detector still drifts across its
    first window by more than 1 MHz or 10 mV fails. The fits were also cut to what the model reads: the band walk
    uses one level of code 7, the far band is run once and shared with the cold-start fits, and the lock band runs
-   two levels 0.1 V apart about the expected lock point. At ccbbbcc (``signoff sim`` model, tt, 98 MHz,
-   schematic) the bench took 263.3 CPU s in all, with the oscillator runs at 139.1 s. The lock band and its lock
+   two levels 0.1 V apart about the expected lock point. At ccbbbcc (``signoff sim`` model, tt, 98 MHz, drawn pair
+   extracted) the bench took 263.3 CPU s in all, with the oscillator runs at 139.1 s. The lock band and its lock
    point are unchanged (band 9, 0.8342 against 0.8347 V), but the Kvco secant now lies below the lock point where
    it lay above, so Kvco reads 92.8 against 95.9 MHz/V and the figures move by that curvature (bandwidth 2.887
-   against 2.975 MHz, peaking 0.921 against 0.892 dB). lock_time_us stays 23.52 µs.
+   against 2.975 MHz, peaking 0.921 against 0.892 dB). lock_time_us stays 23.52 µs. With the Verilog-A filter in
+   the .ac loop (675bf09, the same ``signoff sim`` run) the figures are the same to six digits, the .ac takes 0.9 s
+   against 4.0 s, and the bench 253.8 CPU s in all.
 
    Tried and dropped: the helper sweep with 5 and 7.5 ns cycles in place of the 10 ns reference period (19.6 s
    against 34 to 45 s), because the charges on the down side moved by up to 2.7 and 1.0 fC, so fll_pump's output
-   has not settled within the shorter cycles; and KLU on the helper deck (43.2 against 44.9 s).
+   has not settled within the shorter cycles, and KLU on the helper deck (43.2 against 44.9 s).
 
 Layout
 ------
