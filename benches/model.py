@@ -123,7 +123,7 @@ def oscillator_fit(folder, fref):
     band = int(np.argmin(np.abs(bank - target)))
     slope = far["slopes"][int(np.argmin(np.abs(np.array(far["levels"][1:]) - VCTRL_PRESET)))]
     kvco = slope * (bank[band] / bank[far["band"]]) ** 3
-    runs = [probe, far]
+    runs, measured = [probe, far], {}
 
     # lock band, with a run of its own where the lock point or the nearest band moves
     while True:
@@ -132,16 +132,24 @@ def oscillator_fit(folder, fref):
         centre = VCTRL_PRESET + (target - bank[band]) / kvco
         run = tuning_run(folder, f"oscillator{len(runs) - 1}", band, pair_levels(centre), fref)
         runs.append(run)
+        measured[band] = run
         f_band = at_vctrl(run, VCTRL_PRESET)
         step = (bank[0] - bank[-1]) / (len(bank) - 1) if band == pr.BAND_FIRST else None
         if not md.band_is_nearest(f_probe, pr.BAND_FIRST, f_band, band, target, step=step):
             # a higher code is slower, so the neighbour on the target's side is nearer
-            band += 1 if f_band > target else -1
-            if not 0 <= band <= 15:
-                raise sr.SpiceError(f"the band walk leaves the bank at code {band}")
-            bank = coldfit.bank_frequencies(run["band"], f_band, far["band"], at_vctrl(far, VCTRL_PRESET))
-            kvco = run["slopes"][0] * (bank[band] / bank[run["band"]]) ** 3
-            continue
+            beside = band + (1 if f_band > target else -1)
+            other = measured.get(beside)
+            if other is not None and (at_vctrl(other, VCTRL_PRESET) - target) * (f_band - target) < 0:
+                # with the target between two neighbouring bands, each can miss half of an uneven step; the nearer serves
+                run = min([run, other], key=lambda r: abs(at_vctrl(r, VCTRL_PRESET) - target))
+                band, f_band = run["band"], at_vctrl(run, VCTRL_PRESET)
+            else:
+                if not 0 <= beside <= 15:
+                    raise sr.SpiceError(f"the band walk leaves the bank at code {beside}")
+                bank = coldfit.bank_frequencies(band, f_band, far["band"], at_vctrl(far, VCTRL_PRESET))
+                kvco = run["slopes"][0] * (bank[beside] / bank[band]) ** 3
+                band = beside
+                continue
         try:
             vctrl, index = md.lock_point(run["levels"], run["freqs"], target, LOCK_REACH)
         except ValueError:
