@@ -728,10 +728,17 @@ Model bench over its CPU budget (open)
    two levels 0.1 V apart about the expected lock point. At ccbbbcc (``signoff sim`` model, tt, 98 MHz, drawn pair
    extracted) the bench took 263.3 CPU s in all, with the oscillator runs at 139.1 s. The lock band and its lock
    point are unchanged (band 9, 0.8342 against 0.8347 V), but the Kvco secant now lies below the lock point where
-   it lay above, so Kvco reads 92.8 against 95.9 MHz/V and the figures move by that curvature (bandwidth 2.887
-   against 2.975 MHz, peaking 0.921 against 0.892 dB). lock_time_us stays 23.52 µs. With the Verilog-A filter in
-   the .ac loop (675bf09, the same ``signoff sim`` run) the figures are the same to six digits, the .ac takes 0.9 s
-   against 4.0 s, and the bench 253.8 CPU s in all.
+   it lay above, so Kvco reads 92.8 against 95.9 MHz/V, by that curvature and by the reading spread seen at 102 MHz
+   below, and the figures follow (bandwidth 2.887 against 2.975 MHz, peaking 0.921 against 0.892 dB). lock_time_us
+   stays 23.52 µs. With the Verilog-A filter in the .ac loop (675bf09, the same ``signoff sim`` run) the figures
+   are the same to six digits, the .ac takes 0.9 s against 4.0 s, and the bench 253.8 CPU s in all.
+
+   At 102 MHz (tt, drawn pair extracted, ``signoff sim`` model at 9fc3ff3 and at b0da312) the bench went from 332
+   to 256 CPU s, with the lock band (5) and lock point (0.7448 against 0.7474 V) unchanged. The two levels now lie
+   9 mV above the old pair, yet Kvco reads 101.8 against 99.3 MHz/V, so a single reading moves by about 0.2 MHz
+   from run to run, and Kvco is good to about 3 % either way. The figures follow: bandwidth 2.944 against
+   2.869 MHz, peaking 0.919 against 0.933 dB. lock_time_us reads 20.70 against 20.16 because the lock qualification
+   takes one more window (3.18 against 2.64 µs), every other step of the cold start being the same to 10 ns.
 
    Tried and dropped: the helper sweep with 5 and 7.5 ns cycles in place of the 10 ns reference period (19.6 s
    against 34 to 45 s), because the charges on the down side moved by up to 2.7 and 1.0 fC, so fll_pump's output
