@@ -151,13 +151,6 @@ def far_band(band):
     return 15 if band < 8 else 0
 
 
-def window_run(folder, band, fref):
-    """A far band at both ends of the control window and the preset point, with the common mode at the
-    preset point."""
-    run = oscillator_run(folder, "far_band", band, list(WINDOW_LEVELS), fref)
-    return {**run, "vcm": run["vcms"][1]}
-
-
 # preset
 
 def preset_deck(folder):
@@ -389,8 +382,10 @@ def extra_fits(folder, fits):
         f"and {helper['charge_min'][1] * 1e15:.2f} fC, {helper['current'][0] * 1e6:.0f} uA up and "
         f"{helper['current'][1] * 1e6:.0f} uA down")
 
-    window, spent["window"] = window_fit(folder, far["vcm"], fits["amplitude"], fref)
-    headroom, spent["headroom"] = headroom_fit(folder, far["vcm"])
+    # the far band's common mode at the preset point
+    vcm = far["vcms"][WINDOW_LEVELS.index(pr.VCTRL_START)]
+    window, spent["window"] = window_fit(folder, vcm, fits["amplitude"], fref)
+    headroom, spent["headroom"] = headroom_fit(folder, vcm)
 
     log("cold-start fits CPU " + ", ".join(f"{name} {value:.1f} s" for name, value in spent.items())
         + f", {sum(spent.values()):.1f} s in all")

@@ -29,7 +29,6 @@ N = 32
 
 # oscillator leaves: the band search keeps the band nearest the target at the preset vctrl
 VCTRL_PRESET = pr.VCTRL_START
-KVCO_SPAN = pr.KVCO_SPAN
 VCTRL_LOW, VCTRL_HIGH = pr.VCTRL_LOW, pr.VCTRL_HIGH
 OSCILLATOR_RUNS = 5
 # Two levels 0.1 V apart about the expected lock point give Kvco and the capacitance. A lock point
