@@ -441,7 +441,8 @@ def handover_run(params, folder, side):
            "stop_on": ()}
     name = f"handover_{side}"
     (folder / "apb_writes.hex").write_text(phase_run._writes_hex([]))
-    text = phase_run.deck(run, phase_run.build_library(), f"{name}.vcd", phase_run.build_filter())
+    text = phase_run.deck(run, phase_run.build_library(), f"{name}.vcd", phase_run.build_filter(),
+                          phase_run.build_oscillator())
     if text.count(".endc") != 1:
         raise sr.SpiceError("the phase-domain deck no longer has one control block")
     text = text.replace(".endc", f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.dat v(charge) v(fll_en) "

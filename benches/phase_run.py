@@ -16,6 +16,8 @@ LIBRARY = ROOT / "build" / "cosim" / "phase_top.so"
 TOP = ROOT / "tb" / "phase_top.sv"
 FILTER_SOURCE = ROOT / "model" / "loop_filter.va"
 FILTER_LIBRARY = ROOT / "build" / "osdi" / "loop_filter.osdi"
+OSCILLATOR_SOURCE = ROOT / "model" / "phase_oscillator.va"
+OSCILLATOR_LIBRARY = ROOT / "build" / "osdi" / "phase_oscillator.osdi"
 
 PRESET_V = 0.85
 LADDER_UNITS = 25.7
@@ -77,15 +79,27 @@ def build_library(library=LIBRARY):
 
 def build_filter(library=FILTER_LIBRARY, source=FILTER_SOURCE):
     """The model's loop filter compiled by OpenVAF, as make osdi does, rebuilt when its source is newer."""
+    return build_osdi(library, source)
+
+
+def build_oscillator(library=OSCILLATOR_LIBRARY, source=OSCILLATOR_SOURCE):
+    """The model's oscillator compiled by OpenVAF, as make osdi does, rebuilt when its source is newer."""
+    return build_osdi(library, source)
+
+
+def build_osdi(library, source):
     library, source = Path(library), Path(source)
     if library.exists() and library.stat().st_mtime > source.stat().st_mtime:
         return library
     library.parent.mkdir(parents=True, exist_ok=True)
-    # a name of its own, because two benches can build at once
-    built = library.with_name(f"{library.stem}.{os.getpid()}.osdi")
+    # a file of its own, because two benches or two runs of one bench can build at once
+    handle, built = tempfile.mkstemp(prefix=f"{library.stem}.", suffix=".osdi", dir=library.parent)
+    os.close(handle)
+    built = Path(built)
     result = subprocess.run(["openvaf", str(source), "-o", str(built)], capture_output=True, text=True,
                             stdin=subprocess.DEVNULL)
-    if result.returncode != 0 or not built.exists():
+    if result.returncode != 0 or built.stat().st_size == 0:
+        built.unlink()
         raise PhaseRunError(f"openvaf failed on {source}: {(result.stdout + result.stderr).strip()[-500:]}")
     os.replace(built, library)
     return library
@@ -141,7 +155,7 @@ def _writes_hex(registers):
     return "\n".join(lines) + "\n"
 
 
-def deck(params, library, events, filter_library=FILTER_LIBRARY):
+def deck(params, library, events, filter_library=FILTER_LIBRARY, oscillator_library=OSCILLATOR_LIBRARY):
     """The model deck for one run; EVENTS is the file the digital record goes to."""
     _check(params)
     if not params.get("stop", 0) > 0:
@@ -163,7 +177,6 @@ def deck(params, library, events, filter_library=FILTER_LIBRARY):
     headroom = params["pump_headroom"]
 
     on = f"v(en) * {_until(params.get('oscillator_stop'))}"
-    vc = f"min(max(v(vctrl), {low:.6g}), {high:.6g})"
     since_edge = f"(time - {tref:.12g} * floor(time / {tref:.12g}))"
     skew_ref = f"({latency / tref:.9g} - v(phase) / 32 + nint(v(slip)))"
     fired = f"((v(skew) > {zone_high:.6g} || v(skew) < {zone_low:.6g}) ? 1 : 0)"
@@ -196,10 +209,9 @@ def deck(params, library, events, filter_library=FILTER_LIBRARY):
         "* oscillator frequency error and excess phase, in cycles",
         f"berror error 0 v = {_select('v(band)', [value - 32 * fref for value in params['band_f0']])}",
         f"bkvco kvco 0 v = {_select('v(band)', params['band_kvco'])}",
-        f"brate rate 0 v = v(on) * (v(error) + {32 * fref:.12g} + v(kvco) * ({vc} - {PRESET_V})"
-        f" + {search_offset:.9g} * v(preset)) - {32 * fref:.12g}",
-        "bphase 0 phase i = v(rate)",
-        f"cphase phase 0 1 ic={params.get('initial_phase', 0.0):.9g}",
+        f".model oscillator phase_oscillator_model target={32 * fref:.12g} vpreset={PRESET_V} vlow={low:.6g}"
+        f" vhigh={high:.6g} search_offset={search_offset:.9g} phase0={params.get('initial_phase', 0.0):.9g}",
+        "noscillator vctrl error kvco on preset phase rate oscillator",
         "",
         "* phase at the last reference edge, along the present frequency error",
         f"bsampled sampled 0 v = v(phase) - v(rate) * {since_edge}",
@@ -257,6 +269,7 @@ def deck(params, library, events, filter_library=FILTER_LIBRARY):
         "",
         ".control",
         f"pre_osdi {filter_library}",
+        f"pre_osdi {oscillator_library}",
         "set num_threads=1",
         *[f"stop when v({flag}read) > 0.5" for flag in params.get("stop_on", ())],
         f"tran 0.1n {params['stop']:.9g} 0 {MAX_STEP:g} uic",
@@ -300,7 +313,7 @@ def run(params, folder, name="phase_run"):
     events = folder / f"{name}.vcd"
     if events.exists():
         events.unlink()
-    log = spicerun.run(deck(params, library, events.name, build_filter()), name, folder)
+    log = spicerun.run(deck(params, library, events.name, build_filter(), build_oscillator()), name, folder)
     if not events.exists():
         raise PhaseRunError(f"{events} was not written")
     record = {name.removeprefix("d_"): changes

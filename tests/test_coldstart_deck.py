@@ -61,7 +61,9 @@ def test_deck_carries_the_parameters():
     assert ".model loop_filter loop_filter_model r=10000 c1=6e-11 c2=2.2e-12 cvctrl=1.06e-12" in text
     assert "nfilter vctrl loop_filter" in text
     assert f"pre_osdi {phase_run.FILTER_LIBRARY}" in text
-    assert "3200000000 + v(kvco)" in text and "eprvcd" in text
+    assert ".model oscillator phase_oscillator_model target=3200000000 vpreset=0.85 vlow=0.35 vhigh=1.35" in text
+    assert "noscillator vctrl error kvco on preset phase rate oscillator" in text and "eprvcd" in text
+    assert f"pre_osdi {phase_run.OSCILLATOR_LIBRARY}" in text
 
     # band 9 sits 40 MHz below the target, pulse code 8 gives 2.1 uA/rad
     assert "(v(band) < 9.5) ? -40000000 :" in text
