@@ -317,10 +317,10 @@ op
 """
 
 
-def ac_deck(folder, fit, gain, code_amp, elements):
-    """The closed loop with the model's filter (the kit filter's R, C1 and C2, and the oscillator's
-    capacitance on vctrl) among the blocks' transistor loads, and the admittances that give the
-    capacitance beside the filter."""
+def ac_deck(folder, fit, gain, code_amp, elements, fref):
+    """The closed loop with the model's oscillator and filter (the kit filter's R, C1 and C2, and the
+    oscillator's capacitance on vctrl) among the blocks' transistor loads, and the admittances that give
+    the capacitance beside the filter."""
     vdd = sr.vdd()
     r, c1, c2 = elements
     oscillator = f"kvco={fit['kvco']:.6e} vlock={fit['vctrl']:.6f}"
@@ -334,10 +334,15 @@ VSSEN ss_en 0 {vdd}
 VOFF gate_off 0 0
 VON gateb_off 0 {vdd}
 
-* closed loop
+* closed loop, with the phases in oscillator cycles, so the detector gives 2 pi Kpd a cycle
+.model oscillator_fitted phase_oscillator_model target={N * fref:.12g} vpreset={fit['vctrl']:.6f} vlow={VCTRL_LOW} vhigh={VCTRL_HIGH}
 VPHI phi_ref 0 dc 0 ac 1
-XPD phi_ref phi_out vctrl sampling_detector kpd={gain['kpd']:.6e}
-XVCO vctrl phi_out phase_oscillator {oscillator} cvar=0
+XPD phi_ref phi_out vctrl sampling_detector kpd={2 * np.pi * gain['kpd']:.6e}
+VERROR error 0 0
+VKVCO kvco 0 {fit['kvco']:.6e}
+VRUN on 0 1
+VPRESET preset 0 0
+NVCO vctrl error kvco on preset phi_out rate oscillator_fitted
 NFILTER vctrl loop_filter_fitted
 {vctrl_loads("vctrl", "l", fit, gain, code_amp, kit_filter=False)}
 * the kit filter with the same loads and the oscillator's capacitance, driven alone
@@ -351,6 +356,7 @@ XFILTERONLY yfilter 0 loop_filter
 
 .control
 pre_osdi {phase_run.build_filter()}
+pre_osdi {phase_run.build_oscillator()}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -369,10 +375,10 @@ wrdata loop_ac.dat h_re h_im all_re all_im filter_re filter_im
 """
 
 
-def loop_response(folder, fit, gain, code_amp):
+def loop_response(folder, fit, gain, code_amp, fref):
     elements = loopcalc.filter_from_admittance(FILTER_POINTS, filter_points(
         sr.run(filter_deck(folder, fit["vctrl"]), "filter_ac", folder)))
-    text = sr.run(ac_deck(folder, fit, gain, code_amp, elements), "loop_ac", folder)
+    text = sr.run(ac_deck(folder, fit, gain, code_amp, elements, fref), "loop_ac", folder)
     data = sr.read_wrdata(folder / "loop_ac.dat")
     f = data["frequency"]
     if f.size != AC_POINTS * round(np.log10(AC_STOP / AC_START)) + 1:
@@ -478,7 +484,7 @@ def main():
 
     gain = detector_gain(folder, fit, code, fref)
 
-    response = loop_response(folder, fit, gain, code_amp)
+    response = loop_response(folder, fit, gain, code_amp, fref)
     bandwidth, peaking = md.response_figures(response["f"], response["h"])
 
     # closed form of the same loop

@@ -255,17 +255,18 @@ preset point for the band walk, the far band across the control window for the b
 band at two levels for Kvco and the capacitance on vctrl), the ladder, the ring widths of every pw code, one
 sampler run for Kpd at the code the trim picks, and the extra fits of the cold start (vctrl_preset, the helper's
 charge against skew, the phase window and the pump headroom). Each oscillator run is kicked near its amplitude and
-fails if it still drifts in its first window. The loop filter of the model is Verilog-A (`model/loop_filter.va`:
-R, C1 and C2 fitted to the kit filter's admittance, and the capacitance measured on vctrl). Its .ac form
-(`model/loop_ac.spice`) closes the loop through that filter among the blocks' transistor loads and gives
-bandwidth_mhz and peaking_db, checked against the closed form. The cold start runs the phase-domain deck of
-`benches/phase_run.py` on the same filter, with pll_ctrl in ngspice's d_cosim through Verilator, from the CTRL
-write to the first STATUS read with lock set. The rest of the model is not yet as the architecture plans it: the
-oscillator is a B-source integrating into 1 F, the dividers are B-source comparisons, and the detector is
-Kpd·sin(2π·phase) with one measured slope a corner, scaled to the other codes by their ring widths, rather than the
-sampler's charge against phase measured at two or three codes. At ss the noise budget (`benches/noise.py`) estimates the
-integrated jitter from the oscillator's impulse sensitivity and .noise of each block, shaped by the loop; it is
-an estimate from simulated sensitivities and device noise.
+fails if it still drifts in its first window. The oscillator and the loop filter of the model are Verilog-A
+(`model/phase_oscillator.va`: the phase ahead of 32 reference cycles from the band's frequency error and Kvco, and
+`model/loop_filter.va`: R, C1 and C2 fitted to the kit filter's admittance, and the capacitance measured on
+vctrl). The .ac form closes the loop through both among the blocks' transistor loads and gives bandwidth_mhz and
+peaking_db, checked against the closed form. The cold start runs the phase-domain deck of `benches/phase_run.py`
+on the same models, with pll_ctrl in ngspice's d_cosim through Verilator, from the CTRL write to the first STATUS
+read with lock set. The rest of the model is not yet as the architecture plans it: the dividers are B-source
+comparisons into bridges, and the detector is Kpd·sin(2π·phase) with one measured slope a corner, scaled to the
+other codes by their ring widths, rather than the sampler's charge against phase measured at two or three codes.
+At ss the noise budget (`benches/noise.py`) estimates the integrated jitter from the oscillator's impulse
+sensitivity and .noise of each block, shaped by the loop; it is an estimate from simulated sensitivities and
+device noise.
 
 The logic bench closes pll_ctrl around the same phase-domain deck with the architecture's design values as its
 stimulus, and checks lock at 98 and 102 MHz, a calibration that must end in CAL_FAIL, a target 35 MHz below the
@@ -280,7 +281,7 @@ the oscillator stops. The trim constants in the register block's reset values co
 | circuits/ | one leaf block a file, and the levels vco.spice, divider.spice and pll.spice (instances only) |
 | benches/ | the signoff benches (vco, sampler, loop, settle, bias, model, logic, pair, spur), the shared preset, the phase-domain runs (phase_run, coldstart_fits, noise), the trim-constant generator, and block benches run by hand (pump, varactor, fll, peak, divider, outbuf, record for make corners and make crossings) |
 | layout/ | the gdstk script that draws sspd and ss_pump (GDS goes to build/gds, never into git) |
-| model/ | windowed Verilog-A tank and phase-driven dividers of the settle bench, the Verilog-A loop filter and the .ac loop of the model bench |
+| model/ | windowed Verilog-A tank and phase-driven dividers of the settle bench, the Verilog-A oscillator and loop filter of the model, and the .ac loop's detector |
 | rtl/, tb/ | pll_ctrl in SystemVerilog with its generated trim constants (rtl/trim_defaults.svh), its unit bench, the Icarus reset test and the d_cosim top with its APB master |
 | diasp/ | measurements and loop equations, in Python |
 | signoff/ | the signoff configurations (diasp.toml for the PLL, sampler.toml for the drawn pair), their locked limits and the pending list |
