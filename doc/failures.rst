@@ -733,7 +733,9 @@ Model bench over its CPU budget (open)
    stays 23.52 µs. With the Verilog-A filter in the .ac loop (675bf09, the same ``signoff sim`` run) the figures
    are the same to six digits, the .ac takes 0.9 s against 4.0 s, and the bench 253.8 CPU s in all. A rerun at
    366b702 with the same figures and the same step counts took 279.9 CPU s, so the load on the machine moves the
-   figure by about 10 %. By steps the oscillator runs went from 60963 to 45633.
+   figure by about 10 %. By steps the oscillator runs went from 60963 to 45633. With the oscillator of the .ac loop
+   and the cold start in Verilog-A as well (0fd19b6, same run) the figures and lock_time_us are unchanged and the
+   bench took 249.3 CPU s.
 
    At 102 MHz (tt, drawn pair extracted, ``signoff sim`` model at 9fc3ff3 and at b0da312) the bench went from 332
    to 256 CPU s, with the lock band (5) and lock point (0.7448 against 0.7474 V) unchanged. The two levels now lie
