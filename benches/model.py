@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block fits at the corner, the gain trim, and the sampling loop's .ac form in ngspice."""
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -8,10 +9,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import coldstart_fits as cf  # noqa: E402
+import phase_run  # noqa: E402
 import preset as pr  # noqa: E402
 import sampler as sb  # noqa: E402
 import spicerun as sr  # noqa: E402
 import varactor as vb  # noqa: E402
+from diasp import coldfit  # noqa: E402
 from diasp import loopcalc  # noqa: E402
 from diasp import model as md  # noqa: E402
 from diasp import sampler  # noqa: E402
@@ -25,12 +29,10 @@ N = 32
 
 # oscillator leaves: the band search keeps the band nearest the target at the preset vctrl
 VCTRL_PRESET = pr.VCTRL_START
-KVCO_SPAN = pr.KVCO_SPAN
 VCTRL_LOW, VCTRL_HIGH = pr.VCTRL_LOW, pr.VCTRL_HIGH
-OSCILLATOR_RUNS = 4
-# After the first pair, three levels 0.1 V apart cover the lock point, so Kvco and the capacitance
-# come from the two levels either side of it. A lock point more than LOCK_REACH past the levels
-# gets a run of its own.
+OSCILLATOR_RUNS = 5
+# Two levels 0.1 V apart about the expected lock point give Kvco and the capacitance. A lock point
+# more than LOCK_REACH past them gets a run of its own.
 LEVEL_SPAN = 0.1
 LOCK_REACH = 0.05
 
@@ -58,6 +60,13 @@ def log(text):
     sys.stdout.flush()
 
 
+def bench_cpu():
+    """User and system seconds of this bench and every ngspice run it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def reference_frequency():
     value = os.environ.get("SIGNOFF_FREF")
     if not value:
@@ -74,34 +83,11 @@ def bits(code):
 
 # oscillator leaves
 
-def oscillator_run(folder, name, band, levels, fref):
-    """The preset bench's deck, with the peak detector's output written too."""
-    text, windows, steps = pr.deck(folder, name, band, levels, fref)
-    written = "v(div) i(Vvctrl)"
-    if text.count(written) != 1:
-        raise sr.SpiceError("the preset deck no longer writes v(div) i(Vvctrl) once")
-    text = text.replace(written, written + " v(amp)")
-    cost = st.run_cost(sr.run(text, name, folder))
-    data = sr.read_wrdata(folder / f"{name}.dat")
-    t = data["time"]
-    freqs = [wf.mean_frequency(t, data["vdiff"], start, stop) for start, stop in windows]
-    caps = [st.step_capacitance(t, data["i(Vvctrl)"], data["vdiff"], start, stop, dv) for start, stop, dv in steps]
-    shapes = [st.tank_shape(t, data["vdiff"], data["vcm"], start, stop) for start, stop in windows]
-    amps = [float(np.mean(data["v(amp)"][(t >= start) & (t <= stop)])) for start, stop in windows]
-    start, stop = windows[-1]
-    latency = st.divider_latency(t, data["vdiff"], data["v(div)"], sr.vdd(), start, stop)
-    log(f"{name}: band {band}: " + ", ".join(f"{v:.4f} V {f / 1e9:.5f} GHz" for v, f in zip(levels, freqs))
-        + f"; {cost['cpu_s']:.1f} CPU s, {cost['steps']} steps")
-    return {"band": band, "levels": list(levels), "freqs": freqs, "caps": caps, "v_amp": float(np.mean(amps)),
-            "amplitude": float(np.mean([s["amplitude"] for s in shapes])),
-            "vcm": float(np.mean([s["vcm"] for s in shapes])), "div_latency": latency, "cpu_s": cost["cpu_s"]}
-
-
 def tuning_run(folder, name, band, levels, fref):
     """An oscillator run with the slope between each pair of neighbouring levels."""
     if levels[0] < VCTRL_LOW or levels[-1] > VCTRL_HIGH:
         raise sr.SpiceError(f"levels {levels[0]:.3f} to {levels[-1]:.3f} V leave the control window")
-    run = oscillator_run(folder, name, band, levels, fref)
+    run = cf.oscillator_run(folder, name, band, levels, fref)
     run["slopes"] = [st.kvco_from_points(v_low, f_low, v_high, f_high, pr.KVCO_SIGN) for v_low, v_high, f_low, f_high
                      in zip(levels[:-1], levels[1:], run["freqs"][:-1], run["freqs"][1:])]
     return run
@@ -114,66 +100,75 @@ def at_vctrl(run, vctrl):
     return run["freqs"][index] + run["slopes"][index] * (vctrl - run["levels"][index])
 
 
-def spread_levels(centre):
-    """Three levels LEVEL_SPAN apart around centre, moved inside the control window."""
-    centre = float(np.clip(centre, VCTRL_LOW + LEVEL_SPAN, VCTRL_HIGH - LEVEL_SPAN))
-    return [centre - LEVEL_SPAN, centre, centre + LEVEL_SPAN]
+def pair_levels(centre):
+    """Two levels LEVEL_SPAN apart about centre, moved inside the control window."""
+    centre = float(np.clip(centre, VCTRL_LOW + LEVEL_SPAN / 2, VCTRL_HIGH - LEVEL_SPAN / 2))
+    return [centre - LEVEL_SPAN / 2, centre + LEVEL_SPAN / 2]
 
 
 def oscillator_fit(folder, fref):
-    """Band, lock vctrl, Kvco, the oscillator's capacitance on vctrl and the amplitude, near lock."""
+    """Band, lock vctrl, Kvco, the oscillator's capacitance on vctrl and the amplitude, near lock, and
+    the far band's run for the cold start's bank and control window."""
     target = N * fref
-    first = tuning_run(folder, "oscillator0", pr.BAND_FIRST, [VCTRL_PRESET - KVCO_SPAN, VCTRL_PRESET + KVCO_SPAN],
-                       fref)
-    f_first = at_vctrl(first, VCTRL_PRESET)
-    runs = [first]
+    probe = cf.oscillator_run(folder, "probe", pr.BAND_FIRST, [VCTRL_PRESET], fref)
+    f_probe = probe["freqs"][0]
 
-    # band walk on the nominal bank step, then on the step measured between the bands run
-    band, run = first["band"], first
-    step = st.BAND_STEP_HZ
-    while not md.band_is_nearest(f_first, first["band"], at_vctrl(run, VCTRL_PRESET), band, target, step=step):
-        # with the target between two neighbouring bands, each can miss half of an uneven step; the nearer serves
-        beside = [r for r in runs[:-1] if abs(r["band"] - band) == 1
-                  and (at_vctrl(r, VCTRL_PRESET) - target) * (at_vctrl(run, VCTRL_PRESET) - target) < 0]
-        if beside:
-            run = min([run, beside[-1]], key=lambda r: abs(at_vctrl(r, VCTRL_PRESET) - target))
-            band = run["band"]
-            break
+    # The far band lies across the bank from the band the nominal step points to. With the probe's
+    # code and the far code, the bank's law and the far band's slope give the band and its lock point.
+    miss = f_probe - target
+    guess = pr.BAND_FIRST if abs(miss) <= st.BAND_STEP_HZ / 2 else pr.BAND_FIRST + st.band_step(miss)
+    far = tuning_run(folder, "far_band", cf.far_band(guess), list(cf.WINDOW_LEVELS), fref)
+    bank = coldfit.bank_frequencies(pr.BAND_FIRST, f_probe, far["band"], at_vctrl(far, VCTRL_PRESET))
+    band = int(np.argmin(np.abs(bank - target)))
+    slope = far["slopes"][int(np.argmin(np.abs(np.array(far["levels"][1:]) - VCTRL_PRESET)))]
+    kvco = slope * (bank[band] / bank[far["band"]]) ** 3
+    runs, measured = [probe, far], {}
+
+    # lock band, with a run of its own where the lock point or the nearest band moves
+    while True:
         if len(runs) >= OSCILLATOR_RUNS:
             raise sr.SpiceError(f"no band within half a step of {target / 1e9:.4f} GHz after {len(runs)} runs")
-        if band != first["band"]:
-            step = (f_first - at_vctrl(run, VCTRL_PRESET)) / (band - first["band"])
-        f_preset = at_vctrl(run, VCTRL_PRESET)
-        moved = st.band_step((f_preset - target) * st.BAND_STEP_HZ / step)
-        band += moved
-        if not 0 <= band <= 15:
-            raise sr.SpiceError(f"the band walk leaves the bank at code {band}")
-        guess = VCTRL_PRESET + (target - f_preset + moved * step) / run["slopes"][0]
-        run = tuning_run(folder, f"oscillator{len(runs)}", band, spread_levels(guess), fref)
+        centre = VCTRL_PRESET + (target - bank[band]) / kvco
+        run = tuning_run(folder, f"oscillator{len(runs) - 1}", band, pair_levels(centre), fref)
         runs.append(run)
-
-    # lock point, with a run of its own when the levels do not reach it
-    try:
-        vctrl, index = md.lock_point(run["levels"], run["freqs"], target, LOCK_REACH)
-    except ValueError:
-        if len(runs) >= OSCILLATOR_RUNS:
-            raise
-        guess = run["levels"][0] + (target - run["freqs"][0]) / run["slopes"][0]
-        run = tuning_run(folder, f"oscillator{len(runs)}", band, spread_levels(guess), fref)
-        runs.append(run)
-        vctrl, index = md.lock_point(run["levels"], run["freqs"], target, LOCK_REACH)
+        measured[band] = run
+        f_band = at_vctrl(run, VCTRL_PRESET)
+        step = (bank[0] - bank[-1]) / (len(bank) - 1) if band == pr.BAND_FIRST else None
+        if not md.band_is_nearest(f_probe, pr.BAND_FIRST, f_band, band, target, step=step):
+            # a higher code is slower, so the neighbour on the target's side is nearer
+            beside = band + (1 if f_band > target else -1)
+            other = measured.get(beside)
+            if other is not None and (at_vctrl(other, VCTRL_PRESET) - target) * (f_band - target) < 0:
+                # with the target between two neighbouring bands, each can miss half of an uneven step; the nearer serves
+                run = min([run, other], key=lambda r: abs(at_vctrl(r, VCTRL_PRESET) - target))
+                band, f_band = run["band"], at_vctrl(run, VCTRL_PRESET)
+            else:
+                if not 0 <= beside <= 15:
+                    raise sr.SpiceError(f"the band walk leaves the bank at code {beside}")
+                bank = coldfit.bank_frequencies(band, f_band, far["band"], at_vctrl(far, VCTRL_PRESET))
+                kvco = run["slopes"][0] * (bank[beside] / bank[band]) ** 3
+                band = beside
+                continue
+        try:
+            vctrl, index = md.lock_point(run["levels"], run["freqs"], target, LOCK_REACH)
+        except ValueError:
+            bank[band] = f_band
+            kvco = run["slopes"][0]
+            continue
+        break
     if not VCTRL_LOW <= vctrl <= VCTRL_HIGH:
         raise sr.SpiceError(f"lock needs vctrl {vctrl:.3f} V, outside the control window")
 
-    fit = {"band": band, "vctrl": vctrl, "kvco": run["slopes"][index], "f0": at_vctrl(run, VCTRL_PRESET),
+    fit = {"band": band, "vctrl": vctrl, "kvco": run["slopes"][index], "f0": f_band,
            "c_oscillator": run["caps"][index], "amplitude": run["amplitude"], "vcm": run["vcm"],
-           "v_amp": run["v_amp"], "div_latency": run["div_latency"], "cpu_s": sum(r["cpu_s"] for r in runs)}
+           "v_amp": run["v_amp"], "div_latency": run["div_latency"], "far": far,
+           "cpu_s": sum(r["cpu_s"] for r in runs)}
     span = f"{run['levels'][index]:.3f} to {run['levels'][index + 1]:.3f} V"
     log(f"oscillator: band {band}, lock at vctrl {vctrl:.4f} V for {target / 1e9:.4f} GHz, Kvco "
         f"{fit['kvco'] / 1e6:.1f} MHz/V and {fit['c_oscillator'] * 1e12:.3f} pF on vctrl over {span}, "
         f"{fit['f0'] / 1e9:.4f} GHz at {VCTRL_PRESET} V, tank {fit['amplitude']:.3f} V peak differential at "
         f"{fit['vcm']:.3f} V, peak detector {fit['v_amp']:.3f} V, divider latency {fit['div_latency'] * 1e12:.0f} ps; "
-        f"{len(runs)} runs, {fit['cpu_s']:.1f} CPU s")
+        f"{len(runs)} runs (code {pr.BAND_FIRST} probe, far code {far['band']}), {fit['cpu_s']:.1f} CPU s")
     return fit
 
 
@@ -285,12 +280,13 @@ def detector_gain(folder, fit, code, fref, targets=None):
 
 # loop .ac
 
-def vctrl_loads(node, tag, fit, gain, code_amp):
-    """Everything on vctrl beside the pump's gain and the oscillator, as the blocks sit in lock."""
+def vctrl_loads(node, tag, fit, gain, code_amp, kit_filter=True):
+    """Everything on vctrl beside the pump's gain and the oscillator, as the blocks sit in lock, with the
+    kit's loop filter unless the caller puts the model's in its place."""
     vdd = sr.vdd()
     thr = "".join(f"V{tag}thr{k} {tag}thr{k} 0 {vdd * bits(code_amp)[k]}\n" for k in range(4))
-    return f"""X{tag}filter {node} 0 loop_filter
-X{tag}bias vdd 0 en {tag}nbias {tag}pbias bias
+    kit = f"X{tag}filter {node} 0 loop_filter\n" if kit_filter else ""
+    return f"""{kit}X{tag}bias vdd 0 en {tag}nbias {tag}pbias bias
 V{tag}hp {tag}hold_p 0 {gain['hold_cm']:.4f}
 V{tag}hn {tag}hold_n 0 {gain['hold_cm']:.4f}
 X{tag}pump vdd 0 {tag}hold_p {tag}hold_n gate_off gateb_off ss_en {node} {tag}nbias {tag}pbias ss_pump
@@ -304,35 +300,63 @@ D{tag}well 0 {tag}well sky130_fd_pr__model__parasitic__diode_ps2nw area={vb.WELL
 """
 
 
-def ac_deck(folder, fit, gain, code_amp):
-    vdd = sr.vdd()
-    oscillator = f"kvco={fit['kvco']:.6e} vlock={fit['vctrl']:.6f} cvar={fit['c_oscillator']:.6e}"
+def filter_deck(folder, vctrl):
+    """The kit's loop filter alone, its admittance printed at FILTER_POINTS."""
     probes = "".join(f"ac lin 1 {f:g} {f:g}\nprint real(-i(Vyfilter)) imag(-i(Vyfilter))\n"
                      for f in FILTER_POINTS)
+    return f"""* {NAME} bench, the kit's loop filter alone
+{sr.includes(["loop_filter"], folder)}
+VYFILTER yfilter 0 dc {vctrl:.6f} ac 1
+XFILTERONLY yfilter 0 loop_filter
+
+.control
+option numdgt=12
+op
+{probes}{sr.stats_lines()}.endc
+.end
+"""
+
+
+def ac_deck(folder, fit, gain, code_amp, elements, fref):
+    """The closed loop with the model's oscillator and filter (the kit filter's R, C1 and C2, and the
+    oscillator's capacitance on vctrl) among the blocks' transistor loads, and the admittances that give
+    the capacitance beside the filter."""
+    vdd = sr.vdd()
+    r, c1, c2 = elements
+    oscillator = f"kvco={fit['kvco']:.6e} vlock={fit['vctrl']:.6f}"
     return f"""* {NAME} bench, sampling loop in the phase domain
 {sr.includes(["loop_filter", "bias", "ss_pump", "fll_pump", "vctrl_preset", "level_comp"], folder)}{vb.well_lines()}
 .include {LOOP_MODEL}
+.model loop_filter_fitted loop_filter_model r={r:.9g} c1={c1:.9g} c2={c2:.9g} cvctrl={fit['c_oscillator']:.9g}
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VSSEN ss_en 0 {vdd}
 VOFF gate_off 0 0
 VON gateb_off 0 {vdd}
 
-* closed loop
+* closed loop, with the phases in oscillator cycles, so the detector gives 2 pi Kpd a cycle
+.model oscillator_fitted phase_oscillator_model target={N * fref:.12g} vpreset={fit['vctrl']:.6f} vlow={VCTRL_LOW} vhigh={VCTRL_HIGH}
 VPHI phi_ref 0 dc 0 ac 1
-XPD phi_ref phi_out vctrl sampling_detector kpd={gain['kpd']:.6e}
-XVCO vctrl phi_out phase_oscillator {oscillator}
-{vctrl_loads("vctrl", "l", fit, gain, code_amp)}
-* the same loads and the oscillator's capacitance, driven alone
+XPD phi_ref phi_out vctrl sampling_detector kpd={2 * np.pi * gain['kpd']:.6e}
+VERROR error 0 0
+VKVCO kvco 0 {fit['kvco']:.6e}
+VRUN on 0 1
+VPRESET preset 0 0
+NVCO vctrl error kvco on preset phi_out rate oscillator_fitted
+NFILTER vctrl loop_filter_fitted
+{vctrl_loads("vctrl", "l", fit, gain, code_amp, kit_filter=False)}
+* the kit filter with the same loads and the oscillator's capacitance, driven alone
 VYALL yall 0 dc {fit['vctrl']:.6f} ac 1
-XYVCO yall phi_spare phase_oscillator {oscillator}
+XYVCO yall phi_spare phase_oscillator {oscillator} cvar={fit['c_oscillator']:.6e}
 {vctrl_loads("yall", "y", fit, gain, code_amp)}
-* the filter alone
+* the kit filter alone
 VYFILTER yfilter 0 dc {fit['vctrl']:.6f} ac 1
 XFILTERONLY yfilter 0 loop_filter
 .nodeset v(vctrl)={fit['vctrl']:.6f}
 
 .control
+pre_osdi {phase_run.build_filter()}
+pre_osdi {phase_run.build_oscillator()}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -346,13 +370,15 @@ let all_im = imag(-i(Vyall))
 let filter_re = real(-i(Vyfilter))
 let filter_im = imag(-i(Vyfilter))
 wrdata loop_ac.dat h_re h_im all_re all_im filter_re filter_im
-{probes}{sr.stats_lines()}.endc
+{sr.stats_lines()}.endc
 .end
 """
 
 
-def loop_response(folder, fit, gain, code_amp):
-    text = sr.run(ac_deck(folder, fit, gain, code_amp), "loop_ac", folder)
+def loop_response(folder, fit, gain, code_amp, fref):
+    elements = loopcalc.filter_from_admittance(FILTER_POINTS, filter_points(
+        sr.run(filter_deck(folder, fit["vctrl"]), "filter_ac", folder)))
+    text = sr.run(ac_deck(folder, fit, gain, code_amp, elements, fref), "loop_ac", folder)
     data = sr.read_wrdata(folder / "loop_ac.dat")
     f = data["frequency"]
     if f.size != AC_POINTS * round(np.log10(AC_STOP / AC_START)) + 1:
@@ -360,9 +386,8 @@ def loop_response(folder, fit, gain, code_amp):
     vctrl = sr.printed(text, "v(vctrl)")
     if abs(vctrl - fit["vctrl"]) > 1e-3:
         raise sr.SpiceError(f"the loop's operating point has vctrl at {vctrl:.4f} V, not {fit['vctrl']:.4f} V")
-    filter_y = filter_points(text)
     return {"f": f, "h": data["h_re"] + 1j * data["h_im"], "y_all": data["all_re"] + 1j * data["all_im"],
-            "y_filter": data["filter_re"] + 1j * data["filter_im"], "filter_points": filter_y}
+            "y_filter": data["filter_re"] + 1j * data["filter_im"], "elements": elements}
 
 
 def filter_points(text):
@@ -393,38 +418,29 @@ def cold_start_params(fits):
 
 
 def other_rows(folder, fits):
-    """lock_time_us and jitter_ps come from the transient model and the noise budget, each in its own
-    module. They are called here when the module is there and has what it needs, and otherwise their
-    rows stay unprinted. Returns their CPU seconds."""
+    """lock_time_us from the phase-domain cold start, and jitter_ps at ss from the noise budget.
+    Returns their CPU seconds."""
     cpu = 0.0
 
-    # cold start: benches/phase_run.py
-    try:
-        import phase_run
-    except ModuleNotFoundError as error:
-        if error.name != "phase_run":
-            raise
-        log("benches/phase_run.py is not there, so lock_time_us is not printed")
-    else:
-        import coldstart_fits
-        params = cold_start_params(fits)
-        extra, extra_cpu = coldstart_fits.extra_fits(folder / "coldfit", fits)
-        params.update(extra)
-        cpu += extra_cpu
-        missing = [key for key in phase_run.REQUIRED if key not in params]
-        if missing:
-            raise sr.SpiceError(f"cold start parameters missing: {', '.join(missing)}")
+    # cold start
+    params = cold_start_params(fits)
+    extra, extra_cpu = cf.extra_fits(folder / "coldfit", fits)
+    params.update(extra)
+    cpu += extra_cpu
+    missing = [key for key in phase_run.REQUIRED if key not in params]
+    if missing:
+        raise sr.SpiceError(f"cold start parameters missing: {', '.join(missing)}")
 
-        # a part that never reads lock has no lock time: the row then fails for want of a value
-        try:
-            result = phase_run.cold_start(params, folder / "cold_start")
-        except phase_run.PhaseRunError as error:
-            log(f"cold start did not lock, so lock_time_us is not printed: {error}")
-            sr.figure("cold_start_locked", 0, "{:d}")
-        else:
-            sr.figure("lock_time_us", result["lock_time_us"])
-            sr.figure("cold_start_locked", 1, "{:d}")
-            cpu += result["cpu_s"]
+    # a part that never reads lock has no lock time: the row then fails for want of a value
+    try:
+        result = phase_run.cold_start(params, folder / "cold_start")
+    except phase_run.PhaseRunError as error:
+        log(f"cold start did not lock, so lock_time_us is not printed: {error}")
+        sr.figure("cold_start_locked", 0, "{:d}")
+    else:
+        sr.figure("lock_time_us", result["lock_time_us"])
+        sr.figure("cold_start_locked", 1, "{:d}")
+        cpu += result["cpu_s"]
 
     # jitter at the slow corner: benches/noise.py
     if sr.corner() != "ss":
@@ -468,11 +484,11 @@ def main():
 
     gain = detector_gain(folder, fit, code, fref)
 
-    response = loop_response(folder, fit, gain, code_amp)
+    response = loop_response(folder, fit, gain, code_amp, fref)
     bandwidth, peaking = md.response_figures(response["f"], response["h"])
 
     # closed form of the same loop
-    r, c1, c2 = loopcalc.filter_from_admittance(FILTER_POINTS, response["filter_points"])
+    r, c1, c2 = response["elements"]
     added = md.added_capacitance(response["f"], response["y_all"], response["y_filter"], ADDED_AT)
     loop = dict(kpd=gain["kpd"], r=r, c1=c1, c2=c2 + added, kvco=fit["kvco"])
     expected_bandwidth = loopcalc.bandwidth_hz(**loop)
@@ -507,9 +523,10 @@ def main():
             "r": r, "c1": c1, "c2": c2, "c_vctrl": added, "kpd": gain["kpd"], "pw_code": code,
             "kpd_codes": gain["kpd"] * widths / widths[code], "ring_periods": periods,
             "div_latency": fit["div_latency"], "amplitude": fit["amplitude"], "v_amp": fit["v_amp"],
-            "amp_code": code_amp}
+            "amp_code": code_amp, "far": fit["far"]}
     cpu += other_rows(folder, fits)
-    sr.figure("cpu_s", cpu)
+    log(f"CPU {cpu:.1f} s in the fits and the cold start")
+    sr.figure("cpu_s", bench_cpu())
 
 
 if __name__ == "__main__":
