@@ -338,7 +338,8 @@ layout/sampler.py draws.
      - serious for the fault
      - layout/sampler.py draws each device from the schematic's sizes, and the fault's build step draws the
        copy's GDS again.
-     - pump_half_width in signoff/diasp.toml with ``build = "python3 layout/sampler.py build/gds"``.
+     - pump_half_width in signoff/diasp.toml with ``build = "python3 layout/sampler.py build/gds"``, later
+       replaced by loop_filter_c1_quarter (K4).
    * - L6
      - The model bench's band walk stopped after three runs at ss and 102 MHz, with the target midway between
        bands 3 and 4 (20 MHz from each against half steps of 18.6 and 18.9 MHz), after the drawn tank load
