@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import phase_window  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import SpiceError  # noqa: E402
 from diasp import sampler, waveform  # noqa: E402
@@ -167,7 +168,7 @@ delete all
 stop when time > $&finish
 resume
 {spicerun.stats_lines()}
-wrdata main.txt v(vco_p) v(vco_n) v(xsspd.boost) v(hold_p) v(hold_n) i(vprobe) v(gate) v(vctrl)
+wrdata main.txt v(vco_p) v(vco_n) v(xsspd.boost) v(hold_p) v(hold_n) i(vprobe) v(gate) v(vctrl) v(phase_ok)
 .endc
 .end
 """
@@ -330,6 +331,7 @@ def main():
             print(f"# code {code:2d}: pulse {width * 1e9:.3f} ns, Kpd {gain * 1e6:.3f} uA/rad")
         spicerun.figure("pulse_ns_min", widths.min() * 1e9)
         spicerun.figure("pulse_ns_max", widths.max() * 1e9)
+        cpu += phase_window.report(folder, results, STOP)
     print(f"# CPU {cpu:.1f} s in all")
     spicerun.figure("cpu_s", cpu)
 

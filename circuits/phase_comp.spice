@@ -8,67 +8,91 @@ XRDS dlys vss vss sky130_fd_pr__res_high_po w=1 l=250 $ 90 kohm, an RC delay hol
 XCD dly vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 33 fF, about 0.8 RC to the trip point
 XMC1P dlyb dly vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC1N dlyb dly vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMC2P evalb dlyb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ both comparator tails and resets
-XMC2N evalb dlyb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2P evalb dlyb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2N evalb dlyb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC3P eval evalb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ both tails and the eight precharge gates
+XMC3N eval evalb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* window references, refp - refn is a third of a 1 V differential amplitude
-XR1 vdd refp vss sky130_fd_pr__res_high_po w=0.5 l=188 $ 136 kohm, 8 uA
-XR2 refp refn vss sky130_fd_pr__res_high_po w=0.5 l=57 $ 41 kohm, the window
-XR3 refn vss vss sky130_fd_pr__res_high_po w=0.5 l=67 $ 48 kohm
-XCRP refp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against kickback
-XCRN refn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against kickback
+* window current, a matched copy of RREF's current through RWP and RWN
+* The window is RW/RREF times vdd less a diode drop. The supply and the pfet threshold move the
+* same way at ss and ff, so the drop holds within a few percent over the corners. The current
+* also slews each follower up after the hold opens, from the low peak of the tracked tank to the
+* held level, within about 0.6 ns.
+XMR pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 20 uA diode
+XRREF pbias vss vss sky130_fd_pr__res_high_po w=0.5 l=59 $ 42 kohm
+XCB pbias vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, holds the mirror gate against the latches' kick
+XMSP shift_p pbias vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 20 uA, saturated down to 0.2 V from vdd
+XMSN shift_n pbias vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 20 uA, saturated down to 0.2 V from vdd
+XRWP shift_p follow_p vss sky130_fd_pr__res_high_po w=0.5 l=21 $ 15 kohm, the window
+XRWN shift_n follow_n vss sky130_fd_pr__res_high_po w=0.5 l=21 $ 15 kohm, the window
+XCWP shift_p follow_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 33 fF, holds the shift against the latch's kick
+XCWN shift_n follow_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 33 fF, holds the shift against the latch's kick
 
-* upper comparator: above_hi when hold_p - hold_n exceeds the window
-XAT atail evalb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XAI1 ax1 hold_p atail vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.5 fF on the hold node
-XAI2 ax1 refn atail vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XAI3 ax2 hold_n atail vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.5 fF on the hold node
-XAI4 ax2 refp atail vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XAL1 inside_hi above_hi ax1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XAL2 above_hi inside_hi ax2 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XAL3 inside_hi above_hi vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XAL4 above_hi inside_hi vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XAR1 inside_hi evalb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XAR2 above_hi evalb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XAR3 ax1 evalb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XAR4 ax2 evalb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* followers on the held sides
+* Each sits in its own well tied to its source, so its gain stays near one and its gate is
+* bootstrapped: about 1 fF on the hold node, and no current from it.
+XFP vss hold_p follow_p follow_p sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, the shifted side stays 0.2 V under vdd
+XFN vss hold_n follow_n follow_n sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, the shifted side stays 0.2 V under vdd
 
-* lower comparator: above_lo when hold_n - hold_p exceeds the window
-XBT btail evalb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBI1 bx1 hold_n btail vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.5 fF on the hold node
-XBI2 bx1 refn btail vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBI3 bx2 hold_p btail vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.5 fF on the hold node
-XBI4 bx2 refp btail vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL1 inside_lo above_lo bx1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL2 above_lo inside_lo bx2 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL3 inside_lo above_lo vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XBL4 above_lo inside_lo vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XBR1 inside_lo evalb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XBR2 above_lo evalb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XBR3 bx1 evalb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XBR4 bx2 evalb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* upper latch: above_hib falls when hold_p - hold_n exceeds the window
+XHT htail eval vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch
+XHI1 hx1 follow_p htail vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.3 for offset
+XHI2 hx2 shift_n htail vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.3 for offset
+XHN1 above_hib inside_hib hx1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHN2 inside_hib above_hib hx2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHP1 above_hib inside_hib vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHP2 inside_hib above_hib vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHR1 above_hib eval vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
+XHR2 inside_hib eval vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
+XHR3 hx1 eval vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
+XHR4 hx2 eval vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
 
-* set when both say inside, reset when either says above
-XSP1 setb inside_hi vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSP2 setb inside_lo vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSN1 setb inside_hi ms1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSN2 ms1 inside_lo vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRP1 mr1 above_hi vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRP2 resetb above_lo mr1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRN1 resetb above_hi vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRN2 resetb above_lo vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* lower latch: above_lob falls when hold_n - hold_p exceeds the window
+XLT ltail eval vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch
+XLI1 lx1 follow_n ltail vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.3 for offset
+XLI2 lx2 shift_p ltail vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.3 for offset
+XLN1 above_lob inside_lob lx1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLN2 inside_lob above_lob lx2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLP1 above_lob inside_lob vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLP2 inside_lob above_lob vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLR1 above_lob eval vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
+XLR2 inside_lob eval vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
+XLR3 lx1 eval vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
+XLR4 lx2 eval vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
 
-* NAND latch
-XQP1 okq setb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQP2 okq okqb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQN1 okq setb mq1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQN2 mq1 okqb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQP3 okqb resetb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQP4 okqb okq vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQN3 okqb resetb mq2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQN4 mq2 okq vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* set when both latches say inside
+XSP1 set inside_hib sp1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pfets trip only on outputs well below mid supply
+XSP2 sp1 inside_lob vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN1 set inside_hib vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN2 set inside_lob vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reset when either says above
+* Both outputs of a latch dip together before one recovers, so the pfets are weak and the gate
+* trips only on an output well below mid supply.
+XRP1 reset above_hib vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRP2 reset above_lob vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRN1 reset above_hib mr1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRN2 mr1 above_lob vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* NOR latch, set and reset low through the precharge
+XQP1 okq reset mq1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQP2 mq1 okqb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQN1 okq reset vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQN2 okq okqb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQP3 okqb set mq2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQP4 mq2 okq vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQN3 okqb set vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQN4 okqb okq vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOP phase_ok okqb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 um of wire to the logic
 XON phase_ok okqb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-C1 phase_ok vss 15f $ wire, 100 um
+* wires
+C1 phase_ok vss 15f $ 100 um
+C2 hold_p vss 0.5f $ 5 um to the follower gate
+C3 hold_n vss 0.5f $ 5 um to the follower gate
+C4 follow_p vss 1f $ 10 um
+C5 follow_n vss 1f $ 10 um
+C6 shift_p vss 1f $ 10 um
+C7 shift_n vss 1f $ 10 um
+C8 eval vss 3f $ 20 um to both latches
 .ends phase_comp
