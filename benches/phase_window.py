@@ -158,11 +158,12 @@ def report(folder, results, start):
     """phase_window_ps, the widest side of the window over the held common modes and tanks of the
     sampler's runs, and the share of phases where phase_ok is true; returns the CPU seconds."""
     samples = {vctrl: held_sample(folder, vctrl, start) for vctrl in results}
-    tanks = {}
+    tanks, locks = {}, {}
     for vctrl, (errors, held, _, _, frequency) in samples.items():
         near = np.abs(errors) * frequency < NEAR
         amplitude, lag = win.held_sine(errors[near], held[near], frequency)
         tanks[vctrl] = (amplitude, frequency)
+        locks[vctrl] = results[vctrl]["static"] - lag
         at_lock = amplitude * np.sin(2 * np.pi * frequency * (results[vctrl]["static"] - lag))
         print(f"# vctrl {vctrl} V: held difference {amplitude:.3f} V peak at {frequency / 1e9:.4f} GHz, "
               f"zero {lag * 1e12:+.2f} ps from the tank's, {at_lock:+.3f} V at the static error, "
@@ -189,15 +190,21 @@ def report(folder, results, start):
             checked += clear_in or clear_out
     print(f"# phase_ok in the sampler runs agrees with the window in {checked} cycles clear of its edges")
 
+    from_lock = 0.0
     for vctrl, tank in tanks.items():
         widths = [w * 1e12 for window in windows for w in win.half_widths(window, *tank)]
         print(f"# vctrl {vctrl} V: window {widths[0]:.2f} and {widths[1]:.2f} ps at {lowest:.3f} V, "
               f"{widths[2]:.2f} and {widths[3]:.2f} ps at {highest:.3f} V held common mode")
+        for window in windows:
+            below, above = win.half_widths(window, *tank)
+            from_lock = max(from_lock, below + locks[vctrl], above - locks[vctrl])
     capacitance, spent = input_capacitance(folder, 0.5 * (lowest + highest))
     cpu += spent
     print(f"# phase_comp: {capacitance * 1e15:.2f} fF on each hold at {AC_FREQUENCY / 1e9:g} GHz, "
           f"window decks {cpu:.1f} CPU s")
     sr.figure("phase_window_ps", win.widest(windows, list(tanks.values())) * 1e12)
+    # the same window seen from the static error, where the loop holds the phase
+    sr.figure("phase_window_from_lock_ps", from_lock * 1e12)
     # both zero crossings lie inside, since the held sample alone cannot tell them apart
     sr.figure("phase_ok_fraction", max(win.fraction_inside(window, amplitude)
                                        for window in windows for amplitude, _ in tanks.values()))

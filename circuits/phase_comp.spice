@@ -35,7 +35,7 @@ XFP vss hold_p follow_p follow_p sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 a
 XFN vss hold_n follow_n follow_n sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, the shifted side stays 0.2 V under vdd
 
 * upper latch: above_hib falls when hold_p - hold_n exceeds the window
-XHT htail eval vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch
+XHT htail eval vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long tail, so the input pair stays saturated at a high common mode
 XHI1 hx1 follow_p htail vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.3 for offset
 XHI2 hx2 shift_n htail vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.3 for offset
 XHN1 above_hib inside_hib hx1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,7 +48,7 @@ XHR3 hx1 eval vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 XHR4 hx2 eval vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
 
 * lower latch: above_lob falls when hold_n - hold_p exceeds the window
-XLT ltail eval vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch
+XLT ltail eval vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long tail, so the input pair stays saturated at a high common mode
 XLI1 lx1 follow_n ltail vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.3 for offset
 XLI2 lx2 shift_p ltail vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.3 for offset
 XLN1 above_lob inside_lob lx1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
