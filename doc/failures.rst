@@ -587,11 +587,60 @@ Helper dead zone wider than an oscillator period (open)
    handed over at 885 and 888 ps and locked at 1036 ps, where the helper would fire in every one of 200 cycles
    had fll_en been high.
 
-phase_comp window wider than designed (open)
-   The window on the held difference is -0.94 to +0.86 V at tt, -0.70 to +0.66 V at ss and -1.14 to +1.02 V at
-   ff, against about ±0.33 V intended (33 to 59 ps against ±17 ps). The paired inputs compare the hold nodes
-   with references at 0.38 and 0.71 V, so the trip point follows the hold common mode (0.73 to 0.94 V) rather
+phase_comp window wider than designed
+   The window on the held difference was -0.94 to +0.86 V at tt, -0.70 to +0.66 V at ss and -1.14 to +1.02 V at
+   ff, against about ±0.33 V intended (33 to 59 ps against ±17 ps). The paired inputs compared the hold nodes
+   with references at 0.38 and 0.71 V, so the trip point followed the hold common mode (0.73 to 0.94 V) rather
    than refp - refn.
+
+   The thresholds now come from the held sides themselves. An lvt PMOS follower on each held side carries a
+   mirrored copy of a resistor-set current through a matched res_high_po (RW), and each latch compares one
+   follower with the shifted node of the other side, so each threshold is I·RW of held difference whatever the
+   common mode. The attempts, each measured with the phase_window staircase deck (121 held levels) and, from the
+   third on, inside the sampler bench:
+
+   1. 5 µA and 67 kΩ, as first drawn. At tt the window was ±0.30 V at 0.43 V common mode, but at ss it grew from
+      ±0.33 to ±0.40 V between 0.54 and 0.78 V, and at ff readings dithered near both edges (deck by hand). The
+      latches' evaluation kicked the follower and shifted nodes down by about 0.4 V and erased the input
+      difference. A 33 fF MIM capacitor across each RW now holds the shift during the kick.
+   2. With those capacitors, 5 µA and 36 kΩ gave ±0.20 to ±0.26 V over the corners (deck by hand), but at ff the
+      window read inside at ±0.23 to ±0.26 V, outside its ±0.18 V edges. We also estimated that 5 µA slews the
+      followers up at about 0.25 V/ns, too slow to climb from the low peak of the tracked tank to the held level
+      before evaluation, so the current went to 20 µA with RW 15 kΩ.
+   3. 20 µA and 15 kΩ (commit 47a3245): phase_window_ps 14.86 at tt and 17.50 at ss (sampler bench, ``signoff sim
+      --samples 0``, phase_comp schematic, sampler pair extracted). At ff the bench stopped: at the held common
+      mode of 0.85 V the readings scattered (outside at ±0.14 V, inside at ±0.37 V). The NMOS input pairs, their
+      gates at 1.4 to 1.6 V behind a switch tail, sat in triode, so the latches decided on their own output loads.
+   4. Tails W=1 L=2, which keep the input pairs saturated (commit 92cefa2): the window is ±0.27 to ±0.28 V at tt,
+      ±0.29 V at ss and ±0.28 V at ff over the held common modes of each run, and phase_window_ps is
+      13.45 (tt), 15.99 (ss) and 12.57 ps (ff), within the project's 20 ps row. The narrowest side is 11.60,
+      13.93 and 10.56 ps, at vctrl 1.25 V where the held amplitude is largest (1.15, 1.04 and 1.25 V), because a
+      window fixed in volts cannot follow the amplitude. phase_ok is true for 17.1, 19.9 and 16.4 % of all
+      phases, both zero crossings counted, against 42 to 76 % before. In each run phase_ok read in the sampler
+      cycles agrees with the staircase's window in every cycle clear of its edges (15 or 16 cycles).
+
+Falling zero crossing not rejected (open)
+   phase_comp accepts the falling zero crossing as well as the rising one. The tank is symmetric, so
+   vco_n(t) = vco_p(t + T/2): the held difference changes sign between the two crossings and the held sum has
+   period T/2, which makes it equal at both. The dummy sampler holds at the other reference edge, 16 oscillator
+   periods away when the reference duty is exactly half, so it repeats the same phase too. Nothing held by sspd
+   tells the crossings apart. A second, small sampler on the tank, opened 40 to 140 ps after the main one, would
+   read +A at the rising crossing and -A at the falling one, but it needs the tank and samp at phase_comp's
+   ports and a change to every deck that places phase_comp.
+
+phase_comp window off the lock point (open)
+   The loop holds the phase where the pump's charge is zero, not where the held difference is zero. In the
+   sampler runs of attempt 4 the held zero lies 5.7 to 6.2 ps (tt), 9.1 to 9.7 ps (ss) and 4.2 to 4.4 ps (ff)
+   after the tank's, and the held difference at the static error is -0.11 to -0.15, -0.07 to -0.08 and -0.22
+   to -0.29 V. Seen from the static error the wider side of the window is 18.89, 19.71 and 22.28 ps
+   (phase_window_from_lock_ps), and at ff the near edge is only about 2 ps from the lock point, so a few ps of
+   mismatch in the static error would clear phase_ok in lock there. Centring the window on today's offset would
+   tie phase_comp to an error of the drawn pair that is to be removed, so the offset is left where it is.
+
+phase_comp load on the hold
+   The followers put 7.0 to 7.6 fF (ff to ss) on each hold at 3.2 GHz (phase_window deck's .ac), against about 1.5 fF for
+   the earlier latch inputs, and the tracking lag at tt rose from 3.27 to 3.39 ps to 3.47 to 3.59 ps (sampler
+   bench at tt before and after, this branch).
 
 Preset voltage off 0.85 V (open)
    vctrl_preset's Thevenin voltage is 0.816 V at ss and 0.896 V at ff, and at ss its 12.8 kΩ into about 82 pF
