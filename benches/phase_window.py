@@ -179,7 +179,7 @@ def report(folder, results, start):
         cpu += spent
 
     # phase_ok in the sampler run against the staircase's window
-    checked = 0
+    checked_in = checked_out = 0
     for vctrl, (errors, held, _, inside, _) in samples.items():
         for error, level, reading in zip(errors, held, inside):
             clear_in = all(low + EDGE_GUARD < level < high - EDGE_GUARD for low, high in windows)
@@ -187,8 +187,12 @@ def report(folder, results, start):
             if (clear_in and not reading) or (clear_out and reading):
                 raise sr.SpiceError(f"vctrl {vctrl} V: phase_ok reads {int(reading)} at {error * 1e12:+.1f} ps "
                                     f"with {level:+.3f} V held, against the window")
-            checked += clear_in or clear_out
-    print(f"# phase_ok in the sampler runs agrees with the window in {checked} cycles clear of its edges")
+            checked_in += clear_in
+            checked_out += clear_out
+    if not (checked_in and checked_out):
+        raise sr.SpiceError(f"phase_ok checked in {checked_in} cycles inside and {checked_out} outside the window")
+    print(f"# phase_ok in the sampler runs agrees with the window in {checked_in} cycles inside and "
+          f"{checked_out} outside, clear of its edges")
 
     from_lock = 0.0
     for vctrl, tank in tanks.items():

@@ -14,25 +14,24 @@ XMC3P eval evalb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8
 XMC3N eval evalb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * window current, a matched copy of RREF's current through RWP and RWN
-* The window is RW/RREF times vdd less a diode drop. The supply and the pfet threshold move the
-* same way at ss and ff, so the drop holds within a few percent over the corners. The current
-* also slews each follower up after the hold opens, from the low peak of the tracked tank to the
-* held level, within about 0.6 ns.
+* Each latch compares one follower with the other side's follower shifted up by I*RW, so the
+* thresholds follow the held common mode. The current also slews each follower up after the
+* hold opens, from the low peak of the tracked tank to the held level.
 XMR pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 20 uA diode
 XRREF pbias vss vss sky130_fd_pr__res_high_po w=0.5 l=59 $ 42 kohm
 XCB pbias vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, holds the mirror gate against the latches' kick
 XMSP shift_p pbias vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 20 uA, saturated down to 0.2 V from vdd
 XMSN shift_n pbias vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 20 uA, saturated down to 0.2 V from vdd
-XRWP shift_p follow_p vss sky130_fd_pr__res_high_po w=0.5 l=21 $ 15 kohm, the window
-XRWN shift_n follow_n vss sky130_fd_pr__res_high_po w=0.5 l=21 $ 15 kohm, the window
+XRWP shift_p follow_p vss sky130_fd_pr__res_high_po w=0.5 l=21 $ 15 kohm, a window of about 0.28 V at 20 uA
+XRWN shift_n follow_n vss sky130_fd_pr__res_high_po w=0.5 l=21 $ 15 kohm, a window of about 0.28 V at 20 uA
 XCWP shift_p follow_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 33 fF, holds the shift against the latch's kick
 XCWN shift_n follow_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 33 fF, holds the shift against the latch's kick
 
 * followers on the held sides
 * Each sits in its own well tied to its source, so its gain stays near one and its gate is
-* bootstrapped: about 1 fF on the hold node, and no current from it.
-XFP vss hold_p follow_p follow_p sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, the shifted side stays 0.2 V under vdd
-XFN vss hold_n follow_n follow_n sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, the shifted side stays 0.2 V under vdd
+* partly bootstrapped: about 3.6 fF on the hold node at 3.2 GHz, and no current from it.
+XFP vss hold_p follow_p follow_p sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt and short for a small gate on the hold
+XFN vss hold_n follow_n follow_n sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt and short for a small gate on the hold
 
 * upper latch: above_hib falls when hold_p - hold_n exceeds the window
 XHT htail eval vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long tail, so the input pair stays saturated at a high common mode
