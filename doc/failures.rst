@@ -612,12 +612,19 @@ phase_comp window wider than designed
       mode of 0.85 V the readings scattered (outside at ±0.14 V, inside at ±0.37 V). The NMOS input pairs, their
       gates at 1.4 to 1.6 V behind a switch tail, sat in triode, so the latches decided on their own output loads.
    4. Tails W=1 L=2, which keep the input pairs saturated (commit 92cefa2): the window is ±0.27 to ±0.28 V at tt,
-      ±0.29 V at ss and ±0.28 V at ff over the held common modes of each run, and phase_window_ps is
-      13.45 (tt), 15.99 (ss) and 12.57 ps (ff), within the project's 20 ps row. The narrowest side is 11.60,
-      13.93 and 10.56 ps, at vctrl 1.25 V where the held amplitude is largest (1.15, 1.04 and 1.25 V), because a
-      window fixed in volts cannot follow the amplitude. phase_ok is true for 17.1, 19.9 and 16.4 % of all
-      phases, both zero crossings counted, against 42 to 76 % before. In each run phase_ok read in the sampler
-      cycles agrees with the staircase's window in every cycle clear of its edges (15 or 16 cycles).
+      ±0.29 V at ss and ±0.28 V at ff over the held common modes of each run, and phase_window_ps is 13.45 (tt),
+      15.99 (ss) and 12.57 ps (ff). The followers (W=4 L=0.5) put 7.0 to 7.6 fF on each hold at 3.2 GHz
+      against about 1.5 fF for the earlier latch inputs, and the tracking lag at tt rose from 3.27 to 3.39 ps
+      to 3.47 to 3.59 ps (sampler bench at tt before and after).
+   5. Followers W=2 L=0.35 (commit 2cc1285), 3.5 to 3.7 fF on each hold: the window is ±0.28 to ±0.29 V at tt,
+      ±0.30 V at ss and ±0.28 to ±0.30 V at ff, and phase_window_ps is 15.40 (tt), 17.68 (ss) and 14.47 ps (ff)
+      (sampler bench by ``signoff sim signoff/diasp.toml sampler --corner CORNER --samples 0`` at each corner,
+      223.6, 207.1 and 218.7 CPU s, of which the window decks 16.8, 17.1 and 21.8), within the project's 20 ps
+      row. The tracking lag is 3.32 to 3.44 ps (tt), 4.47 to 4.53 ps (ss) and 2.73 to 2.76 ps (ff). The
+      narrowest side is 11.63 ps (ff, vctrl 1.25 V, held amplitude 1.16 V), because a window fixed in volts
+      cannot follow the held amplitude (0.88 to 1.16 V over the runs). phase_ok is true for 19.3, 22.0 and
+      18.9 % of all phases, both zero crossings counted, against 42 to 76 % before. In each run phase_ok read
+      in the sampler cycles agrees with the staircase's window in every cycle clear of its edges.
 
 Falling zero crossing not rejected (open)
    phase_comp accepts the falling zero crossing as well as the rising one. The tank is symmetric, so
@@ -630,17 +637,12 @@ Falling zero crossing not rejected (open)
 
 phase_comp window off the lock point (open)
    The loop holds the phase where the pump's charge is zero, not where the held difference is zero. In the
-   sampler runs of attempt 4 the held zero lies 5.7 to 6.2 ps (tt), 9.1 to 9.7 ps (ss) and 4.2 to 4.4 ps (ff)
-   after the tank's, and the held difference at the static error is -0.11 to -0.15, -0.07 to -0.08 and -0.22
-   to -0.29 V. Seen from the static error the wider side of the window is 18.89, 19.71 and 22.28 ps
-   (phase_window_from_lock_ps), and at ff the near edge is only about 2 ps from the lock point, so a few ps of
+   sampler runs of attempt 5 the held zero lies 5.8 to 6.3 ps (tt), 9.0 to 9.7 ps (ss) and 4.1 to 4.5 ps (ff)
+   after the tank's, and the held difference at the static error is -0.11 to -0.15, -0.07 to -0.08 and -0.21
+   to -0.26 V. Seen from the static error the wider side of the window is 20.93, 21.85 and 24.64 ps
+   (phase_window_from_lock_ps), and at ff the near edge is only 0.9 to 3.4 ps from the lock point, so a few ps of
    mismatch in the static error would clear phase_ok in lock there. Centring the window on today's offset would
    tie phase_comp to an error of the drawn pair that is to be removed, so the offset is left where it is.
-
-phase_comp load on the hold
-   The followers put 7.0 to 7.6 fF (ff to ss) on each hold at 3.2 GHz (phase_window deck's .ac), against about 1.5 fF for
-   the earlier latch inputs, and the tracking lag at tt rose from 3.27 to 3.39 ps to 3.47 to 3.59 ps (sampler
-   bench at tt before and after, this branch).
 
 Preset voltage off 0.85 V (open)
    vctrl_preset's Thevenin voltage is 0.816 V at ss and 0.896 V at ff, and at ss its 12.8 kΩ into about 82 pF
