@@ -1,8 +1,23 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from diasp import window as win
 from diasp.coldfit import FitError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("phase_window_bench", ROOT / "benches" / "phase_window.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
 
 PS = 1e-12
 F = 3.2e9
@@ -207,3 +222,27 @@ def test_window_edges_garbled_staircase_fails(case):
         inside = inside[:-1]
     with pytest.raises(FitError):
         win.window_edges(levels, inside)
+
+
+# the bench's staircase
+
+def pwl(points):
+    values = np.array(points.split(), dtype=float)
+    return values[0::2], values[1::2]
+
+
+def test_staircase_holds_level_k_at_edge_k():
+    common, amplitude = 0.62, 1.05
+    (tp, vp), (tn, vn) = map(pwl, bench.staircase(common, amplitude))
+    assert np.all(np.diff(tp) > 0) and np.all(np.diff(tn) > 0)
+    before_edges = (np.arange(bench.LEVELS) + 1) * bench.PERIOD - 0.1e-9
+    difference = np.interp(before_edges, tp, vp) - np.interp(before_edges, tn, vn)
+    expected = np.linspace(-bench.SPAN, bench.SPAN, bench.LEVELS) * amplitude
+    assert difference == pytest.approx(expected, abs=1e-4)
+    assert 0.5 * (np.interp(before_edges, tp, vp) + np.interp(before_edges, tn, vn)) == pytest.approx(common, abs=1e-4)
+
+
+def test_staircase_steps_while_ref_clk_is_low():
+    (tp, _), _ = map(pwl, bench.staircase(0.6, 1.0))
+    phase = (tp[1:] % bench.PERIOD) / bench.PERIOD
+    assert np.all((phase > 0.5) & (phase < 0.95))
