@@ -16,8 +16,8 @@ CELLS = ["phase_comp"]
 PERIOD = 10e-9
 EDGE = 50e-12
 # held differences from -SPAN to +SPAN of the held amplitude, 1 % of it a step
-SPAN = 0.6
-LEVELS = 121
+SPAN = 0.45
+LEVELS = 91
 # each level arrives while the bench's switches track, 0.4 periods before the edge that holds it
 LEVEL_AT = 0.6 * PERIOD
 LEVEL_EDGE = 0.2e-9

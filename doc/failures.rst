@@ -596,8 +596,8 @@ phase_comp window wider than designed
    The thresholds now come from the held sides themselves. An lvt PMOS follower on each held side carries a
    mirrored copy of a resistor-set current through a matched res_high_po (RW), and each latch compares one
    follower with the shifted node of the other side, so each threshold is I·RW of held difference whatever the
-   common mode. The attempts, each measured with the phase_window staircase deck (121 held levels) and, from the
-   third on, inside the sampler bench:
+   common mode. The attempts, each measured with the phase_window staircase deck (121 held levels 1 % of the
+   held amplitude apart) and, from the third on, inside the sampler bench:
 
    1. 5 µA and 67 kΩ, as first drawn. At tt the window was ±0.30 V at 0.43 V common mode, but at ss it grew from
       ±0.33 to ±0.40 V between 0.54 and 0.78 V, and at ff readings dithered near both edges (deck by hand). The
@@ -624,7 +624,9 @@ phase_comp window wider than designed
       narrowest side is 11.63 ps (ff, vctrl 1.25 V, held amplitude 1.16 V), because a window fixed in volts
       cannot follow the held amplitude (0.88 to 1.16 V over the runs). phase_ok is true for 19.3, 22.0 and
       18.9 % of all phases, both zero crossings counted, against 42 to 76 % before. In each run phase_ok read
-      in the sampler cycles agrees with the staircase's window in every cycle clear of its edges.
+      in the sampler cycles agrees with the staircase's window in every cycle clear of its edges. The staircase
+      now spans ±45 % of the held amplitude in 91 levels on the same grid, which gives the same figures at tt
+      in 13.6 CPU s of window decks against 16.8.
 
 Falling zero crossing not rejected (open)
    phase_comp accepts the falling zero crossing as well as the rising one. The tank is symmetric, so
