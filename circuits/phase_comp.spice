@@ -1,10 +1,10 @@
 * Clocked window comparator on the held sample, phase_ok latched
 .subckt phase_comp vdd vss hold_p hold_n ref_clk phase_ok
 
-* evaluation clock about 3 ns after ref_clk rises, once the pump pulse is over
+* evaluation clock 1.9 (ff) to 3.4 ns (ss) after ref_clk rises, after the pump pulse of the middle codes
 XMDP dly ref_clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset on the falling edge
 XMDN dly ref_clk dlys vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRDS dlys vss vss sky130_fd_pr__res_high_po w=1 l=250 $ 90 kohm, an RC delay holds better over corners than a starved device
+XRDS dlys vss vss sky130_fd_pr__res_high_po w=1 l=200 $ 72 kohm, an RC delay holds better over corners than a starved device
 XCD dly vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 33 fF, about 0.8 RC to the trip point
 XMC1P dlyb dly vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC1N dlyb dly vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -34,7 +34,7 @@ XFP vss hold_p follow_p follow_p sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 
 XFN vss hold_n follow_n follow_n sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt and short for a small gate on the hold
 
 * upper latch: above_hib falls when hold_p - hold_n exceeds the window
-XHT htail eval vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long tail, so the input pair stays saturated at a high common mode
+XHT htail eval vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long tail, so the input pair stays saturated at a high common mode
 XHI1 hx1 follow_p htail vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.3 for offset
 XHI2 hx2 shift_n htail vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.3 for offset
 XHN1 above_hib inside_hib hx1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,7 +47,7 @@ XHR3 hx1 eval vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 XHR4 hx2 eval vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
 
 * lower latch: above_lob falls when hold_n - hold_p exceeds the window
-XLT ltail eval vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long tail, so the input pair stays saturated at a high common mode
+XLT ltail eval vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long tail, so the input pair stays saturated at a high common mode
 XLI1 lx1 follow_n ltail vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.3 for offset
 XLI2 lx2 shift_p ltail vss sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.3 for offset
 XLN1 above_lob inside_lob lx1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
