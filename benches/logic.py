@@ -73,8 +73,8 @@ def unknown_outputs(text):
 # edges at 200 uA, with no minimum pulse, as the fll bench shows at tt. The retry case is
 # sensitive to that edge, so it also runs with a 4 fC step there. Both pumps need 0.2 V from either rail.
 # The phase_ok window is the one measurement here: the widest phase_window_ps of the sampler bench
-# over tt, ss and ff (17.68 ps at ss, schematic phase_comp on the extracted sampler pair, commit
-# 2cc1285), typed in because benches share no results. Like phase_comp, the model's window is
+# over tt, ss and ff (18.25 ps at ss, schematic phase_comp on the extracted sampler pair, commit
+# 0543514), typed in because benches share no results. Like phase_comp, the model's window is
 # open at the falling zero crossing too.
 DESIGN = {
     "band_f0": [3.2e9 + 40e6 * (8 - code) for code in range(16)],
@@ -87,7 +87,7 @@ DESIGN = {
     "fll": {"zone": (0.4e-9, 0.6e-9), "charge_min": (0.0, 0.0), "current": (200e-6, 200e-6)},
     "divider_latency": 0.5e-9,
     "amplitude": 0.95,
-    "phase_window": 17.68e-12,
+    "phase_window": 18.25e-12,
     "vdd": 1.8,
     "pump_headroom": 0.2,
 }

@@ -620,13 +620,25 @@ phase_comp window wider than designed
       ±0.30 V at ss and ±0.28 to ±0.30 V at ff, and phase_window_ps is 15.40 (tt), 17.68 (ss) and 14.47 ps (ff)
       (sampler bench by ``signoff sim signoff/diasp.toml sampler --corner CORNER --samples 0`` at each corner,
       223.6, 207.1 and 218.7 CPU s, of which the window decks 16.8, 17.1 and 21.8), within the project's 20 ps
-      row. The tracking lag is 3.32 to 3.44 ps (tt), 4.47 to 4.53 ps (ss) and 2.73 to 2.76 ps (ff). The
-      narrowest side is 11.63 ps (ff, vctrl 1.25 V, held amplitude 1.16 V), because a window fixed in volts
-      cannot follow the held amplitude (0.88 to 1.16 V over the runs). phase_ok is true for 19.3, 22.0 and
-      18.9 % of all phases, both zero crossings counted, against 42 to 76 % before. In each run phase_ok read
-      in the sampler cycles agrees with the staircase's window in every cycle clear of its edges. The staircase
-      now spans ±45 % of the held amplitude in 91 levels on the same grid, which gives the same figures at tt
-      in 13.6 CPU s of window decks against 16.8.
+      row. The tracking lag is 3.32 to 3.44 ps (tt), 4.47 to 4.53 ps (ss) and 2.73 to 2.76 ps (ff). The staircase
+      now spans ±45 % of the held amplitude in 91 levels on the same grid, which gives the same figures at tt in
+      13.6 CPU s of window decks against 16.8.
+   6. At ss, -40 C and 1.71 V (staircase deck by hand) phase_comp never decided: the RC delay brought the
+      evaluation clock up 5 ns after ref_clk, when ref_clk falls, and the long tails could not resolve in what
+      was left. The earlier latches failed there too, reading outside at every level. The delay resistor went
+      from 90 to 72 kΩ and the tails to W=2, so evaluation starts 2.62 (tt), 3.37 (ss), 1.94 (ff) and 4.26 ns
+      (ss, -40 C, 1.71 V) after ref_clk (commit 0543514, deck by hand). With that, phase_window_ps is
+      15.94 (tt), 18.25 (ss) and 14.46 ps (ff), within the project's 20 ps row, the window is ±0.28 to ±0.30 V at
+      tt, ±0.30 to ±0.31 V at ss and ±0.29 to ±0.30 V at ff, and phase_ok is true for 20.3, 22.7 and 18.9 % of all
+      phases, both zero crossings counted, against 42 to 76 % before (commit 0543514, sampler bench by ``signoff
+      sim signoff/diasp.toml sampler --corner CORNER --samples 0``, 185.2, 192.6 and 222.3 CPU s, of which the
+      window decks 10.8, 11.1 and 18.3). The static error moved by at most 0.15 ps and the tracking lag by
+      under 0.01 ps against attempt 5. The narrowest side is 12.10 ps (ff, vctrl 1.25 V, held amplitude 1.16 V),
+      because a window fixed in volts cannot follow the held amplitude (0.88 to 1.16 V over the runs). In each
+      run phase_ok read in the sampler cycles agrees with the staircase's window in every cycle clear of its
+      edges. At ss, -40 C and 1.71 V the window is ±0.23 V at 0.48 V and about ±0.29 V at 0.84 V held common
+      mode, with 8 levels near the edges read either way, and at code 15 the pump pulse ends about when
+      evaluation begins at every corner; neither is judged by a bench yet.
 
 Falling zero crossing not rejected (open)
    phase_comp accepts the falling zero crossing as well as the rising one. The tank is symmetric, so
@@ -639,10 +651,10 @@ Falling zero crossing not rejected (open)
 
 phase_comp window off the lock point (open)
    The loop holds the phase where the pump's charge is zero, not where the held difference is zero. In the
-   sampler runs of attempt 5 the held zero lies 5.8 to 6.3 ps (tt), 9.0 to 9.7 ps (ss) and 4.1 to 4.5 ps (ff)
+   sampler runs of attempt 6 the held zero lies 5.8 to 6.3 ps (tt), 9.0 to 9.7 ps (ss) and 4.1 to 4.5 ps (ff)
    after the tank's, and the held difference at the static error is -0.11 to -0.15, -0.07 to -0.08 and -0.21
-   to -0.26 V. Seen from the static error the wider side of the window is 20.93, 21.85 and 24.64 ps
-   (phase_window_from_lock_ps), and at ff the near edge is only 0.9 to 3.4 ps from the lock point, so a few ps of
+   to -0.26 V. Seen from the static error the wider side of the window is 21.81, 22.41 and 24.62 ps
+   (phase_window_from_lock_ps), and at ff the near edge is only 1.4 to 4.0 ps from the lock point, so a few ps of
    mismatch in the static error would clear phase_ok in lock there. Centring the window on today's offset would
    tie phase_comp to an error of the drawn pair that is to be removed, so the offset is left where it is.
 
