@@ -21,18 +21,19 @@ LEVELS = 91
 # each level arrives while the bench's switches track, 0.4 periods before the edge that holds it
 LEVEL_AT = 0.6 * PERIOD
 LEVEL_EDGE = 0.2e-9
-# after each edge: the held level once the switches are open, just before phase_comp evaluates,
-# and phase_ok late in the period, because at ss it settles about 4.5 ns after the edge
+# after each edge: the held level once the switches are open, just before phase_comp evaluates at
+# ff, and phase_ok late in the period, because at ss and -40 C evaluation starts 4.3 ns after the edge
 HELD_AT = 0.5e-9
-EVALUATED_AT = 2.6e-9
+EVALUATED_AT = 1.8e-9
 READ_AT = 7.5e-9
 # the sampler's hold capacitance a side, switch, wiring, pump and comparator inputs
 HOLD_C = "45f"
 AC_FREQUENCY = 3.2e9
 
-# In the sampler run the held difference is averaged after the gate pulse has ended and before
-# phase_comp evaluates, over three oscillator periods, because the tank couples a ripple of about
-# 25 mV through the open switches; phase_ok is read once it has latched that sample.
+# In the sampler run the held difference is averaged over three oscillator periods from 1.8 ns
+# after the hold edge, because the tank couples a ripple of about 25 mV through the open switches.
+# The span can take in the end of the pump pulse (ss) and phase_comp's evaluation (ff). phase_ok is
+# read once it has latched that sample.
 SAMPLER_HELD_AT = 1.8e-9
 SAMPLER_HELD_SPAN = 0.9375e-9
 SAMPLER_READ_AT = 7.5e-9
