@@ -587,11 +587,76 @@ Helper dead zone wider than an oscillator period (open)
    handed over at 885 and 888 ps and locked at 1036 ps, where the helper would fire in every one of 200 cycles
    had fll_en been high.
 
-phase_comp window wider than designed (open)
-   The window on the held difference is -0.94 to +0.86 V at tt, -0.70 to +0.66 V at ss and -1.14 to +1.02 V at
-   ff, against about ±0.33 V intended (33 to 59 ps against ±17 ps). The paired inputs compare the hold nodes
-   with references at 0.38 and 0.71 V, so the trip point follows the hold common mode (0.73 to 0.94 V) rather
+phase_comp window wider than designed
+   The window on the held difference was -0.94 to +0.86 V at tt, -0.70 to +0.66 V at ss and -1.14 to +1.02 V at
+   ff, against about ±0.33 V intended (33 to 59 ps against ±17 ps). The paired inputs compared the hold nodes
+   with references at 0.38 and 0.71 V, so the trip point followed the hold common mode (0.73 to 0.94 V) rather
    than refp - refn.
+
+   The thresholds now come from the held sides themselves. An lvt PMOS follower on each held side carries a
+   mirrored copy of a resistor-set current through a matched res_high_po (RW), and each latch compares one
+   follower with the shifted node of the other side, so each threshold is I·RW of held difference whatever the
+   common mode. The attempts, each measured with the phase_window staircase deck (121 held levels 1 % of the
+   held amplitude apart) and, from the third on, inside the sampler bench:
+
+   1. 5 µA and 67 kΩ, as first drawn. At tt the window was ±0.30 V at 0.43 V common mode, but at ss it grew from
+      ±0.33 to ±0.40 V between 0.54 and 0.78 V, and at ff readings dithered near both edges (deck by hand). The
+      latches' evaluation kicked the follower and shifted nodes down by about 0.4 V and erased the input
+      difference. A 33 fF MIM capacitor across each RW now holds the shift during the kick.
+   2. With those capacitors, 5 µA and 36 kΩ gave ±0.20 to ±0.26 V over the corners (deck by hand), but at ff the
+      window read inside at ±0.23 to ±0.26 V, outside its ±0.18 V edges. We also estimated that 5 µA slews the
+      followers up at about 0.25 V/ns, too slow to climb from the low peak of the tracked tank to the held level
+      before evaluation, so the current went to 20 µA with RW 15 kΩ.
+   3. 20 µA and 15 kΩ (commit 47a3245): phase_window_ps 14.86 at tt and 17.50 at ss (sampler bench, ``signoff sim
+      --samples 0``, phase_comp schematic, sampler pair extracted). At ff the bench stopped: at the held common
+      mode of 0.85 V the readings scattered (outside at ±0.14 V, inside at ±0.37 V). The NMOS input pairs, their
+      gates at 1.4 to 1.6 V behind a switch tail, sat in triode, so the latches decided on their own output loads.
+   4. Tails W=1 L=2, which keep the input pairs saturated (commit 92cefa2): the window is ±0.27 to ±0.28 V at tt,
+      ±0.29 V at ss and ±0.28 V at ff over the held common modes of each run, and phase_window_ps is 13.45 (tt),
+      15.99 (ss) and 12.57 ps (ff). The followers (W=4 L=0.5) put 7.0 to 7.6 fF on each hold at 3.2 GHz
+      against about 1.5 fF for the earlier latch inputs, and the tracking lag at tt rose from 3.27 to 3.39 ps
+      to 3.47 to 3.59 ps (sampler bench at tt before and after).
+   5. Followers W=2 L=0.35 (commit 2cc1285), 3.5 to 3.7 fF on each hold: the window is ±0.28 to ±0.29 V at tt,
+      ±0.30 V at ss and ±0.28 to ±0.30 V at ff, and phase_window_ps is 15.40 (tt), 17.68 (ss) and 14.47 ps (ff)
+      (sampler bench by ``signoff sim signoff/diasp.toml sampler --corner CORNER --samples 0`` at each corner,
+      223.6, 207.1 and 218.7 CPU s, of which the window decks 16.8, 17.1 and 21.8), within the project's 20 ps
+      row. The tracking lag is 3.32 to 3.44 ps (tt), 4.47 to 4.53 ps (ss) and 2.73 to 2.76 ps (ff). The staircase
+      now spans ±45 % of the held amplitude in 91 levels on the same grid, which gives the same figures at tt in
+      13.6 CPU s of window decks against 16.8.
+   6. At ss, -40 C and 1.71 V (staircase deck by hand) phase_comp never decided: the RC delay brought the
+      evaluation clock up 5 ns after ref_clk, when ref_clk falls, and the long tails could not resolve in what
+      was left. The earlier latches failed there too, reading outside at every level. The delay resistor went
+      from 90 to 72 kΩ and the tails to W=2, so evaluation starts 2.62 (tt), 3.37 (ss), 1.94 (ff) and 4.26 ns
+      (ss, -40 C, 1.71 V) after ref_clk (commit 0543514, deck by hand). With that, phase_window_ps is
+      15.94 (tt), 18.25 (ss) and 14.46 ps (ff), within the project's 20 ps row, the window is ±0.28 to ±0.30 V at
+      tt, ±0.30 to ±0.31 V at ss and ±0.29 to ±0.30 V at ff, and phase_ok is true for 20.3, 22.7 and 18.9 % of all
+      phases, both zero crossings counted, against 42 to 76 % before (commit 0543514, sampler bench by ``signoff
+      sim signoff/diasp.toml sampler --corner CORNER --samples 0``, 185.2, 192.6 and 222.3 CPU s, of which the
+      window decks 10.8, 11.1 and 18.3). The static error moved by at most 0.15 ps and the tracking lag by
+      under 0.01 ps against attempt 5. The narrowest side is 12.10 ps (ff, vctrl 1.25 V, held amplitude 1.16 V),
+      because a window fixed in volts cannot follow the held amplitude (0.88 to 1.16 V over the runs). In each
+      run phase_ok read in the sampler cycles agrees with the staircase's window in every cycle clear of its
+      edges. At ss, -40 C and 1.71 V the window is ±0.23 V at 0.48 V and about ±0.29 V at 0.84 V held common
+      mode, with 8 levels near the edges read either way, and at code 15 the pump pulse ends about when
+      evaluation begins at every corner; neither is judged by a bench yet.
+
+Falling zero crossing not rejected (open)
+   phase_comp accepts the falling zero crossing as well as the rising one. The tank is symmetric, so
+   vco_n(t) = vco_p(t + T/2): the held difference changes sign between the two crossings and the held sum has
+   period T/2, which makes it equal at both. The dummy sampler holds at the other reference edge, 16 oscillator
+   periods away when the reference duty is exactly half, so it repeats the same phase too. Nothing held by sspd
+   tells the crossings apart. A second, small sampler on the tank, opened 40 to 140 ps after the main one, would
+   read +A at the rising crossing and -A at the falling one, but it needs the tank and samp at phase_comp's
+   ports and a change to every deck that places phase_comp.
+
+phase_comp window off the lock point (open)
+   The loop holds the phase where the pump's charge is zero, not where the held difference is zero. In the
+   sampler runs of attempt 6 the held zero lies 5.8 to 6.3 ps (tt), 9.0 to 9.7 ps (ss) and 4.1 to 4.5 ps (ff)
+   after the tank's, and the held difference at the static error is -0.11 to -0.15, -0.07 to -0.08 and -0.21
+   to -0.26 V. Seen from the static error the wider side of the window is 21.81, 22.41 and 24.62 ps
+   (phase_window_from_lock_ps), and at ff the near edge is only 1.4 to 4.0 ps from the lock point, so a few ps of
+   mismatch in the static error would clear phase_ok in lock there. Centring the window on today's offset would
+   tie phase_comp to an error of the drawn pair that is to be removed, so the offset is left where it is.
 
 Preset voltage off 0.85 V (open)
    vctrl_preset's Thevenin voltage is 0.816 V at ss and 0.896 V at ff, and at ss its 12.8 kΩ into about 82 pF
