@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
 """Oscillator bench: every bank code at both ends of the control window and ramped across it, on real loads."""
 import csv
+import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spicerun  # noqa: E402
-from diasp import tuning  # noqa: E402
+from diasp import settle as st  # noqa: E402
+from diasp import tankstart, tuning  # noqa: E402
 
 NAME = "vco"
 CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias",
@@ -17,41 +18,68 @@ CODES = range(16)
 WINDOW = (0.35, 1.35)
 F_CENTRE = 3.2e9
 
-# Every run starts from its own operating point with vctrl at one end of the window. A code
-# switched in a running oscillator settles slowly, because the off nodes of the bank move
-# through 50 kohm: at tt, code 0 switched to 8 was still 12 MHz off 37 ns later. After the
-# start the varactor gates settle with a time constant near 10 ns. Against 60 ns holds at tt,
-# the 18 ns held ends of codes 0, 7 and 15 read 5.1, 3.0 and 1.8 MHz low, about twice the
-# drift the bench logs, and alike within 0.3 MHz at both ends of a code.
+# Each code starts afresh at each end of the control window. A code switched in a running
+# oscillator settles slowly, because the off nodes of the bank move through 50 kohm, and so does a
+# vctrl step, because it moves the varactor gates, which settle through 5 kohm.
 # 4.5 ps keeps 50 steps a cycle up to 4.4 GHz, clear of the fastest code (3.58 GHz at tt -40 C 1.71 V).
 STEP = 4.5e-12
-SETTLE = 18e-9
 RAMP_TIME = 4e-9
 CYCLES = 10
 MIN_STEPS = 50
 
-START = {"up": WINDOW[0], "down": WINDOW[1]}
+# Started from its operating point, the oscillator reaches its amplitude in 3 ns, but the tank
+# common mode and the tail then move the varactor gates' coupling capacitors and the tail gate,
+# and the frequency still rises 2 MHz in 3 ns after 18 ns (tt, code 8). So one run, code 8 from
+# rest at the low end, is held until those nodes are near their settled values. Every other run
+# starts its tank common mode and tail at the values its neighbour settled to, with a kick to the
+# neighbour's amplitude, and the high end starts from code 8 at the low end. After 8 ns at tt the
+# frequency then moves under 0.2 MHz between the halves of the held cycles. What remains comes
+# from the varactor gates and taps settling through their resistors: code 1 at the low end reads
+# 0.6 MHz above where it is 30 ns after its start, against 5.6 MHz below for a start from rest
+# held 18 ns.
+CALIBRATION_CODE = 8
+CALIBRATION_HOLD = 20e-9
+SETTLE = 8e-9
+# settled: under 0.25 MHz and 1 % between the halves of the held cycles
+STEADY = (0.25e6, 0.01)
+TAIL = "xvco.xcore.tail"
+COLUMNS = ["vdiff", "vcm", "v(vctrl)", "iosc", f"v({TAIL})"]
+
+ENDS = {"up": WINDOW[0], "down": WINDOW[1]}
 
 
 def code_bits(code, supply):
     return [supply if code >> bit & 1 else 0.0 for bit in range(4)]
 
 
-def deck(folder, supply, direction, codes=CODES):
-    begin = START[direction]
+def coil_inductance(folder):
+    """Differential inductance of the coil in the netlist the bench simulates."""
+    for path in spicerun.cells(["coil"], folder):
+        found = re.search(r"^\.subckt\s+coil\b.*?^\.ends", Path(path).read_text(), re.S | re.M | re.I)
+        if found:
+            return st.inductance(found.group(0))
+    raise spicerun.SpiceError("no coil subcircuit in the netlist")
+
+
+def start_lines(start, inductance):
+    """The start of one run: from rest with a small kick, or near the settled state of a neighbour."""
+    if start is None:
+        return ("* start-up kick, 2 mA across the tank for 0.2 ns\n"
+                "Ikick vco_n vco_p pulse(0 2m 0 20p 20p 200p 1)\n")
+    charge = tankstart.kick_charge(inductance, start["frequency"], start["amplitude"])
+    # Both tank nodes start at one voltage, so the coil carries no current at the start
+    return (f"* start near a neighbour's settled state: kick to {start['amplitude']:.4f} V\n"
+            + spicerun.tank_kick("vco_p", "vco_n", charge)
+            + f".ic v(vco_p)={start['vcm']:.6f} v(vco_n)={start['vcm']:.6f} v({TAIL})={start['tail']:.6f}\n")
+
+
+def deck(folder, supply, direction, code, start, inductance):
+    begin = ENDS[direction]
     end = WINDOW[1] if direction == "up" else WINDOW[0]
-    stop = SETTLE + RAMP_TIME
-    runs = []
-    for code in codes:
-        alters = "".join(f"alter vband{bit} dc = {value:g}\n" for bit, value in enumerate(code_bits(code, supply)))
-        runs.append(f"""{alters}tran {STEP} {stop} 0 {STEP}
-let vdiff = v(vco_p) - v(vco_n)
-let vcm = 0.5 * (v(vco_p) + v(vco_n))
-let iosc = -i(Vosc)
-wrdata {direction}{code}.dat vdiff vcm v(vctrl) iosc
-destroy all
-""")
-    return f"""* vco bench, every code from vctrl = {begin} V
+    hold = CALIBRATION_HOLD if start is None else SETTLE
+    stop = hold if start is None else hold + RAMP_TIME
+    bands = "".join(f"Vband{bit} band{bit} 0 {value:g}\n" for bit, value in enumerate(code_bits(code, supply)))
+    return f"""* vco bench, code {code} from vctrl = {begin} V
 {spicerun.includes(CELLS, folder, levels=["vco"])}
 .option method=trap
 
@@ -59,13 +87,9 @@ destroy all
 Vosc vdd_osc 0 {supply}
 Vload vdd 0 {supply}
 Ven en 0 {supply}
-Vband0 band0 0 0
-Vband1 band1 0 0
-Vband2 band2 0 0
-Vband3 band3 0 0
-
+{bands}
 * control held at one end, then ramped to the other
-Vctrl vctrl 0 pwl(0 {begin} {SETTLE} {begin} {stop} {end})
+Vctrl vctrl 0 pwl(0 {begin} {hold} {begin} {hold + RAMP_TIME} {end})
 
 Xbias vdd 0 en nbias pbias bias
 Xvco vdd_osc 0 vco_p vco_n vctrl band0 band1 band2 band3 nbias en vco
@@ -95,43 +119,70 @@ XMHN 0 hold_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 Xpeak vdd 0 vco_p vco_n amp nbias peak_det
 XMAMP 0 amp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* start-up kick, 2 mA across the tank for 0.2 ns
-Ikick vco_n vco_p pulse(0 2m 0 20p 20p 200p 1)
-* tail filter bypassed at the start, as for the first microsecond after en rises in the product
+{start_lines(start, inductance)}* tail filter bypassed at the start, as for the first microsecond after en rises in the product
 {spicerun.tail_timer_reset('xvco.xcore.delay', supply)}
-.save v(vco_p) v(vco_n) v(vctrl) i(Vosc)
+.save v(vco_p) v(vco_n) v(vctrl) i(Vosc) v({TAIL})
 
 .control
 set wr_singlescale
 set wr_vecnames
-{"".join(runs)}{spicerun.stats_lines()}.endc
+tran {STEP} {stop} 0 {STEP}
+let vdiff = v(vco_p) - v(vco_n)
+let vcm = 0.5 * (v(vco_p) + v(vco_n))
+let iosc = -i(Vosc)
+wrdata {direction}{code}.dat {" ".join(COLUMNS)}
+{spicerun.stats_lines()}.endc
 .end
 """
 
 
-def simulate(folder, text, direction):
-    spicerun.run(text, direction, folder)
-    return {code: spicerun.read_wrdata(folder / f"{direction}{code}.dat") for code in CODES}
+def simulate(folder, supply, direction, code, start, inductance, name):
+    spicerun.run(deck(folder, supply, direction, code, start, inductance), name, folder)
+    return spicerun.read_wrdata(folder / f"{direction}{code}.dat")
 
 
-def run_folder(folder, direction):
-    path = folder / direction
-    path.mkdir(exist_ok=True)
-    return path
+def settled_state(record, t_stop):
+    state = tuning.held_state(record, t_stop, CYCLES, ["vcm", f"v({TAIL})"])
+    return dict(state, tail=state[f"v({TAIL})"])
+
+
+def calibration(folder, supply, inductance):
+    """Code 8 from rest at the low end, held until the slow nodes are near their settled values."""
+    record = simulate(folder, supply, "up", CALIBRATION_CODE, None, inductance, "calibration")
+    state = settled_state(record, CALIBRATION_HOLD)
+    print(f"# code {CALIBRATION_CODE} from rest after {CALIBRATION_HOLD * 1e9:g} ns: {state['frequency'] / 1e9:.5f} GHz "
+          f"moving {state['drift'] / 1e6:+.3f} MHz, {state['amplitude']:.4f} V, common mode {state['vcm']:.4f} V, "
+          f"tail {state['tail']:.4f} V")
+    return record, state
+
+
+def end_chain(folder, supply, direction, inductance, first):
+    """Every code at one end of the window, each started from its neighbour's settled state, and
+    code 8 from FIRST."""
+    records, states = {}, {}
+    for codes in (range(CALIBRATION_CODE, -1, -1), range(CALIBRATION_CODE + 1, 16)):
+        start = states.get(CALIBRATION_CODE, first)
+        for code in codes:
+            records[code] = simulate(folder, supply, direction, code, start, inductance, f"{direction}{code}")
+            # fails unless the run settled before its ramp
+            tuning.end_run(records[code], SETTLE, CYCLES, STEADY, MIN_STEPS)
+            states[code] = start = settled_state(records[code], SETTLE)
+    return records, states[CALIBRATION_CODE]
 
 
 def main():
     folder = spicerun.workdir(NAME)
     supply = spicerun.vdd()
+    inductance = coil_inductance(folder)
 
-    # The two decks run side by side, each in its own folder with its own header and init file
-    folders = {direction: run_folder(folder, direction) for direction in START}
-    decks = {direction: deck(folders[direction], supply, direction) for direction in START}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {direction: pool.submit(simulate, folders[direction], decks[direction], direction)
-                for direction in START}
-        records = {direction: job.result() for direction, job in jobs.items()}
-    result = tuning.bench_figures(records["up"], records["down"], SETTLE, CYCLES, MIN_STEPS, *WINDOW, F_CENTRE)
+    (folder / "calibration").mkdir(exist_ok=True)
+    calibration_record, start = calibration(folder / "calibration", supply, inductance)
+    records = {}
+    for direction in ENDS:
+        (folder / direction).mkdir(exist_ok=True)
+        records[direction], start = end_chain(folder / direction, supply, direction, inductance, start)
+    result = tuning.bench_figures(records["up"], records["down"], SETTLE, CYCLES, STEADY, MIN_STEPS, *WINDOW,
+                                  F_CENTRE)
     for line in result.lines:
         print(f"# {line}")
 
@@ -143,7 +194,9 @@ def main():
     cpu_s = sum(usage.ru_utime + usage.ru_stime
                 for usage in map(resource.getrusage, (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)))
     steps = sum(record["time"].size for runs in records.values() for record in runs.values())
-    print(f"# {2 * len(CODES)} runs of {(SETTLE + RAMP_TIME) * 1e9:g} ns, {steps} time steps, "
+    steps += calibration_record["time"].size
+    print(f"# {2 * len(CODES)} runs of {(SETTLE + RAMP_TIME) * 1e9:g} ns after one of "
+          f"{CALIBRATION_HOLD * 1e9:g} ns from rest, {steps} time steps, "
           f"{cpu_s:.1f} CPU s in this bench and its ngspice runs")
     for name, value in result.figures.items():
         spicerun.figure(name, value)

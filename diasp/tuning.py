@@ -126,21 +126,24 @@ def cycle_frequencies(edges):
     return 0.5 * (edges[:-1] + edges[1:]), 1.0 / np.diff(edges)
 
 
-def held_frequency(edges, t_stop, cycles):
-    """Mean frequency over the last whole cycles before t_stop, and its rise from the cycles before.
+def steady_frequency(edges, t_stop, cycles):
+    """Mean frequency over the last CYCLES whole cycles before t_stop, and its rise from the first half
+    of those cycles to the second.
 
-    Returns the frequency, the drift (this window minus the one before) and the window.
+    Returns the frequency, the rise and the window as (start, middle, stop).
     """
     edges = _edges(edges)
-    if cycles < 1:
-        raise ValueError("need at least one cycle")
+    if cycles < 2:
+        raise ValueError("need at least two cycles")
     held = edges[edges <= t_stop]
-    if held.size < 2 * cycles + 1:
-        raise ValueError(f"only {held.size} rising crossings before {t_stop:.4g} s, need {2 * cycles + 1}")
+    if held.size < cycles + 1:
+        raise ValueError(f"only {held.size} rising crossings before {t_stop:.4g} s, need {cycles + 1}")
     window = held[-cycles - 1:]
-    before = held[-2 * cycles - 1:-cycles]
+    half = cycles // 2
+    first = half / (window[half] - window[0])
+    second = (cycles - half) / (window[-1] - window[half])
     freq = cycles / (window[-1] - window[0])
-    return freq, freq - cycles / (before[-1] - before[0]), (float(window[0]), float(window[-1]))
+    return freq, second - first, (float(window[0]), float(window[half]), float(window[-1]))
 
 
 def steps_per_cycle(t, edges):
@@ -192,6 +195,8 @@ class EndRun:
     """A run held at one end of the control window, then ramped across it."""
     f_settled: float
     drift: float
+    amplitude: float
+    amplitude_change: float
     vctrl_held: float
     window: tuple
     steps_per_cycle: int
@@ -199,19 +204,33 @@ class EndRun:
     ramp_freq: np.ndarray
 
 
-def end_run(record, settle, cycles, min_steps=50):
-    """Settled frequency before the ramp starts at settle, and every whole cycle of the ramp."""
+def end_run(record, settle, cycles, steady, min_steps=50):
+    """Settled frequency before the ramp starts at settle, and every whole cycle of the ramp.
+
+    STEADY gives the largest rise of frequency (Hz) and the largest relative change of amplitude
+    from the first half of the held cycles to the second; a run that moves more has not settled.
+    """
     t = _column(record, "time")
     vdiff = _column(record, "vdiff")
     vctrl = _column(record, "v(vctrl)")
     if not 0 < settle < t[-1]:
         raise ValueError(f"settling time {settle:.4g} s lies outside the record")
     edges = rising_edges(t, vdiff)
-    f_settled, drift, window = held_frequency(edges, settle, cycles)
+    f_settled, drift, (begin, middle, stop) = steady_frequency(edges, settle, cycles)
 
-    inside = (t >= window[0]) & (t <= window[1])
+    inside = (t >= begin) & (t <= stop)
     if np.ptp(vctrl[inside]) > 1e-3:
         raise ValueError(f"vctrl moves {np.ptp(vctrl[inside]) * 1e3:.2f} mV inside the settled window")
+
+    # settled: frequency and amplitude alike in both halves of the held cycles
+    max_drift, max_change = steady
+    first, second = window_peak(t, vdiff, begin, middle), window_peak(t, vdiff, middle, stop)
+    change = second / first - 1
+    if not abs(drift) <= max_drift:
+        raise ValueError(f"frequency moves {drift / 1e6:+.3f} MHz over the held cycles, "
+                         f"more than {max_drift / 1e6:.3f} MHz")
+    if not abs(change) <= max_change:
+        raise ValueError(f"amplitude moves {change * 100:+.2f} % over the held cycles, more than {max_change * 100:.1f} %")
 
     steps = steps_per_cycle(t, edges)
     if steps < min_steps:
@@ -221,8 +240,19 @@ def end_run(record, settle, cycles, min_steps=50):
     if ramp.size < 2:
         raise ValueError("no whole cycle after the hold")
     t_mid, freq = cycle_frequencies(ramp)
-    return EndRun(f_settled, drift, float(vctrl[inside].mean()), window, steps,
-                  np.interp(t_mid, t, vctrl), freq)
+    return EndRun(f_settled, drift, window_peak(t, vdiff, begin, stop), change, float(vctrl[inside].mean()),
+                  (begin, stop), steps, np.interp(t_mid, t, vctrl), freq)
+
+
+def held_state(record, t_stop, cycles, names=()):
+    """Frequency, its rise between halves, amplitude and the means of the columns NAMES over the last
+    CYCLES whole cycles before t_stop."""
+    t = _column(record, "time")
+    vdiff = _column(record, "vdiff")
+    freq, drift, (begin, _, stop) = steady_frequency(rising_edges(t, vdiff), t_stop, cycles)
+    state = {"frequency": freq, "drift": drift, "amplitude": window_peak(t, vdiff, begin, stop)}
+    state.update({name: window_mean(t, _column(record, name), begin, stop) for name in names})
+    return state
 
 
 @dataclass
@@ -299,7 +329,8 @@ class BenchResult:
     lines: list
 
 
-def bench_figures(low_records, high_records, settle, cycles, min_steps=50, lo=0.35, hi=1.35, f_centre=3.2e9):
+def bench_figures(low_records, high_records, settle, cycles, steady, min_steps=50, lo=0.35, hi=1.35,
+                  f_centre=3.2e9):
     """Figures of the vco bench from each code's run held at lo and its run held at hi.
 
     Each records argument maps a code to its columns (time, vdiff, vcm, v(vctrl), iosc).
@@ -311,8 +342,8 @@ def bench_figures(low_records, high_records, settle, cycles, min_steps=50, lo=0.
 
     bands, runs, rows, lines = [], [], [], []
     for code in codes:
-        low_run = end_run(low_records[code], settle, cycles, min_steps)
-        high_run = end_run(high_records[code], settle, cycles, min_steps)
+        low_run = end_run(low_records[code], settle, cycles, steady, min_steps)
+        high_run = end_run(high_records[code], settle, cycles, steady, min_steps)
         band = code_band(low_run, high_run, lo, hi)
         bands.append(band)
         runs.append((low_run, high_run))
@@ -321,8 +352,9 @@ def bench_figures(low_records, high_records, settle, cycles, min_steps=50, lo=0.
         rows += [(code, hi, band.f_end, 0)]
         rows += [(code, v, f, -1) for v, f in zip(high_run.ramp_vctrl, high_run.ramp_freq)]
         lines.append(f"code {code}: {band.f_min / 1e9:.5f} to {band.f_max / 1e9:.5f} GHz, "
-                     f"held {band.f_start / 1e9:.5f} and {band.f_end / 1e9:.5f} GHz rising "
-                     f"{low_run.drift / 1e6:.2f} and {high_run.drift / 1e6:.2f} MHz over the last {cycles} cycles, "
+                     f"held {band.f_start / 1e9:.5f} and {band.f_end / 1e9:.5f} GHz moving "
+                     f"{low_run.drift / 1e6:+.3f} and {high_run.drift / 1e6:+.3f} MHz between the halves of the last "
+                     f"{cycles} cycles, "
                      f"at least {min(low_run.steps_per_cycle, high_run.steps_per_cycle)} steps a cycle")
 
     f_min = np.array([band.f_min for band in bands])
@@ -348,7 +380,7 @@ def bench_figures(low_records, high_records, settle, cycles, min_steps=50, lo=0.
         "step_mhz_min": float(steps.min()) / 1e6,
         "step_mhz_max": float(steps.max()) / 1e6,
         "i_vco_ma": held_mean(window_mean, "iosc") * 1e3,
-        "drift_mhz_max": float(max(run.drift for pair in runs for run in pair)) / 1e6,
+        "drift_mhz_max": float(max(abs(run.drift) for pair in runs for run in pair)) / 1e6,
     }
     return BenchResult(figures, bands, rows, lines)
 

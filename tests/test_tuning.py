@@ -131,19 +131,26 @@ def test_coverage_rejects_garbled_bands():
 F_KNOWN = 3.2071e9
 
 
-def sine_record(stop=26e-9, step=5e-12, freq=F_KNOWN, settle=21e-9, lo=0.35, hi=1.35, gain=100 * MHZ):
-    """A tank held at lo until settle, then ramped to hi, with frequency following vctrl."""
+STEADY = (0.1 * MHZ, 0.01)
+
+
+def sine_record(stop=26e-9, step=5e-12, freq=F_KNOWN, settle=21e-9, lo=0.35, hi=1.35, gain=100 * MHZ,
+                chirp=0.0, growth=0.0):
+    """A tank held at lo until settle, then ramped to hi, with frequency following vctrl.
+
+    Over the hold the frequency rises by CHIRP (Hz) and the amplitude by GROWTH (relative)."""
     t = np.arange(0.0, stop + step / 2, step)
     vctrl = np.where(t < settle, lo, lo + (hi - lo) * (t - settle) / (stop - settle))
-    inst = freq + gain * (vctrl - lo)
+    held = np.minimum(t / settle, 1.0)
+    inst = freq + gain * (vctrl - lo) + chirp * (held - 1)
     phase = 2 * np.pi * np.cumsum(inst) * step + 0.3
-    return {"time": t, "vdiff": 0.5 * np.sin(phase), "v(vctrl)": vctrl,
-            "vcm": 0.8 + 0.01 * np.cos(phase), "iosc": np.full(t.size, 4e-3)}
+    return {"time": t, "vdiff": 0.5 * (1 + growth * (held - 1)) * np.sin(phase), "v(vctrl)": vctrl,
+            "vcm": 0.8 + 0.01 * np.cos(phase), "iosc": np.full(t.size, 4e-3), "v(tail)": 0.3 + 0.02 * np.sin(phase)}
 
 
 def test_held_frequency_of_a_known_tone():
     record = sine_record()
-    run = tuning.end_run(record, 21e-9, 10)
+    run = tuning.end_run(record, 21e-9, 10, STEADY)
     assert run.f_settled == pytest.approx(F_KNOWN, rel=2e-5)
     assert abs(run.drift) < 1e-4 * F_KNOWN
     assert run.vctrl_held == pytest.approx(0.35)
@@ -152,22 +159,50 @@ def test_held_frequency_of_a_known_tone():
 
 
 def test_held_frequency_catches_a_factor_of_two():
-    run = tuning.end_run(sine_record(freq=F_KNOWN / 2, step=10e-12), 21e-9, 10)
+    run = tuning.end_run(sine_record(freq=F_KNOWN / 2, step=10e-12), 21e-9, 10, STEADY)
     assert run.f_settled == pytest.approx(F_KNOWN / 2, rel=2e-5)
 
 
-def test_held_frequency_reports_the_drift_of_the_last_cycles():
-    edges = np.cumsum(np.r_[0, np.full(10, 1 / 3.0e9), np.full(10, 1 / 3.1e9), np.full(5, 1 / 3.5e9)])
-    freq, drift, window = tuning.held_frequency(edges, edges[20] + 1e-12, 10)
-    assert freq == pytest.approx(3.1e9, rel=1e-12)
-    assert drift == pytest.approx(0.1e9, rel=1e-9)
-    assert window == (edges[10], edges[20])
+@pytest.mark.parametrize("first, second", [(3.0e9, 3.1e9), (3.1e9, 3.0e9)])
+def test_steady_frequency_reports_the_rise_between_halves(first, second):
+    edges = np.cumsum(np.r_[0, np.full(5, 1 / 3.5e9), np.full(5, 1 / first), np.full(5, 1 / second),
+                            np.full(5, 1 / 3.5e9)])
+    freq, drift, window = tuning.steady_frequency(edges, edges[15] + 1e-12, 10)
+    assert freq == pytest.approx(10 / (5 / first + 5 / second), rel=1e-12)
+    assert drift == pytest.approx(second - first, rel=1e-9)
+    assert window == (edges[5], edges[10], edges[15])
     with pytest.raises(ValueError):
-        tuning.held_frequency(edges, edges[19], 10)
+        tuning.steady_frequency(edges, edges[9], 10)
+
+
+# The halves of ten held cycles lie 1.56 ns apart, so a rise of 3 MHz over the 21 ns hold moves
+# 0.22 MHz between them and a growth of 20 % moves 1.5 %.
+@pytest.mark.parametrize("chirp, growth", [(3 * MHZ, 0.0), (-3 * MHZ, 0.0), (0.0, 0.2), (0.0, -0.2)])
+def test_a_run_still_moving_fails(chirp, growth):
+    with pytest.raises(ValueError):
+        tuning.end_run(sine_record(chirp=chirp, growth=growth), 21e-9, 10, STEADY)
+
+
+def test_a_run_moving_within_the_limits_passes():
+    run = tuning.end_run(sine_record(chirp=1 * MHZ, growth=0.1), 21e-9, 10, STEADY)
+    assert run.drift == pytest.approx(1 * MHZ * 1.56e-9 / 21e-9, rel=0.05)
+    assert run.amplitude_change == pytest.approx(0.1 * 1.56e-9 / 21e-9, rel=0.1)
+    assert run.amplitude == pytest.approx(0.5, rel=2e-3)
+
+
+def test_held_state_of_a_known_tone():
+    state = tuning.held_state(sine_record(), 21e-9, 10, ["vcm", "v(tail)"])
+    assert state["frequency"] == pytest.approx(F_KNOWN, rel=2e-5)
+    assert abs(state["drift"]) < 1e3
+    assert state["amplitude"] == pytest.approx(0.5, rel=1e-3)
+    assert state["vcm"] == pytest.approx(0.8, abs=1e-4)
+    assert state["v(tail)"] == pytest.approx(0.3, abs=1e-4)
+    with pytest.raises(ValueError):
+        tuning.held_state(sine_record(), 21e-9, 10, ["v(gate)"])
 
 
 def test_ramp_cycles_follow_vctrl():
-    run = tuning.end_run(sine_record(), 21e-9, 10)
+    run = tuning.end_run(sine_record(), 21e-9, 10, STEADY)
     assert run.ramp_vctrl.min() > 0.35 and run.ramp_vctrl.max() < 1.35
     expected = F_KNOWN + 100 * MHZ * (run.ramp_vctrl - 0.35)
     assert np.allclose(run.ramp_freq, expected, rtol=2e-4)
@@ -175,7 +210,7 @@ def test_ramp_cycles_follow_vctrl():
 
 def test_too_few_steps_a_cycle_fail():
     with pytest.raises(ValueError):
-        tuning.end_run(sine_record(step=8e-12), 21e-9, 10, min_steps=50)
+        tuning.end_run(sine_record(step=8e-12), 21e-9, 10, STEADY, min_steps=50)
 
 
 @pytest.mark.parametrize("change", ["no_vdiff", "no_vctrl", "nan", "dead", "short", "moving"])
@@ -194,15 +229,15 @@ def test_garbled_run_raises(change):
     elif change == "moving":
         record["v(vctrl)"] = record["v(vctrl)"] + 0.01 * record["time"] / 26e-9
     with pytest.raises(ValueError):
-        tuning.end_run(record, 21e-9, 10)
+        tuning.end_run(record, 21e-9, 10, STEADY)
 
 
 # one code at both ends
 
 def runs_of(f_lo, f_hi, lo=0.35, hi=1.35):
     gain = (f_hi - f_lo) / (hi - lo)
-    up = tuning.end_run(sine_record(freq=f_lo, gain=gain), 21e-9, 10)
-    down = tuning.end_run(sine_record(freq=f_hi, lo=hi, hi=lo, gain=gain), 21e-9, 10)
+    up = tuning.end_run(sine_record(freq=f_lo, gain=gain), 21e-9, 10, STEADY)
+    down = tuning.end_run(sine_record(freq=f_hi, lo=hi, hi=lo, gain=gain), 21e-9, 10, STEADY)
     return up, down
 
 
@@ -279,7 +314,7 @@ def test_garbled_crossings_raise(edges):
     with pytest.raises(ValueError):
         tuning.cycle_frequencies(edges)
     with pytest.raises(ValueError):
-        tuning.held_frequency(edges, 5e-9, 1)
+        tuning.steady_frequency(edges, 5e-9, 2)
 
 
 # the vco bench's figures
@@ -296,7 +331,7 @@ def bench_records(low_ends, span=100 * MHZ):
 @pytest.mark.parametrize("low_ends", [LOW_ENDS, LOW_ENDS[::-1]])
 def test_bench_figures_of_known_bands(low_ends):
     # Overlaps of 60, 50 and 60 MHz over steps of 40, 50 and 40 MHz
-    result = tuning.bench_figures(*bench_records(low_ends), 21e-9, 10)
+    result = tuning.bench_figures(*bench_records(low_ends), 21e-9, 10, STEADY)
     figures = result.figures
     assert figures["f_low_ghz"] == pytest.approx(3.17, rel=2e-5)
     assert figures["f_high_ghz"] == pytest.approx(3.40, rel=2e-5)
@@ -317,21 +352,21 @@ def test_bench_figures_need_both_ends_of_every_code():
     low, high = bench_records(LOW_ENDS)
     del high[2]
     with pytest.raises(ValueError):
-        tuning.bench_figures(low, high, 21e-9, 10)
+        tuning.bench_figures(low, high, 21e-9, 10, STEADY)
 
 
 def test_bench_figures_catch_a_code_whose_ends_are_swapped():
     low, high = bench_records(LOW_ENDS)
     low[1], high[1] = high[1], low[1]
     with pytest.raises(ValueError):
-        tuning.bench_figures(low, high, 21e-9, 10)
+        tuning.bench_figures(low, high, 21e-9, 10, STEADY)
 
 
 def test_bench_figures_catch_a_dead_code():
     low, high = bench_records(LOW_ENDS)
     high[3] = dict(high[3], vdiff=np.full(high[3]["time"].size, -0.2))
     with pytest.raises(ValueError):
-        tuning.bench_figures(low, high, 21e-9, 10)
+        tuning.bench_figures(low, high, 21e-9, 10, STEADY)
 
 
 # gain trim arithmetic
