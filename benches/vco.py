@@ -35,7 +35,7 @@ MIN_STEPS = 50
 # neighbour's amplitude, and the high end starts from code 8 at the low end. After 8 ns at tt the
 # frequency then moves under 0.2 MHz between the halves of the held cycles. What remains comes
 # from the varactor gates and taps settling through their resistors: code 1 at the low end reads
-# 0.6 MHz above where it is 30 ns after its start, against 5.6 MHz below for a start from rest
+# 0.5 MHz above where it is 30 ns after its start, against 6.2 MHz below for a start from rest
 # held 18 ns.
 CALIBRATION_CODE = 8
 CALIBRATION_HOLD = 20e-9

@@ -86,6 +86,25 @@ vco bench over its time in CI
    18 ns of settling, then ramps to the other end in 4 ns, all sixteen codes in one deck for each end. That is
    141,440 steps and 143 to 174 CPU s a corner (vco bench, ``signoff sim`` at tt, ss and ff).
 
+vco bench unsettled and over its CPU budget
+   With the drawn sampler pair the bench took 392 to 457 CPU s a corner in the clean-clone CI at e4dbc3f
+   against its 240 s, and 374.6 CPU s and 157,280 steps at tt by ``signoff sim`` at 9fc3ff3. Two thirds of
+   each 22 ns run was start-up, and the held ends were still rising 1.8 to 2.2 MHz from one ten-cycle window
+   to the next. The start-up kick was not the cause, since the tank reaches its amplitude within 3 ns (a kick
+   sized to the amplitude gave the same drift). The slow part is the tank common mode and the tail moving from
+   their operating point to their oscillating values (0.74 to 0.82 V and 0.11 to 0.33 V at tt, code 8), which
+   drags the varactor gates' coupling capacitors and the tail gate with them. Code 8 held 45 ns from rest
+   read 4.0 MHz above the bench's reading and was still rising. Each run now starts its tank common mode and
+   tail from an ``.ic`` at the values that its neighbouring code settled to, with a kick to the neighbour's
+   amplitude, after one 20 ns run of code 8 from rest. It is read over the last ten cycles of an 8 ns hold,
+   and it fails unless frequency and amplitude move under 0.25 MHz and 1 % between the halves of those cycles.
+   That gives 90,643 steps and 206.9 CPU s at tt and 194.9 CPU s at ss (``signoff sim`` at 5687e37). The
+   readings rise by 3.7 MHz at the low end (f_low_ghz 2.9295 to 2.9333 at tt) and 6.8 MHz at the high end
+   (3.5372 to 3.5440), and overlap_steps falls from 1.668 to 1.614, because the old readings were low by
+   their unsettled drift. What remains is a slow fall of about 0.5 MHz from the varactor gates and taps
+   settling through their resistors: code 1 at the low end reads 0.5 MHz above the same start held 30 ns,
+   where the old bench read 6.2 MHz below it.
+
 First-cut filter against the varactor's capacitance
    With the capacitance on vctrl measured at every corner (0.76 to 1.91 pF from the oscillator, plus 0.12 to
    0.15 pF from the other blocks; varactor bench at tt, ss and ff), C1 60 pF and C2 3 pF give 1.44, 1.77 and
