@@ -395,6 +395,26 @@ Spur bench held off its static error
    the held cycles settle at +5.0 ps, and the first version failed its check against that line. The static error
    is now read from the held cycles, and the pair gives only the slope and its sign.
 
+Spur bench over its CPU budget (open)
+   The spur bench took 282 to 318 CPU s a corner in the clean-clone CI at e4dbc3f against its 180 s, and
+   235.5 CPU s at tt by ``signoff sim`` at 9fc3ff3: 101.5 s in the two lock point runs, each starting the
+   oscillator from rest and waiting 40 ns, 18.3 s in the ring run and 109.8 s in the ripple run (12.3 reference
+   cycles, about 11 ns of them start-up). The ripple run and the ring run were not changed. Attempts at the lock
+   point, each ``signoff sim`` spur at tt:
+
+   1. The first run from rest with 20 ns before its first window, the second started from the first one's
+      settled tank common mode, tail and peak detector with a kick to its amplitude, and its first window 6 ns
+      after the start: 192.5 CPU s (lock point 64.4 s), but the peak detector's output dips for about 20 ns
+      after such a start, so it read 0.709 V against 0.800 V, the trim chose pw code 10 instead of 9, and
+      spur_dbc moved from −77.16 to −77.77 dBc (Kvco 95.15 against 98.84 MHz/V). Not kept.
+   2. The same with 20 ns before the first window of either run: 208.0 CPU s (lock point 79.5 s) with
+      spur_dbc −77.26 dBc, kickback −78.58, pump −94.07 dBc (against −92.24), Kvco 98.10 MHz/V, vctrl
+      0.7909 V (against 0.7917), the peak detector at 0.797 V, pw code 9 and static error −2.59 ps (against
+      −2.55). Kept, still 28 s over the budget.
+
+   The rest is the ripple run, whose reference cycles are the measurement, and the ring run, which times all
+   16 pw codes although the trim's search reads five.
+
 Divider and output buffers
 --------------------------
 
