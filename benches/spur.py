@@ -80,24 +80,27 @@ def switch_gate():
 # them, so every run after the first starts those nodes, and the peak detector's, at the values
 # the run before settled to, with a kick to its amplitude. The peak detector's output still dips
 # and takes about 20 ns to come back to its level (tt), so the first window opens 20 ns after
-# either start. The first run only finds the band and a first slope.
+# either start. The runs of the band walk only choose the band and a first slope, so they read one
+# reference period a level, 10 ns after a step.
 STARTUP = 20e-9
+WALK_WINDOW = 10e-9
+WALK_SETTLE = 10e-9
 TAIL = "xvco.xcore.tail"
 HELD = {"tail": f"v({TAIL})", "peak": "v(xpeak.peak)", "amp": "v(amp)"}
 # the cycles before the end of a run's last window that give the next run its start
 START_CYCLES = 10
 
 
-def staircase(levels, startup):
+def staircase(levels, startup, window=pr.WINDOW, settle=pr.STEP_SETTLE):
     """vctrl levels and their measuring windows after STARTUP: (pwl text, windows, steps, stop)."""
-    points, windows, steps = [(0.0, levels[0])], [(startup, startup + pr.WINDOW)], []
-    t = startup + pr.WINDOW
+    points, windows, steps = [(0.0, levels[0])], [(startup, startup + window)], []
+    t = startup + window
     for previous, level in zip(levels[:-1], levels[1:]):
         points += [(t, previous), (t + pr.STEP_RAMP, level)]
-        steps.append((t, t + pr.STEP_RAMP + pr.STEP_SETTLE + pr.WINDOW, level - previous))
-        t += pr.STEP_RAMP + pr.STEP_SETTLE
-        windows.append((t, t + pr.WINDOW))
-        t += pr.WINDOW
+        steps.append((t, t + pr.STEP_RAMP + settle + window, level - previous))
+        t += pr.STEP_RAMP + settle
+        windows.append((t, t + window))
+        t += window
     points.append((t + 0.1e-9, levels[-1]))
     pwl = " ".join(f"{time:.6g} {value:.6f}" for time, value in points)
     return pwl, windows, steps, t + 0.1e-9
@@ -115,10 +118,11 @@ def start_lines(start, inductance):
             + " ".join(f"{column}={start[name]:.6f}" for name, column in HELD.items()) + "\n")
 
 
-def lock_deck(folder, title, band, levels, start, inductance):
+def lock_deck(folder, title, band, levels, start, inductance, walk=False):
     """Oscillator level and its loads in the PLL, vctrl forced through a staircase of LEVELS."""
     vdd = sr.vdd()
-    pwl, windows, steps, stop = staircase(levels, STARTUP)
+    timing = (WALK_WINDOW, WALK_SETTLE) if walk else ()
+    pwl, windows, steps, stop = staircase(levels, STARTUP, *timing)
     tmax = 1.0 / (N * FREF) / pr.STEPS_PER_CYCLE
     bits = "".join(f"Vband{k} band{k} 0 {vdd * ((band >> k) & 1)}\n" for k in range(4))
     text = f"""* {title}: oscillator leaves at band {band}, vctrl forced
@@ -183,12 +187,14 @@ wrdata {title}.dat vdiff vcm v(div) i(Vvctrl) v(amp) v({TAIL}) v(xpeak.peak)
     return text, windows, steps
 
 
-def measure(folder, runs, band, levels, inductance):
-    """One staircase run at BAND, started from the last run in RUNS (or from rest), logged and kept in RUNS."""
+def measure(folder, runs, band, levels, inductance, walk=False):
+    """One staircase run at BAND, started from the last run in RUNS (or from rest), logged and kept in RUNS.
+
+    WALK takes the band walk's shorter windows."""
     target = N * FREF
     name = f"lock{len(runs)}"
     start = runs[-1]["settled"] if runs else None
-    text, windows, steps = lock_deck(folder, name, band, levels, start, inductance)
+    text, windows, steps = lock_deck(folder, name, band, levels, start, inductance, walk)
     log_text = sr.run(text, name, folder)
     data = sr.read_wrdata(folder / f"{name}.dat")
     t = data["time"]
@@ -211,14 +217,15 @@ def find_band(folder, runs, inductance):
     walked as the preset walks it."""
     target = N * FREF
     band = pr.BAND_FIRST
-    run = measure(folder, runs, band, [pr.VCTRL_START - pr.KVCO_SPAN, pr.VCTRL_START + pr.KVCO_SPAN], inductance)
+    run = measure(folder, runs, band, [pr.VCTRL_START - pr.KVCO_SPAN, pr.VCTRL_START + pr.KVCO_SPAN], inductance,
+                  walk=True)
     kvco = st.kvco_from_points(run["levels"][0], run["freqs"][0], run["levels"][1], run["freqs"][1], pr.KVCO_SIGN)
     for _ in range(15):
         miss = float(np.mean(run["freqs"])) - target
         neighbour = band + st.band_step(miss)
         if abs(miss) <= st.BAND_STEP_HZ / 2 or not 0 <= neighbour <= 15:
             break
-        other = measure(folder, runs, neighbour, [pr.VCTRL_START], inductance)
+        other = measure(folder, runs, neighbour, [pr.VCTRL_START], inductance, walk=True)
         if abs(float(np.mean(other["freqs"])) - target) >= abs(miss):
             break
         band, run = neighbour, other

@@ -410,7 +410,11 @@ Spur bench over its CPU budget (open)
    2. The same with 20 ns before the first window of either run: 208.0 CPU s (lock point 79.5 s) with
       spur_dbc −77.26 dBc, kickback −78.58, pump −94.07 dBc (against −92.24), Kvco 98.10 MHz/V, vctrl
       0.7909 V (against 0.7917), the peak detector at 0.797 V, pw code 9 and static error −2.59 ps (against
-      −2.55). Kept, still 28 s over the budget.
+      −2.55).
+   3. As 2, with the band walk's runs reading one reference period a level, 10 ns after a step, since they
+      only choose the band and a first slope: 198.9 CPU s (lock point 62.5 s, ring 20.9 s, ripple 110.7 s)
+      with spur_dbc −77.26 dBc, kickback −78.55, pump −94.26 dBc, Kvco 98.42 MHz/V, vctrl 0.7906 V, the peak
+      detector at 0.796 V, pw code 9 and static error −2.60 ps. Kept, still 19 s over the budget.
 
    The rest is the ripple run, whose reference cycles are the measurement, and the ring run, which times all
    16 pw codes although the trim's search reads five.
