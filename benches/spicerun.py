@@ -186,6 +186,19 @@ def tank_kick(node_p, node_n, charge):
             f"{KICK_WIDTH:.3g} 1)\n")
 
 
+def kick_current(charge):
+    """Peak current of the tank kick that carries CHARGE."""
+    if not (np.isfinite(charge) and charge > 0):
+        raise SpiceError(f"kick charge {charge!r} must be positive")
+    return charge / (KICK_WIDTH + KICK_EDGE)
+
+
+def tank_kick_param(node_p, node_n, param):
+    """The tank kick with its peak current in the .param PARAM, for each run of a Session to set."""
+    return (f"Ikick {node_n} {node_p} PULSE(0 {{{param}}} 0 {KICK_EDGE:.3g} {KICK_EDGE:.3g} "
+            f"{KICK_WIDTH:.3g} 1)\n")
+
+
 def stats_lines():
     """Control lines that log the CPU time and step count of the last analysis."""
     return "rusage time totiter traniter tranpoints\n"
@@ -232,3 +245,53 @@ def printed(log, name):
             return float(parts[1])
     raise SpiceError(f"{name} not printed")
 
+
+
+class Session:
+    """One ngspice process in pipe mode: the deck is parsed once, then each run is a set of commands.
+
+    A run that changes the circuit's .param values must `reset` before its analysis, which costs a
+    fraction of the models' parsing that a fresh process pays again."""
+
+    def __init__(self, deck, name, folder):
+        folder = Path(folder)
+        path = folder / f"{name}.spice"
+        path.write_text(deck)
+        self.log = folder / f"{name}.log"
+        self.log.write_text("")
+        self.count = 0
+        env = dict(os.environ)
+        if not env.get("SPICE_USERINIT_DIR"):
+            (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+        self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=folder, env=env, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command("")
+
+    def command(self, lines):
+        """Send LINES and return what ngspice printed for them. Fails on any ngspice error."""
+        self.count += 1
+        marker = f"end of command {self.count}"
+        self.process.stdin.write(f"{lines}\necho {marker}\n")
+        self.process.stdin.flush()
+        text = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SpiceError(f"{self.log}: ngspice ended with exit {self.process.wait()}")
+            if line.strip() == marker:
+                break
+            text.append(line)
+        text = "".join(text)
+        with open(self.log, "a") as handle:
+            handle.write(text)
+        bad = spicelog.errors(text)
+        if bad:
+            raise SpiceError(f"{self.log}: " + "; ".join(bad[:5]))
+        return text
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        self.process.stdout.read()
+        if self.process.wait() != 0:
+            raise SpiceError(f"{self.log}: ngspice exit {self.process.returncode}")

@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spicerun  # noqa: E402
 from diasp import settle as st  # noqa: E402
-from diasp import tankstart, tuning  # noqa: E402
+from diasp import spicelog, tankstart, tuning  # noqa: E402
 
 NAME = "vco"
 CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias",
@@ -61,25 +61,11 @@ def coil_inductance(folder):
     raise spicerun.SpiceError("no coil subcircuit in the netlist")
 
 
-def start_lines(start, inductance):
-    """The start of one run: from rest with a small kick, or near the settled state of a neighbour."""
-    if start is None:
-        return ("* start-up kick, 2 mA across the tank for 0.2 ns\n"
-                "Ikick vco_n vco_p pulse(0 2m 0 20p 20p 200p 1)\n")
-    charge = tankstart.kick_charge(inductance, start["frequency"], start["amplitude"])
-    # Both tank nodes start at one voltage, so the coil carries no current at the start
-    return (f"* start near a neighbour's settled state: kick to {start['amplitude']:.4f} V\n"
-            + spicerun.tank_kick("vco_p", "vco_n", charge)
-            + f".ic v(vco_p)={start['vcm']:.6f} v(vco_n)={start['vcm']:.6f} v({TAIL})={start['tail']:.6f}\n")
-
-
-def deck(folder, supply, direction, code, start, inductance):
+def circuit(folder, supply, direction, hold, bands, start):
+    """The oscillator and its loads, vctrl held at one end of the window until HOLD and then ramped."""
     begin = ENDS[direction]
     end = WINDOW[1] if direction == "up" else WINDOW[0]
-    hold = CALIBRATION_HOLD if start is None else SETTLE
-    stop = hold if start is None else hold + RAMP_TIME
-    bands = "".join(f"Vband{bit} band{bit} 0 {value:g}\n" for bit, value in enumerate(code_bits(code, supply)))
-    return f"""* vco bench, code {code} from vctrl = {begin} V
+    return f"""* vco bench, vctrl from {begin} V
 {spicerun.includes(CELLS, folder, levels=["vco"])}
 .option method=trap
 
@@ -119,26 +105,54 @@ XMHN 0 hold_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 Xpeak vdd 0 vco_p vco_n amp nbias peak_det
 XMAMP 0 amp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-{start_lines(start, inductance)}* tail filter bypassed at the start, as for the first microsecond after en rises in the product
+{start}* tail filter bypassed at the start, as for the first microsecond after en rises in the product
 {spicerun.tail_timer_reset('xvco.xcore.delay', supply)}
 .save v(vco_p) v(vco_n) v(vctrl) i(Vosc) v({TAIL})
-
-.control
-set wr_singlescale
-set wr_vecnames
-tran {STEP} {stop} 0 {STEP}
-let vdiff = v(vco_p) - v(vco_n)
-let vcm = 0.5 * (v(vco_p) + v(vco_n))
-let iosc = -i(Vosc)
-wrdata {direction}{code}.dat {" ".join(COLUMNS)}
-{spicerun.stats_lines()}.endc
-.end
 """
 
 
-def simulate(folder, supply, direction, code, start, inductance, name):
-    spicerun.run(deck(folder, supply, direction, code, start, inductance), name, folder)
-    return spicerun.read_wrdata(folder / f"{direction}{code}.dat")
+def run_lines(stop, name):
+    """Control lines of one run: the transient, its record and its cost."""
+    return f"""tran {STEP} {stop} 0 {STEP}
+let vdiff = v(vco_p) - v(vco_n)
+let vcm = 0.5 * (v(vco_p) + v(vco_n))
+let iosc = -i(Vosc)
+wrdata {name}.dat {" ".join(COLUMNS)}
+{spicerun.stats_lines()}"""
+
+
+def rest_deck(folder, supply):
+    """Code 8 at the low end from rest, with a small kick."""
+    bands = "".join(f"Vband{bit} band{bit} 0 {value:g}\n"
+                    for bit, value in enumerate(code_bits(CALIBRATION_CODE, supply)))
+    start = "* start-up kick, 2 mA across the tank for 0.2 ns\nIkick vco_n vco_p pulse(0 2m 0 20p 20p 200p 1)\n"
+    return (circuit(folder, supply, "up", CALIBRATION_HOLD, bands, start)
+            + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+{run_lines(CALIBRATION_HOLD, "calibration")}.endc
+.end
+""")
+
+
+def chain_deck(folder, supply, direction):
+    """The circuit with the bank code and the start as parameters that each run sets."""
+    bands = "".join(f"Vband{bit} band{bit} 0 {{band{bit}}}\n" for bit in range(4))
+    # both tank nodes start at one voltage, so the coil carries no current at the start
+    start = ("* start near a neighbour's settled state: tank common mode, tail and a kick to its amplitude\n"
+             ".param band0=0 band1=0 band2=0 band3=0 start_cm=0 start_tail=0 kick=0\n"
+             + spicerun.tank_kick_param("vco_p", "vco_n", "kick")
+             + f".ic v(vco_p)={{start_cm}} v(vco_n)={{start_cm}} v({TAIL})={{start_tail}}\n")
+    return circuit(folder, supply, direction, SETTLE, bands, start) + ".end\n"
+
+
+def start_parameters(code, start, supply, inductance):
+    """The .param values of one run: its bank code, and the start from a neighbour's settled STATE."""
+    charge = tankstart.kick_charge(inductance, start["frequency"], start["amplitude"])
+    values = {f"band{bit}": value for bit, value in enumerate(code_bits(code, supply))}
+    values.update(start_cm=start["vcm"], start_tail=start["tail"], kick=spicerun.kick_current(charge))
+    return values
 
 
 def settled_state(record, t_stop):
@@ -146,9 +160,10 @@ def settled_state(record, t_stop):
     return dict(state, tail=state[f"v({TAIL})"])
 
 
-def calibration(folder, supply, inductance):
+def calibration(folder, supply):
     """Code 8 from rest at the low end, held until the slow nodes are near their settled values."""
-    record = simulate(folder, supply, "up", CALIBRATION_CODE, None, inductance, "calibration")
+    spicerun.run(rest_deck(folder, supply), "calibration", folder)
+    record = spicerun.read_wrdata(folder / "calibration.dat")
     state = settled_state(record, CALIBRATION_HOLD)
     print(f"# code {CALIBRATION_CODE} from rest after {CALIBRATION_HOLD * 1e9:g} ns: {state['frequency'] / 1e9:.5f} GHz "
           f"moving {state['drift'] / 1e6:+.3f} MHz, {state['amplitude']:.4f} V, common mode {state['vcm']:.4f} V, "
@@ -158,15 +173,23 @@ def calibration(folder, supply, inductance):
 
 def end_chain(folder, supply, direction, inductance, first):
     """Every code at one end of the window, each started from its neighbour's settled state, and
-    code 8 from FIRST."""
+    code 8 from FIRST, in one ngspice process."""
+    session = spicerun.Session(chain_deck(folder, supply, direction), direction, folder)
+    session.command("set wr_singlescale\nset wr_vecnames")
     records, states = {}, {}
     for codes in (range(CALIBRATION_CODE, -1, -1), range(CALIBRATION_CODE + 1, 16)):
         start = states.get(CALIBRATION_CODE, first)
         for code in codes:
-            records[code] = simulate(folder, supply, direction, code, start, inductance, f"{direction}{code}")
+            name = f"{direction}{code}"
+            values = start_parameters(code, start, supply, inductance)
+            text = session.command("".join(f"alterparam {key}={value:.6g}\n" for key, value in values.items())
+                                   + "reset\n" + run_lines(SETTLE + RAMP_TIME, name))
+            print(f"# {name}: cpu_s {spicelog.cpu_seconds(text)}, tran_steps {spicelog.time_points(text)}")
+            records[code] = spicerun.read_wrdata(folder / f"{name}.dat")
             # fails unless the run settled before its ramp
             tuning.end_run(records[code], SETTLE, CYCLES, STEADY, MIN_STEPS)
             states[code] = start = settled_state(records[code], SETTLE)
+    session.close()
     return records, states[CALIBRATION_CODE]
 
 
@@ -176,7 +199,7 @@ def main():
     inductance = coil_inductance(folder)
 
     (folder / "calibration").mkdir(exist_ok=True)
-    calibration_record, start = calibration(folder / "calibration", supply, inductance)
+    calibration_record, start = calibration(folder / "calibration", supply)
     records = {}
     for direction in ENDS:
         (folder / direction).mkdir(exist_ok=True)
