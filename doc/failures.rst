@@ -86,7 +86,7 @@ vco bench over its time in CI
    18 ns of settling, then ramps to the other end in 4 ns, all sixteen codes in one deck for each end. That is
    141,440 steps and 143 to 174 CPU s a corner (vco bench, ``signoff sim`` at tt, ss and ff).
 
-vco bench unsettled and over its CPU budget
+vco bench unsettled and over its CPU budget (closed)
    With the drawn sampler pair the bench took 392 to 457 CPU s a corner in the clean-clone CI at e4dbc3f
    against its 240 s, and 374.6 CPU s and 157,280 steps at tt by ``signoff sim`` at 9fc3ff3. Two thirds of
    each 22 ns run was start-up, and the held ends were still rising 1.8 to 2.2 MHz from one ten-cycle window
@@ -98,7 +98,11 @@ vco bench unsettled and over its CPU budget
    tail from an ``.ic`` at the values that its neighbouring code settled to, with a kick to the neighbour's
    amplitude, after one 20 ns run of code 8 from rest. It is read over the last ten cycles of an 8 ns hold,
    and it fails unless frequency and amplitude move under 0.25 MHz and 1 % between the halves of those cycles.
-   That gives 90,643 steps and 206.9 CPU s at tt and 194.9 CPU s at ss (``signoff sim`` at 5687e37). The
+   That gives 90,643 steps and 206.9 CPU s at tt, 194.9 at ss and 214.4 at ff (``signoff sim`` at 5687e37).
+   Running each end's sixteen codes in one ngspice process, which sets the bank code and the start as
+   parameters before each run, saves parsing the models again (0.6 CPU s a deck): 169.2 CPU s at tt, 169.4 at
+   ss and 191.6 at ff with the same figures (``signoff sim`` at 2079003). The frequency moves at most 0.20,
+   0.15 and 0.19 MHz between the halves of the held cycles at tt, ss and ff, against the 0.25 MHz allowed. The
    readings rise by 3.7 MHz at the low end (f_low_ghz 2.9295 to 2.9333 at tt) and 6.8 MHz at the high end
    (3.5372 to 3.5440), and overlap_steps falls from 1.668 to 1.614, because the old readings were low by
    their unsettled drift. What remains is a slow fall of about 0.5 MHz from the varactor gates and taps
