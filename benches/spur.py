@@ -194,8 +194,8 @@ def measure(folder, runs, band, levels, inductance, walk=False):
     target = N * FREF
     name = f"lock{len(runs)}"
     start = runs[-1]["settled"] if runs else None
-    text, windows, steps = lock_deck(folder, name, band, levels, start, inductance, walk)
-    log_text = sr.run(text, name, folder)
+    deck_text, windows, steps = lock_deck(folder, name, band, levels, start, inductance, walk)
+    log_text = sr.run(deck_text, name, folder)
     data = sr.read_wrdata(folder / f"{name}.dat")
     t = data["time"]
     freqs = [wf.mean_frequency(t, data["vdiff"], *window) for window in windows]
@@ -203,11 +203,12 @@ def measure(folder, runs, band, levels, inductance, walk=False):
     settled = tuning.held_state(data, windows[-1][1], START_CYCLES, ["vcm", *HELD.values()])
     cost = st.run_cost(log_text)
     run = {"levels": list(levels), "freqs": freqs, "caps": caps, "windows": windows, "data": data,
-           "settled": dict(settled, **{name: settled[column] for name, column in HELD.items()}),
+           "settled": dict(settled, **{key: settled[column] for key, column in HELD.items()}),
            "cpu_s": cost["cpu_s"], "steps": cost["steps"]}
     runs.append(run)
-    text = ", ".join(f"{v:.5f} V {f / 1e9:.6f} GHz ({(f - target) / 1e3:+.1f} kHz)" for v, f in zip(levels, freqs))
-    log(f"lock run {len(runs)}: band {band}{' from rest' if start is None else ''}: {text}; "
+    readings = ", ".join(f"{v:.5f} V {f / 1e9:.6f} GHz ({(f - target) / 1e3:+.1f} kHz)"
+                         for v, f in zip(levels, freqs))
+    log(f"lock run {len(runs)}: band {band}{' from rest' if start is None else ''}: {readings}; "
         f"{run['cpu_s']:.1f} CPU s, {run['steps']} steps")
     return run
 
