@@ -165,7 +165,8 @@ def calibration(folder, supply):
     spicerun.run(rest_deck(folder, supply), "calibration", folder)
     record = spicerun.read_wrdata(folder / "calibration.dat")
     state = settled_state(record, CALIBRATION_HOLD)
-    print(f"# code {CALIBRATION_CODE} from rest after {CALIBRATION_HOLD * 1e9:g} ns: {state['frequency'] / 1e9:.5f} GHz "
+    print(f"# code {CALIBRATION_CODE} from rest after {CALIBRATION_HOLD * 1e9:g} ns: "
+          f"{state['frequency'] / 1e9:.5f} GHz "
           f"moving {state['drift'] / 1e6:+.3f} MHz, {state['amplitude']:.4f} V, common mode {state['vcm']:.4f} V, "
           f"tail {state['tail']:.4f} V")
     return record, state

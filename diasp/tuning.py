@@ -230,7 +230,8 @@ def end_run(record, settle, cycles, steady, min_steps=50):
         raise ValueError(f"frequency moves {drift / 1e6:+.3f} MHz over the held cycles, "
                          f"more than {max_drift / 1e6:.3f} MHz")
     if not abs(change) <= max_change:
-        raise ValueError(f"amplitude moves {change * 100:+.2f} % over the held cycles, more than {max_change * 100:.1f} %")
+        raise ValueError(f"amplitude moves {change * 100:+.2f} % over the held cycles, "
+                         f"more than {max_change * 100:.1f} %")
 
     steps = steps_per_cycle(t, edges)
     if steps < min_steps:
