@@ -404,7 +404,7 @@ Spur bench over its CPU budget (open)
    235.5 CPU s at tt by ``signoff sim`` at 9fc3ff3: 101.5 s in the two lock point runs, each starting the
    oscillator from rest and waiting 40 ns, 18.3 s in the ring run and 109.8 s in the ripple run (12.3 reference
    cycles, about 11 ns of them start-up). The ripple run and the ring run were not changed. Attempts at the lock
-   point, each ``signoff sim`` spur at tt:
+   point, with lock point runs of the bench's own, each ``signoff sim`` spur at tt unless named:
 
    1. The first run from rest with 20 ns before its first window, the second started from the first one's
       settled tank common mode, tail and peak detector with a kick to its amplitude, and its first window 6 ns
@@ -418,10 +418,17 @@ Spur bench over its CPU budget (open)
    3. As 2, with the band walk's runs reading one reference period a level, 10 ns after a step, since they
       only choose the band and a first slope: 198.9 CPU s (lock point 62.5 s, ring 20.9 s, ripple 110.7 s)
       with spur_dbc −77.26 dBc, kickback −78.55, pump −94.26 dBc, Kvco 98.42 MHz/V, vctrl 0.7906 V, the peak
-      detector at 0.796 V, pw code 9 and static error −2.60 ps. Kept, still 19 s over the budget.
+      detector at 0.796 V, pw code 9 and static error −2.60 ps. At ss it took 204.1 CPU s (spur_dbc
+      −78.25 dBc, band 5, pw code 5). At ff it read vctrl 0.66313 V where the preset's runs read 0.66206 V
+      (band 9, pw code 13), and the ripple run failed its own check: the last three held cycles with the pump
+      on carried −0.544, +0.261 and −0.050 fC against 0.5 fC. The bench as it was passes at ff with −0.413,
+      −0.023 and +0.187 fC (spur_dbc −77.71 dBc, 263.1 CPU s, run by hand on the same header and netlist), so
+      the held cycles at ff still ring at pw code 13, and a lock point 1 mV away fails the check. Not kept:
+      the bench keeps the preset's lock point runs.
 
    The rest is the ripple run, whose reference cycles are the measurement, and the ring run, which times all
-   16 pw codes although the trim's search reads five.
+   16 pw codes although the trim's search reads five. A faster lock point needs the ripple run's held cycles
+   to settle with margin at ff first.
 
 Divider and output buffers
 --------------------------
