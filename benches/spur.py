@@ -14,7 +14,7 @@ import sampler as sampler_bench  # noqa: E402
 import spicerun as sr  # noqa: E402
 from diasp import sampler as detector  # noqa: E402
 from diasp import settle as st  # noqa: E402
-from diasp import spicelog, spur, tuning  # noqa: E402
+from diasp import spicelog, spur, tankstart, tuning  # noqa: E402
 from diasp import waveform as wf  # noqa: E402
 
 NAME = "spur"
@@ -75,6 +75,164 @@ def switch_gate():
     raise sr.SpiceError("no sspd subcircuit in the netlist")
 
 
+# Lock point runs: the preset's oscillator leaves and loads with vctrl forced through a staircase.
+# From rest the tank common mode and the tail settle over about 40 ns and pull the frequency with
+# them, so every run after the first starts those nodes, and the peak detector's, at the values
+# the run before settled to, with a kick to its amplitude. The peak detector's output still dips
+# and takes about 20 ns to come back to its level (tt), so the first window opens 20 ns after
+# either start. The runs of the band walk only choose the band and a first slope, so they read one
+# reference period a level, 10 ns after a step.
+STARTUP = 20e-9
+WALK_WINDOW = 10e-9
+WALK_SETTLE = 10e-9
+TAIL = "xvco.xcore.tail"
+HELD = {"tail": f"v({TAIL})", "peak": "v(xpeak.peak)", "amp": "v(amp)"}
+# the cycles before the end of a run's last window that give the next run its start
+START_CYCLES = 10
+
+
+def staircase(levels, startup, window=pr.WINDOW, settle=pr.STEP_SETTLE):
+    """vctrl levels and their measuring windows after STARTUP: (pwl text, windows, steps, stop)."""
+    points, windows, steps = [(0.0, levels[0])], [(startup, startup + window)], []
+    t = startup + window
+    for previous, level in zip(levels[:-1], levels[1:]):
+        points += [(t, previous), (t + pr.STEP_RAMP, level)]
+        steps.append((t, t + pr.STEP_RAMP + settle + window, level - previous))
+        t += pr.STEP_RAMP + settle
+        windows.append((t, t + window))
+        t += window
+    points.append((t + 0.1e-9, levels[-1]))
+    pwl = " ".join(f"{time:.6g} {value:.6f}" for time, value in points)
+    return pwl, windows, steps, t + 0.1e-9
+
+
+def start_lines(start, inductance):
+    if start is None:
+        return ("* start-up kick, 2 mA across the tank for 0.2 ns\n"
+                "Ikick vco_n vco_p PULSE(0 2m 0 20p 20p 200p 1)\n")
+    charge = tankstart.kick_charge(inductance, start["frequency"], start["amplitude"])
+    # both tank nodes start at one voltage, so the coil carries no current at the start
+    return (f"* start near the last run's settled state: kick to {start['amplitude']:.4f} V\n"
+            + sr.tank_kick("vco_p", "vco_n", charge)
+            + f".ic v(vco_p)={start['vcm']:.6f} v(vco_n)={start['vcm']:.6f} "
+            + " ".join(f"{column}={start[name]:.6f}" for name, column in HELD.items()) + "\n")
+
+
+def lock_deck(folder, title, band, levels, start, inductance, walk=False):
+    """Oscillator level and its loads in the PLL, vctrl forced through a staircase of LEVELS."""
+    vdd = sr.vdd()
+    timing = (WALK_WINDOW, WALK_SETTLE) if walk else ()
+    pwl, windows, steps, stop = staircase(levels, STARTUP, *timing)
+    tmax = 1.0 / (N * FREF) / pr.STEPS_PER_CYCLE
+    bits = "".join(f"Vband{k} band{k} 0 {vdd * ((band >> k) & 1)}\n" for k in range(4))
+    text = f"""* {title}: oscillator leaves at band {band}, vctrl forced
+{sr.includes(pr.CELLS, folder, levels=pr.LEVELS)}
+.option method=trap klu
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+{bits}Vvctrl vctrl 0 PWL({pwl})
+
+Xbias vdd 0 en nbias pbias bias
+Xvco vdd 0 vco_p vco_n vctrl band0 band1 band2 band3 nbias en vco
+
+* loads on the tank in the PLL
+Xdiv vdd 0 vco_p vco_n div16 div nbias divider
+Xoutp vdd 0 vco_p vco_n outp nbias cml2cmos
+Xoutn vdd 0 vco_n vco_p outn nbias cml2cmos
+Xpeak vdd 0 vco_p vco_n amp nbias peak_det
+
+* ADC sampler loads: 100 um of wire and 200 fF each
+Coutp_near outp 0 10f
+Routp_wire outp outp_far 25
+Coutp_far outp_far 0 210f
+Coutn_near outn 0 10f
+Routn_wire outn outn_far 25
+Coutn_far outn_far 0 210f
+
+* logic clock inputs and the comparator input, a minimum gate and 100 um of wire each
+XLDP div_b div vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XLDN div_b div 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+CLD div 0 15f
+XL16P div16_b div16 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XL16N div16_b div16 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+CL16 div16 0 15f
+XMAMP 0 amp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* The boosted sampler loads the tank differently while it tracks and holds, so it is clocked by the
+* reference through its receiver as in the PLL. Its hold nodes carry the pump and comparator input gates.
+Vref refsrc 0 PULSE(0 {vdd} 1n {pr.REF_EDGE:.4g} {pr.REF_EDGE:.4g} {0.5 / FREF - pr.REF_EDGE:.6g} {1.0 / FREF:.6g})
+Rref refsrc refin 50
+Cpad refin 0 1p
+Xref vdd 0 refin samp sampb ref_clk ref_buffer
+XLRP ref_clk_b ref_clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XLRN ref_clk_b ref_clk 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+CLR ref_clk 0 15f
+Xsspd vdd 0 vco_p vco_n samp sampb hold_p hold_n sspd
+XMHP 0 hold_p 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHN 0 hold_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+{start_lines(start, inductance)}* tail filter bypassed at the start, as for the first microsecond after en rises in the product
+{sr.tail_timer_reset('xvco.xcore.delay', vdd)}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}
+{sr.stats_lines()}let vdiff = v(vco_p) - v(vco_n)
+let vcm = 0.5 * (v(vco_p) + v(vco_n))
+wrdata {title}.dat vdiff vcm v(div) i(Vvctrl) v(amp) v({TAIL}) v(xpeak.peak)
+.endc
+.end
+"""
+    return text, windows, steps
+
+
+def measure(folder, runs, band, levels, inductance, walk=False):
+    """One staircase run at BAND, started from the last run in RUNS (or from rest), logged and kept in RUNS.
+
+    WALK takes the band walk's shorter windows."""
+    target = N * FREF
+    name = f"lock{len(runs)}"
+    start = runs[-1]["settled"] if runs else None
+    deck_text, windows, steps = lock_deck(folder, name, band, levels, start, inductance, walk)
+    log_text = sr.run(deck_text, name, folder)
+    data = sr.read_wrdata(folder / f"{name}.dat")
+    t = data["time"]
+    freqs = [wf.mean_frequency(t, data["vdiff"], *window) for window in windows]
+    caps = [st.step_capacitance(t, data["i(Vvctrl)"], data["vdiff"], begin, end, dv) for begin, end, dv in steps]
+    settled = tuning.held_state(data, windows[-1][1], START_CYCLES, ["vcm", *HELD.values()])
+    cost = st.run_cost(log_text)
+    run = {"levels": list(levels), "freqs": freqs, "caps": caps, "windows": windows, "data": data,
+           "settled": dict(settled, **{key: settled[column] for key, column in HELD.items()}),
+           "cpu_s": cost["cpu_s"], "steps": cost["steps"]}
+    runs.append(run)
+    readings = ", ".join(f"{v:.5f} V {f / 1e9:.6f} GHz ({(f - target) / 1e3:+.1f} kHz)"
+                         for v, f in zip(levels, freqs))
+    log(f"lock run {len(runs)}: band {band}{' from rest' if start is None else ''}: {readings}; "
+        f"{run['cpu_s']:.1f} CPU s, {run['steps']} steps")
+    return run
+
+
+def find_band(folder, runs, inductance):
+    """Band whose frequency at the start vctrl lies nearest N*fref, that frequency and a first Kvco,
+    walked as the preset walks it."""
+    target = N * FREF
+    band = pr.BAND_FIRST
+    run = measure(folder, runs, band, [pr.VCTRL_START - pr.KVCO_SPAN, pr.VCTRL_START + pr.KVCO_SPAN], inductance,
+                  walk=True)
+    kvco = st.kvco_from_points(run["levels"][0], run["freqs"][0], run["levels"][1], run["freqs"][1], pr.KVCO_SIGN)
+    for _ in range(15):
+        miss = float(np.mean(run["freqs"])) - target
+        neighbour = band + st.band_step(miss)
+        if abs(miss) <= st.BAND_STEP_HZ / 2 or not 0 <= neighbour <= 15:
+            break
+        other = measure(folder, runs, neighbour, [pr.VCTRL_START], inductance, walk=True)
+        if abs(float(np.mean(other["freqs"])) - target) >= abs(miss):
+            break
+        band, run = neighbour, other
+    return band, float(np.mean(run["freqs"])), kvco
+
+
 def lock_point(folder):
     """Band, the vctrl where the leaves run at N*fref, Kvco there, and the peak detector's level.
 
@@ -82,11 +240,12 @@ def lock_point(folder):
     The lock vctrl is read between those two points rather than refined by more runs, because a
     few mV of vctrl does not change the ripple while each run costs 20 to 40 CPU s."""
     target = N * FREF
+    inductance = pr.coil_inductance(folder)
     runs = []
-    band, f_start, slope = pr.find_band(folder, FREF, runs)
+    band, f_start, slope = find_band(folder, runs, inductance)
     centre = st.next_vctrl(pr.VCTRL_START, f_start, target, slope, pr.VCTRL_LOW, pr.VCTRL_HIGH)
     for _ in range(2):
-        pair = pr.measure(folder, runs, band, [centre - pr.KVCO_SPAN, centre + pr.KVCO_SPAN], FREF)
+        pair = measure(folder, runs, band, [centre - pr.KVCO_SPAN, centre + pr.KVCO_SPAN], inductance)
         (v_low, v_high), (f_low, f_high) = pair["levels"], pair["freqs"]
         kvco = st.kvco_from_points(v_low, f_low, v_high, f_high, pr.KVCO_SIGN)
         vctrl = v_low + (target - f_low) / kvco
@@ -102,7 +261,8 @@ def lock_point(folder):
     levels = [tuning.window_mean(data["time"], data["v(amp)"], *window) for window in pair["windows"]]
     cpu = sum(run["cpu_s"] for run in runs)
     result = {"band": band, "vctrl": float(vctrl), "kvco": kvco, "c_wells": float(pair["caps"][0]),
-              "peak_level": float(levels[0] + weight * (levels[1] - levels[0])), "cpu_s": cpu}
+              "peak_level": float(levels[0] + weight * (levels[1] - levels[0])), "cpu_s": cpu,
+              "settled": pair["settled"], "inductance": inductance}
     log(f"lock point: band {band}, vctrl {vctrl:.5f} V between the forced points, Kvco {kvco / 1e6:.2f} MHz/V "
         f"over {v_low:.3f} to {v_high:.3f} V, wells {result['c_wells'] * 1e12:.3f} pF on vctrl, peak detector "
         f"{result['peak_level']:.3f} V; {len(runs)} runs, {cpu:.1f} CPU s")
@@ -148,6 +308,20 @@ meas tran {charge} integ i(vprobe) from=$&qa to=$&qz
     return lines
 
 
+def tank_start(lock):
+    """The tank started at the last lock run's settled common mode, tail and amplitude.
+
+    Started from rest, the tank common mode and tail pull the frequency up over about 40 ns, which the
+    held cycles then have to follow, and at ff they still rang by 0.4 fC a cycle against the 0.5 allowed.
+    """
+    start = lock["settled"]
+    charge = tankstart.kick_charge(lock["inductance"], start["frequency"], start["amplitude"])
+    # both tank nodes start at one voltage, so the coil carries no current at the start
+    return (f"* tank started near the lock point's settled state, kick to {start['amplitude']:.4f} V\n"
+            + sr.tank_kick("vco_p", "vco_n", charge)
+            + f".ic v(vco_p)={start['vcm']:.6f} v(vco_n)={start['vcm']:.6f} v({TAIL})={start['tail']:.6f}\n")
+
+
 def circuit(folder, lock, pw_code, shunt=True):
     """Oscillator leaves, sampler, pump, pulse generator, comparator and filter, with the helper pump
     and the preset switch on vctrl as in the PLL, each block's vctrl pin through its own ammeter."""
@@ -168,10 +342,7 @@ VCAL cal 0 0
 XBIAS vdd 0 en nbias pbias bias
 XVCO vdd 0 vco_p vco_n vctrl_vco band0 band1 band2 band3 nbias en vco
 VPVCO vctrl vctrl_vco 0
-* a 2 fC kick starts the oscillator the same way at every corner
-IKICK 0 vco_p PULSE(0 20u 10p 10p 10p 80p 1)
-.nodeset v(xvco.xcore.tail)=0.1
-* tail filter bypassed at the start, as for the first microsecond after en rises in the product
+{tank_start(lock)}* tail filter bypassed at the start, as for the first microsecond after en rises in the product
 {sr.tail_timer_reset('xvco.xcore.delay', vdd)}
 * reference, two start-up edges, then placed cycle by cycle
 {sampler_bench.reference(vdd, sampler_bench.FIRST_EDGE, sampler_bench.START_PERIOD, sampler_bench.START_HIGH)}

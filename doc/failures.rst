@@ -423,12 +423,20 @@ Spur bench over its CPU budget (open)
       (band 9, pw code 13), and the ripple run failed its own check: the last three held cycles with the pump
       on carried −0.544, +0.261 and −0.050 fC against 0.5 fC. The bench as it was passes at ff with −0.413,
       −0.023 and +0.187 fC (spur_dbc −77.71 dBc, 263.1 CPU s, run by hand on the same header and netlist), so
-      the held cycles at ff still ring at pw code 13, and a lock point 1 mV away fails the check. Not kept:
-      the bench keeps the preset's lock point runs.
+      the held cycles at ff still ring at pw code 13, and a lock point 1 mV away fails the check.
+   4. As 3, with the ripple run's tank also started at the last lock run's settled common mode and tail, with
+      a kick to its amplitude, in place of a 2 fC kick from rest. Started from rest, the tank had pulled the
+      frequency up over the first held cycles, which the pump then had to follow. At tt 188.3 CPU s (lock
+      point 54.7 s, ring 17.1 s, ripple 110.6 s) with spur_dbc −77.23 dBc, kickback −78.80, pump −92.48 dBc,
+      Kvco 98.42 MHz/V, vctrl 0.7906 V, pw code 9, static error −2.31 ps, and the held cycles in the ripple
+      window carry at most 0.157 fC (against 0.162). At ff 234.1 CPU s with spur_dbc −77.85 dBc (−77.71 by
+      the bench as it was), static error −3.90 ps (−4.09), and at most 0.375 fC in the window (0.413), the
+      cycles with ss_en low now under 0.01 fC. At ss 186.1 CPU s with spur_dbc −77.98 dBc, band 5, pw
+      code 5, static error +1.86 ps and at most 0.114 fC in the window. Kept, 8 s over the budget at tt.
 
    The rest is the ripple run, whose reference cycles are the measurement, and the ring run, which times all
-   16 pw codes although the trim's search reads five. A faster lock point needs the ripple run's held cycles
-   to settle with margin at ff first.
+   16 pw codes although the trim's search reads five. The held cycles at ff still alternate by about 0.4 fC
+   from cycle to cycle at pw code 13, with little margin to the bench's 0.5 fC.
 
 Divider and output buffers
 --------------------------
