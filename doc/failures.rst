@@ -403,8 +403,8 @@ Spur bench over its CPU budget (open)
    The spur bench took 282 to 318 CPU s a corner in the clean-clone CI at e4dbc3f against its 180 s, and
    235.5 CPU s at tt by ``signoff sim`` at 9fc3ff3: 101.5 s in the two lock point runs, each starting the
    oscillator from rest and waiting 40 ns, 18.3 s in the ring run and 109.8 s in the ripple run (12.3 reference
-   cycles, about 11 ns of them start-up). The ripple run and the ring run were not changed. Attempts at the lock
-   point, with lock point runs of the bench's own, each ``signoff sim`` spur at tt unless named:
+   cycles, about 11 ns of them start-up). The ring run and the ripple run's cycles were not changed. Attempts,
+   with lock point runs of the bench's own, each ``signoff sim`` spur at tt unless named:
 
    1. The first run from rest with 20 ns before its first window, the second started from the first one's
       settled tank common mode, tail and peak detector with a kick to its amplitude, and its first window 6 ns
