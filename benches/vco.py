@@ -139,7 +139,8 @@ set wr_vecnames
 def chain_deck(folder, supply, direction):
     """The circuit with the bank code and the start as parameters that each run sets."""
     bands = "".join(f"Vband{bit} band{bit} 0 {{band{bit}}}\n" for bit in range(4))
-    # both tank nodes start at one voltage, so the coil carries no current at the start
+    # Both tank nodes start at one voltage, so the coil carries no current at the start. The values
+    # below only let the deck parse: every run sets all seven before its reset.
     start = ("* start near a neighbour's settled state: tank common mode, tail and a kick to its amplitude\n"
              ".param band0=0 band1=0 band2=0 band3=0 start_cm=0 start_tail=0 kick=0\n"
              + spicerun.tank_kick_param("vco_p", "vco_n", "kick")
