@@ -86,6 +86,29 @@ vco bench over its time in CI
    18 ns of settling, then ramps to the other end in 4 ns, all sixteen codes in one deck for each end. That is
    141,440 steps and 143 to 174 CPU s a corner (vco bench, ``signoff sim`` at tt, ss and ff).
 
+vco bench unsettled and over its CPU budget (closed)
+   With the drawn sampler pair the bench took 392 to 457 CPU s a corner in the clean-clone CI at e4dbc3f
+   against its 240 s, and 374.6 CPU s and 157,280 steps at tt by ``signoff sim`` at 9fc3ff3. Two thirds of
+   each 22 ns run was start-up, and the held ends were still rising 1.8 to 2.2 MHz from one ten-cycle window
+   to the next. The start-up kick was not the cause, since the tank reaches its amplitude within 3 ns (a kick
+   sized to the amplitude gave the same drift). The slow part is the tank common mode and the tail moving from
+   their operating point to their oscillating values (0.74 to 0.82 V and 0.11 to 0.33 V at tt, code 8), which
+   drags the varactor gates' coupling capacitors and the tail gate with them. Code 8 held 45 ns from rest
+   read 4.0 MHz above the bench's reading and was still rising. Each run now starts its tank common mode and
+   tail from an ``.ic`` at the values that its neighbouring code settled to, with a kick to the neighbour's
+   amplitude, after one 20 ns run of code 8 from rest. It is read over the last ten cycles of an 8 ns hold,
+   and it fails unless frequency and amplitude move under 0.25 MHz and 1 % between the halves of those cycles.
+   That gives 90,643 steps and 206.9 CPU s at tt, 194.9 at ss and 214.4 at ff (``signoff sim`` at 5687e37).
+   Running each end's sixteen codes in one ngspice process, which sets the bank code and the start as
+   parameters before each run, saves parsing the models again (0.6 CPU s a deck): 169.2 CPU s at tt, 169.4 at
+   ss and 191.6 at ff with the same figures (``signoff sim`` at 2079003). The frequency moves at most 0.20,
+   0.15 and 0.19 MHz between the halves of the held cycles at tt, ss and ff, against the 0.25 MHz allowed. The
+   readings rise by 3.7 MHz at the low end (f_low_ghz 2.9295 to 2.9333 at tt) and 6.8 MHz at the high end
+   (3.5372 to 3.5440), and overlap_steps falls from 1.668 to 1.614, because the old readings were low by
+   their unsettled drift. What remains is a slow fall of about 0.5 MHz from the varactor gates and taps
+   settling through their resistors: code 1 at the low end reads 0.5 MHz above the same start held 30 ns,
+   where the old bench read 6.2 MHz below it.
+
 First-cut filter against the varactor's capacitance
    With the capacitance on vctrl measured at every corner (0.76 to 1.91 pF from the oscillator, plus 0.12 to
    0.15 pF from the other blocks; varactor bench at tt, ss and ff), C1 60 pF and C2 3 pF give 1.44, 1.77 and
@@ -375,6 +398,45 @@ Spur bench held off its static error
    the stepped pair, −0.33 fC at +10.8 ps and +4.80 fC at −8.9 ps, so their line crosses zero at +9.6 ps while
    the held cycles settle at +5.0 ps, and the first version failed its check against that line. The static error
    is now read from the held cycles, and the pair gives only the slope and its sign.
+
+Spur bench over its CPU budget (open)
+   The spur bench took 282 to 318 CPU s a corner in the clean-clone CI at e4dbc3f against its 180 s, and
+   235.5 CPU s at tt by ``signoff sim`` at 9fc3ff3: 101.5 s in the two lock point runs, each starting the
+   oscillator from rest and waiting 40 ns, 18.3 s in the ring run and 109.8 s in the ripple run (12.3 reference
+   cycles, about 11 ns of them start-up). The ring run and the ripple run's cycles were not changed. Attempts,
+   with lock point runs of the bench's own, each ``signoff sim`` spur at tt unless named:
+
+   1. The first run from rest with 20 ns before its first window, the second started from the first one's
+      settled tank common mode, tail and peak detector with a kick to its amplitude, and its first window 6 ns
+      after the start: 192.5 CPU s (lock point 64.4 s), but the peak detector's output dips for about 20 ns
+      after such a start, so it read 0.709 V against 0.800 V, the trim chose pw code 10 instead of 9, and
+      spur_dbc moved from −77.16 to −77.77 dBc (Kvco 95.15 against 98.84 MHz/V). Not kept.
+   2. The same with 20 ns before the first window of either run: 208.0 CPU s (lock point 79.5 s) with
+      spur_dbc −77.26 dBc, kickback −78.58, pump −94.07 dBc (against −92.24), Kvco 98.10 MHz/V, vctrl
+      0.7909 V (against 0.7917), the peak detector at 0.797 V, pw code 9 and static error −2.59 ps (against
+      −2.55).
+   3. As 2, with the band walk's runs reading one reference period a level, 10 ns after a step, since they
+      only choose the band and a first slope: 198.9 CPU s (lock point 62.5 s, ring 20.9 s, ripple 110.7 s)
+      with spur_dbc −77.26 dBc, kickback −78.55, pump −94.26 dBc, Kvco 98.42 MHz/V, vctrl 0.7906 V, the peak
+      detector at 0.796 V, pw code 9 and static error −2.60 ps. At ss it took 204.1 CPU s (spur_dbc
+      −78.25 dBc, band 5, pw code 5). At ff it read vctrl 0.66313 V where the preset's runs read 0.66206 V
+      (band 9, pw code 13), and the ripple run failed its own check: the last three held cycles with the pump
+      on carried −0.544, +0.261 and −0.050 fC against 0.5 fC. The bench as it was passes at ff with −0.413,
+      −0.023 and +0.187 fC (spur_dbc −77.71 dBc, 263.1 CPU s, run by hand on the same header and netlist), so
+      the held cycles at ff still ring at pw code 13, and a lock point 1 mV away fails the check.
+   4. As 3, with the ripple run's tank also started at the last lock run's settled common mode and tail, with
+      a kick to its amplitude, in place of a 2 fC kick from rest. Started from rest, the tank had pulled the
+      frequency up over the first held cycles, which the pump then had to follow. At tt 188.3 CPU s (lock
+      point 54.7 s, ring 17.1 s, ripple 110.6 s) with spur_dbc −77.23 dBc, kickback −78.80, pump −92.48 dBc,
+      Kvco 98.42 MHz/V, vctrl 0.7906 V, pw code 9, static error −2.31 ps, and the held cycles in the ripple
+      window carry at most 0.157 fC (against 0.162). At ff 234.1 CPU s with spur_dbc −77.85 dBc (−77.71 by
+      the bench as it was), static error −3.90 ps (−4.09), and at most 0.375 fC in the window (0.413), the
+      cycles with ss_en low now under 0.01 fC. At ss 186.1 CPU s with spur_dbc −77.98 dBc, band 5, pw
+      code 5, static error +1.86 ps and at most 0.114 fC in the window. Kept, 8 s over the budget at tt.
+
+   The rest is the ripple run, whose reference cycles are the measurement, and the ring run, which times all
+   16 pw codes although the trim's search reads five. The held cycles at ff still alternate by about 0.4 fC
+   from cycle to cycle at pw code 13, with little margin to the bench's 0.5 fC.
 
 Divider and output buffers
 --------------------------
