@@ -9,7 +9,6 @@ The held difference stands for the whole cycle here, while in the loop the hold 
 and the pump follows the tank in the other half, so the dump follower carries more load here.
 """
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -228,13 +227,13 @@ def main():
     table = np.concatenate(list(gm.values()))
     centre = gm[HOLD_CM[spicerun.corner()]][DC_VCTRL.index(VCTRL_MAIN)]
 
-    # transient runs, two at a time
+    # transient runs, one at a time so that a by-hand run takes one core
     runs = [("pump_main", main_schedule(), VCTRL_MAIN)]
     runs += [(f"pump_vctrl_{v:.2f}".replace(".", "p"), side_schedule(), v) for v in VCTRL_SIDE]
     for _, schedule, _ in runs:
         check_quiet(schedule)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        list(pool.map(lambda run: spicerun.run(tran_deck(folder, run[1], run[2], run[0]), run[0], folder), runs))
+    for name, schedule, vctrl in runs:
+        spicerun.run(tran_deck(folder, schedule, vctrl, name), name, folder)
 
     zero, nominal = [], []
     for name, schedule, vctrl in runs:
