@@ -688,6 +688,52 @@ Pump gain not set by its degeneration (open)
    In the clean-clone CI at fc852bc the fault lowers Kpd by 25 to 37 % in the model bench's runs and is caught in
    5 of 6 (loop_bandwidth 1.60 to 2.26 MHz against at least 2.25).
 
+   On the schematic the gain does not follow the resistor at all. We ran the sampler bench's stepped run by hand
+   at tt, vctrl 0.85 V and pw code 9 (the code the loop bench's trim picks at tt), with the four phase targets
+   near zero, in copies of the tree at 9fc3ff3 that change only ss_pump: Kpd reads 2.103 µA/rad with the
+   49.0 kΩ resistor, 2.107 with it scaled by 0.8 and 2.135 scaled by 1.25. The pump bench cannot show this,
+   because its held sides stand still for half a cycle before each gate pulse: there the charge per volt at
+   every code is the DC Gm times a width within 0.03 ns of the gate pulse (pump bench at tt, 9fc3ff3). In the
+   loop the held sides follow the tank until the sampling instant, so the pair starts each pulse away from its
+   settled state. The attempts below use the same by-hand run. The two ratios are Kpd with the resistor scaled
+   by 0.8 and by 1.25 over Kpd at the attempt's own resistor, against 1.25 and 0.8 if the degeneration set the
+   gain.
+
+   1. The resistor at w=0.69 and l=102.7, the same 49.0 kΩ with 7.5 fF of the kit's parasitic capacitance
+      against 68 fF: Kpd 1.569 µA/rad (25 % lower), ratios 1.099 and 0.920, static error −0.11 ps. So about a
+      quarter of the charge came through the resistor's own capacitance, and the gain now follows the resistor
+      with an exponent of about 0.4.
+   2. Attempt 1 with the pair at W=8, L=0.35: Kpd 1.577 µA/rad, ratios 1.123 and 0.898 (exponent about 0.5).
+      The pump bench's Gm rose only from 28.5 to 30.0 µA/V, so 2/gm fell from about 21 to 17.6 kΩ.
+   3. Attempt 2 with the resistor at 29.4 kΩ (l=61.18) to bring Kpd back: 2.063 µA/rad (1.9 % low), ratios
+      1.123 and 0.887. The static error of that run rose from +0.46 to +1.27 ps, and it rises as the resistor
+      falls (+1.77 ps at 23.5 kΩ, +0.84 ps at 36.7 kΩ). On the pump bench Gm is 44.5, 37.7 and 52.6 µA/V and
+      Gm·R 0.445, 0.453 and 0.439 at tt, ss and ff, and the zero-input charge is 0.47, 0.70 and 0.49 fC worst,
+      against 0.45, 0.69 and 0.38 fC for the pump at 9fc3ff3. Its charge per volt at a code is 56 % above the
+      old pump's there while the loop's Kpd is the same.
+   4. Attempt 2 with the tail and sink reference devices at half width (W=8, L=4), to run the tails at twice
+      their current: the fold no longer balanced, and Kpd read 0.575 µA/rad with a static error of +12.0 ps.
+      The supply current did not change (167 µA, pump bench's operating point), so the tails never got their
+      current. A pump at higher current needs its sinks, cascode bias lines and mirror sized again.
+
+   None of the four went into ss_pump. Attempt 3 keeps Kpd, but it is worse on static error and on the
+   zero-input charge at ss and ff, and its gain still follows the resistor with an exponent of about 0.5. With
+   20 µA tails, 2/gm stays at about 16 to 18 kΩ, so even the DC Gm follows R with an exponent of only 0.65 at
+   29 kΩ. Making 2/gm small against R needs about twice the gm, so more tail current (with the sinks, cascodes
+   and mirror scaled to match) or a wider pair, whose gate loads the hold.
+
+   The spread under mismatch comes mostly through the bias current, not the pump's own devices. We ran the same
+   by-hand run with the kit's mismatch switched on, at tt with seeds 1 to 8. With every block mismatched the pump
+   at 9fc3ff3 reads 1.913 µA/rad ±12.8 % (σ/mean, 1.591 to 2.371), and attempt 3 reads 1.761 ±15.3 % (1.325 to
+   2.127), and their static errors read −0.49 to +3.27 ps and −0.94 to +4.30 ps. With the mismatch switched on in one block alone (seeds 1 to 4 or 5, pump at 9fc3ff3), Kpd spreads
+   2.009 to 2.165 µA/rad from the pump's devices, 2.077 to 2.098 from sspd's and 2.033 to 2.228 from pulse_gen's,
+   where the gate pulse itself moves from 0.824 to 0.909 ns, but 1.468 to 2.413 from the bias block's. In the
+   1.468 sample the tank amplitude is 1.04 V against 1.14 V nominal, so most of that drop is the pump's gain
+   following its tail current rather than the held slope. Divided by the tank amplitude of each run, Kpd with the
+   bias block mismatched spreads 1.411 to 2.046 (about ±15 % σ/mean over four seeds) for the pump at 9fc3ff3 and
+   1.540 to 1.812 (about ±7.5 %) for attempt 3. Four seeds are too few to call that a gain, and the draws differ
+   between the two trees, so a sample of one is not the same silicon as the same seed of the other.
+
 
 Jitter from slow noise on the oscillator's tail (closed)
    The first noise budget (benches/noise.py, model bench run by hand at ss, 98 and 102 MHz, schematic) estimates
