@@ -715,24 +715,49 @@ Pump gain not set by its degeneration (open)
       their current: the fold no longer balanced, and Kpd read 0.575 µA/rad with a static error of +12.0 ps.
       The supply current did not change (167 µA, pump bench's operating point), so the tails never got their
       current. A pump at higher current needs its sinks, cascode bias lines and mirror sized again.
+   5. The signal path at twice its current: tails W=64, sinks W=80, cascodes W=32, mirror W=32 and its
+      cascodes W=40, at the current densities of the unchanged bias lines so that every voltage stays, with
+      attempt 2's pair and resistor width. The pump draws 245 µA against 167 µA. At 29.4 kΩ Kpd is
+      2.566 µA/rad with a static error of +0.01 ps and a DC Gm of 49.2 µA/V (2/gm about 11 kΩ). At 41.1 kΩ
+      (l=86.1) Kpd is 2.175 µA/rad (3.4 % above the pump at 9fc3ff3), the static error −0.57 ps and the ratios
+      1.111 and 0.904. Between codes 5 and 13 (gate pulses of 0.519 and 1.401 ns) Kpd grows by 2.807 µA/rad a
+      nanosecond at 41.1 kΩ and by 2.405 at 51.4 kΩ, 0.857 times, where the DC Gm moves 0.836 times. Inside
+      the pulse the charge does follow the degeneration, and what does not follow it is lost at the pulse's
+      start, about 0.09 ns of the pulse at 41 kΩ and 0.05 ns at 51 kΩ. Under mismatch (all blocks, seeds 1 to
+      8) it reads 2.256 µA/rad ±13.7 % with static errors of −0.92 to +5.53 ps, so it gains nothing there.
+   6. The pump at 9fc3ff3 with a 20 kΩ res_high_po between each held side and its pair gate, to keep the
+      tank's swing while tracking off the pair: Kpd fell to 1.375 µA/rad and the static error rose to
+      +10.9 ps (+15.2 ps with 40 kΩ).
 
-   None of the four went into ss_pump. Attempt 3 keeps Kpd, but it is worse on static error and on the
-   zero-input charge at ss and ff, and its gain still follows the resistor with an exponent of about 0.5. With
-   20 µA tails, 2/gm stays at about 16 to 18 kΩ, so even the DC Gm follows R with an exponent of only 0.65 at
-   29 kΩ. Making 2/gm small against R needs about twice the gm, so more tail current (with the sinks, cascodes
-   and mirror scaled to match) or a wider pair, whose gate loads the hold.
+   None of the six went into ss_pump. Attempts 3 and 5 keep Kpd within 4 %, but attempt 3 is worse on static
+   error and on the zero-input charge at ss and ff, attempt 5 is worse under mismatch, and at code 9 the gain
+   of both follows the resistor with an exponent of only about 0.5. With 20 µA tails 2/gm stays at 16 to 18 kΩ,
+   so the DC Gm of attempt 3 follows R with an exponent of 0.65. Twice the current (attempt 5) brings that to
+   0.78 but not the gain at code 9, because the charge lost at the start of each pulse grows as R falls. A pump
+   whose gain the degeneration sets must also start each pulse from the same state whatever the tank's swing
+   while tracking, which none of these does.
 
-   The spread under mismatch comes mostly through the bias current, not the pump's own devices. We ran the same
+   The spread under mismatch comes mostly through the bias block, not the pump's own devices. We ran the same
    by-hand run with the kit's mismatch switched on, at tt with seeds 1 to 8. With every block mismatched the pump
-   at 9fc3ff3 reads 1.913 µA/rad ±12.8 % (σ/mean, 1.591 to 2.371), and attempt 3 reads 1.761 ±15.3 % (1.325 to
-   2.127), and their static errors read −0.49 to +3.27 ps and −0.94 to +4.30 ps. With the mismatch switched on in one block alone (seeds 1 to 4 or 5, pump at 9fc3ff3), Kpd spreads
-   2.009 to 2.165 µA/rad from the pump's devices, 2.077 to 2.098 from sspd's and 2.033 to 2.228 from pulse_gen's,
-   where the gate pulse itself moves from 0.824 to 0.909 ns, but 1.468 to 2.413 from the bias block's. In the
-   1.468 sample the tank amplitude is 1.04 V against 1.14 V nominal, so most of that drop is the pump's gain
-   following its tail current rather than the held slope. Divided by the tank amplitude of each run, Kpd with the
-   bias block mismatched spreads 1.411 to 2.046 (about ±15 % σ/mean over four seeds) for the pump at 9fc3ff3 and
-   1.540 to 1.812 (about ±7.5 %) for attempt 3. Four seeds are too few to call that a gain, and the draws differ
-   between the two trees, so a sample of one is not the same silicon as the same seed of the other.
+   at 9fc3ff3 reads 1.913 µA/rad ±12.8 % (σ/mean, 1.591 to 2.371) and attempt 3 reads 1.761 ±15.3 % (1.325 to
+   2.127), and their static errors read −0.49 to +3.27 ps and −0.94 to +4.30 ps. With the mismatch switched on in
+   one block alone (seeds 1 to 4 or 5, pump at 9fc3ff3), Kpd spreads 2.009 to 2.165 µA/rad from the pump's devices
+   (3.2 % σ/mean), 2.077 to 2.098 from sspd's and 2.033 to 2.228 from pulse_gen's, where the gate pulse itself
+   moves from 0.824 to 0.909 ns, but 1.468 to 2.413 from the bias block's. In the 1.468 sample the tank amplitude
+   is 1.04 V against 1.14 V nominal, and more of the drop is in the pump's charge per held volt (23.5 against 28.85
+   fC/V) than in the held slope (12.25 against 13.88 mV/ps). Divided by the tank amplitude of each run, Kpd with
+   the bias block mismatched spreads 1.411 to 2.046 (about ±15 % σ/mean over four seeds) for the pump at 9fc3ff3
+   and 1.540 to 1.812 (about ±7.5 %) for attempt 3. Four seeds are too few to call that a gain, and the draws
+   differ between the two trees, so a sample of one is not the same silicon as the same seed of the other.
+
+   The spread follows the tank amplitude twice over. Splitting each mismatch sample's Kpd into the held
+   difference per picosecond of phase and the pump's charge per held volt (pump at 9fc3ff3, all blocks, seeds 1
+   to 8, straight lines over the four cycles) gives a held slope of 12.29 to 15.06 mV/ps that follows the tank amplitude (1.027 to 1.256 V), and a
+   pump charge of 22.2 to 30.2 fC/V that is lowest where the amplitude is smallest and the tank common mode
+   highest, against 13.88 mV/ps and 28.85 fC/V at 1.137 V without mismatch. Kpd falls 24 % where the amplitude
+   falls 10 % and rises 13 % where it rises 10 %. The pump's charge depends on the state the tank's swing leaves
+   it in at the sampling instant, and the trim, which reads the amplitude, would have to know that. Attempt 5
+   shows the same (25.3 fC/V at 1.034 V, 33.1 fC/V at 1.184 V).
 
 
 Jitter from slow noise on the oscillator's tail (closed)
