@@ -709,7 +709,7 @@ Pump gain not set by its degeneration (open)
       1.123 and 0.887. The static error of that run rose from +0.46 to +1.27 ps, and it rises as the resistor
       falls (+1.77 ps at 23.5 kΩ, +0.84 ps at 36.7 kΩ). On the pump bench Gm is 44.5, 37.7 and 52.6 µA/V and
       Gm·R 0.445, 0.453 and 0.439 at tt, ss and ff, and the zero-input charge is 0.47, 0.70 and 0.49 fC worst,
-      against 0.45, 0.69 and 0.38 fC for the pump at 9fc3ff3. Its charge per volt at a code is 56 % above the
+      against 0.45, 0.69 and 0.49 fC for the pump at 9fc3ff3 (Gm·R 0.286, 0.288 and 0.282, pump bench by hand). Its charge per volt at a code is 56 % above the
       old pump's there while the loop's Kpd is the same.
    4. Attempt 2 with the tail and sink reference devices at half width (W=8, L=4), to run the tails at twice
       their current: the fold no longer balanced, and Kpd read 0.575 µA/rad with a static error of +12.0 ps.
@@ -730,7 +730,7 @@ Pump gain not set by its degeneration (open)
       +10.9 ps (+15.2 ps with 40 kΩ).
 
    None of the six went into ss_pump. Attempts 3 and 5 keep Kpd within 4 %, but attempt 3 is worse on static
-   error and on the zero-input charge at ss and ff, attempt 5 is worse under mismatch, and at code 9 the gain
+   error (and 0.01 fC worse on zero-input charge at tt and ss), attempt 5 is worse under mismatch, and at code 9 the gain
    of both follows the resistor with an exponent of only about 0.5. With 20 µA tails 2/gm stays at 16 to 18 kΩ,
    so the DC Gm of attempt 3 follows R with an exponent of 0.65. Twice the current (attempt 5) brings that to
    0.78 but not the gain at code 9, because the charge lost at the start of each pulse grows as R falls. A pump
