@@ -705,12 +705,12 @@ Pump gain not set by its degeneration (open)
       with an exponent of about 0.4.
    2. Attempt 1 with the pair at W=8, L=0.35: Kpd 1.577 µA/rad, ratios 1.123 and 0.898 (exponent about 0.5).
       The pump bench's Gm rose only from 28.5 to 30.0 µA/V, so 2/gm fell from about 21 to 17.6 kΩ.
-   3. Attempt 2 with the resistor at 29.4 kΩ (l=61.18) to bring Kpd back: 2.063 µA/rad (1.9 % low), ratios
-      1.123 and 0.887. The static error of that run rose from +0.46 to +1.27 ps, and it rises as the resistor
-      falls (+1.77 ps at 23.5 kΩ, +0.84 ps at 36.7 kΩ). On the pump bench Gm is 44.5, 37.7 and 52.6 µA/V and
-      Gm·R 0.445, 0.453 and 0.439 at tt, ss and ff, and the zero-input charge is 0.47, 0.70 and 0.49 fC worst,
-      against 0.45, 0.69 and 0.49 fC for the pump at 9fc3ff3 (Gm·R 0.286, 0.288 and 0.282, pump bench by hand). Its charge per volt at a code is 56 % above the
-      old pump's there while the loop's Kpd is the same.
+   3. Attempt 2 with the resistor at 29.4 kΩ (l=61.18) to bring Kpd back: 2.063 µA/rad (1.9 % low), ratios 1.123
+      and 0.887. The static error of that run rose from +0.46 to +1.27 ps, and it rises as the resistor falls
+      (+1.77 ps at 23.5 kΩ, +0.84 ps at 36.7 kΩ). On the pump bench Gm is 44.5, 37.7 and 52.6 µA/V and Gm·R 0.445,
+      0.453 and 0.439 at tt, ss and ff, and the zero-input charge is 0.47, 0.70 and 0.49 fC worst, against 0.45,
+      0.69 and 0.49 fC for the pump at 9fc3ff3 (Gm·R 0.286, 0.288 and 0.282, pump bench by hand). Its charge per
+      volt at a code is 56 % above the old pump's there while the loop's Kpd is the same.
    4. Attempt 2 with the tail and sink reference devices at half width (W=8, L=4), to run the tails at twice
       their current: the fold no longer balanced, and Kpd read 0.575 µA/rad with a static error of +12.0 ps.
       The supply current did not change (167 µA, pump bench's operating point), so the tails never got their
