@@ -688,16 +688,16 @@ Pump gain not set by its degeneration (open)
    In the clean-clone CI at fc852bc the fault lowers Kpd by 25 to 37 % in the model bench's runs and is caught in
    5 of 6 (loop_bandwidth 1.60 to 2.26 MHz against at least 2.25).
 
-   On the schematic the gain does not follow the resistor at all. We ran the sampler bench's stepped run by hand
-   at tt, vctrl 0.85 V and pw code 9 (the code the loop bench's trim picks at tt), with the four phase targets
-   near zero, in copies of the tree at 9fc3ff3 that change only ss_pump: Kpd reads 2.103 µA/rad with the
-   49.0 kΩ resistor, 2.107 with it scaled by 0.8 and 2.135 scaled by 1.25. The pump bench cannot show this,
-   because its held sides stand still for half a cycle before each gate pulse: there the charge per volt at
-   every code is the DC Gm times a width within 0.03 ns of the gate pulse (pump bench at tt, 9fc3ff3). In the
-   loop the held sides follow the tank until the sampling instant, so the pair starts each pulse away from its
-   settled state. The attempts below use the same by-hand run. The two ratios are Kpd with the resistor scaled
-   by 0.8 and by 1.25 over Kpd at the attempt's own resistor, against 1.25 and 0.8 if the degeneration set the
-   gain.
+   On the schematic the gain does not follow the resistor at all. We ran the sampler bench's stepped run by hand at
+   tt, vctrl 0.85 V and pw code 9 (the code the loop bench's trim picks at tt), with the four phase targets near
+   zero, in copies of the tree at 9fc3ff3 that change only ss_pump: Kpd reads 2.103 µA/rad with the 49.0 kΩ
+   resistor, 2.107 with it scaled by 0.8 and 2.135 scaled by 1.25. The pump bench cannot show this, because its
+   held sides stand still for half a cycle before each gate pulse: there the charge per volt at every code is the
+   DC Gm times a width within 0.03 ns of the gate pulse (pump bench at tt, 9fc3ff3). The same scaling of the
+   resistor moves it there 1.176 and 0.843 times at code 9, as the DC Gm does (2/gm is about 21 kΩ). In the loop
+   the held sides follow the tank until the sampling instant, so the pair starts each pulse away from its settled
+   state. The attempts below use the same by-hand run. The two ratios are Kpd with the resistor scaled by 0.8 and
+   by 1.25 over Kpd at the attempt's own resistor, against 1.25 and 0.8 if the degeneration set the gain.
 
    1. The resistor at w=0.69 and l=102.7, the same 49.0 kΩ with 7.5 fF of the kit's parasitic capacitance
       against 68 fF: Kpd 1.569 µA/rad (25 % lower), ratios 1.099 and 0.920, static error −0.11 ps. So about a
