@@ -815,6 +815,77 @@ Pump gain not set by its degeneration (open)
    In the clean-clone CI at fc852bc the fault lowers Kpd by 25 to 37 % in the model bench's runs and is caught in
    5 of 6 (loop_bandwidth 1.60 to 2.26 MHz against at least 2.25).
 
+   On the schematic the gain does not follow the resistor at all. We ran the sampler bench's stepped run by hand at
+   tt, vctrl 0.85 V and pw code 9 (the code the loop bench's trim picks at tt), with the four phase targets near
+   zero, in copies of the tree at 9fc3ff3 that change only ss_pump: Kpd reads 2.103 µA/rad with the 49.0 kΩ
+   resistor, 2.107 with it scaled by 0.8 and 2.135 scaled by 1.25. The pump bench cannot show this, because its
+   held sides stand still for half a cycle before each gate pulse: there the charge per volt at every code is the
+   DC Gm times a width within 0.03 ns of the gate pulse (pump bench at tt, 9fc3ff3). The same scaling of the
+   resistor moves it there 1.176 and 0.843 times at code 9, as the DC Gm does (2/gm is about 21 kΩ). In the loop
+   the held sides follow the tank until the sampling instant, so the pair starts each pulse away from its settled
+   state. The attempts below use the same by-hand run. The two ratios are Kpd with the resistor scaled by 0.8 and
+   by 1.25 over Kpd at the attempt's own resistor, against 1.25 and 0.8 if the degeneration set the gain.
+
+   1. The resistor at w=0.69 and l=102.7, the same 49.0 kΩ with 7.5 fF of the kit's parasitic capacitance
+      against 68 fF: Kpd 1.569 µA/rad (25 % lower), ratios 1.099 and 0.920, static error −0.11 ps. So about a
+      quarter of the charge came through the resistor's own capacitance, and the gain now follows the resistor
+      with an exponent of about 0.4.
+   2. Attempt 1 with the pair at W=8, L=0.35: Kpd 1.577 µA/rad, ratios 1.123 and 0.898 (exponent about 0.5).
+      The pump bench's Gm rose only from 28.5 to 30.0 µA/V, so 2/gm fell from about 21 to 17.6 kΩ.
+   3. Attempt 2 with the resistor at 29.4 kΩ (l=61.18) to bring Kpd back: 2.063 µA/rad (1.9 % low), ratios 1.123
+      and 0.887. The static error of that run rose from +0.46 to +1.27 ps, and it rises as the resistor falls
+      (+1.77 ps at 23.5 kΩ, +0.84 ps at 36.7 kΩ). On the pump bench Gm is 44.5, 37.7 and 52.6 µA/V and Gm·R 0.445,
+      0.453 and 0.439 at tt, ss and ff, and the zero-input charge is 0.47, 0.70 and 0.49 fC worst, against 0.45,
+      0.69 and 0.49 fC for the pump at 9fc3ff3 (Gm·R 0.286, 0.288 and 0.282, pump bench by hand). Its charge per
+      volt at a code is 56 % above the old pump's there while the loop's Kpd is the same.
+   4. Attempt 2 with the tail and sink reference devices at half width (W=8, L=4), to run the tails at twice
+      their current: the fold no longer balanced, and Kpd read 0.575 µA/rad with a static error of +12.0 ps.
+      The supply current did not change (167 µA, pump bench's operating point), so the tails never got their
+      current. A pump at higher current needs its sinks, cascode bias lines and mirror sized again.
+   5. The signal path at twice its current: tails W=64, sinks W=80, cascodes W=32, mirror W=32 and its
+      cascodes W=40, at the current densities of the unchanged bias lines so that every voltage stays, with
+      attempt 2's pair and resistor width. The pump draws 245 µA against 167 µA. At 29.4 kΩ Kpd is
+      2.566 µA/rad with a static error of +0.01 ps and a DC Gm of 49.2 µA/V (2/gm about 11 kΩ). At 41.1 kΩ
+      (l=86.1) Kpd is 2.175 µA/rad (3.4 % above the pump at 9fc3ff3), the static error −0.57 ps and the ratios
+      1.111 and 0.904. Between codes 5 and 13 (gate pulses of 0.519 and 1.401 ns) Kpd grows by 2.807 µA/rad a
+      nanosecond at 41.1 kΩ and by 2.405 at 51.4 kΩ, 0.857 times, where the DC Gm moves 0.836 times. Inside
+      the pulse the charge does follow the degeneration, and what does not follow it is lost at the pulse's
+      start, about 0.09 ns of the pulse at 41 kΩ and 0.05 ns at 51 kΩ. Under mismatch (all blocks, seeds 1 to
+      8) it reads 2.256 µA/rad ±13.7 % with static errors of −0.92 to +5.53 ps, so it gains nothing there.
+   6. The pump at 9fc3ff3 with a 20 kΩ res_high_po between each held side and its pair gate, to keep the
+      tank's swing while tracking off the pair: Kpd fell to 1.375 µA/rad and the static error rose to
+      +10.9 ps (+15.2 ps with 40 kΩ).
+
+   None of the six went into ss_pump. Attempts 3 and 5 keep Kpd within 4 %, but attempt 3 is worse on static
+   error (and 0.01 fC worse on zero-input charge at tt and ss), attempt 5 is worse under mismatch, and at code 9 the gain
+   of both follows the resistor with an exponent of only about 0.5. With 20 µA tails 2/gm stays at 16 to 18 kΩ,
+   so the DC Gm of attempt 3 follows R with an exponent of 0.65. Twice the current (attempt 5) brings that to
+   0.78 but not the gain at code 9, because the charge lost at the start of each pulse grows as R falls. A pump
+   whose gain the degeneration sets must also start each pulse from the same state whatever the tank's swing
+   while tracking, which none of these does.
+
+   The spread under mismatch comes mostly through the bias block, not the pump's own devices. We ran the same
+   by-hand run with the kit's mismatch switched on, at tt with seeds 1 to 8. With every block mismatched the pump
+   at 9fc3ff3 reads 1.913 µA/rad ±12.8 % (σ/mean, 1.591 to 2.371) and attempt 3 reads 1.761 ±15.3 % (1.325 to
+   2.127), and their static errors read −0.49 to +3.27 ps and −0.94 to +4.30 ps. With the mismatch switched on in
+   one block alone (seeds 1 to 4 or 5, pump at 9fc3ff3), Kpd spreads 2.009 to 2.165 µA/rad from the pump's devices
+   (3.2 % σ/mean), 2.077 to 2.098 from sspd's and 2.033 to 2.228 from pulse_gen's, where the gate pulse itself
+   moves from 0.824 to 0.909 ns, but 1.468 to 2.413 from the bias block's. In the 1.468 sample the tank amplitude
+   is 1.04 V against 1.14 V nominal, and more of the drop is in the pump's charge per held volt (23.5 against 28.85
+   fC/V) than in the held slope (12.25 against 13.88 mV/ps). Divided by the tank amplitude of each run, Kpd with
+   the bias block mismatched spreads 1.411 to 2.046 (about ±15 % σ/mean over four seeds) for the pump at 9fc3ff3
+   and 1.540 to 1.812 (about ±7.5 %) for attempt 3. Four seeds are too few to call that a gain, and the draws
+   differ between the two trees, so a sample of one is not the same silicon as the same seed of the other.
+
+   The spread follows the tank amplitude twice over. Splitting each mismatch sample's Kpd into the held
+   difference per picosecond of phase and the pump's charge per held volt (pump at 9fc3ff3, all blocks, seeds 1
+   to 8, straight lines over the four cycles) gives a held slope of 12.29 to 15.06 mV/ps that follows the tank amplitude (1.027 to 1.256 V), and a
+   pump charge of 22.2 to 30.2 fC/V that is lowest where the amplitude is smallest and the tank common mode
+   highest, against 13.88 mV/ps and 28.85 fC/V at 1.137 V without mismatch. Kpd falls 24 % where the amplitude
+   falls 10 % and rises 13 % where it rises 10 %. The pump's charge depends on the state the tank's swing leaves
+   it in at the sampling instant, and the trim, which reads the amplitude, would have to know that. Attempt 5
+   shows the same (25.3 fC/V at 1.034 V, 33.1 fC/V at 1.184 V).
+
    Because the half-width pair did not test what its comments claimed (it cuts Gm by 45 % but Kpd by only 13 to
    18 % on the drawn pump), the fault is replaced by C1 of the loop filter drawn with 10 of its 39 tiles. R·C1
    falls to about a quarter, the zero moves from 0.22 to about 0.87 MHz, closer to the crossover, and the peaking
