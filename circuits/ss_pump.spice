@@ -7,9 +7,9 @@ XTB2 ptb nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 p
 XMT1 src_p ptb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 20 uA at 0.3 V overdrive
 XMT2 src_n ptb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 20 uA at 0.3 V overdrive
 
-* input pair, DC Gm = 2/(R + 2/gm) with R 49 kohm against 2/gm of about 21 kohm; within the gate pulse
-* the gain follows R only weakly (see the failure note on the pump's degeneration). Its drains sit on the folding nodes at 0.15 to 0.22 V,
-* so it stays saturated with a gate near ground
+* input pair, DC Gm = 2/(R + 2/gm) with R 49 kohm against 2/gm of about 21 kohm
+* Within the gate pulse the gain follows R only weakly (failure note on the pump's degeneration).
+* Its drains sit on the folding nodes at 0.15 to 0.22 V, so it stays saturated with a gate near ground.
 XM1 f_p hold_p src_p src_p sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ small gate on the hold node; lvt keeps the tail saturated at a 0.75 V hold
 XM2 f_n hold_n src_n src_n sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ small gate on the hold node; lvt keeps the tail saturated at a 0.75 V hold
 XRD src_p src_n vss sky130_fd_pr__res_high_po w=2 l=300 $ 50 kohm; same width as the filter R so Gm times R tracks it
