@@ -89,7 +89,7 @@ def fitted_top():
         words = line.split()
         name = words[0].lower() if words else ""
         if header and not line.startswith("+"):
-            # the window comes in from the bench
+            # the tank drives the window node, which the bench records
             out.append("+ window")
             header = False
         if line.startswith(".subckt pll "):
@@ -123,6 +123,8 @@ def deck(folder, name, fit, *, t_stop, window):
     tank = {k: fit[k] for k in ("f0", "v0", "kvco", "amplitude", "vcm", "rout", "phase0", "cwells")}
     tank.update(step_open=1.0 / fit["f0"] / STEPS_OPEN, step_fine=STEP_FINE, t_ref=TREF,
                 t_sample=fit.get("t_sample", 0.0), fine_span=FINE_SPAN if "t_sample" in fit else 0.0)
+    if window is not None:
+        tank.update(zip(("t_open", "width", "ramp"), window))
     rise = 0.3e-9 / 0.8
     lines = [f"* {name}: loop on the fitted tank and dividers", sr.includes(SAMPLE_CELLS, folder),
              f".include {DIVIDER}",
@@ -139,13 +141,7 @@ def deck(folder, name, fit, *, t_stop, window):
              f"Vref refsrc 0 PULSE(0 {vdd} {FIRST_EDGE:.6g} {rise:.4g} {rise:.4g} {TREF / 2 - rise:.6g} {TREF:.6g})",
              "Rref refsrc refin 50",
              "Cpad refin 0 1p",
-             "* sampling window of the fitted tank, locked to the reference"]
-    if window is None:
-        lines.append("Vwindow window 0 0")
-    else:
-        start, width, ramp = window
-        lines.append(f"Vwindow window 0 PULSE(0 1 {start:.6g} {ramp:.4g} {ramp:.4g} {width:.6g} {TREF:.6g})")
-    lines += ["* codes and enables from the logic"]
+             "* codes and enables from the logic"]
     lines += [f"V{code} {code} 0 {vdd * value}" for code, value in codes.items()]
     lines += ["* logic inputs on the clocks and flags"]
     for k, net in enumerate(("ref_clk", "div", "div16", "ring_div", "amp_hi", "phase_ok", "fll_act")):
@@ -253,6 +249,7 @@ def main():
     if instants.size < cycles:
         raise sr.SpiceError(f"only {instants.size} sampling instants for {cycles} cycles")
     st.check_windows(instants, window, TREF)
+    st.check_window_trace(data["time"], data["v(window)"], window, TREF)
     np.savetxt(folder / "settle_errors.csv", np.column_stack([instants, errors]), delimiter=",",
                header="t_sample_s,phase_error_s", comments="")
     log("phase error every ten cycles: " + " ".join(f"{e * 1e12:.2f}" for e in errors[::10]) + " ps")

@@ -234,6 +234,28 @@ def check_windows(instants, window, period):
         raise ValueError(f"sampling instant {instants[bad]:.6g} s lies outside its window")
 
 
+def window_level(t, window, period):
+    """The window's level at times T: zero before START, then ramps of RAMP either side of a flat top of WIDTH, every PERIOD."""
+    t = np.asarray(t, dtype=float)
+    start, width, ramp = window
+    _finite(start, width, ramp, period)
+    if width <= 0 or ramp <= 0 or period < width + 2 * ramp:
+        raise ValueError(f"window {window} does not fit a period of {period:.6g} s")
+    since = np.mod(t - start, period)
+    level = np.clip(np.minimum(since / ramp, (width + 2 * ramp - since) / ramp), 0.0, 1.0)
+    return np.where(t < start, 0.0, level)
+
+
+def check_window_trace(t, recorded, window, period, tolerance=1e-3):
+    """The recorded window must be the one asked for, at every time point."""
+    t, recorded = wf._trace(t, recorded)
+    expected = window_level(t, window, period)
+    miss = np.abs(recorded - expected)
+    if miss.max() > tolerance:
+        bad = int(np.argmax(miss))
+        raise ValueError(f"window reads {recorded[bad]:.4g} at {t[bad]:.6g} s, not {expected[bad]:.4g}")
+
+
 def subckt(text, name):
     """The text of subcircuit NAME in a netlist, with continuation lines joined."""
     joined = re.sub(r"\n\+", " ", text)

@@ -274,3 +274,35 @@ def test_tank_error_and_start_phase_together():
     assert settle.tank_error(1e-9 + 30e-12, F0, -F0 * 1e-9) == pytest.approx(30e-12, abs=1e-15)
     with pytest.raises(ValueError):
         settle.tank_error(1e-9, 0.0, 0.0)
+
+
+# the window the fitted tank records against the one the bench asked for
+
+WINDOW = (1e-9, 0.6e-9, 0.1e-9)
+
+
+def test_window_level_known_points():
+    t = np.array([0.5e-9, 1.05e-9, 1.1e-9, 1.4e-9, 1.75e-9, 1.9e-9, 11.05e-9, 15e-9])
+    assert settle.window_level(t, WINDOW, 10e-9) == pytest.approx([0, 0.5, 1, 1, 0.5, 0, 0.5, 0])
+
+
+def test_window_with_ramp_and_width_swapped_fails():
+    t = np.linspace(0, 30e-9, 30001)
+    recorded = settle.window_level(t, WINDOW, 10e-9)
+    settle.check_window_trace(t, recorded, WINDOW, 10e-9)
+    with pytest.raises(ValueError):
+        settle.check_window_trace(t, recorded, (1e-9, 0.1e-9, 0.6e-9), 10e-9)
+    with pytest.raises(ValueError):
+        settle.check_window_trace(t, settle.window_level(t, WINDOW, 20e-9), WINDOW, 10e-9)
+
+
+def test_window_shut_or_garbled_fails():
+    t = np.linspace(0, 30e-9, 30001)
+    with pytest.raises(ValueError):
+        settle.check_window_trace(t, np.zeros_like(t), WINDOW, 10e-9)
+    recorded = settle.window_level(t, WINDOW, 10e-9)
+    recorded[5000] = np.nan
+    with pytest.raises(ValueError):
+        settle.check_window_trace(t, recorded, WINDOW, 10e-9)
+    with pytest.raises(ValueError):
+        settle.window_level(t, (1e-9, 9.9e-9, 0.1e-9), 10e-9)
