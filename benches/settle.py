@@ -89,7 +89,7 @@ def fitted_top():
         words = line.split()
         name = words[0].lower() if words else ""
         if header and not line.startswith("+"):
-            # the tank drives the window node, which the bench records
+            # the window comes in from the bench
             out.append("+ window")
             header = False
         if line.startswith(".subckt pll "):
@@ -123,8 +123,6 @@ def deck(folder, name, fit, *, t_stop, window):
     tank = {k: fit[k] for k in ("f0", "v0", "kvco", "amplitude", "vcm", "rout", "phase0", "cwells")}
     tank.update(step_open=1.0 / fit["f0"] / STEPS_OPEN, step_fine=STEP_FINE, t_ref=TREF,
                 t_sample=fit.get("t_sample", 0.0), fine_span=FINE_SPAN if "t_sample" in fit else 0.0)
-    if window is not None:
-        tank.update(zip(("t_open", "width", "ramp"), window))
     rise = 0.3e-9 / 0.8
     lines = [f"* {name}: loop on the fitted tank and dividers", sr.includes(SAMPLE_CELLS, folder),
              f".include {DIVIDER}",
@@ -141,7 +139,16 @@ def deck(folder, name, fit, *, t_stop, window):
              f"Vref refsrc 0 PULSE(0 {vdd} {FIRST_EDGE:.6g} {rise:.4g} {rise:.4g} {TREF / 2 - rise:.6g} {TREF:.6g})",
              "Rref refsrc refin 50",
              "Cpad refin 0 1p",
-             "* codes and enables from the logic"]
+             "* sampling window of the fitted tank, locked to the reference"]
+    # Keep the window's corners as breakpoints. A window made inside the tank without them saved
+    # 2 % of the steps but took longer steps just after each closing, which moved settled_ps from
+    # 0.85 to 1.19 ps at tt.
+    if window is None:
+        lines.append("Vwindow window 0 0")
+    else:
+        start, width, ramp = window
+        lines.append(f"Vwindow window 0 PULSE(0 1 {start:.6g} {ramp:.4g} {ramp:.4g} {width:.6g} {TREF:.6g})")
+    lines += ["* codes and enables from the logic"]
     lines += [f"V{code} {code} 0 {vdd * value}" for code, value in codes.items()]
     lines += ["* logic inputs on the clocks and flags"]
     for k, net in enumerate(("ref_clk", "div", "div16", "ring_div", "amp_hi", "phase_ok", "fll_act")):
@@ -186,6 +193,7 @@ def simulate(folder, name, fit, **kwargs):
     log_text = sr.run(deck(folder, name, fit, **kwargs), name, folder)
     data = sr.read_wrdata(folder / f"{name}.dat")
     data.update(st.run_cost(log_text))
+    data["iterations"] = st.run_iterations(log_text)
     return data
 
 
@@ -255,8 +263,10 @@ def main():
     log("phase error every ten cycles: " + " ".join(f"{e * 1e12:.2f}" for e in errors[::10]) + " ps")
     log("last ten cycles: " + " ".join(f"{e * 1e12:.2f}" for e in errors[-LAST:]) + " ps")
     run_cycles = data["time"][-1] / TREF
+    # CPU seconds follow the machine's load, so the iterations are logged as the fixed measure of work
     log(f"settling run: {instants.size} sampling instants, {data['cpu_s']:.0f} CPU s, {data['steps']} steps, "
-        f"{data['cpu_s'] / run_cycles:.2f} CPU s and {data['steps'] / run_cycles:.0f} steps a reference cycle")
+        f"{data['iterations']} Newton iterations, {data['cpu_s'] / run_cycles:.2f} CPU s, "
+        f"{data['steps'] / run_cycles:.0f} steps and {data['iterations'] / run_cycles:.0f} iterations a reference cycle")
     total = preset["cpu_s"] + trim["cpu_s"] + probe_cpu + data["cpu_s"]
     log(f"bench: {total:.0f} CPU s in ngspice ({preset['cpu_s']:.0f} preset, {trim['cpu_s']:.0f} ring, "
         f"{probe_cpu:.0f} probe, {data['cpu_s']:.0f} settling), {time.process_time() - started:.0f} CPU s in Python")
@@ -271,6 +281,7 @@ def main():
     sr.figure("wells_pf", preset["c_wells"] * 1e12)
     sr.figure("cpu_s_per_ref_cycle", data["cpu_s"] / run_cycles)
     sr.figure("steps_per_ref_cycle", data["steps"] / run_cycles)
+    sr.figure("iterations_per_ref_cycle", data["iterations"] / run_cycles)
     sr.figure("cpu_s_total", total)
 
 

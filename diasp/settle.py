@@ -49,6 +49,14 @@ def run_cost(log):
     return {"cpu_s": float(cpu[-1]), "steps": int(points[-1])}
 
 
+def run_iterations(log):
+    """Newton iterations of the last transient in an ngspice log, rejected time points included."""
+    found = re.findall(r"Transient iterations\s*=\s*(\d+)", log)
+    if not found:
+        raise ValueError("no transient iteration count in the ngspice log")
+    return int(found[-1])
+
+
 def band_step(miss):
     """Codes to move for a frequency MISS (Hz above target): a higher code adds capacitance."""
     _finite(miss)

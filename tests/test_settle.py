@@ -112,6 +112,14 @@ def test_run_cost_from_log():
         settle.run_cost("no statistics here")
 
 
+def test_run_iterations_from_log():
+    log = (CASES / "settle_ngspice_tail.log").read_text()
+    # the total over every analysis is not the transient's
+    assert settle.run_iterations(log) == 5421
+    with pytest.raises(ValueError):
+        settle.run_iterations(log.replace("Transient iterations", "Transient steps"))
+
+
 # phase errors on a windowed tank
 
 def windowed_tank(lead, instants, half=1.5 * PERIOD, points_per_period=64):
