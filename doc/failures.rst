@@ -110,6 +110,38 @@ Settling run too slow on the fitted deck
    726 to 880 CPU s a corner against 480 (settle bench at tt, ss and ff), because each step carries the booster
    sspd and the idle helper PFD and comparator on transistors (open).
 
+Work of the settling run a reference cycle (open)
+   At tt the settle bench took 758 CPU s against its budget of 300 (settle bench, ``signoff sim`` at 9fc3ff3,
+   extraction of the sampler pair): 165 in the preset, 24 in the ring run, 9 in the two probes and 560 in the
+   settling run of 213 reference cycles. That run takes 250 time points and about 1,080 Newton iterations a
+   reference cycle. Three quarters of the deck's time is the load of its 733 MOSFETs, none of them in the tank
+   or the dividers, at about 2 ms an iteration. The same deck run three times took 26 to 32 CPU s for the same
+   iterations, so the bench now logs its iterations beside its CPU seconds.
+
+   Ten-cycle copies of the tt deck, each with one part removed, show where the iterations go. The window and
+   its fine steps take 27 %, the blocks clocked by the reference 54 %, the fitted divider edges 9 % and the
+   rest 11 %. phase_comp alone takes 18 % and fll_pfd 16 %. The helper PFD is idle, but its replica line
+   follows ref_clk whatever fll_en is. The solver steps over each divider edge in one step, and the edge then
+   rings on the divider's 50 Ω output. The blocks clocked by the reference and the window alone account for
+   about 450 of the 560 CPU s, so cutting steps elsewhere cannot bring the bench within 300.
+
+   Tried and dropped, each on the ten-cycle tt copies unless a whole run is named:
+
+   - A window made inside the fitted tank as a function of time, with no breakpoints and a step bound that
+     stops at each opening. The whole run at tt (``signoff sim`` at 07a21f5) took 2 % fewer steps (52,608
+     against 53,744), and settled_ps moved from 0.85 to 1.19 ps, because the steps just after each closing
+     grew longer.
+   - A 1 ns maximum step outside the window. The time points stayed the same and more of them were
+     rejected, and the errors moved by 0.13 ps.
+   - The reference as a source with no breakpoints, on top of that window. It took 6 % fewer time points than
+     the window alone but 1 % more iterations, and the instants moved by 0.46 ps.
+   - Steps bounded at 20 or 40 ps through the busy spans after each reference edge. This took 30 % or 6 % more
+     iterations, and vctrl after ten cycles moved by 160 to 180 µV.
+   - Divider edges resolved at 25 ps steps, which took 12 % more iterations.
+
+   settled_ps moves by about 0.3 ps with the steps after each window closes, which is the numerical
+   uncertainty of the figure under this step control.
+
 Sampling instant on the wrong node
    With the boosted sspd the switches are gated by the booster's node, not samp, and timing the instant on samp
    read a lock at −56 ps at tt. The settle and loop benches now find the gate of the one switch between vco_p
