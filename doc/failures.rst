@@ -123,7 +123,9 @@ Work of the settling run a reference cycle (open)
    rest 11 %. phase_comp alone takes 18 % and fll_pfd 16 %. The helper PFD is idle, but its replica line
    follows ref_clk whatever fll_en is. The solver steps over each divider edge in one step, and the edge then
    rings on the divider's 50 Ω output. The blocks clocked by the reference and the window alone account for
-   about 450 of the 560 CPU s, so cutting steps elsewhere cannot bring the bench within 300.
+   about 450 of the 560 CPU s, so cutting steps elsewhere cannot bring the bench within 300. At ss and ff the
+   settling run takes 1,088 and 2,002 iterations a reference cycle over 287 and 157 cycles, and the bench
+   969 and 788 CPU s (``signoff sim`` at 81330b7), so a cycle at ff costs nearly twice one at tt.
 
    Tried and dropped, each on the ten-cycle tt copies unless a whole run is named:
 
