@@ -125,9 +125,11 @@ Work of the settling run a reference cycle (open)
    rings on the divider's 50 Ω output. The blocks clocked by the reference and the window alone account for
    about 450 of the 560 CPU s, so cutting steps elsewhere cannot bring the bench within 300. At ss and ff the
    settling run takes 1,088 and 2,002 iterations a reference cycle over 287 and 157 cycles, and the bench
-   969 and 788 CPU s (``signoff sim`` at 81330b7), so a cycle at ff costs nearly twice one at tt.
+   969 and 788 CPU s (``signoff sim`` at 81330b7), so a cycle at ff costs nearly twice one at tt. On
+   ten-cycle copies of the ff deck, removing the fitted dividers, fll_pfd or phase_comp each saves 39 to 48 %
+   of the iterations.
 
-   Tried and dropped, each on the ten-cycle tt copies unless a whole run is named:
+   Tried and dropped, each on ten-cycle copies of the tt deck unless another run is named:
 
    - A window made inside the fitted tank as a function of time, with no breakpoints and a step bound that
      stops at each opening. The whole run at tt (``signoff sim`` at 07a21f5) took 2 % fewer steps (52,608
@@ -139,7 +141,9 @@ Work of the settling run a reference cycle (open)
      the window alone but 1 % more iterations, and the instants moved by 0.46 ps.
    - Steps bounded at 20 or 40 ps through the busy spans after each reference edge. This took 30 % or 6 % more
      iterations, and vctrl after ten cycles moved by 160 to 180 µV.
-   - Divider edges resolved at 25 ps steps, which took 12 % more iterations.
+   - Divider edges resolved at 25 ps steps, bounded from the fitted tank's phase. This took 13 % more
+     iterations at tt and 19 % fewer at ff. vctrl after ten cycles moved by 11 µV at tt and by 147 µV at ff,
+     against the loop's own 13.8 and 16.0 mV, so at ff the way the divider edges are stepped reaches vctrl.
 
    settled_ps moves by about 0.3 ps with the steps after each window closes, which is the numerical
    uncertainty of the figure under this step control.
