@@ -140,6 +140,9 @@ def deck(folder, name, fit, *, t_stop, window):
              "Rref refsrc refin 50",
              "Cpad refin 0 1p",
              "* sampling window of the fitted tank, locked to the reference"]
+    # Keep the window's corners as breakpoints. A window made inside the tank without them saved
+    # 2 % of the steps but took longer steps just after each closing, which moved settled_ps from
+    # 0.85 to 1.19 ps at tt.
     if window is None:
         lines.append("Vwindow window 0 0")
     else:
@@ -190,6 +193,7 @@ def simulate(folder, name, fit, **kwargs):
     log_text = sr.run(deck(folder, name, fit, **kwargs), name, folder)
     data = sr.read_wrdata(folder / f"{name}.dat")
     data.update(st.run_cost(log_text))
+    data["iterations"] = st.run_iterations(log_text)
     return data
 
 
@@ -253,13 +257,16 @@ def main():
     if instants.size < cycles:
         raise sr.SpiceError(f"only {instants.size} sampling instants for {cycles} cycles")
     st.check_windows(instants, window, TREF)
+    st.check_window_trace(data["time"], data["v(window)"], window, TREF)
     np.savetxt(folder / "settle_errors.csv", np.column_stack([instants, errors]), delimiter=",",
                header="t_sample_s,phase_error_s", comments="")
     log("phase error every ten cycles: " + " ".join(f"{e * 1e12:.2f}" for e in errors[::10]) + " ps")
     log("last ten cycles: " + " ".join(f"{e * 1e12:.2f}" for e in errors[-LAST:]) + " ps")
     run_cycles = data["time"][-1] / TREF
+    # CPU seconds follow the machine's load, so the iterations are logged as the fixed measure of work
     log(f"settling run: {instants.size} sampling instants, {data['cpu_s']:.0f} CPU s, {data['steps']} steps, "
-        f"{data['cpu_s'] / run_cycles:.2f} CPU s and {data['steps'] / run_cycles:.0f} steps a reference cycle")
+        f"{data['iterations']} Newton iterations, {data['cpu_s'] / run_cycles:.2f} CPU s, "
+        f"{data['steps'] / run_cycles:.0f} steps and {data['iterations'] / run_cycles:.0f} iterations a reference cycle")
     total = preset["cpu_s"] + trim["cpu_s"] + probe_cpu + data["cpu_s"]
     log(f"bench: {total:.0f} CPU s in ngspice ({preset['cpu_s']:.0f} preset, {trim['cpu_s']:.0f} ring, "
         f"{probe_cpu:.0f} probe, {data['cpu_s']:.0f} settling), {time.process_time() - started:.0f} CPU s in Python")
@@ -274,6 +281,7 @@ def main():
     sr.figure("wells_pf", preset["c_wells"] * 1e12)
     sr.figure("cpu_s_per_ref_cycle", data["cpu_s"] / run_cycles)
     sr.figure("steps_per_ref_cycle", data["steps"] / run_cycles)
+    sr.figure("iterations_per_ref_cycle", data["iterations"] / run_cycles)
     sr.figure("cpu_s_total", total)
 
 
