@@ -18,6 +18,7 @@ from settle import sampling_gate  # noqa: E402
 from diasp import waveform as wf  # noqa: E402
 from diasp import spicelog  # noqa: E402
 from diasp import step  # noqa: E402
+from diasp import tankstart, tankswing  # noqa: E402
 
 LEAVES = ["coil", "vco_core", "vco_varactor", "vco_bank", "ref_buffer", "sspd", "ss_pump", "pulse_gen",
           "phase_comp", "fll_pfd", "fll_pump", "loop_filter", "vctrl_preset", "div_cml2", "cml2cmos",
@@ -36,10 +37,17 @@ START_ERROR = 50e-12
 # The offset case moves the transistor runs' vctrl after the pump-off frequency run, which would
 # otherwise read the offset and take it out again. The model starts from the refined preset.
 VCTRL_OFFSET = 0.005
-STARTUP = 40e-9
+# The tank starts from a kick near the swing the preset measured at this band and vctrl, so its swing
+# settles within a few ns. The bank's switch nodes and the varactors' gates and taps still settle through
+# their resistors over about 8 ns and pull the frequency up by about 15 MHz after any start, so the first
+# reference edge waits until under 1 MHz of that drift is left.
+STARTUP = 30e-9
 HOLD_RELEASE = 5e-9
 # The sspd booster charges its capacitor in the first hold, so the first reference cycle is not timed
 PRECHARGE = 1
+# Each run stops a quarter reference period after its last timed reference edge, because the gate falls
+# about 0.5 ns after the edge and the instant needs one tank crossing after it.
+OVERRUN = 0.25
 DRIFT_CYCLES = 4
 # The whole PLL's operating point with the pump on can fail to converge at ff, so the pump-off run's
 # operating point seeds the later decks as nodesets.
@@ -70,8 +78,8 @@ def bits(code, width=4):
     return [(code >> k) & 1 for k in range(width)]
 
 
-def netlist(folder, title, *, band, pw_code, ref_delay, vctrl_ic, ss_en=1, seed=None):
-    """The whole PLL with vctrl on the filter from vctrl_ic, and no analysis."""
+def netlist(folder, title, *, band, pw_code, ref_delay, vctrl_ic, kick, ss_en=1, seed=None):
+    """The whole PLL with vctrl on the filter from vctrl_ic and the tank kicked with KICK coulombs, and no analysis."""
     vdd = sr.vdd()
     codes = {f"band{k}": b for k, b in enumerate(bits(band))}
     codes.update({f"pw{k}": b for k, b in enumerate(bits(pw_code))})
@@ -103,8 +111,8 @@ def netlist(folder, title, *, band, pw_code, ref_delay, vctrl_ic, ss_en=1, seed=
         lines.append(f"xlogic{k} vdd {net} logic_load")
     lines += [f"xpll vdd 0 refin outp outn ref_clk div div16 ring_div band0 band1 band2 band3 pw0 pw1 pw2 pw3 "
               f"thr0 thr1 thr2 thr3 en preset fll_en ss_en cal sel amp_hi phase_ok fll_act vctrl pll"]
-    # A 2 fC kick starts the oscillator the same way at every corner, rather than on solver noise
-    lines.append("Ikick 0 xpll.vco_p PULSE(0 20u 10p 10p 10p 80p 1)")
+    # start-up kick across the tank
+    lines.append(sr.tank_kick("xpll.vco_p", "xpll.vco_n", kick).rstrip("\n"))
     if seed is None:
         lines.append(".nodeset v(xpll.xvco.xcore.tail)=0.1")
     else:
@@ -114,9 +122,10 @@ def netlist(folder, title, *, band, pw_code, ref_delay, vctrl_ic, ss_en=1, seed=
     # shunts off the tail-gate filter. An .ic on the timer was lost at ff (-40 C), where the pump-off
     # run's operating point falls back to ngspice's transient start, and the bypass then sat open.
     lines.append(sr.tail_timer_reset(TAIL_TIMER, vdd).rstrip("\n"))
-    # The wells push charge onto vctrl while the oscillator starts. In the product vctrl_preset holds vctrl
-    # then, at its own 0.85 V, so here a small gate holds it at the preset value until HOLD_RELEASE before
-    # the first reference edge. Small and slow, so that its release puts under 1 fC onto vctrl.
+    # The wells push charge onto vctrl while the oscillator starts, so a start-in-lock stimulus, the
+    # refined preset voltage behind 400 ohm through a small gate, holds vctrl until HOLD_RELEASE before
+    # the first reference edge. It stands in for no block: vctrl_preset has its own tap and is off
+    # once band search starts. Small and slow, so that its release puts under 1 fC onto vctrl.
     release = STARTUP - HOLD_RELEASE
     lines += [
         f"Vhold hold_source 0 {vctrl_ic:.6f}",
@@ -169,7 +178,9 @@ def simulate(folder, name, **kwargs):
     data = sr.read_wrdata(folder / f"{name}.dat")
     data["cpu_s"] = spicelog.cpu_seconds(text)
     cycles = data["time"][-1] / TREF
-    log(f"{name}: {data['cpu_s'] / cycles:.1f} CPU s a reference cycle over {cycles:.2f} cycles")
+    swing = tankswing.settled_amplitude(*tank(data), kwargs["ref_delay"], TVCO)
+    log(f"{name}: {data['cpu_s'] / cycles:.1f} CPU s a reference cycle over {cycles:.2f} cycles; tank swing "
+        f"settled at {swing:.3f} V before the first reference edge")
     return data
 
 
@@ -200,30 +211,31 @@ def start_delay(first, measured, start=START_ERROR):
     return first + wrap(start - measured)
 
 
-def frequency_run(folder, band, v0, threshold, gate):
+def frequency_run(folder, band, v0, kick, threshold, gate):
     """The whole PLL with the sampling pump off: the oscillator's offset from N*fref with the sampler's load."""
-    data = simulate(folder, "frequency", band=band, pw_code=PRESET_CODE, vctrl_ic=v0,
-                    t_stop=STARTUP + (PRECHARGE + DRIFT_CYCLES + 0.5) * TREF, ref_delay=STARTUP, gate=gate,
+    data = simulate(folder, "frequency", band=band, pw_code=PRESET_CODE, vctrl_ic=v0, kick=kick,
+                    t_stop=STARTUP + (PRECHARGE + DRIFT_CYCLES + OVERRUN) * TREF, ref_delay=STARTUP, gate=gate,
                     ss_en=0, save="tank", write_seed=folder / SEED)
     _, errors = errors_at(data, threshold, gate, after=STARTUP + (PRECHARGE - 0.5) * TREF)
     return wf.frequency_offset(errors, TREF, N * FREF), data["cpu_s"]
 
 
-def probe_run(folder, band, pw_code, v0, threshold, gate):
+def probe_run(folder, band, pw_code, v0, kick, threshold, gate):
     """Up to the first timed sampling instant, exactly as the real run: that instant's phase error."""
     first = STARTUP
-    data = simulate(folder, "probe", band=band, pw_code=pw_code, vctrl_ic=v0, t_stop=first + (PRECHARGE + 0.5) * TREF,
+    data = simulate(folder, "probe", band=band, pw_code=pw_code, vctrl_ic=v0, kick=kick,
+                    t_stop=first + (PRECHARGE + OVERRUN) * TREF,
                     ref_delay=first, gate=gate, save="tank", seed=folder / SEED)
     _, errors = errors_at(data, threshold, gate, after=first + (PRECHARGE - 0.5) * TREF)
     return first, errors[0], data["cpu_s"]
 
 
-def locked_run(folder, name, band, pw_code, v0, threshold, gate, cycles, probe, start):
+def locked_run(folder, name, band, pw_code, v0, kick, threshold, gate, cycles, probe, start):
     """From the preset with START of phase, CYCLES reference cycles."""
     first, measured, _ = probe
     delay = start_delay(first, measured, start)
-    data = simulate(folder, name, band=band, pw_code=pw_code, vctrl_ic=v0,
-                    t_stop=delay + (PRECHARGE + cycles + 0.7) * TREF, ref_delay=delay, gate=gate, seed=folder / SEED)
+    data = simulate(folder, name, band=band, pw_code=pw_code, vctrl_ic=v0, kick=kick,
+                    t_stop=delay + (PRECHARGE + cycles + OVERRUN) * TREF, ref_delay=delay, gate=gate, seed=folder / SEED)
     instants, errors = errors_at(data, threshold, gate, after=delay + (PRECHARGE - 0.5) * TREF)
     if len(errors) < cycles + 1:
         raise sr.SpiceError(f"{name}: only {len(errors)} sampling instants for {cycles} cycles")
@@ -293,17 +305,20 @@ def main():
     started = time.time()
     log(f"corner {sr.corner()}, fref {FREF / 1e6:.3f} MHz, case {CASE}")
 
-    result = pr.preset(folder, FREF)
+    result = pr.preset(folder, FREF, pr.kicked_start(folder, FREF))
     band, v0, f0, vcm = result["band"], result["vctrl"], result["f0"], result["vcm"]
     cost = {"preset": result["cpu_s"]}
     threshold = vcm + switch_threshold(folder, vcm)
+    kick = tankstart.kick_charge(pr.coil_inductance(folder), f0, result["amplitude"])
+    log(f"start-up: a {kick * 1e12:.3f} pC kick starts the tank at the preset's {result['amplitude']:.3f} V of swing, "
+        f"{STARTUP * 1e9:.0f} ns before the first reference edge")
     gate = sampling_gate(folder)
     log(f"sampling instant: {gate} falling through {threshold:.3f} V "
         f"(tank common mode {vcm:.3f} V plus the switch threshold)")
 
     # The sampler's load moves the tank with the reference's phase, which the leaves alone cannot show,
     # so the oscillator's offset in the PLL is read with the pump off and vctrl moved by Kvco.
-    offset, cost["frequency"] = frequency_run(folder, band, v0, threshold, gate)
+    offset, cost["frequency"] = frequency_run(folder, band, v0, kick, threshold, gate)
     v0 -= offset / result["kvco"]
     log(f"with the sampler clocked in lock the oscillator sits {offset / 1e3:+.0f} kHz off, so vctrl moves to "
         f"{v0:.5f} V")
@@ -321,14 +336,14 @@ def main():
     cost["ring"] = trim["cpu_s"]
 
     # one probe serves both starts: it fixes the error at the first sampling instant
-    probe = probe_run(folder, band, pw_code, v_start, threshold, gate)
+    probe = probe_run(folder, band, pw_code, v_start, kick, threshold, gate)
     cost["probe"] = probe[2]
 
     per_cycle = []
     transistor = {}
     for start, name in ((START_ERROR, "plus"), (-START_ERROR, "minus")):
-        data, instants, errors = locked_run(folder, f"ten_{name}", band, pw_code, v_start, threshold, gate, TEN,
-                                            probe=probe, start=start)
+        data, instants, errors = locked_run(folder, f"ten_{name}", band, pw_code, v_start, kick, threshold, gate,
+                                            TEN, probe=probe, start=start)
         transistor[name] = errors[:TEN + 1]
         cost[f"ten_{name}"] = data["cpu_s"]
         per_cycle.append(data["cpu_s"] * TREF / data["time"][-1])

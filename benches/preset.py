@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicerun as sr  # noqa: E402
 from diasp import settle as st  # noqa: E402
 from diasp import spicelog  # noqa: E402
-from diasp import model, tuning  # noqa: E402
+from diasp import model, tankstart, tankswing, tuning  # noqa: E402
 from diasp import waveform as wf  # noqa: E402
 
 CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias", "div_cml2", "cml2cmos",
@@ -31,6 +31,11 @@ KVCO_SIGN = +1
 # The tank common mode and the varactor coupling nodes settle with about 7 ns after start-up,
 # and the coupling nodes again after each vctrl step, so each level waits before its window.
 STARTUP = 40e-9
+# A kicked start sets the tank's swing at once, but the frequency still settles with the bank's switch
+# nodes and the varactors' gates and taps, over about 8 ns.
+KICKED_STARTUP = 30e-9
+# Peak differential swing the kick assumes, a stimulus inside the oscillator's range at each corner.
+KICK_AMPLITUDE = {"tt": 1.0, "ss": 1.0, "ff": 1.0}
 STEP_SETTLE = 20e-9
 STEP_RAMP = 1e-9
 # two reference periods, so the sampler's load on the tank averages out of each reading
@@ -52,10 +57,10 @@ def log(text):
     sys.stdout.flush()
 
 
-def staircase(levels):
+def staircase(levels, startup=STARTUP):
     """vctrl levels and their measuring windows: (pwl text, windows, steps)."""
     points, windows, steps = [(0.0, levels[0])], [], []
-    t = STARTUP
+    t = startup
     windows.append((t, t + WINDOW))
     t += WINDOW
     for previous, level in zip(levels[:-1], levels[1:]):
@@ -69,10 +74,28 @@ def staircase(levels):
     return pwl, windows, steps, t + 0.1e-9
 
 
-def deck(folder, title, band, levels, fref):
-    """Oscillator level and its loads in the PLL, vctrl forced through a staircase of LEVELS."""
+def kicked_start(folder, fref, amplitude=None):
+    """A kick across the tank that starts it at AMPLITUDE, the corner's assumed swing when not given."""
+    if amplitude is None:
+        amplitude = KICK_AMPLITUDE[sr.corner()]
+    charge = tankstart.kick_charge(coil_inductance(folder), N * fref, amplitude)
+    return {"startup": KICKED_STARTUP, "amplitude": amplitude, "charge": charge}
+
+
+def deck(folder, title, band, levels, fref, start=None):
+    """Oscillator level and its loads in the PLL, vctrl forced through a staircase of LEVELS.
+
+    Without START the tank grows from a small kick over STARTUP; with a kicked start it begins
+    near its swing and the first window opens after the start's own startup time.
+    """
     vdd = sr.vdd()
-    pwl, windows, steps, stop = staircase(levels)
+    if start is None:
+        kick = "* start-up kick, 2 mA across the tank for 0.2 ns\nIkick vco_n vco_p PULSE(0 2m 0 20p 20p 200p 1)"
+        pwl, windows, steps, stop = staircase(levels)
+    else:
+        kick = (f"* start-up kick to {start['amplitude']:.3f} V of swing\n"
+                + sr.tank_kick("vco_p", "vco_n", start["charge"]).rstrip("\n"))
+        pwl, windows, steps, stop = staircase(levels, start["startup"])
     tmax = 1.0 / (N * fref) / STEPS_PER_CYCLE
     bits = "".join(f"Vband{k} band{k} 0 {vdd * ((band >> k) & 1)}\n" for k in range(4))
     text = f"""* {title}: oscillator leaves at band {band}, vctrl forced
@@ -121,8 +144,7 @@ Xsspd vdd 0 vco_p vco_n samp sampb hold_p hold_n sspd
 XMHP 0 hold_p 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMHN 0 hold_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* start-up kick, 2 mA across the tank for 0.2 ns
-Ikick vco_n vco_p PULSE(0 2m 0 20p 20p 200p 1)
+{kick}
 * tail filter bypassed at the start, as for the first microsecond after en rises in the product
 {sr.tail_timer_reset('xvco.xcore.delay', vdd)}
 .control
@@ -139,37 +161,41 @@ wrdata {title}.dat vdiff vcm v(div) i(Vvctrl) v(amp)
     return text, windows, steps
 
 
-def run_levels(folder, name, band, levels, fref):
+def run_levels(folder, name, band, levels, fref, start=None):
     """Frequencies at each level, with the record and the wells' charge at each step."""
-    text, windows, steps = deck(folder, name, band, levels, fref)
+    text, windows, steps = deck(folder, name, band, levels, fref, start)
     log_text = sr.run(text, name, folder)
     data = sr.read_wrdata(folder / f"{name}.dat")
     t = data["time"]
+    swing = None
+    if start is not None:
+        swing = tankswing.settled_amplitude(t, data["vdiff"], windows[0][0], 1.0 / (N * fref))
     freqs = [wf.mean_frequency(t, data["vdiff"], start, stop) for start, stop in windows]
     caps = [st.step_capacitance(t, data["i(Vvctrl)"], data["vdiff"], start, stop, dv) for start, stop, dv in steps]
     cost = st.run_cost(log_text)
     return {"levels": list(levels), "freqs": freqs, "caps": caps, "windows": windows, "data": data,
-            "cpu_s": cost["cpu_s"], "steps": cost["steps"]}
+            "swing": swing, "cpu_s": cost["cpu_s"], "steps": cost["steps"]}
 
 
-def measure(folder, runs, band, levels, fref):
+def measure(folder, runs, band, levels, fref, start=None):
     """One staircase run at BAND, logged against N*fref and kept in RUNS."""
     target = N * fref
-    run = run_levels(folder, f"preset{len(runs)}", band, levels, fref)
+    run = run_levels(folder, f"preset{len(runs)}", band, levels, fref, start)
     runs.append(run)
     text = ", ".join(f"{v:.5f} V {f / 1e9:.6f} GHz ({(f - target) / 1e3:+.1f} kHz)"
                      for v, f in zip(run["levels"], run["freqs"]))
-    log(f"preset run {len(runs)}: band {band}: {text}; {run['cpu_s']:.1f} CPU s, {run['steps']} steps")
+    settled = "" if run["swing"] is None else f"; swing settled at {run['swing']:.3f} V before the first window"
+    log(f"preset run {len(runs)}: band {band}: {text}; {run['cpu_s']:.1f} CPU s, {run['steps']} steps{settled}")
     return run
 
 
-def find_band(folder, fref, runs):
+def find_band(folder, fref, runs, start=None):
     """Band whose frequency at the start vctrl lies nearest N*fref, that frequency and a first Kvco."""
     target = N * fref
     # walk to the code whose frequency at the start vctrl lies nearest the target, as the
     # band search keeps the nearer of its code and the neighbour
     band = BAND_FIRST
-    run = measure(folder, runs, band, [VCTRL_START - KVCO_SPAN, VCTRL_START + KVCO_SPAN], fref)
+    run = measure(folder, runs, band, [VCTRL_START - KVCO_SPAN, VCTRL_START + KVCO_SPAN], fref, start)
     # Newton runs on this first slope: the final Kvco is measured again at the preset point
     kvco = st.kvco_from_points(run["levels"][0], run["freqs"][0], run["levels"][1], run["freqs"][1], KVCO_SIGN)
     for _ in range(15):
@@ -177,22 +203,22 @@ def find_band(folder, fref, runs):
         neighbour = band + st.band_step(miss)
         if abs(miss) <= st.BAND_STEP_HZ / 2 or not 0 <= neighbour <= 15:
             break
-        other = measure(folder, runs, neighbour, [VCTRL_START], fref)
+        other = measure(folder, runs, neighbour, [VCTRL_START], fref, start)
         if abs(float(np.mean(other["freqs"])) - target) >= abs(miss):
             break
         band, run = neighbour, other
     return band, float(np.mean(run["freqs"])), kvco
 
 
-def preset(folder, fref):
+def preset(folder, fref, start=None):
     """Band and vctrl with the oscillator within TOLERANCE of N*fref, Kvco and C on vctrl there."""
     target = N * fref
     runs = []
 
     def measure_here(band, levels):
-        return measure(folder, runs, band, levels, fref)
+        return measure(folder, runs, band, levels, fref, start)
 
-    band, f_start, kvco = find_band(folder, fref, runs)
+    band, f_start, kvco = find_band(folder, fref, runs, start)
     v = st.next_vctrl(VCTRL_START, f_start, target, kvco, VCTRL_LOW, VCTRL_HIGH)
 
     # vctrl: Newton steps

@@ -103,7 +103,7 @@ def test_deck_carries_the_code_and_the_solver(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setattr(loop.sr, "includes", lambda *args, **kwargs: "")
     text = loop.deck(tmp_path, "ten_plus", band=8, pw_code=5, t_stop=157e-9, ref_delay=40.1e-9, vctrl_ic=0.95,
-                     gate=GATE)
+                     kick=2e-12, gate=GATE)
     lines = text.splitlines()
     assert "Vpw0 pw0 0 1.8" in lines and "Vpw1 pw1 0 0.0" in lines and "Vpw2 pw2 0 1.8" in lines
     assert "Vband3 band3 0 1.8" in lines and "Vband0 band0 0 0.0" in lines
@@ -114,3 +114,41 @@ def test_deck_carries_the_code_and_the_solver(tmp_path, monkeypatch):
     saved = next(line for line in lines if line.startswith(".save ")).split()[1:]
     written = next(line for line in lines if line.startswith("wrdata ")).split()[2:]
     assert saved == written and "i(Vdd)" in saved
+
+
+def test_deck_kicks_the_tank_with_its_charge(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(loop.sr, "includes", lambda *args, **kwargs: "")
+    lines = loop.deck(tmp_path, "probe", band=8, pw_code=5, t_stop=25e-9, ref_delay=10e-9, vctrl_ic=0.95,
+                      kick=1.5e-12, gate=GATE).splitlines()
+    kicks = [line.split() for line in lines if line.startswith("Ikick")]
+    assert len(kicks) == 1
+    name, into_n, into_p, pulse = kicks[0][0], kicks[0][1], kicks[0][2], kicks[0][3:]
+    assert (into_n, into_p) == ("xpll.vco_n", "xpll.vco_p")
+    current = float(pulse[1])
+    edge, width = float(pulse[3]), float(pulse[5])
+    assert current * (edge + width) == pytest.approx(1.5e-12, rel=1e-3)
+
+
+# settling check on each run
+
+def kicked_record(growth):
+    """A tank swinging 1 V that grows by GROWTH a cycle, with the reference's first edge at 10 ns."""
+    t = np.arange(0, 12e-9, loop.TVCO / 50)
+    swing = np.minimum(1.0, 0.6 * (1 + growth) ** (t / loop.TVCO))
+    v = swing * np.sin(2 * np.pi * t / loop.TVCO)
+    return {"time": t, "v(xpll.vco_p)": 0.8 + v / 2, "v(xpll.vco_n)": 0.8 - v / 2}
+
+
+@pytest.mark.parametrize("growth, settled", [(0.2, True), (0.01, False)])
+def test_a_run_fails_unless_its_tank_has_settled(tmp_path, monkeypatch, growth, settled):
+    record = kicked_record(growth)
+    monkeypatch.setattr(loop, "deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(loop.sr, "run", lambda *args: "")
+    monkeypatch.setattr(loop.sr, "read_wrdata", lambda path: dict(record))
+    monkeypatch.setattr(loop.spicelog, "cpu_seconds", lambda text: 10.0)
+    if settled:
+        assert loop.simulate(tmp_path, "probe", ref_delay=10e-9)["cpu_s"] == 10.0
+    else:
+        with pytest.raises(ValueError, match="not settled"):
+            loop.simulate(tmp_path, "probe", ref_delay=10e-9)
