@@ -40,7 +40,8 @@ VCTRL_OFFSET = 0.005
 # The tank starts from a kick near the swing the preset measured at this band and vctrl, so its swing
 # settles within a few ns. The bank's switch nodes and the varactors' gates and taps still settle through
 # their resistors over about 8 ns and pull the frequency up by about 15 MHz after any start, so the first
-# reference edge waits until under 1 MHz of that drift is left.
+# reference edge waits until under 1 MHz of that drift is left. At 20 ns the first ten-cycle run started
+# 1.6 ps short of its 50 ps and corrected faster in its first cycle (tt).
 STARTUP = 30e-9
 HOLD_RELEASE = 5e-9
 # The sspd booster charges its capacitor in the first hold, so the first reference cycle is not timed

@@ -32,9 +32,11 @@ KVCO_SIGN = +1
 # and the coupling nodes again after each vctrl step, so each level waits before its window.
 STARTUP = 40e-9
 # A kicked start sets the tank's swing at once, but the frequency still settles with the bank's switch
-# nodes and the varactors' gates and taps, over about 8 ns.
+# nodes and the varactors' gates and taps, over about 8 ns. With the windows from 20 ns Kvco read 8 % high
+# at tt, because the drift differed between its two windows.
 KICKED_STARTUP = 30e-9
-# Peak differential swing the kick assumes, a stimulus inside the oscillator's range at each corner.
+# Peak differential swing the kick assumes, a stimulus. The oscillator swings about 0.9 to 1.2 V over the
+# corners and crossings, and each run checks that the tank has settled to its own swing.
 KICK_AMPLITUDE = {"tt": 1.0, "ss": 1.0, "ff": 1.0}
 STEP_SETTLE = 20e-9
 STEP_RAMP = 1e-9

@@ -199,6 +199,41 @@ Hold gate kick
    The bench gate that holds vctrl while the oscillator starts (W=4 and 8, L=0.5, 100 ps edges) put about
    14 mV onto vctrl when it let go. A minimum gate with 1 ns edges holds as well and puts under 1 fC there.
 
+Frequency settling after a kicked start
+   A kick across the tank sized from the preset's swing (2.24 pC for 1.089 V at tt) sets the swing at once, but
+   the frequency settles no sooner than after the old small kick. On the oscillator leaves at band 7 and vctrl
+   0.790 V (tt, schematic, runs by hand with the bench's deck, 10 ns windows) the frequency rose by about 15 MHz
+   after either start and was still 0.85 MHz low 31 ns after it and 0.24 MHz low after 41 ns, with a time
+   constant near 8 ns. The swing pumps the closed bank switches' nodes by about 50 mV and the varactors' gates
+   and taps by about 20 mV, and these settle through their 50 kΩ and 5 kΩ resistors. Initial conditions on
+   those nodes at their oscillating means did not help, because the kick itself moved them by 20 to 30 mV and
+   the frequency then started 3.4 MHz high and settled the other way. In the whole PLL the old 2 fC kick already
+   reached the swing within about 5 ns (pump-off frequency run, loop bench at tt), so the 40 ns start was spent
+   on this settling and not on the swing. A start of a few ns would need a whole running state, coil current
+   included. The loop bench now starts 30 ns before the first reference edge (see Loop bench over its CPU
+   budget).
+
+Loop bench over its CPU budget (open)
+   The loop bench took 1231 CPU s at tt (``signoff sim`` at 9fc3ff3, schematic, build/loop_before, with other
+   benches sharing the machine): preset 196 in four runs, pump-off frequency run 221, ring 21, probe 99, the two
+   ten-cycle runs 297 and 328, detector 69. Its budget is 12 CPU minutes (720 s) a corner. Attempts:
+
+   1. A kick from the preset's swing, the first reference edge and the preset's first window at 30 ns instead of
+      40 ns, a settling check on each run's swing, and every run ending a quarter reference period after its
+      last timed edge instead of 0.5 or 0.7: 956 CPU s at tt (commit 186b437, build/loop_after): preset 109 in
+      three runs, frequency 149, ring 18, probe 87, ten-cycle runs 251 and 267, detector 75. Against the 40 ns
+      start the error ratio moved from 0.3490 to 0.3517 (+50 ps) and from 0.3807 to 0.3793 (−50 ps), the start
+      errors from 49.94 to 49.97 ps and −48.65 to −48.62 ps, power from 22.78 and 22.80 to 22.81 and 22.84 mW,
+      step_error_pct from 16.57 to 16.45 %, the preset's Kvco from 98.7 to 99.3 MHz/V and its offset from 5.8 to
+      30.5 kHz (the preset now stops at a different Newton step), and the refined vctrl from 0.78224 to 0.78261 V.
+      count, div_count, the pw code (9), the trim target (234) and the amplitude code (6) are unchanged. Kept.
+   2. The same at 20 ns (build/loop_after20, stopped after the first ten-cycle run): the preset's Kvco read
+      107.0 MHz/V, because the drift differed between its two windows, and the +50 ps run started at 48.4 ps and
+      corrected to 0.342, with its first cycle 1.1 ps faster than at 40 ns. Rejected.
+
+   The two ten-cycle runs alone take about 520 CPU s of whole-PLL transient, so 600 s at tt cannot be reached by
+   the start alone. The preset's CPU also depends on how many Newton steps it takes (three or four runs here).
+
 Bias and helper loop
 --------------------
 
