@@ -221,7 +221,10 @@ samples it, so one run with the pump off reads the oscillator's offset in the PL
 vctrl moves by Kvco. The oscillator then starts with vctrl held at that value by a start-in-lock stimulus, a bench
 source at the refined lock voltage behind 400 Ω and a small gate that lets go 5 ns before the first reference
 edge. It stands for no block of the product: vctrl_preset has one tap (0.816 V at ss, 0.896 V at ff) behind
-12.8 kΩ and is off from band search on. Two runs of ten reference cycles then start from +50 ps and from −50 ps of
+12.8 kΩ and is off from band search on. Every run starts the tank with a kick sized from the swing the preset
+measured, 30 ns before the first reference edge, and fails unless the swing of its last eight cycles before that
+edge lies within 3 %. Its preset runs start from a kick for 1.0 V of swing and open their first window at 30 ns,
+where the settle bench's open theirs at 40 ns. Two runs of ten reference cycles then start from +50 ps and from −50 ps of
 phase error. count, div_count, error_ratio and power_mw are printed for both. The pw code is the one pw_trim
 picks at that corner, from the ring widths, the ladder, the peak detector and the register constants, with the
 logic's own arithmetic. Every transient bench of the oscillator starts with the tail filter's timer at zero, as in
