@@ -209,9 +209,12 @@ Frequency settling after a kicked start
    those nodes at their oscillating means did not help, because the kick itself moved them by 20 to 30 mV and
    the frequency then started 3.4 MHz high and settled the other way. In the whole PLL the old 2 fC kick already
    reached the swing within about 5 ns (pump-off frequency run, loop bench at tt), so the 40 ns start was spent
-   on this settling and not on the swing. A start of a few ns would need a whole running state, coil current
-   included. The loop bench now starts 30 ns before the first reference edge (see Loop bench over its CPU
-   budget).
+   on this settling and not on the swing. A whole running state does settle at once: the same leaves run for
+   80 ns wrote every node voltage (wrnodev) and the coil current, and a second run started from them with uic,
+   no kick and no timer switch read 14.80 to 14.97 MHz above 3.2 GHz over its first four 10 ns windows, against
+   15.01 to 15.14 MHz in the first run after 50 ns (tt, by hand). The loop bench does not start from such a
+   state yet, because its later runs differ from any earlier one in vctrl, the pump enable and the pw code. It
+   now starts 30 ns before the first reference edge (see Loop bench over its CPU budget).
 
 Loop bench over its CPU budget (open)
    The loop bench took 1231 CPU s at tt (``signoff sim`` at 9fc3ff3, schematic, build/loop_before, with other
@@ -231,8 +234,15 @@ Loop bench over its CPU budget (open)
       107.0 MHz/V, because the drift differed between its two windows, and the +50 ps run started at 48.4 ps and
       corrected to 0.342, with its first cycle 1.1 ps faster than at 40 ns. Rejected.
 
+   With the 30 ns start the bench took 1019 CPU s at ss (preset 145 in five runs, frequency 163, ring 15, probe
+   87, ten-cycle runs 264 and 272, detector 72; build/loop_after_ss) and 965 CPU s at ff (preset 161 in five
+   runs, frequency 140, ring 19, probe 87, ten-cycle runs 250 and 253, detector 55; build/loop_after_ff), both
+   ``signoff sim`` at 186b437 on the schematic. Every row of the bench is met there: error ratio 0.207 and 0.644
+   at ss and 0.147 and 0.418 at ff, power 20.47 and 25.64 mW, step_error_pct 16.35 and 5.12 %, 32 in every
+   count. No 40 ns run was made at ss or ff to compare with.
+
    The two ten-cycle runs alone take about 520 CPU s of whole-PLL transient, so 600 s at tt cannot be reached by
-   the start alone. The preset's CPU also depends on how many Newton steps it takes (three or four runs here).
+   the start alone. The preset's CPU also depends on how many Newton steps it takes (three to five runs here).
 
 Bias and helper loop
 --------------------
