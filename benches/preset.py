@@ -87,8 +87,8 @@ def kicked_start(folder, fref, amplitude=None):
 def deck(folder, title, band, levels, fref, start=None):
     """Oscillator level and its loads in the PLL, vctrl forced through a staircase of LEVELS.
 
-    Without START the tank grows from a small kick over STARTUP; with a kicked start it begins
-    near its swing and the first window opens after the start's own startup time.
+    Without START the tank starts from a 0.44 pC kick and the first window opens at STARTUP; with a
+    kicked start it begins near its swing and the first window opens after the start's own time.
     """
     vdd = sr.vdd()
     if start is None:
@@ -172,8 +172,8 @@ def run_levels(folder, name, band, levels, fref, start=None):
     swing = None
     if start is not None:
         swing = tankswing.settled_amplitude(t, data["vdiff"], windows[0][0], 1.0 / (N * fref))
-    freqs = [wf.mean_frequency(t, data["vdiff"], start, stop) for start, stop in windows]
-    caps = [st.step_capacitance(t, data["i(Vvctrl)"], data["vdiff"], start, stop, dv) for start, stop, dv in steps]
+    freqs = [wf.mean_frequency(t, data["vdiff"], begin, end) for begin, end in windows]
+    caps = [st.step_capacitance(t, data["i(Vvctrl)"], data["vdiff"], begin, end, dv) for begin, end, dv in steps]
     cost = st.run_cost(log_text)
     return {"levels": list(levels), "freqs": freqs, "caps": caps, "windows": windows, "data": data,
             "swing": swing, "cpu_s": cost["cpu_s"], "steps": cost["steps"]}
