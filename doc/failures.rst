@@ -241,6 +241,15 @@ Loop bench over its CPU budget (open)
    at ss and 0.147 and 0.418 at ff, power 20.47 and 25.64 mW, step_error_pct 16.35 and 5.12 %, 32 in every
    count. No 40 ns run was made at ss or ff to compare with.
 
+   3. A start from a running state of the whole PLL, tried on the pump-off deck at tt by hand (refined vctrl
+      0.78261 V, code 8): a run without reference edges wrote every node (541 .ic lines) and the coil current
+      after 45 ns, and a second run started from them with uic, the coil's ic altered, no kick and no timer
+      switch. ngspice ran it without complaint, but the frequency, in 10 ns windows aligned to the reference,
+      still rose from −0.15 to +0.22 MHz over the next 40 ns and the offset read +227 kHz, against −0.41 to
+      +0.07 MHz and +116 kHz for the 30 ns kicked start. The state at 45 ns had not settled either, so a
+      running-state start needs a state written later, with the reference running, and shared by several runs.
+      Not taken into the bench.
+
    The two ten-cycle runs alone take about 520 CPU s of whole-PLL transient, so 600 s at tt cannot be reached by
    the start alone. The preset's CPU also depends on how many Newton steps it takes (three to five runs here).
 
