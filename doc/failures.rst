@@ -167,6 +167,11 @@ Work of the settling run a reference cycle (open)
    - Divider edges resolved at 25 ps steps, bounded from the fitted tank's phase. This took 13 % more
      iterations at tt and 19 % fewer at ff. vctrl after ten cycles moved by 11 µV at tt and by 147 µV at ff,
      against the loop's own 13.8 and 16.0 mV, so at ff the way the divider edges are stepped reaches vctrl.
+   - The preset started by the loop bench's kick with its first window at 30 ns instead of 40 (whole run at tt,
+     ``signoff sim`` at 2d7f60b with that one call changed). The bench took 597 CPU s instead of 689,
+     but the fitted oscillator moved (preset offset 49.9 kHz, Kvco 98.97 MHz/V), the run started 57.3 ps from
+     lock and settled_ps read 4.14 ps instead of 0.85, because the preset's frequency is still drifting at 30 ns
+     (failure note on frequency settling after a kicked start).
 
    settled_ps moves by about 0.3 ps with the steps after each window closes, which is the numerical
    uncertainty of the figure under this step control.
