@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # benches started by signoff call python3, so the environment's comes first on PATH
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps osdi layout test lock sim check signoff pending corners crossings loop-case plots layout-plot clean need-corner cosim
+.PHONY: all deps osdi layout test lock sim check signoff pending corners crossings loop-case mismatch plots layout-plot clean need-corner cosim
 
 all: osdi layout
 
@@ -82,6 +82,17 @@ crossings: deps osdi
 # review finding R8: the loop bench started 5 mV off the refined preset, by hand
 loop-case: deps osdi need-corner
 	LOOP_CASE=vctrl_offset SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py
+
+# the sampler bench's 30 mismatch samples at one corner, outside CI: make mismatch CORNER=ff VCTRL=1.25
+# (vctrl 0.85 V unless named). The record doc/mismatch_CORNER.txt names its command and commit.
+MISMATCH_COMMAND = make mismatch CORNER=$(CORNER)$(if $(VCTRL), VCTRL=$(VCTRL))
+mismatch: deps osdi layout need-corner
+	@status=0; $(if $(VCTRL),SAMPLER_VCTRL=$(VCTRL)) $(SIGNOFF) sim signoff/diasp.toml sampler --corner $(CORNER) \
+	  --samples 30 -j $(JOBS) --out build/mismatch_$(CORNER) || status=$$?; \
+	$(PYTHON) -m diasp.mismatch build/mismatch_$(CORNER) $(CORNER) doc/mismatch_$(CORNER).txt \
+	  --command "$(MISMATCH_COMMAND)" \
+	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits benches diasp signoff layout || echo ' with uncommitted changes')" \
+	  && exit $$status
 
 plots: deps
 	$(PYTHON) doc/plots.py

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicerun  # noqa: E402
 from spicerun import SpiceError  # noqa: E402
 from diasp import sampler, waveform  # noqa: E402
-from diasp import spicelog  # noqa: E402
+from diasp import spicelog, tankstart  # noqa: E402
 
 NAME = "sampler"
 CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias", "ref_buffer", "sspd", "ss_pump",
@@ -24,6 +24,9 @@ FREF = 100e6
 TREF = 1 / FREF
 BAND = 7
 PW_CODE = 12
+# pw code the trim picks at each corner in the loop bench (clean-clone CI at e4dbc3f); the
+# mismatch samples run there, so their Kpd is the loop's
+TRIM_CODES = {"tt": 9, "ss": 5, "ff": 13}
 VCTRLS = (0.45, 0.85, 1.25)
 MIDDLE_VCTRL = 0.85
 # At 6 ps steps the static error read 1.6 ps lower, and at 8 ps 4.2 ps lower, than at 4 and 5 ps,
@@ -34,17 +37,27 @@ STEP_S = 5e-12
 # edges charge the boosters. The run then pauses after each cycle, measures the oscillator period
 # over the last few nanoseconds and places the next reference edge so that its sampling instant
 # lands on the next phase target (fractions of an oscillator period). The targets cover the
-# whole period, and the four nearest zero set the static error and the gain. The ends of the control range run the four targets nearest zero alone to hold the corner's CPU
-# budget. A mismatch sample feeds the static error row alone, so it runs those four at the middle
-# of the range.
+# whole period, and the four nearest zero set the static error and the gain. The ends of the
+# control range run the four targets nearest zero alone to hold the corner's CPU budget. A
+# mismatch sample feeds the static error row and the Kpd spread, so it runs those four at the
+# middle of the range and the trim's code.
+TARGETS = (0.4, -0.4, 0.205, -0.205, 3 / 32, -3 / 32, 1 / 32, -1 / 32)
+NEAR_TARGETS = (3 / 32, -3 / 32, 1 / 32, -1 / 32)
+
+# The tank is kicked to about its swing at once, but its common mode and swing still settle for
+# about 10 ns with the tail gate (a 100 uA diode into about 6 pF), so the placed cycles start at STOP.
 FIRST_EDGE = 1e-9
 START_PERIOD = 6e-9
 START_HIGH = 2.6e-9
 RELEASE = 10.5e-9
 STOP = 11e-9
 PERIOD_WINDOW = 2.6e-9
-TARGETS = (0.4, -0.4, 0.205, -0.205, 3 / 32, -3 / 32, 1 / 32, -1 / 32)
-NEAR_TARGETS = (3 / 32, -3 / 32, 1 / 32, -1 / 32)
+COIL_H = 1.2e-9
+KICK_AMPLITUDE = 1.0
+# tank before the first instant against the run's last cycle
+SETTLE_SPAN = 2e-9
+SETTLE_SWING = 0.05
+SETTLE_COMMON_V = 0.02
 THRESHOLD_GUESS_CM = 0.8
 CHARGE_LEAD = 0.2e-9
 HELD_SPAN = 1e-9
@@ -100,20 +113,21 @@ resume
 """
 
 
-def main_deck(folder, vctrl, threshold_offset, targets):
+def main_deck(folder, vctrl, threshold_offset, targets, code):
     """The oscillator leaves, sampler, pump and filter; one run stepping the phase every cycle."""
     vdd = spicerun.vdd()
     codes = "".join(f"VB{k} band{k} 0 {vdd * b}\n" for k, b in enumerate(bits(BAND)))
-    codes += "".join(f"VPW{k} pw{k} 0 {vdd * b}\n" for k, b in enumerate(bits(PW_CODE)))
+    codes += "".join(f"VPW{k} pw{k} 0 {vdd * b}\n" for k, b in enumerate(bits(code)))
     last_edge = FIRST_EDGE + START_PERIOD
+    kick = tankstart.kick_charge(COIL_H, N * FREF, KICK_AMPLITUDE)
     cycles = cycle_control(targets[0], f"{STOP + 1e-9:.6g}", vdd)
     cycles += "".join(cycle_control(target, f"edge + {TREF:.6g}", vdd) for target in targets[1:])
     # The run ends at a pause after the last cycle, well short of the analysis' own stop time: a
     # mismatch sample once failed with a 1e-23 s step while landing on that stop time.
     stop = STOP + 5e-9 + len(targets) * (TREF + 0.35e-9)
-    return f"""* {NAME} bench, vctrl {vctrl} V
+    return f"""* {NAME} bench, vctrl {vctrl} V, pw code {code}
 {leaf_includes(folder)}
-.option method=trap rshunt=1e10
+.option method=trap rshunt=1e10 klu
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VSSEN ss_en 0 {vdd}
@@ -121,9 +135,8 @@ VCAL cal 0 0
 {codes}
 XBIAS vdd 0 en nbias pbias bias
 XVCO vdd 0 vco_p vco_n vctrl band0 band1 band2 band3 nbias en vco
-* a 2 fC kick starts the oscillator the same way at every corner
-IKICK 0 vco_p PULSE(0 20u 10p 10p 10p 80p 1)
-.nodeset v(xvco.xcore.tail)=0.1
+* the tank starts near its swing, the same way at every corner
+{spicerun.tank_kick('vco_p', 'vco_n', kick)}.nodeset v(xvco.xcore.tail)=0.1
 * tail filter bypassed at the start, as for the first microsecond after en rises in the product
 {spicerun.tail_timer_reset('xvco.xcore.delay', vdd)}
 * reference, two start-up edges, then placed cycle by cycle
@@ -239,10 +252,11 @@ wrdata threshold.txt i(vd)
     return float(gate[0]) - common
 
 
-def run_vctrl(folder, vctrl, offset, targets):
+def run_vctrl(folder, vctrl, offset, targets, code=None):
     """One stepped run: per-cycle phase error, charge, lowest held side and lag; static error and Kpd."""
+    code = PW_CODE if code is None else code
     tag = f"v{vctrl:.2f}"
-    log = spicerun.run(main_deck(folder, vctrl, offset, targets), f"main_{tag}", folder)
+    log = spicerun.run(main_deck(folder, vctrl, offset, targets, code), f"main_{tag}", folder)
     (folder / "main.txt").rename(folder / f"main_{tag}.txt")
     data = spicerun.read_wrdata(folder / f"main_{tag}.txt")
     t = data["time"]
@@ -255,6 +269,14 @@ def run_vctrl(folder, vctrl, offset, targets):
     instants = instants[instants > STOP]
     if instants.size != len(targets):
         raise SpiceError(f"{tag}: {instants.size} sampling instants after the start, expected {len(targets)}")
+
+    # the kicked tank must have settled before the first instant
+    early = sampler.tank_state(t, data["v(vco_p)"], data["v(vco_n)"], instants[0] - SETTLE_SPAN, instants[0])
+    late = sampler.tank_state(t, data["v(vco_p)"], data["v(vco_n)"], t[-1] - SETTLE_SPAN, t[-1])
+    print(f"# {tag}: tank swing {early[0]:.4f} V and common mode {early[1]:.4f} V before the first instant, "
+          f"{late[0]:.4f} V and {late[1]:.4f} V at the end")
+    sampler.check_settled(early, late, SETTLE_SWING, SETTLE_COMMON_V)
+
     rising = waveform.crossings(t, tank, 0.0, rising=True)
     period = float(np.median(np.diff(rising[rising > STOP])))
     tref = float(np.mean(np.diff(instants)))
@@ -268,7 +290,7 @@ def run_vctrl(folder, vctrl, offset, targets):
     rows = "".join(",".join(f"{value:.6e}" for value in row) + "\n"
                    for row in zip(errors, charges, lows, lags))
     (folder / f"cycles_{tag}.csv").write_text(
-        f"# written by benches/sampler.py, corner {spicerun.corner()}, vctrl {vctrl} V, code {PW_CODE}\n"
+        f"# written by benches/sampler.py, corner {spicerun.corner()}, vctrl {vctrl} V, code {code}\n"
         + ",".join(sampler.CYCLE_COLUMNS) + "\n" + rows)
 
     static, slope = sampler.static_error(errors, charges, period)
@@ -282,9 +304,9 @@ def run_vctrl(folder, vctrl, offset, targets):
           f"vctrl at the end {data['v(vctrl)'][-1]:.4f} V, gate pulse {np.mean(widths) * 1e9:.3f} ns "
           f"from {np.mean(delays) * 1e9:.3f} ns after the instant, "
           f"hold common mode {commons.min():.3f} to {commons.max():.3f} V")
-    print(f"# {tag}: static error {static * 1e12:+.2f} ps (signed), Kpd {gain * 1e6:.3f} uA/rad at code {PW_CODE}, "
+    print(f"# {tag}: static error {static * 1e12:+.2f} ps (signed), Kpd {gain * 1e6:.3f} uA/rad at code {code}, "
           f"{cpu:.1f} CPU s, {cpu / (t[-1] / TREF):.1f} CPU s a reference cycle, {t.size} time points")
-    result = {"static": static, "gain": gain, "lag": float(np.mean(lags)), "cpu": cpu,
+    result = {"static": static, "gain": gain, "code": code, "lag": float(np.mean(lags)), "cpu": cpu,
               "common": (float(commons.min()), float(commons.max())),
               "pulse_delay": float(np.mean(delays)), "pulse_width": float(np.mean(pulses))}
     if max(map(abs, targets)) * TREF / N > LOW_AT:
@@ -295,12 +317,14 @@ def run_vctrl(folder, vctrl, offset, targets):
 def main():
     folder = spicerun.workdir(NAME)
     seed = os.environ.get("SIGNOFF_SEED", "")
-    vctrls = (MIDDLE_VCTRL,) if seed else VCTRLS
+    # a mismatch sample runs at the trim's code, at vctrl 0.85 V unless SAMPLER_VCTRL names another
+    vctrls = (float(os.environ.get("SAMPLER_VCTRL", MIDDLE_VCTRL)),) if seed else VCTRLS
+    code = TRIM_CODES[spicerun.corner()] if seed else PW_CODE
     print(f"# corner {spicerun.corner()}, " + (f"mismatch sample, seed {seed}" if seed else "no mismatch")
-          + ", vctrl " + ", ".join(f"{v} V" for v in vctrls))
+          + ", vctrl " + ", ".join(f"{v} V" for v in vctrls) + f", pw code {code}")
 
     offset = switch_threshold(folder, THRESHOLD_GUESS_CM)
-    results = {v: run_vctrl(folder, v, offset, TARGETS if v == MIDDLE_VCTRL and not seed else NEAR_TARGETS)
+    results = {v: run_vctrl(folder, v, offset, TARGETS if v == MIDDLE_VCTRL and not seed else NEAR_TARGETS, code)
                for v in vctrls}
     cpu = sum(r["cpu"] for r in results.values())
 
@@ -312,7 +336,10 @@ def main():
         print(f"# vctrl {vctrl} V: static error {result['static'] * 1e12:+.2f} ps (signed)")
         tag = f"{vctrl:.2f}".replace(".", "p")
         spicerun.figure(f"lag_ps_{tag}", result["lag"] * 1e12)
-        spicerun.figure(f"kpd_ua_rad_{tag}", result["gain"] * 1e6)
+        if seed:
+            spicerun.figure("kpd_ua", result["gain"] * 1e6)
+        else:
+            spicerun.figure(f"kpd_ua_rad_{tag}", result["gain"] * 1e6)
         if "low" in result:
             spicerun.figure(f"held_low_v_{tag}", result["low"])
 
@@ -326,8 +353,8 @@ def main():
         middle = results[MIDDLE_VCTRL]
         table = sampler.kpd_table(middle["gain"], widths, PW_CODE)
         print(f"# Kpd at vctrl {MIDDLE_VCTRL} V, scaled from code {PW_CODE} by each code's gate pulse")
-        for code, (width, gain) in enumerate(zip(widths, table)):
-            print(f"# code {code:2d}: pulse {width * 1e9:.3f} ns, Kpd {gain * 1e6:.3f} uA/rad")
+        for entry, (width, gain) in enumerate(zip(widths, table)):
+            print(f"# code {entry:2d}: pulse {width * 1e9:.3f} ns, Kpd {gain * 1e6:.3f} uA/rad")
         spicerun.figure("pulse_ns_min", widths.min() * 1e9)
         spicerun.figure("pulse_ns_max", widths.max() * 1e9)
     print(f"# CPU {cpu:.1f} s in all")

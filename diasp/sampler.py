@@ -144,6 +144,35 @@ def held_common_modes(t, hold_p, hold_n, instants, delay, span):
     return np.array(means)
 
 
+def tank_state(t, tank_p, tank_n, start, stop):
+    """Peak differential swing and mean common mode of the tank over [start, stop]."""
+    t, tank_p = _trace(t, tank_p, "tank_p")
+    _, tank_n = _trace(t, tank_n, "tank_n")
+    if not (np.isfinite(start) and np.isfinite(stop) and start < stop):
+        raise ValueError("the tank window must have a start before its stop")
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"the tank window {start:.4e} to {stop:.4e} s lies outside the record")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 8:
+        raise ValueError(f"fewer than 8 time points in the tank window from {start:.4e} s")
+    difference = (tank_p - tank_n)[inside]
+    grid = np.linspace(start, stop, 401)
+    common = 0.5 * (np.interp(grid, t, tank_p) + np.interp(grid, t, tank_n))
+    return float(0.5 * (difference.max() - difference.min())), float(np.mean(common))
+
+
+def check_settled(early, late, relative, volts):
+    """Raise unless the swing and common mode of EARLY lie within RELATIVE and VOLTS of LATE's."""
+    (swing, common), (final_swing, final_common) = early, late
+    if not (final_swing > 0 and np.isfinite(swing) and np.isfinite(common) and np.isfinite(final_common)):
+        raise ValueError("the tank does not swing")
+    if abs(swing - final_swing) > relative * final_swing:
+        raise ValueError(f"the tank swing {swing:.4f} V is not within {relative:.0%} of its final {final_swing:.4f} V")
+    if abs(common - final_common) > volts:
+        raise ValueError(f"the tank common mode {common:.4f} V is not within {volts * 1e3:.0f} mV "
+                         f"of its final {final_common:.4f} V")
+
+
 def pulse_widths(t, gate, level):
     """Width of each whole high pulse of GATE through LEVEL."""
     t, gate = _trace(t, gate, "gate")

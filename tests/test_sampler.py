@@ -217,3 +217,38 @@ def test_recorded_cycles_read_back():
 def test_garbled_records_raise(name):
     with pytest.raises(ValueError):
         sampler.read_cycles(CASES / name)
+
+
+def tank(swing, common, start=0.0, stop=20e-9, step=2e-12):
+    t = np.arange(start, stop, step)
+    half = 0.5 * swing * np.sin(2 * np.pi * t / PERIOD)
+    return t, common + half, common - half
+
+
+def test_tank_state_known_answer():
+    t, p, n = tank(1.1, 0.83)
+    swing, common = sampler.tank_state(t, p, n, 5e-9, 7e-9)
+    assert swing == pytest.approx(1.1, rel=0.002)
+    assert common == pytest.approx(0.83, abs=1e-4)
+    # swapped sides give the same swing
+    assert sampler.tank_state(t, n, p, 5e-9, 7e-9)[0] == pytest.approx(1.1, rel=0.002)
+
+
+@pytest.mark.parametrize("start, stop", [(7e-9, 5e-9), (-1e-9, 2e-9), (19e-9, 21e-9), (np.nan, 2e-9)])
+def test_tank_state_bad_window_raises(start, stop):
+    t, p, n = tank(1.1, 0.83)
+    with pytest.raises(ValueError):
+        sampler.tank_state(t, p, n, start, stop)
+
+
+def test_check_settled():
+    sampler.check_settled((1.12, 0.825), (1.10, 0.83), 0.05, 0.02)
+    # a swing 10 % off, in either direction, and a common mode 30 mV off fail
+    for early, late in [((1.21, 0.83), (1.10, 0.83)), ((1.10, 0.83), (1.21, 0.83)),
+                        ((1.10, 0.80), (1.10, 0.83)), ((1.10, 0.83), (1.10, 0.80))]:
+        with pytest.raises(ValueError):
+            sampler.check_settled(early, late, 0.05, 0.02)
+    with pytest.raises(ValueError):
+        sampler.check_settled((0.0, 0.8), (0.0, 0.8), 0.05, 0.02)
+    with pytest.raises(ValueError):
+        sampler.check_settled((np.nan, 0.8), (1.1, 0.8), 0.05, 0.02)
