@@ -91,7 +91,7 @@ mismatch: deps osdi layout need-corner
 	  --samples 30 -j $(JOBS) --out build/mismatch_$(CORNER) || status=$$?; \
 	$(PYTHON) -m diasp.mismatch build/mismatch_$(CORNER) $(CORNER) doc/mismatch_$(CORNER).txt \
 	  --command "$(MISMATCH_COMMAND)" \
-	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits benches diasp signoff layout || echo ' with uncommitted changes')" \
+	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits benches diasp layout signoff/*.toml || echo ' with uncommitted changes')" \
 	  && exit $$status
 
 plots: deps
