@@ -376,6 +376,41 @@ Spur bench held off its static error
    the held cycles settle at +5.0 ps, and the first version failed its check against that line. The static error
    is now read from the held cycles, and the pair gives only the slope and its sign.
 
+Sampler bench over its CPU budget (open)
+   The sampler bench's corner run took 213 CPU s at tt against its 120 s (``signoff sim`` sampler at tt with the
+   extraction, at 9fc3ff3: 47.9 s at vctrl 0.45 V, 91.0 s at 0.85 V, 55.0 s at 1.25 V and 19.4 s for the pulse
+   widths), and a mismatch sample runs the four cycles of the 0.45 V run, 48 to 68 CPU s in CI against 36 s.
+   The time points are set by the 5 ps maximum step (10,641 points over 53 ns at 0.45 V), so the cost follows
+   the simulated time, about 0.9 CPU s a nanosecond: about 12 ns of start, 10 ns for each placed cycle and 10 ns
+   after the last one, whose charge window is a whole reference period.
+
+   KLU in place of the default solver ran the same 0.45 V deck in 42.7 instead of 47.9 CPU s and placed the
+   same edges to the last printed digit.
+
+   A kick that starts the tank at 1.0 V of swing, with the start-up edges 3.5 ns apart and the first placed
+   cycle at 7.8 ns instead of 12.1 ns, cut the 0.45 V run to 9,822 points, but the tank had not settled. Its
+   swing was 1.102 V before the first instant against 1.073 V at the end and its common mode 0.816 V against
+   0.830 V, and the static error moved from −0.30 to −0.14 ps. Swing and common mode settle with vco_core's
+   tail gate, which the bypass joins to the 100 µA diode, into about 6 pF (XCT, XCF and the tail device's gate),
+   a time constant of about 6 ns that a kick on the tank does not shorten.
+
+   The bench now kicks the tank to 1.0 V, keeps the 11 ns start, runs on KLU, and fails unless the tank's swing
+   before the first instant lies within 5 % and its common mode within 20 mV of the last cycle's (1.3 % and
+   7.8 mV at tt, 0.85 V). The corner run took 172 CPU s at tt (42.8, 74.5, 41.8 and 13.3 s, ``signoff sim`` at
+   f194a25 with the extraction) with the same step counts within 0.2 %, so the load of the shared machine
+   accounts for the rest of the difference. The static error read −0.34, −0.91 and −0.42 ps at 0.45, 0.85 and
+   1.25 V against −0.30, −0.93 and −0.53 ps before, the tracking lag agreed within 0.01 ps and Kpd within 1 %.
+   A mismatch sample took 42 to 53 CPU s. Both stay over budget (pending sampler-codes).
+
+Kpd spread under mismatch (open)
+   The trim sees the amplitude, the pulse width and Kvco, but not the pump's mismatch, so the loop bandwidth
+   follows the spread of Kpd. The mismatch samples now run at vctrl 0.85 V and at the pw code the trim picks at
+   that corner (9 at tt, 5 at ss and 13 at ff in the loop bench of the clean-clone CI at e4dbc3f), and print
+   kpd_ua, which the kpd_spread row holds to 6 % σ/mean. Three samples at tt read 1.97, 1.58 and 2.06 µA/rad,
+   13.6 % σ/mean (``signoff sim`` at f194a25 with the extraction). The pump's charge per cycle is not set by its
+   degeneration within the gate pulse (review finding K4), and the pump is not redesigned yet. At code 9 the
+   same samples read a static error of −3.36, −5.33 and −3.30 ps, against −0.91 ps nominal at code 12.
+
 Divider and output buffers
 --------------------------
 
