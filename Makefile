@@ -87,12 +87,11 @@ loop-case: deps osdi need-corner
 # (vctrl 0.85 V unless named). The record doc/mismatch_CORNER.txt names its command and commit.
 MISMATCH_COMMAND = make mismatch CORNER=$(CORNER)$(if $(VCTRL), VCTRL=$(VCTRL))
 mismatch: deps osdi layout need-corner
-	@status=0; $(if $(VCTRL),SAMPLER_VCTRL=$(VCTRL)) $(SIGNOFF) sim signoff/diasp.toml sampler --corner $(CORNER) \
+	@commit="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits benches diasp layout signoff/*.toml || echo ' with uncommitted changes')"; \
+	status=0; $(if $(VCTRL),SAMPLER_VCTRL=$(VCTRL)) $(SIGNOFF) sim signoff/diasp.toml sampler --corner $(CORNER) \
 	  --samples 30 -j $(JOBS) --out build/mismatch_$(CORNER) || status=$$?; \
 	$(PYTHON) -m diasp.mismatch build/mismatch_$(CORNER) $(CORNER) doc/mismatch_$(CORNER).txt \
-	  --command "$(MISMATCH_COMMAND)" \
-	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits benches diasp layout signoff/*.toml || echo ' with uncommitted changes')" \
-	  && exit $$status
+	  --command "$(MISMATCH_COMMAND)" --commit "$$commit" && exit $$status
 
 plots: deps
 	$(PYTHON) doc/plots.py

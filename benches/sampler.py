@@ -52,6 +52,7 @@ START_HIGH = 2.6e-9
 RELEASE = 10.5e-9
 STOP = 11e-9
 PERIOD_WINDOW = 2.6e-9
+# coil.spice, kept in step with its schematic
 COIL_H = 1.2e-9
 KICK_AMPLITUDE = 1.0
 # tank before the first instant against the run's last cycle

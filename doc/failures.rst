@@ -406,10 +406,13 @@ Kpd spread under mismatch (open)
    The trim sees the amplitude, the pulse width and Kvco, but not the pump's mismatch, so the loop bandwidth
    follows the spread of Kpd. The mismatch samples now run at vctrl 0.85 V and at the pw code the trim picks at
    that corner (9 at tt, 5 at ss and 13 at ff in the loop bench of the clean-clone CI at e4dbc3f), and print
-   kpd_ua, which the kpd_spread row holds to 6 % σ/mean. Three samples at tt read 1.97, 1.58 and 2.06 µA/rad,
-   13.6 % σ/mean (``signoff sim`` at f194a25 with the extraction). The pump's charge per cycle is not set by its
-   degeneration within the gate pulse (review finding K4), and the pump is not redesigned yet. At code 9 the
-   same samples read a static error of −3.36, −5.33 and −3.30 ps, against −0.91 ps nominal at code 12.
+   kpd_ua, which the kpd_spread row holds to 6 % σ/mean. Thirty samples at tt read 2.05 µA/rad on average,
+   1.58 to 2.92, which is 13.6 % σ/mean (``make mismatch CORNER=tt`` at ccad67e with the extraction, record
+   doc/mismatch_tt.txt). The pump's charge per cycle is not set by its degeneration within the gate pulse
+   (review finding K4), and the pump is not redesigned yet. At code 9 the same samples read a static error of
+   3.96 ps on average, σ 1.80 ps and at worst 6.87 ps, against −0.91 ps nominal at code 12, and every sample
+   but one was negative, so most of it is an offset common to the samples; the nominal run at code 9 was not
+   made. It meets the 10 ps row at tt. A sample took 30 to 47 CPU s and the corner run in the same job 183 CPU s.
 
 Divider and output buffers
 --------------------------
