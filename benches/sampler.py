@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicerun  # noqa: E402
 from spicerun import SpiceError  # noqa: E402
 from diasp import sampler, waveform  # noqa: E402
-from diasp import spicelog, tankstart  # noqa: E402
+from diasp import spicelog  # noqa: E402
 
 NAME = "sampler"
 CELLS = ["coil", "vco_core", "vco_varactor", "vco_bank", "bias", "ref_buffer", "sspd", "ss_pump",
@@ -44,17 +44,14 @@ STEP_S = 5e-12
 TARGETS = (0.4, -0.4, 0.205, -0.205, 3 / 32, -3 / 32, 1 / 32, -1 / 32)
 NEAR_TARGETS = (3 / 32, -3 / 32, 1 / 32, -1 / 32)
 
-# The tank is kicked to about its swing at once, but its common mode and swing still settle for
-# about 10 ns with the tail gate (a 100 uA diode into about 6 pF), so the placed cycles start at STOP.
+# The tank's swing and common mode settle for about 10 ns with the tail gate (a 100 uA diode into
+# about 6 pF) however the tank is started, so the placed cycles start at STOP.
 FIRST_EDGE = 1e-9
 START_PERIOD = 6e-9
 START_HIGH = 2.6e-9
 RELEASE = 10.5e-9
 STOP = 11e-9
 PERIOD_WINDOW = 2.6e-9
-# coil.spice, kept in step with its schematic
-COIL_H = 1.2e-9
-KICK_AMPLITUDE = 1.0
 # tank before the first instant against the run's last cycle
 SETTLE_SPAN = 2e-9
 SETTLE_SWING = 0.05
@@ -120,7 +117,6 @@ def main_deck(folder, vctrl, threshold_offset, targets, code):
     codes = "".join(f"VB{k} band{k} 0 {vdd * b}\n" for k, b in enumerate(bits(BAND)))
     codes += "".join(f"VPW{k} pw{k} 0 {vdd * b}\n" for k, b in enumerate(bits(code)))
     last_edge = FIRST_EDGE + START_PERIOD
-    kick = tankstart.kick_charge(COIL_H, N * FREF, KICK_AMPLITUDE)
     cycles = cycle_control(targets[0], f"{STOP + 1e-9:.6g}", vdd)
     cycles += "".join(cycle_control(target, f"edge + {TREF:.6g}", vdd) for target in targets[1:])
     # The run ends at a pause after the last cycle, well short of the analysis' own stop time: a
@@ -136,8 +132,9 @@ VCAL cal 0 0
 {codes}
 XBIAS vdd 0 en nbias pbias bias
 XVCO vdd 0 vco_p vco_n vctrl band0 band1 band2 band3 nbias en vco
-* the tank starts near its swing, the same way at every corner
-{spicerun.tank_kick('vco_p', 'vco_n', kick)}.nodeset v(xvco.xcore.tail)=0.1
+* a 2 fC kick starts the oscillator the same way at every corner
+IKICK 0 vco_p PULSE(0 20u 10p 10p 10p 80p 1)
+.nodeset v(xvco.xcore.tail)=0.1
 * tail filter bypassed at the start, as for the first microsecond after en rises in the product
 {spicerun.tail_timer_reset('xvco.xcore.delay', vdd)}
 * reference, two start-up edges, then placed cycle by cycle
@@ -271,7 +268,7 @@ def run_vctrl(folder, vctrl, offset, targets, code=None):
     if instants.size != len(targets):
         raise SpiceError(f"{tag}: {instants.size} sampling instants after the start, expected {len(targets)}")
 
-    # the kicked tank must have settled before the first instant
+    # the tank must have settled before the first instant
     early = sampler.tank_state(t, data["v(vco_p)"], data["v(vco_n)"], instants[0] - SETTLE_SPAN, instants[0])
     late = sampler.tank_state(t, data["v(vco_p)"], data["v(vco_n)"], t[-1] - SETTLE_SPAN, t[-1])
     print(f"# {tag}: tank swing {early[0]:.4f} V and common mode {early[1]:.4f} V before the first instant, "
