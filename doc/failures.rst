@@ -394,13 +394,19 @@ Sampler bench over its CPU budget (open)
    tail gate, which the bypass joins to the 100 µA diode, into about 6 pF (XCT, XCF and the tail device's gate),
    a time constant of about 6 ns that a kick on the tank does not shorten.
 
-   The bench now kicks the tank to 1.0 V, keeps the 11 ns start, runs on KLU, and fails unless the tank's swing
-   before the first instant lies within 5 % and its common mode within 20 mV of the last cycle's (1.3 % and
-   7.8 mV at tt, 0.85 V). The corner run took 172 CPU s at tt (42.8, 74.5, 41.8 and 13.3 s, ``signoff sim`` at
-   f194a25 with the extraction) with the same step counts within 0.2 %, so the load of the shared machine
-   accounts for the rest of the difference. The static error read −0.34, −0.91 and −0.42 ps at 0.45, 0.85 and
-   1.25 V against −0.30, −0.93 and −0.53 ps before, the tracking lag agreed within 0.01 ps and Kpd within 1 %.
-   A mismatch sample took 42 to 53 CPU s. Both stay over budget (pending sampler-codes).
+   The same kick with the 11 ns start kept took as long and moved the figures. At tt the static error read
+   −0.34, −0.91 and −0.42 ps at 0.45, 0.85 and 1.25 V against −0.30, −0.93 and −0.53 ps (``signoff sim`` at
+   f194a25), and at ff and 1.25 V it read −7.33 against −6.82 ps with Kpd 2.043 against 2.249 µA/rad, though the
+   tank's swing and common mode before the first instant agreed within 0.3 % and 1.1 mV (``signoff sim`` at ff,
+   c515622 with each start). Something slower than the tank, which was not found, remembers the start.
+
+   The bench therefore keeps its 2 fC start and the 11 ns before the first placed cycle, runs on KLU, and fails
+   unless the tank's swing before the first instant lies within 5 % and its common mode within 20 mV of the
+   last cycle's (0.9 % and 8.1 mV at ff, 1.25 V). With the 2 fC start and KLU the ff corner run read −5.94,
+   −5.37 and −6.82 ps, as in the clean-clone CI at e4dbc3f, in 163.6 CPU s (47.4, 65.7, 37.6 and 12.9 s)
+   against 229 s in that CI, which ran eight jobs on eight cores. The load of the shared machine moves these
+   times by up to about 20 %. The corner run and a mismatch sample both stay over budget (pending
+   sampler-codes).
 
 Kpd spread under mismatch (open)
    The trim sees the amplitude, the pulse width and Kvco, but not the pump's mismatch, so the loop bandwidth
