@@ -405,20 +405,30 @@ Sampler bench over its CPU budget (open)
    last cycle's (0.9 % and 8.1 mV at ff, 1.25 V). With the 2 fC start and KLU the ff corner run read −5.94,
    −5.37 and −6.82 ps, as in the clean-clone CI at e4dbc3f, in 163.6 CPU s (47.4, 65.7, 37.6 and 12.9 s)
    against 229 s in that CI, which ran eight jobs on eight cores. The load of the shared machine moves these
-   times by up to about 20 %. The corner run and a mismatch sample both stay over budget (pending
+   times by up to about 20 %. At tt the same bench read the figures of before to the printed digit (static
+   error −0.30, −0.93 and −0.53 ps, Kpd 3.548, 2.976 and 3.122 µA/rad) with the same step counts, in 133.4 CPU s
+   (33.4, 56.9, 31.7 and 11.3 s, in the job of ``make mismatch CORNER=tt`` at 7c2ddf5), and its mismatch samples
+   took 30.9 to 42.6 CPU s (32.2 to 43.3 s at ff). The corner run and most samples stay over budget (pending
    sampler-codes).
 
 Kpd spread under mismatch (open)
    The trim sees the amplitude, the pulse width and Kvco, but not the pump's mismatch, so the loop bandwidth
-   follows the spread of Kpd. The mismatch samples now run at vctrl 0.85 V and at the pw code the trim picks at
-   that corner (9 at tt, 5 at ss and 13 at ff in the loop bench of the clean-clone CI at e4dbc3f), and print
-   kpd_ua, which the kpd_spread row holds to 6 % σ/mean. Thirty samples at tt read 2.05 µA/rad on average,
-   1.58 to 2.92, which is 13.6 % σ/mean (``make mismatch CORNER=tt`` at ccad67e with the extraction, record
-   doc/mismatch_tt.txt). The pump's charge per cycle is not set by its degeneration within the gate pulse
-   (review finding K4), and the pump is not redesigned yet. At code 9 the same samples read a static error of
-   3.96 ps on average, σ 1.80 ps and at worst 6.87 ps, against −0.91 ps nominal at code 12, and every sample
-   but one was negative, so most of it is an offset common to the samples; the nominal run at code 9 was not
-   made. It meets the 10 ps row at tt. A sample took 30 to 47 CPU s and the corner run in the same job 183 CPU s.
+   follows the spread of Kpd. The mismatch samples now run at the pw code the trim picks at that corner (9 at
+   tt, 5 at ss and 13 at ff in the loop bench of the clean-clone CI at e4dbc3f), at vctrl 0.85 V unless
+   ``make mismatch`` names another, and print kpd_ua, which the kpd_spread row holds to 6 % σ/mean. Thirty
+   samples read 2.07 µA/rad on average, 1.66 to 2.92, 13.0 % σ/mean, at tt and 0.85 V, and 2.77 µA/rad on average, 2.16 to 3.51, 11.4 % σ/mean, at ff and 1.25 V
+   (``make mismatch CORNER=tt`` at 7c2ddf5 and ``make mismatch CORNER=ff VCTRL=1.25`` at c45a0db, with the
+   extraction; records doc/mismatch_tt.txt and doc/mismatch_ff.txt). The pump's charge per cycle is not set by
+   its degeneration within the gate pulse (review finding K4), and the pump is not redesigned yet.
+
+Static error under mismatch at the trim's code (open)
+   Before, the samples ran at code 12 and tt, where the nominal static error is −0.93 ps and the worst of 30
+   samples was 4.60 ps (clean-clone CI at e4dbc3f). At the trim's code (9) 30
+   samples at tt read −3.69 ps on average (signed), σ 2.04 ps and at worst −6.73 ps. At
+   ff, 1.25 V and code 13, where the nominal at code 12 is −6.82 ps, 30 samples read −4.45 ps on average
+   (signed), σ 2.03 ps and at worst −7.54 ps, and every sample but one was negative. The worst sample meets the
+   10 ps row, but the mean less three σ is −10.5 ps, so the layout asymmetry of review finding K3 still has to
+   go. The nominal runs at codes 9 and 13 were not made.
 
 Divider and output buffers
 --------------------------
