@@ -535,6 +535,60 @@ Spur bench over its CPU budget (open)
    16 pw codes although the trim's search reads five. The held cycles at ff still alternate by about 0.4 fC
    from cycle to cycle at pw code 13, with little margin to the bench's 0.5 fC.
 
+Sampler bench over its CPU budget (open)
+   The sampler bench's corner run took 213 CPU s at tt against its 120 s (``signoff sim`` sampler at tt with the
+   extraction, at 9fc3ff3: 47.9 s at vctrl 0.45 V, 91.0 s at 0.85 V, 55.0 s at 1.25 V and 19.4 s for the pulse
+   widths), and a mismatch sample runs the four cycles of the 0.45 V run, 48 to 68 CPU s in CI against 36 s.
+   The time points are set by the 5 ps maximum step (10,641 points over 53 ns at 0.45 V), so the cost follows
+   the simulated time, about 0.9 CPU s a nanosecond: about 12 ns of start, 10 ns for each placed cycle and 10 ns
+   after the last one, whose charge window is a whole reference period.
+
+   KLU in place of the default solver ran the same 0.45 V deck in 42.7 instead of 47.9 CPU s and placed the
+   same edges to the last printed digit.
+
+   A kick that starts the tank at 1.0 V of swing, with the start-up edges 3.5 ns apart and the first placed
+   cycle at 7.8 ns instead of 12.1 ns, cut the 0.45 V run to 9,822 points, but the tank had not settled. Its
+   swing was 1.102 V before the first instant against 1.073 V at the end and its common mode 0.816 V against
+   0.830 V, and the static error moved from −0.30 to −0.14 ps. Swing and common mode settle with vco_core's
+   tail gate, which the bypass joins to the 100 µA diode, into about 6 pF (XCT, XCF and the tail device's gate),
+   a time constant of about 6 ns that a kick on the tank does not shorten.
+
+   The same kick with the 11 ns start kept took as long and moved the figures. At tt the static error read
+   −0.34, −0.91 and −0.42 ps at 0.45, 0.85 and 1.25 V against −0.30, −0.93 and −0.53 ps (``signoff sim`` at
+   f194a25), and at ff and 1.25 V it read −7.33 against −6.82 ps with Kpd 2.043 against 2.249 µA/rad, though the
+   tank's swing and common mode before the first instant agreed within 0.3 % and 1.1 mV (``signoff sim`` at ff,
+   c515622 with each start). Something slower than the tank, which was not found, remembers the start.
+
+   The bench therefore keeps its 2 fC start and the 11 ns before the first placed cycle, runs on KLU, and fails
+   unless the tank's swing before the first instant lies within 5 % and its common mode within 20 mV of the
+   last cycle's (0.9 % and 8.1 mV at ff, 1.25 V). With the 2 fC start and KLU the ff corner run read −5.94,
+   −5.37 and −6.82 ps, as in the clean-clone CI at e4dbc3f, in 163.6 CPU s (47.4, 65.7, 37.6 and 12.9 s)
+   against 229 s in that CI, which ran eight jobs on eight cores. The load of the shared machine moves these
+   times by up to about 20 %. At tt the same bench read the figures of before to the printed digit (static
+   error −0.30, −0.93 and −0.53 ps, Kpd 3.548, 2.976 and 3.122 µA/rad) with the same step counts, in 133.4 CPU s
+   (33.4, 56.9, 31.7 and 11.3 s, in the job of ``make mismatch CORNER=tt`` at 7c2ddf5), and its mismatch samples
+   took 30.9 to 42.6 CPU s (32.2 to 43.3 s at ff). The corner run and most samples stay over budget (pending
+   sampler-codes).
+
+Kpd spread under mismatch (open)
+   The trim sees the amplitude, the pulse width and Kvco, but not the pump's mismatch, so the loop bandwidth
+   follows the spread of Kpd. The mismatch samples now run at the pw code the trim picks at that corner (9 at
+   tt, 5 at ss and 13 at ff in the loop bench of the clean-clone CI at e4dbc3f), at vctrl 0.85 V unless
+   ``make mismatch`` names another, and print kpd_ua, which the kpd_spread row holds to 6 % σ/mean. Thirty
+   samples read 2.07 µA/rad on average, 1.66 to 2.92, 13.0 % σ/mean, at tt and 0.85 V, and 2.77 µA/rad on average, 2.16 to 3.51, 11.4 % σ/mean, at ff and 1.25 V
+   (``make mismatch CORNER=tt`` at 7c2ddf5 and ``make mismatch CORNER=ff VCTRL=1.25`` at c45a0db, with the
+   extraction; records doc/mismatch_tt.txt and doc/mismatch_ff.txt). The pump's charge per cycle is not set by
+   its degeneration within the gate pulse (review finding K4), and the pump is not redesigned yet.
+
+Static error under mismatch at the trim's code (open)
+   Before, the samples ran at code 12 and tt, where the nominal static error is −0.93 ps and the worst of 30
+   samples was 4.60 ps (clean-clone CI at e4dbc3f). At the trim's code (9) 30
+   samples at tt read −3.69 ps on average (signed), σ 2.04 ps and at worst −6.73 ps. At
+   ff, 1.25 V and code 13, where the nominal at code 12 is −6.82 ps, 30 samples read −4.45 ps on average
+   (signed), σ 2.03 ps and at worst −7.54 ps, and every sample but one was negative. The worst sample meets the
+   10 ps row, but the mean less three σ is −10.5 ps, so the layout asymmetry of review finding K3 still has to
+   go. The nominal runs at codes 9 and 13 were not made.
+
 Divider and output buffers
 --------------------------
 
