@@ -25,8 +25,9 @@ FREF = 100e6
 TREF = 1 / FREF
 BAND = 7
 PW_CODE = 12
-# pw code the trim picks at each corner in the loop bench (clean-clone CI at e4dbc3f); the
-# mismatch samples run there, so their Kpd is the loop's
+# Mismatch samples run at a stated pw code a corner, the code the loop bench's trim picked in the
+# clean-clone CI at e4dbc3f. It is an operating point chosen for the samples, not the trim's pick in
+# this run, which would cost a ring run a sample.
 TRIM_CODES = {"tt": 9, "ss": 5, "ff": 13}
 VCTRLS = (0.45, 0.85, 1.25)
 MIDDLE_VCTRL = 0.85
