@@ -396,31 +396,61 @@ model, and its clean-clone CI on 8 cores (3,635 s, 308 CPU minutes). The finding
      - serious
      - Thresholds referred to the held common mode, ±17 ps at every corner, and the falling crossing
        rejected.
-     - Open (pending phase-window).
+     - phase_comp compares each held side, through a follower and a matched resistor carrying a mirrored
+       20 µA, against the other side, so its thresholds ride on the held common mode. Sampler bench at 0543514
+       (``signoff sim``, pair extracted, phase_comp schematic): phase_window_ps 15.94 (tt), 18.25 (ss) and
+       14.46 (ff) against the project's row of at most 20, met; phase_ok true at 19 to 23 % of phases. The logic
+       bench's dead-pump case uses 18.25 ps. Open: the falling crossing is still accepted, since nothing the
+       sampler holds tells it from the rising one (pending phase-falling-crossing), and the window is centred on
+       zero held difference rather than the lock point (pending phase-window-centre).
    * - K3
      - The extraction's nominal static error at ff is 6.82 ps (1.25 V) against 2.36 ps on the schematic; with
        the 1.74 ps σ of the mismatch samples at tt that is about 12 ps at 3σ.
      - serious
      - Remove the layout asymmetry; a make target runs the mismatch samples at the worst nominal corner.
-     - Open (pending mismatch-ff).
+     - The offset at ff came from the pump output's coupling to the two steering lines (3.60 and 1.84 fF),
+       which swing in opposite directions at every steering edge. Differential pairs and the pump output are
+       now routed between ground shields (dfa2f4e). Sampler bench on the extraction (``signoff sim``, pw code
+       12): ff −1.13, −1.77 and −2.88 ps (was −5.95, −5.40 and −6.82), but ss +8.48, +7.81 and +7.20 ps (was
+       +5.28, +4.76 and +4.67), because the coupling had been hiding part of the tracking lag. The margin under
+       mismatch is not met at ss (pending mismatch-ff, sampler-lag).
+       ``make mismatch CORNER=ss VCTRL=0.45`` runs the 30 samples at a named corner and vctrl outside CI and
+       writes doc/mismatch_<corner>.txt with its command and commit; at ss and 0.45 V the 30 samples read 7.02 ps
+       mean, σ 1.49 ps and 10.16 ps worst (doc/mismatch_ss.txt), over the 10 ps that the row asks at tt.
    * - K4
      - The pump's Kpd goes as Gm to the 0.24 to 0.33, not as the degeneration sets it, so the planted
        half-width transconductor moves Kpd only 13 to 18 % and Kpd spreads ±12.7 % (σ) over mismatch at tt.
      - serious
      - Degeneration dominant within the gate pulse, matched devices sized for Kpd; the fault replaced by a
        slip that moves a model row clearly.
-     - Open (pending pump-degeneration, kpd-spread).
+     - Six pump designs were tried and none taken (failure note on the pump's degeneration): on the schematic
+       Kpd reads 2.103, 2.107 and 2.135 µA/rad with R at 1, 0.8 and 1.25 times, since the pair starts each pulse
+       from the state the tank's swing leaves it in. Under mismatch (8 seeds, by hand) Kpd spreads ±12.8 %,
+       3.2 % of it from the pump's own devices and most of it through the bias block and the tank amplitude.
+       The sampler bench prints kpd_ua for each mismatch sample, judged by the project's row kpd_spread (at
+       most 0.06 σ/mean); 30 samples read 13.0 % at tt and 0.85 V and 11.4 % at ff and 1.25 V
+       (doc/mismatch_tt.txt, doc/mismatch_ff.txt). Open (pending pump-degeneration, diasp:spec:kpd_spread).
+       The fault is now loop_filter_c1_quarter, C1 at 10 of its 39 tiles, which raises the model's peaking to
+       3.448 dB at tt and 98 MHz (``signoff sim`` on a patched copy)
+       against at most 1.5; the pump's comment no longer claims R sets the gain.
    * - K5
      - The pair bench drives the drawn pair from typed-in numbers of a schematic run of older circuits.
      - serious
      - ref_buffer and pulse_gen from their schematics at the trim's code, the tank a stated stimulus.
-     - Open (pending pair-stimulus).
+     - The pair bench drives the extracted pair with ref_buffer and pulse_gen from their schematics, at the pw
+       codes that the trim's arithmetic (diasp/trim.py) picks from the ring run and the peak detector, with the
+       tank a stated stimulus at both ends of the oscillator's range (0.90 V at 0.70 V common mode, 1.20 V at
+       0.90 V). ``signoff sim`` after dfa2f4e: worst static error 3.74 (tt), 6.89 (ss) and 4.71 ps (ff), met;
+       127 to 143 CPU s a corner against 90 (pending pair-budget). Closed.
    * - K6
      - The model is B-sources throughout, and its detector is one sine slope a corner scaled by pulse width.
      - serious
      - Verilog-A oscillator and filter, XSPICE dividers, pll_ctrl in d_cosim, the helper in the phase
        domain, and the sampler's charge against phase as tables at two or three codes.
-     - Open (pending model).
+     - The filter and the oscillator are Verilog-A (model/loop_filter.va, model/phase_oscillator.va, built by
+       OpenVAF) in the .ac loop and the cold start, with the same figures to six digits. Open (pending model):
+       the dividers are still B-source comparisons, and the detector is one sine slope a corner scaled by ring
+       width, not the sampler's charge tables at two or three codes.
    * - K7
      - QUALIFY gives up after 16 windows and goes to RELOCK, which clears the retry count, so a loop that never
        qualifies laps for ever and never reads FAIL.

@@ -1205,3 +1205,8 @@ Static error of the drawn pump at ff
    margin rests on the sampler's lag (pending sampler-lag), which the drawn wiring's coupling had partly hidden.
    At tt the sampler bench reads +3.52, +2.98 and +2.54 ps after the change, against magnitudes of 0.30, 0.93 and
    0.53 ps in the clean-clone CI at e4dbc3f; the 30 mismatch samples at tt were not rerun.
+
+   The 30 mismatch samples at ss and vctrl 0.45 V, the worst nominal point after the change (``make mismatch
+   CORNER=ss VCTRL=0.45`` at ed642a2, extraction, pw code 5), read 7.02 ps mean, σ 1.49 ps and 10.16 ps worst
+   (doc/mismatch_ss.txt), so at ss one sample in thirty lies over the 10 ps that static_phase_error asks at tt
+   (open, pending mismatch-ff and sampler-lag).
