@@ -18,6 +18,7 @@ from diasp import model as md  # noqa: E402
 from diasp import settle as st  # noqa: E402
 from diasp import spicelog  # noqa: E402
 from diasp import tankstart  # noqa: E402
+from diasp import tuning  # noqa: E402
 from diasp import waveform as wf  # noqa: E402
 
 N = 32
@@ -72,18 +73,31 @@ def column(data, name):
 
 # The kick starts the tank near its amplitude within a few ns, but the tail bias, the tank common
 # mode and the peak detector settle for about 30 ns more (tt, bands 7 and 9), so the first window
-# opens at 35 ns. Off lock the sampler's beat moves the readings by about 0.3 MHz and 4 mV, so a
-# run fails only when its first window drifts by more than these limits.
+# of a run from rest opens at 35 ns. Off lock the sampler's beat moves the readings by about
+# 0.3 MHz and 4 mV, so a run fails only when its first window drifts by more than these limits.
 STARTUP = 35e-9
 KICK_AMPLITUDE = 1.0
 DRIFT_HZ = 1e6
 DRIFT_LEVEL = 10e-3
 
+# Only the first run starts from rest. Every later run starts its tank common mode, tail and peak
+# detector from an .ic at the values a neighbouring run settled to, with a kick to the neighbour's
+# amplitude. Its frequency then settles within a few ns (tt, bands 7 to 9 and 7 to 0), but the peak
+# detector's output follows a neighbour of another amplitude with a time constant of about 6 ns, so
+# a run whose peak detector level is read holds LEVEL_HOLD before its first window.
+HOLD = 5e-9
+LEVEL_HOLD = 20e-9
+TAIL = "xvco.xcore.tail"
+PEAK = "xpeak.peak"
+MIRROR = "xpeak.dp"
+# ngspice drops an .ic where its operating point falls back, so the first sample must show it
+IC_TOLERANCE = 2e-3
 
-def staircase(levels):
+
+def staircase(levels, startup=STARTUP):
     """vctrl levels after the start: (pwl text, windows, steps, stop), with the preset bench's timing."""
     points, windows, steps = [(0.0, levels[0])], [], []
-    t = STARTUP
+    t = startup
     windows.append((t, t + pr.WINDOW))
     t += pr.WINDOW
     for previous, level in zip(levels[:-1], levels[1:]):
@@ -103,13 +117,30 @@ def _replace_line(text, pattern, line):
     return re.sub(pattern, lambda _: line, text, flags=re.M)
 
 
-def oscillator_deck(folder, name, band, levels, fref):
-    """The preset bench's oscillator deck, kicked near its amplitude and measured from STARTUP."""
+def start_lines(start):
+    """.ic of the tank common mode (both tank nodes, so the coil starts without current), tail and peak
+    detector hold node at a neighbour's settled STATE."""
+    for key in ("vcm", "tail", "peak", "mirror", "amp"):
+        if not np.isfinite(start.get(key, np.nan)):
+            raise sr.SpiceError(f"the start state has no finite {key}")
+    return (f".ic v(vco_p)={start['vcm']:.6f} v(vco_n)={start['vcm']:.6f} v({TAIL})={start['tail']:.6f} "
+            f"v({PEAK})={start['peak']:.6f} v({MIRROR})={start['mirror']:.6f} v(amp)={start['amp']:.6f}\n")
+
+
+def oscillator_deck(folder, name, band, levels, fref, start=None, hold=HOLD):
+    """The preset bench's oscillator deck, from rest with a kick near its amplitude and measured from
+    STARTUP, or from a neighbour's settled START and measured from HOLD."""
     text, _, _ = pr.deck(folder, name, band, levels, fref)
-    pwl, windows, steps, stop = staircase(levels)
-    charge = tankstart.kick_charge(pr.coil_inductance(folder), N * fref, KICK_AMPLITUDE)
+    pwl, windows, steps, stop = staircase(levels, STARTUP if start is None else hold)
+    inductance = pr.coil_inductance(folder)
+    if start is None:
+        charge = tankstart.kick_charge(inductance, N * fref, KICK_AMPLITUDE)
+        kick = sr.tank_kick("vco_p", "vco_n", charge)
+    else:
+        charge = tankstart.kick_charge(inductance, start["frequency"], start["amplitude"])
+        kick = sr.tank_kick("vco_p", "vco_n", charge) + start_lines(start)
     text = _replace_line(text, r"^Vvctrl vctrl 0 PWL\(.*\)$", f"Vvctrl vctrl 0 PWL({pwl})")
-    text = _replace_line(text, r"^Ikick .*$", sr.tank_kick("vco_p", "vco_n", charge).strip())
+    text = _replace_line(text, r"^Ikick .*$", kick.strip())
     tran = re.search(r"^tran (\S+) \S+ 0 (\S+)$", text, flags=re.M)
     if tran is None:
         raise sr.SpiceError("the preset deck has no tran line with a maximum step")
@@ -117,31 +148,60 @@ def oscillator_deck(folder, name, band, levels, fref):
     written = re.search(r"^wrdata .*$", text, flags=re.M)
     if written is None or " v(amp)" not in written.group(0):
         raise sr.SpiceError("the preset deck no longer writes v(amp)")
+    text = _replace_line(text, r"^wrdata .*$", f"{written.group(0)} v({TAIL}) v({PEAK}) v({MIRROR})")
     return text, windows, steps
 
 
-def oscillator_run(folder, name, band, levels, fref):
-    """Frequency, capacitance step, tank shape and peak detector level at each level of vctrl."""
-    text, windows, steps = oscillator_deck(folder, name, band, levels, fref)
+def check_start(data, start):
+    """Fails unless the record's first sample holds START's common mode, tail and peak detector node."""
+    first = {"vcm": data["vcm"][0], "tail": column(data, f"v({TAIL})")[0], "peak": column(data, f"v({PEAK})")[0],
+             "mirror": column(data, f"v({MIRROR})")[0], "amp": data["v(amp)"][0]}
+    off = {key: value - start[key] for key, value in first.items() if not abs(value - start[key]) <= IC_TOLERANCE}
+    if off:
+        raise sr.SpiceError("the run did not start from its .ic (" + ", ".join(
+            f"{key} {value * 1e3:+.1f} mV off" for key, value in off.items()) + ")")
+
+
+def oscillator_run(folder, name, band, levels, fref, start=None, reads_level=True):
+    """Frequency, capacitance step, tank shape and peak detector level at each level of vctrl, and the
+    state settled in each window for the next run's start. A run whose peak detector level is not
+    read (READS_LEVEL false) is judged on its frequency drift alone."""
+    hold = LEVEL_HOLD if reads_level else HOLD
+    text, windows, steps = oscillator_deck(folder, name, band, levels, fref, start, hold)
     cost = st.run_cost(sr.run(text, name, folder))
     data = sr.read_wrdata(folder / f"{name}.dat")
+    if start is not None:
+        check_start(data, start)
     t = data["time"]
     drift, moved = md.start_drift(t, data["vdiff"], data["v(amp)"], *windows[0], 1 / fref)
-    if abs(drift) > DRIFT_HZ or abs(moved) > DRIFT_LEVEL:
+    if abs(drift) > DRIFT_HZ or (reads_level and abs(moved) > DRIFT_LEVEL):
         raise sr.SpiceError(f"{name}: the oscillator is still settling in its first window (frequency "
                             f"{drift / 1e6:+.2f} MHz, peak detector {moved * 1e3:+.1f} mV across it)")
-    freqs = [wf.mean_frequency(t, data["vdiff"], start, stop) for start, stop in windows]
-    caps = [st.step_capacitance(t, data["i(Vvctrl)"], data["vdiff"], start, stop, dv) for start, stop, dv in steps]
-    shapes = [st.tank_shape(t, data["vdiff"], data["vcm"], start, stop) for start, stop in windows]
-    amps = [float(np.mean(data["v(amp)"][(t >= start) & (t <= stop)])) for start, stop in windows]
+    freqs = [wf.mean_frequency(t, data["vdiff"], begin, stop) for begin, stop in windows]
+    caps = [st.step_capacitance(t, data["i(Vvctrl)"], data["vdiff"], begin, stop, dv) for begin, stop, dv in steps]
+    shapes = [st.tank_shape(t, data["vdiff"], data["vcm"], begin, stop) for begin, stop in windows]
+    amps = [float(np.mean(data["v(amp)"][(t >= begin) & (t <= stop)])) for begin, stop in windows]
     latency = st.divider_latency(t, data["vdiff"], data["v(div)"], sr.vdd(), *windows[-1])
-    log(f"{name}: band {band}: " + ", ".join(f"{v:.4f} V {f / 1e9:.5f} GHz" for v, f in zip(levels, freqs))
+    states = [{"band": band, "level": level, "frequency": f, "amplitude": shape["amplitude"], "vcm": shape["vcm"],
+               "tail": tuning.window_mean(t, column(data, f"v({TAIL})"), begin, stop),
+               "peak": tuning.window_mean(t, column(data, f"v({PEAK})"), begin, stop),
+               "mirror": tuning.window_mean(t, column(data, f"v({MIRROR})"), begin, stop), "amp": amp}
+              for level, f, shape, amp, (begin, stop) in zip(levels, freqs, shapes, amps, windows)]
+    origin = "rest" if start is None else f"code {start['band']} at {start['level']:.3f} V"
+    log(f"{name}: band {band} from {origin}: " + ", ".join(f"{v:.4f} V {f / 1e9:.5f} GHz" for v, f in zip(levels, freqs))
         + f"; first window drifts {drift / 1e6:+.2f} MHz and {moved * 1e3:+.1f} mV; {cost['cpu_s']:.1f} CPU s, "
         f"{cost['steps']} steps")
     return {"band": band, "levels": list(levels), "freqs": freqs, "caps": caps, "v_amp": float(np.mean(amps)),
             "amplitude": float(np.mean([s["amplitude"] for s in shapes])),
             "vcm": float(np.mean([s["vcm"] for s in shapes])), "vcms": [s["vcm"] for s in shapes],
-            "div_latency": latency, "cpu_s": cost["cpu_s"]}
+            "div_latency": latency, "states": states, "cpu_s": cost["cpu_s"]}
+
+
+def nearest_state(states, band, level):
+    """The settled state nearest a run's band, then its first level."""
+    if not states:
+        raise sr.SpiceError("no settled state to start from")
+    return min(states, key=lambda state: (abs(state["band"] - band), abs(state["level"] - level)))
 
 
 # bank and control window

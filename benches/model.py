@@ -83,14 +83,39 @@ def bits(code):
 
 # oscillator leaves
 
-def tuning_run(folder, name, band, levels, fref):
-    """An oscillator run with the slope between each pair of neighbouring levels."""
+def with_slopes(run):
+    """RUN with the slope between each pair of neighbouring levels."""
+    run["slopes"] = [st.kvco_from_points(v_low, f_low, v_high, f_high, pr.KVCO_SIGN) for v_low, v_high, f_low, f_high
+                     in zip(run["levels"][:-1], run["levels"][1:], run["freqs"][:-1], run["freqs"][1:])]
+    return run
+
+
+def check_levels(levels):
     if levels[0] < VCTRL_LOW or levels[-1] > VCTRL_HIGH:
         raise sr.SpiceError(f"levels {levels[0]:.3f} to {levels[-1]:.3f} V leave the control window")
-    run = cf.oscillator_run(folder, name, band, levels, fref)
-    run["slopes"] = [st.kvco_from_points(v_low, f_low, v_high, f_high, pr.KVCO_SIGN) for v_low, v_high, f_low, f_high
-                     in zip(levels[:-1], levels[1:], run["freqs"][:-1], run["freqs"][1:])]
-    return run
+
+
+def tuning_run(folder, name, band, levels, fref, states):
+    """An oscillator run started from the nearest settled state, with the slope between its levels."""
+    check_levels(levels)
+    run = cf.oscillator_run(folder, name, band, levels, fref, cf.nearest_state(states, band, levels[0]))
+    states += run["states"]
+    return with_slopes(run)
+
+
+def level_runs(folder, name, band, levels, fref, states):
+    """One run a level, each started from the nearest settled state, as one run's record. The first
+    level is run first, so the others start from its state."""
+    check_levels(levels)
+    runs = {}
+    for level in [levels[0], *sorted(levels[1:], key=lambda v: abs(v - levels[0]))]:
+        run = cf.oscillator_run(folder, f"{name}_{level:.2f}", band, [level], fref,
+                                cf.nearest_state(states, band, level), reads_level=False)
+        states += run["states"]
+        runs[level] = run
+    ordered = [runs[level] for level in sorted(runs)]
+    return with_slopes({"band": band, "levels": sorted(runs), "freqs": [r["freqs"][0] for r in ordered],
+                        "vcms": [r["vcm"] for r in ordered], "cpu_s": sum(r["cpu_s"] for r in ordered)})
 
 
 def at_vctrl(run, vctrl):
@@ -110,14 +135,16 @@ def oscillator_fit(folder, fref):
     """Band, lock vctrl, Kvco, the oscillator's capacitance on vctrl and the amplitude, near lock, and
     the far band's run for the cold start's bank and control window."""
     target = N * fref
+    # the one run from rest; every later run starts from the nearest state settled before it
     probe = cf.oscillator_run(folder, "probe", pr.BAND_FIRST, [VCTRL_PRESET], fref)
     f_probe = probe["freqs"][0]
+    states = list(probe["states"])
 
     # The far band lies across the bank from the band the nominal step points to. With the probe's
     # code and the far code, the bank's law and the far band's slope give the band and its lock point.
     miss = f_probe - target
     guess = pr.BAND_FIRST if abs(miss) <= st.BAND_STEP_HZ / 2 else pr.BAND_FIRST + st.band_step(miss)
-    far = tuning_run(folder, "far_band", cf.far_band(guess), list(cf.WINDOW_LEVELS), fref)
+    far = level_runs(folder, "far_band", cf.far_band(guess), [VCTRL_PRESET, VCTRL_LOW, VCTRL_HIGH], fref, states)
     bank = coldfit.bank_frequencies(pr.BAND_FIRST, f_probe, far["band"], at_vctrl(far, VCTRL_PRESET))
     band = int(np.argmin(np.abs(bank - target)))
     slope = far["slopes"][int(np.argmin(np.abs(np.array(far["levels"][1:]) - VCTRL_PRESET)))]
@@ -129,7 +156,7 @@ def oscillator_fit(folder, fref):
         if len(runs) >= OSCILLATOR_RUNS:
             raise sr.SpiceError(f"no band within half a step of {target / 1e9:.4f} GHz after {len(runs)} runs")
         centre = VCTRL_PRESET + (target - bank[band]) / kvco
-        run = tuning_run(folder, f"oscillator{len(runs) - 1}", band, pair_levels(centre), fref)
+        run = tuning_run(folder, f"oscillator{len(runs) - 1}", band, pair_levels(centre), fref, states)
         runs.append(run)
         measured[band] = run
         f_band = at_vctrl(run, VCTRL_PRESET)
