@@ -91,8 +91,8 @@ def with_slopes(run):
 
 
 def check_levels(levels):
-    if levels[0] < VCTRL_LOW or levels[-1] > VCTRL_HIGH:
-        raise sr.SpiceError(f"levels {levels[0]:.3f} to {levels[-1]:.3f} V leave the control window")
+    if min(levels) < VCTRL_LOW or max(levels) > VCTRL_HIGH:
+        raise sr.SpiceError(f"levels {min(levels):.3f} to {max(levels):.3f} V leave the control window")
 
 
 def tuning_run(folder, name, band, levels, fref, states):

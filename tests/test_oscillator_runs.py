@@ -1,7 +1,10 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benches import coldstart_fits as cf
+from benches import model
 
 DECK = """* oscillator
 Vvctrl vctrl 0 PWL(0 0.85 1e-07 0.85)
@@ -84,3 +87,25 @@ def test_a_start_from_a_neighbour_opens_its_first_window_after_the_hold():
     _, windows, _, _ = cf.staircase([0.75, 0.85], cf.HOLD)
     assert windows[0] == pytest.approx((cf.HOLD, cf.HOLD + cf.pr.WINDOW))
     assert cf.HOLD < cf.LEVEL_HOLD < cf.STARTUP
+
+
+def test_the_far_band_runs_its_first_level_first_and_the_others_from_its_state(monkeypatch):
+    calls = []
+
+    def run(folder, name, band, levels, fref, start=None, reads_level=True):
+        calls.append((levels[0], start["band"], start["level"], reads_level))
+        frequency = 3.4e9 + 100e6 * levels[0]
+        return {"freqs": [frequency], "vcm": 0.8 + 0.01 * levels[0], "cpu_s": 1.0,
+                "states": [dict(STATE, band=band, level=levels[0], frequency=frequency)]}
+
+    monkeypatch.setattr(model.cf, "oscillator_run", run)
+    states = [dict(STATE)]
+    far = model.level_runs(Path("."), "far", 0, [0.85, 0.35, 1.35], 98e6, states)
+    assert calls == [(0.85, 7, 0.85, False), (0.35, 0, 0.85, False), (1.35, 0, 0.85, False)]
+    assert far["levels"] == [0.35, 0.85, 1.35]
+    assert far["freqs"] == pytest.approx([3.435e9, 3.485e9, 3.535e9])
+    assert far["vcms"] == pytest.approx([0.8035, 0.8085, 0.8135])
+    assert far["slopes"] == pytest.approx([100e6, 100e6])
+    assert far["cpu_s"] == 3.0 and len(states) == 4
+    with pytest.raises(model.sr.SpiceError):
+        model.level_runs(Path("."), "far", 0, [0.85, 0.3, 1.35], 98e6, states)
