@@ -946,6 +946,54 @@ Model bench over its CPU budget (open)
    against 34 to 45 s), because the charges on the down side moved by up to 2.7 and 1.0 fC, so fll_pump's output
    has not settled within the shorter cycles, and KLU on the helper deck (43.2 against 44.9 s).
 
+   At 5f32dd9 the bench took 226.9 CPU s at tt and 98 MHz (``signoff sim`` model, schematic, other benches
+   running beside it): 121.2 s in the oscillator runs (probe 22.7, far band 58.3, lock band 40.2), 38.6 s in the
+   sampler run, 30.7 s in the helper sweep and 9.5 s in the ring run. At ss and 102 MHz it took 334.1 CPU s, of
+   which 147.6 s in four oscillator runs (the band walk tried code 4 before code 3) and 63.2 s in the noise
+   budget.
+
+   Second attempt: only the probe starts from rest, as in the vco bench. Every later oscillator run starts from
+   an ``.ic`` at the values that the nearest run settled before it (nearest band, then nearest level): the tank
+   common mode on both tank nodes, so the coil starts without current, the tail, and the peak detector's hold,
+   mirror and output nodes, with a kick to that run's amplitude. A run fails unless its first sample holds those
+   values within 2 mV, since ngspice drops an ``.ic`` where its operating point falls back. The frequency then
+   settles within a few ns (tt, from code 7 to codes 9 and 0). The peak detector's output does not: after a start
+   from a band of another amplitude it settles with a time constant of about 6 ns through its 210 kΩ load,
+   because the hold node starts off by the difference and the followers stop or surge until it is right. From
+   code 7, code 9's output dipped by 120 mV and was still 10 mV low at 15 ns. With an ``.ic`` on the output but
+   not on the mirror node it fell to about 0 V at once and took 20 ns to recover. So the lock band, whose peak detector level the trim reads, opens its
+   first window at 20 ns, and the far band runs each of its three levels from a start of its own and opens its
+   window at 5 ns, where it is judged on its frequency alone because its level is not read. This also removes a
+   reading error of the old far band: after each 0.5 V step of its staircase the frequency was still rising when
+   read (code 0 at 0.85 V read 3.46329 GHz 20 ns after the step and 3.46383 GHz 30 ns later, and 3.46470 GHz from
+   a start at that level).
+
+   At c9a5546 (``signoff sim`` model, tt, 98 MHz, schematic) the bench took 198.4 CPU s, the oscillator runs
+   82.9 s (probe 20.8, far band 30.8 in three runs, lock band 31.2). The sampler run took 40.4 s, the helper sweep
+   33.8 s and the ring run 10.5 s on the same decks as before, so the load on the machine still moves each figure
+   by up to 10 %. The band (9), pw_code (10), amp_code (6) and lock_time_us (23.76) are unchanged. The far band's
+   settled reading moved the lock band's pair up by 5 mV, and the lock band reads 0.1 MHz lower from its new start,
+   so the lock point moved from 0.8342 to 0.8400 V, Kvco reads 91.1 against 92.8 MHz/V and the capacitance on
+   vctrl 1.267 against 1.287 pF. The sampler run reads Kpd 2.168 µA/rad at 0.8400 V against 2.267 at 0.8342 V,
+   so its reading moves by 4 % for 6 mV of vctrl. bandwidth_mhz follows at 2.809 against 2.984 MHz and
+   peaking_db at 0.931 against 0.906 dB.
+
+   At ss and 102 MHz (same commit and run) the bench took 294.9 CPU s against 334.1, the oscillator runs 119.7 s
+   against 147.6, with the same band walk (code 4, then 3). pw_code (4), amp_code (6) and lock_time_us (22.20)
+   are unchanged, and jitter_ps reads 0.294 against 0.291. The pair lies 13 mV lower and Kvco reads 112.0 against
+   118.6 MHz/V, a move of 0.66 MHz in the 11 MHz between the two readings, so bandwidth_mhz reads 2.478 against
+   2.600 MHz and peaking_db 0.837 against 0.825 dB. Carried to the new levels along the old slope, the old
+   readings lie 0.9 and 0.2 MHz below the new ones. We take the reason to be the sampler, clocked by the
+   reference, which pulls the tank at the beat between the tank and 32 times the reference (about 100 ns near
+   lock), so that a 20 ns reading depends on when its window opens. Kvco is then good to about 6 % either way,
+   not the 3 % found above. The far band's levels at ss moved by at most 1.5 MHz.
+
+   The bench stays over its 180 s at tt. Of what is left, the one start from rest costs about 12 s more than a
+   start from a neighbour and the step in the lock band 9 s, and the sampler run, the helper sweep and the ring
+   run together about 85 s, of which only the sampler run starts an oscillator, in its first 11 ns. At ss the
+   noise budget's oscillator runs start from rest too, but their starts (10 ns in each pushing run, 6 ns in the
+   kick run) come to about 10 CPU s, 3 % of the bench there, so they were left as they are.
+
 Layout
 ------
 
