@@ -118,8 +118,8 @@ def _replace_line(text, pattern, line):
 
 
 def start_lines(start):
-    """.ic of the tank common mode (both tank nodes, so the coil starts without current), tail and peak
-    detector hold node at a neighbour's settled STATE."""
+    """.ic of the tank common mode (both tank nodes, so the coil starts without current), the tail and the
+    peak detector's hold, mirror and output nodes at a neighbour's settled STATE."""
     for key in ("vcm", "tail", "peak", "mirror", "amp"):
         if not np.isfinite(start.get(key, np.nan)):
             raise sr.SpiceError(f"the start state has no finite {key}")
@@ -153,7 +153,7 @@ def oscillator_deck(folder, name, band, levels, fref, start=None, hold=HOLD):
 
 
 def check_start(data, start):
-    """Fails unless the record's first sample holds START's common mode, tail and peak detector node."""
+    """Fails unless the record's first sample holds START's common mode, tail and peak detector nodes."""
     first = {"vcm": data["vcm"][0], "tail": column(data, f"v({TAIL})")[0], "peak": column(data, f"v({PEAK})")[0],
              "mirror": column(data, f"v({MIRROR})")[0], "amp": data["v(amp)"][0]}
     off = {key: value - start[key] for key, value in first.items() if not abs(value - start[key]) <= IC_TOLERANCE}
