@@ -105,13 +105,16 @@ def tuning_run(folder, name, band, levels, fref, states):
 
 def level_runs(folder, name, band, levels, fref, states):
     """One run a level, each started from the nearest settled state, as one run's record. The first
-    level is run first, so the others start from its state."""
+    level is run first, so the others start from its state.
+
+    These runs are read before their peak detector settles, so their states serve their own later
+    levels but are not added to STATES."""
     check_levels(levels)
-    runs = {}
+    own, runs = list(states), {}
     for level in [levels[0], *sorted(levels[1:], key=lambda v: abs(v - levels[0]))]:
         run = cf.oscillator_run(folder, f"{name}_{level:.2f}", band, [level], fref,
-                                cf.nearest_state(states, band, level), reads_level=False)
-        states += run["states"]
+                                cf.nearest_state(own, band, level), reads_level=False)
+        own += run["states"]
         runs[level] = run
     ordered = [runs[level] for level in sorted(runs)]
     return with_slopes({"band": band, "levels": sorted(runs), "freqs": [r["freqs"][0] for r in ordered],

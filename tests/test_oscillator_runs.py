@@ -106,6 +106,6 @@ def test_the_far_band_runs_its_first_level_first_and_the_others_from_its_state(m
     assert far["freqs"] == pytest.approx([3.435e9, 3.485e9, 3.535e9])
     assert far["vcms"] == pytest.approx([0.8035, 0.8085, 0.8135])
     assert far["slopes"] == pytest.approx([100e6, 100e6])
-    assert far["cpu_s"] == 3.0 and len(states) == 4
+    assert far["cpu_s"] == 3.0 and states == [STATE]
     with pytest.raises(model.sr.SpiceError):
         model.level_runs(Path("."), "far", 0, [0.85, 0.3, 1.35], 98e6, states)
