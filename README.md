@@ -250,13 +250,15 @@ largest phase error over the last ten cycles.
 
 ### Model and logic benches
 
-The model bench fits the blocks at its corner and reference frequency: three oscillator runs (code 7 at the
-preset point for the band walk, the far band across the control window for the bank and the window, and the lock
-band at two levels for Kvco and the capacitance on vctrl), the ladder, the ring widths of every pw code, one
+The model bench fits the blocks at its corner and reference frequency: oscillator runs (code 7 at the preset
+point for the band walk, the far band at three levels across the control window for the bank and the window, and
+the lock band at two levels for Kvco and the capacitance on vctrl), the ladder, the ring widths of every pw code, one
 sampler run for Kpd at the code the trim picks, and the extra fits of the cold start (vctrl_preset, the helper's
-charge against skew, the phase window and the pump headroom). Each oscillator run is kicked near its amplitude and
-fails if it still drifts in its first window. The oscillator and the loop filter of the model are Verilog-A
-(`model/phase_oscillator.va`: the phase ahead of 32 reference cycles from the band's frequency error and Kvco, and
+charge against skew, the phase window and the pump headroom). Only the first oscillator run starts from rest.
+Each later one starts from an `.ic` at the state of the nearest run settled before it, kicked to that run's
+amplitude, and fails if the `.ic` was dropped or it still drifts in its first window. The oscillator and the loop
+filter of the model are Verilog-A (`model/phase_oscillator.va`: the phase ahead of 32 reference cycles from the
+band's frequency error and Kvco, and
 `model/loop_filter.va`: R, C1 and C2 fitted to the kit filter's admittance, and the capacitance measured on
 vctrl). The .ac form closes the loop through both among the blocks' transistor loads and gives bandwidth_mhz and
 peaking_db, checked against the closed form. The cold start runs the phase-domain deck of `benches/phase_run.py`
