@@ -152,6 +152,72 @@ def oscillator_deck(folder, name, band, levels, fref, start=None, hold=HOLD):
     return text, windows, steps
 
 
+class StartSession:
+    """One ngspice process for every run from a neighbour's state, at most two levels a run. Each run
+    sets its band, levels and start as parameters, which saves parsing the models again."""
+
+    PARAMS = ("band0", "band1", "band2", "band3", "level0", "level1", "step_at", "step_end", "kick",
+              "start_cm", "start_tail", "start_peak", "start_mirror", "start_amp")
+
+    def __init__(self, folder, fref):
+        self.folder = Path(folder)
+        text, _, _ = pr.deck(self.folder, "starts", 0, [pr.VCTRL_START], fref)
+        for k in range(4):
+            text = _replace_line(text, rf"^Vband{k} band{k} 0 .*$", f"Vband{k} band{k} 0 {{band{k}}}")
+        text = _replace_line(text, r"^Vvctrl vctrl 0 PWL\(.*\)$",
+                             "Vvctrl vctrl 0 PWL(0 {level0} {step_at} {level0} {step_end} {level1})")
+        # the values below only let the deck parse: every run sets them all before its reset
+        start = (".param " + " ".join(f"{name}=0" for name in self.PARAMS if not name.startswith("step"))
+                 + " step_at=1n step_end=2n\n" + sr.tank_kick_param("vco_p", "vco_n", "kick")
+                 + f".ic v(vco_p)={{start_cm}} v(vco_n)={{start_cm}} v({TAIL})={{start_tail}} v({PEAK})={{start_peak}} "
+                 f"v({MIRROR})={{start_mirror}} v(amp)={{start_amp}}")
+        text = _replace_line(text, r"^Ikick .*$", start)
+        control = re.search(r"^\.control\n.*?^\.endc\n", text, flags=re.M | re.S)
+        tran = re.search(r"^tran (\S+) \S+ 0 (\S+)$", control.group(0) if control else "", flags=re.M)
+        written = re.search(r"^wrdata \S+ (.*)$", control.group(0) if control else "", flags=re.M)
+        if tran is None or written is None or " v(amp)" not in f" {written.group(1)}":
+            raise sr.SpiceError("the preset deck no longer has a control block with its tran and wrdata lines")
+        self.step, self.max_step = tran.group(1), tran.group(2)
+        self.columns = f"{written.group(1)} v({TAIL}) v({PEAK}) v({MIRROR})"
+        self.session = sr.Session(text.replace(control.group(0), ""), "starts", self.folder)
+        self.session.command("set wr_singlescale\nset wr_vecnames\noption numdgt=12")
+
+    def run(self, name, band, levels, start, hold):
+        """One run; returns its windows, steps and its own CPU seconds and time steps."""
+        if not 1 <= len(levels) <= 2:
+            raise sr.SpiceError(f"a run of the session holds one or two levels, not {len(levels)}")
+        _, windows, steps, stop = staircase(levels, hold)
+        step_at, step_end = (steps[0][0], steps[0][0] + pr.STEP_RAMP) if steps else (stop + 1e-9, stop + 2e-9)
+        charge = tankstart.kick_charge(pr.coil_inductance(self.folder), start["frequency"], start["amplitude"])
+        # checks the state, with the deck's own formats below
+        start_lines(start)
+        values = [f"band{k}={sr.vdd() * ((band >> k) & 1)}" for k in range(4)]
+        values += [f"level0={levels[0]:.6f}", f"level1={levels[-1]:.6f}", f"step_at={step_at:.6g}",
+                   f"step_end={step_end:.6g}", f"kick={sr.kick_current(charge):.6g}"]
+        values += [f"start_{key}={start[name]:.6f}" for key, name in
+                   (("cm", "vcm"), ("tail", "tail"), ("peak", "peak"), ("mirror", "mirror"), ("amp", "amp"))]
+        text = self.session.command(
+            "".join(f"alterparam {value}\n" for value in values) + "reset\n"
+            + f"tran {self.step} {stop:.6g} 0 {self.max_step}\n{sr.stats_lines()}"
+            + "let vdiff = v(vco_p) - v(vco_n)\nlet vcm = 0.5 * (v(vco_p) + v(vco_n))\n"
+            + f"wrdata {name}.dat {self.columns}")
+        # reset starts ngspice's counts again, so each report is the run's own
+        cost = st.run_cost(text)
+        print(f"# {name}: cpu_s {cost['cpu_s']:.4f}, tran_steps {cost['steps']}")
+        return windows, steps, cost
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if kind is None:
+            self.session.close()
+        else:
+            self.session.process.kill()
+            self.session.process.wait()
+        return False
+
+
 def check_start(data, start):
     """Fails unless the record's first sample holds START's common mode, tail and peak detector nodes."""
     first = {"vcm": data["vcm"][0], "tail": column(data, f"v({TAIL})")[0], "peak": column(data, f"v({PEAK})")[0],
@@ -162,13 +228,18 @@ def check_start(data, start):
             f"{key} {value * 1e3:+.1f} mV off" for key, value in off.items()) + ")")
 
 
-def oscillator_run(folder, name, band, levels, fref, start=None, reads_level=True):
+def oscillator_run(folder, name, band, levels, fref, start=None, reads_level=True, session=None):
     """Frequency, capacitance step, tank shape and peak detector level at each level of vctrl, and the
     state settled in each window for the next run's start. A run whose peak detector level is not
-    read (READS_LEVEL false) is judged on its frequency drift alone."""
+    read (READS_LEVEL false) is judged on its frequency drift alone. A run from START goes to SESSION
+    where one is given."""
     hold = LEVEL_HOLD if reads_level else HOLD
-    text, windows, steps = oscillator_deck(folder, name, band, levels, fref, start, hold)
-    cost = st.run_cost(sr.run(text, name, folder))
+    if session is not None and start is not None:
+        windows, steps, cost = session.run(name, band, levels, start, hold)
+        folder = session.folder
+    else:
+        text, windows, steps = oscillator_deck(folder, name, band, levels, fref, start, hold)
+        cost = st.run_cost(sr.run(text, name, folder))
     data = sr.read_wrdata(folder / f"{name}.dat")
     if start is not None:
         check_start(data, start)

@@ -95,15 +95,16 @@ def check_levels(levels):
         raise sr.SpiceError(f"levels {min(levels):.3f} to {max(levels):.3f} V leave the control window")
 
 
-def tuning_run(folder, name, band, levels, fref, states):
+def tuning_run(folder, name, band, levels, fref, states, session=None):
     """An oscillator run started from the nearest settled state, with the slope between its levels."""
     check_levels(levels)
-    run = cf.oscillator_run(folder, name, band, levels, fref, cf.nearest_state(states, band, levels[0]))
+    run = cf.oscillator_run(folder, name, band, levels, fref, cf.nearest_state(states, band, levels[0]),
+                            session=session)
     states += run["states"]
     return with_slopes(run)
 
 
-def level_runs(folder, name, band, levels, fref, states):
+def level_runs(folder, name, band, levels, fref, states, session=None):
     """One run a level, each started from the nearest settled state, as one run's record. The first
     level is run first, so the others start from its state.
 
@@ -113,7 +114,7 @@ def level_runs(folder, name, band, levels, fref, states):
     own, runs = list(states), {}
     for level in [levels[0], *sorted(levels[1:], key=lambda v: abs(v - levels[0]))]:
         run = cf.oscillator_run(folder, f"{name}_{level:.2f}", band, [level], fref,
-                                cf.nearest_state(own, band, level), reads_level=False)
+                                cf.nearest_state(own, band, level), reads_level=False, session=session)
         own += run["states"]
         runs[level] = run
     ordered = [runs[level] for level in sorted(runs)]
@@ -143,49 +144,51 @@ def oscillator_fit(folder, fref):
     f_probe = probe["freqs"][0]
     states = list(probe["states"])
 
-    # The far band lies across the bank from the band the nominal step points to. With the probe's
-    # code and the far code, the bank's law and the far band's slope give the band and its lock point.
-    miss = f_probe - target
-    guess = pr.BAND_FIRST if abs(miss) <= st.BAND_STEP_HZ / 2 else pr.BAND_FIRST + st.band_step(miss)
-    far = level_runs(folder, "far_band", cf.far_band(guess), [VCTRL_PRESET, VCTRL_LOW, VCTRL_HIGH], fref, states)
-    bank = coldfit.bank_frequencies(pr.BAND_FIRST, f_probe, far["band"], at_vctrl(far, VCTRL_PRESET))
-    band = int(np.argmin(np.abs(bank - target)))
-    slope = far["slopes"][int(np.argmin(np.abs(np.array(far["levels"][1:]) - VCTRL_PRESET)))]
-    kvco = slope * (bank[band] / bank[far["band"]]) ** 3
-    runs, measured = [probe, far], {}
+    with cf.StartSession(folder, fref) as session:
+        # The far band lies across the bank from the band the nominal step points to. With the probe's
+        # code and the far code, the bank's law and the far band's slope give the band and its lock point.
+        miss = f_probe - target
+        guess = pr.BAND_FIRST if abs(miss) <= st.BAND_STEP_HZ / 2 else pr.BAND_FIRST + st.band_step(miss)
+        far = level_runs(folder, "far_band", cf.far_band(guess), [VCTRL_PRESET, VCTRL_LOW, VCTRL_HIGH], fref,
+                         states, session)
+        bank = coldfit.bank_frequencies(pr.BAND_FIRST, f_probe, far["band"], at_vctrl(far, VCTRL_PRESET))
+        band = int(np.argmin(np.abs(bank - target)))
+        slope = far["slopes"][int(np.argmin(np.abs(np.array(far["levels"][1:]) - VCTRL_PRESET)))]
+        kvco = slope * (bank[band] / bank[far["band"]]) ** 3
+        runs, measured = [probe, far], {}
 
-    # lock band, with a run of its own where the lock point or the nearest band moves
-    while True:
-        if len(runs) >= OSCILLATOR_RUNS:
-            raise sr.SpiceError(f"no band within half a step of {target / 1e9:.4f} GHz after {len(runs)} runs")
-        centre = VCTRL_PRESET + (target - bank[band]) / kvco
-        run = tuning_run(folder, f"oscillator{len(runs) - 1}", band, pair_levels(centre), fref, states)
-        runs.append(run)
-        measured[band] = run
-        f_band = at_vctrl(run, VCTRL_PRESET)
-        step = (bank[0] - bank[-1]) / (len(bank) - 1) if band == pr.BAND_FIRST else None
-        if not md.band_is_nearest(f_probe, pr.BAND_FIRST, f_band, band, target, step=step):
-            # a higher code is slower, so the neighbour on the target's side is nearer
-            beside = band + (1 if f_band > target else -1)
-            other = measured.get(beside)
-            if other is not None and (at_vctrl(other, VCTRL_PRESET) - target) * (f_band - target) < 0:
-                # with the target between two neighbouring bands, each can miss half of an uneven step; the nearer serves
-                run = min([run, other], key=lambda r: abs(at_vctrl(r, VCTRL_PRESET) - target))
-                band, f_band = run["band"], at_vctrl(run, VCTRL_PRESET)
-            else:
-                if not 0 <= beside <= 15:
-                    raise sr.SpiceError(f"the band walk leaves the bank at code {beside}")
-                bank = coldfit.bank_frequencies(band, f_band, far["band"], at_vctrl(far, VCTRL_PRESET))
-                kvco = run["slopes"][0] * (bank[beside] / bank[band]) ** 3
-                band = beside
+        # lock band, with a run of its own where the lock point or the nearest band moves
+        while True:
+            if len(runs) >= OSCILLATOR_RUNS:
+                raise sr.SpiceError(f"no band within half a step of {target / 1e9:.4f} GHz after {len(runs)} runs")
+            centre = VCTRL_PRESET + (target - bank[band]) / kvco
+            run = tuning_run(folder, f"oscillator{len(runs) - 1}", band, pair_levels(centre), fref, states, session)
+            runs.append(run)
+            measured[band] = run
+            f_band = at_vctrl(run, VCTRL_PRESET)
+            step = (bank[0] - bank[-1]) / (len(bank) - 1) if band == pr.BAND_FIRST else None
+            if not md.band_is_nearest(f_probe, pr.BAND_FIRST, f_band, band, target, step=step):
+                # a higher code is slower, so the neighbour on the target's side is nearer
+                beside = band + (1 if f_band > target else -1)
+                other = measured.get(beside)
+                if other is not None and (at_vctrl(other, VCTRL_PRESET) - target) * (f_band - target) < 0:
+                    # with the target between two neighbouring bands, each can miss half of an uneven step; the nearer serves
+                    run = min([run, other], key=lambda r: abs(at_vctrl(r, VCTRL_PRESET) - target))
+                    band, f_band = run["band"], at_vctrl(run, VCTRL_PRESET)
+                else:
+                    if not 0 <= beside <= 15:
+                        raise sr.SpiceError(f"the band walk leaves the bank at code {beside}")
+                    bank = coldfit.bank_frequencies(band, f_band, far["band"], at_vctrl(far, VCTRL_PRESET))
+                    kvco = run["slopes"][0] * (bank[beside] / bank[band]) ** 3
+                    band = beside
+                    continue
+            try:
+                vctrl, index = md.lock_point(run["levels"], run["freqs"], target, LOCK_REACH)
+            except ValueError:
+                bank[band] = f_band
+                kvco = run["slopes"][0]
                 continue
-        try:
-            vctrl, index = md.lock_point(run["levels"], run["freqs"], target, LOCK_REACH)
-        except ValueError:
-            bank[band] = f_band
-            kvco = run["slopes"][0]
-            continue
-        break
+            break
     if not VCTRL_LOW <= vctrl <= VCTRL_HIGH:
         raise sr.SpiceError(f"lock needs vctrl {vctrl:.3f} V, outside the control window")
 

@@ -92,16 +92,17 @@ def test_a_start_from_a_neighbour_opens_its_first_window_after_the_hold():
 def test_the_far_band_runs_its_first_level_first_and_the_others_from_its_state(monkeypatch):
     calls = []
 
-    def run(folder, name, band, levels, fref, start=None, reads_level=True):
-        calls.append((levels[0], start["band"], start["level"], reads_level))
+    def run(folder, name, band, levels, fref, start=None, reads_level=True, session=None):
+        calls.append((levels[0], start["band"], start["level"], reads_level, session))
         frequency = 3.4e9 + 100e6 * levels[0]
         return {"freqs": [frequency], "vcm": 0.8 + 0.01 * levels[0], "cpu_s": 1.0,
                 "states": [dict(STATE, band=band, level=levels[0], frequency=frequency)]}
 
     monkeypatch.setattr(model.cf, "oscillator_run", run)
     states = [dict(STATE)]
-    far = model.level_runs(Path("."), "far", 0, [0.85, 0.35, 1.35], 98e6, states)
-    assert calls == [(0.85, 7, 0.85, False), (0.35, 0, 0.85, False), (1.35, 0, 0.85, False)]
+    far = model.level_runs(Path("."), "far", 0, [0.85, 0.35, 1.35], 98e6, states, "session")
+    assert calls == [(0.85, 7, 0.85, False, "session"), (0.35, 0, 0.85, False, "session"),
+                     (1.35, 0, 0.85, False, "session")]
     assert far["levels"] == [0.35, 0.85, 1.35]
     assert far["freqs"] == pytest.approx([3.435e9, 3.485e9, 3.535e9])
     assert far["vcms"] == pytest.approx([0.8035, 0.8085, 0.8135])
