@@ -988,9 +988,21 @@ Model bench over its CPU budget (open)
    lock), so that a 20 ns reading depends on when its window opens. Kvco is then good to about 6 % either way,
    not the 3 % found above. The far band's levels at ss moved by at most 1.5 MHz.
 
-   The bench stays over its 180 s at tt. Of what is left, the one start from rest costs about 12 s more than a
-   start from a neighbour and the step in the lock band 9 s, and the sampler run, the helper sweep and the ring
-   run together about 85 s, of which only the sampler run starts an oscillator, in its first 11 ns. At ss the
+   Later runs at tt and 98 MHz give the spread of the load: b34d9a0 (which only keeps the far band's states out of
+   the lock band's starts) took 182.9 CPU s with the same figures to every digit, and main at 5f32dd9, run again
+   just after it, 218.7 s with its figures of before.
+
+   Third attempt: every run from a neighbour's state goes to one ngspice process (the vco bench's session), which
+   sets the band, the levels, the kick and the start as parameters and resets before each run, so the models are
+   parsed once for the four runs instead of four times. A deck alone spends about 1.2 CPU s in parsing before its
+   analysis (the far band's deck run for 2 ps). At ac8a88a (``signoff sim`` model, tt, 98 MHz, schematic) every
+   reading and figure is the same to its last digit, and the bench took 184.1 CPU s, with the oscillator runs at
+   80.2 s (probe 22.3, far band 30.0, lock band 27.9), so the saving is smaller than the load's spread.
+
+   The bench is now at about 180 s at tt, but not reliably under it: 182.9 and 184.1 CPU s against 218.7 for main
+   in the same hour. Of what is left, the one start from rest costs about 12 s more than a start from a neighbour
+   and the step in the lock band 9 s, and the sampler run, the helper sweep and the ring run together about 80 s,
+   of which only the sampler run starts an oscillator, in its first 11 ns. At ss the
    noise budget's oscillator runs start from rest too, but their starts (10 ns in each pushing run, 6 ns in the
    kick run) come to about 10 CPU s, 3 % of the bench there, so they were left as they are.
 
