@@ -952,21 +952,21 @@ Model bench over its CPU budget (open)
    which 147.6 s in four oscillator runs (the band walk tried code 4 before code 3) and 63.2 s in the noise
    budget.
 
-   Second attempt: only the probe starts from rest, as in the vco bench. Every later oscillator run starts from
-   an ``.ic`` at the values that the nearest run settled before it (nearest band, then nearest level): the tank
-   common mode on both tank nodes, so the coil starts without current, the tail, and the peak detector's hold,
-   mirror and output nodes, with a kick to that run's amplitude. A run fails unless its first sample holds those
-   values within 2 mV, since ngspice drops an ``.ic`` where its operating point falls back. The frequency then
-   settles within a few ns (tt, from code 7 to codes 9 and 0). The peak detector's output does not: after a start
-   from a band of another amplitude it settles with a time constant of about 6 ns through its 210 kΩ load,
-   because the hold node starts off by the difference and the followers stop or surge until it is right. From
-   code 7, code 9's output dipped by 120 mV and was still 10 mV low at 15 ns. With an ``.ic`` on the output but
-   not on the mirror node it fell to about 0 V at once and took 20 ns to recover. So the lock band, whose peak detector level the trim reads, opens its
-   first window at 20 ns, and the far band runs each of its three levels from a start of its own and opens its
-   window at 5 ns, where it is judged on its frequency alone because its level is not read. This also removes a
-   reading error of the old far band: after each 0.5 V step of its staircase the frequency was still rising when
-   read (code 0 at 0.85 V read 3.46329 GHz 20 ns after the step and 3.46383 GHz 30 ns later, and 3.46470 GHz from
-   a start at that level).
+   Second attempt: only the probe starts from rest, as in the vco bench. Every later oscillator run starts from an
+   ``.ic`` at the values that the nearest run settled before it (nearest band, then nearest level): the tank common
+   mode on both tank nodes, so the coil starts without current, the tail, and the peak detector's hold, mirror and
+   output nodes, with a kick to that run's amplitude. A run fails unless its first sample holds those values within
+   2 mV, since ngspice drops an ``.ic`` where its operating point falls back. The frequency then settles within a
+   few ns (tt, from code 7 to codes 9 and 0). The peak detector's output does not: after a start from a band of
+   another amplitude it settles with a time constant of about 6 ns through its 210 kΩ load, because the hold node
+   starts off by the difference and the followers stop or surge until it is right. From code 7, code 9's output
+   dipped by 120 mV and was still 10 mV low at 15 ns. With an ``.ic`` on the output but not on the mirror node it
+   fell to about 0 V at once and took 20 ns to recover. So the lock band, whose peak detector level the trim reads,
+   opens its first window at 20 ns, and the far band runs each of its three levels from a start of its own and
+   opens its window at 5 ns, where it is judged on its frequency alone because its level is not read. This also
+   removes a reading error of the old far band: after each 0.5 V step of its staircase the frequency was still
+   rising when read (code 0 at 0.85 V read 3.46329 GHz over 21 to 41 ns after the step, rising from about 3.4630
+   to 3.4638 GHz across that window, and 3.46470 GHz from a start at that level).
 
    At c9a5546 (``signoff sim`` model, tt, 98 MHz, schematic) the bench took 198.4 CPU s, the oscillator runs
    82.9 s (probe 20.8, far band 30.8 in three runs, lock band 31.2). The sampler run took 40.4 s, the helper sweep
@@ -995,9 +995,9 @@ Model bench over its CPU budget (open)
    Third attempt: every run from a neighbour's state goes to one ngspice process (the vco bench's session), which
    sets the band, the levels, the kick and the start as parameters and resets before each run, so the models are
    parsed once for the four runs instead of four times. A deck alone spends about 1.2 CPU s in parsing before its
-   analysis (the far band's deck run for 2 ps). At ac8a88a (``signoff sim`` model, tt, 98 MHz, schematic) every
-   reading and figure is the same to its last digit, and the bench took 184.1 CPU s, with the oscillator runs at
-   80.2 s (probe 22.3, far band 30.0, lock band 27.9), so the saving is smaller than the load's spread.
+   analysis (the far band's deck run by hand for 2 ps). At ac8a88a (``signoff sim`` model, tt, 98 MHz, schematic)
+   every reading and figure is the same to its last digit, and the bench took 184.1 CPU s, with the oscillator runs
+   at 80.2 s (probe 22.3, far band 30.0, lock band 27.9), so the saving is smaller than the load's spread.
 
    The bench is now at about 180 s at tt, but not reliably under it: 182.9 and 184.1 CPU s against 218.7 for main
    in the same hour. Of what is left, the one start from rest costs about 12 s more than a start from a neighbour
