@@ -997,7 +997,9 @@ Model bench over its CPU budget (open)
    parsed once for the four runs instead of four times. A deck alone spends about 1.2 CPU s in parsing before its
    analysis (the far band's deck run by hand for 2 ps). At ac8a88a (``signoff sim`` model, tt, 98 MHz, schematic)
    every reading and figure is the same to its last digit, and the bench took 184.1 CPU s, with the oscillator runs
-   at 80.2 s (probe 22.3, far band 30.0, lock band 27.9), so the saving is smaller than the load's spread.
+   at 80.2 s (probe 22.3, far band 30.0, lock band 27.9), so the saving is smaller than the load's spread. At ss and
+   102 MHz (same commit, with the band walk's two lock band runs in the one process) every reading and figure is
+   again that of c9a5546, and the bench took 305.4 CPU s.
 
    The bench is now at about 180 s at tt, but not reliably under it: 182.9 and 184.1 CPU s against 218.7 for main
    in the same hour. Of what is left, the one start from rest costs about 12 s more than a start from a neighbour
