@@ -83,14 +83,43 @@ def bits(code):
 
 # oscillator leaves
 
-def tuning_run(folder, name, band, levels, fref):
-    """An oscillator run with the slope between each pair of neighbouring levels."""
-    if levels[0] < VCTRL_LOW or levels[-1] > VCTRL_HIGH:
-        raise sr.SpiceError(f"levels {levels[0]:.3f} to {levels[-1]:.3f} V leave the control window")
-    run = cf.oscillator_run(folder, name, band, levels, fref)
+def with_slopes(run):
+    """RUN with the slope between each pair of neighbouring levels."""
     run["slopes"] = [st.kvco_from_points(v_low, f_low, v_high, f_high, pr.KVCO_SIGN) for v_low, v_high, f_low, f_high
-                     in zip(levels[:-1], levels[1:], run["freqs"][:-1], run["freqs"][1:])]
+                     in zip(run["levels"][:-1], run["levels"][1:], run["freqs"][:-1], run["freqs"][1:])]
     return run
+
+
+def check_levels(levels):
+    if min(levels) < VCTRL_LOW or max(levels) > VCTRL_HIGH:
+        raise sr.SpiceError(f"levels {min(levels):.3f} to {max(levels):.3f} V leave the control window")
+
+
+def tuning_run(folder, name, band, levels, fref, states, session=None):
+    """An oscillator run started from the nearest settled state, with the slope between its levels."""
+    check_levels(levels)
+    run = cf.oscillator_run(folder, name, band, levels, fref, cf.nearest_state(states, band, levels[0]),
+                            session=session)
+    states += run["states"]
+    return with_slopes(run)
+
+
+def level_runs(folder, name, band, levels, fref, states, session=None):
+    """One run a level, each started from the nearest settled state, as one run's record. The first
+    level is run first, so the others start from its state.
+
+    These runs are read before their peak detector settles, so their states serve their own later
+    levels but are not added to STATES."""
+    check_levels(levels)
+    own, runs = list(states), {}
+    for level in [levels[0], *sorted(levels[1:], key=lambda v: abs(v - levels[0]))]:
+        run = cf.oscillator_run(folder, f"{name}_{level:.2f}", band, [level], fref,
+                                cf.nearest_state(own, band, level), reads_level=False, session=session)
+        own += run["states"]
+        runs[level] = run
+    ordered = [runs[level] for level in sorted(runs)]
+    return with_slopes({"band": band, "levels": sorted(runs), "freqs": [r["freqs"][0] for r in ordered],
+                        "vcms": [r["vcm"] for r in ordered], "cpu_s": sum(r["cpu_s"] for r in ordered)})
 
 
 def at_vctrl(run, vctrl):
@@ -110,52 +139,56 @@ def oscillator_fit(folder, fref):
     """Band, lock vctrl, Kvco, the oscillator's capacitance on vctrl and the amplitude, near lock, and
     the far band's run for the cold start's bank and control window."""
     target = N * fref
+    # the one run from rest; every later run starts from the nearest state settled before it
     probe = cf.oscillator_run(folder, "probe", pr.BAND_FIRST, [VCTRL_PRESET], fref)
     f_probe = probe["freqs"][0]
+    states = list(probe["states"])
 
-    # The far band lies across the bank from the band the nominal step points to. With the probe's
-    # code and the far code, the bank's law and the far band's slope give the band and its lock point.
-    miss = f_probe - target
-    guess = pr.BAND_FIRST if abs(miss) <= st.BAND_STEP_HZ / 2 else pr.BAND_FIRST + st.band_step(miss)
-    far = tuning_run(folder, "far_band", cf.far_band(guess), list(cf.WINDOW_LEVELS), fref)
-    bank = coldfit.bank_frequencies(pr.BAND_FIRST, f_probe, far["band"], at_vctrl(far, VCTRL_PRESET))
-    band = int(np.argmin(np.abs(bank - target)))
-    slope = far["slopes"][int(np.argmin(np.abs(np.array(far["levels"][1:]) - VCTRL_PRESET)))]
-    kvco = slope * (bank[band] / bank[far["band"]]) ** 3
-    runs, measured = [probe, far], {}
+    with cf.StartSession(folder, fref) as session:
+        # The far band lies across the bank from the band the nominal step points to. With the probe's
+        # code and the far code, the bank's law and the far band's slope give the band and its lock point.
+        miss = f_probe - target
+        guess = pr.BAND_FIRST if abs(miss) <= st.BAND_STEP_HZ / 2 else pr.BAND_FIRST + st.band_step(miss)
+        far = level_runs(folder, "far_band", cf.far_band(guess), [VCTRL_PRESET, VCTRL_LOW, VCTRL_HIGH], fref,
+                         states, session)
+        bank = coldfit.bank_frequencies(pr.BAND_FIRST, f_probe, far["band"], at_vctrl(far, VCTRL_PRESET))
+        band = int(np.argmin(np.abs(bank - target)))
+        slope = far["slopes"][int(np.argmin(np.abs(np.array(far["levels"][1:]) - VCTRL_PRESET)))]
+        kvco = slope * (bank[band] / bank[far["band"]]) ** 3
+        runs, measured = [probe, far], {}
 
-    # lock band, with a run of its own where the lock point or the nearest band moves
-    while True:
-        if len(runs) >= OSCILLATOR_RUNS:
-            raise sr.SpiceError(f"no band within half a step of {target / 1e9:.4f} GHz after {len(runs)} runs")
-        centre = VCTRL_PRESET + (target - bank[band]) / kvco
-        run = tuning_run(folder, f"oscillator{len(runs) - 1}", band, pair_levels(centre), fref)
-        runs.append(run)
-        measured[band] = run
-        f_band = at_vctrl(run, VCTRL_PRESET)
-        step = (bank[0] - bank[-1]) / (len(bank) - 1) if band == pr.BAND_FIRST else None
-        if not md.band_is_nearest(f_probe, pr.BAND_FIRST, f_band, band, target, step=step):
-            # a higher code is slower, so the neighbour on the target's side is nearer
-            beside = band + (1 if f_band > target else -1)
-            other = measured.get(beside)
-            if other is not None and (at_vctrl(other, VCTRL_PRESET) - target) * (f_band - target) < 0:
-                # with the target between two neighbouring bands, each can miss half of an uneven step; the nearer serves
-                run = min([run, other], key=lambda r: abs(at_vctrl(r, VCTRL_PRESET) - target))
-                band, f_band = run["band"], at_vctrl(run, VCTRL_PRESET)
-            else:
-                if not 0 <= beside <= 15:
-                    raise sr.SpiceError(f"the band walk leaves the bank at code {beside}")
-                bank = coldfit.bank_frequencies(band, f_band, far["band"], at_vctrl(far, VCTRL_PRESET))
-                kvco = run["slopes"][0] * (bank[beside] / bank[band]) ** 3
-                band = beside
+        # lock band, with a run of its own where the lock point or the nearest band moves
+        while True:
+            if len(runs) >= OSCILLATOR_RUNS:
+                raise sr.SpiceError(f"no band within half a step of {target / 1e9:.4f} GHz after {len(runs)} runs")
+            centre = VCTRL_PRESET + (target - bank[band]) / kvco
+            run = tuning_run(folder, f"oscillator{len(runs) - 1}", band, pair_levels(centre), fref, states, session)
+            runs.append(run)
+            measured[band] = run
+            f_band = at_vctrl(run, VCTRL_PRESET)
+            step = (bank[0] - bank[-1]) / (len(bank) - 1) if band == pr.BAND_FIRST else None
+            if not md.band_is_nearest(f_probe, pr.BAND_FIRST, f_band, band, target, step=step):
+                # a higher code is slower, so the neighbour on the target's side is nearer
+                beside = band + (1 if f_band > target else -1)
+                other = measured.get(beside)
+                if other is not None and (at_vctrl(other, VCTRL_PRESET) - target) * (f_band - target) < 0:
+                    # with the target between two neighbouring bands, each can miss half of an uneven step; the nearer serves
+                    run = min([run, other], key=lambda r: abs(at_vctrl(r, VCTRL_PRESET) - target))
+                    band, f_band = run["band"], at_vctrl(run, VCTRL_PRESET)
+                else:
+                    if not 0 <= beside <= 15:
+                        raise sr.SpiceError(f"the band walk leaves the bank at code {beside}")
+                    bank = coldfit.bank_frequencies(band, f_band, far["band"], at_vctrl(far, VCTRL_PRESET))
+                    kvco = run["slopes"][0] * (bank[beside] / bank[band]) ** 3
+                    band = beside
+                    continue
+            try:
+                vctrl, index = md.lock_point(run["levels"], run["freqs"], target, LOCK_REACH)
+            except ValueError:
+                bank[band] = f_band
+                kvco = run["slopes"][0]
                 continue
-        try:
-            vctrl, index = md.lock_point(run["levels"], run["freqs"], target, LOCK_REACH)
-        except ValueError:
-            bank[band] = f_band
-            kvco = run["slopes"][0]
-            continue
-        break
+            break
     if not VCTRL_LOW <= vctrl <= VCTRL_HIGH:
         raise sr.SpiceError(f"lock needs vctrl {vctrl:.3f} V, outside the control window")
 
