@@ -1272,3 +1272,14 @@ Static error of the drawn pump at ff
    CORNER=ss VCTRL=0.45`` at ed642a2, extraction, pw code 5), read 7.02 ps mean, σ 1.49 ps and 10.16 ps worst
    (doc/mismatch_ss.txt), so at ss one sample in thirty lies over the 10 ps that static_phase_error asks at tt
    (open, pending mismatch-ff and sampler-lag).
+
+Loop bandwidth at ff and 102 MHz near its lower limit (open)
+   With the model bench's band walk taking the band nearest the target at the preset vctrl, ff at 102 MHz locks
+   in band 8 at vctrl 1.017 V, where Kpd at pw code 12 is 2.06 to 2.07 µA/rad and Kvco 93.7 to 94.4 MHz/V, and
+   the bandwidth reads 2.305 MHz (``signoff sim`` model at ff, 102 MHz, on main at aa22fee, extraction) and
+   2.278 MHz (the same at 77e89e5's model bench, schematic pair) against at least 2.25. The tree at f261f95 took
+   band 7 there, 20.7 MHz above the target at 0.85 V against band 8's 15.7 MHz below it, locked at 0.643 V with
+   Kpd 2.56 µA/rad and read 3.048 MHz (the same command on that tree, extraction). Kpd·Kvco is 193 to 195
+   µA/rad·MHz/V against the 210 that the trim aims at, because the register block's Kvco table gives 99 MHz/V
+   for that band and vctrl code, and the filter's R is 8.34 kΩ at ff. The trim's Kvco table comes from one tt
+   run (pending trim-constants), so a table per corner band, or a trim that reads Kvco, is the fix to try.
