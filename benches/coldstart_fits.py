@@ -96,18 +96,7 @@ IC_TOLERANCE = 2e-3
 
 def staircase(levels, startup=STARTUP):
     """vctrl levels after the start: (pwl text, windows, steps, stop), with the preset bench's timing."""
-    points, windows, steps = [(0.0, levels[0])], [], []
-    t = startup
-    windows.append((t, t + pr.WINDOW))
-    t += pr.WINDOW
-    for previous, level in zip(levels[:-1], levels[1:]):
-        points += [(t, previous), (t + pr.STEP_RAMP, level)]
-        steps.append((t, t + pr.STEP_RAMP + pr.STEP_SETTLE + pr.WINDOW, level - previous))
-        t += pr.STEP_RAMP + pr.STEP_SETTLE
-        windows.append((t, t + pr.WINDOW))
-        t += pr.WINDOW
-    points.append((t + 0.1e-9, levels[-1]))
-    return " ".join(f"{time:.6g} {value:.6f}" for time, value in points), windows, steps, t + 0.1e-9
+    return pr.staircase(levels, startup)
 
 
 def _replace_line(text, pattern, line):

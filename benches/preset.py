@@ -59,18 +59,16 @@ def log(text):
     sys.stdout.flush()
 
 
-def staircase(levels, startup=STARTUP):
-    """vctrl levels and their measuring windows: (pwl text, windows, steps)."""
-    points, windows, steps = [(0.0, levels[0])], [], []
-    t = startup
-    windows.append((t, t + WINDOW))
-    t += WINDOW
+def staircase(levels, startup=STARTUP, window=WINDOW, settle=STEP_SETTLE):
+    """vctrl levels and their measuring windows after STARTUP: (pwl text, windows, steps, stop)."""
+    points, windows, steps = [(0.0, levels[0])], [(startup, startup + window)], []
+    t = startup + window
     for previous, level in zip(levels[:-1], levels[1:]):
         points += [(t, previous), (t + STEP_RAMP, level)]
-        steps.append((t, t + STEP_RAMP + STEP_SETTLE + WINDOW, level - previous))
-        t += STEP_RAMP + STEP_SETTLE
-        windows.append((t, t + WINDOW))
-        t += WINDOW
+        steps.append((t, t + STEP_RAMP + settle + window, level - previous))
+        t += STEP_RAMP + settle
+        windows.append((t, t + window))
+        t += window
     points.append((t + 0.1e-9, levels[-1]))
     pwl = " ".join(f"{time:.6g} {value:.6f}" for time, value in points)
     return pwl, windows, steps, t + 0.1e-9
@@ -90,14 +88,20 @@ def deck(folder, title, band, levels, fref, start=None):
     Without START the tank starts from a 0.44 pC kick and the first window opens at STARTUP; with a
     kicked start it begins near its swing and the first window opens after the start's own time.
     """
-    vdd = sr.vdd()
     if start is None:
-        kick = "* start-up kick, 2 mA across the tank for 0.2 ns\nIkick vco_n vco_p PULSE(0 2m 0 20p 20p 200p 1)"
+        kick = "* start-up kick, 2 mA across the tank for 0.2 ns\nIkick vco_n vco_p PULSE(0 2m 0 20p 20p 200p 1)\n"
         pwl, windows, steps, stop = staircase(levels)
     else:
         kick = (f"* start-up kick to {start['amplitude']:.3f} V of swing\n"
-                + sr.tank_kick("vco_p", "vco_n", start["charge"]).rstrip("\n"))
+                + sr.tank_kick("vco_p", "vco_n", start["charge"]))
         pwl, windows, steps, stop = staircase(levels, start["startup"])
+    return circuit(folder, title, band, pwl, stop, fref, kick), windows, steps
+
+
+def circuit(folder, title, band, pwl, stop, fref, start, saves=()):
+    """The deck of the oscillator level and its loads in the PLL: vctrl follows PWL, START holds the
+    start-up lines, and SAVES names vectors written beside the tank's."""
+    vdd = sr.vdd()
     tmax = 1.0 / (N * fref) / STEPS_PER_CYCLE
     bits = "".join(f"Vband{k} band{k} 0 {vdd * ((band >> k) & 1)}\n" for k in range(4))
     text = f"""* {title}: oscillator leaves at band {band}, vctrl forced
@@ -146,8 +150,7 @@ Xsspd vdd 0 vco_p vco_n samp sampb hold_p hold_n sspd
 XMHP 0 hold_p 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMHN 0 hold_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-{kick}
-* tail filter bypassed at the start, as for the first microsecond after en rises in the product
+{start}* tail filter bypassed at the start, as for the first microsecond after en rises in the product
 {sr.tail_timer_reset('xvco.xcore.delay', vdd)}
 .control
 set wr_singlescale
@@ -156,11 +159,11 @@ option numdgt=12
 tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}
 {sr.stats_lines()}let vdiff = v(vco_p) - v(vco_n)
 let vcm = 0.5 * (v(vco_p) + v(vco_n))
-wrdata {title}.dat vdiff vcm v(div) i(Vvctrl) v(amp)
+wrdata {title}.dat vdiff vcm v(div) i(Vvctrl) v(amp){"".join(" " + name for name in saves)}
 .endc
 .end
 """
-    return text, windows, steps
+    return text
 
 
 def run_levels(folder, name, band, levels, fref, start=None):

@@ -91,21 +91,6 @@ HELD = {"tail": f"v({TAIL})", "peak": "v(xpeak.peak)", "amp": "v(amp)"}
 START_CYCLES = 10
 
 
-def staircase(levels, startup, window=pr.WINDOW, settle=pr.STEP_SETTLE):
-    """vctrl levels and their measuring windows after STARTUP: (pwl text, windows, steps, stop)."""
-    points, windows, steps = [(0.0, levels[0])], [(startup, startup + window)], []
-    t = startup + window
-    for previous, level in zip(levels[:-1], levels[1:]):
-        points += [(t, previous), (t + pr.STEP_RAMP, level)]
-        steps.append((t, t + pr.STEP_RAMP + settle + window, level - previous))
-        t += pr.STEP_RAMP + settle
-        windows.append((t, t + window))
-        t += window
-    points.append((t + 0.1e-9, levels[-1]))
-    pwl = " ".join(f"{time:.6g} {value:.6f}" for time, value in points)
-    return pwl, windows, steps, t + 0.1e-9
-
-
 def start_lines(start, inductance):
     if start is None:
         return ("* start-up kick, 2 mA across the tank for 0.2 ns\n"
@@ -120,70 +105,10 @@ def start_lines(start, inductance):
 
 def lock_deck(folder, title, band, levels, start, inductance, walk=False):
     """Oscillator level and its loads in the PLL, vctrl forced through a staircase of LEVELS."""
-    vdd = sr.vdd()
     timing = (WALK_WINDOW, WALK_SETTLE) if walk else ()
-    pwl, windows, steps, stop = staircase(levels, STARTUP, *timing)
-    tmax = 1.0 / (N * FREF) / pr.STEPS_PER_CYCLE
-    bits = "".join(f"Vband{k} band{k} 0 {vdd * ((band >> k) & 1)}\n" for k in range(4))
-    text = f"""* {title}: oscillator leaves at band {band}, vctrl forced
-{sr.includes(pr.CELLS, folder, levels=pr.LEVELS)}
-.option method=trap klu
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-{bits}Vvctrl vctrl 0 PWL({pwl})
-
-Xbias vdd 0 en nbias pbias bias
-Xvco vdd 0 vco_p vco_n vctrl band0 band1 band2 band3 nbias en vco
-
-* loads on the tank in the PLL
-Xdiv vdd 0 vco_p vco_n div16 div nbias divider
-Xoutp vdd 0 vco_p vco_n outp nbias cml2cmos
-Xoutn vdd 0 vco_n vco_p outn nbias cml2cmos
-Xpeak vdd 0 vco_p vco_n amp nbias peak_det
-
-* ADC sampler loads: 100 um of wire and 200 fF each
-Coutp_near outp 0 10f
-Routp_wire outp outp_far 25
-Coutp_far outp_far 0 210f
-Coutn_near outn 0 10f
-Routn_wire outn outn_far 25
-Coutn_far outn_far 0 210f
-
-* logic clock inputs and the comparator input, a minimum gate and 100 um of wire each
-XLDP div_b div vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLDN div_b div 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-CLD div 0 15f
-XL16P div16_b div16 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XL16N div16_b div16 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-CL16 div16 0 15f
-XMAMP 0 amp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* The boosted sampler loads the tank differently while it tracks and holds, so it is clocked by the
-* reference through its receiver as in the PLL. Its hold nodes carry the pump and comparator input gates.
-Vref refsrc 0 PULSE(0 {vdd} 1n {pr.REF_EDGE:.4g} {pr.REF_EDGE:.4g} {0.5 / FREF - pr.REF_EDGE:.6g} {1.0 / FREF:.6g})
-Rref refsrc refin 50
-Cpad refin 0 1p
-Xref vdd 0 refin samp sampb ref_clk ref_buffer
-XLRP ref_clk_b ref_clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XLRN ref_clk_b ref_clk 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-CLR ref_clk 0 15f
-Xsspd vdd 0 vco_p vco_n samp sampb hold_p hold_n sspd
-XMHP 0 hold_p 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMHN 0 hold_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-{start_lines(start, inductance)}* tail filter bypassed at the start, as for the first microsecond after en rises in the product
-{sr.tail_timer_reset('xvco.xcore.delay', vdd)}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}
-{sr.stats_lines()}let vdiff = v(vco_p) - v(vco_n)
-let vcm = 0.5 * (v(vco_p) + v(vco_n))
-wrdata {title}.dat vdiff vcm v(div) i(Vvctrl) v(amp) v({TAIL}) v(xpeak.peak)
-.endc
-.end
-"""
+    pwl, windows, steps, stop = pr.staircase(levels, STARTUP, *timing)
+    text = pr.circuit(folder, title, band, pwl, stop, FREF, start_lines(start, inductance),
+                      saves=(f"v({TAIL})", "v(xpeak.peak)"))
     return text, windows, steps
 
 

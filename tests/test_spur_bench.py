@@ -8,7 +8,7 @@ STATE = {"vcm": 0.82, "tail": 0.33, "peak": 0.69, "amp": 0.80, "amplitude": 1.05
 
 
 def test_staircase_opens_each_window_after_the_start_and_the_step():
-    pwl, windows, steps, stop = spur.staircase([0.8, 0.9], 20e-9)
+    pwl, windows, steps, stop = spur.pr.staircase([0.8, 0.9], 20e-9)
     step_end = 40e-9 + spur.pr.STEP_RAMP
     assert windows[0] == pytest.approx((20e-9, 40e-9))
     assert windows[1][0] == pytest.approx(step_end + spur.pr.STEP_SETTLE)
@@ -20,7 +20,7 @@ def test_staircase_opens_each_window_after_the_start_and_the_step():
 
 
 def test_staircase_of_one_level_has_no_step():
-    _, windows, steps, _ = spur.staircase([0.85], 20e-9)
+    _, windows, steps, _ = spur.pr.staircase([0.85], 20e-9)
     assert len(windows) == 1 and steps == []
 
 
