@@ -1283,3 +1283,7 @@ Loop bandwidth at ff and 102 MHz near its lower limit (open)
    µA/rad·MHz/V against the 210 that the trim aims at, because the register block's Kvco table gives 99 MHz/V
    for that band and vctrl code, and the filter's R is 8.34 kΩ at ff. The trim's Kvco table comes from one tt
    run (pending trim-constants), so a table per corner band, or a trim that reads Kvco, is the fix to try.
+
+   In the clean-clone CI at 5d0ef5e (model bench, extraction) ff at 102 MHz reads 2.278 MHz and ss at 102 MHz
+   2.251 MHz, in band 3 at 0.70 V with pw code 4, Kpd 1.17 µA/rad and Kvco 112.6 MHz/V (Kpd·Kvco 132 with R at
+   12.0 kΩ); the CI at e4dbc3f read 2.58 MHz there. Both rows are met with no margin (pending bandwidth-margin).

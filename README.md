@@ -28,88 +28,90 @@ analog block is a hand-written transistor-level SPICE subcircuit on the kit's de
 The sampler pair (sspd and ss_pump) is drawn, and every bench that includes it simulates its extraction
 (Magic, capacitance only); every other block is simulated from its schematic. The model rows come from the
 phase-domain model bench with its blocks fitted on transistors at each corner, and jitter is an estimate from
-simulated sensitivities and device noise. Figures come from the clean-clone CI run at commit e4dbc3f (`.ci/run`,
+simulated sensitivities and device noise. Figures come from the clean-clone CI run at commit 5d0ef5e (`.ci/run`,
 which calls `signoff run -j 8` on signoff/diasp.toml and signoff/sampler.toml): each report.json
 (build/signoff/diasp/report.json, build/signoff/sampler/report.json) gives the verdict and the worst figures, and
-the per-corner figures are read from spec/values.csv and each bench's log of the same run. Its verdicts are SIGNOFF OPEN for diasp, with every failure on
-the pending list, and SIGNOFF PASS for sampler. The run took 3397 s on 8 cores, of which signoff's spec checks
-for diasp took 2250 s and its three planted faults 1012 s.
+the per-corner figures are read from spec/values.csv and each bench's log of the same run. Its verdicts are
+SIGNOFF OPEN for diasp, with every failure on the pending list, and SIGNOFF PASS for sampler. The run took 2436 s
+on 8 cores and 200 CPU minutes (11,868 s user and 141 s system under `/usr/bin/time -v bash .ci/run`), of which
+signoff's spec checks for diasp took 1466 s and its three planted faults 791 s.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| vco_low_end | at most 3.136 GHz | 2.930 (tt), 2.841 (ss), 3.021 (ff) GHz | vco bench, CI | met |
-| vco_high_end | at least 3.264 GHz | 3.537 (tt), 3.467 (ss), 3.610 (ff) GHz | vco bench, CI | met |
-| vco_band_overlap | at least 1/3 step | 1.67 (tt), 1.52 (ss), 1.59 (ff) steps | vco bench, CI | met |
-| static_phase_error_corners | at most 10 ps | 0.30, 0.93, 0.53 (tt), 5.28, 4.76, 4.67 (ss), 5.95, 5.40, 6.82 ps (ff) at vctrl 0.45, 0.85, 1.25 V (magnitudes) | sampler bench, CI, extraction | met |
-| static_phase_error | at most 10 ps, 30 mismatch samples | 4.60 ps worst (tt) | sampler bench, CI, extraction | met |
-| pair_static_error | at most 10 ps | 1.35, 3.80, 3.92 (tt), 1.75, 0.05, 0.68 (ss), 1.84, 2.61, 4.67 ps (ff) at vctrl 0.45, 0.85, 1.25 V | pair bench (signoff/sampler.toml), CI, extraction | met |
-| reference_spur | at most −40 dBc (−45 stretch) | −77.2 (tt), −78.0 (ss), −77.7 dBc (ff), the first harmonic of fref | spur bench, CI, extraction | met, stretch met |
-| bias_startup | at most 1000 ns | 64 to 120 ns at every corner, -40 and 125 C, 1.71 and 1.89 V | bias bench, CI | met |
-| loop_bandwidth | 2.25 to 3.75 MHz | 2.98, 2.87 (tt), 2.81, 2.58 (ss), 2.72, 3.05 MHz (ff) at 98, 102 MHz | model bench, CI, extraction | met |
-| loop_peaking | at most 1.5 dB | 0.89, 0.93 (tt), 0.79, 0.83 (ss), 1.15, 1.11 dB (ff) | model bench, CI, extraction | met |
-| jitter | at most 1.5 ps (1.2 stretch) at ss | 0.28 and 0.29 ps at 98 and 102 MHz (estimate) | model bench, CI, extraction | met |
-| cold_start | at most 30 µs | 23.52, 20.16 (tt), 22.98, 22.14 (ss), 20.46, 19.50 µs (ff) at 98, 102 MHz | model bench, CI, extraction | met |
+| vco_low_end | at most 3.136 GHz | 2.933 (tt), 2.843 (ss), 3.024 (ff) GHz | vco bench, CI | met |
+| vco_high_end | at least 3.264 GHz | 3.544 (tt), 3.472 (ss), 3.616 (ff) GHz | vco bench, CI | met |
+| vco_band_overlap | at least 1/3 step | 1.61 (tt), 1.50 (ss), 1.58 (ff) steps | vco bench, CI | met |
+| static_phase_error_corners | at most 10 ps | 3.37, 2.74, 2.33 (tt), 8.53, 7.82, 7.18 (ss), 1.65, 2.06, 2.86 ps (ff) at vctrl 0.45, 0.85, 1.25 V (magnitudes, pw code 12) | sampler bench, CI, extraction | met |
+| static_phase_error | at most 10 ps, 30 mismatch samples | 4.57 ps worst (tt, 0.85 V, pw code 9) | sampler bench, CI, extraction | met |
+| kpd_spread (project row) | at most 0.06 σ/mean, 30 samples | 0.144 (tt) | sampler bench, CI, extraction | not met (pending) |
+| phase_window (project row) | at most 20 ps | 15.41 (tt), 17.69 (ss), 13.94 ps (ff) | sampler bench, CI, phase_comp schematic | met |
+| pair_static_error | at most 10 ps | 3.85 (tt), 6.78 (ss), 5.04 ps (ff), worst over both tank ends and vctrl 0.45, 0.85, 1.25 V | pair bench (signoff/sampler.toml), CI, extraction | met |
+| reference_spur | at most −40 dBc (−45 stretch) | −81.7 (tt), −81.7 (ss), −82.3 dBc (ff) | spur bench, CI, extraction | met, stretch met |
+| bias_startup | at most 1000 ns | 64 to 120 ns at every corner, −40 and 125 C, 1.71 and 1.89 V | bias bench, CI | met |
+| loop_bandwidth | 2.25 to 3.75 MHz | 3.00, 2.87 (tt), 2.44, 2.251 (ss), 3.02, 2.28 MHz (ff) at 98, 102 MHz | model bench, CI, extraction | met, with no margin at ss and ff, 102 MHz (pending bandwidth-margin) |
+| loop_peaking | at most 1.5 dB | 0.90, 0.93 (tt), 0.82, 0.87 (ss), 1.09, 1.28 dB (ff) | model bench, CI, extraction | met |
+| jitter | at most 1.5 ps (1.2 stretch) at ss | 0.29 and 0.31 ps at 98 and 102 MHz (estimate) | model bench, CI, extraction | met |
+| cold_start | at most 30 µs | 23.76, 21.12 (tt), 23.10, 22.26 (ss), 19.98, 20.46 µs (ff) at 98, 102 MHz | model bench, CI, extraction | met |
 | logic_bench | 0 | 0 failures | logic bench around the model, CI | met |
 | logic_reset | 0 | 0 unknown outputs | logic bench (Icarus), CI | met |
-| power | at most 36 mW | 22.80 mW (tt) | loop bench, CI, extraction | met |
+| power | at most 36 mW | 22.94 mW (tt) | loop bench, CI, extraction | met |
 | lock_count_tt, lock_count, divider_count | 32 | 32 in every window at tt, ss and ff | loop bench, CI, extraction | met |
-| lock_correction_tt, lock_correction | -0.5 to 0.8 | +50 ps start: 0.349 (tt), 0.283 (ss), 0.105 (ff); −50 ps start: 0.381 (tt), 0.533 (ss), 0.464 (ff) | loop bench, CI, extraction | met |
-| lock_settled_tt, lock_settled | at most 10 ps | 0.85 (tt), 3.40 (ss), 2.87 (ff) ps | settle bench, CI, extraction | met |
-| model_agreement | at most 20 % | 16.57 (tt), 12.40 (ss), 2.25 % (ff) | loop bench (model over its ten cycles), CI, extraction | met |
+| lock_correction_tt, lock_correction | −0.5 to 0.8 | +50 ps start: 0.349 (tt), 0.301 (ss), 0.157 (ff); −50 ps start: 0.229 (tt), 0.426 (ss), 0.232 (ff) | loop bench, CI, extraction | met |
+| lock_settled_tt, lock_settled | at most 10 ps | 4.36 (tt), 9.25 (ss), 1.02 (ff) ps | settle bench, CI, extraction | met, 0.75 ps of margin at ss |
+| model_agreement | at most 20 % | 18.01 (tt), 15.68 (ss), 6.54 % (ff) | loop bench (model over its ten cycles), CI, extraction | met |
 | bring-up and flow rows | | | | not built (pending) |
 
-The static error of the drawn pair, beside its schematic's from the clean-clone CI at fc852bc (sampler bench at
-pw code 12; signed values in the bench logs, magnitudes here):
+The static error grew at tt and ss and fell at ff when the pair's differential nets and the pump's output were
+routed between ground shields. The drawing had coupled the pump output 3.60 fF to one steering line and 1.84 fF to
+the other, which swing in opposite directions at every steering edge, and that charge had offset part of the
+tracking lag. On the extraction the sampler bench at ff read 6.82 ps worst in the CI at e4dbc3f and 2.86 ps now,
+while ss went from 5.28 to 8.53 ps, so the settled error at ss (9.25 ps) and the mismatch samples at ss
+(doc/mismatch_ss.txt: 7.02 ps mean, σ 1.49 ps, 10.16 ps worst of 30) now rest on the sampler's tracking lag, 3.4 to
+3.6 ps at tt, 4.6 to 4.7 ps at ss and 2.8 ps at ff (sampler bench, same CI; pending sampler-lag, mismatch-ff).
 
-| vctrl | tt schematic | tt extraction | ss schematic | ss extraction | ff schematic | ff extraction |
-|---|---|---|---|---|---|---|
-| 0.45 V | 1.89 | 0.30 | 3.96 | 5.28 | 0.81 | 5.95 |
-| 0.85 V | 2.11 | 0.93 | 4.61 | 4.76 | 0.06 | 5.40 |
-| 1.25 V | 2.84 | 0.53 | 3.94 | 4.67 | 2.36 | 6.82 |
+At 102 MHz the trim leaves the bandwidth just over its 2.25 MHz limit at ss and ff. At ss the model bench locks
+in band 3 at 0.70 V with pw code 4, and Kpd·Kvco is 132 µA/rad·MHz/V with
+R at 12.0 kΩ; at ff it locks in band 8 at 1.017 V, where Kpd·Kvco is 193 against the 210 that the trim aims at,
+because the register block's Kvco table, from one tt run, gives 99 MHz/V where the band has 94 (doc/failures.rst,
+Loop bandwidth at ff and 102 MHz near its lower limit; pending bandwidth-margin). In the CI at e4dbc3f the same
+points read 2.58 and 3.05 MHz, with the model then reading the far band before it had settled and, at ff, taking
+band 7.
 
-With the extraction the tracking lag is 3.2 to 3.4 ps at tt, 4.3 to 4.4 ps at ss and 2.7 ps at ff (sampler bench,
-same CI), against 2.2, 2.9 and 1.9 ps on the schematic and the 3 ps aimed at ss (pending sampler-lag). The spur
-is the sampler's kickback: with the pump held off (ss_en low) the ripple alone gives −78.6 (tt), −78.3 (ss) and
-−80.4 dBc (ff), and the pump's own charge −92.2, −105.6 and −89.0 dBc (spur bench, same CI).
-
-Drawing the pair moved three things that had to be repaired (doc/failures.rst, section Layout, and
-doc/design_review.rst, L1 to L8). The drawn wiring on the boosted gate lowered the boost, so the booster
-capacitors grew from 90 to 110 fF. The pump's steering lines carried about 50 fF behind a minimum NOR and NAND,
-so Kpd at the short pw codes collapsed (0.38 against 1.32 µA/rad at code 4, ss, 102 MHz) until the steering
-gates moved next to the transmission gates and doubled in width. And the loop bench's step model, a sine fitted
-within ±30 ps, fell 23.3 % off the transistors at ff from the −50 ps start, where the drawn pump's input pair runs
-short of headroom; it now uses the detector's measured charge over about ±60 ps.
-
-In the CI at e4dbc3f the inverted band-search comparison fails logic_bench (8 failures), the dead sampling pump
-(ss_en_low) fails lock_correction_tt (0.936 and 1.088), and the missing via in the sampler layout fails lvs. The
-transconductor at half width was caught in only 1 of 6 runs (pending pump-degeneration), so that fault is now the
-loop filter's C1 drawn with 10 of its 39 tiles. On the patched copy the model bench reads 3.448 dB of peaking
-against at most 1.5 (0.921 dB without the fault) at tt and 98 MHz (`signoff sim` at ccbbbcc, drawn pair
-extracted), and the closed form puts it at 2.9 to 4.3 dB at every corner and fref. The other five runs are not
-made yet.
+All four planted faults are caught in the same CI: the inverted band-search comparison fails logic_bench (9
+failures), the dead sampling pump (ss_en_low) fails lock_correction_tt (0.933 and 1.047), the loop filter's C1 at
+10 of its 39 tiles fails loop_peaking in all six model runs (3.09 to 4.43 dB against at most 1.5), and the missing
+via in the sampler layout fails lvs. The C1 fault replaces the pump's half-width transconductor, which moved Kpd
+only 13 to 18 % and was caught in 1 of 6 runs.
 
 `make loop-case CORNER=tt` (by hand, not in CI) starts the transistor runs 5 mV above the refined preset; its
 step_error_pct read 26.93 %, above 20 % as it must, with the earlier sine detector and the schematic, and it has
 not been rerun with the measured detector or the extraction.
 
-Other figures of the CI at e4dbc3f (extraction where the pair is included):
+CPU minutes of each bench in the same CI, from the CPU seconds each bench logs (eight jobs on eight cores, so each
+ngspice run shares the machine), against the budgets of the architecture's CPU table:
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| pw code the trim picks (loop bench) | 9 | 5 | 13 |
-| pw code the trim picks (model bench, 98 and 102 MHz) | 10, 8 | 7, 4 | 14, 12 |
-| loop bench CPU seconds | 1052 | 1076 | 1195 |
-| settle bench CPU seconds | 678 | 842 | 866 |
-| model bench CPU seconds a run (98, 102 MHz) | 586, 664 | 557, 788 | 714, 459 |
-| vco bench CPU seconds | 409 | 392 | 457 |
-| sampler bench CPU seconds (corner run) | 203 | 196 | 229 |
-| spur bench CPU seconds | 282 | 298 | 318 |
-| pair bench CPU seconds | 92 | 86 | 94 |
+| Bench | Runs | CPU minutes | Budget | A run |
+|---|---|---|---|---|
+| loop | 3 corners | 43.1 | 36 | 797 (tt), 832 (ss), 956 s (ff) |
+| loop under ss_en_low | tt | 12.9 | 12 | 772 s |
+| settle | 3 corners | 37.9 | 15 | 632 (tt), 816 (ss), 826 s (ff) |
+| model | 3 corners × 2 fref | 24.0 | 18 | 204 to 307 s |
+| model under loop_filter_c1_quarter | 3 corners × 2 fref | 21.7 | 18 | |
+| sampler | 3 corners, 30 samples | 27.4 | 24 | 147 to 180 s a corner, 31 to 49 s a sample |
+| spur | 3 corners | 11.0 | 9 | 205 (tt), 217 (ss), 236 s (ff) |
+| vco | 3 corners | 8.4 | 12 | 155 (tt), 154 (ss), 192 s (ff) |
+| pair | 3 corners | 6.9 | 4.5 | 127 to 145 s |
+| logic, and under band_search_inverted | 2 | 3.0 | 4 | 71 and 108 s |
+| bias | 12 | 0.2 | 1 | about 1 s |
 
-These CPU figures are from a run of eight jobs on eight cores, where each ngspice run shares the machine;
-against the budgets (vco 4, sampler 2, loop 7.5, settle 8, model 2, spur 3, pair 2 CPU minutes) the loop,
-settle, model, spur, vco and sampler benches are over and pending (loop-budget, sampler-codes). The whole CI
-took 3397 s (57 minutes) on 8 cores against the 30 minutes aimed at.
+The benches sum to 196 CPU minutes, and the whole run to 200 (308 in the CI at d27e47d), against the 160 that
+everything existing may cost. A 2-core machine would take about 100 minutes, inside CI's 120 but with no room for
+the flow and bring-up. The vco bench and the logic and bias benches are within budget; the others are pending
+(loop-cpu, settle-budget, model, sampler-codes, pair-budget, loop-budget), each with its recorded attempts in
+doc/failures.rst. Starting the tank from a kick near its amplitude did not shorten the start as hoped: the swing
+settles in a few ns, but the tail, the tank's common mode, the peak detector and the bank's and varactors' bias
+nodes take 20 to 30 ns, so the gains came from reading the vco bench's runs from a neighbour's settled state and
+in one ngspice process, from a shorter start and end in the loop bench, and from fits cut to what the model reads.
 
 Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
 
@@ -126,6 +128,8 @@ do all the set-up and checking:
 
 `make layout` draws the sampler pair's GDS into build/gds, which `make check` and CI do before signoff. `make
 lock` runs the loop bench at tt through `signoff sim`, and `make sim BENCH=vco CORNER=ss` any bench at one corner.
+`make mismatch CORNER=ss VCTRL=0.45` runs the sampler bench's 30 mismatch samples at a named corner and vctrl
+outside CI and writes doc/mismatch_<corner>.txt with its command, commit and each sample's static error and Kpd.
 `.ci/run` also installs make, patch, Icarus and python3-venv where they are missing. Block benches outside signoff
 run by hand at a named corner, for example `SIGNOFF_CORNER=ss .venv/bin/python3 benches/outbuf.py`; a bench fails
 without SIGNOFF_CORNER or PDK_ROOT. `make corners` runs them all at every corner and writes the record
