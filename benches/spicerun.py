@@ -128,15 +128,21 @@ class SpiceError(RuntimeError):
     pass
 
 
+def run_environment(folder):
+    """The environment of an ngspice run in FOLDER, with one thread a run where signoff has set none."""
+    env = dict(os.environ)
+    if not env.get("SPICE_USERINIT_DIR"):
+        (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    return env
+
+
 def run(deck, name, folder):
     """Run DECK (text) in batch mode; return the log text. Fails on any ngspice error."""
     folder = Path(folder)
     path = folder / f"{name}.spice"
     log = folder / f"{name}.log"
     path.write_text(deck)
-    env = dict(os.environ)
-    if not env.get("SPICE_USERINIT_DIR"):
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    env = run_environment(folder)
     started = time.time()
     proc = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder, env=env,
                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -179,10 +185,7 @@ def tank_kick(node_p, node_n, charge):
     The pulse is short against a quarter of the oscillator period, so the tank swings at about
     CHARGE over its capacitance at once instead of growing from noise.
     """
-    if not (np.isfinite(charge) and charge > 0):
-        raise SpiceError(f"kick charge {charge!r} must be positive")
-    current = charge / (KICK_WIDTH + KICK_EDGE)
-    return (f"Ikick {node_n} {node_p} PULSE(0 {current:.6g} 0 {KICK_EDGE:.3g} {KICK_EDGE:.3g} "
+    return (f"Ikick {node_n} {node_p} PULSE(0 {kick_current(charge):.6g} 0 {KICK_EDGE:.3g} {KICK_EDGE:.3g} "
             f"{KICK_WIDTH:.3g} 1)\n")
 
 
@@ -260,9 +263,7 @@ class Session:
         self.log = folder / f"{name}.log"
         self.log.write_text("")
         self.count = 0
-        env = dict(os.environ)
-        if not env.get("SPICE_USERINIT_DIR"):
-            (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+        env = run_environment(folder)
         self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=folder, env=env, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.command("")
