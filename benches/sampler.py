@@ -252,9 +252,8 @@ wrdata threshold.txt i(vd)
     return float(gate[0]) - common
 
 
-def run_vctrl(folder, vctrl, offset, targets, code=None):
+def run_vctrl(folder, vctrl, offset, targets, code=PW_CODE):
     """One stepped run: per-cycle phase error, charge, lowest held side and lag; static error and Kpd."""
-    code = PW_CODE if code is None else code
     tag = f"v{vctrl:.2f}"
     log = spicerun.run(main_deck(folder, vctrl, offset, targets, code), f"main_{tag}", folder)
     (folder / "main.txt").rename(folder / f"main_{tag}.txt")
