@@ -285,11 +285,12 @@ tran {RING_STEP:.3g} {stop:.6g} 0 {RING_STEP:.3g}
 
 def detector_gain(folder, fit, code, fref, targets=None):
     """One sampler run at the band, lock vctrl, trimmed code and reference period, phase stepped each cycle."""
-    # The sampler bench's deck reads its band, code and reference period from these module settings.
-    sb.BAND, sb.PW_CODE, sb.TREF = fit["band"], code, 1 / fref
+    # The sampler bench's deck reads its band and reference period from these module settings; the
+    # pw code goes to the run itself.
+    sb.BAND, sb.TREF = fit["band"], 1 / fref
     offset = sb.switch_threshold(folder, fit["vcm"])
     vctrl = round(fit["vctrl"], 4)
-    result = sb.run_vctrl(folder, vctrl, offset, sb.NEAR_TARGETS if targets is None else targets)
+    result = sb.run_vctrl(folder, vctrl, offset, sb.NEAR_TARGETS if targets is None else targets, code)
 
     # The run places each edge on a phase target, so its reference periods are not 1/fref. The
     # charge a cycle is what holds, and the loop sees it fref times a second.

@@ -1287,3 +1287,12 @@ Loop bandwidth at ff and 102 MHz near its lower limit (open)
    In the clean-clone CI at 5d0ef5e (model bench, extraction) ff at 102 MHz reads 2.278 MHz and ss at 102 MHz
    2.251 MHz, in band 3 at 0.70 V with pw code 4, Kpd 1.17 µA/rad and Kvco 112.6 MHz/V (Kpd·Kvco 132 with R at
    12.0 kΩ); the CI at e4dbc3f read 2.58 MHz there. Both rows are met with no margin (pending bandwidth-margin).
+
+Model bench's detector run at the sampler bench's own pw code
+   The clean-clone CI of 7e0553f failed loop_bandwidth (6.61 MHz at ss and 102 MHz), loop_peaking (3.72 dB) and
+   model_agreement (62.1 % at ss). The model bench's detector run read Kpd 4.79 µA/rad at pw code 12 where the
+   trim had picked code 4 (``signoff sim`` model at ss on 7e0553f, schematic pair): 7e0553f made the sampler
+   bench's ``run_vctrl`` take its code as a default bound when the module loads, while the model bench set the
+   code by rewriting the sampler module's PW_CODE before the call, which the default no longer saw. Fix: the
+   model bench passes the trimmed code to the run itself, and tests/test_model_detector.py checks the code that
+   reaches the run at two codes other than the sampler's own.
