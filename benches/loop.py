@@ -213,27 +213,18 @@ def start_delay(first, measured, start=START_ERROR):
 
 
 def frequency_run(folder, band, v0, kick, threshold, gate):
-    """The whole PLL with the sampling pump off: the oscillator's offset from N*fref with the sampler's load."""
+    """The whole PLL with the sampling pump off: the oscillator's offset from N*fref with the sampler's load,
+    and the first timed sampling instant with its phase error."""
     data = simulate(folder, "frequency", band=band, pw_code=PRESET_CODE, vctrl_ic=v0, kick=kick,
                     t_stop=STARTUP + (PRECHARGE + DRIFT_CYCLES + OVERRUN) * TREF, ref_delay=STARTUP, gate=gate,
                     ss_en=0, save="tank", write_seed=folder / SEED)
-    _, errors = errors_at(data, threshold, gate, after=STARTUP + (PRECHARGE - 0.5) * TREF)
-    return wf.frequency_offset(errors, TREF, N * FREF), data["cpu_s"]
-
-
-def probe_run(folder, band, pw_code, v0, kick, threshold, gate):
-    """Up to the first timed sampling instant, exactly as the real run: that instant's phase error."""
-    first = STARTUP
-    data = simulate(folder, "probe", band=band, pw_code=pw_code, vctrl_ic=v0, kick=kick,
-                    t_stop=first + (PRECHARGE + OVERRUN) * TREF,
-                    ref_delay=first, gate=gate, save="tank", seed=folder / SEED)
-    _, errors = errors_at(data, threshold, gate, after=first + (PRECHARGE - 0.5) * TREF)
-    return first, errors[0], data["cpu_s"]
+    instants, errors = errors_at(data, threshold, gate, after=STARTUP + (PRECHARGE - 0.5) * TREF)
+    return wf.frequency_offset(errors, TREF, N * FREF), instants[0], errors[0], data["cpu_s"]
 
 
 def locked_run(folder, name, band, pw_code, v0, kick, threshold, gate, cycles, probe, start):
     """From the preset with START of phase, CYCLES reference cycles."""
-    first, measured, _ = probe
+    first, measured = probe
     delay = start_delay(first, measured, start)
     data = simulate(folder, name, band=band, pw_code=pw_code, vctrl_ic=v0, kick=kick,
                     t_stop=delay + (PRECHARGE + cycles + OVERRUN) * TREF, ref_delay=delay, gate=gate, seed=folder / SEED)
@@ -319,7 +310,8 @@ def main():
 
     # The sampler's load moves the tank with the reference's phase, which the leaves alone cannot show,
     # so the oscillator's offset in the PLL is read with the pump off and vctrl moved by Kvco.
-    offset, cost["frequency"] = frequency_run(folder, band, v0, kick, threshold, gate)
+    offset, instant, error, cost["frequency"] = frequency_run(folder, band, v0, kick, threshold, gate)
+    v_frequency = v0
     v0 -= offset / result["kvco"]
     log(f"with the sampler clocked in lock the oscillator sits {offset / 1e3:+.0f} kHz off, so vctrl moves to "
         f"{v0:.5f} V")
@@ -336,9 +328,12 @@ def main():
         log(f"case preset_code: the loop runs at code {pw_code}")
     cost["ring"] = trim["cpu_s"]
 
-    # one probe serves both starts: it fixes the error at the first sampling instant
-    probe = probe_run(folder, band, pw_code, v_start, kick, threshold, gate)
-    cost["probe"] = probe[2]
+    # The runs start like the pump-off run, which sets each run's reference delay: its first timed
+    # error is moved by the frequency that the retuned vctrl takes out from t = 0.
+    retuned = result["kvco"] * (v_frequency - v_start)
+    probe = (STARTUP, wf.error_after_retune(error, instant, retuned, N * FREF))
+    log(f"first timed instant at {instant * 1e9:.3f} ns: {error * 1e12:+.2f} ps with the pump off, "
+        f"{probe[1] * 1e12:+.2f} ps once {retuned / 1e3:+.0f} kHz is retuned")
 
     per_cycle = []
     transistor = {}

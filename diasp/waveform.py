@@ -261,3 +261,22 @@ def frequency_offset(errors, tref, f_target):
     unwrapped = np.unwrap(errors * 2 * np.pi / period) * period / (2 * np.pi)
     slope = np.polyfit(np.arange(errors.size), unwrapped, 1)[0]
     return float(f_target * slope / (tref - slope))
+
+
+def error_after_retune(error, instant, offset, f_target):
+    """Phase error at INSTANT once an oscillator OFFSET fast from the start (t = 0) is retuned to f_target.
+
+    The retuned oscillator gains offset*t fewer cycles by time t, so the crossing at t_c comes
+    offset*t_c/f_target later, and the error (instant minus crossing) falls by that much, wrapped into
+    one oscillator period.
+    """
+    values = (error, instant, offset, f_target)
+    if not all(np.isfinite(value) for value in values):
+        raise ValueError("error, instant, offset and target must be finite")
+    if not (instant > 0 and f_target > 0):
+        raise ValueError("the instant and the target frequency must be positive")
+    period = 1.0 / f_target
+    if abs(error) > period / 2:
+        raise ValueError(f"error {error:.4g} s lies beyond half an oscillator period")
+    moved = error - offset * (instant - error) / f_target
+    return float((moved + period / 2) % period - period / 2)

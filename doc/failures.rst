@@ -319,6 +319,16 @@ Loop bench over its CPU budget (open)
    The two ten-cycle runs alone take about 520 CPU s of whole-PLL transient, so 600 s at tt cannot be reached by
    the start alone. The preset's CPU also depends on how many Newton steps it takes (three to five runs here).
 
+   4. The probe run (the whole PLL up to its first timed sampling instant, 6,849 steps, 59 to 96 CPU s a corner in
+      the clean-clone CI at 5d0ef5e) is gone. The pump-off frequency run starts the same way and times the same
+      first instant, so its error there, moved by the frequency that the retuned vctrl takes out from t = 0
+      (diasp/waveform.py ``error_after_retune``), places each run's reference. ``signoff sim`` loop at tt on the
+      schematic (build/loop_noprobe, with four other benches sharing the machine): the starts read +49.71 and
+      −48.72 ps (+49.91 and −48.52 with the probe), the error ratios 0.349 and 0.231 (0.349 and 0.229),
+      model_agreement 17.95 % (18.01 %), power 22.94 mW, 32 in every count, and each ten-cycle run the same
+      22,971 and 22,955 steps. The bench took 814 CPU s against 797 in the CI, since its ten-cycle runs took 265
+      and 227 CPU s for those same steps on the shared machine (205 and 210 in the CI). Kept.
+
 Bias and helper loop
 --------------------
 

@@ -363,6 +363,28 @@ def test_frequency_offset_unwraps_a_period():
     assert waveform.frequency_offset(errors, 10e-9, 3.2e9) == pytest.approx(6e6, rel=0.01)
 
 
+def tank_error(f, instant, phase=0.0):
+    """Sampling instant minus the nearest rising crossing of a tank at F started with PHASE cycles."""
+    crossings = (np.arange(-2, f * instant + 3) - phase) / f
+    return waveform.phase_errors(np.array([instant]), crossings)[0]
+
+
+@pytest.mark.parametrize("offset", [1.5e6, -1.5e6, 0.4e6, -6e6])
+def test_error_after_retune_matches_the_retuned_tank(offset):
+    target, instant = 3.2e9, 40.3e-9
+    measured = tank_error(target + offset, instant, phase=0.13)
+    expected = tank_error(target, instant, phase=0.13)
+    assert abs(measured - expected) > 2e-12
+    assert waveform.error_after_retune(measured, instant, offset, target) == pytest.approx(expected, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("args", [(1e-12, 0.0, 1e6, 3.2e9), (np.nan, 4e-8, 1e6, 3.2e9), (200e-12, 4e-8, 1e6, 3.2e9),
+                                  (1e-12, 4e-8, 1e6, -3.2e9)])
+def test_error_after_retune_rejects_bad_inputs(args):
+    with pytest.raises(ValueError):
+        waveform.error_after_retune(*args)
+
+
 @pytest.mark.parametrize("errors", [[1e-12, 2e-12], [1e-12, np.nan, 3e-12], [[1e-12, 2e-12, 3e-12]]])
 def test_frequency_offset_rejects_bad_records(errors):
     with pytest.raises(ValueError):
