@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Logic bench: pll_ctrl around the phase-domain model, and its Icarus reset test."""
+import math
 import re
 import resource
 import subprocess
@@ -65,9 +66,18 @@ def unknown_outputs(text):
     return int(found[0])
 
 
+def sine_detector(codes, gains, fref, count):
+    """Detector tables of -Kpd Tref sin(2 pi phase) at COUNT phases, one gain (A/rad) a code."""
+    phases = [index / count - 0.5 for index in range(count)]
+    return {"codes": list(codes), "phase": phases,
+            "charge": [[-gain / fref * math.sin(2 * math.pi * phase) for phase in phases] for gain in gains]}
+
+
 # Stimulus: the architecture's design values, not a measurement. The bank steps 40 MHz a code
 # (a higher code is lower) around 3.2 GHz at 0.85 V, Kvco is 100 MHz/V, the pump gives
 # 2.1 uA/rad at code 8 and 12% more a code, and ring_div runs 32 pulse widths of 0.25 to 1.5 ns.
+# The detector is that gain's sine, tabulated at 32 phases at codes 4, 8 and 12 as charge a
+# cycle at 100 MHz, which the model interpolates to the other codes by ring width.
 # The filter is 10 kohm, 60 pF and 2.2 pF plus 1.06 pF of varactor. The helper's dead zone is
 # 100 ps either side of a 0.5 ns divider latency, and its charge rises from zero at the zone's
 # edges at 200 uA, with no minimum pulse, as the fll bench shows at tt. The retry case is
@@ -82,7 +92,7 @@ DESIGN = {
     "vctrl_range": (0.35, 1.35),
     "filter": {"r": 10e3, "c1": 60e-12, "c2": 2.2e-12, "varactor": 1.06e-12},
     "preset": {"r": 4.9e3, "v": 0.85},
-    "kpd": [2.1e-6 * 1.124 ** (code - 8) for code in range(16)],
+    "detector": sine_detector([4, 8, 12], [2.1e-6 * 1.124 ** (code - 8) for code in (4, 8, 12)], 100e6, 32),
     "ring_period": [32 * 0.25e-9 * 6.0 ** (code / 15) for code in range(16)],
     "fll": {"zone": (0.4e-9, 0.6e-9), "charge_min": (0.0, 0.0), "current": (200e-6, 200e-6)},
     "divider_latency": 0.5e-9,
@@ -142,7 +152,7 @@ CASES = {
 
     # with a dead sampling pump the helper alone must never qualify lock
     "dead sampling pump never locks": (
-        {"fref": 100e6, "stop": 30e-6, "stop_on": ("lock",), "kpd": [0.0] * 16},
+        {"fref": 100e6, "stop": 30e-6, "stop_on": ("lock",), "detector": sine_detector([4, 8, 12], [0.0] * 3, 100e6, 32)},
         coldstart.judge_no_lock),
 
     "reference stopped in lock": (

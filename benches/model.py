@@ -445,7 +445,10 @@ def filter_points(text):
 
 def cold_start_params(fits):
     """The cold-start model's parameters that this bench fits; the others are left out."""
-    return {"fref": fits["fref"], "kpd": list(fits["kpd_codes"]),
+    if "detector" not in fits:
+        raise sr.SpiceError("the fits hold no detector tables (the sampler's charge against phase at two or three "
+                            "pw codes), which the cold start needs")
+    return {"fref": fits["fref"], "detector": fits["detector"],
             "ring_period": list(md.RING_DIVIDE * fits["ring_periods"]),
             "filter": {"r": fits["r"], "c1": fits["c1"], "c2": fits["c2"], "varactor": fits["c_vctrl"]},
             "divider_latency": fits["div_latency"], "amplitude": fits["v_amp"], "vdd": sr.vdd()}

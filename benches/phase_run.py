@@ -7,6 +7,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spicerun  # noqa: E402
 from diasp import coldstart  # noqa: E402
@@ -38,9 +40,10 @@ STATUS_PINS = ["state3", "state2", "state1", "state0", "lock", "lol", "irq", "ru
                "read_state0", "read_range", "read_fail", "read_lol", "read_lock"]
 OUTPUT_HEADER = ["VL_DATA(,controls,17,0)", "VL_DATA(,status,17,0)"]
 
-REQUIRED = ["fref", "band_f0", "band_kvco", "vctrl_range", "filter", "preset", "kpd", "ring_period",
+REQUIRED = ["fref", "band_f0", "band_kvco", "vctrl_range", "filter", "preset", "detector", "ring_period",
             "fll", "divider_latency", "amplitude", "phase_window", "vdd", "pump_headroom"]
 COLD_START_STOP = 40e-6
+DETECTOR_PHASES = 6
 
 
 class PhaseRunError(RuntimeError):
@@ -109,14 +112,13 @@ def _check(params):
     missing = [key for key in REQUIRED if key not in params]
     if missing:
         raise PhaseRunError(f"parameters missing: {', '.join(missing)}")
-    for key in ("band_f0", "band_kvco", "kpd", "ring_period"):
+    for key in ("band_f0", "band_kvco", "ring_period"):
         values = params[key]
         if len(values) != BAND_CODES or not all(math.isfinite(value) for value in values):
             raise PhaseRunError(f"{key} needs {BAND_CODES} finite values")
     if not all(value > 0 for value in params["ring_period"]):
         raise PhaseRunError("ring periods must be positive")
-    if not all(value >= 0 for value in params["kpd"]):
-        raise PhaseRunError("Kpd must not be negative")
+    detector_weights(params["detector"], params["ring_period"])
     low, high = params["vctrl_range"]
     if not 0 < low < PRESET_V < high:
         raise PhaseRunError(f"vctrl range {low} to {high} V must hold the preset point")
@@ -130,6 +132,69 @@ def _check(params):
     for key in ("r", "c1", "c2", "varactor"):
         if not params["filter"][key] > 0:
             raise PhaseRunError(f"filter {key} must be positive")
+
+
+def check_detector(detector):
+    """The detector tables as arrays: codes, phases (cycles) and charges (C), one row a code."""
+    try:
+        codes = [int(code) for code in detector["codes"]]
+        phases = np.asarray(detector["phase"], dtype=float)
+        charges = np.asarray(detector["charge"], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise PhaseRunError(f"detector tables need codes, phase and charge: {error}") from None
+    if codes != list(detector["codes"]) or not 2 <= len(codes) <= 3:
+        raise PhaseRunError(f"detector tables need two or three integer pw codes, got {detector['codes']}")
+    if codes != sorted(set(codes)) or not 0 <= codes[0] <= codes[-1] < BAND_CODES:
+        raise PhaseRunError(f"detector codes {codes} are not ascending pw codes")
+    if phases.ndim != 1 or phases.size < DETECTOR_PHASES or not np.all(np.isfinite(phases)):
+        raise PhaseRunError(f"detector tables need at least {DETECTOR_PHASES} finite phases")
+    if np.any(np.diff(phases) <= 0) or phases[0] < -0.5 or phases[-1] >= 0.5:
+        raise PhaseRunError("detector phases must ascend within one oscillator cycle, -0.5 to 0.5")
+    if charges.shape != (len(codes), phases.size) or not np.all(np.isfinite(charges)):
+        raise PhaseRunError(f"detector charges need {len(codes)} rows of {phases.size} finite values")
+    return codes, phases, charges
+
+
+def detector_weights(detector, ring_period):
+    """Weight of each measured code's table at every pw code, linear in the code's ring width.
+
+    Codes beyond the measured ones follow the end segment."""
+    codes, _, _ = check_detector(detector)
+    widths = np.asarray(ring_period, dtype=float)
+    measured = widths[codes]
+    if np.any(np.diff(measured) <= 0):
+        raise PhaseRunError(f"ring widths {measured} of the detector codes {codes} do not ascend")
+    weights = np.zeros((BAND_CODES, len(codes)))
+    for code, width in enumerate(widths):
+        segment = 0 if len(codes) == 2 or width <= measured[1] else 1
+        fraction = (width - measured[segment]) / (measured[segment + 1] - measured[segment])
+        weights[code, segment] = 1 - fraction
+        weights[code, segment + 1] = fraction
+    return weights
+
+
+def detector_lines(params):
+    """B-sources giving v(sample), the sampling pump's charge a reference cycle in fC, from v(sampled)
+    and v(pw), gated by v(on)."""
+    codes, phases, charges = check_detector(params["detector"])
+    weights = detector_weights(params["detector"], params["ring_period"])
+    lines = [
+        "* sampling detector: the measured charge a reference cycle against phase, in fC, at each",
+        "* measured code, weighted by ring width for the logic's code",
+        "bwrapped wrapped 0 v = v(sampled) - floor(v(sampled) + 0.5)",
+    ]
+
+    # ngspice's pwl() runs on along its end slopes, so each table carries its wrapped neighbours
+    terms = []
+    for index, code in enumerate(codes):
+        row = charges[index] * 1e15
+        points = [(phases[-1] - 1, row[-1]), *zip(phases, row), (phases[0] + 1, row[0])]
+        table = ", ".join(f"{phase:.9g}, {charge:.9g}" for phase, charge in points)
+        lines.append(f"bq{code} q{code} 0 v = pwl(v(wrapped), {table})")
+        lines.append(f"bweight{code} weight{code} 0 v = {_select('v(pw)', weights[:, index])}")
+        terms.append(f"v(weight{code}) * v(q{code})")
+    lines.append(f"bsample sample 0 v = v(on) * ({' + '.join(terms)})")
+    return lines
 
 
 def _select(code, values):
@@ -230,14 +295,14 @@ def deck(params, library, events, filter_library=FILTER_LIBRARY, oscillator_libr
         "nfilter vctrl loop_filter",
         f"bpreset 0 vctrl i = v(preset) * ({params['preset']['v']:.6g} - v(vctrl)) / {params['preset']['r']:.6g}",
         "",
+        *detector_lines(params),
+        "",
         "* sampling pump and helper pump, charge per reference cycle over the half period after the edge",
         "* Either pump's current falls to zero over its headroom at the supply or at ground.",
         f"bup up 0 v = min(max(({vdd:.6g} - v(vctrl)) / {headroom:.6g}, 0), 1)",
         f"bdown down 0 v = min(max(v(vctrl) / {headroom:.6g}, 0), 1)",
-        f"bkpd kpd 0 v = {_select('v(pw)', [value * 1e6 for value in params['kpd']])}",
-        f"bsample sample 0 v = -v(on) * v(kpd) * sin(2 * pi * v(sampled))",
         f"bsampling 0 vctrl i = v(ss_en) * (max(v(sample), 0) * v(up) + min(v(sample), 0) * v(down))"
-        f" * {1e-6 * tref / area:.9g} * v(ref)",
+        f" * {1e-15 / area:.9g} * v(ref)",
         f"bcharge charge 0 v = {charge}",
         f"bhelper 0 vctrl i = v(fll_en) * (max(v(charge), 0) * v(up) + min(v(charge), 0) * v(down))"
         f" / {area * 1e15:.9g} * v(ref)",
@@ -292,7 +357,10 @@ def run(params, folder, name="phase_run"):
       filter                     r, c1, c2 and varactor, the capacitance measured on vctrl beside
                                  the filter, for the Verilog-A filter of model/loop_filter.va
       preset                     r and v, the Thevenin resistance and voltage of vctrl_preset
-      kpd                        16 sampling gains in A/rad, by pulse code
+      detector                   codes (two or three ascending pw codes), phase (ascending, in
+                                 oscillator cycles within -0.5 to 0.5, at least six) and charge
+                                 (one row a code), the sampling pump's charge a reference cycle
+                                 into vctrl against v(sampled), positive when it raises vctrl
       ring_period                16 ring_div periods, by pulse code
       fll                        zone (low, high) of the skew (div edge after ref edge at the
                                  fll_pfd inputs) with no charge, charge_min (up, down) at its

@@ -14,8 +14,10 @@ DESIGN = {
     "vctrl_range": (0.35, 1.35),
     "filter": {"r": 10e3, "c1": 60e-12, "c2": 2.2e-12, "varactor": 1.06e-12},
     "preset": {"r": 4.9e3, "v": 0.85},
-    "kpd": [2.1e-6] * 16,
-    "ring_period": [8e-9] * 16,
+    "detector": {"codes": [4, 12], "phase": [index / 8 - 0.5 for index in range(8)],
+                 "charge": [[0.0, 20e-15, 30e-15, 20e-15, 0.0, -20e-15, -30e-15, -20e-15],
+                            [0.0, 50e-15, 60e-15, 40e-15, 0.0, -40e-15, -60e-15, -50e-15]]},
+    "ring_period": [(code ** 2 + 10) * 1e-9 for code in range(16)],
     "fll": {"zone": (0.4e-9, 0.6e-9), "charge_min": (4e-15, 4e-15), "current": (200e-6, 200e-6)},
     "divider_latency": 0.5e-9,
     "amplitude": 0.95,
@@ -65,9 +67,15 @@ def test_deck_carries_the_parameters():
     assert "noscillator vctrl error kvco on preset phase rate oscillator" in text and "eprvcd" in text
     assert f"pre_osdi {phase_run.OSCILLATOR_LIBRARY}" in text
 
-    # band 9 sits 40 MHz below the target, pulse code 8 gives 2.1 uA/rad
+    # band 9 sits 40 MHz below the target
     assert "(v(band) < 9.5) ? -40000000 :" in text
-    assert "(v(pw) < 8.5) ? 2.1 :" in text
+
+    # code 4's table in fC, with its wrapped neighbours a cycle out at either end
+    assert ("bq4 q4 0 v = pwl(v(wrapped), -0.625, -20, -0.5, 0, -0.375, 20, -0.25, 30, -0.125, 20, 0, 0, "
+            "0.125, -20, 0.25, -30, 0.375, -20, 0.5, 0)") in text
+    assert "bsample sample 0 v = v(on) * (v(weight4) * v(q4) + v(weight12) * v(q12))" in text
+    # charge a reference cycle over the half period after the edge: 1e-15 / 5 ns
+    assert "* 2e-07 * v(ref)" in text
 
     # pumps lose their current within 0.2 V of either rail
     assert "bup up 0 v = min(max((1.8 - v(vctrl)) / 0.2, 0), 1)" in text
@@ -75,7 +83,7 @@ def test_deck_carries_the_parameters():
 
 
 @pytest.mark.parametrize("change", [
-    lambda p: p.pop("kpd"),
+    lambda p: p.pop("detector"),
     lambda p: p["band_f0"].pop(),
     lambda p: p["ring_period"].__setitem__(3, 0.0),
     lambda p: p["band_kvco"].__setitem__(0, float("nan")),
