@@ -26,6 +26,7 @@ LADDER_UNITS = 25.7
 MAX_STEP = 2e-9
 COSIM_DELAY = 2.5e-9
 EDGE = 20e-12
+GATE_DELAY = 1e-12
 PCLK_PERIOD = 20e-9
 RESET_RELEASE = 100e-9
 SLIP_TAU = 0.2e-9
@@ -197,6 +198,13 @@ def detector_lines(params):
     return lines
 
 
+def divider_count(params):
+    """d_fdiv's start count: 1 when the divided phase at the start lies in the first half of a cycle,
+    so that the divide-by-32 starts high and falls at the first div16 edge."""
+    start = -params["fref"] * params["divider_latency"] + params.get("initial_phase", 0.0) / 32
+    return 1 if math.floor(2 * start) % 2 == 0 else 0
+
+
 def _select(code, values):
     """A B-source expression picking values[code] from an analog code node."""
     text = f"{values[-1]:.9g}"
@@ -256,7 +264,7 @@ def deck(params, library, events, filter_library=FILTER_LIBRARY, oscillator_libr
         "* The logic's outputs are delayed by more than the longest time step, so d_cosim never has",
         "* to cut a step short to deliver one.",
         f".model ctrl d_cosim simulation=\"{library}\" delay={COSIM_DELAY:g}",
-        ".model adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p",
+        f".model adc adc_bridge in_low=0.5 in_high=0.5 rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g}",
         f".model dac dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise={EDGE:g} t_fall={EDGE:g}",
         "",
         "* reference, APB clock and reset",
@@ -310,9 +318,16 @@ def deck(params, library, events, filter_library=FILTER_LIBRARY, oscillator_libr
         f" - (1 - v(fll_en)) * v(active)) / {FLAG_TAU:g}",
         "cactive active 0 1e-12",
         "",
-        "* dividers and the pulse ring as counters of phase",
-        f"bdiv div 0 v = (({divided}) - floor({divided})) < 0.5 ? 1 : 0",
+        "* dividers: the divide-by-16 output from the divided phase, bridged and then counted",
+        "* The divide-by-32 toggles at each bridged div16 edge. Its start state puts its rising edges",
+        "* where the divided phase is whole, as the helper's skew assumes.",
         f"bdiv16 div16 0 v = ((2 * {divided}) - floor(2 * {divided})) < 0.5 ? 1 : 0",
+        f".model half d_fdiv div_factor=2 high_cycles=1 i_count={divider_count(params)}"
+        f" rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g}",
+        "adivide d_clk_cnt d_clk_div half",
+        "",
+        "* the pulse ring's divided output, a square wave of its phase at the ring_div rate, because",
+        "* twice that rate is shorter than the time step at the shortest codes",
         f"bperiod period 0 v = {_select('v(pw)', [value * 1e9 for value in params['ring_period']])}",
         "bring 0 ring i = v(cal) / (v(period) * 1e-9)",
         "cring ring 0 1",
@@ -327,8 +342,8 @@ def deck(params, library, events, filter_library=FILTER_LIBRARY, oscillator_libr
         "* Every input of the logic passes a bridge at an analog time point. An input between time",
         "* points, as from a digital clock, makes d_cosim evaluate twice in one call, and the output",
         "* changes of the first evaluation are dropped.",
-        "abridge [ref div16 div ringdiv amphi phaseok active pclk rst]"
-        " [d_" + " d_".join(INPUT_PINS) + "] adc",
+        "abridge [ref div16 ringdiv amphi phaseok active pclk rst]"
+        " [d_" + " d_".join(pin for pin in INPUT_PINS if pin != "clk_div") + "] adc",
         "actrl [d_" + " d_".join(INPUT_PINS) + "] [d_" + " d_".join(CONTROL_PINS + STATUS_PINS) + "] ctrl",
         "aback [d_" + " d_".join(CONTROL_PINS) + " d_read_lock d_read_fail] [" + " ".join(CONTROL_PINS) + " lockread failread] dac",
         "",

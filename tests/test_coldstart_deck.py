@@ -3,9 +3,11 @@ import re
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 
-from benches import phase_run
+from benches import phase_run, spicerun
+from diasp import coldstart
 
 DESIGN = {
     "fref": 100e6,
@@ -109,3 +111,39 @@ def test_cosim_top_lints_clean():
                              str(phase_run.TOP), *map(str, sorted((phase_run.ROOT / "rtl").glob("*.sv")))],
                             capture_output=True, text=True)
     assert result.returncode == 0 and "%Warning" not in result.stderr, result.stderr
+
+
+# dividers
+
+@pytest.mark.parametrize("latency, initial_phase, count", [(0.5e-9, 0.0, 0), (0.5e-9, 12.0, 1), (3e-9, 0.0, 0),
+                                                           (3e-9, 19.6, 1)])
+def test_divider_start_count(latency, initial_phase, count):
+    # divided phase at the start -0.05, 0.325, -0.3 and 0.3125 cycles
+    params = {**DESIGN, "divider_latency": latency, "initial_phase": initial_phase}
+    assert phase_run.divider_count(params) == count
+
+
+@pytest.mark.parametrize("initial_phase", [0.0, 12.0])
+def test_divided_edges_fall_on_whole_cycles(tmp_path, monkeypatch, initial_phase):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    params = {**DESIGN, "stop": 2e-6, "initial_phase": initial_phase}
+    text = phase_run.deck(params, phase_run.build_library(), "divider.vcd", phase_run.build_filter(),
+                          phase_run.build_oscillator())
+    text = text.replace("eprvcd d_", "eprvcd d_clk_cnt d_clk_div d_")
+    text = text.replace(".endc", "set wr_singlescale\nset wr_vecnames\nwrdata divider.dat v(phase)\n.endc")
+    (tmp_path / "apb_writes.hex").write_text(phase_run._writes_hex([]))
+    spicerun.run(text, "divider", tmp_path)
+    record = coldstart.read_vcd((tmp_path / "divider.vcd").read_text())
+    data = spicerun.read_wrdata(tmp_path / "divider.dat")
+
+    # every rise of clk_div is a bridge step or less after the divided phase turns whole
+    divided = DESIGN["fref"] * (data["time"] - DESIGN["divider_latency"]) + data["v(phase)"] / 32
+    rises = [moment for moment, level in record["d_clk_div"] if level == 1 and moment > 0]
+    phases = np.interp(rises, data["time"], divided)
+    late = phases - np.floor(phases)
+    assert np.all(late < phase_run.MAX_STEP * DESIGN["fref"] + 0.01)
+    assert len(rises) == np.floor(divided[-1]) - np.floor(divided[0]) > 150
+
+    # two clk_cnt rises to each clk_div rise
+    counts = [moment for moment, level in record["d_clk_cnt"] if level == 1 and moment > 0]
+    assert abs(len(counts) - 2 * len(rises)) <= 1
