@@ -45,6 +45,7 @@ REQUIRED = ["fref", "band_f0", "band_kvco", "vctrl_range", "filter", "preset", "
             "fll", "divider_latency", "amplitude", "phase_window", "vdd", "pump_headroom"]
 COLD_START_STOP = 40e-6
 DETECTOR_PHASES = 6
+WRAPPED = "bwrapped wrapped 0 v = v(sampled) - floor(v(sampled) + 0.5)"
 
 
 class PhaseRunError(RuntimeError):
@@ -174,6 +175,15 @@ def detector_weights(detector, ring_period):
     return weights
 
 
+def charge_line(node, phases, charges):
+    """A B-source of the charge (fC) against v(wrapped) from one table, periodic in phase."""
+    # ngspice's pwl() runs on along its end slopes, so the table carries its wrapped neighbours
+    row = np.asarray(charges, dtype=float) * 1e15
+    points = [(phases[-1] - 1, row[-1]), *zip(phases, row), (phases[0] + 1, row[0])]
+    table = ", ".join(f"{phase:.9g}, {charge:.9g}" for phase, charge in points)
+    return f"b{node} {node} 0 v = pwl(v(wrapped), {table})"
+
+
 def detector_lines(params):
     """B-sources giving v(sample), the sampling pump's charge a reference cycle in fC, from v(sampled)
     and v(pw), gated by v(on)."""
@@ -182,20 +192,44 @@ def detector_lines(params):
     lines = [
         "* sampling detector: the measured charge a reference cycle against phase, in fC, at each",
         "* measured code, weighted by ring width for the logic's code",
-        "bwrapped wrapped 0 v = v(sampled) - floor(v(sampled) + 0.5)",
+        WRAPPED,
     ]
 
-    # ngspice's pwl() runs on along its end slopes, so each table carries its wrapped neighbours
     terms = []
     for index, code in enumerate(codes):
-        row = charges[index] * 1e15
-        points = [(phases[-1] - 1, row[-1]), *zip(phases, row), (phases[0] + 1, row[0])]
-        table = ", ".join(f"{phase:.9g}, {charge:.9g}" for phase, charge in points)
-        lines.append(f"bq{code} q{code} 0 v = pwl(v(wrapped), {table})")
+        lines.append(charge_line(f"q{code}", phases, charges[index]))
         lines.append(f"bweight{code} weight{code} 0 v = {_select('v(pw)', weights[:, index])}")
         terms.append(f"v(weight{code}) * v(q{code})")
     lines.append(f"bsample sample 0 v = v(on) * ({' + '.join(terms)})")
     return lines
+
+
+def oscillator_lines(fref, band_f0, band_kvco, vctrl_range, search_offset=0.0, phase0=0.0):
+    """The Verilog-A oscillator: v(phase) and v(rate) in cycles ahead of 32 reference cycles, from
+    v(vctrl), v(band), v(on) and v(preset)."""
+    low, high = vctrl_range
+    return [
+        "* oscillator frequency error and excess phase, in cycles",
+        f"berror error 0 v = {_select('v(band)', [value - 32 * fref for value in band_f0])}",
+        f"bkvco kvco 0 v = {_select('v(band)', band_kvco)}",
+        f".model oscillator phase_oscillator_model target={32 * fref:.12g} vpreset={PRESET_V} vlow={low:.6g}"
+        f" vhigh={high:.6g} search_offset={search_offset:.9g} phase0={phase0:.9g}",
+        "noscillator vctrl error kvco on preset phase rate oscillator",
+    ]
+
+
+def filter_lines(values, start=None):
+    """The Verilog-A loop filter on vctrl; START is C1's voltage at the start of a run."""
+    line = (f".model loop_filter loop_filter_model r={values['r']:.6g} c1={values['c1']:.6g}"
+            f" c2={values['c2']:.6g} cvctrl={values['varactor']:.6g}")
+    return [line + ("" if start is None else f" vstart={start:.9g}"), "nfilter vctrl loop_filter"]
+
+
+def sampling_line(area, window):
+    """The sampling pump: v(sample) fC a reference cycle delivered over the high time of v(WINDOW),
+    whose area is AREA seconds, while ss_en is high and within the pump's headroom."""
+    return (f"bsampling 0 vctrl i = v(ss_en) * (max(v(sample), 0) * v(up) + min(v(sample), 0) * v(down))"
+            f" * {1e-15 / area:.9g} * v({window})")
 
 
 def divider_count(params):
@@ -237,14 +271,11 @@ def deck(params, library, events, filter_library=FILTER_LIBRARY, oscillator_libr
         raise PhaseRunError(f"a run stops on lock or fail reads, not {params['stop_on']}")
     fref = params["fref"]
     tref = 1.0 / fref
-    low, high = params["vctrl_range"]
-    flt = params["filter"]
     fll = params["fll"]
     zone_low, zone_high = fll["zone"]
     charge_up, charge_down = fll["charge_min"]
     current_up, current_down = fll["current"]
     latency = params["divider_latency"]
-    search_offset = params.get("search_offset", 0.0)
     area = tref / 2
     vdd = params["vdd"]
     headroom = params["pump_headroom"]
@@ -279,12 +310,8 @@ def deck(params, library, events, filter_library=FILTER_LIBRARY, oscillator_libr
         "bthr thr 0 v = 8 * v(thr3) + 4 * v(thr2) + 2 * v(thr1) + v(thr0)",
         f"bon on 0 v = {on}",
         "",
-        "* oscillator frequency error and excess phase, in cycles",
-        f"berror error 0 v = {_select('v(band)', [value - 32 * fref for value in params['band_f0']])}",
-        f"bkvco kvco 0 v = {_select('v(band)', params['band_kvco'])}",
-        f".model oscillator phase_oscillator_model target={32 * fref:.12g} vpreset={PRESET_V} vlow={low:.6g}"
-        f" vhigh={high:.6g} search_offset={search_offset:.9g} phase0={params.get('initial_phase', 0.0):.9g}",
-        "noscillator vctrl error kvco on preset phase rate oscillator",
+        *oscillator_lines(fref, params["band_f0"], params["band_kvco"], params["vctrl_range"],
+                          params.get("search_offset", 0.0), params.get("initial_phase", 0.0)),
         "",
         "* phase at the last reference edge, along the present frequency error",
         f"bsampled sampled 0 v = v(phase) - v(rate) * {since_edge}",
@@ -298,9 +325,7 @@ def deck(params, library, events, filter_library=FILTER_LIBRARY, oscillator_libr
         "cslip slip 0 1e-12",
         "",
         "* loop filter and preset",
-        f".model loop_filter loop_filter_model r={flt['r']:.6g} c1={flt['c1']:.6g} c2={flt['c2']:.6g}"
-        f" cvctrl={flt['varactor']:.6g}",
-        "nfilter vctrl loop_filter",
+        *filter_lines(params["filter"]),
         f"bpreset 0 vctrl i = v(preset) * ({params['preset']['v']:.6g} - v(vctrl)) / {params['preset']['r']:.6g}",
         "",
         *detector_lines(params),
@@ -309,8 +334,7 @@ def deck(params, library, events, filter_library=FILTER_LIBRARY, oscillator_libr
         "* Either pump's current falls to zero over its headroom at the supply or at ground.",
         f"bup up 0 v = min(max(({vdd:.6g} - v(vctrl)) / {headroom:.6g}, 0), 1)",
         f"bdown down 0 v = min(max(v(vctrl) / {headroom:.6g}, 0), 1)",
-        f"bsampling 0 vctrl i = v(ss_en) * (max(v(sample), 0) * v(up) + min(v(sample), 0) * v(down))"
-        f" * {1e-15 / area:.9g} * v(ref)",
+        sampling_line(area, "ref"),
         f"bcharge charge 0 v = {charge}",
         f"bhelper 0 vctrl i = v(fll_en) * (max(v(charge), 0) * v(up) + min(v(charge), 0) * v(down))"
         f" / {area * 1e15:.9g} * v(ref)",

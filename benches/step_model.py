@@ -3,9 +3,12 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import model as model_bench  # noqa: E402
+import phase_run  # noqa: E402
 import spicerun as sr  # noqa: E402
 from diasp import loopcalc  # noqa: E402
 from diasp import spicelog  # noqa: E402
@@ -51,10 +54,19 @@ def check(loop, start, cycles):
         value = loop.get(key)
         if value is None or not (math.isfinite(value) and low <= value <= high):
             raise sr.SpiceError(f"model input {key} = {value!r} lies outside {low:.3g} to {high:.3g}")
+    period = 1 / (N * loop["fref"])
+    try:
+        errors, charges = (np.asarray(column, dtype=float) for column in loop["table"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise sr.SpiceError(f"the model needs the detector table, errors and charges: {error}") from None
+    if (errors.ndim != 1 or errors.size < 3 or charges.shape != errors.shape
+            or not np.all(np.isfinite(errors)) or not np.all(np.isfinite(charges))):
+        raise sr.SpiceError("the detector table needs at least three finite errors and as many charges")
+    if np.any(np.diff(errors) <= 0) or errors[0] < -period / 2 or errors[-1] >= period / 2:
+        raise sr.SpiceError("the detector table's errors must ascend within half an oscillator period")
     vctrl, error = start.get("vctrl"), start.get("error")
     if vctrl is None or not (math.isfinite(vctrl) and 0 < vctrl < sr.vdd()):
         raise sr.SpiceError(f"start vctrl {vctrl!r} is not a control voltage")
-    period = 1 / (N * loop["fref"])
     if error is None or not (math.isfinite(error) and 0 < abs(error) < period / 2):
         raise sr.SpiceError(f"start error {error!r} s is not a phase error within half a period")
     if not (isinstance(cycles, int) and cycles >= 1):
@@ -62,70 +74,75 @@ def check(loop, start, cycles):
 
 
 def deck(title, loop, start, cycles):
-    """The model deck: instants at LEAD_STEPS steps and then every reference period, errors in ps."""
+    """The model deck: the cold start's oscillator, filter, detector table and sampling pump with the
+    codes fixed and ss_en high, instants at LEAD_STEPS steps and then every reference period."""
     check(loop, start, cycles)
     tref = 1 / loop["fref"]
     fosc = N * loop["fref"]
     step_s = tref / STEPS_PER_CYCLE
     lead = LEAD_STEPS * step_s
     instants = [lead + k * tref for k in range(cycles + 1)]
+    phase0 = start["error"] * fosc
 
     # gate pulse on the step grid, its edges within half a step of the measured ones
     rise_steps = max(round(loop["pulse_delay"] / step_s - 0.5), 0)
     width_steps = max(round(loop["pulse_width"] / step_s), 2)
     gate_area = width_steps * step_s
-    charge = loop["kpd"] * tref
 
-    if "table" in loop:
-        # detector and pump: the measured charge a cycle against the held error, held flat past its ends
-        # ngspice's pwl() runs on along its end slopes, so a point a period out at each end holds it flat
-        errors, charges = loop["table"]
-        period = 1 / fosc
-        errors = [errors[0] - period, *errors, errors[-1] + period]
-        charges = [charges[0], *charges, charges[-1]]
-        points = ", ".join(f"{e * 1e12:.4f}, {q / gate_area:.9g}" for e, q in zip(errors, charges))
-        detector = "* detector and pump: the charge a cycle measured against phase error, in the gate pulse\n"
-        pump = f"pwl(v(held), {points})"
-    else:
-        detector = ("* detector and pump: -Kpd Tref sin(2 pi fosc (e - e0)) a cycle, in the gate pulse after each\n"
-                    "* instant, where e0 is the detector's static error\n")
-        pump = (f"{-charge / gate_area:.9g} * sin({2 * math.pi * fosc * 1e-12:.9g} * "
-                f"(v(held) - {loop['static'] * 1e12:.6g}))")
-    measures = "".join(f"meas tran {PRINTED}_{k} find v(error) at={at:.12g}\n" for k, at in enumerate(instants))
-    return f"""* {title}
-* error and held in ps, vctrl and zero in volts
-.option method=trap reltol=1e-6 vntol=1e-9
-
-* loop filter and the wells' capacitance on vctrl
-Rfilter vctrl zero {loop['r']:.6g}
-Cfilter1 zero 0 {loop['c1']:.6g}
-Cfilter2 vctrl 0 {loop['c2']:.6g}
-Cwells vctrl 0 {loop['c_wells']:.6g}
-
-* oscillator: the error grows while the tank runs fast, de/dt = Kvco (vctrl - v0) / fosc
-Berror 0 error I = {1e12 * loop['kvco'] / fosc:.9g} * (v(vctrl) - {start['vctrl']:.9g})
-Cerror error 0 1
-
-* sampler: held tracks the error over the {TRACK_STEPS} steps up to each instant, then holds
-Vtrack track 0 PULSE(0 1 {lead - TRACK_STEPS * step_s:.12g} {step_s:.6g} {step_s:.6g} {(TRACK_STEPS - 2) * step_s:.12g} {tref:.12g})
-Bhold 0 held I = v(track) * (v(error) - v(held)) / {step_s:.6g}
-Chold held 0 1
-
-{detector}Vgate gate 0 PULSE(0 1 {lead + rise_steps * step_s:.12g} {step_s:.6g} {step_s:.6g} {(width_steps - 1) * step_s:.12g} {tref:.12g})
-Bpump 0 vctrl I = {pump} * v(gate)
-
-.ic v(vctrl)={start['vctrl']:.9g} v(zero)={start['vctrl']:.9g} v(error)={start['error'] * 1e12:.9g} v(held)={start['error'] * 1e12:.9g}
-.control
-tran {step_s:.6g} {instants[-1] + 2 * step_s:.12g} 0 {step_s:.6g} uic
-{measures}{sr.stats_lines()}.endc
-.end
-"""
+    # on frequency at the start vctrl, over a window wide enough never to clamp
+    band = fosc - loop["kvco"] * (start["vctrl"] - phase_run.PRESET_V)
+    oscillator = phase_run.oscillator_lines(loop["fref"], [band] * 16, [loop["kvco"]] * 16, (0.0, sr.vdd()),
+                                            phase0=phase0)
+    values = {"r": loop["r"], "c1": loop["c1"], "c2": loop["c2"], "varactor": loop["c_wells"]}
+    errors, charges = (np.asarray(column, dtype=float) for column in loop["table"])
+    measures = "".join(f"meas tran {PRINTED}_{k} find v(phase) at={at:.12g}\n" for k, at in enumerate(instants))
+    lines = [
+        f"* {title}",
+        "* phases in oscillator cycles ahead, vctrl in volts",
+        ".option method=trap reltol=1e-6 vntol=1e-9",
+        "",
+        "* codes fixed, ss_en high and the preset off",
+        "* The pump's headroom is left out, because vctrl stays far from the rails over ten cycles.",
+        "vband band 0 0",
+        "von on 0 1",
+        "vpreset preset 0 0",
+        "vss_en ss_en 0 1",
+        "vup up 0 1",
+        "vdown down 0 1",
+        "",
+        *oscillator,
+        "",
+        "* loop filter, and the wells' capacitance on vctrl",
+        *phase_run.filter_lines(values, start["vctrl"]),
+        "",
+        f"* sampler: sampled tracks the phase over the {TRACK_STEPS} steps up to each instant, then holds",
+        f"vtrack track 0 pulse(0 1 {lead - TRACK_STEPS * step_s:.12g} {step_s:.6g} {step_s:.6g}"
+        f" {(TRACK_STEPS - 2) * step_s:.12g} {tref:.12g})",
+        f"bhold 0 sampled i = v(track) * (v(phase) - v(sampled)) / {step_s:.6g}",
+        "chold sampled 0 1",
+        "",
+        "* detector: the measured charge a cycle against phase, delivered in the gate pulse",
+        phase_run.WRAPPED,
+        phase_run.charge_line("sample", errors * fosc, charges),
+        f"vgate gate 0 pulse(0 1 {lead + rise_steps * step_s:.12g} {step_s:.6g} {step_s:.6g}"
+        f" {(width_steps - 1) * step_s:.12g} {tref:.12g})",
+        phase_run.sampling_line(gate_area, "gate"),
+        "",
+        f".ic v(vctrl)={start['vctrl']:.9g} v(sampled)={phase0:.9g}",
+        ".control",
+        f"pre_osdi {phase_run.build_filter()}",
+        f"pre_osdi {phase_run.build_oscillator()}",
+        f"tran {step_s:.6g} {instants[-1] + 2 * step_s:.12g} 0 {step_s:.6g} uic",
+        f"{measures}{sr.stats_lines()}.endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
 
 
 def run(folder, name, loop, start, cycles):
     """Model errors (s) at the start and each of CYCLES sampling instants after it, and the CPU seconds."""
     text = sr.run(deck(name, loop, start, cycles), name, folder)
-    errors = step.read_errors(text, PRINTED, cycles + 1) * 1e-12
+    errors = step.read_errors(text, PRINTED, cycles + 1) / (N * loop["fref"])
     points = spicelog.time_points(text)
     expected = (LEAD_STEPS + cycles * STEPS_PER_CYCLE) + 2
     if points < expected:

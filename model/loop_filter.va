@@ -10,9 +10,11 @@ module loop_filter_model(vctrl);
     parameter real c2 = 2.2e-12 from [0:inf);
     // varactor wells and the blocks beside the filter, as the model bench measures them
     parameter real cvctrl = 0.0 from [0:inf);
+    // C1's voltage at the start of a run under uic, whose internal node starts at zero
+    parameter real vstart = 0.0;
 
     analog begin
-        I(vctrl, zero) <+ V(vctrl, zero) / r;
+        I(vctrl, zero) <+ (V(vctrl, zero) - vstart) / r;
         I(zero) <+ c1 * ddt(V(zero));
         I(vctrl) <+ (c2 + cvctrl) * ddt(V(vctrl));
     end

@@ -69,3 +69,31 @@ def test_a_failed_build_raises(tmp_path):
     broken.write_text("module broken(a); inout a; electrical a; analog begin I(a) <+ ; end endmodule\n")
     with pytest.raises(phase_run.PhaseRunError):
         phase_run.build_filter(tmp_path / "broken.osdi", broken)
+
+
+def held_from(folder, library, vstart):
+    """vctrl 2 us after a start under uic at 0.65 V, with C1 starting at VSTART."""
+    deck = f"""* loop filter model start
+.model flt loop_filter_model r=10e3 c1=70.9e-12 c2=2.2e-12 cvctrl=1.4e-12 vstart={vstart:g}
+Nport port flt
+.ic v(port)=0.65
+.control
+pre_osdi {library}
+tran 1n 2u 0 1n uic
+let held = v(port)[length(v(port)) - 1]
+print held
+.endc
+.end
+"""
+    (folder / "start.spice").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "start.spice"], cwd=folder, capture_output=True, text=True, timeout=60)
+    found = re.findall(r"(?m)^held = ([-+\d.e]+)$", result.stdout)
+    if result.returncode != 0 or len(found) != 1:
+        raise RuntimeError(f"ngspice failed on the start deck: {result.stdout[-500:]}{result.stderr[-500:]}")
+    return float(found[0])
+
+
+def test_c1_starts_at_its_start_voltage(tmp_path, library):
+    assert held_from(tmp_path, library, 0.65) == pytest.approx(0.65, abs=1e-6)
+    # from zero on C1 the charge on C2 and the wells is shared with C1
+    assert held_from(tmp_path, library, 0.0) == pytest.approx(0.65 * 3.6 / (70.9 + 3.6), rel=1e-3)

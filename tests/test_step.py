@@ -105,9 +105,20 @@ LOOP = {"fref": 100e6, "kvco": 95e6, "kpd": 1.0e-6, "r": 10e3, "c1": 70e-12, "c2
 
 
 def sine_charge(loop):
-    """The sine branch's detector: charge a cycle against the held error."""
+    """-Kpd Tref sin(2 pi fosc (e - e0)), the charge a cycle against the held error."""
     tref, fosc = 1 / loop["fref"], 32 * loop["fref"]
     return lambda error: -loop["kpd"] * tref * np.sin(2 * np.pi * fosc * (error - loop["static"]))
+
+
+def sine_table(loop, count=1024):
+    """The sine detector tabulated over a whole oscillator period."""
+    period = 1 / (32 * loop["fref"])
+    errors = (np.arange(count) / count - 0.5) * period
+    return errors, sine_charge(loop)(errors)
+
+
+def with_sine(loop):
+    return dict(loop, table=sine_table(loop))
 
 
 def expected_errors(loop, error, cycles, detector=None):
@@ -141,7 +152,7 @@ def expected_errors(loop, error, cycles, detector=None):
 def test_model_deck_follows_its_equations(tmp_path, monkeypatch, error):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
-    modelled, _ = step_model.run(tmp_path, "model", LOOP, {"vctrl": 0.65, "error": error}, 5)
+    modelled, _ = step_model.run(tmp_path, "model", with_sine(LOOP), {"vctrl": 0.65, "error": error}, 5)
     expected = expected_errors(LOOP, error, 5)
     # a tenth of the first cycle's correction, which a gain of twice or half would exceed many times over
     assert modelled == pytest.approx(expected, abs=0.1 * abs(expected[1] - expected[0]))
@@ -154,20 +165,21 @@ def test_model_deck_settles_toward_the_static_error(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     loop = dict(LOOP, static=6e-12)
-    modelled, _ = step_model.run(tmp_path, "model", loop, {"vctrl": 0.65, "error": 20e-12}, 5)
+    modelled, _ = step_model.run(tmp_path, "model", with_sine(loop), {"vctrl": 0.65, "error": 20e-12}, 5)
     assert modelled == pytest.approx(expected_errors(loop, 20e-12, 5), abs=0.02e-12)
     flipped = expected_errors(dict(loop, static=-6e-12), 20e-12, 5)
     assert np.max(np.abs(modelled - flipped)) > 0.5e-12
 
 
-# the model deck's measured-table detector, which the loop bench runs
+# the model deck's detector tables, of which the loop bench runs the measured one
 
 # The gate pulse lies off the 10 ps step grid (46 steps for 455 ps), so the pump current must be the
 # table's charge over the drawn gate area. Over the pulse width it would deliver 1.1 % more.
 TABLE_LOOP = dict(LOOP, pulse_width=0.455e-9)
 PERIOD = 1 / (32 * LOOP["fref"])
 TABLE_ERRORS = np.linspace(-60e-12, 60e-12, 13)
-# a bent table whose ends hold -0.6 and +0.8 fC; run on along its end slopes it would give -1.7 fC at 20 ps
+# a bent table whose ends hold -0.6 and +0.8 fC; run on along its end slopes it would give -1.7 fC at 20 ps,
+# where it lies 14 ps along the 300.5 ps from its last point to its first a period on
 BENT = step.charge_table(np.array([-6.0, -1.0, 0.0, 1.0, 6.0]) * PS, np.array([0.8, 0.3, 0.0, -0.2, -0.6]) * 1e-15,
                          PERIOD)
 CYCLES = 10
@@ -186,14 +198,15 @@ def linear_table(scale=1.0):
 
 
 def read_table(table):
-    """The table branch's detector as the model should read it: piecewise linear, flat past its ends."""
-    return lambda error: np.interp(error, *table)
+    """The detector table as the model should read it: piecewise linear and periodic in the error."""
+    return lambda error: np.interp(error, *table, period=PERIOD)
 
 
 def table_run(folder, table, error):
     """The model deck's errors with TABLE as its detector, without the run's check of the first cycle."""
     deck = step_model.deck("table", dict(TABLE_LOOP, table=table), {"vctrl": 0.65, "error": error}, CYCLES)
-    return step.read_errors(step_model.sr.run(deck, "table", folder), step_model.PRINTED, CYCLES + 1) * 1e-12
+    text = step_model.sr.run(deck, "table", folder)
+    return step.read_errors(text, step_model.PRINTED, CYCLES + 1) / (step_model.N * TABLE_LOOP["fref"])
 
 
 @pytest.mark.parametrize("error", [2e-12, -2e-12])
@@ -202,7 +215,7 @@ def test_linear_table_follows_the_sine_branch(tmp_path, corner, error):
     # its charge lands 600 fs away, and one read over the pulse width in place of the gate area 8 fs.
     start = {"vctrl": 0.65, "error": error}
     table = step.charge_table(*linear_table(), PERIOD)
-    sine, _ = step_model.run(tmp_path, "sine", TABLE_LOOP, start, CYCLES)
+    sine, _ = step_model.run(tmp_path, "sine", with_sine(TABLE_LOOP), start, CYCLES)
     modelled, _ = step_model.run(tmp_path, "table", dict(TABLE_LOOP, table=table), start, CYCLES)
     assert np.max(np.abs(modelled - sine)) < 0.5e-15
     assert np.max(np.abs(modelled - expected_errors(TABLE_LOOP, error, CYCLES, read_table(table)))) < 0.5e-15
@@ -231,7 +244,7 @@ def test_flipped_table_drives_the_error_away(tmp_path, corner):
 
 
 @pytest.mark.parametrize("error", [20e-12, -20e-12, 4e-12])
-def test_table_is_flat_past_its_ends(tmp_path, corner, error):
+def test_table_wraps_past_its_ends(tmp_path, corner, error):
     modelled, _ = step_model.run(tmp_path, "bent", dict(TABLE_LOOP, table=BENT), {"vctrl": 0.65, "error": error},
                                  CYCLES)
     expected = expected_errors(TABLE_LOOP, error, CYCLES, read_table(BENT))
@@ -247,11 +260,15 @@ def test_correction_toward_the_static_error():
         step.check_correction(np.array([6e-12, 6e-12]), 6e-12)
 
 
-@pytest.mark.parametrize("key, value", [("kpd", -1e-6), ("kvco", float("nan")), ("pulse_width", 0.0),
-                                        ("c_wells", None), ("r", 1e9), ("static", 100e-12), ("static", None)])
+@pytest.mark.parametrize("key, value", [
+    ("kpd", -1e-6), ("kvco", float("nan")), ("pulse_width", 0.0), ("c_wells", None), ("r", 1e9),
+    ("static", 100e-12), ("static", None), ("table", None), ("table", (TABLE_ERRORS[::-1], TABLE_ERRORS)),
+    ("table", (TABLE_ERRORS, TABLE_ERRORS[1:])), ("table", (TABLE_ERRORS * 3, TABLE_ERRORS)),
+    ("table", (TABLE_ERRORS[:2], TABLE_ERRORS[:2])), ("table", (TABLE_ERRORS, np.full(13, np.nan))),
+    ("table", (TABLE_ERRORS,))])
 def test_model_deck_refuses_a_bad_input(monkeypatch, key, value):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    loop = dict(LOOP)
+    loop = with_sine(LOOP)
     if value is None:
         del loop[key]
     else:
@@ -265,7 +282,7 @@ def test_model_deck_refuses_a_bad_input(monkeypatch, key, value):
 def test_model_deck_refuses_a_bad_start(monkeypatch, start):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     with pytest.raises(step_model.sr.SpiceError):
-        step_model.deck("model", LOOP, start, 5)
+        step_model.deck("model", with_sine(LOOP), start, 5)
 
 
 def test_charge_table_sorted_and_folded():
