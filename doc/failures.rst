@@ -1159,6 +1159,27 @@ Model bench over its CPU budget (open)
    noise budget's oscillator runs start from rest too, but their starts (10 ns in each pushing run, 6 ns in the
    kick run) come to about 10 CPU s, 3 % of the bench there, so they were left as they are.
 
+Model deck not the one the architecture names (open)
+   The cold-start deck had B-source comparisons of phase for its dividers and one sine a pw code for its
+   detector, Kpd scaled by ring width from the trimmed code (review K6). The detector is now the sampling pump's
+   charge a reference cycle against phase, tabulated at two or three pw codes and interpolated linearly in ring
+   width, and clk_div is an XSPICE d_fdiv counting the bridged div16 edges. The ten-cycle model of the loop bench
+   now runs on the same oscillator, filter, table and pump lines with the codes fixed (review K10).
+
+   With a stand-in table, the former sine tabulated at 256 phases at codes 0 and 15, the model bench read
+   lock_time_us 23.76 at 98 MHz and 21.12 at 102 MHz with the same step counts as the sine deck at a96daea
+   (``signoff sim`` model, tt, schematic, at f971b84 with that table patched in by hand and not committed;
+   211.6 and 199.1 CPU s). Every case of the logic bench reads as before. The ten-cycle model differs from its
+   former deck by at most 0.022 fs over ten cycles from ±50 ps with a compressed six-point table (both decks by
+   hand at d6ab75e). What is open is the table itself: the model bench fails at its cold start until the sampler
+   run's tables at two or three codes reach its fits.
+
+Detector of the wrong sign reads lock (open)
+   With the detector table's sign flipped, the model's cold start on the logic bench's design values at 98 MHz
+   settles half a cycle out and reads lock 20.82 µs after the start, against 20.64 µs with the right sign
+   (tests of the model deck at d6ab75e). The loop holds the falling zero crossing, which phase_comp accepts too
+   (Falling zero crossing not rejected), so lock cannot tell a loop of the wrong sign. No fix yet.
+
 Layout
 ------
 
