@@ -152,7 +152,8 @@ CASES = {
 
     # with a dead sampling pump the helper alone must never qualify lock
     "dead sampling pump never locks": (
-        {"fref": 100e6, "stop": 30e-6, "stop_on": ("lock",), "detector": sine_detector([4, 8, 12], [0.0] * 3, 100e6, 32)},
+        {"fref": 100e6, "stop": 30e-6, "stop_on": ("lock",),
+         "detector": sine_detector([4, 8, 12], [0.0] * 3, 100e6, 32)},
         coldstart.judge_no_lock),
 
     "reference stopped in lock": (
