@@ -7,6 +7,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spicerun  # noqa: E402
 from diasp import coldstart  # noqa: E402
@@ -24,6 +26,7 @@ LADDER_UNITS = 25.7
 MAX_STEP = 2e-9
 COSIM_DELAY = 2.5e-9
 EDGE = 20e-12
+GATE_DELAY = 1e-12
 PCLK_PERIOD = 20e-9
 RESET_RELEASE = 100e-9
 SLIP_TAU = 0.2e-9
@@ -38,9 +41,11 @@ STATUS_PINS = ["state3", "state2", "state1", "state0", "lock", "lol", "irq", "ru
                "read_state0", "read_range", "read_fail", "read_lol", "read_lock"]
 OUTPUT_HEADER = ["VL_DATA(,controls,17,0)", "VL_DATA(,status,17,0)"]
 
-REQUIRED = ["fref", "band_f0", "band_kvco", "vctrl_range", "filter", "preset", "kpd", "ring_period",
+REQUIRED = ["fref", "band_f0", "band_kvco", "vctrl_range", "filter", "preset", "detector", "ring_period",
             "fll", "divider_latency", "amplitude", "phase_window", "vdd", "pump_headroom"]
 COLD_START_STOP = 40e-6
+DETECTOR_PHASES = 6
+WRAPPED = "bwrapped wrapped 0 v = v(sampled) - floor(v(sampled) + 0.5)"
 
 
 class PhaseRunError(RuntimeError):
@@ -109,14 +114,13 @@ def _check(params):
     missing = [key for key in REQUIRED if key not in params]
     if missing:
         raise PhaseRunError(f"parameters missing: {', '.join(missing)}")
-    for key in ("band_f0", "band_kvco", "kpd", "ring_period"):
+    for key in ("band_f0", "band_kvco", "ring_period"):
         values = params[key]
         if len(values) != BAND_CODES or not all(math.isfinite(value) for value in values):
             raise PhaseRunError(f"{key} needs {BAND_CODES} finite values")
     if not all(value > 0 for value in params["ring_period"]):
         raise PhaseRunError("ring periods must be positive")
-    if not all(value >= 0 for value in params["kpd"]):
-        raise PhaseRunError("Kpd must not be negative")
+    detector_weights(params["detector"], params["ring_period"])
     low, high = params["vctrl_range"]
     if not 0 < low < PRESET_V < high:
         raise PhaseRunError(f"vctrl range {low} to {high} V must hold the preset point")
@@ -130,6 +134,109 @@ def _check(params):
     for key in ("r", "c1", "c2", "varactor"):
         if not params["filter"][key] > 0:
             raise PhaseRunError(f"filter {key} must be positive")
+
+
+def check_detector(detector):
+    """The detector tables as arrays: codes, phases (cycles) and charges (C), one row a code."""
+    try:
+        codes = [int(code) for code in detector["codes"]]
+        phases = np.asarray(detector["phase"], dtype=float)
+        charges = np.asarray(detector["charge"], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise PhaseRunError(f"detector tables need codes, phase and charge: {error}") from None
+    if codes != list(detector["codes"]) or not 2 <= len(codes) <= 3:
+        raise PhaseRunError(f"detector tables need two or three integer pw codes, got {detector['codes']}")
+    if codes != sorted(set(codes)) or not 0 <= codes[0] <= codes[-1] < BAND_CODES:
+        raise PhaseRunError(f"detector codes {codes} are not ascending pw codes")
+    if phases.ndim != 1 or phases.size < DETECTOR_PHASES or not np.all(np.isfinite(phases)):
+        raise PhaseRunError(f"detector tables need at least {DETECTOR_PHASES} finite phases")
+    if np.any(np.diff(phases) <= 0) or phases[0] < -0.5 or phases[-1] >= 0.5:
+        raise PhaseRunError("detector phases must ascend within one oscillator cycle, -0.5 to 0.5")
+    if charges.shape != (len(codes), phases.size) or not np.all(np.isfinite(charges)):
+        raise PhaseRunError(f"detector charges need {len(codes)} rows of {phases.size} finite values")
+    return codes, phases, charges
+
+
+def detector_weights(detector, ring_period):
+    """Weight of each measured code's table at every pw code, linear in the code's ring width.
+
+    Codes beyond the measured ones follow the end segment."""
+    codes, _, _ = check_detector(detector)
+    widths = np.asarray(ring_period, dtype=float)
+    measured = widths[codes]
+    if np.any(np.diff(measured) <= 0):
+        raise PhaseRunError(f"ring widths {measured} of the detector codes {codes} do not ascend")
+    weights = np.zeros((BAND_CODES, len(codes)))
+    for code, width in enumerate(widths):
+        segment = 0 if len(codes) == 2 or width <= measured[1] else 1
+        fraction = (width - measured[segment]) / (measured[segment + 1] - measured[segment])
+        weights[code, segment] = 1 - fraction
+        weights[code, segment + 1] = fraction
+    return weights
+
+
+def charge_line(node, phases, charges):
+    """A B-source of the charge (fC) against v(wrapped) from one table, periodic in phase."""
+    # ngspice's pwl() runs on along its end slopes, so the table carries its wrapped neighbours
+    row = np.asarray(charges, dtype=float) * 1e15
+    points = [(phases[-1] - 1, row[-1]), *zip(phases, row), (phases[0] + 1, row[0])]
+    table = ", ".join(f"{phase:.9g}, {charge:.9g}" for phase, charge in points)
+    return f"b{node} {node} 0 v = pwl(v(wrapped), {table})"
+
+
+def detector_lines(params):
+    """B-sources giving v(sample), the sampling pump's charge a reference cycle in fC, from v(sampled)
+    and v(pw), gated by v(on)."""
+    codes, phases, charges = check_detector(params["detector"])
+    weights = detector_weights(params["detector"], params["ring_period"])
+    lines = [
+        "* sampling detector: the measured charge a reference cycle against phase, in fC, at each",
+        "* measured code, weighted by ring width for the logic's code",
+        WRAPPED,
+    ]
+
+    terms = []
+    for index, code in enumerate(codes):
+        lines.append(charge_line(f"q{code}", phases, charges[index]))
+        lines.append(f"bweight{code} weight{code} 0 v = {_select('v(pw)', weights[:, index])}")
+        terms.append(f"v(weight{code}) * v(q{code})")
+    lines.append(f"bsample sample 0 v = v(on) * ({' + '.join(terms)})")
+    return lines
+
+
+def oscillator_lines(fref, band_f0, band_kvco, vctrl_range, search_offset=0.0, phase0=0.0):
+    """The Verilog-A oscillator: v(phase) and v(rate) in cycles ahead of 32 reference cycles, from
+    v(vctrl), v(band), v(on) and v(preset)."""
+    low, high = vctrl_range
+    return [
+        "* oscillator frequency error and excess phase, in cycles",
+        f"berror error 0 v = {_select('v(band)', [value - 32 * fref for value in band_f0])}",
+        f"bkvco kvco 0 v = {_select('v(band)', band_kvco)}",
+        f".model oscillator phase_oscillator_model target={32 * fref:.12g} vpreset={PRESET_V} vlow={low:.6g}"
+        f" vhigh={high:.6g} search_offset={search_offset:.9g} phase0={phase0:.9g}",
+        "noscillator vctrl error kvco on preset phase rate oscillator",
+    ]
+
+
+def filter_lines(values, start=None):
+    """The Verilog-A loop filter on vctrl; START is C1's voltage at the start of a run."""
+    line = (f".model loop_filter loop_filter_model r={values['r']:.6g} c1={values['c1']:.6g}"
+            f" c2={values['c2']:.6g} cvctrl={values['varactor']:.6g}")
+    return [line + ("" if start is None else f" vstart={start:.9g}"), "nfilter vctrl loop_filter"]
+
+
+def sampling_line(area, window):
+    """The sampling pump: v(sample) fC a reference cycle delivered over the high time of v(WINDOW),
+    whose area is AREA seconds, while ss_en is high and within the pump's headroom."""
+    return (f"bsampling 0 vctrl i = v(ss_en) * (max(v(sample), 0) * v(up) + min(v(sample), 0) * v(down))"
+            f" * {1e-15 / area:.9g} * v({window})")
+
+
+def divider_count(params):
+    """d_fdiv's start count: 1 when the divided phase at the start lies in the first half of a cycle,
+    so that the divide-by-32 starts high and falls at the first div16 edge."""
+    start = -params["fref"] * params["divider_latency"] + params.get("initial_phase", 0.0) / 32
+    return 1 if math.floor(2 * start) % 2 == 0 else 0
 
 
 def _select(code, values):
@@ -164,14 +271,11 @@ def deck(params, library, events, filter_library=FILTER_LIBRARY, oscillator_libr
         raise PhaseRunError(f"a run stops on lock or fail reads, not {params['stop_on']}")
     fref = params["fref"]
     tref = 1.0 / fref
-    low, high = params["vctrl_range"]
-    flt = params["filter"]
     fll = params["fll"]
     zone_low, zone_high = fll["zone"]
     charge_up, charge_down = fll["charge_min"]
     current_up, current_down = fll["current"]
     latency = params["divider_latency"]
-    search_offset = params.get("search_offset", 0.0)
     area = tref / 2
     vdd = params["vdd"]
     headroom = params["pump_headroom"]
@@ -191,7 +295,7 @@ def deck(params, library, events, filter_library=FILTER_LIBRARY, oscillator_libr
         "* The logic's outputs are delayed by more than the longest time step, so d_cosim never has",
         "* to cut a step short to deliver one.",
         f".model ctrl d_cosim simulation=\"{library}\" delay={COSIM_DELAY:g}",
-        ".model adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p",
+        f".model adc adc_bridge in_low=0.5 in_high=0.5 rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g}",
         f".model dac dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise={EDGE:g} t_fall={EDGE:g}",
         "",
         "* reference, APB clock and reset",
@@ -206,12 +310,8 @@ def deck(params, library, events, filter_library=FILTER_LIBRARY, oscillator_libr
         "bthr thr 0 v = 8 * v(thr3) + 4 * v(thr2) + 2 * v(thr1) + v(thr0)",
         f"bon on 0 v = {on}",
         "",
-        "* oscillator frequency error and excess phase, in cycles",
-        f"berror error 0 v = {_select('v(band)', [value - 32 * fref for value in params['band_f0']])}",
-        f"bkvco kvco 0 v = {_select('v(band)', params['band_kvco'])}",
-        f".model oscillator phase_oscillator_model target={32 * fref:.12g} vpreset={PRESET_V} vlow={low:.6g}"
-        f" vhigh={high:.6g} search_offset={search_offset:.9g} phase0={params.get('initial_phase', 0.0):.9g}",
-        "noscillator vctrl error kvco on preset phase rate oscillator",
+        *oscillator_lines(fref, params["band_f0"], params["band_kvco"], params["vctrl_range"],
+                          params.get("search_offset", 0.0), params.get("initial_phase", 0.0)),
         "",
         "* phase at the last reference edge, along the present frequency error",
         f"bsampled sampled 0 v = v(phase) - v(rate) * {since_edge}",
@@ -225,19 +325,16 @@ def deck(params, library, events, filter_library=FILTER_LIBRARY, oscillator_libr
         "cslip slip 0 1e-12",
         "",
         "* loop filter and preset",
-        f".model loop_filter loop_filter_model r={flt['r']:.6g} c1={flt['c1']:.6g} c2={flt['c2']:.6g}"
-        f" cvctrl={flt['varactor']:.6g}",
-        "nfilter vctrl loop_filter",
+        *filter_lines(params["filter"]),
         f"bpreset 0 vctrl i = v(preset) * ({params['preset']['v']:.6g} - v(vctrl)) / {params['preset']['r']:.6g}",
+        "",
+        *detector_lines(params),
         "",
         "* sampling pump and helper pump, charge per reference cycle over the half period after the edge",
         "* Either pump's current falls to zero over its headroom at the supply or at ground.",
         f"bup up 0 v = min(max(({vdd:.6g} - v(vctrl)) / {headroom:.6g}, 0), 1)",
         f"bdown down 0 v = min(max(v(vctrl) / {headroom:.6g}, 0), 1)",
-        f"bkpd kpd 0 v = {_select('v(pw)', [value * 1e6 for value in params['kpd']])}",
-        f"bsample sample 0 v = -v(on) * v(kpd) * sin(2 * pi * v(sampled))",
-        f"bsampling 0 vctrl i = v(ss_en) * (max(v(sample), 0) * v(up) + min(v(sample), 0) * v(down))"
-        f" * {1e-6 * tref / area:.9g} * v(ref)",
+        sampling_line(area, "ref"),
         f"bcharge charge 0 v = {charge}",
         f"bhelper 0 vctrl i = v(fll_en) * (max(v(charge), 0) * v(up) + min(v(charge), 0) * v(down))"
         f" / {area * 1e15:.9g} * v(ref)",
@@ -245,9 +342,17 @@ def deck(params, library, events, filter_library=FILTER_LIBRARY, oscillator_libr
         f" - (1 - v(fll_en)) * v(active)) / {FLAG_TAU:g}",
         "cactive active 0 1e-12",
         "",
-        "* dividers and the pulse ring as counters of phase",
-        f"bdiv div 0 v = (({divided}) - floor({divided})) < 0.5 ? 1 : 0",
+        "* dividers: the divide-by-16 output from the divided phase, bridged and then counted",
+        "* The divide-by-32 toggles at each bridged div16 edge. Its start state puts its rising edges",
+        "* where the divided phase is whole, as the helper's skew assumes.",
         f"bdiv16 div16 0 v = ((2 * {divided}) - floor(2 * {divided})) < 0.5 ? 1 : 0",
+        f".model half d_fdiv div_factor=2 high_cycles=1 i_count={divider_count(params)}"
+        f" rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g}",
+        "adivide d_clk_cnt d_clk_div half",
+        "",
+        "* the pulse ring's divided output, a square wave of its phase at the ring_div rate, bridged once",
+        "* Twice that rate would leave half periods of 2 to 2.6 ns at the shortest codes, too close to the",
+        "* 2 ns longest step to count from.",
         f"bperiod period 0 v = {_select('v(pw)', [value * 1e9 for value in params['ring_period']])}",
         "bring 0 ring i = v(cal) / (v(period) * 1e-9)",
         "cring ring 0 1",
@@ -259,11 +364,11 @@ def deck(params, library, events, filter_library=FILTER_LIBRARY, oscillator_libr
         f"bphaseok phaseok 0 v = (v(on) * abs(sin(2 * pi * v(phase))) < {window:.6g}) ? 1 : 0",
         "",
         "* logic",
-        "* Every input of the logic passes a bridge at an analog time point. An input between time",
-        "* points, as from a digital clock, makes d_cosim evaluate twice in one call, and the output",
-        "* changes of the first evaluation are dropped.",
-        "abridge [ref div16 div ringdiv amphi phaseok active pclk rst]"
-        " [d_" + " d_".join(INPUT_PINS) + "] adc",
+        "* Every input of the logic passes a bridge at an analog time point, clk_div one counter delay",
+        "* after its div16 edge. An input between time points, as from a digital clock, makes d_cosim",
+        "* evaluate twice in one call, and the output changes of the first evaluation are dropped.",
+        "abridge [ref div16 ringdiv amphi phaseok active pclk rst]"
+        " [d_" + " d_".join(pin for pin in INPUT_PINS if pin != "clk_div") + "] adc",
         "actrl [d_" + " d_".join(INPUT_PINS) + "] [d_" + " d_".join(CONTROL_PINS + STATUS_PINS) + "] ctrl",
         "aback [d_" + " d_".join(CONTROL_PINS) + " d_read_lock d_read_fail] [" + " ".join(CONTROL_PINS) + " lockread failread] dac",
         "",
@@ -292,7 +397,10 @@ def run(params, folder, name="phase_run"):
       filter                     r, c1, c2 and varactor, the capacitance measured on vctrl beside
                                  the filter, for the Verilog-A filter of model/loop_filter.va
       preset                     r and v, the Thevenin resistance and voltage of vctrl_preset
-      kpd                        16 sampling gains in A/rad, by pulse code
+      detector                   codes (two or three ascending pw codes), phase (ascending, in
+                                 oscillator cycles within -0.5 to 0.5, at least six) and charge
+                                 (one row a code), the sampling pump's charge a reference cycle
+                                 into vctrl against v(sampled), positive when it raises vctrl
       ring_period                16 ring_div periods, by pulse code
       fll                        zone (low, high) of the skew (div edge after ref edge at the
                                  fll_pfd inputs) with no charge, charge_min (up, down) at its
