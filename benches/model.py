@@ -16,6 +16,7 @@ import sampler as sb  # noqa: E402
 import spicerun as sr  # noqa: E402
 import varactor as vb  # noqa: E402
 from diasp import coldfit  # noqa: E402
+from diasp import detector  # noqa: E402
 from diasp import loopcalc  # noqa: E402
 from diasp import model as md  # noqa: E402
 from diasp import sampler  # noqa: E402
@@ -43,6 +44,20 @@ RING_STEP = 20e-12
 # The code bits switch line capacitors while the ring runs. With 50 ps edges at the sources the
 # run at ss stopped on a time step too small where pw0 falls as pw1 rises, so they ramp over 200 ps.
 CODE_EDGE = 200e-12
+
+# detector run: phase and pw code stepped each reference cycle
+# The trimmed code first runs the sampler bench's four phases near zero, which alone give Kpd and
+# the static error as the gain run did, then the two far phases. The other code runs four of those
+# phases only, to hold down the run's CPU time. The last cycle repeats a trimmed-code phase after the
+# code step. A cycle's charge moves by about a tenth of the charge of the cycle before it (tt,
+# 98 MHz), so the repeat follows a cycle whose charge has the sign of the one before its first pass.
+TABLE_TARGETS = (0.4, -0.4)
+OTHER_TARGETS = (3 / 32, -3 / 32, 0.4, -0.4)
+REPEAT_TARGET = 1 / 32
+CODE_REACH = 3
+WIDTH_SETTLED = 0.02
+REPEAT_SETTLED_S = 1.5e-12
+
 
 # loop .ac
 AC_POINTS = 50
@@ -312,6 +327,59 @@ def detector_gain(folder, fit, code, fref, targets=None):
             "errors": np.asarray(cycles["error_s"]), "charges": np.asarray(cycles["charge_c"])}
 
 
+def other_code(code):
+    """The table's second code, CODE_REACH codes from the trimmed one toward the middle of the range."""
+    return code + CODE_REACH if code < md.CODES // 2 else code - CODE_REACH
+
+
+def detector_tables(folder, fit, code, fref):
+    """One sampler run at the band, lock vctrl and reference period, stepping phase and pw code each
+    cycle: Kpd and the static error at the trimmed code, and the detector tables of two codes."""
+    sb.BAND, sb.TREF = fit["band"], 1 / fref
+    offset = sb.switch_threshold(folder, fit["vcm"])
+    vctrl = round(fit["vctrl"], 4)
+    other = other_code(code)
+    own = list(sb.NEAR_TARGETS) + list(TABLE_TARGETS)
+    targets = own + list(OTHER_TARGETS) + [REPEAT_TARGET]
+    codes = [code] * len(own) + [other] * len(OTHER_TARGETS) + [code]
+    run = sb.run_stepped(folder, vctrl, offset, targets, codes)
+    errors, charges, period = run["errors"], run["charges"], run["period"]
+
+    # gain and static error from the four cycles near zero, as the gain run reads them
+    near = slice(0, len(sb.NEAR_TARGETS))
+    static, slope = sampler.static_error(errors[near], charges[near], period)
+    kpd = sampler.kpd(slope, 1 / fref, period)
+
+    # both steps must settle within a cycle
+    detector.check_widths(run["widths"], codes, WIDTH_SETTLED)
+    phase = detector.phases(errors, period)
+    first = detector.code_curve(phase[:len(own)], charges[:len(own)])
+    repeat = detector.repeat_error(*first, phase[-1], charges[-1])
+    repeat_s = repeat / abs(slope)
+    log(f"detector: the repeated cycle at code {code} and {phase[-1]:+.4f} of a period reads "
+        f"{repeat * 1e15:+.3f} fC off the first pass ({repeat_s * 1e12:+.2f} ps of phase at Kpd)")
+    if abs(repeat_s) > REPEAT_SETTLED_S:
+        raise sr.SpiceError(f"the repeated cycle lies {repeat_s * 1e12:.2f} ps off the first pass, so a step has "
+                            f"not settled within a cycle")
+
+    table = detector.table(phase[:-1], charges[:-1], codes[:-1], code)
+    log("detector table phases " + " ".join(f"{x:+.4f}" for x in table["phase"]) + " of a period")
+    for entry, row in zip(table["codes"], table["charge"]):
+        log(f"detector table code {entry:2d}: " + " ".join(f"{q * 1e15:+.3f}" for q in row) + " fC")
+
+    t, data = run["t"], run["data"]
+    hold = 0.5 * (data["v(hold_p)"] + data["v(hold_n)"])
+    hold_cm = float(np.mean(hold[t > t[-1] - 0.5 / fref]))
+    mine = np.array(codes) == code
+    log(f"detector: Kpd {kpd * 1e6:.3f} uA/rad at code {code} and {fref / 1e6:.3f} MHz, static error "
+        f"{static * 1e12:+.2f} ps, hold common mode {hold_cm:.3f} V; tables at codes {table['codes']}; "
+        f"{run['cpu']:.1f} CPU s")
+    return {"kpd": kpd, "hold_cm": hold_cm, "static": static,
+            "pulse_delay": float(np.mean(run["delays"][mine])), "pulse_width": float(np.mean(run["widths"][mine])),
+            "cpu_s": run["cpu"], "period": period, "errors": errors[near], "charges": charges[near],
+            "table": table}
+
+
 # loop .ac
 
 def vctrl_loads(node, tag, fit, gain, code_amp, kit_filter=True):
@@ -516,7 +584,7 @@ def main():
         f"vctrl code {code_vctrl}, table Kvco {kvco_entry} MHz/V, target {target} (Tref/4096), code {code} at "
         f"{widths[code]:.1f}" + (", beyond the codes' range" if out_of_range else ""))
 
-    gain = detector_gain(folder, fit, code, fref)
+    gain = detector_tables(folder, fit, code, fref)
 
     response = loop_response(folder, fit, gain, code_amp, fref)
     bandwidth, peaking = md.response_figures(response["f"], response["h"])
@@ -557,7 +625,7 @@ def main():
             "r": r, "c1": c1, "c2": c2, "c_vctrl": added, "kpd": gain["kpd"], "pw_code": code,
             "kpd_codes": gain["kpd"] * widths / widths[code], "ring_periods": periods,
             "div_latency": fit["div_latency"], "amplitude": fit["amplitude"], "v_amp": fit["v_amp"],
-            "amp_code": code_amp, "far": fit["far"]}
+            "amp_code": code_amp, "far": fit["far"], "detector": gain["table"]}
     cpu += other_rows(folder, fits)
     log(f"CPU {cpu:.1f} s in the fits and the cold start")
     sr.figure("cpu_s", bench_cpu())

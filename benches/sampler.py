@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import phase_window  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import SpiceError  # noqa: E402
-from diasp import sampler, waveform  # noqa: E402
+from diasp import detector, sampler, waveform  # noqa: E402
 from diasp import spicelog  # noqa: E402
 
 NAME = "sampler"
@@ -67,6 +67,12 @@ LOW_AT = 60e-12
 HOLD_CM_DELAY = 0.3e-9
 HOLD_CM_SPAN = 1e-9
 
+# A pw code step ramps over CODE_EDGE from CODE_DELAY after a cycle's pause, about 4 ns before the
+# next reference edge. The steps of the model bench's ring run needed ramps this slow at ss.
+CODE_DELAY = 0.1e-9
+CODE_EDGE = 200e-12
+CODE_HOLD = 1.0
+
 # the main switch of sspd, kept in step with its schematic
 SWITCH_W, SWITCH_L = 24, 0.15
 SWITCH = f"sky130_fd_pr__nfet_01v8_lvt W={SWITCH_W} L={SWITCH_L} nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74"
@@ -113,18 +119,41 @@ resume
 """
 
 
+def code_step(before, after, vdd):
+    """Control lines that ramp the pw code from BEFORE to AFTER just after the pause, once the
+    last cycle's gate pulse is over and well ahead of the next reference edge."""
+    lines = f"let change = pause + {CODE_DELAY:.4g}\n"
+    for k, (old, new) in enumerate(zip(bits(before), bits(after))):
+        lines += (f"alter @vpw{k}[pulse] = [ {vdd * old} {vdd * new} $&change {CODE_EDGE:.4g} {CODE_EDGE:.4g} "
+                  f"{CODE_HOLD:.4g} {2 * CODE_HOLD:.4g} ]\n")
+    return lines
+
+
 def main_deck(folder, vctrl, threshold_offset, targets, code):
-    """The oscillator leaves, sampler, pump and filter; one run stepping the phase every cycle."""
+    """The oscillator leaves, sampler, pump and filter; one run stepping the phase every cycle, and
+    the pw code too where CODE gives one for each target."""
     vdd = spicerun.vdd()
     codes = "".join(f"VB{k} band{k} 0 {vdd * b}\n" for k, b in enumerate(bits(BAND)))
-    codes += "".join(f"VPW{k} pw{k} 0 {vdd * b}\n" for k, b in enumerate(bits(code)))
+    stepped = not isinstance(code, (int, np.integer))
+    if stepped:
+        if len(code) != len(targets):
+            raise ValueError(f"{len(code)} pw codes for {len(targets)} phase targets")
+        # a pulse whose edge lies past the run, so the code holds until a step moves its edge
+        codes += "".join(f"VPW{k} pw{k} 0 PULSE({vdd * b} {vdd * b} {CODE_HOLD:.4g} {CODE_EDGE:.4g} {CODE_EDGE:.4g} "
+                         f"{CODE_HOLD:.4g} {2 * CODE_HOLD:.4g})\n" for k, b in enumerate(bits(code[0])))
+    else:
+        codes += "".join(f"VPW{k} pw{k} 0 {vdd * b}\n" for k, b in enumerate(bits(code)))
+    label = " ".join(str(c) for c in code) if stepped else code
     last_edge = FIRST_EDGE + START_PERIOD
     cycles = cycle_control(targets[0], f"{STOP + 1e-9:.6g}", vdd)
-    cycles += "".join(cycle_control(target, f"edge + {TREF:.6g}", vdd) for target in targets[1:])
+    for index, target in enumerate(targets[1:], 1):
+        if stepped and code[index] != code[index - 1]:
+            cycles += code_step(code[index - 1], code[index], vdd)
+        cycles += cycle_control(target, f"edge + {TREF:.6g}", vdd)
     # The run ends at a pause after the last cycle, well short of the analysis' own stop time: a
     # mismatch sample once failed with a 1e-23 s step while landing on that stop time.
     stop = STOP + 5e-9 + len(targets) * (TREF + 0.35e-9)
-    return f"""* {NAME} bench, vctrl {vctrl} V, pw code {code}
+    return f"""* {NAME} bench, vctrl {vctrl} V, pw code {label}
 {leaf_includes(folder)}
 .option method=trap rshunt=1e10 klu
 VDD vdd 0 {vdd}
@@ -311,6 +340,39 @@ def run_vctrl(folder, vctrl, offset, targets, code=PW_CODE):
     if max(map(abs, targets)) * TREF / N > LOW_AT:
         result["low"] = sampler.held_low_at(errors, lows, period, LOW_AT)
     return result
+
+
+def run_stepped(folder, vctrl, offset, targets, codes):
+    """One run stepping phase and pw code each cycle: each cycle's phase error, charge, code and gate pulse."""
+    tag = f"steps_v{vctrl:.2f}"
+    log = spicerun.run(main_deck(folder, vctrl, offset, targets, list(codes)), tag, folder)
+    (folder / "main.txt").rename(folder / f"{tag}.txt")
+    data = spicerun.read_wrdata(folder / f"{tag}.txt")
+    t = data["time"]
+    measured = t > STOP
+    common = float(np.mean(0.5 * (data["v(vco_p)"] + data["v(vco_n)"])[measured]))
+    threshold = common + switch_threshold(folder, common)
+
+    instants = waveform.sampling_instants(t, data["v(xsspd.boost)"], threshold, falling=True)
+    instants = instants[instants > STOP]
+    if instants.size != len(targets):
+        raise SpiceError(f"{tag}: {instants.size} sampling instants after the start, expected {len(targets)}")
+    early = sampler.tank_state(t, data["v(vco_p)"], data["v(vco_n)"], instants[0] - SETTLE_SPAN, instants[0])
+    late = sampler.tank_state(t, data["v(vco_p)"], data["v(vco_n)"], t[-1] - SETTLE_SPAN, t[-1])
+    sampler.check_settled(early, late, SETTLE_SWING, SETTLE_COMMON_V)
+
+    errors, charges, period = detector.cycle_record(t, data["v(vco_p)"] - data["v(vco_n)"], data["i(vprobe)"],
+                                                    instants, CHARGE_LEAD, TREF)
+    delays, widths = sampler.pulse_timing(t, data["v(gate)"], spicerun.vdd() / 2, instants, TREF / 2)
+    cpu = spicelog.cpu_seconds(log)
+    for error, charge, code, width in zip(errors, charges, codes, widths):
+        print(f"# {tag}: code {code:2d}, phase error {error * 1e12:7.1f} ps, charge {charge * 1e15:8.3f} fC, "
+              f"gate pulse {width * 1e9:.3f} ns")
+    print(f"# {tag}: tank swing {early[0]:.4f} V and common mode {early[1]:.4f} V before the first instant, "
+          f"{late[0]:.4f} V and {late[1]:.4f} V at the end; {cpu:.1f} CPU s, {cpu / (t[-1] / TREF):.1f} CPU s "
+          f"a reference cycle, {t.size} time points")
+    return {"errors": errors, "charges": charges, "codes": np.array(codes), "period": period,
+            "widths": widths, "delays": delays, "instants": instants, "t": t, "data": data, "cpu": cpu}
 
 
 def main():
