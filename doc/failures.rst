@@ -1159,6 +1159,45 @@ Model bench over its CPU budget (open)
    noise budget's oscillator runs start from rest too, but their starts (10 ns in each pushing run, 6 ns in the
    kick run) come to about 10 CPU s, 3 % of the bench there, so they were left as they are.
 
+   The detector run now gives the model its tables as well (see Detector tables against phase at two codes), in
+   11 stepped cycles where the gain run had 4, which adds about 14,000 time points. At c6de708 (``signoff sim``
+   model at tt, both fref, drawn pair extracted, other helpers' runs beside it) it took 91.7 and 78.0 CPU s at 98
+   and 102 MHz against 41.0 and 45.2 s for the gain run at a96daea, and the bench 254.6 and 244.5 CPU s against
+   220.8 and 225.5. At ss (same commit) it took 81.4 and 85.0 s, and the bench 311.7 and 350.5 s.
+
+Detector tables against phase at two codes
+   The model bench's detector run steps phase and pw code every reference cycle: the trimmed code at the sampler
+   bench's four phases near zero and at ±0.4 of a period, then a code three steps toward the middle of the range
+   at ±3/32 and ±0.4, then the trimmed code once more at 1/32. The tables are each code's charge a cycle read at
+   the trimmed code's phases, linear between a code's own points and across the wrap. Kpd and the static error
+   still come from the four cycles near zero, and moved by at most 0.3 % and 0.06 ps (c6de708 against a96daea,
+   ``signoff sim`` model at tt, both fref), with loop_bandwidth at 3.006 and 2.865 MHz against 2.998 and 2.868.
+
+   In the first order the repeated cycle followed the other code at +0.4 of a period, and read 0.95 fC (2.0 ps of
+   phase at Kpd) more negative than its first pass (tt, 98 MHz, code 10, by hand on the netlist of the a96daea
+   run), so the run failed its own check. The gate pulses of every code agreed within 0.3 %, so the code step had
+   settled. What differed was the cycle before: the first pass followed a cycle of positive charge, the repeat one
+   of negative charge, and code 7 at −117 ps read 8.66 and 7.47 fC after cycles of +4.4 and −10.6 fC. A cycle's
+   charge moves by about a tenth of the charge of the cycle before it. The other code's phases now end at −0.4,
+   so the repeat follows a positive cycle as its first pass did, and it reads within 0.20 ps at tt, 98 MHz, and
+   within 0.07, 0.58 and 1.10 ps at tt, 102 MHz, and ss at 98 and 102 MHz (c6de708), against a 1.5 ps limit.
+
+   Open: every stepped point holds about a tenth of the charge of the cycle before it, which in the sampler bench
+   and in these tables alternates in sign, while in lock successive charges are alike. Where the carry-over comes
+   from was not found.
+
+First stepped cycle of the detector run (open)
+   The first placed cycle of the detector run, the one at +3/32 of a period, reads more charge than later cycles
+   at ss. By hand on the netlist of the ss run at c6de708 (102 MHz, band 3, vctrl 0.6985 V, pw code 4) the same
+   four cycles and a fifth at +3/32 read −11.01 fC at 29.7 ps in the first cycle and −9.00 fC at 37.2 ps in the
+   fifth. With the fifth in place of the first, the fit near zero gives Kpd 1.438 against 1.179 µA/rad and a
+   static error of +6.08 against +7.97 ps. At tt and 98 MHz (netlist of the a96daea run, band 9, 0.8293 V, code
+   10) the first reads −16.39 fC at
+   33.0 ps and the fifth −16.94 fC at 39.1 ps, and Kpd reads 2.461 against 2.349 µA/rad. The first cycle follows
+   the start's two reference edges and the tank's settling, and which of them sets it was not found. Kpd and the
+   static error are still read from the first four cycles, as the loop's figures have been, and the tables hold
+   that first cycle as the trimmed code's point at about +0.1 of a period.
+
 Layout
 ------
 
