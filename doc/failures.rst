@@ -1183,8 +1183,10 @@ Detector tables against phase at two codes
    within 0.07, 0.58 and 1.10 ps at tt, 102 MHz, and ss at 98 and 102 MHz (c6de708), against a 1.5 ps limit.
 
    Open: every stepped point holds about a tenth of the charge of the cycle before it, which in the sampler bench
-   and in these tables alternates in sign, while in lock successive charges are alike. Where the carry-over comes
-   from was not found.
+   and in these tables alternates in sign, while in lock successive charges are alike. The carry-over is not
+   vctrl's: with vctrl held by a source in place of the filter (the first order by hand, tt, 98 MHz) the repeat
+   still read 1.1 fC more negative than its first pass, so it lies in the sampler, the pump or their clocks, which
+   was not narrowed further.
 
 First stepped cycle of the detector run (open)
    The first placed cycle of the detector run, the one at +3/32 of a period, reads more charge than later cycles
