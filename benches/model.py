@@ -50,7 +50,7 @@ CODE_EDGE = 200e-12
 # the static error as the gain run did, then the two far phases. The other code runs four of those
 # phases only, to hold down the run's CPU time. The last cycle repeats the third after the code step.
 # The first cycle follows the start's own edges and reads apart from later ones at ss, so it is not
-# the one repeated. A cycle's charge moves by about a tenth of the charge of the cycle before it (tt,
+# the one repeated. A cycle's charge follows the charge of the cycle before it by 5 to 8 % (tt,
 # 98 MHz), so the repeat follows a cycle whose charge has the sign of the one before its first pass.
 TABLE_TARGETS = (0.4, -0.4)
 OTHER_TARGETS = (3 / 32, -3 / 32, 0.4, -0.4)

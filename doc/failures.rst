@@ -1178,12 +1178,12 @@ Detector tables against phase at two codes
    run), so the run failed its own check. The gate pulses of every code agreed within 0.3 %, so the code step had
    settled. What differed was the cycle before: the first pass followed a cycle of positive charge, the repeat one
    of negative charge, and code 7 at −117 ps read 8.66 and 7.47 fC after cycles of +4.4 and −10.6 fC. A cycle's
-   charge moves by about a tenth of the charge of the cycle before it. The other code's phases now end at −0.4,
+   charge follows the charge of the cycle before it by 5 to 8 %. The other code's phases now end at −0.4,
    so the repeat follows a positive cycle as its first pass did, and it reads within 0.20 ps at tt, 98 MHz, and
    within 0.07, 0.58 and 1.10 ps at tt, 102 MHz, and ss at 98 and 102 MHz (c6de708), against a 1.5 ps limit.
 
-   Open: every stepped point holds about a tenth of the charge of the cycle before it, which in the sampler bench
-   and in these tables alternates in sign, while in lock successive charges are alike. The carry-over is not
+   Open: every stepped point holds 5 to 8 % of the charge of the cycle before it, which in the sampler bench and
+   in these tables alternates in sign, while in lock successive charges are alike. The carry-over is not
    vctrl's: with vctrl held by a source in place of the filter (the first order by hand, tt, 98 MHz) the repeat
    still read 1.1 fC more negative than its first pass, so it lies in the sampler, the pump or their clocks, which
    was not narrowed further.
