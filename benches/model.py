@@ -16,6 +16,7 @@ import sampler as sb  # noqa: E402
 import spicerun as sr  # noqa: E402
 import varactor as vb  # noqa: E402
 from diasp import coldfit  # noqa: E402
+from diasp import coldstart  # noqa: E402
 from diasp import detector  # noqa: E402
 from diasp import loopcalc  # noqa: E402
 from diasp import model as md  # noqa: E402
@@ -512,6 +513,9 @@ def filter_points(text):
 
 # cold start and jitter
 
+# LOCKCFG's reset vctrl_low and vctrl_high: a vctrl read under the first or over the second asks a band retry
+RETRY_LOW_CODE, RETRY_HIGH_CODE = 2, 13
+
 def cold_start_params(fits):
     """The cold-start model's parameters that this bench fits; the others are left out."""
     if "detector" not in fits:
@@ -523,9 +527,39 @@ def cold_start_params(fits):
             "divider_latency": fits["div_latency"], "amplitude": fits["v_amp"], "vdd": sr.vdd()}
 
 
+def retry_run(folder, params):
+    """The cold start with the band search offset so that it keeps a band one retry from lock, on the
+    measured bands and helper curve. Prints retry_locked and, when it locks after one retry, its time.
+    Returns the CPU seconds."""
+    step = params["vdd"] / phase_run.LADDER_UNITS
+    below, above = (5 + RETRY_LOW_CODE) * step, (6 + RETRY_HIGH_CODE) * step
+    try:
+        band, offset, point, retried = coldfit.retry_case(params["band_f0"], params["band_kvco"], params["fref"] * N,
+                                                          params["preset"]["v"], below, above)
+    except coldfit.FitError as error:
+        log(f"retry case: no band fits it, so retry_locked is not printed ({error})")
+        return 0.0
+    log(f"retry case: the search sees the oscillator {offset / 1e6:+.1f} MHz off and keeps band {band}, which locks "
+        f"at {point:.3f} V against the retry thresholds {below:.3f} and {above:.3f} V; the retried band locks at "
+        f"{retried:.3f} V")
+    run = {**params, "search_offset": offset, "stop": phase_run.COLD_START_STOP, "stop_on": ("lock", "fail")}
+    try:
+        result = phase_run.run(run, folder / "retry", "retry")
+    except phase_run.PhaseRunError as error:
+        log(f"retry case: the run lost its record ({error}), so retry_locked is 0")
+        sr.figure("retry_locked", 0, "{:d}")
+        return 0.0
+    locked, detail = coldstart.judge_lock(result["record"], phase_run.COLD_START_STOP, retries=1)
+    log(f"retry case: {detail}; {result['cpu_s']:.1f} CPU s")
+    sr.figure("retry_locked", int(locked), "{:d}")
+    if locked:
+        sr.figure("retry_lock_time_us", coldstart.lock_time(result["record"]) * 1e6)
+    return result["cpu_s"]
+
+
 def other_rows(folder, fits):
-    """lock_time_us from the phase-domain cold start, and jitter_ps at ss from the noise budget.
-    Returns their CPU seconds."""
+    """lock_time_us from the phase-domain cold start and its band retry case, and jitter_ps at ss from the
+    noise budget. Returns their CPU seconds."""
     cpu = 0.0
 
     # cold start
@@ -547,6 +581,8 @@ def other_rows(folder, fits):
         sr.figure("lock_time_us", result["lock_time_us"])
         sr.figure("cold_start_locked", 1, "{:d}")
         cpu += result["cpu_s"]
+
+    cpu += retry_run(folder, params)
 
     # jitter at the slow corner: benches/noise.py
     if sr.corner() != "ss":

@@ -53,6 +53,44 @@ def band_gains(kvco, band, freqs):
     return kvco * (freqs / freqs[band]) ** 3
 
 
+def lock_points(band_f0, band_kvco, target, reference=0.85):
+    """vctrl at which each band runs at TARGET, straight from its frequency and gain at REFERENCE."""
+    freqs = _finite(band_f0, "band frequencies", CODES)
+    gains = _finite(band_kvco, "band gains", CODES)
+    if freqs.size != CODES or gains.size != CODES or np.any(gains <= 0):
+        raise FitError(f"{CODES} band frequencies and positive gains are needed")
+    return reference + (target - freqs) / gains
+
+
+def retry_case(band_f0, band_kvco, target, preset_v, retry_below, retry_above, margin=0.02, reference=0.85):
+    """A band search offset that makes the search keep a band one retry away from lock.
+
+    The search sees the oscillator offset by the returned amount while preset is high, so it keeps the
+    returned band. Its lock point lies MARGIN outside RETRY_BELOW to RETRY_ABOVE, where the vctrl read
+    asks a retry, and the retry steps one band toward the middle, whose lock point lies MARGIN inside
+    them. A band faster than the one the search keeps without an offset is tried first, the nearest
+    first, then a slower one. Returns (band, offset in Hz, its lock point, the retried band's)."""
+    points = lock_points(band_f0, band_kvco, target, reference)
+    freqs, gains = np.asarray(band_f0, dtype=float), np.asarray(band_kvco, dtype=float)
+    if not retry_below + 2 * margin < retry_above:
+        raise FitError("the retry thresholds leave no room for a lock point")
+    seen = freqs + gains * (preset_v - reference)
+    nearest = int(np.argmin(np.abs(seen - target)))
+
+    def inside(point):
+        return retry_below + margin <= point <= retry_above - margin
+
+    # a faster band (lower code) retries one code up, a slower one one code down
+    for band in range(nearest - 1, -1, -1):
+        if points[band] <= retry_below - margin and inside(points[band + 1]):
+            return band, float(target - seen[band]), float(points[band]), float(points[band + 1])
+    for band in range(nearest + 1, CODES):
+        if points[band] >= retry_above + margin and inside(points[band - 1]):
+            return band, float(target - seen[band]), float(points[band]), float(points[band - 1])
+    raise FitError(f"no band locks {margin:.3f} V outside {retry_below:.3f} to {retry_above:.3f} V with its "
+                   f"neighbour toward the middle inside (lock points {np.round(points, 3).tolist()})")
+
+
 def equivalent_window(levels, freqs, preset, kvco):
     """vctrl limits at which a line of slope kvco through the preset point reaches the
     frequencies measured at the lowest and highest levels."""

@@ -263,3 +263,62 @@ def test_helper_after_a_short_record_fails():
     ref = ((t % 10e-9) < 5e-9).astype(float)
     with pytest.raises(cf.FitError):
         cf.helper_after(t, np.zeros_like(t), np.zeros_like(t), ref, 0.0, 200)
+
+
+# band retry case
+
+def straight_bank(step=36e6, kvco=100e6, top=3.49e9):
+    return [top - step * code for code in range(16)], [kvco] * 16
+
+
+def test_lock_points_of_a_straight_bank():
+    freqs, gains = straight_bank()
+    points = cf.lock_points(freqs, gains, 3.2e9)
+    assert points[8] == pytest.approx(0.85 + (3.2e9 - 3.202e9) / 100e6)
+    assert points[7] < points[8] < points[9]
+
+
+def test_retry_case_keeps_a_fast_band_and_retries_into_the_window():
+    freqs, gains = straight_bank()
+    band, offset, point, following = cf.retry_case(freqs, gains, 3.2e9, 0.85, 0.49, 1.33)
+    assert (band, point, following) == (7, pytest.approx(0.47), pytest.approx(0.83))
+    # the search sees the kept band on target
+    assert freqs[band] + offset == pytest.approx(3.2e9)
+    assert offset < 0
+
+
+def test_retry_case_goes_one_band_further_when_the_nearest_is_too_close():
+    freqs, gains = straight_bank(step=20e6, top=3.37e9)
+    band, offset, point, following = cf.retry_case(freqs, gains, 3.2e9, 0.85, 0.49, 1.33)
+    assert band == 6 and point == pytest.approx(0.35) and following == pytest.approx(0.55)
+
+
+def test_retry_case_takes_a_slow_band_when_no_fast_one_fits():
+    # band 7 locks at 0.48, too near the lower threshold, and band 6 at 0.12 retries into band 7
+    freqs, gains = straight_bank(top=3.489e9)
+    band, offset, point, following = cf.retry_case(freqs, gains, 3.2e9, 0.85, 0.49, 1.33)
+    assert (band, point, following) == (10, pytest.approx(1.56), pytest.approx(1.20))
+    assert offset > 0
+
+
+def test_retry_case_follows_the_preset_voltage():
+    freqs, gains = straight_bank()
+    _, at_preset, _, _ = cf.retry_case(freqs, gains, 3.2e9, 0.85, 0.49, 1.33)
+    _, lower, _, _ = cf.retry_case(freqs, gains, 3.2e9, 0.80, 0.49, 1.33)
+    assert lower - at_preset == pytest.approx(5e6)
+
+
+# at 0.9 V a band the lock points fall at 0.50 and 1.40 V, so no retry lands inside
+@pytest.mark.parametrize("case", [dict(step=90e6, top=3.955e9), dict(kvco=-100e6)])
+def test_retry_case_fails_without_a_band_or_with_a_falling_gain(case):
+    freqs, gains = straight_bank(**case)
+    with pytest.raises(cf.FitError):
+        cf.retry_case(freqs, gains, 3.2e9, 0.85, 0.49, 1.33)
+
+
+def test_retry_case_needs_sixteen_finite_bands():
+    freqs, gains = straight_bank()
+    with pytest.raises(cf.FitError):
+        cf.retry_case(freqs[:15], gains[:15], 3.2e9, 0.85, 0.49, 1.33)
+    with pytest.raises(cf.FitError):
+        cf.retry_case([np.nan] + freqs[1:], gains, 3.2e9, 0.85, 0.49, 1.33)

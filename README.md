@@ -242,7 +242,8 @@ After the two runs, one sampler run at the loop's band, vctrl and code steps the
 and gives the detector's charge a cycle against phase error, Kpd, the static error and the gate pulse's timing.
 The phase-domain model of `benches/step_model.py` then runs the same ten cycles from the same start: the
 oscillator from Kvco, the filter's R, C1 and C2 from its admittance plus the wells, and the detector as that
-measured charge against the held error (piecewise linear, flat past its ends) over the gate pulse. The runs
+measured charge against the held error (piecewise linear, periodic in phase) over the gate pulse, on the
+oscillator, filter, detector and pump lines of the cold-start deck with the codes fixed. The runs
 start 50 ps out, where the drawn pump's input pair runs short of headroom at ff, so a sine fitted at the middle
 (Kpd·sin(2π·f·(e − e0)), which the model bench's .ac form still uses) would overstate the gain there. step_error_pct is the largest
 difference between the model's and the transistors' errors over the first transistor error, the worse of the two
@@ -270,9 +271,13 @@ band's frequency error and Kvco, and
 vctrl). The .ac form closes the loop through both among the blocks' transistor loads and gives bandwidth_mhz and
 peaking_db, checked against the closed form. The cold start runs the phase-domain deck of `benches/phase_run.py`
 on the same models, with pll_ctrl in ngspice's d_cosim through Verilator, from the CTRL write to the first STATUS
-read with lock set. The rest of the model is not yet as the architecture plans it: the dividers are B-source
-comparisons into bridges, and the detector is Kpd·sin(2π·phase) with one measured slope a corner, scaled to the
-other codes by their ring widths, rather than the sampler's charge against phase measured at two or three codes.
+read with lock set. Its detector is the sampling pump's charge a reference cycle against phase over a whole
+oscillator period, measured by one stepped sampler run at the trimmed pw code and at a code three steps toward
+the middle of the range, and interpolated between them in ring width for the code the logic picks. The div16
+output is a square wave of the divided phase, bridged once, and an XSPICE d_fdiv counts its bridged edges into
+clk_div; the helper works in the phase domain on the fll_pfd curve measured at the corner. A second cold start
+offsets the band search so that it keeps a band whose lock point lies outside LOCKCFG's vctrl window, and must
+lock after one band retry on the measured bands and helper curve (retry_locked).
 At ss the noise budget (`benches/noise.py`) estimates the integrated jitter from the oscillator's impulse
 sensitivity and .noise of each block, shaped by the loop; it is an estimate from simulated sensitivities and
 device noise.
