@@ -448,9 +448,17 @@ model, and its clean-clone CI on 8 cores (3,635 s, 308 CPU minutes). The finding
      - Verilog-A oscillator and filter, XSPICE dividers, pll_ctrl in d_cosim, the helper in the phase
        domain, and the sampler's charge against phase as tables at two or three codes.
      - The filter and the oscillator are Verilog-A (model/loop_filter.va, model/phase_oscillator.va, built by
-       OpenVAF) in the .ac loop and the cold start, with the same figures to six digits. Open (pending model):
-       the dividers are still B-source comparisons, and the detector is one sine slope a corner scaled by ring
-       width, not the sampler's charge tables at two or three codes.
+       OpenVAF) in the .ac loop and the cold start, with the same figures to six digits. The detector is the
+       sampling pump's charge a reference cycle against phase over a whole oscillator period, from one stepped
+       sampler run in the model bench at the trimmed pw code (six phases) and at a code three steps toward the
+       middle (four phases), interpolated in ring width for the logic's code. clk_div is an XSPICE d_fdiv
+       counting the bridged div16 edges. The ten-cycle model of the loop bench runs on the same deck's
+       oscillator, filter, table and pump lines with its codes fixed, and the logic bench on the same deck with
+       the design values tabulated. Model bench by ``signoff sim`` on main after both changes (drawn pair
+       extracted): cold start 23.16 and 20.52 µs at tt, 23.04 and 22.98 µs at ss (98 and 102 MHz).
+       Open (pending model, detector-carry, detector-first-cycle): two codes, not three; each stepped cycle
+       carries 5 to 8 % of the charge of the cycle before; the first stepped cycle reads apart at ss; ring_div
+       is a bridged square wave of the ring's phase, not a counter.
    * - K7
      - QUALIFY gives up after 16 windows and goes to RELOCK, which clears the retry count, so a loop that never
        qualifies laps for ever and never reads FAIL.
@@ -470,8 +478,12 @@ model, and its clean-clone CI on 8 cores (3,635 s, 308 CPU minutes). The finding
      - The 4 fC case in the logic bench; the retry case on the measured helper curve at each corner; a
        pending row for every open note.
      - Logic bench at tt (``signoff sim``): the 4 fC case locks in 28.44 µs after one retry, a gating case.
-       The retry case on the measured curve at each corner is open (pending retry-corners). Every open note
-       has its row.
+       The model bench runs the retry case on the measured bands and fll_pfd curve at every corner and fref:
+       the band search is offset so that it keeps the nearest band whose lock point lies outside LOCKCFG's
+       vctrl window with its neighbour toward the middle inside it, and the run must read lock after exactly
+       one retry (retry_locked, a row of this project). ``signoff sim`` model on main: 25.62 and 27.42 µs at tt
+       (a faster band at 98 MHz, a slower one at 102 MHz), 28.44 and 27.24 µs at ss. Every open note has its
+       row.
    * - K10
      - No test covered the model's measured-table branch, and a pytest asserted the logic_reset row.
      - serious

@@ -1219,6 +1219,19 @@ Detector tables against phase at two codes
    still read 1.1 fC more negative than its first pass, so it lies in the sampler, the pump or their clocks, which
    was not narrowed further.
 
+Kpd at ff and 98 MHz read on the other side of its zero (open)
+   With the stepped detector run, the model bench at ff and 98 MHz read Kpd 3.468 µA/rad at code 14 against
+   3.169 in the clean-clone CI at 5d0ef5e, and loop_bandwidth 3.305 against 3.020 MHz (``signoff sim`` model at ff
+   on main after the detector tables, drawn pair extracted). The first four cycles of both runs read the same
+   errors (−18.0, −0.3, +19.5 and +32.3 ps) and the same charges but for the cycle at −0.3 ps: −0.011 fC before,
+   +0.043 fC now, since the fifth cycle, which now follows it, moves its charge a little (detector-carry). That
+   point sits on the zero, so the falling zero is bracketed on its other side, and the local fit through the
+   points about the bracket is a quadratic through three points before and a cubic through four now, whose slopes
+   at the root differ by 9 %. The four phases near zero land about 10 ps after their targets (±9.8 and ±29.3 ps),
+   so they straddle zero unevenly and one of them can sit on it. The gain read at ff and 98 MHz is therefore
+   uncertain by about 9 %; both readings lie inside the bandwidth row. Placing the phases where they are aimed
+   would keep two points on each side of zero; not done yet (pending detector-first-cycle).
+
 First stepped cycle of the detector run (open)
    The first placed cycle of the detector run, the one at +3/32 of a period, reads more charge than later cycles
    at ss. By hand on the netlist of the ss run at c6de708 (102 MHz, band 3, vctrl 0.6985 V, pw code 4) the same
