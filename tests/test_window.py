@@ -163,10 +163,10 @@ def test_held_sine_garbled_input_fails(held):
 
 # share of phases inside
 
-def test_fraction_inside_counts_both_crossings():
+def test_fraction_inside_counts_the_rising_crossing_alone():
     amplitude = 1.0
     window = (-sine_level(amplitude, 15 * PS), sine_level(amplitude, 19 * PS))
-    assert win.fraction_inside(window, amplitude) == pytest.approx(2 * 34 * PS * F, rel=1e-9)
+    assert win.fraction_inside(window, amplitude) == pytest.approx(34 * PS * F, rel=1e-9)
 
 
 def test_fraction_inside_of_a_window_wider_than_the_amplitude_fails():
@@ -246,3 +246,139 @@ def test_staircase_steps_while_ref_clk_is_low():
     (tp, _), _ = map(pwl, bench.staircase(0.6, 1.0))
     phase = (tp[1:] % bench.PERIOD) / bench.PERIOD
     assert np.all((phase > 0.5) & (phase < 0.95))
+
+
+# readings about both zero crossings
+
+HALF = 0.5 / F
+TANK_ERRORS = np.array([-6, 0, 6, 156.25 - 12, 156.25 - 6, 156.25, -156.25 + 6, -156.25 + 12]) * PS
+NEAR_RISING = np.array([True, True, True, False, False, False, False, False])
+
+
+def test_crossing_readings_count_each_crossing():
+    inside = NEAR_RISING.copy()
+    assert win.crossing_readings(TANK_ERRORS, inside, F) == ((3, 3), (0, 5))
+    inside[4] = inside[6] = True
+    inside[0] = False
+    assert win.crossing_readings(TANK_ERRORS, inside, F) == ((2, 3), (2, 5))
+
+
+def test_crossing_readings_wrap_whole_periods():
+    errors = TANK_ERRORS + 3 / F
+    assert win.crossing_readings(errors, NEAR_RISING, F) == ((3, 3), (0, 5))
+
+
+def test_crossing_readings_with_swapped_crossings_fail():
+    with pytest.raises(FitError, match="falling"):
+        win.crossing_readings(TANK_ERRORS, ~NEAR_RISING, F)
+    with pytest.raises(FitError):
+        win.crossing_readings(TANK_ERRORS + HALF, NEAR_RISING, F)
+
+
+def test_crossing_readings_need_both_crossings():
+    with pytest.raises(FitError):
+        win.crossing_readings(TANK_ERRORS[:3], NEAR_RISING[:3], F)
+    with pytest.raises(FitError):
+        win.crossing_readings(TANK_ERRORS[3:], NEAR_RISING[3:], F)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "not bool", "no frequency"])
+def test_crossing_readings_garbled_input_fails(case):
+    errors, inside, frequency = TANK_ERRORS.copy(), NEAR_RISING.copy(), F
+    if case == "nan":
+        errors[2] = np.nan
+    elif case == "short":
+        inside = inside[:-1]
+    elif case == "not bool":
+        inside = inside.astype(float)
+    else:
+        frequency = 0.0
+    with pytest.raises(FitError):
+        win.crossing_readings(errors, inside, frequency)
+
+
+def tank_held(errors, amplitude=1.0, lag=6 * PS):
+    return amplitude * np.sin(2 * np.pi * F * (errors - lag))
+
+
+def test_disagreements_none_for_a_comparator_that_rejects_the_falling_crossing():
+    errors = np.array([0, 6, 12, 40, -40, 156.25, 162, 200]) * PS
+    held = tank_held(errors)
+    window = (-sine_level(1.0, 15 * PS), sine_level(1.0, 15 * PS))
+    inside = (np.abs(errors - 6 * PS) < 15 * PS)
+    wrong, expect_in, expect_out = win.disagreements(errors, held, inside, [window], F, 0.03)
+    assert not wrong.any()
+    assert (expect_in, expect_out) == (3, 5)
+
+
+def test_disagreements_flag_a_falling_crossing_read_inside():
+    errors = np.array([0, 6, 12, 40, 156.25 + 6]) * PS
+    held = tank_held(errors)
+    window = (-0.3, 0.3)
+    inside = np.array([True, True, True, False, True])
+    wrong, _, _ = win.disagreements(errors, held, inside, [window], F, 0.03)
+    assert list(wrong) == [False, False, False, False, True]
+
+
+def test_disagreements_flag_a_rising_crossing_read_outside_in_either_window_order():
+    errors = np.array([0, 6, 40, 156.25]) * PS
+    held = tank_held(errors)
+    inside = np.array([True, False, False, False])
+    narrow, wide = (-0.25, 0.2), (-0.3, 0.3)
+    for windows in ([narrow, wide], [wide, narrow]):
+        wrong, expect_in, _ = win.disagreements(errors, held, inside, windows, F, 0.03)
+        assert list(wrong) == [False, True, False, False]
+        assert expect_in == 2
+
+
+def test_disagreements_skip_levels_near_an_edge():
+    errors = np.array([0, 6, 156.25]) * PS
+    held = np.array([0.29, 0.0, 0.0])
+    inside = np.array([False, True, False])
+    wrong, expect_in, expect_out = win.disagreements(errors, held, inside, [(-0.3, 0.3)], F, 0.03)
+    assert not wrong.any()
+    assert (expect_in, expect_out) == (1, 1)
+
+
+def test_disagreements_need_held_levels_and_a_window():
+    errors = np.array([0, 156.25]) * PS
+    inside = np.array([True, False])
+    with pytest.raises(FitError):
+        win.disagreements(errors, np.array([0.0]), inside, [(-0.3, 0.3)], F, 0.03)
+    with pytest.raises(FitError):
+        win.disagreements(errors, np.array([0.0, np.nan]), inside, [(-0.3, 0.3)], F, 0.03)
+    with pytest.raises(FitError):
+        win.disagreements(errors, np.array([0.0, 0.0]), inside, [], F, 0.03)
+
+
+# the bench's sine tank run
+
+def test_tank_crossings_are_whole_periods_a_reference_cycle_apart():
+    targets = [0.0, 6 * PS, HALF]
+    crossings = np.array(bench.tank_crossings(targets, F))
+    assert crossings[0] >= bench.TANK_START
+    assert np.allclose(crossings * F, np.round(crossings * F), atol=1e-6)
+    assert np.diff(crossings) == pytest.approx([32 / F, 32 / F])
+
+
+def test_tank_deck_places_one_edge_for_each_target(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    targets = [0.0, 6 * PS, HALF]
+    text = bench.tank_deck(tmp_path, (1.1, 0.83, F), targets, 1.49, 0.85, 12)
+    assert text.count("alter @vref[pulse]") == len(targets)
+    crossings = bench.tank_crossings(targets, F)
+    for crossing, target in zip(crossings, targets):
+        assert f"let next = {crossing + target:.9g} - delay" in text
+    assert "XCOMP vdd 0 vco_p vco_n samp hold_p hold_n ref_clk phase_ok phase_comp" in text
+    assert "SIN(0.83000 0.55000" in text and " 0 0 180)" in text
+
+
+def test_staircase_deck_holds_the_tank_at_the_rising_sign(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    text = bench.deck(tmp_path, 0.6, 1.0, "staircase")
+    levels = {line.split()[0]: float(line.split()[-1]) for line in text.splitlines()
+              if line.startswith(("VTP ", "VTN "))}
+    assert levels["VTP"] > levels["VTN"]
+    assert "XCOMP vddc 0 vco_p vco_n track hold_p hold_n ref_clk phase_ok phase_comp" in text
