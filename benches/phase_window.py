@@ -38,8 +38,8 @@ SAMPLER_HELD_AT = 1.8e-9
 SAMPLER_HELD_SPAN = 0.9375e-9
 SAMPLER_READ_AT = 7.5e-9
 # Tank run: the sampler, pump and phase_comp on a sine at the sampler run's tank, with each
-# reference edge placed so that its instant lands at a chosen phase. The phases step through
-# the window about the rising zero crossing and through the same span about the falling one.
+# reference edge placed so that its instant lands at a chosen phase about the held zero or half a
+# period on.
 TANK_CELLS = ["bias", "ref_buffer", "sspd", "ss_pump", "pulse_gen", "phase_comp", "loop_filter"]
 # about the reactance of each tank side's 4 pF at 3.2 GHz
 TANK_R = 12
@@ -48,9 +48,12 @@ TANK_START = 14e-9
 BOOSTER_EDGES = (1e-9, 7e-9)
 TANK_REF = 10e-9
 TANK_REF_EDGE = 300e-12 / 0.8
-RISING_STEPS = range(-1, 2)
-FALLING_STEPS = range(-2, 3)
-PHASE_STEP = 6e-12
+# One cycle at the held zero shows phase_ok passing there, and three about the falling one
+# (held differences of about -0.16, 0 and +0.16 V) show it rejected where the window alone passes.
+# Each placed cycle costs about 6.5 CPU s on the drawn pair at tt.
+RISING_STEPS = range(0, 1)
+FALLING_STEPS = range(-1, 2)
+PHASE_STEP = 8e-12
 # largest distance of an instant from its target
 PLACED = 3e-12
 # held differences within this of a window edge are not compared with phase_ok
