@@ -877,7 +877,10 @@ Falling zero crossing not rejected
    2. Clock through one inverter, 24 ps (tt), 33 ps (ss) and 15 ps (ff) before the hold (commit a241fe6). The
       latch reads rising for holds from between 65 and 50 ps before to between 89 and 104 ps after the rising
       zero crossing at every corner, so the window, about 10 ps before to 28 ps after the tank's crossing over
-      the corners, has at least 40 ps on either side.
+      the corners, has at least 40 ps on either side. At ss, -40 C and 1.71 V (0.9 V peak at 0.75 V, 3.15
+      GHz) the latch is slower, deciding 345 to 470 ps after the hold, and reads rising from between 81 and
+      65 ps before to between 74 and 89 ps after the crossing, which still holds the window with 37 ps to
+      spare.
 
    The sampler bench measures it in a run of its own on a sine tank, at the tank of its smallest held swing,
    with one cycle at the held zero and three about the falling crossing where the window alone passes (held
@@ -914,6 +917,11 @@ Falling zero crossing not rejected
    goes with samp moves the frequency by about 0.1 MHz for half of each reference period, which we estimate
    as a sideband near -65 dBc at the reference offset. The spur bench reads the ripple on vctrl alone and
    does not see a load that changes on the tank.
+
+   The loop bench at tt (``signoff sim signoff/diasp.toml loop --corner tt``, commit 6a48666, extraction)
+   counts 32 in every window and on the divider, with error_ratio 0.341 from +50 ps and 0.249 from -48.4 ps,
+   power 22.93 to 22.95 mW and step_error_pct 16.11, against 32, 0.349, 0.229, 22.94 mW and 18.01 in the
+   clean-clone CI at 5d0ef5e, whose loop decks are those of a96daea.
 
    The tank run costs CPU time: 68 CPU s at tt with eight placed cycles, which put the sampler bench at 240
    against 167 CPU s. With four it took 35 (tt), 28 (ss) and 36 CPU s (ff), and the bench 229, 198 and 253
