@@ -15,10 +15,11 @@ XMC3N eval evalb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4
 
 * tank sign just after the hold, risingb low at the rising zero crossing
 * A dynamic latch on the tank itself is clocked by samp inverted, about 20 ps before the hold,
-* and integrates the tank for some tens of ps. It reads rising for holds from about 58 ps before
-* to 97 ps after the rising zero crossing at tt, ss and ff (sine tank runs by hand), which holds
-* the window with 40 ps to spare. Its inputs are two small gates, so the tank carries no hold
-* capacitance that comes and goes each reference cycle. It keeps its answer until samp rises.
+* and integrates the tank for some tens of ps. It reads rising for holds from at least 50 ps
+* before to at least 74 ps after the rising zero crossing at tt, ss, ff and at ss, -40 C, 1.71 V
+* (sine tank runs by hand), well outside the window. Its inputs are two small gates, so the tank
+* carries no hold capacitance that comes and goes each reference cycle. It keeps its answer until
+* samp rises.
 XGDP qclk samp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail and four precharge gates, 3 fF on samp
 XGDN qclk samp vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGT qtail qclk vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the input, so the inputs set the current
