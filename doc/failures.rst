@@ -907,8 +907,11 @@ Falling zero crossing not rejected
    several tenths of a ps: the new circuit with the latch's inputs on fixed levels rather than the tank read
    -1.98, -1.84 and -2.56 ps (Kpd 2.858, 2.521, 2.218), and the new circuit at a 4 ps step -1.61, -1.30 and
    -2.60 ps (Kpd 2.929, 2.615, 2.203), both by hand with a temporary edit of the sampler bench. Only the
-   middle point at ff moves further, by 0.8 ps towards zero in both step sizes; we have not found why, since
-   the latch's charge into the tank at its clock edge is about 0.3 fC, common mode.
+   middle point at ff moves further, by 0.8 ps towards zero in both step sizes. It moves as far, to -1.37 ps
+   (with -2.08 and -2.29 ps at the ends, Kpd 2.880, 2.711, 2.151), with the latch's gates on the tank and
+   samp held high, so the latch never switches and the tank sees a fixed 0.9 fF a side (same kind of run).
+   We have not found why a fixed load of that size moves it, and it is left open. The static error stays
+   within 10 ps with its old margin, since it moves towards zero.
 
    The latch puts 0.88 to 0.89 fF on each tank side with samp high and 1.11 (ss) to 1.29 fF (ff) once it has
    decided (.ac at 3.2 GHz at the tank's common mode, same runs). The oscillator in the sampler bench runs
