@@ -911,7 +911,7 @@ Falling zero crossing not rejected
    (with -2.08 and -2.29 ps at the ends, Kpd 2.880, 2.711, 2.151), with the latch's gates on the tank and
    samp held high, so the latch never switches and the tank sees a fixed 0.9 fF a side (same kind of run).
    We have not found why a fixed load of that size moves it, and it is left open. The static error stays
-   within 10 ps with its old margin, since it moves towards zero.
+   well within 10 ps, since it moves towards zero.
 
    The latch puts 0.88 to 0.89 fF on each tank side with samp high and 1.11 (ss) to 1.29 fF (ff) once it has
    decided (.ac at 3.2 GHz at the tank's common mode, same runs). The oscillator in the sampler bench runs
