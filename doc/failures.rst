@@ -1301,7 +1301,11 @@ Kpd at ff and 98 MHz read on the other side of its zero (open)
    at the root differ by 9 %. The four phases near zero land about 10 ps after their targets (±9.8 and ±29.3 ps),
    so they straddle zero unevenly and one of them can sit on it. The gain read at ff and 98 MHz is therefore
    uncertain by about 9 %; both readings lie inside the bandwidth row. Placing the phases where they are aimed
-   would keep two points on each side of zero; not done yet (pending detector-first-cycle).
+   would keep two points on each side of zero. Reading each placed cycle's own delay from its reference edge to
+   its instant, in place of the delay after the start edges, did not move them: the sampler bench at tt
+   (``signoff sim`` with the change, no samples) read the four phases near zero at vctrl 0.45 V at +32.6, −16.0,
+   +19.9 and +0.7 ps, as without it, so the delay is not what puts them about 10 ps late. The cause is not found
+   and the change was not kept (pending detector-first-cycle).
 
 First stepped cycle of the detector run (open)
    The first placed cycle of the detector run, the one at +3/32 of a period, reads more charge than later cycles
