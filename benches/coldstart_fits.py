@@ -306,9 +306,9 @@ def preset_fit(folder):
 # helper
 
 def replica_fit(folder):
-    """Delay of fll_pfd's replica: ref_clk to the core against div to the core, fll_en low."""
+    """Delay of fll_pfd's replica: ref_clk to the core against div to the core, fll_en high."""
     supply = sr.vdd()
-    text = sr.run(fll.pfd_deck(folder, supply, [None, None], 0.0, "helper replica",
+    text = sr.run(fll.pfd_deck(folder, supply, [0, 0], 0.0, "helper replica",
                                "v(ref_clk) v(div) v(xpfd.refn) v(xpfd.divn)"), "helper_replica", folder)
     data = sr.read_wrdata(folder / "helper_replica.dat")
     t = data["time"]

@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import spicerun  # noqa: E402
+from diasp import fll_gate  # noqa: E402
 from diasp.waveform import crossings  # noqa: E402
 
 NAME = "fll"
@@ -22,6 +23,12 @@ SWEEP_OFFSETS = [-400, -360, -300, -260, -230, -200, -170, -140, -120, -105, -90
 OFFSETS = [None, None, 0, 0, 0] + SWEEP_OFFSETS + [None, 0, 0]
 SWEEP = slice(5, 5 + len(SWEEP_OFFSETS))
 CLEAR = 5 + len(SWEEP_OFFSETS)
+# The sequencer's flop changes fll_en just after a rising ref_clk, so the gate run moves each fll_en
+# step to 0.5 ns after its ref edge. fll_en rises after edge 2 and falls after edge 4, so only edges
+# 3 and 4 reach the core.
+GATE_OFFSETS = [None, None, 0, 0, None, None]
+GATE_PASSED = [3, 4]
+GATE_SHIFT = REF_START + 0.5e-9
 
 def pwl_clock(rising, supply, width=PERIOD / 2):
     points = [(0.0, 0.0)]
@@ -31,18 +38,24 @@ def pwl_clock(rising, supply, width=PERIOD / 2):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
 
 
-def pwl_level(levels, supply):
+def pwl_level(levels, supply, shift=0.0):
     points = [(0.0, supply * levels[0])]
     for k, level in enumerate(levels[1:], start=1):
-        t = k * PERIOD
+        t = k * PERIOD + shift
         points += [(t - 0.2e-9, supply * levels[k - 1]), (t, supply * level)]
     return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
 
 
-def pfd_deck(folder, supply, offsets, replica, title, saved):
-    """fll_pfd and fll_pump into the filter, one ref_clk edge a cycle and div at replica + offset."""
+def source_edges(offsets, replica):
+    """Rising edges of the ref_clk and div sources, div at replica + offset (300 ps while fll_en is low)."""
     ref_rise = [REF_START + k * PERIOD for k in range(len(offsets))]
     div_rise = [t + replica + (300 if offset is None else offset) * 1e-12 for t, offset in zip(ref_rise, offsets)]
+    return ref_rise, div_rise
+
+
+def pfd_deck(folder, supply, offsets, replica, title, saved, enable_shift=0.0):
+    """fll_pfd and fll_pump into the filter, one ref_clk edge a cycle and div at replica + offset."""
+    ref_rise, div_rise = source_edges(offsets, replica)
     enable = [0 if offset is None else 1 for offset in offsets]
     stop = len(offsets) * PERIOD
     return f"""* {title}
@@ -53,7 +66,7 @@ Vbias_en en 0 {supply}
 Xbias vdd 0 en nbias pbias bias
 Vref ref_clks 0 {pwl_clock(ref_rise, supply)}
 Vdiv divs 0 {pwl_clock(div_rise, supply)}
-Ven fll_ens 0 {pwl_level(enable, supply)}
+Ven fll_ens 0 {pwl_level(enable, supply, enable_shift)}
 {spicerun.buffered("R", "ref_clk")}{spicerun.buffered("D", "div")}{spicerun.buffered("E", "fll_en")}
 Xpfd vdd 0 ref_clk div fll_en up upb dn dnb fll_act fll_pfd
 Xpump vdd 0 up upb dn dnb fll_en pump_out nbias pbias fll_pump
@@ -166,20 +179,36 @@ def main():
     folder = spicerun.workdir(NAME)
     supply = spicerun.vdd()
 
-    # replica delay, from ref_clk and div to the core inputs
-    spicerun.run(pfd_deck(folder, supply, [None, None], 0.0, "fll replica", "v(ref_clk) v(div) v(xpfd.refn) v(xpfd.divn)"),
-                 "fll_replica", folder)
+    # replica delay, from ref_clk and div to the core inputs, with fll_en stepped as the sequencer does
+    spicerun.run(pfd_deck(folder, supply, GATE_OFFSETS, 0.0, "fll replica", "v(ref_clk) v(div) v(xpfd.refn) v(xpfd.divn)",
+                          enable_shift=GATE_SHIFT), "fll_replica", folder)
     wave = spicerun.read_wrdata(folder / "fll_replica.dat")
     t = wave["time"]
     edges = {node: crossings(t, wave[f"v({node})"], supply / 2, rising=node in ("ref_clk", "div"))
              for node in ("ref_clk", "div", "xpfd.refn", "xpfd.divn")}
-    if min(edges[node].size for node in edges) < 2:
-        raise spicerun.SpiceError("replica run is missing edges")
-    replica = np.mean((edges["xpfd.refn"][:2] - edges["ref_clk"][:2]) - (edges["xpfd.divn"][:2] - edges["div"][:2]))
+    if any(edges[node].size != len(GATE_OFFSETS) for node in ("ref_clk", "div", "xpfd.divn")):
+        raise spicerun.SpiceError("replica run is missing ref, div or div core edges")
+    try:
+        ref_delays = fll_gate.gated_delays(edges["ref_clk"], edges["xpfd.refn"], GATE_PASSED)
+    except ValueError as error:
+        raise spicerun.SpiceError(f"replica gate: {error}") from error
+    div_delays = (edges["xpfd.divn"] - edges["div"])[GATE_PASSED]
+    replica = np.mean(ref_delays - div_delays)
+    shift = fll_gate.first_edge_shift(ref_delays)
     spicerun.figure("replica_ps", replica * 1e12)
+    spicerun.figure("replica_first_edge_ps", shift * 1e12)
+
+    # The bench's buffers drive ref_clk and div into unequal loads, so the sweep's sources are moved
+    # by the difference, and each skew lands at replica + offset on the nodes.
+    ref_source, div_source = source_edges(GATE_OFFSETS, 0.0)
+    try:
+        lag = fll_gate.node_lag(ref_source, edges["ref_clk"]) - fll_gate.node_lag(div_source, edges["div"])
+    except ValueError as error:
+        raise spicerun.SpiceError(f"replica run: {error}") from error
+    print(f"# ref_clk lags div by {lag * 1e12:.2f} ps from source to node")
 
     # dead zone, gain and activity flag
-    spicerun.run(pfd_deck(folder, supply, OFFSETS, replica, "fll sweep",
+    spicerun.run(pfd_deck(folder, supply, OFFSETS, replica + lag, "fll sweep",
                           "ipump v(ref_clk) v(div) v(fll_en) v(fll_act) v(up) v(dn)"), "fll_sweep", folder)
     wave = spicerun.read_wrdata(folder / "fll_sweep.dat")
     t = wave["time"]

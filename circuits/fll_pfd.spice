@@ -1,10 +1,31 @@
 * Helper PFD: nine-NAND three-state core after "The Basic Building Blocks of 1.8 GHz PLL in CMOS Technology", Section 3
 .subckt fll_pfd vdd vss ref_clk div fll_en up upb dn dnb fll_act
 
+* replica clock gate
+* fll_en is latched while ref_clk is low, so the replica starts and stops only between reference
+* pulses and never passes a cut edge. The sequencer changes fll_en just after a rising ref_clk, so the
+* first edge compared is the next one, a reference period later.
+XMPGC refg_b ref_clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch clock, minimum load on ref_clk
+XMNGC refg_b ref_clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch clock, minimum load on ref_clk
+XMPGIa gate_i_p fll_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch input, static data
+XMPGIb gate_n ref_clk gate_i_p vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch input, open while ref_clk is low
+XMNGIb gate_n refg_b gate_i_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch input, open while ref_clk is low
+XMNGIa gate_i_n fll_en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch input, static data
+XMPGO rep_en gate_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch output, static loads only
+XMNGO rep_en gate_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch output, static loads only
+XMPGKa gate_k_p rep_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, static data
+XMPGKb gate_n refg_b gate_k_p vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, holds while ref_clk is high
+XMNGKb gate_n ref_clk gate_k_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, holds while ref_clk is high
+XMNGKa gate_k_n rep_en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, static data
+
 * divider latency replica
 * Unloaded static stages like the divider's flops, so the replica tracks the divider over corners.
+* The first stage is a NAND with the gate, so the line and the reference side of the core rest while
+* the helper is off.
 XMPR1 rep1 ref_clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica stage
-XMNR1 rep1 ref_clk vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ replica stage
+XMPR1e rep1 rep_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the line while gated, minimum drain load
+XMNR1 rep1 ref_clk rep1_s vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica stage, stacked at twice the width
+XMNR1e rep1_s rep_en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica stage, stacked at twice the width
 XMPR2 rep2 rep1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica stage
 XMNR2 rep2 rep1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ replica stage
 XMPR3 rep3 rep2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica stage, double load on the one before
@@ -67,6 +88,8 @@ XMPDI divn div vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 XMNDI divn div vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same stage as the replica's first
 
 * nine-NAND core
+* While gated both latches are held clear, since a div edge with the reference side at rest would
+* otherwise leave dn set and fire a long pulse when fll_en rises.
 XMPU1a ru refn vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input NAND
 XMPU1b ru upq_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input NAND
 XMNU1a ru refn ru_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input NAND
@@ -77,8 +100,10 @@ XMNU2a lu ru lu_s vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=
 XMNU2b lu_s lub vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ latch
 XMPU3a lub lu vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch
 XMPU3b lub rstd vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch
+XMPU3c lub rep_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the latch while gated, minimum drain load
 XMNU3a lub lu lub_s vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ latch
-XMNU3b lub_s rstd vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ latch
+XMNU3b lub_s rstd lub_e vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ latch
+XMNU3c lub_e rep_en vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch, static gate, wide so it adds little to the stack
 XMPU4a upq_b ru vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output, stacked nfets 1.5 x
 XMPU4b upq_b lu vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output, stacked nfets 1.5 x
 XMPU4c upq_b rstd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output, stacked nfets 1.5 x
@@ -95,8 +120,10 @@ XMND2a ld rd ld_s vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=
 XMND2b ld_s ldb vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ latch
 XMPD3a ldb ld vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch
 XMPD3b ldb rstd vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch
+XMPD3c ldb rep_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the latch while gated, minimum drain load
 XMND3a ldb ld ldb_s vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ latch
-XMND3b ldb_s rstd vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ latch
+XMND3b ldb_s rstd ldb_e vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ latch
+XMND3c ldb_e rep_en vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch, static gate, wide so it adds little to the stack
 XMPD4a dnq_b rd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output, stacked nfets 1.5 x
 XMPD4b dnq_b ld vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output, stacked nfets 1.5 x
 XMPD4c dnq_b rstd vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output, stacked nfets 1.5 x
