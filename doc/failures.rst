@@ -373,6 +373,28 @@ Bias stuck at -40 C and 1.71 V
    state remains between off and running, and it starts at all twelve corner and range points in 64 to 120 ns
    (bias bench, ``signoff sim`` at tt, ss and ff).
 
+Replica line running with the helper off
+   fll_pfd's divider latency replica, 27 stages from ref_clk, and the core behind it switched every reference
+   cycle while fll_en was low, drawing supply current and adding work to every locked-loop run. A first stage
+   gated by fll_en alone would leave the div side of the core set by the next div edge, with the reference side
+   at rest, and fire a pulse of up to a reference period once fll_en rose; and since the sequencer changes
+   fll_en just after a rising ref_clk, a plain gate would also cut or delay the edge in flight. The replica's
+   first stage is now a NAND with a clock gate, fll_en latched while ref_clk is low, and the same latched
+   enable holds both core latches clear. With fll_en stepped 0.5 ns after a ref_clk edge, exactly the edges
+   after the next low half of ref_clk reach the core, and the first of them lags the settled ones by 0.43 ps
+   (tt), 0.15 ps (ss) and 0.80 ps (ff), so the replica is settled from the first edge it passes. The replica
+   delay grew by 2.1, 3.9 and 1.1 ps to 724.4, 967.9 and 574.0 ps, and the charge of every swept cycle is
+   within 0.3 fC of the ungated cell, with the dead-zone half-widths within 1.1 ps (92.4/111.4 ps at tt,
+   112.0/117.4 ps at ss and 79.4/87.8 ps at ff) and the pump slopes within 1 µA (fll bench by hand at tt, ss
+   and ff, schematic, commit b4ea8ba, against the same bench on a96daea).
+
+Helper sweep moved by the reference load
+   The clock gate adds about 2 fF on ref_clk, and the fll bench's buffers then delayed ref_clk 6.9 ps more
+   than div, so every swept skew landed 7 ps early. Near the zone's edges the charge steps by about 15 fC
+   (Step at the dead-zone edge), so the first sweep of the gated cell read half-widths of 97.5 and 92.5 ps
+   against 92.8 and 111.2 ps although its charge against skew was unchanged. The bench now measures the
+   buffers' lag on both nodes in its replica run and moves the sweep's sources by the difference.
+
 A bias bench that passed a wrong state
    The first bias bench judged settling alone, so the stuck bias above, settled at 0.51 µA, would have counted
    as started. The bench now fails unless both lines settle within 0.5 to 2 times the design current and the
