@@ -238,18 +238,22 @@ def main():
 
     # Probe with the tank at rest: the sampling instants follow the reference, and the booster
     # of the switch gates may need one reference cycle, so the window is anchored on the last one.
-    # A second probe with fine steps around that instant times it exactly.
-    probe_cpu = 0.0
-    for name in ("probe_coarse", "probe"):
-        probe = simulate(folder, name, fit, t_stop=FIRST_EDGE + 1.5 * TREF, window=None)
-        fit["t_sample"] = st.sampling_instants(probe["time"], probe[f"v({gate})"], threshold)[-1]
-        probe_cpu += probe["cpu_s"]
-    anchor = fit["t_sample"]
-    fit["phase0"] = st.start_phase(st.tank_error(anchor, fit["f0"], 0.0), START_ERROR, period)
-    log(f"probe: sampling instant {anchor * 1e9:.4f} ns anchors the window; {probe_cpu:.1f} CPU s")
-
+    # A second probe times that instant with fine steps and the tank running in its window, as in
+    # the settling run. With the tank at rest the instant read 4 to 10 ps off the running one and
+    # moved with changes elsewhere in the netlist, which moved the start error by as much.
     half = WINDOW_PERIODS * period
     ramp = WINDOW_RAMP_PERIODS * period
+    probe_cpu = 0.0
+    window = None
+    for name in ("probe_coarse", "probe"):
+        probe = simulate(folder, name, fit, t_stop=FIRST_EDGE + 1.5 * TREF, window=window)
+        fit["t_sample"] = st.sampling_instants(probe["time"], probe[f"v({gate})"], threshold)[-1]
+        fit["phase0"] = st.start_phase(st.tank_error(fit["t_sample"], fit["f0"], 0.0), START_ERROR, period)
+        window = (fit["t_sample"] - half - ramp, 2 * half, ramp)
+        probe_cpu += probe["cpu_s"]
+    anchor = fit["t_sample"]
+    log(f"probe: sampling instant {anchor * 1e9:.4f} ns anchors the window; {probe_cpu:.1f} CPU s")
+
     window = (anchor - half - ramp, 2 * half, ramp)
     t_stop = anchor + (cycles + 0.5) * TREF
     data = simulate(folder, "settle", fit, t_stop=t_stop, window=window)

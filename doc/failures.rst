@@ -176,6 +176,37 @@ Work of the settling run a reference cycle (open)
    settled_ps moves by about 0.3 ps with the steps after each window closes, which is the numerical
    uncertainty of the figure under this step control.
 
+   With fll_pfd's replica line and core at rest while fll_en is low (Replica line running with the helper off)
+   the settling run at tt took 1,011 Newton iterations and 252 steps a reference cycle against 1,147 and 267
+   (``signoff sim`` settle at tt, schematic, build/cpu_settle1 at b4ea8ba against build/cpu_settle0 at
+   a96daea). The bench took 662 CPU s against 661 and its settling run 467 against 478, because the machine's
+   load raised the cost of an iteration from 1.94 to 2.15 ms. settled_ps read 3.27 ps against 4.36 ps, with a
+   start error of 60.27 ps against 45.73 ps. The probe had timed the instant with the tank at rest, where it
+   read 12.4887 ns against 12.5036 ns, while in both settling runs the first instant fell at 12.499 ns. So the
+   anchor moved with the netlist, the start moved with it, and the error still creeps by about 0.05 ps in ten
+   cycles at the end of the run. The baseline's settling deck with only fll_pfd swapped, on the baseline's
+   anchor, started at 45.68 ps and read 4.55 ps, with 222,750 iterations against 246,211 (9.5 % fewer) and
+   55,321 steps against 57,331 (ngspice by hand, 512 CPU s). At one start the two cells differ by 0.20 ps,
+   which is within the figure's numerical uncertainty.
+
+   The probe now times the instant with the tank running in its window, anchored on the probe at rest. The
+   bench then started at 48.40 ps and read 4.43 ps, 0.07 ps from the baseline, with 1,030 iterations and 256
+   steps a reference cycle (10 % and 4 % fewer than the baseline), 483 CPU s in the settling run and 672 CPU s
+   in all (``signoff sim`` settle at tt, schematic, build/cpu_settle2, the gated cell and the running probe).
+   The start is still 1.6 ps short of 50 ps, because the probe's tank runs at the phase set from the probe at
+   rest.
+
+   Not tried on a whole run:
+
+   - Ending the run once the error has settled. In the baseline run the largest error over ten cycles comes
+     within 0.1 ps of the figure only from cycle 175 on. An exponential through the tail (about 66 cycles)
+     puts the 213-cycle figure itself about 0.15 ps short of the settled value, so a criterion that keeps the
+     figure within 0.05 ps would stop near cycle 195 and save about 8 % of the run (read from
+     build/cpu_settle0's errors).
+   - ``option bypass=1`` on the fitted deck. On twenty-cycle copies of the tt deck with the gated cell it took
+     the same iterations (22,753 against 22,796) in 39.6 CPU s against 57.9, but the errors moved by up to
+     0.39 ps in the tenth cycle and 0.09 ps in the twentieth (ngspice by hand).
+
 Sampling instant on the wrong node
    With the boosted sspd the switches are gated by the booster's node, not samp, and timing the instant on samp
    read a lock at −56 ps at tt. The settle and loop benches now find the gate of the one switch between vco_p
