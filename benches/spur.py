@@ -254,7 +254,7 @@ def circuit(folder, lock, pw_code, shunt=True):
     vctrl = lock["vctrl"]
     codes = "".join(f"VB{k} band{k} 0 {vdd * b}\n" for k, b in enumerate(sampler_bench.bits(lock["band"])))
     codes += "".join(f"VPW{k} pw{k} 0 {vdd * b}\n" for k, b in enumerate(sampler_bench.bits(pw_code)))
-    option = ".option method=trap rshunt=1e10" if shunt else ".option method=trap"
+    option = ".option method=trap rshunt=1e10 klu" if shunt else ".option method=trap"
     return f"""* {NAME} bench, band {lock['band']}, vctrl {vctrl:.5f} V, pw code {pw_code}
 {leaf_includes(folder)}
 {option}

@@ -588,6 +588,13 @@ Spur bench over its CPU budget (open)
    16 pw codes although the trim's search reads five. The held cycles at ff still alternate by about 0.4 fC
    from cycle to cycle at pw code 13, with little margin to the bench's 0.5 fC.
 
+   5. KLU in the ripple run, as in the sampler bench. At tt the bench took 183.1 CPU s against 197.0 (ripple
+      102.0 s against 110.5 with the same 24,475 time points, lock point 57.6 s, ring 17.5 s) with spur_dbc
+      −81.711 dBc as before, kickback −81.516 dBc (−81.532), static error +2.4623 ps (+2.4626) and Kvco, vctrl
+      and pw code unchanged. The pump's share, the difference of two harmonics that nearly cancel, read
+      −109.92 dBc against −108.75 (``signoff sim`` spur at tt, schematic, build/cpu_spur1 against
+      build/cpu_spur0 at 51cc83a). Kept, about 3 s over the budget at tt.
+
 Sampler bench over its CPU budget (open)
    The sampler bench's corner run took 213 CPU s at tt against its 120 s (``signoff sim`` sampler at tt with the
    extraction, at 9fc3ff3: 47.9 s at vctrl 0.45 V, 91.0 s at 0.85 V, 55.0 s at 1.25 V and 19.4 s for the pulse
