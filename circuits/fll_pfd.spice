@@ -2,9 +2,9 @@
 .subckt fll_pfd vdd vss ref_clk div fll_en up upb dn dnb fll_act
 
 * replica clock gate
-* fll_en is latched while ref_clk is low, so the replica starts and stops only between reference
-* pulses and never passes a cut edge. The sequencer changes fll_en just after a rising ref_clk, so the
-* first edge compared is the next one, a reference period later.
+* The latch follows fll_en while ref_clk is low and holds it while ref_clk is high, so the replica
+* starts and stops only between reference pulses and never passes a cut edge. The sequencer changes
+* fll_en just after a rising ref_clk, so the first edge compared is the next one, a period later.
 XMPGC refg_b ref_clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch clock, minimum load on ref_clk
 XMNGC refg_b ref_clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch clock, minimum load on ref_clk
 XMPGIa gate_i_p fll_en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch input, static data

@@ -406,18 +406,18 @@ Bias stuck at -40 C and 1.71 V
 
 Replica line running with the helper off
    fll_pfd's divider latency replica, 27 stages from ref_clk, and the core behind it switched every reference
-   cycle while fll_en was low, drawing supply current and adding work to every locked-loop run. A first stage
-   gated by fll_en alone would leave the div side of the core set by the next div edge, with the reference side
-   at rest, and fire a pulse of up to a reference period once fll_en rose; and since the sequencer changes
-   fll_en just after a rising ref_clk, a plain gate would also cut or delay the edge in flight. The replica's
-   first stage is now a NAND with a clock gate, fll_en latched while ref_clk is low, and the same latched
-   enable holds both core latches clear. With fll_en stepped 0.5 ns after a ref_clk edge, exactly the edges
-   after the next low half of ref_clk reach the core, and the first of them lags the settled ones by 0.43 ps
-   (tt), 0.15 ps (ss) and 0.80 ps (ff), so the replica is settled from the first edge it passes. The replica
-   delay grew by 2.1, 3.9 and 1.1 ps to 724.4, 967.9 and 574.0 ps, and the charge of every swept cycle is
-   within 0.3 fC of the ungated cell, with the dead-zone half-widths within 1.1 ps (92.4/111.4 ps at tt,
-   112.0/117.4 ps at ss and 79.4/87.8 ps at ff) and the pump slopes within 1 µA (fll bench by hand at tt, ss
-   and ff, schematic, commit b4ea8ba, against the same bench on a96daea).
+   cycle while fll_en was low, drawing supply current and adding work to every locked-loop run. The replica's
+   first stage is now a NAND with a clock gate, a latch that follows fll_en while ref_clk is low and holds it
+   while ref_clk is high, because the sequencer changes fll_en just after a rising ref_clk and a plain gate
+   would cut or delay the edge in flight. The same latched enable holds both core latches clear, because with
+   the reference side at rest the core's logic would leave dn set from the next div edge until fll_en rose,
+   with its ramp then free to fire. With fll_en stepped 0.5 ns after a ref_clk edge, only the edges after the
+   next low half of ref_clk reach the core, and the first of them lags the settled ones by 0.43 ps (tt), 0.15
+   ps (ss) and 0.80 ps (ff), so the replica is settled from the first edge it passes. The replica delay grew
+   by 2.1, 3.9 and 1.1 ps to 724.4, 967.9 and 574.0 ps, and the charge of every swept cycle is within 0.3 fC
+   of the ungated cell, with the dead-zone half-widths within 1.1 ps (92.4/111.4 ps at tt, 112.0/117.4 ps at
+   ss and 79.4/87.8 ps at ff) and the pump slopes within 1 µA (fll bench by hand at tt, ss and ff, schematic,
+   commit b4ea8ba, against the same bench on a96daea).
 
 Helper sweep moved by the reference load
    The clock gate adds about 2 fF on ref_clk, and the fll bench's buffers then delayed ref_clk 6.9 ps more
