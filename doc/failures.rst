@@ -203,9 +203,14 @@ Work of the settling run a reference cycle (open)
      puts the 213-cycle figure itself about 0.15 ps short of the settled value, so a criterion that keeps the
      figure within 0.05 ps would stop near cycle 195 and save about 8 % of the run (read from
      build/cpu_settle0's errors).
-   - ``option bypass=1`` on the fitted deck. On twenty-cycle copies of the tt deck with the gated cell it took
-     the same iterations (22,753 against 22,796) in 39.6 CPU s against 57.9, but the errors moved by up to
-     0.39 ps in the tenth cycle and 0.09 ps in the twentieth (ngspice by hand).
+
+   ``option bypass=1`` on the fitted deck, probes and settling run alike. On twenty-cycle copies of the tt deck
+   with the gated cell it took the same iterations (22,753 against 22,796) in 39.6 CPU s against 57.9, and the
+   errors moved by up to 0.39 ps in the tenth cycle and 0.09 ps in the twentieth (ngspice by hand). The whole
+   bench at tt then took 526 CPU s against 672, the settling run 359 against 483 with 1,023 iterations and 255
+   steps a reference cycle, but settled_ps read 4.58 ps against 4.43 ps from a start of 48.64 ps against 48.40
+   (``signoff sim`` settle at tt, schematic, build/cpu_settle3 against build/cpu_settle2 at 51cc83a). Not kept,
+   because the figure moved by 0.15 ps.
 
 Sampling instant on the wrong node
    With the boosted sspd the switches are gated by the booster's node, not samp, and timing the instant on samp
@@ -417,10 +422,12 @@ Replica line running with the helper off
    by 2.1, 3.9 and 1.1 ps to 724.4, 967.9 and 574.0 ps, and the charge of every swept cycle is within 0.3 fC
    of the ungated cell, with the dead-zone half-widths within 1.1 ps (92.4/111.4 ps at tt, 112.0/117.4 ps at
    ss and 79.4/87.8 ps at ff) and the pump slopes within 1 µA (fll bench by hand at tt, ss and ff, schematic,
-   commit b4ea8ba, against the same bench on a96daea).
+   commit b4ea8ba, against the same bench on a96daea). With fll_en low and ref_clk and div at 100 MHz the cell
+   now draws 309.3 µA against 373.2 µA, of which 298.2 µA between edges in both (fll_pfd alone, bench inverters
+   on its inputs, ngspice by hand at tt, schematic).
 
 Helper sweep moved by the reference load
-   The clock gate adds about 2 fF on ref_clk, and the fll bench's buffers then delayed ref_clk 6.9 ps more
+   The clock gate adds 2.2 µm of gate width on ref_clk, and the fll bench's buffers then delayed ref_clk 6.9 ps more
    than div, so every swept skew landed 7 ps early. Near the zone's edges the charge steps by about 15 fC
    (Step at the dead-zone edge), so the first sweep of the gated cell read half-widths of 97.5 and 92.5 ps
    against 92.8 and 111.2 ps although its charge against skew was unchanged. The bench now measures the
