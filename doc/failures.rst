@@ -192,17 +192,15 @@ Work of the settling run a reference cycle (open)
    The probe now times the instant with the tank running in its window, anchored on the probe at rest. The
    bench then started at 48.40 ps and read 4.43 ps, 0.07 ps from the baseline, with 1,030 iterations and 256
    steps a reference cycle (10 % and 4 % fewer than the baseline), 483 CPU s in the settling run and 672 CPU s
-   in all (``signoff sim`` settle at tt, schematic, build/cpu_settle2, the gated cell and the running probe).
+   in all (``signoff sim`` settle at tt, schematic, build/cpu_settle2 at 51cc83a).
    The start is still 1.6 ps short of 50 ps, because the probe's tank runs at the phase set from the probe at
    rest.
 
-   Not tried on a whole run:
-
-   - Ending the run once the error has settled. In the baseline run the largest error over ten cycles comes
-     within 0.1 ps of the figure only from cycle 175 on. An exponential through the tail (about 66 cycles)
-     puts the 213-cycle figure itself about 0.15 ps short of the settled value, so a criterion that keeps the
-     figure within 0.05 ps would stop near cycle 195 and save about 8 % of the run (read from
-     build/cpu_settle0's errors).
+   Ending the run once its error has settled was not tried on a whole run. In the baseline run the largest
+   error over ten cycles comes within 0.1 ps of the figure only from cycle 175 on, and an exponential through
+   the tail (about 66 cycles) puts the 213-cycle figure itself about 0.15 ps short of the settled value. A
+   criterion that keeps the figure within 0.05 ps would stop near cycle 195 and save about 8 % of the run (read
+   from build/cpu_settle0's errors).
 
    ``option bypass=1`` on the fitted deck, probes and settling run alike. On twenty-cycle copies of the tt deck
    with the gated cell it took the same iterations (22,753 against 22,796) in 39.6 CPU s against 57.9, and the
