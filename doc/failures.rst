@@ -415,8 +415,9 @@ Replica line running with the helper off
    would cut or delay the edge in flight. The same latched enable holds both core latches clear, because with
    the reference side at rest the core's logic would leave dn set from the next div edge until fll_en rose,
    with its ramp then free to fire. With fll_en stepped 0.5 ns after a ref_clk edge, only the edges after the
-   next low half of ref_clk reach the core, and the first of them lags the settled ones by 0.43 ps (tt), 0.15
-   ps (ss) and 0.80 ps (ff), so the replica is settled from the first edge it passes. The replica delay grew
+   next low half of ref_clk reach the core, and the first of them lags the settled ones by 0.43 ps (tt),
+   0.15 ps (ss) and 0.80 ps (ff), so the replica is settled from the first edge it passes. The edge that
+   clocked fll_en is no longer compared, so the helper starts one reference cycle later than before. The replica delay grew
    by 2.1, 3.9 and 1.1 ps to 724.4, 967.9 and 574.0 ps, and the charge of every swept cycle is within 0.3 fC
    of the ungated cell, with the dead-zone half-widths within 1.1 ps (92.4/111.4 ps at tt, 112.0/117.4 ps at
    ss and 79.4/87.8 ps at ff) and the pump slopes within 1 µA (fll bench by hand at tt, ss and ff, schematic,
