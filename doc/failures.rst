@@ -353,6 +353,14 @@ Loop bench over its CPU budget (open)
    The two ten-cycle runs alone take about 520 CPU s of whole-PLL transient, so 600 s at tt cannot be reached by
    the start alone. The preset's CPU also depends on how many Newton steps it takes (three to five runs here).
 
+   4. fll_pfd's replica line and core at rest while fll_en is low (Replica line running with the helper off).
+      At tt the bench took 979.6 CPU s against 1012.6 on a96daea run just after it on the same machine
+      (``signoff sim`` loop at tt, schematic, build/cpu_loop1 at 2afee16 and a copy of a96daea): ten-cycle runs
+      275 and 266 against 286 and 288, probe 88 against 91, with the same time points in every run. The error
+      ratios read 0.229 and 0.349 against 0.229 and 0.349, the start errors 49.93 and −48.51 ps against 49.91
+      and −48.52 ps, step_error_pct 17.96 against 18.01 %, and power 22.57 to 22.59 mW against 22.92 to
+      22.94 mW. Kept with the cell, but the saving is within the machine's load spread.
+
 Bias and helper loop
 --------------------
 
