@@ -176,6 +176,40 @@ Work of the settling run a reference cycle (open)
    settled_ps moves by about 0.3 ps with the steps after each window closes, which is the numerical
    uncertainty of the figure under this step control.
 
+   With fll_pfd's replica line and core at rest while fll_en is low (Replica line running with the helper off)
+   the settling run at tt took 1,011 Newton iterations and 252 steps a reference cycle against 1,147 and 267
+   (``signoff sim`` settle at tt, schematic, build/cpu_settle1 at b4ea8ba against build/cpu_settle0 at
+   a96daea). The bench took 662 CPU s against 661 and its settling run 467 against 478, because the machine's
+   load raised the cost of an iteration from 1.94 to 2.15 ms. settled_ps read 3.27 ps against 4.36 ps, with a
+   start error of 60.27 ps against 45.73 ps. The probe had timed the instant with the tank at rest, where it
+   read 12.4887 ns against 12.5036 ns, while in both settling runs the first instant fell at 12.499 ns. So the
+   anchor moved with the netlist, the start moved with it, and the error still creeps by about 0.05 ps in ten
+   cycles at the end of the run. The baseline's settling deck with only fll_pfd swapped, on the baseline's
+   anchor, started at 45.68 ps and read 4.55 ps, with 222,750 iterations against 246,211 (9.5 % fewer) and
+   55,321 steps against 57,331 (ngspice by hand, 512 CPU s). At one start the two cells differ by 0.20 ps,
+   which is within the figure's numerical uncertainty.
+
+   The probe now times the instant with the tank running in its window, anchored on the probe at rest. The
+   bench then started at 48.40 ps and read 4.43 ps, 0.07 ps from the baseline, with 1,030 iterations and 256
+   steps a reference cycle (10 % and 4 % fewer than the baseline), 483 CPU s in the settling run and 672 CPU s
+   in all (``signoff sim`` settle at tt, schematic, build/cpu_settle2 at 51cc83a).
+   The start is still 1.6 ps short of 50 ps, because the probe's tank runs at the phase set from the probe at
+   rest.
+
+   Ending the run once its error has settled was not tried on a whole run. In the baseline run the largest
+   error over ten cycles comes within 0.1 ps of the figure only from cycle 175 on, and an exponential through
+   the tail (about 66 cycles) puts the 213-cycle figure itself about 0.15 ps short of the settled value. A
+   criterion that keeps the figure within 0.05 ps would stop near cycle 195 and save about 8 % of the run (read
+   from build/cpu_settle0's errors).
+
+   ``option bypass=1`` on the fitted deck, probes and settling run alike. On twenty-cycle copies of the tt deck
+   with the gated cell it took the same iterations (22,753 against 22,796) in 39.6 CPU s against 57.9, and the
+   errors moved by up to 0.39 ps in the tenth cycle and 0.09 ps in the twentieth (ngspice by hand). The whole
+   bench at tt then took 526 CPU s against 672, the settling run 359 against 483 with 1,023 iterations and 255
+   steps a reference cycle, but settled_ps read 4.58 ps against 4.43 ps from a start of 48.64 ps against 48.40
+   (``signoff sim`` settle at tt, schematic, build/cpu_settle3 against build/cpu_settle2 at 51cc83a). Not kept,
+   because the figure moved by 0.15 ps.
+
 Sampling instant on the wrong node
    With the boosted sspd the switches are gated by the booster's node, not samp, and timing the instant on samp
    read a lock at −56 ps at tt. The settle and loop benches now find the gate of the one switch between vco_p
@@ -328,6 +362,13 @@ Loop bench over its CPU budget (open)
       model_agreement 17.95 % (18.01 %), power 22.94 mW, 32 in every count, and each ten-cycle run the same
       22,971 and 22,955 steps. The bench took 814 CPU s against 797 in the CI, since its ten-cycle runs took 265
       and 227 CPU s for those same steps on the shared machine (205 and 210 in the CI). Kept.
+   5. fll_pfd's replica line and core at rest while fll_en is low (Replica line running with the helper off).
+      At tt the bench took 979.6 CPU s against 1012.6 on a96daea run just after it on the same machine
+      (``signoff sim`` loop at tt, schematic, build/cpu_loop1 at 2afee16 and a copy of a96daea): ten-cycle runs
+      275 and 266 against 286 and 288, probe 88 against 91, with the same time points in every run. The error
+      ratios read 0.229 and 0.349 against 0.229 and 0.349, the start errors 49.93 and −48.51 ps against 49.91
+      and −48.52 ps, step_error_pct 17.96 against 18.01 %, and power 22.57 to 22.59 mW against 22.92 to
+      22.94 mW. Kept with the cell, but the saving is within the machine's load spread.
 
 Bias and helper loop
 --------------------
@@ -382,6 +423,31 @@ Bias stuck at -40 C and 1.71 V
    supply (bias bench, tt, -40 C, 1.71 V). The kick now pulls pcore to vss. It only adds loop current, so no
    state remains between off and running, and it starts at all twelve corner and range points in 64 to 120 ns
    (bias bench, ``signoff sim`` at tt, ss and ff).
+
+Replica line running with the helper off
+   fll_pfd's divider latency replica, 27 stages from ref_clk, and the core behind it switched every reference
+   cycle while fll_en was low, drawing supply current and adding work to every locked-loop run. The replica's
+   first stage is now a NAND with a clock gate, a latch that follows fll_en while ref_clk is low and holds it
+   while ref_clk is high, because the sequencer changes fll_en just after a rising ref_clk and a plain gate
+   would cut or delay the edge in flight. The same latched enable holds both core latches clear, because with
+   the reference side at rest the core's logic would leave dn set from the next div edge until fll_en rose,
+   with its ramp then free to fire. With fll_en stepped 0.5 ns after a ref_clk edge, only the edges after the
+   next low half of ref_clk reach the core, and the first of them lags the settled ones by 0.43 ps (tt),
+   0.15 ps (ss) and 0.80 ps (ff), so the replica is settled from the first edge it passes. The edge that
+   clocked fll_en is no longer compared, so the helper starts one reference cycle later than before. The replica delay grew
+   by 2.1, 3.9 and 1.1 ps to 724.4, 967.9 and 574.0 ps, and the charge of every swept cycle is within 0.3 fC
+   of the ungated cell, with the dead-zone half-widths within 1.1 ps (92.4/111.4 ps at tt, 112.0/117.4 ps at
+   ss and 79.4/87.8 ps at ff) and the pump slopes within 1 µA (fll bench by hand at tt, ss and ff, schematic,
+   commit b4ea8ba, against the same bench on a96daea). With fll_en low and ref_clk and div at 100 MHz the cell
+   now draws 309.3 µA against 373.2 µA, of which 298.2 µA between edges in both (fll_pfd alone, bench inverters
+   on its inputs, ngspice by hand at tt, schematic).
+
+Helper sweep moved by the reference load
+   The clock gate adds 2.2 µm of gate width on ref_clk, and the fll bench's buffers then delayed ref_clk 6.9 ps more
+   than div, so every swept skew landed 7 ps early. Near the zone's edges the charge steps by about 15 fC
+   (Step at the dead-zone edge), so the first sweep of the gated cell read half-widths of 97.5 and 92.5 ps
+   against 92.8 and 111.2 ps although its charge against skew was unchanged. The bench now measures the
+   buffers' lag on both nodes in its replica run and moves the sweep's sources by the difference.
 
 A bias bench that passed a wrong state
    The first bias bench judged settling alone, so the stuck bias above, settled at 0.51 µA, would have counted
@@ -544,6 +610,13 @@ Spur bench over its CPU budget (open)
    The rest is the ripple run, whose reference cycles are the measurement, and the ring run, which times all
    16 pw codes although the trim's search reads five. The held cycles at ff still alternate by about 0.4 fC
    from cycle to cycle at pw code 13, with little margin to the bench's 0.5 fC.
+
+   5. KLU in the ripple run, as in the sampler bench. At tt the bench took 183.1 CPU s against 197.0 (ripple
+      102.0 s against 110.5 with the same 24,475 time points, lock point 57.6 s, ring 17.5 s) with spur_dbc
+      −81.711 dBc as before, kickback −81.516 dBc (−81.532), static error +2.4623 ps (+2.4626) and Kvco, vctrl
+      and pw code unchanged. The pump's share, the difference of two harmonics that nearly cancel, read
+      −109.92 dBc against −108.75 (``signoff sim`` spur at tt, schematic, build/cpu_spur1 against
+      build/cpu_spur0 at 51cc83a). Kept, about 3 s over the budget at tt.
 
 Sampler bench over its CPU budget (open)
    The sampler bench's corner run took 213 CPU s at tt against its 120 s (``signoff sim`` sampler at tt with the
