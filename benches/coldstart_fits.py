@@ -15,6 +15,7 @@ import spicerun as sr  # noqa: E402
 from diasp import coldfit  # noqa: E402
 from diasp import coldstart  # noqa: E402
 from diasp import model as md  # noqa: E402
+from diasp import window as win  # noqa: E402
 from diasp import settle as st  # noqa: E402
 from diasp import spicelog  # noqa: E402
 from diasp import tankstart  # noqa: E402
@@ -397,10 +398,11 @@ def window_fit(folder, vcm, amplitude, fref):
     # phase_ok after each evaluation, read just before the level changes
     reads = (np.arange(len(HOLD_STEPS)) + READ_AFTER) * period
     inside = np.interp(reads, t, data["v(phase_ok)"]) > 0.5 * sr.vdd()
-    edges = coldfit.window_edges(HOLD_STEPS, inside)
+    # near an edge a level can read either way, so the widest edges are kept, as in the sampler bench
+    edges, unsure = win.window_edges(HOLD_STEPS, inside)
     half = coldfit.phase_window(edges, amplitude, N * fref)
     log(f"phase window: held difference {edges[0]:.3f} to {edges[1]:.3f} V at {vcm:.3f} V common mode, "
-        f"{half * 1e12:.1f} ps against a {amplitude:.3f} V tank")
+        f"{half * 1e12:.1f} ps against a {amplitude:.3f} V tank; {unsure} levels within it read outside")
     return half, cpu(text)
 
 

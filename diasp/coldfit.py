@@ -203,22 +203,6 @@ def helper_curve(skew, charge):
 
 # phase window
 
-def window_edges(levels, inside):
-    """Lower and upper edges of a window comparator's range from a staircase of levels, each
-    midway between the last level inside and the first outside."""
-    levels = _finite(levels, "levels", 3)
-    inside = np.asarray(inside, dtype=bool)
-    if inside.shape != levels.shape or np.any(np.diff(levels) <= 0):
-        raise FitError("levels must rise, one reading each")
-    if inside[0] or inside[-1] or not inside.any():
-        raise FitError("the staircase must start and end outside the window and pass through it")
-    first = int(np.argmax(inside))
-    last = levels.size - 1 - int(np.argmax(inside[::-1]))
-    if not inside[first:last + 1].all():
-        raise FitError("the window reads outside between two inside levels")
-    return 0.5 * (levels[first - 1] + levels[first]), 0.5 * (levels[last] + levels[last + 1])
-
-
 def phase_window(edges, amplitude, frequency):
     """Half-width in time of the narrower side of a window on the held sample A*sin(2*pi*f*t)."""
     low, high = edges

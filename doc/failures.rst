@@ -1331,6 +1331,15 @@ Model deck not the one the architecture names (open)
    hand at d6ab75e). What is open is the table itself: the model bench fails at its cold start until the sampler
    run's tables at two or three codes reach its fits.
 
+Model's window fit at ff with the tank latch
+   In the clean-clone CI at 78cb909 the model bench failed at ff at both fref: its phase_comp window deck, a
+   staircase of held differences with the tank held at the rising sign, read +0.24 V outside, +0.28 V inside and
+   +0.32 V outside, and the model's own edge finder failed on any outside level between two inside ones. The
+   sampler bench's edge finder (diasp/window.py) keeps the widest edges and fails only on an outside level in
+   the middle half of the window, because near an edge a decision can depend on the one before. The model's fit
+   now uses it: ±0.30 V at ff with one level read outside, ±0.30 V at ss and −0.34 to +0.26 V at tt (the same
+   CI's records read again). That a level at the edge reads either way is phase-comp-crossings.
+
 Detector of the wrong sign reads lock
    With the detector table's sign flipped, the model's cold start on the logic bench's design values at 98 MHz
    settles half a cycle out and reads lock 20.82 µs after the start, against 20.64 µs with the right sign

@@ -156,18 +156,6 @@ def test_helper_curve_of_a_wrong_sign_flat_or_garbled_sweep_fails(charge):
 
 # phase window
 
-def test_window_edges_lie_midway_between_readings():
-    levels = np.round(np.arange(-1.0, 1.001, 0.1), 3)
-    inside = (levels > -0.45) & (levels < 0.62)
-    assert cf.window_edges(levels, inside) == pytest.approx((-0.45, 0.65))
-
-
-@pytest.mark.parametrize("inside", [[0, 0, 0, 0, 0], [1, 1, 1, 0, 0], [0, 0, 1, 1, 1], [0, 1, 0, 1, 0]])
-def test_window_that_never_opens_closes_or_has_a_gap_fails(inside):
-    with pytest.raises(cf.FitError):
-        cf.window_edges([-0.4, -0.2, 0.0, 0.2, 0.4], inside)
-
-
 @pytest.mark.parametrize("edges", [(-0.5, 0.6), (-0.6, 0.5)])
 def test_phase_window_takes_the_narrower_side(edges):
     assert cf.phase_window(edges, 1.0, 3.2e9) == pytest.approx(1 / (12 * 3.2e9))
