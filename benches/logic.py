@@ -85,7 +85,7 @@ def sine_detector(codes, gains, fref, count):
 # The phase_ok window is the one measurement here: the widest phase_window_ps of the sampler bench
 # over tt, ss and ff (18.25 ps at ss, schematic phase_comp on the extracted sampler pair, commit
 # 0543514), typed in because benches share no results. Like phase_comp, the model's window is
-# shut at the falling zero crossing.
+# open at the falling zero crossing too.
 DESIGN = {
     "band_f0": [3.2e9 + 40e6 * (8 - code) for code in range(16)],
     "band_kvco": [100e6] * 16,

@@ -361,9 +361,7 @@ def deck(params, library, events, filter_library=FILTER_LIBRARY, oscillator_libr
         "* comparators",
         f"bamp amphi 0 v = (((v(sel) > 0.5) ? v(vctrl) : {params['amplitude']:.6g})"
         f" > {params['vdd']:.6g} * (5 + v(thr)) / {LADDER_UNITS}) ? 1 : 0",
-        "* phase_comp's tank latch passes only the half period about the rising zero crossing",
-        f"bphaseok phaseok 0 v = (v(on) * abs(sin(2 * pi * v(phase))) < {window:.6g}"
-        " && cos(2 * pi * v(phase)) > 0) ? 1 : 0",
+        f"bphaseok phaseok 0 v = (v(on) * abs(sin(2 * pi * v(phase))) < {window:.6g}) ? 1 : 0",
         "",
         "* logic",
         "* Every input of the logic passes a bridge at an analog time point, clk_div one counter delay",

@@ -400,14 +400,9 @@ model, and its clean-clone CI on 8 cores (3,635 s, 308 CPU minutes). The finding
        20 µA, against the other side, so its thresholds ride on the held common mode. Sampler bench at 0543514
        (``signoff sim``, pair extracted, phase_comp schematic): phase_window_ps 15.94 (tt), 18.25 (ss) and
        14.46 (ff) against the project's row of at most 20, met; phase_ok true at 19 to 23 % of phases. The logic
-       bench's dead-pump case uses 18.25 ps. A small dynamic latch on the tank, clocked by samp through one
-       inverter 15 to 33 ps before the hold, reads whether the tank was rising, and phase_ok is set only when it
-       was. By hand on a sine tank it reads rising from 50 to 65 ps before to 89 to 104 ps after the rising
-       crossing at tt, ss and ff. Sampler bench by ``signoff sim`` after the change: phase_window_ps 15.33 (tt),
-       17.69 (ss), 13.63 (ff), phase_ok passed none of the three placed instants about the falling crossing at
-       each corner (phase_ok_falling, a row of this project), and phase_ok is true at 9 to 11 % of phases. The
-       model's phase_ok is shut over the half period about the falling crossing too. Open: the window is centred
-       on zero held difference rather than the lock point (pending phase-window-centre).
+       bench's dead-pump case uses 18.25 ps. Open: the falling crossing is still accepted, since nothing the
+       sampler holds tells it from the rising one (pending phase-falling-crossing), and the window is centred on
+       zero held difference rather than the lock point (pending phase-window-centre).
    * - K3
      - The extraction's nominal static error at ff is 6.82 ps (1.25 V) against 2.36 ps on the schematic; with
        the 1.74 ps σ of the mismatch samples at tt that is about 12 ps at 3σ.

@@ -1340,14 +1340,11 @@ Model's window fit at ff with the tank latch
    now uses it: ±0.30 V at ff with one level read outside, ±0.30 V at ss and −0.34 to +0.26 V at tt (the same
    CI's records read again). That a level at the edge reads either way is phase-comp-crossings.
 
-Detector of the wrong sign reads lock
+Detector of the wrong sign reads lock (open)
    With the detector table's sign flipped, the model's cold start on the logic bench's design values at 98 MHz
    settles half a cycle out and reads lock 20.82 µs after the start, against 20.64 µs with the right sign
-   (tests of the model deck at d6ab75e). The loop holds the falling zero crossing, which phase_comp accepted too
-   (Falling zero crossing not rejected), so lock could not tell a loop of the wrong sign. phase_comp now has a
-   latch on the tank that passes only the rising crossing, and the model's phase_ok is shut over the half period
-   about the falling crossing, so the flipped cold start runs its 40 µs without a lock read
-   (tests/test_phase_detector.py).
+   (tests of the model deck at d6ab75e). The loop holds the falling zero crossing, which phase_comp accepts too
+   (Falling zero crossing not rejected), so lock cannot tell a loop of the wrong sign. No fix yet.
 
 Detector tables against phase at two codes
    The model bench's detector run steps phase and pw code every reference cycle: the trimmed code at the sampler

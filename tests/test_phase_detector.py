@@ -148,8 +148,8 @@ def test_doubled_table_locks_sooner(tmp_path, monkeypatch):
     assert SINE["lock"] - lock > 0.03 and abs(phase - SINE["phase"]) > 1e-5
 
 
-def test_flipped_table_never_reads_lock(tmp_path, monkeypatch):
-    # the flipped loop holds the falling zero crossing, where phase_ok stays low
+def test_flipped_table_holds_the_falling_crossing(tmp_path, monkeypatch):
+    # phase_ok accepts the falling zero crossing too, so the flipped loop still reads lock
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
-    with pytest.raises(phase_run.coldstart.RecordError):
-        cold_start(tmp_path, -1.0)
+    _, phase, _ = cold_start(tmp_path, -1.0)
+    assert abs(phase) == pytest.approx(0.5, abs=1e-3)

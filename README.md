@@ -150,7 +150,7 @@ instances. Currents are at tt from the block benches, on the schematic.
 | sspd | lvt NMOS switches W=24 with gates boosted to about 1.2 vdd by a 110 fF bootstrap, about 45 fF on each hold counted whole with the drawn wiring, lift devices against the pedestal, dummy sampler with its own booster; drawn | |
 | pulse_gen | constant-current delay line, 0.30 to 1.73 ns over pw 0 to 15, ring and divide-by-16 in cal mode | 0.25 mA with pump |
 | ss_pump | lvt PMOS pair with a 50 kΩ res_high_po degeneration (Gm 28.5 µA/V at tt) on long 20 µA tails, folded into long NMOS sinks fed from a copy of the tail, one PMOS mirror in the signal path, steered by overlapping transmission gates to vctrl or a dump follower; drawn | 0.17 mA |
-| phase_comp | lvt PMOS followers on the held sides, each shifted up by 20 µA through a matched 15 kΩ res_high_po, and two long-tailed StrongARM latches that compare each side with the other side shifted, so the window (±0.28 to ±0.31 V of held difference over the corners) follows the held common mode; clocked 2.9 ns after ref_clk. A small dynamic latch on the tank, clocked by samp through one inverter just before the hold, reads whether the tank was rising, so phase_ok passes only about the rising zero crossing (about 1 fF on each tank side) | 0.09 mA |
+| phase_comp | lvt PMOS followers on the held sides, each shifted up by 20 µA through a matched 15 kΩ res_high_po, and two long-tailed StrongARM latches that compare each side with the other side shifted, so the window (±0.28 to ±0.31 V of held difference over the corners) follows the held common mode; clocked 2.9 ns after ref_clk | 0.08 mA |
 | fll_pfd | PFD whose dead zone filters a skew pulse by a ramp charged through a res_high_po and constant-gm units (88 to 119 ps half-width at the corners), replica of the divider latency within 40 ps, outputs gated by fll_en; a clock gate latched while ref_clk is low holds the replica line and the core at rest while fll_en is low, so the helper compares from the second reference edge after fll_en rises | 0.25 mA in its ramps, 0.31 mA in all with fll_en low at 100 MHz (0.37 before the gate) |
 | fll_pump | 200 µA up and down, steered, enabled by fll_en | 0.5 mA while enabled |
 | loop_filter | res_high_po 10 kΩ, MIM C1 70.9 pF and C2 2.2 pF, with 0.9 to 2.0 pF more on vctrl from the varactor wells and the other blocks | |
