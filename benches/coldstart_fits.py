@@ -363,16 +363,11 @@ def window_deck(folder, vcm, fref):
 VDD vdd 0 {vdd}
 VREF ref_clks 0 PULSE(0 {vdd} {period:.6g} {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} {period:.6g})
 {sr.buffered("R", "ref_clk")}
-VSAMP samps 0 PULSE({vdd} 0 {period:.6g} {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} {period:.6g})
-{sr.buffered("S", "samp")}
 VHP hold_ps 0 PWL({" ".join(pwl_p)})
 VHN hold_ns 0 PWL({" ".join(pwl_n)})
 RHP hold_ps hold_p {HOLD_SOURCE_R:g}
 RHN hold_ns hold_n {HOLD_SOURCE_R:g}
-* the tank's sign at the rising zero crossing
-VTP vco_p 0 {vcm + 0.25:.4f}
-VTN vco_n 0 {vcm - 0.25:.4f}
-XCOMP vdd 0 vco_p vco_n samp hold_p hold_n ref_clk phase_ok phase_comp
+XCOMP vdd 0 hold_p hold_n ref_clk phase_ok phase_comp
 XLP ok_in phase_ok vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLN ok_in phase_ok 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 CW phase_ok 0 15f

@@ -250,7 +250,7 @@ XREF vdd 0 refin samp sampb ref_clk ref_buffer
 XSSPD vdd 0 vco_p vco_n samp sampb hold_p hold_n sspd
 XPUMP vdd 0 hold_p hold_n gate gateb ss_en pump_out nbias pbias ss_pump
 VPROBE pump_out vctrl 0
-XCOMP vdd 0 vco_p vco_n samp hold_p hold_n ref_clk phase_ok phase_comp
+XCOMP vdd 0 hold_p hold_n ref_clk phase_ok phase_comp
 {logic_load("phase_ok", "lok")}XFILTER vctrl 0 loop_filter
 
 * vctrl held through the warm-up cycles, then left on the filter

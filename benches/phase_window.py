@@ -37,25 +37,6 @@ AC_FREQUENCY = 3.2e9
 SAMPLER_HELD_AT = 1.8e-9
 SAMPLER_HELD_SPAN = 0.9375e-9
 SAMPLER_READ_AT = 7.5e-9
-# Tank run: the sampler, pump and phase_comp on a sine at the sampler run's tank, with each
-# reference edge placed so that its instant lands at a chosen phase about the held zero or half a
-# period on.
-TANK_CELLS = ["bias", "ref_buffer", "sspd", "ss_pump", "pulse_gen", "phase_comp", "loop_filter"]
-# about the reactance of each tank side's 4 pF at 3.2 GHz
-TANK_R = 12
-TANK_STEP = 5e-12
-TANK_START = 14e-9
-BOOSTER_EDGES = (1e-9, 7e-9)
-TANK_REF = 10e-9
-TANK_REF_EDGE = 300e-12 / 0.8
-# One cycle at the held zero shows phase_ok passing there, and three about the falling one
-# (held differences of about -0.16, 0 and +0.16 V) show it rejected where the window alone passes.
-# Each placed cycle costs about 6.5 CPU s on the drawn pair at tt.
-RISING_STEPS = range(0, 1)
-FALLING_STEPS = range(-1, 2)
-PHASE_STEP = 8e-12
-# largest distance of an instant from its target
-PLACED = 3e-12
 # held differences within this of a window edge are not compared with phase_ok
 EDGE_GUARD = 0.03
 # the phases that fit the held sine: the targets within a tenth of a period of zero
@@ -98,10 +79,7 @@ XSPN level_n ref_clk hold_n vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.
 CHP hold_p 0 {HOLD_C}
 CHN hold_n 0 {HOLD_C}
 
-* the tank's sign at the rising crossing, and samp with the hold edge
-VTP vco_p 0 {common + 0.25:.5f}
-VTN vco_n 0 {common - 0.25:.5f}
-XCOMP vddc 0 vco_p vco_n track hold_p hold_n ref_clk phase_ok phase_comp
+XCOMP vddc 0 hold_p hold_n ref_clk phase_ok phase_comp
 XLP ok_in phase_ok vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLN ok_in phase_ok 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -117,104 +95,20 @@ wrdata {name}.txt v(phase_ok) v(hold_p) v(hold_n) i(vddc)
 """
 
 
-def ac_deck(folder, hold_common, tank_common, node, samp):
-    """Admittance of the hold_p or vco_p input, ref_clk low as while the sampler tracks, and
-    vco_p above vco_n, so the tank's latch decides when samp is low."""
+def ac_deck(folder, common):
+    """Admittance of one hold input at the common mode, ref_clk low as while the sampler tracks."""
     vdd = sr.vdd()
-    return f"""* phase_comp input capacitance at {node}
+    return f"""* phase_comp input capacitance at {common:.4f} V
 {sr.leaf_includes(CELLS, folder)}
 VDD vdd 0 {vdd}
 VCLK ref_clk 0 0
-VHP hold_p 0 DC {hold_common:.5f}{" AC 1" if node == "hold_p" else ""}
-VHN hold_n 0 {hold_common:.5f}
-VTP vco_p 0 DC {tank_common:.5f}{" AC 1" if node == "vco_p" else ""}
-VTN vco_n 0 {tank_common - 0.3:.5f}
-VSAMP samp 0 {samp * vdd}
-XCOMP vdd 0 vco_p vco_n samp hold_p hold_n ref_clk phase_ok phase_comp
+VHP hold_p 0 DC {common:.5f} AC 1
+VHN hold_n 0 {common:.5f}
+XCOMP vdd 0 hold_p hold_n ref_clk phase_ok phase_comp
 .control
 ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
-print imag(i(v{"hp" if node == "hold_p" else "tp"}))
+print imag(i(vhp))
 {sr.stats_lines()}
-.endc
-.end
-"""
-
-
-def tank_crossings(targets, frequency):
-    """For each target, a rising crossing of the sine tank about one reference period after
-    the last, from TANK_START on; the crossings fall on whole periods from time zero."""
-    cycles = round(TANK_REF * frequency)
-    first = np.ceil(TANK_START * frequency)
-    return [(first + k * cycles) / frequency for k in range(len(targets))]
-
-
-def tank_deck(folder, tank, targets, level, vctrl, code):
-    """The sampler, pump and phase_comp on a sine tank. After two edges that charge the boosters,
-    each reference edge is placed from the delay of the last instant, where the switch gate falls
-    through LEVEL, so that its own instant lands TARGET after a rising crossing."""
-    vdd = sr.vdd()
-    amplitude, common, frequency = tank
-    rise = TANK_REF_EDGE
-    high = TANK_REF / 2 - rise
-    codes = "".join(f"VPW{k} pw{k} 0 {vdd * ((code >> k) & 1)}\n" for k in range(4))
-    cycles, last = "", BOOSTER_EDGES[-1]
-    for crossing, target in zip(tank_crossings(targets, frequency), targets):
-        cycles += f"""meas tran ts when v(xsspd.boost)={level:.5f} fall=last
-let delay = ts - {last}
-let next = {crossing + target:.9g} - delay
-alter @vref[pulse] = [ 0 {vdd} $&next {rise:.4g} {rise:.4g} {high:.6g} 1 ]
-let pause = next + {TANK_REF / 2 + 0.6e-9:.4g}
-delete all
-stop when time > $&pause
-resume
-"""
-        last = "next"
-    stop = tank_crossings(targets, frequency)[-1] + 2 * TANK_REF
-    return f"""* phase_comp on a sine tank, {amplitude:.4f} V peak at {common:.4f} V and {frequency / 1e9:.5f} GHz
-{sr.leaf_includes(TANK_CELLS, folder)}
-.option method=trap rshunt=1e10 klu
-VDD vdd 0 {vdd}
-VEN en 0 {vdd}
-VSSEN ss_en 0 {vdd}
-VCAL cal 0 0
-{codes}XBIAS vdd 0 en nbias pbias bias
-
-* tank, each side from its own source
-VTP tank_p 0 SIN({common:.5f} {amplitude / 2:.5f} {frequency:.9g} 0 0 0)
-VTN tank_n 0 SIN({common:.5f} {amplitude / 2:.5f} {frequency:.9g} 0 0 180)
-RTP tank_p vco_p {TANK_R}
-RTN tank_n vco_n {TANK_R}
-
-* reference from 50 ohm with 300 ps edges into the pad, two edges and then placed one by one
-VREF refsrc 0 PULSE(0 {vdd} {BOOSTER_EDGES[0]:.6g} {rise:.4g} {rise:.4g} {high:.6g} {BOOSTER_EDGES[1] - BOOSTER_EDGES[0]:.6g})
-RREF refsrc refin 50
-CPAD refin 0 1p
-XREF vdd 0 refin samp sampb ref_clk ref_buffer
-XLPR ref_in ref_clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLNR ref_in ref_clk 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSSPD vdd 0 vco_p vco_n samp sampb hold_p hold_n sspd
-XPULSE vdd 0 ref_clk pw0 pw1 pw2 pw3 cal gate gateb ring_div pulse_gen
-XLPG ring_in ring_div vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLNG ring_in ring_div 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPUMP vdd 0 hold_p hold_n gate gateb ss_en vctrl nbias pbias ss_pump
-XFILTER vctrl 0 loop_filter
-.ic v(vctrl)={vctrl} v(xfilter.zero)={vctrl}
-XCOMP vdd 0 vco_p vco_n samp hold_p hold_n ref_clk phase_ok phase_comp
-XLP ok_in phase_ok vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLN ok_in phase_ok 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-CW phase_ok 0 15f
-
-.control
-set wr_singlescale
-set wr_vecnames
-stop when time > {BOOSTER_EDGES[1] + TANK_REF / 2 + 0.6e-9:.6g}
-tran {TANK_STEP:.4g} {stop:.9g} 0 {TANK_STEP:.4g}
-{cycles}let finish = next + {TANK_REF:.6g}
-delete all
-stop when time > $&finish
-resume
-{sr.stats_lines()}
-wrdata tank_window.txt v(vco_p) v(vco_n) v(xsspd.boost) v(hold_p) v(hold_n) v(phase_ok)
 .endc
 .end
 """
@@ -238,11 +132,9 @@ def measure(folder, common, amplitude, name):
     return (low, high), spicelog.cpu_seconds(log)
 
 
-def input_capacitance(folder, hold_common, tank_common, node, samp):
-    name = f"phase_window_ac_{node}_{samp}"
-    log = sr.run(ac_deck(folder, hold_common, tank_common, node, samp), name, folder)
-    column = "imag(i(vhp))" if node == "hold_p" else "imag(i(vtp))"
-    return abs(sr.printed(log, column)) / (2 * np.pi * AC_FREQUENCY), spicelog.cpu_seconds(log)
+def input_capacitance(folder, common):
+    log = sr.run(ac_deck(folder, common), "phase_window_ac", folder)
+    return abs(sr.printed(log, "imag(i(vhp))")) / (2 * np.pi * AC_FREQUENCY), spicelog.cpu_seconds(log)
 
 
 def held_sample(folder, vctrl, start):
@@ -263,35 +155,9 @@ def held_sample(folder, vctrl, start):
     return errors, held, commons, inside, frequency
 
 
-def tank_run(folder, tank, targets, vctrl, code):
-    """Phase error, held difference and phase_ok of each placed cycle of the sine tank run, and
-    the CPU seconds."""
-    import sampler as sampler_bench
-
-    amplitude, common, frequency = tank
-    level = common + sampler_bench.switch_threshold(Path(folder), common)
-    log = sr.run(tank_deck(folder, tank, targets, level, vctrl, code), "tank_window", folder)
-    data = sr.read_wrdata(Path(folder) / "tank_window.txt")
-    t = data["time"]
-    instants = wf.crossings(t, data["v(xsspd.boost)"], level, rising=False)
-    instants = instants[instants > BOOSTER_EDGES[-1] + TANK_REF / 2]
-    if instants.size != len(targets):
-        raise sr.SpiceError(f"tank run: {instants.size} instants for {len(targets)} placed edges")
-    rising = wf.crossings(t, data["v(vco_p)"] - data["v(vco_n)"], 0.0)
-    errors = wf.phase_errors(instants, rising)
-    placed = np.abs((errors - np.asarray(targets) + 0.5 / frequency) % (1 / frequency) - 0.5 / frequency)
-    if placed.max() > PLACED:
-        raise sr.SpiceError(f"tank run: an instant landed {placed.max() * 1e12:.1f} ps from its target")
-    held, _ = win.held_levels(t, data["v(hold_p)"], data["v(hold_n)"], instants + SAMPLER_HELD_AT,
-                              SAMPLER_HELD_SPAN)
-    inside = win.readings(t, data["v(phase_ok)"], instants + SAMPLER_READ_AT, sr.vdd())
-    return errors, held, inside, spicelog.cpu_seconds(log)
-
-
 def report(folder, results, start):
     """phase_window_ps, the widest side of the window over the held common modes and tanks of the
-    sampler's runs; the share of phases where phase_ok is true; phase_ok in a sine tank run about
-    both zero crossings. Returns the CPU seconds."""
+    sampler's runs, and the share of phases where phase_ok is true; returns the CPU seconds."""
     samples = {vctrl: held_sample(folder, vctrl, start) for vctrl in results}
     tanks, locks = {}, {}
     for vctrl, (errors, held, _, _, frequency) in samples.items():
@@ -313,45 +179,21 @@ def report(folder, results, start):
         windows.append(window)
         cpu += spent
 
-    # phase_ok in the sampler runs against the staircase's window
+    # phase_ok in the sampler run against the staircase's window
     checked_in = checked_out = 0
-    for vctrl, (errors, held, _, inside, frequency) in samples.items():
-        wrong, expect_in, expect_out = win.disagreements(errors, held, inside, windows, frequency, EDGE_GUARD)
-        if wrong.any():
-            k = int(np.flatnonzero(wrong)[0])
-            raise sr.SpiceError(f"vctrl {vctrl} V: phase_ok reads {int(inside[k])} at {errors[k] * 1e12:+.1f} ps "
-                                f"with {held[k]:+.3f} V held, against the window")
-        checked_in += expect_in
-        checked_out += expect_out
+    for vctrl, (errors, held, _, inside, _) in samples.items():
+        for error, level, reading in zip(errors, held, inside):
+            clear_in = all(low + EDGE_GUARD < level < high - EDGE_GUARD for low, high in windows)
+            clear_out = all(level < low - EDGE_GUARD or level > high + EDGE_GUARD for low, high in windows)
+            if (clear_in and not reading) or (clear_out and reading):
+                raise sr.SpiceError(f"vctrl {vctrl} V: phase_ok reads {int(reading)} at {error * 1e12:+.1f} ps "
+                                    f"with {level:+.3f} V held, against the window")
+            checked_in += clear_in
+            checked_out += clear_out
     if not (checked_in and checked_out):
         raise sr.SpiceError(f"phase_ok checked in {checked_in} cycles inside and {checked_out} outside the window")
     print(f"# phase_ok in the sampler runs agrees with the window in {checked_in} cycles inside and "
           f"{checked_out} outside, clear of its edges")
-
-    # The sine tank run takes the smallest held swing, where the window is widest, and places its
-    # instants about the held zero of that run and half a period on.
-    vctrl = min(tanks, key=lambda v: tanks[v][0])
-    frequency = tanks[vctrl][1]
-    data = sr.read_wrdata(Path(folder) / f"main_v{vctrl:.2f}.txt")
-    swing, tank_common = sm.tank_state(data["time"], data["v(vco_p)"], data["v(vco_n)"], start, data["time"][-1])
-    centre = results[vctrl]["static"] - locks[vctrl]
-    targets = ([centre + k * PHASE_STEP for k in RISING_STEPS]
-               + [centre + 0.5 / frequency + k * PHASE_STEP for k in FALLING_STEPS])
-    errors, held, inside, spent = tank_run(folder, (swing, tank_common, frequency), targets, vctrl,
-                                           results[vctrl]["code"])
-    cpu += spent
-    for error, level, reading in zip(errors, held, inside):
-        print(f"# tank run: phase error {error * 1e12:+7.1f} ps, held difference {level:+.3f} V, phase_ok {int(reading)}")
-    (rising_in, rising_cycles), (falling_in, falling_cycles) = win.crossing_readings(errors, inside, frequency)
-    wrong, _, _ = win.disagreements(errors, held, inside, windows, frequency, EDGE_GUARD)
-    near_rising = np.abs(errors * frequency - np.round(errors * frequency)) < 0.25
-    if (wrong & near_rising).any():
-        k = int(np.flatnonzero(wrong & near_rising)[0])
-        raise sr.SpiceError(f"tank run: phase_ok reads {int(inside[k])} at {errors[k] * 1e12:+.1f} ps "
-                            f"with {held[k]:+.3f} V held, against the window")
-    print(f"# tank run at vctrl {vctrl} V ({swing:.3f} V peak, {tank_common:.3f} V common mode): phase_ok "
-          f"inside in {rising_in} of {rising_cycles} cycles near the rising zero crossing and {falling_in} of "
-          f"{falling_cycles} near the falling one, {spent:.1f} CPU s")
 
     from_lock = 0.0
     for vctrl, tank in tanks.items():
@@ -361,19 +203,14 @@ def report(folder, results, start):
         for window in windows:
             below, above = win.half_widths(window, *tank)
             from_lock = max(from_lock, below + locks[vctrl], above - locks[vctrl])
-    loads = {}
-    for node, samp, common in (("hold_p", 1, 0.5 * (lowest + highest)), ("vco_p", 1, tank_common),
-                               ("vco_p", 0, tank_common)):
-        loads[node, samp], spent = input_capacitance(folder, common, tank_common, node, samp)
-        cpu += spent
-    print(f"# phase_comp: {loads['hold_p', 1] * 1e15:.2f} fF on each hold and {loads['vco_p', 1] * 1e15:.2f} fF "
-          f"on each tank side with samp high, {loads['vco_p', 0] * 1e15:.2f} fF with samp low and the tank's "
-          f"latch decided, at {AC_FREQUENCY / 1e9:g} GHz; window decks {cpu:.1f} CPU s")
+    capacitance, spent = input_capacitance(folder, 0.5 * (lowest + highest))
+    cpu += spent
+    print(f"# phase_comp: {capacitance * 1e15:.2f} fF on each hold at {AC_FREQUENCY / 1e9:g} GHz, "
+          f"window decks {cpu:.1f} CPU s")
     sr.figure("phase_window_ps", win.widest(windows, list(tanks.values())) * 1e12)
     # the same window seen from the static error, where the loop holds the phase
     sr.figure("phase_window_from_lock_ps", from_lock * 1e12)
+    # both zero crossings lie inside, since the held sample alone cannot tell them apart
     sr.figure("phase_ok_fraction", max(win.fraction_inside(window, amplitude)
                                        for window in windows for amplitude, _ in tanks.values()))
-    # placed phases about the falling zero crossing that phase_ok passed
-    sr.figure("phase_ok_falling", falling_in)
     return cpu

@@ -177,7 +177,7 @@ XPULSE vdd 0 ref_clk pw0 pw1 pw2 pw3 cal gate gateb ring_div pulse_gen
 {logic_load("ring_div", "lring")}
 XPUMP vdd 0 hold_p hold_n gate gateb ss_en pump_out nbias pbias ss_pump
 VPROBE pump_out vctrl 0
-XCOMP vdd 0 vco_p vco_n samp hold_p hold_n ref_clk phase_ok phase_comp
+XCOMP vdd 0 hold_p hold_n ref_clk phase_ok phase_comp
 {logic_load("phase_ok", "lok")}
 XFILTER vctrl 0 loop_filter
 

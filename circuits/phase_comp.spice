@@ -1,5 +1,5 @@
 * Clocked window comparator on the held sample, phase_ok latched
-.subckt phase_comp vdd vss vco_p vco_n samp hold_p hold_n ref_clk phase_ok
+.subckt phase_comp vdd vss hold_p hold_n ref_clk phase_ok
 
 * evaluation clock 1.9 (ff) to 3.4 ns (ss) after ref_clk rises, after the pump pulse of the middle codes
 XMDP dly ref_clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset on the falling edge
@@ -12,35 +12,6 @@ XMC2P evalb dlyb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4
 XMC2N evalb dlyb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC3P eval evalb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ both tails and the eight precharge gates
 XMC3N eval evalb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* tank sign just after the hold, risingb low at the rising zero crossing
-* A dynamic latch on the tank itself is clocked by samp inverted, about 20 ps before the hold,
-* and integrates the tank for some tens of ps. It reads rising for holds from at least 50 ps
-* before to at least 74 ps after the rising zero crossing at tt, ss, ff and at ss, -40 C, 1.71 V
-* (sine tank runs by hand), well outside the window. Its inputs are two small gates, so the tank
-* carries no hold capacitance that comes and goes each reference cycle. It keeps its answer until
-* samp rises.
-XGDP qclk samp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail and four precharge gates, 3 fF on samp
-XGDN qclk samp vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGT qtail qclk vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the input, so the inputs set the current
-XGI1 qx1 vco_p qtail vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ smallest gate, since the tank's swing is the input
-XGI2 qx2 vco_n qtail vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ smallest gate, since the tank's swing is the input
-XGN1 risingb fallingb qx1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, since the input is some hundreds of mV
-XGN2 fallingb risingb qx2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XGP1 risingb fallingb vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, since the input is some hundreds of mV
-XGP2 fallingb risingb vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XGR1 risingb qclk vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge
-XGR2 fallingb qclk vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge
-XGR3 qx1 qclk vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge
-XGR4 qx2 qclk vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge
-XGB1P rising risingb vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ buffers, so the latch sees one small gate a side
-XGB1N rising risingb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGB2P falling fallingb vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XGB2N falling fallingb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGB3P notrising rising vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives a set gate pair
-XGB3N notrising rising vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGB4P notfalling falling vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives a reset gate pair
-XGB4N notfalling falling vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * window current, a matched copy of RREF's current through RWP and RWN
 * Each latch compares one follower with the other side's follower shifted up by I*RW, so the
@@ -88,26 +59,19 @@ XLR2 inside_lob eval vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 
 XLR3 lx1 eval vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
 XLR4 lx2 eval vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge
 
-* set when both latches say inside and the tank was rising
+* set when both latches say inside
 XSP1 set inside_hib sp1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pfets trip only on outputs well below mid supply
-XSP2 sp1 inside_lob sp2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSP3 sp2 notrising vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP2 sp1 inside_lob vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSN1 set inside_hib vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN2 set inside_lob vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSN3 set notrising vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reset when either says above, or during evaluation when the tank was falling
+* reset when either says above
 * Both outputs of a latch dip together before one recovers, so the pfets are weak and the gate
-* trips only on an output well below mid supply. The tank's sign acts only while eval is high,
-* because its latch decides at the reference edge, when the logic may be reading phase_ok.
+* trips only on an output well below mid supply.
 XRP1 reset above_hib vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRP2 reset above_lob vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRP3 reset notfalling rp3 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRP4 rp3 evalb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN1 reset above_hib mr1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRN2 mr1 above_lob mr2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRN3 mr2 notfalling vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRN4 mr2 evalb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRN2 mr1 above_lob vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NOR latch, set and reset low through the precharge
 XQP1 okq reset mq1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -130,7 +94,4 @@ C5 follow_n vss 1f $ 10 um
 C6 shift_p vss 1f $ 10 um
 C7 shift_n vss 1f $ 10 um
 C8 eval vss 3f $ 20 um to both latches
-C9 vco_p vss 0.5f $ 5 um from the tank
-C10 vco_n vss 0.5f $ 5 um from the tank
-C11 qclk vss 1f $ 10 um
 .ends phase_comp

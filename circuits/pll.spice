@@ -17,7 +17,7 @@ xref vdd vss refin samp sampb ref_clk ref_buffer
 xsspd vdd vss vco_p vco_n samp sampb hold_p hold_n sspd
 xpulse vdd vss ref_clk pw0 pw1 pw2 pw3 cal gate gateb ring_div pulse_gen
 xpump vdd vss hold_p hold_n gate gateb ss_en vctrl nbias pbias ss_pump
-xphase vdd vss vco_p vco_n samp hold_p hold_n ref_clk phase_ok phase_comp
+xphase vdd vss hold_p hold_n ref_clk phase_ok phase_comp
 
 * helper loop, filter and preset
 xpfd vdd vss ref_clk div fll_en up upb dn dnb fll_act fll_pfd

@@ -110,56 +110,8 @@ def held_sine(errors, held, frequency):
 
 
 def fraction_inside(window, amplitude):
-    """Share of a whole period for which A*sin lies inside the window about its rising zero
-    crossing alone."""
+    """Share of a whole period for which A*sin lies inside the window, counting both crossings."""
     low, high = window
     if not low < 0 < high or not amplitude > max(-low, high):
         raise FitError(f"window {low:.3f} to {high:.3f} V does not fit inside +-{amplitude:.3f} V")
-    return float((np.arcsin(high / amplitude) + np.arcsin(-low / amplitude)) / (2 * np.pi))
-
-
-def _cycles(errors, inside, frequency, held=None):
-    errors = np.asarray(errors, dtype=float)
-    inside = np.asarray(inside)
-    if errors.ndim != 1 or errors.size < 1 or inside.shape != errors.shape or inside.dtype != bool:
-        raise FitError("one phase_ok reading is needed for each phase error")
-    if not np.all(np.isfinite(errors)):
-        raise FitError("a phase error is not finite")
-    if not frequency > 0:
-        raise FitError("the frequency must be positive")
-    if held is not None:
-        held = np.asarray(held, dtype=float)
-        if held.shape != errors.shape or not np.all(np.isfinite(held)):
-            raise FitError("one finite held difference is needed for each phase error")
-    phase = errors * frequency
-    return np.abs(phase - np.round(phase)) < 0.25, held
-
-
-def crossing_readings(errors, inside, frequency):
-    """Counts of phase_ok read inside near each zero crossing: (inside, cycles) near the rising
-    one and (inside, cycles) near the falling one, each instant going to the nearer crossing.
-    Both crossings need cycles, and phase_ok must read inside near the rising one at least once;
-    a record read inside only near the falling one fails, since its tank sides are swapped."""
-    rising, _ = _cycles(errors, inside, frequency)
-    if rising.all() or not rising.any():
-        raise FitError("cycles are needed near both zero crossings")
-    if not inside[rising].any():
-        swapped = ", but it does near the falling one" if inside[~rising].any() else ""
-        raise FitError(f"phase_ok never reads inside near the rising zero crossing{swapped}")
-    return (int(inside[rising].sum()), int(rising.sum())), (int(inside[~rising].sum()), int((~rising).sum()))
-
-
-def disagreements(errors, held, inside, windows, frequency, guard):
-    """Cycles where phase_ok disagrees with the window about the rising zero crossing: near that
-    crossing a held difference inside every window by GUARD must read inside, and one outside
-    every window by GUARD outside; near the falling crossing every reading must be outside.
-    Returns the disagreeing cycles as a mask and the numbers checked inside and outside."""
-    rising, held = _cycles(errors, inside, frequency, held)
-    if held is None or len(windows) == 0 or not guard >= 0:
-        raise FitError("held differences, a window and a guard are needed")
-    clear_in = np.all([(low + guard < held) & (held < high - guard) for low, high in windows], axis=0)
-    clear_out = np.all([(held < low - guard) | (held > high + guard) for low, high in windows], axis=0)
-    expect_in = rising & clear_in
-    expect_out = clear_out | ~rising
-    wrong = (expect_in & ~inside) | (expect_out & inside)
-    return wrong, int(expect_in.sum()), int(expect_out.sum())
+    return float((np.arcsin(high / amplitude) + np.arcsin(-low / amplitude)) / np.pi)

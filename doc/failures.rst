@@ -936,82 +936,14 @@ phase_comp window wider than designed
       mode, with 8 levels near the edges read either way, and at code 15 the pump pulse ends about when
       evaluation begins at every corner; neither is judged by a bench yet.
 
-Falling zero crossing not rejected
-   phase_comp accepted the falling zero crossing as well as the rising one. The tank is symmetric, so
+Falling zero crossing not rejected (open)
+   phase_comp accepts the falling zero crossing as well as the rising one. The tank is symmetric, so
    vco_n(t) = vco_p(t + T/2): the held difference changes sign between the two crossings and the held sum has
    period T/2, which makes it equal at both. The dummy sampler holds at the other reference edge, 16 oscillator
    periods away when the reference duty is exactly half, so it repeats the same phase too. Nothing held by sspd
-   tells the crossings apart, and phase_ok was true for 19 to 23 % of all phases.
-
-   phase_comp now takes vco_p, vco_n and samp as well. A dynamic latch on the tank, clocked by samp through
-   one inverter, reads the tank's sign just after the hold and keeps it until samp rises. phase_ok is set only
-   when both window latches say inside and the tank's latch says rising, and a falling sign resets it. The
-   sign reaches the reset only while eval is high, because the latch decides at the reference edge, when the
-   logic may be reading phase_ok. We chose a latch rather than a second sampling switch because its inputs
-   are two small gates, so no hold capacitance comes and goes on the tank each reference cycle. Each attempt
-   ran on a sine tank (1.0 V peak, 0.83 V common mode, 3.2 GHz, 12 Ω a side) that drives the sampler, pump
-   and phase_comp, with the reference edges placed at chosen phases (deck by hand, schematic, not committed):
-
-   1. Clock through three inverters, 42 ps after the hold at tt, and the latch outputs straight onto the set and
-      reset gates, about 5 fF each. The outputs crossed mid supply 160 to 360 ps after the hold. With small
-      buffers on the outputs they crossed at 125 to 150 ps, but the latch still integrated the tank long enough
-      to give its sign about 126 ps after the hold: it read rising for holds from before 120 ps ahead of the
-      rising zero crossing to between 19 and 39 ps after it, about 10 ps beyond the window's late edge at tt.
-   2. Clock through one inverter, 24 ps (tt), 33 ps (ss) and 15 ps (ff) before the hold (commit a241fe6). The
-      latch reads rising for holds from between 65 and 50 ps before to between 89 and 104 ps after the rising
-      zero crossing at every corner, so the window, about 10 ps before to 28 ps after the tank's crossing over
-      the corners, has at least 40 ps on either side. At ss, -40 C and 1.71 V (0.9 V peak at 0.75 V, 3.15
-      GHz) the latch is slower, deciding 345 to 470 ps after the hold, and reads rising from between 81 and
-      65 ps before to between 74 and 89 ps after the crossing, which still holds the window with 37 ps to
-      spare.
-
-   The sampler bench measures it in a run of its own on a sine tank, at the tank of its smallest held swing,
-   with one cycle at the held zero and three about the falling crossing where the window alone passes (held
-   differences of about -0.16, 0 and +0.16 V). phase_ok_fraction, from the staircase's window and the held
-   swing, now counts the rising crossing alone. The runs below are ``signoff sim signoff/diasp.toml sampler
-   --corner CORNER --samples 0`` (sampler pair extracted, phase_comp schematic) before the change (a96daea)
-   and after it. The inside columns count the tank run's cycles where phase_ok read inside about each
-   crossing, and the static error is at vctrl 0.45, 0.85 and 1.25 V:
-
-   ====== ======= =============== ================= ============== =============== ===================
-   corner commit  phase_window_ps phase_ok_fraction inside, rising inside, falling static error (ps)
-   ====== ======= =============== ================= ============== =============== ===================
-   tt     a96daea 15.41           0.197                                            +3.37, +2.74, +2.33
-   tt     a241fe6 15.33           0.098             3 of 3         0 of 5          +3.52, +2.80, +2.36
-   tt     bbe65ac 15.33           0.098             1 of 1         0 of 3          +3.52, +2.80, +2.36
-   ss     bbe65ac 17.69           0.109             1 of 1         0 of 3          +8.49, +7.80, +7.16
-   ff     a96daea 13.94           0.182                                            -1.65, -2.06, -2.86
-   ff     bbe65ac 13.63           0.088             1 of 1         0 of 3          -1.93, -1.14, -2.44
-   ====== ======= =============== ================= ============== =============== ===================
-
-   Kpd at code 12 went from 3.917, 3.496 and 3.582 to 3.962, 3.508 and 3.600 µA/rad at tt, and from 2.848,
-   2.586 and 2.255 to 2.987, 2.656 and 2.063 µA/rad at ff. The clean-clone CI at 5d0ef5e read 8.53, 7.82 and
-   7.18 ps at ss, and its tt and ff figures are those of a96daea above. At ff the bench's own spread is
-   several tenths of a ps: the new circuit with the latch's inputs on fixed levels rather than the tank read
-   -1.98, -1.84 and -2.56 ps (Kpd 2.858, 2.521, 2.218), and the new circuit at a 4 ps step -1.61, -1.30 and
-   -2.60 ps (Kpd 2.929, 2.615, 2.203), both by hand with a temporary edit of the sampler bench. Only the
-   middle point at ff moves further, by 0.8 ps towards zero in both step sizes. It moves as far, to -1.37 ps
-   (with -2.08 and -2.29 ps at the ends, Kpd 2.880, 2.711, 2.151), with the latch's gates on the tank and
-   samp held high, so the latch never switches and the tank sees a fixed 0.9 fF a side (same kind of run).
-   We have not found why a fixed load of that size moves it, and it is left open. The static error stays
-   well within 10 ps, since it moves towards zero.
-
-   The latch puts 0.88 to 0.89 fF on each tank side with samp high and 1.11 (ss) to 1.29 fF (ff) once it has
-   decided (.ac at 3.2 GHz at the tank's common mode, same runs). The oscillator in the sampler bench runs
-   0.31 to 0.40 MHz lower (3.18851 against 3.18883 GHz at tt and vctrl 0.45 V, 3.30863 against 3.30901 GHz at
-   ff and 0.85 V), as about 1 fF against the tank's 4 pF a side predicts. The 0.2 to 0.4 fF that comes and
-   goes with samp moves the frequency by about 0.1 MHz for half of each reference period, which we estimate
-   as a sideband near -65 dBc at the reference offset. The spur bench reads the ripple on vctrl alone and
-   does not see a load that changes on the tank.
-
-   The loop bench at tt (``signoff sim signoff/diasp.toml loop --corner tt``, commit 6a48666, extraction)
-   counts 32 in every window and on the divider, with error_ratio 0.341 from +50 ps and 0.249 from -48.4 ps,
-   power 22.93 to 22.95 mW and step_error_pct 16.11, against 32, 0.349, 0.229, 22.94 mW and 18.01 in the
-   clean-clone CI at 5d0ef5e, whose loop decks are those of a96daea.
-
-   The tank run costs CPU time: 68 CPU s at tt with eight placed cycles, which put the sampler bench at 240
-   against 167 CPU s. With four it took 35 (tt), 28 (ss) and 36 CPU s (ff), and the bench 229, 198 and 253
-   CPU s against 167 (tt) and 200 (ff) before, on a machine shared with other runs.
+   tells the crossings apart. A second, small sampler on the tank, opened 40 to 140 ps after the main one, would
+   read +A at the rising crossing and -A at the falling one, but it needs the tank and samp at phase_comp's
+   ports and a change to every deck that places phase_comp.
 
 phase_comp window off the lock point (open)
    The loop holds the phase where the pump's charge is zero, not where the held difference is zero. In the
