@@ -945,6 +945,19 @@ Falling zero crossing not rejected (open)
    read +A at the rising crossing and -A at the falling one, but it needs the tank and samp at phase_comp's
    ports and a change to every deck that places phase_comp.
 
+   Attempt, withdrawn: a small dynamic latch on vco_p and vco_n inside phase_comp (two W=0.5 µm input gates,
+   about 1 fF on each tank side), clocked by samp through one inverter 15 to 33 ps before the hold, that must
+   read the tank rising before phase_ok is set. On a sine tank by hand it read rising from 50 to 65 ps before to
+   89 to 104 ps after the rising crossing at tt, ss and ff, and the sampler bench (``signoff sim``, pair
+   extracted) read phase_window_ps 15.33, 17.69 and 13.63 ps with phase_ok false at every placed instant about
+   the falling crossing. But the latch's input gates sit on the tank through the sampling instant, and at ff
+   the static error at 0.85 V moved 0.8 ps even with samp held so that the latch never switched. In the
+   clean-clone CI at 0c754bd the model bench's detector run read Kpd 1.970 µA/rad at ff and 102 MHz against
+   2.054 without the latch (its charge at −16.3 ps fell from 4.88 to 4.40 fC), and 1.167 against 1.182 at ss and
+   102 MHz, so loop_bandwidth fell to 2.180 and 2.241 MHz against at least 2.25, a row met before. The
+   bandwidth at 102 MHz has no margin at ss and ff (bandwidth-margin), so the latch was taken out again. A tank
+   sign read after the hold, with no gate on the tank while the sampler closes, is the next design to try.
+
 phase_comp window off the lock point (open)
    The loop holds the phase where the pump's charge is zero, not where the held difference is zero. In the
    sampler runs of attempt 6 the held zero lies 5.8 to 6.3 ps (tt), 9.0 to 9.7 ps (ss) and 4.1 to 4.5 ps (ff)
