@@ -510,11 +510,14 @@ model, and its clean-clone CI on 8 cores (3,635 s, 308 CPU minutes). The finding
      - serious
      - Tank started near its amplitude by a kick, shared transients, fits cut to what the model reads, the
        settle deck's steps cut.
-     - The clean-clone CI at 5d0ef5e took 200 CPU minutes and 2436 s on 8 cores (308 and 3,635 s before). The
+     - The clean-clone CI at 7e0f56a took 223 CPU minutes and 2810 s on 8 cores, after the loop bench's probe
+       run went, fll_pfd's replica line came to rest with fll_en low and the spur bench took KLU, and with the
+       model's detector tables and retry case added (README, Results). The clean-clone CI at 5d0ef5e took 200
+       CPU minutes and 2436 s (308 and 3,635 s before). The
        vco bench reads each code from a neighbour's settled state in one ngspice process (375 to 155 CPU s at
        tt), the loop bench starts 30 ns before its first edge and stops a quarter period after its last, the
        model bench's fits are cut to what it reads and start from settled states, and the sampler bench uses
        KLU; the kick alone did not shorten any start, because the tail, common mode, peak detector and bank
        nodes take 20 to 30 ns. The settle deck's steps were not cut: its cost is Newton iterations in the
-       reference-clocked blocks (phase_comp 18 %, fll_pfd 16 %), not steps. Open: 200 against 160 CPU
+       reference-clocked blocks (phase_comp 18 %, fll_pfd 16 %), not steps. Open: 223 against 160 CPU
        minutes (pending loop-budget and the rows it names; each bench's CPU minutes in the README).

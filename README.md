@@ -28,13 +28,13 @@ analog block is a hand-written transistor-level SPICE subcircuit on the kit's de
 The sampler pair (sspd and ss_pump) is drawn, and every bench that includes it simulates its extraction
 (Magic, capacitance only); every other block is simulated from its schematic. The model rows come from the
 phase-domain model bench with its blocks fitted on transistors at each corner, and jitter is an estimate from
-simulated sensitivities and device noise. Figures come from the clean-clone CI run at commit 5d0ef5e (`.ci/run`,
+simulated sensitivities and device noise. Figures come from the clean-clone CI run at commit 7e0f56a (`.ci/run`,
 which calls `signoff run -j 8` on signoff/diasp.toml and signoff/sampler.toml): each report.json
 (build/signoff/diasp/report.json, build/signoff/sampler/report.json) gives the verdict and the worst figures, and
 the per-corner figures are read from spec/values.csv and each bench's log of the same run. Its verdicts are
-SIGNOFF OPEN for diasp, with every failure on the pending list, and SIGNOFF PASS for sampler. The run took 2436 s
-on 8 cores and 200 CPU minutes (11,868 s user and 141 s system under `/usr/bin/time -v bash .ci/run`), of which
-signoff's spec checks for diasp took 1466 s and its three planted faults 791 s.
+SIGNOFF OPEN for diasp, with every failure on the pending list, and SIGNOFF PASS for sampler. The run took 2810 s
+on 8 cores and 223 CPU minutes (13,219 s user and 155 s system under `/usr/bin/time -v bash .ci/run`), of which
+signoff's spec checks for diasp took 1646 s and its three planted faults 951 s.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
@@ -44,28 +44,29 @@ signoff's spec checks for diasp took 1466 s and its three planted faults 791 s.
 | static_phase_error_corners | at most 10 ps | 3.37, 2.74, 2.33 (tt), 8.53, 7.82, 7.18 (ss), 1.65, 2.06, 2.86 ps (ff) at vctrl 0.45, 0.85, 1.25 V (magnitudes, pw code 12) | sampler bench, CI, extraction | met |
 | static_phase_error | at most 10 ps, 30 mismatch samples | 4.57 ps worst (tt, 0.85 V, pw code 9) | sampler bench, CI, extraction | met |
 | kpd_spread (project row) | at most 0.06 σ/mean, 30 samples | 0.144 (tt) | sampler bench, CI, extraction | not met (pending) |
-| phase_window (project row) | at most 20 ps | 15.41 (tt), 17.69 (ss), 13.94 ps (ff) | sampler bench, CI, phase_comp schematic | met |
+| phase_window (project row) | at most 20 ps | 15.41 (tt), 17.69 (ss), 13.94 ps (ff) | sampler bench, CI, phase_comp schematic | met; the falling crossing is still accepted (pending phase-falling-crossing) |
 | pair_static_error | at most 10 ps | 3.85 (tt), 6.78 (ss), 5.04 ps (ff), worst over both tank ends and vctrl 0.45, 0.85, 1.25 V | pair bench (signoff/sampler.toml), CI, extraction | met |
-| reference_spur | at most −40 dBc (−45 stretch) | −81.7 (tt), −81.7 (ss), −82.3 dBc (ff) | spur bench, CI, extraction | met, stretch met |
+| reference_spur | at most −40 dBc (−45 stretch) | −81.7 (tt), −81.6 (ss), −82.3 dBc (ff) | spur bench, CI, extraction | met, stretch met |
 | bias_startup | at most 1000 ns | 64 to 120 ns at every corner, −40 and 125 C, 1.71 and 1.89 V | bias bench, CI | met |
-| loop_bandwidth | 2.25 to 3.75 MHz | 3.00, 2.87 (tt), 2.44, 2.251 (ss), 3.02, 2.28 MHz (ff) at 98, 102 MHz | model bench, CI, extraction | met, with no margin at ss and ff, 102 MHz (pending bandwidth-margin) |
-| loop_peaking | at most 1.5 dB | 0.90, 0.93 (tt), 0.82, 0.87 (ss), 1.09, 1.28 dB (ff) | model bench, CI, extraction | met |
-| jitter | at most 1.5 ps (1.2 stretch) at ss | 0.29 and 0.31 ps at 98 and 102 MHz (estimate) | model bench, CI, extraction | met |
-| cold_start | at most 30 µs | 23.76, 21.12 (tt), 23.10, 22.26 (ss), 19.98, 20.46 µs (ff) at 98, 102 MHz | model bench, CI, extraction | met |
+| loop_bandwidth | 2.25 to 3.75 MHz | 3.01, 2.86 (tt), 2.45, 2.270 (ss), 3.30, 2.274 MHz (ff) at 98, 102 MHz | model bench, CI, extraction | met, with about 1 % of margin at ss and ff, 102 MHz (pending bandwidth-margin) |
+| loop_peaking | at most 1.5 dB | 0.90, 0.93 (tt), 0.82, 0.87 (ss), 1.03, 1.29 dB (ff) | model bench, CI, extraction | met |
+| jitter | at most 1.5 ps (1.2 stretch) at ss | 0.29 and 0.30 ps at 98 and 102 MHz (estimate) | model bench, CI, extraction | met |
+| cold_start | at most 30 µs | 23.16, 20.76 (tt), 23.04, 22.98 (ss), 19.98, 21.12 µs (ff) at 98, 102 MHz | model bench, CI, extraction | met |
+| retry_lock (project row) | 1 | 1 at every corner and fref, lock read 25.6 to 28.4 µs after one band retry | model bench, CI, extraction | met |
 | logic_bench | 0 | 0 failures | logic bench around the model, CI | met |
 | logic_reset | 0 | 0 unknown outputs | logic bench (Icarus), CI | met |
-| power | at most 36 mW | 22.94 mW (tt) | loop bench, CI, extraction | met |
+| power | at most 36 mW | 22.59 mW (tt) | loop bench, CI, extraction | met |
 | lock_count_tt, lock_count, divider_count | 32 | 32 in every window at tt, ss and ff | loop bench, CI, extraction | met |
-| lock_correction_tt, lock_correction | −0.5 to 0.8 | +50 ps start: 0.349 (tt), 0.301 (ss), 0.157 (ff); −50 ps start: 0.229 (tt), 0.426 (ss), 0.232 (ff) | loop bench, CI, extraction | met |
-| lock_settled_tt, lock_settled | at most 10 ps | 4.36 (tt), 9.25 (ss), 1.02 (ff) ps | settle bench, CI, extraction | met, 0.75 ps of margin at ss |
-| model_agreement | at most 20 % | 18.01 (tt), 15.68 (ss), 6.54 % (ff) | loop bench (model over its ten cycles), CI, extraction | met |
+| lock_correction_tt, lock_correction | −0.5 to 0.8 | +50 ps start: 0.349 (tt), 0.302 (ss), 0.159 (ff); −50 ps start: 0.233 (tt), 0.429 (ss), 0.229 (ff) | loop bench, CI, extraction | met |
+| lock_settled_tt, lock_settled | at most 10 ps | 4.43 (tt), 8.87 (ss), 0.52 (ff) ps | settle bench, CI, extraction | met, 1.13 ps of margin at ss |
+| model_agreement | at most 20 % | 18.50 (tt), 15.48 (ss), 6.94 % (ff) | loop bench (model over its ten cycles), CI, extraction | met |
 | bring-up and flow rows | | | | not built (pending) |
 
 The static error grew at tt and ss and fell at ff when the pair's differential nets and the pump's output were
 routed between ground shields. The drawing had coupled the pump output 3.60 fF to one steering line and 1.84 fF to
 the other, which swing in opposite directions at every steering edge, and that charge had offset part of the
 tracking lag. On the extraction the sampler bench at ff read 6.82 ps worst in the CI at e4dbc3f and 2.86 ps now,
-while ss went from 5.28 to 8.53 ps, so the settled error at ss (9.25 ps) and the mismatch samples at ss
+while ss went from 5.28 to 8.53 ps, so the settled error at ss (8.87 ps) and the mismatch samples at ss
 (doc/mismatch_ss.txt: 7.02 ps mean, σ 1.49 ps, 10.16 ps worst of 30) now rest on the sampler's tracking lag, 3.4 to
 3.6 ps at tt, 4.6 to 4.7 ps at ss and 2.8 ps at ff (sampler bench, same CI; pending sampler-lag, mismatch-ff).
 
@@ -75,12 +76,15 @@ R at 12.0 kΩ; at ff it locks in band 8 at 1.017 V, where Kpd·Kvco is 193 again
 because the register block's Kvco table, from one tt run, gives 99 MHz/V where the band has 94 (doc/failures.rst,
 Loop bandwidth at ff and 102 MHz near its lower limit; pending bandwidth-margin). In the CI at e4dbc3f the same
 points read 2.58 and 3.05 MHz, with the model then reading the far band before it had settled and, at ff, taking
-band 7.
+band 7. How little margin there is showed when a small latch on the tank was added to phase_comp to reject the
+falling zero crossing: its input gates, on the tank while the sampler closes, lowered Kpd at ff and 102 MHz from
+2.054 to 1.970 µA/rad and the bandwidth to 2.180 MHz (ss: 2.241 MHz) in the clean-clone CI at 0c754bd, so it was
+taken out again (doc/failures.rst, Falling zero crossing not rejected).
 
 All four planted faults are caught in the same CI: the inverted band-search comparison fails logic_bench (9
 failures), the dead sampling pump (ss_en_low) fails lock_correction_tt (0.933 and 1.047), the loop filter's C1 at
 10 of its 39 tiles fails loop_peaking in all six model runs (3.09 to 4.43 dB against at most 1.5), and the missing
-via in the sampler layout fails lvs. The C1 fault replaces the pump's half-width transconductor, which moved Kpd
+via in the sampler layout fails lvs (same CI: 9 failures, 0.934 and 1.047, 3.08 to 4.43 dB). The C1 fault replaces the pump's half-width transconductor, which moved Kpd
 only 13 to 18 % and was caught in 1 of 6 runs.
 
 `make loop-case CORNER=tt` (by hand, not in CI) starts the transistor runs 5 mV above the refined preset; its
@@ -92,22 +96,27 @@ ngspice run shares the machine), against the budgets of the architecture's CPU t
 
 | Bench | Runs | CPU minutes | Budget | A run |
 |---|---|---|---|---|
-| loop | 3 corners | 43.1 | 36 | 797 (tt), 832 (ss), 956 s (ff) |
-| loop under ss_en_low | tt | 12.9 | 12 | 772 s |
-| settle | 3 corners | 37.9 | 15 | 632 (tt), 816 (ss), 826 s (ff) |
-| model | 3 corners × 2 fref | 24.0 | 18 | 204 to 307 s |
-| model under loop_filter_c1_quarter | 3 corners × 2 fref | 21.7 | 18 | |
-| sampler | 3 corners, 30 samples | 27.4 | 24 | 147 to 180 s a corner, 31 to 49 s a sample |
-| spur | 3 corners | 11.0 | 9 | 205 (tt), 217 (ss), 236 s (ff) |
-| vco | 3 corners | 8.4 | 12 | 155 (tt), 154 (ss), 192 s (ff) |
-| pair | 3 corners | 6.9 | 4.5 | 127 to 145 s |
-| logic, and under band_search_inverted | 2 | 3.0 | 4 | 71 and 108 s |
+| loop | 3 corners | 47.6 | 36 | 846 (tt), 889 (ss), 1122 s (ff) |
+| loop under ss_en_low | tt | 14.6 | 12 | 873 s |
+| settle | 3 corners | 40.7 | 15 | 614 (tt), 947 (ss), 882 s (ff) |
+| model | 3 corners × 2 fref | 28.1 | 18 | 259 to 340 s |
+| model under loop_filter_c1_quarter | 3 corners × 2 fref | 31.1 | 18 | |
+| sampler | 3 corners, 30 samples | 28.5 | 24 | 152 to 190 s a corner, 34 to 48 s a sample |
+| spur | 3 corners | 9.4 | 9 | 174 (tt), 180 (ss), 209 s (ff) |
+| vco | 3 corners | 7.7 | 12 | 143 (tt), 140 (ss), 182 s (ff) |
+| pair | 3 corners | 7.0 | 4.5 | 133 to 146 s |
+| logic, and under band_search_inverted | 2 | 3.6 | 4 | 69 and 143 s |
 | bias | 12 | 0.2 | 1 | about 1 s |
 
-The benches sum to 196 CPU minutes, and the whole run to 200 (308 in the CI at d27e47d), against the 160 that
-everything existing may cost. A 2-core machine would take about 100 minutes, inside CI's 120 but with no room for
-the flow and bring-up. The vco bench and the logic and bias benches are within budget; the others are pending
-(loop-cpu, settle-budget, model, sampler-codes, pair-budget, loop-budget), each with its recorded attempts in
+The benches sum to 218 CPU minutes, and the whole run to 223 (200 in the CI at 5d0ef5e, 308 at d27e47d), against
+the 160 that everything existing may cost, and a 2-core machine would take close to CI's 120 minutes. The loop bench
+no longer runs a probe of the whole PLL, fll_pfd's replica line rests while fll_en is low, and the spur bench's
+ripple run uses KLU, but the model bench now measures its detector tables (about 40 s a run) and runs the retry
+case (about 8 s), and the same transient steps took up to 40 % more CPU seconds than in the CI at 5d0ef5e (the
+loop bench's ten-cycle runs 237 to 393 s for the 22,955 to 22,994 steps that took 204 to 244 s there), so the CPU
+seconds of one run on a loaded machine move by more than the cuts. The vco bench and the logic and bias benches
+are within budget; the others are pending (loop-cpu, settle-budget, model, sampler-codes, pair-budget,
+loop-budget), each with its recorded attempts in
 doc/failures.rst. Starting the tank from a kick near its amplitude did not shorten the start as hoped: the swing
 settles in a few ns, but the tail, the tank's common mode, the peak detector and the bank's and varactors' bias
 nodes take 20 to 30 ns, so the gains came from reading the vco bench's runs from a neighbour's settled state and
@@ -277,7 +286,9 @@ the middle of the range, and interpolated between them in ring width for the cod
 output is a square wave of the divided phase, bridged once, and an XSPICE d_fdiv counts its bridged edges into
 clk_div; the helper works in the phase domain on the fll_pfd curve measured at the corner. A second cold start
 offsets the band search so that it keeps a band whose lock point lies outside LOCKCFG's vctrl window, and must
-lock after one band retry on the measured bands and helper curve (retry_locked).
+lock after one band retry on the measured bands and helper curve (retry_locked). In the loop bench at tt of the
+same CI the model's ten cycles took 0.21 CPU s (about 0.02 s a reference cycle) and the transistor PLL's 16.6 CPU s
+a reference cycle.
 At ss the noise budget (`benches/noise.py`) estimates the integrated jitter from the oscillator's impulse
 sensitivity and .noise of each block, shaped by the loop; it is an estimate from simulated sensitivities and
 device noise.
