@@ -254,7 +254,6 @@ def main():
     anchor = fit["t_sample"]
     log(f"probe: sampling instant {anchor * 1e9:.4f} ns anchors the window; {probe_cpu:.1f} CPU s")
 
-    window = (anchor - half - ramp, 2 * half, ramp)
     t_stop = anchor + (cycles + 0.5) * TREF
     data = simulate(folder, "settle", fit, t_stop=t_stop, window=window)
     instants, errors = errors_of(data, fit, threshold, anchor - 0.5 * TREF)
