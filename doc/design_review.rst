@@ -521,3 +521,9 @@ model, and its clean-clone CI on 8 cores (3,635 s, 308 CPU minutes). The finding
        nodes take 20 to 30 ns. The settle deck's steps were not cut: its cost is Newton iterations in the
        reference-clocked blocks (phase_comp 18 %, fll_pfd 16 %), not steps. Open: 223 against 160 CPU
        minutes (pending loop-budget and the rows it names; each bench's CPU minutes in the README).
+   * - K15
+     - The README gave the vctrl ripple through Kvco as the PLL's reference spur, leaving out the sampler's
+       direct kick on the tank, and named no output load.
+     - moderate
+     - Both stated in the README.
+     - README. Closed.

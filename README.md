@@ -1,7 +1,8 @@
 # DIASP
 
-DIASP is a 3.2 GHz sub-sampling PLL for SKY130 at 1.8 V. It multiplies a 98 to 102 MHz reference by 32 and
-clocks the sampler of a high-speed ADC with a differential CMOS clock of 3.136 to 3.264 GHz. In lock the
+DIASP is a 3.2 GHz sub-sampling PLL for SKY130 at 1.8 V. It multiplies a 98 to 102 MHz reference by 32 and clocks
+the sampler of a high-speed ADC with a differential CMOS clock of 3.136 to 3.264 GHz. Each output drives 215 fF
+(the ADC sampler's 200 fF and about 100 µm of wire) at full swing, and heavier loads are not covered. In lock the
 reference samples the oscillator itself, so no divider sits in the locked loop. A frequency-locked helper with a
 dead-zone PFD and its own pump brings the oscillator onto the 32nd harmonic first and then stays silent. Every
 analog block is a hand-written transistor-level SPICE subcircuit on the kit's devices.
@@ -46,7 +47,7 @@ signoff's spec checks for diasp took 1646 s and its three planted faults 951 s.
 | kpd_spread (project row) | at most 0.06 σ/mean, 30 samples | 0.144 (tt) | sampler bench, CI, extraction | not met (pending) |
 | phase_window (project row) | at most 20 ps | 15.41 (tt), 17.69 (ss), 13.94 ps (ff) | sampler bench, CI, phase_comp schematic | met; the falling crossing is still accepted (pending phase-falling-crossing) |
 | pair_static_error | at most 10 ps | 3.85 (tt), 6.78 (ss), 5.04 ps (ff), worst over both tank ends and vctrl 0.45, 0.85, 1.25 V | pair bench (signoff/sampler.toml), CI, extraction | met |
-| reference_spur | at most −40 dBc (−45 stretch) | −81.7 (tt), −81.6 (ss), −82.3 dBc (ff) | spur bench, CI, extraction | met, stretch met |
+| reference_spur | at most −40 dBc (−45 stretch) | −81.7 (tt), −81.6 (ss), −82.3 dBc (ff) | spur bench, CI, extraction | met, stretch met, by the specification's method, which counts the ripple on vctrl through Kvco only. The sampler's direct kick on the tank is not counted here, and it puts a reference spur above −40 dBc on the tank and the outputs of the whole PLL on transistors at tt and ss (see below) |
 | bias_startup | at most 1000 ns | 64 to 120 ns at every corner, −40 and 125 C, 1.71 and 1.89 V | bias bench, CI | met |
 | loop_bandwidth | 2.25 to 3.75 MHz | 3.01, 2.86 (tt), 2.45, 2.270 (ss), 3.30, 2.274 MHz (ff) at 98, 102 MHz | model bench, CI, extraction | met, with about 1 % of margin at ss and ff, 102 MHz (pending bandwidth-margin) |
 | loop_peaking | at most 1.5 dB | 0.90, 0.93 (tt), 0.82, 0.87 (ss), 1.03, 1.29 dB (ff) | model bench, CI, extraction | met |
@@ -61,6 +62,12 @@ signoff's spec checks for diasp took 1646 s and its three planted faults 951 s.
 | lock_settled_tt, lock_settled | at most 10 ps | 4.43 (tt), 8.87 (ss), 0.52 (ff) ps | settle bench, CI, extraction | met, 1.13 ps of margin at ss |
 | model_agreement | at most 20 % | 18.50 (tt), 15.48 (ss), 6.94 % (ff) | loop bench (model over its ten cycles), CI, extraction | met |
 | bring-up and flow rows | | | | not built (pending) |
+
+The sampler's kick on the tank comes at every reference edge and needs no loop: the main and dummy switches open
+and close, their boosted gates couple to the tank, and each hold node joins the tank at a voltage of its own. The
+spur bench reads only vctrl, so it cannot see this path. The runs of the whole PLL that show it read the phase of
+the tank's rising crossings in lock at 100 MHz with the extracted pair. They were made outside CI, and no bench of
+the project measures the spur on the tank or the outputs.
 
 The static error grew at tt and ss and fell at ff when the pair's differential nets and the pump's output were
 routed between ground shields. The drawing had coupled the pump output 3.60 fF to one steering line and 1.84 fF to
