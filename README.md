@@ -129,6 +129,15 @@ settles in a few ns, but the tail, the tank's common mode, the peak detector and
 nodes take 20 to 30 ns, so the gains came from reading the vco bench's runs from a neighbour's settled state and
 in one ngspice process, from a shorter start and end in the loop bench, and from fits cut to what the model reads.
 
+A clean-clone CI at a5d4c27 on a slower host (8 cores of a 2.0 GHz Xeon under KVM) took 7072 s and 509 CPU minutes
+(30,257 s user and 272 s system under `/usr/bin/time -v bash .ci/run`) and failed. The spur and settle benches at
+every corner and the model bench at ss at both reference frequencies ran past their time-outs, so
+loop_filter_c1_quarter could not be judged either, and every row that gave a value was met, kpd_spread aside. On
+the same host, otherwise idle, the spur bench at tt took 470.8 CPU s against 183.1 (Design failures, Spur bench
+over its CPU budget, attempt 5), its ripple run 275.7 s against 102.0 for the same 24,475 time points, and it read
+the same −81.71 dBc. The same decks cost about 2.6 times the CPU seconds on that host, where CI cannot finish
+within 120 minutes.
+
 Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
 
 ## Getting started
