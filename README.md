@@ -133,10 +133,10 @@ A clean-clone CI at a5d4c27 on a slower host (8 cores of a 2.0 GHz Xeon under KV
 (30,257 s user and 272 s system under `/usr/bin/time -v bash .ci/run`) and failed. The spur and settle benches at
 every corner and the model bench at ss at both reference frequencies ran past their time-outs, so
 loop_filter_c1_quarter could not be judged either, and every row that gave a value was met, kpd_spread aside. On
-the same host, otherwise idle, the spur bench at tt took 470.8 CPU s against 183.1 (Design failures, Spur bench
-over its CPU budget, attempt 5), its ripple run 275.7 s against 102.0 for the same 24,475 time points, and it read
-the same −81.71 dBc. The same decks cost about 2.6 times the CPU seconds on that host, where CI cannot finish
-within 120 minutes.
+the same host, otherwise idle, the spur bench at tt (`signoff sim`, extracted pair as in CI) took 470.8 CPU s
+against 183.1 (Design failures, Spur bench over its CPU budget, attempt 5), its ripple run 275.7 s against 102.0
+for the same 24,475 time points, and it read the same −81.71 dBc. The same decks cost about 2.6 times the CPU
+seconds on that host, where CI cannot finish within 120 minutes.
 
 Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
 
