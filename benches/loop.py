@@ -3,6 +3,7 @@
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -260,10 +261,14 @@ def ten_cycle_figures(data, instants, errors):
     return counts, div_counts, wf.error_ratio(errors), power
 
 
-def model_agreement(folder, result, band, pw_code, v0, vcm, transistor):
-    """The model over the same cycles from each start: step_error_pct of the worst start, and the CPU seconds."""
-    gain = model_bench.detector_gain(folder, {"band": band, "vctrl": v0, "vcm": vcm}, pw_code, FREF,
+def detector_run(folder, band, pw_code, v0, vcm):
+    """The sampler's charge against phase at the loop's band, retuned vctrl and pw code."""
+    return model_bench.detector_gain(folder, {"band": band, "vctrl": v0, "vcm": vcm}, pw_code, FREF,
                                      targets=DETECTOR_TARGETS)
+
+
+def model_agreement(folder, result, gain, pw_code, v0, transistor):
+    """The model over the same cycles from each start: step_error_pct of the worst start, and its CPU seconds."""
     table = step.charge_table(gain["errors"], gain["charges"], gain["period"])
     log("detector table: " + ", ".join(f"{e * 1e12:+.1f} ps {q * 1e15:+.2f} fC" for e, q in zip(*table)))
     loop = {"fref": FREF, "kvco": result["kvco"], "c_wells": result["c_wells"], "kpd": gain["kpd"],
@@ -287,7 +292,7 @@ def model_agreement(folder, result, band, pw_code, v0, vcm, transistor):
             + f" ps; step error {step.step_error_pct(modelled, errors):.2f} %")
     index, worst = step.worst_start(pairs)
     log(f"model against transistors: {worst:.2f} % of the start, worst from the {list(transistor)[index]} start")
-    return worst, gain["cpu_s"], cpu
+    return worst, cpu
 
 
 def main():
@@ -309,8 +314,13 @@ def main():
         f"(tank common mode {vcm:.3f} V plus the switch threshold)")
 
     # The sampler's load moves the tank with the reference's phase, which the leaves alone cannot show,
-    # so the oscillator's offset in the PLL is read with the pump off and vctrl moved by Kvco.
-    offset, instant, error, cost["frequency"] = frequency_run(folder, band, v0, kick, threshold, gate)
+    # so the oscillator's offset in the PLL is read with the pump off and vctrl moved by Kvco. The ring
+    # run that sets the trim shares nothing with it, so the two run side by side (one thread each).
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        frequency_job = pool.submit(frequency_run, folder, band, v0, kick, threshold, gate)
+        trim_job = pool.submit(pr.trim, folder, result, FREF)
+        offset, instant, error, cost["frequency"] = frequency_job.result()
+        trim = trim_job.result()
     v_frequency = v0
     v0 -= offset / result["kvco"]
     log(f"with the sampler clocked in lock the oscillator sits {offset / 1e3:+.0f} kHz off, so vctrl moves to "
@@ -321,7 +331,6 @@ def main():
         log(f"case vctrl_offset: the transistor runs start {VCTRL_OFFSET * 1e3:.0f} mV above the refined preset, "
             f"at {v_start:.5f} V, and the model at the preset")
 
-    trim = pr.trim(folder, result, FREF)
     pw_code = trim["pw_code"]
     if CASE == "preset_code":
         pw_code = PRESET_CODE
@@ -335,11 +344,19 @@ def main():
     log(f"first timed instant at {instant * 1e9:.3f} ns: {error * 1e12:+.2f} ps with the pump off, "
         f"{probe[1] * 1e12:+.2f} ps once {retuned / 1e3:+.0f} kHz is retuned")
 
+    # The two ten-cycle runs and the detector run share only the operating point that the pump-off run
+    # wrote, so they run side by side, and their figures are read in a fixed order afterwards.
+    starts = ((START_ERROR, "plus"), (-START_ERROR, "minus"))
+    with ThreadPoolExecutor(max_workers=len(starts) + 1) as pool:
+        runs = [pool.submit(locked_run, folder, f"ten_{name}", band, pw_code, v_start, kick, threshold, gate,
+                            TEN, probe=probe, start=start) for start, name in starts]
+        detector_job = pool.submit(detector_run, folder, band, pw_code, v0, vcm)
+        runs = [job.result() for job in runs]
+        gain = detector_job.result()
+
     per_cycle = []
     transistor = {}
-    for start, name in ((START_ERROR, "plus"), (-START_ERROR, "minus")):
-        data, instants, errors = locked_run(folder, f"ten_{name}", band, pw_code, v_start, kick, threshold, gate,
-                                            TEN, probe=probe, start=start)
+    for (start, name), (data, instants, errors) in zip(starts, runs):
         transistor[name] = errors[:TEN + 1]
         cost[f"ten_{name}"] = data["cpu_s"]
         per_cycle.append(data["cpu_s"] * TREF / data["time"][-1])
@@ -354,7 +371,8 @@ def main():
         sr.figure("power_mw", power * 1e3)
         sr.figure(f"start_error_{name}_ps", errors[0] * 1e12)
 
-    worst, cost["detector"], cost["model"] = model_agreement(folder, result, band, pw_code, v0, vcm, transistor)
+    cost["detector"] = gain["cpu_s"]
+    worst, cost["model"] = model_agreement(folder, result, gain, pw_code, v0, transistor)
     sr.figure("step_error_pct", worst)
 
     sr.figure("preset_offset_khz", (f0 - N * FREF) / 1e3)

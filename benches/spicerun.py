@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -132,7 +133,13 @@ def run_environment(folder):
     """The environment of an ngspice run in FOLDER, with one thread a run where signoff has set none."""
     env = dict(os.environ)
     if not env.get("SPICE_USERINIT_DIR"):
-        (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+        # written once, so that runs side by side in one folder never read it half written
+        init = Path(folder) / ".spiceinit"
+        text = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+        if not init.exists() or init.read_text() != text:
+            scratch = init.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+            scratch.write_text(text)
+            scratch.replace(init)
     return env
 
 

@@ -136,7 +136,14 @@ loop_filter_c1_quarter could not be judged either, and every row that gave a val
 the same host, otherwise idle, the spur bench at tt (`signoff sim`, extracted pair as in CI) took 470.8 CPU s
 against 183.1 (Design failures, Spur bench over its CPU budget, attempt 5), its ripple run 275.7 s against 102.0
 for the same 24,475 time points, and it read the same −81.71 dBc. The same decks cost about 2.6 times the CPU
-seconds on that host, where CI cannot finish within 120 minutes.
+seconds on that host.
+
+Each bench's `minutes` in signoff/diasp.toml and signoff/sampler.toml was set on the faster host as a guard
+against a hung run, so both files now set `patience = 3`, which triples every time-out, and the CPU seconds each
+bench spends stay held to the budgets above through signoff/pending. The loop bench now runs its pump-off run beside
+the ring run, and its two ten-cycle runs beside the detector run, each an ngspice run of one thread. At tt on the
+slower host, otherwise idle (`signoff sim`, extracted pair as in CI), it took 1096 s of wall time for 1794 CPU s in
+ngspice and read the same figures as the CI at a5d4c27 (error ratio 0.349 and 0.233, 22.57 mW, step error 18.50 %).
 
 Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
 
