@@ -145,6 +145,16 @@ the ring run, and its two ten-cycle runs beside the detector run, each an ngspic
 slower host, otherwise idle (`signoff sim`, extracted pair as in CI), it took 1096 s of wall time for 1794 CPU s in
 ngspice and read the same figures as the CI at a5d4c27 (error ratio 0.349 and 0.233, 22.57 mW, step error 18.50 %).
 
+With both changes a clean-clone CI at edc9689 on the slower host passed (exit 0) in 6275 s and 546 CPU minutes
+(32,491 s user and 276 s system under `/usr/bin/time -v bash .ci/run`). diasp gave SIGNOFF OPEN: 24 of its 30
+rows were met, the 6 others (kpd_spread and the bring-up and flow rows not built yet) are on signoff/pending, and
+all 3 faults were caught. sampler gave SIGNOFF PASS. The spec check took 3981 s and the faults 1856 s. The CPU
+seconds the benches logged sum to 554 minutes: loop 125.8 and 30.9 more under ss_en_low, settle 105.5, sampler
+83.3, model 82.2 and 59.2 more under loop_filter_c1_quarter, spur 28.3, vco 18.5, pair 14.9, logic and under
+band_search_inverted 5.5, bias 0.5. The loop bench's wall time was 1443 (tt), 1479 (ss) and 1739 s (ff), and
+1164 s under ss_en_low, against 2372 to 2693 s in the CI at a5d4c27. A 2-core host would need about 270 minutes,
+so CI within 120 minutes on 2 cores waits on the CPU cuts in signoff/pending.
+
 Rows that are not met or not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
 
 ## Getting started
