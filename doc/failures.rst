@@ -369,6 +369,12 @@ Loop bench over its CPU budget (open)
       ratios read 0.229 and 0.349 against 0.229 and 0.349, the start errors 49.93 and −48.51 ps against 49.91
       and −48.52 ps, step_error_pct 17.96 against 18.01 %, and power 22.57 to 22.59 mW against 22.92 to
       22.94 mW. Kept with the cell, but the saving is within the machine's load spread.
+   6. The pump-off run beside the ring run, then the two ten-cycle runs beside the detector run, each an ngspice
+      run of one thread. This shortens the wall time, not the CPU seconds. ``signoff sim`` loop at tt on the
+      slower host (edc9689, extracted pair, host otherwise idle) took 1096 s of wall time for 1794 CPU s and read
+      the same error ratios (0.349 and 0.233), power (22.57 mW) and step_error_pct (18.50 %) as the CI at
+      a5d4c27. In the clean-clone CI at edc9689 the bench took 1443 to 1739 s of wall time for 2407 to 2717 CPU s
+      a corner. Kept for the wall time. The CPU budget is still missed.
 
 Bias and helper loop
 --------------------
